@@ -1,0 +1,36 @@
+CORNER ?= typ_1p20V_25C
+CONFIG := signoff/bendiv.toml
+PYTHON ?= python3
+
+.PHONY: all setup build test check signoff pending sim-osc sim-divider sim-pump sim-quad sim-loop clean
+
+all: build
+
+include model/model.mk
+
+setup:
+	bash .ci/setup
+
+build: model
+
+test: build
+	$(PYTHON) -m pytest -q tests
+
+signoff: build
+	signoff run $(CONFIG)
+
+pending:
+	@cat signoff/pending
+
+# the pending list and the bench times are printed whatever the verdict
+check: test
+	@status=0; signoff run $(CONFIG) || status=$$?; \
+	echo "--- signoff/pending"; cat signoff/pending; \
+	$(PYTHON) -m bendiv.report build/signoff/bendiv/report.json || status=1; \
+	exit $$status
+
+sim-osc sim-divider sim-pump sim-quad sim-loop: sim-%: build
+	signoff sim $(CONFIG) $* --corner $(CORNER)
+
+clean: clean-model
+	rm -rf build/signoff build/venv

@@ -1,0 +1,111 @@
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+from .measure import MeasurementError
+
+
+class SpiceError(MeasurementError):
+    pass
+
+
+# ngspice often exits 0 after these, and a failed meas leaves its old value behind
+FATAL_MESSAGES = (
+    "Error",
+    "ERROR",
+    "error:",
+    "Timestep too small",
+    "simulation(s) aborted",
+    "Simulation interrupted",
+    "doAnalyses:",
+    "no such vector",
+    "no such variable",
+    "is not available",
+    "failed!",
+    "no simulations run",
+    "can't find model",
+    "could not find",
+    "unknown subckt",
+    "iteration limit reached",
+    "not a valid",
+)
+
+NUMBER = r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?"
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(.*?)\s*$")
+
+# meas appends where it looked, as in "d = 6.9e-10 targ= 1.7e-09 trig= 1.0e-09"
+VALUE = re.compile(rf"^({NUMBER})((?:\s+(?:from|to|at|targ|trig)=\s*{NUMBER})*)$")
+
+
+def fatal_lines(log):
+    found = []
+    for line in log.splitlines():
+        # the progress counter rewrites one line with carriage returns
+        for piece in line.split("\r"):
+            if any(message in piece for message in FATAL_MESSAGES):
+                found.append(piece.strip())
+    return found
+
+
+def run(deck_path, cwd, log_name=None, expect=()):
+    cwd = Path(cwd)
+    if not cwd.is_dir():
+        raise SpiceError(f"run folder {cwd} does not exist")
+    deck = Path(deck_path)
+    if not (deck if deck.is_absolute() else cwd / deck).is_file():
+        raise SpiceError(f"deck {deck} not found in {cwd}")
+
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    try:
+        process = subprocess.run(
+            ["ngspice", "-D", "num_threads=1", "-b", str(deck)],
+            cwd=cwd, env=environment, stdin=subprocess.DEVNULL,
+            stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+    except FileNotFoundError:
+        raise SpiceError("ngspice is not on the PATH") from None
+    log = process.stdout.decode(errors="replace")
+    if log_name is not None:
+        (cwd / log_name).write_text(log)
+
+    where = f"{deck} in {cwd}"
+    fatal = fatal_lines(log)
+    if process.returncode != 0:
+        raise SpiceError(f"ngspice exited with {process.returncode} on {where}\n"
+                         + "\n".join(fatal[:20] or _tail(log)))
+    if fatal:
+        raise SpiceError(f"ngspice reported errors on {where}:\n" + "\n".join(fatal[:20]))
+
+    if expect:
+        values = meas_values(log)
+        missing = [name for name in expect if name not in values]
+        if missing:
+            raise SpiceError(f"{where} printed no value for {', '.join(missing)}")
+    return log
+
+
+def meas_values(log):
+    values = {}
+    for line in log.splitlines():
+        match = FIGURE.match(line)
+        if match is None:
+            continue
+        name, text = match.groups()
+        number = VALUE.match(text)
+        if number is None:
+            raise SpiceError(f"{name} is printed as {text!r}, not a number")
+        value = float(number.group(1))
+        if not math.isfinite(value):
+            raise SpiceError(f"{name} is printed as {text!r}, not a finite number")
+
+        # meas echoes its own result, so a name may come twice at different precision
+        if name in values and not math.isclose(values[name], value, rel_tol=1e-4, abs_tol=1e-300):
+            raise SpiceError(f"{name} is printed twice with different values "
+                             f"({values[name]:g} and {value:g})")
+        values[name] = value
+    return values
+
+
+def _tail(log, count=20):
+    return [line.split("\r")[-1] for line in log.splitlines()[-count:]]

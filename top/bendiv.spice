@@ -1,0 +1,66 @@
+* bendiv whole loop, every analog block as transistors; the logic stays outside
+.subckt bendiv vdd vss ref en band3 band2 band1 band0 n2 n1 n0 a1 a0 hold hold_hi
++ icp3 icp2 icp1 icp0 fdiv vctrl ck0 ck90 ck180 ck270
+
+* logic inputs through kit buffers
+xben  en_b en vdd vss sg13g2_buf_1
+xbb3  band3_b band3 vdd vss sg13g2_buf_1
+xbb2  band2_b band2 vdd vss sg13g2_buf_1
+xbb1  band1_b band1 vdd vss sg13g2_buf_1
+xbb0  band0_b band0 vdd vss sg13g2_buf_1
+xbn2  n2_b n2 vdd vss sg13g2_buf_1
+xbn1  n1_b n1 vdd vss sg13g2_buf_1
+xbn0  n0_b n0 vdd vss sg13g2_buf_1
+xba1  a1_b a1 vdd vss sg13g2_buf_1
+xba0  a0_b a0 vdd vss sg13g2_buf_1
+xbh   hold_b hold vdd vss sg13g2_buf_1
+xbhh  hold_hi_b hold_hi vdd vss sg13g2_buf_1
+xbi3  icp3_b icp3 vdd vss sg13g2_buf_1
+xbi2  icp2_b icp2 vdd vss sg13g2_buf_1
+xbi1  icp1_b icp1 vdd vss sg13g2_buf_1
+xbi0  icp0_b icp0 vdd vss sg13g2_buf_1
+
+* reference distribution
+xbref ref_b ref vdd vss sg13g2_buf_4          ; drives pfd clock and the pump's offset gate
+
+* bias
+xbias vdd vss en_b nb_cml pb_cp nb_cp nb_vco bias
+
+* oscillator and its buffers
+xvco  vdd vss tp tn vctrl band3_b band2_b band1_b band0_b nb_vco vco
+xcoil tp tn vss coil
+xbufd vdd vss tp tn divp divn nb_cml vcobuf
+xbufq vdd vss tp tn qp qn nb_cml vcobuf
+
+* feedback divider
+xpre  vdd vss divp divn mc mcb pp pn nb_cml prescaler
+xc2c  vdd vss pp pn pclk nb_cml cml2cmos
+xcnt  vdd vss pclk n2_b n1_b n0_b a1_b a0_b mc mcb fdiv counters
+
+* detector, pump and filter
+xpfd  vdd vss ref_b fdiv up upb dn dnb pfd
+xcp   vdd vss up upb dn dnb ref_b vctrl hold_b hold_hi_b icp3_b icp2_b icp1_b icp0_b pb_cp nb_cp chargepump
+xlf   vctrl vss loopfilter
+
+* quadrature outputs
+xquad vdd vss qp qn en_b nb_cml ck0 ck90 ck180 ck270 quadgen
+
+* wire estimates
+cw_tp  tp vss 10f      ; tank to both buffers
+cw_tn  tn vss 10f
+cw_dp  divp vss 8f     ; buffer to prescaler
+cw_dn  divn vss 8f
+cw_qp  qp vss 8f       ; buffer to quadrature divider
+cw_qn  qn vss 8f
+cw_pp  pp vss 4f
+cw_pn  pn vss 4f
+cw_clk pclk vss 6f
+cw_mc  mc vss 4f
+cw_mcb mcb vss 4f
+cw_fd  fdiv vss 15f    ; counters to pfd and modulator
+cw_up  up vss 3f
+cw_upb upb vss 3f
+cw_dnx dn vss 3f
+cw_dnb dnb vss 3f
+cw_vc  vctrl vss 10f   ; filter run to the oscillator
+.ends bendiv

@@ -1,0 +1,90 @@
+# Feedback divider
+
+The feedback divider is a pulse-swallow divider. An MCML 4/5 prescaler runs from the vcobuf output, a CML-to-CMOS converter turns its output into the counter clock, and TSPC counters give M = 4n + a with n = 5 to 7 and a = 0 to 3. The prescaler uses automatic power-down as described in "A Novel 4/5 Prescaler with Automatic Power Down" (sections 2 to 4). The third flip-flop has no tail current while the prescaler divides by 4, and the counters keep it in divide-by-4 for all but a of the n prescaler cycles.
+
+## Prescaler
+
+The prescaler has three master-slave flip-flops. FF2 samples FF1, FF3 samples FF2, and FF1 samples the NOR of Q2 and Q3. With Q3 held low the loop is a divide-by-4 Johnson counter (states Q1 Q2 = 10, 11, 01, 00). With FF3 running, the state Q1 Q2 Q3 = 001 is added, so the loop divides by 5. The output is FF1's slave (outp, outn).
+
+| Port | Direction | Level |
+|---|---|---|
+| vdd, vss | supply | 1.2 V nominal |
+| inp, inn | input | CML from vcobuf |
+| mc, mcb | input | CMOS, mc high for divide-by-5 |
+| outp, outn | output | CML, Q1 |
+| nb | bias | nb_cml line |
+
+Each latch has rppd loads (w=0.5u, l=3.2u), a track pair (8 um), a cross-coupled hold pair (6 um), a clock pair (4 um) and a 6-unit tail on nb. Every tail has its own nMOS switch to vss. The switches of FF1 and FF2 are tied on and match those of FF3, which are driven by mc, so all three flip-flops sit at the same operating point while they run. Each latch needs its own switch because a shared source node lets the current of FF3's master reach the parked slave outputs described below.
+
+The NOR is embedded in FF1's master. The Q2p and Q3p devices are in parallel on one side, and on the other side the Q2n device is in series with the Q3n device. A device driven by mcb is placed beside the Q3n device, as in section 3 of the paper, so the series branch conducts on Q2n alone in divide-by-4.
+
+While FF3 is off, its slave outputs must not read as a 1 in FF1. A pMOS header driven by mcb cuts both slave loads from vdd, and an nMOS driven by mcb pulls q3p to vss. q3n follows it down through the slave pairs. The Q3p device in FF1 is then off, and FF3 wakes with Q3 low. Because the loads are cut, the park draws no standing current. An earlier version parked q3p with its load still connected and drew about 180 uA through the slave pairs from the q3n load.
+
+### Stack at 1.14 V
+
+The stack from vdd is the load (0.4 V swing), the track or hold pair, the clock pair, the tail and the switch. The on track device needs about 0.65 V of gate drive at 125 C on the slow models, so its source sits near 0.45 V. The clock device runs with 0.1 to 0.15 V across it, which leaves about 0.3 V on the tail and 25 mV on the switch. The lv nMOS carries only about 25 uA/um at 0.65 V gate drive on the slow models, so the pairs are 8 um wide to keep gm/Id near 10 and the hold loop gain near 2. With 4 um pairs the ring did not toggle even at 1 GHz.
+
+### Currents
+
+A 6-unit tail gives about 220 uA at typ_1p20V_25C because its drain sits at 0.3 V. Six latches draw about 1.3 mA in divide-by-5 and four draw about 0.9 mA in divide-by-4, so the ideal ratio is 67 %.
+
+## CML-to-CMOS converter
+
+An nMOS pair (8 um) with a pMOS mirror load and a 4-unit tail (200 uA) drives two inverters. inp is placed on the diode side so that out follows Q1, and the counters count on Q1 rising.
+
+## Counters
+
+The counters are positive-edge TSPC flip-flops with static CMOS next-state logic and transmission-gate multiplexers. Flip-flops that feed transmission gates have two static output inverters, because the TSPC output node is dynamic while clk is low.
+
+| Signal | Next state |
+|---|---|
+| tc | p = 0 or 1 |
+| p | n on tc, otherwise p - 1 |
+| s | a on tc, otherwise s - 1, holding at 0 |
+| mc | (a != 0) on tc, otherwise s >= 2 |
+| fdiv | tc, or p >= 5 |
+
+The program counter counts n, n - 1, and so on to 1 and reloads, so the fdiv period is n prescaler cycles, of which the first a divide by 5. Any start state reaches tc within eight cycles. n and a are sampled only on the reload edge. The modulator updates them about 0.3 ns after the fdiv edge that clocks it, so every value has been stable for a whole fdiv period before it is loaded. fdiv is high for the reload cycle and while p counts down to 4, which is 2 to 4 prescaler cycles (3.4 to 3.5 ns at 4.0 GHz).
+
+mcb is made from mc by an inverter. When mc and mcb came from two flip-flops, the bench started with both low, so FF3 sat at vdd with its header on, FF1 read Q3 as 1, the prescaler stopped and the counters were never clocked again.
+
+## Timing of mc
+
+The counter clock rises with Q1, the first state of the prescaler cycle. In a divide-by-5 cycle FF3 must capture Q2 on the third input edge after that and hold it until FF1 samples on the fourth, which leaves about 2.5 input periods (0.63 ns at 4.0 GHz) for the converter, the mc flip-flop and FF3's wake-up. mc falling has about four input periods. The mc flip-flop has a doubled output stage, and the mc and mcb inverters are 3 um and 6 um. With a 16 um series device on q3n and the first-cut drivers, the wake-up took 500 ps at the slow corner.
+
+## Bench
+
+benches/divider.sp drives a phase-continuous sine (0.25 V a side, 100 ohm a side) into vcobuf and then the prescaler, the converter and the counters. fdiv clocks the MASH 1-1-1 model (nint 26, frac 39322) and a sg13g2_dfrbpq_1, and n and a reach the counters through sg13g2_buf_1 cells. The nb_cml line is a stand-in (a unit diode fed from an rppd resistor, about 50 uA at typ). The input runs at 3.20 GHz to 68 ns, 3.36 GHz to 127 ns and 4.0 GHz to 197 ns, with a 5 ps step limit.
+
+Every fdiv period is compared with 4n + a read 0.5 ns before its opening edge. Its length in input cycles is the change of the stimulus phase between the two edges. Periods that start within 2 ns of a frequency change, or before 8 ns, are not counted. miscounts is printed only when each window has enough periods and fdiv runs to the end, so a stopped divider gives no figure. The prescaler current is averaged over the 3.36 GHz window while mc is high and while it is low. Wake-up transients fall into these averages and raise the ratio slightly. t_mc_to_ff3_ps is the worst time at 4.0 GHz from mc crossing vdd/2 to FF3's high output reaching vdd - 0.2 V with the outputs 0.2 V apart, and t_clk_to_mc_ps is the worst delay from the counter clock to mc.
+
+## Results
+
+Schematic, benches/divider.sp through `signoff sim`, one run at each corner.
+
+| Figure | typ_1p20V_25C | slow_1p14V_125C | fast_1p26V_m40C |
+|---|---|---|---|
+| miscounts (3.20, 3.36, 4.0 GHz) | 0 | 0 | 0 |
+| periods checked | 7, 6, 10 | 7, 6, 10 | 7, 6, 10 |
+| i_prescaler_div5_ma | 1.319 | 1.061 | 1.624 |
+| i_prescaler_div4_ma | 0.907 | 0.738 | 1.108 |
+| current_ratio_pct | 68.8 | 69.6 | 68.2 |
+| t_clk_to_mc_ps | 115 | 158 | 86 |
+| t_mc_to_ff3_ps | 251 | 288 | 212 |
+| fdiv_high_ns | 3.45 | 3.40 | 3.47 |
+| CPU time | 234 s | 228 s | 264 s |
+
+CROSS_SECTION
+
+## Design failures
+
+| Failure | Cause | Fix |
+|---|---|---|
+| Ring of latches did not toggle at 1 GHz | 4 um pairs at about 60 uA/um gave a loop gain below 1 | 8 um track and 6 um hold pairs |
+| 180 uA drawn with FF3 off | q3p parked with its load on, current ran from the q3n load through the slave pairs | header cuts both slave loads |
+| Current in FF3's master with FF3 off | master and slave tails shared one switch node | one switch for each latch |
+| Divider stopped at start | mc and mcb from two flip-flops could both be low | mcb made from mc |
+| Ring stayed at its balanced point in simulation | symmetric DC solution | the bench sets an initial state on FF2's slave |
+| Converter tail at 0.17 V | 4 um pair needed 0.83 V of gate drive | 8 um pair |
+| FF3 wake-up of 500 ps at slow_1p14V_125C | weak mc flip-flop output, mcb one slow inverter later, 16 um series device on q3n | doubled output stage, 3 um and 6 um inverters, 8 um series device |
+| Bench void under signoff | the edge loops ended on a failed measure | edges are counted from the vectors first |

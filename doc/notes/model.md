@@ -1,0 +1,169 @@
+# Modulator and behavioural divider model
+
+## Modulator
+
+`rtl/mash111.sv` is a 16-bit MASH 1-1-1 clocked by fdiv (`clk_div`). Its three first-order accumulators are 17 bits wide. The first takes the fraction shifted up one bit with the bottom bit tied high, which is the fixed LSB that breaks limit cycles. The mean division ratio is therefore nint + frac/65536 + 2^-17, and the 2^-17 offset moves the output by 954 Hz at a 125 MHz reference. Each accumulator adds the previous stage's registered sum, so only one 17-bit adder lies between flops. The cancellation network is matched to that pipeline:
+
+y[k] = c1[k-2] + c2[k-1] - c2[k-2] + c3[k] - 2 c3[k-1] + c3[k-2]
+
+where ci is the carry of stage i. y spans -3 to +4, and M = nint + y is split into n = M div 4 and a = M mod 4.
+
+| Port | Direction | Width | Meaning |
+|---|---|---|---|
+| clk_div | in | 1 | fdiv, 6.5 ns shortest cycle |
+| rst | in | 1 | asynchronous, active high |
+| nint | in | 5 | integer part, 24 to 27 |
+| frac | in | 16 | fraction |
+| n | out | 3 | program count, M div 4 |
+| a | out | 2 | swallow count, M mod 4 |
+
+Reset is asserted asynchronously and released through `rtl/synchroniser.sv` (two flops) in the fdiv domain. While reset is asserted n = 6 and a = 2 (M = 26). After release the output stays at 26 for at least six fdiv cycles (two in the synchroniser and four through the carry pipeline) before the sequence begins.
+
+n and a are registered and change just after the fdiv rising edge that clocks the modulator. The counters load them at the next reload edge, a whole fdiv cycle later, and the behavioural divider keeps the same one-cycle latency.
+
+The Icarus testbench `tests/rtl/tb_mash111.sv` is run by `tests/test_mash.py`. It compares every output with a small Python model of the same pipeline over 140000 cycles for seven settings (fractions 0, 1, 100, 32768, 39322, 65000 and 65535 with nint from 24 to 27), checks a start sequence worked by hand, the range 22 to 30 at nint 26, the full -3 to +4 swing at fraction 0.6, and the reset value with no unknown output. All 15 cases pass.
+
+## Behavioural blocks
+
+`model/behav.inc` holds five subcircuits. It includes `build/model/cosim.inc`, which `make model` writes with absolute library paths because d_cosim resolves a relative path against the ngspice library folder, not the deck.
+
+| Subcircuit | Ports | Parameters (default) |
+|---|---|---|
+| mash111_cosim | vdd vss fdiv rst n2 n1 n0 a1 a0 | integer_part (26), fraction (39322), tco (200p) |
+| vco_model | vtune x y | f0 (3.3e9), v0 (0.6), k1 (150e6), k2 (0), k3 (0), gain (0.05), tmax (0) |
+| divider_model | vdd vss x y rst fdiv n2 n1 n0 a1 a0 | integer_part (26), fraction (39322), fnom (3.3e9), tdiv (400p), tedge (50p) |
+| vco_divider_model | vdd vss vtune rst fdiv n2 n1 n0 a1 a0 x y | f0, v0, k1, k2, k3, tmax, integer_part, fraction, tdiv |
+| vco_divider_quarter | vdd vss vtune rst fdiv n2 n1 n0 a1 a0 x y | f0, v0, k1, k2, k3, tmax, integer_part, fraction, tdiv |
+
+Every subcircuit reads `.param vdd` for its logic thresholds (vdd/2) and output levels. The parameters are named integer_part and fraction because `nint` is a built-in function of the ngspice parameter parser.
+
+mash111_cosim is the modulator alone for the transistor loop. fdiv and rst are sampled at vdd/2, and n and a leave through dac_bridge outputs with 50 ps edges, 227 ps after fdiv plus up to one time step of sampling when tco is 200 ps. rst may be high at time zero or tied low, since the Verilator wrapper holds M = 26 until the first fdiv edge or reset.
+
+vco_model is `model/vco.va` (module bendiv_vco), an oscillator in two-state quadrature form:
+
+dx/dt = -w y + g (1 - x^2 - y^2) x, dy/dt = w x + g (1 - x^2 - y^2) y
+
+with w = 2 pi f(vtune), f = f0 + k1 dv + k2 dv^2 + k3 dv^3, dv = vtune - v0, and g = gain x 2 pi f0. The states are the voltages of the ports x and y, so `.ic v(x)=1 v(y)=0` starts it at full amplitude. Without an initial condition it rests at x = y = 0. Trapezoidal integration of a rotation runs slow by (w h)^2/12, which is 0.21 % at 40 steps a cycle, so tmax must be set to the maximum step of the run. w is then pre-warped to (2/tmax) tan(w tmax/2). The module's integer parameter division (default 1) runs it at f/division with the tuning curve unchanged. g is divided as well, and the pre-warp applies to the divided w.
+
+divider_model counts rising zero crossings of the oscillator rotated back by tdiv (u = x cos θ + y sin θ, θ = 2 pi fnom tdiv). The delay from the counted oscillator crossing to fdiv at vdd/2 is therefore exactly tdiv at fnom and scales as fnom/f elsewhere. The counter loads M = 4n + a at the reload edge and raises fdiv there, and the modulator inside it updates after that edge. fdiv stays high for M - (M div 2) oscillator cycles. The rising edge of fdiv is formed in continuous time from u while the counter's arm output is high, and the counter's own output holds fdiv for the rest of the high time. The edge does not move with the adc_bridge sampling. tedge (50 ps) is meant to set the 10 to 90 % time, but the width enters the B-source without parentheses (see the design failures below), so the edge measures 188 ps from 10 to 90 % and passes 0.48 V about 100 ps before the crossing at vdd/2.
+
+## Quarter-rate oscillator and divider
+
+vco_divider_quarter gives the same fdiv as vco_divider_model with its oscillator running at f/4. Its transient needs about a fifth of the time points for a comparable edge accuracy, which matters in the loop deck, where every time point also evaluates the transistor phase detector, charge pump and bias. The ports and parameters are those of vco_divider_model, and f0, k1, k2, k3 and tdiv keep their meaning for the real oscillator. x and y are the quarter-rate states, and `.ic v(x)=1 v(y)=0` still starts it.
+
+The oscillator is bendiv_vco with division = 4, pre-warped for tmax at the divided frequency. Its states cross zero four times a cycle (x rising, y rising, x falling, y falling), and each crossing is one period of the real oscillator. Both states are rotated back by θ = 2 pi (f0/4) tdiv, two adc_bridges pass the signs of the rotated pair to `model/divider_quarter_top.v`, and the counter steps on every sign change. Counting, reload, the high time of fdiv and the one-cycle modulator latency follow divider_top.v with crossings in place of cycles. After reset the first reload comes on the third crossing, so that the first edge is already formed in continuous time.
+
+The rising edge of fdiv is taken from whichever of x, y, -x and -y (rotated) crosses zero rising at the reload, chosen by two select bits:
+
+fdiv = max(arm · ½ (1 + tanh(s/w)), hold), with s = (1 - 2 select1)((1 - select0) x_r + select0 y_r)
+
+where x_r and y_r are the rotated states and w = pi (f0/4) tedge / 1.1 gives a 50 ps edge (tedge = 50 ps, fixed).
+
+| Counter output | Set on the crossing | Cleared on the crossing |
+|---|---|---|
+| hold | of the reload | M div 2 crossings before the next reload |
+| arm | before the reload, where s is at its negative peak | with hold |
+| select[1:0] | with the fall of hold, to the kind of the next reload crossing (0 x, 1 y, 2 -x, 3 -y) | |
+
+hold is up about one time step plus 52 ps after the reload, well before s turns down two periods later. select changes only while arm falls with hold on the same ramp, so the analog term stays under hold and no step reaches fdiv. Grouping arm, hold and select on three crossings a cycle also limits the dac_bridge breakpoints, after each of which ngspice restarts at a tenth of the step.
+
+A 200 fF capacitor on fdiv inside the subcircuit brings the truncation check to bear on the edge. Without it the step crossed the 50 ps edge in one or two points and the interpolated edge moved by up to 1 ps. The capacitor is driven by the B-source and draws nothing from the deck.
+
+`model/demo_quarter.sp` is demo_divider.sp for this subcircuit, run at a 46 ps maximum step. It also gives the oscillator frequency error and the 10 to 90 % time of one fdiv edge.
+
+| Maximum step (ps) | Oscillator frequency error after pre-warp |
+|---|---|
+| 42 | +1.12e-4 |
+| 44 | +1.45e-4 |
+| 46 | +1.76e-4 |
+| 48 | +2.17e-4 |
+| 50 | +2.47e-4 |
+
+46 ps is therefore the largest step that keeps the error below 2e-4. The error is positive because steps cut short after breakpoints are warped less than the pre-warp assumes, and it depends on how often the deck breaks the step, so the tuning curve should be fitted at the loop's own step as before.
+
+| Run (1.66 us, fraction 0.6, 3.325 GHz set) | vco_divider_model at 7.519 ps | vco_divider_quarter at 46 ps |
+|---|---|---|
+| oscillator frequency | 3.324625 GHz | 3.325586 GHz |
+| mean fdiv over 200 cycles | 125.0093 MHz | 125.0455 MHz |
+| f_vco over the mean M of the window | 125.0094 MHz | 125.0455 MHz |
+| largest period error against M/f_vco | 0.0026 oscillator periods | 0.0029 oscillator periods |
+| largest delay error against tdiv | below 0.001 ps | 0.10 ps |
+| fdiv edge, 10 to 90 % | 188 ps | 50.5 ps |
+| M sequence | equal to the Python model | equal to the Python model |
+| accepted time points | 225451 | 45573 |
+| Newton iterations | 534942 | 159103 |
+| CPU time (median of three) | 6.2 s | 2.8 s |
+
+The CPU times were taken in alternating runs on a machine shared with other jobs, which is why the old deck reads 6.2 s here against 5.2 s above. The quarter-rate deck takes 3.5 iterations a time point against 2.0 for its oscillator alone, because every crossing is a digital event. The delay error of the old model reads lower only because its edge is slow at vdd/2 (see the edge row). Copies of the deck with tdiv at 0, 150 ps and 1 ns gave the same period error and a delay error of 0.10 ps.
+
+## Instantiation
+
+A deck includes `model/behav.inc` (by path, or through the sourcepath that signoff sets to the project root) and loads the oscillator before the circuit is parsed, with `pre_osdi /path/to/build/model/vco.osdi` in `.control` or an `osdi` line in `.spiceinit`.
+
+```
+.include model/behav.inc
+xmod vdd 0 fdiv rst n2 n1 n0 a1 a0 mash111_cosim integer_part=26 fraction=39322
+xpll vdd 0 vtune rst fdiv n2 n1 n0 a1 a0 x y vco_divider_model f0=3.325e9 k1=150e6 tmax=7.519p tdiv=400p
+.ic v(x)=1 v(y)=0
+```
+
+## Build
+
+`model/model.mk` is included by the top Makefile. `make model` builds the following into `build/model/` from source in about 10 s, and `make clean-model` removes them.
+
+| File | Source | Tool |
+|---|---|---|
+| mash111_top.so | model/mash111_top.v, rtl/mash111.sv, rtl/synchroniser.sv | Verilator through ngspice's vlnggen |
+| divider_top.so | model/divider_top.v, rtl/mash111.sv, rtl/synchroniser.sv | Verilator through ngspice's vlnggen |
+| divider_quarter_top.so | model/divider_quarter_top.v, rtl/mash111.sv, rtl/synchroniser.sv | Verilator through ngspice's vlnggen |
+| vco.osdi | model/vco.va | OpenVAF |
+| cosim.inc | model/model.mk | absolute paths of the three libraries |
+
+Each wrapper has one input vector and one output vector, because vlnggen reorders ports. The input vector carries the fraction word, so a deck sets nint and frac without a rebuild. The subcircuits drive the word bits from constant sources.
+
+| Library | Input vector (first listed bit is the MSB) | Output vector |
+|---|---|---|
+| mash111_top.so | rst fdiv nint[4:0] frac[15:0] | n[2:0] a[1:0] |
+| divider_top.so | rst clk nint[4:0] frac[15:0] | fdiv arm n[2:0] a[1:0] |
+| divider_quarter_top.so | rst x y nint[4:0] frac[15:0] | fdiv arm select[1:0] n[2:0] a[1:0] |
+
+## Measured accuracy and speed
+
+`tests/test_model.py` compiles vco.va and runs the decks below, demo_quarter.sp included. All 12 cases pass. The figures are from the behavioural model, which has no process corner.
+
+| Run | Figure | Value |
+|---|---|---|
+| vco deck, curve with k2 and k3, vtune 0.35 and 0.9 V, 40 steps a cycle | frequency error | within 0.1 % (the test's limit) |
+| vco deck, 3.3 GHz, 40 steps a cycle, no pre-warp | frequency error | -0.22 % |
+| vco deck, 3.3 GHz, 40 steps a cycle, pre-warped | frequency error | -0.019 % |
+| demo_divider.sp, 3.325 GHz set | oscillator frequency | 3.324625 GHz |
+| demo_divider.sp, 200 fdiv cycles | mean fdiv | 125.0093 MHz |
+| demo_divider.sp, 200 fdiv cycles | f_vco over the mean M of the window (26.595) | 125.0094 MHz |
+| demo_divider.sp | largest period error against M/f_vco | 0.0026 oscillator periods |
+| demo_divider.sp | largest delay error against tdiv | below 0.001 ps |
+| demo_divider.sp | M sequence | equal to the Python model |
+| demo_divider.sp, 1.66 us, maximum step 7.519 ps | CPU time | 5.2 s |
+| modulator deck, tco 200 ps, 20 ps step | fdiv to n0 | 232 ps |
+
+The residual oscillator error after pre-warp (about -1.1e-4 at 40 steps) comes from steps that ngspice takes shorter or at first order, and it grows with the step (-2.4e-5 at 80 steps, -9.7e-4 at 20). The fitted tuning curve absorbs it only if the fit runs at the same step.
+
+## Design failures met
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The word bits read 0 and M came out near 0.6 | `nint` is a built-in function of the ngspice parameter parser | parameters renamed integer_part and fraction |
+| The oscillator ran 0.22 % slow at 40 steps a cycle | trapezoidal frequency warping of a rotation | tmax parameter pre-warps w |
+| d_cosim failed to load the library from any folder but the project root | a relative path is resolved against the ngspice library folder | `make model` writes cosim.inc with absolute paths |
+| A failed library load still gave figures of 0 | ngspice runs on after the load error | the demo quits with an error when an fdiv edge is missing, and a test checks it |
+| fdiv sat at vdd/2 for a whole period before the quarter-rate edge | a brace expression in a B-source is pasted in as text, so x/{a*b} reads x/a*b | the edge width put in parentheses |
+| Verilator stopped on a comment | a comment beginning with the tool's name is read as a pragma | comment rephrased |
+| vlnggen ignored `--top-module` | ngspice takes options after the script name as its own | `ngspice -b -- vlnggen ...` |
+| M = 0 until the first fdiv edge when rst was never asserted | Verilator starts every flop at zero | the wrappers force M = 26 until the first edge or reset |
+| Period errors of up to 0.037 oscillator periods in the demo | `$&` substitution prints six digits, so edge times lost 10 ps | time arithmetic kept in vectors |
+| fdiv period jitter of 3.6 ps rms (4.8 ps peak) at a 7.5 ps step | the adc_bridge fires at the first time point after the crossing | fdiv edge formed in continuous time from the rotated oscillator |
+
+The last figure was measured on the counter's own output (the hold node), which keeps the sampled timing. It is left in the model only to hold fdiv high.
+
+## Not run
+
+The behavioural blocks were run at 1.2 V only. They have no corner dependence beyond vdd, which sets their thresholds and levels. The modulator was not taken through synthesis here, since the flow belongs to the logic.
