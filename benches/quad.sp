@@ -14,25 +14,20 @@ xmb nb nb 0 0 sg13_lv_nmos w=4u l=0.5u
 * enable from a kit inverter
 xen en 0 vdd 0 sg13g2_inv_1
 
-* 3.36 GHz source with real edges through 100 ohm
-* The clock is stopped after 42 cycles for the static current window. A half step in
-* series starts both sides from the common mode, so the coupling capacitors in the
-* quadgen start balanced.
-.param low={vdd-0.7}
-.param high={vdd-0.1}
-vclkp clkp 0 pulse({low} {high} {per/2} {edge} {edge} {per/2-edge} {per} 42)
-vclkn clkn 0 pulse({high} {low} {per/2} {edge} {edge} {per/2-edge} {per} 42)
+* 3.36 GHz tank-like source with real edges through 100 ohm
+* the clock stops after 48 cycles for the static current window, and a half step in
+* series starts both sides from the common mode so that every coupling capacitor
+* starts balanced
+.param low={vdd/2-0.25}
+.param high={vdd/2+0.25}
+vclkp clkp 0 pulse({low} {high} {per/2} {edge} {edge} {per/2-edge} {per} 48)
+vclkn clkn 0 pulse({high} {low} {per/2} {edge} {edge} {per/2-edge} {per} 48)
 vstartp srcp clkp pulse({(high-low)/2} 0 0 {edge/2} {edge/2} 1 2)
 vstartn srcn clkn pulse({(low-high)/2} 0 0 {edge/2} {edge/2} 1 2)
-rsp srcp drvp 100
-rsn srcn drvn 100
+rsp srcp tp 100
+rsn srcn tn 100
 
-* cml driver in place of vcobuf
-xrd1 vdd outn 0 rppd w=1u l=2.6u b=0     ; about 800 ohm for 0.4 V at 500 uA
-xrd2 vdd outp 0 rppd w=1u l=2.6u b=0
-xmd1 outn drvp dtail 0 sg13_lv_nmos w=8u l=0.13u ng=4
-xmd2 outp drvn dtail 0 sg13_lv_nmos w=8u l=0.13u ng=4
-xmd3 dtail nb 0 0 sg13_lv_nmos w=40u l=0.5u ng=10     ; 10 units, 500 uA
+xbuf vdd 0 tp tn outp outn nb vcobuf
 cwd1 outp 0 10f                          ; wire estimate
 cwd2 outn 0 10f                          ; wire estimate
 
@@ -44,29 +39,45 @@ cl90 ck90 0 250f
 cl180 ck180 0 250f
 cl270 ck270 0 250f
 
-* A noiseless nominal run would stay on the balanced operating point of the latch loop,
-* so the first latch starts from a set state.
-.ic v(xdut.ip)={vdd} v(xdut.in)={vdd-0.4}
+* a noiseless nominal run stays on the balanced operating point of the latch loop,
+* so the first latch starts slightly unbalanced, near the running mean of its outputs
+* to keep the start-up step on the data coupling capacitors small
+.ic v(xdut.ip)={vdd-0.21} v(xdut.in)={vdd-0.27}
 
 .control
 set num_threads=1
 option method=trap
-tran 1p 13.8n 0 2p
+tran 1p 15.9n 0 2p
 
-let tstop = 13.8n
+let tstop = 15.9n
 let tend = time[length(time)-1]
 if tend < tstop*0.999
   echo error: waveform ends at $&tend
   quit 1
 end
 
-meas tran vmean avg v(vddq) from=1n to=13n
+let vmean = -1
+meas tran vmean avg v(vddq) from=1n to=15n
 let half = vmean/2
 let period_nominal = 2/3.36g
 
 * power, running and after the clock stops
-meas tran irun avg i(vsupq) from=7.5n to=12n
-meas tran istatic avg i(vsupq) from=13.2n to=13.8n
+let irun = 1
+let istatic = 1
+meas tran irun avg i(vsupq) from=9.5n to=13.8n
+meas tran istatic avg i(vsupq) from=15.0n to=15.9n
+if vmean < 0
+  echo error: no supply reading
+  quit 1
+end
+if irun > 0
+  echo error: no running current
+  quit 1
+end
+if istatic > 0
+  echo error: no static current
+  quit 1
+end
 
 * rising edges and duty over six output cycles
 let cycles = 6
@@ -78,7 +89,7 @@ let duty0 = 0
 let duty1 = 0
 let duty2 = 0
 let duty3 = 0
-let start = 7.5n
+let start = 9.5n
 let bad = 0
 let k = 0
 while k < cycles
@@ -147,7 +158,7 @@ while k < cycles
   let start = te - 10p
   let k = k + 1
 end
-if te > 12.3n
+if te > 14.2n
   echo error: measurement window runs past the clock
   quit 1
 end

@@ -30,8 +30,10 @@ START_ERROR = 0.5e-9                      # reference lag at the start of the se
 DIVIDER_DELAY = 0.35e-9                   # behavioural divider, oscillator edge to fdiv
 
 LOCK_CYCLES = 10
-ALIGN_EDGE = 3                            # fdiv edge where the aligned reference takes over
-PROBE_TIME = 36e-9
+ALIGN_EDGE = 3                            # fdiv edges after the pre-roll before the grid starts
+PREROLL_PULSES = 48                       # modulator clocks before the loop runs, past its start-up
+PREROLL_PERIOD = 200e-12
+PROBE_TIME = 45e-9
 PHASE_STEP = 1.0e-9                       # reference delayed from STEP_CYCLE on
 STEP_CYCLE = 2
 SAMPLE_LEAD = 1.0e-9                      # vctrl is read this long before each reference edge
@@ -199,6 +201,7 @@ def model_files(corner):
     osdi = [MODEL_BUILD / "vco.osdi"]
     for path in (MODEL_BUILD / "cosim.inc", MODEL_BUILD / "divider_top.so",
                  MODEL_BUILD / "mash111_top.so", MODEL_BUILD / "divider_quarter_top.so",
+                 MODEL_BUILD / "divider_quarter_ext_top.so",
                  BEHAVIOURAL, PUMP_MODEL, *osdi):
         if not path.is_file():
             raise MeasurementError(f"{path} is missing: run 'make model' first")
@@ -232,18 +235,20 @@ def oscillator_body(corner, band, vtune):
     ])
 
 
-FIT_TIME = 14e-9
-FIT_FROM = 10e-9
+SEARCH_TIME, SEARCH_FROM = 14e-9, 10e-9   # band decisions only
+FIT_TIME, FIT_FROM = 36e-9, 28e-9         # the varactor's self-bias settles with about 9 ns
 FIT_SPAN = 0.08
+FIT_ATTEMPTS = 3
 
 
-def oscillator_frequency(corner, band, vtune, tag):
+def oscillator_frequency(corner, band, vtune, tag, settled=True):
     saves = ["v(tp)", "v(tn)"]
-    wave = simulate(corner, f"fit_{tag}", oscillator_body(corner, band, vtune), FIT_TIME, 4e-12,
+    t_stop, t_from = (FIT_TIME, FIT_FROM) if settled else (SEARCH_TIME, SEARCH_FROM)
+    wave = simulate(corner, f"fit_{tag}", oscillator_body(corner, band, vtune), t_stop, 5e-12,
                     saves)
     t = wave["time"]
     differential = wave["v(tp)"] - wave["v(tn)"]
-    late = t > FIT_FROM
+    late = t > t_from
     swing = float(np.ptp(differential[late]))
     if swing < 0.2:
         raise MeasurementError(f"band {band} at {vtune:.3f} V does not oscillate "
@@ -264,27 +269,39 @@ def fit_oscillator(corner):
     search = {}
     for bit in (3, 2, 1, 0):
         trial = band | (1 << bit)
-        search[trial] = oscillator_frequency(corner, trial, V_SEARCH, f"search_band{trial}")
+        search[trial] = oscillator_frequency(corner, trial, V_SEARCH, f"search_band{trial}",
+                                             settled=False)
         if search[trial] < F_TARGET:
             band = trial
-    f_low = search.get(band) or oscillator_frequency(corner, band, V_SEARCH, f"band{band}_low")
     v_high = corner.vdd - V_MARGIN
-    f_high = oscillator_frequency(corner, band, v_high, f"band{band}_high")
+    f_low, f_high = in_parallel([
+        lambda: oscillator_frequency(corner, band, V_SEARCH, f"band{band}_low"),
+        lambda: oscillator_frequency(corner, band, v_high, f"band{band}_high")], workers=2)
     if not f_low <= F_TARGET <= f_high:
         raise MeasurementError(
             f"band {band} spans {f_low / 1e9:.4f} to {f_high / 1e9:.4f} GHz from {V_SEARCH} to "
             f"{v_high:.2f} V and cannot reach {F_TARGET / 1e9:.4f} GHz")
 
-    # the model needs the curve near lock only, so three points around a first estimate
+    # the model needs the curve near lock only, so three points around an estimate, moved
+    # along the local slope until they hold the target
     estimate = V_SEARCH + (F_TARGET - f_low) / (f_high - f_low) * (v_high - V_SEARCH)
-    centre = float(np.clip(estimate, V_SEARCH + FIT_SPAN, v_high - FIT_SPAN))
-    voltages = centre + FIT_SPAN * np.array([-1.0, 0.0, 1.0])
-    frequencies = np.array(in_parallel(
-        [lambda v=v, index=index: oscillator_frequency(corner, band, v, f"band{band}_{index}")
-         for index, v in enumerate(voltages)]))
-    if np.any(np.diff(frequencies) <= 0):
-        raise MeasurementError(f"band {band} does not tune upwards near {centre:.3f} V: "
-                               f"{frequencies / 1e9} GHz")
+    for attempt in range(FIT_ATTEMPTS):
+        centre = float(np.clip(estimate, V_SEARCH + FIT_SPAN, v_high - FIT_SPAN))
+        voltages = centre + FIT_SPAN * np.array([-1.0, 0.0, 1.0])
+        frequencies = np.array(in_parallel(
+            [lambda v=v, index=index: oscillator_frequency(
+                corner, band, v, f"band{band}_{attempt}_{index}")
+             for index, v in enumerate(voltages)]))
+        if np.any(np.diff(frequencies) <= 0):
+            raise MeasurementError(f"band {band} does not tune upwards near {centre:.3f} V: "
+                                   f"{frequencies / 1e9} GHz")
+        if frequencies[0] <= F_TARGET <= frequencies[-1]:
+            break
+        slope = (frequencies[-1] - frequencies[0]) / (voltages[-1] - voltages[0])
+        estimate = centre + (F_TARGET - frequencies[1]) / slope
+    else:
+        raise MeasurementError(f"band {band}: no three points {FIT_SPAN} V apart hold "
+                               f"{F_TARGET / 1e9:.4f} GHz after {FIT_ATTEMPTS} tries")
     quadratic = np.polyfit(voltages - V_CENTRE, frequencies, 2)
     coefficients = np.concatenate([[0.0], quadratic])
 
@@ -369,6 +386,24 @@ def model_body(corner, fit, vctrl, reference):
     ])
 
 
+def model_cycles_body(corner, fit, vctrl, reference):
+    c3, c2, c1, c0 = fit.coefficients
+    return "\n".join([
+        f".include {BEHAVIOURAL}",
+        f".include {PUMP_MODEL}",
+        modulator(corner.vdd, separate=False),
+        reference,
+        f"xpump vdd 0 ref fdiv vctrl pump_model icp={fit.icp:.6e} ioff={fit.ioff:.6e} "
+        f"toff={OFFSET_GATE:.3e} treset=150p",
+        "xlf vctrl 0 loopfilter",
+        f"xbeh vdd 0 vctrl rst mashclk fdiv n2 n1 n0 a1 a0 x y vco_divider_quarter_ext "
+        f"f0={c0:.9e} v0={V_CENTRE} k1={c1:.9e} k2={c2:.9e} k3={c3:.9e} "
+        f"tmax={fit.max_step():.6e} integer_part={INTEGER_PART} fraction={FRACTION_WORD} "
+        f"tdiv={DIVIDER_DELAY:.4e}",
+        f".ic v(vctrl)={vctrl:.5f} v(xlf.mid)={vctrl:.5f} v(x)=1 v(y)=0",
+    ])
+
+
 def model_reference(edges, vdd):
     return pwl_clock(edges, vdd).replace("vrefsrc refsrc", "vrefsrc ref")
 
@@ -440,14 +475,47 @@ class Aligned:
     moduli: list
 
 
+def modulator(vdd, separate=True):
+    """The modulator's clock: PREROLL_PULSES pulses first, so that the loop enters the ten
+    cycles past the modulator's start-up (it holds M = 26 for several cycles), then fdiv, let
+    through from the first falling edge of fdiv after the pre-roll so no clock is split."""
+    points = ["0 0"]
+    for index in range(PREROLL_PULSES):
+        start = 100e-12 + index * PREROLL_PERIOD
+        points += [f"{start:.4e} 0", f"{start + 20e-12:.4e} {vdd:.3f}",
+                   f"{start + PREROLL_PERIOD / 2:.4e} {vdd:.3f}",
+                   f"{start + PREROLL_PERIOD / 2 + 20e-12:.4e} 0"]
+    done = 100e-12 + PREROLL_PULSES * PREROLL_PERIOD
+    lines = [
+        "vrst rst 0 pwl(0 {vdd} 20p {vdd} 40p 0)",
+        "vpreroll preroll 0 pwl(" + " ".join(points) + ")",
+        f"vprerolled prerolled 0 pwl(0 0 {done:.4e} 0 {done + 20e-12:.4e} {vdd:.3f})",
+        "aclockin [fdiv preroll prerolled] [dfdiv dpreroll dprerolled] clock_in",
+        ".model clock_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)",
+        "afdivfall dfdiv dfdivb clock_not",
+        ".model clock_not d_inverter(rise_delay=1p fall_delay=1p)",
+        "aenable dprerolled dfdivb null null denable denableb enable_flop",
+        ".model enable_flop d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p "
+        "fall_delay=1p)",
+        "apass [dfdiv denable] dpass clock_and",
+        ".model clock_and d_and(rise_delay=1p fall_delay=1p)",
+        "amerge [dpreroll dpass] dmashclk clock_or",
+        ".model clock_or d_or(rise_delay=1p fall_delay=1p)",
+        "aclockout [dmashclk denable] [mashclk mash_enable] clock_out",
+        ".model clock_out dac_bridge(out_low=0 out_high={vdd} t_rise=20p t_fall=20p)",
+    ]
+    if separate:
+        lines.append(f"xmash vdd 0 mashclk rst n2 n1 n0 a1 a0 mash111_cosim "
+                     f"integer_part={INTEGER_PART} fraction={FRACTION_WORD}")
+    return "\n".join(lines)
+
+
 def transistor_body(corner, fit, vctrl, reference):
     return "\n".join([
         f".include {BEHAVIOURAL}",
         top_text(),
         control_sources(corner.vdd, fit.band, fit.icp_code),
-        "vrst rst 0 pwl(0 {vdd} 20p {vdd} 40p 0)",
-        f"xmash vdd 0 fdiv rst n2 n1 n0 a1 a0 mash111_cosim integer_part={INTEGER_PART} "
-        f"fraction={FRACTION_WORD}",
+        modulator(corner.vdd),
         reference,
         f"xtop {TOP_PORTS} bendiv",
         SPINES,
@@ -461,50 +529,79 @@ LOAD_ON_FDIV = "rdummy fdiv dummyin 50\nxdummy dummyout dummyin vbench 0 sg13g2_
 
 
 def run_setup(kind, corner, fit, vctrl):
+    moduli = ["v(n2)", "v(n1)", "v(n0)", "v(a1)", "v(a0)"]
     if kind == "model":
-        make_body = lambda reference: model_body(corner, fit, vctrl, reference)
-        return ("v(ref)", make_body, ["v(x)", "v(y)"],
-                ["v(mn2)", "v(mn1)", "v(mn0)", "v(ma1)", "v(ma0)"], fit.max_step())
+        make_body = lambda reference: model_cycles_body(corner, fit, vctrl, reference)
+        return "v(ref)", make_body, ["v(x)", "v(y)"], moduli, fit.max_step()
     make_body = lambda reference: transistor_body(corner, fit, vctrl, reference)
-    return ("v(xtop.ref_b)", make_body, ["v(xtop.tp)", "v(xtop.tn)"],
-            ["v(n2)", "v(n1)", "v(n0)", "v(a1)", "v(a0)"], TRANSISTOR_STEP)
+    return "v(xtop.ref_b)", make_body, ["v(xtop.tp)", "v(xtop.tn)"], moduli, TRANSISTOR_STEP
 
 
-TRANSISTOR_STEP = 5e-12
+TRANSISTOR_STEP = 6e-12
 
 
-def transistor_probe(corner, fit, osdi):
+def alignment_edges(corner, wave):
+    """fdiv edges up to the ALIGN_EDGE-th one that clocks the modulator after its pre-roll, so
+    that both loops enter the ten cycles with the modulator in the same state."""
+    half = corner.vdd / 2
+    t = wave["time"]
+    fdiv = measure.crossings(t, wave["v(fdiv)"], half, "rise", required=ALIGN_EDGE)
+    enabled = measure.crossings(t, wave["v(mash_enable)"], half, "rise", required=1)[0]
+    clocks = measure.crossings(t, wave["v(mashclk)"], half, "rise", required=PREROLL_PULSES)
+    passed = np.flatnonzero(fdiv > enabled)
+    if passed.size < ALIGN_EDGE:
+        raise MeasurementError(f"only {passed.size} fdiv edges after the pre-roll")
+    edge = passed[ALIGN_EDGE - 1]
+    seen = int(np.count_nonzero(clocks < fdiv[edge] + 20e-12))
+    if seen != PREROLL_PULSES + ALIGN_EDGE:
+        raise MeasurementError(f"the modulator had {seen} clocks at the alignment edge, "
+                               f"not {PREROLL_PULSES + ALIGN_EDGE}")
+    return fdiv[:edge + 1]
+
+
+def probe(kind, corner, fit, vctrl, osdi):
     """First fdiv edges with the reference following fdiv, so the detector sees almost no error,
     and the delay of the reference driver."""
-    body = transistor_body(corner, fit, fit.v_lock, reference_driver("fdiv"))
-    wave = simulate(corner, "transistor_probe", body, PROBE_TIME, TRANSISTOR_STEP,
-                    ["v(fdiv)", "v(xtop.ref_b)"], osdi=osdi)
-    half = corner.vdd / 2
-    fdiv = measure.crossings(wave["time"], wave["v(fdiv)"], half, "rise", required=ALIGN_EDGE)
-    ref_b = measure.crossings(wave["time"], wave["v(xtop.ref_b)"], half, "rise",
-                              required=ALIGN_EDGE)
-    chain = float(np.median(-nearest_offsets(fdiv, ref_b)))
-    return fdiv[:ALIGN_EDGE], chain
+    reference_node, make_body, _, _, max_step = run_setup(kind, corner, fit, vctrl)
+    if kind == "model":
+        reference = "rfollow fdiv ref 1"
+    else:
+        reference = reference_driver("fdiv")
+    wave = simulate(corner, f"{kind}_probe", make_body(reference), PROBE_TIME, max_step,
+                    ["v(fdiv)", "v(mashclk)", "v(mash_enable)", reference_node], osdi=osdi)
+    edges = alignment_edges(corner, wave)
+    reference_edges = measure.crossings(wave["time"], wave[reference_node], corner.vdd / 2,
+                                        "rise", required=ALIGN_EDGE)
+    chain = float(np.median(-nearest_offsets(edges, reference_edges)))
+    return edges, (chain if kind == "transistor" else 0.0)
 
 
 def aligned_run(kind, corner, fit, state, first, chain, osdi):
     reference_node, make_body, oscillator, moduli, max_step = run_setup(kind, corner, fit,
                                                                         state.vctrl)
-    # reference at the settled phase from the first fdiv edge on, then on its own grid
+    # reference at the settled phase from the first fdiv edges on, then on its own grid
     grid = first[-1] + state.phase + T_REF * np.arange(LOCK_CYCLES + 1)
     grid[STEP_CYCLE:] += PHASE_STEP
-    edges = np.concatenate([first[:-1] + state.phase, grid]) - chain
+    # an fdiv edge too early for its reference gets one just behind it, to clear the detector
+    early = first[:-1] + state.phase
+    early = np.where(early > 0.2e-9, early, first[:-1] + 50e-12)
+    edges = np.concatenate([early, grid]) - chain
     if kind == "model":
         reference = model_reference(edges, corner.vdd)
     else:
         reference = "\n".join([pwl_clock(edges, corner.vdd), reference_driver("refsrc"),
                                LOAD_ON_FDIV])
     t_stop = grid[-1] + T_REF / 2 + 0.5e-9
-    saves = ["v(vctrl)", reference_node, "v(fdiv)", *oscillator, *moduli]
+    saves = ["v(vctrl)", reference_node, "v(fdiv)", "v(mashclk)", "v(mash_enable)",
+             *oscillator, *moduli]
     if kind == "transistor":
         saves.append("i(vdd)")
     wave = simulate(corner, f"{kind}_cycles", make_body(reference), t_stop, max_step, saves,
                     osdi=osdi)
+    aligned = alignment_edges(corner, wave)
+    if abs(aligned[-1] - first[-1]) > 0.1 * T_REF:
+        raise MeasurementError(f"{kind}: the alignment edge moved from {first[-1]:.4e} s in the "
+                               f"probe to {aligned[-1]:.4e} s")
     return judge_cycles(corner, kind, wave, reference_node, oscillator, moduli)
 
 
@@ -593,7 +690,7 @@ def main():
     # the transistor probe needs only the codes and the preset voltage
     (fit.icp, fit.ioff, fit.pump_residual), (transistor_first, chain) = in_parallel([
         lambda: fit_pump(corner, fit),
-        lambda: transistor_probe(corner, fit, osdi)], workers=2)
+        lambda: probe("transistor", corner, fit, fit.v_lock, osdi)], workers=2)
     print(f"icp_ua = {fit.icp * 1e6:.2f}")
     print(f"ioff_ua = {fit.ioff * 1e6:.2f}")
     print(f"pump_misfit_fc = {fit.pump_residual * 1e15:.2f}")
@@ -605,7 +702,7 @@ def main():
     print(f"settle_phase_drift_ps = {state.phase_drift * 1e12:.2f}")
     print(f"settle_slips = {state.slips}")
 
-    model_first = first_model_edges(corner, fit, state.vctrl, osdi)[:ALIGN_EDGE]
+    model_first, _ = probe("model", corner, fit, state.vctrl, osdi)
     model, transistor = in_parallel([
         lambda: aligned_run("model", corner, fit, state, model_first, 0.0, osdi),
         lambda: aligned_run("transistor", corner, fit, state, transistor_first, chain, osdi)],

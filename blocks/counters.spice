@@ -75,9 +75,9 @@ xan vdd vss a1 a0 anzb counters_nor
 xanb vdd vss anzb anz counters_inv
 xm5 vdd vss s1 anz tc tcb g counters_mux
 xf5 vdd vss g clk mcx counters_tspc wout=2
-xbm1 mc mcx vss vss sg13_lv_nmos w=3u l=0.13u        ; 25 fF of ff3 switches and the mcb driver
+xbm1 mc mcx vss vss sg13_lv_nmos w=3u l=0.13u        ; about 25 fF of ff3 switches and the mcb inverter
 xbm2 mc mcx vdd vdd sg13_lv_pmos w=6u l=0.13u
-xbb1 mcb mc vss vss sg13_lv_nmos w=3u l=0.13u        ; 25 fF of load switch, park and or devices
+xbb1 mcb mc vss vss sg13_lv_nmos w=3u l=0.13u        ; about 25 fF of load switch, park and or devices
 xbb2 mcb mc vdd vdd sg13_lv_pmos w=6u l=0.13u
 
 * output, high for the reload and while the program counts down to 4

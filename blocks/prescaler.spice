@@ -1,6 +1,6 @@
 .subckt prescaler_latch vdd vss topp topn dp dn ckp ckn qp qn tail
 * loads
-xrl1 topp qp vss rppd w=0.5u l=3.2u b=0            ; 1.6 kohm for 0.4 V at 250 uA
+xrl1 topp qp vss rppd w=0.5u l=3.2u b=0            ; 1.76 kohm, 0.4 V at 225 uA
 xrl2 topn qn vss rppd w=0.5u l=3.2u b=0
 
 * track and hold pairs
@@ -34,7 +34,7 @@ xm1i s1h inp t1m vss sg13_lv_nmos w=4u l=0.13u ng=2
 c1p m1p vss 2f                                      ; wire estimate
 c1n m1n vss 2f                                      ; wire estimate
 
-* ff1 slave, which is the output
+* ff1 slave, the output
 xs1 vdd vss vdd vdd m1p m1n inp inn outp outn t1s prescaler_latch
 
 * ff2
@@ -46,7 +46,7 @@ xm3 vdd vss vdd vdd q2p q2n inn inp m3p m3n t3m prescaler_latch
 xs3 vdd vss l3 l3 m3p m3n inp inn q3p q3n t3s prescaler_latch
 
 * tails
-xt1m t1m nb w1m vss sg13_lv_nmos w=24u l=0.5u ng=6   ; 250 uA with the tail at 0.3 V
+xt1m t1m nb w1m vss sg13_lv_nmos w=24u l=0.5u ng=6   ; 6 units, 225 uA with the drain at 0.36 V
 xt1s t1s nb w1s vss sg13_lv_nmos w=24u l=0.5u ng=6
 xt2m t2m nb w2m vss sg13_lv_nmos w=24u l=0.5u ng=6
 xt2s t2s nb w2s vss sg13_lv_nmos w=24u l=0.5u ng=6
@@ -67,6 +67,6 @@ xw3s w3s mc vss vss sg13_lv_nmos w=6u l=0.13u ng=3
 * While ff3 is off both its slave loads are cut from vdd and q3p is pulled to vss, which takes q3n down
 * with it through the slave pairs. The q3p device in ff1 then stays off with no standing current, and
 * the mcb device beside q3n carries ff1's right branch until q3n recovers.
-xp3 l3 mcb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4   ; load header, about 50 mV at 500 uA
+xp3 l3 mcb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4   ; load header, wide so its drop is small against the swing
 xn3 q3p mcb vss vss sg13_lv_nmos w=1u l=0.13u
 .ends

@@ -19,59 +19,55 @@ xm6 hold ckn tail vss sg13_lv_nmos w=16u l=0.13u ng=8
 xm7 tail nbl vss vss sg13_lv_nmos w=64u l=0.5u ng=16       ; 16 units, 800 uA
 .ends
 
-.subckt quadgen_converter vdd vss inp inn conv nbl
-xm1 mirror inn common vss sg13_lv_nmos w=12u l=0.13u ng=4  ; wide pair for offset
-xm2 conv inp common vss sg13_lv_nmos w=12u l=0.13u ng=4
-xm3 mirror mirror vdd vdd sg13_lv_pmos w=12u l=0.2u ng=4   ; long for matching
-xm4 conv mirror vdd vdd sg13_lv_pmos w=12u l=0.2u ng=4
-xm5 common nbl vss vss sg13_lv_nmos w=32u l=0.5u ng=8      ; 8 units, 400 uA
-.ends
+.subckt quadgen_pair vdd vss inp inn en enb outp outn
+* ac coupling
+xccp inn gatep cap_cmim w=11.5u l=11.5u                   ; about 200 fF against 25 fF of gate
+xccn inp gaten cap_cmim w=11.5u l=11.5u
 
-.subckt quadgen_pair vdd vss inp inn en enb outp outn nbl
-* converters
-xconvp vdd vss inp inn convp nbl quadgen_converter
-xconvn vdd vss inn inp convn nbl quadgen_converter
-
-* first stage, footed so that en low can park it
-xm1 stage1p convp foot1p vss sg13_lv_nmos w=2.5u l=0.13u
-xm2 stage1p convp vdd vdd sg13_lv_pmos w=5u l=0.13u ng=2
-xm3 stage1n convn foot1n vss sg13_lv_nmos w=2.5u l=0.13u
-xm4 stage1n convn vdd vdd sg13_lv_pmos w=5u l=0.13u ng=2
-xm17 foot1p en vss vss sg13_lv_nmos w=5u l=0.13u ng=2      ; twice the inverter so the fall stays fast
-xm18 foot1n en vss vss sg13_lv_nmos w=5u l=0.13u ng=2
+* self-biased first stage
+* each first stage is held near its own switching point by its feedback resistor, which
+* removes about half of its threshold offset from the edge time. The chain fed from inn
+* gives the output in phase with inp.
+xm1 stage1p gatep vss vss sg13_lv_nmos w=6u l=0.13u ng=2
+xm2 stage1p gatep vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4
+xm3 stage1n gaten vss vss sg13_lv_nmos w=6u l=0.13u ng=2
+xm4 stage1n gaten vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4
+xrfp stage1p feedp vss rppd w=0.5u l=24u b=0             ; about 13 kohm, settles the coupling in about 1 ns
+xrfn stage1n feedn vss rppd w=0.5u l=24u b=0
+xm5 feedp en gatep vss sg13_lv_nmos w=0.5u l=0.13u
+xm6 feedp enb gatep vdd sg13_lv_pmos w=0.5u l=0.13u
+xm7 feedn en gaten vss sg13_lv_nmos w=0.5u l=0.13u
+xm8 feedn enb gaten vdd sg13_lv_pmos w=0.5u l=0.13u
 
 * disabled state
-* The two chains are parked at opposite levels (ck0 low, ck180 high) because parking both
-* at the same level makes the coupling inverters fight the second stage.
-xm19 convp en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xm20 stage1p enb vss vss sg13_lv_nmos w=0.5u l=0.13u
-xm21 stage1n en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+* the feedback is opened and the two chains are parked at opposite levels (outp low,
+* outn high), so the coupling inverters do not fight the second stage
+xm9 gatep en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xm10 gaten enb vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * dummies, so both chains carry the same parking loads
-xm22 convn vdd vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xm23 stage1n vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xm24 stage1p vdd vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xm11 gatep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
+xm12 gaten vdd vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 
 * second stage
-xm5 stage2p stage1p vss vss sg13_lv_nmos w=10u l=0.13u ng=4
-xm6 stage2p stage1p vdd vdd sg13_lv_pmos w=20u l=0.13u ng=8
-xm7 stage2n stage1n vss vss sg13_lv_nmos w=10u l=0.13u ng=4
-xm8 stage2n stage1n vdd vdd sg13_lv_pmos w=20u l=0.13u ng=8
+xm13 stage2p stage1p vss vss sg13_lv_nmos w=12u l=0.13u ng=4
+xm14 stage2p stage1p vdd vdd sg13_lv_pmos w=24u l=0.13u ng=8
+xm15 stage2n stage1n vss vss sg13_lv_nmos w=12u l=0.13u ng=4
+xm16 stage2n stage1n vdd vdd sg13_lv_pmos w=24u l=0.13u ng=8
 
 * complementary coupling
-* Weak inverters tie each second-stage node to its complement. This pulls the falling edge of
-* an output toward the rising edge of its complement and removes most of the converter's
-* rise and fall asymmetry from the duty cycle.
-xm9 stage2n stage2p vss vss sg13_lv_nmos w=4u l=0.13u ng=2
-xm10 stage2n stage2p vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
-xm11 stage2p stage2n vss vss sg13_lv_nmos w=4u l=0.13u ng=2
-xm12 stage2p stage2n vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
+* the falling edge of each second-stage node is pulled toward the rising edge of its
+* complement, so the duty cycle follows the spacing of rising edges
+xm17 stage2n stage2p vss vss sg13_lv_nmos w=8u l=0.13u ng=4
+xm18 stage2n stage2p vdd vdd sg13_lv_pmos w=16u l=0.13u ng=8
+xm19 stage2p stage2n vss vss sg13_lv_nmos w=8u l=0.13u ng=4
+xm20 stage2p stage2n vdd vdd sg13_lv_pmos w=16u l=0.13u ng=8
 
 * drivers into 250 fF
-xm13 outp stage2p vss vss sg13_lv_nmos w=24u l=0.13u ng=10
-xm14 outp stage2p vdd vdd sg13_lv_pmos w=72u l=0.13u ng=24     ; p to n of 3 centres the duty over corners
-xm15 outn stage2n vss vss sg13_lv_nmos w=24u l=0.13u ng=10
-xm16 outn stage2n vdd vdd sg13_lv_pmos w=72u l=0.13u ng=24
+xm21 outp stage2p vss vss sg13_lv_nmos w=30u l=0.13u ng=10
+xm22 outp stage2p vdd vdd sg13_lv_pmos w=54u l=0.13u ng=18      ; p to n of 1.8 centres the duty at slow
+xm23 outn stage2n vss vss sg13_lv_nmos w=30u l=0.13u ng=10
+xm24 outn stage2n vdd vdd sg13_lv_pmos w=54u l=0.13u ng=18
 
 * wire estimates
 cw1 stage1p vss 2f
@@ -89,8 +85,8 @@ xm4 nbl enb vss vss sg13_lv_nmos w=1u l=0.13u
 xcf nbl vss cap_cmim w=10u l=10u                         ; holds the tail gates against drain kickback
 
 * clock level shift
-* The clock is AC coupled and rebiased below the data level because at the input
-* common mode the off side of the clock pair would still conduct.
+* the clock is AC coupled and rebiased below the data level because at the input
+* common mode the off side of the clock pair would still conduct
 xcc1 inp ckp cap_cmim w=17u l=17u                        ; about 430 fF against 60 fF of clock gates
 xcc2 inn ckn cap_cmim w=17u l=17u
 xrc1 ckp clockbias vss rppd w=0.5u l=4.75u b=0           ; about 2.6 kohm, 1.1 ns with the coupling capacitor
@@ -111,6 +107,6 @@ cwq1 qp vss 5f
 cwq2 qn vss 5f
 
 * converters and drivers
-xpairi vdd vss ip in en enb ck0 ck180 nbl quadgen_pair
-xpairq vdd vss qp qn en enb ck90 ck270 nbl quadgen_pair
+xpairi vdd vss ip in en enb ck0 ck180 quadgen_pair
+xpairq vdd vss qp qn en enb ck90 ck270 quadgen_pair
 .ends

@@ -16,13 +16,13 @@ xcv1 tp vg1 cap_cmim w=31.6u l=31.6u              ; 1.5 pf coupling, twice the v
 xcv2 tn vg2 cap_cmim w=31.6u l=31.6u
 xmv1 vtune vg1 vtune vss sg13_lv_nmos w=96u l=0.5u ng=48 rfmode=1
 xmv2 vtune vg2 vtune vss sg13_lv_nmos w=96u l=0.5u ng=48 rfmode=1
-xrg1 vg1 vgate vss rppd w=0.5u l=38u b=0           ; 20 kohm gate feed
-xrg2 vg2 vgate vss rppd w=0.5u l=38u b=0
+xrg1 vg1 vgate vss rppd w=0.5u l=3.8u b=0          ; 2 kohm, so the gate's self-bias settles in about 5 ns
+xrg2 vg2 vgate vss rppd w=0.5u l=3.8u b=0
 
 * varactor gate bias at 0.78 vdd
 * The gate sits about one threshold above mid-window so the varactor's steep region is centred in vtune.
-xrd1 vdd vgate vss rppd w=0.5u l=22u b=0
-xrd2 vgate vss vss rppd w=0.5u l=78u b=0
+xrd1 vdd vgate vss rppd w=0.5u l=2.2u b=0          ; 1.1 kohm and 3.9 kohm, low so the tap holds against the gates' rectified current
+xrd2 vgate vss vss rppd w=0.5u l=7.8u b=0
 xcd vgate vss cap_cmim w=20u l=20u
 
 * band inverters
@@ -37,29 +37,30 @@ xmin0 bandb0 band0 vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * capacitor bank, a set bit removes its capacitors
 * Off switches have their inner nodes pulled to vdd through the bit line, which reverse-biases the junctions.
+* The 5 kohm pulls keep the nodes' self-bias settling within a few nanoseconds.
 xcb3p tp sb3p cap_cmim w=24.0u l=24.0u             ; 8 units of 108 ff
 xcb3n tn sb3n cap_cmim w=24.0u l=24.0u
 xms3 sb3p bandb3 sb3n vss sg13_lv_nmos w=288u l=0.13u ng=144   ; 36 um a unit, narrower switches let band 0 die at the slow corner
-xrb3p sb3p band3 vss rppd w=0.5u l=38u b=0
-xrb3n sb3n band3 vss rppd w=0.5u l=38u b=0
+xrb3p sb3p band3 vss rppd w=0.5u l=9.5u b=0
+xrb3n sb3n band3 vss rppd w=0.5u l=9.5u b=0
 
 xcb2p tp sb2p cap_cmim w=17.0u l=17.0u             ; 4 units
 xcb2n tn sb2n cap_cmim w=17.0u l=17.0u
 xms2 sb2p bandb2 sb2n vss sg13_lv_nmos w=144u l=0.13u ng=72
-xrb2p sb2p band2 vss rppd w=0.5u l=38u b=0
-xrb2n sb2n band2 vss rppd w=0.5u l=38u b=0
+xrb2p sb2p band2 vss rppd w=0.5u l=9.5u b=0
+xrb2n sb2n band2 vss rppd w=0.5u l=9.5u b=0
 
 xcb1p tp sb1p cap_cmim w=12.0u l=12.0u             ; 2 units
 xcb1n tn sb1n cap_cmim w=12.0u l=12.0u
 xms1 sb1p bandb1 sb1n vss sg13_lv_nmos w=72u l=0.13u ng=36
-xrb1p sb1p band1 vss rppd w=0.5u l=38u b=0
-xrb1n sb1n band1 vss rppd w=0.5u l=38u b=0
+xrb1p sb1p band1 vss rppd w=0.5u l=9.5u b=0
+xrb1n sb1n band1 vss rppd w=0.5u l=9.5u b=0
 
 xcb0p tp sb0p cap_cmim w=8.5u l=8.5u             ; 1 unit
 xcb0n tn sb0n cap_cmim w=8.5u l=8.5u
 xms0 sb0p bandb0 sb0n vss sg13_lv_nmos w=36u l=0.13u ng=18
-xrb0p sb0p band0 vss rppd w=0.5u l=38u b=0
-xrb0n sb0n band0 vss rppd w=0.5u l=38u b=0
+xrb0p sb0p band0 vss rppd w=0.5u l=9.5u b=0
+xrb0n sb0n band0 vss rppd w=0.5u l=9.5u b=0
 
 * wire estimates on the tank
 cwp tp vss 20f

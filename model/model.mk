@@ -7,7 +7,7 @@ MODULATOR_RTL := rtl/mash111.sv rtl/synchroniser.sv
 .PHONY: model clean-model
 
 model: $(MODEL_BUILD)/mash111_top.so $(MODEL_BUILD)/divider_top.so $(MODEL_BUILD)/divider_quarter_top.so \
-  $(MODEL_BUILD)/vco.osdi $(MODEL_BUILD)/cosim.inc
+  $(MODEL_BUILD)/divider_quarter_ext_top.so $(MODEL_BUILD)/vco.osdi $(MODEL_BUILD)/cosim.inc
 
 # vlnggen names the library after its first .v argument and builds in the current folder
 $(MODEL_BUILD)/mash111_top.so: model/mash111_top.v $(MODULATOR_RTL)
@@ -29,6 +29,13 @@ $(MODEL_BUILD)/divider_quarter_top.so: model/divider_quarter_top.v $(MODULATOR_R
 	  > divider_quarter_top.log 2>&1
 	test -f $@
 
+$(MODEL_BUILD)/divider_quarter_ext_top.so: model/divider_quarter_ext_top.v $(MODULATOR_RTL)
+	mkdir -p $(MODEL_BUILD)
+	cd $(MODEL_BUILD) && rm -rf divider_quarter_ext_top_obj_dir && ngspice -b -- $(VLNGGEN) \
+	  $(abspath model/divider_quarter_ext_top.v) $(abspath $(MODULATOR_RTL)) --top-module divider_quarter_ext_top \
+	  > divider_quarter_ext_top.log 2>&1
+	test -f $@
+
 $(MODEL_BUILD)/vco.osdi: model/vco.va
 	mkdir -p $(MODEL_BUILD)
 	$(OPENVAF) $< -o $@
@@ -39,11 +46,14 @@ $(MODEL_BUILD)/cosim.inc: model/model.mk
 	printf '%s\n' \
 	  '.model mash111_lib d_cosim(simulation="$(MODEL_DIR)/mash111_top.so" delay=1p)' \
 	  '.model divider_lib d_cosim(simulation="$(MODEL_DIR)/divider_top.so" delay=1p)' \
-	  '.model divider_quarter_lib d_cosim(simulation="$(MODEL_DIR)/divider_quarter_top.so" delay=1p)' > $@
+	  '.model divider_quarter_lib d_cosim(simulation="$(MODEL_DIR)/divider_quarter_top.so" delay=1p)' \
+	  '.model divider_quarter_ext_lib d_cosim(simulation="$(MODEL_DIR)/divider_quarter_ext_top.so" delay=1p)' > $@
 
 clean-model:
 	rm -rf $(MODEL_BUILD)/mash111_top.so $(MODEL_BUILD)/mash111_top_obj_dir $(MODEL_BUILD)/mash111_top.log \
 	  $(MODEL_BUILD)/divider_top.so $(MODEL_BUILD)/divider_top_obj_dir $(MODEL_BUILD)/divider_top.log \
 	  $(MODEL_BUILD)/divider_quarter_top.so $(MODEL_BUILD)/divider_quarter_top_obj_dir \
 	  $(MODEL_BUILD)/divider_quarter_top.log \
+	  $(MODEL_BUILD)/divider_quarter_ext_top.so $(MODEL_BUILD)/divider_quarter_ext_top_obj_dir \
+	  $(MODEL_BUILD)/divider_quarter_ext_top.log \
 	  $(MODEL_BUILD)/vco.osdi $(MODEL_BUILD)/cosim.inc

@@ -22,11 +22,20 @@ While FF3 is off, its slave outputs must not read as a 1 in FF1. A pMOS header d
 
 ### Stack at 1.14 V
 
-The stack from vdd is the load (0.4 V swing), the track or hold pair, the clock pair, the tail and the switch. The on track device needs about 0.65 V of gate drive at 125 C on the slow models, so its source sits near 0.45 V. The clock device runs with 0.1 to 0.15 V across it, which leaves about 0.3 V on the tail and 25 mV on the switch. The lv nMOS carries only about 25 uA/um at 0.65 V gate drive on the slow models, so the pairs are 8 um wide to keep gm/Id near 10 and the hold loop gain near 2. With 4 um pairs the ring did not toggle even at 1 GHz.
+The stack from vdd is the load (0.4 V swing), the track or hold pair, the clock pair, the tail and the switch. The on track device needs about 0.65 V of gate drive at 125 C on the slow models, so its source sits near 0.45 V. The clock device runs with about 0.14 V across it, which leaves about 0.28 V on the tail. The lv nMOS carries only about 25 uA/um at 0.65 V gate drive on the slow models, so the pairs are 8 um wide to keep gm/Id near 10 and the hold loop gain near 2. With 4 um pairs the ring did not toggle even at 1 GHz.
 
 ### Currents
 
-A 6-unit tail gives about 220 uA at typ_1p20V_25C because its drain sits at 0.3 V. Six latches draw about 1.3 mA in divide-by-5 and four draw about 0.9 mA in divide-by-4, so the ideal ratio is 67 %.
+The table gives the operating point of one latch in its track state, from a DC run of the latch with the bench's bias stand-in. A 6-unit tail gives less than 6 x 50 uA because its drain sits well below the 0.47 V of the reference diode. Six latches run in divide-by-5 and four in divide-by-4, so the ideal ratio is 67 %.
+
+| Quantity | typ_1p20V_25C | slow_1p14V_125C |
+|---|---|---|
+| load resistance | 1.76 kohm | 1.95 kohm |
+| latch current | 225 uA | 182 uA |
+| single-ended swing | 0.40 V | 0.35 V |
+| track pair source | 0.49 V | 0.45 V |
+| tail drain | 0.36 V | 0.31 V |
+| switch drop | 25 mV | 28 mV |
 
 ## CML-to-CMOS converter
 
@@ -50,7 +59,7 @@ mcb is made from mc by an inverter. When mc and mcb came from two flip-flops, th
 
 ## Timing of mc
 
-The counter clock rises with Q1, the first state of the prescaler cycle. In a divide-by-5 cycle FF3 must capture Q2 on the third input edge after that and hold it until FF1 samples on the fourth, which leaves about 2.5 input periods (0.63 ns at 4.0 GHz) for the converter, the mc flip-flop and FF3's wake-up. mc falling has about four input periods. The mc flip-flop has a doubled output stage, and the mc and mcb inverters are 3 um and 6 um. With a 16 um series device on q3n and the first-cut drivers, the wake-up took 500 ps at the slow corner.
+The counter clock rises with Q1, the first state of the prescaler cycle. In a divide-by-5 cycle FF3 must capture Q2 on the third input edge after that and hold it until FF1 samples on the fourth, which leaves about 2.5 input periods (0.63 ns at 4.0 GHz) for the converter, the mc flip-flop and FF3's wake-up. mc falling has about four input periods. The mc flip-flop has a doubled output stage, and the mc and mcb inverters have 3 um nMOS and 6 um pMOS devices. At slow_1p14V_125C the bench measured 158 ps from the counter clock to mc and 288 ps from mc to a valid FF3 output, and the divider counted every period at 4.0 GHz. The converter delay is not printed by the bench. With a 16 um series device on q3n and the first-cut drivers, the wake-up took 500 ps at the slow corner.
 
 ## Bench
 
@@ -74,7 +83,20 @@ Schematic, benches/divider.sp through `signoff sim`, one run at each corner.
 | fdiv_high_ns | 3.45 | 3.40 | 3.47 |
 | CPU time | 234 s | 228 s | 264 s |
 
-CROSS_SECTION
+The same deck was also run once outside signoff, with the kit's corner libraries and the same blocks, at the crossings that the specification's ranges allow. Every run counted all periods correctly.
+
+| Run | miscounts | current_ratio_pct | i_prescaler_div5_ma | t_clk_to_mc_ps | t_mc_to_ff3_ps | CPU time |
+|---|---|---|---|---|---|---|
+| ss, res and cap wcs, -40 C, 1.14 V | 0 | 69.0 | 0.968 | 156 | 250 | 266 s |
+| ff, res and cap bcs, 125 C, 1.14 V | 0 | 68.9 | 1.443 | 103 | 237 | 210 s |
+| ss, res and cap bcs, 125 C, 1.14 V | 0 | 69.4 | 1.208 | 158 | 271 | 211 s |
+| ff, res and cap wcs, -40 C, 1.26 V | 0 | 68.2 | 1.410 | 86 | 224 | 265 s |
+
+Band search counts fdiv at the lowest band, so the deck was run once more at ff, res and cap bcs, -40 C, 1.26 V with the input at 2.80, 2.90 and 3.20 GHz (windows as above). It counted 6, 5 and 8 periods with no miscount. The deck's own period threshold is set for the faster inputs, so it gave no total miscounts figure for this run. The prescaler current ratio was 68.1 % and the run took 256 s.
+
+## Open items
+
+The bench takes 228 to 266 s of CPU a corner, slightly above the 4 minutes aimed at. No mismatch run and no extracted prescaler have been simulated. The current ratio has 2.4 points of margin at slow_1p14V_125C, part of which is the wake-up transient counted in the divide-by-5 average. ngspice prints each measure of the edge loops, so signoff lists those helper values (tk, phk and others) beside the figures.
 
 ## Design failures
 
@@ -85,6 +107,5 @@ CROSS_SECTION
 | Current in FF3's master with FF3 off | master and slave tails shared one switch node | one switch for each latch |
 | Divider stopped at start | mc and mcb from two flip-flops could both be low | mcb made from mc |
 | Ring stayed at its balanced point in simulation | symmetric DC solution | the bench sets an initial state on FF2's slave |
-| Converter tail at 0.17 V | 4 um pair needed 0.83 V of gate drive | 8 um pair |
 | FF3 wake-up of 500 ps at slow_1p14V_125C | weak mc flip-flop output, mcb one slow inverter later, 16 um series device on q3n | doubled output stage, 3 um and 6 um inverters, 8 um series device |
 | Bench void under signoff | the edge loops ended on a failed measure | edges are counted from the vectors first |

@@ -1,0 +1,167 @@
+# Quadrature generator
+
+The quadrature generator divides the 3.20 to 3.36 GHz oscillator clock by 2 and drives four CMOS clock phases at 1.60 to 1.68 GHz, each into 250 fF of clock spine. Two CML latches run in a divide-by-2 loop on the vcobuf output. Each latch output pair is AC coupled into a pair of self-biased inverters, and each of these feeds a second inverter and a driver. The subcircuit is `quadgen` in blocks/quadgen.spice, with the helper cells `quadgen_latch` and `quadgen_pair` in the same file.
+
+## Ports
+
+| Port | Direction | Level |
+|---|---|---|
+| vdd, vss | supply | 1.2 V nominal |
+| inp, inn | input | CML from vcobuf |
+| en | input | CMOS, high to run |
+| nb | bias | nb_cml line |
+| ck0, ck90, ck180, ck270 | output | CMOS, rail to rail, 250 fF each |
+
+ck90 lags ck0 by a quarter of the output period, and ck180 and ck270 are the complements of ck0 and ck90. When en is low, ck0 and ck90 are low and ck180 and ck270 are high.
+
+## Divider
+
+The I latch is transparent while inp is high and the Q latch while inn is high. The I latch samples the inverted Q output, so I changes on rising edges of inp and Q follows half an input period later. Each latch has rppd loads of about 700 ohm, 16 um sense and hold pairs and 16 um clock devices over a 16-unit tail (800 uA at typ). The latch swing is 0.44 V single ended at typ, 0.32 V at slow and 0.54 V at fast.
+
+The clock devices cannot be driven at the vcobuf common mode. With the clock and data at the same level, the tail node sits near 0.15 V and the off clock device still conducts, so the latch never regenerates. The clock is therefore coupled through cap_cmim (about 430 fF a side) and rebiased through rppd (about 2.6 kohm, 1.1 ns) to a divider and diode reference that sits near 0.87 V at typ. The reference follows the nMOS threshold, so the tail keeps about 0.2 V at every corner. With the attempt 1 chains, the divide-by-2 worked at 4.0 and 4.5 GHz input at the slow corner.
+
+## Converters and drivers
+
+Each latch output is coupled through cap_cmim (about 200 fF) into a first inverter (6/12 um) that is biased at its own switching point by an rppd feedback resistor of about 13 kohm. The chain fed from in gives ck0 and the chain fed from ip gives ck180, so three inversions keep the polarity. The coupling settles with a time constant of about 1 ns. The first inverter drives a second inverter (12/24 um) and the driver (30/54 um). Weak inverters (8/16 um) couple the two second-stage nodes of each pair, so the falling edge of each output is pulled toward the rising edge of its complement. The residual duty cycle is set by the driver p to n ratio of 1.8, which puts the nominal duty cycle within 0.6 % of 50 % at all three corners.
+
+The self-bias holds the mean of each first-stage output equal to the mean of its input. Because the output is clipped, this removes only about half of the first stage's threshold offset from the edge time, but it removes the level offsets of the latch and the whole offset of a converter stage, which the first attempt had in its place.
+
+## Enable
+
+en low pulls the local tail gate line (nbl) to vss and opens its pass device from nb, which turns off every tail and the clock bias reference. In each pair, en low also opens the feedback resistors through small transmission gates and pulls the input of the first inverter to a rail, so the two chains of each pair park at opposite levels (ck0 and ck90 low, ck180 and ck270 high) and the coupling inverters do not fight the second stage. Dummy devices give both chains the same parking load.
+
+## Testbench
+
+benches/quad.sp drives a vcobuf instance from a 3.36 GHz differential source (0.5 V peak to peak a side around vdd/2, 60 ps edges, 100 ohm). The vcobuf output, with 10 fF of wire estimate a side, clocks the quadgen, and each output carries 250 fF. The nb_cml stand-in is a unit sg13_lv_nmos (w=4u, l=0.5u) fed from vdd through rppd (w=1u, l=48u), which gives about 50 uA at typ. en comes from a kit inverter. The source starts both sides at the common mode so that every coupling capacitor starts balanced. A noiseless nominal run stays on the balanced operating point of the latch loop, so the first latch starts with .ic at vdd - 0.21 V and vdd - 0.27 V. These levels are close to the running mean of the latch outputs, which keeps the start-up step on the data coupling capacitors small.
+
+The deck measures six output cycles from 9.5 ns, after the coupling networks have settled, at vdd/2 crossings. Every edge is checked to exist and to follow the previous one, the output period is checked against two input periods, and the waveform must reach its stop time. Any failure exits with an error and prints no figure. A run with en held low ends that way. The source stops after 48 cycles, and the static current is taken from 15.0 to 15.9 ns.
+
+| Figure | Meaning |
+|---|---|
+| phase_error_deg | largest absolute deviation from 90 deg of the four rising-edge spacings, each averaged over the six cycles |
+| duty_pct | duty cycle of the output farthest from 50 %, averaged over the six cycles |
+| i_quad_ma | quadgen supply current with the clock stopped (latch tails, clock bias, first inverters at their switching point) |
+| p_drivers_mw | quadgen supply power while running minus the static part (inverter chains, drivers and their loads) |
+
+## Results
+
+All figures below are schematic and come from the present design (attempt 2). Nominal rows come from `signoff sim` of bench quad with `--samples 0`.
+
+| Corner | phase_error_deg | duty_pct | i_quad_ma | p_drivers_mw |
+|---|---|---|---|---|
+| typ_1p20V_25C | 0.19 | 50.23 | 3.26 | 5.29 |
+| slow_1p14V_125C | 0.33 | 50.55 | 3.46 | 3.80 |
+| fast_1p26V_m40C | 0.13 | 49.86 | 4.92 | 4.75 |
+
+The 20-sample mismatch set at the slow corner comes from `signoff sim` of bench quad with `--samples 20 -j 1`, as `signoff run` makes it. The duty row is met there and the quadrature row is missed.
+
+| Figure | Row | Best sample | Worst sample | Samples outside |
+|---|---|---|---|---|
+| phase_error_deg | at most 2.0 | 0.41 | 4.26 | 11 of 20 |
+| duty_pct | 48 to 52 | 50.37 | 51.39 | 0 of 20 |
+
+Over the 80 spacings of the set, the rms deviation from 90 deg is 1.8 deg (3.5 deg in attempt 1). i_quad_ma ran from 2.75 to 3.74, because the static current of the first inverters follows their thresholds, and p_drivers_mw from 3.48 to 4.61. The quadgen takes about 9.2 mW at typ.
+
+The nominal spacings are not exactly 90 deg. At the slow corner a steady error of about 0.3 deg remains in both complementary pairs, which was not traced.
+
+## Attempt 2
+
+The first attempt (below) missed both rows, with 19 of 20 samples outside the quadrature row. Its breakdown showed that the CML-to-CMOS converters and the first inverters, which see the slow CML edges, contributed as much as the latches. Runs with plain ngspice decks in build/quad2 on the attempt 1 design, at the slow corner with mismatch, gave the following split (four samples each, so each figure is rough).
+
+| Mismatch left on | rms spacing deviation (deg) |
+|---|---|
+| every device | 3.3 |
+| vcobuf only | 0.07 |
+| vcobuf and the quadgen passives | 0.86 |
+| vcobuf and the latch load resistors | 0.55 |
+
+The vcobuf adds almost nothing, and the latch loads add about 0.55 deg through the level offset they give the converters. The converters were therefore replaced by AC coupling into self-biased inverters, which removes the latch level offsets and the converter offsets together and shortens the path by one stage. The converter tails (1.6 mA at typ) are no longer drawn, and the first inverters take about the same current at their switching point. The complementary coupling was doubled and the driver ratio was set again for the new chain. The testbench window was moved from 7.5 to 9.5 ns, because the data coupling still moved the spacings by up to 1 deg at 7.5 ns.
+
+With mismatch left on one group at a time on this design (four samples each), the rms spacing deviation was 0.9 deg for the latches, 1.6 deg for the first stage, 1.4 deg for the second stage and coupling, 0.6 deg for the drivers and 0.3 deg for the enable and clock bias. The first and second stages still dominate. The first stage keeps about half of its offset, as explained above, and the second stage switches on the slow first-stage output (about 4 mV/ps at the slow corner).
+
+A variant that split every latch, inverter and driver device into two to five separate instances, to average the length offset that the kit draws once per instance, was run once as a 20-sample set. It gave 2.3 to 10.1 deg, worse than the design above, which repeats what attempt 1 saw. A DC test with eight equal nMOS instances confirmed that the kit draws each instance independently, so the cause lies elsewhere and was not found. That variant also had half the complementary coupling, a smaller second stage and bigger latch loads, so the split alone is not proven to be the cause.
+
+### Next steps
+
+The quadrature row is missed by 2.26 deg at the worst sample. Meeting it needs the rms spacing deviation to fall from 1.8 to about 0.7 deg. The remaining error sits in the first and second stages, which both switch on slow edges. The following should be tried next:
+
+- a first stage that stays linear (lower coupling ratio or a resistive load), so that its self-bias lands exactly on its switching point and cancels its whole offset
+- a second AC-coupled self-biased stage in place of the second inverter
+- an input stage that senses the differential crossing of ip and in instead of each side against its own mean
+- the cause of the worse spread with split instances, with one change at a time
+
+## Attempt 1
+
+The first attempt used a CML-to-CMOS converter for every output and a three-inverter chain behind it. Its record is kept below as it was written. Each converter was an nMOS pair (12 um) with a pMOS mirror load (12 um, l=0.2u) on an 8-unit tail (400 uA at typ), and each converter output drove a footed first inverter (2.5/5 um), a second inverter (10/20 um) and the driver (24/66 um). Weak inverters (4/8 um) coupled the two second-stage nodes of each pair, and the driver p to n ratio was 2.75. It was measured with a window from 7.5 ns and the first latch set with .ic at vdd and vdd - 0.4 V.
+
+| Corner | phase_error_deg | duty_pct | i_quad_ma | p_drivers_mw |
+|---|---|---|---|---|
+| typ_1p20V_25C | 0.029 | 49.72 | 3.15 | 6.43 |
+| slow_1p14V_125C | 0.041 | 50.10 | 2.54 | 5.47 |
+| fast_1p26V_m40C | 0.027 | 49.52 | 3.99 | 7.28 |
+
+| Figure | Row | Best sample | Worst sample | Samples outside |
+|---|---|---|---|---|
+| phase_error_deg | at most 2.0 | 1.99 | 10.04 | 19 of 20 |
+| duty_pct | 48 to 52 | 50.51 | 46.69 | 5 of 20 |
+
+Over the 80 spacings of the set, the rms deviation from 90 deg was 3.5 deg. The 80 duty cycles had a mean of 50.1 % and a standard deviation of 1.2 %. i_quad_ma ran from 2.49 to 2.58 and p_drivers_mw from 5.43 to 5.52. The same set with the bench's own CML driver in place of vcobuf (and a driver p to n ratio of 3) gave 0.59 to 7.41 deg and 48.70 to 53.30 %.
+
+The following runs of attempt 1 were made once with plain ngspice decks in build/quad, outside signoff, on the nominal models with the same testbench.
+
+| Run | phase_error_deg | duty_pct | i_quad_ma | p_drivers_mw |
+|---|---|---|---|---|
+| slow models, passives bcs, 1.14 V, -40 C | 0.059 | 50.86 | 2.90 | 5.36 |
+| fast models, passives wcs, 1.14 V, 125 C | 0.022 | 49.73 | 3.02 | 6.08 |
+| slow_1p14V_125C, 4.0 GHz input | 0.067 | 49.04 | 2.54 | 6.45 |
+| slow_1p14V_125C, 4.5 GHz input | 0.17 | 47.24 | | |
+
+Both crossed corners divided and stayed within 1 % of 50 % duty. The output edges (20 to 80 %, ck0 into 250 fF) were 29 ps rising and 34 ps falling at typ, 40 and 48 ps at slow, and 21 and 25 ps at fast. With en low, ck0 and ck90 sat at vss, ck180 and ck270 at vdd, and the quadgen drew 0.8 uA at typ and 2.3 uA at slow.
+
+### Budget
+
+The architecture budget was 1.6 mA for the CML part and 2.5 mW for the drivers at typ. The design draws 3.15 mA and 6.4 mW. The four 250 fF loads alone take 2.4 mW at 1.2 V and 1.68 GHz. The CML current was doubled from the first cut because that halved the spread of the phase spacings under mismatch. The quadgen then takes about 10.2 mW at typ, against 4.4 mW in the budget, which still leaves the loop far below the 50 mW limit.
+
+### First cut
+
+The first cut used 400 uA latch tails with 8 um pairs, 200 uA converters with 6 um pairs and drivers of 20/50 um, about 1.6 mA in all. It was run with a bench-local CML driver in place of vcobuf.
+
+| Run | phase_error_deg | duty_pct | i_quad_ma | p_drivers_mw |
+|---|---|---|---|---|
+| typ_1p20V_25C, nominal | 0.007 | 49.95 | 1.57 | 5.21 |
+| slow_1p14V_125C, nominal | 0.022 | 49.80 | 1.23 | 4.48 |
+| slow_1p14V_125C, 5 mismatch samples | 5.2 to 13.2 | 43.3 to 49.7 | 1.26 to 1.29 | 4.44 to 4.50 |
+
+### Design failures
+
+| Failure | Cause | Fix |
+|---|---|---|
+| Outputs never toggled in the nominal run | the loop sat on its balanced operating point, which a noiseless run never leaves | the bench sets the I latch with .ic |
+| Latch outputs equal, no division | clock at the data common mode, so the off clock device conducted and the tail sat at 0.13 V | clock AC coupled and rebiased lower |
+| Latch swing 0.23 V at slow | tail in triode with the clock bias at 0.77 V, and 4 um pairs with too little gain | clock bias raised to about 0.87 V, pairs and loads resized |
+| Phase spacings off by 1.9 deg after start, decaying with a time constant of about 2.5 ns | the source started at its low level, so the coupling capacitors started unbalanced | source starts at the common mode, bias resistor lowered, window starts at 7.5 ns |
+| Duty cycle 42.4 % at typ | rise and fall asymmetry of the single-ended converter | complementary coupling and driver p to n ratio |
+| Edges moved by 25 to 78 deg under mismatch at slow | coupling inverters on the first stage formed a latch on the slow converter output, with hysteresis | coupling kept on the second stage only |
+| 4.8 mA drawn while disabled | both chains parked at the same level, so the coupling inverters fought the second stage | chains parked at opposite levels with a footed first stage |
+| 0.4 mA drawn while disabled | the pull-down on the complementary converter output fought the converter's own pMOS load | park on the first stage instead of the converter |
+| 0.4 deg systematic quadrature error | parking devices on one chain only | dummy devices on the other chain |
+
+### Quadrature under mismatch
+
+The quadrature row is not met. The nominal spacings are within 0.05 deg, so the error is mismatch. To find its sources, mismatch was switched off (mm_ok=0) in all devices except one group, on the present sizes before the enable rework, for three samples at the slow corner.
+
+| Group left with mismatch | rms spacing deviation (deg) |
+|---|---|
+| latches | 1.45 |
+| converters | 1.58 |
+| first stage | 1.49 |
+| second stage and coupling | 0.75 |
+| drivers | 0.53 |
+
+Every stage contributes, and no single device dominates. The path from the latch output to a clock output takes about 320 ps at the slow corner, more than half the output period. In the kit's statistical models, the length and width offsets (2 nm and 4 nm, one draw per instance) do not shrink with device size. With those two offsets set to zero, the rms deviation fell from about 3 deg to about 1.8 deg in three samples, so they account for more than half of the variance. A 2 nm length offset is a drive error of about 1.5 % at l=0.13u, and it acts on the whole path delay. Doubling every current and width (the current design) halved the spread. A further scaling by 1.5 gave no improvement. Splitting multi-finger devices into separate single-finger instances made the spread worse (about 10 deg rms over six samples), which was not explained.
+
+Meeting 2 deg at the worst of 20 samples needs the rms spacing deviation near 0.7 deg, about five times lower than the 3.5 deg of the set above. The duty row would follow, since its spread comes from the same chains. The likely routes are a much shorter CMOS path after the last point where the phases are set, or a correction that acts after the drivers, such as phase averaging between the four chains. Neither was tried.
+
+## Not done
+
+The 20-sample mismatch sets were run at the slow corner only, since both rows are held there. The crossed corners, the 4.0 and 4.5 GHz inputs and the disabled current were run on attempt 1 only and were not repeated on attempt 2. Jitter of the quadgen was not estimated.
