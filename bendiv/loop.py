@@ -239,6 +239,7 @@ SEARCH_TIME, SEARCH_FROM = 14e-9, 10e-9   # band decisions only
 FIT_TIME, FIT_FROM = 36e-9, 28e-9         # the varactor's self-bias settles with about 9 ns
 FIT_SPAN = 0.08
 FIT_ATTEMPTS = 3
+BAND_STEPS = 2
 
 
 def oscillator_frequency(corner, band, vtune, tag, settled=True):
@@ -273,14 +274,21 @@ def fit_oscillator(corner):
                                              settled=False)
         if search[trial] < F_TARGET:
             band = trial
+    # The search runs are short, so the settled band can miss the target by a little. The
+    # logic then steps one band in the direction of the error, and so does this fit.
     v_high = corner.vdd - V_MARGIN
-    f_low, f_high = in_parallel([
-        lambda: oscillator_frequency(corner, band, V_SEARCH, f"band{band}_low"),
-        lambda: oscillator_frequency(corner, band, v_high, f"band{band}_high")], workers=2)
-    if not f_low <= F_TARGET <= f_high:
-        raise MeasurementError(
-            f"band {band} spans {f_low / 1e9:.4f} to {f_high / 1e9:.4f} GHz from {V_SEARCH} to "
-            f"{v_high:.2f} V and cannot reach {F_TARGET / 1e9:.4f} GHz")
+    for step in range(BAND_STEPS + 1):
+        f_low, f_high = in_parallel([
+            lambda: oscillator_frequency(corner, band, V_SEARCH, f"band{band}_low"),
+            lambda: oscillator_frequency(corner, band, v_high, f"band{band}_high")], workers=2)
+        if f_low <= F_TARGET <= f_high:
+            break
+        next_band = band - 1 if f_low > F_TARGET else band + 1
+        if step == BAND_STEPS or not 0 <= next_band <= 15:
+            raise MeasurementError(
+                f"band {band} spans {f_low / 1e9:.4f} to {f_high / 1e9:.4f} GHz from {V_SEARCH} "
+                f"to {v_high:.2f} V and cannot reach {F_TARGET / 1e9:.4f} GHz")
+        band = next_band
 
     # the model needs the curve near lock only, so three points around an estimate, moved
     # along the local slope until they hold the target
@@ -552,7 +560,7 @@ def alignment_edges(corner, wave):
     if passed.size < ALIGN_EDGE:
         raise MeasurementError(f"only {passed.size} fdiv edges after the pre-roll")
     edge = passed[ALIGN_EDGE - 1]
-    seen = int(np.count_nonzero(clocks < fdiv[edge] + 20e-12))
+    seen = int(np.count_nonzero(clocks < fdiv[edge] + 1e-9))     # clock follows fdiv by its bridges
     if seen != PREROLL_PULSES + ALIGN_EDGE:
         raise MeasurementError(f"the modulator had {seen} clocks at the alignment edge, "
                                f"not {PREROLL_PULSES + ALIGN_EDGE}")

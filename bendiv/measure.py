@@ -125,6 +125,10 @@ def read_wrdata(path, names, t_stop=None):
         header = ["time"] + names
         data = np.column_stack([data[:, 0], data[:, 1::2]])
 
+    # ngspice can write two points at one printed time around a breakpoint, so the earlier of
+    # two equal times is dropped; time that runs backwards is still an error
+    repeated = np.flatnonzero(np.diff(data[:, 0]) == 0.0)
+    data = np.delete(data, repeated, axis=0)
     time = _increasing(data[:, 0], f"{path}: time")
     if t_stop is not None:
         t_stop = _scalar(t_stop, "t_stop", positive=True)

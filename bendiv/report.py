@@ -1,16 +1,12 @@
 import json
-import re
 import sys
 from pathlib import Path
 
-ELAPSED = re.compile(r"Total elapsed time \(seconds\) =\s*([0-9.eE+-]+)")
 
-
-def simulator_seconds(folder):
-    total = 0.0
-    for log in folder.rglob("*.log"):
-        total += sum(float(value) for value in ELAPSED.findall(log.read_text(errors="replace")))
-    return total
+def folder_seconds(folder):
+    """Wall time of one bench run, from the first file written in its folder to the last."""
+    stamps = [path.stat().st_mtime for path in folder.rglob("*") if path.is_file()]
+    return max(stamps) - min(stamps) if stamps else 0.0
 
 
 def main(report_path):
@@ -20,11 +16,12 @@ def main(report_path):
     for name, check in report["checks"].items():
         print(f"check {name}: {check['status']}, {check['seconds']:.0f} s")
 
-    # ngspice's own elapsed time, summed over every run of each bench and corner
-    print("bench cpu (ngspice elapsed, summed over runs):")
+    print("bench runs, wall time from first to last file in each run folder:")
     for bench in sorted(path for path in spec_folder.iterdir() if path.is_dir()):
-        for run in sorted(path for path in bench.iterdir() if path.is_dir()):
-            print(f"  {bench.name} {run.name}: {simulator_seconds(run):.0f} s")
+        runs = sorted(path for path in bench.iterdir() if path.is_dir())
+        seconds = [folder_seconds(run) for run in runs]
+        print(f"  {bench.name}: {len(runs)} runs, longest {max(seconds, default=0):.0f} s, "
+              f"sum {sum(seconds):.0f} s")
 
 
 if __name__ == "__main__":

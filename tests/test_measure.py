@@ -414,3 +414,11 @@ def test_worst_in_both_orders():
         worst([], 50.0)
     with pytest.raises(MeasurementError):
         worst([49.0, np.nan], 50.0)
+
+
+def test_read_wrdata_drops_the_earlier_of_two_equal_times(tmp_path):
+    path = tmp_path / "repeat.txt"
+    path.write_text(" time v(sig)\n 0.0 0.0\n 1.0e-9 0.5\n 1.0e-9 0.7\n 2.0e-9 1.0\n")
+    wave = read_wrdata(path, ["v(sig)"], t_stop=2e-9)
+    assert list(wave["time"]) == [0.0, 1e-9, 2e-9]
+    assert list(wave["v(sig)"]) == [0.0, 0.7, 1.0]

@@ -1,0 +1,118 @@
+import numpy as np
+import pytest
+
+from bendiv import loop
+from bendiv.measure import MeasurementError
+
+
+class Corner:
+    vdd = 1.2
+
+
+def square(t, edges, high_time, vdd=1.2, edge=20e-12):
+    wave = np.zeros_like(t)
+    for start in edges:
+        wave = np.maximum(wave, np.clip((t - start + edge / 2) / edge, 0, 1)
+                          * np.clip((start + high_time + edge / 2 - t) / edge, 0, 1))
+    return vdd * wave
+
+
+# edge pairing
+
+def test_nearest_offsets_sign_and_pairing():
+    leading = np.array([10.0, 20.0, 30.0])
+    trailing = np.array([11.0, 19.5, 30.25, 40.0])
+    assert np.allclose(loop.nearest_offsets(leading, trailing), [-1.0, 0.5, -0.25])
+    assert np.allclose(loop.nearest_offsets(trailing[:3], leading), [1.0, -0.5, 0.25])
+
+
+def test_integral_of_a_ramp():
+    x = np.linspace(0.0, 2.0, 7)
+    assert loop.integral(3.0 * x, x) == pytest.approx(6.0)
+
+
+# counting oscillator periods between divider edges
+
+def test_count_boundaries_sit_between_oscillator_edges():
+    period = 0.3e-9
+    oscillator = period * np.arange(200)
+    # each fdiv edge lags the oscillator edge it follows by 0.99 of a period, which would make
+    # a count from the fdiv edges themselves flip with a few femtoseconds of noise
+    fdiv = oscillator[[10, 36, 63, 89]] + 0.99 * period
+    boundaries = loop.count_boundaries(fdiv, oscillator)
+    counts = [np.count_nonzero((oscillator >= low) & (oscillator < high))
+              for low, high in zip(boundaries[:-1], boundaries[1:])]
+    assert counts == [26, 27, 26]
+    phase = (boundaries - oscillator[0]) % period
+    assert np.allclose(phase, 0.5 * period, atol=1e-15)
+
+
+def test_count_boundaries_refuse_edges_outside_the_record():
+    oscillator = 0.3e-9 * np.arange(50)
+    with pytest.raises(MeasurementError):
+        loop.count_boundaries(np.array([-1e-9, 5e-9]), oscillator)
+
+
+def test_quarter_rate_crossings_give_one_time_a_period():
+    t = np.linspace(0.0, 40e-9, 80001)
+    rate = 3.3e9 / 4
+    wave = {"v(x)": np.cos(2 * np.pi * rate * t), "v(y)": np.sin(2 * np.pi * rate * t)}
+    times = loop.oscillator_cycles(t, wave, "model", ["v(x)", "v(y)"])
+    assert np.allclose(np.diff(times), 1 / 3.3e9, rtol=1e-3)
+
+
+def test_modulus_decoded_from_levels():
+    t = np.array([0.0, 1.0])
+    levels = {"n2": 1, "n1": 1, "n0": 0, "a1": 0, "a0": 1}
+    wave = {name: np.full(2, 1.2 * bit) for name, bit in levels.items()}
+    assert loop.modulus_at(t, wave, list(levels), 0.5, 0.6) == 4 * 6 + 1
+
+
+# the settling run's judgement
+
+def settle_wave(drift=0.0, slip=False):
+    t = np.linspace(0.0, 1e-6, 200001)
+    reference = 4e-9 + loop.T_REF * np.arange(124)
+    fdiv = reference + 1.0e-9
+    if slip:
+        fdiv = np.delete(fdiv, 60)
+    return {"time": t, "v(ref)": square(t, reference, 4e-9), "v(fdiv)": square(t, fdiv, 4e-9),
+            "v(vctrl)": 0.55 + drift * t / t[-1]}
+
+
+def test_settled_state_reads_phase_and_drift():
+    state = loop.settled_state(Corner, settle_wave(drift=3e-3))
+    assert state.phase == pytest.approx(-1.0e-9, abs=2e-12)
+    assert state.drift == pytest.approx(2.25e-3, rel=0.05)
+    assert state.slips == 0
+    assert not state.settled
+    assert loop.settled_state(Corner, settle_wave()).settled
+
+
+def test_settled_state_counts_a_missing_edge():
+    state = loop.settled_state(Corner, settle_wave(slip=True))
+    assert state.slips > 0
+    assert not state.settled
+
+
+def test_settled_state_fails_on_a_flat_reference():
+    wave = settle_wave()
+    wave["v(ref)"] = np.zeros_like(wave["time"])
+    with pytest.raises(MeasurementError):
+        loop.settled_state(Corner, wave)
+
+
+# deck text
+
+def test_pwl_clock_edges_are_centred_and_increasing():
+    text = loop.pwl_clock([1e-9, 9e-9], 1.2)
+    values = [float(word) for word in text.split("pwl(")[1].rstrip(")").split()]
+    times = values[0::2]
+    assert all(b > a for a, b in zip(times[1:], times[2:]))
+    assert (times[1] + times[2]) / 2 == pytest.approx(1e-9)
+
+
+def test_control_sources_set_band_and_trim_bits():
+    text = loop.control_sources(1.2, band=10, icp_code=3)
+    assert "vband3 band3 0 1.2000" in text and "vband2 band2 0 0.0000" in text
+    assert "vicp1 icp1 0 1.2000" in text and "vicp3 icp3 0 0.0000" in text

@@ -9,12 +9,12 @@ The oscillator is a complementary cross-coupled LC stage with an nMOS tail mirro
 | Coil | 1.0 nH differential, 1.95 ohm series, 50 fF and 500 ohm to vss at each end | Q = 10.07 and 1.008 nH at 3.3 GHz (AC check, typ) |
 | Fixed capacitor | cap_cmim 28.3 x 28.3 um across tp and tn, about 1.2 pF | sets the centre of the band table |
 | Bank unit | 108 fF cap_cmim on each side, nMOS switch 36 um / 0.13 um between them | bits 0 to 3 use 1, 2, 4 and 8 units |
-| Varactor | sg13_lv_nmos w=96u l=0.5u ng=48 rfmode=1 on each side, 1.5 pF coupling | gate biased at 0.78 vdd through 20 kohm, source and drain on vtune |
+| Varactor | sg13_lv_nmos w=96u l=0.5u ng=48 rfmode=1 on each side, 1.5 pF coupling | gate biased at 0.78 vdd through 2 kohm from a 5 kohm divider, source and drain on vtune |
 | Wire estimate | 20 fF from each tank node to vss | until the block is drawn |
 
 The coil stays outside every drawn cell because the PDK has no inductor model. Decks place `coil` beside `vco` on tp and tn.
 
-A set band bit switches its capacitors out, so band 0 is the lowest frequency. Each bit has its own inverter inside the block. When a switch is off, its inner nodes are pulled to vdd through 20 kohm from the bit line, which reverse-biases the junctions and keeps the switch off under the tank swing. When it is on, the same resistors hold the inner nodes at vss.
+A set band bit switches its capacitors out, so band 0 is the lowest frequency. Each bit has its own inverter inside the block. When a switch is off, its inner nodes are pulled to vdd through 5 kohm from the bit line, which reverse-biases the junctions and keeps the switch off under the tank swing. When it is on, the same resistors hold the inner nodes at vss.
 
 The varactor gate is AC-coupled because the tank common mode (0.67 to 0.85 V over corners) would put the varactor's steep region near the bottom of the tuning window. With the gate at 0.78 vdd and the channel at vtune, the capacitance falls as vtune rises, so Kvco is positive as the pump requires. The small-signal C-V step sits at a gate-to-channel voltage of about 0.35 V at all three corners.
 
@@ -51,19 +51,21 @@ The bench takes about 55 s of CPU a corner.
 
 ## Results
 
-Bench osc, `signoff sim`, schematic.
+Bench osc, `signoff sim`, schematic, with the 2 kohm gate feed and 5 kohm bank pulls.
 
 | Figure | typ_1p20V_25C | slow_1p14V_125C | fast_1p26V_m40C |
 |---|---|---|---|
-| f_low_ghz | 3.012 | 2.908 | 3.098 |
-| f_high_ghz | 3.565 | 3.503 | 3.598 |
-| overlap_min_pct | 52.2 | 58.3 | 42.6 |
-| kvco_min_mhz_per_v | 128 | 151 | 93 |
-| kvco_max_mhz_per_v | 134 | 181 | 95 |
-| swing_min_v | 0.51 | 0.32 | 0.67 |
-| i_vco_ma | 2.69 | 2.13 | 3.43 |
+| f_low_ghz | 3.012 | 2.907 | 3.100 |
+| f_high_ghz | 3.583 | 3.512 | 3.623 |
+| overlap_min_pct | 56.8 | 61.3 | 51.0 |
+| kvco_min_mhz_per_v | 135 | 153 | 105 |
+| kvco_max_mhz_per_v | 155 | 199 | 117 |
+| swing_min_v | 0.50 | 0.31 | 0.66 |
+| i_vco_ma | 2.89 | 2.29 | 3.67 |
 
-The least overlap is always between bands 14 and 15, because the bank step grows as the cube of frequency while the varactor's reach grows less, since the amplitude rises with frequency and flattens the varactor curve. The largest band edge margins are set against the slow corner at the top (3.503 GHz against 3.36 GHz) and the fast corner at the bottom (3.098 GHz against 3.20 GHz).
+The least overlap is always between bands 14 and 15, because the bank step grows as the cube of frequency while the varactor's reach grows less, since the amplitude rises with frequency and flattens the varactor curve.
+
+The band table and the corner crossings below were measured with the earlier 20 kohm gate feed and are kept as that design's record.
 
 Band table at typ_1p20V_25C (bench osc), in GHz:
 
@@ -104,6 +106,7 @@ In the oscillator bench at slow_1p14V_125C the buffer's output swing is 0.29 V i
 | No band oscillated in the first cut, and the supply current was 0.79 mA | pairs of 20 um and 40 um at l = 0.13 um needed about 0.6 V of gate drive each, so the tail sat at 33 mV | pairs widened into weak inversion, nMOS pair at l = 0.2 um, tail raised to 54 units |
 | Buffer tails at 65 to 80 mV | buffer gates on the tank common mode | gates AC-coupled and biased at 0.75 vdd |
 | Band 0 decayed at slow_1p14V_125C (0.04 V amplitude) | bank switches of 12 um a unit left the MSB branch with an estimated 20 ohm on and a Q near 4 | switches three times wider, bank range reduced to what the corners need |
+| Frequency still drifting 0.2 % after 60 ns in the loop bench, so the ten transistor cycles did not follow a tuning curve fitted from 14 ns runs | the varactor gates sat on 20 kohm feeds and the bank's off nodes on 20 kohm pulls, and the tank swing shifts their mean through the nonlinear capacitance, which then settled with 40 to 50 ns | gate feed 2 kohm from a 5 kohm divider, bank pulls 5 kohm; the frequency now settles within 1e-4 in about 30 ns |
 | Overlap of 27 % between bands 14 and 15 at fast_1p26V_m40C | large amplitude at fast flattens the varactor curve, and its step sat above the middle of the window | varactor 80 to 96 um with 1.5 pF coupling, bank unit 130 to 108 fF, varactor gate bias 0.82 to 0.78 vdd |
 
 ## Open points
