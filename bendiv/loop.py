@@ -36,7 +36,8 @@ PREROLL_PERIOD = 200e-12
 PROBE_TIME = 45e-9
 PHASE_STEP = 1.0e-9                       # reference delayed from STEP_CYCLE on
 STEP_CYCLE = 2
-SAMPLE_LEAD = 1.0e-9                      # vctrl is read this long before each reference edge
+SAMPLE_LEAD = 1.0e-9                      # vctrl is read this long before each reference edge,
+SAMPLE_WIDTH = 0.9e-9                     # as its mean over three oscillator periods
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "top" / "bendiv.spice"
@@ -440,6 +441,21 @@ def integral(y, x):
     return float(np.sum((y[1:] + y[:-1]) * np.diff(x)) / 2)
 
 
+def window_means(t, v, centres, width):
+    """Mean of v over a window of the given width around each centre, so that the oscillator's
+    ripple on vctrl does not enter a sample."""
+    means = []
+    for centre in centres:
+        low, high = centre - width / 2, centre + width / 2
+        if low < t[0] or high > t[-1]:
+            raise MeasurementError(f"window {low:.4e} to {high:.4e} s lies outside the waveform")
+        inside = (t > low) & (t < high)
+        grid = np.concatenate([[low], t[inside], [high]])
+        values = np.interp(grid, t, v)
+        means.append(integral(values, grid) / width)
+    return np.array(means)
+
+
 def nearest_offsets(leading, trailing):
     """t(leading) - t(trailing) for each leading edge and its nearest trailing edge."""
     index = np.clip(np.searchsorted(trailing, leading), 1, trailing.size - 1)
@@ -640,7 +656,7 @@ def judge_cycles(corner, kind, wave, ref_b, oscillator, moduli):
         if counted == loaded:
             cycles_right += 1
 
-    samples = np.interp(reference - SAMPLE_LEAD, t, wave["v(vctrl)"])
+    samples = window_means(t, wave["v(vctrl)"], reference - SAMPLE_LEAD, SAMPLE_WIDTH)
     # a later reference must pull vctrl down, an earlier one up
     correction = samples[-1] - samples[STEP_CYCLE]
     sign_right = bool(np.sign(correction) == -np.sign(PHASE_STEP) and correction != 0.0)

@@ -21,17 +21,17 @@ xm7 tail nbl vss vss sg13_lv_nmos w=64u l=0.5u ng=16       ; 16 units, 800 uA
 
 .subckt quadgen_pair vdd vss inp inn en enb outp outn
 * ac coupling
-xccp inn gatep cap_cmim w=11.5u l=11.5u                   ; about 200 fF against 25 fF of gate
+xccp inn gatep cap_cmim w=11.5u l=11.5u                   ; about 200 fF against 50 fF of gate
 xccn inp gaten cap_cmim w=11.5u l=11.5u
 
 * self-biased first stage
 * each first stage is held near its own switching point by its feedback resistor, which
 * removes about half of its threshold offset from the edge time. The chain fed from inn
 * gives the output in phase with inp.
-xm1 stage1p gatep vss vss sg13_lv_nmos w=6u l=0.13u ng=2
-xm2 stage1p gatep vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4
-xm3 stage1n gaten vss vss sg13_lv_nmos w=6u l=0.13u ng=2
-xm4 stage1n gaten vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4
+xm1 stage1p gatep vss vss sg13_lv_nmos w=12u l=0.13u ng=4      ; area and drive set its share of the spacing error
+xm2 stage1p gatep vdd vdd sg13_lv_pmos w=24u l=0.13u ng=8
+xm3 stage1n gaten vss vss sg13_lv_nmos w=12u l=0.13u ng=4
+xm4 stage1n gaten vdd vdd sg13_lv_pmos w=24u l=0.13u ng=8
 xrfp stage1p feedp vss rppd w=0.5u l=24u b=0             ; about 13 kohm, settles the coupling in about 1 ns
 xrfn stage1n feedn vss rppd w=0.5u l=24u b=0
 xm5 feedp en gatep vss sg13_lv_nmos w=0.5u l=0.13u
@@ -50,10 +50,10 @@ xm11 gatep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
 xm12 gaten vdd vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 
 * second stage
-xm13 stage2p stage1p vss vss sg13_lv_nmos w=12u l=0.13u ng=4
-xm14 stage2p stage1p vdd vdd sg13_lv_pmos w=24u l=0.13u ng=8
-xm15 stage2n stage1n vss vss sg13_lv_nmos w=12u l=0.13u ng=4
-xm16 stage2n stage1n vdd vdd sg13_lv_pmos w=24u l=0.13u ng=8
+xm13 stage2p stage1p vss vss sg13_lv_nmos w=18u l=0.13u ng=6
+xm14 stage2p stage1p vdd vdd sg13_lv_pmos w=36u l=0.13u ng=12
+xm15 stage2n stage1n vss vss sg13_lv_nmos w=18u l=0.13u ng=6
+xm16 stage2n stage1n vdd vdd sg13_lv_pmos w=36u l=0.13u ng=12
 
 * complementary coupling
 * the falling edge of each second-stage node is pulled toward the rising edge of its

@@ -38,8 +38,9 @@ case, or says plainly that the part is not built yet.
      - Band search with vctrl at mid-window picks bands that cannot reach the target.
      - high
      - Search holds vctrl at vref = 0.35 V, 40 % overlap by design, a slipping loop steps one band.
-     - The oscillator bench holds the overlap row. The loop bench runs the same binary search on
-       transistors before it locks. The logic cases are not built yet.
+     - The oscillator bench holds the overlap row (51 % least). The loop bench runs the same
+       binary search on transistors before it locks, and steps one band where the settled band
+       cannot reach the target. The logic cases are not built yet.
    * - R5
      - Window-by-window lock detection reads lock on a slipping loop and keeps lock when a clock
        stops.
@@ -55,7 +56,8 @@ case, or says plainly that the part is not built yet.
      - mc rising has about 2.5 input periods, not one output period.
      - medium
      - mc computed before the reload and set by one TSPC flip-flop on the reload edge.
-     - Divider bench (t_mc_to_ff3_ps, miscounts at 4.0 GHz at the slow corner).
+     - Divider bench: t_clk_to_mc_ps and t_mc_to_ff3_ps (158 ps and 288 ps at the slow corner),
+       and no miscount at 4.0 GHz at the slow corner.
    * - R8
      - The embedded OR does not steer fully while FF3 is powered down.
      - medium
@@ -89,8 +91,10 @@ case, or says plainly that the part is not built yet.
    * - S3
      - Bandwidth is trimmed from a mean Kvco while the loop gain follows the local slope.
      - high
-     - The loop bench already sets icp_trim from the local slope at the lock voltage.
-     - Model rows across the range are not built yet, listed in signoff/pending.
+     - The loop bench sets icp_trim from the local slope at the lock voltage. The logic's gain
+       measurement is to use the same local slope.
+     - The bandwidth and phase-margin rows across 3.20 to 3.36 GHz need the model bench, which is
+       not built yet, listed in signoff/pending.
    * - S4
      - A legal frequency change while locked can end in cal_fail.
      - medium
@@ -100,5 +104,6 @@ case, or says plainly that the part is not built yet.
    * - S5
      - A clamp on the powered-down flip-flop draws the current that power-down saves.
      - high
-     - The prescaler forces FF3's state without a standing current (see the divider notes).
-     - Divider bench (current_ratio_pct).
+     - While FF3 is off a pMOS header driven by mcb cuts both of its slave loads and an nMOS
+       pulls q3p low, so its state is known with no standing current.
+     - Divider bench: current_ratio_pct 68.2 to 69.6 % over the three corners (schematic).

@@ -29,7 +29,8 @@ Bias lines
 
 ``nb_cml`` and ``nb_vco`` are gate voltages of diode-connected nMOS references. One unit device,
 ``sg13_lv_nmos w=4u l=0.5u ng=1`` with its source on ``vss`` and at least 0.25 V across it, sinks
-50 uA at typ_1p20V_25C. A consumer that needs k times 50 uA uses ``w=4k u l=0.5u ng=k``.
+50 uA at typ_1p20V_25C (51.5 uA at 0.5 V and 62 uA at 1.2 V across it, so a tail that sits high
+draws more). A consumer that needs k times 50 uA uses ``w=4k u l=0.5u ng=k``.
 ``nb_cml`` carries the V/R current (a fixed fraction of vdd across rppd), so swings on rppd loads
 hold over corners. ``nb_vco`` carries the beta-multiplier current. ``pb_cp`` and ``nb_cp`` are
 private to the bias block and the charge pump.
@@ -40,7 +41,7 @@ Signal levels
 ============================= ==========================================================
 Signal                        Level
 ============================= ==========================================================
-tp, tn                        LC tank, common mode near vdd/2, about 1 V differential
+tp, tn                        LC tank, common mode 0.67 to 0.85 V, about 1 V differential
 CML (vcobuf, prescaler out)   rppd loads to vdd, 0.3 to 0.45 V single-ended swing
 clk, fdiv, mc, mcb, up, dn    CMOS, rail to rail
 logic inputs                  CMOS from kit buffers (sg13g2_buf_1) placed in top/bendiv.spice

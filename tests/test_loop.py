@@ -116,3 +116,13 @@ def test_control_sources_set_band_and_trim_bits():
     text = loop.control_sources(1.2, band=10, icp_code=3)
     assert "vband3 band3 0 1.2000" in text and "vband2 band2 0 0.0000" in text
     assert "vicp1 icp1 0 1.2000" in text and "vicp3 icp3 0 0.0000" in text
+
+
+def test_window_means_remove_a_whole_number_of_ripple_periods():
+    t = np.linspace(0.0, 10e-9, 100001)
+    ripple = 0.007 * np.sin(2 * np.pi * 3.3e9 * t)
+    v = 0.5 + 1e6 * t + ripple
+    means = loop.window_means(t, v, np.array([2e-9, 6e-9]), 3 / 3.3e9)
+    assert np.allclose(means, [0.502, 0.506], atol=2e-5)
+    with pytest.raises(MeasurementError):
+        loop.window_means(t, v, np.array([9.9e-9]), 1e-9)
