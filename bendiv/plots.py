@@ -22,7 +22,7 @@ def step_response(run_folder, corner, output):
                   label="model" if kind == "model" else "transistors")
     axis.set_xlabel("time (ns)")
     axis.set_ylabel("vctrl (mV)")
-    axis.set_title(f"ten reference cycles from lock, 1 ns reference step, {corner}")
+    axis.set_title(f"ten reference cycles from lock, 1 ns reference step, {corner}", fontsize=9)
     axis.legend()
     figure.tight_layout()
     figure.savefig(output)

@@ -26,7 +26,43 @@ d_cosim and Verilator) is in `model/`, and the Python measurements and the loop 
 
 ## Results
 
-RESULTS_TABLE
+Figures from `signoff run signoff/bendiv.toml` in a clean clone of commit e01c76a (CI run). Every
+analog figure is from the schematic (hand-written netlists with estimated wire loads); the loop
+bench's settling run is the behavioural model fitted at the same corner, and its ten cycles are on
+transistors. No block is drawn yet.
+
+| Row | Limit | typ_1p20V_25C | slow_1p14V_125C | fast_1p26V_m40C | Run | Status |
+|---|---|---|---|---|---|---|
+| band low edge, band 0 at 0.30 V | at most 3.20 GHz | 3.013 | 2.907 | 3.100 | osc, schematic | met |
+| band high edge, band 15 at vdd - 0.30 V | at least 3.36 GHz | 3.583 | 3.512 | 3.623 | osc, schematic | met |
+| least band overlap | at least 25 % | 56.8 | 61.3 | 51.0 | osc, schematic | met |
+| prescaler miscounts at 3.20, 3.36, 4.0 GHz | 0 (slow) | 0 | 0 | 0 | divider, schematic | met on the schematic, not yet extracted |
+| prescaler current, divide-by-4 over divide-by-5 | at most 72 % | 68.8 | 69.6 | 68.2 | divider, schematic | met on the schematic, not yet extracted |
+| reference spur | at most -42 dBc | -74.1 | -85.3 | -77.4 | pump, schematic | met |
+| quadrature error, worst of 20 samples | at most 2.0 deg (slow) | | 3.71 | | quad, schematic | missed after three attempts |
+| duty cycle, worst of 20 samples | 48 to 52 % (slow) | | 51.24 | | quad, schematic | met |
+| power of the whole loop | at most 50 mW (typ) | 16.5 | 14.1 | 19.9 | loop, transistors | met |
+| lock: cycles right on transistors from lock | at least 10 | 10 | 10 | 10 | loop, model then transistors | met |
+| model against transistors, phase-step response | at most 20 % | 16.0 | 10.5 | 18.9 | loop, model and transistors | met |
+| bandwidth, phase margin, jitter | 1.0 to 2.5 MHz, 50 deg, 2.0 ps | | | | model bench | not built yet |
+| logic cases, reset test, flow slack and routing | | | | | logic, flow | not built yet |
+
+The loop bench also prints what it fitted at each corner:
+
+| Figure | typ_1p20V_25C | slow_1p14V_125C | fast_1p26V_m40C |
+|---|---|---|---|
+| band found by the binary search (after one step where needed) | 10 | 12 | 7 |
+| lock voltage (V) | 0.442 | 0.537 | 0.491 |
+| Kvco at the lock voltage (MHz/V) | 198 | 204 | 204 |
+| icp_trim code | 3 | 2 | 2 |
+| fitted pump current (uA) | 39.0 | 28.4 | 42.4 |
+| settled reference phase, t(ref) - t(fdiv) (ns) | -1.05 | -1.63 | -0.73 |
+
+Power at slow and fast is printed but held only at typ. The loop bench took 12.6 minutes at its
+longest corner, and the whole CI run 17 minutes on 8 cores.
+
+Plots of the ten-cycle step response, model against transistors, are in `doc/plots/` (written by
+`python3 -m bendiv.plots` from that run's folders).
 
 ## Setting up and testing
 

@@ -39,11 +39,40 @@ simulations at the same corner. No block is drawn yet, so no figure is from an e
 
 ## Performance
 
-RESULTS_TABLE
+Figures from `signoff run` in a clean clone of commit e01c76a. Schematic unless marked.
+
+| Parameter | Condition | Min | Max | Limit | Run |
+|---|---|---|---|---|---|
+| Lowest band edge | band 0, vctrl 0.30 V, three corners | 2.907 GHz | 3.100 GHz | at most 3.20 GHz | osc |
+| Highest band edge | band 15, vctrl vdd - 0.30 V | 3.512 GHz | 3.623 GHz | at least 3.36 GHz | osc |
+| Band overlap | adjacent bands | 51.0 % | | at least 25 % | osc |
+| Kvco, band average | over bands and corners | 105 MHz/V | 199 MHz/V | | osc |
+| Kvco at the lock voltage | 3.325 GHz | 198 MHz/V | 204 MHz/V | | loop |
+| Prescaler miscounts | 3.20, 3.36, 4.0 GHz, modulator at 0.6 | 0 | 0 | 0 at slow | divider |
+| Prescaler current, /4 over /5 | 3.36 GHz | 68.2 % | 69.6 % | at most 72 % | divider |
+| Reference spur | in lock, trim from the measured Kvco | -85.3 dBc | -74.1 dBc | at most -42 dBc | pump |
+| Quadrature error | 1.68 GHz, slow, 20 mismatch samples | 0.49 deg | 3.71 deg | at most 2.0 deg, missed | quad |
+| Duty cycle | 1.68 GHz, slow, 20 mismatch samples | 50.64 % | 51.24 % | 48 to 52 % | quad |
+| Lock on transistors | ten cycles from the model's settled state | 10 cycles | 10 cycles | at least 10 | loop (model, then transistors) |
+| Model against transistors | vctrl response to a 1 ns reference step | 10.5 % | 18.9 % | at most 20 % | loop |
+| Loop bandwidth, phase margin, jitter | | | | | model bench not built yet |
 
 ## Power
 
-POWER_TABLE
+Whole loop on transistors, mean over the ten cycles of the loop bench: 16.5 mW at
+typ_1p20V_25C (limit 50 mW), 14.1 mW at slow_1p14V_125C and 19.9 mW at fast_1p26V_m40C. The logic
+is not included, because only the modulator exists and it runs as a Verilator model.
+
+Block currents at typ_1p20V_25C from the block benches (schematic):
+
+| Block | Current or power | Run |
+|---|---|---|
+| vco | 2.89 mA | osc |
+| vcobuf | about 0.5 mA each, two instances | osc |
+| prescaler | 1.32 mA in /5, 0.91 mA in /4 | divider |
+| bias | 0.27 mA | pump notes |
+| chargepump | 0.13 mA | pump notes |
+| quadgen | about 9.9 mW with four 250 fF loads | quad |
 
 ## Not yet covered
 

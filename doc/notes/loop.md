@@ -45,14 +45,42 @@ the same in both, and the bench checks that.
 |---|---|
 | lock_cycles | transistor cycles in which exactly one fdiv edge lies within half a period of the reference edge and the divider period holds exactly the modulus that the counters loaded, counted in oscillator periods; 0 when the settling run did not settle or when vctrl did not fall after the delayed reference |
 | power_mw | mean supply power of the whole loop on transistors over the ten cycles, the bench's reference driver excluded (it has its own supply) |
-| step_mismatch_pct | largest difference between model and transistors of the vctrl change from the first sample, as a share of the model's largest change |
+| step_mismatch_pct | largest difference between model and transistors of the vctrl change from the first sample, as a share of the model's largest change, vctrl being read 1 ns before each reference edge as its mean over three oscillator periods |
 
 Each figure also prints the band, the lock voltage, Kvco at lock, the trim code, the fitted pump
 current and offset current, and the settling run's state.
 
 ## Results
 
-RESULTS
+From `signoff run` in a clean clone of commit e01c76a. Model means the behavioural loop fitted
+at the corner, transistors means the whole loop's schematic.
+
+| Figure | typ_1p20V_25C | slow_1p14V_125C | fast_1p26V_m40C |
+|---|---|---|---|
+| band | 10 | 12 | 7 |
+| lock voltage (V) | 0.442 | 0.537 | 0.491 |
+| Kvco at lock (MHz/V) | 198 | 204 | 204 |
+| icp_trim code | 3 | 2 | 2 |
+| fitted Icp (uA) | 39.0 | 28.4 | 42.4 |
+| fitted offset current over 1 ns (uA) | 40.5 | 46.2 | 30.8 |
+| pump fit misfit (fC) | 0.63 | 0.41 | 0.39 |
+| settled vctrl (V) | 0.439 | 0.534 | 0.487 |
+| settled phase t(ref) - t(fdiv) (ns) | -1.05 | -1.63 | -0.73 |
+| vctrl drift in the last microsecond (mV) | -1.08 | -0.73 | -1.28 |
+| lock_cycles | 10 | 10 | 10 |
+| power_mw | 16.5 | 14.1 | 19.9 |
+| step_mismatch_pct | 16.0 | 10.5 | 18.9 |
+| wall time of the bench (s) | 670 | 599 | 756 |
+
+Every divider period in the ten cycles held the modulus that was loaded (27, 26, 28, 26, 26, 27,
+26, 28, 26, 26 at every corner, the same on the model and on transistors), and vctrl fell after
+the delayed reference on both.
+
+The transistor response is 10 to 19 % smaller than the model's. Part of it is start-up: when the
+oscillator starts, the varactors' channel charge lifts vctrl by about 50 mV, which then relaxes
+through the filter while the ten cycles run. The pump is fitted with vctrl held by a source, so
+charge sharing at the pump output in the real filter is not in the fit either. Neither was
+separated by a run.
 
 ## Failures met
 
@@ -62,5 +90,6 @@ RESULTS
 | No fdiv edge in the whole-loop deck | the netlist used was older than the counters' fix for mc = mcb = 0 | rerun from the current netlist |
 | Prescaler and quadrature divider stuck at their balanced DC solution | symmetric rings | the decks set an initial state on one latch of each |
 | ngspice crashed with two Verilator libraries in one run | both libraries loaded into one process | the model's divider and modulator share one library |
+| Model against transistors at 28 % and 42 % at slow and fast | vctrl was read at one instant, on a ripple of about 15 mV peak to peak at the oscillator frequency | vctrl is read as its mean over three oscillator periods |
 | vctrl fell 0.35 V before the ten cycles | the first fdiv edge had no reference edge before it, so the detector held dn for 7 ns | such an edge gets a reference edge 50 ps behind it |
 | The ten cycles started with a modulus step | the modulator holds M = 26 for several cycles after reset | pre-roll of the modulator's clock |

@@ -22,7 +22,7 @@ The clock devices cannot be driven at the vcobuf common mode. With the clock and
 
 ## Converters and drivers
 
-Each latch output is coupled through cap_cmim (about 200 fF) into a first inverter (6/12 um) that is biased at its own switching point by an rppd feedback resistor of about 13 kohm. The chain fed from in gives ck0 and the chain fed from ip gives ck180, so three inversions keep the polarity. The coupling settles with a time constant of about 1 ns. The first inverter drives a second inverter (12/24 um) and the driver (30/54 um). Weak inverters (8/16 um) couple the two second-stage nodes of each pair, so the falling edge of each output is pulled toward the rising edge of its complement. The residual duty cycle is set by the driver p to n ratio of 1.8, which puts the nominal duty cycle within 0.6 % of 50 % at all three corners.
+Each latch output is coupled through cap_cmim (about 200 fF) into a first inverter (12/24 um) that is biased at its own switching point by an rppd feedback resistor of about 13 kohm. The chain fed from in gives ck0 and the chain fed from ip gives ck180, so three inversions keep the polarity. The coupling settles with a time constant of about 1 ns. The first inverter drives a second inverter (18/36 um) and the driver (30/54 um). Weak inverters (8/16 um) couple the two second-stage nodes of each pair, so the falling edge of each output is pulled toward the rising edge of its complement. The residual duty cycle is set by the driver p to n ratio of 1.8, which puts the nominal duty cycle within 0.6 % of 50 % at all three corners.
 
 The self-bias holds the mean of each first-stage output equal to the mean of its input. Because the output is clipped, this removes only about half of the first stage's threshold offset from the edge time, but it removes the level offsets of the latch and the whole offset of a converter stage, which the first attempt had in its place.
 
@@ -45,24 +45,62 @@ The deck measures six output cycles from 9.5 ns, after the coupling networks hav
 
 ## Results
 
-All figures below are schematic and come from the present design (attempt 2). Nominal rows come from `signoff sim` of bench quad with `--samples 0`.
+All figures below are schematic and come from the present design (attempt 3). Nominal rows come from `signoff sim` of bench quad with `--samples 0`.
 
 | Corner | phase_error_deg | duty_pct | i_quad_ma | p_drivers_mw |
 |---|---|---|---|---|
-| typ_1p20V_25C | 0.19 | 50.23 | 3.26 | 5.29 |
-| slow_1p14V_125C | 0.33 | 50.55 | 3.46 | 3.80 |
-| fast_1p26V_m40C | 0.13 | 49.86 | 4.92 | 4.75 |
+| typ_1p20V_25C | 0.15 | 50.56 | 3.47 | 5.71 |
+| slow_1p14V_125C | 0.19 | 50.67 | 3.71 | 3.97 |
+| fast_1p26V_m40C | 0.10 | 50.31 | 5.72 | 4.88 |
 
-The 20-sample mismatch set at the slow corner comes from `signoff sim` of bench quad with `--samples 20 -j 1`, as `signoff run` makes it. The duty row is met there and the quadrature row is missed.
+The 20-sample mismatch set at the slow corner comes from `signoff sim` of bench quad with `--samples 20 -j 1`, as `signoff run` makes it. The duty row is met. The quadrature row is missed, and after three recorded attempts it stays listed as unmet with its best figure, 3.71 deg at the worst sample.
 
 | Figure | Row | Best sample | Worst sample | Samples outside |
 |---|---|---|---|---|
-| phase_error_deg | at most 2.0 | 0.41 | 4.26 | 11 of 20 |
-| duty_pct | 48 to 52 | 50.37 | 51.39 | 0 of 20 |
+| phase_error_deg | at most 2.0 | 0.49 | 3.71 | 8 of 20 |
+| duty_pct | 48 to 52 | 50.64 | 51.24 | 0 of 20 |
 
-Over the 80 spacings of the set, the rms deviation from 90 deg is 1.8 deg (3.5 deg in attempt 1). i_quad_ma ran from 2.75 to 3.74, because the static current of the first inverters follows their thresholds, and p_drivers_mw from 3.48 to 4.61. The quadgen takes about 9.2 mW at typ.
+Over the 80 spacings of the set, the rms deviation from 90 deg is 1.51 deg (1.8 deg in attempt 2). The 80 duty cycles have a mean of 50.6 % and a standard deviation of 0.3 %. i_quad_ma ran from 2.61 to 3.82 and p_drivers_mw from 3.87 to 5.23. The quadgen takes about 9.9 mW at typ, so the loop stays far below the 50 mW limit.
 
-The nominal spacings are not exactly 90 deg. At the slow corner a steady error of about 0.3 deg remains in both complementary pairs, which was not traced.
+With en held low (plain ngspice deck build/quad3/quad_disabled.sp, the bench with the enable inverter input tied to vdd), ck0 and ck90 sit at vss and ck180 and ck270 at vdd. The quadgen then draws 0.06 uA at typ and 0.6 uA at slow with the clock stopped, and 0.4 uA and 1.1 uA with the clock running.
+
+## Attempt 3
+
+The first inverter was doubled to 12/24 um and the second inverter was raised to 18/36 um. Nothing else was changed. A larger first stage has a smaller threshold offset for the slow latch edge it sees, and it drives the second stage harder. The static current rose by about 0.2 mA and the driver power by about 0.4 mW at typ.
+
+The change was chosen from the runs below, made with plain ngspice decks in build/quad3 at the slow corner with mismatch on every device (seeds 1 to 8 unless noted). The deck is the bench with the corner header that `signoff sim` writes, and it reproduces the signoff figures of attempt 2 sample by sample. With eight samples the rms figure is uncertain by about 15 %.
+
+| Variant, changed from attempt 2 | rms spacing deviation (deg) |
+|---|---|
+| none | 1.94 |
+| first inverter 9/18 um | 1.54 |
+| first inverter 12/24 um | 1.64 |
+| first inverter 12/24 um, second inverter 18/36 um (adopted) | 1.51 |
+| first and second inverters at l=0.2u, widths raised by 1.5 | 2.73 |
+| drivers split into six instances | 2.22 |
+| latch, inverter, coupling and driver devices split into two to six instances | 2.72 |
+| second stage as two half inverters driven by adjacent phases (six samples) | 3.09 |
+| latch tails raised to 1.2 mA with loads of about 470 ohm | no division at nominal |
+
+The longer channels were tried because the 2 nm length offset is a smaller fraction of 0.2 um, but the slower inverters turn every remaining offset into more time and the spread grew. In the interpolating second stage, the two halves drive in opposite directions between the edges of adjacent phases (149 ps apart). The crossing of the mixed node then follows the strength ratio of the halves, which amplifies their mismatch instead of averaging the phases. The latch variant lost its output edges at the nominal slow run and was not pursued.
+
+### Split instances
+
+Each group was split on its own, with mismatch left on that group only (seeds 1 to 6). Splitting lowers each group's own contribution, most clearly in the drivers, where the length offset dominates.
+
+| Group with mismatch | One instance (deg) | Split | Split (deg) |
+|---|---|---|---|
+| latch pairs and clock devices | 1.58 | four | 1.11 |
+| first inverters | 1.61 | four | 1.33 |
+| second inverters | 1.22 | four | 1.11 |
+| complementary coupling | 0.36 | four | 0.36 |
+| drivers | 0.76 | six | 0.32 |
+
+A DC deck (build/quad3/drawtest) with two instances of one subcircuit, each holding six equal nMOS devices, showed twelve different currents, so the kit draws every instance independently inside repeated subcircuits as well. The same deck showed that an ng=1 device carries about 15 % more current than an ng=2 device of the same total width, so a split that changes the finger count also changes the nominal drive. With every group split and mismatch everywhere, the spread still grew (2.72 deg against 1.94 deg). The likely cause is the extra end diffusion that each separate instance adds to the internal nodes, because the kit computes the source and drain areas of every instance with its own end diffusions. This slows the edges, like the l=0.2u variant above, and more time error then comes from every offset that the split does not average. This explanation was not confirmed by a run with the junction areas held at their unsplit values.
+
+### Not tried
+
+A linear or resistively loaded first stage, a second AC-coupled self-biased stage and a differential input stage on ip and in were not tried in this attempt. The remaining rms deviation (1.51 deg) is about twice what the row needs (about 0.7 deg). The runs above suggest that the remaining error scales with the edge times of the first two stages rather than with device count, so a route to the row would have to shorten those edges or correct the phases after the drivers.
 
 ## Attempt 2
 
@@ -81,9 +119,24 @@ With mismatch left on one group at a time on this design (four samples each), th
 
 A variant that split every latch, inverter and driver device into two to five separate instances, to average the length offset that the kit draws once per instance, was run once as a 20-sample set. It gave 2.3 to 10.1 deg, worse than the design above, which repeats what attempt 1 saw. A DC test with eight equal nMOS instances confirmed that the kit draws each instance independently, so the cause lies elsewhere and was not found. That variant also had half the complementary coupling, a smaller second stage and bigger latch loads, so the split alone is not proven to be the cause.
 
+The attempt 2 design had a first inverter of 6/12 um and a second inverter of 12/24 um, with everything else as described above. Its nominal rows came from `signoff sim` of bench quad with `--samples 0`, and its 20-sample set from `--samples 20 -j 1`.
+
+| Corner | phase_error_deg | duty_pct | i_quad_ma | p_drivers_mw |
+|---|---|---|---|---|
+| typ_1p20V_25C | 0.19 | 50.23 | 3.26 | 5.29 |
+| slow_1p14V_125C | 0.33 | 50.55 | 3.46 | 3.80 |
+| fast_1p26V_m40C | 0.13 | 49.86 | 4.92 | 4.75 |
+
+| Figure | Row | Best sample | Worst sample | Samples outside |
+|---|---|---|---|---|
+| phase_error_deg | at most 2.0 | 0.41 | 4.26 | 11 of 20 |
+| duty_pct | 48 to 52 | 50.37 | 51.39 | 0 of 20 |
+
+Over the 80 spacings of the set, the rms deviation from 90 deg was 1.8 deg. i_quad_ma ran from 2.75 to 3.74 and p_drivers_mw from 3.48 to 4.61. The quadgen took about 9.2 mW at typ. At the slow corner a steady error of about 0.3 deg remained in both complementary pairs, which was not traced.
+
 ### Next steps
 
-The quadrature row is missed by 2.26 deg at the worst sample. Meeting it needs the rms spacing deviation to fall from 1.8 to about 0.7 deg. The remaining error sits in the first and second stages, which both switch on slow edges. The following should be tried next:
+The quadrature row was missed by 2.26 deg at the worst sample. Meeting it needs the rms spacing deviation to fall from 1.8 to about 0.7 deg. The remaining error sat in the first and second stages, which both switch on slow edges. The following were proposed for the next attempt:
 
 - a first stage that stays linear (lower coupling ratio or a resistive load), so that its self-bias lands exactly on its switching point and cancels its whole offset
 - a second AC-coupled self-biased stage in place of the second inverter
@@ -164,4 +217,4 @@ Meeting 2 deg at the worst of 20 samples needs the rms spacing deviation near 0.
 
 ## Not done
 
-The 20-sample mismatch sets were run at the slow corner only, since both rows are held there. The crossed corners, the 4.0 and 4.5 GHz inputs and the disabled current were run on attempt 1 only and were not repeated on attempt 2. Jitter of the quadgen was not estimated.
+The 20-sample mismatch sets were run at the slow corner only, since both rows are held there. The crossed corners and the 4.0 and 4.5 GHz inputs were run on attempt 1 only and were not repeated on attempts 2 and 3. The disabled state was checked on attempts 1 and 3. Jitter of the quadgen was not estimated.
