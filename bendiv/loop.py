@@ -698,7 +698,96 @@ def modulus_at(t, wave, moduli, instant, half):
     return 4 * n + a
 
 
-def main():
+# loop transfer function: filter measured on its own at the corner, pump and oscillator fitted
+
+FILTER_FREQUENCIES = np.logspace(4, 9, 51)
+
+
+def fit_filter(corner):
+    """R, C1 and C2 of the loop filter from its impedance in an AC run at this corner."""
+    body = "\n".join([
+        "itest 0 vctrl dc 0 ac 1",
+        "xlf vctrl 0 loopfilter",
+    ])
+    data = corner.folder / "filter_ac.txt"
+    deck = corner.folder / "filter_ac.sp"
+    deck.write_text("\n".join([
+        "bendiv loop bench, filter_ac",
+        f".include {corner.header}",
+        f".include {corner.netlist}",
+        body,
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "ac dec 10 1e4 1e9",
+        f"wrdata {data.name} real(v(vctrl)) imag(v(vctrl))",
+        ".endc",
+        ".end"]) + "\n")
+    spice.run(deck.name, corner.folder, log_name="filter_ac.log")
+    wave = measure.read_wrdata(data, ["real(v(vctrl))", "imag(v(vctrl))"])
+    frequency = wave["time"]
+    impedance = wave["real(v(vctrl))"] + 1j * wave["imag(v(vctrl))"]
+    if frequency.size < 40 or frequency[0] > 1.1e4 or frequency[-1] < 0.9e9:
+        raise MeasurementError(f"filter AC run holds {frequency.size} points from "
+                               f"{frequency[0]:.3g} to {frequency[-1]:.3g} Hz")
+    omega = 2 * np.pi * frequency
+    admittance = 1 / impedance
+
+    # Y = j w C2 + 1 / (R + 1 / (j w C1)): C2 from the top decade, R and C1 from what is left
+    top = frequency > 1e8
+    c2 = float(np.median(admittance[top].imag / omega[top]))
+    branch = 1 / (admittance - 1j * omega * c2)
+    resistance = float(np.median(branch.real[(frequency > 1e6) & (frequency < 1e8)]))
+    low = frequency < 1e5
+    c1 = float(np.median(-1 / (omega[low] * branch[low].imag)))
+    model = 1 / (1j * omega * c2 + 1 / (resistance + 1 / (1j * omega * c1)))
+    misfit = float(np.max(np.abs(model - impedance) / np.abs(impedance)))
+    if misfit > 0.02:
+        raise MeasurementError(f"the filter does not fit R, C1 and C2 within 2 % ({misfit:.3f})")
+    return resistance, c1, c2
+
+
+def open_loop(frequency, icp, kvco, filter_values, division):
+    """G = Icp Kvco Z / (N s), with Icp in A, Kvco in Hz/V: the detector gives Icp / 2 pi a
+    radian and the oscillator 2 pi Kvco radians a second a volt."""
+    resistance, c1, c2 = filter_values
+    s = 2j * np.pi * frequency
+    impedance = 1 / (s * c2 + 1 / (resistance + 1 / (s * c1)))
+    return icp * kvco * impedance / (division * s)
+
+
+def loop_figures(icp, kvco, filter_values):
+    frequency = np.logspace(3, 9, 6001)
+    gain = open_loop(frequency, icp, kvco, filter_values, F_TARGET / F_REF)
+    closed = np.abs(gain / (1 + gain))
+    crossing = np.flatnonzero((np.abs(gain[:-1]) >= 1) & (np.abs(gain[1:]) < 1))
+    if crossing.size != 1:
+        raise MeasurementError(f"the open loop crosses unity gain {crossing.size} times")
+    index = crossing[0]
+    phase_margin = 180.0 + float(np.degrees(np.angle(gain[index])))
+    peak = int(np.argmax(closed))
+    below = np.flatnonzero(closed[peak:] < closed[0] / np.sqrt(2))
+    if below.size == 0:
+        raise MeasurementError("the closed loop does not fall 3 dB within 1 GHz")
+    bandwidth = float(frequency[peak + below[0]])
+    return bandwidth, phase_margin, float(frequency[index])
+
+
+def model_bench(corner, fit):
+    (fit.icp, fit.ioff, fit.pump_residual), filter_values = in_parallel([
+        lambda: fit_pump(corner, fit), lambda: fit_filter(corner)], workers=2)
+    resistance, c1, c2 = filter_values
+    bandwidth, phase_margin, crossover = loop_figures(fit.icp, fit.kvco, filter_values)
+    print(f"icp_ua = {fit.icp * 1e6:.2f}")
+    print(f"filter_r_kohm = {resistance / 1e3:.2f}")
+    print(f"filter_c1_pf = {c1 * 1e12:.2f}")
+    print(f"filter_c2_pf = {c2 * 1e12:.3f}")
+    print(f"crossover_mhz = {crossover / 1e6:.3f}")
+    print(f"bandwidth_mhz = {bandwidth / 1e6:.3f}")
+    print(f"phase_margin_deg = {phase_margin:.2f}")
+
+
+def main(bench):
     corner = Corner.from_environment()
     corner.folder.mkdir(parents=True, exist_ok=True)
     if ".subckt" not in corner.netlist.read_text().lower():
@@ -710,6 +799,9 @@ def main():
     print(f"v_lock_v = {fit.v_lock:.4f}")
     print(f"kvco_mhz_per_v = {fit.kvco / 1e6:.2f}")
     print(f"icp_code = {fit.icp_code}")
+    if bench == "model":
+        model_bench(corner, fit)
+        return
 
     # the transistor probe needs only the codes and the preset voltage
     (fit.icp, fit.ioff, fit.pump_residual), (transistor_first, chain) = in_parallel([
@@ -742,8 +834,10 @@ def main():
 
 
 if __name__ == "__main__":
+    if sys.argv[1:] not in ([], ["loop"], ["model"]):
+        sys.exit("usage: python3 -m bendiv.loop [loop|model]")
     try:
-        main()
+        main(sys.argv[1] if len(sys.argv) > 1 else "loop")
     except MeasurementError as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

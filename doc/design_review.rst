@@ -22,8 +22,9 @@ case, or says plainly that the part is not built yet.
      - Icp is a V/R current on rppd (Icp x R follows vdd only). A 4-bit icp_trim set from the
        measured Kvco holds Icp x Kvco within +-15 %. The loop is designed to a -3 dB bandwidth
        of 1.43 MHz.
-     - The loop bench prints Kvco at the lock voltage and the icp_trim it sets. The model rows
-       bandwidth and phase_margin are not built yet (model bench pending).
+     - The model bench prints Kvco at the lock voltage, the icp_trim it sets, and bandwidth and
+       phase margin at every corner: 1.24 to 1.49 MHz and 57.7 to 58.0 deg (model, fitted to the
+       schematic).
    * - R2
      - MASH 1-1-1 quantisation noise alone integrates to 1.2 to 2.5 ps with the first-cut filter.
      - high

@@ -126,3 +126,36 @@ def test_window_means_remove_a_whole_number_of_ripple_periods():
     assert np.allclose(means, [0.502, 0.506], atol=2e-5)
     with pytest.raises(MeasurementError):
         loop.window_means(t, v, np.array([9.9e-9]), 1e-9)
+
+
+# loop transfer function
+
+PLAN_FILTER = (21.8e3, 28.3e-12, 2.53e-12)
+
+
+def test_plan_operating_point_gives_the_plan_bandwidth_and_margin():
+    bandwidth, margin, crossover = loop.loop_figures(50e-6, 150e6, PLAN_FILTER)
+    assert bandwidth == pytest.approx(1.43e6, rel=0.02)
+    assert margin == pytest.approx(58.0, abs=0.5)
+    assert crossover == pytest.approx(0.90e6, rel=0.02)
+
+
+def test_more_loop_gain_widens_the_loop():
+    low = loop.loop_figures(25e-6, 150e6, PLAN_FILTER)[0]
+    high = loop.loop_figures(100e-6, 150e6, PLAN_FILTER)[0]
+    assert low < 1.0e6 < 2.0e6 < high
+
+
+def test_open_loop_of_a_pure_capacitor_has_its_closed_form_crossover():
+    capacitance = 30e-12
+    division = loop.F_TARGET / loop.F_REF
+    frequency = np.sqrt(50e-6 * 150e6 / (division * capacitance)) / (2 * np.pi)
+    halves = (0.0, capacitance / 2, capacitance / 2)
+    gain = loop.open_loop(np.array([frequency]), 50e-6, 150e6, halves, division)
+    assert abs(gain[0]) == pytest.approx(1.0, rel=1e-9)
+    assert abs(np.degrees(np.angle(gain[0]))) == pytest.approx(180.0, abs=1e-6)
+
+
+def test_a_loop_that_never_crosses_unity_fails():
+    with pytest.raises(MeasurementError):
+        loop.loop_figures(1e-15, 1.0, PLAN_FILTER)

@@ -44,7 +44,9 @@ transistors. No block is drawn yet.
 | power of the whole loop | at most 50 mW (typ) | 16.5 | 14.1 | 19.9 | loop, transistors | met |
 | lock: cycles right on transistors from lock | at least 10 | 10 | 10 | 10 | loop, model then transistors | met |
 | model against transistors, phase-step response | at most 20 % | 16.0 | 10.5 | 18.9 | loop, model and transistors | met |
-| bandwidth, phase margin, jitter | 1.0 to 2.5 MHz, 50 deg, 2.0 ps | | | | model bench | not built yet |
+| closed-loop -3 dB bandwidth | 1.0 to 2.5 MHz | 1.476 | 1.239 | 1.493 | model (signoff sim, see below) | met |
+| phase margin | at least 50 deg | 57.99 | 57.96 | 57.65 | model (signoff sim, see below) | met |
+| integrated jitter | at most 2.0 ps | | | | model bench | noise budget not built yet |
 | logic cases, reset test, flow slack and routing | | | | | logic, flow | not built yet |
 
 The loop bench also prints what it fitted at each corner:
@@ -57,6 +59,12 @@ The loop bench also prints what it fitted at each corner:
 | icp_trim code | 3 | 2 | 2 |
 | fitted pump current (uA) | 39.0 | 28.4 | 42.4 |
 | settled reference phase, t(ref) - t(fdiv) (ns) | -1.05 | -1.63 | -0.73 |
+
+The bandwidth and phase margin come from the model bench (`python3 -m bendiv.loop model`), which
+was added after that CI run and was run with `signoff sim` at each corner on the same circuits: the
+tuning curve and pump fitted on transistors, the filter's R, C1 and C2 fitted to its own AC
+impedance at the corner (21.85 kOhm, 28.3 pF, 2.53 pF at typ), and the open loop
+G = Icp Kvco Z / (N s).
 
 Power at slow and fast is printed but held only at typ. The loop bench took 12.6 minutes at its
 longest corner, and the whole CI run 17 minutes on 8 cores.

@@ -55,7 +55,9 @@ Figures from `signoff run` in a clean clone of commit e01c76a. Schematic unless 
 | Duty cycle | 1.68 GHz, slow, 20 mismatch samples | 50.64 % | 51.24 % | 48 to 52 % | quad |
 | Lock on transistors | ten cycles from the model's settled state | 10 cycles | 10 cycles | at least 10 | loop (model, then transistors) |
 | Model against transistors | vctrl response to a 1 ns reference step | 10.5 % | 18.9 % | at most 20 % | loop |
-| Loop bandwidth, phase margin, jitter | | | | | model bench not built yet |
+| Closed-loop -3 dB bandwidth | fraction 0.6, trim set from Kvco at lock | 1.24 MHz | 1.49 MHz | 1.0 to 2.5 MHz | model |
+| Phase margin | fraction 0.6 | 57.7 deg | 58.0 deg | at least 50 deg | model |
+| Integrated jitter | | | | at most 2.0 ps | noise budget not built yet |
 
 ## Power
 
@@ -76,7 +78,7 @@ Block currents at typ_1p20V_25C from the block benches (schematic):
 
 ## Not yet covered
 
-The loop's bandwidth, phase margin and jitter need the model bench and noise budget, which are not
-built yet. The logic (register block, sequencer, band search, lock detector) and its flow, the
+The jitter row needs the noise budget, which is not built yet, and bandwidth and phase margin are
+computed at fraction 0.6 only. The logic (register block, sequencer, band search, lock detector) and its flow, the
 prescaler's layout, and the planted faults are listed in `signoff/pending` with their reasons. The
 reference is taken as noiseless wherever noise is discussed.

@@ -82,6 +82,26 @@ through the filter while the ten cycles run. The pump is fitted with vctrl held 
 charge sharing at the pump output in the real filter is not in the fit either. Neither was
 separated by a run.
 
+## Model bench
+
+The same script runs as the model bench (`python3 -m bendiv.loop model`). It repeats the band
+search, the tuning fit and the pump fit, and fits the loop filter's R, C1 and C2 to the filter's
+own impedance in an AC run at the corner (within 2 %). Bandwidth and phase margin come from the
+open loop G = Icp Kvco Z / (N s), with Icp the fitted charge slope, Kvco the local slope at the lock
+voltage and N = 26.6.
+
+| Figure | typ_1p20V_25C | slow_1p14V_125C | fast_1p26V_m40C |
+|---|---|---|---|
+| R (kOhm) | 21.85 | 24.52 | 19.49 |
+| C1 (pF) | 28.29 | 31.12 | 25.46 |
+| C2 (pF) | 2.534 | 2.787 | 2.281 |
+| crossover (MHz) | 0.923 | 0.773 | 0.948 |
+| bandwidth_mhz | 1.476 | 1.239 | 1.493 |
+| phase_margin_deg | 57.99 | 57.96 | 57.65 |
+
+These figures are from `signoff sim signoff/bendiv.toml model` at each corner. The noise budget,
+lock from reset and the fractional-spur sweep are not built yet.
+
 ## Failures met
 
 | Failure | Cause | Fix |
