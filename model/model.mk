@@ -22,17 +22,17 @@ $(MODEL_BUILD)/divider_top.so: model/divider_top.v $(MODULATOR_RTL)
 	  $(abspath model/divider_top.v) $(abspath $(MODULATOR_RTL)) --top-module divider_top > divider_top.log 2>&1
 	test -f $@
 
-$(MODEL_BUILD)/divider_quarter_top.so: model/divider_quarter_top.v $(MODULATOR_RTL)
+$(MODEL_BUILD)/divider_quarter_top.so: model/divider_quarter_top.v model/quarter_counter.v $(MODULATOR_RTL)
 	mkdir -p $(MODEL_BUILD)
 	cd $(MODEL_BUILD) && rm -rf divider_quarter_top_obj_dir && ngspice -b -- $(VLNGGEN) \
-	  $(abspath model/divider_quarter_top.v) $(abspath $(MODULATOR_RTL)) --top-module divider_quarter_top \
+	  $(abspath model/divider_quarter_top.v) $(abspath model/quarter_counter.v) $(abspath $(MODULATOR_RTL)) --top-module divider_quarter_top \
 	  > divider_quarter_top.log 2>&1
 	test -f $@
 
-$(MODEL_BUILD)/divider_quarter_ext_top.so: model/divider_quarter_ext_top.v $(MODULATOR_RTL)
+$(MODEL_BUILD)/divider_quarter_ext_top.so: model/divider_quarter_ext_top.v model/quarter_counter.v $(MODULATOR_RTL)
 	mkdir -p $(MODEL_BUILD)
 	cd $(MODEL_BUILD) && rm -rf divider_quarter_ext_top_obj_dir && ngspice -b -- $(VLNGGEN) \
-	  $(abspath model/divider_quarter_ext_top.v) $(abspath $(MODULATOR_RTL)) --top-module divider_quarter_ext_top \
+	  $(abspath model/divider_quarter_ext_top.v) $(abspath model/quarter_counter.v) $(abspath $(MODULATOR_RTL)) --top-module divider_quarter_ext_top \
 	  > divider_quarter_ext_top.log 2>&1
 	test -f $@
 

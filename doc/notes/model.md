@@ -34,6 +34,7 @@ The Icarus testbench `tests/rtl/tb_mash111.sv` is run by `tests/test_mash.py`. I
 | divider_model | vdd vss x y rst fdiv n2 n1 n0 a1 a0 | integer_part (26), fraction (39322), fnom (3.3e9), tdiv (400p), tedge (50p) |
 | vco_divider_model | vdd vss vtune rst fdiv n2 n1 n0 a1 a0 x y | f0, v0, k1, k2, k3, tmax, integer_part, fraction, tdiv |
 | vco_divider_quarter | vdd vss vtune rst fdiv n2 n1 n0 a1 a0 x y | f0, v0, k1, k2, k3, tmax, integer_part, fraction, tdiv |
+| vco_divider_quarter_ext | vdd vss vtune rst clock_mod fdiv n2 n1 n0 a1 a0 x y | as vco_divider_quarter; the modulator runs on clock_mod |
 
 Every subcircuit reads `.param vdd` for its logic thresholds (vdd/2) and output levels. The parameters are named integer_part and fraction because `nint` is a built-in function of the ngspice parameter parser.
 
@@ -51,7 +52,7 @@ divider_model counts rising zero crossings of the oscillator rotated back by tdi
 
 vco_divider_quarter gives the same fdiv as vco_divider_model with its oscillator running at f/4. Its transient needs about a fifth of the time points for a comparable edge accuracy, which matters in the loop deck, where every time point also evaluates the transistor phase detector, charge pump and bias. The ports and parameters are those of vco_divider_model, and f0, k1, k2, k3 and tdiv keep their meaning for the real oscillator. x and y are the quarter-rate states, and `.ic v(x)=1 v(y)=0` still starts it.
 
-The oscillator is bendiv_vco with division = 4, pre-warped for tmax at the divided frequency. Its states cross zero four times a cycle (x rising, y rising, x falling, y falling), and each crossing is one period of the real oscillator. Both states are rotated back by θ = 2 pi (f0/4) tdiv, two adc_bridges pass the signs of the rotated pair to `model/divider_quarter_top.v`, and the counter steps on every sign change. Counting, reload, the high time of fdiv and the one-cycle modulator latency follow divider_top.v with crossings in place of cycles. After reset the first reload comes on the third crossing, so that the first edge is already formed in continuous time.
+The oscillator is bendiv_vco with division = 4, pre-warped for tmax at the divided frequency. Its states cross zero four times a cycle (x rising, y rising, x falling, y falling), and each crossing is one period of the real oscillator. Both states are rotated back by θ = 2 pi (f0/4) tdiv, two adc_bridges pass the signs of the rotated pair to `model/divider_quarter_top.v`, and the counter (`model/quarter_counter.v`) steps on every sign change. Counting, reload, the high time of fdiv and the one-cycle modulator latency follow divider_top.v with crossings in place of cycles. After reset the first reload comes on the third crossing, so that the first edge is already formed in continuous time.
 
 The rising edge of fdiv is taken from whichever of x, y, -x and -y (rotated) crosses zero rising at the reload, chosen by two select bits:
 
@@ -115,7 +116,8 @@ xpll vdd 0 vtune rst fdiv n2 n1 n0 a1 a0 x y vco_divider_model f0=3.325e9 k1=150
 |---|---|---|
 | mash111_top.so | model/mash111_top.v, rtl/mash111.sv, rtl/synchroniser.sv | Verilator through ngspice's vlnggen |
 | divider_top.so | model/divider_top.v, rtl/mash111.sv, rtl/synchroniser.sv | Verilator through ngspice's vlnggen |
-| divider_quarter_top.so | model/divider_quarter_top.v, rtl/mash111.sv, rtl/synchroniser.sv | Verilator through ngspice's vlnggen |
+| divider_quarter_top.so | model/divider_quarter_top.v, model/quarter_counter.v, rtl/mash111.sv, rtl/synchroniser.sv | Verilator through ngspice's vlnggen |
+| divider_quarter_ext_top.so | model/divider_quarter_ext_top.v, model/quarter_counter.v, rtl/mash111.sv, rtl/synchroniser.sv | Verilator through ngspice's vlnggen |
 | vco.osdi | model/vco.va | OpenVAF |
 | cosim.inc | model/model.mk | absolute paths of the three libraries |
 
@@ -126,6 +128,7 @@ Each wrapper has one input vector and one output vector, because vlnggen reorder
 | mash111_top.so | rst fdiv nint[4:0] frac[15:0] | n[2:0] a[1:0] |
 | divider_top.so | rst clk nint[4:0] frac[15:0] | fdiv arm n[2:0] a[1:0] |
 | divider_quarter_top.so | rst x y nint[4:0] frac[15:0] | fdiv arm select[1:0] n[2:0] a[1:0] |
+| divider_quarter_ext_top.so | rst x y clock_mod nint[4:0] frac[15:0] | fdiv arm select[1:0] n[2:0] a[1:0] |
 
 ## Measured accuracy and speed
 
@@ -167,3 +170,11 @@ The last figure was measured on the counter's own output (the hold node), which 
 ## Not run
 
 The behavioural blocks were run at 1.2 V only. They have no corner dependence beyond vdd, which sets their thresholds and levels. The modulator was not taken through synthesis here, since the flow belongs to the logic.
+
+## Modulator on its own clock
+
+`vco_divider_quarter_ext` is the quarter-rate model with the modulator clocked from its own input,
+clock_mod, so that the loop bench can clock it exactly as it clocks the transistor loop's modulator
+(a pre-roll of 48 pulses, then fdiv). Its counter is the same module as divider_quarter_top's, and
+the modulator sits in the same Verilator library, because an ngspice run that loaded two Verilator
+libraries crashed.
