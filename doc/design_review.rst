@@ -77,8 +77,8 @@ case, or says plainly that the part is not built yet.
      - medium
      - The loop bench fits only what its settling run needs, runs the behavioural oscillator at a
        quarter of its rate, and overlaps independent runs.
-     - CI prints each bench's run time. The whole CI run took 17 minutes on 8 cores, the loop
-       bench 12.6 minutes at its longest corner.
+     - CI prints each bench's run time. The whole CI run took 16 minutes on 8 cores, the loop
+       bench 11.9 minutes at its longest corner.
    * - S1
      - Lock is asserted while the loop is railed 0.4 % off frequency.
      - high

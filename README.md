@@ -26,7 +26,7 @@ d_cosim and Verilator) is in `model/`, and the Python measurements and the loop 
 
 ## Results
 
-Figures from `signoff run signoff/bendiv.toml` in a clean clone of commit e01c76a (CI run). Every
+Figures from `signoff run signoff/bendiv.toml` in a clean clone of commit 258eae4 (CI run). Every
 analog figure is from the schematic (hand-written netlists with estimated wire loads); the loop
 bench's settling run is the behavioural model fitted at the same corner, and its ten cycles are on
 transistors. No block is drawn yet.
@@ -44,8 +44,8 @@ transistors. No block is drawn yet.
 | power of the whole loop | at most 50 mW (typ) | 16.5 | 14.1 | 19.9 | loop, transistors | met |
 | lock: cycles right on transistors from lock | at least 10 | 10 | 10 | 10 | loop, model then transistors | met |
 | model against transistors, phase-step response | at most 20 % | 16.0 | 10.5 | 18.9 | loop, model and transistors | met |
-| closed-loop -3 dB bandwidth | 1.0 to 2.5 MHz | 1.476 | 1.239 | 1.493 | model (signoff sim, see below) | met |
-| phase margin | at least 50 deg | 57.99 | 57.96 | 57.65 | model (signoff sim, see below) | met |
+| closed-loop -3 dB bandwidth | 1.0 to 2.5 MHz | 1.476 | 1.239 | 1.493 | model | met |
+| phase margin | at least 50 deg | 57.99 | 57.96 | 57.65 | model | met |
 | integrated jitter | at most 2.0 ps | | | | model bench | noise budget not built yet |
 | logic cases, reset test, flow slack and routing | | | | | logic, flow | not built yet |
 
@@ -60,14 +60,13 @@ The loop bench also prints what it fitted at each corner:
 | fitted pump current (uA) | 39.0 | 28.4 | 42.4 |
 | settled reference phase, t(ref) - t(fdiv) (ns) | -1.05 | -1.63 | -0.73 |
 
-The bandwidth and phase margin come from the model bench (`python3 -m bendiv.loop model`), which
-was added after that CI run and was run with `signoff sim` at each corner on the same circuits: the
+The bandwidth and phase margin come from the model bench (`python3 -m bendiv.loop model`): the
 tuning curve and pump fitted on transistors, the filter's R, C1 and C2 fitted to its own AC
 impedance at the corner (21.85 kOhm, 28.3 pF, 2.53 pF at typ), and the open loop
 G = Icp Kvco Z / (N s).
 
-Power at slow and fast is printed but held only at typ. The loop bench took 12.6 minutes at its
-longest corner, and the whole CI run 17 minutes on 8 cores.
+Power at slow and fast is printed but held only at typ. The loop bench took 11.9 minutes at its
+longest corner, and the whole CI run 16 minutes on 8 cores.
 
 Plots of the ten-cycle step response, model against transistors, are in `doc/plots/` (written by
 `python3 -m bendiv.plots` from that run's folders).

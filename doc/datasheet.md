@@ -39,7 +39,7 @@ simulations at the same corner. No block is drawn yet, so no figure is from an e
 
 ## Performance
 
-Figures from `signoff run` in a clean clone of commit e01c76a. Schematic unless marked.
+Figures from `signoff run` in a clean clone of commit 258eae4. Schematic unless marked.
 
 | Parameter | Condition | Min | Max | Limit | Run |
 |---|---|---|---|---|---|

@@ -52,7 +52,7 @@ current and offset current, and the settling run's state.
 
 ## Results
 
-From `signoff run` in a clean clone of commit e01c76a. Model means the behavioural loop fitted
+From `signoff run` in a clean clone of commit 258eae4. Model means the behavioural loop fitted
 at the corner, transistors means the whole loop's schematic.
 
 | Figure | typ_1p20V_25C | slow_1p14V_125C | fast_1p26V_m40C |
@@ -70,7 +70,7 @@ at the corner, transistors means the whole loop's schematic.
 | lock_cycles | 10 | 10 | 10 |
 | power_mw | 16.5 | 14.1 | 19.9 |
 | step_mismatch_pct | 16.0 | 10.5 | 18.9 |
-| wall time of the bench (s) | 670 | 599 | 756 |
+| wall time of the bench (s) | 620 | 539 | 713 |
 
 Every divider period in the ten cycles held the modulus that was loaded (27, 26, 28, 26, 26, 27,
 26, 28, 26, 26 at every corner, the same on the model and on transistors), and vctrl fell after
@@ -99,7 +99,7 @@ voltage and N = 26.6.
 | bandwidth_mhz | 1.476 | 1.239 | 1.493 |
 | phase_margin_deg | 57.99 | 57.96 | 57.65 |
 
-These figures are from `signoff sim signoff/bendiv.toml model` at each corner. The noise budget,
+These figures are from the same `signoff run` (bench model). The noise budget,
 lock from reset and the fractional-spur sweep are not built yet.
 
 ## Failures met
