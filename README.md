@@ -91,5 +91,13 @@ figure to the locked limits in `signoff/bendiv.limits.toml` and prints a verdict
 Only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in
 `signoff/pending`, the one list of what is not met or not built yet.
 
+Two planted faults are listed in `signoff/bendiv.toml`. Each is a patch in `tests/faults/` that
+`signoff run` applies to a copy of the project:
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| filter_resistor_decimal | the filter resistor drawn 8.48 um long instead of 84.8 um (about 2.2 kOhm) | the phase_margin row of the model bench (9 to 10 deg) |
+| mash_carry_order | the modulator's second-stage difference takes its delayed carries in the wrong order | tests/test_mash.py, whose sequences and means no longer match |
+
 While designing, one bench runs at one corner with `make sim-BENCH CORNER=typ_1p20V_25C`, where
 BENCH is osc, divider, pump, quad or loop.
