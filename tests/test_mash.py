@@ -56,6 +56,15 @@ def bench(tmp_path_factory):
 HAND_SEQUENCE = [26, 26, 26, 26, 26, 26, 28, 25]
 
 
+def first_difference(values, expected):
+    """Index of the first cycle where the two sequences part, or None. Comparing long lists with a
+    bare assert makes pytest build a full diff under CI, which takes minutes."""
+    if len(values) != len(expected):
+        return min(len(values), len(expected))
+    return next((index for index, (got, want) in enumerate(zip(values, expected)) if got != want),
+                None)
+
+
 def test_reference_model_by_hand():
     assert mash111_reference(26, 0x8000, len(HAND_SEQUENCE)) == HAND_SEQUENCE
 
@@ -64,7 +73,7 @@ def test_known_sequence(bench):
     _, values = bench(26, 0x8000, len(HAND_SEQUENCE))
     assert values == HAND_SEQUENCE
     _, values = bench(26, 39322, 64)
-    assert values == mash111_reference(26, 39322, 64)
+    assert first_difference(values, mash111_reference(26, 39322, 64)) is None
 
 
 @pytest.mark.parametrize("nint,frac", [(26, 39322), (26, 1), (26, 0), (26, 65535),
@@ -72,7 +81,7 @@ def test_known_sequence(bench):
 def test_mean(bench, nint, frac):
     cycles = 140000
     _, values = bench(nint, frac, cycles)
-    assert values == mash111_reference(nint, frac, cycles)
+    assert first_difference(values, mash111_reference(nint, frac, cycles)) is None
     mean = sum(values) / cycles
     assert abs(mean - (nint + frac / 65536)) < 5e-5
 
