@@ -66,7 +66,8 @@ impedance at the corner (21.85 kOhm, 28.3 pF, 2.53 pF at typ), and the open loop
 G = Icp Kvco Z / (N s).
 
 Power at slow and fast is printed but held only at typ. The loop bench took 11.9 minutes at its
-longest corner, and the whole CI run 16 minutes on 8 cores.
+longest corner, and the whole CI run 16 minutes on 8 cores. With the two planted faults added
+(commit 5731bbe) the same .ci/run took 18 minutes, ended SIGNOFF OPEN and caught both faults.
 
 Plots of the ten-cycle step response, model against transistors, are in `doc/plots/` (written by
 `python3 -m bendiv.plots` from that run's folders).
