@@ -186,6 +186,16 @@ def crossings(t, v, level, edge="rise", required=1):
     return found
 
 
+def first_edges(edges, t_start, count):
+    edges = _increasing(_array(edges, "edges", 1), "edges")
+    t_start = _scalar(t_start, "t_start")
+    later = edges[edges >= t_start]
+    if later.size < count:
+        raise MeasurementError(
+            f"{later.size} edges at or after {t_start:.6e} s, {count} needed")
+    return later[:count]
+
+
 def periods(edges):
     edges = _increasing(_array(edges, "edges", 2), "edges")
     return np.diff(edges)
@@ -201,6 +211,26 @@ def cycles_between(fast_edges, slow_edges):
             f"fast edges span {fast[0]:.6e} to {fast[-1]:.6e} s and do not cover "
             f"the slow edges {slow[0]:.6e} to {slow[-1]:.6e} s")
     return np.diff(np.searchsorted(fast, slow, side="left")).astype(int)
+
+
+# averages
+
+def average(t, v, t_start, t_stop):
+    t, v = _waveform(t, v)
+    t_start = _scalar(t_start, "t_start")
+    t_stop = _scalar(t_stop, "t_stop")
+    if t_stop <= t_start:
+        raise MeasurementError(f"window {t_start:.6e} to {t_stop:.6e} s is empty")
+    if t_start < t[0] or t_stop > t[-1]:
+        raise MeasurementError(
+            f"window {t_start:.6e} to {t_stop:.6e} s lies outside the waveform "
+            f"({t[0]:.6e} to {t[-1]:.6e} s)")
+
+    inside = (t > t_start) & (t < t_stop)
+    grid = np.concatenate([[t_start], t[inside], [t_stop]])
+    samples = np.interp(grid, t, v)
+    area = np.sum(0.5 * (samples[1:] + samples[:-1]) * np.diff(grid))
+    return float(area / (t_stop - t_start))
 
 
 # spectra
@@ -333,7 +363,7 @@ def quadrature_phases_deg(edges0, edges90, edges180, edges270, period):
 
 def quadrature_error_deg(edges0, edges90, edges180, edges270, period):
     spacings = quadrature_phases_deg(edges0, edges90, edges180, edges270, period)
-    return float(np.max(np.abs(spacings - 90.0)))
+    return worst(spacings - 90.0, 0.0)
 
 
 def duty_pct(rise_edges, fall_edges):
