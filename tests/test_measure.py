@@ -8,9 +8,11 @@ import pytest
 
 from bendiv.measure import (
     MeasurementError,
+    average,
     crossings,
     cycles_between,
     duty_pct,
+    first_edges,
     integrated_jitter_s,
     periods,
     quadrature_error_deg,
@@ -82,6 +84,24 @@ def test_read_wrdata_reads_real_edges():
 def test_read_wrdata_rejects(name, names, t_stop, message):
     with pytest.raises(MeasurementError, match=message):
         read_wrdata(CASES / name, names, t_stop=t_stop)
+
+
+def test_read_wrdata_ends_at_999_per_mille_of_t_stop():
+    with pytest.raises(MeasurementError, match="before t_stop"):
+        read_wrdata(CASES / "ends_early.txt", ["v(sig)"], t_stop=make_cases.T_STOP)
+    data = read_wrdata(CASES / "ends_early.txt", ["v(sig)"], t_stop=make_cases.EARLY_STOP)
+    assert data["time"][-1] == make_cases.EARLY_STOP
+
+
+def test_read_wrdata_header_missing_a_name():
+    with pytest.raises(MeasurementError, match="header has 2 names for 3 columns"):
+        read_wrdata(CASES / "header_short.txt", ["v(sig)"])
+
+
+def test_read_wrdata_first_column_not_time():
+    # the ramp rises steadily, so it would pass for a time axis if the name were not checked
+    with pytest.raises(MeasurementError, match="not the scale"):
+        read_wrdata(CASES / "not_time.txt", ["v(sig)"])
 
 
 def test_read_wrdata_truncated_passes_without_t_stop():
@@ -174,6 +194,31 @@ def test_cycles_between_edge_on_boundary_counts_once():
     assert cycles_between(fast, slow).tolist() == [4, 5]
 
 
+def test_cycles_between_edge_at_a_window_end_opens_the_next():
+    fast = np.array([0.5, 1.5, 2.5, 3.0, 3.5, 4.5, 5.5])
+    slow = np.array([1.0, 3.0, 5.0])
+    assert cycles_between(fast, slow).tolist() == [2, 3]
+
+
+def test_cycles_between_record_ending_on_the_last_slow_edge():
+    fast = np.arange(11) * 1.0
+    assert cycles_between(fast, [0.0, 5.0, 10.0]).tolist() == [5, 5]
+    with pytest.raises(MeasurementError, match="cover"):
+        cycles_between(fast[:-1], [0.0, 5.0, 9.0 + 1e-9])
+    with pytest.raises(MeasurementError, match="cover"):
+        cycles_between(fast[1:], [1.0 - 1e-9, 5.0, 10.0])
+
+
+def test_first_edges_from_an_edge_on_the_start():
+    edges = np.array([1.0, 2.0, 3.0, 4.0, 5.0]) * 1e-9
+    np.testing.assert_array_equal(first_edges(edges, 2e-9, 3), edges[1:4])
+    np.testing.assert_array_equal(first_edges(edges, 2e-9 + 1e-18, 3), edges[2:5])
+    with pytest.raises(MeasurementError, match="3 edges at or after"):
+        first_edges(edges, 2.5e-9, 4)
+    with pytest.raises(MeasurementError):
+        first_edges(edges[::-1], 0.0, 2)
+
+
 def test_cycles_between_rejects_short_fast_record():
     fast = np.arange(50) * 1.0
     with pytest.raises(MeasurementError, match="cover"):
@@ -228,6 +273,49 @@ def test_tone_amplitude_window_checks():
         tone_amplitude(time, signal, 0.0, 0.0, 2)
     with pytest.raises(MeasurementError):
         tone_amplitude(time[:-1], signal, freq, 0.0, 2)
+
+
+def test_tone_amplitude_window_a_hair_past_the_end():
+    freq = 100e6
+    time = uneven_time(100e-9, 1e-10)
+    signal = np.sin(2 * np.pi * freq * time)
+    with pytest.raises(MeasurementError, match="outside"):
+        tone_amplitude(time[time <= 99.9e-9], signal[time <= 99.9e-9], freq, 0.0, 10)
+    with pytest.raises(MeasurementError, match="outside"):
+        tone_amplitude(time[time >= 0.1e-9], signal[time >= 0.1e-9], freq, 0.0, 10)
+
+
+# averages
+
+def test_average_of_a_ramp_on_uneven_steps():
+    time = uneven_time(10e-9, 37e-12, seed=6)
+    ramp = 2.0 + 0.3e9 * time
+    assert average(time, ramp, 1.23e-9, 7.89e-9) == pytest.approx(2.0 + 0.3e9 * 4.56e-9, rel=1e-12)
+    assert average(time, ramp, 0.0, 10e-9) == pytest.approx(3.5, rel=1e-12)
+
+
+def test_average_weights_by_time():
+    time = np.array([0.0, 1.0, 1.1, 4.0]) * 1e-9
+    level = np.array([1.0, 1.0, 3.0, 3.0])
+    # 1 ns at 1, 0.1 ns ramp at 2, 2.9 ns at 3
+    assert average(time, level, 0.0, 4e-9) == pytest.approx((1.0 + 0.2 + 8.7) / 4.0, rel=1e-12)
+    assert average(time, level[::-1], 0.0, 4e-9) == pytest.approx((3.0 + 0.2 + 2.9) / 4.0, rel=1e-12)
+
+
+def test_average_rejects():
+    time = np.linspace(0.0, 10e-9, 11)
+    level = np.ones(11)
+    assert average(time, level, 9e-9, 10e-9) == pytest.approx(1.0)
+    with pytest.raises(MeasurementError, match="outside"):
+        average(time, level, 9e-9, 10e-9 * (1 + 1e-9))
+    with pytest.raises(MeasurementError, match="outside"):
+        average(time, level, -1e-18, 1e-9)
+    with pytest.raises(MeasurementError, match="empty"):
+        average(time, level, 5e-9, 5e-9)
+    with pytest.raises(MeasurementError):
+        average(time, level[:-1], 0.0, 1e-9)
+    with pytest.raises(MeasurementError):
+        average(time, np.append(level[:-1], np.nan), 0.0, 1e-9)
 
 
 def test_ref_spur_dbc_hand_value():
@@ -343,24 +431,23 @@ def test_quadrature_ideal_and_skewed():
     edges = quadrature_edges(skews=(0.0, 2e-12, 0.0, 0.0), jitter=0.2e-12)
     spacings = quadrature_phases_deg(*edges, PERIOD)
     np.testing.assert_allclose(spacings, [90 + skew, 90 - skew, 90.0, 90.0], atol=0.1)
-    assert quadrature_error_deg(*edges, PERIOD) == pytest.approx(skew, abs=0.1)
 
 
 def test_quadrature_swapped_i_and_q_reads_wrong_sign():
     ck0, ck90, ck180, ck270 = quadrature_edges()
     spacings = quadrature_phases_deg(ck0, ck270, ck180, ck90, PERIOD)
     np.testing.assert_allclose(spacings, [-90.0] * 4, atol=1e-9)
-    assert quadrature_error_deg(ck0, ck270, ck180, ck90, PERIOD) == pytest.approx(180.0)
+    assert quadrature_error_deg(ck0, ck270, ck180, ck90, PERIOD) == pytest.approx(-180.0)
 
 
-def test_quadrature_error_picks_worst_in_either_order():
-    plus, minus = 3.0 * PERIOD / 360, -5.0 * PERIOD / 360
-    early = quadrature_edges(skews=(0.0, plus, 0.0, minus))
-    late = quadrature_edges(skews=(0.0, minus, 0.0, plus))
-    assert quadrature_error_deg(*early, PERIOD) == pytest.approx(5.0, abs=1e-6)
-    assert quadrature_error_deg(*late, PERIOD) == pytest.approx(5.0, abs=1e-6)
-    np.testing.assert_allclose(quadrature_phases_deg(*early, PERIOD), [93.0, 87.0, 85.0, 95.0])
-    np.testing.assert_allclose(quadrature_phases_deg(*late, PERIOD), [85.0, 95.0, 93.0, 87.0])
+def test_quadrature_error_keeps_the_sign_of_the_worst_in_either_order():
+    degree = PERIOD / 360
+    leading = quadrature_edges(skews=(0.0, 3.0 * degree, 2.0 * degree, 1.0 * degree))
+    trailing = quadrature_edges(skews=(0.0, 1.0 * degree, 3.0 * degree, 0.0))
+    np.testing.assert_allclose(quadrature_phases_deg(*leading, PERIOD), [93.0, 89.0, 89.0, 89.0])
+    np.testing.assert_allclose(quadrature_phases_deg(*trailing, PERIOD), [91.0, 92.0, 87.0, 90.0])
+    assert quadrature_error_deg(*leading, PERIOD) == pytest.approx(3.0, abs=1e-6)
+    assert quadrature_error_deg(*trailing, PERIOD) == pytest.approx(-3.0, abs=1e-6)
 
 
 def test_quadrature_records_start_at_different_edges():

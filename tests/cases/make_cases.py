@@ -1,4 +1,4 @@
-"""Writes the wrdata files in tests/cases that tests/test_measure.py reads.
+"""Writes the wrdata files in tests/cases that the measurement tests read.
 
 The files copy the column layout and number format of ngspice's wrdata
 command. Run it from anywhere, with an optional output folder, and commit
@@ -12,6 +12,7 @@ import numpy as np
 T_STOP = 20e-9
 FREQ_HZ = 250e6
 PHASE_RAD = 0.3
+EARLY_STOP = 0.999 * T_STOP
 
 
 def time_axis():
@@ -41,6 +42,80 @@ def write(path, names, columns):
     lines = [header(names)] if names else []
     lines += [row(values) for values in zip(*columns)]
     path.write_text("".join(lines))
+
+
+# quadrature bench output, with the clocks of QUAD_CASES as straight-line edges, so that
+# linear interpolation between the written points finds every crossing exactly
+
+QUAD_T_STOP = 15.9e-9
+QUAD_VDD = 1.14
+QUAD_INPUT_PERIOD = 1 / 3.36e9
+QUAD_PERIOD = 2 * QUAD_INPUT_PERIOD
+QUAD_EDGE = 30e-12
+QUAD_CLOCK_STOP = 14.3e-9
+QUAD_RUNNING_A = 7.2e-3
+QUAD_STATIC_A = 3.7e-3
+QUAD_CASES = {
+    "quad.txt": {"skew_deg": (0.0, 1.0, 3.0, 0.0), "duty_pct": (50.4, 48.7, 50.9, 50.2)},
+    "quad_late.txt": {"skew_deg": (0.0, 3.0, 2.0, 1.0), "duty_pct": (51.6, 49.5, 50.3, 50.8)},
+}
+QUAD_NAMES = ["time", "v(ck0)", "v(ck90)", "v(ck180)", "v(ck270)",
+              "v(outp)", "v(outn)", "v(vddq)", "i(vsupq)"]
+
+
+def quad_header(names):
+    return "".join(f" {name:<17s}" for name in names) + "\n"
+
+
+def quad_row(values):
+    return "".join(f"{value: .10e} " for value in values) + "\n"
+
+
+def write_quad(path, names, columns):
+    lines = [quad_header(names)] + [quad_row(values) for values in zip(*columns)]
+    path.write_text("".join(lines))
+
+
+def clock(rises, falls, low, high):
+    # straight ramps centred on each edge time
+    points, levels = [0.0], [low]
+    for rise, fall in zip(rises, falls):
+        points += [rise - QUAD_EDGE / 2, rise + QUAD_EDGE / 2, fall - QUAD_EDGE / 2, fall + QUAD_EDGE / 2]
+        levels += [low, high, high, low]
+    points.append(QUAD_T_STOP)
+    levels.append(low)
+    return np.array(points), np.array(levels)
+
+
+def quad_waveforms(skew_deg, duty_pct, input_period=QUAD_INPUT_PERIOD):
+    waves = []
+    for quarter in range(4):
+        first = 0.5e-9 + (90 * quarter + skew_deg[quarter]) / 360 * QUAD_PERIOD
+        rises = np.arange(first, QUAD_CLOCK_STOP, QUAD_PERIOD)
+        waves.append(clock(rises, rises + duty_pct[quarter] / 100 * QUAD_PERIOD, 0.0, QUAD_VDD))
+
+    input_rises = np.arange(0.35e-9, QUAD_CLOCK_STOP, input_period)
+    input_falls = input_rises + input_period / 2
+    outp = clock(input_rises, input_falls, 0.84, 1.14)
+    waves += [outp, (outp[0], 0.84 + 1.14 - outp[1])]
+    waves.append((np.array([0.0, QUAD_T_STOP]), np.array([QUAD_VDD, QUAD_VDD])))
+    waves.append((np.array([0.0, 14.45e-9, 14.6e-9, QUAD_T_STOP]),
+                  -np.array([QUAD_RUNNING_A, QUAD_RUNNING_A, QUAD_STATIC_A, QUAD_STATIC_A])))
+
+    time = np.unique(np.round(np.concatenate([points for points, _ in waves]), 17))
+    return [time] + [np.interp(time, points, levels) for points, levels in waves]
+
+
+def write_quad_cases(folder):
+    for name, case in QUAD_CASES.items():
+        write_quad(folder / name, QUAD_NAMES, quad_waveforms(**case))
+
+    columns = quad_waveforms(**QUAD_CASES["quad.txt"])
+    swapped = [columns[index] for index in (0, 2, 1, 4, 3, 5, 6, 7, 8)]
+    write_quad(folder / "quad_swapped.txt", QUAD_NAMES, swapped)
+    kept = columns[0] <= 12e-9
+    write_quad(folder / "quad_truncated.txt", QUAD_NAMES, [column[kept] for column in columns])
+    write_quad(folder / "quad_missing.txt", QUAD_NAMES[:4] + QUAD_NAMES[5:], columns[:4] + columns[5:])
 
 
 def main(folder):
@@ -74,6 +149,15 @@ def main(folder):
     (folder / "garbled.txt").write_text("".join(lines))
 
     (folder / "empty.txt").write_text("")
+
+    # boundary files
+    early = time[time < EARLY_STOP]
+    early = np.append(early, EARLY_STOP)
+    write(folder / "ends_early.txt", ["time", "v(sig)", "v(ramp)"], [early, *vectors(early)])
+    write(folder / "header_short.txt", ["time", "v(sig)"], [time, sine, ramp])
+    write(folder / "not_time.txt", ["v(ramp)", "v(sig)"], [ramp, sine])
+
+    write_quad_cases(folder)
 
 
 if __name__ == "__main__":

@@ -1,0 +1,103 @@
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from bendiv.measure import MeasurementError
+from bendiv.quad import measure
+from bendiv.spice import meas_values
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(CASES))
+import make_cases  # noqa: E402
+
+
+def run_post(*arguments, folder=None):
+    environment = dict(os.environ)
+    environment.pop("SIGNOFF_DIR", None)
+    if folder is not None:
+        environment["SIGNOFF_DIR"] = str(folder)
+    return subprocess.run(
+        [sys.executable, "-m", "bendiv.quad", *map(str, arguments)],
+        cwd=ROOT, env=environment, capture_output=True, text=True)
+
+
+# known clocks
+
+def test_known_spacing_duty_and_supply():
+    figures = measure(CASES / "quad.txt")
+    np.testing.assert_allclose(figures["spacings_deg"], [91.0, 92.0, 87.0, 90.0], atol=1e-6)
+    np.testing.assert_allclose(figures["duties_pct"], [50.4, 48.7, 50.9, 50.2], atol=1e-6)
+    assert figures["phase_error_deg"] == pytest.approx(-3.0, abs=1e-6)
+    assert figures["duty_pct"] == pytest.approx(48.7, abs=1e-6)
+    assert figures["i_quad_ma"] == pytest.approx(3.7, rel=1e-6)
+    assert figures["p_drivers_mw"] == pytest.approx(3.5 * 1.14, rel=1e-6)
+
+
+def test_worst_taken_in_either_order():
+    figures = measure(CASES / "quad_late.txt")
+    np.testing.assert_allclose(figures["spacings_deg"], [93.0, 89.0, 89.0, 89.0], atol=1e-6)
+    assert figures["phase_error_deg"] == pytest.approx(3.0, abs=1e-6)
+    assert figures["duty_pct"] == pytest.approx(51.6, abs=1e-6)
+
+
+def test_swapped_i_and_q_read_the_wrong_sign():
+    figures = measure(CASES / "quad_swapped.txt")
+    np.testing.assert_allclose(figures["spacings_deg"], [-91.0, -90.0, -87.0, -92.0], atol=1e-6)
+    assert figures["phase_error_deg"] == pytest.approx(-182.0, abs=1e-6)
+
+
+# broken input
+
+@pytest.mark.parametrize("name, message", [
+    ("quad_truncated.txt", "before t_stop"),
+    ("quad_missing.txt", "no vector 'ck270'"),
+    ("not_there.txt", "cannot be read"),
+])
+def test_broken_files_fail(name, message):
+    with pytest.raises(MeasurementError, match=message):
+        measure(CASES / name)
+
+
+def test_division_other_than_two_fails(tmp_path):
+    columns = make_cases.quad_waveforms(
+        **make_cases.QUAD_CASES["quad.txt"], input_period=make_cases.QUAD_PERIOD / 3)
+    make_cases.write_quad(tmp_path / "quad.txt", make_cases.QUAD_NAMES, columns)
+    with pytest.raises(MeasurementError, match="input cycles per output cycle"):
+        measure(tmp_path / "quad.txt")
+
+
+# as signoff runs it
+
+def test_post_prints_the_figures():
+    result = run_post(CASES / "quad.txt")
+    assert result.returncode == 0, result.stderr
+    values = meas_values(result.stdout)
+    assert set(values) == {"phase_error_deg", "duty_pct", "i_quad_ma", "p_drivers_mw"}
+    assert values["phase_error_deg"] == pytest.approx(-3.0, abs=1e-5)
+    assert values["duty_pct"] == pytest.approx(48.7, abs=1e-5)
+
+
+def test_post_reads_the_run_folder(tmp_path):
+    shutil.copy(CASES / "quad_swapped.txt", tmp_path / "quad.txt")
+    result = run_post(folder=tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert meas_values(result.stdout)["phase_error_deg"] == pytest.approx(-182.0, abs=1e-4)
+
+
+@pytest.mark.parametrize("name", ["quad_truncated.txt", "quad_missing.txt"])
+def test_post_fails_without_figures(name):
+    result = run_post(CASES / name)
+    assert result.returncode == 1
+    assert "=" not in result.stdout
+    assert "quad:" in result.stderr
+
+
+def test_post_without_a_file_fails(tmp_path):
+    assert run_post().returncode == 2
+    assert run_post(folder=tmp_path).returncode == 1
