@@ -363,6 +363,11 @@ def quadrature_phases_deg(edges0, edges90, edges180, edges270, period):
 
 def quadrature_error_deg(edges0, edges90, edges180, edges270, period):
     spacings = quadrature_phases_deg(edges0, edges90, edges180, edges270, period)
+    return float(np.max(np.abs(spacings - 90.0)))
+
+
+def quadrature_signed_error_deg(edges0, edges90, edges180, edges270, period):
+    spacings = quadrature_phases_deg(edges0, edges90, edges180, edges270, period)
     return worst(spacings - 90.0, 0.0)
 
 

@@ -13,6 +13,7 @@ from bendiv.measure import (
     first_edges,
     quadrature_error_deg,
     quadrature_phases_deg,
+    quadrature_signed_error_deg,
     read_wrdata,
     worst,
 )
@@ -60,6 +61,7 @@ def measure(path):
 
     return {
         "phase_error_deg": quadrature_error_deg(*spacing_edges, period_s),
+        "phase_error_signed_deg": quadrature_signed_error_deg(*spacing_edges, period_s),
         "duty_pct": worst(duties_pct, 50.0),
         "i_quad_ma": static_a * 1e3,
         "p_drivers_mw": (running_a - static_a) * vdd_v * 1e3,
@@ -85,7 +87,7 @@ def main(arguments):
 
     print("spacings_deg", " ".join(f"{value:.4f}" for value in figures["spacings_deg"]))
     print("duties_pct", " ".join(f"{value:.4f}" for value in figures["duties_pct"]))
-    for name in ("phase_error_deg", "duty_pct", "i_quad_ma", "p_drivers_mw"):
+    for name in ("phase_error_deg", "phase_error_signed_deg", "duty_pct", "i_quad_ma", "p_drivers_mw"):
         print(f"{name} = {figures[name]:.6g}")
     return 0
 

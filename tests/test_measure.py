@@ -17,6 +17,7 @@ from bendiv.measure import (
     periods,
     quadrature_error_deg,
     quadrature_phases_deg,
+    quadrature_signed_error_deg,
     read_wrdata,
     ref_spur_dbc,
     step_mismatch_pct,
@@ -431,13 +432,15 @@ def test_quadrature_ideal_and_skewed():
     edges = quadrature_edges(skews=(0.0, 2e-12, 0.0, 0.0), jitter=0.2e-12)
     spacings = quadrature_phases_deg(*edges, PERIOD)
     np.testing.assert_allclose(spacings, [90 + skew, 90 - skew, 90.0, 90.0], atol=0.1)
+    assert quadrature_error_deg(*edges, PERIOD) == pytest.approx(skew, abs=0.1)
 
 
 def test_quadrature_swapped_i_and_q_reads_wrong_sign():
     ck0, ck90, ck180, ck270 = quadrature_edges()
     spacings = quadrature_phases_deg(ck0, ck270, ck180, ck90, PERIOD)
     np.testing.assert_allclose(spacings, [-90.0] * 4, atol=1e-9)
-    assert quadrature_error_deg(ck0, ck270, ck180, ck90, PERIOD) == pytest.approx(-180.0)
+    assert quadrature_error_deg(ck0, ck270, ck180, ck90, PERIOD) == pytest.approx(180.0)
+    assert quadrature_signed_error_deg(ck0, ck270, ck180, ck90, PERIOD) == pytest.approx(-180.0)
 
 
 def test_quadrature_error_keeps_the_sign_of_the_worst_in_either_order():
@@ -446,8 +449,20 @@ def test_quadrature_error_keeps_the_sign_of_the_worst_in_either_order():
     trailing = quadrature_edges(skews=(0.0, 1.0 * degree, 3.0 * degree, 0.0))
     np.testing.assert_allclose(quadrature_phases_deg(*leading, PERIOD), [93.0, 89.0, 89.0, 89.0])
     np.testing.assert_allclose(quadrature_phases_deg(*trailing, PERIOD), [91.0, 92.0, 87.0, 90.0])
+    assert quadrature_signed_error_deg(*leading, PERIOD) == pytest.approx(3.0, abs=1e-6)
+    assert quadrature_signed_error_deg(*trailing, PERIOD) == pytest.approx(-3.0, abs=1e-6)
     assert quadrature_error_deg(*leading, PERIOD) == pytest.approx(3.0, abs=1e-6)
-    assert quadrature_error_deg(*trailing, PERIOD) == pytest.approx(-3.0, abs=1e-6)
+    assert quadrature_error_deg(*trailing, PERIOD) == pytest.approx(3.0, abs=1e-6)
+
+
+def test_quadrature_error_picks_worst_of_unequal_values_in_either_order():
+    degree = PERIOD / 360
+    early = quadrature_edges(skews=(0.0, 3.0 * degree, 0.0, -5.0 * degree))
+    late = quadrature_edges(skews=(0.0, -5.0 * degree, 0.0, 3.0 * degree))
+    np.testing.assert_allclose(quadrature_phases_deg(*early, PERIOD), [93.0, 87.0, 85.0, 95.0])
+    np.testing.assert_allclose(quadrature_phases_deg(*late, PERIOD), [85.0, 95.0, 93.0, 87.0])
+    assert quadrature_error_deg(*early, PERIOD) == pytest.approx(5.0, abs=1e-6)
+    assert quadrature_error_deg(*late, PERIOD) == pytest.approx(5.0, abs=1e-6)
 
 
 def test_quadrature_records_start_at_different_edges():

@@ -33,7 +33,8 @@ def test_known_spacing_duty_and_supply():
     figures = measure(CASES / "quad.txt")
     np.testing.assert_allclose(figures["spacings_deg"], [91.0, 92.0, 87.0, 90.0], atol=1e-6)
     np.testing.assert_allclose(figures["duties_pct"], [50.4, 48.7, 50.9, 50.2], atol=1e-6)
-    assert figures["phase_error_deg"] == pytest.approx(-3.0, abs=1e-6)
+    assert figures["phase_error_deg"] == pytest.approx(3.0, abs=1e-6)
+    assert figures["phase_error_signed_deg"] == pytest.approx(-3.0, abs=1e-6)
     assert figures["duty_pct"] == pytest.approx(48.7, abs=1e-6)
     assert figures["i_quad_ma"] == pytest.approx(3.7, rel=1e-6)
     assert figures["p_drivers_mw"] == pytest.approx(3.5 * 1.14, rel=1e-6)
@@ -43,13 +44,15 @@ def test_worst_taken_in_either_order():
     figures = measure(CASES / "quad_late.txt")
     np.testing.assert_allclose(figures["spacings_deg"], [93.0, 89.0, 89.0, 89.0], atol=1e-6)
     assert figures["phase_error_deg"] == pytest.approx(3.0, abs=1e-6)
+    assert figures["phase_error_signed_deg"] == pytest.approx(3.0, abs=1e-6)
     assert figures["duty_pct"] == pytest.approx(51.6, abs=1e-6)
 
 
 def test_swapped_i_and_q_read_the_wrong_sign():
     figures = measure(CASES / "quad_swapped.txt")
     np.testing.assert_allclose(figures["spacings_deg"], [-91.0, -90.0, -87.0, -92.0], atol=1e-6)
-    assert figures["phase_error_deg"] == pytest.approx(-182.0, abs=1e-6)
+    assert figures["phase_error_deg"] == pytest.approx(182.0, abs=1e-6)
+    assert figures["phase_error_signed_deg"] == pytest.approx(-182.0, abs=1e-6)
 
 
 # broken input
@@ -78,8 +81,10 @@ def test_post_prints_the_figures():
     result = run_post(CASES / "quad.txt")
     assert result.returncode == 0, result.stderr
     values = meas_values(result.stdout)
-    assert set(values) == {"phase_error_deg", "duty_pct", "i_quad_ma", "p_drivers_mw"}
-    assert values["phase_error_deg"] == pytest.approx(-3.0, abs=1e-5)
+    assert set(values) == {
+        "phase_error_deg", "phase_error_signed_deg", "duty_pct", "i_quad_ma", "p_drivers_mw"}
+    assert values["phase_error_deg"] == pytest.approx(3.0, abs=1e-5)
+    assert values["phase_error_signed_deg"] == pytest.approx(-3.0, abs=1e-5)
     assert values["duty_pct"] == pytest.approx(48.7, abs=1e-5)
 
 
@@ -87,7 +92,9 @@ def test_post_reads_the_run_folder(tmp_path):
     shutil.copy(CASES / "quad_swapped.txt", tmp_path / "quad.txt")
     result = run_post(folder=tmp_path)
     assert result.returncode == 0, result.stderr
-    assert meas_values(result.stdout)["phase_error_deg"] == pytest.approx(-182.0, abs=1e-4)
+    values = meas_values(result.stdout)
+    assert values["phase_error_deg"] == pytest.approx(182.0, abs=1e-4)
+    assert values["phase_error_signed_deg"] == pytest.approx(-182.0, abs=1e-4)
 
 
 @pytest.mark.parametrize("name", ["quad_truncated.txt", "quad_missing.txt"])
