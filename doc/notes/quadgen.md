@@ -32,16 +32,34 @@ en low pulls the local tail gate line (nbl) to vss and opens its pass device fro
 
 ## Testbench
 
-benches/quad.sp drives a vcobuf instance from a 3.36 GHz differential source (0.5 V peak to peak a side around vdd/2, 60 ps edges, 100 ohm). The vcobuf output, with 10 fF of wire estimate a side, clocks the quadgen, and each output carries 250 fF. The nb_cml stand-in is a unit sg13_lv_nmos (w=4u, l=0.5u) fed from vdd through rppd (w=1u, l=48u), which gives about 50 uA at typ. en comes from a kit inverter. The source starts both sides at the common mode so that every coupling capacitor starts balanced. A noiseless nominal run stays on the balanced operating point of the latch loop, so the first latch starts with .ic at vdd - 0.21 V and vdd - 0.27 V. These levels are close to the running mean of the latch outputs, which keeps the start-up step on the data coupling capacitors small.
+benches/quad.sp drives a vcobuf instance from a 3.36 GHz differential source (0.5 V peak to peak a side around vdd/2, 60 ps edges, 100 ohm). The vcobuf output, with 10 fF of wire estimate a side, clocks the quadgen, and each output carries 250 fF. The nb_cml line of the bias block sets the vcobuf and quadgen tails, so they follow the corner as in the loop. en comes from a kit inverter and drives both the bias block and the quadgen. The source starts both sides at the common mode so that every coupling capacitor starts balanced. A noiseless nominal run stays on the balanced operating point of the latch loop, so the first latch starts with .ic at vdd - 0.21 V and vdd - 0.27 V. These levels are close to the running mean of the latch outputs, which keeps the start-up step on the data coupling capacitors small.
 
-The deck measures six output cycles from 9.5 ns, after the coupling networks have settled, at vdd/2 crossings. Every edge is checked to exist and to follow the previous one, the output period is checked against two input periods, and the waveform must reach its stop time. Any failure exits with an error and prints no figure. A run with en held low ends that way. The source stops after 48 cycles, and the static current is taken from 15.0 to 15.9 ns.
+The deck runs 15.9 ns and writes the four clocks, the vcobuf output pair, v(vddq) and i(vsupq) to quad.txt in its run folder. The source stops after 48 cycles, so the static current can be taken from 15.0 to 15.9 ns. The post script `python3 -m bendiv.quad` measures six output cycles from the first ck0 rising edge after 9.5 ns, when the coupling networks have settled, at vdd/2 crossings. Each output cycle must hold exactly two input cycles and the waveform must reach its stop time. Any failure exits with an error and prints no figure, and a run with en held low ends that way. The measurement functions and their tests are described in the measurement notes.
 
 | Figure | Meaning |
 |---|---|
 | phase_error_deg | largest absolute deviation from 90 deg of the four rising-edge spacings, each averaged over the six cycles |
+| phase_error_signed_deg | the same deviation with its sign, negative for a short spacing (about -180 with I and Q swapped) |
 | duty_pct | duty cycle of the output farthest from 50 %, averaged over the six cycles |
 | i_quad_ma | quadgen supply current with the clock stopped (latch tails, clock bias, first inverters at their switching point) |
 | p_drivers_mw | quadgen supply power while running minus the static part (inverter chains, drivers and their loads) |
+
+On the 20 samples of the slow corner, the script-language measurement that the deck used before and the post script were run on the same waveforms. They agreed within 0.003 deg, 0.001 %, 0.004 mA and 0.005 mW. The figures under Results were taken with the earlier nb_cml stand-in (a unit sg13_lv_nmos fed from vdd through rppd w=1u l=48u). With the bias block, the bench gave the figures below on this branch, from `signoff sim` of bench quad (schematic).
+
+| Corner | phase_error_deg | duty_pct | i_quad_ma | p_drivers_mw |
+|---|---|---|---|---|
+| typ_1p20V_25C | 0.11 | 50.56 | 3.89 | 5.12 |
+| slow_1p14V_125C | 0.20 | 50.79 | 3.89 | 3.74 |
+| fast_1p26V_m40C | 0.08 | 50.42 | 6.34 | 4.01 |
+
+| Figure | Row | Best sample | Worst sample | Samples outside |
+|---|---|---|---|---|
+| phase_error_deg | at most 2.0 | 0.78 | 5.02 | 14 of 20 |
+| duty_pct | 48 to 52 | 50.83 | 51.88 | 0 of 20 |
+
+The 20-sample set was run at slow_1p14V_125C with `--samples 20 -j 2`. Over its 80 spacings the rms deviation from 90 deg is 1.85 deg, against 1.51 deg with the stand-in. The 80 duty cycles have a mean of 50.7 % and a standard deviation of 0.5 %. i_quad_ma ran from 3.43 to 4.22 and p_drivers_mw from 3.39 to 4.26. Note that the samples are not the same draws as before. Adding the bias block's devices changes every sample's draw, and a run with the bias block present but unconnected and the stand-in still feeding the tails gave an rms of 2.04 deg and 5.53 deg at the worst sample. The change of the worst sample from 3.71 to 5.02 deg is therefore mostly a different sample set, and it shows how loosely 20 samples fix the worst case. The bias block gives 5 % (slow) to 12 % (typ) more static quadgen current than the stand-in did.
+
+With ck0 and ck90, and ck180 and ck270, exchanged at the quadgen instance, the slow nominal run read phase_error_signed_deg = -180.17 with all four spacings near -90 deg. A run stopped at 15.0 ns made the post script fail on the stop time, and signoff reported the run as failed.
 
 ## Results
 
