@@ -34,7 +34,7 @@ en low pulls the local tail gate line (nbl) to vss and opens its pass device fro
 
 benches/quad.sp drives a vcobuf instance from a 3.36 GHz differential source (0.5 V peak to peak a side around vdd/2, 60 ps edges, 100 ohm). The vcobuf output, with 10 fF of wire estimate a side, clocks the quadgen, and each output carries 250 fF. The nb_cml line of the bias block sets the vcobuf and quadgen tails, so they follow the corner as in the loop. en comes from a kit inverter and drives both the bias block and the quadgen. The source starts both sides at the common mode so that every coupling capacitor starts balanced. A noiseless nominal run stays on the balanced operating point of the latch loop, so the first latch starts with .ic at vdd - 0.21 V and vdd - 0.27 V. These levels are close to the running mean of the latch outputs, which keeps the start-up step on the data coupling capacitors small.
 
-The deck runs 15.9 ns and writes the four clocks, the vcobuf output pair, v(vddq) and i(vsupq) to quad.txt in its run folder. The source stops after 48 cycles, so the static current can be taken from 15.0 to 15.9 ns. The post script `python3 -m bendiv.quad` measures six output cycles from the first ck0 rising edge after 9.5 ns, when the coupling networks have settled, at vdd/2 crossings. Each output cycle must hold exactly two input cycles and the waveform must reach its stop time. Any failure exits with an error and prints no figure, and a run with en held low ends that way. The measurement functions and their tests are described in the measurement notes.
+The deck runs 15.9 ns and writes the four clocks, the vcobuf output pair, v(vddq) and i(vsupq) to quad.txt in its run folder. The source stops after 48 cycles, so the static current can be taken from 15.0 to 15.9 ns. The post script `python3 -m bendiv.quad` measures six output cycles from the first ck0 rising edge after 9.5 ns, when the coupling networks have settled, at vdd/2 crossings. Each output cycle must hold exactly two input cycles and the waveform must reach its stop time. Any failure exits with an error and prints no figure, and a run with en held low ends that way. The measurement and its tests are described in Measurement code, section Quadrature bench.
 
 | Figure | Meaning |
 |---|---|
