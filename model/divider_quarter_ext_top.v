@@ -1,13 +1,13 @@
 module divider_quarter_ext_top (
   input  wire [24:0] in,
-  output wire [8:0]  out
+  output wire [9:0]  out
 );
 
   // in:  rst x y clock_mod nint[4:0] frac[15:0]
-  // out: fdiv arm select[1:0] n[2:0] a[1:0]
+  // out: fdiv arm select[1:0] n[2:0] a[1:0] n[3]
   wire       rst = in[24];
   wire       clock_mod = in[21];
-  wire [2:0] n;
+  wire [3:0] n;
   wire [1:0] a;
   wire       fdiv;
   wire       arm;
@@ -22,7 +22,7 @@ module divider_quarter_ext_top (
   // transistor loop's modulator is clocked. Both sit in one library because
   // two Verilator libraries in one ngspice run crashed it.
   quarter_counter counter (
-    .rst(rst), .x(in[23]), .y(in[22]), .modulus(started ? {n, 2'b00} + {3'b000, a} : 5'd26),
+    .rst(rst), .x(in[23]), .y(in[22]), .modulus(started ? {n, a} : 6'd26),
     .fdiv(fdiv), .arm(arm), .select(select)
   );
 
@@ -30,6 +30,8 @@ module divider_quarter_ext_top (
     .clk_div(clock_mod), .rst(rst), .nint(in[20:16]), .frac(in[15:0]), .n(n), .a(a)
   );
 
-  assign out = {fdiv, arm, select, n, a};
+  // n3 goes last so that a deck listing only the first outputs still reads
+  // n[2:0] and a in their old places.
+  assign out = {fdiv, arm, select, n[2:0], a, n[3]};
 
 endmodule

@@ -1,12 +1,12 @@
 module divider_quarter_top (
   input  wire [23:0] in,
-  output wire [8:0]  out
+  output wire [9:0]  out
 );
 
   // in:  rst x y nint[4:0] frac[15:0]
-  // out: fdiv arm select[1:0] n[2:0] a[1:0]
+  // out: fdiv arm select[1:0] n[2:0] a[1:0] n[3]
   wire       rst = in[23];
-  wire [2:0] n;
+  wire [3:0] n;
   wire [1:0] a;
   wire       fdiv;
   wire       arm;
@@ -18,7 +18,7 @@ module divider_quarter_top (
   always @(posedge fdiv or posedge rst) started <= 1'b1;
 
   quarter_counter counter (
-    .rst(rst), .x(in[22]), .y(in[21]), .modulus(started ? {n, 2'b00} + {3'b000, a} : 5'd26),
+    .rst(rst), .x(in[22]), .y(in[21]), .modulus(started ? {n, a} : 6'd26),
     .fdiv(fdiv), .arm(arm), .select(select)
   );
 
@@ -26,6 +26,8 @@ module divider_quarter_top (
     .clk_div(fdiv), .rst(rst), .nint(in[20:16]), .frac(in[15:0]), .n(n), .a(a)
   );
 
-  assign out = {fdiv, arm, select, n, a};
+  // n3 goes last so that a deck listing only the first outputs still reads
+  // n[2:0] and a in their old places.
+  assign out = {fdiv, arm, select, n[2:0], a, n[3]};
 
 endmodule

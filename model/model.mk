@@ -1,6 +1,6 @@
 MODEL_BUILD := build/model
 MODEL_DIR := $(abspath $(MODEL_BUILD))
-VLNGGEN := /usr/local/share/ngspice/scripts/vlnggen
+VLNGGEN := $(abspath $(dir $(shell command -v ngspice))/../share/ngspice/scripts/vlnggen)
 OPENVAF ?= openvaf
 MODULATOR_RTL := rtl/mash111.sv rtl/synchroniser.sv
 

@@ -2,14 +2,14 @@ module quarter_counter (
   input  wire       rst,
   input  wire       x,
   input  wire       y,
-  input  wire [4:0] modulus,
+  input  wire [5:0] modulus,
   output reg        fdiv,
   output reg        arm,
   output reg  [1:0] select
 );
 
-  reg [4:0] count = 5'd3;
-  reg [4:0] half = 5'd13;
+  reg [5:0] count = 6'd3;
+  reg [5:0] half = 6'd13;
 
   initial begin
     fdiv = 1'b0;
@@ -26,24 +26,24 @@ module quarter_counter (
   // modulator set just after the previous reload.
   always @(posedge x or negedge x or posedge y or negedge y or posedge rst) begin
     if (rst) begin
-      count  <= 5'd3;
-      half   <= 5'd13;
+      count  <= 6'd3;
+      half   <= 6'd13;
       fdiv   <= 1'b0;
       arm    <= 1'b0;
       select <= crossing + 2'd3;
-    end else if (count == 5'd1) begin
+    end else if (count == 6'd1) begin
       count <= modulus;
       half  <= modulus >> 1;
       fdiv  <= 1'b1;
     end else begin
-      count <= count - 5'd1;
-      if (count == 5'd2) arm <= 1'b1;
+      count <= count - 6'd1;
+      if (count == 6'd2) arm <= 1'b1;
 
       // The phase for the next reload is chosen as fdiv falls. arm falls on
       // the same crossing with the same ramp, so the analog term stays
       // under the counter's output and no step reaches fdiv. Sharing the
       // crossing also saves one set of bridge breakpoints.
-      if (count - 5'd1 == half) begin
+      if (count - 6'd1 == half) begin
         fdiv   <= 1'b0;
         arm    <= 1'b0;
         select <= crossing + half[1:0];

@@ -3,7 +3,7 @@ module mash111 (
   input  logic        rst,
   input  logic [4:0]  nint,
   input  logic [15:0] frac,
-  output logic [2:0]  n,
+  output logic [3:0]  n,
   output logic [1:0]  a
 );
 
@@ -75,10 +75,10 @@ module mash111 (
   // registered outputs, M = 26 in reset
   always_ff @(posedge clk_div or negedge run) begin
     if (!run) begin
-      n <= 3'd6;
+      n <= 4'd6;
       a <= 2'd2;
     end else begin
-      n <= modulus[4:2];
+      n <= modulus[5:2];
       a <= modulus[1:0];
     end
   end

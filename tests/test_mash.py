@@ -77,12 +77,14 @@ def test_known_sequence(bench):
 
 
 @pytest.mark.parametrize("nint,frac", [(26, 39322), (26, 1), (26, 0), (26, 65535),
-                                       (24, 100), (27, 32768), (25, 65000)])
+                                       (24, 100), (27, 32768), (25, 65000), (23, 20000),
+                                       (30, 50000)])
 def test_mean(bench, nint, frac):
     cycles = 140000
     _, values = bench(nint, frac, cycles)
     assert first_difference(values, mash111_reference(nint, frac, cycles)) is None
-    mean = sum(values) / cycles
+    running = values[RESET_CYCLES:]
+    mean = sum(running) / len(running)
     assert abs(mean - (nint + frac / 65536)) < 5e-5
 
 
@@ -92,6 +94,13 @@ def test_range(bench, frac):
     assert 22 <= min(values) and max(values) <= 30
 
 
+@pytest.mark.parametrize("nint,lowest,highest", [(23, 20, 27), (30, 27, 34)])
+def test_range_ends(bench, nint, lowest, highest):
+    _, values = bench(nint, 39322, 20000)
+    running = values[RESET_CYCLES:]
+    assert min(running) == lowest and max(running) == highest
+
+
 def test_full_swing(bench):
     _, values = bench(26, 39322, 20000)
     assert min(values) == 26 - 3 and max(values) == 26 + 4
@@ -99,5 +108,5 @@ def test_full_swing(bench):
 
 def test_reset(bench):
     reset, values = bench(26, 39322, 8)
-    assert reset and all(fields == ["110", "10"] for fields in reset)
+    assert reset and all(fields == ["0110", "10"] for fields in reset)
     assert values[:RESET_CYCLES] == [26] * RESET_CYCLES

@@ -6,7 +6,7 @@ module tb_mash111;
   logic        rst = 1'b1;
   logic [4:0]  nint;
   logic [15:0] frac;
-  logic [2:0]  n;
+  logic [3:0]  n;
   logic [1:0]  a;
   integer      cycles, value, k;
 

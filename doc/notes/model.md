@@ -6,15 +6,15 @@
 
 y[k] = c1[k-2] + c2[k-1] - c2[k-2] + c3[k] - 2 c3[k-1] + c3[k-2]
 
-where ci is the carry of stage i. y spans -3 to +4, and M = nint + y is split into n = M div 4 and a = M mod 4.
+where ci is the carry of stage i. y spans -3 to +4, and M = nint + y is split into n = M div 4 and a = M mod 4. The sum is formed in 6 bits, so M runs from 20 (nint 23) to 34 (nint 30) without wrapping, and n needs a fourth bit (n3) for N = 8.
 
 | Port | Direction | Width | Meaning |
 |---|---|---|---|
 | clk_div | in | 1 | fdiv, 6.5 ns shortest cycle |
 | rst | in | 1 | asynchronous, active high |
-| nint | in | 5 | integer part, 24 to 27 |
+| nint | in | 5 | integer part, 23 to 30 |
 | frac | in | 16 | fraction |
-| n | out | 3 | program count, M div 4 |
+| n | out | 4 | program count, M div 4 (5 to 8) |
 | a | out | 2 | swallow count, M mod 4 |
 
 Reset is asserted asynchronously and released through `rtl/synchroniser.sv` (two flops) in the fdiv domain. While reset is asserted n = 6 and a = 2 (M = 26). After release the output stays at 26 for at least six fdiv cycles (two in the synchroniser and four through the carry pipeline) before the sequence begins.
