@@ -1,0 +1,91 @@
+module lock_detect (
+  input  logic             clk_ref,
+  input  logic             rst_ref,
+  input  logic             refwin,
+  input  logic             fdiv,
+  input  logic             run,
+  input  logic [2:0]       edges,
+  input  logic             fdiv_stopped,
+  input  logic             ref_stopped,
+  output logic             lock,
+  output logic             slip,
+  output logic signed [9:0] difference
+);
+
+  localparam int STABLE_CYCLES = 256;
+  localparam int WINDOW_CYCLES = 512;
+
+  logic       early_ref;
+  logic [1:0] early_delay;
+  logic       late_win;
+  logic       late_ref;
+  logic       in_window;
+  logic       missed;
+  logic [8:0] stable_count;
+  logic [9:0] window_count;
+  logic signed [10:0] next_difference;
+
+  // phase window samples
+  // fdiv must read low at the reference edge and high at refwin. The refwin sample crosses
+  // two more flops, so the reference sample is delayed by two cycles to pair them.
+  synchroniser #(.WIDTH(1)) early_sample (
+    .clk(clk_ref), .rst(rst_ref), .d(fdiv), .q(early_ref)
+  );
+
+  synchroniser #(.WIDTH(1)) late_sample (
+    .clk(refwin), .rst(rst_ref), .d(fdiv), .q(late_win)
+  );
+
+  synchroniser #(.WIDTH(1)) late_crossing (
+    .clk(clk_ref), .rst(rst_ref), .d(late_win), .q(late_ref)
+  );
+
+  always_ff @(posedge clk_ref or posedge rst_ref) begin
+    if (rst_ref) early_delay <= 2'b11;
+    else early_delay <= {early_delay[0], early_ref};
+  end
+
+  assign in_window = ~early_delay[1] & late_ref;
+
+  // running count of reference edges less fdiv edges
+  assign next_difference = 11'(difference) + 11'sd1 - $signed({8'd0, edges});
+
+  always_ff @(posedge clk_ref or posedge rst_ref) begin
+    if (rst_ref) begin
+      difference   <= '0;
+      stable_count <= '0;
+      window_count <= '0;
+      missed       <= 1'b0;
+      lock         <= 1'b0;
+    end else if (!run) begin
+      difference   <= '0;
+      stable_count <= '0;
+      window_count <= '0;
+      missed       <= 1'b0;
+      lock         <= 1'b0;
+    end else begin
+      if (next_difference > 11'sd511) difference <= 10'sd511;
+      else if (next_difference < -11'sd511) difference <= -10'sd511;
+      else difference <= 10'(next_difference);
+
+      if (next_difference > 11'sd2 || next_difference < -11'sd2) stable_count <= '0;
+      else if (stable_count < 9'(STABLE_CYCLES)) stable_count <= stable_count + 9'd1;
+
+      if (!in_window) window_count <= '0;
+      else if (window_count < 10'(WINDOW_CYCLES)) window_count <= window_count + 10'd1;
+      missed <= ~in_window;
+
+      // Two misses in a row drop lock. A single miss can be an fdiv edge that lands on the
+      // sampling edge and resolves late, which says nothing about the loop.
+      if (next_difference > 11'sd2 || next_difference < -11'sd2 || (missed && !in_window)
+          || fdiv_stopped || ref_stopped)
+        lock <= 1'b0;
+      else if (stable_count >= 9'(STABLE_CYCLES - 1) && window_count >= 10'(WINDOW_CYCLES - 1)
+               && in_window)
+        lock <= 1'b1;
+    end
+  end
+
+  assign slip = (difference > 10'sd2) || (difference < -10'sd2);
+
+endmodule
