@@ -30,10 +30,13 @@ module regs (
 
   logic bad_write;
   logic accepted;
+  logic upper_clear;
+
+  assign upper_clear = (reg_wdata >> 8) == 16'd0;
 
   always_comb begin
     case (reg_addr)
-      CTRL:    accepted = (reg_wdata[15:8] == 8'd0);
+      CTRL:    accepted = upper_clear;
       NINT:    accepted = (reg_wdata >= NINT_LOW) && (reg_wdata <= NINT_HIGH);
       FRAC:    accepted = 1'b1;
       default: accepted = 1'b0;

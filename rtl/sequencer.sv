@@ -74,7 +74,10 @@ module sequencer (
 
   assign search_decide = (state == SEARCH_END);
   assign count_window = (state == SEARCH_COUNT) || (state == HIGH_COUNT) || (state == LOW_COUNT);
-  assign after_band = loop_gain_cal_en ? HIGH_SETTLE : HOLD_SETTLE;
+  always_comb begin
+    if (loop_gain_cal_en) after_band = HIGH_SETTLE;
+    else after_band = HOLD_SETTLE;
+  end
 
   // timeout, slip, or lock lost before it was confirmed
   assign failed = !detected && (((state == CLOSE) && (slip || timer == 11'(LOCK_TIMEOUT - 1)))
@@ -168,7 +171,8 @@ module sequencer (
 
         SEARCH_END: begin
           timer <= '0;
-          state <= search_last ? SEARCH_DONE : SEARCH_SETTLE;
+          if (search_last) state <= SEARCH_DONE;
+          else state <= SEARCH_SETTLE;
         end
 
         SEARCH_DONE: begin
