@@ -91,7 +91,7 @@ module bendiv_ctrl (
     .clk(clk_ref), .rst(rst_ref), .enable(enable), .restart(restart),
     .band_override_en(band_override_en), .band_override(band_override),
     .loop_gain_cal_en(loop_gain_cal_en), .edges(edges), .detected(detected), .slip(slip),
-    .fast(difference < 0), .en(en), .band(band), .icp_trim(icp_trim), .hold(hold),
+    .difference(difference), .en(en), .band(band), .icp_trim(icp_trim), .hold(hold),
     .hold_hi(hold_hi), .closed(closed), .searching(searching), .cal_fail(cal_fail)
   );
 

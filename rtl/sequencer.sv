@@ -9,7 +9,7 @@ module sequencer (
   input  logic [2:0]  edges,
   input  logic        detected,
   input  logic        slip,
-  input  logic        fast,
+  input  logic signed [9:0] difference,
   output logic        en,
   output logic [3:0]  band,
   output logic [3:0]  icp_trim,
@@ -59,7 +59,13 @@ module sequencer (
   logic        search_last;
   logic [3:0]  search_band;
   logic [3:0]  measured_code;
+  logic        trim_start;
+  logic        trim_done;
   logic        failed;
+  logic        timed_out;
+  logic        step_band;
+  logic        step_up;
+  logic signed [9:0] difference_half;
   logic        count_window;
   state_t      after_band;
 
@@ -69,10 +75,12 @@ module sequencer (
   );
 
   gain_measure gain (
-    .count_low(count), .count_high(count_high), .code(measured_code)
+    .clk(clk), .rst(rst), .start(trim_start), .count_low(count), .count_high(count_high),
+    .code(measured_code), .done(trim_done)
   );
 
   assign search_decide = (state == SEARCH_END);
+  assign trim_start = (state == TRIM) && (timer == 11'd0);
   assign count_window = (state == SEARCH_COUNT) || (state == HIGH_COUNT) || (state == LOW_COUNT);
   always_comb begin
     if (loop_gain_cal_en) after_band = HIGH_SETTLE;
@@ -80,8 +88,15 @@ module sequencer (
   end
 
   // timeout, slip, or lock lost before it was confirmed
-  assign failed = !detected && (((state == CLOSE) && (slip || timer == 11'(LOCK_TIMEOUT - 1)))
+  assign timed_out = (state == CLOSE) && (timer == 11'(LOCK_TIMEOUT - 1));
+  assign failed = !detected && (((state == CLOSE) && (slip || timed_out))
                              || ((state == LOCKED) && timer != 11'(CONFIRM_CYCLES)));
+
+  // A loop railed just short of the target can drift by less than three counts before the
+  // timeout. A drift over the second half of the wait steps the band as a slip does, while a
+  // constant count left over from the pull-in does not.
+  assign step_band = !band_override_en && (slip || (timed_out && difference != difference_half));
+  assign step_up = slip ? (difference > 10'sd0) : (difference > difference_half);
 
   always_ff @(posedge clk or posedge rst) begin
     if (rst) begin
@@ -90,6 +105,7 @@ module sequencer (
       count       <= '0;
       count_high  <= '0;
       failures    <= '0;
+      difference_half <= '0;
       settle_long <= 1'b0;
       en          <= 1'b0;
       band        <= 4'd8;
@@ -121,11 +137,11 @@ module sequencer (
         cal_fail <= 1'b1;
         state    <= FAIL;
       end else begin
-        // a slip moves the band towards the target unless the band is overridden
+        // one band towards the target, which lies higher while fdiv lags
         failures <= failures + 2'd1;
-        if (slip && !band_override_en) begin
-          if (!fast && band != 4'd15) band <= band + 4'd1;
-          if (fast && band != 4'd0) band <= band - 4'd1;
+        if (step_band) begin
+          if (step_up && band != 4'd15) band <= band + 4'd1;
+          if (!step_up && band != 4'd0) band <= band - 4'd1;
         end
         state <= after_band;
       end
@@ -209,14 +225,19 @@ module sequencer (
         end
 
         LOW_COUNT: begin
-          if (timer == 11'(GAIN_WINDOW - 1)) state <= TRIM;
+          if (timer == 11'(GAIN_WINDOW - 1)) begin
+            timer <= '0;
+            state <= TRIM;
+          end
         end
 
         TRIM: begin
-          timer    <= '0;
-          icp_trim <= measured_code;
-          hold     <= 1'b0;
-          state    <= CLOSE;
+          if (trim_done) begin
+            timer    <= '0;
+            icp_trim <= measured_code;
+            hold     <= 1'b0;
+            state    <= CLOSE;
+          end
         end
 
         // without the gain measurement, 16 cycles after a band change or 256 after a closed attempt
@@ -231,6 +252,7 @@ module sequencer (
 
         // closed loop
         CLOSE: begin
+          if (timer == 11'(LOCK_TIMEOUT / 2 - 1)) difference_half <= difference;
           if (detected) begin
             timer <= '0;
             state <= LOCKED;
