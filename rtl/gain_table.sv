@@ -7,14 +7,14 @@ module gain_table (
 
   always_comb begin
     case (segment)
-      3'd0:    slope = 10'd248;
-      3'd1:    slope = 10'd292;
-      3'd2:    slope = 10'd315;
-      3'd3:    slope = 10'd323;
-      3'd4:    slope = 10'd316;
-      3'd5:    slope = 10'd294;
-      3'd6:    slope = 10'd251;
-      default: slope = 10'd167;
+      3'd0:    slope = 10'd214;
+      3'd1:    slope = 10'd322;
+      3'd2:    slope = 10'd358;
+      3'd3:    slope = 10'd342;
+      3'd4:    slope = 10'd305;
+      3'd5:    slope = 10'd264;
+      3'd6:    slope = 10'd222;
+      default: slope = 10'd171;
     endcase
   end
 

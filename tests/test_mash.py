@@ -2,6 +2,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -110,3 +111,70 @@ def test_reset(bench):
     reset, values = bench(26, 39322, 8)
     assert reset and all(fields == ["0110", "10"] for fields in reset)
     assert values[:RESET_CYCLES] == [26] * RESET_CYCLES
+
+
+# noise shaping and the count that the divider sees
+
+SPECTRUM_CYCLES = 1 << 18
+SPECTRUM_SEGMENT = 1 << 14
+PIPELINE_CYCLES = 4                       # outputs after the release that carry no carry yet
+
+
+def quantisation_error(values, nint, frac):
+    running = np.asarray(values[RESET_CYCLES:], dtype=float)
+    return running - (nint + frac / 65536 + 2 ** -17)
+
+
+def error_slope_db_per_decade(error, low=1e-4, high=1e-2, bands=10):
+    """Slope of the averaged periodogram of the error between two frequencies given as
+    fractions of the modulator clock, fitted to its means in log-spaced bands."""
+    count = error.size // SPECTRUM_SEGMENT
+    if count < 4:
+        raise ValueError("too few cycles for an averaged periodogram")
+    segments = error[:count * SPECTRUM_SEGMENT].reshape(count, SPECTRUM_SEGMENT)
+    window = np.hanning(SPECTRUM_SEGMENT)
+    power = (np.abs(np.fft.rfft(segments * window, axis=1)) ** 2).mean(axis=0)
+    frequency = np.fft.rfftfreq(SPECTRUM_SEGMENT)
+    edges = np.logspace(np.log10(low), np.log10(high), bands + 1)
+    centres, levels = [], []
+    for start, stop in zip(edges[:-1], edges[1:]):
+        inside = (frequency >= start) & (frequency < stop)
+        if not inside.any():
+            raise ValueError(f"no periodogram bin between {start:.2e} and {stop:.2e}")
+        centres.append(np.sqrt(start * stop))
+        levels.append(10 * np.log10(power[inside].mean()))
+    return np.polyfit(np.log10(centres), levels, 1)[0]
+
+
+def test_slope_of_a_known_spectrum():
+    rng = np.random.default_rng(7)
+    white = rng.standard_normal(SPECTRUM_CYCLES)
+    assert abs(error_slope_db_per_decade(white)) < 3
+    # a third difference of white noise rises 60 dB/decade at low frequency
+    assert abs(error_slope_db_per_decade(np.diff(white, 3)) - 60) < 3
+    with pytest.raises(ValueError):
+        error_slope_db_per_decade(white[:SPECTRUM_SEGMENT])
+
+
+@pytest.mark.parametrize("frac", [39322, 1000, 21000])
+def test_error_spectrum_shaped(bench, frac):
+    _, values = bench(26, frac, SPECTRUM_CYCLES + RESET_CYCLES)
+    assert error_slope_db_per_decade(quantisation_error(values, 26, frac)) >= 50
+
+
+def count_error_bounds(frac):
+    """Range of the summed error after any number of cycles from the release: the first
+    accumulator's residue, less the mean over the pipeline's empty cycles, plus the last
+    carry of the second stage and the last difference of the third."""
+    step = (2 * frac + 1) / 2 ** 17
+    return -2 - PIPELINE_CYCLES * step, 2
+
+
+@pytest.mark.parametrize("nint,frac", [(26, 39322), (26, 1000), (24, 21000), (30, 65000)])
+def test_count_of_moduli(bench, nint, frac):
+    cycles = 140000
+    _, values = bench(nint, frac, cycles + RESET_CYCLES)
+    summed = np.cumsum(quantisation_error(values, nint, frac))
+    low, high = count_error_bounds(frac)
+    assert summed.size == cycles
+    assert low < summed.min() and summed.max() <= high
