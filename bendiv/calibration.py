@@ -133,6 +133,8 @@ def read_table(path=TABLE_FILE):
     slopes = [None] * SEGMENTS
     for match in TABLE_LINE.finditer(text):
         index = SEGMENTS - 1 if match.group(3) else int(match.group(1))
+        if index >= SEGMENTS or slopes[index] is not None:
+            raise MeasurementError(f"{path}: segment {index} is out of range or repeated")
         slopes[index] = int(match.group(3) or match.group(2))
     if any(value is None for value in slopes):
         raise MeasurementError(f"{path}: slope table incomplete ({slopes})")

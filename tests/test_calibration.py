@@ -1,0 +1,166 @@
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from bendiv import calibration
+from bendiv.measure import MeasurementError
+
+ROOT = Path(__file__).resolve().parents[1]
+FLAT = [256] * 8
+
+
+def test_target_product():
+    # 150 MHz/V over N.f = 26.6 across 0.45 V, in 512 cycles of 8 ns, is 10.39 counts
+    assert calibration.span_nominal() == pytest.approx(10.394, abs=1e-3)
+    assert calibration.TARGET_PRODUCT == 26609
+
+
+def test_trim_at_known_spans():
+    # span 10 at unit slope wants gain 1.04, so code 5; twice the span halves the gain
+    assert calibration.trim_code(500, 510, FLAT) == 5
+    assert calibration.trim_code(500, 520, FLAT) == 0
+    assert calibration.trim_code(500, 505, FLAT) == 15
+    # 14 counts want gain 0.74, so code 2 and not 3
+    assert calibration.trim_code(505, 519, FLAT) == 2
+
+
+def test_trim_with_swapped_counts_reads_no_gain():
+    # every code is equally far from the target, so the lowest is kept
+    assert calibration.span(520, 505) == 0
+    assert calibration.trim_code(520, 505, FLAT) == 0
+
+
+def test_segment_follows_the_window_length():
+    # the window length of 512 at the low tap, a quarter, half and the high tap
+    assert calibration.segment(512, 528) == 0
+    assert calibration.segment(508, 524) == 2
+    assert calibration.segment(504, 520) == 4
+    assert calibration.segment(496, 512) == 7
+    assert calibration.segment(530, 540) == 0
+    assert calibration.segment(480, 490) == 7
+
+
+def test_trim_reads_the_slope():
+    table = [128, 256, 256, 256, 256, 256, 256, 512]
+    # a slope of half makes the same span look like half the gain
+    assert calibration.trim_code(512, 522, table) == calibration.trim_code(512, 517, FLAT)
+    assert calibration.trim_code(502, 512, table) == calibration.trim_code(500, 520, FLAT)
+
+
+def test_trim_refuses_garbled_counts():
+    for low, high in ((-1, 500), (500, 2048), (500.5, 510)):
+        with pytest.raises(ValueError):
+            calibration.trim_code(low, high, FLAT)
+
+
+def test_band_search_known_answers():
+    # frequency rising with band, target between bands 9 and 10
+    counts = [240 + 2 * band for band in range(16)]
+    assert calibration.band_search(lambda band: counts[band])[0] == 7
+    assert calibration.band_search(lambda band: 200)[0] == 15
+    assert calibration.band_search(lambda band: 300)[0] == 0
+    band, trials = calibration.band_search(lambda band: 250 + band)
+    assert band == 5 and [trial for trial, _ in trials] == [8, 4, 6, 5]
+
+
+def test_band_search_edge_of_a_count():
+    # exactly the window length counts as not slow
+    assert calibration.band_search(lambda band: 256 if band >= 8 else 255)[0] == 7
+
+
+def test_search_for_target():
+    division = 26.6
+    # band 8 runs 5 MHz below the target, 255.6 counts
+    frequencies = [3.0e9 + 40e6 * band for band in range(16)]
+    assert calibration.search_for_target(frequencies, division) == 8
+    with pytest.raises(ValueError):
+        calibration.search_for_target(frequencies[:15], division)
+
+
+def test_trim_for_target():
+    # 75 MHz between the taps at N.f = 26.6 is 11 counts in 512 cycles
+    code = calibration.trim_for_target(3.28e9, 3.355e9, 26.6, FLAT)
+    assert code == calibration.trim_code(505, 516, FLAT) == 4
+    with pytest.raises(ValueError):
+        calibration.trim_for_target(-1.0, 3.3e9, 26.6, FLAT)
+
+
+def test_slope_table_of_known_curves():
+    voltages = np.linspace(0.35, 0.80, 10)
+    straight = calibration.slope_table(voltages, 3.2e9 + 150e6 * voltages)
+    assert straight == pytest.approx([1.0] * 8, abs=1e-9)
+    # f = v^2: the slope at the middle of each eighth in frequency, over the mean slope
+    square = calibration.slope_table(voltages, 3.2e9 + 1e9 * voltages ** 2)
+    mean = (0.80 ** 2 - 0.35 ** 2) / 0.45
+    f_middle = 0.35 ** 2 + (np.arange(8) + 0.5) / 8 * (0.80 ** 2 - 0.35 ** 2)
+    assert square == pytest.approx(2 * np.sqrt(f_middle) / mean, rel=0.02)
+    assert square[0] < square[-1]
+
+
+def test_slope_table_refuses_bad_curves():
+    voltages = np.linspace(0.35, 0.80, 10)
+    with pytest.raises(MeasurementError):
+        calibration.slope_table(voltages, 3.3e9 - 1e8 * voltages)
+    with pytest.raises(MeasurementError):
+        calibration.slope_table(voltages[:4], 3.3e9 + 1e8 * voltages[:4])
+    with pytest.raises(MeasurementError):
+        calibration.slope_table(voltages + 0.1, 3.3e9 + 1e8 * voltages)
+
+
+def test_table_round_trip(tmp_path):
+    path = tmp_path / "gain_table.sv"
+    codes = calibration.write_table([0.8, 1.25, 1.4, 1.35, 1.2, 1.05, 0.87, 0.66], "test", path)
+    assert calibration.read_table(path) == codes == [205, 320, 358, 346, 307, 269, 223, 169]
+    path.write_text(path.read_text().replace("3'd4:", "3'd9:"))
+    with pytest.raises(MeasurementError):
+        calibration.read_table(path)
+
+
+def test_committed_table():
+    slopes = calibration.read_table()
+    assert len(slopes) == 8 and all(100 < value < 600 for value in slopes)
+    assert "generated by python3 -m bendiv.calibration table" in calibration.TABLE_FILE.read_text()
+
+
+def cases():
+    rng = np.random.default_rng(11)
+    pairs = [(500, 510), (505, 519), (512, 522), (496, 512), (520, 505), (480, 490), (530, 540),
+             (0, 0), (0, 63), (0, 2047), (2047, 0), (511, 512), (512, 512)]
+    pairs += [(int(low), int(low + span)) for low, span in
+              zip(rng.integers(470, 530, 40), rng.integers(-2, 40, 40))]
+    searches = [[240 + 2 * band for band in range(16)], [200] * 16, [300] * 16,
+                [250 + band for band in range(16)], [256 if band >= 8 else 255 for band in range(16)]]
+    for _ in range(20):
+        searches.append(sorted(int(value) for value in rng.integers(230, 285, 16)))
+    return pairs, searches
+
+
+def test_rtl_matches_the_mirror(tmp_path):
+    assert shutil.which("iverilog") and shutil.which("vvp"), "Icarus Verilog is required"
+    pairs, searches = cases()
+    lines = [f"trim {low} {high}" for low, high in pairs]
+    lines += ["search " + " ".join(map(str, counts)) for counts in searches]
+    case_file = tmp_path / "cases.txt"
+    case_file.write_text("\n".join(lines) + "\n")
+    image = tmp_path / "tb_calibration.vvp"
+    sources = [ROOT / "tests/rtl/tb_calibration.sv"] + [ROOT / "rtl" / name for name in
+                                                        ("band_search.sv", "gain_measure.sv",
+                                                         "gain_table.sv")]
+    subprocess.run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-o", str(image)]
+                   + [str(path) for path in sources], check=True)
+    output = subprocess.run(["vvp", "-n", str(image), f"+cases={case_file}"], capture_output=True,
+                            text=True, check=True).stdout.splitlines()
+    assert "end of cases" in output
+
+    codes = [line.split() for line in output if line.startswith("code ")]
+    bands = [int(line.split()[-1]) for line in output if line.startswith("trial")]
+    assert len(codes) == len(pairs) and len(bands) == len(searches)
+    for (low, high), fields in zip(pairs, codes):
+        assert (int(fields[1]), int(fields[2])) == (low, high)
+        assert int(fields[3]) == calibration.trim_code(low, high), (low, high)
+        assert int(fields[5]) == calibration.segment(low, high), (low, high)
+    for counts, band in zip(searches, bands):
+        assert band == calibration.band_search(lambda trial: counts[trial])[0], counts
