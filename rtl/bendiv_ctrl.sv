@@ -52,7 +52,7 @@ module bendiv_ctrl (
   regs registers (
     .clk(clk_ref), .rst(rst_ref),
     .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_we(reg_we), .reg_rdata(reg_rdata),
-    .lock(lock), .searching(searching), .cal_fail(cal_fail), .band(band), .icp_trim(icp_trim),
+    .lock(detected), .searching(searching), .cal_fail(cal_fail), .band(band), .icp_trim(icp_trim),
     .enable(enable), .restart(restart), .band_override_en(band_override_en),
     .band_override(band_override), .loop_gain_cal_en(loop_gain_cal_en),
     .nint(nint), .frac(frac), .word_written(word_written)

@@ -100,19 +100,19 @@ module sequencer (
 
   always_ff @(posedge clk or posedge rst) begin
     if (rst) begin
-      state       <= IDLE;
-      timer       <= '0;
-      count       <= '0;
-      count_high  <= '0;
-      failures    <= '0;
+      state           <= IDLE;
+      timer           <= '0;
+      count           <= '0;
+      count_high      <= '0;
+      failures        <= '0;
       difference_half <= '0;
-      settle_long <= 1'b0;
-      en          <= 1'b0;
-      band        <= 4'd8;
-      icp_trim    <= ICP_NOMINAL;
-      hold        <= 1'b1;
-      hold_hi     <= 1'b0;
-      cal_fail    <= 1'b0;
+      settle_long     <= 1'b0;
+      en              <= 1'b0;
+      band            <= 4'd8;
+      icp_trim        <= ICP_NOMINAL;
+      hold            <= 1'b1;
+      hold_hi         <= 1'b0;
+      cal_fail        <= 1'b0;
     end else if (!enable) begin
       state    <= IDLE;
       timer    <= '0;

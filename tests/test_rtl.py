@@ -154,7 +154,7 @@ def test_reset_test_sees_a_missing_reset(tmp_path):
     shutil.copytree(RTL, copy)
     sequencer = copy / "sequencer.sv"
     text = sequencer.read_text()
-    line = "      icp_trim    <= ICP_NOMINAL;\n"
+    line = "      icp_trim        <= ICP_NOMINAL;\n"
     assert text.count(line) == 1
     sequencer.write_text(text.replace(line, ""))
     count, names = reset_test.run(copy, tmp_path / "run")

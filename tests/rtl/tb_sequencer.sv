@@ -171,85 +171,85 @@ module tb_sequencer;
     cycles(4);
 
     if (name == "reachable" || name == "no_gain_cal") begin
-        start(name == "reachable" ? 16'h0081 : 16'h0001);
-        wait_lock(8000);
-        report();
-        check("locked", lock === 1'b1 && cal_fail === 1'b0);
-        check("one close", closes == 1);
-        if (name == "no_gain_cal") check("nominal trim", icp_trim == 4'd5);
-        cycles(2000);
-        check("lock held", lock === 1'b1 && dut.control.state == dut.control.LOCKED);
-        check("status reads lock and band", reg_rdata[0] == 1'b1 && reg_rdata[7:4] == band
-              && reg_rdata[11:8] == icp_trim && reg_rdata[2] == 1'b0);
+      start(name == "reachable" ? 16'h0081 : 16'h0001);
+      wait_lock(8000);
+      report();
+      check("locked", lock === 1'b1 && cal_fail === 1'b0);
+      check("one close", closes == 1);
+      if (name == "no_gain_cal") check("nominal trim", icp_trim == 4'd5);
+      cycles(2000);
+      check("lock held", lock === 1'b1 && dut.control.state == dut.control.LOCKED);
+      check("status reads lock and band", reg_rdata[0] == 1'b1 && reg_rdata[7:4] == band
+            && reg_rdata[11:8] == icp_trim && reg_rdata[2] == 1'b0);
     end else if (name == "above" || name == "below" || name == "override_out_of_reach"
-                 || name == "timeout") begin
-        start(name == "override_out_of_reach" ? 16'h0085 | (16'(4'd3) << 3) : 16'h0081);
-        wait_lock(20000);
-        report();
-        check("cal_fail after three attempts", cal_fail === 1'b1 && lock === 1'b0 && closes == 3);
-        if (name == "above") check("top band", band == 4'd15);
-        if (name == "below") check("bottom band", band == 4'd0);
-        if (name == "override_out_of_reach") check("override kept", band == 4'd3);
-        check("status reads cal_fail", reg_rdata[2] == 1'b1 && reg_rdata[0] == 1'b0);
-        cycles(3000);
-        check("stays failed", cal_fail === 1'b1 && lock === 1'b0 && closes == 3);
-        searches = 0;
-        write(3'd0, 16'h0083);
-        cycles(300);
-        check("restart clears cal_fail and searches", cal_fail === 1'b0 && searches == 1);
+               || name == "timeout") begin
+      start(name == "override_out_of_reach" ? 16'h0085 | (16'(4'd3) << 3) : 16'h0081);
+      wait_lock(20000);
+      report();
+      check("cal_fail after three attempts", cal_fail === 1'b1 && lock === 1'b0 && closes == 3);
+      if (name == "above") check("top band", band == 4'd15);
+      if (name == "below") check("bottom band", band == 4'd0);
+      if (name == "override_out_of_reach") check("override kept", band == 4'd3);
+      check("status reads cal_fail", reg_rdata[2] == 1'b1 && reg_rdata[0] == 1'b0);
+      cycles(3000);
+      check("stays failed", cal_fail === 1'b1 && lock === 1'b0 && closes == 3);
+      searches = 0;
+      write(3'd0, 16'h0083);
+      cycles(300);
+      check("restart clears cal_fail and searches", cal_fail === 1'b0 && searches == 1);
     end else if (name == "slip_step") begin
-        start(16'h0081);
-        wait_lock(12000);
-        report();
-        check("locked after a band step", lock === 1'b1 && cal_fail === 1'b0 && closes == 2);
+      start(16'h0081);
+      wait_lock(12000);
+      report();
+      check("locked after a band step", lock === 1'b1 && cal_fail === 1'b0 && closes == 2);
     end else if (name == "word_step") begin
-        start(16'h0081);
-        wait_lock(8000);
-        check("locked", lock === 1'b1);
-        cycles(1500);
-        searches = 0;
-        closes = 0;
-        // a small step that the band reaches
-        frac_word = frac_word + 655;
-        write(3'd2, 16'(frac_word));
-        cycles(40);
-        check("word reached the modulator", dut.frac_div == 16'(frac_word)
-              && dut.nint_div == 5'(nint_word));
-        cycles(3000);
-        report();
-        check("small step keeps lock without a search", lock === 1'b1 && searches == 0
-              && closes == 0);
-        // a step out of the band's reach
-        write(3'd1, 16'(nint_word + 1));
-        wait_lock(100);
-        cycles(50);
-        check("large step loses lock", lock === 1'b0);
-        wait_lock(12000);
-        report();
-        check("relocked after a new search", lock === 1'b1 && searches == 1 && cal_fail === 1'b0);
+      start(16'h0081);
+      wait_lock(8000);
+      check("locked", lock === 1'b1);
+      cycles(1500);
+      searches = 0;
+      closes = 0;
+      // a small step that the band reaches
+      frac_word = frac_word + 655;
+      write(3'd2, 16'(frac_word));
+      cycles(40);
+      check("word reached the modulator", dut.frac_div == 16'(frac_word)
+            && dut.nint_div == 5'(nint_word));
+      cycles(3000);
+      report();
+      check("small step keeps lock without a search", lock === 1'b1 && searches == 0
+            && closes == 0);
+      // a step out of the band's reach
+      write(3'd1, 16'(nint_word + 1));
+      wait_lock(100);
+      cycles(50);
+      check("large step loses lock", lock === 1'b0);
+      wait_lock(12000);
+      report();
+      check("relocked after a new search", lock === 1'b1 && searches == 1 && cal_fail === 1'b0);
     end else if (name == "restart") begin
-        start(16'h0081);
-        wait_lock(8000);
-        check("locked", lock === 1'b1);
-        searches = 0;
-        write(3'd0, 16'h0083);
-        cycles(300);
-        check("restart searches again", lock === 1'b0 && searches == 1);
-        wait_lock(8000);
-        check("locked again", lock === 1'b1);
-        write(3'd0, 16'h0080);
-        cycles(4);
-        check("disable", lock === 1'b0 && en === 1'b0 && hold === 1'b1);
+      start(16'h0081);
+      wait_lock(8000);
+      check("locked", lock === 1'b1);
+      searches = 0;
+      write(3'd0, 16'h0083);
+      cycles(300);
+      check("restart searches again", lock === 1'b0 && searches == 1);
+      wait_lock(8000);
+      check("locked again", lock === 1'b1);
+      write(3'd0, 16'h0080);
+      cycles(4);
+      check("disable", lock === 1'b0 && en === 1'b0 && hold === 1'b1);
     end else if (name == "stopped_reference") begin
-        start(16'h0081);
-        wait_lock(8000);
-        check("locked", lock === 1'b1);
-        ref_running = 1'b0;
-        #100000;
-        check("stopped reference clears lock", lock === 1'b0);
-        ref_running = 1'b1;
-        cycles(20);
-        check("lock low when the reference returns", lock === 1'b0);
+      start(16'h0081);
+      wait_lock(8000);
+      check("locked", lock === 1'b1);
+      ref_running = 1'b0;
+      #100000;
+      check("stopped reference clears lock", lock === 1'b0);
+      ref_running = 1'b1;
+      cycles(20);
+      check("lock low when the reference returns", lock === 1'b0);
     end else begin
       $fatal(1, "unknown case %s", name);
     end
