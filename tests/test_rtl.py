@@ -88,8 +88,8 @@ def test_sequencer(sequencer_bench, case):
 @pytest.mark.parametrize("label,arguments", [
     # the band below the target cannot reach it and slips within the wait
     ("slip", ("+base=2.955e9", "+step=62e6", "+kvco=60e6")),
-    # it falls 0.2 % short, drifting by less than three counts before the timeout
-    ("drift", ("+base=2.9434e9", "+step=64e6", "+kvco=100e6")),
+    # it falls 0.15 % short and drifts by less than three counts before the timeout
+    ("drift", ("+base=2.945e9", "+step=64e6", "+kvco=100e6")),
 ])
 def test_band_step_after_a_failed_attempt(sequencer_bench, label, arguments):
     output = sequence(sequencer_bench, "slip_step", "+nint=26", "+frac=39322", *arguments)

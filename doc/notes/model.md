@@ -21,7 +21,21 @@ Reset is asserted asynchronously and released through `rtl/synchroniser.sv` (two
 
 n and a are registered and change just after the fdiv rising edge that clocks the modulator. The counters load them at the next reload edge, a whole fdiv cycle later, and the behavioural divider keeps the same one-cycle latency.
 
-The Icarus testbench `tests/rtl/tb_mash111.sv` is run by `tests/test_mash.py`. It compares every output with a small Python model of the same pipeline over 140000 cycles for seven settings (fractions 0, 1, 100, 32768, 39322, 65000 and 65535 with nint from 24 to 27), checks a start sequence worked by hand, the range 22 to 30 at nint 26, the full -3 to +4 swing at fraction 0.6, and the reset value with no unknown output. All 15 cases pass.
+The Verilator wrappers in `model/` carry the fourth bit last in their output vectors (for example n[2:0] a[1:0] n[3] for mash111_top), so that a deck written for the three-bit count still reads n and a in their old places and reads n3 only once it lists a sixth output. The behavioural counters hold the modulus in 6 bits and count M = 20 to 34 with the same one-cycle latency and the reset value M = 26.
+
+The Icarus testbench `tests/rtl/tb_mash111.sv` is run by `tests/test_mash.py`. It compares every output with a small Python model of the same pipeline over 140000 cycles for nine settings (fractions 0 to 65535 with nint from 23 to 30), checks a start sequence worked by hand, the range 22 to 30 at nint 26, the ends of the range (20 to 27 at nint 23, 27 to 34 at nint 30), the full -3 to +4 swing at fraction 0.6, and the reset value with no unknown output.
+
+Two further cases look at the output without the Python model. The quantisation error (M - nint - frac/65536 - 2^-17) is taken over 2^18 cycles of the RTL, its periodogram is averaged over 16 Hann-windowed segments, and the slope between fs/10000 and fs/100 must be at least 50 dB/decade. The running sum of the same error must stay above -2 - 4 (2 frac + 1)/2^17 and at most 2 after any number of cycles from the release. The bound is the first accumulator's residue (less the mean over the four empty pipeline cycles) plus the last carry of the second stage and the last second difference of the third. The slope routine is checked on white noise (0 dB/decade) and its third difference (60 dB/decade).
+
+| Case (this branch, RTL in Icarus) | Modulator as built | With the carry-order fault |
+|---|---|---|
+| error slope at fraction 0.6 | 58 dB/decade | 0.3 dB/decade |
+| error slope at frac 1000 | 57 dB/decade | 13 dB/decade |
+| error slope at frac 21000 | 56 dB/decade | 17 dB/decade |
+| lowest running sum at fraction 0.6 (bound -4.40) | -3.79 | -4.80 |
+| lowest running sum at frac 1000 (bound -2.06) | -2.03 | -3.05 |
+
+The fault (tests/faults/mash_carry_order.patch, applied to a copy) fails every comparison with the Python model and all seven of the new cases, while the range and reset cases still pass. All 27 cases pass on the modulator as built.
 
 ## Behavioural blocks
 
