@@ -149,6 +149,10 @@ At 125 MHz one reference cycle is 8 ns. The cycle counts add up as follows for a
 
 The specification's stretch target of 20 us from reset is missed by about 7.4 us with the gain measurement, before the real loop's pull-in is added. Most of the time goes to the gain measurement, whose two 512-cycle windows are set by the +-10 % resolution and whose two 256-cycle waits are set by the filter's time constant. Shorter waits would read the upper tap low by the unsettled part of vctrl. The search windows (256 cycles) set the 12.8 MHz landing resolution that the band overlap is designed around. Without the gain measurement the sequence fits the target, at the cost of the loop-gain spread that the trim is there to remove.
 
+## Timing
+
+The flow must know three clocks: clk_ref at 8.0 ns, fdiv at 5.0 ns (the modulator's constraint after a word change, tighter than its specified 6.5 ns) and refwin at 8.0 ns, about 3 ns after clk_ref. Paths into the first flop of every synchroniser are asynchronous and can be cut, with one exception. The 21-bit word enters its synchroniser one reference cycle before the request toggles, so the path from the word's holding register to that synchroniser must be held below 8 ns (a maximum delay rather than a false path). The lock output is a gate of one flop from each domain. The modulator's path from its outputs to the counters is timed as a whole fdiv cycle in the analog divider, not in the logic.
+
 ## Verification
 
 All runs below are RTL simulations on this branch. Nothing here has been through the kit's OpenROAD flow, and the closed loop around the behavioural model is run by the logic bench, not here.
