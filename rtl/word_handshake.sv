@@ -15,6 +15,7 @@ module word_handshake (
   logic [20:0] word_ref;
   logic [20:0] word_crossed;
   logic        pending;
+  logic [1:0]  quiet;
   logic        loaded;
   logic        request;
   logic        acknowledge_ref;
@@ -22,21 +23,29 @@ module word_handshake (
   logic        seen_div;
 
   // reference side
+  // A word is sent four cycles after the last write, so nint and frac written back to back
+  // leave as one word and the modulator never runs on the new nint with the old fraction.
   // The request toggles one cycle after the word is loaded, so the word has settled in its
   // own synchroniser before any fdiv edge can see the new request.
   always_ff @(posedge clk_ref or posedge rst_ref) begin
     if (rst_ref) begin
       word_ref <= WORD_RESET;
       pending  <= 1'b0;
+      quiet    <= '0;
       loaded   <= 1'b0;
       request  <= 1'b0;
     end else begin
-      if (written) pending <= 1'b1;
+      if (written) begin
+        pending <= 1'b1;
+        quiet   <= '0;
+      end else if (pending && quiet != 2'd3) begin
+        quiet <= quiet + 2'd1;
+      end
 
       if (loaded) begin
         request <= ~request;
         loaded  <= 1'b0;
-      end else if ((pending || written) && request == acknowledge_ref) begin
+      end else if (pending && !written && quiet == 2'd3 && request == acknowledge_ref) begin
         word_ref <= {nint, frac};
         pending  <= 1'b0;
         loaded   <= 1'b1;

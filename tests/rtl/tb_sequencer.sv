@@ -37,6 +37,8 @@ module tb_sequencer;
   integer      lock_cycle = -1;
   string       name;
   logic        hold_before = 1'b1;
+  integer      word_changes = 0;
+  logic [20:0] word_before = {5'd26, 16'd0};
 
   bendiv_ctrl dut (
     .clk_ref(clk_ref), .rst(rst), .fdiv(fdiv), .refwin(refwin), .reg_addr(reg_addr),
@@ -98,6 +100,12 @@ module tb_sequencer;
       fdiv = 1'b0;
       #(0.5e12 * division / frequency(band, vctrl));
     end
+  end
+
+  // words the modulator sees
+  always @(posedge fdiv) begin
+    if ({dut.nint_div, dut.frac_div} !== word_before) word_changes = word_changes + 1;
+    word_before = {dut.nint_div, dut.frac_div};
   end
 
   // what the sequencer does, cycle by cycle
@@ -219,8 +227,13 @@ module tb_sequencer;
       report();
       check("small step keeps lock without a search", lock === 1'b1 && searches == 0
             && closes == 0);
-      // a step out of the band's reach
+      // a step out of the band's reach, written as nint and frac back to back
+      word_changes = 0;
       write(3'd1, 16'(nint_word + 1));
+      write(3'd2, 16'(frac_word - 655));
+      cycles(40);
+      check("nint and frac reach the modulator as one word", word_changes == 1
+            && dut.nint_div == 5'(nint_word) && dut.frac_div == 16'(frac_word));
       wait_lock(100);
       cycles(50);
       check("large step loses lock", lock === 1'b0);

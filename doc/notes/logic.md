@@ -72,7 +72,7 @@ All registers are on clk_ref. A write is refused when its value is out of range,
 | | | 11:8 | icp_trim | | |
 | 4 to 7 | reserved | | | | read 0, writes refused |
 
-An accepted write to nint or to frac starts a transfer of both to the modulator. The word is loaded into a holding register, which crosses into the fdiv domain through a 21-bit synchroniser, and a request toggle follows one reference cycle later through its own synchroniser. The fdiv side takes the word when it sees the toggle and returns it as the acknowledge. Because the request moves a cycle after the word, the word has settled in its synchroniser before any fdiv edge can see the request, so nint and frac change together on one fdiv edge. A write that arrives during a transfer is sent when the transfer ends. The transfer needs fdiv to run. Until it does, the modulator keeps the word it had (26 and 0 after reset).
+An accepted write to nint or to frac starts a transfer of both to the modulator four reference cycles after the last such write, so nint and frac written within four cycles of each other leave as one word. The word is loaded into a holding register, which crosses into the fdiv domain through a 21-bit synchroniser, and a request toggle follows one reference cycle later through its own synchroniser. The fdiv side takes the word when it sees the toggle and returns it as the acknowledge. Because the request moves a cycle after the word, the word has settled in its synchroniser before any fdiv edge can see the request, so nint and frac change together on one fdiv edge. A write that arrives during a transfer is sent when the transfer ends. The transfer needs fdiv to run. Until it does, the modulator keeps the word it had (26 and 0 after reset).
 
 ## Sequence
 
@@ -161,11 +161,11 @@ All runs below are RTL simulations on this branch. Nothing here has been through
 |---|---|---|
 | tests/rtl/tb_regs.sv (tests/test_rtl.py) | reset values, accepted writes, restart strobe, word pulses, refused writes (nint 22, 31, 0, a high bit, a reserved ctrl bit, status, addresses 4 and 7), each leaving ctrl, nint and frac unchanged | pass |
 | tests/rtl/tb_lock_detect.sv | lock 512 to 514 cycles after release, edges at 0.3 and 2.2 ns kept in lock, one miss tolerated, repeated misses drop lock, difference -2 kept and -3 dropped, three lost edges read +3, stopped reference and stopped fdiv clear lock | pass |
-| tests/rtl/tb_sequencer.sv, 11 cases | reachable target, no gain measurement, above the top band, below band 0, override out of reach, timeout with fdiv outside the window, band step after a slip and after a drift of 0.15 %, small word step without a search, large word step with a new search, restart and disable, stopped reference | pass |
+| tests/rtl/tb_sequencer.sv, 11 cases | reachable target, no gain measurement, above the top band, below band 0, override out of reach, timeout with fdiv outside the window, band step after a slip and after a drift of 0.15 %, small word step without a search, nint and frac written back to back reaching the modulator as one word, large word step with a new search, restart and disable, stopped reference | pass |
 | tb_sequencer against bendiv/calibration.py | band and icp_trim from the counts the RTL measured, counts within one of the testbench oscillator | pass |
 | tests/rtl/tb_calibration.sv (tests/test_calibration.py) | 53 trim cases and 25 searches against the mirror, segments included | pass |
 | verilator --lint-only -Wall on bendiv_ctrl | no warning, no waiver | pass |
-| yosys, read_verilog -sv and synth -top bendiv_ctrl | no latch, 2612 generic cells | pass |
+| yosys, read_verilog -sv and synth -top bendiv_ctrl | no latch, 2627 generic cells | pass |
 | python3 -m bendiv.reset_test | reset_unknown_outputs = 0 | pass |
 
 The reset test (`bendiv/reset_test.py`) builds bendiv_ctrl with Icarus, drives every input (both clocks, refwin 3 ns after the reference, the register address stepping through every register, write enable low), asserts reset for 16 cycles and runs 400 more. Each output bit is sampled every reference cycle from the first cycle of reset on and counted once if it ever reads X or Z. It stops with an error and no figure when Icarus is missing, the build fails or the run ends early. A copy of the RTL with the reset of the sequencer's icp_trim register removed reads reset_unknown_outputs = 8 (icp_trim and its status bits), and tests/test_rtl.py keeps that copy as a case.
@@ -179,6 +179,7 @@ The reset test (`bendiv/reset_test.py`) builds bendiv_ctrl with Icarus, drives e
 | A loop railed 0.15 % short of its target never stepped its band and ended in cal_fail (testbench oscillator, slip rule alone) | it drifts by less than three counts in the 1024-cycle wait, so the slip rule never fired | the drift over the second half of the wait steps the band at the timeout |
 | A constant count left over from the pull-in stepped the band at the timeout | the first version stepped on any non-zero difference at the timeout | the drift over the second half is used instead of the difference itself |
 | Widening the modulator's output vector made the modulator deck read M = 13 for 26 | d_cosim maps a shorter port list onto the first bits, so n3 in front shifted every bit | n3 is placed last in each wrapper's output vector |
+| nint and frac written back to back reached the modulator as two words, the new nint running with the old fraction for a few fdiv cycles | each accepted write started its own transfer at once | a transfer starts four reference cycles after the last write |
 | Every flop stayed X in the first Icarus runs | a reset held high by a variable initialiser makes no edge, so no asynchronous reset fires | the testbenches raise reset after 1 ns |
 | Verilator refused the lock detector | `inside` is an operator keyword | signal renamed in_window |
 
