@@ -164,3 +164,56 @@ def test_rtl_matches_the_mirror(tmp_path):
         assert int(fields[5]) == calibration.segment(low, high), (low, high)
     for counts, band in zip(searches, bands):
         assert band == calibration.band_search(lambda trial: counts[trial])[0], counts
+
+
+# oscillator runs of the table generator, on waveforms with a known answer
+
+def fake_run(frequency_hz, swing_v=0.6, stop_s=calibration.RUN_TIME):
+    def run(deck_name, folder, log_name=None, expect=()):
+        deck = (Path(folder) / deck_name).read_text()
+        data_name = next(line.split()[1] for line in deck.splitlines() if line.startswith("wrdata"))
+        t = np.linspace(0.0, stop_s, int(round(stop_s / 2e-12)) + 1)
+        phase = 2 * np.pi * frequency_hz * t
+        lines = ["time v(tp) v(tn)"] + [f"{a:.6e} {0.6 + swing_v / 4 * np.sin(p):.6e} "
+                                        f"{0.6 - swing_v / 4 * np.sin(p):.6e}"
+                                        for a, p in zip(t, phase)]
+        (Path(folder) / data_name).write_text("\n".join(lines) + "\n")
+        return ""
+    return run
+
+
+def test_oscillator_frequency_known_answer(tmp_path, monkeypatch):
+    monkeypatch.setattr(calibration.spice, "run", fake_run(3.3e9))
+    f = calibration.oscillator_frequency(tmp_path, 10, 0.5, "* header", "* netlist")
+    assert f == pytest.approx(3.3e9, rel=1e-4)
+
+
+def test_oscillator_frequency_refuses_a_dead_oscillator(tmp_path, monkeypatch):
+    monkeypatch.setattr(calibration.spice, "run", fake_run(3.3e9, swing_v=0.05))
+    with pytest.raises(MeasurementError):
+        calibration.oscillator_frequency(tmp_path, 10, 0.5, "* header", "* netlist")
+
+
+def test_oscillator_frequency_refuses_a_short_run(tmp_path, monkeypatch):
+    monkeypatch.setattr(calibration.spice, "run", fake_run(3.3e9, stop_s=30e-9))
+    with pytest.raises(MeasurementError):
+        calibration.oscillator_frequency(tmp_path, 10, 0.5, "* header", "* netlist")
+
+
+def test_oscillator_deck():
+    deck = calibration.oscillator_deck(11, 0.5, "out.txt", "* header", "* netlist")
+    lines = deck.splitlines()
+    assert lines[0].startswith("oscillator at band 11")
+    for instance in ("xbias vdd 0 en", "xvco vdd 0 tp tn vtune band3", "xcoil tp tn 0 coil",
+                     "xbufp vdd 0 tp tn presp presn", "xbufq vdd 0 tp tn quadp quadn"):
+        assert any(line.startswith(instance) for line in lines), instance
+    assert sum(line.startswith("cp") or line.startswith("cq") for line in lines) == 4
+    # band 11 is 1011
+    assert "vband3 band3 0 {vdd*1}" in lines and "vband2 band2 0 {vdd*0}" in lines
+    assert any(line.startswith("tran") and "3.600e-08" in line for line in lines)
+
+
+def test_trim_command(capsys):
+    assert calibration.main(["trim", "3.31151", "3.39202", "26.6"]) == 0
+    assert capsys.readouterr().out.strip() == "icp_trim = 1"
+    assert calibration.main(["trim", "-3.3", "3.39", "26.6"]) == 1
