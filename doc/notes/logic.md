@@ -84,7 +84,7 @@ Setting enable asserts en and starts the sequence. hold is asserted from reset a
 | band search, 4 steps | SEARCH_SETTLE, SEARCH_COUNT, SEARCH_END | 4 x (16 + 256 + 1) + 2 | vref | skipped with band_override_en |
 | upper tap | HIGH_SETTLE, HIGH_COUNT | 256 + 512 | vref_hi | skipped with loop_gain_cal_en = 0 |
 | lower tap | LOW_SETTLE, LOW_COUNT | 256 + 512 | vref | |
-| trim | TRIM | 22 | vref | one code a cycle |
+| trim | TRIM | about 23 | vref | one code a cycle |
 | settle without gain measurement | HOLD_SETTLE | 16, or 256 after a failed attempt | vref | only with loop_gain_cal_en = 0 |
 | wait for lock | CLOSE | at least 512, at most 1024 | loop | hold released |
 | locked | LOCKED | | loop | lock confirmed after 1024 cycles |
@@ -115,7 +115,7 @@ As a worked case, a request of N.f = 26.6 on band 10 at typ counts 509 and 522 (
 
 ## Lock detection
 
-The lock detector runs while the loop is closed (CLOSE and LOCKED) and is cleared whenever hold is asserted. It keeps the running difference of reference edges and fdiv edges from the release of hold, and never clears it while the loop stays closed. fdiv edges reach the reference domain as an 8-bit Gray count, synchronised and converted back to binary. Only one bit of the Gray count changes per fdiv edge, and fdiv edges are at least 5 ns apart, so every sample reads either the old or the new count. The difference per reference cycle is clamped to 7.
+The lock detector runs while the loop is closed (CLOSE and LOCKED) and is cleared whenever hold is asserted. It keeps the running difference of reference edges and fdiv edges from the release of hold, and never clears it while the loop stays closed. fdiv edges reach the reference domain as an 8-bit Gray count, synchronised and converted back to binary. Only one bit of the Gray count changes per fdiv edge, and fdiv edges are at least 5 ns apart, so every sample reads either the old or the new count. The count of fdiv edges in one reference cycle is clamped to 7.
 
 The phase window needs fdiv low when sampled at the reference edge and high when sampled at refwin. Each sample is taken by the first flop of a synchroniser. The refwin sample crosses into clk_ref through a second synchroniser, and the reference sample is delayed by two flops so that both samples of one reference cycle are judged together. In lock the fdiv edge lags the reference by 0.7 to 1.6 ns over the corners and stays high for a few ns, so both samples sit well away from its edges.
 
@@ -169,6 +169,8 @@ All runs below are RTL simulations on this branch. Nothing here has been through
 | python3 -m bendiv.reset_test | reset_unknown_outputs = 0 | pass |
 
 The reset test (`bendiv/reset_test.py`) builds bendiv_ctrl with Icarus, drives every input (both clocks, refwin 3 ns after the reference, the register address stepping through every register, write enable low), asserts reset for 16 cycles and runs 400 more. Each output bit is sampled every reference cycle from the first cycle of reset on and counted once if it ever reads X or Z. It stops with an error and no figure when Icarus is missing, the build fails or the run ends early. A copy of the RTL with the reset of the sequencer's icp_trim register removed reads reset_unknown_outputs = 8 (icp_trim and its status bits), and tests/test_rtl.py keeps that copy as a case.
+
+Three slips were each tried once on a copy of the RTL, outside the test suite. With the band step turned the wrong way, both band-step cases end in cal_fail at band 3 after three closes. With the search decision inverted (a trial kept when the count exceeds 256), the search ends on band 0 and the reachable case fails three attempts on its way up to band 2. With the word transfer started on every write, nint and frac written back to back reach the modulator as two words.
 
 ## Design failures
 
