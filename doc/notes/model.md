@@ -10,7 +10,7 @@ where ci is the carry of stage i. y spans -3 to +4, and M = nint + y is split in
 
 | Port | Direction | Width | Meaning |
 |---|---|---|---|
-| clk_div | in | 1 | fdiv, 6.5 ns shortest cycle |
+| clk_div | in | 1 | fdiv, 6.5 ns shortest cycle in operation, 5.0 ns after a word change |
 | rst | in | 1 | asynchronous, active high |
 | nint | in | 5 | integer part, 23 to 30 |
 | frac | in | 16 | fraction |
