@@ -173,7 +173,7 @@ module sequencer (
         end
 
         SEARCH_SETTLE: begin
-          band <= search_band;
+          band  <= search_band;
           count <= '0;
           if (timer == 11'(BAND_SETTLE_CYCLES - 1)) begin
             timer <= '0;
@@ -260,12 +260,20 @@ module sequencer (
         end
 
         // A loss after confirmation, for example after a new word, clears the attempts and
-        // searches again.
+        // searches again, or goes back to the override band.
         LOCKED: begin
           if (timer == 11'(CONFIRM_CYCLES)) timer <= timer;
           if (!detected) begin
+            timer    <= '0;
             failures <= '0;
-            state    <= SEARCH_START;
+            hold     <= 1'b1;
+            if (band_override_en) begin
+              band        <= band_override;
+              settle_long <= 1'b1;
+              state       <= after_band;
+            end else begin
+              state <= SEARCH_START;
+            end
           end
         end
 

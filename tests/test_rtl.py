@@ -67,6 +67,7 @@ SEQUENCES = {
     "above": ("+nint=30", "+frac=0"),
     "below": ("+nint=23", "+frac=0"),
     "override_out_of_reach": ("+nint=26", "+frac=39322"),
+    "override_word_step": ("+nint=26", "+frac=39322"),
     "timeout": ("+nint=26", "+frac=39322", "+lag=3500"),
     "word_step": ("+nint=26", "+frac=39322"),
     "restart": ("+nint=26", "+frac=39322"),

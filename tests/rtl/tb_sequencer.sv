@@ -240,6 +240,20 @@ module tb_sequencer;
       wait_lock(12000);
       report();
       check("relocked after a new search", lock === 1'b1 && searches == 1 && cal_fail === 1'b0);
+    end else if (name == "override_word_step") begin
+      start(16'h0085 | (16'(4'd7) << 3));
+      wait_lock(8000);
+      check("locked on the override band", lock === 1'b1 && band == 4'd7 && searches == 0);
+      cycles(1500);
+      write(3'd1, 16'(nint_word + 1));
+      wait_lock(100);
+      cycles(50);
+      check("large step loses lock", lock === 1'b0);
+      closes = 0;
+      wait_lock(12000);
+      report();
+      check("override band kept without a search", band == 4'd7 && searches == 0
+            && cal_fail === 1'b1 && closes == 3);
     end else if (name == "restart") begin
       start(16'h0081);
       wait_lock(8000);

@@ -132,7 +132,7 @@ Lock is dropped after two misses in a row rather than one. An fdiv edge that lan
 
 A closed attempt fails on a slip (difference beyond +-2 before lock), on the 1024-cycle timeout, or on a loss of lock within 1024 cycles of its assertion. After a failed attempt hold is asserted again, and the band is stepped by one towards the target unless band_override_en is set. The target lies higher while fdiv lags (positive difference). A slip steps the band by the sign of the difference. At the timeout the band is stepped by the sign of the drift over the second half of the wait, so that a loop railed just short of its target moves on, while a constant count left from the pull-in does not. The gain measurement (or the 256-cycle settling) then runs again before the next close. After the third failed attempt cal_fail is set, lock stays low and the sequencer waits for restart or for enable to be cleared.
 
-A new word leaves the sequencer in LOCKED. A small step is followed by the closed loop in the present band and keeps lock. If lock is lost after it was confirmed, whether from a new word or otherwise, the attempt count is cleared and the band search and gain measurement run again. restart runs the whole sequence again from the bias step.
+A new word leaves the sequencer in LOCKED. A small step is followed by the closed loop in the present band and keeps lock. If lock is lost after it was confirmed, whether from a new word or otherwise, the attempt count is cleared and the band search and gain measurement run again. With band_override_en set the override band is loaded again in place of the search. restart runs the whole sequence again from the bias step.
 
 ## Lock time
 
@@ -161,7 +161,7 @@ All runs below are RTL simulations on this branch. Nothing here has been through
 |---|---|---|
 | tests/rtl/tb_regs.sv (tests/test_rtl.py) | reset values, accepted writes, restart strobe, word pulses, refused writes (nint 22, 31, 0, a high bit, a reserved ctrl bit, status, addresses 4 and 7), each leaving ctrl, nint and frac unchanged | pass |
 | tests/rtl/tb_lock_detect.sv | lock 512 to 514 cycles after release, edges at 0.3 and 2.2 ns kept in lock, one miss tolerated, repeated misses drop lock, difference -2 kept and -3 dropped, three lost edges read +3, stopped reference and stopped fdiv clear lock | pass |
-| tests/rtl/tb_sequencer.sv, 11 cases | reachable target, no gain measurement, above the top band, below band 0, override out of reach, timeout with fdiv outside the window, band step after a slip and after a drift of 0.15 %, small word step without a search, nint and frac written back to back reaching the modulator as one word, large word step with a new search, restart and disable, stopped reference | pass |
+| tests/rtl/tb_sequencer.sv, 12 cases | reachable target, no gain measurement, above the top band, below band 0, override out of reach, loss of lock on an override band after a large word step, timeout with fdiv outside the window, band step after a slip and after a drift of 0.15 %, small word step without a search, nint and frac written back to back reaching the modulator as one word, large word step with a new search, restart and disable, stopped reference | pass |
 | tb_sequencer against bendiv/calibration.py | band and icp_trim from the counts the RTL measured, counts within one of the testbench oscillator | pass |
 | tests/rtl/tb_calibration.sv (tests/test_calibration.py) | 53 trim cases and 25 searches against the mirror, segments included | pass |
 | verilator --lint-only -Wall on bendiv_ctrl | no warning, no waiver | pass |
@@ -182,6 +182,7 @@ Three slips were each tried once on a copy of the RTL, outside the test suite. W
 | A constant count left over from the pull-in stepped the band at the timeout | the first version stepped on any non-zero difference at the timeout | the drift over the second half is used instead of the difference itself |
 | Widening the modulator's output vector made the modulator deck read M = 13 for 26 | d_cosim maps a shorter port list onto the first bits, so n3 in front shifted every bit | n3 is placed last in each wrapper's output vector |
 | nint and frac written back to back reached the modulator as two words, the new nint running with the old fraction for a few fdiv cycles | each accepted write started its own transfer at once | a transfer starts four reference cycles after the last write |
+| A loss of lock after confirmation on an override band ran a band search and left the override | the late-loss path went to the search whatever the override | the override band is loaded again and the attempts rerun on it |
 | Every flop stayed X in the first Icarus runs | a reset held high by a variable initialiser makes no edge, so no asynchronous reset fires | the testbenches raise reset after 1 ns |
 | Verilator refused the lock detector | `inside` is an operator keyword | signal renamed in_window |
 
