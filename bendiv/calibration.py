@@ -17,12 +17,14 @@ TABLE_FILE = ROOT / "rtl" / "gain_table.sv"
 
 F_REF_HZ = 125e6
 SEARCH_WINDOW = 256
-GAIN_WINDOW = 512
+GAIN_WINDOW = 4096
 BAND_FIRST = 8
 BANDS = 16
-SPAN_MAX = 63
+SPAN_MAX = 255
 SEGMENTS = 8
+POSITION_STEPS = 256                      # lock point resolution, in parts of the span
 SLOPE_ONE = 256                           # the table's unit slope
+COUNT_LIMIT = 2 ** 15
 ICP_CODES = 16
 ICP_NOMINAL = 5
 
@@ -90,20 +92,43 @@ def span(count_low, count_high):
     return min(max(count_high - count_low, 0), SPAN_MAX)
 
 
-def segment(count_low, count_high):
-    """Eighth of the span between the taps where the window length falls."""
+def position(count_low, count_high):
+    """Where the window length falls between the two counts, in 256ths of the span, rounded
+    down as the logic's divider does."""
     width = span(count_low, count_high)
-    below = 8 * (GAIN_WINDOW - count_low)
-    return max([0] + [k for k in range(1, SEGMENTS) if width * k <= below])
+    below = GAIN_WINDOW - count_low
+    if below <= 0:
+        return 0
+    if below >= width:
+        return POSITION_STEPS
+    return POSITION_STEPS * below // width
+
+
+def interpolated_slope(steps, table):
+    """Table slope at a lock point given in 256ths of the span, straight between the segment
+    centres (16, 48, ... 240) and held beyond the outer two."""
+    half = POSITION_STEPS // (2 * SEGMENTS)
+    if steps <= half:
+        return table[0]
+    if steps >= POSITION_STEPS - half:
+        return table[-1]
+    width = POSITION_STEPS // SEGMENTS
+    lower, fraction = divmod(steps - half, width)
+    return table[lower] + (table[lower + 1] - table[lower]) * fraction // width
+
+
+def checked_counts(count_low, count_high):
+    for name, count in (("count_low", count_low), ("count_high", count_high)):
+        if not isinstance(count, (int, np.integer)) or not 0 <= count < COUNT_LIMIT:
+            raise ValueError(f"{name} = {count!r} is not a 15-bit count")
 
 
 def trim_code(count_low, count_high, table=None):
     """icp_trim whose (5 + code) x span x slope lies nearest the target, the lower on a tie."""
-    for name, count in (("count_low", count_low), ("count_high", count_high)):
-        if not isinstance(count, (int, np.integer)) or not 0 <= count < 2048:
-            raise ValueError(f"{name} = {count!r} is not an 11-bit count")
+    checked_counts(count_low, count_high)
     slopes = read_table() if table is None else table
-    product = span(count_low, count_high) * slopes[segment(count_low, count_high)]
+    product = span(count_low, count_high) * interpolated_slope(position(count_low, count_high),
+                                                               slopes)
     errors = [abs((5 + code) * product - TARGET_PRODUCT) for code in range(ICP_CODES)]
     return errors.index(min(errors))
 
@@ -117,9 +142,75 @@ def trim_for_target(f_low_hz, f_high_hz, division, table=None):
 
 def loop_gain_ratio(code, count_low, count_high, table=None):
     """Icp x local Kvco over its nominal value, as the counts resolve it."""
+    checked_counts(count_low, count_high)
     slopes = read_table() if table is None else table
-    product = span(count_low, count_high) * slopes[segment(count_low, count_high)]
+    product = span(count_low, count_high) * interpolated_slope(position(count_low, count_high),
+                                                               slopes)
     return (5 + code) * product / TARGET_PRODUCT
+
+
+# trim check over the range
+
+def curve_slope(fraction, table):
+    """Local slope over the mean slope between the taps, at a lock point given as a fraction
+    of the tap span in frequency, on the curve that the table describes."""
+    centres = (np.arange(SEGMENTS) + 0.5) / SEGMENTS
+    return float(np.interp(fraction, centres, np.asarray(table, dtype=float) / SLOPE_ONE))
+
+
+def true_gain_ratio(code, f_low_hz, f_high_hz, f_target_hz, table):
+    """Icp x Kvco / N at the lock point over its nominal value (50 uA, 150 MHz/V, 26.6), for an
+    oscillator whose curve between the taps has the table's shape."""
+    fraction = (f_target_hz - f_low_hz) / (f_high_hz - f_low_hz)
+    mean_slope = (f_high_hz - f_low_hz) / (TAP_HIGH_V - TAP_LOW_V)
+    kvco = curve_slope(fraction, table) * mean_slope
+    division = f_target_hz / F_REF_HZ
+    return icp_gain(code) * kvco / KVCO_NOMINAL_HZ_PER_V * DIVISION_NOMINAL / division
+
+
+def phased_count(f_vco_hz, division, window, phase):
+    """Count of a window that starts a fraction phase of an fdiv period after an edge."""
+    return int(np.floor(f_vco_hz / division * window / F_REF_HZ + phase))
+
+
+def trim_check(table=None, curve=None, f_low_range_hz=(3.10e9, 3.37e9), spacings_hz=None,
+               targets_hz=(3.20e9, 3.36e9), target_step_hz=1e6, phases=16, low_step_hz=5e6):
+    """Worst Icp x Kvco / N against nominal over bands (lower tap frequency and tap spacing),
+    targets between the taps and the count phases of both windows. The logic reads table and
+    the oscillator follows curve, both the committed table unless given. Returns the lowest
+    and the highest ratio, each with its case."""
+    slopes = read_table() if table is None else table
+    shape = slopes if curve is None else curve
+    if spacings_hz is None:
+        spacings_hz = np.arange(45e6, 90.1e6, 2.5e6)
+    phase_values = np.arange(phases) / phases
+    worst_low = (np.inf, None)
+    worst_high = (-np.inf, None)
+    for f_low in np.arange(f_low_range_hz[0], f_low_range_hz[1] + 1.0, low_step_hz):
+        for spacing in spacings_hz:
+            f_high = f_low + spacing
+            first = max(targets_hz[0], f_low)
+            last = min(targets_hz[1], f_high)
+            for f_target in np.arange(first, last + 1.0, target_step_hz):
+                division = f_target / F_REF_HZ
+                codes = {}
+                for phase_low in phase_values:
+                    count_low = phased_count(f_low, division, GAIN_WINDOW, phase_low)
+                    for phase_high in phase_values:
+                        count_high = phased_count(f_high, division, GAIN_WINDOW, phase_high)
+                        key = (count_low, count_high)
+                        if key not in codes:
+                            codes[key] = trim_code(count_low, count_high, slopes)
+                for (count_low, count_high), code in codes.items():
+                    ratio = true_gain_ratio(code, f_low, f_high, f_target, shape)
+                    case = (f_low, f_high, f_target, count_low, count_high, code)
+                    if ratio < worst_low[0]:
+                        worst_low = (ratio, case)
+                    if ratio > worst_high[0]:
+                        worst_high = (ratio, case)
+    if worst_low[1] is None:
+        raise ValueError("no target lies between the taps of any band in the check")
+    return worst_low, worst_high
 
 
 # slope table
@@ -332,11 +423,18 @@ def main(arguments=None):
     trim.add_argument("f_low_ghz", type=float)
     trim.add_argument("f_high_ghz", type=float)
     trim.add_argument("division", type=float)
+    commands.add_parser("check", help="worst Icp x Kvco over bands, targets and count phases")
     options = parser.parse_args(arguments)
     try:
         if options.command == "table":
             folder = options.folder or tempfile.mkdtemp(prefix="gain_table_")
             make_table(folder)
+        elif options.command == "check":
+            for label, (ratio, case) in zip(("low", "high"), trim_check()):
+                f_low, f_high, f_target, count_low, count_high, code = case
+                print(f"{label}: ratio {ratio:.3f} at taps {f_low / 1e9:.4f} and "
+                      f"{f_high / 1e9:.4f} GHz, target {f_target / 1e9:.4f} GHz, counts "
+                      f"{count_low} {count_high}, icp_trim {code}")
         else:
             code = trim_for_target(options.f_low_ghz * 1e9, options.f_high_ghz * 1e9,
                                    options.division)

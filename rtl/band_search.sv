@@ -3,12 +3,12 @@ module band_search (
   input  logic        rst,
   input  logic        start,
   input  logic        decide,
-  input  logic [10:0] count,
+  input  logic [14:0] count,
   output logic [3:0]  band,
   output logic        last
 );
 
-  localparam logic [10:0] WINDOW = 11'd256;
+  localparam logic [14:0] WINDOW = 15'd256;
 
   logic [3:0] chosen;
   logic [3:0] trial_bit;

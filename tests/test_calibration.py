@@ -13,45 +13,64 @@ FLAT = [256] * 8
 
 
 def test_target_product():
-    # 150 MHz/V over N.f = 26.6 across 0.45 V, in 512 cycles of 8 ns, is 10.39 counts
-    assert calibration.span_nominal() == pytest.approx(10.394, abs=1e-3)
-    assert calibration.TARGET_PRODUCT == 26609
+    # 150 MHz/V over N.f = 26.6 across 0.45 V, in 4096 cycles of 8 ns, is 83.15 counts
+    assert calibration.span_nominal() == pytest.approx(83.152, abs=1e-3)
+    assert calibration.TARGET_PRODUCT == 212869
 
 
 def test_trim_at_known_spans():
-    # span 10 at unit slope wants gain 1.04, so code 5; twice the span halves the gain
-    assert calibration.trim_code(500, 510, FLAT) == 5
-    assert calibration.trim_code(500, 520, FLAT) == 0
-    assert calibration.trim_code(500, 505, FLAT) == 15
-    # 14 counts want gain 0.74, so code 2 and not 3
-    assert calibration.trim_code(505, 519, FLAT) == 2
+    # span 83 at unit slope wants gain 1.0, so code 5; twice the span halves the gain
+    assert calibration.trim_code(4000, 4083, FLAT) == 5
+    assert calibration.trim_code(4000, 4166, FLAT) == 0
+    assert calibration.trim_code(4000, 4042, FLAT) == 15
+    # 60 counts want gain 1.39, so code 9 and not 8
+    assert calibration.trim_code(4050, 4110, FLAT) == 9
 
 
 def test_trim_with_swapped_counts_reads_no_gain():
     # every code is equally far from the target, so the lowest is kept
-    assert calibration.span(520, 505) == 0
-    assert calibration.trim_code(520, 505, FLAT) == 0
+    assert calibration.span(4160, 4100) == 0
+    assert calibration.trim_code(4160, 4100, FLAT) == 0
 
 
-def test_segment_follows_the_window_length():
-    # the window length of 512 at the low tap, a quarter, half and the high tap
-    assert calibration.segment(512, 528) == 0
-    assert calibration.segment(508, 524) == 2
-    assert calibration.segment(504, 520) == 4
-    assert calibration.segment(496, 512) == 7
-    assert calibration.segment(530, 540) == 0
-    assert calibration.segment(480, 490) == 7
+def test_position_follows_the_window_length():
+    # the window length of 4096 at the low tap, a quarter, half and the high tap
+    assert calibration.position(4096, 4160) == 0
+    assert calibration.position(4080, 4144) == 64
+    assert calibration.position(4064, 4128) == 128
+    assert calibration.position(4032, 4096) == 256
+    # beyond either tap, and rounded down
+    assert calibration.position(4100, 4140) == 0
+    assert calibration.position(4000, 4040) == 256
+    assert calibration.position(4090, 4186) == 16
+    assert calibration.position(4089, 4186) == 18
+
+
+def test_slope_is_interpolated_between_segment_centres():
+    rising = [100, 200, 300, 400, 500, 600, 700, 800]
+    assert calibration.interpolated_slope(0, rising) == 100
+    assert calibration.interpolated_slope(16, rising) == 100
+    assert calibration.interpolated_slope(32, rising) == 150
+    assert calibration.interpolated_slope(48, rising) == 200
+    assert calibration.interpolated_slope(239, rising) == 796
+    assert calibration.interpolated_slope(256, rising) == 800
+    # a falling table rounds down as well
+    falling = rising[::-1]
+    assert calibration.interpolated_slope(17, falling) == 796
+    assert calibration.interpolated_slope(47, falling) == 703
 
 
 def test_trim_reads_the_slope():
+    half = [128] * 8
+    assert calibration.trim_code(4000, 4166, half) == calibration.trim_code(4000, 4083, FLAT)
+    # the slope at the low tap for a lock there, at the high tap for a lock there
     table = [128, 256, 256, 256, 256, 256, 256, 512]
-    # a slope of half makes the same span look like half the gain
-    assert calibration.trim_code(512, 522, table) == calibration.trim_code(512, 517, FLAT)
-    assert calibration.trim_code(502, 512, table) == calibration.trim_code(500, 520, FLAT)
+    assert calibration.trim_code(4096, 4262, table) == calibration.trim_code(4096, 4179, FLAT)
+    assert calibration.trim_code(4013, 4096, table) == calibration.trim_code(3930, 4096, FLAT)
 
 
 def test_trim_refuses_garbled_counts():
-    for low, high in ((-1, 500), (500, 2048), (500.5, 510)):
+    for low, high in ((-1, 4000), (4000, 32768), (4000.5, 4080)):
         with pytest.raises(ValueError):
             calibration.trim_code(low, high, FLAT)
 
@@ -81,9 +100,9 @@ def test_search_for_target():
 
 
 def test_trim_for_target():
-    # 75 MHz between the taps at N.f = 26.6 is 11 counts in 512 cycles
+    # 75 MHz between the taps at N.f = 26.6 is 92 counts in 4096 cycles
     code = calibration.trim_for_target(3.28e9, 3.355e9, 26.6, FLAT)
-    assert code == calibration.trim_code(505, 516, FLAT) == 4
+    assert code == calibration.trim_code(4040, 4132, FLAT) == 4
     with pytest.raises(ValueError):
         calibration.trim_for_target(-1.0, 3.3e9, 26.6, FLAT)
 
@@ -127,10 +146,11 @@ def test_committed_table():
 
 def cases():
     rng = np.random.default_rng(11)
-    pairs = [(500, 510), (505, 519), (512, 522), (496, 512), (520, 505), (480, 490), (530, 540),
-             (0, 0), (0, 63), (0, 2047), (2047, 0), (511, 512), (512, 512)]
+    pairs = [(4000, 4083), (4050, 4110), (4096, 4160), (4032, 4096), (4160, 4100), (4000, 4040),
+             (4100, 4140), (4090, 4186), (4089, 4186), (0, 0), (0, 255), (0, 32767), (32767, 0),
+             (4095, 4096), (4096, 4096), (3800, 4200), (4083, 4182), (4084, 4183)]
     pairs += [(int(low), int(low + span)) for low, span in
-              zip(rng.integers(470, 530, 40), rng.integers(-2, 40, 40))]
+              zip(rng.integers(3950, 4140, 60), rng.integers(-2, 280, 60))]
     searches = [[240 + 2 * band for band in range(16)], [200] * 16, [300] * 16,
                 [250 + band for band in range(16)], [256 if band >= 8 else 255 for band in range(16)]]
     for _ in range(20):
@@ -161,7 +181,9 @@ def test_rtl_matches_the_mirror(tmp_path):
     for (low, high), fields in zip(pairs, codes):
         assert (int(fields[1]), int(fields[2])) == (low, high)
         assert int(fields[3]) == calibration.trim_code(low, high), (low, high)
-        assert int(fields[5]) == calibration.segment(low, high), (low, high)
+        steps = calibration.position(low, high)
+        assert int(fields[5]) == steps, (low, high)
+        assert int(fields[7]) == calibration.interpolated_slope(steps, calibration.read_table())
     for counts, band in zip(searches, bands):
         assert band == calibration.band_search(lambda trial: counts[trial])[0], counts
 
@@ -215,5 +237,48 @@ def test_oscillator_deck():
 
 def test_trim_command(capsys):
     assert calibration.main(["trim", "3.31151", "3.39202", "26.6"]) == 0
-    assert capsys.readouterr().out.strip() == "icp_trim = 1"
+    assert capsys.readouterr().out.strip() == "icp_trim = 2"
     assert calibration.main(["trim", "-3.3", "3.39", "26.6"]) == 1
+
+
+# loop gain after the trim
+
+def test_trim_holds_at_every_count_phase():
+    # band 10 at typ: each count can read one higher depending on where the window starts
+    f_low, f_high, f_target = 3.31151e9, 3.39202e9, 26.5726 * calibration.F_REF_HZ
+    table = calibration.read_table()
+    ratios = []
+    for count_low in (4083, 4084):
+        for count_high in (4182, 4183):
+            code = calibration.trim_code(count_low, count_high, table)
+            ratios.append(calibration.true_gain_ratio(code, f_low, f_high, f_target, table))
+    assert 0.85 <= min(ratios) and max(ratios) <= 1.15
+    assert max(ratios) / min(ratios) < 1.2
+
+
+def test_true_gain_ratio_known_answer():
+    # straight curve, 67.5 MHz across the taps is 150 MHz/V, at N.f = 26.6 and code 5
+    f_target = calibration.DIVISION_NOMINAL * calibration.F_REF_HZ
+    ratio = calibration.true_gain_ratio(5, f_target - 30e6, f_target + 37.5e6, f_target, FLAT)
+    assert ratio == pytest.approx(1.0, rel=1e-6)
+    assert calibration.true_gain_ratio(0, f_target - 30e6, f_target + 37.5e6, f_target,
+                                       FLAT) == pytest.approx(0.5, rel=1e-6)
+
+
+def test_trim_check_over_the_range():
+    low, high = calibration.trim_check(phases=4, target_step_hz=4e6, low_step_hz=20e6,
+                                       spacings_hz=[45e6, 60e6, 75e6, 90e6])
+    assert 0.85 <= low[0] < 1.0 < high[0] <= 1.15, (low, high)
+
+
+def test_trim_check_sees_a_flat_table():
+    # the logic ignoring the varactor's shape misses by the shape itself
+    low, high = calibration.trim_check(table=FLAT, curve=calibration.read_table(), phases=2,
+                                       target_step_hz=8e6, low_step_hz=40e6,
+                                       spacings_hz=[60e6, 90e6])
+    assert low[0] < 0.85 or high[0] > 1.15
+
+
+def test_trim_check_refuses_an_empty_range():
+    with pytest.raises(ValueError):
+        calibration.trim_check(f_low_range_hz=(3.5e9, 3.6e9), spacings_hz=[45e6])

@@ -6,12 +6,12 @@ module tb_calibration;
   logic        rst = 1'b1;
   logic        search_start = 1'b0;
   logic        decide = 1'b0;
-  logic [10:0] count = '0;
+  logic [14:0] count = '0;
   logic [3:0]  band;
   logic        last;
   logic        trim_start = 1'b0;
-  logic [10:0] count_low = '0;
-  logic [10:0] count_high = '0;
+  logic [14:0] count_low = '0;
+  logic [14:0] count_high = '0;
   logic [3:0]  code;
   logic        done;
   integer      file, status, kind, counts [0:15], low, high, cycles;
@@ -45,7 +45,7 @@ module tb_calibration;
         @(negedge clk) search_start = 1'b1;
         @(negedge clk) search_start = 1'b0;
         for (int step = 0; step < 4; step++) begin
-          count = 11'(counts[band]);
+          count = 15'(counts[band]);
           $write("trial %0d %0d ", band, count);
           @(negedge clk) decide = 1'b1;
           @(negedge clk) decide = 1'b0;
@@ -53,8 +53,8 @@ module tb_calibration;
         $display("band %0d", band);
       end else if (word == "trim") begin
         status = $fscanf(file, "%d %d", low, high);
-        count_low = 11'(low);
-        count_high = 11'(high);
+        count_low = 15'(low);
+        count_high = 15'(high);
         @(negedge clk) trim_start = 1'b1;
         @(negedge clk) trim_start = 1'b0;
         cycles = 0;
@@ -63,7 +63,7 @@ module tb_calibration;
           cycles = cycles + 1;
         end
         if (!done) $fatal(1, "trim did not finish");
-        $display("code %0d %0d %0d segment %0d", low, high, code, gain.segment);
+        $display("code %0d %0d %0d position %0d slope %0d", low, high, code, gain.position, gain.slope);
       end else begin
         $fatal(1, "unknown case %s", word);
       end
