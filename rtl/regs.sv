@@ -69,10 +69,7 @@ module regs (
               band_override    <= reg_wdata[6:3];
               loop_gain_cal_en <= reg_wdata[7];
             end
-            NINT: begin
-              nint         <= reg_wdata[4:0];
-              word_written <= 1'b1;
-            end
+            NINT: nint <= reg_wdata[4:0];
             FRAC: begin
               frac         <= reg_wdata;
               word_written <= 1'b1;

@@ -112,10 +112,11 @@ module tb_regs;
     write(3'd1, 16'd30);
     read(3'd1, value);
     check("nint 30 accepted", value, 16'd30);
+    check("nint sends no word", 16'(written_pulses), 16'd0);
     write(3'd2, 16'hffff);
     read(3'd2, value);
     check("frac written", value, 16'hffff);
-    check("word pulses", 16'(written_pulses), 16'd3);
+    check("frac sends the word", 16'(written_pulses), 16'd1);
 
     // refused writes
     refused("nint 22", 3'd1, 16'd22);
