@@ -6,21 +6,24 @@ module ref_watchdog (
   output logic stopped
 );
 
-  logic       toggle_ref;
+  logic [1:0] divider_ref;
   logic       toggle_div;
   logic       previous_div;
-  logic [1:0] quiet;
+  logic [2:0] quiet;
 
+  // The toggle runs at a quarter of the reference, so each level lasts 16 ns and is sampled at
+  // least once by an fdiv of up to 11 ns. At half the reference, fdiv edges that jitter across
+  // the reference edges read the same level for many cycles.
   always_ff @(posedge clk_ref or posedge rst_ref) begin
-    if (rst_ref) toggle_ref <= 1'b0;
-    else toggle_ref <= ~toggle_ref;
+    if (rst_ref) divider_ref <= '0;
+    else divider_ref <= divider_ref + 2'd1;
   end
 
   synchroniser #(.WIDTH(1)) toggle_crossing (
-    .clk(clk_div), .rst(rst_div), .d(toggle_ref), .q(toggle_div)
+    .clk(clk_div), .rst(rst_div), .d(divider_ref[1]), .q(toggle_div)
   );
 
-  // four fdiv cycles without a reference toggle
+  // eight fdiv cycles without a change
   always_ff @(posedge clk_div or posedge rst_div) begin
     if (rst_div) begin
       previous_div <= 1'b0;
@@ -31,10 +34,10 @@ module ref_watchdog (
       if (toggle_div != previous_div) begin
         quiet   <= '0;
         stopped <= 1'b0;
-      end else if (quiet == 2'd3) begin
+      end else if (quiet == 3'd7) begin
         stopped <= 1'b1;
       end else begin
-        quiet <= quiet + 2'd1;
+        quiet <= quiet + 3'd1;
       end
     end
   end
