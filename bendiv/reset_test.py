@@ -25,6 +25,8 @@ module reset_bench;
   logic        clk_ref = 1'b0;
   logic        fdiv = 1'b0;
   logic        refwin = 1'b0;
+  logic        vc_low = 1'b0;
+  logic        vc_high = 1'b0;
   logic        rst = 1'b0;
   logic [2:0]  reg_addr = 3'd0;
   logic [15:0] reg_wdata = 16'd0;
@@ -34,14 +36,15 @@ module reset_bench;
   integer      samples = 0;
 
   {top} dut (
-    .clk_ref(clk_ref), .rst(rst), .fdiv(fdiv), .refwin(refwin), .reg_addr(reg_addr),
-    .reg_wdata(reg_wdata), .reg_we(reg_we),
+    .clk_ref(clk_ref), .rst(rst), .fdiv(fdiv), .refwin(refwin), .vc_low(vc_low),
+    .vc_high(vc_high), .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_we(reg_we),
 {connections}
   );
 
   always #4000 clk_ref = ~clk_ref;
   always #3850 fdiv = ~fdiv;
   always @(clk_ref) refwin <= #3000 clk_ref;
+  always #5300 vc_high = ~vc_high;
 
   // every register is read in turn
   always @(negedge clk_ref) reg_addr <= reg_addr + 3'd1;

@@ -3,6 +3,8 @@ module bendiv_ctrl (
   input  logic        rst,
   input  logic        fdiv,
   input  logic        refwin,
+  input  logic        vc_low,
+  input  logic        vc_high,
   input  logic [2:0]  reg_addr,
   input  logic [15:0] reg_wdata,
   input  logic        reg_we,
@@ -28,6 +30,7 @@ module bendiv_ctrl (
   logic [4:0]  nint;
   logic [15:0] frac;
   logic        word_written;
+  logic        word_arrived;
   logic [4:0]  nint_div;
   logic [15:0] frac_div;
   logic [2:0]  edges;
@@ -35,6 +38,9 @@ module bendiv_ctrl (
   logic        ref_stopped_div;
   logic        ref_stopped_ref;
   logic        closed;
+  logic        confirmed;
+  logic        vc_low_ref;
+  logic        vc_high_ref;
   logic        searching;
   logic        detected;
   logic        slip;
@@ -60,7 +66,7 @@ module bendiv_ctrl (
 
   word_handshake word (
     .clk_ref(clk_ref), .rst_ref(rst_ref), .clk_div(fdiv), .rst_div(rst_div),
-    .nint(nint), .frac(frac), .written(word_written), .nint_div(nint_div), .frac_div(frac_div)
+    .nint(nint), .frac(frac), .written(word_written), .arrived(word_arrived), .nint_div(nint_div), .frac_div(frac_div)
   );
 
   mash111 modulator (
@@ -81,9 +87,19 @@ module bendiv_ctrl (
     .clk(clk_ref), .rst(rst_ref), .d(ref_stopped_div), .q(ref_stopped_ref)
   );
 
+  // vctrl monitor, slow levels with ripple near the thresholds
+  level_filter low_filter (
+    .clk(clk_ref), .rst(rst_ref), .d(vc_low), .q(vc_low_ref)
+  );
+
+  level_filter high_filter (
+    .clk(clk_ref), .rst(rst_ref), .d(vc_high), .q(vc_high_ref)
+  );
+
   lock_detect detector (
     .clk_ref(clk_ref), .rst_ref(rst_ref), .refwin(refwin), .fdiv(fdiv), .run(closed),
     .edges(edges), .fdiv_stopped(fdiv_stopped), .ref_stopped(ref_stopped_ref),
+    .ref_stopped_div(ref_stopped_div), .confirmed(confirmed), .outside(vc_low_ref | vc_high_ref),
     .lock(detected), .slip(slip), .difference(difference)
   );
 
@@ -91,12 +107,14 @@ module bendiv_ctrl (
     .clk(clk_ref), .rst(rst_ref), .enable(enable), .restart(restart),
     .band_override_en(band_override_en), .band_override(band_override),
     .loop_gain_cal_en(loop_gain_cal_en), .edges(edges), .detected(detected), .slip(slip),
-    .difference(difference), .en(en), .band(band), .icp_trim(icp_trim), .hold(hold),
-    .hold_hi(hold_hi), .closed(closed), .searching(searching), .cal_fail(cal_fail)
+    .difference(difference), .vc_low(vc_low_ref), .vc_high(vc_high_ref),
+    .word_arrived(word_arrived), .en(en), .band(band), .icp_trim(icp_trim), .hold(hold),
+    .hold_hi(hold_hi), .closed(closed), .confirmed(confirmed), .searching(searching),
+    .cal_fail(cal_fail)
   );
 
-  // The divider-side watchdog gates lock directly, because the reference-side flop cannot
-  // clear while the reference is stopped.
+  // The gate takes lock low as soon as the watchdog fires, ahead of the asynchronous clear of
+  // the reference-side flop.
   assign lock = detected & ~ref_stopped_div;
 
 endmodule

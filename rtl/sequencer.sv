@@ -10,12 +10,16 @@ module sequencer (
   input  logic        detected,
   input  logic        slip,
   input  logic signed [9:0] difference,
+  input  logic        vc_low,
+  input  logic        vc_high,
+  input  logic        word_arrived,
   output logic        en,
   output logic [3:0]  band,
   output logic [3:0]  icp_trim,
   output logic        hold,
   output logic        hold_hi,
   output logic        closed,
+  output logic        confirmed,
   output logic        searching,
   output logic        cal_fail
 );
@@ -24,9 +28,10 @@ module sequencer (
   localparam int BAND_SETTLE_CYCLES = 16;
   localparam int SEARCH_WINDOW = 256;
   localparam int TAP_SETTLE_CYCLES = 256;
-  localparam int GAIN_WINDOW = 512;
+  localparam int GAIN_WINDOW = 4096;
   localparam int LOCK_TIMEOUT = 1024;
   localparam int CONFIRM_CYCLES = 1024;
+  localparam int RAIL_CYCLES = 128;
   localparam int ATTEMPTS = 3;
   localparam logic [3:0] ICP_NOMINAL = 4'd5;
 
@@ -50,18 +55,25 @@ module sequencer (
   } state_t;
 
   state_t      state;
-  logic [10:0] timer;
-  logic [10:0] count;
-  logic [10:0] count_high;
+  logic [11:0] timer;
+  logic [14:0] count;
+  logic [14:0] count_high;
   logic [1:0]  failures;
+  logic [6:0]  rail_count;
   logic        settle_long;
+  logic        word_seen;
   logic        search_decide;
   logic        search_last;
   logic [3:0]  search_band;
   logic [3:0]  measured_code;
   logic        trim_start;
   logic        trim_done;
+  logic        outside;
+  logic        railed;
+  logic        lost;
   logic        failed;
+  logic        rerun;
+  logic        preparing;
   logic        timed_out;
   logic        step_band;
   logic        step_up;
@@ -80,23 +92,43 @@ module sequencer (
   );
 
   assign search_decide = (state == SEARCH_END);
-  assign trim_start = (state == TRIM) && (timer == 11'd0);
+  assign trim_start = (state == TRIM) && (timer == 12'd0);
   assign count_window = (state == SEARCH_COUNT) || (state == HIGH_COUNT) || (state == LOW_COUNT);
   always_comb begin
     if (loop_gain_cal_en) after_band = HIGH_SETTLE;
     else after_band = HOLD_SETTLE;
   end
 
-  // timeout, slip, or lock lost before it was confirmed
-  assign timed_out = (state == CLOSE) && (timer == 11'(LOCK_TIMEOUT - 1));
-  assign failed = !detected && (((state == CLOSE) && (slip || timed_out))
-                             || ((state == LOCKED) && timer != 11'(CONFIRM_CYCLES)));
+  // vctrl beyond the pump's window
+  assign outside = vc_low | vc_high;
 
-  // A loop railed just short of the target can drift by less than three counts before the
-  // timeout. A drift over the second half of the wait steps the band as a slip does, while a
-  // constant count left over from the pull-in does not.
-  assign step_band = !band_override_en && (slip || (timed_out && difference != difference_half));
-  assign step_up = slip ? (difference > 10'sd0) : (difference > difference_half);
+  always_ff @(posedge clk or posedge rst) begin
+    if (rst) rail_count <= '0;
+    else if (state != CLOSE || !outside) rail_count <= '0;
+    else if (rail_count != 7'(RAIL_CYCLES - 1)) rail_count <= rail_count + 7'd1;
+  end
+
+  assign railed = (state == CLOSE) && outside && (rail_count == 7'(RAIL_CYCLES - 1));
+
+  // failed attempts and reruns
+  // A loss in LOCKED counts as a failed attempt, early or late, unless a new word has reached
+  // the modulator since lock, which reruns search and gain measurement from a clean count.
+  assign timed_out = (state == CLOSE) && (timer == 12'(LOCK_TIMEOUT - 1));
+  assign lost = (state == LOCKED) && !detected;
+  assign preparing = searching || (state == HOLD_SETTLE) || (state == CLOSE);
+  assign rerun = (word_arrived && preparing) || (lost && (word_seen || word_arrived));
+  assign failed = railed || (lost && !word_seen && !word_arrived)
+               || ((state == CLOSE) && !detected && (slip || timed_out));
+
+  // The monitor, a slip or a drift over the second half of the wait gives the direction. A
+  // constant count left over from the pull-in does not step the band.
+  assign step_band = !band_override_en
+                  && (outside || slip || (timed_out && difference != difference_half));
+  always_comb begin
+    if (outside) step_up = vc_high;
+    else if (slip) step_up = difference > 10'sd0;
+    else step_up = difference > difference_half;
+  end
 
   always_ff @(posedge clk or posedge rst) begin
     if (rst) begin
@@ -107,6 +139,7 @@ module sequencer (
       failures        <= '0;
       difference_half <= '0;
       settle_long     <= 1'b0;
+      word_seen       <= 1'b0;
       en              <= 1'b0;
       band            <= 4'd8;
       icp_trim        <= ICP_NOMINAL;
@@ -114,30 +147,45 @@ module sequencer (
       hold_hi         <= 1'b0;
       cal_fail        <= 1'b0;
     end else if (!enable) begin
-      state    <= IDLE;
-      timer    <= '0;
-      failures <= '0;
-      en       <= 1'b0;
-      hold     <= 1'b1;
-      hold_hi  <= 1'b0;
-      cal_fail <= 1'b0;
+      state     <= IDLE;
+      timer     <= '0;
+      failures  <= '0;
+      word_seen <= 1'b0;
+      en        <= 1'b0;
+      hold      <= 1'b1;
+      hold_hi   <= 1'b0;
+      cal_fail  <= 1'b0;
     end else if (restart || state == IDLE) begin
-      state    <= BIAS;
-      timer    <= '0;
-      failures <= '0;
-      en       <= 1'b1;
-      hold     <= 1'b1;
-      hold_hi  <= 1'b0;
-      cal_fail <= 1'b0;
+      state     <= BIAS;
+      timer     <= '0;
+      failures  <= '0;
+      word_seen <= 1'b0;
+      en        <= 1'b1;
+      hold      <= 1'b1;
+      hold_hi   <= 1'b0;
+      cal_fail  <= 1'b0;
+    end else if (rerun) begin
+      timer     <= '0;
+      failures  <= '0;
+      word_seen <= 1'b0;
+      hold      <= 1'b1;
+      hold_hi   <= 1'b0;
+      if (band_override_en) begin
+        band        <= band_override;
+        settle_long <= 1'b1;
+        state       <= after_band;
+      end else begin
+        state <= SEARCH_START;
+      end
     end else if (failed) begin
       timer       <= '0;
+      word_seen   <= 1'b0;
       hold        <= 1'b1;
       settle_long <= 1'b1;
       if (failures == 2'(ATTEMPTS - 1)) begin
         cal_fail <= 1'b1;
         state    <= FAIL;
       end else begin
-        // one band towards the target, which lies higher while fdiv lags
         failures <= failures + 2'd1;
         if (step_band) begin
           if (step_up && band != 4'd15) band <= band + 4'd1;
@@ -146,12 +194,12 @@ module sequencer (
         state <= after_band;
       end
     end else begin
-      timer <= timer + 11'd1;
-      if (count_window) count <= count + 11'(edges);
+      timer <= timer + 12'd1;
+      if (count_window) count <= count + 15'(edges);
 
       case (state)
         BIAS: begin
-          if (timer == 11'(BIAS_CYCLES - 1)) begin
+          if (timer == 12'(BIAS_CYCLES - 1)) begin
             timer       <= '0;
             settle_long <= 1'b0;
             if (band_override_en) begin
@@ -167,7 +215,6 @@ module sequencer (
         SEARCH_START: begin
           timer       <= '0;
           band        <= 4'd8;
-          hold        <= 1'b1;
           settle_long <= 1'b0;
           state       <= SEARCH_SETTLE;
         end
@@ -175,14 +222,14 @@ module sequencer (
         SEARCH_SETTLE: begin
           band  <= search_band;
           count <= '0;
-          if (timer == 11'(BAND_SETTLE_CYCLES - 1)) begin
+          if (timer == 12'(BAND_SETTLE_CYCLES - 1)) begin
             timer <= '0;
             state <= SEARCH_COUNT;
           end
         end
 
         SEARCH_COUNT: begin
-          if (timer == 11'(SEARCH_WINDOW - 1)) state <= SEARCH_END;
+          if (timer == 12'(SEARCH_WINDOW - 1)) state <= SEARCH_END;
         end
 
         SEARCH_END: begin
@@ -201,16 +248,16 @@ module sequencer (
         HIGH_SETTLE: begin
           hold_hi <= 1'b1;
           count   <= '0;
-          if (timer == 11'(TAP_SETTLE_CYCLES - 1)) begin
+          if (timer == 12'(TAP_SETTLE_CYCLES - 1)) begin
             timer <= '0;
             state <= HIGH_COUNT;
           end
         end
 
         HIGH_COUNT: begin
-          if (timer == 11'(GAIN_WINDOW - 1)) begin
+          if (timer == 12'(GAIN_WINDOW - 1)) begin
             timer      <= '0;
-            count_high <= count + 11'(edges);
+            count_high <= count + 15'(edges);
             hold_hi    <= 1'b0;
             state      <= LOW_SETTLE;
           end
@@ -218,14 +265,14 @@ module sequencer (
 
         LOW_SETTLE: begin
           count <= '0;
-          if (timer == 11'(TAP_SETTLE_CYCLES - 1)) begin
+          if (timer == 12'(TAP_SETTLE_CYCLES - 1)) begin
             timer <= '0;
             state <= LOW_COUNT;
           end
         end
 
         LOW_COUNT: begin
-          if (timer == 11'(GAIN_WINDOW - 1)) begin
+          if (timer == 12'(GAIN_WINDOW - 1)) begin
             timer <= '0;
             state <= TRIM;
           end
@@ -243,7 +290,7 @@ module sequencer (
         // without the gain measurement, 16 cycles after a band change or 256 after a closed attempt
         HOLD_SETTLE: begin
           icp_trim <= ICP_NOMINAL;
-          if (timer == 11'(settle_long ? TAP_SETTLE_CYCLES - 1 : BAND_SETTLE_CYCLES - 1)) begin
+          if (timer == 12'(settle_long ? TAP_SETTLE_CYCLES - 1 : BAND_SETTLE_CYCLES - 1)) begin
             timer <= '0;
             hold  <= 1'b0;
             state <= CLOSE;
@@ -252,29 +299,17 @@ module sequencer (
 
         // closed loop
         CLOSE: begin
-          if (timer == 11'(LOCK_TIMEOUT / 2 - 1)) difference_half <= difference;
+          if (timer == 12'(LOCK_TIMEOUT / 2 - 1)) difference_half <= difference;
           if (detected) begin
-            timer <= '0;
-            state <= LOCKED;
+            timer     <= '0;
+            word_seen <= 1'b0;
+            state     <= LOCKED;
           end
         end
 
-        // A loss after confirmation, for example after a new word, clears the attempts and
-        // searches again, or goes back to the override band.
         LOCKED: begin
-          if (timer == 11'(CONFIRM_CYCLES)) timer <= timer;
-          if (!detected) begin
-            timer    <= '0;
-            failures <= '0;
-            hold     <= 1'b1;
-            if (band_override_en) begin
-              band        <= band_override;
-              settle_long <= 1'b1;
-              state       <= after_band;
-            end else begin
-              state <= SEARCH_START;
-            end
-          end
+          if (timer == 12'(CONFIRM_CYCLES)) timer <= timer;
+          if (word_arrived) word_seen <= 1'b1;
         end
 
         default: timer <= '0;
@@ -283,6 +318,7 @@ module sequencer (
   end
 
   assign closed = (state == CLOSE) || (state == LOCKED);
+  assign confirmed = (state == LOCKED) && (timer == 12'(CONFIRM_CYCLES));
   assign searching = (state == SEARCH_START) || (state == SEARCH_SETTLE) || (state == SEARCH_COUNT)
                   || (state == SEARCH_END) || (state == SEARCH_DONE) || (state == HIGH_SETTLE)
                   || (state == HIGH_COUNT) || (state == LOW_SETTLE) || (state == LOW_COUNT)

@@ -15,6 +15,8 @@ module tb_lock_detect;
   integer      skip = 0;
   integer      extra = 0;
   logic        run = 1'b0;
+  logic        confirmed = 1'b0;
+  logic        outside = 1'b0;
   logic        rst_ref, rst_div, fdiv_stopped, ref_stopped_div, ref_stopped_ref;
   logic        detected, slip, lock;
   logic [2:0]  edges;
@@ -41,7 +43,8 @@ module tb_lock_detect;
   );
   lock_detect dut (
     .clk_ref(clk_ref), .rst_ref(rst_ref), .refwin(refwin), .fdiv(fdiv), .run(run),
-    .edges(edges), .fdiv_stopped(fdiv_stopped), .ref_stopped(ref_stopped_ref), .lock(detected),
+    .edges(edges), .fdiv_stopped(fdiv_stopped), .ref_stopped(ref_stopped_ref),
+    .ref_stopped_div(ref_stopped_div), .confirmed(confirmed), .outside(outside), .lock(detected),
     .slip(slip), .difference(difference)
   );
   assign lock = detected & ~ref_stopped_div;
@@ -135,6 +138,21 @@ module tb_lock_detect;
     end
     fdiv_delay = 1000;
 
+    // once confirmed, only the count and the monitor judge lock
+    close_loop("lock before confirmation");
+    confirmed = 1'b1;
+    fdiv_delay = 3500;
+    cycles(40);
+    expect_lock("window misses ignored once confirmed", 1'b1);
+    fdiv_delay = 1000;
+    outside = 1'b1;
+    cycles(2);
+    expect_lock("monitor drops lock", 1'b0);
+    cycles(600);
+    expect_lock("no lock while the monitor is set", 1'b0);
+    outside = 1'b0;
+    confirmed = 1'b0;
+
     // extra fdiv edges, the window kept
     close_loop("lock again");
     cycles(50);
@@ -165,8 +183,12 @@ module tb_lock_detect;
     // reference stops, fdiv runs on
     close_loop("lock before the reference stops");
     ref_running = 1'b0;
-    cycles(8);
+    cycles(14);
     expect_lock("stopped reference clears lock", 1'b0);
+    if (detected !== 1'b0) begin
+      $display("FAIL stopped reference: the reference-side flag is still %b", detected);
+      errors = errors + 1;
+    end
     ref_running = 1'b1;
     cycles(20);
     expect_lock("lock stays low after the reference returns", 1'b0);
