@@ -3,6 +3,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from bendiv import calibration, reset_test
@@ -59,19 +60,38 @@ def sequencer_bench(tmp_path_factory):
     return compile_bench(tmp_path_factory.mktemp("sequencer"), "tb_sequencer", CONTROL)
 
 
-# oscillator of the testbench: f = base + band x step + kvco (v - 0.35)
+# oscillator of the testbench: f = base + band x step + kvco (v - 0.35) within 0.3 to 0.9 V
 NOMINAL = {"base": 3.0e9, "step": 40e6, "kvco": 150e6}
+REACH_TOP_HZ = NOMINAL["base"] + 15 * NOMINAL["step"] + NOMINAL["kvco"] * 0.55
+
+
+def word(f_target_hz):
+    """nint and frac of the first word at or above a target."""
+    division = f_target_hz / 125e6
+    nint = int(division)
+    return nint, int(np.ceil((division - nint) * 65536))
+
+
+RAILED = word(REACH_TOP_HZ * 1.00005)
 SEQUENCES = {
     "reachable": ("+nint=26", "+frac=39322"),
     "no_gain_cal": ("+nint=26", "+frac=39322"),
     "above": ("+nint=30", "+frac=0"),
     "below": ("+nint=23", "+frac=0"),
+    "railed": (f"+nint={RAILED[0]}", f"+frac={RAILED[1]}"),
     "override_out_of_reach": ("+nint=26", "+frac=39322"),
     "override_word_step": ("+nint=26", "+frac=39322"),
     "timeout": ("+nint=26", "+frac=39322", "+lag=3500"),
     "word_step": ("+nint=26", "+frac=39322"),
     "restart": ("+nint=26", "+frac=39322"),
+    "late_loss": ("+nint=26", "+frac=39322"),
     "stopped_reference": ("+nint=26", "+frac=39322"),
+    # 25.6 to 26.88, during the search and before lock is confirmed
+    "word_in_search": ("+nint=25", "+frac=39322", "+step_nint=26", "+step_frac=57672"),
+    "word_after_lock": ("+nint=25", "+frac=39322", "+step_nint=26", "+step_frac=57672",
+                        "+delay=100"),
+    # 20 MHz down inside band 8, with fdiv 0.7 ns after the reference as at the fast corner
+    "step_in_band": ("+nint=26", "+frac=49807", "+step_nint=26", "+step_frac=39322", "+lag=700"),
 }
 
 
@@ -86,14 +106,37 @@ def test_sequencer(sequencer_bench, case):
     sequence(sequencer_bench, case, *SEQUENCES[case])
 
 
+def test_railed_word_lies_beyond_the_top_band():
+    nint, frac = RAILED
+    f_hz = (nint + frac / 65536) * 125e6
+    assert 1.00005 <= f_hz / REACH_TOP_HZ < 1.00006
+
+
+def test_word_late_after_lock(sequencer_bench):
+    sequence(sequencer_bench, "word_after_lock", *SEQUENCES["word_after_lock"][:-1], "+delay=900")
+
+
+def test_step_in_band_misses_the_window(sequencer_bench):
+    output = sequence(sequencer_bench, "step_in_band", *SEQUENCES["step_in_band"])
+    misses = int(re.search(r"window misses (\d+)", output).group(1))
+    assert misses >= 2
+
+
+@pytest.mark.parametrize("case", ["reachable", "timeout", "word_step"])
+def test_sequencer_without_the_monitor(sequencer_bench, case):
+    sequence(sequencer_bench, case, *SEQUENCES[case], "+monitor=0")
+
+
+@pytest.mark.parametrize("monitor", [1, 0])
 @pytest.mark.parametrize("label,arguments", [
-    # the band below the target cannot reach it and slips within the wait
+    # the band below the target cannot reach it
     ("slip", ("+base=2.955e9", "+step=62e6", "+kvco=60e6")),
     # it falls 0.15 % short and drifts by less than three counts before the timeout
     ("drift", ("+base=2.945e9", "+step=64e6", "+kvco=100e6")),
 ])
-def test_band_step_after_a_failed_attempt(sequencer_bench, label, arguments):
-    output = sequence(sequencer_bench, "slip_step", "+nint=26", "+frac=39322", *arguments)
+def test_band_step_after_a_failed_attempt(sequencer_bench, label, arguments, monitor):
+    output = sequence(sequencer_bench, "slip_step", "+nint=26", "+frac=39322", *arguments,
+                      f"+monitor={monitor}")
     trials = [int(line.split()[1]) for line in output.splitlines() if line.startswith("trial")]
     result = re.search(r"^result band (\d+)", output, re.M)
     assert trials[-1] == 5 and int(result.group(1)) == 6
@@ -124,8 +167,9 @@ def test_sequencer_agrees_with_the_mirror(sequencer_bench):
     for trial, count in trials:
         expected = calibration.fdiv_count(oscillator(trial, 0.35), division, 256)
         assert abs(count - expected) <= 1
-    assert abs(count_low - calibration.fdiv_count(oscillator(band, 0.35), division, 512)) <= 1
-    assert abs(count_high - calibration.fdiv_count(oscillator(band, 0.80), division, 512)) <= 1
+    window = calibration.GAIN_WINDOW
+    assert abs(count_low - calibration.fdiv_count(oscillator(band, 0.35), division, window)) <= 1
+    assert abs(count_high - calibration.fdiv_count(oscillator(band, 0.80), division, window)) <= 1
 
 
 def test_lint():

@@ -1,14 +1,18 @@
-`timescale 1ps/1ps
+`timescale 1fs/1fs
 
 module tb_sequencer;
 
-  localparam int PERIOD = 8000;
-  localparam real F_REF = 125.0e6;
+  localparam longint PERIOD = 64'd8000000;
+  localparam longint REFWIN_DELAY = 64'd3000000;
+  localparam real T_REF = 8.0e-9;
+  localparam real F_NOMINAL = 3.3e9;
 
   logic        clk_ref = 1'b0;
   logic        refwin = 1'b0;
   logic        fdiv = 1'b0;
   logic        rst = 1'b0;
+  logic        vc_low = 1'b0;
+  logic        vc_high = 1'b0;
   logic [2:0]  reg_addr = 3'd3;
   logic [15:0] reg_wdata = '0;
   logic        reg_we = 1'b0;
@@ -17,16 +21,31 @@ module tb_sequencer;
   logic [3:0]  band, icp_trim, n;
   logic [1:0]  a;
   logic        ref_running = 1'b1;
+  integer      monitor = 1;
 
-  // oscillator: f = f_base + band x band_step + kvco (v - 0.35), vctrl within 0.3 to 0.9 V
+  // oscillator: f = f_base + band x band_step + kvco (v - 0.35), v limited to 0.3 to 0.9 V
   real         f_base = 3.0e9;
   real         band_step = 40.0e6;
   real         kvco = 150.0e6;
-  real         target;
-  real         division = 26.0;
-  real         vctrl;
-  integer      lag = 1000;
-  logic        phase_locked;
+  integer      lag_ps = 1000;
+  real         lag;
+  real         loop_hz = 320.0e3;
+
+  // Loop state. vctrl is the voltage on the large filter capacitor, held 10 mV beyond the
+  // window where the pump runs out of compliance. The resistor's share is added to the
+  // frequency linearly, so that its ripple is not rectified, and vanishes at compliance.
+  real         vctrl = 0.35;
+  real         proportional = 0.0;
+  real         gain_proportional;
+  real         gain_integral;
+  real         phase_error = 0.0;
+  real         earliest = 0.0;
+  real         t_match = 0.0;
+  logic        tracking = 1'b0;
+  real         forced_low = 0.0;
+  real         forced_high = 0.0;
+  integer      seed = 7;
+  real         ripple = 0.002;
 
   integer      nint_word = 26;
   integer      frac_word = 0;
@@ -35,20 +54,35 @@ module tb_sequencer;
   integer      closes = 0;
   integer      searches = 0;
   integer      lock_cycle = -1;
+  integer      lock_rises = 0;
+  integer      lock_falls = 0;
+  integer      window_misses = 0;
+  realtime     lock_rise_time = 0;
+  realtime     shortest_high = 1.0e30;
   string       name;
   logic        hold_before = 1'b1;
   integer      word_changes = 0;
   logic [20:0] word_before = {5'd26, 16'd0};
 
   bendiv_ctrl dut (
-    .clk_ref(clk_ref), .rst(rst), .fdiv(fdiv), .refwin(refwin), .reg_addr(reg_addr),
-    .reg_wdata(reg_wdata), .reg_we(reg_we), .reg_rdata(reg_rdata), .en(en), .band(band),
-    .icp_trim(icp_trim), .hold(hold), .hold_hi(hold_hi), .n(n), .a(a), .lock(lock),
-    .cal_fail(cal_fail)
+    .clk_ref(clk_ref), .rst(rst), .fdiv(fdiv), .refwin(refwin), .vc_low(vc_low),
+    .vc_high(vc_high), .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_we(reg_we),
+    .reg_rdata(reg_rdata), .en(en), .band(band), .icp_trim(icp_trim), .hold(hold),
+    .hold_hi(hold_hi), .n(n), .a(a), .lock(lock), .cal_fail(cal_fail)
   );
 
+  function automatic real limit(input real value, input real low, input real high);
+    if (value < low) return low;
+    if (value > high) return high;
+    return value;
+  endfunction
+
   function automatic real frequency(input integer code, input real voltage);
-    return f_base + code * band_step + kvco * (voltage - 0.35);
+    return f_base + code * band_step + kvco * (limit(voltage, 0.3, 0.9) - 0.35);
+  endfunction
+
+  function automatic real now_s();
+    return $realtime * 1.0e-15;
   endfunction
 
   // reference and refwin from a time base that keeps going when the reference stops
@@ -60,45 +94,59 @@ module tb_sequencer;
     if (ref_running) begin
       clk_ref <= 1'b1;
       clk_ref <= #(PERIOD / 2) 1'b0;
-      refwin <= #3000 1'b1;
-      refwin <= #(3000 + PERIOD / 2) 1'b0;
+      refwin <= #(REFWIN_DELAY) 1'b1;
+      refwin <= #(REFWIN_DELAY + PERIOD / 2) 1'b0;
     end
   end
 
-  // loop: held at a tap, or closed, where it locks if the band reaches the target and
-  // otherwise runs at the rail nearer to it
-  always @(posedge clk_ref) begin
-    cycle = cycle + 1;
-    division = nint_word + frac_word / 65536.0;
-    target = F_REF * division;
+  // Type-II loop in discrete form, updated at every fdiv edge. The phase error against the
+  // matching reference edge is limited to the detector's range of one period.
+  task automatic loop_update();
+    real error;
     if (hold) begin
       vctrl = hold_hi ? 0.80 : 0.35;
-      phase_locked = 1'b0;
-    end else if (target < frequency(band, 0.3)) begin
-      vctrl = 0.3;
-      phase_locked = 1'b0;
-    end else if (target > frequency(band, 0.9)) begin
-      vctrl = 0.9;
-      phase_locked = 1'b0;
+      proportional = 0.0;
+      tracking = 1'b0;
+    end else if (!ref_running) begin
+      tracking = 1'b0;
     end else begin
-      vctrl = 0.35 + (target - frequency(band, 0.35)) / kvco;
-      phase_locked = 1'b1;
+      if (!tracking) begin
+        // nearest reference edge; reference edges sit at odd multiples of half a period
+        t_match = (T_REF / 2.0) + T_REF * $floor((now_s() - lag - T_REF / 2.0) / T_REF);
+        if (now_s() - lag - t_match > T_REF / 2.0) t_match = t_match + T_REF;
+        tracking = 1'b1;
+      end else begin
+        t_match = t_match + T_REF;
+      end
+      phase_error = now_s() - t_match - lag;
+      error = limit(phase_error, -T_REF, T_REF);
+      if (phase_error < earliest) earliest = phase_error;
+      vctrl = limit(vctrl + gain_integral * error, 0.29, 0.91);
+      if ((vctrl >= 0.91 && error > 0.0) || (vctrl <= 0.29 && error < 0.0)) proportional = 0.0;
+      else proportional = gain_proportional * error;
     end
-  end
 
+    // monitor, with a small alternating ripple near its thresholds
+    ripple = -ripple;
+    vc_high = (monitor != 0) && (vctrl + ripple > 0.9);
+    vc_low = (monitor != 0) && (vctrl + ripple < 0.3);
+  endtask
+
+  // The divider counts the modulus that the modulator gave at the previous edge.
   always begin
+    real period;
     if (en !== 1'b1) begin
       fdiv = 1'b0;
+      tracking = 1'b0;
       @(en);
-    end else if (phase_locked) begin
-      @(posedge tick);
-      #(lag) fdiv = 1'b1;
-      #4000 fdiv = 1'b0;
     end else begin
+      period = (4 * n + a) / (frequency(band, vctrl) + kvco * proportional);
+      if (forced_high > 0.0)
+        period = forced_low + (forced_high - forced_low) * ($unsigned($random(seed)) % 1000) / 1000.0;
+      #(period * 1.0e15);
       fdiv = 1'b1;
-      #(0.5e12 * division / frequency(band, vctrl));
-      fdiv = 1'b0;
-      #(0.5e12 * division / frequency(band, vctrl));
+      fdiv <= #(period * 0.5e15) 1'b0;
+      loop_update();
     end
   end
 
@@ -108,12 +156,29 @@ module tb_sequencer;
     word_before = {dut.nint_div, dut.frac_div};
   end
 
+  // lock watched continuously
+  logic lock_previous = 1'b0;
+
+  always @(lock) begin
+    if (lock === 1'b1 && lock_previous === 1'b0) begin
+      lock_rises = lock_rises + 1;
+      lock_rise_time = $realtime;
+    end
+    if (lock === 1'b0 && lock_previous === 1'b1) begin
+      lock_falls = lock_falls + 1;
+      if ($realtime - lock_rise_time < shortest_high) shortest_high = $realtime - lock_rise_time;
+    end
+    lock_previous = lock;
+  end
+
   // what the sequencer does, cycle by cycle
   always @(posedge clk_ref) begin
+    cycle = cycle + 1;
     if (hold_before && !hold) closes = closes + 1;
     hold_before = hold;
     if (dut.control.state == dut.control.SEARCH_START) searches = searches + 1;
     if (lock && lock_cycle < 0) lock_cycle = cycle;
+    if (dut.control.closed && !dut.detector.in_window) window_misses = window_misses + 1;
     if (dut.control.state == dut.control.SEARCH_END)
       $display("trial %0d %0d", band, dut.control.count);
     if (dut.control.state == dut.control.TRIM && dut.control.timer == 0)
@@ -132,70 +197,89 @@ module tb_sequencer;
     if (address == 3'd2) frac_word = value;
   endtask
 
+  task automatic write_word(input integer nint_value, input integer frac_value);
+    write(3'd1, 16'(nint_value));
+    write(3'd2, 16'(frac_value));
+  endtask
+
   task automatic cycles(input integer count);
-    repeat (count) @(posedge clk_ref);
+    repeat (count) @(posedge tick);
   endtask
 
   task automatic check(input string what, input logic condition);
-    if (!condition) begin
-      $display("FAIL %s: band %0d icp_trim %0d lock %b cal_fail %b closes %0d cycle %0d", what,
-               band, icp_trim, lock, cal_fail, closes, cycle);
+    if (condition !== 1'b1) begin
+      $display("FAIL %s: band %0d icp_trim %0d lock %b cal_fail %b closes %0d searches %0d cycle %0d",
+               what, band, icp_trim, lock, cal_fail, closes, searches, cycle);
       errors = errors + 1;
     end else begin
       $display("pass %s", what);
     end
   endtask
 
-  task automatic wait_lock(input integer limit);
+  task automatic wait_lock(input integer limit_cycles);
     integer start;
     start = cycle;
-    while (!lock && !cal_fail && cycle - start < limit) cycles(1);
+    while (!lock && !cal_fail && cycle - start < limit_cycles) cycles(1);
   endtask
 
   task automatic start(input logic [15:0] ctrl);
-    write(3'd1, 16'(nint_word));
-    write(3'd2, 16'(frac_word));
+    write_word(nint_word, frac_word);
     cycle = 0;
     lock_cycle = -1;
     write(3'd0, ctrl);
   endtask
 
   task automatic report();
-    $display("result band %0d icp_trim %0d lock %b cal_fail %b closes %0d searches %0d lock_cycle %0d",
-             band, icp_trim, lock, cal_fail, closes, searches, lock_cycle);
+    $display("result band %0d icp_trim %0d lock %b cal_fail %b closes %0d searches %0d lock_cycle %0d rises %0d falls %0d",
+             band, icp_trim, lock, cal_fail, closes, searches, lock_cycle, lock_rises, lock_falls);
   endtask
 
   initial begin
+    integer step_nint, step_frac, rises_before, falls_before, misses_before;
     if (!$value$plusargs("case=%s", name)) $fatal(1, "no +case");
     if (!$value$plusargs("nint=%d", nint_word)) nint_word = 26;
     if (!$value$plusargs("frac=%d", frac_word)) frac_word = 0;
     void'($value$plusargs("base=%f", f_base));
     void'($value$plusargs("step=%f", band_step));
     void'($value$plusargs("kvco=%f", kvco));
-    void'($value$plusargs("lag=%d", lag));
-    #1000 rst = 1'b1;
+    void'($value$plusargs("lag=%d", lag_ps));
+    void'($value$plusargs("monitor=%d", monitor));
+    void'($value$plusargs("loop=%f", loop_hz));
+    if (!$value$plusargs("step_nint=%d", step_nint)) step_nint = nint_word;
+    if (!$value$plusargs("step_frac=%d", step_frac)) step_frac = frac_word;
+    lag = lag_ps * 1.0e-12;
+
+    // critically damped at loop_hz for the nominal oscillator frequency
+    gain_proportional = 2.0 * (2.0 * 3.14159265 * loop_hz) * F_NOMINAL / kvco;
+    gain_integral = (2.0 * 3.14159265 * loop_hz) ** 2 * F_NOMINAL * T_REF / kvco;
+
+    #1000000 rst = 1'b1;
     cycles(4);
     rst = 1'b0;
     cycles(4);
 
     if (name == "reachable" || name == "no_gain_cal") begin
       start(name == "reachable" ? 16'h0081 : 16'h0001);
-      wait_lock(8000);
+      wait_lock(16000);
       report();
       check("locked", lock === 1'b1 && cal_fail === 1'b0);
       check("one close", closes == 1);
       if (name == "no_gain_cal") check("nominal trim", icp_trim == 4'd5);
-      cycles(2000);
-      check("lock held", lock === 1'b1 && dut.control.state == dut.control.LOCKED);
+      cycles(3000);
+      report();
+      check("lock held without a gap", lock === 1'b1 && lock_rises == 1 && lock_falls == 0
+            && dut.control.state == dut.control.LOCKED);
       check("status reads lock and band", reg_rdata[0] == 1'b1 && reg_rdata[7:4] == band
             && reg_rdata[11:8] == icp_trim && reg_rdata[2] == 1'b0);
+
     end else if (name == "above" || name == "below" || name == "override_out_of_reach"
-               || name == "timeout") begin
+               || name == "timeout" || name == "railed") begin
       start(name == "override_out_of_reach" ? 16'h0085 | (16'(4'd3) << 3) : 16'h0081);
-      wait_lock(20000);
+      wait_lock(60000);
       report();
       check("cal_fail after three attempts", cal_fail === 1'b1 && lock === 1'b0 && closes == 3);
-      if (name == "above") check("top band", band == 4'd15);
+      check("lock never asserted", lock_rises == 0);
+      if (name == "above" || name == "railed") check("top band", band == 4'd15);
       if (name == "below") check("bottom band", band == 4'd0);
       if (name == "override_out_of_reach") check("override kept", band == 4'd3);
       check("status reads cal_fail", reg_rdata[2] == 1'b1 && reg_rdata[0] == 1'b0);
@@ -205,14 +289,66 @@ module tb_sequencer;
       write(3'd0, 16'h0083);
       cycles(300);
       check("restart clears cal_fail and searches", cal_fail === 1'b0 && searches == 1);
+
     end else if (name == "slip_step") begin
       start(16'h0081);
-      wait_lock(12000);
+      wait_lock(40000);
       report();
       check("locked after a band step", lock === 1'b1 && cal_fail === 1'b0 && closes == 2);
+
+    end else if (name == "word_in_search") begin
+      // the new word arrives while band 8 is being counted
+      start(16'h0081);
+      cycles(256 + 500);
+      check("searching", dut.control.searching == 1'b1);
+      write_word(step_nint, step_frac);
+      wait_lock(40000);
+      report();
+      check("locked after a new search", lock === 1'b1 && cal_fail === 1'b0 && searches == 2
+            && closes == 1);
+
+    end else if (name == "word_after_lock") begin
+      // a word out of the band's reach, written before lock is confirmed
+      integer delay;
+      if (!$value$plusargs("delay=%d", delay)) delay = 100;
+      start(16'h0081);
+      wait_lock(16000);
+      check("locked", lock === 1'b1);
+      cycles(delay - 2);
+      searches = 0;
+      closes = 0;
+      write_word(step_nint, step_frac);
+      cycles(400);
+      check("lock lost", lock === 1'b0);
+      wait_lock(40000);
+      report();
+      check("relocked after one new search", lock === 1'b1 && cal_fail === 1'b0 && searches == 1
+            && closes == 1);
+
+    end else if (name == "step_in_band") begin
+      // a step that the band reaches, after lock is confirmed
+      start(16'h0081);
+      wait_lock(16000);
+      check("locked", lock === 1'b1);
+      cycles(1500);
+      check("confirmed", dut.control.confirmed == 1'b1);
+      searches = 0;
+      closes = 0;
+      rises_before = lock_rises;
+      falls_before = lock_falls;
+      misses_before = window_misses;
+      earliest = 0.0;
+      write_word(step_nint, step_frac);
+      cycles(3000);
+      report();
+      $display("earliest edge %0.3f ns, window misses %0d", earliest * 1.0e9,
+               window_misses - misses_before);
+      check("step keeps lock without a gap", lock === 1'b1 && lock_rises == rises_before
+            && lock_falls == falls_before && searches == 0 && closes == 0);
+
     end else if (name == "word_step") begin
       start(16'h0081);
-      wait_lock(8000);
+      wait_lock(16000);
       check("locked", lock === 1'b1);
       cycles(1500);
       searches = 0;
@@ -227,56 +363,94 @@ module tb_sequencer;
       report();
       check("small step keeps lock without a search", lock === 1'b1 && searches == 0
             && closes == 0);
-      // a step out of the band's reach, written as nint and frac back to back
+      // nint alone is held until frac is written, however far apart
       word_changes = 0;
       write(3'd1, 16'(nint_word + 1));
+      cycles(40);
+      check("nint alone does not reach the modulator", word_changes == 0
+            && dut.nint_div == 5'(nint_word - 1));
       write(3'd2, 16'(frac_word - 655));
       cycles(40);
       check("nint and frac reach the modulator as one word", word_changes == 1
             && dut.nint_div == 5'(nint_word) && dut.frac_div == 16'(frac_word));
-      wait_lock(100);
-      cycles(50);
+      cycles(400);
       check("large step loses lock", lock === 1'b0);
-      wait_lock(12000);
+      wait_lock(40000);
       report();
       check("relocked after a new search", lock === 1'b1 && searches == 1 && cal_fail === 1'b0);
+
+    end else if (name == "late_loss") begin
+      // three fdiv edges lost after lock is confirmed count as one failed attempt
+      start(16'h0081);
+      wait_lock(16000);
+      cycles(1500);
+      check("confirmed", dut.control.confirmed == 1'b1);
+      searches = 0;
+      forced_low = 3.0 * T_REF;
+      forced_high = 3.0 * T_REF;
+      cycles(2);
+      forced_low = 0.0;
+      forced_high = 0.0;
+      tracking = 1'b0;
+      cycles(40);
+      report();
+      check("loss counted as an attempt", lock === 1'b0 && dut.control.failures == 2'd1
+            && searches == 0);
+      wait_lock(40000);
+      report();
+      check("locked again", lock === 1'b1 && cal_fail === 1'b0);
+
     end else if (name == "override_word_step") begin
       start(16'h0085 | (16'(4'd7) << 3));
-      wait_lock(8000);
+      wait_lock(16000);
       check("locked on the override band", lock === 1'b1 && band == 4'd7 && searches == 0);
       cycles(1500);
-      write(3'd1, 16'(nint_word + 1));
-      wait_lock(100);
-      cycles(50);
+      write_word(nint_word + 1, frac_word);
+      cycles(400);
       check("large step loses lock", lock === 1'b0);
       closes = 0;
-      wait_lock(12000);
+      wait_lock(60000);
       report();
       check("override band kept without a search", band == 4'd7 && searches == 0
             && cal_fail === 1'b1 && closes == 3);
+
     end else if (name == "restart") begin
       start(16'h0081);
-      wait_lock(8000);
+      wait_lock(16000);
       check("locked", lock === 1'b1);
       searches = 0;
       write(3'd0, 16'h0083);
       cycles(300);
       check("restart searches again", lock === 1'b0 && searches == 1);
-      wait_lock(8000);
+      wait_lock(16000);
       check("locked again", lock === 1'b1);
       write(3'd0, 16'h0080);
       cycles(4);
       check("disable", lock === 1'b0 && en === 1'b0 && hold === 1'b1);
+
     end else if (name == "stopped_reference") begin
+      // fdiv runs on at 6.5 to 7 ns while the reference is away for 1 us
       start(16'h0081);
-      wait_lock(8000);
+      wait_lock(16000);
+      cycles(1500);
       check("locked", lock === 1'b1);
+      rises_before = lock_rises;
       ref_running = 1'b0;
-      #100000;
+      forced_low = 6.5e-9;
+      forced_high = 7.0e-9;
+      #100000000;
       check("stopped reference clears lock", lock === 1'b0);
+      #900000000;
       ref_running = 1'b1;
-      cycles(20);
-      check("lock low when the reference returns", lock === 1'b0);
+      forced_low = 0.0;
+      forced_high = 0.0;
+      cycles(300);
+      check("no lock pulse after the reference returns", lock === 1'b0
+            && lock_rises == rises_before);
+      wait_lock(40000);
+      report();
+      check("locked again", lock === 1'b1 && cal_fail === 1'b0);
+
     end else begin
       $fatal(1, "unknown case %s", name);
     end
