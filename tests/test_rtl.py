@@ -85,7 +85,8 @@ SEQUENCES = {
     "word_step": ("+nint=26", "+frac=39322"),
     "restart": ("+nint=26", "+frac=39322"),
     "late_loss": ("+nint=26", "+frac=39322"),
-    "stopped_reference": ("+nint=26", "+frac=39322"),
+    # seed 1 puts the return where the first-round logic pulsed lock
+    "stopped_reference": ("+nint=26", "+frac=39322", "+seed=1"),
     # 25.6 to 26.88, during the search and before lock is confirmed
     "word_in_search": ("+nint=25", "+frac=39322", "+step_nint=26", "+step_frac=57672"),
     "word_after_lock": ("+nint=25", "+frac=39322", "+step_nint=26", "+step_frac=57672",
@@ -110,6 +111,12 @@ def test_railed_word_lies_beyond_the_top_band():
     nint, frac = RAILED
     f_hz = (nint + frac / 65536) * 125e6
     assert 1.00005 <= f_hz / REACH_TOP_HZ < 1.00006
+
+
+@pytest.mark.parametrize("seed", [2, 3, 4])
+def test_stopped_reference_at_other_phases(sequencer_bench, seed):
+    sequence(sequencer_bench, "stopped_reference", *SEQUENCES["stopped_reference"][:-1],
+             f"+seed={seed}")
 
 
 def test_word_late_after_lock(sequencer_bench):

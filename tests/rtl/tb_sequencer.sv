@@ -45,6 +45,7 @@ module tb_sequencer;
   real         forced_low = 0.0;
   real         forced_high = 0.0;
   integer      seed = 7;
+  integer      random_state;
   real         ripple = 0.002;
 
   integer      nint_word = 26;
@@ -142,7 +143,7 @@ module tb_sequencer;
     end else begin
       period = (4 * n + a) / (frequency(band, vctrl) + kvco * proportional);
       if (forced_high > 0.0)
-        period = forced_low + (forced_high - forced_low) * ($unsigned($random(seed)) % 1000) / 1000.0;
+        period = forced_low + (forced_high - forced_low) * ($unsigned($random(random_state)) % 1000) / 1000.0;
       #(period * 1.0e15);
       fdiv = 1'b1;
       fdiv <= #(period * 0.5e15) 1'b0;
@@ -245,6 +246,8 @@ module tb_sequencer;
     void'($value$plusargs("lag=%d", lag_ps));
     void'($value$plusargs("monitor=%d", monitor));
     void'($value$plusargs("loop=%f", loop_hz));
+    void'($value$plusargs("seed=%d", seed));
+    random_state = seed;
     if (!$value$plusargs("step_nint=%d", step_nint)) step_nint = nint_word;
     if (!$value$plusargs("step_frac=%d", step_frac)) step_frac = frac_word;
     lag = lag_ps * 1.0e-12;
@@ -440,11 +443,12 @@ module tb_sequencer;
       forced_high = 7.0e-9;
       #100000000;
       check("stopped reference clears lock", lock === 1'b0);
-      #900000000;
+      #(64'd900000000 + 64'd1370000 * seed);
       ref_running = 1'b1;
+      cycles(20);
       forced_low = 0.0;
       forced_high = 0.0;
-      cycles(300);
+      cycles(280);
       check("no lock pulse after the reference returns", lock === 1'b0
             && lock_rises == rises_before);
       wait_lock(40000);
