@@ -1,19 +1,20 @@
 # Control logic
 
-`rtl/bendiv_ctrl.sv` is the loop's control logic. It holds the register block, the start-up sequencer with band search and loop-gain measurement, the lock detector, the modulator and the clock-crossing logic between them. It runs on two clocks. clk_ref is the reference (8.0 ns), and fdiv, the divider output, clocks the modulator and the divider-side half of the crossings. refwin, the reference delayed by about 3 ns in the analog top, clocks one sampling flop of the lock detector.
+`rtl/bendiv_ctrl.sv` is the loop's control logic. It holds the register block, the start-up sequencer with band search and loop-gain measurement, the lock detector, the vctrl monitor's filters, the modulator and the clock-crossing logic between them. It runs on two clocks. clk_ref is the reference (8.0 ns), and fdiv, the divider output, clocks the modulator and the divider-side half of the crossings. refwin, the reference delayed by about 3 ns in the analog top, clocks one sampling flop of the lock detector.
 
 | Module | Clock | Contents |
 |---|---|---|
 | bendiv_ctrl | both | reset release in each domain, instances, lock output gate |
 | regs | clk_ref | register file, write checks, read mux |
-| word_handshake | both | toggle handshake that carries nint and frac to the modulator |
+| word_handshake | both | toggle handshake that carries nint and frac to the modulator, arrival strobe |
 | mash111 | fdiv | MASH 1-1-1 modulator (see the modulator notes) |
 | fdiv_count | both | Gray-coded fdiv edge counter, fdiv edges per reference cycle, stopped-fdiv watchdog |
 | ref_watchdog | both | stopped-reference watchdog in the fdiv domain |
+| level_filter | clk_ref | synchroniser and 16-cycle level filter, one for each monitor output |
 | lock_detect | clk_ref, refwin | running edge difference, phase window, lock flag |
 | sequencer | clk_ref | start-up and retry state machine, window counter |
 | band_search | clk_ref | binary search register |
-| gain_measure | clk_ref | segment lookup and icp_trim choice |
+| gain_measure | clk_ref | lock point divider, slope interpolation and icp_trim choice |
 | gain_table | none | slope table, generated |
 | synchroniser | any | two-flop synchroniser with asynchronous reset |
 
@@ -25,6 +26,8 @@
 | rst | in | 1 | | asynchronous reset, active high |
 | fdiv | in | 1 | | divider output |
 | refwin | in | 1 | | reference delayed about 3 ns |
+| vc_low | in | 1 | none | vctrl below the pump's window (0.30 V) |
+| vc_high | in | 1 | none | vctrl above the pump's window (vdd - 0.30 V) |
 | reg_addr | in | 3 | clk_ref | register address |
 | reg_wdata | in | 16 | clk_ref | write data |
 | reg_we | in | 1 | clk_ref | write enable, one write a cycle |
@@ -39,7 +42,7 @@
 | lock | out | 1 | both | loop locked |
 | cal_fail | out | 1 | clk_ref | three attempts failed |
 
-Every output leaves a flop with a reset value. lock is the AND of the reference-domain lock flop and the inverse of the fdiv-domain stopped-reference flag, because the reference-domain flop cannot be cleared while the reference is stopped.
+Every output leaves a flop with a reset value. lock is the AND of the reference-domain lock flop and the inverse of the fdiv-domain stopped-reference flag. A Verilator wrapper that leaves vc_low and vc_high unconnected reads them as 0, which is the monitor's in-window state, and the logic then behaves as it does without a monitor.
 
 | Output | Value in reset and after release |
 |---|---|
@@ -63,7 +66,7 @@ All registers are on clk_ref. A write is refused when its value is out of range,
 | | | 7 | loop_gain_cal_en | 1 | 0 skips the gain measurement and sets icp_trim to 5 |
 | | | 15:8 | reserved | 0 | a write with any of them set is refused |
 | 1 | nint | 4:0 | integer part | 26 | 23 to 30 accepted, the whole 16-bit value is checked |
-| 2 | frac | 15:0 | fraction | 0 | |
+| 2 | frac | 15:0 | fraction | 0 | an accepted write sends nint and frac to the modulator |
 | 3 | status | 0 | lock | | read only, the reference-domain lock flag |
 | | | 1 | searching | | band search or gain measurement running |
 | | | 2 | cal_fail | | |
@@ -72,7 +75,11 @@ All registers are on clk_ref. A write is refused when its value is out of range,
 | | | 11:8 | icp_trim | | |
 | 4 to 7 | reserved | | | | read 0, writes refused |
 
-An accepted write to nint or to frac starts a transfer of both to the modulator four reference cycles after the last such write, so nint and frac written within four cycles of each other leave as one word. The word is loaded into a holding register, which crosses into the fdiv domain through a 21-bit synchroniser, and a request toggle follows one reference cycle later through its own synchroniser. The fdiv side takes the word when it sees the toggle and returns it as the acknowledge. Because the request moves a cycle after the word, the word has settled in its synchroniser before any fdiv edge can see the request, so nint and frac change together on one fdiv edge. A write that arrives during a transfer is sent when the transfer ends. The transfer needs fdiv to run. Until it does, the modulator keeps the word it had (26 and 0 after reset).
+A new word is written as nint first and then frac. A write of nint only updates the register, and the next accepted write of frac sends both values to the modulator as one word, however far apart the two writes are. A change of the fraction alone needs only the write of frac. The word is loaded into a holding register, which crosses into the fdiv domain through a 21-bit synchroniser, and a request toggle follows one reference cycle later through its own synchroniser. Because the request moves a cycle after the word, the word has settled in its synchroniser before any fdiv edge can see the request, so nint and frac change together on one fdiv edge. The fdiv side takes the word when it sees the toggle and returns it as the acknowledge. The acknowledge, back in the reference domain, gives the sequencer a one-cycle strobe saying that the word is in use by the modulator. A write of frac that arrives during a transfer is sent when the transfer ends. The transfer needs fdiv to run. Until it does, the modulator keeps the word it had (26 and 0 after reset).
+
+## vctrl monitor
+
+The analog top compares vctrl with the pump's window and gives vc_low and vc_high. They are slow levels from no clock domain, with ripple near the thresholds. Each passes through a two-flop synchroniser and a level filter on clk_ref, whose output takes a new level only after the synchronised input has held it for 16 cycles in a row. A monitor flag below means the filtered one. While either flag is set, lock is held low. In LOCKED either one drops lock. A closed attempt fails once a flag has been set for 128 cycles in a row, and the band is stepped one up for vc_high (the oscillator needs more frequency) or one down for vc_low. From a change of vctrl across a threshold to the failed attempt takes 146 cycles (2 in the synchroniser, 16 in the filter and 128 in the sequencer), which a pull-in transient through the window's edge must not outlast.
 
 ## Sequence
 
@@ -82,24 +89,24 @@ Setting enable asserts en and starts the sequence. hold is asserted from reset a
 |---|---|---|---|---|
 | bias | BIAS | 256 | vref | en asserted |
 | band search, 4 steps | SEARCH_SETTLE, SEARCH_COUNT, SEARCH_END | 4 x (16 + 256 + 1) + 2 | vref | skipped with band_override_en |
-| upper tap | HIGH_SETTLE, HIGH_COUNT | 256 + 512 | vref_hi | skipped with loop_gain_cal_en = 0 |
-| lower tap | LOW_SETTLE, LOW_COUNT | 256 + 512 | vref | |
-| trim | TRIM | about 23 | vref | one code a cycle |
+| upper tap | HIGH_SETTLE, HIGH_COUNT | 256 + 4096 | vref_hi | skipped with loop_gain_cal_en = 0 |
+| lower tap | LOW_SETTLE, LOW_COUNT | 256 + 4096 | vref | |
+| trim | TRIM | about 32 | vref | 8 divider steps, then one code a cycle |
 | settle without gain measurement | HOLD_SETTLE | 16, or 256 after a failed attempt | vref | only with loop_gain_cal_en = 0 |
 | wait for lock | CLOSE | at least 512, at most 1024 | loop | hold released |
 | locked | LOCKED | | loop | lock confirmed after 1024 cycles |
 
 The band search is a binary search from band 8. Each step sets a trial band, waits 16 cycles, and counts fdiv edges over 256 reference cycles. A count below 256 means the oscillator at vref runs below the target, and the trial bit is kept. The search therefore ends on the highest band whose frequency at vref lies below the target, within one count (12.8 MHz of oscillator frequency).
 
-The gain measurement counts fdiv edges over 512 cycles at each tap. The upper tap is measured first, so that the lower tap's settling time also returns vctrl to vref before the release. The switch drives the filter's C1 (about 29 pF) through about 26 kOhm, a time constant near 0.75 us. After 256 cycles (2.7 time constants) vctrl is 6.6 % of the tap step short of its final value, and averaged over the following 512-cycle window this reads as about 1.2 % of the span. One count in 512 cycles is 6.4 MHz of oscillator frequency, and the taps lie 60 to 90 MHz apart, so the span (count_hi - count_lo) is resolved to about 7 to 11 %.
+The gain measurement counts fdiv edges over 4096 cycles at each tap. The upper tap is measured first, so that the lower tap's settling time also returns vctrl to vref before the release. The switch drives the filter's C1 (about 29 pF) through about 26 kOhm, a time constant near 0.75 us, so vctrl is 6.6 % of the tap step short of its final value after the 256-cycle wait, and this reads as about 0.15 % of the span over the window. One count in 4096 cycles is 0.8 MHz of oscillator frequency, and the taps lie 45 to 90 MHz apart, so the span (count_hi - count_lo) is 55 to 115 counts and is resolved to within 2 to 4 %, count phases of both windows included.
 
-The trim is chosen from the span and the varactor's local slope where the loop will lock. The lock voltage lies where the window length (512) falls between count_lo and count_hi. Its position is taken as the eighth of the span that contains it,
+The trim is chosen from the span and the varactor's local slope at the lock point. The lock point lies where the window length (4096) falls between count_lo and count_hi. Its position is found by a serial divider in 256ths of the span,
 
-segment = the largest k in 0 to 7 with k x span <= 8 x (512 - count_lo),
+position = floor(256 x (4096 - count_lo) / span), held at 0 below the lower tap and at 256 above the upper one,
 
-and the slope s of that eighth, relative to the mean slope between the taps, is read from `rtl/gain_table.sv` in units of 1/256. The loop gain is proportional to Icp x span x s, because the division ratio cancels between the count and the loop. icp_trim is the code whose (5 + code) x span x s lies nearest to 26609, the value of 10 x 256 x span at Icp x Kvco = 50 uA x 150 MHz/V with N.f = 26.6 and the taps 0.45 V apart. The lower code is kept on a tie, and the span is clamped to 0 to 63. gain_measure steps through the multiples of span x s by addition, one a cycle, rather than holding sixteen multipliers.
+and the slope s there, relative to the mean slope between the taps, is interpolated straight between the two nearest segment centres of `rtl/gain_table.sv` (positions 16, 48 to 240) and held beyond the outer two. The loop gain is proportional to Icp x span x s, because the division ratio cancels between the count and the loop. icp_trim is the code whose (5 + code) x span x s lies nearest to 212869, the value of 10 x 256 x span at Icp x Kvco = 50 uA x 150 MHz/V with N.f = 26.6 and the taps 0.45 V apart. The lower code is kept on a tie, and the span is clamped to 0 to 255. gain_measure steps through the multiples of span x s by addition, one a cycle, rather than holding sixteen multipliers.
 
-`python3 -m bendiv.calibration table` writes the slope table. It runs the oscillator with the bias block, the coil and both buffers with their 25 fF loads (as the oscillator bench loads them) at typ_1p20V_25C, one ngspice run at a time, at 10 voltages from 0.35 to 0.80 V on bands 7 and 10. Each run lasts 36 ns and the frequency is taken from 28 to 36 ns, after the varactor's gate bias has settled. The segments are equal in frequency, because the counts place the lock point by frequency. The curve is taken as piecewise linear between the points, with the slope from their differences. The table must be written again whenever the varactor or its bias changes.
+`python3 -m bendiv.calibration table` writes the slope table. It runs the oscillator with the bias block, the coil and both buffers with their 25 fF loads (as the oscillator bench loads them) at typ_1p20V_25C, one ngspice run at a time, at 10 voltages from 0.35 to 0.80 V on bands 7 and 10. Each run lasts 36 ns and the frequency is taken from 28 to 36 ns, after the varactor's gate bias has settled. The segments are equal in frequency, because the counts place the lock point by frequency. The curve is taken as piecewise linear between the points, with the slope from their differences. The table must be written again whenever the varactor or its bias changes. The interpolation did not change the table's format, so the table was not regenerated.
 
 | Segment | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
@@ -107,11 +114,22 @@ and the slope s of that eighth, relative to the mean slope between the taps, is 
 | band 10, s | 0.842 | 1.256 | 1.385 | 1.317 | 1.171 | 1.016 | 0.864 | 0.675 |
 | table (mean x 256) | 214 | 322 | 358 | 342 | 305 | 264 | 222 | 171 |
 
-These are schematic figures from the generator run on this branch (typ_1p20V_25C only). Band 7 spans 3.215 to 3.296 GHz and band 10 spans 3.312 to 3.392 GHz between the taps.
+These are schematic figures from the generator run on the first round of this logic (typ_1p20V_25C only). Band 7 spans 3.215 to 3.296 GHz and band 10 spans 3.312 to 3.392 GHz between the taps.
 
-As a worked case, a request of N.f = 26.6 on band 10 at typ counts 509 and 522 (`python3 -m bendiv.calibration trim 3.31151 3.39202 26.6`). The window length falls in segment 1 (s = 322/256), and the trim is code 1 (gain 0.6). The generator's points put the lock voltage at 0.435 V with a local slope of about 219 MHz/V, so Icp x Kvco lands at about 0.87 of its nominal value. Much of that error is the trim step itself, which is 17 % of the gain at code 1.
+As a worked case, band 10 at typ (taps 3.31151 and 3.39202 GHz) with N.f = 26.5726 counts 4083 or 4084 at the lower tap and 4182 or 4183 at the upper one, depending on where each window starts. The lock point falls at position 31 or 33, the slope at 264/256 or 271/256, and every one of the four pairs chooses code 3, with Icp x Kvco / N within 0.5 % of nominal. The first round's 512-cycle windows gave codes 2, 1, 6 and 5 for the same request.
 
 `bendiv/calibration.py` mirrors the search decisions and the trim choice with the same integer arithmetic and reads the same table. `trim_for_target` gives the code the logic would choose for a band's tap frequencies and a division ratio, and `search_for_target` the band for a set of band frequencies at vref.
+
+### Trim check
+
+`python3 -m bendiv.calibration check` runs the mirror over the range and compares the chosen gain with the gain at the lock point of an oscillator whose curve between the taps has the table's shape. It covers lower-tap frequencies from 3.10 to 3.37 GHz in 5 MHz steps (every band that can lock between 3.20 and 3.36 GHz), tap spacings from 45 to 90 MHz in 2.5 MHz steps (a mean Kvco of 100 to 200 MHz/V between the taps), targets from 3.20 to 3.36 GHz in 1 MHz steps wherever they lie between the taps, and 16 count phases of each window. The figure is Icp x Kvco / N over its nominal value (50 uA, 150 MHz/V, 26.6), which sets the bandwidth. Icp x Kvco alone differs from it by N / 26.6, at most 3.8 %.
+
+| Run (mirror on this branch) | Lowest | Case | Highest | Case |
+|---|---|---|---|---|
+| 4096-cycle windows, interpolated slope | 0.881 | taps 3.3150 and 3.3600 GHz, target 3.3600 GHz, counts 4041 and 4096, code 15 | 1.119 | taps 3.2900 and 3.3800 GHz, target 3.2980 GHz, counts 4087 and 4197, code 4 |
+| first round (512 cycles, stepped slope), same grid | 0.552 | | 1.781 | |
+
+Both ends lie within the +-15 % that the loop design assumes. The lowest case is the trim's range, because a 45 MHz band at its upper tap needs a gain of 2.27 and code 15 gives 2.0. The highest is the code step and one count of phase near the lower tap, where the slope changes fastest. The check holds only where the oscillator's curve has the table's shape. Bands 7 and 10 differ from the mean table by up to 2 % in a segment, and no other band or corner has been measured.
 
 ## Lock detection
 
@@ -119,58 +137,82 @@ The lock detector runs while the loop is closed (CLOSE and LOCKED) and is cleare
 
 The phase window needs fdiv low when sampled at the reference edge and high when sampled at refwin. Each sample is taken by the first flop of a synchroniser. The refwin sample crosses into clk_ref through a second synchroniser, and the reference sample is delayed by two flops so that both samples of one reference cycle are judged together. In lock the fdiv edge lags the reference by 0.7 to 1.6 ns over the corners and stays high for a few ns, so both samples sit well away from its edges.
 
+The window is used only to acquire lock. Once lock has been held for 1024 cycles it is confirmed, and from then on only the running count, the monitor and the watchdogs can drop it. A step inside the band moves the fdiv edge by about a nanosecond for some tens of cycles, which the window would read as a lost lock at the fast corner. In the testbench a 20 MHz step brings the edge up to 1.4 ns ahead of its locked position, the modulator's jitter included.
+
 | Condition | Rule |
 |---|---|
-| lock asserted | difference within +-2 for 256 cycles and fdiv inside the window for 512 consecutive cycles |
-| lock dropped | difference beyond +-2, two window misses in a row, a stopped fdiv or a stopped reference |
+| lock asserted | difference within +-2 for 256 cycles, fdiv inside the window for 512 consecutive cycles, and neither monitor flag set |
+| lock confirmed | lock held for 1024 cycles in LOCKED |
+| lock dropped | difference beyond +-2, a monitor flag, a stopped fdiv or a stopped reference, and before confirmation also two window misses in a row |
 | stopped fdiv | no fdiv edge in 4 reference cycles, seen in the reference domain |
-| stopped reference | no toggle of a reference-domain flop for 4 fdiv cycles, seen in the fdiv domain |
+| stopped reference | no change of a quarter-rate reference toggle for 8 fdiv cycles, seen in the fdiv domain |
 
-Lock is dropped after two misses in a row rather than one. An fdiv edge that lands on a sampling edge resolves either way and says nothing about the loop, while a loop that has left the window misses in every cycle. The stopped-reference flag clears the lock output directly, and its synchronised copy clears the reference-domain flop once the reference returns.
+Lock is dropped after two misses in a row rather than one. An fdiv edge that lands on a sampling edge resolves either way and says nothing about the loop, while a loop that has left the window misses in every cycle.
+
+The reference toggle seen by the stopped-reference watchdog changes every other reference cycle. A toggle at half the reference rate, sampled by an fdiv of the same rate whose edges jitter across the reference edges, reads the same level for many cycles in a row, so the watchdog fired in lock. Each level now lasts 16 ns and is sampled at least once by any fdiv up to 11 ns, and at most four times by an fdiv of 5 ns.
+
+The stopped-reference flag clears the lock flop asynchronously and also gates the lock output. When the reference returns, the flag is released while the synchronised copy of it still holds the flop's input low, so the flop stays low until the sequencer has closed the loop again.
 
 ## Attempts
 
-A closed attempt fails on a slip (difference beyond +-2 before lock), on the 1024-cycle timeout, or on a loss of lock within 1024 cycles of its assertion. After a failed attempt hold is asserted again, and the band is stepped by one towards the target unless band_override_en is set. The target lies higher while fdiv lags (positive difference). A slip steps the band by the sign of the difference. At the timeout the band is stepped by the sign of the drift over the second half of the wait, so that a loop railed just short of its target moves on, while a constant count left from the pull-in does not. The gain measurement (or the 256-cycle settling) then runs again before the next close. After the third failed attempt cal_fail is set, lock stays low and the sequencer waits for restart or for enable to be cleared.
+A closed attempt fails on a slip (difference beyond +-2 before lock), on 128 cycles with a monitor flag set, on the 1024-cycle timeout, or on a loss of lock in LOCKED when no new word has reached the modulator since lock. A loss in LOCKED counts as a failed attempt whether or not lock was confirmed. After a failed attempt hold is asserted again, and the band is stepped by one towards the target unless band_override_en is set. A monitor flag gives the direction first. Otherwise a slip steps the band by the sign of the difference (positive while fdiv lags, so the target lies higher). At the timeout the band is stepped by the sign of the drift over the second half of the wait, so that a loop railed just short of its target moves on, while a constant count left from the pull-in does not. The gain measurement (or the 256-cycle settling) then runs again before the next close. After the third failed attempt cal_fail is set, lock stays low and the sequencer waits for restart or for enable to be cleared.
 
-A new word leaves the sequencer in LOCKED. A small step is followed by the closed loop in the present band and keeps lock. If lock is lost after it was confirmed, whether from a new word or otherwise, the attempt count is cleared and the band search and gain measurement run again. With band_override_en set the override band is loaded again in place of the search. restart runs the whole sequence again from the bias step.
+A new word that reaches the modulator during the band search, the gain measurement, the settling or the wait for lock restarts the band search with the attempt count cleared, so that no measurement mixes the old word and the new one. A new word in LOCKED is first followed by the closed loop in the present band, and a small step keeps lock. The next loss after it, confirmed or not, reruns the band search and the gain measurement with the attempt count cleared. With band_override_en set the override band is loaded again in place of the search. restart runs the whole sequence again from the bias step.
 
 ## Lock time
 
-At 125 MHz one reference cycle is 8 ns. The cycle counts add up as follows for an oscillator that locks at once on release, which is what the sequencer testbench models.
+At 125 MHz one reference cycle is 8 ns. The cycle counts add up as follows. The totals come from tests/rtl/tb_sequencer.sv on this branch, whose loop pulls in from vref after the release, with the default testbench oscillator (reachable case, N.f = 26.6, band 7).
 
 | Step | Cycles | Time (us) |
 |---|---|---|
 | bias | 256 | 2.05 |
 | band search | 1094 | 8.75 |
-| gain measurement and trim | 1559 | 12.47 |
-| window and count qualification, with the synchroniser delays | about 516 | 4.13 |
-| total from the write of ctrl to lock (tb_sequencer, reachable case) | 3429 | 27.4 |
-| total without the gain measurement (no_gain_cal case) | 1887 | 15.1 |
+| gain measurement and trim | about 8736 | 69.9 |
+| pull-in, window and count qualification, with the synchroniser delays | about 690 | 5.5 |
+| total from the write of ctrl to lock (reachable case) | 10774 | 86.2 |
+| total without the gain measurement (no_gain_cal case) | 2023 | 16.2 |
 
-The specification's stretch target of 20 us from reset is missed by about 7.4 us with the gain measurement, before the real loop's pull-in is added. Most of the time goes to the gain measurement, whose two 512-cycle windows are set by the +-10 % resolution and whose two 256-cycle waits are set by the filter's time constant. Shorter waits would read the upper tap low by the unsettled part of vctrl. The search windows (256 cycles) set the 12.8 MHz landing resolution that the band overlap is designed around. Without the gain measurement the sequence fits the target, at the cost of the loop-gain spread that the trim is there to remove.
+The specification's stretch target of 20 us from reset is missed by about 66 us with the gain measurement, and the first round's 27.4 us grows by 59 us. Almost all of it is the two 4096-cycle windows, which the +-15 % trim check needs. With the same lock point resolution the check reads 0.847 to 1.191 for 2048-cycle windows and 0.881 to 1.141 for 3072 cycles (mirror on this branch, changed in a copy). Without the gain measurement the sequence fits the target, at the cost of the loop-gain spread that the trim is there to remove.
 
 ## Timing
 
-The flow must know three clocks: clk_ref at 8.0 ns, fdiv at 5.0 ns (the modulator's constraint after a word change, tighter than its specified 6.5 ns) and refwin at 8.0 ns, about 3 ns after clk_ref. Paths into the first flop of every synchroniser are asynchronous and can be cut, with one exception. The 21-bit word enters its synchroniser one reference cycle before the request toggles, so the path from the word's holding register to that synchroniser must be held below 8 ns (a maximum delay rather than a false path). The lock output is a gate of one flop from each domain. The modulator's path from its outputs to the counters is timed as a whole fdiv cycle in the analog divider, not in the logic.
+The flow must know three clocks: clk_ref at 8.0 ns, fdiv at 5.0 ns (the modulator's constraint after a word change, tighter than its specified 6.5 ns) and refwin at 8.0 ns, about 3 ns after clk_ref. Paths into the first flop of every synchroniser are asynchronous and can be cut, including vc_low and vc_high, which come from no clock. There are two exceptions. The 21-bit word enters its synchroniser one reference cycle before the request toggles, so the path from the word's holding register to that synchroniser must be held below 8 ns (a maximum delay rather than a false path). The lock flop's asynchronous clear comes from a flop in the fdiv domain, and its release is not timed against clk_ref. This is safe because the flop's input is held low during the release by the synchronised copy of the same flag, so the recovery and removal checks on that pin can be cut. The lock output is a gate of one flop from each domain. The modulator's path from its outputs to the counters is timed as a whole fdiv cycle in the analog divider, not in the logic.
 
 ## Verification
 
-All runs below are RTL simulations on this branch. Nothing here has been through the kit's OpenROAD flow, and the closed loop around the behavioural model is run by the logic bench, not here.
+All runs below are RTL simulations on this branch. Nothing here has been through the kit's OpenROAD flow. The testbench loop is a discrete model, not the behavioural ngspice loop, which is run by the logic bench.
+
+The sequencer testbench closes a type-II loop around the logic at 1 fs resolution. Its divider counts the moduli n and a that the modulator gives, so the loop follows the word that reaches the modulator, with its quantisation, rather than the register. At every fdiv edge the phase error against the matching reference edge (limited to one period) moves the voltage on the filter's large capacitor and adds a proportional term. The oscillator follows f = 3.0 GHz + 40 MHz x band + 150 MHz/V x (v - 0.35 V) within 0.30 to 0.90 V. The pump runs out of compliance 10 mV beyond the window, where the proportional term in that direction is lost, so an unreachable target drifts. The monitor outputs are driven from the capacitor voltage with 2 mV of alternating ripple, and lock is watched at every change.
 
 | Run | Checks | Result |
 |---|---|---|
-| tests/rtl/tb_regs.sv (tests/test_rtl.py) | reset values, accepted writes, restart strobe, word pulses, refused writes (nint 22, 31, 0, a high bit, a reserved ctrl bit, status, addresses 4 and 7), each leaving ctrl, nint and frac unchanged | pass |
-| tests/rtl/tb_lock_detect.sv | lock 512 to 514 cycles after release, edges at 0.3 and 2.2 ns kept in lock, one miss tolerated, repeated misses drop lock, difference -2 kept and -3 dropped, three lost edges read +3, stopped reference and stopped fdiv clear lock | pass |
-| tests/rtl/tb_sequencer.sv, 12 cases | reachable target, no gain measurement, above the top band, below band 0, override out of reach, loss of lock on an override band after a large word step, timeout with fdiv outside the window, band step after a slip and after a drift of 0.15 %, small word step without a search, nint and frac written back to back reaching the modulator as one word, large word step with a new search, restart and disable, stopped reference | pass |
+| tests/rtl/tb_regs.sv (tests/test_rtl.py) | reset values, accepted writes, restart strobe, a word sent on the write of frac and not of nint, refused writes (nint 22, 31, 0, a high bit, a reserved ctrl bit, status, addresses 4 and 7), each leaving ctrl, nint and frac unchanged | pass |
+| tests/rtl/tb_lock_detect.sv | lock 512 to 514 cycles after release, edges at 0.3 and 2.2 ns kept in lock, one miss tolerated, repeated misses drop lock, misses ignored once confirmed, the monitor drops lock and holds it low, difference -2 kept and -3 dropped, three lost edges read +3, a stopped reference clears the reference-side flop while the reference is away, a stopped fdiv clears lock | pass |
+| tests/rtl/tb_sequencer.sv, 28 runs | reachable target with and without the monitor, no gain measurement, above the top band, below band 0, 0.005 % above the top band's reach, override out of reach, loss on an override band after a large word, timeout with fdiv outside the window with and without the monitor, band step after a slip and after a 0.15 % drift with and without the monitor, word during the search, word 100 and 900 cycles after lock, 20 MHz step inside the band at 0.7 ns lag, late loss, small step without a search, nint and frac written apart, large step with a new search, restart and disable, stopped reference at four seeds | pass |
 | tb_sequencer against bendiv/calibration.py | band and icp_trim from the counts the RTL measured, counts within one of the testbench oscillator | pass |
-| tests/rtl/tb_calibration.sv (tests/test_calibration.py) | 53 trim cases and 25 searches against the mirror, segments included | pass |
+| tests/rtl/tb_calibration.sv (tests/test_calibration.py) | 78 trim cases with position and slope, and 25 searches against the mirror | pass |
+| python3 -m bendiv.calibration check | see the trim check above | 0.881 to 1.119 |
 | verilator --lint-only -Wall on bendiv_ctrl | no warning, no waiver | pass |
-| yosys, read_verilog -sv and synth -top bendiv_ctrl | no latch, 2627 generic cells | pass |
+| yosys, read_verilog -sv and synth -top bendiv_ctrl | no latch, 3312 generic cells (2632 in the first round by the same count) | pass |
 | python3 -m bendiv.reset_test | reset_unknown_outputs = 0 | pass |
 
-The reset test (`bendiv/reset_test.py`) builds bendiv_ctrl with Icarus, drives every input (both clocks, refwin 3 ns after the reference, the register address stepping through every register, write enable low), asserts reset for 16 cycles and runs 400 more. Each output bit is sampled every reference cycle from the first cycle of reset on and counted once if it ever reads X or Z. It stops with an error and no figure when Icarus is missing, the build fails or the run ends early. A copy of the RTL with the reset of the sequencer's icp_trim register removed reads reset_unknown_outputs = 8 (icp_trim and its status bits), and tests/test_rtl.py keeps that copy as a case.
+The reset test (`bendiv/reset_test.py`) builds bendiv_ctrl with Icarus, drives every input (both clocks, refwin 3 ns after the reference, vc_high toggling and vc_low low, the register address stepping through every register, write enable low), asserts reset for 16 cycles and runs 400 more. Each output bit is sampled every reference cycle from the first cycle of reset on and counted once if it ever reads X or Z. It stops with an error and no figure when Icarus is missing, the build fails or the run ends early. A copy of the RTL with the reset of the sequencer's icp_trim register removed reads reset_unknown_outputs = 8 (icp_trim and its status bits), and tests/test_rtl.py keeps that copy as a case.
 
-Three slips were each tried once on a copy of the RTL, outside the test suite. With the band step turned the wrong way, both band-step cases end in cal_fail at band 3 after three closes. With the search decision inverted (a trial kept when the count exceeds 256), the search ends on band 0 and the reachable case fails three attempts on its way up to band 2. With the word transfer started on every write, nint and frac written back to back reach the modulator as two words.
+Each fix below was reverted once on a copy of the RTL, outside the test suite, and the named case was run against the copy.
+
+| Copy | Case | Reads |
+|---|---|---|
+| monitor outputs tied to 0 (+monitor=0) | railed | lock asserted on band 15 after one close, no cal_fail |
+| a loss after confirmation reruns the search, as in the first round | late_loss | search run and no attempt counted |
+| a loss before confirmation counts as an attempt, after it reruns (first-round rule) | word_after_lock, 100 and 900 cycles | cal_fail on band 5 after two more closes |
+| no restart on a word during the search | word_in_search | locks on band 7 with vctrl near 0.88 V, where the fixed logic chooses band 8 |
+| window misses drop lock after confirmation | step_in_band | lock lost and a new search |
+| every write of nint sends a word | word_step | nint reaches the modulator alone, two words |
+| no asynchronous clear of the lock flop | tb_lock_detect | reference-side flag still 1 while the reference is away |
+| no asynchronous clear and the half-rate watchdog over 4 cycles | stopped_reference, seed 1 | lock pulses after the reference returns |
+| half-rate watchdog over 4 cycles | step_in_band | lock lost through a false stopped reference |
+
+The trim check reads out of +-15 % when the logic is given a flat table while the oscillator keeps the table's curve, and tests/test_calibration.py keeps that case.
 
 ## Design failures
 
@@ -181,11 +223,19 @@ Three slips were each tried once on a copy of the RTL, outside the test suite. W
 | A loop railed 0.15 % short of its target never stepped its band and ended in cal_fail (testbench oscillator, slip rule alone) | it drifts by less than three counts in the 1024-cycle wait, so the slip rule never fired | the drift over the second half of the wait steps the band at the timeout |
 | A constant count left over from the pull-in stepped the band at the timeout | the first version stepped on any non-zero difference at the timeout | the drift over the second half is used instead of the difference itself |
 | Widening the modulator's output vector made the modulator deck read M = 13 for 26 | d_cosim maps a shorter port list onto the first bits, so n3 in front shifted every bit | n3 is placed last in each wrapper's output vector |
-| nint and frac written back to back reached the modulator as two words, the new nint running with the old fraction for a few fdiv cycles | each accepted write started its own transfer at once | a transfer starts four reference cycles after the last write |
-| A loss of lock after confirmation on an override band ran a band search and left the override | the late-loss path went to the search whatever the override | the override band is loaded again and the attempts rerun on it |
+| nint and frac written back to back reached the modulator as two words, the new nint running with the old fraction for a few fdiv cycles | each accepted write started its own transfer at once | the word is sent on the write of frac (L6) |
+| nint and frac written more than four cycles apart still reached the modulator as two words (L6) | the transfer waited four cycles after the last write | as above |
+| A loss of lock after confirmation on an override band ran a band search and left the override | the late-loss path went to the search whatever the override | the override band is loaded again |
+| A request 0.005 % above band 15's reach locked seven times in 60000 cycles and never set cal_fail (L1) | a phase drifting that slowly stays in the window for thousands of cycles, and a late loss cleared the attempt count | the vctrl monitor, and a loss in LOCKED counts as an attempt unless a new word arrived |
+| A word written before lock was confirmed, or during the search, ended in cal_fail for a reachable rate (L2) | the loss counted as an attempt, and the search counted the old word | the arrival strobe restarts the search before lock and marks the next loss in LOCKED as a rerun |
+| icp_trim moved by up to 1.8 times with the count phase, and the span was resolved to +-20 % (L3, L4) | 512-cycle windows gave spans near 10 counts, and the slope was stepped by eighths of the span | 4096-cycle windows, lock point in 256ths, slope interpolated between segment centres |
+| A 20 MHz step inside the band lost lock through the window at 0.7 ns lag (L5) | the step moves fdiv up to 1.4 ns early for tens of cycles | the window only acquires lock |
+| lock pulsed after a stopped reference returned (L7) | the stopped-reference flag cleared before the reference-side flop did | the flag clears the flop asynchronously |
+| The stopped-reference watchdog fired in lock and in every search beat once fdiv carried the modulator's jitter | a half-rate toggle sampled at the same rate by edges that cross the reference edges reads one level for many cycles | quarter-rate toggle and eight quiet fdiv cycles |
+| The sequencer testbench passed with each of L1, L2, L5, L6 and L7 present (L9) | its loop followed the register, fdiv sat at a fixed 1 ns, its 1 ps step rounded small offsets away and lock was sampled twice | loop driven by the modulator's moduli, 1 fs, lock watched at every change, the cases above |
 | Every flop stayed X in the first Icarus runs | a reset held high by a variable initialiser makes no edge, so no asynchronous reset fires | the testbenches raise reset after 1 ns |
 | Verilator refused the lock detector | `inside` is an operator keyword | signal renamed in_window |
 
 ## Open
 
-The slope table is from the typ corner only, and the varactor's bias may still change. A loop that misses its target by less than about 0.1 % drifts by less than one count in the wait and is retried in the same band, so its third attempt ends in cal_fail. The lock time has not been measured around the behavioural loop here.
+The slope table is from the typ corner only, and the varactor's bias may still change. The trim check assumes every band and corner has the table's curve shape. The monitor's thresholds, delay and ripple are those of the testbench, not of the vctrl monitor block, and its 146-cycle reaction has not been checked against the real loop's pull-in at each corner. A stopped reference returns through a failed attempt, which steps the band when the edges counted while the reference was away read as a slip. The lock time has not been measured around the behavioural loop here.
