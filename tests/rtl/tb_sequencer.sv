@@ -236,7 +236,7 @@ module tb_sequencer;
   endtask
 
   initial begin
-    integer step_nint, step_frac, rises_before, falls_before, misses_before;
+    integer step_nint, step_frac, rises_before, falls_before, misses_before, band_before;
     if (!$value$plusargs("case=%s", name)) $fatal(1, "no +case");
     if (!$value$plusargs("nint=%d", nint_word)) nint_word = 26;
     if (!$value$plusargs("frac=%d", frac_word)) frac_word = 0;
@@ -438,6 +438,7 @@ module tb_sequencer;
       cycles(1500);
       check("locked", lock === 1'b1);
       rises_before = lock_rises;
+      band_before = band;
       ref_running = 1'b0;
       forced_low = 6.5e-9;
       forced_high = 7.0e-9;
@@ -453,7 +454,8 @@ module tb_sequencer;
             && lock_rises == rises_before);
       wait_lock(40000);
       report();
-      check("locked again", lock === 1'b1 && cal_fail === 1'b0);
+      check("locked again in the same band", lock === 1'b1 && cal_fail === 1'b0
+            && band == band_before && searches == 1);
 
     end else begin
       $fatal(1, "unknown case %s", name);

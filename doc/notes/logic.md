@@ -155,7 +155,7 @@ The stopped-reference flag clears the lock flop asynchronously and also gates th
 
 ## Attempts
 
-A closed attempt fails on a slip (difference beyond +-2 before lock), on 128 cycles with a monitor flag set, on the 1024-cycle timeout, or on a loss of lock in LOCKED when no new word has reached the modulator since lock. A loss in LOCKED counts as a failed attempt whether or not lock was confirmed. After a failed attempt hold is asserted again, and the band is stepped by one towards the target unless band_override_en is set. A monitor flag gives the direction first. Otherwise a slip steps the band by the sign of the difference (positive while fdiv lags, so the target lies higher). At the timeout the band is stepped by the sign of the drift over the second half of the wait, so that a loop railed just short of its target moves on, while a constant count left from the pull-in does not. The gain measurement (or the 256-cycle settling) then runs again before the next close. After the third failed attempt cal_fail is set, lock stays low and the sequencer waits for restart or for enable to be cleared.
+A closed attempt fails on a slip (difference beyond +-2 before lock), on 128 cycles with a monitor flag set, on the 1024-cycle timeout, or on a loss of lock in LOCKED when no new word has reached the modulator since lock. A loss in LOCKED counts as a failed attempt whether or not lock was confirmed. After a failed attempt hold is asserted again, and the band is stepped by one towards the target unless band_override_en is set. A monitor flag gives the direction first. Otherwise a slip steps the band by the sign of the difference (positive while fdiv lags, so the target lies higher). At the timeout the band is stepped by the sign of the drift over the second half of the wait, so that a loop railed just short of its target moves on, while a constant count left from the pull-in does not. The gain measurement (or the 256-cycle settling) then runs again before the next close. After the third failed attempt cal_fail is set, lock stays low and the sequencer waits for restart or for enable to be cleared. A stopped reference also ends in a failed attempt. Its loss is seen at the first reference edge after the return, before the fdiv edges counted while the reference was away reach the difference, so the band is kept and the loop closes again after the gain measurement.
 
 A new word that reaches the modulator during the band search, the gain measurement, the settling or the wait for lock restarts the band search with the attempt count cleared, so that no measurement mixes the old word and the new one. A new word in LOCKED is first followed by the closed loop in the present band, and a small step keeps lock. The next loss after it, confirmed or not, reruns the band search and the gain measurement with the attempt count cleared. With band_override_en set the override band is loaded again in place of the search. restart runs the whole sequence again from the bias step.
 
@@ -238,4 +238,4 @@ The trim check reads out of +-15 % when the logic is given a flat table while th
 
 ## Open
 
-The slope table is from the typ corner only, and the varactor's bias may still change. The trim check assumes every band and corner has the table's curve shape. The monitor's thresholds, delay and ripple are those of the testbench, not of the vctrl monitor block, and its 146-cycle reaction has not been checked against the real loop's pull-in at each corner. A stopped reference returns through a failed attempt, which steps the band when the edges counted while the reference was away read as a slip. The lock time has not been measured around the behavioural loop here.
+The slope table is from the typ corner only, and the varactor's bias may still change. The trim check assumes every band and corner has the table's curve shape. The monitor's thresholds, delay and ripple are those of the testbench, not of the vctrl monitor block, and its 146-cycle reaction has not been checked against the real loop's pull-in at each corner. The lock time has not been measured around the behavioural loop here.
