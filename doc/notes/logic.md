@@ -238,4 +238,4 @@ The trim check reads out of +-15 % when the logic is given a flat table while th
 
 ## Open
 
-The slope table is from the typ corner only, and the varactor's bias may still change. The trim check assumes every band and corner has the table's curve shape. The monitor's thresholds, delay and ripple are those of the testbench, not of the vctrl monitor block, and its 146-cycle reaction has not been checked against the real loop's pull-in at each corner. The lock time has not been measured around the behavioural loop here.
+The slope table is from the typ corner only, and the varactor's bias may still change. The trim check assumes every band and corner has the table's curve shape. The monitor's thresholds, delay and ripple are those of the testbench, not of the vctrl monitor block, and its 146-cycle reaction has not been checked against the real loop's pull-in at each corner. A held lock never clears the attempt count, so a loop that loses lock without a new word three times over its life (for example as the die's temperature moves vctrl out of the window) ends in cal_fail until restart. The lock time has not been measured around the behavioural loop here.
