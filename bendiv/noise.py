@@ -26,11 +26,11 @@ SOURCES = ("oscillator", "pump", "bias", "resistor", "modulator", "edges")
 KICKS = 24
 KICK_SPACING_CYCLES = 6                   # the tank's amplitude transient is gone after about 4
 KICK_READ_CYCLES = 2                      # crossings read just before the next kick
-KICK_CHARGE = 10e-15                      # about 0.5 % of the tank's peak charge
+KICK_CHARGE = 10e-15                      # under 1 % of the tank's peak charge
 KICK_RISE = 1e-12
 KICK_FLAT = 3e-12
 SETTLE_TIME = 30e-9                       # the varactor's gate bias settles in about 30 ns
-ISF_STEP = 3e-12
+ISF_STEP = 3e-12                          # 2 ps moved the oscillator share by 5 % at typ
 ISF_HARMONICS = 4
 HOLD_INSTANTS = 16
 
@@ -226,11 +226,10 @@ def impulse_sensitivity(reference_edges, kicked_edges, centres, charge,
     if np.max(np.abs(offset)) > 0.25 * period:
         raise MeasurementError("the kicked run drifted by more than a quarter period")
 
-    spacing = np.diff(centres)
-    ends = np.append(centres[1:], centres[-1] + np.median(spacing))
-    starts = np.concatenate([[centres[0] - np.median(spacing)], centres])
+    spacing = float(np.median(np.diff(centres)))
+    bounds = np.concatenate([[centres[0] - spacing], centres, [centres[-1] + spacing]])
     readings = []
-    for start, end in zip(starts, np.append(centres, ends[-1])):
+    for start, end in zip(bounds[:-1], bounds[1:]):
         window = np.flatnonzero((reference > start) & (reference < end))[-read_cycles:]
         if window.size < read_cycles or reference[window[0]] < start + 2 * period:
             raise MeasurementError(f"no settled edges between {start:.4e} and {end:.4e} s")
@@ -382,7 +381,7 @@ def grouped_psd(columns, prefixes):
 
 # decks
 
-def run_deck(corner, name, body, control):
+def run_deck(corner, name, body, control, expect=()):
     lines = [f"bendiv noise budget, {name}",
              f".include {corner.header}",
              f".include {corner.netlist}",
@@ -398,7 +397,7 @@ def run_deck(corner, name, body, control):
              ".end"]
     deck = corner.folder / f"{name}.sp"
     deck.write_text("\n".join(lines) + "\n")
-    spice.run(deck.name, corner.folder, log_name=f"{name}.log")
+    return spice.run(deck.name, corner.folder, log_name=f"{name}.log", expect=expect)
 
 
 def noise_control(output, source, file_name, sweep="dec 10 1e3 1e10", summary=False):
@@ -463,9 +462,9 @@ def tank_voltages(reference, first_kick, instants=HOLD_INSTANTS, cycles=4):
     phase = 2 * np.pi * np.arange(instants) / instants
     samples = {"v(tp)": [], "v(tn)": []}
     for start, end in zip(edges[:-1], edges[1:]):
-        instants_s = start + phase / (2 * np.pi) * (end - start)
+        moments = start + phase / (2 * np.pi) * (end - start)
         for node in samples:
-            samples[node].append(np.interp(instants_s, reference["time"], reference[node]))
+            samples[node].append(np.interp(moments, reference["time"], reference[node]))
     return phase, np.mean(samples["v(tp)"], axis=0), np.mean(samples["v(tn)"], axis=0)
 
 
@@ -598,11 +597,20 @@ def edges_noise(corner, point, common_mode):
         f"tran 0.5p {EDGE_RUN:.3e} 0 2p",
         "wrdata edges_tran.txt v(ref_b) v(xcpt.gate)",
         "destroy all",
+        "op",
+        "let reference_output = v(ref_bh)",
+        "let converter_output = v(pclkh)",
+        "print reference_output converter_output",
+        "destroy all",
         *noise_control("v(ref_bh)", "vhalf", "edges_reference.txt", "dec 10 1e6 1e11"),
         *noise_control("v(pclkh)", "vhalf", "edges_converter.txt", "dec 10 1e6 1e11"),
     ]
-    run_deck(corner, "edges", body, control)
+    log = run_deck(corner, "edges", body, control,
+                   expect=("reference_output", "converter_output"))
     half = corner.vdd / 2
+    for name, value in spice.meas_values(log).items():
+        if name.endswith("_output") and abs(value - half) > 0.02:
+            raise MeasurementError(f"{name} sits at {value:.3f} V, not at its switching point")
     transient = measure.read_wrdata(corner.folder / "edges_tran.txt",
                                     ["v(ref_b)", "v(xcpt.gate)"], t_stop=EDGE_RUN * (1 - 1e-6))
     t = transient["time"]
@@ -621,9 +629,10 @@ def edges_noise(corner, point, common_mode):
 def switching_loop(stage_input, stage_output, origin, half, sign):
     """A feedback loop closed below 1 Hz that holds the stage's output at half supply in the
     operating point and leaves the stage open at every frequency of the noise sweep. The input
-    then sits at origin plus sign times the output's distance from half supply."""
+    moves from origin by 100 times the output's distance from half supply, so the output ends
+    within a few millivolts of it."""
     name = stage_input
-    return [f"e{name} {name}fb {origin} {stage_output} {half} {sign}",
+    return [f"e{name} {name}fb {origin} {stage_output} {half} {100 * sign}",
             f"r{name} {name}fb {stage_input} 1meg",
             f"c{name} {stage_input} 0 1u"]
 

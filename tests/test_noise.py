@@ -227,3 +227,26 @@ def test_figures_are_printed_once_each(capsys):
     assert lines[0].startswith("jitter_ps = ")
     assert [line.split(" = ")[0] for line in lines[1:]] == [
         f"jitter_{name}_ps" for name in noise.SOURCES]
+
+
+def test_symmetric_sensitivity_does_not_raise_slow_noise():
+    # h = cos has no mean, so slow noise of the same size at every instant stays out
+    phase = 2 * np.pi * np.arange(16) / 16
+    frequency = np.array([1e4, 1e6])
+    white = np.full(16, 1e-22)
+    tank = np.column_stack([np.full(16, 1e-18), np.full(16, 1e-22)])
+    psd = noise.oscillator_open_psd(frequency, 3e11 * np.cos(phase), tank, white)
+    expected = 0.5 * 9e22 * 1e-22 / (2 * np.pi * frequency) ** 2
+    assert np.allclose(psd, expected, rtol=1e-9)
+
+
+def test_sensitivity_with_a_mean_raises_slow_noise():
+    phase = 2 * np.pi * np.arange(16) / 16
+    frequency = np.array([1e4])
+    white = np.full(16, 1e-22)
+    tank = np.full((16, 1), 1e-18)
+    sensitivity = 3e11 * (np.cos(phase) + 0.1)
+    psd = noise.oscillator_open_psd(frequency, sensitivity, tank, white)
+    slow = (0.1 * 3e11) ** 2 * (1e-18 - 1e-22)
+    fast = np.mean(sensitivity ** 2) * 1e-22
+    assert psd[0] == pytest.approx((fast + slow) / (2 * np.pi * 1e4) ** 2, rel=1e-9)
