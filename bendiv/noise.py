@@ -561,19 +561,18 @@ REFERENCE_EDGE_AT = 1.0e-9
 EDGE_RUN = 4.0e-9
 
 
-def edges_noise(corner, point, common_mode):
-    """Noise at the switching point of the reference buffer and of cml2cmos, and the reference
-    buffer's edge in a short transient from the bench's driver."""
-    loads = []
-    for suffix, reference_node in (("t", "ref_b"), ("h", "ref_bh")):
-        loads += [
-            f"vfdiv{suffix} fdiv{suffix} 0 0",
+def detector_load(suffix, reference_node, v_lock):
+    return [f"vfdiv{suffix} fdiv{suffix} 0 0",
             f"xpfd{suffix} vdd 0 {reference_node} fdiv{suffix} up{suffix} upb{suffix} "
             f"dn{suffix} dnb{suffix} pfd",
             f"xcp{suffix} vdd 0 up{suffix} upb{suffix} dn{suffix} dnb{suffix} {reference_node} "
             f"vctrl{suffix} hold hold_hi icp3 icp2 icp1 icp0 pb_cp nb_cp chargepump",
-            f"vlock{suffix} vctrl{suffix} 0 {point.v_lock:.5f}",
-        ]
+            f"vlock{suffix} vctrl{suffix} 0 {v_lock:.5f}"]
+
+
+def reference_edge(corner, point):
+    """Slope of the reference buffer's rising edge from the bench's driver, and the width of the
+    pump's offset gate that it starts."""
     edge = REFERENCE_EDGE_AT
     body = "\n".join([
         control_sources(corner.vdd, point.band, point.icp_code),
@@ -583,34 +582,13 @@ def edges_noise(corner, point, common_mode):
         "xrefdrv1 refmid refin vbench 0 sg13g2_inv_2",
         "xrefdrv2 ref refmid vbench 0 sg13g2_inv_4",
         "xbref ref_b ref vdd 0 sg13g2_buf_4",
-        *loads,
-        "vhalf half 0 dc {vdd/2} ac 1",
-        "xbrefh ref_bh refh vdd 0 sg13g2_buf_4",
-        *switching_loop("refh", "ref_bh", "half", "half", -1),
-        f"vcm cm 0 {common_mode:.4f}",
-        "xc2ch vdd 0 cm innh pclkh nb_cml cml2cmos",
-        *switching_loop("innh", "pclkh", "cm", "half", 1),
-        "cclkh pclkh 0 10f                              ; counters' clock input, estimate",
+        *detector_load("t", "ref_b", point.v_lock),
     ])
-    control = [
-        "option method=trap",
-        f"tran 0.5p {EDGE_RUN:.3e} 0 2p",
-        "wrdata edges_tran.txt v(ref_b) v(xcpt.gate)",
-        "destroy all",
-        "op",
-        "let reference_output = v(ref_bh)",
-        "let converter_output = v(pclkh)",
-        "print reference_output converter_output",
-        "destroy all",
-        *noise_control("v(ref_bh)", "vhalf", "edges_reference.txt", "dec 10 1e6 1e11"),
-        *noise_control("v(pclkh)", "vhalf", "edges_converter.txt", "dec 10 1e6 1e11"),
-    ]
-    log = run_deck(corner, "edges", body, control,
-                   expect=("reference_output", "converter_output"))
+    control = ["option method=trap",
+               f"tran 0.5p {EDGE_RUN:.3e} 0 2p",
+               "wrdata edges_tran.txt v(ref_b) v(xcpt.gate)"]
+    run_deck(corner, "edges_tran", body, control)
     half = corner.vdd / 2
-    for name, value in spice.meas_values(log).items():
-        if name.endswith("_output") and abs(value - half) > 0.02:
-            raise MeasurementError(f"{name} sits at {value:.3f} V, not at its switching point")
     transient = measure.read_wrdata(corner.folder / "edges_tran.txt",
                                     ["v(ref_b)", "v(xcpt.gate)"], t_stop=EDGE_RUN * (1 - 1e-6))
     t = transient["time"]
@@ -621,18 +599,51 @@ def edges_noise(corner, point, common_mode):
     gate_fall = measure.crossings(t, transient["v(xcpt.gate)"], half, "fall", required=1)
     if gate_rise.size != 1 or gate_fall.size != 1 or gate_fall[0] < gate_rise[0]:
         raise MeasurementError("the pump's offset gate did not make one pulse")
-    return (read_spectrum(corner.folder / "edges_reference.txt"), float(slope[0]),
-            read_spectrum(corner.folder / "edges_converter.txt"),
-            float(gate_fall[0] - gate_rise[0]))
+    return float(slope[0]), float(gate_fall[0] - gate_rise[0])
 
 
-def switching_loop(stage_input, stage_output, origin, half, sign):
+def switching_noise(corner, point, common_mode):
+    """Output noise of the reference buffer and of cml2cmos, each held at its switching point."""
+    body = "\n".join([
+        control_sources(corner.vdd, point.band, point.icp_code),
+        "xbias vdd 0 en nb_cml pb_cp nb_cp nb_vco bias",
+        "vhalf half 0 dc {vdd/2} ac 1",
+        "xbrefh ref_bh refh vdd 0 sg13g2_buf_4",
+        *detector_load("h", "ref_bh", point.v_lock),
+        *switching_loop("refh", "ref_bh", "half", "half", -1, corner.vdd),
+        f"vcm cm 0 {common_mode:.4f}",
+        "xc2ch vdd 0 cm innh pclkh nb_cml cml2cmos",
+        *switching_loop("innh", "pclkh", "cm", "half", 1, corner.vdd),
+        "cclkh pclkh 0 10f                              ; counters' clock input, estimate",
+    ])
+    control = [
+        "op",
+        "let reference_output = v(ref_bh)",
+        "let converter_output = v(pclkh)",
+        "print reference_output converter_output",
+        "destroy all",
+        *noise_control("v(ref_bh)", "vhalf", "edges_reference.txt", "dec 10 1e6 1e11"),
+        *noise_control("v(pclkh)", "vhalf", "edges_converter.txt", "dec 10 1e6 1e11"),
+    ]
+    log = run_deck(corner, "edges_noise", body, control,
+                   expect=("reference_output", "converter_output"))
+    for name, value in spice.meas_values(log).items():
+        if name.endswith("_output") and abs(value - corner.vdd / 2) > 0.02:
+            raise MeasurementError(f"{name} sits at {value:.3f} V, not at its switching point")
+    return (read_spectrum(corner.folder / "edges_reference.txt"),
+            read_spectrum(corner.folder / "edges_converter.txt"))
+
+
+def switching_loop(stage_input, stage_output, origin, half, sign, vdd):
     """A feedback loop closed below 1 Hz that holds the stage's output at half supply in the
     operating point and leaves the stage open at every frequency of the noise sweep. The input
     moves from origin by 100 times the output's distance from half supply, so the output ends
     within a few millivolts of it."""
+    # the input is clamped to the rails, or the operating point can settle with the output at a
+    # rail and the input tens of volts outside them (seen at fast)
     name = stage_input
-    return [f"e{name} {name}fb {origin} {stage_output} {half} {100 * sign}",
+    drive = f"v({origin}) + {100 * sign} * (v({stage_output}) - v({half}))"
+    return [f"b{name} {name}fb 0 v = min(max({drive}, 0), {vdd:.4f})",
             f"r{name} {name}fb {stage_input} 1meg",
             f"c{name} {stage_input} 0 1u"]
 
@@ -663,8 +674,10 @@ def measure_sources(corner, point):
     (oscillator_open, details), (pump_frequency, groups) = in_parallel([
         lambda: oscillator_source(corner, point, reference, kicked, times),
         lambda: pump_noise(corner, point)])
-    (reference_frequency, reference_psd), reference_slope, (converter_frequency, converter_psd), \
-        offset_gate = edges_noise(corner, point, common_mode)
+    (reference_slope, offset_gate), ((reference_frequency, reference_psd),
+                                     (converter_frequency, converter_psd)) = in_parallel([
+        lambda: reference_edge(corner, point),
+        lambda: switching_noise(corner, point, common_mode)])
 
     duty = point.offset_gate / T_REF
     pump, bias = (interpolate_psd(pump_frequency, gated_psd(pump_frequency, groups[name], duty),

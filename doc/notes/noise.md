@@ -1,0 +1,213 @@
+# Noise budget
+
+The noise budget (`bendiv/noise.py`) estimates the oscillator's output phase noise and its rms
+jitter from 10 kHz to 62.5 MHz at fraction 0.6, source by source, at one corner. Each source is
+simulated on the corner's schematic netlist and passed through the fitted closed loop. Every
+figure is an estimate from simulated sensitivities and device noise: ngspice has no periodic
+noise analysis and its devices are silent in transient, so the cyclostationary parts are
+assembled from .noise runs at fixed bias points and from transient sensitivities. The reference
+source itself is taken as noiseless.
+
+The specification's limit is 2.0 ps rms, held by the worst corner.
+
+## Loop
+
+The open loop is G = Icp Kvco Z(s) / (N s), with Icp the fitted pump current, Kvco the slope at
+the lock voltage, N = 26.6 and Z the second-order filter (R in series with C1, shunted by C2).
+C2 must include the varactor's load on vctrl. Each source reaches the output through its own
+transfer function.
+
+| Source | Enters as | Transfer to the output phase |
+|---|---|---|
+| oscillator | open-loop phase noise | 1 / (1 + G) |
+| pump, bias | current noise into vctrl | Z 2 pi Kvco / (s (1 + G)) |
+| resistor | 4kTR in series with R | (1 / s C2) / (R + 1 / s C1 + 1 / s C2) x 2 pi Kvco / (s (1 + G)) |
+| modulator | divider phase in oscillator radians | G / (1 + G) |
+| edges | time jitter at the detector, once a reference cycle | 2 pi f_ref N G / (1 + G) |
+
+Densities are one-sided, S_phi(f) in rad^2/Hz, and the plots show L(f) = S_phi / 2. The jitter of
+a source is the square root of its S_phi integrated from 10 kHz to 62.5 MHz, divided by
+2 pi f_out. The sources are uncorrelated, so the total is their sum.
+
+## Oscillator
+
+The impulse sensitivity comes from two transients of the oscillator as the loop bench builds it
+(bias, vco, coil, both vcobuf, the prescaler held in divide-by-4, cml2cmos and quadgen into
+250 fF spines) at the lock band and voltage, with trap and a 3 ps maximum step. The second run
+carries 24 charge kicks of 10 fC each, a current into tp and out of tn lasting 5 ps. The first
+kick comes at 30 ns, after the varactor's gate bias has settled, and the kicks are spaced six
+cycles and 1/24 of a cycle apart, so their phases step through one cycle. Phase 0 is the rising
+zero crossing of v(tp) - v(tn). A kick's phase shift is the change in the kicked run's crossing
+times against the run without kicks, read over the last two crossings before the next kick. By
+then the tank's amplitude transient (about two cycles) has died and its conversion to phase is
+included. The shifts per coulomb, h = Gamma / q_max, are fitted by a Fourier series up to the
+fourth harmonic.
+
+The device noise is taken at 16 instants of one cycle. The tank nodes are held by sources at the
+voltages of the run without kicks, averaged over the four cycles before the first kick, and a
+.noise run gives the differential current (i_p - i_n) / 2 into the holding sources, with the
+bias block, the vco and both vcobuf in place. The coil is held in its own pair of sources,
+because its series resistor, shorted at low frequency, would read as a large low-frequency
+current. Its density is taken at the carrier.
+
+With S_j(f) the density at instant j (coil included) and S_j(f0) the same near the carrier, the
+open-loop phase noise is
+
+S_phi(f) = [ mean(h_j^2 S_j(f0)) - mean(h_j sqrt(S_j(f0)))^2 + mean(h_j sqrt(S_j(f)))^2 ] / (2 pi f)^2
+
+This is Hajimiri's cyclostationary form. Noise near the carrier and its harmonics adds instant
+by instant. Slow noise is treated as one source whose size follows the cycle, so it enters through
+the mean of h sqrt(S), in place of the same term of the white part. Common-mode kicks and noise
+are left out, and the held operating point is quasi-static. The bias block's noise on the
+oscillator's tail line is part of this share.
+
+## Pump and bias
+
+The pump's noise is taken with the up switch and the down switch both on and vctrl held at the
+lock voltage. The down sinks are copies of the offset sinks on the same reference, so this is the
+state of the offset gate's time in lock, in which the offset current cancels the up pulse's charge
+and the bias noise common to both partly cancels. ngspice's noise contributions of each device
+are summed into the bias block (xbias) and the pump (xcp), and the sum must match ngspice's total.
+
+In lock the sources conduct for about the offset gate's time t_on in each reference period, so
+a duty d = t_on / T_ref is applied to each density:
+
+S_mean(f) = d^2 S(f) + (d - d^2) S_fold
+
+Slow noise passes with the gate's mean squared, and the rest of the white level d S is folded
+down from the harmonics of f_ref. S_fold is the mean density from f_ref to f_ref / d. A white
+source then gives d S exactly.
+
+## Filter resistor
+
+The resistor's noise is 4kTR at the corner's temperature with the fitted R, passed through the
+filter's own divider with the pump as an open circuit.
+
+## Modulator
+
+The MASH 1-1-1 quantisation error is white with variance 1/12 of an oscillator cycle and is
+shaped by (1 - z^-1)^3, so the divider's phase, counted in oscillator radians, has the two-sided
+density
+
+S_phi(f) = (2 pi)^2 / (12 f_ref) x (2 sin(pi f / f_ref))^4
+
+and the one-sided density is twice that. Counted in oscillator radians this already carries the
+loop's factor N (in reference radians at the detector it is N^2 smaller), so only the closed
+loop's low-pass G / (1 + G) is applied.
+
+## Edges
+
+The reference buffer (sg13g2_buf_4, loaded by the detector and the pump as in the top level) and
+cml2cmos (with 10 fF for the counters' clock input, the same estimate as the loop bench) are each
+held at their switching point, and a .noise run gives their output noise. A feedback loop closed
+below 1 Hz holds the output within 20 mV of half supply in the operating point (the run checks
+this) and leaves the stage open at every frequency of the sweep. The output spends about
+t = vdd / slope in its transition, so its noise is read at 1 / (2 pi t) and integrated over a
+bandwidth of 1 / (2 t):
+
+sigma_t = sqrt(S_v(1 / (2 pi t)) / (2 t)) / slope
+
+The reference buffer's slope comes from a short transient driven by the bench's reference driver
+and the converter's from the oscillator run without kicks. The two edges add as uncorrelated
+jitter at the detector, once a reference cycle.
+
+The detector's flops, the counters' TSPC output and the prescaler have no DC switching point, so
+they are not in the budget, and neither are the offset gate's delay chain and the quadrature
+divider's additive jitter.
+
+## Running it
+
+The model bench is meant to call `budget(corner, point)` with its fitted LoopPoint and print the
+figures with `print_figures`. The command line runs the same budget alone:
+
+```
+SIGNOFF_CORNER=typ_1p20V_25C SIGNOFF_VDD=1.2 SIGNOFF_HEADER=.../header.spice \
+SIGNOFF_NETLIST=.../cells.spice SIGNOFF_DIR=run_folder \
+python3 -m bendiv.noise --band 10 --v-lock 0.4424 --kvco 198.3e6 --icp 39.04e-6 --icp-code 3 \
+    --ioff 40.5e-6 --offset-gate 1.13e-9 --resistance 21.85e3 --c1 28.29e-12 --c2 3.184e-12
+```
+
+It prints `jitter_ps` and one `jitter_<source>_ps` line for each of oscillator, pump, bias,
+resistor, modulator and edges, then diagnostic lines that start with `#`, and exits 1 when a
+simulation fails, a .noise output is missing or a line cannot be read. It writes
+`phase_noise.csv` into the run folder, and `python3 -m bendiv.plot_noise RUN_FOLDER...` turns
+that into `doc/plots/phase_noise_<corner>.png`, titled with the run.
+
+A corner takes two transients in parallel, then the tank and pump .noise runs in parallel, then
+the edge runs, with at most two ngspice processes at a time and about 3.5 CPU minutes in all.
+
+## Results
+
+From this branch at commit fcc6433: `python3 -m bendiv.noise` on the schematic netlists that
+`signoff sim signoff/bendiv.toml model` wrote at each corner, with the loop values that the model
+bench printed there. C2 is the fitted filter's C2 plus 0.65 pF for the varactor's load (the middle
+of the 0.48 to 0.82 pF seen on vtune while oscillating). The offset gate is the pump bench's
+1.13 ns at typ and 1.62 ns at slow, and at fast the 0.826 ns that the budget's own edge run
+measured (it reads 1.124 ns at typ and 1.618 ns at slow).
+
+| Loop value | typ_1p20V_25C | slow_1p14V_125C | fast_1p26V_m40C |
+|---|---|---|---|
+| band | 10 | 12 | 7 |
+| lock voltage (V) | 0.4424 | 0.5369 | 0.4906 |
+| Kvco (MHz/V) | 198.3 | 204.3 | 203.9 |
+| icp_trim code, fitted Icp (uA) | 3, 39.04 | 2, 28.39 | 2, 42.42 |
+| R (kOhm), C1 (pF), C2 with the varactor (pF) | 21.85, 28.29, 3.184 | 24.52, 31.12, 3.437 | 19.49, 25.46, 2.931 |
+| offset gate (ns) | 1.13 | 1.62 | 0.826 |
+
+| Jitter, 10 kHz to 62.5 MHz (ps rms) | typ_1p20V_25C | slow_1p14V_125C | fast_1p26V_m40C |
+|---|---|---|---|
+| oscillator | 0.118 | 0.137 | 0.111 |
+| pump | 0.629 | 0.899 | 0.462 |
+| bias | 0.073 | 0.117 | 0.049 |
+| resistor | 0.224 | 0.309 | 0.193 |
+| modulator | 0.392 | 0.274 | 0.471 |
+| edges | 0.050 | 0.079 | 0.036 |
+| total (jitter_ps) | 0.788 | 1.009 | 0.699 |
+
+| Diagnostic | typ_1p20V_25C | slow_1p14V_125C | fast_1p26V_m40C |
+|---|---|---|---|
+| open-loop L(1 MHz) of the oscillator (dBc/Hz) | -119.3 | -118.8 | -119.7 |
+| rms of h (rad/fC) | 5.42e-4 | 5.19e-4 | 5.51e-4 |
+| mean of h (rad/fC) | -3.6e-6 | -2.4e-6 | -4.7e-6 |
+| coil's share of the tank's white noise (%) | 25.4 | 26.6 | 22.9 |
+| pump duty (%) | 14.1 | 20.3 | 10.3 |
+| pump and bias output noise with both switches on, 10 MHz (pA/sqrt(Hz)) | 7.66 | 6.03 | 7.44 |
+| reference buffer edge (fs rms) | 54 | 90 | 37 |
+| cml2cmos edge (fs rms) | 272 | 472 | 193 |
+| CPU time of the budget (s) | 200 | 208 | 218 |
+
+Plots of each source and the total are in `doc/plots/phase_noise_<corner>.png`.
+
+The slow corner is the worst at 1.01 ps against the specification's 2.0 ps. The pump is the
+largest share at every corner, which puts pump, bias and resistor together at 0.67 ps at typ,
+above the 0.35 ps that the plan gave them. The gated offset current doubles the pump's noise in
+lock, since the up source and the offset sink both conduct for the gate's time, and the slow
+corner's longer gate and lower Icp make it 0.90 ps there. The modulator's share moves the other
+way, because the loop is narrowest at slow. The edge runs read each stage at its switching point,
+and the cml2cmos figure (a pair with a mirror load and two inverters, all three held in their
+high-gain region) is probably pessimistic, but its share at the output is below 0.1 ps.
+
+## Broken loops
+
+These were run once at typ, outside CI, with the same simulated sources and a changed loop point.
+
+| Change | jitter_ps | Shares that moved (ps) |
+|---|---|---|
+| none | 0.788 | |
+| Icp at half | 1.094 | modulator 0.392 to 0.194, oscillator 0.118 to 0.157, pump 0.629 to 1.012 |
+| R at a tenth | 1.065 | oscillator 0.118 to 0.324, pump 0.629 to 0.949 |
+
+Neither reaches the limit, so the jitter row alone does not catch a filter resistor at a tenth.
+The phase margin row does.
+
+A 2 ps step in the two oscillator transients at typ (one run, outside CI) read an rms of h of
+5.423e-4 rad/fC against 5.420e-4, L(1 MHz) of -119.0 dBc/Hz against -119.3, and an oscillator
+share of 0.124 ps against 0.118 ps, for about twice the time.
+
+## Failures met
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The kicked transients on the loop bench's oscillator deck took 90 s each for 42 ns at a 2 ps step | the prescaler and quadgen take three quarters of the time, and every kick needs six cycles | 3 ps step, 24 kicks six cycles apart, 74 ns in all |
+| Finding the switching point by a DC sweep took five minutes and stopped at cml2cmos's trip point ("Timestep too small", trouble with node xbias.vfrac) | the chain's gain of several hundred against a 0.1 mV sweep step | a feedback loop closed below 1 Hz holds the stage at its switching point |
+| With a loop factor of 1 the held outputs sat 25 mV and 13 mV below half supply | the loop carried the stage's trip offset to its output | a loop factor of 100, and the run fails when an output lies more than 20 mV from half supply |
