@@ -727,12 +727,16 @@ def print_figures(budget):
 
 
 def run_label(corner_name):
+    """The corner and the commit of the code and netlists that made the figures."""
     try:
-        commit = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT,
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
                                 capture_output=True, text=True, check=True).stdout.strip()
+        changed = subprocess.run(["git", "status", "--porcelain", "--", "bendiv", "blocks", "top",
+                                  "model"], cwd=ROOT, capture_output=True, text=True,
+                                 check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError):
-        commit = "unknown commit"
-    return f"noise budget at {corner_name}, schematic, {commit}"
+        return f"noise budget at {corner_name}, schematic, outside a git checkout"
+    return f"noise budget at {corner_name}, schematic, {commit}{' with changes' if changed else ''}"
 
 
 def write_csv(budget, path, label):

@@ -1,8 +1,9 @@
 # Noise budget
 
 The noise budget (`bendiv/noise.py`) estimates the oscillator's output phase noise and its rms
-jitter from 10 kHz to 62.5 MHz at fraction 0.6, source by source, at one corner. Each source is
-simulated on the corner's schematic netlist and passed through the fitted closed loop. Every
+jitter from 10 kHz to 62.5 MHz at fraction 0.6, source by source, at one corner. The oscillator,
+pump, bias and edge sources are simulated on the corner's schematic netlist, the resistor and the
+modulator follow from the loop values, and each passes through the fitted closed loop. Every
 figure is an estimate from simulated sensitivities and device noise: ngspice has no periodic
 noise analysis and its devices are silent in transient, so the cyclostationary parts are
 assembled from .noise runs at fixed bias points and from transient sensitivities. The reference
@@ -55,8 +56,9 @@ open-loop phase noise is
 
 S_phi(f) = [ mean(h_j^2 S_j(f0)) - mean(h_j sqrt(S_j(f0)))^2 + mean(h_j sqrt(S_j(f)))^2 ] / (2 pi f)^2
 
-This is Hajimiri's cyclostationary form. Noise near the carrier and its harmonics adds instant
-by instant. Slow noise is treated as one source whose size follows the cycle, so it enters through
+This is the cyclostationary form of A. Hajimiri and T. H. Lee, "A General Theory of Phase Noise
+in Electrical Oscillators", IEEE Journal of Solid-State Circuits, vol. 33, no. 2, 1998. Noise
+near the carrier and its harmonics adds instant by instant. Slow noise is treated as one source whose size follows the cycle, so it enters through
 the mean of h sqrt(S), in place of the same term of the white part. Common-mode kicks and noise
 are left out, and the held operating point is quasi-static. The bias block's noise on the
 oscillator's tail line is part of this share.
@@ -76,7 +78,8 @@ S_mean(f) = d^2 S(f) + (d - d^2) S_fold
 
 Slow noise passes with the gate's mean squared, and the rest of the white level d S is folded
 down from the harmonics of f_ref. S_fold is the mean density from f_ref to f_ref / d. A white
-source then gives d S exactly.
+source then gives d S exactly. The up pulse lasts a little longer than the gate (by the
+detector's reset delay), and the short down pulse in the reset is left out.
 
 ## Filter resistor
 
@@ -117,8 +120,8 @@ divider's additive jitter.
 
 ## Running it
 
-The model bench is meant to call `budget(corner, point)` with its fitted LoopPoint and print the
-figures with `print_figures`. The command line runs the same budget alone:
+`budget(corner, point)` takes the model bench's fitted LoopPoint, and `print_figures` prints the
+figures. The command line runs the same budget alone:
 
 ```
 SIGNOFF_CORNER=typ_1p20V_25C SIGNOFF_VDD=1.2 SIGNOFF_HEADER=.../header.spice \
@@ -211,3 +214,5 @@ share of 0.124 ps against 0.118 ps, for about twice the time.
 | The kicked transients on the loop bench's oscillator deck took 90 s each for 42 ns at a 2 ps step | the prescaler and quadgen take three quarters of the time, and every kick needs six cycles | 3 ps step, 24 kicks six cycles apart, 74 ns in all |
 | Finding the switching point by a DC sweep took five minutes and stopped at cml2cmos's trip point ("Timestep too small", trouble with node xbias.vfrac) | the chain's gain of several hundred against a 0.1 mV sweep step | a feedback loop closed below 1 Hz holds the stage at its switching point |
 | With a loop factor of 1 the held outputs sat 25 mV and 13 mV below half supply | the loop carried the stage's trip offset to its output | a loop factor of 100, and the run fails when an output lies more than 20 mV from half supply |
+| At fast the held cml2cmos settled with its output at 0 V, and the run stopped on the 20 mV check | the unclamped loop found an operating point with the stage's input far outside the rails | the loop's drive is clamped to the rails |
+| The edge run took 50 to 76 CPU seconds | its transient also carried the held copies of the detector and pump | the transient and the held stages are separate decks |
