@@ -186,6 +186,17 @@ def test_truncated_raw_noise_fails():
         noise.read_noise_raw(CASES / "noise_devices_truncated_raw.txt")
 
 
+def test_garbled_raw_noise_fails():
+    with pytest.raises(MeasurementError):
+        noise.read_noise_raw(CASES / "noise_devices_garbled_raw.txt")
+
+
+def test_groups_that_miss_a_device_fail():
+    _, columns = noise.read_noise_raw(CASES / "noise_devices_raw.txt")
+    with pytest.raises(MeasurementError):
+        noise.grouped_psd(columns, {"pump": "xcp."})
+
+
 def test_corner_temperature():
     assert noise.corner_temperature_k("fast_1p26V_m40C") == pytest.approx(233.15)
     assert noise.corner_temperature_k("slow_1p14V_125C") == pytest.approx(398.15)

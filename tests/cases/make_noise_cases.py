@@ -57,6 +57,8 @@ def main(folder):
     whole = raw_text(3)
     (folder / "noise_devices_raw.txt").write_text(whole)
     (folder / "noise_devices_truncated_raw.txt").write_text(whole[:int(len(whole) * 0.8)])
+    (folder / "noise_devices_garbled_raw.txt").write_text(
+        whole.replace(f"\t{3.2e-12:.15e}", "\t3.2e-12x", 1))
 
 
 if __name__ == "__main__":
