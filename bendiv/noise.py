@@ -23,7 +23,7 @@ PARALLEL_RUNS = 2
 
 SOURCES = ("oscillator", "pump", "bias", "resistor", "modulator", "edges")
 
-KICKS = 24
+KICKS = 20
 KICK_SPACING_CYCLES = 6                   # the tank's amplitude transient is gone after about 4
 KICK_READ_CYCLES = 2                      # crossings read just before the next kick
 KICK_CHARGE = 10e-15                      # under 1 % of the tank's peak charge
