@@ -35,9 +35,9 @@ a source is the square root of its S_phi integrated from 10 kHz to 62.5 MHz, div
 The impulse sensitivity comes from two transients of the oscillator as the loop bench builds it
 (bias, vco, coil, both vcobuf, the prescaler held in divide-by-4, cml2cmos and quadgen into
 250 fF spines) at the lock band and voltage, with trap and a 3 ps maximum step. The second run
-carries 24 charge kicks of 10 fC each, a current into tp and out of tn lasting 5 ps. The first
+carries 20 charge kicks of 10 fC each, a current into tp and out of tn lasting 5 ps. The first
 kick comes at 30 ns, after the varactor's gate bias has settled, and the kicks are spaced six
-cycles and 1/24 of a cycle apart, so their phases step through one cycle. Phase 0 is the rising
+cycles and 1/20 of a cycle apart, so their phases step through one cycle. Phase 0 is the rising
 zero crossing of v(tp) - v(tn). A kick's phase shift is the change in the kicked run's crossing
 times against the run without kicks, read over the last two crossings before the next kick. By
 then the tank's amplitude transient (about two cycles) has died and its conversion to phase is
@@ -137,11 +137,12 @@ simulation fails, a .noise output is missing or a line cannot be read. It writes
 that into `doc/plots/phase_noise_<corner>.png`, titled with the run.
 
 A corner takes two transients in parallel, then the tank and pump .noise runs in parallel, then
-the edge runs, with at most two ngspice processes at a time and about 3.5 CPU minutes in all.
+the edge runs, with at most two ngspice processes at a time and about 4 CPU minutes in all on a
+loaded machine.
 
 ## Results
 
-From this branch at commit fcc6433: `python3 -m bendiv.noise` on the schematic netlists that
+From this branch at commit 61d0d6a: `python3 -m bendiv.noise` on the schematic netlists that
 `signoff sim signoff/bendiv.toml model` wrote at each corner, with the loop values that the model
 bench printed there. C2 is the fitted filter's C2 plus 0.65 pF for the varactor's load (the middle
 of the 0.48 to 0.82 pF seen on vtune while oscillating). The offset gate is the pump bench's
@@ -159,7 +160,7 @@ measured (it reads 1.124 ns at typ and 1.618 ns at slow).
 
 | Jitter, 10 kHz to 62.5 MHz (ps rms) | typ_1p20V_25C | slow_1p14V_125C | fast_1p26V_m40C |
 |---|---|---|---|
-| oscillator | 0.118 | 0.137 | 0.111 |
+| oscillator | 0.117 | 0.137 | 0.109 |
 | pump | 0.629 | 0.899 | 0.462 |
 | bias | 0.073 | 0.117 | 0.049 |
 | resistor | 0.224 | 0.309 | 0.193 |
@@ -169,49 +170,54 @@ measured (it reads 1.124 ns at typ and 1.618 ns at slow).
 
 | Diagnostic | typ_1p20V_25C | slow_1p14V_125C | fast_1p26V_m40C |
 |---|---|---|---|
-| open-loop L(1 MHz) of the oscillator (dBc/Hz) | -119.3 | -118.8 | -119.7 |
-| rms of h (rad/fC) | 5.42e-4 | 5.19e-4 | 5.51e-4 |
-| mean of h (rad/fC) | -3.6e-6 | -2.4e-6 | -4.7e-6 |
+| open-loop L(1 MHz) of the oscillator (dBc/Hz) | -119.4 | -118.8 | -119.8 |
+| rms of h (rad/fC) | 5.43e-4 | 5.20e-4 | 5.51e-4 |
+| mean of h (rad/fC) | -1.7e-6 | -1.0e-6 | -2.9e-6 |
 | coil's share of the tank's white noise (%) | 25.4 | 26.6 | 22.9 |
 | pump duty (%) | 14.1 | 20.3 | 10.3 |
 | pump and bias output noise with both switches on, 10 MHz (pA/sqrt(Hz)) | 7.66 | 6.03 | 7.44 |
 | reference buffer edge (fs rms) | 54 | 90 | 37 |
-| cml2cmos edge (fs rms) | 272 | 472 | 193 |
-| CPU time of the budget (s) | 200 | 208 | 218 |
+| cml2cmos edge (fs rms) | 271 | 472 | 193 |
+| CPU time of the budget (s) | 224 | 236 | 238 |
 
 Plots of each source and the total are in `doc/plots/phase_noise_<corner>.png`.
 
 The slow corner is the worst at 1.01 ps against the specification's 2.0 ps. The pump is the
 largest share at every corner, which puts pump, bias and resistor together at 0.67 ps at typ,
-above the 0.35 ps that the plan gave them. The gated offset current doubles the pump's noise in
-lock, since the up source and the offset sink both conduct for the gate's time, and the slow
-corner's longer gate and lower Icp make it 0.90 ps there. The modulator's share moves the other
+above the 0.35 ps that the Budgets section of the architecture gives them. The gated offset
+current doubles the pump's noise in lock, since the up source and the offset sink both conduct
+for the gate's time, and the slow corner's longer gate and lower Icp make it 0.90 ps there. The modulator's share moves the other
 way, because the loop is narrowest at slow. The edge runs read each stage at its switching point,
 and the cml2cmos figure (a pair with a mirror load and two inverters, all three held in their
 high-gain region) is probably pessimistic, but its share at the output is below 0.1 ps.
 
 ## Broken loops
 
-These were run once at typ, outside CI, with the same simulated sources and a changed loop point.
+These were run once at typ, outside CI, at commit 61d0d6a, with the same simulated sources and a
+changed loop point. The pump's current noise is kept at its simulated value, so the half-current
+case is slightly pessimistic.
 
 | Change | jitter_ps | Shares that moved (ps) |
 |---|---|---|
 | none | 0.788 | |
-| Icp at half | 1.094 | modulator 0.392 to 0.194, oscillator 0.118 to 0.157, pump 0.629 to 1.012 |
-| R at a tenth | 1.065 | oscillator 0.118 to 0.324, pump 0.629 to 0.949 |
+| Icp at half | 1.094 | modulator 0.392 to 0.194, oscillator 0.117 to 0.154, pump 0.629 to 1.012 |
+| R at a tenth | 1.063 | oscillator 0.117 to 0.318, pump 0.629 to 0.949 |
 
 Neither reaches the limit, so the jitter row alone does not catch a filter resistor at a tenth.
 The phase margin row does.
 
-A 2 ps step in the two oscillator transients at typ (one run, outside CI) read an rms of h of
-5.423e-4 rad/fC against 5.420e-4, L(1 MHz) of -119.0 dBc/Hz against -119.3, and an oscillator
-share of 0.124 ps against 0.118 ps, for about twice the time.
+## Time step
+
+One run at typ with a 2 ps step in the two oscillator transients (24 kicks, outside CI, after
+commit fcc6433) read an rms of h of 5.423e-4 rad/fC against 5.420e-4 at 3 ps, L(1 MHz) of
+-119.0 dBc/Hz against -119.3, and an oscillator share of 0.124 ps against 0.118 ps, in about
+twice the time.
 
 ## Failures met
 
 | Failure | Cause | Fix |
 |---|---|---|
-| The kicked transients on the loop bench's oscillator deck took 90 s each for 42 ns at a 2 ps step | the prescaler and quadgen take three quarters of the time, and every kick needs six cycles | 3 ps step, 24 kicks six cycles apart, 74 ns in all |
+| The kicked transients on the loop bench's oscillator deck took 90 s each for 42 ns at a 2 ps step | the prescaler and quadgen take three quarters of the time, and every kick needs six cycles | 3 ps step, 20 kicks six cycles apart, 67 ns in all |
 | Finding the switching point by a DC sweep took five minutes and stopped at cml2cmos's trip point ("Timestep too small", trouble with node xbias.vfrac) | the chain's gain of several hundred against a 0.1 mV sweep step | a feedback loop closed below 1 Hz holds the stage at its switching point |
 | With a loop factor of 1 the held outputs sat 25 mV and 13 mV below half supply | the loop carried the stage's trip offset to its output | a loop factor of 100, and the run fails when an output lies more than 20 mV from half supply |
 | At fast the held cml2cmos settled with its output at 0 V, and the run stopped on the 20 mV check | the unclamped loop found an operating point with the stage's input far outside the rails | the loop's drive is clamped to the rails |
