@@ -109,7 +109,7 @@ def modulator_psd(frequency):
     """MASH 1-1-1 quantisation as phase at the divider in oscillator radians, one-sided.
 
     The textbook (2 pi)^2 / (12 f_ref) (2 sin(pi f / f_ref))^4 is the two-sided density of the
-    divider's phase counted in oscillator cycles, so the one-sided density is twice that."""
+    divider's phase counted in oscillator radians, so the one-sided density is twice that."""
     shaping = (2 * np.sin(np.pi * frequency / F_REF)) ** 4
     return 2 * (2 * np.pi) ** 2 / (12 * F_REF) * shaping
 
@@ -134,9 +134,9 @@ def resistor_output(frequency, point, temperature_k):
                                 * tuning_transfer(frequency, point)) ** 2
 
 
-def edge_output(frequency, edge_jitter_s, point):
-    """Output phase noise of white edge jitter at the detector, one value a reference cycle."""
-    time_psd = 2 * edge_jitter_s ** 2 / F_REF
+def edge_output(frequency, jitter, point):
+    """Output phase noise of white edge jitter (s rms) at the detector, once a reference cycle."""
+    time_psd = 2 * jitter ** 2 / F_REF
     reference_psd = (2 * np.pi * F_REF) ** 2 * time_psd
     return reference_psd * point.division ** 2 * np.abs(closed_loop(frequency, point)) ** 2
 
