@@ -4,8 +4,8 @@ The noise budget (`bendiv/noise.py`) estimates the oscillator's output phase noi
 jitter from 10 kHz to 62.5 MHz at fraction 0.6, source by source, at one corner. The oscillator,
 pump, bias and edge sources are simulated on the corner's schematic netlist, the resistor and the
 modulator follow from the loop values, and each passes through the fitted closed loop. Every
-figure is an estimate from simulated sensitivities and device noise: ngspice has no periodic
-noise analysis and its devices are silent in transient, so the cyclostationary parts are
+figure is an estimate from simulated sensitivities and device noise, because ngspice has no
+periodic noise analysis and its devices are silent in transient. The cyclostationary parts are
 assembled from .noise runs at fixed bias points and from transient sensitivities. The reference
 source itself is taken as noiseless.
 
@@ -142,12 +142,14 @@ loaded machine.
 
 ## Results
 
-From this branch at commit 61d0d6a: `python3 -m bendiv.noise` on the schematic netlists that
-`signoff sim signoff/bendiv.toml model` wrote at each corner, with the loop values that the model
-bench printed there. C2 is the fitted filter's C2 plus 0.65 pF for the varactor's load (the middle
+The figures below come from this branch at commit 61d0d6a. `python3 -m bendiv.noise` ran on the
+schematic netlists that `signoff sim signoff/bendiv.toml model` wrote at each corner, with the
+loop values that the model bench printed there. C2 is the fitted filter's C2 plus 0.65 pF for the varactor's load (the middle
 of the 0.48 to 0.82 pF seen on vtune while oscillating). The offset gate is the pump bench's
 1.13 ns at typ and 1.62 ns at slow, and at fast the 0.826 ns that the budget's own edge run
-measured (it reads 1.124 ns at typ and 1.618 ns at slow).
+measured (it reads 1.124 ns at typ and 1.618 ns at slow). The offset current given on the command
+line (40.5, 46.2 and 30.8 uA, the loop bench's fits) does not enter the figures, because the
+pump's noise is simulated at its trim code.
 
 | Loop value | typ_1p20V_25C | slow_1p14V_125C | fast_1p26V_m40C |
 |---|---|---|---|
