@@ -1,6 +1,6 @@
 * bendiv whole loop, every analog block as transistors; the logic stays outside
-.subckt bendiv vdd vss ref en band3 band2 band1 band0 n2 n1 n0 a1 a0 hold hold_hi
-+ icp3 icp2 icp1 icp0 fdiv vctrl ck0 ck90 ck180 ck270
+.subckt bendiv vdd vss ref en band3 band2 band1 band0 n3 n2 n1 n0 a1 a0 hold hold_hi
++ icp3 icp2 icp1 icp0 fdiv refwin vctrl ck0 ck90 ck180 ck270
 
 * logic inputs through kit buffers
 xben  en_b en vdd vss sg13g2_buf_1
@@ -8,6 +8,7 @@ xbb3  band3_b band3 vdd vss sg13g2_buf_1
 xbb2  band2_b band2 vdd vss sg13g2_buf_1
 xbb1  band1_b band1 vdd vss sg13g2_buf_1
 xbb0  band0_b band0 vdd vss sg13g2_buf_1
+xbn3  n3_b n3 vdd vss sg13g2_buf_1
 xbn2  n2_b n2 vdd vss sg13g2_buf_1
 xbn1  n1_b n1 vdd vss sg13g2_buf_1
 xbn0  n0_b n0 vdd vss sg13g2_buf_1
@@ -21,7 +22,8 @@ xbi1  icp1_b icp1 vdd vss sg13g2_buf_1
 xbi0  icp0_b icp0 vdd vss sg13g2_buf_1
 
 * reference distribution
-xbref ref_b ref vdd vss sg13g2_buf_4          ; drives pfd clock and the pump's offset gate
+xbref ref_b ref vdd vss sg13g2_buf_4          ; drives pfd clock, the pump's offset gate and the window
+xrwin vdd vss ref_b refwin refwindow
 
 * bias
 xbias vdd vss en_b nb_cml pb_cp nb_cp nb_vco bias
@@ -58,6 +60,7 @@ cw_clk pclk vss 6f
 cw_mc  mc vss 4f
 cw_mcb mcb vss 4f
 cw_fd  fdiv vss 15f    ; counters to pfd and modulator
+cw_rw  refwin vss 15f  ; run to the logic
 cw_up  up vss 3f
 cw_upb upb vss 3f
 cw_dnx dn vss 3f
