@@ -27,6 +27,15 @@ xpa m a vdd vdd sg13_lv_pmos w=2u l=0.13u
 xpb y b m vdd sg13_lv_pmos w=2u l=0.13u
 .ends
 
+.subckt counters_nor3 vdd vss a b c y
+xna y a vss vss sg13_lv_nmos w=0.5u l=0.13u
+xnb y b vss vss sg13_lv_nmos w=0.5u l=0.13u
+xnc y c vss vss sg13_lv_nmos w=0.5u l=0.13u
+xpa m1 a vdd vdd sg13_lv_pmos w=3u l=0.13u
+xpb m2 b m1 vdd sg13_lv_pmos w=3u l=0.13u
+xpc y c m2 vdd sg13_lv_pmos w=3u l=0.13u
+.ends
+
 .subckt counters_mux vdd vss a0 a1 s sb y
 xn1 y s a1 vss sg13_lv_nmos w=0.5u l=0.13u
 xp1 y sb a1 vdd sg13_lv_pmos w=1u l=0.13u
@@ -42,22 +51,27 @@ xi1 vdd vss qb q counters_inv
 xi2 vdd vss q qs counters_inv
 .ends
 
-.subckt counters vdd vss clk n2 n1 n0 a1 a0 mc mcb fdiv
+.subckt counters vdd vss clk n3 n2 n1 n0 a1 a0 mc mcb fdiv
 * reload when the program count is 1 or 0
-xtc vdd vss p2 p1 tc counters_nor
+xtc vdd vss p3 p2 p1 tc counters_nor3
 xtcb vdd vss tc tcb counters_inv
 
 * program counter, counting down
 xz vdd vss p1 p0 z10 counters_nor
 xzb vdd vss z10 z10b counters_inv
+xz2 vdd vss p2 z10b z210 counters_nor
+xz2b vdd vss z210 z210b counters_inv
 xd1 vdd vss p1b p1 p0 p0b p1x counters_mux
 xd2 vdd vss p2 p2b z10 z10b p2x counters_mux
+xd3 vdd vss p3 p3b z210 z210b p3x counters_mux
 xm0 vdd vss p0b n0 tc tcb d0 counters_mux
 xm1 vdd vss p1x n1 tc tcb d1 counters_mux
 xm2 vdd vss p2x n2 tc tcb d2 counters_mux
+xm6 vdd vss p3x n3 tc tcb d3 counters_mux
 xf0 vdd vss d0 clk p0 p0b counters_bit
 xf1 vdd vss d1 clk p1 p1b counters_bit
 xf2 vdd vss d2 clk p2 p2b counters_bit
+xf6 vdd vss d3 clk p3 p3b counters_bit
 
 * swallow counter, counting down to 0 and holding there
 xs1a vdd vss s1b s0b s1x counters_nor
@@ -82,7 +96,7 @@ xbb2 mcb mc vdd vdd sg13_lv_pmos w=6u l=0.13u
 
 * output, high for the reload and while the program counts down to 4
 xh1 vdd vss p2b z10 h1 counters_nor
-xh2 vdd vss tc h1 hb counters_nor
+xh2 vdd vss tc h1 p3 hb counters_nor3
 xf7 vdd vss hb clk fdivb counters_tspc
 xbf1 fdivx fdivb vss vss sg13_lv_nmos w=0.5u l=0.13u
 xbf2 fdivx fdivb vdd vdd sg13_lv_pmos w=1u l=0.13u

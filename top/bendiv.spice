@@ -37,7 +37,7 @@ xbufq vdd vss tp tn qp qn nb_cml vcobuf
 * feedback divider
 xpre  vdd vss divp divn mc mcb pp pn nb_cml prescaler
 xc2c  vdd vss pp pn pclk nb_cml cml2cmos
-xcnt  vdd vss pclk n2_b n1_b n0_b a1_b a0_b mc mcb fdiv counters
+xcnt  vdd vss pclk n3_b n2_b n1_b n0_b a1_b a0_b mc mcb fdiv counters
 
 * detector, pump and filter
 xpfd  vdd vss ref_b fdiv up upb dn dnb pfd
