@@ -1,6 +1,6 @@
 # Feedback divider
 
-The feedback divider is a pulse-swallow divider. An MCML 4/5 prescaler runs from the vcobuf output, a CML-to-CMOS converter turns its output into the counter clock, and TSPC counters give M = 4n + a with n = 5 to 7 and a = 0 to 3. The prescaler uses automatic power-down as described in "A Novel 4/5 Prescaler with Automatic Power Down" (sections 2 to 4). The third flip-flop has no tail current while the prescaler divides by 4, and the counters keep it in divide-by-4 for all but a of the n prescaler cycles.
+The feedback divider is a pulse-swallow divider. An MCML 4/5 prescaler runs from the vcobuf output, a CML-to-CMOS converter turns its output into the counter clock, and TSPC counters give M = 4n + a with n = 5 to 8 and a = 0 to 3, so M runs from 20 to 34. The prescaler uses automatic power-down as described in "A Novel 4/5 Prescaler with Automatic Power Down" (sections 2 to 4). The third flip-flop has no tail current while the prescaler divides by 4, and the counters keep it in divide-by-4 for all but a of the n prescaler cycles.
 
 ## Prescaler
 
@@ -26,7 +26,7 @@ The stack from vdd is the load (0.4 V swing), the track or hold pair, the clock 
 
 ### Currents
 
-The table gives the operating point of one latch in its track state, from a DC run of the latch with the bench's bias stand-in. A 6-unit tail gives less than 6 x 50 uA because its drain sits well below the 0.47 V of the reference diode. Six latches run in divide-by-5 and four in divide-by-4, so the ideal ratio is 67 %.
+The table gives the operating point of one latch in its track state, from a DC run of the latch with the first bench's bias stand-in (a unit diode fed from an rppd resistor). A 6-unit tail gives less than 6 x 50 uA because its drain sits well below the 0.47 V of the reference diode. Six latches run in divide-by-5 and four in divide-by-4, so the ideal ratio is 67 %.
 
 | Quantity | typ_1p20V_25C | slow_1p14V_125C |
 |---|---|---|
@@ -39,51 +39,109 @@ The table gives the operating point of one latch in its track state, from a DC r
 
 ## CML-to-CMOS converter
 
-An nMOS pair (8 um) with a pMOS mirror load and a 4-unit tail (200 uA) drives two inverters. inp is placed on the diode side so that out follows Q1, and the counters count on Q1 rising.
+An nMOS pair (8 um) with a pMOS mirror load and a 4-unit tail (200 uA) drives two inverters. inp is placed on the diode side so that out follows Q1, and the counters count on Q1 rising. The second inverter drives the clocks of the eight counter flip-flops.
 
 ## Counters
 
 The counters are positive-edge TSPC flip-flops with static CMOS next-state logic and transmission-gate multiplexers. Flip-flops that feed transmission gates have two static output inverters, because the TSPC output node is dynamic while clk is low.
 
+| Port | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.2 V nominal |
+| clk | input | counter clock from the converter, rising with Q1 |
+| n3, n2, n1, n0 | input | program value n = M div 4, from kit buffers |
+| a1, a0 | input | swallow value a = M mod 4, from kit buffers |
+| mc, mcb | output | modulus control to the prescaler, mc high for divide-by-5 |
+| fdiv | output | divider output to the detector and the modulator |
+
+The program counter has four bits (p3 to p0) and the swallow counter two (s1, s0).
+
 | Signal | Next state |
 |---|---|
-| tc | p = 0 or 1 |
+| tc | p = 0 or 1 (p3, p2 and p1 low) |
 | p | n on tc, otherwise p - 1 |
 | s | a on tc, otherwise s - 1, holding at 0 |
 | mc | (a != 0) on tc, otherwise s >= 2 |
 | fdiv | tc, or p >= 5 |
 
-The program counter counts n, n - 1, and so on to 1 and reloads, so the fdiv period is n prescaler cycles, of which the first a divide by 5. Any start state reaches tc within eight cycles. n and a are sampled only on the reload edge. The modulator updates them about 0.3 ns after the fdiv edge that clocks it, so every value has been stable for a whole fdiv period before it is loaded. fdiv is high for the reload cycle and while p counts down to 4, which is 2 to 4 prescaler cycles (3.4 to 3.5 ns at 4.0 GHz).
+The program counter counts n, n - 1, and so on to 1 and reloads, so the fdiv period is n prescaler cycles, of which the first a divide by 5. Any start state reaches tc within 15 cycles. n and a are sampled only on the reload edge. The modulator updates them about 0.3 ns after the fdiv edge that clocks it, so every value has been stable for a whole fdiv period before it is loaded. fdiv is high for the reload cycle and while p counts down to 4, which is 2 to 5 prescaler cycles.
+
+p3 has its own load multiplexer and toggles when p2, p1 and p0 are all low. tc and the fdiv decode take p3 through three-input NOR gates (3 um pMOS in series). The mc flip-flop, its inverters and the path from the reload edge to mc are the same as in the three-bit counters. The fourth flip-flop adds one clock load, and t_clk_to_mc_ps rose by 2 to 5 ps.
 
 mcb is made from mc by an inverter. When mc and mcb came from two flip-flops, the bench started with both low, so FF3 sat at vdd with its header on, FF1 read Q3 as 1, the prescaler stopped and the counters were never clocked again.
 
 ## Timing of mc
 
-The counter clock rises with Q1, the first state of the prescaler cycle. In a divide-by-5 cycle FF3 must capture Q2 on the third input edge after that and hold it until FF1 samples on the fourth, which leaves about 2.5 input periods (0.63 ns at 4.0 GHz) for the converter, the mc flip-flop and FF3's wake-up. mc falling has about four input periods. The mc flip-flop has a doubled output stage, and the mc and mcb inverters have 3 um nMOS and 6 um pMOS devices. At slow_1p14V_125C the bench measured 158 ps from the counter clock to mc and 288 ps from mc to a valid FF3 output, and the divider counted every period at 4.0 GHz. The converter delay is not printed by the bench. With a 16 um series device on q3n and the first-cut drivers, the wake-up took 500 ps at the slow corner.
+The counter clock rises with Q1, the first state of the prescaler cycle. In a divide-by-5 cycle FF3 must capture Q2 on the third input edge after that and hold it until FF1 samples on the fourth, which leaves about 2.5 input periods (0.63 ns at 4.0 GHz) for the converter, the mc flip-flop and FF3's wake-up. mc falling has about four input periods. The mc flip-flop has a doubled output stage, and the mc and mcb inverters have 3 um nMOS and 6 um pMOS devices. At slow_1p14V_125C the bench measured 163 ps from the counter clock to mc and 289 ps from mc to a valid FF3 output with the bias block, and the divider counted every period at 4.0 GHz. The converter delay is not printed by the bench. With a 16 um series device on q3n and the first-cut drivers, the wake-up took 500 ps at the slow corner.
+
+## Reference window
+
+refwindow delays the buffered reference by about 3 ns for the lock detector, which expects fdiv to rise between a reference edge and the refwin edge that follows it. It is placed in the top after the reference's sg13g2_buf_4 and drives the logic's refwin input.
+
+| Port | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.2 V nominal |
+| ref | input | buffered reference (ref_b in the top) |
+| refwin | output | reference delayed about 3 ns, to the logic |
+
+The delay is made by three RC sections, each an rppd resistor (0.5 um by 23 um) into a cap_cmim plate (7.3 um square), with a sg13g2_buf_1 after the first two and a sg13g2_buf_2 after the last. The window is defined by the rising edge of refwin, which must follow the reference's rising edge by at least 2.4 ns at fast_1p26V_m40C and at most 4.0 ns at slow_1p14V_125C. The falling edge comes 0.15 to 0.33 ns earlier and must not be used for the window.
+
+A chain of kit delay cells alone cannot meet the two limits together, because its delay moves about 2:1 from the fast to the slow corner. With the RC sections carrying most of the delay, the window spreads about 1.6:1 between the two locked corners. rhigh sections spread only 1.5:1 at the two locked corners, but rhigh's negative temperature coefficient took the window to 1.94 ns at ff and 125 C and 5.33 ns at ss and -40 C. rppd keeps the fast process nearly flat over temperature.
+
+benches/refwindow.sp drives the reference through 50 ohm into a sg13g2_buf_4, as in the top, loads ref_b with a kit flip-flop clock and 20 fF, and loads refwin with a sg13g2_dfrbpq_1 clock input and 15 fF. It prints refwin_rise_ns and refwin_fall_ns on the second cycle. A goal holds refwin_rise_ns within 2.4 to 4.0 ns at every corner.
+
+| refwindow, schematic, this branch (401941f) | refwin_rise_ns | refwin_fall_ns |
+|---|---|---|
+| typ_1p20V_25C | 3.12 | 2.90 |
+| slow_1p14V_125C | 3.93 | 3.60 |
+| fast_1p26V_m40C | 2.44 | 2.29 |
+| slow process, -40 C, 1.14 V | 4.27 | |
+| slow process, -40 C, 1.26 V | 3.75 | |
+| fast process, 125 C, 1.26 V | 2.44 | |
+| fast process, 125 C, 1.14 V | 2.57 | |
+
+The crossed rows were run with `signoff sim --at` at the corner's process and passives. Passives opposite to the transistors were not run.
 
 ## Bench
 
-benches/divider.sp drives a phase-continuous sine (0.25 V a side, 100 ohm a side) into vcobuf and then the prescaler, the converter and the counters. fdiv clocks the MASH 1-1-1 model (nint 26, frac 39322) and a sg13g2_dfrbpq_1, and n and a reach the counters through sg13g2_buf_1 cells. The nb_cml line is a stand-in (a unit diode fed from an rppd resistor, about 50 uA at typ). The input runs at 3.20 GHz to 68 ns, 3.36 GHz to 127 ns and 4.0 GHz to 197 ns, with a 5 ps step limit.
+benches/divider.sp drives a phase-continuous sine (0.25 V a side, 100 ohm a side) into vcobuf and then the prescaler, the converter and the counters. The tails take nb_cml from the bias block, enabled through a sg13g2_buf_1, so the chain sees each corner's current. fdiv clocks the MASH 1-1-1 model (nint 26, frac 39322) and a sg13g2_dfrbpq_1, and n and a reach the counters through sg13g2_buf_1 cells.
 
-Every fdiv period is compared with 4n + a read 0.5 ns before its opening edge. Its length in input cycles is the change of the stimulus phase between the two edges. Periods that start within 2 ns of a frequency change, or before 8 ns, are not counted. miscounts is printed only when each window has enough periods and fdiv runs to the end, so a stopped divider gives no figure. The prescaler current is averaged over the 3.36 GHz window while mc is high and while it is low. Wake-up transients fall into these averages and raise the ratio slightly. t_mc_to_ff3_ps is the worst time at 4.0 GHz from mc crossing vdd/2 to FF3's high output reaching vdd - 0.2 V with the outputs 0.2 V apart, and t_clk_to_mc_ps is the worst delay from the counter clock to mc.
+Up to 197 ns the modulator sets n and a (n3 held low), and the input runs at 3.20 GHz to 68 ns, 3.36 GHz to 127 ns and 4.0 GHz to 197 ns. After that the buffers are fed held words instead, M = 34 (n = 8, a = 2) and then M = 20 (n = 5, a = 0), with the input stepped as below. The run ends at 377 ns with a 5 ps step limit.
+
+| Window | M | Input | Periods counted from, to |
+|---|---|---|---|
+| m34_4p00 | 34 | 4.0 GHz | 199 ns, 225 ns |
+| m34_3p36 | 34 | 3.36 GHz | 227 ns, 258 ns |
+| m34_3p20 | 34 | 3.20 GHz | 260 ns, 292 ns |
+| m20_3p20 | 20 | 3.20 GHz | 294 ns, 317 ns |
+| m20_3p36 | 20 | 3.36 GHz | 319 ns, 338 ns |
+| m20_3p70 | 20 | 3.70 GHz | 340 ns, 358 ns |
+| m20_4p00 | 20 | 4.0 GHz | 360 ns, 377 ns |
+
+Every fdiv period is compared with 4n + a read 0.5 ns before its opening edge. Its length in input cycles is the change of the stimulus phase between the two edges. A period is counted in a window when it starts at or after the window's first time and ends by its last, and periods before 8 ns or within 2 ns after a frequency or word change are not counted. miscounts covers the three modulator windows and is printed only when they hold at least 6, 6 and 9 periods. miscounts_range covers the seven held windows and is printed only when each holds at least 2 periods. Both need fdiv to run to within 10 ns of the end, so a stopped divider gives no figure. The prescaler current is averaged over the 3.36 GHz modulator window while mc is high and while it is low. Wake-up transients fall into these averages and raise the ratio slightly. t_mc_to_ff3_ps is the worst time in the 4.0 GHz modulator window from mc crossing vdd/2 to FF3's high output reaching vdd - 0.2 V with the outputs 0.2 V apart, and t_clk_to_mc_ps is the worst delay from the counter clock to mc.
 
 ## Results
 
-Schematic, benches/divider.sp through `signoff sim`, one run at each corner.
+Schematic, benches/divider.sp through `signoff sim`, one run at each corner on this branch (2180040).
 
 | Figure | typ_1p20V_25C | slow_1p14V_125C | fast_1p26V_m40C |
 |---|---|---|---|
-| miscounts (3.20, 3.36, 4.0 GHz) | 0 | 0 | 0 |
+| miscounts (3.20, 3.36, 4.0 GHz, modulator) | 0 | 0 | 0 |
 | periods checked | 7, 6, 10 | 7, 6, 10 | 7, 6, 10 |
-| i_prescaler_div5_ma | 1.319 | 1.061 | 1.624 |
-| i_prescaler_div4_ma | 0.907 | 0.738 | 1.108 |
-| current_ratio_pct | 68.8 | 69.6 | 68.2 |
-| t_clk_to_mc_ps | 115 | 158 | 86 |
-| t_mc_to_ff3_ps | 251 | 288 | 212 |
-| fdiv_high_ns | 3.45 | 3.40 | 3.47 |
-| CPU time | 234 s | 228 s | 264 s |
+| miscounts_range (M = 34 and M = 20) | 0 | 0 | 0 |
+| periods checked, M = 34 at 4.0, 3.36, 3.20 GHz | 2, 2, 2 | 2, 2, 2 | 2, 2, 2 |
+| periods checked, M = 20 at 3.20, 3.36, 3.70, 4.0 GHz | 2, 3, 2, 2 | 2, 3, 2, 2 | 2, 3, 2, 2 |
+| i_prescaler_div5_ma | 1.276 | 1.050 | 1.536 |
+| i_prescaler_div4_ma | 0.872 | 0.722 | 1.043 |
+| current_ratio_pct | 68.3 | 68.7 | 67.9 |
+| t_clk_to_mc_ps | 119 | 163 | 88 |
+| t_mc_to_ff3_ps | 273 | 289 | 205 |
+| fdiv_high_ns | 3.45 | 3.42 | 3.47 |
+| CPU time | 496 s | 508 s | 442 s |
 
-The same deck was also run once outside signoff, with the kit's corner libraries and the same blocks, at the crossings that the specification's ranges allow. Every run counted all periods correctly.
+The bias block gives 3 % less prescaler current than the first stand-in at typ, 1 % less at slow and 5 % less at fast. The rows of the specification hold (miscounts 0 at slow, current ratio at most 72 %).
+
+The runs below are from the three-bit counters with the bias stand-in, run once outside signoff with the kit's corner libraries at the crossings that the specification's ranges allow. Every run counted all periods correctly. They have not been repeated with the bias block and the fourth bit.
 
 | Run | miscounts | current_ratio_pct | i_prescaler_div5_ma | t_clk_to_mc_ps | t_mc_to_ff3_ps | CPU time |
 |---|---|---|---|---|---|---|
@@ -92,11 +150,19 @@ The same deck was also run once outside signoff, with the kit's corner libraries
 | ss, res and cap bcs, 125 C, 1.14 V | 0 | 69.4 | 1.208 | 158 | 271 | 211 s |
 | ff, res and cap wcs, -40 C, 1.26 V | 0 | 68.2 | 1.410 | 86 | 224 | 265 s |
 
-Band search counts fdiv at the lowest band, so the deck was run once more at ff, res and cap bcs, -40 C, 1.26 V with the input at 2.80, 2.90 and 3.20 GHz (windows as above). It counted 6, 5 and 8 periods with no miscount. The deck's own period threshold is set for the faster inputs, so it gave no total miscounts figure for this run. The prescaler current ratio was 68.1 % and the run took 256 s.
+Band search counts fdiv at the lowest band, so the same earlier deck was run once more at ff, res and cap bcs, -40 C, 1.26 V with the input at 2.80, 2.90 and 3.20 GHz. It counted 6, 5 and 8 periods with no miscount, and the prescaler current ratio was 68.1 %.
+
+## Planted fault
+
+tests/faults/counters_fdiv_decode_p3.patch leaves p3 out of the fdiv decode, as in the three-bit counters. With n3 set, fdiv falls after the reload cycle and rises again at p = 7, so every division at M = 34 gives two short periods, while programs with n3 clear are unchanged. A patched copy run through `signoff sim` at slow_1p14V_125C read miscounts_range = 15 with 5 periods in each M = 34 window (all 15 wrong), miscounts = 0 and no miscount in the M = 20 windows. The fault entry in signoff/bendiv.toml expects the goal on divider.miscounts_range to fail.
 
 ## Open items
 
-The bench takes 228 to 266 s of CPU a corner, slightly above the 4 minutes aimed at. No mismatch run and no extracted prescaler have been simulated. The current ratio has 2.4 points of margin at slow_1p14V_125C, part of which is the wake-up transient counted in the divide-by-5 average. ngspice prints each measure of the edge loops, so signoff lists those helper values (tk, phk and others) beside the figures.
+The divider bench takes 440 to 510 s of CPU a corner, against the 4 minutes aimed at, because the held windows almost double the simulated time. The crossings have not been rerun with the bias block and the fourth bit. No mismatch run and no extracted prescaler have been simulated. The current ratio has 3.3 points of margin at slow_1p14V_125C, part of which is the wake-up transient counted in the divide-by-5 average. With the bias block t_mc_to_ff3_ps rose from 251 to 273 ps at typ and from 288 to 289 ps at slow. Each held window checks only 2 or 3 periods.
+
+The reference window meets its limits at the two locked corners with 1.5 % margin at fast and 1.9 % at slow. At ss, -40 C and 1.14 V it reads 4.27 ns, above 4.0 ns, and its falling edge is at 2.29 ns at fast_1p26V_m40C.
+
+ngspice prints each measure of the edge loops, so signoff lists those helper values (tk, phk and others) beside the figures.
 
 ## Design failures
 
@@ -109,3 +175,6 @@ The bench takes 228 to 266 s of CPU a corner, slightly above the 4 minutes aimed
 | Ring stayed at its balanced point in simulation | symmetric DC solution | the bench sets an initial state on FF2's slave |
 | FF3 wake-up of 500 ps at slow_1p14V_125C | weak mc flip-flop output, mcb one slow inverter later, 16 um series device on q3n | doubled output stage, 3 um and 6 um inverters, 8 um series device |
 | Bench void under signoff | the edge loops ended on a failed measure | edges are counted from the vectors first |
+| Window of six kit delay cells spread 1.57 to 3.09 ns (fast to slow) | CMOS delay follows process, supply and temperature together | RC sections on rppd and cap_cmim carry most of the delay |
+| Window on rhigh sections read 1.94 ns at ff and 125 C, 5.33 ns at ss and -40 C | rhigh's negative temperature coefficient offset the CMOS spread only at the two locked corners | rppd sections |
+| Held windows after a word change held only one period | the period in progress at the change (up to 10.6 ns at M = 34) was not allowed for | windows lengthened |
