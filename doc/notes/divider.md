@@ -88,7 +88,7 @@ The delay is made by three RC sections, each an rppd resistor (0.5 um by 23 um) 
 
 A chain of kit delay cells alone cannot meet the two limits together, because its delay moves about 2:1 from the fast to the slow corner. With the RC sections carrying most of the delay, the window spreads about 1.6:1 between the two locked corners. rhigh sections spread only 1.5:1 at the two locked corners, but rhigh's negative temperature coefficient took the window to 1.94 ns at ff and 125 C and 5.33 ns at ss and -40 C. rppd keeps the fast process nearly flat over temperature.
 
-benches/refwindow.sp drives the reference through 50 ohm into a sg13g2_buf_4, as in the top, loads ref_b with a kit flip-flop clock and 20 fF, and loads refwin with a sg13g2_dfrbpq_1 clock input and 15 fF. It prints refwin_rise_ns and refwin_fall_ns on the second cycle. A goal holds refwin_rise_ns within 2.4 to 4.0 ns at every corner.
+benches/refwindow.sp drives the reference through 50 ohm into a sg13g2_buf_4, as in the top, loads ref_b with a kit flip-flop clock and 20 fF, and loads refwin with a sg13g2_dfrbpq_1 clock input and 15 fF. It prints refwin_rise_ns and refwin_fall_ns on the second cycle. Two of the project's rows in signoff/bendiv.toml, refwin_early and refwin_late, hold refwin_rise_ns within 2.4 to 4.0 ns at every corner.
 
 | refwindow, schematic, this branch (401941f) | refwin_rise_ns | refwin_fall_ns |
 |---|---|---|
@@ -154,7 +154,7 @@ Band search counts fdiv at the lowest band, so the same earlier deck was run onc
 
 ## Planted fault
 
-tests/faults/counters_fdiv_decode_p3.patch leaves p3 out of the fdiv decode, as in the three-bit counters. With n3 set, fdiv falls after the reload cycle and rises again at p = 7, so every division at M = 34 gives two short periods, while programs with n3 clear are unchanged. A patched copy run through `signoff sim` at slow_1p14V_125C read miscounts_range = 15 with 5 periods in each M = 34 window (all 15 wrong), miscounts = 0 and no miscount in the M = 20 windows. The fault entry in signoff/bendiv.toml expects the goal on divider.miscounts_range to fail.
+tests/faults/counters_fdiv_decode_p3.patch leaves p3 out of the fdiv decode, as in the three-bit counters. With n3 set, fdiv falls after the reload cycle and rises again at p = 7, so every division at M = 34 gives two short periods, while programs with n3 clear are unchanged. A patched copy run through `signoff sim` at slow_1p14V_125C read miscounts_range = 15 with 5 periods in each M = 34 window (all 15 wrong), miscounts = 0 and no miscount in the M = 20 windows. The project's row modulus_range holds miscounts_range at 0 at every corner, with a goal on the same figure, and the fault entry expects that row to fail. A goal alone cannot catch a planted fault in signoff, so the gate is a row.
 
 ## Open items
 
