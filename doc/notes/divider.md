@@ -154,7 +154,7 @@ Band search counts fdiv at the lowest band, so the same earlier deck was run onc
 
 ## Planted fault
 
-tests/faults/counters_fdiv_decode_p3.patch leaves p3 out of the fdiv decode, as in the three-bit counters. With n3 set, fdiv falls after the reload cycle and rises again at p = 7, so every division at M = 34 gives two short periods, while programs with n3 clear are unchanged. A patched copy run through `signoff sim` at slow_1p14V_125C read miscounts_range = 15 with 5 periods in each M = 34 window (all 15 wrong), miscounts = 0 and no miscount in the M = 20 windows. The project's row modulus_range holds miscounts_range at 0 at every corner, with a goal on the same figure, and the fault entry expects that row to fail. A goal alone cannot catch a planted fault in signoff, so the gate is a row.
+tests/faults/counters_fdiv_decode_p3.patch leaves p3 out of the fdiv decode, as in the three-bit counters. With n3 set, fdiv falls after the reload cycle and rises again at p = 7, so every division at M = 34 gives two short periods, while programs with n3 clear are unchanged. A patched copy run through `signoff sim` at slow_1p14V_125C read miscounts_range = 15 with 5 periods in each M = 34 window (all 15 wrong), miscounts = 0 and no miscount in the M = 20 windows. The project's row modulus_range holds miscounts_range at 0 at every corner, with a goal on the same figure, and the fault entry expects that row to fail. A goal alone cannot catch a planted fault in signoff, so the gate is a row. signoff's fault check, run once on a copy of the configuration cut down to slow_1p14V_125C and the divider bench, turned modulus_range from pass to fail (688 s).
 
 ## Open items
 
