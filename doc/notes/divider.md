@@ -141,6 +141,13 @@ Schematic, benches/divider.sp through `signoff sim`, one run at each corner on t
 
 The bias block gives 3 % less prescaler current than the first stand-in at typ, 1 % less at slow and 5 % less at fast. The rows of the specification hold (miscounts 0 at slow, current ratio at most 72 %).
 
+Two crossings were run on this branch (2180040) through `signoff sim --at`, with the passives of the corner's process. Both counted every period.
+
+| Run | miscounts | miscounts_range | current_ratio_pct | i_prescaler_div5_ma | t_clk_to_mc_ps | t_mc_to_ff3_ps | CPU time |
+|---|---|---|---|---|---|---|---|
+| ss, res and cap wcs, -40 C, 1.14 V | 0 | 0 | 68.5 | 0.987 | 162 | 248 | 625 s |
+| ff, res and cap bcs, 125 C, 1.14 V | 0 | 0 | 68.4 | 1.370 | 106 | 239 | 591 s |
+
 The runs below are from the three-bit counters with the bias stand-in, run once outside signoff with the kit's corner libraries at the crossings that the specification's ranges allow. Every run counted all periods correctly. They have not been repeated with the bias block and the fourth bit.
 
 | Run | miscounts | current_ratio_pct | i_prescaler_div5_ma | t_clk_to_mc_ps | t_mc_to_ff3_ps | CPU time |
@@ -158,7 +165,7 @@ tests/faults/counters_fdiv_decode_p3.patch leaves p3 out of the fdiv decode, as 
 
 ## Open items
 
-The divider bench takes 440 to 510 s of CPU a corner, against the 4 minutes aimed at, because the held windows almost double the simulated time. The crossings have not been rerun with the bias block and the fourth bit. No mismatch run and no extracted prescaler have been simulated. The current ratio has 3.3 points of margin at slow_1p14V_125C, part of which is the wake-up transient counted in the divide-by-5 average. With the bias block t_mc_to_ff3_ps rose from 251 to 273 ps at typ and from 288 to 289 ps at slow. Each held window checks only 2 or 3 periods.
+The divider bench takes 440 to 510 s of CPU a corner, against the 4 minutes aimed at, because the held windows almost double the simulated time. Of the crossings, only ss at -40 C and ff at 125 C and 1.14 V have been rerun with the bias block and the fourth bit, and passives opposite to the transistors have not. No mismatch run and no extracted prescaler have been simulated. The current ratio has 3.3 points of margin at slow_1p14V_125C, part of which is the wake-up transient counted in the divide-by-5 average. With the bias block t_mc_to_ff3_ps rose from 251 to 273 ps at typ and from 288 to 289 ps at slow. Each held window checks only 2 or 3 periods.
 
 The reference window meets its limits at the two locked corners with 1.5 % margin at fast and 1.9 % at slow. At ss, -40 C and 1.14 V it reads 4.27 ns, above 4.0 ns, and its falling edge is at 2.29 ns at fast_1p26V_m40C.
 
