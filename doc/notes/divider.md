@@ -148,7 +148,7 @@ Two crossings were run on this branch (2180040) through `signoff sim --at`, with
 | ss, res and cap wcs, -40 C, 1.14 V | 0 | 0 | 68.5 | 0.987 | 162 | 248 | 625 s |
 | ff, res and cap bcs, 125 C, 1.14 V | 0 | 0 | 68.4 | 1.370 | 106 | 239 | 591 s |
 
-The runs below are from the three-bit counters with the bias stand-in, run once outside signoff with the kit's corner libraries at the crossings that the specification's ranges allow. Every run counted all periods correctly. They have not been repeated with the bias block and the fourth bit.
+The runs below are from the three-bit counters with the bias stand-in, run once outside signoff with the kit's corner libraries at the crossings that the specification's ranges allow. Every run counted all periods correctly. The two rows with passives opposite to the transistors have not been repeated with the bias block and the fourth bit.
 
 | Run | miscounts | current_ratio_pct | i_prescaler_div5_ma | t_clk_to_mc_ps | t_mc_to_ff3_ps | CPU time |
 |---|---|---|---|---|---|---|
