@@ -113,10 +113,14 @@ let from_lr = t_lr - 8e-9
 let from_lf = t_lf - 8e-9
 let from_hr = t_hr - 8e-9
 let from_hf = t_hf - 8e-9
-meas tran vc_low_rise_v avg v(vctrl) from=$&from_lr to=$&t_lr
-meas tran vc_low_fall_v avg v(vctrl) from=$&from_lf to=$&t_lf
-meas tran vc_high_rise_v avg v(vctrl) from=$&from_hr to=$&t_hr
-meas tran vc_high_fall_v avg v(vctrl) from=$&from_hf to=$&t_hf
+meas tran level_lr avg v(vctrl) from=$&from_lr to=$&t_lr
+meas tran level_lf avg v(vctrl) from=$&from_lf to=$&t_lf
+meas tran level_hr avg v(vctrl) from=$&from_hr to=$&t_hr
+meas tran level_hf avg v(vctrl) from=$&from_hf to=$&t_hf
+let vc_low_rise_v = level_lr
+let vc_low_fall_v = level_lf
+let vc_high_rise_v = level_hr
+let vc_high_fall_v = level_hf
 
 * distance from the window edges, 0.30 v and vdd - 0.30 v
 let vc_low_error_mv = 1e3*abs(vc_low_rise_v - 0.3)
@@ -134,7 +138,7 @@ let low_state = v(vc_low) gt vhalf
 let high_state = v(vc_high) gt vhalf
 let low_steps = abs(low_state[1,points-1] - low_state[0,points-2])
 let high_steps = abs(high_state[1,points-1] - high_state[0,points-2])
-let output_extra_edges = (mean(low_steps) + mean(high_steps))*(points - 1) - 4
+let output_extra_edges = floor((mean(low_steps) + mean(high_steps))*(points - 1) + 0.5) - 4
 
 echo vc_low_rise_v = $&vc_low_rise_v
 echo vc_low_fall_v = $&vc_low_fall_v
