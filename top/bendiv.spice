@@ -1,6 +1,6 @@
 * bendiv whole loop, every analog block as transistors; the logic stays outside
 .subckt bendiv vdd vss ref en band3 band2 band1 band0 n3 n2 n1 n0 a1 a0 hold hold_hi
-+ icp3 icp2 icp1 icp0 fdiv refwin vctrl ck0 ck90 ck180 ck270
++ icp3 icp2 icp1 icp0 fdiv refwin vc_low vc_high vctrl ck0 ck90 ck180 ck270
 
 * logic inputs through kit buffers
 xben  en_b en vdd vss sg13g2_buf_1
@@ -44,6 +44,9 @@ xpfd  vdd vss ref_b fdiv up upb dn dnb pfd
 xcp   vdd vss up upb dn dnb ref_b vctrl hold_b hold_hi_b icp3_b icp2_b icp1_b icp0_b pb_cp nb_cp chargepump
 xlf   vctrl vss loopfilter
 
+* control voltage window
+xvcm  vdd vss vctrl en_b vc_low vc_high vcmon
+
 * quadrature outputs
 xquad vdd vss qp qn en_b nb_cml ck0 ck90 ck180 ck270 quadgen
 
@@ -61,6 +64,8 @@ cw_mc  mc vss 4f
 cw_mcb mcb vss 4f
 cw_fd  fdiv vss 15f    ; counters to pfd and modulator
 cw_rw  refwin vss 15f  ; run to the logic
+cw_vl  vc_low vss 15f  ; run to the logic
+cw_vh  vc_high vss 15f
 cw_up  up vss 3f
 cw_upb upb vss 3f
 cw_dnx dn vss 3f
