@@ -122,7 +122,7 @@ The other figures were checked against one slip each, on the clean ramp alone at
 
 The block is not drawn, so every figure comes from the schematic with estimated wire loads.
 
-Mismatch is not covered by a row. A ten-sample run at typ (scratch deck of the clean ramp with mos_tt_mismatch and res_typ_mismatch, seeds 1 to 10) spread the centre of each pair of levels with a standard deviation of 8.2 mV (low) and 7.8 mV (high), while the hysteresis stayed between 22 and 27 mV. The nMOS devices dominate (the low comparator's 0.25 um2 mirror and the high comparator's input pair). Three standard deviations on top of the worst corner would pass 40 mV. Larger first-stage devices are not a direct cure: a trial with pairs of w=4u l=1u and mirrors of w=1u l=2u raised the input load to 36 fF and moved the slow-corner levels by up to 18 mV.
+Mismatch is not covered by a row. A ten-sample run at typ (scratch deck of the clean ramp with mos_tt_mismatch and res_typ_mismatch, seeds 1 to 10) spread the centre of each pair of levels with a standard deviation of 8.2 mV (low) and 7.8 mV (high), while the hysteresis stayed between 22 and 27 mV. By the kit's mismatch coefficients the nMOS devices should dominate (the low comparator's 0.25 um2 mirror and the high comparator's input pair). Three standard deviations on top of the worst corner would pass 40 mV. Larger first-stage devices are not a direct cure: a trial with pairs of w=4u l=1u and mirrors of w=1u l=2u raised the input load to 36 fF and moved the slow-corner levels by up to 18 mV.
 
 ## Design failures
 
