@@ -34,3 +34,8 @@ sim-osc sim-divider sim-pump sim-quad sim-loop: sim-%: build
 
 clean: clean-model
 	rm -rf build/signoff build/venv
+
+# band choice against temperature at tt, ss and ff, outside CI
+.PHONY: drift
+drift:
+	$(PYTHON) -m bendiv.drift --folder build/drift

@@ -5,11 +5,9 @@ oscillator bench, vco with coil and two buffers over 16 bands at both ends of th
 vvco vdd_vco 0 {vdd}
 vbuf vdd_buf 0 {vdd}
 
-* bias stand-in, one diode unit per line
-xrbv vdd_buf nb_vco 0 rppd w=0.5u l=28u b=0     ; about 14 kohm for 50 ua at typ
-xmbv nb_vco nb_vco 0 0 sg13_lv_nmos w=4u l=0.5u
-xrbc vdd_buf nb_cml 0 rppd w=0.5u l=28u b=0
-xmbc nb_cml nb_cml 0 0 sg13_lv_nmos w=4u l=0.5u
+* bias block, enabled
+ven en 0 {vdd}
+xbias vdd_buf 0 en nb_cml pb_cp nb_cp nb_vco bias
 
 * tuning voltage through the filter's series resistance, with c2 at the node
 vtn vtune_set 0 0.3
@@ -52,6 +50,7 @@ let tuning[1] = vdd_now - 0.3
 let f_ghz = vector(32)*0
 let amp_v = vector(32)*0
 let i_ma = vector(32)*0
+let settle_ppm = vector(32)*0
 let good = vector(32)*0
 
 foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
@@ -63,31 +62,44 @@ foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   foreach end 0 1
     let slot = 2*code + $end
     alter vtn dc = tuning[$end]
-    tran 5p 12n 0 5p
+    tran 5p 36n 0 5p
     let vd = v(tp) - v(tn)
     let t_end = time[length(time) - 1]
 
     * preset so that a failed measure leaves a value the checks reject
     let t_first = -1
     let t_last = -1
+    let t_early = -1
+    let t_early_last = -1
     let vd_max = 0
     let vd_min = 0
     let i_avg = 0
 
-    * eight periods after 8 ns of settling
-    meas tran t_first when vd=0 rise=1 td=8n > /dev/null
-    meas tran t_last when vd=0 rise=9 td=8n > /dev/null
-    meas tran vd_max max vd from=8n to=12n > /dev/null
-    meas tran vd_min min vd from=8n to=12n > /dev/null
-    meas tran i_avg avg i(vvco) from=8n to=12n > /dev/null
-    if t_end > 11.99n
-      if t_first > 0
-        if t_last > t_first
-          let f_ghz[slot] = 8/(t_last - t_first)/1e9
-          let amp_v[slot] = (vd_max - vd_min)/2
-          let i_ma[slot] = -i_avg*1e3
-          if amp_v[slot] > 0.15
-            let good[slot] = 1
+    * the gate's self-bias settles within about 20 ns, so sixteen periods are read from 28 ns
+    * and compared with sixteen from 20 ns
+    meas tran t_early when vd=0 rise=1 td=20n > /dev/null
+    meas tran t_early_last when vd=0 rise=17 td=20n > /dev/null
+    meas tran t_first when vd=0 rise=1 td=28n > /dev/null
+    meas tran t_last when vd=0 rise=17 td=28n > /dev/null
+    meas tran vd_max max vd from=28n to=36n > /dev/null
+    meas tran vd_min min vd from=28n to=36n > /dev/null
+    meas tran i_avg avg i(vvco) from=28n to=36n > /dev/null
+    if t_end > 35.99n
+      if t_early > 0
+        if t_early_last > t_early
+          if t_first > t_early_last
+            if t_last > t_first
+              let f_ghz[slot] = 16/(t_last - t_first)/1e9
+              let f_early = 16/(t_early_last - t_early)/1e9
+              let settle_ppm[slot] = abs(f_ghz[slot] - f_early)/f_ghz[slot]*1e6
+              let amp_v[slot] = (vd_max - vd_min)/2
+              let i_ma[slot] = -i_avg*1e3
+              if amp_v[slot] > 0.15
+                if settle_ppm[slot] < 300
+                  let good[slot] = 1
+                end
+              end
+            end
           end
         end
       end
@@ -95,9 +107,10 @@ foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     let f_now = f_ghz[slot]
     let amp_now = amp_v[slot]
     let i_now = i_ma[slot]
+    let settle_now = settle_ppm[slot]
     let good_now = good[slot]
     let vtune_now = tuning[$end]
-    echo band $band vtune $&vtune_now f_ghz $&f_now amp_v $&amp_now i_ma $&i_now good $&good_now
+    echo band $band vtune $&vtune_now f_ghz $&f_now amp_v $&amp_now i_ma $&i_now settle_ppm $&settle_now good $&good_now
     destroy
   end
 end
@@ -132,7 +145,54 @@ foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
   echo band $band overlap_pct $&overlap_now kvco $&kvco_now
 end
 
-* A run that did not oscillate withholds every figure that depends on it.
+* supply pushing, in the band whose centre lies nearest 3.28 ghz, at mid-window
+* Each supply level is its own settled run, so slow bias nodes cannot hide in the step.
+let push_band = 0
+let push_distance = 1e3
+foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let centre = (f_ghz[2*$band] + f_ghz[2*$band + 1])/2
+  if abs(centre - 3.28) < push_distance
+    let push_distance = abs(centre - 3.28)
+    let push_band = $band
+  end
+end
+let code = push_band
+alter vb3 dc = floor(code/8)*vdd_now
+alter vb2 dc = (floor(code/4) - 2*floor(code/8))*vdd_now
+alter vb1 dc = (floor(code/2) - 2*floor(code/4))*vdd_now
+alter vb0 dc = (code - 2*floor(code/2))*vdd_now
+alter vtn dc = vdd_now/2
+let push_step = 0.02
+let f_push = vector(2)*0
+foreach level 0 1
+  let supply = vdd_now + $level*push_step
+  alter vvco dc = supply
+  alter vbuf dc = supply
+  alter ven dc = supply
+  alter vb3 dc = floor(code/8)*supply
+  alter vb2 dc = (floor(code/4) - 2*floor(code/8))*supply
+  alter vb1 dc = (floor(code/2) - 2*floor(code/4))*supply
+  alter vb0 dc = (code - 2*floor(code/2))*supply
+  tran 5p 36n 0 5p
+  let vd = v(tp) - v(tn)
+  let t_end = time[length(time) - 1]
+  let t_first = -1
+  let t_last = -1
+  meas tran t_first when vd=0 rise=1 td=28n > /dev/null
+  meas tran t_last when vd=0 rise=17 td=28n > /dev/null
+  if t_end > 35.99n
+    if t_first > 0
+      if t_last > t_first
+        let f_push[$level] = 16/(t_last - t_first)/1e9
+      end
+    end
+  end
+  let f_now = f_push[$level]
+  echo pushing band $&push_band supply $&supply f_ghz $&f_now
+  destroy
+end
+
+* A run that did not oscillate or settle withholds every figure that depends on it.
 let all_good = vecmin(good)
 if good[0] > 0
   let f_low_ghz = f_ghz[0]
@@ -148,13 +208,21 @@ if all_good > 0
   let kvco_max_mhz_per_v = vecmax(kvco)
   let swing_min_v = vecmin(amp_v)
   let i_vco_ma = vecmax(i_ma)
+  let settle_ppm_max = vecmax(settle_ppm)
   echo overlap_min_pct = $&overlap_min_pct
   echo kvco_min_mhz_per_v = $&kvco_min_mhz_per_v
   echo kvco_max_mhz_per_v = $&kvco_max_mhz_per_v
   echo swing_min_v = $&swing_min_v
   echo i_vco_ma = $&i_vco_ma
+  echo settle_ppm_max = $&settle_ppm_max
 else
-  echo error: at least one band did not oscillate
+  echo error: at least one band did not oscillate or settle
+end
+if vecmin(f_push) > 0
+  let supply_pushing_mhz_per_v = (f_push[1] - f_push[0])*1e3/push_step
+  echo supply_pushing_mhz_per_v = $&supply_pushing_mhz_per_v
+else
+  echo error: a supply pushing run did not oscillate
 end
 .endc
 .end

@@ -6,7 +6,8 @@ xmp1 pg pg vdd vdd sg13_lv_pmos w=4u l=1u
 xmp2 nbeta pg vdd vdd sg13_lv_pmos w=4u l=1u
 xmn1 nbeta nbeta vss vss sg13_lv_nmos w=2u l=1u
 xmn2 pg nbeta src vss sg13_lv_nmos w=8u l=1u ng=4       ; k = 4
-xrs src vss vss rppd w=1u l=19.5u b=0
+xrs src srcb vss rppd w=1u l=2u b=0
+xrsil srcb vss vss rsil w=0.5u l=335u b=0                ; rsil rises with temperature as the mobility falls, so the current stays within 3 % from -40 to 125 c
 
 * start-up
 * the pull-up is long and weak so that the sense device wins once the core runs

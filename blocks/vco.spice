@@ -19,10 +19,17 @@ xmv2 vtune vg2 vtune vss sg13_lv_nmos w=96u l=0.5u ng=48 rfmode=1
 xrg1 vg1 vgate vss rppd w=0.5u l=3.8u b=0          ; 2 kohm, so the gate's self-bias settles in about 5 ns
 xrg2 vg2 vgate vss rppd w=0.5u l=3.8u b=0
 
-* varactor gate bias at 0.78 vdd
-* The gate sits about one threshold above mid-window so the varactor's steep region is centred in vtune.
-xrd1 vdd vgate vss rppd w=0.5u l=2.2u b=0          ; 1.1 kohm and 3.9 kohm, low so the tap holds against the gates' rectified current
-xrd2 vgate vss vss rppd w=0.5u l=7.8u b=0
+* varactor gate bias
+* A pmos follower stacks its source-gate voltage on an nmos diode's gate-source voltage, so the
+* gate falls with temperature as the varactor's threshold does and hardly follows vdd.
+xmgs gref nb_vco vss vss sg13_lv_nmos w=4u l=0.5u           ; one unit, 50 ua
+xmgd gref gref vdd vdd sg13_lv_pmos w=16u l=1u ng=4
+xmgt vgate gref vdd vdd sg13_lv_pmos w=16u l=1u ng=4
+xmgr vdiode gref vdd vdd sg13_lv_pmos w=4u l=1u             ; 12 ua
+xmgn vdiode vdiode vss vss sg13_lv_nmos w=8u l=0.5u ng=2
+xrgf vdiode vfilter vss rhigh w=0.5u l=18u b=0              ; 50 kohm and 2 pf, corner near 1.6 mhz
+xcgf vfilter vss cap_cmim w=36u l=36u
+xmgf vss vfilter vgate vgate sg13_lv_pmos w=40u l=0.5u ng=8
 xcd vgate vss cap_cmim w=20u l=20u
 
 * band inverters

@@ -1,0 +1,390 @@
+import argparse
+import json
+import os
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import measure, spice
+from .measure import MeasurementError
+
+ROOT = Path(__file__).resolve().parent.parent
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+MODELS = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/models"
+KIT_CELLS = PDK_ROOT / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+BLOCKS = ("bias", "vco", "coil", "vcobuf")
+
+F_REF_HZ = 125e6
+WINDOW_CYCLES = 256
+V_REF_FRACTION = 0.35 / 1.2         # hold tap, a fixed fraction of vdd
+V_MARGIN = 0.30                     # pump compliance from each rail
+COLD_C, HOT_C = -40.0, 125.0
+TARGET_STEP_HZ = 10e6
+
+# one transient a band, vtune stepped through these levels
+START_TIME = 30e-9
+LEVEL_TIME = 18e-9
+READ_TIME = 5e-9
+TIME_STEP = 5e-12
+
+PASSIVES = {"tt": "typ", "ss": "wcs", "ff": "bcs"}
+
+
+@dataclass(frozen=True)
+class Case:
+    process: str
+    vdd: float
+    passives: str
+
+    @property
+    def name(self):
+        return f"{self.process}_{self.vdd:.2f}V_{self.passives}".replace(".", "p")
+
+    @property
+    def v_ref(self):
+        return V_REF_FRACTION * self.vdd
+
+    @property
+    def window(self):
+        return V_MARGIN, self.vdd - V_MARGIN
+
+
+def levels(case):
+    # both window edges are levels, so an edge check needs no interpolation
+    low, high = case.window
+    inside = np.linspace(case.v_ref + 0.1, high, 4)
+    return np.concatenate([[low - 0.05, low, case.v_ref], inside, [high + 0.1]])
+
+
+def header(case, temp_c):
+    return "\n".join([
+        f".lib {MODELS}/cornerMOSlv.lib mos_{case.process}",
+        f".lib {MODELS}/cornerMOShv.lib mos_{case.process}",
+        f".lib {MODELS}/cornerRES.lib res_{case.passives}",
+        f".lib {MODELS}/cornerCAP.lib cap_{case.passives}",
+        f".lib {MODELS}/cornerHBT.lib hbt_{case.passives}",
+        f".lib {MODELS}/cornerDIO.lib dio_{case.process}",
+        f".temp {temp_c:g}",
+        f".param vdd={case.vdd:g}",
+    ])
+
+
+def kit_cell(name):
+    library = KIT_CELLS.read_text()
+    match = re.search(rf"^\.subckt\s+{name}\b.*?^\.ends.*?$", library,
+                      re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if match is None:
+        raise MeasurementError(f"kit cell {name} not found in {KIT_CELLS}")
+    return match.group(0)
+
+
+def stair(case):
+    points = []
+    time = 0.0
+    for index, level in enumerate(levels(case)):
+        length = START_TIME if index == 0 else LEVEL_TIME
+        points += [(time + 0.5e-9 if index else 0.0, level), (time + length, level)]
+        time += length
+    return points, time
+
+
+def band_deck(case, temp_c, band, data_name):
+    bits = [(band >> bit) & 1 for bit in (3, 2, 1, 0)]
+    points, t_stop = stair(case)
+    pwl = " ".join(f"{t:.4e} {v:.4f}" for t, v in points)
+    body = [
+        f"oscillator tuning stair, band {band}, {case.name} at {temp_c:g} C",
+        header(case, temp_c),
+        kit_cell("sg13g2_inv_1"),
+        *[f".include {ROOT / 'blocks' / (block + '.spice')}" for block in BLOCKS],
+        "vdd vdd 0 {vdd}",
+        "ven en 0 {vdd}",
+        "xbias vdd 0 en nb_cml pb_cp nb_cp nb_vco bias",
+
+        # tuning node driven through 1 kohm onto the filter's c2 so each step settles fast
+        f"vset vset 0 pwl({pwl})",
+        "xrt vset vtune 0 rppd w=0.5u l=2u b=0",
+        "xct vtune 0 cap_cmim w=41.6u l=41.6u",
+
+        *[f"vb{bit} band{bit} 0 {value * case.vdd:g}" for bit, value in zip((3, 2, 1, 0), bits)],
+        "xvco vdd 0 tp tn vtune band3 band2 band1 band0 nb_vco vco",
+        "xcoil tp tn 0 coil",
+        "xbufp vdd 0 tp tn presp presn nb_cml vcobuf",
+        "xbufq vdd 0 tp tn quadp quadn nb_cml vcobuf",
+        "cpp presp 0 25f",
+        "cpn presn 0 25f",
+        "cqp quadp 0 25f",
+        "cqn quadn 0 25f",
+        f".ic v(tp)={case.vdd / 2 + 0.05:.3f} v(tn)={case.vdd / 2 - 0.05:.3f}",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option method=trap",
+        f"tran {TIME_STEP / 4:.3e} {t_stop:.4e} 0 {TIME_STEP:.3e}",
+        f"wrdata {data_name} v(tp) v(tn) v(vtune) v(xvco.vgate)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(body) + "\n", t_stop
+
+
+def read_levels(case, wave):
+    time = wave["time"]
+    differential = wave["v(tp)"] - wave["v(tn)"]
+    frequencies, amplitudes = [], []
+    end = START_TIME
+    for index, level in enumerate(levels(case)):
+        if index:
+            end += LEVEL_TIME
+        window = (time > end - READ_TIME) & (time <= end)
+        edges = measure.crossings(time[window], differential[window], 0.0, "rise", required=8)
+        amplitude = float(np.ptp(differential[window])) / 2
+        if amplitude < 0.15:
+            raise MeasurementError(f"{amplitude:.3f} V amplitude at vtune = {level:.3f} V")
+        frequencies.append((edges.size - 1) / (edges[-1] - edges[0]))
+        amplitudes.append(amplitude)
+    return np.array(frequencies), np.array(amplitudes)
+
+
+def spice_init():
+    osdi = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    lines = ["set num_threads=1"]
+    lines += [f"osdi {osdi / name}" for name in
+              ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
+    return "\n".join(lines) + "\n"
+
+
+def tuning_table(case, temp_c, folder, bands=range(16), workers=2):
+    folder = Path(folder) / f"{case.name}_{temp_c:g}C".replace("-", "m")
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(spice_init())
+
+    def one(band):
+        data_name = f"band{band}.txt"
+        deck, t_stop = band_deck(case, temp_c, band, data_name)
+        (folder / f"band{band}.sp").write_text(deck)
+        spice.run(f"band{band}.sp", folder, log_name=f"band{band}.log")
+        wave = measure.read_wrdata(folder / data_name, ["v(tp)", "v(tn)", "v(vtune)"],
+                                   t_stop=t_stop * (1 - 1e-6))
+        return read_levels(case, wave)
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        results = list(pool.map(one, bands))
+    return {band: result for band, result in zip(bands, results)}
+
+
+# band search and lock voltage
+
+def count_hz(target_hz):
+    return target_hz / WINDOW_CYCLES
+
+
+def search(table, case, target_hz, count_fraction):
+    """Binary search from band 8 at vref. The fdiv count resolves one count (target / 256), so a
+    band within count_fraction of a count below the target already reads as fast."""
+    index = int(np.argmin(np.abs(levels(case) - case.v_ref)))
+    threshold = target_hz - count_fraction * count_hz(target_hz)
+    band = 0
+    for bit in (3, 2, 1, 0):
+        trial = band | (1 << bit)
+        if table[trial][0][index] < threshold:
+            band = trial
+    return band
+
+
+def lock_voltage(table, case, band, target_hz):
+    """Tuning voltage where the band reaches the target, or +-inf beyond the measured levels."""
+    voltages = levels(case)
+    frequencies = table[band][0]
+    if np.any(np.diff(frequencies) <= 0):
+        raise MeasurementError(f"band {band} does not tune upwards: {frequencies / 1e9} GHz")
+    if target_hz < frequencies[0]:
+        return -np.inf
+    if target_hz > frequencies[-1]:
+        return np.inf
+    return float(np.interp(target_hz, frequencies, voltages))
+
+
+def targets_hz():
+    return np.arange(3.20e9, 3.36e9 + 1.0, TARGET_STEP_HZ)
+
+
+def landing_extremes_hz(table, case, target_low_hz, target_high_hz):
+    """Targets at both ends of each band's landing range, inside the requested span. The lowest
+    target a band takes lies just above its own frequency at vref, the highest one count above
+    the next band's."""
+    index = int(np.argmin(np.abs(levels(case) - case.v_ref)))
+    at_vref = np.array([table[band][0][index] for band in range(16)])
+    found = []
+    for band in range(16):
+        lowest = at_vref[band] * (1 + 1e-7)
+        highest = (at_vref[band + 1] + count_hz(at_vref[band + 1])) * (1 - 1e-7) if band < 15 \
+            else None
+        for target, fraction in ((lowest, 0.0), (highest, 1.0)):
+            if target is not None and target_low_hz <= target <= target_high_hz:
+                found.append((target, fraction))
+    return found
+
+
+def drift_rows(case, tables):
+    rows = []
+    for search_c, other_c in ((HOT_C, COLD_C), (COLD_C, HOT_C)):
+        grid = [(target, fraction) for target in targets_hz() for fraction in (0.0, 1.0)]
+        edges = landing_extremes_hz(tables[search_c], case, targets_hz()[0], targets_hz()[-1])
+        for kind, targets in (("grid", grid), ("edge", edges)):
+            for target, fraction in targets:
+                band = search(tables[search_c], case, target, fraction)
+                rows.append({
+                    "case": case.name, "kind": kind, "search_c": search_c,
+                    "target_ghz": target / 1e9, "count_fraction": fraction, "band": band,
+                    "v_lock_search": lock_voltage(tables[search_c], case, band, target),
+                    "v_lock_other": lock_voltage(tables[other_c], case, band, target),
+                })
+    return rows
+
+
+def summary(case, rows):
+    low, high = case.window
+    locks = np.array([[row["v_lock_search"], row["v_lock_other"]] for row in rows])
+    worst_low = float(np.min(locks))
+    worst_high = float(np.max(locks))
+    drift = locks[:, 1] - locks[:, 0]
+    finite = np.isfinite(drift)
+    return {
+        "case": case.name,
+        "window_low_v": low,
+        "window_high_v": high,
+        "v_lock_min_v": worst_low,
+        "v_lock_max_v": worst_high,
+        "drift_max_v": float(np.max(np.abs(drift[finite]))) if finite.any() else np.inf,
+        "margin_low_v": worst_low - low,
+        "margin_high_v": high - worst_high,
+        "out_of_window": int(np.sum((locks < low) | (locks > high))),
+    }
+
+
+CASES = {
+    "tt": [Case("tt", 1.14, "typ"), Case("tt", 1.26, "typ")],
+    "ss": [Case("ss", 1.14, "wcs"), Case("ss", 1.26, "wcs")],
+    "ff": [Case("ff", 1.14, "bcs"), Case("ff", 1.26, "bcs")],
+}
+
+
+def run_drift(arguments):
+    failures = 0
+    results = []
+    for process in arguments.processes:
+        for case in CASES[process]:
+            if arguments.vdd and not any(abs(case.vdd - v) < 1e-6 for v in arguments.vdd):
+                continue
+            try:
+                tables = {temp: tuning_table(case, temp, arguments.folder,
+                                             workers=arguments.workers)
+                          for temp in (COLD_C, HOT_C)}
+                rows = drift_rows(case, tables)
+            except MeasurementError as error:
+                print(f"error: {case.name}: {error}")
+                failures += 1
+                continue
+            result = summary(case, rows)
+            results.append({"summary": result, "rows": rows, "tables": {
+                str(temp): {str(band): [list(f), list(a)] for band, (f, a) in table.items()}
+                for temp, table in tables.items()}})
+            print_case(case, tables, rows, result)
+            if result["out_of_window"]:
+                failures += 1
+
+    folder = Path(arguments.folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "drift.json").write_text(json.dumps(results, indent=1, default=float))
+    return 1 if failures else 0
+
+
+# the osc bench at corners outside the locked set
+
+CROSSINGS = [
+    ("slow and cold", Case("ss", 1.14, "wcs"), -40.0),
+    ("fast and hot, low supply", Case("ff", 1.14, "bcs"), 125.0),
+    ("slow devices, fast passives", Case("ss", 1.14, "bcs"), 125.0),
+    ("fast devices, slow passives", Case("ff", 1.26, "wcs"), -40.0),
+]
+CROSSING_FIGURES = ("f_low_ghz", "f_high_ghz", "overlap_min_pct", "kvco_min_mhz_per_v",
+                    "kvco_max_mhz_per_v", "swing_min_v", "i_vco_ma", "settle_ppm_max",
+                    "supply_pushing_mhz_per_v")
+
+
+def osc_deck(case, temp_c):
+    bench = (ROOT / "benches" / "osc.sp").read_text().splitlines()
+    return "\n".join([
+        bench[0],
+        header(case, temp_c),
+        kit_cell("sg13g2_inv_1"),
+        *[f".include {ROOT / 'blocks' / (block + '.spice')}" for block in BLOCKS],
+        *bench[1:],
+    ]) + "\n"
+
+
+def run_crossing(case, temp_c, folder):
+    folder = Path(folder) / f"{case.name}_{temp_c:g}C".replace("-", "m")
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(spice_init())
+    (folder / "osc.sp").write_text(osc_deck(case, temp_c))
+    log = spice.run("osc.sp", folder, log_name="osc.log", expect=CROSSING_FIGURES)
+    return spice.meas_values(log)
+
+
+def run_crossings(arguments):
+    with ThreadPoolExecutor(max_workers=arguments.workers) as pool:
+        jobs = [pool.submit(run_crossing, case, temp, arguments.folder)
+                for _, case, temp in CROSSINGS]
+        failures = 0
+        for (label, case, temp), job in zip(CROSSINGS, jobs):
+            try:
+                values = job.result()
+            except MeasurementError as error:
+                print(f"error: {label}: {error}")
+                failures += 1
+                continue
+            print(f"{label}: {case.process} {case.passives} {case.vdd:g} V {temp:g} C: "
+                  + ", ".join(f"{name} = {values[name]:.4g}" for name in CROSSING_FIGURES))
+    return 1 if failures else 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m bendiv.drift")
+    parser.add_argument("--crossings", action="store_true",
+                        help="run the osc bench at the crossed corners instead")
+    parser.add_argument("processes", nargs="*", default=["tt", "ss", "ff"], choices=list(CASES))
+    parser.add_argument("--vdd", type=float, action="append")
+    parser.add_argument("--folder", default=str(ROOT / "build" / "drift"))
+    parser.add_argument("--workers", type=int, default=2)
+    arguments = parser.parse_args(argv)
+    if arguments.crossings:
+        return run_crossings(arguments)
+    return run_drift(arguments)
+
+
+def print_case(case, tables, rows, result):
+    print(f"case {case.name}: window {case.window[0]:.2f} to {case.window[1]:.2f} V, "
+          f"vref {case.v_ref:.3f} V")
+    for temp, table in tables.items():
+        print(f"  tuning at {temp:g} C, GHz at " + " ".join(f"{v:.3f}" for v in levels(case)))
+        for band, (frequencies, amplitudes) in table.items():
+            print(f"    band {band:2d} " + " ".join(f"{f / 1e9:.4f}" for f in frequencies)
+                  + f"  amplitude {amplitudes.min():.3f} to {amplitudes.max():.3f} V")
+    for row in rows:
+        print(f"  {row['kind']} search {row['search_c']:g} C target {row['target_ghz']:.3f} GHz "
+              f"count {row['count_fraction']:g}: band {row['band']:2d}, lock "
+              f"{row['v_lock_search']:.3f} V there, {row['v_lock_other']:.3f} V at the other end")
+    for name in ("v_lock_min_v", "v_lock_max_v", "drift_max_v", "margin_low_v",
+                 "margin_high_v", "out_of_window"):
+        print(f"{case.name}_{name} = {result[name]:.4g}")
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,137 @@
+import math
+
+import numpy as np
+import pytest
+
+from bendiv import drift
+from bendiv.measure import MeasurementError
+
+CASE = drift.Case("tt", 1.20, "typ")
+BOTTOM_HZ = 3.10e9
+STEP_HZ = 30e6
+KVCO_HZ_PER_V = 200e6
+
+
+def linear_table(offset_hz=0.0):
+    voltages = drift.levels(CASE)
+    return {band: (BOTTOM_HZ + offset_hz + band * STEP_HZ
+                   + KVCO_HZ_PER_V * (voltages - CASE.v_ref), np.full(voltages.size, 0.5))
+            for band in range(16)}
+
+
+def stair_wave(frequencies_hz, amplitude_v=0.5, step_s=5e-12):
+    _, t_stop = drift.stair(CASE)
+    time = np.arange(0.0, t_stop + step_s / 2, step_s)
+    boundaries = drift.START_TIME + drift.LEVEL_TIME * np.arange(len(frequencies_hz))
+    index = np.searchsorted(boundaries, time, side="left").clip(max=len(frequencies_hz) - 1)
+    phase = 2 * np.pi * np.cumsum(np.asarray(frequencies_hz)[index]) * step_s
+    differential = amplitude_v * np.sin(phase)
+    return {"time": time, "v(tp)": 0.6 + differential / 2, "v(tn)": 0.6 - differential / 2}
+
+
+# band search
+
+def test_search_picks_highest_band_below_target():
+    table = linear_table()
+    # bands at vref: 3.25 GHz (5) and 3.28 GHz (6)
+    assert drift.search(table, CASE, 3.2755e9, 0.0) == 5
+    assert drift.search(table, CASE, 3.2755e9, 1.0) == 5
+
+
+def test_search_count_error_takes_lower_band():
+    table = linear_table()
+    assert drift.search(table, CASE, 3.285e9, 0.0) == 6
+    assert drift.search(table, CASE, 3.285e9, 1.0) == 5
+
+
+def test_search_at_range_ends():
+    table = linear_table()
+    assert drift.search(table, CASE, 3.0e9, 0.0) == 0
+    assert drift.search(table, CASE, 3.9e9, 0.0) == 15
+
+
+# lock voltage
+
+def test_lock_voltage_on_linear_curve():
+    table = linear_table()
+    expected = CASE.v_ref + 25.5e6 / KVCO_HZ_PER_V
+    assert drift.lock_voltage(table, CASE, 5, 3.2755e9) == pytest.approx(expected, abs=1e-6)
+
+
+def test_lock_voltage_follows_a_raised_curve_down():
+    table = linear_table(offset_hz=10e6)
+    expected = CASE.v_ref + 15.5e6 / KVCO_HZ_PER_V
+    assert drift.lock_voltage(table, CASE, 5, 3.2755e9) == pytest.approx(expected, abs=1e-6)
+
+
+def test_lock_voltage_beyond_levels_is_infinite():
+    table = linear_table()
+    assert drift.lock_voltage(table, CASE, 5, 3.0e9) == -math.inf
+    assert drift.lock_voltage(table, CASE, 5, 3.6e9) == math.inf
+
+
+def test_lock_voltage_refuses_a_band_that_tunes_down():
+    table = linear_table()
+    frequencies, amplitudes = table[5]
+    table[5] = (frequencies[::-1].copy(), amplitudes)
+    with pytest.raises(MeasurementError):
+        drift.lock_voltage(table, CASE, 5, 3.2755e9)
+
+
+# landing range and summary
+
+def test_landing_extremes_lock_at_vref_and_one_step_above():
+    table = linear_table()
+    extremes = drift.landing_extremes_hz(table, CASE, 3.20e9, 3.36e9)
+    lowest = [target for target, fraction in extremes if fraction == 0.0]
+    highest = [target for target, fraction in extremes if fraction == 1.0]
+    assert lowest and highest
+    for target in lowest:
+        band = drift.search(table, CASE, target, 0.0)
+        assert drift.lock_voltage(table, CASE, band, target) == pytest.approx(CASE.v_ref, abs=1e-4)
+    for target in highest:
+        band = drift.search(table, CASE, target, 1.0)
+        above = (STEP_HZ + target / drift.WINDOW_CYCLES) / KVCO_HZ_PER_V
+        assert drift.lock_voltage(table, CASE, band, target) == pytest.approx(
+            CASE.v_ref + above, abs=2e-3)
+
+
+@pytest.mark.parametrize("cold_offset_hz", [+8e6, -8e6])
+def test_summary_finds_the_low_end_in_either_order(cold_offset_hz):
+    tables = {drift.HOT_C: linear_table(), drift.COLD_C: linear_table(cold_offset_hz)}
+    result = drift.summary(CASE, drift.drift_rows(CASE, tables))
+    # the landing at vref moves down by 8 MHz at 200 MHz/V in one of the two orders
+    assert result["v_lock_min_v"] == pytest.approx(CASE.v_ref - 0.04, abs=1e-3)
+    assert result["drift_max_v"] == pytest.approx(0.04, abs=1e-3)
+    assert result["out_of_window"] == 0
+
+
+def test_summary_counts_locks_outside_the_window():
+    tables = {drift.HOT_C: linear_table(), drift.COLD_C: linear_table(+20e6)}
+    result = drift.summary(CASE, drift.drift_rows(CASE, tables))
+    assert result["v_lock_min_v"] == pytest.approx(CASE.v_ref - 0.10, abs=1e-3)
+    assert result["out_of_window"] > 0
+    assert result["margin_low_v"] < 0
+
+
+# reading the stair
+
+def test_read_levels_returns_each_level_frequency():
+    frequencies = 3.20e9 + 10e6 * np.arange(len(drift.levels(CASE)))
+    measured, amplitudes = drift.read_levels(CASE, stair_wave(frequencies))
+    assert measured == pytest.approx(frequencies, rel=2e-5)
+    assert amplitudes == pytest.approx(0.5, rel=2e-3)
+
+
+def test_read_levels_refuses_a_dying_oscillator():
+    frequencies = np.full(len(drift.levels(CASE)), 3.25e9)
+    with pytest.raises(MeasurementError):
+        drift.read_levels(CASE, stair_wave(frequencies, amplitude_v=0.1))
+
+
+def test_read_levels_refuses_a_truncated_waveform():
+    frequencies = np.full(len(drift.levels(CASE)), 3.25e9)
+    wave = stair_wave(frequencies)
+    keep = wave["time"] < drift.START_TIME + 2 * drift.LEVEL_TIME
+    with pytest.raises(MeasurementError):
+        drift.read_levels(CASE, {name: values[keep] for name, values in wave.items()})
