@@ -56,8 +56,7 @@ class Case:
 def levels(case):
     # both window edges are levels, so an edge check needs no interpolation
     low, high = case.window
-    inside = np.linspace(case.v_ref + 0.1, high, 4)
-    return np.concatenate([[low - 0.05, low, case.v_ref], inside, [high + 0.1]])
+    return np.concatenate([[low, case.v_ref], np.linspace(case.v_ref + 0.1, high, 4)])
 
 
 def header(case, temp_c):

@@ -6,8 +6,7 @@ xmp1 pg pg vdd vdd sg13_lv_pmos w=4u l=1u
 xmp2 nbeta pg vdd vdd sg13_lv_pmos w=4u l=1u
 xmn1 nbeta nbeta vss vss sg13_lv_nmos w=2u l=1u
 xmn2 pg nbeta src vss sg13_lv_nmos w=8u l=1u ng=4       ; k = 4
-xrs src srcb vss rppd w=1u l=2u b=0
-xrsil srcb vss vss rsil w=0.5u l=335u b=0                ; rsil rises with temperature as the mobility falls, so the current stays within 3 % from -40 to 125 c
+xrs src vss vss rppd w=1u l=19.5u b=0
 
 * start-up
 * the pull-up is long and weak so that the sense device wins once the core runs
@@ -16,7 +15,9 @@ xms2 start nbeta vss vss sg13_lv_nmos w=1u l=0.5u
 xms3 pg start nbeta vss sg13_lv_nmos w=0.5u l=0.5u
 
 * oscillator line
-xmp3 nb_vco pg vdd vdd sg13_lv_pmos w=8u l=1u ng=2             ; 2x, 50 ua
+* The oscillator copies the v/r current, because the beta multiplier's current rises by 75 % from
+* -40 to 125 c and the tank's amplitude and the varactor's curve follow it.
+xmp3 nb_vco pvr vdd vdd sg13_lv_pmos w=8u l=1u ng=2             ; 50 ua, as the cml line
 xmvco nb_vco nb_vco vss vss sg13_lv_nmos w=4u l=0.5u     ; one unit
 
 * vdd/4 reference

@@ -109,7 +109,7 @@ def test_summary_finds_the_low_end_in_either_order(cold_offset_hz):
 def test_summary_counts_locks_outside_the_window():
     tables = {drift.HOT_C: linear_table(), drift.COLD_C: linear_table(+20e6)}
     result = drift.summary(CASE, drift.drift_rows(CASE, tables))
-    assert result["v_lock_min_v"] == pytest.approx(CASE.v_ref - 0.10, abs=1e-3)
+    assert result["v_lock_min_v"] == -math.inf
     assert result["out_of_window"] > 0
     assert result["margin_low_v"] < 0
 
