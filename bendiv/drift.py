@@ -358,11 +358,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m bendiv.drift")
     parser.add_argument("--crossings", action="store_true",
                         help="run the osc bench at the crossed corners instead")
-    parser.add_argument("processes", nargs="*", default=["tt", "ss", "ff"], choices=list(CASES))
+    parser.add_argument("processes", nargs="*", default=["tt", "ss", "ff"])
     parser.add_argument("--vdd", type=float, action="append")
     parser.add_argument("--folder", default=str(ROOT / "build" / "drift"))
     parser.add_argument("--workers", type=int, default=2)
     arguments = parser.parse_args(argv)
+    unknown = [process for process in arguments.processes if process not in CASES]
+    if unknown:
+        parser.error(f"unknown process {', '.join(unknown)}; choose from {', '.join(CASES)}")
     if arguments.crossings:
         return run_crossings(arguments)
     return run_drift(arguments)

@@ -16,20 +16,20 @@ xcv1 tp vg1 cap_cmim w=31.6u l=31.6u              ; 1.5 pf coupling, twice the v
 xcv2 tn vg2 cap_cmim w=31.6u l=31.6u
 xmv1 vtune vg1 vtune vss sg13_lv_nmos w=96u l=0.5u ng=48 rfmode=1
 xmv2 vtune vg2 vtune vss sg13_lv_nmos w=96u l=0.5u ng=48 rfmode=1
-xrg1 vg1 vgate vss rppd w=0.5u l=3.8u b=0          ; 2 kohm, so the gate's self-bias settles in about 5 ns
+xrg1 vg1 vgate vss rppd w=0.5u l=3.8u b=0          ; 2 kohm, about 5 ns with the gate's capacitance
 xrg2 vg2 vgate vss rppd w=0.5u l=3.8u b=0
 
 * varactor gate bias
 * A pmos follower stacks its source-gate voltage on an nmos diode's gate-source voltage, so the
-* gate falls with temperature as the varactor's threshold does and hardly follows vdd.
+* gate falls with temperature as the varactor's threshold does and follows vdd far less than a divider.
 xmgs gref nb_vco vss vss sg13_lv_nmos w=4u l=0.5u           ; one unit, 50 ua
 xmgd gref gref vdd vdd sg13_lv_pmos w=16u l=1u ng=4
-xmgt vgate gref vdd vdd sg13_lv_pmos w=16u l=1u ng=4
+xmgt vgate gref vdd vdd sg13_lv_pmos w=16u l=1u ng=4      ; 50 ua into the follower
 xmgr vdiode gref vdd vdd sg13_lv_pmos w=4u l=1u             ; 12 ua
-xmgn vdiode vdiode vss vss sg13_lv_nmos w=8u l=0.5u ng=2
+xmgn vdiode vdiode vss vss sg13_lv_nmos w=8u l=0.5u ng=2     ; weak inversion, about 0.32 v and -0.6 mv/c
 xrgf vdiode vfilter vss rhigh w=0.5u l=18u b=0              ; 50 kohm and 2 pf, corner near 1.6 mhz
 xcgf vfilter vss cap_cmim w=36u l=36u
-xmgf vss vfilter vgate vgate sg13_lv_pmos w=40u l=0.5u ng=8
+xmgf vss vfilter vgate vgate sg13_lv_pmos w=40u l=0.5u ng=8  ; weak inversion, the pair lands near 0.78 v and -1.05 mv/c
 xcd vgate vss cap_cmim w=20u l=20u
 
 * band inverters

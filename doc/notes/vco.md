@@ -1,6 +1,6 @@
 # LC oscillator, coil and buffer
 
-The oscillator is a complementary cross-coupled LC stage with an nMOS tail mirrored from `nb_vco`. Its tank is the external coil model in parallel with a fixed cap_cmim, a 4-bit binary bank of cap_cmim switched by nMOS, and an AC-coupled MOS varactor. Two CML buffers (`vcobuf`) sit on the tank. One feeds the prescaler and one the quadrature generator, so modulus changes in the divider do not pull the tank. Every figure below is from the schematic with estimated wire loads.
+The oscillator is a complementary cross-coupled LC stage with an nMOS tail mirrored from `nb_vco`. Its tank is the external coil model in parallel with a fixed cap_cmim, a 4-bit binary bank of cap_cmim switched by nMOS, and an AC-coupled MOS varactor whose gate bias follows the varactor's threshold over temperature. Two CML buffers (`vcobuf`) sit on the tank. One feeds the prescaler and one the quadrature generator, so modulus changes in the divider do not pull the tank. Every figure below is from the schematic with estimated wire loads, and each names the run that made it. All runs are on this branch.
 
 ## Tank
 
@@ -9,14 +9,31 @@ The oscillator is a complementary cross-coupled LC stage with an nMOS tail mirro
 | Coil | 1.0 nH differential, 1.95 ohm series, 50 fF and 500 ohm to vss at each end | Q = 10.07 and 1.008 nH at 3.3 GHz (AC check, typ) |
 | Fixed capacitor | cap_cmim 28.3 x 28.3 um across tp and tn, about 1.2 pF | sets the centre of the band table |
 | Bank unit | 108 fF cap_cmim on each side, nMOS switch 36 um / 0.13 um between them | bits 0 to 3 use 1, 2, 4 and 8 units |
-| Varactor | sg13_lv_nmos w=96u l=0.5u ng=48 rfmode=1 on each side, 1.5 pF coupling | gate biased at 0.78 vdd through 2 kohm from a 5 kohm divider, source and drain on vtune |
+| Varactor | sg13_lv_nmos w=96u l=0.5u ng=48 rfmode=1 on each side, 1.5 pF coupling | gate fed through 2 kohm from `vgate`, source and drain on vtune |
 | Wire estimate | 20 fF from each tank node to vss | until the block is drawn |
 
 The coil stays outside every drawn cell because the PDK has no inductor model. Decks place `coil` beside `vco` on tp and tn.
 
 A set band bit switches its capacitors out, so band 0 is the lowest frequency. Each bit has its own inverter inside the block. When a switch is off, its inner nodes are pulled to vdd through 5 kohm from the bit line, which reverse-biases the junctions and keeps the switch off under the tank swing. When it is on, the same resistors hold the inner nodes at vss.
 
-The varactor gate is AC-coupled because the tank common mode (0.67 to 0.85 V over corners) would put the varactor's steep region near the bottom of the tuning window. With the gate at 0.78 vdd and the channel at vtune, the capacitance falls as vtune rises, so Kvco is positive as the pump requires. The small-signal C-V step sits at a gate-to-channel voltage of about 0.35 V at all three corners.
+The varactor gate is AC-coupled because the tank common mode (0.67 to 0.85 V over corners) would put the varactor's steep region near the bottom of the tuning window. With the gate above the channel, the capacitance falls as vtune rises, so Kvco is positive as the pump requires.
+
+## Varactor gate bias
+
+`vgate` is the source of a pMOS follower (40 um / 0.5 um, body tied to its source) that carries 50 uA from a pMOS mirror. Its gate sits on an nMOS diode (8 um / 0.5 um at 12 uA) through a 50 kohm rhigh and 2 pF cap_cmim filter with its corner near 1.6 MHz. Both devices run in weak inversion, so `vgate` is the sum of an nMOS and a pMOS threshold plus their weak-inversion terms. It falls by about 1.05 mV/C, which at tt cancels the varactor's own threshold drift together with the rest of the tank's drift. The currents are copies of `nb_vco`, and the network draws 112 uA where the earlier divider from vdd drew 240 uA.
+
+| Process | vdd | -40 C | 25 C | 125 C |
+|---|---|---|---|---|
+| tt | 1.14 V | 0.839 | 0.780 | 0.662 |
+| tt | 1.26 V | 0.856 | 0.799 | 0.684 |
+| ss, wcs | 1.14 V | 0.915 | 0.856 | 0.738 |
+| ss, wcs | 1.26 V | 0.933 | 0.876 | 0.760 |
+| ff, bcs | 1.14 V | 0.762 | 0.704 | 0.589 |
+| ff, bcs | 1.26 V | 0.779 | 0.723 | 0.611 |
+
+The table gives `vgate` in volts from a DC operating point of `bias` and `vco` with vtune at 0.6 V (not oscillating). It moves by 0.16 V per volt of vdd at tt and 25 C, against 0.78 V per volt for the divider it replaces. What remains comes from the currents, which are copies of the V/R line and so scale with vdd.
+
+Note that the follower can only pull `vgate` down hard. When the tank starts, the gates' rectified charge lifts `vgate` by about 45 mV, and the frequency settles to within 0.1 MHz in about 25 ns (osc bench, settle_ppm_max below). A step of vtune by 0.1 V or more settles more slowly: in the drift run's stair the frequency still moved by up to 3 MHz between 8 and 18 ns after the step.
 
 ## Core and currents
 
@@ -26,7 +43,9 @@ The varactor gate is AC-coupled because the tank common mode (0.67 to 0.85 V ove
 | nMOS pair | 160 um / 0.2 um, ng=80 | at low gate voltage l = 0.2 um carries about twice the current per width of l = 0.13 um in this kit |
 | Tail | 54 units (216 um / 0.5 um, ng=54) | the tail runs at 0.24 to 0.44 V drain voltage, so four extra units bring it to about 2.5 mA |
 
-The oscillator draws 2.69 mA at typ (3.2 mW, slightly above its 3.0 mW line in the power budget). The tail follows `nb_vco`, so the current spreads with the bias.
+The tail follows `nb_vco`, which `bias` now makes as a copy of its V/R current (vdd/4 over an rppd resistor) instead of the beta multiplier. The line holds within 2 % from -40 to 125 C and reads 53 uA at tt, 47 uA at ss with wcs and 60 uA at ff with bcs (1.26 V, DC operating point). From the beta multiplier it rose from 39 to 69 uA over the same temperatures, and the tank amplitude and the varactor's curve rose and fell with it. Because the V/R current scales with vdd, so does the tail, and this sets most of the supply pushing below.
+
+The oscillator's own supply current, gate bias included, is 2.72 mA at typ, 2.21 mA at slow and 3.39 mA at fast (i_vco_ma below).
 
 ## Buffer
 
@@ -34,9 +53,11 @@ The oscillator draws 2.69 mA at typ (3.2 mW, slightly above its 3.0 mW line in t
 
 ## Oscillator bench
 
-`benches/osc.sp` places `vco`, `coil` and both buffers, each buffer output loaded with 25 fF (15 fF of latch input and 10 fF of wire, both estimates). A stand-in bias in the deck makes `nb_vco` and `nb_cml`, each from one unit device fed through about 14 kohm of rppd from vdd. The stand-in gives 50.7 uA at typ, 41.4 uA at slow and 62.8 uA at fast, and this spread sets the oscillator current at the corners. vtune is driven through 21 kohm onto 2.6 pF, and each band bit through 2 kohm.
+`benches/osc.sp` places `bias`, `vco`, `coil` and both buffers, each buffer output loaded with 25 fF (15 fF of latch input and 10 fF of wire, both estimates). `nb_vco` and `nb_cml` come from the bias block, enabled, so the oscillator and buffer currents follow each corner. vtune is driven through 21 kohm onto 2.6 pF, and each band bit through 2 kohm.
 
-For each band and each end of the window (vtune = 0.30 V and vdd - 0.30 V) one transient of 12 ns at a 5 ps step is run from a 0.1 V imbalance. Frequency is taken from eight periods of v(tp) - v(tn) after 8 ns, and amplitude from the same window. A run that ends early, finds fewer than nine rising crossings or settles below 0.15 V of amplitude withholds every figure that depends on it, and an error is printed instead.
+For each band and each end of the window (vtune = 0.30 V and vdd - 0.30 V) one transient of 36 ns at a 5 ps step is run from a 0.1 V imbalance. Frequency is taken from sixteen periods of v(tp) - v(tn) from 28 ns, after the gate bias has settled, and amplitude from 28 to 36 ns. The same sixteen periods from 20 ns give a settling check. A run that ends early, finds too few crossings, settles below 0.15 V of amplitude or still moves by 300 ppm between the two readings withholds every figure that depends on it, and an error is printed instead.
+
+Supply pushing is read in the band whose centre lies nearest 3.28 GHz, with vtune at vdd/2. Two runs of 36 ns are made with every supply at vdd and at vdd + 20 mV, so each frequency is fully settled.
 
 | Figure | Meaning |
 |---|---|
@@ -45,59 +66,81 @@ For each band and each end of the window (vtune = 0.30 V and vdd - 0.30 V) one t
 | overlap_min_pct | least overlap of two adjacent bands, as a share of the narrower band's span |
 | kvco_min_mhz_per_v, kvco_max_mhz_per_v | least and largest band span divided by the window (vdd - 0.6 V) |
 | swing_min_v | least differential peak amplitude over the 32 runs |
-| i_vco_ma | largest oscillator supply current over the 32 runs |
+| i_vco_ma | largest oscillator supply current over the 32 runs, gate bias included |
+| settle_ppm_max | largest change between the readings from 20 ns and from 28 ns |
+| supply_pushing_mhz_per_v | frequency change over the 20 mV supply step |
 
-The bench takes about 55 s of CPU a corner.
+The bench takes about 5 minutes of CPU a corner.
 
 ## Results
 
-Bench osc, `signoff sim`, schematic, with the 2 kohm gate feed and 5 kohm bank pulls.
+Bench osc, `signoff sim`, schematic, this branch.
 
 | Figure | typ_1p20V_25C | slow_1p14V_125C | fast_1p26V_m40C |
 |---|---|---|---|
-| f_low_ghz | 3.012 | 2.907 | 3.100 |
-| f_high_ghz | 3.583 | 3.512 | 3.623 |
-| overlap_min_pct | 56.8 | 61.3 | 51.0 |
-| kvco_min_mhz_per_v | 135 | 153 | 105 |
-| kvco_max_mhz_per_v | 155 | 199 | 117 |
-| swing_min_v | 0.50 | 0.31 | 0.66 |
-| i_vco_ma | 2.89 | 2.29 | 3.67 |
+| f_low_ghz | 3.023 | 2.920 | 3.115 |
+| f_high_ghz | 3.590 | 3.515 | 3.637 |
+| overlap_min_pct | 51.5 | 52.4 | 45.2 |
+| kvco_min_mhz_per_v | 122 | 130 | 94 |
+| kvco_max_mhz_per_v | 139 | 165 | 106 |
+| swing_min_v | 0.51 | 0.33 | 0.66 |
+| i_vco_ma | 2.72 | 2.21 | 3.39 |
+| settle_ppm_max | 110 | 106 | 105 |
+| supply_pushing_mhz_per_v | -139 | -81 | -171 |
 
-The least overlap is always between bands 14 and 15, because the bank step grows as the cube of frequency while the varactor's reach grows less, since the amplitude rises with frequency and flattens the varactor curve.
+The three rows hold at every corner. The least overlap is between bands 14 and 15, because the bank step grows as the cube of frequency while the varactor's reach grows less.
 
-The band table and the corner crossings below were measured with the earlier 20 kohm gate feed and are kept as that design's record.
+The earlier design (gate at 0.78 vdd from an 858 ohm divider, tail from the beta multiplier) was run once on the same bench at typ_1p20V_25C with plain ngspice. It read -191 MHz/V of supply pushing, f_low_ghz 3.013, f_high_ghz 3.587, overlap_min_pct 57.8, Kvco 137 to 159 MHz/V and 2.82 mA. The gate bias alone accounts for about 40 MHz/V of today's pushing, and the tail current's share of vdd for most of the rest.
 
-Band table at typ_1p20V_25C (bench osc), in GHz:
+The window's average Kvco fell (122 to 139 MHz/V at typ, from 137 to 159) because the varactor's steep region now starts at vref and the curve is flat above about 0.7 V. The local Kvco where the loop locks, between vref and about 0.2 V above it, is higher than the average. In the drift run at tt and 1.14 V it was 190 to 280 MHz/V in band 8, against about 200 MHz/V at the lock voltage in the earlier design.
+
+Band table at typ_1p20V_25C (bench osc, this branch), in GHz:
 
 | Band | 0.30 V | 0.90 V | Band | 0.30 V | 0.90 V |
 |---|---|---|---|---|---|
-| 0 | 3.012 | 3.089 | 8 | 3.240 | 3.319 |
-| 1 | 3.038 | 3.116 | 9 | 3.272 | 3.352 |
-| 2 | 3.065 | 3.143 | 10 | 3.305 | 3.385 |
-| 3 | 3.092 | 3.171 | 11 | 3.339 | 3.419 |
-| 4 | 3.121 | 3.199 | 12 | 3.374 | 3.454 |
-| 5 | 3.149 | 3.229 | 13 | 3.410 | 3.490 |
-| 6 | 3.179 | 3.258 | 14 | 3.447 | 3.527 |
-| 7 | 3.209 | 3.289 | 15 | 3.485 | 3.565 |
+| 0 | 3.023 | 3.096 | 8 | 3.254 | 3.332 |
+| 1 | 3.049 | 3.124 | 9 | 3.287 | 3.367 |
+| 2 | 3.076 | 3.151 | 10 | 3.321 | 3.400 |
+| 3 | 3.104 | 3.181 | 11 | 3.356 | 3.437 |
+| 4 | 3.133 | 3.209 | 12 | 3.392 | 3.472 |
+| 5 | 3.163 | 3.240 | 13 | 3.429 | 3.510 |
+| 6 | 3.193 | 3.271 | 14 | 3.467 | 3.548 |
+| 7 | 3.224 | 3.303 | 15 | 3.506 | 3.590 |
+
+Against the earlier table (20 kohm gate feed, stand-in bias) every band moved up by 11 to 21 MHz at 0.30 V and by 7 to 25 MHz at 0.90 V, the upper bands most.
+
+## Temperature drift
+
+`make drift` (`python3 -m bendiv.drift`) checks that a band chosen at one temperature limit still reaches its target at the other. It is not part of CI. For each case it runs every band at -40 C and at 125 C, one transient a band, with vtune stepped through six levels (0.30 V, vref, then four levels from vref + 0.1 V to vdd - 0.30 V). The first level runs 30 ns and each further one 18 ns, and the frequency is read over the last 5 ns of each. vtune is driven through 1 kohm of rppd onto the filter's 2.6 pF so each step settles fast. vref is 0.35 V at 1.2 V and scales with vdd, as the pump's hold tap does.
+
+The band search is then repeated as the logic runs it: a binary search from band 8 with vctrl at vref, taking the upper band while its frequency at vref lies below the target. A count window of 256 reference cycles resolves one count (the target over 256, about 12.8 MHz), so a band within one count below the target can read as fast. Each search is run at both ends of that uncertainty. Targets are taken every 10 MHz from 3.20 to 3.36 GHz, and in addition at both ends of every band's landing range inside that span: just above the band's own frequency at vref, and one count above the next band's. The lock voltage is interpolated on the band's measured curve, at the search temperature and at the other limit, and must lie within 0.30 V to vdd - 0.30 V. A lock voltage beyond the levels counts as outside the window.
+
+The run takes about 9 minutes of two CPUs for each case, prints every band's curve and every landing, writes build/drift/drift.json, and exits non-zero while any landing lies outside the window or a simulation fails. The cases run were tt, ss with wcs passives and ff with bcs passives, all at 1.14 V, where the window is narrowest.
+
+Results of `python3 -m bendiv.drift tt ss ff --vdd 1.14` on this branch (schematic):
+
+| Case | Landings | Lowest lock voltage | Highest lock voltage | Outside the window | Hot minus cold at vref |
+|---|---|---|---|---|---|
+| tt, typ, 1.14 V | 87 | 0.308 V | 0.568 V | 0 | +1.7 to +8.4 MHz |
+| ss, wcs, 1.14 V | 85 | below 0.30 V (about 0.26 V) | 0.553 V | 9 | +17.6 to +20.9 MHz |
+| ff, bcs, 1.14 V | 91 | 0.302 V | above 0.84 V (by 0.2 MHz) | 1 | -3.7 to -9.8 MHz |
+
+The window is 0.30 to 0.84 V. A landing is one target, one search temperature and one end of the count's uncertainty. tt holds with 8 mV to spare at the bottom. At ss the band chosen at -40 C for a target just above its frequency at vref runs 11 MHz above that target at 125 C even at 0.30 V, which puts the lock voltage about 45 mV below the window (extrapolated on the local slope of 260 MHz/V). At ff one landing (search at -40 C, target one count above band 7, band 6) needs 0.2 MHz more than band 6 reaches at 125 C and 0.84 V. The 1.26 V cases were not run.
+
+The bottom of the window is the binding side. The lowest landing of any band lies exactly at vref, so the other temperature may move it down by only vref - 0.30 V (33 mV at 1.14 V, 50 mV at 1.2 V). At a local slope of about 250 MHz/V that allows roughly 8 MHz between the two temperature limits at vref, at every process corner. The gate's temperature coefficient balances tt, but the tank's own drift differs by corner (ss rises by about 19 MHz from cold to hot at vref, ff falls by about 6 MHz), so no single coefficient holds all three. Frequencies at the levels above vref + 0.1 V carry up to 3 MHz of settling error, which does not touch the bottom-side check.
 
 ## Corner crossings
 
-The same deck was run once outside signoff, with plain ngspice and the kit's corner libraries, at the crossings that the specification's ranges allow. Resistors and capacitors were switched together.
+The same deck was run once outside signoff at the crossings that the specification's ranges allow (`python3 -m bendiv.drift --crossings`, plain ngspice with the kit's corner libraries, this branch). Resistors, capacitors and HBTs were switched together.
 
-| Case | MOS | Passives | vdd | Temp | f_low_ghz | f_high_ghz | overlap_min_pct | Kvco MHz/V | swing_min_v | i_vco_ma |
-|---|---|---|---|---|---|---|---|---|---|---|
-| slow and cold | ss | wcs | 1.14 | -40 | 2.914 | 3.530 | 61.1 | 152 to 201 | 0.30 | 1.92 |
-| fast and hot, low supply | ff | bcs | 1.14 | 125 | 3.092 | 3.592 | 43.3 | 109 to 115 | 0.54 | 3.03 |
-| slow devices, fast passives | ss | bcs | 1.14 | 125 | 3.144 | 3.702 | 55.2 | 147 to 157 | 0.48 | 2.47 |
-| fast devices, slow passives | ff | wcs | 1.26 | -40 | 2.890 | 3.428 | 45.9 | 105 to 108 | 0.52 | 2.93 |
+| Case | MOS | Passives | vdd | Temp | f_low_ghz | f_high_ghz | overlap_min_pct | Kvco MHz/V | swing_min_v | i_vco_ma | settle_ppm_max | Pushing MHz/V |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| slow and cold | ss | wcs | 1.14 | -40 | 2.905 | 3.534 | 66.7 | 169 to 234 | 0.30 | 2.06 | 126 | -43 |
+| fast and hot, low supply | ff | bcs | 1.14 | 125 | 3.123 | 3.634 | 34.6 | 93 to 108 | 0.55 | 3.00 | 121 | -153 |
+| slow devices, fast passives | ss | bcs | 1.14 | 125 | 3.155 | 3.720 | 52.0 | 134 to 154 | 0.50 | 2.61 | 37 | -116 |
+| fast devices, slow passives | ff | wcs | 1.26 | -40 | 2.904 | 3.461 | 46.9 | 104 to 116 | 0.51 | 2.85 | 271 | -143 |
 
-Every band oscillated in every case and the three rows hold. The band edges have the least margin with the passives opposite to the transistors: 3.144 GHz against 3.20 GHz at the bottom (ss with bcs) and 3.428 GHz against 3.36 GHz at the top (ff with wcs).
-
-## Buffer at 4.0 GHz
-
-A check deck in build/vco drove one `vcobuf` from a 4.0 GHz differential sine (0.25 V on each side around 0.7 V) through 100 ohm, with 25 fF on each output. The single-ended output swing was 0.37 V at typ_1p20V_25C, 0.33 V at slow_1p14V_125C and 0.42 V at fast_1p26V_m40C, with the output at 4.000 GHz. This is not the divider bench, which holds the prescaler's speed row.
-
-In the oscillator bench at slow_1p14V_125C the buffer's output swing is 0.29 V in band 0 (tank amplitude 0.32 V) and 0.36 V in band 15. Band 0 lies below 3.20 GHz at that corner and is not used in lock.
+Every band oscillated and settled in every case, and the three rows hold. The band edges have the least margin with the passives opposite to the transistors: 3.155 GHz against 3.20 GHz at the bottom (ss with bcs) and 3.461 GHz against 3.36 GHz at the top (ff with wcs). The least overlap, 34.6 %, is at ff and 125 C, where the amplitude is largest. The settling check came within 30 ppm of its 300 ppm limit at ff with wcs and -40 C.
 
 ## Design failures met
 
@@ -106,11 +149,18 @@ In the oscillator bench at slow_1p14V_125C the buffer's output swing is 0.29 V i
 | No band oscillated in the first cut, and the supply current was 0.79 mA | pairs of 20 um and 40 um at l = 0.13 um needed about 0.6 V of gate drive each, so the tail sat at 33 mV | pairs widened into weak inversion, nMOS pair at l = 0.2 um, tail raised to 54 units |
 | Buffer tails at 65 to 80 mV | buffer gates on the tank common mode | gates AC-coupled and biased at 0.75 vdd |
 | Band 0 decayed at slow_1p14V_125C (0.04 V amplitude) | bank switches of 12 um a unit left the MSB branch with an estimated 20 ohm on and a Q near 4 | switches three times wider, bank range reduced to what the corners need |
-| Frequency still drifting 0.2 % after 60 ns in the loop bench, so the ten transistor cycles did not follow a tuning curve fitted from 14 ns runs | the varactor gates sat on 20 kohm feeds and the bank's off nodes on 20 kohm pulls, and the tank swing shifts their mean through the nonlinear capacitance, which then settled with 40 to 50 ns | gate feed 2 kohm from a 5 kohm divider, bank pulls 5 kohm; the frequency now settles within 1e-4 in about 30 ns |
+| Frequency still drifting 0.2 % after 60 ns in the loop bench, so the ten transistor cycles did not follow a tuning curve fitted from 14 ns runs | the varactor gates sat on 20 kohm feeds and the bank's off nodes on 20 kohm pulls, and the tank swing shifts their mean through the nonlinear capacitance, which then settled with 40 to 50 ns | gate feed 2 kohm, bank pulls 5 kohm; the frequency now settles within 1e-4 in about 30 ns |
 | Overlap of 27 % between bands 14 and 15 at fast_1p26V_m40C | large amplitude at fast flattens the varactor curve, and its step sat above the middle of the window | varactor 80 to 96 um with 1.5 pF coupling, bank unit 130 to 108 fF, varactor gate bias 0.82 to 0.78 vdd |
+| Supply pushing of -191 MHz/V at typ on the bench with the bias block | varactor gate at 0.78 vdd from a divider | gate from the follower and diode described above, -139 MHz/V |
+| Lock voltage moved by about 0.3 V between -40 and 125 C in band 8 (tt, 1.2 V, first drift stair) | beta multiplier current rose by 77 % over temperature, which raised the amplitude and lowered the tank's frequency by 35 to 73 MHz, and the gate was flat with temperature | oscillator line moved off the beta multiplier, tracking gate bias |
+| With a first tracking gate (pMOS follower on `nb_vco`, 0.93 V, -0.63 mV/C) 6 landings at tt and 1.14 V fell below 0.30 V | vref sat on the flat bottom of the varactor curve, where 12 MHz of drift takes more than 0.1 V | nMOS diode under the follower, gate lowered by about 0.15 V and its coefficient raised to -1.05 mV/C |
+| A beta multiplier with an rsil source resistor (flat over temperature and supply) gave -89 MHz/V at typ, but 16 landings outside the window at ff and 11 at ss | its current spreads from 43 uA at ss to 66 uA at ff, and the drift at vref follows the amplitude | V/R copy kept (tighter over corners), at the cost of the higher supply pushing |
+| 9 landings at ss and 1 at ff outside the window (1.14 V) | the search tap sits 33 mV above the window's bottom at 1.14 V, and the tank's drift at vref differs by corner by more than the slope can absorb there | open, see below |
 
 ## Open points
 
-- The figures use the stand-in bias. They must be run again once the bias block lands, because the tail current and so the amplitude and Kvco follow `nb_vco`.
-- Kvco spans 93 to 201 MHz/V over corners and crossings. The loop's gain calibration has to absorb this.
+- The band choice does not yet hold over temperature at ss and ff (table above). The margin below vref is the limit. A search tap 0.1 V higher (0.43 V at 1.14 V) leaves about 130 mV below it, but with the present curves the bands then cannot reach one step and one count above the tap at the other temperature (14 landings above 0.84 V at tt, from the same tables), so a higher tap also needs a wider reach per band (a larger varactor or a smaller bank step). The search tap is the pump's hold tap and the logic's search point.
+- Supply pushing is -81 to -171 MHz/V. The tail current and the gate network's currents scale with vdd through the V/R line. A supply-independent current that is also flat over temperature and tight over corners would bring it near the gate's own -40 MHz/V.
+- `vgate` now carries the noise of `nb_vco`, the diode and the follower, filtered at 1.6 MHz on the follower's gate, instead of the divider's thermal noise. Its share of the oscillator's phase noise has not been simulated.
+- After a vtune step of 0.1 V the frequency takes longer than 18 ns to settle to 1 MHz. The loop bench reads its tuning points from 28 to 36 ns after a cold start, which the settling check here covers, but not after a step.
 - Wire loads are estimates (20 fF a tank node, 10 fF a buffer output) until layout.
