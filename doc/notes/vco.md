@@ -33,7 +33,7 @@ The varactor gate is AC-coupled because the tank common mode (0.67 to 0.85 V ove
 
 The table gives `vgate` in volts from a DC operating point of `bias` and `vco` with vtune at 0.6 V (not oscillating). It moves by 0.16 V per volt of vdd at tt and 25 C, against 0.78 V per volt for the divider it replaces. What remains comes from the currents, which are copies of the V/R line and so scale with vdd.
 
-Note that the follower can only pull `vgate` down hard. When the tank starts, the gates' rectified charge lifts `vgate` by about 45 mV, and the frequency settles to within 0.1 MHz in about 25 ns (osc bench, settle_ppm_max below). A step of vtune by 0.1 V or more settles more slowly: in the drift run's stair the frequency still moved by up to 3 MHz between 8 and 18 ns after the step.
+Note that the follower can only pull `vgate` down hard. When the tank starts, the gates' rectified charge lifts `vgate` by about 45 mV. The frequencies read from 20 ns and from 28 ns then differ by at most 110 ppm (0.36 MHz) at the three corners (osc bench, settle_ppm_max below). A step of vtune by 0.1 V or more settles more slowly: in the drift run's stair the frequency still moved by up to 3 MHz between 8 and 18 ns after the step.
 
 ## Core and currents
 
@@ -70,7 +70,7 @@ Supply pushing is read in the band whose centre lies nearest 3.28 GHz, with vtun
 | settle_ppm_max | largest change between the readings from 20 ns and from 28 ns |
 | supply_pushing_mhz_per_v | frequency change over the 20 mV supply step |
 
-The bench takes about 5 minutes of CPU a corner.
+The bench takes about 5 minutes of CPU a corner, above the 3 minutes budgeted for it, because every run is three times longer than before.
 
 ## Results
 
