@@ -18,7 +18,6 @@ MODELS = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/models"
 KIT_CELLS = PDK_ROOT / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 BLOCKS = ("bias", "vco", "coil", "vcobuf")
 
-F_REF_HZ = 125e6
 WINDOW_CYCLES = 256
 V_REF_FRACTION = 0.35 / 1.2         # hold tap, a fixed fraction of vdd
 V_MARGIN = 0.30                     # pump compliance from each rail
@@ -26,12 +25,10 @@ COLD_C, HOT_C = -40.0, 125.0
 TARGET_STEP_HZ = 10e6
 
 # one transient a band, vtune stepped through these levels
-START_TIME = 30e-9
-LEVEL_TIME = 18e-9
-READ_TIME = 5e-9
-TIME_STEP = 5e-12
-
-PASSIVES = {"tt": "typ", "ss": "wcs", "ff": "bcs"}
+START_TIME_S = 30e-9
+LEVEL_TIME_S = 18e-9
+READ_TIME_S = 5e-9
+TIME_STEP_S = 5e-12
 
 
 @dataclass(frozen=True)
@@ -85,7 +82,7 @@ def stair(case):
     points = []
     time = 0.0
     for index, level in enumerate(levels(case)):
-        length = START_TIME if index == 0 else LEVEL_TIME
+        length = START_TIME_S if index == 0 else LEVEL_TIME_S
         points += [(time + 0.5e-9 if index else 0.0, level), (time + length, level)]
         time += length
     return points, time
@@ -124,7 +121,7 @@ def band_deck(case, temp_c, band, data_name):
         "set wr_singlescale",
         "set wr_vecnames",
         "option method=trap",
-        f"tran {TIME_STEP / 4:.3e} {t_stop:.4e} 0 {TIME_STEP:.3e}",
+        f"tran {TIME_STEP_S / 4:.3e} {t_stop:.4e} 0 {TIME_STEP_S:.3e}",
         f"wrdata {data_name} v(tp) v(tn) v(vtune) v(xvco.vgate)",
         ".endc",
         ".end",
@@ -136,11 +133,11 @@ def read_levels(case, wave):
     time = wave["time"]
     differential = wave["v(tp)"] - wave["v(tn)"]
     frequencies, amplitudes = [], []
-    end = START_TIME
+    end = START_TIME_S
     for index, level in enumerate(levels(case)):
         if index:
-            end += LEVEL_TIME
-        window = (time > end - READ_TIME) & (time <= end)
+            end += LEVEL_TIME_S
+        window = (time > end - READ_TIME_S) & (time <= end)
         edges = measure.crossings(time[window], differential[window], 0.0, "rise", required=8)
         amplitude = float(np.ptp(differential[window])) / 2
         if amplitude < 0.15:

@@ -22,7 +22,7 @@ def linear_table(offset_hz=0.0):
 def stair_wave(frequencies_hz, amplitude_v=0.5, step_s=5e-12):
     _, t_stop = drift.stair(CASE)
     time = np.arange(0.0, t_stop + step_s / 2, step_s)
-    boundaries = drift.START_TIME + drift.LEVEL_TIME * np.arange(len(frequencies_hz))
+    boundaries = drift.START_TIME_S + drift.LEVEL_TIME_S * np.arange(len(frequencies_hz))
     index = np.searchsorted(boundaries, time, side="left").clip(max=len(frequencies_hz) - 1)
     phase = 2 * np.pi * np.cumsum(np.asarray(frequencies_hz)[index]) * step_s
     differential = amplitude_v * np.sin(phase)
@@ -132,6 +132,6 @@ def test_read_levels_refuses_a_dying_oscillator():
 def test_read_levels_refuses_a_truncated_waveform():
     frequencies = np.full(len(drift.levels(CASE)), 3.25e9)
     wave = stair_wave(frequencies)
-    keep = wave["time"] < drift.START_TIME + 2 * drift.LEVEL_TIME
+    keep = wave["time"] < drift.START_TIME_S + 2 * drift.LEVEL_TIME_S
     with pytest.raises(MeasurementError):
         drift.read_levels(CASE, {name: values[keep] for name, values in wave.items()})
