@@ -115,17 +115,20 @@ Against the earlier table (20 kohm gate feed, stand-in bias) every band moved up
 
 The band search is then repeated as the logic runs it: a binary search from band 8 with vctrl at vref, taking the upper band while its frequency at vref lies below the target. A count window of 256 reference cycles resolves one count (the target over 256, about 12.8 MHz), so a band within one count below the target can read as fast. Each search is run at both ends of that uncertainty. Targets are taken every 10 MHz from 3.20 to 3.36 GHz, and in addition at both ends of every band's landing range inside that span: just above the band's own frequency at vref, and one count above the next band's. The lock voltage is interpolated on the band's measured curve, at the search temperature and at the other limit, and must lie within 0.30 V to vdd - 0.30 V. A lock voltage beyond the levels counts as outside the window.
 
-The run takes about 9 minutes of two CPUs for each case, prints every band's curve and every landing, writes build/drift/drift.json, and exits non-zero while any landing lies outside the window or a simulation fails. The cases run were tt, ss with wcs passives and ff with bcs passives, all at 1.14 V, where the window is narrowest.
+The run takes about 9 minutes of two CPUs for each case, prints every band's curve and every landing, writes build/drift/drift.json, and exits non-zero while any landing lies outside the window or a simulation fails. The cases run were tt, ss with wcs passives and ff with bcs passives, each at 1.14 V and at 1.26 V.
 
-Results of `python3 -m bendiv.drift tt ss ff --vdd 1.14` on this branch (schematic):
+Results of `python3 -m bendiv.drift tt ss ff --vdd 1.14` and `--vdd 1.26` on this branch (schematic):
 
 | Case | Landings | Lowest lock voltage | Highest lock voltage | Outside the window | Hot minus cold at vref |
 |---|---|---|---|---|---|
 | tt, typ, 1.14 V | 87 | 0.308 V | 0.568 V | 0 | +1.7 to +8.4 MHz |
 | ss, wcs, 1.14 V | 85 | below 0.30 V (about 0.26 V) | 0.553 V | 9 | +17.6 to +20.9 MHz |
 | ff, bcs, 1.14 V | 91 | 0.302 V | above 0.84 V (by 0.2 MHz) | 1 | -3.7 to -9.8 MHz |
+| tt, typ, 1.26 V | 88 | 0.357 V | 0.727 V | 0 | |
+| ss, wcs, 1.26 V | 86 | 0.321 V | 0.611 V | 0 | +10.8 MHz in band 8 |
+| ff, bcs, 1.26 V | 91 | 0.324 V | above 0.96 V | 8 | |
 
-The window is 0.30 to 0.84 V. A landing is one target, one search temperature and one end of the count's uncertainty. tt holds with 8 mV to spare at the bottom. At ss the band chosen at -40 C for a target just above its frequency at vref runs 11 MHz above that target at 125 C even at 0.30 V, which puts the lock voltage about 45 mV below the window (extrapolated on the local slope of 260 MHz/V). At ff one landing (search at -40 C, target one count above band 7, band 6) needs 0.2 MHz more than band 6 reaches at 125 C and 0.84 V. The 1.26 V cases were not run.
+The window is 0.30 to 0.84 V at 1.14 V and 0.30 to 0.96 V at 1.26 V. A landing is one target, one search temperature and one end of the count's uncertainty. tt holds with 8 mV to spare at the bottom. At ss the band chosen at -40 C for a target just above its frequency at vref runs 11 MHz above that target at 125 C even at 0.30 V, which puts the lock voltage about 45 mV below the window (extrapolated on the local slope of 260 MHz/V). At ff one landing (search at -40 C, target one count above band 7, band 6) needs 0.2 MHz more than band 6 reaches at 125 C and 0.84 V. At 1.26 V the margin below vref grows to 67 mV and ss holds, but at ff eight landings chosen at -40 C in the upper half of their band lie above what the band reaches at 125 C, where its curve is flat above about 0.8 V and about 19 MHz lower than at -40 C.
 
 The bottom of the window is the binding side. The lowest landing of any band lies exactly at vref, so the other temperature may move it down by only vref - 0.30 V (33 mV at 1.14 V, 50 mV at 1.2 V). At a local slope of about 250 MHz/V that allows roughly 8 MHz between the two temperature limits at vref, at every process corner. The gate's temperature coefficient balances tt, but the tank's own drift differs by corner (ss rises by about 19 MHz from cold to hot at vref, ff falls by about 6 MHz), so no single coefficient holds all three. Frequencies at the levels above vref + 0.1 V carry up to 3 MHz of settling error, which does not touch the bottom-side check.
 
@@ -155,11 +158,11 @@ Every band oscillated and settled in every case, and the three rows hold. The ba
 | Lock voltage moved by about 0.3 V between -40 and 125 C in band 8 (tt, 1.2 V, first drift stair) | beta multiplier current rose by 77 % over temperature, which raised the amplitude and lowered the tank's frequency by 35 to 73 MHz, and the gate was flat with temperature | oscillator line moved off the beta multiplier, tracking gate bias |
 | With a first tracking gate (pMOS follower on `nb_vco`, 0.93 V, -0.63 mV/C) 6 landings at tt and 1.14 V fell below 0.30 V | vref sat on the flat bottom of the varactor curve, where 12 MHz of drift takes more than 0.1 V | nMOS diode under the follower, gate lowered by about 0.15 V and its coefficient raised to -1.05 mV/C |
 | A beta multiplier with an rsil source resistor (flat over temperature and supply) gave -89 MHz/V at typ, but 16 landings outside the window at ff and 11 at ss | its current spreads from 43 uA at ss to 66 uA at ff, and the drift at vref follows the amplitude | V/R copy kept (tighter over corners), at the cost of the higher supply pushing |
-| 9 landings at ss and 1 at ff outside the window (1.14 V) | the search tap sits 33 mV above the window's bottom at 1.14 V, and the tank's drift at vref differs by corner by more than the slope can absorb there | open, see below |
+| 9 landings at ss and 1 at ff outside the window at 1.14 V, 8 at ff at 1.26 V | the search tap sits 33 mV above the window's bottom at 1.14 V, and the tank's drift at vref differs by corner by more than the slope can absorb there | open, see below |
 
 ## Open points
 
-- The band choice does not yet hold over temperature at ss and ff (table above). The margin below vref is the limit. A search tap 0.1 V higher (0.43 V at 1.14 V) leaves about 130 mV below it, but with the present curves the bands then cannot reach one step and one count above the tap at the other temperature (14 landings above 0.84 V at tt, from the same tables), so a higher tap also needs a wider reach per band (a larger varactor or a smaller bank step). The search tap is the pump's hold tap and the logic's search point.
+- The band choice does not yet hold over temperature at ss (1.14 V) and ff (both supplies), see the table above. At 1.14 V the margin below vref is the limit, at ff and 1.26 V the reach of a band at 125 C. A search tap 0.1 V higher (0.43 V at 1.14 V) leaves about 130 mV below it, but with the present curves the bands then cannot reach one step and one count above the tap at the other temperature (14 landings above 0.84 V at tt, from the same tables), so a higher tap also needs a wider reach per band (a larger varactor or a smaller bank step). The search tap is the pump's hold tap and the logic's search point.
 - Supply pushing is -81 to -171 MHz/V. The tail current and the gate network's currents scale with vdd through the V/R line. A supply-independent current that is also flat over temperature and tight over corners would bring it near the gate's own -40 MHz/V.
 - `vgate` now carries the noise of `nb_vco`, the diode and the follower, filtered at 1.6 MHz on the follower's gate, instead of the divider's thermal noise. Its share of the oscillator's phase noise has not been simulated.
 - After a vtune step of 0.1 V the frequency takes longer than 18 ns to settle to 1 MHz. The loop bench reads its tuning points from 28 to 36 ns after a cold start, which the settling check here covers, but not after a step.
