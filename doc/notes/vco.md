@@ -124,9 +124,9 @@ Results of `python3 -m bendiv.drift tt ss ff --vdd 1.14` and `--vdd 1.26` on thi
 | tt, typ, 1.14 V | 87 | 0.308 V | 0.568 V | 0 | +1.7 to +8.4 MHz |
 | ss, wcs, 1.14 V | 85 | below 0.30 V (about 0.26 V) | 0.553 V | 9 | +17.6 to +20.9 MHz |
 | ff, bcs, 1.14 V | 91 | 0.302 V | above 0.84 V (by 0.2 MHz) | 1 | -3.7 to -9.8 MHz |
-| tt, typ, 1.26 V | 88 | 0.357 V | 0.727 V | 0 | |
+| tt, typ, 1.26 V | 88 | 0.357 V | 0.727 V | 0 | -4.3 to +1.7 MHz |
 | ss, wcs, 1.26 V | 86 | 0.321 V | 0.611 V | 0 | +10.8 MHz in band 8 |
-| ff, bcs, 1.26 V | 91 | 0.324 V | above 0.96 V | 8 | |
+| ff, bcs, 1.26 V | 91 | 0.324 V | above 0.96 V | 8 | -5.3 to -9.8 MHz |
 
 The window is 0.30 to 0.84 V at 1.14 V and 0.30 to 0.96 V at 1.26 V. A landing is one target, one search temperature and one end of the count's uncertainty. tt holds with 8 mV to spare at the bottom. At ss the band chosen at -40 C for a target just above its frequency at vref runs 11 MHz above that target at 125 C even at 0.30 V, which puts the lock voltage about 45 mV below the window (extrapolated on the local slope of 260 MHz/V). At ff one landing (search at -40 C, target one count above band 7, band 6) needs 0.2 MHz more than band 6 reaches at 125 C and 0.84 V. At 1.26 V the margin below vref grows to 67 mV and ss holds, but at ff eight landings chosen at -40 C in the upper half of their band lie above what the band reaches at 125 C, where its curve is flat above about 0.8 V and about 19 MHz lower than at -40 C.
 
@@ -158,7 +158,7 @@ Every band oscillated and settled in every case, and the three rows hold. The ba
 | Lock voltage moved by about 0.3 V between -40 and 125 C in band 8 (tt, 1.2 V, first drift stair) | beta multiplier current rose by 77 % over temperature, which raised the amplitude and lowered the tank's frequency by 35 to 73 MHz, and the gate was flat with temperature | oscillator line moved off the beta multiplier, tracking gate bias |
 | With a first tracking gate (pMOS follower on `nb_vco`, 0.93 V, -0.63 mV/C) 6 landings at tt and 1.14 V fell below 0.30 V | vref sat on the flat bottom of the varactor curve, where 12 MHz of drift takes more than 0.1 V | nMOS diode under the follower, gate lowered by about 0.15 V and its coefficient raised to -1.05 mV/C |
 | A beta multiplier with an rsil source resistor (flat over temperature and supply) gave -89 MHz/V at typ, but 16 landings outside the window at ff and 11 at ss | its current spreads from 43 uA at ss to 66 uA at ff, and the drift at vref follows the amplitude | V/R copy kept (tighter over corners), at the cost of the higher supply pushing |
-| 9 landings at ss and 1 at ff outside the window at 1.14 V, 8 at ff at 1.26 V | the search tap sits 33 mV above the window's bottom at 1.14 V, and the tank's drift at vref differs by corner by more than the slope can absorb there | open, see below |
+| 9 landings at ss and 1 at ff outside the window at 1.14 V, 8 at ff at 1.26 V | the search tap sits 33 mV above the window's bottom at 1.14 V, and the tank's drift at vref differs by corner by more than the slope can absorb there. At ff and 1.26 V a band's flat top lies about 19 MHz lower at 125 C than at -40 C | open, see below |
 
 ## Open points
 
