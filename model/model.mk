@@ -57,3 +57,31 @@ clean-model:
 	  $(MODEL_BUILD)/divider_quarter_ext_top.so $(MODEL_BUILD)/divider_quarter_ext_top_obj_dir \
 	  $(MODEL_BUILD)/divider_quarter_ext_top.log \
 	  $(MODEL_BUILD)/vco.osdi $(MODEL_BUILD)/cosim.inc
+
+# logic loop: the logic and the oscillator model's counter share one library, because ngspice
+# crashed with two Verilator libraries in one run
+CTRL_RTL = $(wildcard rtl/*.sv)
+
+model: $(MODEL_BUILD)/ctrl_loop_top.so $(MODEL_BUILD)/vco_bands.osdi $(MODEL_BUILD)/ctrl_loop.inc
+
+$(MODEL_BUILD)/ctrl_loop_top.so: model/ctrl_loop_top.v model/phase_counter.v $(CTRL_RTL)
+	mkdir -p $(MODEL_BUILD)
+	cd $(MODEL_BUILD) && rm -rf ctrl_loop_top_obj_dir && ngspice -b -- $(VLNGGEN) \
+	  $(abspath model/ctrl_loop_top.v) $(abspath model/phase_counter.v) $(abspath $(CTRL_RTL)) \
+	  --top-module ctrl_loop_top > ctrl_loop_top.log 2>&1
+	test -f $@
+
+$(MODEL_BUILD)/vco_bands.osdi: model/vco_bands.va
+	mkdir -p $(MODEL_BUILD)
+	$(OPENVAF) $< -o $@
+
+$(MODEL_BUILD)/ctrl_loop.inc: model/model.mk
+	mkdir -p $(MODEL_BUILD)
+	printf '%s\n' '.model ctrl_loop_lib d_cosim(simulation="$(MODEL_DIR)/ctrl_loop_top.so" delay=1p)' > $@
+
+clean-model: clean-logic-loop
+
+.PHONY: clean-logic-loop
+clean-logic-loop:
+	rm -rf $(MODEL_BUILD)/ctrl_loop_top.so $(MODEL_BUILD)/ctrl_loop_top_obj_dir \
+	  $(MODEL_BUILD)/ctrl_loop_top.log $(MODEL_BUILD)/vco_bands.osdi $(MODEL_BUILD)/ctrl_loop.inc

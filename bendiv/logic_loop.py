@@ -1,0 +1,587 @@
+import dataclasses
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+from types import SimpleNamespace
+
+import numpy as np
+
+from bendiv import loop, measure, spice, tuning
+from bendiv.measure import MeasurementError
+
+F_REF = 125e6
+T_REF = 1.0 / F_REF
+REF_DELAY = 2e-9                          # first reference edge at the source
+RESET_TIME = 20e-9
+MAX_STEP = 120e-12                        # oscillator model at f/16, about 40 steps a cycle
+DIVIDER_DELAY = 350e-12
+OFFSET_GATE = 1.0e-9
+RESET_PULSE = 150e-12
+VCTRL_STEP = 10e-9                        # grid of the vctrl record
+
+ADDRESS = {"ctrl": 0, "nint": 1, "frac": 2, "status": 3}
+CTRL_ENABLE = 1 << 0
+CTRL_RESTART = 1 << 1
+CTRL_OVERRIDE = 1 << 2
+CTRL_GAIN_CAL = 1 << 7
+WRITE_OFFSET = 4e-9                       # register port changes mid-cycle, away from clk_ref
+FIRST_WRITE = 60e-9
+
+PUMP_CODES = (2, 9)
+COMPLIANCE_STEP = 0.02
+TAP_PHASE = 1.0e-6
+TAP_SETTLE = 30e-9
+
+ROOT = Path(__file__).resolve().parent.parent
+LOOP_MODEL = ROOT / "model" / "logic_loop.inc"
+REFWINDOW = ROOT / "blocks" / "refwindow.spice"
+MODEL_BUILD = ROOT / "build" / "model"
+COSIM = MODEL_BUILD / "ctrl_loop.inc"
+OSCILLATOR = MODEL_BUILD / "vco_bands.osdi"
+
+MONITORED = (["dclk", "dfdiv", "den"] + [f"dband{bit}" for bit in (3, 2, 1, 0)]
+             + [f"dicp{bit}" for bit in (3, 2, 1, 0)] + ["dhold", "dhold_hi"]
+             + [f"dn{bit}" for bit in (3, 2, 1, 0)] + ["da1", "da0", "dlock", "dcal_fail"]
+             + [f"dstatus{bit}" for bit in (3, 2, 1, 0)])
+REGISTER_NODES = (["reg_we", "reg_addr2", "reg_addr1", "reg_addr0"]
+                  + [f"reg_wdata{bit}" for bit in range(15, -1, -1)])
+
+
+@dataclass
+class PumpFit:
+    unit: float                           # A per unit, Icp = (5 + code) units
+    unit_off: float
+    unit_spread: float                    # largest misfit of the two codes to the unit, share
+    vup: float                            # compliance: up current half gone
+    wup: float
+    vdn: float
+    wdn: float
+    vref: float
+    rref: float
+    vref_hi: float
+    rref_hi: float
+    icp: dict = field(default_factory=dict)
+
+    def current(self, code):
+        return (5 + code) * self.unit
+
+
+@dataclass
+class Model:
+    corner: object
+    table: object
+    pump: PumpFit
+    target_hz: float
+    chain: object = None
+
+
+def in_parallel(jobs, workers):
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(job) for job in jobs]
+        return [future.result() for future in futures]
+
+
+# pump fits on transistors
+
+def pump_bias_lines(name, vdd, up, dn, hold=0, hold_hi=0, code=5):
+    levels = {"up": up, "upb": 1 - up, "dn": dn, "dnb": 1 - dn, "hold": hold,
+              "hold_hi": hold_hi}
+    levels.update(zip(("icp3", "icp2", "icp1", "icp0"), loop.bits(code, 4)))
+    lines = [f"v{node}_{name} {node}_{name} 0 {vdd * level:.4f}" for node, level in levels.items()]
+    lines += [f"xbias_{name} vdd 0 en nbcml_{name} pb_{name} nb_{name} nbvco_{name} bias",
+              f"xcp_{name} vdd 0 up_{name} upb_{name} dn_{name} dnb_{name} 0 out_{name} "
+              f"hold_{name} hold_hi_{name} icp3_{name} icp2_{name} icp1_{name} icp0_{name} "
+              f"pb_{name} nb_{name} chargepump"]
+    return lines
+
+
+def run_deck(corner, name, lines, analysis, saves, options=""):
+    place = tuning.run_corner(corner, name)
+    data = place.folder / f"{name}.txt"
+    deck = place.folder / f"{name}.sp"
+    deck.write_text("\n".join([
+        f"bendiv logic loop fit, {name}",
+        f".include {corner.header}",
+        f".include {corner.netlist}",
+        "vdd vdd 0 {vdd}",
+        "ven en 0 {vdd}",
+        *lines,
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        options,
+        analysis,
+        f"wrdata {data.name} {' '.join(saves)}",
+        ".endc",
+        ".end"]) + "\n")
+    spice.run(deck.name, place.folder, log_name=f"{name}.log")
+    return measure.read_wrdata(data, saves)
+
+
+def half_point(v, share, level, falling):
+    """Voltage at which share crosses level, searching from the middle of the sweep outwards."""
+    middle = int(np.argmin(np.abs(v - 0.5 * (v[0] + v[-1]))))
+    span = range(middle, v.size) if falling else range(middle, -1, -1)
+    previous = middle
+    for index in span:
+        if share[index] < level:
+            a, b = previous, index
+            return float(v[a] + (level - share[a]) * (v[b] - v[a]) / (share[b] - share[a]))
+        previous = index
+    raise MeasurementError(f"pump compliance: the current stays above {level:.0%} of its "
+                           f"mid-window value to the {'top' if falling else 'bottom'} rail")
+
+
+def fit_compliance(corner):
+    lines = pump_bias_lines("up", corner.vdd, 1, 0) + pump_bias_lines("dn", corner.vdd, 0, 1)
+    lines += ["vsweep sweep 0 0", "vsense_up sweep out_up 0", "vsense_dn sweep out_dn 0"]
+    wave = run_deck(corner, "pump_compliance", lines,
+                    f"dc vsweep 0 {corner.vdd:.4f} {COMPLIANCE_STEP}",
+                    ["i(vsense_up)", "i(vsense_dn)"])
+    v = wave["time"]
+    up, dn = -wave["i(vsense_up)"], wave["i(vsense_dn)"]
+    middle = corner.vdd / 2
+    up_share = up / np.interp(middle, v, up)
+    dn_share = dn / np.interp(middle, v, dn)
+    if np.interp(middle, v, up) <= 0 or np.interp(middle, v, dn) <= 0:
+        raise MeasurementError("pump compliance: no current at mid-window")
+    vup = half_point(v, up_share, 0.5, falling=True)
+    vdn = half_point(v, dn_share, 0.5, falling=False)
+    wup = (vup - half_point(v, up_share, 0.9, falling=True)) / np.arctanh(0.8)
+    wdn = (half_point(v, dn_share, 0.9, falling=False) - vdn) / np.arctanh(0.8)
+    if wup <= 0 or wdn <= 0:
+        raise MeasurementError("pump compliance: the current does not fall towards the rails")
+    return vup, wup, vdn, wdn
+
+
+def fit_taps(corner, load_capacitance):
+    """Thevenin equivalents of both hold taps, from the pump driving the loop filter."""
+    start = corner.vdd - 0.15
+    lines = pump_bias_lines("tap", corner.vdd, 0, 0, hold=1)
+    lines = [line for line in lines if not line.startswith("vhold_hi_tap")]
+    lines += [f"vhold_hi_tap hold_hi_tap 0 pwl(0 0 {TAP_PHASE:.4e} 0 "
+              f"{TAP_PHASE + 100e-12:.4e} {corner.vdd:.4f})",
+              "vsense out_tap vctrl 0",
+              "xlf vctrl 0 loopfilter",
+              f"cload vctrl 0 {load_capacitance:.4e}",
+              f".ic v(vctrl)={start:.4f} v(xlf.mid)={start:.4f}"]
+    wave = run_deck(corner, "hold_taps", lines, f"tran 1n {2 * TAP_PHASE:.4e} 0 2n",
+                    ["v(vctrl)", "i(vsense)"])
+    t, v, current = wave["time"], wave["v(vctrl)"], wave["i(vsense)"]
+    taps = []
+    for low, high in ((TAP_SETTLE, TAP_PHASE), (TAP_PHASE + TAP_SETTLE, 2 * TAP_PHASE)):
+        span = (t > low) & (t < high)
+        if np.ptp(v[span]) < 0.05:
+            raise MeasurementError(f"hold taps: vctrl moved only {np.ptp(v[span]) * 1e3:.1f} mV "
+                                   f"from {low * 1e6:.2f} us")
+        slope, intercept = np.polyfit(v[span], current[span], 1)
+        if slope >= 0:
+            raise MeasurementError("hold taps: the tap does not pull vctrl towards it")
+        resistance = -1.0 / slope
+        taps += [intercept * resistance, resistance]
+    return taps
+
+
+def fit_pump(corner, table, target_hz, workers, extra=()):
+    band = table.search(target_hz)
+    v_lock = table.lock_voltage(band, target_hz)
+    if v_lock is None:
+        v_lock = table.v_ref
+    jobs = [lambda code=code: loop.fit_pump(
+        tuning.run_corner(corner, f"pump_code{code}"),
+        SimpleNamespace(band=band, icp_code=code, v_lock=v_lock)) for code in PUMP_CODES]
+    jobs += [lambda: fit_compliance(corner), lambda: fit_taps(corner, table.load_capacitance)]
+    results = in_parallel(jobs + list(extra), workers)
+    charges = results[:len(PUMP_CODES)]
+    (vup, wup, vdn, wdn), taps = results[len(PUMP_CODES):len(jobs)]
+
+    units = np.array([5 + code for code in PUMP_CODES], dtype=float)
+    icp = np.array([result[0] for result in charges])
+    ioff = np.array([result[1] for result in charges])
+    unit = float(icp @ units / (units @ units))
+    unit_off = float(ioff @ units / (units @ units))
+    spread = float(np.max(np.abs(icp / (units * unit) - 1)))
+    fit = PumpFit(unit, unit_off, spread, vup, wup, vdn, wdn, *taps,
+                  icp=dict(zip(PUMP_CODES, icp.tolist())))
+    return fit, results[len(jobs):]
+
+
+def fit_model(corner, target_hz, workers=2):
+    table = tuning.band_table(corner, target_hz, workers=workers)
+    pump, (chain,) = fit_pump(corner, table, target_hz, workers, [lambda: fit_chain(corner)])
+    return Model(corner, table, pump, target_hz, chain)
+
+
+def report_model(model):
+    tuning.report(model.table, model.target_hz)
+    pump = model.pump
+    for code, current in pump.icp.items():
+        print(f"pump_icp_code{code}_ua = {current * 1e6:.2f}")
+    print(f"pump_unit_ua = {pump.unit * 1e6:.3f}")
+    print(f"pump_unit_spread_pct = {pump.unit_spread * 100:.2f}")
+    print(f"pump_offset_unit_ua = {pump.unit_off * 1e6:.3f}")
+    print(f"pump_compliance_v = {pump.vdn:.3f} {pump.vup:.3f}")
+    print(f"tap_vref_v = {pump.vref:.4f}")
+    print(f"tap_rref_kohm = {pump.rref / 1e3:.2f}")
+    print(f"tap_vref_hi_v = {pump.vref_hi:.4f}")
+    print(f"tap_rref_hi_kohm = {pump.rref_hi / 1e3:.2f}")
+    print(f"reference_driver_delay_ps = {model.chain.driver_delay * 1e12:.1f}")
+    print(f"refwin_delay_ns = {model.chain.window_delay * 1e9:.3f}")
+
+
+# stimulus
+
+def integer_word(target_hz):
+    ratio = target_hz / F_REF
+    nint = int(np.floor(ratio))
+    return nint, int(round((ratio - nint) * 65536)) & 0xFFFF
+
+
+@dataclass
+class Stimulus:
+    writes: list                          # (time, address, data)
+    t_stop: float
+    reference_cycles: int = 0             # 0: the reference never stops
+    fdiv_stop: float = 0.0                # 0: fdiv never stops
+
+    @classmethod
+    def start(cls, nint, fraction, t_stop, ctrl=CTRL_ENABLE):
+        return cls([(write_time(0), ADDRESS["nint"], nint),
+                    (write_time(1), ADDRESS["frac"], fraction),
+                    (write_time(2), ADDRESS["ctrl"], ctrl)], t_stop)
+
+
+def write_time(index, after=0.0):
+    """Time of a register write: a whole number of reference cycles, moved off clk_ref's edge."""
+    cycle = int(np.ceil((max(after, FIRST_WRITE) - REF_DELAY) / T_REF)) + 2 * index
+    return REF_DELAY + cycle * T_REF + WRITE_OFFSET
+
+
+def register_source(writes):
+    """d_source rows: the status address is shown while idle, each write lasts one cycle."""
+    idle = [0, 0, 1, 1] + [0] * 16
+    rows = [(0.0, idle)]
+    for time, address, data in sorted(writes):
+        state = [1] + loop.bits(address, 3) + loop.bits(data, 16)
+        rows.append((time, state))
+        rows.append((time + T_REF, idle))
+    times = [row[0] for row in rows]
+    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise MeasurementError("register writes overlap")
+    return "\n".join(f"{time:.6e} " + " ".join(f"{bit}s" for bit in state)
+                     for time, state in rows) + "\n"
+
+
+# reference chain on transistors
+
+CHAIN_PULSES = 8
+CHAIN_TIME = REF_DELAY + CHAIN_PULSES * T_REF + 30e-9
+CHAIN_CUT = REF_DELAY - T_REF / 4         # start of each replayed period
+CHAIN_REPEAT = 5                          # periods of start-up before the replayed one
+CHAIN_STEP = 5e-12
+CHAIN_TOLERANCE = 30e-3
+CHAIN_NODES = ("ref", "ref_b", "refwin")
+
+
+def reference_source(vdd, pulses=0):
+    count = f" {pulses}" if pulses else ""
+    return (f"vrefsrc refsrc 0 pulse(0 {vdd:.4f} {REF_DELAY:.4e} 30p 30p "
+            f"{T_REF / 2 - 30e-12:.4e} {T_REF:.4e}{count})")
+
+
+def refwindow_lines(corner):
+    """The kit delay block, from the netlist when signoff lists it, else from its file."""
+    instance = "xrefwin vdd 0 ref_b refwin refwindow"
+    if ".subckt refwindow" in corner.netlist.read_text().lower():
+        return [instance], ""
+    if not REFWINDOW.is_file():
+        raise MeasurementError(f"{REFWINDOW} is missing")
+    return [f".include {REFWINDOW}", instance], REFWINDOW.read_text()
+
+
+def simplify(t, v, tolerance):
+    """Indices of a piecewise-linear path through (t, v) within tolerance of every sample."""
+    keep = np.zeros(t.size, dtype=bool)
+    keep[[0, -1]] = True
+    spans = [(0, t.size - 1)]
+    while spans:
+        first, last = spans.pop()
+        if last - first < 2:
+            continue
+        inner = np.arange(first + 1, last)
+        line = v[first] + (v[last] - v[first]) * (t[inner] - t[first]) / (t[last] - t[first])
+        worst = int(np.argmax(np.abs(v[inner] - line)))
+        if abs(v[inner][worst] - line[worst]) > tolerance:
+            keep[inner[worst]] = True
+            spans += [(first, inner[worst]), (inner[worst], last)]
+    return np.flatnonzero(keep)
+
+
+@dataclass
+class Chain:
+    """Reference driver, the top's reference buffer and the refwindow block at the corner."""
+    time: np.ndarray
+    waves: dict
+    driver_delay: float
+    window_delay: float
+
+    def points(self, node, start, stop, shift=0.0):
+        inside = (self.time >= start) & (self.time <= stop)
+        t = np.concatenate([[start], self.time[inside], [stop]])
+        v = np.interp(t, self.time, self.waves[node])
+        t, index = np.unique(t, return_index=True)
+        v = v[index]
+        kept = simplify(t, v, CHAIN_TOLERANCE)
+        return list(zip(t[kept] + shift, v[kept]))
+
+    def source(self, node, t_stop, pulses=0):
+        period_start = CHAIN_CUT + CHAIN_REPEAT * T_REF
+        period = self.points(node, period_start, period_start + T_REF)
+        head = self.points(node, 0.0, period_start)[:-1] + period
+        if not pulses:
+            text = " ".join(f"{t:.5e} {v:.4f}" for t, v in head)
+            return f"v{node} {node} 0 pwl({text}) r={period_start:.5e}"
+
+        # stopped after a number of pulses: repeat the steady period, then the chain's own tail
+        if pulses < CHAIN_PULSES:
+            raise MeasurementError(f"the reference must run at least {CHAIN_PULSES} pulses")
+        tail_start = CHAIN_CUT + (CHAIN_PULSES - 1) * T_REF
+        points = list(head)
+        for index in range(CHAIN_REPEAT + 1, pulses - 1):
+            shift = (index - CHAIN_REPEAT) * T_REF
+            points += [(t + shift, v) for t, v in period[1:]]
+        shift = (pulses - CHAIN_PULSES) * T_REF
+        points += [(t, v) for t, v in self.points(node, tail_start, self.time[-1], shift)[1:]]
+        points.append((max(t_stop, points[-1][0] + 1e-9), points[-1][1]))
+        text = " ".join(f"{t:.5e} {v:.4f}" for t, v in points)
+        return f"v{node} {node} 0 pwl({text})"
+
+
+def fit_chain(corner):
+    window, window_text = refwindow_lines(corner)
+    body = "\n".join([
+        reference_source(corner.vdd, CHAIN_PULSES),
+        loop.reference_driver("refsrc"),
+        "xbref ref_b ref vdd 0 sg13g2_buf_4",
+        *window,
+        "xlogic_ref logic_ref ref vdd 0 sg13g2_buf_1       ; logic's clock input, estimate",
+        "xlogic_win logic_win refwin vdd 0 sg13g2_buf_1    ; logic's refwin input, estimate",
+        "xpfd_ref pfd_ref ref_b vdd 0 sg13g2_buf_1         ; detector's clock input, estimate",
+        "xgate_ref gate_ref ref_b vdd 0 sg13g2_buf_1       ; offset gate's input, estimate",
+    ])
+    place = tuning.run_corner(corner, "reference_chain")
+    body_cells = loop.kit_cells(corner, body + "\n" + window_text)
+    wave = loop.simulate(place, "reference_chain", body_cells + "\n" + body, CHAIN_TIME,
+                         CHAIN_STEP, [f"v({node})" for node in CHAIN_NODES] + ["v(refsrc)"])
+    half = corner.vdd / 2
+    t = wave["time"]
+    source = measure.crossings(t, wave["v(refsrc)"], half, "rise", required=CHAIN_PULSES)
+    edges = {node: measure.crossings(t, wave[f"v({node})"], half, "rise",
+                                     required=CHAIN_PULSES) for node in CHAIN_NODES}
+    steady = CHAIN_REPEAT
+    driver_delay = float(edges["ref"][steady] - source[steady])
+    window_delay = float(edges["refwin"][steady] - edges["ref_b"][steady])
+    for node in CHAIN_NODES:
+        late = wave[f"v({node})"][t > CHAIN_TIME - 5e-9]
+        if np.ptp(late) > 0.05 or abs(late[-1]) > 0.1:
+            raise MeasurementError(f"reference chain: {node} does not settle low after the "
+                                   f"reference stops")
+    return Chain(t, {node: wave[f"v({node})"] for node in CHAIN_NODES}, driver_delay,
+                 window_delay)
+
+
+# deck
+
+def model_parameters(model):
+    table, pump = model.table, model.pump
+    values = dict(table.verilog_parameters())
+    values.update(cload=table.load_capacitance, tmax=MAX_STEP,
+                  fnominal=model.target_hz, tdiv=DIVIDER_DELAY,
+                  unit=pump.unit, unit_off=pump.unit_off, toff=OFFSET_GATE, treset=RESET_PULSE,
+                  vup=pump.vup, wup=pump.wup, vdn=pump.vdn, wdn=pump.wdn,
+                  vref=pump.vref, rref=pump.rref, vref_hi=pump.vref_hi, rref_hi=pump.rref_hi)
+    return " ".join(f"{name}={value:.9e}" for name, value in values.items())
+
+
+def model_files():
+    for path in (COSIM, OSCILLATOR, LOOP_MODEL):
+        if not path.is_file():
+            raise MeasurementError(f"{path} is missing: run 'make build' first")
+
+
+def write_deck(model, name, stimulus, folder):
+    corner = model.corner
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "registers.txt").write_text(register_source(stimulus.writes))
+    fdiv_enable = (f"pwl(0 {corner.vdd:.4f} {stimulus.fdiv_stop:.4e} {corner.vdd:.4f} "
+                   f"{stimulus.fdiv_stop + 50e-12:.4e} 0)" if stimulus.fdiv_stop else "{vdd}")
+    chain = model.chain
+    body = "\n".join([
+        *[chain.source(node, stimulus.t_stop, stimulus.reference_cycles) for node in CHAIN_NODES],
+        f"vrst rst 0 pwl(0 {corner.vdd:.4f} {RESET_TIME:.4e} {corner.vdd:.4f} "
+        f"{RESET_TIME + 50e-12:.4e} 0)",
+        f"vfdiv_enable fdiv_enable 0 {fdiv_enable}",
+        "aregisters [" + " ".join(REGISTER_NODES) + "] registers",
+        '.model registers d_source(input_file="registers.txt")',
+        "xloop vdd 0 ref ref_b refwin rst vctrl fdiv fdiv_enable " + " ".join(REGISTER_NODES)
+        + " " + " ".join(MONITORED) + " logic_loop " + model_parameters(model),
+        "xlf vctrl 0 loopfilter",
+    ])
+    vcd = f"{name}.vcd"
+    lines = [f"bendiv logic bench, {name}",
+             f".include {corner.header}",
+             f".include {corner.netlist}",
+             f".include {COSIM}",
+             f".include {LOOP_MODEL}",
+             "vdd vdd 0 {vdd}",
+             body,
+             ".control",
+             f"pre_osdi {OSCILLATOR}",
+             "option method=trap",
+             "save vctrl",
+             f"tran {VCTRL_STEP:.4e} {stimulus.t_stop:.6e} 0 {MAX_STEP:.4e}",
+             f"eprvcd {' '.join(MONITORED)} > {vcd}",
+             "linearize vctrl",
+             "set wr_singlescale",
+             "set wr_vecnames",
+             f"wrdata {name}_vctrl.txt vctrl",
+             ".endc",
+             ".end"]
+    deck = folder / f"{name}.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    return deck
+
+
+# records
+
+def read_vcd(path):
+    """Digital changes by node: {name: (times in s, values)}."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise MeasurementError(f"{path}: cannot be read ({error.strerror})") from None
+    scale = None
+    codes = {}
+    changes = {}
+    time = 0.0
+    body = False
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0] == "$timescale":
+            units = {"fs": 1e-15, "ps": 1e-12, "ns": 1e-9, "us": 1e-6}
+            if len(words) > 2 and words[2] in units:
+                scale = float(words[1]) * units[words[2]]
+        elif words[0] == "$var":
+            codes[words[3]] = words[4]
+            changes[words[4]] = ([], [])
+        elif words[0] == "$enddefinitions":
+            body = True
+        elif not body or words[0].startswith("$"):
+            continue
+        elif words[0].startswith("#"):
+            time = int(words[0][1:]) * (scale or 0.0)
+        else:
+            value, code = words[0][0], words[0][1:]
+            if code not in codes:
+                raise MeasurementError(f"{path}: change of an undeclared signal {code!r}")
+            times, values = changes[codes[code]]
+            times.append(time)
+            values.append(1 if value == "1" else 0 if value == "0" else -1)
+    if scale is None or not body:
+        raise MeasurementError(f"{path}: no timescale or no definitions")
+    return {name: (np.array(times), np.array(values)) for name, (times, values) in changes.items()}
+
+
+@dataclass
+class Record:
+    t_stop: float
+    digital: dict
+    vctrl_time: np.ndarray
+    vctrl: np.ndarray
+
+    def signal(self, name):
+        if name not in self.digital:
+            raise MeasurementError(f"the record holds no {name}")
+        return self.digital[name]
+
+    def value(self, name, time):
+        times, values = self.signal(name)
+        index = np.searchsorted(times, time, side="right") - 1
+        return int(values[index]) if index >= 0 else -1
+
+    def word(self, prefix, bits, time):
+        total = 0
+        for bit in bits:
+            value = self.value(f"{prefix}{bit}", time)
+            if value < 0:
+                return -1
+            total = 2 * total + value
+        return total
+
+    def rises(self, name):
+        times, values = self.signal(name)
+        previous = np.concatenate([[0], values[:-1]])
+        return times[(values == 1) & (previous != 1)]
+
+    def falls(self, name):
+        times, values = self.signal(name)
+        previous = np.concatenate([[-1], values[:-1]])
+        return times[(values == 0) & (previous == 1)]
+
+    def vctrl_at(self, time):
+        return float(np.interp(time, self.vctrl_time, self.vctrl))
+
+
+def run(model, name, stimulus, folder):
+    deck = write_deck(model, name, stimulus, folder)
+    spice.run(deck.name, folder, log_name=f"{name}.log")
+    digital = read_vcd(folder / f"{name}.vcd")
+    missing = [node for node in MONITORED if node not in digital]
+    if missing:
+        raise MeasurementError(f"{name}: the record lacks {', '.join(missing)}")
+    wave = measure.read_wrdata(folder / f"{name}_vctrl.txt", ["vctrl"],
+                               t_stop=stimulus.t_stop * (1 - 1e-6))
+    return Record(stimulus.t_stop, digital, wave["time"], wave["vctrl"])
+
+
+# lock time
+
+LOCK_RUN = 60e-6
+
+
+def lock_time_us(corner, table, pump_fit, target_hz=None, folder=None, t_stop=LOCK_RUN):
+    """Time from the release of reset to lock asserted, with band search, on the model."""
+    target_hz = loop.F_TARGET if target_hz is None else target_hz
+    model = Model(corner, table, pump_fit, target_hz)
+    nint, fraction = integer_word(target_hz)
+    stimulus = Stimulus.start(nint, fraction, t_stop)
+    folder = Path(folder) if folder else corner.folder / "lock_time"
+    record = run(model, "lock_time", stimulus, folder)
+    locked = record.rises("dlock")
+    if locked.size == 0:
+        raise MeasurementError(f"lock was not asserted within {t_stop * 1e6:.0f} us")
+    return (locked[0] - RESET_TIME) * 1e6, record
+
+
+def main():
+    corner = loop.Corner.from_environment()
+    corner.folder.mkdir(parents=True, exist_ok=True)
+    if ".subckt" not in corner.netlist.read_text().lower():
+        raise MeasurementError(f"{corner.netlist} holds no subcircuit")
+    model_files()
+    model = fit_model(corner, loop.F_TARGET)
+    report_model(model)
+    lock_time, record = lock_time_us(corner, model.table, model.pump)
+    print(f"lock_time_us = {lock_time:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasurementError as error:
+        print(f"lock time failed: {error}", file=sys.stderr)
+        sys.exit(1)
