@@ -10,14 +10,14 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from bendiv.measure import MeasurementError, crossings, read_wrdata, ref_spur_dbc, tone_amplitude  # noqa: E402
+from bendiv import tuning  # noqa: E402
+from bendiv.blockfit import fit_from_table  # noqa: E402
+from bendiv.decks import F_TARGET, Corner  # noqa: E402
 from bendiv.spice import run  # noqa: E402
 
 F_REF = 125e6
 PERIOD = 1.0 / F_REF
 N_FRAC = 26.6
-F_TARGET = N_FRAC * F_REF
-VREF = 0.35
-KVCO_NOMINAL = 150e6
 EDGE = 50e-12
 FIRST_EDGE = 1e-9
 
@@ -45,7 +45,6 @@ class Bench:
         self.extra = self.folder / "bench_cells.spice"
         self.extra.write_text(self._bench_cells())
         self.count = 0
-        self.measured = {}
 
     def _bench_cells(self):
         text = STDCELLS.read_text()
@@ -90,89 +89,24 @@ class Bench:
         log = run(path.name, self.folder, log_name=f"{name}.log")
         return self.folder / f"{name}.txt", log
 
-    # oscillator gain
+    # oscillator gain, fitted as the loop and model benches fit it
 
-    def frequency(self, band, vtune):
-        key = (band, round(vtune, 4))
-        if key not in self.measured:
-            self.measured[key] = self._frequency(band, vtune)
-        return self.measured[key]
+    def oscillator(self):
+        corner = Corner(os.environ.get("SIGNOFF_CORNER", "corner"), self.vdd, self.header,
+                        self._oscillator_netlist(), self.folder)
+        return fit_from_table(tuning.band_table(corner, F_TARGET), self.vdd, F_TARGET)
 
-    def _frequency(self, band, vtune):
-        bits = [(band >> index) & 1 for index in (3, 2, 1, 0)]
-        lines = ["xbias vdd 0 vdd nb_cml pb_cp nb_cp nb_vco bias"]
-        lines.append("* band code through kit inverters")
-        for index, bit in zip((3, 2, 1, 0), bits):
-            lines.append(f"vband{index} bandset{index} 0 {self.vdd * (1 - bit):.4f}")
-            lines.append(f"xband{index} band{index} bandset{index} vdd 0 sg13g2_inv_1")
-        lines += [
-            "",
-            "* tuning line, held through the filter as hold does",
-            f"vtune tuneset 0 {vtune:.4f}",
-            "xrtune tuneset vtune 0 rppd w=1u l=4u b=0",
-            "xlf vtune 0 loopfilter",
-            "",
-            "xvco vdd 0 tp tn vtune band3 band2 band1 band0 nb_vco vco",
-            "xcoil tp tn 0 coil",
-        ]
-        if self.buffer:
-            lines += [
-                "xbufp vdd 0 tp tn presp presn nb_cml vcobuf",
-                "xbufq vdd 0 tp tn quadp quadn nb_cml vcobuf",
-                "* next-stage inputs, estimates of latch input and wire",
-                "cpp presp 0 25f",
-                "cpn presn 0 25f",
-                "cqp quadp 0 25f",
-                "cqn quadn 0 25f",
-            ]
-        else:
-            lines += [
-                "* buffer inputs, estimates for two vcobuf pairs",
-                "cbp tp 0 30f",
-                "cbn tn 0 30f",
-            ]
-        lines.append(".ic v(tp)=0.75 v(tn)=0.65")
-        stop = 10e-9
-        data, _ = self.deck(
-            f"pump bench, oscillator at band {band} and vtune {vtune:.3f} V",
-            "\n".join(lines),
-            f"tran 6p {stop:.4g} 0 6p\nwrdata OUT v(tp) v(tn)")
-        wave = read_wrdata(data, ["v(tp)", "v(tn)"], t_stop=stop)
-        time = wave["time"]
-        edges = crossings(time, wave["v(tp)"] - wave["v(tn)"], 0.0, "rise", required=12)
-        edges = edges[edges > 5e-9]
-        if edges.size < 8:
-            raise MeasurementError(f"band {band}: only {edges.size} cycles after 5 ns")
-        return (edges.size - 1) / (edges[-1] - edges[0])
-
-    def kvco(self):
-        # highest band below the target at vref, searched as the logic does
-        band = 0
-        for step in (8, 4, 2, 1):
-            trial = band + step
-            if self.frequency(trial, VREF) < F_TARGET:
-                band = trial
-        f_vref = self.frequency(band, VREF)
-        if f_vref >= F_TARGET:
-            raise MeasurementError(f"band 0 is above the target at {VREF} V")
-
-        # lock voltage from a coarse slope, then the gain around it
-        v_probe = VREF + 0.3
-        slope = (self.frequency(band, v_probe) - f_vref) / (v_probe - VREF)
-        if slope <= 0.0:
-            raise MeasurementError(f"band {band}: frequency does not rise with vtune")
-        v_lock = VREF + (F_TARGET - f_vref) / slope
-        low = max(v_lock - 0.1, 0.3)
-        high = min(v_lock + 0.1, self.vdd - 0.3)
-        gain = (self.frequency(band, high) - self.frequency(band, low)) / (high - low)
-        if gain <= 0.0:
-            raise MeasurementError(f"band {band}: frequency does not rise around {v_lock:.3f} V")
-
-        # the curve bends, so place the lock voltage again on the local slope
-        v_lock = low + (F_TARGET - self.frequency(band, low)) / gain
-        if not 0.3 <= v_lock <= self.vdd - 0.3:
-            raise MeasurementError(f"band {band}: lock voltage {v_lock:.3f} V outside the pump window")
-        return band, v_lock, gain
+    def _oscillator_netlist(self):
+        # the oscillator deck loads the tank with the whole divider and quadrature path
+        text = self.netlist.read_text()
+        missing = [cell for cell in ("prescaler", "cml2cmos", "quadgen") if cell not in self.defined]
+        for cell in missing:
+            text += "\n" + (ROOT / "blocks" / f"{cell}.spice").read_text()
+        if missing:
+            print(f"# schematics of {', '.join(missing)} taken from blocks/, outside the bench's cells")
+        path = self.folder / "oscillator_cells.spice"
+        path.write_text(text)
+        return path
 
     # pump current
 
@@ -324,12 +258,11 @@ def main():
     bench = Bench()
     figures = {}
 
-    band, v_lock, gain = bench.kvco()
+    fit = bench.oscillator()
+    band, v_lock, gain, code = fit.band, fit.v_lock, fit.kvco, fit.icp_code
     figures["band"] = band
     figures["vctrl_lock_v"] = v_lock
     figures["kvco_mhz_per_v"] = gain / 1e6
-
-    code = int(min(15, max(0, round((KVCO_NOMINAL / gain - 0.5) / 0.1))))
     figures["icp_code"] = code
     icp, mismatch = bench.pump_current(code, v_lock)
     figures["icp_ua"] = icp * 1e6

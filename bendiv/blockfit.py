@@ -1,15 +1,13 @@
-from dataclasses import dataclass, field
+from dataclasses import dataclass
+from typing import NamedTuple
 
 import numpy as np
 
-from bendiv import measure, spice
-from bendiv.decks import (F_TARGET, T_REF, bits, control_sources, divider_ic, in_parallel,
+from bendiv import calibration, measure, spice
+from bendiv.decks import (F_REF, F_TARGET, T_REF, bits, control_sources, divider_ic, in_parallel,
                           integral, pwl_clock, reference_driver, simulate, SPINES)
 from bendiv.measure import MeasurementError
 
-V_SEARCH = 0.35                           # vref, where band search holds vctrl
-V_MARGIN = 0.30                           # pump compliance from each rail
-V_CENTRE = 0.60                           # origin of the fitted tuning polynomial
 KVCO_NOMINAL = 150e6                      # the filter's design point
 ICP_CODE_NOMINAL = 5                      # gain 0.5 + 0.1 x code = 1.0
 
@@ -17,16 +15,48 @@ ICP_CODE_NOMINAL = 5                      # gain 0.5 + 0.1 x code = 1.0
 @dataclass
 class Fit:
     band: int
-    coefficients: np.ndarray              # f(v) = polyval(coefficients, v - V_CENTRE)
+    table: object                         # band table, 1/f^2 = p0 + p1 b + p2 b^2 + q(v)
     v_lock: float
     kvco: float
     icp_code: int
-    search: list = field(default_factory=list)
-    voltages: np.ndarray = None
-    frequencies: np.ndarray = None
     icp: float = 0.0                      # pump fit, A
     ioff: float = 0.0
     pump_residual: float = 0.0            # largest misfit of the charge per cycle, C
+    offset_gate: float = 0.0              # s
+    reset_pulse: float = 0.0              # s
+    divider_delay: float = 0.0            # last tank crossing to fdiv, s
+    modulator_delay: float = 0.0          # fdiv to n and a at the counters, s
+    c_varactor: float = 0.0               # oscillator's load on vctrl at v_lock, F
+    resistance: float = 0.0               # loop filter, ohm
+    c1: float = 0.0
+    c2: float = 0.0                       # the filter's own, without the varactor
+    division: float = F_TARGET / F_REF
+    f_out: float = F_TARGET
+
+    def frequency(self, v):
+        return float(self.table.frequency(self.band, v))
+
+    def curve(self):
+        """vco.va's band-table parameters for this band."""
+        from bendiv.tuning import V_CENTRE     # tuning imports the loop bench, so not at the top
+        if len(self.table.q) > 5:
+            raise MeasurementError(f"the tuning curve has {len(self.table.q)} terms, the model "
+                                   f"takes 5")
+        q = list(self.table.q) + [0.0] * (5 - len(self.table.q))
+        values = dict(p0=float(self.table.inverse_square(self.band, V_CENTRE)), v0=V_CENTRE,
+                      vc=self.table.centre, vw=self.table.width)
+        values.update({f"q{k + 1}": float(value) for k, value in enumerate(q)})
+        return values
+
+    def filter_values(self):
+        return self.resistance, self.c1, self.c2 + self.c_varactor
+
+    def point(self):
+        """The values that the noise budget and the lock-time run take, C2 with the varactor."""
+        return dict(band=self.band, v_lock=self.v_lock, kvco=self.kvco, icp=self.icp,
+                    icp_code=self.icp_code, ioff=self.ioff, offset_gate=self.offset_gate,
+                    resistance=self.resistance, c1=self.c1, c2=self.c2 + self.c_varactor,
+                    division=self.division, f_out=self.f_out)
 
     def max_step(self):
         # the quarter-rate oscillator at 20 steps a cycle, pre-warped for it
@@ -35,16 +65,19 @@ class Fit:
 
 # oscillator on transistors, with the buffers' own loads
 
-def oscillator_body(corner, band, vtune):
+def oscillator_body(corner, band, vtune, counters=None):
     # prescaler held in divide-by-4 and the quadrature divider running, as in the loop
     sources = "\n".join(f"v{name} {name} 0 {corner.vdd * bit:.4f}"
                         for name, bit in zip(("band3", "band2", "band1", "band0"), bits(band, 4)))
-    return "\n".join([
-        sources,
-        f"vtune vctrl 0 {vtune:.4f}",
-        "ven en 0 {vdd}",
+    tuning = vtune if isinstance(vtune, str) else f"{vtune:.4f}"
+    divider = counters or "\n".join([
         "vmc mc 0 0",
         "vmcb mcb 0 {vdd}",
+        "cclk pclk 0 10f                                  ; counters' clock input, estimate"])
+    return "\n".join([
+        sources,
+        f"vtune vctrl 0 {tuning}",
+        "ven en 0 {vdd}",
         "xbias vdd 0 en nb_cml pb_cp nb_cp nb_vco bias",
         "xvco vdd 0 tp tn vctrl band3 band2 band1 band0 nb_vco vco",
         "xcoil tp tn 0 coil",
@@ -52,7 +85,7 @@ def oscillator_body(corner, band, vtune):
         "xbufq vdd 0 tp tn qp qn nb_cml vcobuf",
         "xpre vdd 0 divp divn mc mcb pp pn nb_cml prescaler",
         "xc2c vdd 0 pp pn pclk nb_cml cml2cmos",
-        "cclk pclk 0 10f                                  ; counters' clock input, estimate",
+        divider,
         "xquad vdd 0 qp qn en nb_cml ck0 ck90 ck180 ck270 quadgen",
         SPINES,
         f".ic v(tp)={corner.vdd / 2 + 0.05:.3f} v(tn)={corner.vdd / 2 - 0.05:.3f}",
@@ -60,94 +93,41 @@ def oscillator_body(corner, band, vtune):
     ])
 
 
-SEARCH_TIME, SEARCH_FROM = 14e-9, 10e-9   # band decisions only
-FIT_TIME, FIT_FROM = 36e-9, 28e-9         # the varactor's self-bias settles with about 9 ns
-FIT_SPAN = 0.08
-FIT_ATTEMPTS = 3
-BAND_STEPS = 2
+def fit_from_table(table, vdd, target=F_TARGET):
+    """The model's oscillator from the band table: the band that the search picks, the lock
+    voltage on it, the local Kvco there and the trim that the logic's gain measurement sets."""
+    band = table.search(target)
+    v_lock = table.lock_voltage(band, target)
+    if v_lock is None:
+        raise MeasurementError(f"band {band} cannot reach {target / 1e9:.4f} GHz from 0 V to vdd")
+    kvco = float(table.kvco(band, v_lock))
+    return Fit(band, table, float(v_lock), kvco, logic_trim(table, band, target, vdd))
 
 
-def oscillator_frequency(corner, band, vtune, tag, settled=True):
-    saves = ["v(tp)", "v(tn)"]
-    t_stop, t_from = (FIT_TIME, FIT_FROM) if settled else (SEARCH_TIME, SEARCH_FROM)
-    wave = simulate(corner, f"fit_{tag}", oscillator_body(corner, band, vtune), t_stop, 5e-12,
-                    saves)
-    t = wave["time"]
-    differential = wave["v(tp)"] - wave["v(tn)"]
-    late = t > t_from
-    swing = float(np.ptp(differential[late]))
-    if swing < 0.2:
-        raise MeasurementError(f"band {band} at {vtune:.3f} V does not oscillate "
-                               f"({swing:.3f} V differential)")
-    edges = measure.crossings(t[late], differential[late], 0.0, "rise", required=6)
-    return (edges.size - 1) / (edges[-1] - edges[0])
+def logic_trim(table, band, target, vdd):
+    """icp_trim from the fdiv counts at the two hold taps, as the logic's gain measurement
+    reads them on this band. The taps are fixed fractions of vdd."""
+    scale = vdd / 1.2
+    low = table.frequency(band, calibration.TAP_LOW_V * scale)
+    high = table.frequency(band, calibration.TAP_HIGH_V * scale)
+    try:
+        return calibration.trim_for_target(float(low), float(high), target / F_REF)
+    except ValueError as error:
+        raise MeasurementError(f"gain measurement on band {band}: {error}") from None
 
 
-def fit_oscillator(corner):
-    # binary search from band 8, as the logic runs it: highest band below target at vref
-    band = 0
-    search = {}
-    for bit in (3, 2, 1, 0):
-        trial = band | (1 << bit)
-        search[trial] = oscillator_frequency(corner, trial, V_SEARCH, f"search_band{trial}",
-                                             settled=False)
-        if search[trial] < F_TARGET:
-            band = trial
-    # The search runs are short, so the settled band can miss the target by a little. The
-    # logic then steps one band in the direction of the error, and so does this fit.
-    v_high = corner.vdd - V_MARGIN
-    for step in range(BAND_STEPS + 1):
-        f_low, f_high = in_parallel([
-            lambda: oscillator_frequency(corner, band, V_SEARCH, f"band{band}_low"),
-            lambda: oscillator_frequency(corner, band, v_high, f"band{band}_high")], workers=2)
-        if f_low <= F_TARGET <= f_high:
-            break
-        next_band = band - 1 if f_low > F_TARGET else band + 1
-        if step == BAND_STEPS or not 0 <= next_band <= 15:
-            raise MeasurementError(
-                f"band {band} spans {f_low / 1e9:.4f} to {f_high / 1e9:.4f} GHz from {V_SEARCH} "
-                f"to {v_high:.2f} V and cannot reach {F_TARGET / 1e9:.4f} GHz")
-        band = next_band
-
-    # the model needs the curve near lock only, so three points around an estimate, moved
-    # along the local slope until they hold the target
-    estimate = V_SEARCH + (F_TARGET - f_low) / (f_high - f_low) * (v_high - V_SEARCH)
-    for attempt in range(FIT_ATTEMPTS):
-        centre = float(np.clip(estimate, V_SEARCH + FIT_SPAN, v_high - FIT_SPAN))
-        voltages = centre + FIT_SPAN * np.array([-1.0, 0.0, 1.0])
-        frequencies = np.array(in_parallel(
-            [lambda v=v, index=index: oscillator_frequency(
-                corner, band, v, f"band{band}_{attempt}_{index}")
-             for index, v in enumerate(voltages)]))
-        if np.any(np.diff(frequencies) <= 0):
-            raise MeasurementError(f"band {band} does not tune upwards near {centre:.3f} V: "
-                                   f"{frequencies / 1e9} GHz")
-        if frequencies[0] <= F_TARGET <= frequencies[-1]:
-            break
-        slope = (frequencies[-1] - frequencies[0]) / (voltages[-1] - voltages[0])
-        estimate = centre + (F_TARGET - frequencies[1]) / slope
-    else:
-        raise MeasurementError(f"band {band}: no three points {FIT_SPAN} V apart hold "
-                               f"{F_TARGET / 1e9:.4f} GHz after {FIT_ATTEMPTS} tries")
-    quadratic = np.polyfit(voltages - V_CENTRE, frequencies, 2)
-    coefficients = np.concatenate([[0.0], quadratic])
-
-    grid = np.linspace(voltages[0], voltages[-1], 2001)
-    curve = np.polyval(coefficients, grid - V_CENTRE)
-    if np.any(np.diff(curve) <= 0) or not curve[0] <= F_TARGET <= curve[-1]:
-        raise MeasurementError(f"band {band}'s curve near {centre:.3f} V does not hold the target")
-    v_lock = float(np.interp(F_TARGET, curve, grid))
-    kvco = float(np.polyval(np.polyder(coefficients), v_lock - V_CENTRE))
-    icp_code = int(np.clip(round((KVCO_NOMINAL / kvco - 0.5) / 0.1), 0, 15))
-    return Fit(band, coefficients, v_lock, kvco, icp_code,
-               sorted(search.items()) + [(band, f_low, f_high)], voltages, frequencies)
+def trim_code(kvco):
+    """icp_trim from the local slope at the lock voltage: gain 0.5 + 0.1 code nearest to
+    KVCO_NOMINAL / kvco."""
+    if not np.isfinite(kvco) or kvco <= 0:
+        raise MeasurementError(f"Kvco of {kvco} Hz/V has no trim")
+    return int(np.clip(round((KVCO_NOMINAL / kvco - 0.5) / 0.1), 0, 15))
 
 
 # detector and pump on transistors, with vctrl held at the lock voltage
 
 PUMP_PHASES = np.array([-1.0, 0.0, 0.5, 1.0, 1.5, 2.0, 2.5]) * 1e-9    # t(div) - t(ref)
 PUMP_START = 4e-9
-OFFSET_GATE = 1.0e-9
 
 
 def pump_body(corner, fit, reference_edges, divider_edges):
@@ -167,13 +147,23 @@ def pump_body(corner, fit, reference_edges, divider_edges):
     ])
 
 
+class PumpFit(NamedTuple):
+    icp: float                            # A
+    ioff: float
+    pump_residual: float                  # C
+    offset_gate: float                    # s
+    reset_pulse: float
+
+
 def fit_pump(corner, fit):
-    """Charge into vctrl per reference cycle against t(div) - t(ref), fitted as a line."""
+    """Charge into vctrl per reference cycle against t(div) - t(ref), fitted as a line, and the
+    detector's reset pulse and the offset gate as the transistors make them."""
     reference_edges = PUMP_START + T_REF * np.arange(PUMP_PHASES.size + 1)
     divider_edges = reference_edges[:-1] + PUMP_PHASES
     body = pump_body(corner, fit, reference_edges[:-1], divider_edges)
     t_stop = reference_edges[-1]
-    wave = simulate(corner, "pump_fit", body, t_stop, 10e-12, ["v(ref_b)", "v(fdiv)", "i(vlock)"])
+    wave = simulate(corner, "pump_fit", body, t_stop, 10e-12,
+                    ["v(ref_b)", "v(fdiv)", "i(vlock)", "v(dn)", "v(xcp.gate)"])
     t = wave["time"]
     half = corner.vdd / 2
     reference = measure.crossings(t, wave["v(ref_b)"], half, "rise", required=PUMP_PHASES.size)
@@ -181,6 +171,18 @@ def fit_pump(corner, fit):
     if reference.size != PUMP_PHASES.size or divider.size != PUMP_PHASES.size:
         raise MeasurementError("pump fit: edges at the detector do not match the sources")
     phases = divider - reference
+
+    # down pulses where fdiv lags by 0.5 ns or more last only for the reset
+    lagging = divider[phases >= 0.5e-9]
+    resets = [width for edge in lagging
+              for width in pulse_widths(t, wave["v(dn)"], half, edge - 0.2e-9, edge + 1e-9)]
+    gates = [width for edge in reference
+             for width in pulse_widths(t, wave["v(xcp.gate)"], half, edge - 0.2e-9, edge + 3e-9)]
+    if len(resets) != lagging.size or len(gates) != reference.size:
+        raise MeasurementError(f"pump fit: {len(resets)} reset pulses for {lagging.size} lagging "
+                               f"edges, {len(gates)} offset gates for {reference.size} edges")
+    reset_pulse, offset_gate = float(np.median(resets)), float(np.median(gates))
+
     charges = []
     for edge in reference:
         span = (t >= edge - 2e-9) & (t <= edge + T_REF - 2e-9)
@@ -190,7 +192,121 @@ def fit_pump(corner, fit):
     residual = float(np.max(np.abs(charges - (slope * phases + intercept))))
     if slope <= 0:
         raise MeasurementError(f"pump fit: charge falls as the divider lags ({slope:.3e} A)")
-    return slope, -intercept / OFFSET_GATE, residual
+    return PumpFit(float(slope), float(-intercept / offset_gate), residual, offset_gate,
+                   reset_pulse)
+
+
+def pulse_widths(t, signal, level, start, stop):
+    """Widths of the high pulses that rise between start and stop."""
+    rises = measure.crossings(t, signal, level, "rise")
+    falls = measure.crossings(t, signal, level, "fall")
+    widths = []
+    for rise in rises[(rises > start) & (rises < stop)]:
+        later = falls[falls > rise]
+        if later.size:
+            widths.append(float(later[0] - rise))
+    return widths
+
+
+# oscillator's load on vctrl and the divider's delay, at the lock voltage
+
+LOAD_STEP = 10e-3                         # each way from v_lock
+LOAD_STEP_AT = 34e-9                      # after the varactor's gate bias has settled
+LOAD_TIME = 44e-9
+LOAD_WINDOW = (2e-9, 8e-9)                # after the step, where the charge is averaged
+LOGIC_CLOCK_TO_OUT = 200e-12              # the modulator's flops, until the flow reports them
+COUNTER_BITS = 5                          # n[2:0] and a[1:0] on the counters' ports
+
+
+def divider_body(corner, band, v_lock, step):
+    # the oscillator deck with the counters closing the divider at M = 26 (n = 6, a = 2)
+    ramp = LOAD_STEP_AT + 100e-12
+    tuning = (f"pwl(0 {v_lock:.5f} {LOAD_STEP_AT:.4e} {v_lock:.5f} {ramp:.4e} "
+              f"{v_lock + step:.5f})")
+    levels = {"n3": 0, "n2": 1, "n1": 1, "n0": 0, "a1": 1, "a0": 0}
+    if COUNTER_BITS == 5:
+        del levels["n3"]
+    lines = [f"v{name}set {name}set 0 {corner.vdd * level:.4f}" for name, level in levels.items()]
+    lines += [f"xb{name} {name} {name}set vdd 0 sg13g2_buf_1" for name in levels]
+    lines += [
+        f"xcnt vdd 0 pclk {' '.join(levels)} mc mcb fdiv counters",
+        "cfdiv fdiv 0 15f                                 ; detector and modulator inputs, estimate",
+        "xbmod modout fdiv vdd 0 sg13g2_buf_1             ; as the top buffers n and a",
+        "cmod modout 0 5f",
+    ]
+    return oscillator_body(corner, band, tuning, counters="\n".join(lines))
+
+
+def fit_load_and_delays(corner, fit):
+    """vctrl's charge for a small step each way with the oscillator running, and the delays of
+    the divider and of the kit buffers that carry the modulator's outputs."""
+    saves = ["v(tp)", "v(tn)", "v(pp)", "v(pn)", "v(pclk)", "v(fdiv)", "v(modout)", "i(vtune)"]
+    waves = in_parallel([
+        lambda name=name, step=step: simulate(
+            corner, f"load_{name}", divider_body(corner, fit.band, fit.v_lock, step), LOAD_TIME,
+            5e-12, saves)
+        for name, step in (("up", LOAD_STEP), ("down", -LOAD_STEP))])
+    c_varactor = varactor_load(waves[0], waves[1], 2 * LOAD_STEP)
+    divider, buffer = zip(*(divider_delays(corner, wave) for wave in waves))
+    return dict(c_varactor=c_varactor, divider_delay=float(np.mean(divider)),
+                modulator_delay=LOGIC_CLOCK_TO_OUT + float(np.mean(buffer)))
+
+
+def varactor_load(up, down, step):
+    """Capacitance that the tuning line shows, from the charge that the two steps draw."""
+    charges = []
+    for wave in (up, down):
+        t = wave["time"]
+        after = t >= LOAD_STEP_AT
+        charge = np.concatenate([[0.0], np.cumsum(
+            (wave["i(vtune)"][after][1:] + wave["i(vtune)"][after][:-1]) / 2
+            * np.diff(t[after]))])
+        window = ((t[after] >= LOAD_STEP_AT + LOAD_WINDOW[0])
+                  & (t[after] <= LOAD_STEP_AT + LOAD_WINDOW[1]))
+        if np.count_nonzero(window) < 10:
+            raise MeasurementError("the load runs end before their charge window")
+        charges.append(integral(charge[window], t[after][window])
+                       / (t[after][window][-1] - t[after][window][0]))
+    # the source's current flows into its positive node, so vctrl draws -i
+    capacitance = -(charges[0] - charges[1]) / step
+    if not 0.0 < capacitance < 20e-12:
+        raise MeasurementError(f"the tuning line reads {capacitance * 1e12:.3f} pF")
+    return float(capacitance)
+
+
+def divider_delays(corner, wave):
+    """Last tank zero crossing to fdiv through the prescaler, cml2cmos and counters, and fdiv to
+    the kit buffer's output."""
+    t = wave["time"]
+    half = corner.vdd / 2
+    late = t > 10e-9
+    tank = measure.crossings(t[late], (wave["v(tp)"] - wave["v(tn)"])[late], 0.0, "both",
+                             required=20)
+    prescaler = measure.crossings(t[late], (wave["v(pp)"] - wave["v(pn)"])[late], 0.0, "both",
+                                  required=4)
+    clock = measure.crossings(t[late], wave["v(pclk)"][late], half, "rise", required=4)
+    fdiv = measure.crossings(t[late], wave["v(fdiv)"][late], half, "rise", required=2)
+    buffered = measure.crossings(t[late], wave["v(modout)"][late], half, "rise", required=2)
+    fdiv = fdiv[fdiv < LOAD_STEP_AT]
+    if fdiv.size < 2:
+        raise MeasurementError(f"{fdiv.size} fdiv edges between 10 ns and the load step")
+    delays = []
+    for edge in fdiv:
+        clock_edge = clock[clock < edge][-1]
+        prescaler_edge = prescaler[prescaler < clock_edge][-1]
+        tank_edge = tank[tank < prescaler_edge][-1]
+        delays.append(edge - tank_edge)
+    buffer = nearest_after(buffered, fdiv) - fdiv
+    if np.any(buffer <= 0) or np.any(buffer > 1e-9):
+        raise MeasurementError(f"kit buffer delays {buffer * 1e12} ps")
+    return float(np.median(delays)), float(np.median(buffer))
+
+
+def nearest_after(later, earlier):
+    index = np.searchsorted(later, earlier)
+    if np.any(index >= later.size):
+        raise MeasurementError("an edge has no edge after it")
+    return later[index]
 
 
 # loop transfer function: filter measured on its own at the corner, pump and oscillator fitted

@@ -3,6 +3,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from bendiv import measure
+from bendiv.blockfit import pulse_widths
 from bendiv.decks import (BEHAVIOURAL, PREROLL_PULSES, SPINES, T_REF, TOP_PORTS, control_sources,
                           divider_ic, integral, modulator, pwl_clock, reference_driver, simulate,
                           top_text)
@@ -11,8 +12,11 @@ from bendiv.loopmodel import (ALIGN_EDGE, PROBE_TIME, model_cycles_body, model_r
 from bendiv.measure import MeasurementError
 
 LOCK_CYCLES = 10
-PHASE_STEP = 1.0e-9                       # reference delayed from STEP_CYCLE on
+PHASE_STEP = -1.0e-9                      # reference advanced from STEP_CYCLE on
 STEP_CYCLE = 2
+CORRECTION_SHARE = 0.5                    # of the model's vctrl change after the step
+DRIFT_FACTOR = 4.0                        # against the drift before the step, over as many cycles
+PHASE_BOUND = 0.5                         # largest phase correction, in steps
 SAMPLE_LEAD = 1.0e-9                      # vctrl is read this long before each reference edge,
 SAMPLE_WIDTH = 0.9e-9                     # as its mean over three oscillator periods
 
@@ -36,13 +40,32 @@ def window_means(t, v, centres, width):
 
 @dataclass
 class Aligned:
+    reference: np.ndarray                 # reference edges at the detector, s
+    fdiv: np.ndarray                      # the fdiv edge of each reference cycle, s
     samples: np.ndarray                   # vctrl before each reference edge, V
+    correction: np.ndarray                # loop's own phase correction, s
     cycles_right: int
-    sign_right: bool
-    start_error: float
     power: float
     counts: list
     moduli: list
+    up_pulses: np.ndarray = None          # transistor detector's up pulses after the step, s
+
+
+def phase_correction(reference, fdiv, moduli, f_out):
+    """The part of fdiv's lag behind each reference edge that the loop itself made, s: the lag's
+    change from the first cycle less what the modulus sequence at f_out and the reference's own
+    spacing, step included, would give with the loop open."""
+    reference = measure._array(reference, "reference", 2)
+    fdiv = measure._array(fdiv, "fdiv", 2)
+    moduli = measure._array(moduli, "moduli", 1)
+    if fdiv.size != reference.size or moduli.size != reference.size - 1:
+        raise MeasurementError(f"{reference.size} reference edges, {fdiv.size} fdiv edges and "
+                               f"{moduli.size} moduli do not make whole cycles")
+    if np.any(moduli < 1):
+        raise MeasurementError(f"moduli {moduli.tolist()} hold a cycle that was not counted")
+    lag = fdiv - reference
+    walk = np.concatenate([[0.0], np.cumsum(moduli / f_out - np.diff(reference))])
+    return lag - lag[0] - walk
 
 
 def transistor_body(corner, fit, vctrl, reference):
@@ -64,7 +87,7 @@ LOAD_ON_FDIV = "rdummy fdiv dummyin 50\nxdummy dummyout dummyin vbench 0 sg13g2_
 
 
 def run_setup(kind, corner, fit, vctrl):
-    moduli = ["v(n2)", "v(n1)", "v(n0)", "v(a1)", "v(a0)"]
+    moduli = ["v(n3)", "v(n2)", "v(n1)", "v(n0)", "v(a1)", "v(a0)"]
     if kind == "model":
         make_body = lambda reference: model_cycles_body(corner, fit, vctrl, reference)
         return "v(ref)", make_body, ["v(x)", "v(y)"], moduli, fit.max_step()
@@ -130,17 +153,17 @@ def aligned_run(kind, corner, fit, state, first, chain, osdi):
     saves = ["v(vctrl)", reference_node, "v(fdiv)", "v(mashclk)", "v(mash_enable)",
              *oscillator, *moduli]
     if kind == "transistor":
-        saves.append("i(vdd)")
+        saves += ["i(vdd)", "v(xtop.up)"]
     wave = simulate(corner, f"{kind}_cycles", make_body(reference), t_stop, max_step, saves,
                     osdi=osdi)
     aligned = alignment_edges(corner, wave)
     if abs(aligned[-1] - first[-1]) > 0.1 * T_REF:
         raise MeasurementError(f"{kind}: the alignment edge moved from {first[-1]:.4e} s in the "
                                f"probe to {aligned[-1]:.4e} s")
-    return judge_cycles(corner, kind, wave, reference_node, oscillator, moduli)
+    return judge_cycles(corner, kind, wave, reference_node, oscillator, moduli, fit.f_out)
 
 
-def judge_cycles(corner, kind, wave, ref_b, oscillator, moduli):
+def judge_cycles(corner, kind, wave, ref_b, oscillator, moduli, f_out):
     t = wave["time"]
     half = corner.vdd / 2
     reference = measure.crossings(t, wave[ref_b], half, "rise", required=LOCK_CYCLES + 1)
@@ -151,14 +174,15 @@ def judge_cycles(corner, kind, wave, ref_b, oscillator, moduli):
 
     # one fdiv edge within half a period of every reference edge
     windows = [fdiv[(fdiv >= edge - T_REF / 2) & (fdiv < edge + T_REF / 2)] for edge in reference]
+    paired = np.array([window[0] if window.size == 1 else np.nan for window in windows])
     counts, modulus_list = [], []
     cycles_right = 0
     for k in range(LOCK_CYCLES):
-        if windows[k].size != 1 or windows[k + 1].size != 1:
+        if np.isnan(paired[k]) or np.isnan(paired[k + 1]):
             counts.append(-1)
             modulus_list.append(-1)
             continue
-        start, stop = windows[k][0], windows[k + 1][0]
+        start, stop = paired[k], paired[k + 1]
         low, high = boundaries[np.searchsorted(fdiv, start)], boundaries[np.searchsorted(fdiv, stop)]
         counted = int(np.count_nonzero((oscillator_edges >= low) & (oscillator_edges < high)))
         loaded = modulus_at(t, wave, moduli, start - 20e-12, half)
@@ -168,17 +192,54 @@ def judge_cycles(corner, kind, wave, ref_b, oscillator, moduli):
             cycles_right += 1
 
     samples = window_means(t, wave["v(vctrl)"], reference - SAMPLE_LEAD, SAMPLE_WIDTH)
-    # a later reference must pull vctrl down, an earlier one up
-    correction = samples[-1] - samples[STEP_CYCLE]
-    sign_right = bool(np.sign(correction) == -np.sign(PHASE_STEP) and correction != 0.0)
+    if np.any(np.isnan(paired)) or min(modulus_list) < 1:
+        correction = np.full(reference.size, np.nan)
+    else:
+        correction = phase_correction(reference, paired, modulus_list, f_out)
 
-    start_error = float(reference[0] - windows[0][0]) if windows[0].size == 1 else float("nan")
     power = float("nan")
     if "i(vdd)" in wave:
         span = (t >= reference[0]) & (t <= reference[-1])
         current = -integral(wave["i(vdd)"][span], t[span]) / (t[span][-1] - t[span][0])
         power = current * corner.vdd
-    return Aligned(samples, cycles_right, sign_right, start_error, power, counts, modulus_list)
+    up_pulses = None
+    if "v(xtop.up)" in wave:
+        up_pulses = np.array(pulse_widths(t, wave["v(xtop.up)"], half,
+                                          reference[STEP_CYCLE] - 0.2e-9, t[-1]))
+    return Aligned(reference, paired, samples, correction, cycles_right, power, counts,
+                   modulus_list, up_pulses)
+
+
+def response_mismatch_pct(model, transistor):
+    """Largest difference between the two loops' responses to the step, as a share of the
+    model's own, for vctrl and for the per-cycle phase correction, %."""
+    vctrl = measure.step_mismatch_pct(model.samples, transistor.samples)
+    phase = measure.step_mismatch_pct(model.correction, transistor.correction)
+    return max(vctrl, phase), vctrl, phase
+
+
+def response_faults(model, transistor):
+    """Reasons why the transistor loop's response to the step does not show a working loop."""
+    faults = []
+    expected = model.samples[-1] - model.samples[STEP_CYCLE]
+    correction = transistor.samples[-1] - transistor.samples[STEP_CYCLE]
+    if np.sign(expected) != -np.sign(PHASE_STEP):
+        raise MeasurementError(f"the model's vctrl moved {expected * 1e3:.2f} mV after an "
+                               f"earlier reference")
+    if correction < CORRECTION_SHARE * expected:
+        faults.append(f"vctrl moved {correction * 1e3:.2f} mV after the step against "
+                      f"{expected * 1e3:.2f} mV on the model")
+    cycles_after = LOCK_CYCLES - STEP_CYCLE
+    drift = (transistor.samples[STEP_CYCLE] - transistor.samples[0]) / STEP_CYCLE * cycles_after
+    if abs(correction) < DRIFT_FACTOR * abs(drift):
+        faults.append(f"vctrl moved {correction * 1e3:.2f} mV after the step, under "
+                      f"{DRIFT_FACTOR} times the {drift * 1e3:.2f} mV that its drift before "
+                      f"the step would give")
+    if not np.all(np.abs(transistor.correction) <= PHASE_BOUND * abs(PHASE_STEP)):
+        faults.append(f"the phase correction reached "
+                      f"{np.nanmax(np.abs(transistor.correction)) * 1e12:.0f} ps, or a cycle "
+                      f"had no single fdiv edge")
+    return faults
 
 
 def oscillator_cycles(t, wave, kind, oscillator):
@@ -203,7 +264,8 @@ def count_boundaries(fdiv, oscillator_edges):
 
 
 def modulus_at(t, wave, moduli, instant, half):
-    values = [1 if np.interp(instant, t, wave[name]) > half else 0 for name in moduli]
-    n = 4 * values[0] + 2 * values[1] + values[2]
-    a = 2 * values[3] + values[4]
-    return 4 * n + a
+    """M = 4 n + a from the levels of n (most significant bit first) and the two bits of a."""
+    value = 0
+    for name in moduli:
+        value = 2 * value + (1 if np.interp(instant, t, wave[name]) > half else 0)
+    return value

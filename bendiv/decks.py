@@ -77,8 +77,8 @@ def top_text():
     return TOP.read_text()
 
 
-TOP_PORTS = ("vdd 0 ref en band3 band2 band1 band0 n2 n1 n0 a1 a0 hold hold_hi "
-             "icp3 icp2 icp1 icp0 fdiv vctrl ck0 ck90 ck180 ck270")
+TOP_PORTS = ("vdd 0 ref en band3 band2 band1 band0 n3 n2 n1 n0 a1 a0 hold hold_hi "
+             "icp3 icp2 icp1 icp0 fdiv refwin vctrl ck0 ck90 ck180 ck270")
 
 def divider_ic(vdd, prefix):
     # the prescaler and quadrature rings have a balanced DC solution, so each gets a start state
@@ -194,6 +194,6 @@ def modulator(vdd, separate=True):
         ".model clock_out dac_bridge(out_low=0 out_high={vdd} t_rise=20p t_fall=20p)",
     ]
     if separate:
-        lines.append(f"xmash vdd 0 mashclk rst n2 n1 n0 a1 a0 mash111_cosim "
+        lines.append(f"xmash vdd 0 mashclk rst n3 n2 n1 n0 a1 a0 mash111_cosim "
                      f"integer_part={INTEGER_PART} fraction={FRACTION_WORD}")
     return "\n".join(lines)

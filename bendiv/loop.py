@@ -1,50 +1,91 @@
 import sys
 
-from bendiv import measure
-from bendiv.blockfit import fit_filter, fit_oscillator, fit_pump
-from bendiv.comparison import aligned_run, probe
+from bendiv import tuning
+from bendiv.blockfit import fit_filter, fit_from_table, fit_load_and_delays, fit_pump, trim_code
+from bendiv.comparison import aligned_run, probe, response_faults, response_mismatch_pct
 from bendiv.decks import Corner, in_parallel, model_files
 from bendiv.loopmodel import loop_figures, settle
+from bendiv.targets import print_sweep, sweep
 from bendiv.measure import MeasurementError
 
+# the tuning fit and the logic bench take these from here
+from bendiv.blockfit import oscillator_body  # noqa: E402,F401
+from bendiv.decks import (F_REF, F_TARGET, bits, integral, kit_cells,  # noqa: E402,F401
+                          reference_driver, simulate)
 
-def model_bench(corner, fit):
-    (fit.icp, fit.ioff, fit.pump_residual), filter_values = in_parallel([
-        lambda: fit_pump(corner, fit), lambda: fit_filter(corner)], workers=2)
-    resistance, c1, c2 = filter_values
-    bandwidth, phase_margin, crossover = loop_figures(fit.icp, fit.kvco, filter_values)
+
+def print_oscillator(fit):
+    print(f"band = {fit.band}")
+    print(f"v_lock_v = {fit.v_lock:.4f}")
+    print(f"kvco_mhz_per_v = {fit.kvco / 1e6:.2f}")
+    print(f"icp_code = {fit.icp_code}")
+    print(f"# icp_trim from the local slope at the lock voltage would be {trim_code(fit.kvco)}")
+
+
+def print_pump(fit):
     print(f"icp_ua = {fit.icp * 1e6:.2f}")
-    print(f"filter_r_kohm = {resistance / 1e3:.2f}")
-    print(f"filter_c1_pf = {c1 * 1e12:.2f}")
-    print(f"filter_c2_pf = {c2 * 1e12:.3f}")
+    print(f"ioff_ua = {fit.ioff * 1e6:.2f}")
+    print(f"pump_misfit_fc = {fit.pump_residual * 1e15:.2f}")
+    print(f"offset_gate_ns = {fit.offset_gate * 1e9:.3f}")
+    print(f"reset_pulse_ps = {fit.reset_pulse * 1e12:.1f}")
+
+
+def print_load(fit):
+    print(f"varactor_load_pf = {fit.c_varactor * 1e12:.3f}")
+    print(f"divider_delay_ps = {fit.divider_delay * 1e12:.1f}")
+    print(f"modulator_delay_ps = {fit.modulator_delay * 1e12:.1f}")
+
+
+def fit_oscillator(corner):
+    table = tuning.band_table(corner, F_TARGET)
+    tuning.report(table, F_TARGET)
+    fit = fit_from_table(table, corner.vdd)
+    print_oscillator(fit)
+    return fit
+
+
+def fit_model(corner):
+    """Every block fit that the model bench needs, in at most two runs at a time."""
+    fit = fit_oscillator(corner)
+    pump, (fit.resistance, fit.c1, fit.c2) = in_parallel([
+        lambda: fit_pump(corner, fit), lambda: fit_filter(corner)])
+    vars(fit).update(pump._asdict())
+    vars(fit).update(fit_load_and_delays(corner, fit))
+    print_pump(fit)
+    print_load(fit)
+    print(f"filter_r_kohm = {fit.resistance / 1e3:.2f}")
+    print(f"filter_c1_pf = {fit.c1 * 1e12:.2f}")
+    print(f"filter_c2_pf = {fit.c2 * 1e12:.3f}")
+    return fit
+
+
+def print_loop_figures(fit):
+    bandwidth, phase_margin, crossover = loop_figures(fit.icp, fit.kvco, fit.filter_values(),
+                                                      fit.division)
     print(f"crossover_mhz = {crossover / 1e6:.3f}")
     print(f"bandwidth_mhz = {bandwidth / 1e6:.3f}")
     print(f"phase_margin_deg = {phase_margin:.2f}")
 
 
-def main(bench):
-    corner = Corner.from_environment()
-    corner.folder.mkdir(parents=True, exist_ok=True)
-    if ".subckt" not in corner.netlist.read_text().lower():
-        raise MeasurementError(f"{corner.netlist} holds no subcircuit")
-    osdi = model_files(corner)
+def model_bench(corner, osdi):
+    fit = fit_model(corner)
+    print_loop_figures(fit)
+    print_sweep(sweep(fit.table, fit, corner.vdd))
+    # the noise budget and the lock time from reset take fit.point() here
+    return fit
 
+
+def loop_bench(corner, osdi):
     fit = fit_oscillator(corner)
-    print(f"band = {fit.band}")
-    print(f"v_lock_v = {fit.v_lock:.4f}")
-    print(f"kvco_mhz_per_v = {fit.kvco / 1e6:.2f}")
-    print(f"icp_code = {fit.icp_code}")
-    if bench == "model":
-        model_bench(corner, fit)
-        return
 
     # the transistor probe needs only the codes and the preset voltage
-    (fit.icp, fit.ioff, fit.pump_residual), (transistor_first, chain) = in_parallel([
+    pump, transistor_probe = in_parallel([
         lambda: fit_pump(corner, fit),
-        lambda: probe("transistor", corner, fit, fit.v_lock, osdi)], workers=2)
-    print(f"icp_ua = {fit.icp * 1e6:.2f}")
-    print(f"ioff_ua = {fit.ioff * 1e6:.2f}")
-    print(f"pump_misfit_fc = {fit.pump_residual * 1e15:.2f}")
+        lambda: probe("transistor", corner, fit, fit.v_lock, osdi)])
+    vars(fit).update(pump._asdict())
+    vars(fit).update(fit_load_and_delays(corner, fit))
+    print_pump(fit)
+    print_load(fit)
 
     state = settle(corner, fit, osdi)
     print(f"settle_vctrl_v = {state.vctrl:.4f}")
@@ -54,18 +95,51 @@ def main(bench):
     print(f"settle_slips = {state.slips}")
 
     model_first, _ = probe("model", corner, fit, state.vctrl, osdi)
+    transistor_first, chain = transistor_probe
     model, transistor = in_parallel([
         lambda: aligned_run("model", corner, fit, state, model_first, 0.0, osdi),
-        lambda: aligned_run("transistor", corner, fit, state, transistor_first, chain, osdi)],
-        workers=2)
+        lambda: aligned_run("transistor", corner, fit, state, transistor_first, chain, osdi)])
+    write_cycles(corner.folder / "cycles.csv", model, transistor)
     for kind, run in (("model", model), ("transistor", transistor)):
-        print(f"# {kind}: counts {run.counts}, moduli {run.moduli}, "
-              f"start error {run.start_error * 1e12:.1f} ps, sign right {run.sign_right}")
+        print(f"# {kind}: counts {run.counts}, moduli {run.moduli}")
+        print(f"# {kind}: vctrl {[round(v * 1e3, 2) for v in run.samples]} mV, phase correction "
+              f"{[round(c * 1e12, 1) for c in run.correction]} ps")
+    if transistor.up_pulses is None or transistor.up_pulses.size == 0:
+        raise MeasurementError("no up pulse on transistors after the step")
+    print(f"up_pulse_min_ns = {transistor.up_pulses.min() * 1e9:.3f}")
+    print(f"up_pulse_max_ns = {transistor.up_pulses.max() * 1e9:.3f}")
     print(f"model_cycles_right = {model.cycles_right}")
-    lock_cycles = transistor.cycles_right if (state.settled and transistor.sign_right) else 0
+
+    faults = response_faults(model, transistor)
+    for fault in faults:
+        print(f"# lock refused: {fault}")
+    lock_cycles = transistor.cycles_right if (state.settled and not faults) else 0
     print(f"lock_cycles = {lock_cycles}")
     print(f"power_mw = {transistor.power * 1e3:.3f}")
-    print(f"step_mismatch_pct = {measure.step_mismatch_pct(model.samples, transistor.samples):.2f}")
+    mismatch, vctrl_part, phase_part = response_mismatch_pct(model, transistor)
+    print(f"vctrl_mismatch_pct = {vctrl_part:.2f}")
+    print(f"phase_mismatch_pct = {phase_part:.2f}")
+    print(f"step_mismatch_pct = {mismatch:.2f}")
+
+
+def write_cycles(path, model, transistor):
+    lines = ["kind,cycle,reference_s,fdiv_s,vctrl_v,correction_s"]
+    for kind, run in (("model", model), ("transistor", transistor)):
+        for k, values in enumerate(zip(run.reference, run.fdiv, run.samples, run.correction)):
+            lines.append(f"{kind},{k}," + ",".join(f"{value:.9e}" for value in values))
+    path.write_text("\n".join(lines) + "\n")
+
+
+def main(bench):
+    corner = Corner.from_environment()
+    corner.folder.mkdir(parents=True, exist_ok=True)
+    if ".subckt" not in corner.netlist.read_text().lower():
+        raise MeasurementError(f"{corner.netlist} holds no subcircuit")
+    osdi = model_files(corner)
+    if bench == "model":
+        model_bench(corner, osdi)
+    else:
+        loop_bench(corner, osdi)
 
 
 if __name__ == "__main__":

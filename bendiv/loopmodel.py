@@ -3,7 +3,6 @@ from dataclasses import dataclass
 import numpy as np
 
 from bendiv import measure
-from bendiv.blockfit import OFFSET_GATE, V_CENTRE
 from bendiv.decks import (BEHAVIOURAL, F_REF, F_TARGET, FRACTION_WORD, INTEGER_PART, PUMP_MODEL,
                           T_REF, integral, modulator, pwl_clock, simulate)
 from bendiv.measure import MeasurementError
@@ -13,7 +12,6 @@ SETTLE_WINDOW = 1.0e-6
 SETTLE_DRIFT_V = 2e-3                     # vctrl mean, first against last quarter of the window
 SETTLE_PHASE_S = 50e-12                   # phase offset mean, first against second half
 START_ERROR = 0.5e-9                      # reference lag at the start of the settling run
-DIVIDER_DELAY = 0.35e-9                   # behavioural divider, oscillator edge to fdiv
 
 PROBE_TIME = 45e-9
 ALIGN_EDGE = 3                            # fdiv edges after the pre-roll before the grid starts
@@ -35,38 +33,43 @@ class Settled:
 
 # behavioural loop: oscillator, divider, detector and pump fitted here, the filter from the netlist
 
+def pump_line(fit):
+    return (f"xpump vdd 0 ref fdiv vctrl pump_model icp={fit.icp:.6e} ioff={fit.ioff:.6e} "
+            f"toff={fit.offset_gate:.4e} treset={fit.reset_pulse:.4e}")
+
+
+def oscillator_parameters(fit):
+    """Band-table curve, load and divider delay of vco_divider_quarter. f0 sets only the
+    divider's rotation and the fdiv edge, so it is the lock frequency."""
+    curve = " ".join(f"{name}={value:.9e}" for name, value in fit.curve().items())
+    return (f"f0={fit.f_out:.9e} {curve} cload={fit.c_varactor:.4e} tmax={fit.max_step():.6e} "
+            f"integer_part={INTEGER_PART} fraction={FRACTION_WORD} tdiv={fit.divider_delay:.4e}")
+
+
 def model_body(corner, fit, vctrl, reference):
-    c3, c2, c1, c0 = fit.coefficients
     return "\n".join([
         f".include {BEHAVIOURAL}",
         f".include {PUMP_MODEL}",
         "vrst rst 0 pwl(0 {vdd} 20p {vdd} 40p 0)",
         reference,
-        f"xpump vdd 0 ref fdiv vctrl pump_model icp={fit.icp:.6e} ioff={fit.ioff:.6e} "
-        f"toff={OFFSET_GATE:.3e} treset=150p",
+        pump_line(fit),
         "xlf vctrl 0 loopfilter",
-        f"xbeh vdd 0 vctrl rst fdiv mn2 mn1 mn0 ma1 ma0 x y vco_divider_quarter "
-        f"f0={c0:.9e} v0={V_CENTRE} k1={c1:.9e} k2={c2:.9e} k3={c3:.9e} "
-        f"tmax={fit.max_step():.6e} integer_part={INTEGER_PART} "
-        f"fraction={FRACTION_WORD} tdiv={DIVIDER_DELAY:.4e}",
+        f"xbeh vdd 0 vctrl rst fdiv mn3 mn2 mn1 mn0 ma1 ma0 x y vco_divider_quarter "
+        f"{oscillator_parameters(fit)}",
         f".ic v(vctrl)={vctrl:.5f} v(xlf.mid)={vctrl:.5f} v(x)=1 v(y)=0",
     ])
 
 
 def model_cycles_body(corner, fit, vctrl, reference):
-    c3, c2, c1, c0 = fit.coefficients
     return "\n".join([
         f".include {BEHAVIOURAL}",
         f".include {PUMP_MODEL}",
         modulator(corner.vdd, separate=False),
         reference,
-        f"xpump vdd 0 ref fdiv vctrl pump_model icp={fit.icp:.6e} ioff={fit.ioff:.6e} "
-        f"toff={OFFSET_GATE:.3e} treset=150p",
+        pump_line(fit),
         "xlf vctrl 0 loopfilter",
-        f"xbeh vdd 0 vctrl rst mashclk fdiv n2 n1 n0 a1 a0 x y vco_divider_quarter_ext "
-        f"f0={c0:.9e} v0={V_CENTRE} k1={c1:.9e} k2={c2:.9e} k3={c3:.9e} "
-        f"tmax={fit.max_step():.6e} integer_part={INTEGER_PART} fraction={FRACTION_WORD} "
-        f"tdiv={DIVIDER_DELAY:.4e}",
+        f"xbeh vdd 0 vctrl rst mashclk fdiv n3 n2 n1 n0 a1 a0 x y vco_divider_quarter_ext "
+        f"{oscillator_parameters(fit)} tco={fit.modulator_delay:.4e}",
         f".ic v(vctrl)={vctrl:.5f} v(xlf.mid)={vctrl:.5f} v(x)=1 v(y)=0",
     ])
 
@@ -86,7 +89,7 @@ def first_model_edges(corner, fit, vctrl, osdi):
 def settle(corner, fit, osdi):
     edges = first_model_edges(corner, fit, fit.v_lock, osdi)
     # the offset current makes fdiv lag the reference by about its gate time in lock
-    first = edges[1] - OFFSET_GATE + START_ERROR
+    first = edges[1] - fit.offset_gate + START_ERROR
     reference_edges = first + T_REF * np.arange(int((SETTLE_TIME - first) / T_REF))
     body = model_body(corner, fit, fit.v_lock, model_reference(reference_edges, corner.vdd))
     saves = ["v(vctrl)", "v(ref)", "v(fdiv)"]
@@ -134,9 +137,9 @@ def open_loop(frequency, icp, kvco, filter_values, division):
     return icp * kvco * impedance / (division * s)
 
 
-def loop_figures(icp, kvco, filter_values):
+def loop_figures(icp, kvco, filter_values, division=F_TARGET / F_REF):
     frequency = np.logspace(3, 9, 6001)
-    gain = open_loop(frequency, icp, kvco, filter_values, F_TARGET / F_REF)
+    gain = open_loop(frequency, icp, kvco, filter_values, division)
     closed = np.abs(gain / (1 + gain))
     crossing = np.flatnonzero((np.abs(gain[:-1]) >= 1) & (np.abs(gain[1:]) < 1))
     if crossing.size != 1:

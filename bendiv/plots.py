@@ -12,18 +12,32 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 PLOTS = Path(__file__).resolve().parent.parent / "doc" / "plots"
+LABELS = {"model": "model", "transistor": "transistors"}
+STYLES = {"model": "--", "transistor": "-"}
+
+
+def read_cycles(path):
+    table = np.genfromtxt(path, delimiter=",", names=True, dtype=None, encoding=None)
+    if table.size == 0:
+        raise measure.MeasurementError(f"{path} holds no cycles")
+    return {kind: table[table["kind"] == kind] for kind in LABELS}
 
 
 def step_response(run_folder, corner, output):
-    figure, axis = plt.subplots(figsize=(6.4, 3.6), dpi=100)
-    for kind, style in (("model", "--"), ("transistor", "-")):
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6.4, 5.4), dpi=100, sharex=True)
+    cycles = read_cycles(run_folder / "cycles.csv")
+    for kind in LABELS:
         wave = measure.read_wrdata(run_folder / f"{kind}_cycles.txt", ["v(vctrl)"])
-        axis.plot(wave["time"] * 1e9, wave["v(vctrl)"] * 1e3, style, linewidth=0.8,
-                  label="model" if kind == "model" else "transistors")
-    axis.set_xlabel("time (ns)")
-    axis.set_ylabel("vctrl (mV)")
-    axis.set_title(f"ten reference cycles from lock, 1 ns reference step, {corner}", fontsize=9)
-    axis.legend()
+        upper.plot(wave["time"] * 1e9, wave["v(vctrl)"] * 1e3, STYLES[kind], linewidth=0.8,
+                   label=LABELS[kind])
+        lower.plot(cycles[kind]["reference_s"] * 1e9, cycles[kind]["correction_s"] * 1e12,
+                   STYLES[kind], marker="o", markersize=3, linewidth=0.8, label=LABELS[kind])
+    upper.set_ylabel("vctrl (mV)")
+    lower.set_ylabel("phase correction (ps)")
+    lower.set_xlabel("time (ns)")
+    upper.set_title(f"ten reference cycles from lock, reference 1 ns early from cycle 2, {corner}",
+                    fontsize=9)
+    upper.legend()
     figure.tight_layout()
     figure.savefig(output)
     plt.close(figure)

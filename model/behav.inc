@@ -26,7 +26,7 @@ vfrac0 dfrac0 vss {fraction - 2*floor(fraction/2)}
 .ends
 
 * modulator alone, analog fdiv in, CMOS n and a out
-.subckt mash111_cosim vdd vss fdiv rst n2 n1 n0 a1 a0 integer_part=26 fraction=39322 tco=200p
+.subckt mash111_cosim vdd vss fdiv rst n3 n2 n1 n0 a1 a0 integer_part=26 fraction=39322 tco=200p
 xword vss dnint4 dnint3 dnint2 dnint1 dnint0 dfrac15 dfrac14 dfrac13 dfrac12 dfrac11 dfrac10 dfrac9 dfrac8 dfrac7 dfrac6 dfrac5 dfrac4 dfrac3 dfrac2 dfrac1 dfrac0
 + modulator_word integer_part={integer_part} fraction={fraction}
 aword [dnint4 dnint3 dnint2 dnint1 dnint0 dfrac15 dfrac14 dfrac13 dfrac12 dfrac11 dfrac10
@@ -37,25 +37,29 @@ aword [dnint4 dnint3 dnint2 dnint1 dnint0 dfrac15 dfrac14 dfrac13 dfrac12 dfrac1
 aclock [fdiv rst] [dfdiv drst] clock_in
 .model clock_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
 amash [drst dfdiv nint4 nint3 nint2 nint1 nint0 frac15 frac14 frac13 frac12 frac11 frac10
-+ frac9 frac8 frac7 frac6 frac5 frac4 frac3 frac2 frac1 frac0] [qn2 qn1 qn0 qa1 qa0] mash111_lib
++ frac9 frac8 frac7 frac6 frac5 frac4 frac3 frac2 frac1 frac0] [qn2 qn1 qn0 qa1 qa0 qn3] mash111_lib
+adelay_n3 qn3 dn3 clock_to_out
 adelay_n2 qn2 dn2 clock_to_out
 adelay_n1 qn1 dn1 clock_to_out
 adelay_n0 qn0 dn0 clock_to_out
 adelay_a1 qa1 da1 clock_to_out
 adelay_a0 qa0 da0 clock_to_out
 .model clock_to_out d_buffer(rise_delay={tco} fall_delay={tco})
-aout [dn2 dn1 dn0 da1 da0] [n2 n1 n0 a1 a0] cmos_out
+aout [dn3 dn2 dn1 dn0 da1 da0] [n3 n2 n1 n0 a1 a0] cmos_out
 .model cmos_out dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
 .ends
 
 * oscillator, states on x and y for .ic
-.subckt vco_model vtune x y f0=3.3e9 v0=0.6 k1=150e6 k2=0 k3=0 gain=0.05 tmax=0
+.subckt vco_model vtune x y f0=3.3e9 v0=0.6 k1=150e6 k2=0 k3=0 k4=0 k5=0
++ p0=0 q1=0 q2=0 q3=0 q4=0 q5=0 vc=0.6 vw=0.2 gain=0.05 tmax=0 cload=0
 nosc vtune x y oscillator
-.model oscillator bendiv_vco f0={f0} v0={v0} k1={k1} k2={k2} k3={k3} gain={gain} tmax={tmax}
+.model oscillator bendiv_vco f0={f0} v0={v0} k1={k1} k2={k2} k3={k3} k4={k4} k5={k5}
++ p0={p0} q1={q1} q2={q2} q3={q3} q4={q4} q5={q5} vc={vc} vw={vw} gain={gain} tmax={tmax}
++ cload={cload}
 .ends
 
 * divider with its modulator
-.subckt divider_model vdd vss x y rst fdiv n2 n1 n0 a1 a0 integer_part=26 fraction=39322
+.subckt divider_model vdd vss x y rst fdiv n3 n2 n1 n0 a1 a0 integer_part=26 fraction=39322
 + fnom=3.3e9 tdiv=400p tedge=50p
 xword vss dnint4 dnint3 dnint2 dnint1 dnint0 dfrac15 dfrac14 dfrac13 dfrac12 dfrac11 dfrac10 dfrac9 dfrac8 dfrac7 dfrac6 dfrac5 dfrac4 dfrac3 dfrac2 dfrac1 dfrac0
 + modulator_word integer_part={integer_part} fraction={fraction}
@@ -72,8 +76,8 @@ acompare [delayed] [clock] zero_crossing
 areset [rst] [drst] reset_in
 .model reset_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
 adivide [drst clock nint4 nint3 nint2 nint1 nint0 frac15 frac14 frac13 frac12 frac11 frac10
-+ frac9 frac8 frac7 frac6 frac5 frac4 frac3 frac2 frac1 frac0] [dhold darm dn2 dn1 dn0 da1 da0] divider_lib
-aout [dhold darm dn2 dn1 dn0 da1 da0] [hold arm n2 n1 n0 a1 a0] cmos_out
++ frac9 frac8 frac7 frac6 frac5 frac4 frac3 frac2 frac1 frac0] [dhold darm dn2 dn1 dn0 da1 da0 dn3] divider_lib
+aout [dhold darm dn3 dn2 dn1 dn0 da1 da0] [hold arm n3 n2 n1 n0 a1 a0] cmos_out
 .model cmos_out dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
 
 * fdiv rises with the rotated oscillator while armed, and the counter's own
@@ -82,18 +86,23 @@ bfdiv fdiv vss v = max(v(arm, vss)*0.5*(1 + tanh(v(delayed, vss)/({pi*fnom*tedge
 .ends
 
 * oscillator and divider together
-.subckt vco_divider_model vdd vss vtune rst fdiv n2 n1 n0 a1 a0 x y
-+ f0=3.3e9 v0=0.6 k1=150e6 k2=0 k3=0 tmax=0 integer_part=26 fraction=39322 tdiv=400p
-xosc vtune x y vco_model f0={f0} v0={v0} k1={k1} k2={k2} k3={k3} tmax={tmax}
-xdiv vdd vss x y rst fdiv n2 n1 n0 a1 a0 divider_model integer_part={integer_part} fraction={fraction}
+.subckt vco_divider_model vdd vss vtune rst fdiv n3 n2 n1 n0 a1 a0 x y
++ f0=3.3e9 v0=0.6 k1=150e6 k2=0 k3=0 k4=0 k5=0
++ p0=0 q1=0 q2=0 q3=0 q4=0 q5=0 vc=0.6 vw=0.2 tmax=0 integer_part=26 fraction=39322 tdiv=400p
+xosc vtune x y vco_model f0={f0} v0={v0} k1={k1} k2={k2} k3={k3} k4={k4} k5={k5}
++ p0={p0} q1={q1} q2={q2} q3={q3} q4={q4} q5={q5} vc={vc} vw={vw} tmax={tmax}
+xdiv vdd vss x y rst fdiv n3 n2 n1 n0 a1 a0 divider_model integer_part={integer_part} fraction={fraction}
 + fnom={f0} tdiv={tdiv}
 .ends
 
 * oscillator at a quarter of its frequency and a divider counting quarter cycles
-.subckt vco_divider_quarter vdd vss vtune rst fdiv n2 n1 n0 a1 a0 x y
-+ f0=3.3e9 v0=0.6 k1=150e6 k2=0 k3=0 tmax=0 integer_part=26 fraction=39322 tdiv=400p
+.subckt vco_divider_quarter vdd vss vtune rst fdiv n3 n2 n1 n0 a1 a0 x y
++ f0=3.3e9 v0=0.6 k1=150e6 k2=0 k3=0 k4=0 k5=0
++ p0=0 q1=0 q2=0 q3=0 q4=0 q5=0 vc=0.6 vw=0.2 tmax=0 integer_part=26 fraction=39322 tdiv=400p cload=0
 nosc vtune x y quarter_oscillator
-.model quarter_oscillator bendiv_vco f0={f0} v0={v0} k1={k1} k2={k2} k3={k3} division=4 tmax={tmax}
+.model quarter_oscillator bendiv_vco f0={f0} v0={v0} k1={k1} k2={k2} k3={k3} k4={k4} k5={k5}
++ p0={p0} q1={q1} q2={q2} q3={q3} q4={q4} q5={q5} vc={vc} vw={vw} division=4 tmax={tmax}
++ cload={cload}
 
 xword vss dnint4 dnint3 dnint2 dnint1 dnint0 dfrac15 dfrac14 dfrac13 dfrac12 dfrac11 dfrac10 dfrac9 dfrac8 dfrac7 dfrac6 dfrac5 dfrac4 dfrac3 dfrac2 dfrac1 dfrac0
 + modulator_word integer_part={integer_part} fraction={fraction}
@@ -113,8 +122,9 @@ areset [rst] [drst] reset_in
 .model reset_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
 adivide [drst sign_x sign_y nint4 nint3 nint2 nint1 nint0 frac15 frac14 frac13 frac12 frac11 frac10
 + frac9 frac8 frac7 frac6 frac5 frac4 frac3 frac2 frac1 frac0]
-+ [dhold darm dselect1 dselect0 dn2 dn1 dn0 da1 da0] divider_quarter_lib
-aout [dhold darm dselect1 dselect0 dn2 dn1 dn0 da1 da0] [hold arm select1 select0 n2 n1 n0 a1 a0] cmos_out
++ [dhold darm dselect1 dselect0 dn2 dn1 dn0 da1 da0 dn3] divider_quarter_lib
+aout [dhold darm dselect1 dselect0 dn3 dn2 dn1 dn0 da1 da0]
++ [hold arm select1 select0 n3 n2 n1 n0 a1 a0] cmos_out
 .model cmos_out dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
 
 * fdiv rises with whichever of x, y, -x and -y (rotated) crosses at the
@@ -132,10 +142,14 @@ cpace fdiv vss 200f
 .ends
 
 * oscillator and divider at a quarter of the rate, with the modulator on its own clock
-.subckt vco_divider_quarter_ext vdd vss vtune rst clock_mod fdiv n2 n1 n0 a1 a0 x y
-+ f0=3.3e9 v0=0.6 k1=150e6 k2=0 k3=0 tmax=0 integer_part=26 fraction=39322 tdiv=400p
+.subckt vco_divider_quarter_ext vdd vss vtune rst clock_mod fdiv n3 n2 n1 n0 a1 a0 x y
++ f0=3.3e9 v0=0.6 k1=150e6 k2=0 k3=0 k4=0 k5=0
++ p0=0 q1=0 q2=0 q3=0 q4=0 q5=0 vc=0.6 vw=0.2 tmax=0 integer_part=26 fraction=39322 tdiv=400p cload=0
++ tco=200p
 nosc vtune x y quarter_oscillator
-.model quarter_oscillator bendiv_vco f0={f0} v0={v0} k1={k1} k2={k2} k3={k3} division=4 tmax={tmax}
+.model quarter_oscillator bendiv_vco f0={f0} v0={v0} k1={k1} k2={k2} k3={k3} k4={k4} k5={k5}
++ p0={p0} q1={q1} q2={q2} q3={q3} q4={q4} q5={q5} vc={vc} vw={vw} division=4 tmax={tmax}
++ cload={cload}
 xword vss dnint4 dnint3 dnint2 dnint1 dnint0 dfrac15 dfrac14 dfrac13 dfrac12 dfrac11 dfrac10 dfrac9 dfrac8 dfrac7 dfrac6 dfrac5 dfrac4 dfrac3 dfrac2 dfrac1 dfrac0
 + modulator_word integer_part={integer_part} fraction={fraction}
 aword [dnint4 dnint3 dnint2 dnint1 dnint0 dfrac15 dfrac14 dfrac13 dfrac12 dfrac11 dfrac10
@@ -151,15 +165,16 @@ alevels [rst clock_mod] [drst dclock_mod] level_in
 .model level_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
 adivide [drst sign_x sign_y dclock_mod nint4 nint3 nint2 nint1 nint0 frac15 frac14 frac13 frac12
 + frac11 frac10 frac9 frac8 frac7 frac6 frac5 frac4 frac3 frac2 frac1 frac0]
-+ [dhold darm dselect1 dselect0 dqn2 dqn1 dqn0 dqa1 dqa0] divider_quarter_ext_lib
++ [dhold darm dselect1 dselect0 dqn2 dqn1 dqn0 dqa1 dqa0 dqn3] divider_quarter_ext_lib
+adelay_n3 dqn3 dn3 clock_to_out
 adelay_n2 dqn2 dn2 clock_to_out
 adelay_n1 dqn1 dn1 clock_to_out
 adelay_n0 dqn0 dn0 clock_to_out
 adelay_a1 dqa1 da1 clock_to_out
 adelay_a0 dqa0 da0 clock_to_out
-.model clock_to_out d_buffer(rise_delay=200p fall_delay=200p)
-aout [dhold darm dselect1 dselect0 dn2 dn1 dn0 da1 da0] [hold arm select1 select0 n2 n1 n0 a1 a0]
-+ cmos_out
+.model clock_to_out d_buffer(rise_delay={tco} fall_delay={tco})
+aout [dhold darm dselect1 dselect0 dn3 dn2 dn1 dn0 da1 da0]
++ [hold arm select1 select0 n3 n2 n1 n0 a1 a0] cmos_out
 .model cmos_out dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
 bfdiv fdiv vss v = max(v(arm, vss)*0.5*(1 + tanh((1 - 2*v(select1, vss)/{vdd})
 + *((1 - v(select0, vss)/{vdd})*v(delayed_x, vss) + v(select0, vss)/{vdd}*v(delayed_y, vss))

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from bendiv import comparison, decks, loopmodel
+from bendiv import blockfit, comparison, decks, loopmodel, targets, tuning
 from bendiv.measure import MeasurementError
 
 
@@ -159,3 +159,308 @@ def test_open_loop_of_a_pure_capacitor_has_its_closed_form_crossover():
 def test_a_loop_that_never_crosses_unity_fails():
     with pytest.raises(MeasurementError):
         loopmodel.loop_figures(1e-15, 1.0, PLAN_FILTER)
+
+
+# per-cycle phase and the model comparison
+
+F_OUT = 3.325e9
+
+
+def cycles(correction_steps, step=-1e-9, step_cycle=2, lag=1.05e-9):
+    """Reference and fdiv edges for ten cycles whose loop takes correction_steps off fdiv's lag
+    each cycle, with the modulus sequence of the bench."""
+    moduli = np.array([27, 26, 28, 26, 26, 27, 26, 28, 26, 26])
+    reference = 40e-9 + decks.T_REF * np.arange(11)
+    reference[step_cycle:] += step
+    fdiv = np.empty(11)
+    fdiv[0] = reference[0] + lag
+    for k in range(10):
+        fdiv[k + 1] = fdiv[k] + moduli[k] / F_OUT - correction_steps[k]
+    return reference, fdiv, moduli
+
+
+def test_phase_correction_recovers_the_loop_alone():
+    steps = np.array([0, 0, 5, 9, 14, 18, 21, 24, 26, 27]) * 1e-12
+    reference, fdiv, moduli = cycles(steps)
+    correction = comparison.phase_correction(reference, fdiv, moduli, F_OUT)
+    assert np.allclose(correction, -np.concatenate([[0.0], np.cumsum(steps)]), atol=1e-15)
+
+
+def test_phase_correction_sign_follows_the_edges():
+    steps = np.full(10, 10e-12)
+    reference, fdiv, moduli = cycles(steps)
+    forward = comparison.phase_correction(reference, fdiv, moduli, F_OUT)
+    assert forward[-1] == pytest.approx(-100e-12, abs=1e-15)
+    # a slower fdiv reads the other way
+    reference, fdiv, moduli = cycles(-steps)
+    assert comparison.phase_correction(reference, fdiv, moduli, F_OUT)[-1] == pytest.approx(
+        100e-12, abs=1e-15)
+
+
+def test_phase_correction_does_not_see_the_reference_step():
+    reference, fdiv, moduli = cycles(np.zeros(10), step=-1e-9)
+    assert np.allclose(comparison.phase_correction(reference, fdiv, moduli, F_OUT), 0.0,
+                       atol=1e-15)
+
+
+@pytest.mark.parametrize("garble", ["short", "nan", "uncounted"])
+def test_phase_correction_refuses_garbled_cycles(garble):
+    reference, fdiv, moduli = cycles(np.zeros(10))
+    moduli = moduli.astype(float)
+    if garble == "short":
+        fdiv = fdiv[:-1]
+    elif garble == "nan":
+        fdiv[4] = np.nan
+    else:
+        moduli[3] = -1
+    with pytest.raises(MeasurementError):
+        comparison.phase_correction(reference, fdiv, moduli, F_OUT)
+
+
+def response(vctrl_scale=1.0, phase_scale=1.0, drift=0.0, dead=False):
+    """Per-cycle data of a loop after a 1 ns reference advance at cycle 2: vctrl rising and the
+    phase correction growing, scaled as a wrong Icp or Kvco would scale them."""
+    k = np.arange(11)
+    after = np.clip(k - 2, 0, None)
+    rise = 0.012 * after + 0.002 * after ** 1.5
+    correction = -4e-12 * after ** 2
+    if dead:
+        rise, correction = 0.0 * rise, 0.0 * correction
+    samples = 0.44 + vctrl_scale * rise + drift * k
+    return comparison.Aligned(reference=None, fdiv=None, samples=samples,
+                              correction=phase_scale * correction, cycles_right=10,
+                              power=0.0, counts=[], moduli=[])
+
+
+@pytest.mark.parametrize("wrong, expected", [
+    (dict(phase_scale=2.0), 100.0),              # Kvco x2
+    (dict(phase_scale=0.5), 50.0),               # Kvco x0.5
+    (dict(vctrl_scale=0.8, phase_scale=0.8), 20.0),  # Icp x0.8
+    (dict(vctrl_scale=-1.0, phase_scale=-1.0), 200.0),  # swapped sign
+])
+def test_mismatch_sees_gain_errors(wrong, expected):
+    model = response()
+    mismatch, vctrl_part, phase_part = comparison.response_mismatch_pct(model, response(**wrong))
+    assert mismatch == pytest.approx(expected, rel=1e-6)
+    assert mismatch == max(vctrl_part, phase_part)
+    assert comparison.response_mismatch_pct(model, model)[0] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_mismatch_takes_the_worse_quantity_in_both_orders():
+    kvco_wrong = response(phase_scale=1.5)
+    icp_wrong = response(vctrl_scale=0.7, phase_scale=1.0)
+    assert comparison.response_mismatch_pct(response(), kvco_wrong)[0] == pytest.approx(50.0)
+    assert comparison.response_mismatch_pct(response(), icp_wrong)[0] == pytest.approx(30.0)
+
+
+def test_mismatch_refuses_missing_phase():
+    broken = response()
+    broken.correction[5] = np.nan
+    with pytest.raises(MeasurementError):
+        comparison.response_mismatch_pct(response(), broken)
+
+
+def test_working_loop_passes_and_dead_loop_fails():
+    assert comparison.response_faults(response(), response(vctrl_scale=0.9)) == []
+    dead = response(dead=True, drift=-0.15e-3)
+    assert len(comparison.response_faults(response(), dead)) >= 1
+
+
+def test_small_correction_fails():
+    assert comparison.response_faults(response(), response(vctrl_scale=0.4))
+
+
+def test_drift_before_the_step_must_stay_small():
+    # 8 mV a cycle before the step gives 64 mV over the eight cycles after it, more than a
+    # quarter of the 205 mV that vctrl then moves
+    assert comparison.response_faults(response(), response(drift=8e-3))
+    assert not comparison.response_faults(response(), response(drift=0.5e-3))
+
+
+def test_unbounded_phase_fails():
+    assert comparison.response_faults(response(), response(phase_scale=2000.0))
+
+
+def test_model_moving_the_wrong_way_is_an_error():
+    with pytest.raises(MeasurementError):
+        comparison.response_faults(response(vctrl_scale=-1.0), response())
+
+
+def test_modulus_with_four_program_bits():
+    t = np.array([0.0, 1.0])
+    levels = {"n3": 1, "n2": 0, "n1": 0, "n0": 0, "a1": 1, "a0": 0}
+    wave = {name: np.full(2, 1.2 * bit) for name, bit in levels.items()}
+    assert comparison.modulus_at(t, wave, list(levels), 0.5, 0.6) == 4 * 8 + 2
+
+
+# block fits from synthetic waveforms
+
+def test_pulse_widths_take_pulses_rising_inside_the_window():
+    t = np.linspace(0.0, 20e-9, 200001)
+    wave = square(t, [2e-9, 10e-9, 15e-9], 1.5e-9)
+    widths = blockfit.pulse_widths(t, wave, 0.6, 5e-9, 20e-9)
+    assert np.allclose(widths, [1.5e-9, 1.5e-9], atol=2e-12)
+    assert blockfit.pulse_widths(t, wave, 0.6, 0.0, 5e-9) == pytest.approx([1.5e-9], abs=2e-12)
+
+
+def load_wave(capacitance, step, ripple=2e-3):
+    """Current into the tuning source for a step at LOAD_STEP_AT, with a ripple at twice a
+    3.3 GHz oscillator and a charge that follows the step with a 1 ns time constant."""
+    t = np.linspace(0.0, blockfit.LOAD_TIME, 440001)
+    after = np.clip(t - blockfit.LOAD_STEP_AT, 0.0, None)
+    charge = capacitance * step * (1 - np.exp(-after / 1e-9))
+    current = -np.gradient(charge, t) + ripple * np.sin(2 * np.pi * 6.6e9 * t)
+    return {"time": t, "i(vtune)": current}
+
+
+def test_varactor_load_known_answer():
+    up, down = load_wave(0.7e-12, 0.01), load_wave(0.7e-12, -0.01)
+    assert blockfit.varactor_load(up, down, 0.02) == pytest.approx(0.7e-12, rel=0.02)
+    doubled = load_wave(1.4e-12, 0.01), load_wave(1.4e-12, -0.01)
+    assert blockfit.varactor_load(*doubled, 0.02) == pytest.approx(1.4e-12, rel=0.02)
+
+
+def test_varactor_load_swapped_steps_fail():
+    up, down = load_wave(0.7e-12, 0.01), load_wave(0.7e-12, -0.01)
+    with pytest.raises(MeasurementError):
+        blockfit.varactor_load(down, up, 0.02)
+
+
+def test_varactor_load_refuses_a_short_run():
+    up, down = load_wave(0.7e-12, 0.01), load_wave(0.7e-12, -0.01)
+    cut = up["time"] < blockfit.LOAD_STEP_AT + 1e-9
+    short = {name: values[cut] for name, values in up.items()}
+    with pytest.raises(MeasurementError):
+        blockfit.varactor_load(short, down, 0.02)
+
+
+def divider_wave(chain, buffer=60e-12):
+    """Tank at 3.3 GHz, prescaler output 90 ps after a tank crossing, and fdiv following the
+    prescaler by chain, with the kit buffer's output buffer behind fdiv."""
+    period = 1 / 3.3e9
+    t = np.linspace(0.0, 34e-9, 340001)
+    tank = np.sin(2 * np.pi * (t - 0.03e-9) / period)
+    prescaler = np.sin(2 * np.pi * (t - 0.03e-9 - 90e-12) / (4 * period))
+    clock_edges = 0.03e-9 + 90e-12 + 4 * period * np.arange(30) + 40e-12
+    fdiv_edges = clock_edges[2::7] + chain
+    return {"time": t, "v(tp)": tank / 2 + 0.6, "v(tn)": 0.6 - tank / 2,
+            "v(pp)": prescaler / 2 + 0.6, "v(pn)": 0.6 - prescaler / 2,
+            "v(pclk)": square(t, clock_edges, 2 * period),
+            "v(fdiv)": square(t, fdiv_edges, 3e-9),
+            "v(modout)": square(t, fdiv_edges + buffer, 3e-9)}
+
+
+def test_divider_delays_known_answer():
+    divider, buffer = blockfit.divider_delays(Corner, divider_wave(150e-12))
+    assert divider == pytest.approx(90e-12 + 40e-12 + 150e-12, abs=2e-12)
+    assert buffer == pytest.approx(60e-12, abs=2e-12)
+    longer, _ = blockfit.divider_delays(Corner, divider_wave(300e-12))
+    assert longer - divider == pytest.approx(150e-12, abs=2e-12)
+
+
+def test_divider_delays_refuse_a_dead_divider():
+    wave = divider_wave(150e-12)
+    wave["v(fdiv)"] = np.zeros_like(wave["time"])
+    with pytest.raises(MeasurementError):
+        blockfit.divider_delays(Corner, wave)
+
+
+# bandwidth across the range
+
+class Table:
+    """Bands 40 MHz apart at vref with a straight tuning curve of the given slope."""
+
+    def __init__(self, slope=200e6):
+        self.slope = slope
+
+    def frequency(self, band, v):
+        return 3.0e9 + 40e6 * band + self.slope * (v - 0.35)
+
+    def search(self, target):
+        below = [band for band in range(16) if self.frequency(band, 0.35) < target]
+        return below[-1]
+
+    def lock_voltage(self, band, target):
+        return 0.35 + (target - self.frequency(band, 0.35)) / self.slope
+
+    def kvco(self, band, v):
+        return self.slope
+
+
+def point_fit():
+    return blockfit.Fit(band=8, table=Table(150e6), v_lock=0.44, kvco=150e6, icp_code=5,
+                        icp=50e-6, resistance=21.8e3, c1=28.3e-12, c2=2.53e-12)
+
+
+def test_trim_code_from_the_local_slope():
+    assert blockfit.trim_code(150e6) == 5
+    assert blockfit.trim_code(300e6) == 0
+    assert blockfit.trim_code(100e6) == 10
+    with pytest.raises(MeasurementError):
+        blockfit.trim_code(-150e6)
+
+
+def test_pump_current_scales_with_units():
+    assert targets.pump_current(40e-6, 3, 5) == pytest.approx(50e-6)
+    assert targets.pump_current(40e-6, 3, 0) == pytest.approx(25e-6)
+
+
+def test_sweep_at_the_design_point_gives_the_plan_figures():
+    points = targets.sweep(Table(150e6), point_fit(), 1.2, [3.2e9, 3.325e9],
+                           targets.local_slope_trim)
+    assert [point.icp_code for point in points] == [5, 5]
+    assert points[1].bandwidth == pytest.approx(1.43e6, rel=0.02)
+    assert points[1].phase_margin == pytest.approx(58.0, abs=0.5)
+    # a smaller division ratio gives the loop more gain
+    assert points[0].bandwidth > points[1].bandwidth * 1.02
+    assert points[0].band == 4 and points[1].band == 8
+
+
+def test_sweep_trims_a_doubled_slope_back():
+    points = targets.sweep(Table(300e6), point_fit(), 1.2, [3.25e9], targets.local_slope_trim)
+    assert points[0].icp_code == 0
+    assert points[0].icp == pytest.approx(25e-6)
+    assert points[0].bandwidth == pytest.approx(1.45e6, rel=0.03)
+
+
+def band_table():
+    # bands about 45 MHz apart, a varactor curve in tanh((v - 0.55) / 0.25)
+    p = np.array([1 / 3.0e9 ** 2, -2.6e-21, 1e-23])
+    q = np.array([-2.2e-21, 1.6e-22, 0.8e-22])
+    return tuning.BandTable(1.2, p, q, 0.55, 0.25, [], 9)
+
+
+def vco_frequency(curve, v):
+    """The band-table form of model/vco.va."""
+    s = np.tanh((v - curve["vc"]) / curve["vw"])
+    s0 = np.tanh((curve["v0"] - curve["vc"]) / curve["vw"])
+    inverse = curve["p0"] + sum(curve[f"q{k}"] * (s ** k - s0 ** k) for k in range(1, 6))
+    return 1 / np.sqrt(inverse)
+
+
+def test_fit_from_table_carries_the_curve_rail_to_rail():
+    table = band_table()
+    fit = blockfit.fit_from_table(table, 1.2, 3.325e9)
+    assert fit.band == table.search(3.325e9)
+    curve = fit.curve()
+    for v in (0.0, 0.3, 0.6, 0.9, 1.2):
+        assert vco_frequency(curve, v) == pytest.approx(table.frequency(fit.band, v), rel=1e-12)
+    assert vco_frequency(curve, fit.v_lock) == pytest.approx(3.325e9, rel=1e-9)
+    slope = (vco_frequency(curve, fit.v_lock + 1e-5) - vco_frequency(curve, fit.v_lock - 1e-5)) / 2e-5
+    assert fit.kvco == pytest.approx(slope, rel=1e-4)
+    assert 0 <= fit.icp_code <= 15
+
+
+def test_fit_from_table_refuses_an_unreachable_target():
+    with pytest.raises(MeasurementError):
+        blockfit.fit_from_table(band_table(), 1.2, 5.0e9)
+
+
+def test_logic_trim_follows_the_gain():
+    table = band_table()
+    band = table.search(3.325e9)
+    code = blockfit.logic_trim(table, band, 3.325e9, 1.2)
+    # a steeper band reads larger counts between the taps and gets less current
+    steep = band_table()
+    steep.q = 2 * steep.q
+    assert blockfit.logic_trim(steep, steep.search(3.325e9), 3.325e9, 1.2) < code

@@ -77,14 +77,14 @@ def test_modulator_cosim(tmp_path):
 vsup vdd 0 {{vdd}}
 vfdiv fdiv 0 pulse(0 {{vdd}} 4n 50p 50p 3.2n 8n)
 vrst rst 0 pwl(0 {{vdd}} 10n {{vdd}} 10.05n 0)
-xmod vdd 0 fdiv rst n2 n1 n0 a1 a0 mash111_cosim integer_part=26 fraction=39322 tco=200p
+xmod vdd 0 fdiv rst n3 n2 n1 n0 a1 a0 mash111_cosim integer_part=26 fraction=39322 tco=200p
 .control
 set num_threads=1
 tran 10p 530n 0 20p
 meas tran tchange when v(n0)=0.6 cross=1
 let since_edge = tchange - 4.025n
 let tco_ps = (since_edge - 8n * floor(since_edge / 8n)) * 1e12
-let m = (16*v(n2) + 8*v(n1) + 4*v(n0) + 2*v(a1) + v(a0)) / 1.2
+let m = (32*v(n3) + 16*v(n2) + 8*v(n1) + 4*v(n0) + 2*v(a1) + v(a0)) / 1.2
 let k = 0
 while k < 64
   let tsample = 11n + k * 8n
@@ -109,7 +109,7 @@ print tco_ps
 
 @pytest.fixture(scope="module")
 def demo():
-    result, figures = run_deck(ROOT / "model/demo_divider.sp", ROOT)
+    result, figures = run_deck(ROOT / "tests/cases/demo_divider.sp", ROOT)
     assert result.returncode == 0, result.stdout + result.stderr
     return result.stdout, figures
 
@@ -139,7 +139,7 @@ def test_demo_sequence(demo):
 
 @pytest.fixture(scope="module")
 def quarter():
-    result, figures = run_deck(ROOT / "model/demo_quarter.sp", ROOT)
+    result, figures = run_deck(ROOT / "tests/cases/demo_quarter.sp", ROOT)
     assert result.returncode == 0, result.stdout + result.stderr
     return result.stdout, figures
 
@@ -179,9 +179,10 @@ def test_missing_library_fails(tmp_path, name):
         '.model mash111_lib d_cosim(simulation="/nonexistent/mash111_top.so" delay=1p)\n'
         '.model divider_lib d_cosim(simulation="/nonexistent/divider_top.so" delay=1p)\n'
         '.model divider_quarter_lib d_cosim(simulation="/nonexistent/divider_quarter_top.so" delay=1p)\n')
-    deck = (ROOT / "model" / name).read_text()
-    deck = deck.replace(".include behav.inc", f".include {tmp_path / 'cosim.inc'}\n.include {include}")
-    deck = deck.replace("../build/model/vco.osdi", str(BUILD / "vco.osdi"))
+    deck = (ROOT / "tests" / "cases" / name).read_text()
+    deck = deck.replace(".include ../../model/behav.inc",
+                        f".include {tmp_path / 'cosim.inc'}\n.include {include}")
+    deck = deck.replace("../../build/model/vco.osdi", str(BUILD / "vco.osdi"))
     (tmp_path / "demo.sp").write_text(deck)
     result, figures = run_deck(tmp_path / "demo.sp", tmp_path)
     assert result.returncode != 0 or "fdiv_mhz" not in figures

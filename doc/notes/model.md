@@ -43,12 +43,12 @@ The fault (tests/faults/mash_carry_order.patch, applied to a copy) fails every c
 
 | Subcircuit | Ports | Parameters (default) |
 |---|---|---|
-| mash111_cosim | vdd vss fdiv rst n2 n1 n0 a1 a0 | integer_part (26), fraction (39322), tco (200p) |
-| vco_model | vtune x y | f0 (3.3e9), v0 (0.6), k1 (150e6), k2 (0), k3 (0), gain (0.05), tmax (0) |
-| divider_model | vdd vss x y rst fdiv n2 n1 n0 a1 a0 | integer_part (26), fraction (39322), fnom (3.3e9), tdiv (400p), tedge (50p) |
-| vco_divider_model | vdd vss vtune rst fdiv n2 n1 n0 a1 a0 x y | f0, v0, k1, k2, k3, tmax, integer_part, fraction, tdiv |
-| vco_divider_quarter | vdd vss vtune rst fdiv n2 n1 n0 a1 a0 x y | f0, v0, k1, k2, k3, tmax, integer_part, fraction, tdiv |
-| vco_divider_quarter_ext | vdd vss vtune rst clock_mod fdiv n2 n1 n0 a1 a0 x y | as vco_divider_quarter; the modulator runs on clock_mod |
+| mash111_cosim | vdd vss fdiv rst n3 n2 n1 n0 a1 a0 | integer_part (26), fraction (39322), tco (200p) |
+| vco_model | vtune x y | f0 (3.3e9), v0 (0.6), k1 (150e6), k2 to k5 (0), gain (0.05), tmax (0), cload (0) |
+| divider_model | vdd vss x y rst fdiv n3 n2 n1 n0 a1 a0 | integer_part (26), fraction (39322), fnom (3.3e9), tdiv (400p), tedge (50p) |
+| vco_divider_model | vdd vss vtune rst fdiv n3 n2 n1 n0 a1 a0 x y | f0, v0, k1 to k5, tmax, integer_part, fraction, tdiv |
+| vco_divider_quarter | vdd vss vtune rst fdiv n3 n2 n1 n0 a1 a0 x y | f0, v0, k1 to k5, tmax, cload, integer_part, fraction, tdiv |
+| vco_divider_quarter_ext | vdd vss vtune rst clock_mod fdiv n3 n2 n1 n0 a1 a0 x y | as vco_divider_quarter, and tco (200p); the modulator runs on clock_mod |
 
 Every subcircuit reads `.param vdd` for its logic thresholds (vdd/2) and output levels. The parameters are named integer_part and fraction because `nint` is a built-in function of the ngspice parameter parser.
 
@@ -58,7 +58,7 @@ vco_model is `model/vco.va` (module bendiv_vco), an oscillator in two-state quad
 
 dx/dt = -w y + g (1 - x^2 - y^2) x, dy/dt = w x + g (1 - x^2 - y^2) y
 
-with w = 2 pi f(vtune), f = f0 + k1 dv + k2 dv^2 + k3 dv^3, dv = vtune - v0, and g = gain x 2 pi f0. The states are the voltages of the ports x and y, so `.ic v(x)=1 v(y)=0` starts it at full amplitude. Without an initial condition it rests at x = y = 0. Trapezoidal integration of a rotation runs slow by (w h)^2/12, which is 0.21 % at 40 steps a cycle, so tmax must be set to the maximum step of the run. w is then pre-warped to (2/tmax) tan(w tmax/2). The module's integer parameter division (default 1) runs it at f/division with the tuning curve unchanged. g is divided as well, and the pre-warp applies to the divided w.
+with w = 2 pi f(vtune), f = f0 + k1 dv + k2 dv^2 + k3 dv^3 + k4 dv^4 + k5 dv^5, dv = vtune - v0, and g = gain x 2 pi f0. The fifth degree lets one polynomial follow a band's curve from 0 V to vdd. cload puts the varactors' small-signal load on vtune as I = cload dV/dt, so a loop deck carries the same capacitance on vctrl as the transistor oscillator. The states are the voltages of the ports x and y, so `.ic v(x)=1 v(y)=0` starts it at full amplitude. Without an initial condition it rests at x = y = 0. Trapezoidal integration of a rotation runs slow by (w h)^2/12, which is 0.21 % at 40 steps a cycle, so tmax must be set to the maximum step of the run. w is then pre-warped to (2/tmax) tan(w tmax/2). The module's integer parameter division (default 1) runs it at f/division with the tuning curve unchanged. g is divided as well, and the pre-warp applies to the divided w.
 
 divider_model counts rising zero crossings of the oscillator rotated back by tdiv (u = x cos θ + y sin θ, θ = 2 pi fnom tdiv). The delay from the counted oscillator crossing to fdiv at vdd/2 is therefore exactly tdiv at fnom and scales as fnom/f elsewhere. The counter loads M = 4n + a at the reload edge and raises fdiv there, and the modulator inside it updates after that edge. fdiv stays high for M - (M div 2) oscillator cycles. The rising edge of fdiv is formed in continuous time from u while the counter's arm output is high, and the counter's own output holds fdiv for the rest of the high time. The edge does not move with the adc_bridge sampling. tedge (50 ps) is meant to set the 10 to 90 % time, but the width enters the B-source without parentheses (see the design failures below), so the edge measures 188 ps from 10 to 90 % and passes 0.48 V about 100 ps before the crossing at vdd/2.
 
@@ -84,7 +84,7 @@ hold is up about one time step plus 52 ps after the reload, well before s turns 
 
 A 200 fF capacitor on fdiv inside the subcircuit brings the truncation check to bear on the edge. Without it the step crossed the 50 ps edge in one or two points and the interpolated edge moved by up to 1 ps. The capacitor is driven by the B-source and draws nothing from the deck.
 
-`model/demo_quarter.sp` is demo_divider.sp for this subcircuit, run at a 46 ps maximum step. It also gives the oscillator frequency error and the 10 to 90 % time of one fdiv edge.
+`tests/cases/demo_quarter.sp` is `tests/cases/demo_divider.sp` for this subcircuit, run at a 46 ps maximum step. It also gives the oscillator frequency error and the 10 to 90 % time of one fdiv edge.
 
 | Maximum step (ps) | Oscillator frequency error after pre-warp |
 |---|---|
@@ -117,8 +117,8 @@ A deck includes `model/behav.inc` (by path, or through the sourcepath that signo
 
 ```
 .include model/behav.inc
-xmod vdd 0 fdiv rst n2 n1 n0 a1 a0 mash111_cosim integer_part=26 fraction=39322
-xpll vdd 0 vtune rst fdiv n2 n1 n0 a1 a0 x y vco_divider_model f0=3.325e9 k1=150e6 tmax=7.519p tdiv=400p
+xmod vdd 0 fdiv rst n3 n2 n1 n0 a1 a0 mash111_cosim integer_part=26 fraction=39322
+xpll vdd 0 vtune rst fdiv n3 n2 n1 n0 a1 a0 x y vco_divider_model f0=3.325e9 k1=150e6 tmax=7.519p tdiv=400p
 .ic v(x)=1 v(y)=0
 ```
 
@@ -191,4 +191,12 @@ The behavioural blocks were run at 1.2 V only. They have no corner dependence be
 clock_mod, so that the loop bench can clock it exactly as it clocks the transistor loop's modulator
 (a pre-roll of 48 pulses, then fdiv). Its counter is the same module as divider_quarter_top's, and
 the modulator sits in the same Verilator library, because an ngspice run that loaded two Verilator
-libraries crashed.
+libraries crashed. Its tco sets the delay from the modulator's clock to n and a, which the loop
+bench fits as the logic's 200 ps plus the kit buffer that carries each bit into the counters.
+
+n3 is the program count's fourth bit. The Verilator wrappers put it last in their output vectors,
+and the subcircuits list it first among n and a, as the analog top does.
+
+Note that tdiv acts as a rotation of the oscillator's phase, so only its part below one
+oscillator period reaches fdiv. The loop bench still passes the whole measured delay, from the
+last tank crossing to fdiv, and the figure is printed as such.
