@@ -1,81 +1,0 @@
-quarter-rate oscillator and divider at fraction 0.6
-.param vdd=1.2
-.param fvco=3.325e9
-.param tdiv=400p
-.include behav.inc
-
-vsup vdd 0 {vdd}
-vtune vtune 0 0.6
-vrst rst 0 pwl(0 {vdd} 2n {vdd} 2.05n 0)
-* the pre-warp step must match the tran line's maximum step
-xpll vdd 0 vtune rst fdiv n2 n1 n0 a1 a0 x y vco_divider_quarter
-+ f0={fvco} v0=0.6 k1=150e6 tmax=46p integer_part=26 fraction=39322 tdiv={tdiv}
-* kit flip-flop clock input and wire, estimate
-cfdiv fdiv 0 5f
-.ic v(x)=1 v(y)=0
-
-.control
-pre_osdi ../build/model/vco.osdi
-set num_threads=1
-option method=trap
-tran 1p 1.66u 0 46p
-rusage all
-
-* oscillator over the same span, four periods to each x cycle
-meas tran xfirst when v(x)=0 rise=50
-meas tran xlast when v(x)=0 rise=1300
-let fvco_ghz = 5000 / (xlast - xfirst) / 1e9
-let tperiod = 1 / (fvco_ghz * 1e9)
-let fvco_error = fvco_ghz / 3.325 - 1
-
-* 200 fdiv cycles after the modulator has left reset
-meas tran tfirst when v(fdiv)=0.6 rise=5
-meas tran tlast when v(fdiv)=0.6 rise=205
-let fdiv_mhz = 200 / (tlast - tfirst) / 1e6
-
-* one rising edge, 10 to 90 %
-meas tran tlow when v(fdiv)=0.12 rise=100
-meas tran thigh when v(fdiv)=1.08 rise=100
-let edge_ps = (thigh - tlow) * 1e12
-
-* Each period is compared with the modulus loaded at its start. At each fdiv
-* edge one of the rotated states must sit at zero, and the distance from it
-* gives the delay error against tdiv.
-let m = (16*v(n2) + 8*v(n1) + 4*v(n0) + 2*v(a1) + v(a0)) / 1.2
-let modulus_sum = 0
-let theta = pi * 3.325e9 * 400p / 2
-let omega = pi * 3.325e9 / 2
-let period_error_max = 0
-let delay_error_max = 0
-let k = 5
-while k < 205
-  let next = k + 1
-  let tedge = -1
-  let tnext = -1
-  meas tran tedge when v(fdiv)=0.6 rise=$&k
-  meas tran tnext when v(fdiv)=0.6 rise=$&next
-  if tedge < 0 or tnext < 0
-    echo "error: fdiv edge $&k missing"
-    quit 1
-  end
-  let tsample = tedge - 1n
-  meas tran medge find m at=$&tsample
-  meas tran xedge find v(x) when v(fdiv)=0.6 rise=$&k
-  meas tran yedge find v(y) when v(fdiv)=0.6 rise=$&k
-  echo "modulus $&k $&medge"
-  let modulus_sum = modulus_sum + medge
-  let period_error = abs((tnext - tedge) / tperiod - medge)
-  let delayed_x = xedge * cos(theta) + yedge * sin(theta)
-  let delayed_y = yedge * cos(theta) - xedge * sin(theta)
-  let delay_error = min(abs(delayed_x), abs(delayed_y)) / omega
-  let period_error_max = max(period_error_max, period_error)
-  let delay_error_max = max(delay_error_max, delay_error)
-  let k = k + 1
-end
-
-let modulus_mean = modulus_sum / 200
-let fdiv_expected_mhz = fvco_ghz * 1e3 / modulus_mean
-let delay_error_ps = delay_error_max * 1e12
-print fvco_ghz fvco_error fdiv_mhz modulus_mean fdiv_expected_mhz period_error_max delay_error_ps edge_ps
-.endc
-.end
