@@ -5,7 +5,7 @@ import numpy as np
 
 from bendiv import calibration, measure, spice
 from bendiv.decks import (F_REF, F_TARGET, T_REF, bits, control_sources, divider_ic, in_parallel,
-                          integral, pwl_clock, reference_driver, simulate, SPINES)
+                          integral, pwl_clock, reference_driver, simulate, top_wires, SPINES)
 from bendiv.measure import MeasurementError
 
 KVCO_NOMINAL = 150e6                      # the filter's design point
@@ -74,6 +74,9 @@ def oscillator_body(corner, band, vtune, counters=None):
         "vmc mc 0 0",
         "vmcb mcb 0 {vdd}",
         "cclk pclk 0 10f                                  ; counters' clock input, estimate"])
+    wires = ["tp", "tn", "divp", "divn", "qp", "qn", "pp", "pn", "pclk"]
+    if counters:
+        wires += ["mc", "mcb", "fdiv"]
     return "\n".join([
         sources,
         f"vtune vctrl 0 {tuning}",
@@ -88,6 +91,7 @@ def oscillator_body(corner, band, vtune, counters=None):
         divider,
         "xquad vdd 0 qp qn en nb_cml ck0 ck90 ck180 ck270 quadgen",
         SPINES,
+        top_wires(wires),
         f".ic v(tp)={corner.vdd / 2 + 0.05:.3f} v(tn)={corner.vdd / 2 - 0.05:.3f}",
         divider_ic(corner.vdd, ""),
     ])
@@ -230,7 +234,7 @@ def divider_body(corner, band, v_lock, step):
     lines += [f"xb{name} {name} {name}set vdd 0 sg13g2_buf_1" for name in levels]
     lines += [
         f"xcnt vdd 0 pclk {' '.join(levels)} mc mcb fdiv counters",
-        "cfdiv fdiv 0 15f                                 ; detector and modulator inputs, estimate",
+        "cfdiv fdiv 0 10f                                 ; detector and modulator inputs, estimate",
         "xbmod modout fdiv vdd 0 sg13g2_buf_1             ; as the top buffers n and a",
         "cmod modout 0 5f",
     ]

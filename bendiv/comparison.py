@@ -210,11 +210,21 @@ def judge_cycles(corner, kind, wave, ref_b, oscillator, moduli, f_out):
                    modulus_list, up_pulses)
 
 
+def detrended(correction, step_cycle=None):
+    """The phase correction less the line through its cycles before the step. A small frequency
+    offset left from the start would otherwise add a ramp that no loop gain makes."""
+    step_cycle = STEP_CYCLE if step_cycle is None else step_cycle
+    correction = measure._array(correction, "correction", step_cycle + 1)
+    rate = (correction[step_cycle] - correction[0]) / step_cycle
+    return correction - correction[0] - rate * np.arange(correction.size)
+
+
 def response_mismatch_pct(model, transistor):
     """Largest difference between the two loops' responses to the step, as a share of the
     model's own, for vctrl and for the per-cycle phase correction, %."""
     vctrl = measure.step_mismatch_pct(model.samples, transistor.samples)
-    phase = measure.step_mismatch_pct(model.correction, transistor.correction)
+    phase = measure.step_mismatch_pct(detrended(model.correction),
+                                      detrended(transistor.correction))
     return max(vctrl, phase), vctrl, phase
 
 

@@ -80,6 +80,20 @@ def top_text():
 TOP_PORTS = ("vdd 0 ref en band3 band2 band1 band0 n3 n2 n1 n0 a1 a0 hold hold_hi "
              "icp3 icp2 icp1 icp0 fdiv refwin vctrl ck0 ck90 ck180 ck270")
 
+def top_wires(nodes):
+    """The top's wire estimates on the given nodes, so that a block deck loads them as the
+    whole loop does."""
+    lines = []
+    for line in top_text().splitlines():
+        fields = line.split(";")[0].split()
+        if len(fields) == 4 and fields[0].lower().startswith("cw_") and fields[1] in nodes:
+            lines.append(f"c{fields[0]} {fields[1]} 0 {fields[3]}")
+    missing = set(nodes) - {line.split()[1] for line in lines}
+    if missing:
+        raise MeasurementError(f"the top has no wire estimate on {', '.join(sorted(missing))}")
+    return "\n".join(lines)
+
+
 def divider_ic(vdd, prefix):
     # the prescaler and quadrature rings have a balanced DC solution, so each gets a start state
     return (f".ic v({prefix}xpre.q2p)={vdd - 0.1:.3f} v({prefix}xpre.q2n)={vdd - 0.4:.3f} "

@@ -464,3 +464,22 @@ def test_logic_trim_follows_the_gain():
     steep = band_table()
     steep.q = 2 * steep.q
     assert blockfit.logic_trim(steep, steep.search(3.325e9), 3.325e9, 1.2) < code
+
+
+def test_detrended_removes_the_ramp_before_the_step():
+    ramp = 7e-12 * np.arange(11)
+    assert np.allclose(comparison.detrended(ramp), 0.0, atol=1e-18)
+    bent = ramp - 4e-12 * np.clip(np.arange(11) - 2, 0, None) ** 2
+    assert np.allclose(comparison.detrended(bent),
+                       -4e-12 * np.clip(np.arange(11) - 2, 0, None) ** 2, atol=1e-18)
+    with pytest.raises(MeasurementError):
+        comparison.detrended([0.0, np.nan, 1e-12, 2e-12])
+
+
+def test_mismatch_ignores_a_frequency_offset_at_the_start():
+    offset = response()
+    offset.correction = offset.correction + 7e-12 * np.arange(11)
+    assert comparison.response_mismatch_pct(response(), offset)[2] == pytest.approx(0.0, abs=1e-9)
+    doubled = response(phase_scale=2.0)
+    doubled.correction = doubled.correction - 3e-12 * np.arange(11)
+    assert comparison.response_mismatch_pct(response(), doubled)[0] == pytest.approx(100.0)
