@@ -24,6 +24,11 @@ MODEL_BUILD = ROOT / "build" / "model"
 PREROLL_PULSES = 48                       # modulator clocks before the loop runs, past its start-up
 PREROLL_PERIOD = 200e-12
 
+# The behavioural divider reloads first on the third crossing after reset. Released at once, its
+# first fdiv edge came before any reference edge could sit at the settled phase, and the offset
+# gate behind the stand-in edge pulled the model's vctrl 7 mV down before the ten cycles.
+RESET_RELEASE = 1.2e-9
+
 
 @dataclass
 class Corner:
@@ -190,7 +195,7 @@ def modulator(vdd, separate=True):
                    f"{start + PREROLL_PERIOD / 2 + 20e-12:.4e} 0"]
     done = 100e-12 + PREROLL_PULSES * PREROLL_PERIOD
     lines = [
-        "vrst rst 0 pwl(0 {vdd} 20p {vdd} 40p 0)",
+        f"vrst rst 0 pwl(0 {vdd:.3f} {RESET_RELEASE:.4e} {vdd:.3f} {RESET_RELEASE + 20e-12:.4e} 0)",
         "vpreroll preroll 0 pwl(" + " ".join(points) + ")",
         f"vprerolled prerolled 0 pwl(0 0 {done:.4e} 0 {done + 20e-12:.4e} {vdd:.3f})",
         "aclockin [fdiv preroll prerolled] [dfdiv dpreroll dprerolled] clock_in",
