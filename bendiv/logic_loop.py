@@ -550,15 +550,17 @@ def run(model, name, stimulus, folder):
 
 # lock time
 
-LOCK_RUN = 60e-6
+LOCK_RUN = 50e-6
 
 
-def lock_time_us(corner, table, pump_fit, target_hz=None, folder=None, t_stop=LOCK_RUN):
-    """Time from the release of reset to lock asserted, with band search, on the model."""
+def lock_time_us(corner, table, pump_fit, target_hz=None, chain=None, folder=None,
+                 t_stop=LOCK_RUN):
+    """Time from the release of reset to lock asserted, with band search, on the model. The
+    reference chain is simulated at the corner when it is not given."""
     target_hz = loop.F_TARGET if target_hz is None else target_hz
-    model = Model(corner, table, pump_fit, target_hz)
+    model = Model(corner, table, pump_fit, target_hz, chain or fit_chain(corner))
     nint, fraction = integer_word(target_hz)
-    stimulus = Stimulus.start(nint, fraction, t_stop)
+    stimulus = Stimulus.start(nint, fraction, t_stop, CTRL_ENABLE | CTRL_GAIN_CAL)
     folder = Path(folder) if folder else corner.folder / "lock_time"
     record = run(model, "lock_time", stimulus, folder)
     locked = record.rises("dlock")
@@ -567,15 +569,40 @@ def lock_time_us(corner, table, pump_fit, target_hz=None, folder=None, t_stop=LO
     return (locked[0] - RESET_TIME) * 1e6, record
 
 
-def main():
+def lock_phases(record):
+    """Where the time to lock goes: (name, start, stop) from the logic's own outputs."""
+    def first(times, after=0.0):
+        later = times[times > after]
+        if later.size == 0:
+            raise MeasurementError("the record ends before the lock sequence does")
+        return float(later[0])
+
+    enabled = first(record.rises("den"))
+    searched = first(record.rises("dstatus1"), enabled)
+    measured = first(record.rises("dhold_hi"), searched)
+    released = first(record.falls("dhold"), measured)
+    locked = first(record.rises("dlock"), released)
+    return [("reset and enable", RESET_TIME, enabled), ("bias", enabled, searched),
+            ("band search", searched, measured), ("gain measurement", measured, released),
+            ("closed loop to lock", released, locked)]
+
+
+def main(arguments=None):
+    import argparse
+    parser = argparse.ArgumentParser(prog="python3 -m bendiv.logic_loop")
+    parser.add_argument("--workers", type=int, default=2)
+    options = parser.parse_args(arguments)
+
     corner = loop.Corner.from_environment()
     corner.folder.mkdir(parents=True, exist_ok=True)
     if ".subckt" not in corner.netlist.read_text().lower():
         raise MeasurementError(f"{corner.netlist} holds no subcircuit")
     model_files()
-    model = fit_model(corner, loop.F_TARGET)
+    model = fit_model(corner, loop.F_TARGET, workers=options.workers)
     report_model(model)
-    lock_time, record = lock_time_us(corner, model.table, model.pump)
+    lock_time, record = lock_time_us(corner, model.table, model.pump, chain=model.chain)
+    for name, start, stop in lock_phases(record):
+        print(f"# {name}: {(stop - start) * 1e6:.2f} us")
     print(f"lock_time_us = {lock_time:.2f}")
 
 

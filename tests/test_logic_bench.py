@@ -1,0 +1,204 @@
+import numpy as np
+import pytest
+
+from bendiv import logic_bench, logic_loop
+from bendiv.logic_loop import Record, T_REF
+from bendiv.measure import MeasurementError
+
+US = 1e-6
+
+
+def signal(*changes):
+    """Digital signal from (time in us, value) pairs, starting at 0."""
+    times = [0.0] + [time * US for time, _ in changes]
+    values = [0] + [value for _, value in changes]
+    return np.array(times), np.array(values)
+
+
+def fdiv_edges(start, stop, period=T_REF):
+    times = np.arange(start, stop, period / 2)
+    values = np.tile([1, 0], times.size)[:times.size]
+    return times, values
+
+
+def record(t_stop_us=60.0, **signals):
+    digital = {name: signal() for name in logic_loop.MONITORED}
+    digital["dfdiv"] = fdiv_edges(5 * US, t_stop_us * US)
+    # M = 26 + 0.5 on average: n = 6, a alternating 2 and 3 is not needed here, so a = 2
+    digital["dn2"] = signal((0.01, 1))
+    digital["dn1"] = signal((0.01, 1))
+    digital["da1"] = signal((0.01, 1))
+    digital.update(signals)
+    time = np.linspace(0.0, t_stop_us * US, 601)
+    return Record(t_stop_us * US, digital, time, np.full_like(time, 0.45))
+
+
+# lock checks
+
+def test_lock_held_passes():
+    trace = record(dlock=signal((30.0, 1)))
+    locked, reason = logic_bench.locked_and_on_target(trace, 3.325e9)
+    assert locked == pytest.approx(30.0 * US)
+    assert reason == ""
+
+
+def test_lock_that_drops_fails():
+    trace = record(dlock=signal((30.0, 1), (33.0, 0)))
+    locked, reason = logic_bench.locked_and_on_target(trace, 3.325e9)
+    assert locked is None
+    assert "dropped" in reason
+
+
+def test_lock_after_the_deadline_fails():
+    trace = record(dlock=signal((39.0, 1)))
+    locked, reason = logic_bench.locked_and_on_target(trace, 3.325e9)
+    assert locked is None
+    assert "not asserted" in reason
+
+
+def test_lock_with_fdiv_off_frequency_fails():
+    slow = fdiv_edges(5 * US, 60 * US, T_REF * 1.001)
+    trace = record(dlock=signal((30.0, 1)), dfdiv=slow)
+    locked, reason = logic_bench.locked_and_on_target(trace, 3.325e9)
+    assert locked is None
+    assert "fdiv runs at" in reason
+
+
+def test_held_and_never_read_the_right_edges():
+    trace = record(dlock=signal((10.0, 1), (20.0, 0)))
+    assert logic_bench.held(trace, "dlock", 11 * US, 19 * US)
+    assert not logic_bench.held(trace, "dlock", 11 * US, 21 * US)
+    assert not logic_bench.held(trace, "dlock", 5 * US, 9 * US)
+    assert logic_bench.never(trace, "dlock", 21 * US)
+    assert not logic_bench.never(trace, "dlock", 0.0)
+
+
+# calibration failure
+
+def failing(cal_fail_at, releases, lock=None):
+    hold = [(0.0, 1)]
+    for index, release in enumerate(releases):
+        hold += [(release, 0), (release + 8.0, 1)]
+    signals = {"dhold": signal(*hold[1:]) if hold[1:] else signal(), "dcal_fail": signal((cal_fail_at, 1))}
+    signals["dhold"] = (np.array([0.0] + [t * US for t, _ in hold[1:]]),
+                        np.array([1] + [v for _, v in hold[1:]]))
+    if lock is not None:
+        signals["dlock"] = signal(*lock)
+    return record(95.0, **signals)
+
+
+def test_cal_fail_after_three_attempts_passes():
+    assert logic_bench.fail_reason(failing(80.0, [26.0, 46.0, 66.0])) == ""
+
+
+def test_cal_fail_at_the_wrong_time_fails():
+    reason = logic_bench.fail_reason(failing(50.0, [26.0, 46.0, 66.0]))
+    assert "after 2 attempts" in reason
+    reason = logic_bench.fail_reason(failing(80.0, [26.0, 46.0, 60.0, 66.0]))
+    assert "after 4 attempts" in reason
+
+
+def test_cal_fail_with_lock_fails():
+    reason = logic_bench.fail_reason(failing(80.0, [26.0, 46.0, 66.0], lock=[(30.0, 1), (31.0, 0)]))
+    assert "lock asserted at 30.0" in reason
+
+
+def test_missing_cal_fail_fails():
+    trace = record(95.0, dhold=signal((26.0, 0)))
+    assert "not set" in logic_bench.fail_reason(trace)
+
+
+# words and rates
+
+def test_band_changes_are_read_as_words():
+    trace = record(dband3=signal((2.0, 1)), dband1=signal((4.0, 1), (6.0, 0)))
+    assert logic_bench.band_changes(trace) == [(2.0 * US, 8), (4.0 * US, 10), (6.0 * US, 8)]
+
+
+def test_mean_modulus_reads_n_and_a():
+    trace = record()
+    assert logic_bench.mean_modulus(trace, 10 * US, 20 * US) == pytest.approx(4 * 6 + 2)
+
+
+def test_fdiv_rate_is_the_edge_rate():
+    trace = record(dfdiv=fdiv_edges(5 * US, 60 * US, 1 / 124.9e6))
+    assert logic_bench.fdiv_rate(trace, 10 * US, 50 * US) == pytest.approx(124.9e6, rel=1e-6)
+
+
+def test_missing_fdiv_is_an_error():
+    trace = record(dfdiv=signal())
+    with pytest.raises(MeasurementError):
+        logic_bench.fdiv_rate(trace, 10 * US, 50 * US)
+    with pytest.raises(MeasurementError):
+        logic_bench.mean_modulus(trace, 10 * US, 50 * US)
+
+
+def test_missing_output_is_an_error():
+    trace = record()
+    del trace.digital["dlock"]
+    with pytest.raises(MeasurementError, match="dlock"):
+        logic_bench.first_lock(trace)
+
+
+# records
+
+def test_vcd_is_read_with_its_timescale(tmp_path):
+    path = tmp_path / "run.vcd"
+    path.write_text("$timescale 1 fs $end\n$var wire 1 ! dlock $end\n$var wire 1 \" dclk $end\n"
+                    "$enddefinitions $end\n$dumpvars\n0!\n0\"\n$end\n#2000000\n1\"\n"
+                    "#30000000000\n1!\n#31000000000\nx!\n")
+    changes = logic_loop.read_vcd(path)
+    assert changes["dclk"][0].tolist() == [0.0, 2e-9]
+    assert changes["dlock"][0] == pytest.approx([0.0, 30e-6, 31e-6])
+    assert changes["dlock"][1].tolist() == [0, 1, -1]
+
+
+def test_vcd_without_a_timescale_is_refused(tmp_path):
+    path = tmp_path / "run.vcd"
+    path.write_text("$var wire 1 ! dlock $end\n$enddefinitions $end\n#10\n1!\n")
+    with pytest.raises(MeasurementError):
+        logic_loop.read_vcd(path)
+
+
+def test_garbled_vcd_is_refused(tmp_path):
+    path = tmp_path / "run.vcd"
+    path.write_text("$timescale 1 fs $end\n$var wire 1 ! dlock $end\n$enddefinitions $end\n"
+                    "#10\n1%\n")
+    with pytest.raises(MeasurementError, match="undeclared"):
+        logic_loop.read_vcd(path)
+
+
+def test_register_writes_change_mid_cycle_and_last_one_cycle():
+    text = logic_loop.register_source([(logic_loop.write_time(0), 1, 26)])
+    rows = [line.split() for line in text.splitlines()]
+    assert len(rows) == 3
+    write = float(rows[1][0])
+    phase = (write - logic_loop.REF_DELAY) % T_REF
+    assert phase == pytest.approx(logic_loop.WRITE_OFFSET)
+    assert float(rows[2][0]) - write == pytest.approx(T_REF)
+    assert rows[1][1:5] == ["1s", "0s", "0s", "1s"]
+    assert "".join(bit[0] for bit in rows[1][5:]) == format(26, "016b")
+    assert rows[2][1:5] == ["0s", "0s", "1s", "1s"]
+
+
+def test_overlapping_writes_are_refused():
+    time = logic_loop.write_time(0)
+    with pytest.raises(MeasurementError):
+        logic_loop.register_source([(time, 1, 26), (time + T_REF / 2, 2, 0)])
+
+
+def test_integer_word_splits_the_ratio():
+    assert logic_loop.integer_word(125e6 * 26.6) == (26, 39322)
+    assert logic_loop.integer_word(125e6 * 23) == (23, 0)
+
+
+def test_status_is_read_only_outside_writes():
+    writes = [(10.0 * US, 1, 26)]
+    # the nint value shows on the status bits during its write, which is not a search
+    trace = record(dstatus1=signal((10.0, 1), (10.0 + T_REF / US, 0)))
+    assert not logic_bench.status_seen(trace, 1, writes, 5 * US)
+    trace = record(dstatus1=signal((10.0, 1)))
+    assert logic_bench.status_seen(trace, 1, writes, 5 * US)
+    trace = record(dstatus1=signal((20.0, 1), (21.0, 0)))
+    assert logic_bench.status_seen(trace, 1, writes, 5 * US)
+    assert not logic_bench.status_seen(trace, 1, writes, 5 * US, 19 * US)
