@@ -19,6 +19,10 @@ HOLD_TIME = 6e-6                          # lock watched after a change that mus
 WATCHDOG_CYCLES = 8                       # reference cycles from a stopped clock to lock low
 BAD_WRITE_CYCLES = 4
 VCTRL_LEAD = 20e-9
+WRITE_SPACING = 1e-6
+ICP_NOMINAL = 50e-6
+KVCO_NOMINAL = 150e6
+GAIN_TOLERANCE = 0.15                     # Icp x Kvco after the gain measurement
 ATTEMPTS = 3
 CTRL_RUN = CTRL_ENABLE | CTRL_GAIN_CAL
 STEP_SMALL = (3.30e9, 3.31e9)
@@ -152,11 +156,21 @@ def lock_from_reset(model):
             return False, reason
         band = record.word("dband", (3, 2, 1, 0), locked)
         icp = record.word("dicp", (3, 2, 1, 0), locked)
-        return True, (f"lock at {(locked - RESET_TIME) * 1e6:.1f} us from reset, band {band}, "
-                      f"icp_trim {icp}, vctrl {record.vctrl_at(locked):.3f} V")
+        vctrl = record.vctrl_at(locked)
+        gain = loop_gain_ratio(model, band, icp, vctrl)
+        text = (f"lock at {(locked - RESET_TIME) * 1e6:.1f} us from reset, band {band}, "
+                f"vctrl {vctrl:.3f} V, icp_trim {icp}, Icp x Kvco {gain:.2f} of nominal")
+        return abs(gain - 1) <= GAIN_TOLERANCE, text
 
     return Case(1, f"lock from reset at N.f = {model.target_hz / F_REF:.2f}", {"run": stimulus},
                 judge)
+
+
+def loop_gain_ratio(model, band, code, vctrl):
+    """Icp x Kvco at the lock voltage against its nominal value, from the fitted model."""
+    icp = model.pump.current(code)
+    return icp * float(model.table.kvco(band, vctrl)) / (ICP_NOMINAL * KVCO_NOMINAL)
+
 
 
 def calibration_fails(number, title, target_hz, ctrl=CTRL_RUN):
@@ -323,10 +337,9 @@ def bad_writes(model):
     times = []
     for index, (_, address, data) in enumerate(refused):
         # a good write of the same fraction between bad ones clears bad_write again
-        bad = write_time(2 * index, LOCKED_BY)
-        stimulus.writes += [(bad, address, data),
-                            (write_time(2 * index + 1, LOCKED_BY) + 0.5e-6, ADDRESS["frac"],
-                             fraction)]
+        bad = write_time(0, LOCKED_BY + index * WRITE_SPACING)
+        good = write_time(0, LOCKED_BY + (index + 0.5) * WRITE_SPACING)
+        stimulus.writes += [(bad, address, data), (good, ADDRESS["frac"], fraction)]
         times.append(bad)
 
     def judge(records):

@@ -344,19 +344,22 @@ class Chain:
             text = " ".join(f"{t:.5e} {v:.4f}" for t, v in head)
             return f"v{node} {node} 0 pwl({text}) r={period_start:.5e}"
 
-        # stopped after a number of pulses: repeat the steady period, then the chain's own tail
+        # Stopped after a number of pulses: the steady period repeats up to the last pulse,
+        # and the chain's own tail follows. A long explicit PWL slows every time step, so the
+        # two are joined by a switch in time, where both hold the same steady waveform.
         if pulses < CHAIN_PULSES:
             raise MeasurementError(f"the reference must run at least {CHAIN_PULSES} pulses")
         tail_start = CHAIN_CUT + (CHAIN_PULSES - 1) * T_REF
-        points = list(head)
-        for index in range(CHAIN_REPEAT + 1, pulses - 1):
-            shift = (index - CHAIN_REPEAT) * T_REF
-            points += [(t + shift, v) for t, v in period[1:]]
         shift = (pulses - CHAIN_PULSES) * T_REF
-        points += [(t, v) for t, v in self.points(node, tail_start, self.time[-1], shift)[1:]]
-        points.append((max(t_stop, points[-1][0] + 1e-9), points[-1][1]))
-        text = " ".join(f"{t:.5e} {v:.4f}" for t, v in points)
-        return f"v{node} {node} 0 pwl({text})"
+        tail = self.points(node, tail_start, self.time[-1], shift)
+        tail.append((max(t_stop, tail[-1][0] + 1e-9), tail[-1][1]))
+        head_text = " ".join(f"{t:.5e} {v:.4f}" for t, v in head)
+        tail_text = " ".join(f"{t:.5e} {v:.4f}" for t, v in [(0.0, tail[0][1])] + tail)
+        return "\n".join([
+            f"v{node}_steady {node}_steady 0 pwl({head_text}) r={period_start:.5e}",
+            f"v{node}_tail {node}_tail 0 pwl({tail_text})",
+            f"b{node} {node} 0 v = time < {tail_start + shift:.5e} ? v({node}_steady) "
+            f": v({node}_tail)"])
 
 
 def fit_chain(corner):

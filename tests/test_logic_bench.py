@@ -202,3 +202,16 @@ def test_status_is_read_only_outside_writes():
     trace = record(dstatus1=signal((20.0, 1), (21.0, 0)))
     assert logic_bench.status_seen(trace, 1, writes, 5 * US)
     assert not logic_bench.status_seen(trace, 1, writes, 5 * US, 19 * US)
+
+
+class FixedTable:
+    def kvco(self, band, v):
+        return 150e6 if v < 0.5 else 300e6
+
+
+def test_loop_gain_ratio_uses_the_trimmed_current_and_the_local_slope():
+    pump = logic_loop.PumpFit(5e-6, 5e-6, 0.0, 1.1, 0.05, 0.1, 0.05, 0.35, 8e3, 0.8, 8e3)
+    model = logic_loop.Model(None, FixedTable(), pump, 3.325e9)
+    assert logic_bench.loop_gain_ratio(model, 10, 5, 0.45) == pytest.approx(1.0)
+    assert logic_bench.loop_gain_ratio(model, 10, 1, 0.45) == pytest.approx(0.6)
+    assert logic_bench.loop_gain_ratio(model, 10, 5, 0.6) == pytest.approx(2.0)
