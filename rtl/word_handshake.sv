@@ -6,6 +6,7 @@ module word_handshake (
   input  logic [4:0]  nint,
   input  logic [15:0] frac,
   input  logic        written,
+  output logic        arrived,
   output logic [4:0]  nint_div,
   output logic [15:0] frac_div
 );
@@ -18,6 +19,7 @@ module word_handshake (
   logic        loaded;
   logic        request;
   logic        acknowledge_ref;
+  logic        acknowledge_previous;
   logic        request_div;
   logic        seen_div;
 
@@ -48,6 +50,17 @@ module word_handshake (
     .clk(clk_ref), .rst(rst_ref), .d(seen_div), .q(acknowledge_ref)
   );
 
+  // the returning acknowledge marks the word as in use by the modulator
+  always_ff @(posedge clk_ref or posedge rst_ref) begin
+    if (rst_ref) begin
+      acknowledge_previous <= 1'b0;
+      arrived              <= 1'b0;
+    end else begin
+      acknowledge_previous <= acknowledge_ref;
+      arrived              <= acknowledge_ref != acknowledge_previous;
+    end
+  end
+
   // divider side
   synchroniser #(.WIDTH(1)) request_crossing (
     .clk(clk_div), .rst(rst_div), .d(request), .q(request_div)
@@ -59,13 +72,13 @@ module word_handshake (
 
   always_ff @(posedge clk_div or posedge rst_div) begin
     if (rst_div) begin
-      seen_div    <= 1'b0;
-      nint_div    <= WORD_RESET[20:16];
-      frac_div    <= WORD_RESET[15:0];
+      seen_div <= 1'b0;
+      nint_div <= WORD_RESET[20:16];
+      frac_div <= WORD_RESET[15:0];
     end else if (request_div != seen_div) begin
-      seen_div    <= request_div;
-      nint_div    <= word_crossed[20:16];
-      frac_div    <= word_crossed[15:0];
+      seen_div <= request_div;
+      nint_div <= word_crossed[20:16];
+      frac_div <= word_crossed[15:0];
     end
   end
 
