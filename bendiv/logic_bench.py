@@ -11,10 +11,11 @@ from bendiv.logic_loop import (ADDRESS, CTRL_ENABLE, CTRL_GAIN_CAL, CTRL_OVERRID
                                F_REF, T_REF, RESET_TIME, Stimulus, integer_word, write_time)
 from bendiv.measure import MeasurementError
 
-LOCKED_BY = 40e-6                         # events of the cases "while locked" start here
-LOCK_DEADLINE = 38e-6                     # lock from reset, search and gain measurement included
-FAIL_RUN = 95e-6                          # three failed attempts
-RELOCK_TIME = 32e-6
+LOCKED_BY = 24e-6                         # events of the cases "while locked" start here
+LOCK_DEADLINE = 21e-6                     # lock from reset with band search
+CALIBRATED_DEADLINE = 100e-6              # the same with the gain measurement
+FAIL_RUN = 60e-6                          # three failed attempts
+RELOCK_TIME = 25e-6
 HOLD_TIME = 6e-6                          # lock watched after a change that must not drop it
 WATCHDOG_CYCLES = 8                       # reference cycles from a stopped clock to lock low
 BAD_WRITE_CYCLES = 4
@@ -24,7 +25,8 @@ ICP_NOMINAL = 50e-6
 KVCO_NOMINAL = 150e6
 GAIN_TOLERANCE = 0.15                     # Icp x Kvco after the gain measurement
 ATTEMPTS = 3
-CTRL_RUN = CTRL_ENABLE | CTRL_GAIN_CAL
+CTRL_RUN = CTRL_ENABLE
+CTRL_CALIBRATED = CTRL_ENABLE | CTRL_GAIN_CAL
 STEP_SMALL = (3.30e9, 3.31e9)
 STEPS_LARGE = (3.20e9, 3.36e9, 3.20e9)
 
@@ -147,11 +149,12 @@ def locked_and_on_target(record, target_hz, start=0.0, deadline=LOCK_DEADLINE):
 
 def lock_from_reset(model):
     nint, fraction = integer_word(model.target_hz)
-    stimulus = Stimulus.start(nint, fraction, LOCK_DEADLINE + HOLD_TIME, CTRL_RUN)
+    stimulus = Stimulus.start(nint, fraction, CALIBRATED_DEADLINE + HOLD_TIME, CTRL_CALIBRATED)
 
     def judge(records):
         record = records["run"]
-        locked, reason = locked_and_on_target(record, model.target_hz)
+        locked, reason = locked_and_on_target(record, model.target_hz,
+                                              deadline=CALIBRATED_DEADLINE)
         if locked is None:
             return False, reason
         band = record.word("dband", (3, 2, 1, 0), locked)

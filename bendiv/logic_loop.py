@@ -418,8 +418,8 @@ def write_deck(model, name, stimulus, folder):
     corner = model.corner
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "registers.txt").write_text(register_source(stimulus.writes))
-    fdiv_enable = (f"pwl(0 {corner.vdd:.4f} {stimulus.fdiv_stop:.4e} {corner.vdd:.4f} "
-                   f"{stimulus.fdiv_stop + 50e-12:.4e} 0)" if stimulus.fdiv_stop else "{vdd}")
+    fdiv_enable = (f"pwl(0 {corner.vdd:.4f} {stimulus.fdiv_stop:.7e} {corner.vdd:.4f} "
+                   f"{stimulus.fdiv_stop + 50e-12:.7e} 0)" if stimulus.fdiv_stop else "{vdd}")
     chain = model.chain
     body = "\n".join([
         *[chain.source(node, stimulus.t_stop, stimulus.reference_cycles) for node in CHAIN_NODES],
@@ -553,7 +553,7 @@ def run(model, name, stimulus, folder):
 
 # lock time
 
-LOCK_RUN = 50e-6
+LOCK_RUN = 100e-6
 
 
 def lock_time_us(corner, table, pump_fit, target_hz=None, chain=None, folder=None,

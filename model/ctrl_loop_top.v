@@ -1,17 +1,19 @@
 module ctrl_loop_top (
-  input  wire [25:0] in,
+  input  wire [27:0] in,
   output wire [28:0] out
 );
 
-  // in:  rst clk_ref fdiv refwin x y reg_we reg_addr[2:0] reg_wdata[15:0]
+  // in:  rst clk_ref fdiv refwin vc_low vc_high x y reg_we reg_addr[2:0] reg_wdata[15:0]
   // out: count_fdiv arm select[3:0] en band[3:0] icp_trim[3:0] hold hold_hi
   //      n[3:0] a[1:0] lock cal_fail reg_rdata[3:0]
   // ngspice's Verilator shim reads output bits with a 32-bit shift, so the output vector
   // stays within 32 bits and carries only the status flags of reg_rdata.
-  wire        rst = in[25];
-  wire        clk_ref = in[24];
-  wire        fdiv = in[23];
-  wire        refwin = in[22];
+  wire        rst = in[27];
+  wire        clk_ref = in[26];
+  wire        fdiv = in[25];
+  wire        refwin = in[24];
+  wire        vc_low = in[23];
+  wire        vc_high = in[22];
   wire        x = in[21];
   wire        y = in[20];
   wire        reg_we = in[19];
@@ -36,6 +38,7 @@ module ctrl_loop_top (
   // the detector sees. The counter loads n and a one reload later, as the counters do.
   bendiv_ctrl ctrl (
     .clk_ref(clk_ref), .rst(rst), .fdiv(fdiv), .refwin(refwin),
+    .vc_low(vc_low), .vc_high(vc_high),
     .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_we(reg_we), .reg_rdata(reg_rdata),
     .en(en), .band(band), .icp_trim(icp_trim), .hold(hold), .hold_hi(hold_hi),
     .n(n), .a(a), .lock(lock), .cal_fail(cal_fail)

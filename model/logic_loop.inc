@@ -53,7 +53,7 @@ btap vctrl vss i = v(hold, vss)/({vdd})*((1 - v(hold_hi, vss)/({vdd}))*(v(vctrl,
 + p0=1e-19 p1=0 p2=0 q1=0 q2=0 q3=0 q4=0 q5=0 v0=0.6 vc=0.6 vw=0.2 cload=0 tmax=0
 + fnominal=3.3e9 tdiv=350p
 + unit=5u unit_off=5u toff=1n treset=150p vup=1.0 wup=0.05 vdn=0.2 wdn=0.05
-+ vref=0.35 rref=10k vref_hi=0.8 rref_hi=10k
++ vref=0.35 rref=10k vref_hi=0.8 rref_hi=10k vmonitor=0.3
 
 * oscillator at a sixteenth of its rate
 nosc vctrl band3 band2 band1 band0 en x y bands_oscillator
@@ -69,7 +69,16 @@ acompare [delayed_x delayed_y] [sign_x sign_y] zero_crossing
 alevels [rst ref fdiv refwin] [drst dclk dfdiv drefwin] level_in
 .model level_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
 
-actrl [drst dclk dfdiv drefwin sign_x sign_y reg_we reg_addr2 reg_addr1 reg_addr0
+* vctrl monitor at the pump's window, which the analog top does not hold yet
+aabove_low [vctrl] [dabove_low] above_low
+.model above_low adc_bridge(in_low={vmonitor} in_high={vmonitor} rise_delay=1p fall_delay=1p)
+abelow dabove_low dvc_low monitor_not
+.model monitor_not d_inverter(rise_delay=1p fall_delay=1p)
+avc_high [vctrl] [dvc_high] above_high
+.model above_high adc_bridge(in_low={vdd - vmonitor} in_high={vdd - vmonitor} rise_delay=1p
++ fall_delay=1p)
+
+actrl [drst dclk dfdiv drefwin dvc_low dvc_high sign_x sign_y reg_we reg_addr2 reg_addr1 reg_addr0
 + reg_wdata15 reg_wdata14 reg_wdata13 reg_wdata12 reg_wdata11 reg_wdata10 reg_wdata9 reg_wdata8
 + reg_wdata7 reg_wdata6 reg_wdata5 reg_wdata4 reg_wdata3 reg_wdata2 reg_wdata1 reg_wdata0]
 + [dhold_count darm dselect3 dselect2 dselect1 dselect0 den dband3 dband2 dband1 dband0 dicp3 dicp2 dicp1 dicp0

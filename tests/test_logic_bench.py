@@ -36,21 +36,21 @@ def record(t_stop_us=60.0, **signals):
 # lock checks
 
 def test_lock_held_passes():
-    trace = record(dlock=signal((30.0, 1)))
+    trace = record(dlock=signal((15.0, 1)))
     locked, reason = logic_bench.locked_and_on_target(trace, 3.325e9)
-    assert locked == pytest.approx(30.0 * US)
+    assert locked == pytest.approx(15.0 * US)
     assert reason == ""
 
 
 def test_lock_that_drops_fails():
-    trace = record(dlock=signal((30.0, 1), (33.0, 0)))
+    trace = record(dlock=signal((15.0, 1), (18.0, 0)))
     locked, reason = logic_bench.locked_and_on_target(trace, 3.325e9)
     assert locked is None
     assert "dropped" in reason
 
 
 def test_lock_after_the_deadline_fails():
-    trace = record(dlock=signal((39.0, 1)))
+    trace = record(dlock=signal((22.0, 1)))
     locked, reason = logic_bench.locked_and_on_target(trace, 3.325e9)
     assert locked is None
     assert "not asserted" in reason
@@ -58,7 +58,7 @@ def test_lock_after_the_deadline_fails():
 
 def test_lock_with_fdiv_off_frequency_fails():
     slow = fdiv_edges(5 * US, 60 * US, T_REF * 1.001)
-    trace = record(dlock=signal((30.0, 1)), dfdiv=slow)
+    trace = record(dlock=signal((15.0, 1)), dfdiv=slow)
     locked, reason = logic_bench.locked_and_on_target(trace, 3.325e9)
     assert locked is None
     assert "fdiv runs at" in reason
