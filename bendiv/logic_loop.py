@@ -344,19 +344,22 @@ class Chain:
             text = " ".join(f"{t:.5e} {v:.4f}" for t, v in head)
             return f"v{node} {node} 0 pwl({text}) r={period_start:.5e}"
 
-        # stopped after a number of pulses: repeat the steady period, then the chain's own tail
+        # Stopped after a number of pulses: the steady period repeats up to the last pulse,
+        # and the chain's own tail follows. A long explicit PWL slows every time step, so the
+        # two are joined by a switch in time, where both hold the same steady waveform.
         if pulses < CHAIN_PULSES:
             raise MeasurementError(f"the reference must run at least {CHAIN_PULSES} pulses")
         tail_start = CHAIN_CUT + (CHAIN_PULSES - 1) * T_REF
-        points = list(head)
-        for index in range(CHAIN_REPEAT + 1, pulses - 1):
-            shift = (index - CHAIN_REPEAT) * T_REF
-            points += [(t + shift, v) for t, v in period[1:]]
         shift = (pulses - CHAIN_PULSES) * T_REF
-        points += [(t, v) for t, v in self.points(node, tail_start, self.time[-1], shift)[1:]]
-        points.append((max(t_stop, points[-1][0] + 1e-9), points[-1][1]))
-        text = " ".join(f"{t:.5e} {v:.4f}" for t, v in points)
-        return f"v{node} {node} 0 pwl({text})"
+        tail = self.points(node, tail_start, self.time[-1], shift)
+        tail.append((max(t_stop, tail[-1][0] + 1e-9), tail[-1][1]))
+        head_text = " ".join(f"{t:.5e} {v:.4f}" for t, v in head)
+        tail_text = " ".join(f"{t:.5e} {v:.4f}" for t, v in [(0.0, tail[0][1])] + tail)
+        return "\n".join([
+            f"v{node}_steady {node}_steady 0 pwl({head_text}) r={period_start:.5e}",
+            f"v{node}_tail {node}_tail 0 pwl({tail_text})",
+            f"b{node} {node} 0 v = time < {tail_start + shift:.5e} ? v({node}_steady) "
+            f": v({node}_tail)"])
 
 
 def fit_chain(corner):
@@ -415,8 +418,8 @@ def write_deck(model, name, stimulus, folder):
     corner = model.corner
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "registers.txt").write_text(register_source(stimulus.writes))
-    fdiv_enable = (f"pwl(0 {corner.vdd:.4f} {stimulus.fdiv_stop:.4e} {corner.vdd:.4f} "
-                   f"{stimulus.fdiv_stop + 50e-12:.4e} 0)" if stimulus.fdiv_stop else "{vdd}")
+    fdiv_enable = (f"pwl(0 {corner.vdd:.4f} {stimulus.fdiv_stop:.7e} {corner.vdd:.4f} "
+                   f"{stimulus.fdiv_stop + 50e-12:.7e} 0)" if stimulus.fdiv_stop else "{vdd}")
     chain = model.chain
     body = "\n".join([
         *[chain.source(node, stimulus.t_stop, stimulus.reference_cycles) for node in CHAIN_NODES],
@@ -550,15 +553,17 @@ def run(model, name, stimulus, folder):
 
 # lock time
 
-LOCK_RUN = 60e-6
+LOCK_RUN = 100e-6
 
 
-def lock_time_us(corner, table, pump_fit, target_hz=None, folder=None, t_stop=LOCK_RUN):
-    """Time from the release of reset to lock asserted, with band search, on the model."""
+def lock_time_us(corner, table, pump_fit, target_hz=None, chain=None, folder=None,
+                 t_stop=LOCK_RUN):
+    """Time from the release of reset to lock asserted, with band search, on the model. The
+    reference chain is simulated at the corner when it is not given."""
     target_hz = loop.F_TARGET if target_hz is None else target_hz
-    model = Model(corner, table, pump_fit, target_hz)
+    model = Model(corner, table, pump_fit, target_hz, chain or fit_chain(corner))
     nint, fraction = integer_word(target_hz)
-    stimulus = Stimulus.start(nint, fraction, t_stop)
+    stimulus = Stimulus.start(nint, fraction, t_stop, CTRL_ENABLE | CTRL_GAIN_CAL)
     folder = Path(folder) if folder else corner.folder / "lock_time"
     record = run(model, "lock_time", stimulus, folder)
     locked = record.rises("dlock")
@@ -567,15 +572,40 @@ def lock_time_us(corner, table, pump_fit, target_hz=None, folder=None, t_stop=LO
     return (locked[0] - RESET_TIME) * 1e6, record
 
 
-def main():
+def lock_phases(record):
+    """Where the time to lock goes: (name, start, stop) from the logic's own outputs."""
+    def first(times, after=0.0):
+        later = times[times > after]
+        if later.size == 0:
+            raise MeasurementError("the record ends before the lock sequence does")
+        return float(later[0])
+
+    enabled = first(record.rises("den"))
+    searched = first(record.rises("dstatus1"), enabled)
+    measured = first(record.rises("dhold_hi"), searched)
+    released = first(record.falls("dhold"), measured)
+    locked = first(record.rises("dlock"), released)
+    return [("reset and enable", RESET_TIME, enabled), ("bias", enabled, searched),
+            ("band search", searched, measured), ("gain measurement", measured, released),
+            ("closed loop to lock", released, locked)]
+
+
+def main(arguments=None):
+    import argparse
+    parser = argparse.ArgumentParser(prog="python3 -m bendiv.logic_loop")
+    parser.add_argument("--workers", type=int, default=2)
+    options = parser.parse_args(arguments)
+
     corner = loop.Corner.from_environment()
     corner.folder.mkdir(parents=True, exist_ok=True)
     if ".subckt" not in corner.netlist.read_text().lower():
         raise MeasurementError(f"{corner.netlist} holds no subcircuit")
     model_files()
-    model = fit_model(corner, loop.F_TARGET)
+    model = fit_model(corner, loop.F_TARGET, workers=options.workers)
     report_model(model)
-    lock_time, record = lock_time_us(corner, model.table, model.pump)
+    lock_time, record = lock_time_us(corner, model.table, model.pump, chain=model.chain)
+    for name, start, stop in lock_phases(record):
+        print(f"# {name}: {(stop - start) * 1e6:.2f} us")
     print(f"lock_time_us = {lock_time:.2f}")
 
 
