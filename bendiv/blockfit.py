@@ -219,7 +219,6 @@ LOAD_STEP_AT = 34e-9                      # after the varactor's gate bias has s
 LOAD_TIME = 44e-9
 LOAD_WINDOW = (2e-9, 8e-9)                # after the step, where the charge is averaged
 LOGIC_CLOCK_TO_OUT = 200e-12              # the modulator's flops, until the flow reports them
-COUNTER_BITS = 5                          # n[2:0] and a[1:0] on the counters' ports
 
 
 def divider_body(corner, band, v_lock, step):
@@ -228,8 +227,6 @@ def divider_body(corner, band, v_lock, step):
     tuning = (f"pwl(0 {v_lock:.5f} {LOAD_STEP_AT:.4e} {v_lock:.5f} {ramp:.4e} "
               f"{v_lock + step:.5f})")
     levels = {"n3": 0, "n2": 1, "n1": 1, "n0": 0, "a1": 1, "a0": 0}
-    if COUNTER_BITS == 5:
-        del levels["n3"]
     lines = [f"v{name}set {name}set 0 {corner.vdd * level:.4f}" for name, level in levels.items()]
     lines += [f"xb{name} {name} {name}set vdd 0 sg13g2_buf_1" for name in levels]
     lines += [

@@ -483,3 +483,12 @@ def test_mismatch_ignores_a_frequency_offset_at_the_start():
     doubled = response(phase_scale=2.0)
     doubled.correction = doubled.correction - 3e-12 * np.arange(11)
     assert comparison.response_mismatch_pct(response(), doubled)[0] == pytest.approx(100.0)
+
+
+def test_top_wires_follow_the_top():
+    lines = decks.top_wires(["tp", "tn", "pclk"]).splitlines()
+    assert len(lines) == 3
+    assert all(line.split()[2] == "0" for line in lines)
+    assert {line.split()[1] for line in lines} == {"tp", "tn", "pclk"}
+    with pytest.raises(MeasurementError):
+        decks.top_wires(["nowire"])
