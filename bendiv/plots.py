@@ -7,6 +7,7 @@ import matplotlib
 import numpy as np
 
 from bendiv import measure
+from bendiv.comparison import detrended
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
@@ -30,10 +31,11 @@ def step_response(run_folder, corner, output):
         wave = measure.read_wrdata(run_folder / f"{kind}_cycles.txt", ["v(vctrl)"])
         upper.plot(wave["time"] * 1e9, wave["v(vctrl)"] * 1e3, STYLES[kind], linewidth=0.8,
                    label=LABELS[kind])
-        lower.plot(cycles[kind]["reference_s"] * 1e9, cycles[kind]["correction_s"] * 1e12,
+        correction = detrended(cycles[kind]["correction_s"])
+        lower.plot(cycles[kind]["reference_s"] * 1e9, correction * 1e12,
                    STYLES[kind], marker="o", markersize=3, linewidth=0.8, label=LABELS[kind])
     upper.set_ylabel("vctrl (mV)")
-    lower.set_ylabel("phase correction (ps)")
+    lower.set_ylabel("phase correction,\nramp before the step removed (ps)", fontsize=9)
     lower.set_xlabel("time (ns)")
     upper.set_title(f"ten reference cycles from lock, reference 1 ns early from cycle 2, {corner}",
                     fontsize=9)

@@ -1,106 +1,155 @@
-# Loop bench
+# Loop and model benches
 
-The loop bench (`python3 -m bendiv.loop`, bench `loop` in `signoff/bendiv.toml`) closes the whole
-loop at one corner. It measures what the behavioural model needs on transistors at that corner,
-settles the model from preset codes and voltages with a phase error, and then runs ten reference
-cycles on the corner's whole transistor deck (`top/bendiv.spice`) and ten on the model, both
-started in lock from the model's settled state, with the same reference phase step. Benches share
-no results, so every figure below comes from runs made inside the bench at its own corner.
+One script serves two command benches. As the loop bench (`python3 -m bendiv.loop loop`) it fits the behavioural loop to the corner's block simulations, settles the model from the fitted lock voltage, and then runs ten reference cycles on the corner's whole transistor deck (`top/bendiv.spice` as it stands) and ten on the model. Both start in lock from the model's settled state, and both see the same reference step. As the model bench (`python3 -m bendiv.loop model`) it makes the same fits and computes bandwidth and phase margin from the fitted transfer function. Benches share no results, so every figure below comes from runs made inside the bench at its own corner.
 
-## Steps
+| Module | Contents |
+|---|---|
+| `bendiv/decks.py` | corner from the environment, deck writing and runs, the top's ports and wire estimates, the modulator's clock |
+| `bendiv/tuning.py` | band table: 1/f^2 = p0 + p1 b + p2 b^2 + q(v), fitted from rail to rail after the varactor's gate bias has settled |
+| `bendiv/blockfit.py` | the fit record, the oscillator deck, trim, pump and detector, the oscillator's load on vctrl, the divider's and modulator's delays, loop filter |
+| `bendiv/loopmodel.py` | behavioural loop decks, settling run, open-loop transfer function |
+| `bendiv/comparison.py` | transistor run, the ten cycles, per-cycle phase, comparison and lock criteria |
+| `bendiv/targets.py` | bandwidth and phase margin across 3.20 to 3.36 GHz |
+| `bendiv/loop.py` | the two benches as sequences of steps |
 
-| Step | Circuit | What it gives |
+## Fits
+
+Every fit runs on the corner's transistors through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, at most two runs at a time.
+
+| Step | Circuit | Result |
 |---|---|---|
-| Band search | bias, vco, coil, both vcobuf, prescaler in divide-by-4, cml2cmos, quadgen into 250 fF spines | the band, by the logic's binary search from band 8 with vctrl at vref = 0.35 V |
-| Tuning fit | the same | frequency at vdd - 0.30 V, then at three voltages 80 mV apart around the estimated lock voltage, fitted by a quadratic |
-| Gain trim | none | icp_trim code from Kvco at the lock voltage, for Icp x Kvco near 50 uA x 150 MHz/V |
-| Pump fit | bias, pfd, chargepump, kit drivers, vctrl held at the lock voltage | charge per reference cycle against t(div) - t(ref) at seven phases, fitted by a line (Icp and the offset charge) |
-| Transistor probe | whole loop, reference following fdiv | the first fdiv edges and the delay of the reference driver |
-| Settling run | model (behavioural oscillator, divider, modulator, detector and pump, kit loop filter) | vctrl and the reference phase in lock |
-| Ten cycles | model, and whole loop on transistors | vctrl before each reference edge, every divider period, supply power |
+| Band table | bias, vco, coil, both vcobuf, prescaler in divide-by-4, cml2cmos, quadgen into 250 fF spines, the top's wire estimates; 36 ns runs read from 28 ns | band chosen by the logic's search at vref, lock voltage on it, Kvco at the lock voltage |
+| Trim | none | icp_trim from the table's frequencies at the two hold taps, through `bendiv/calibration.py` (the logic's gain measurement) |
+| Pump and detector | bias, pfd, chargepump, kit drivers, vctrl held at the lock voltage, seven phases from -1 to 2.5 ns | charge per cycle against t(div) - t(ref) fitted by a line (Icp and the offset charge), the dn pulse width where fdiv lags by 0.5 ns or more (reset pulse), the width of the offset gate |
+| Load and delays | the band-table deck at the lock voltage with the counters closing the divider at M = 26, vctrl stepped by +10 and -10 mV at 34 ns | varactor load, divider delay, kit buffer delay |
+| Loop filter (model bench) | loopfilter alone, AC from 10 kHz to 1 GHz | R, C1 and C2 within 2 % |
 
-The settling run starts at the fitted lock voltage with the reference 0.5 ns behind its expected
-lock phase, runs 4 us and must end settled: no cycle without exactly one fdiv edge in the last
-microsecond, vctrl drifting less than 2 mV between its first and last quarter, and the mean phase
-moving less than 50 ps between its halves.
+The varactor load is the charge that vctrl draws between the two steps, averaged over 2 to 8 ns after them, over 20 mV. The divider delay runs from the last tank zero crossing before the prescaler edge that clocked the counters to fdiv. The modulator delay is 200 ps for the logic's own flops, until the flow reports them, plus the measured delay of the `sg13g2_buf_1` that carries each bit of n and a into the counters.
 
-## Starting in lock
+These fits set every parameter of the behavioural loop.
 
-The transistor oscillator needs about 10 ns to reach its amplitude, and the counters start from
-whatever state the operating point leaves. The bench therefore runs the transistor loop once with
-the reference following fdiv, so that the detector sees almost no error, and records where the
-fdiv edges fall. The ten-cycle run then repeats the same start with the reference placed at the
-settled phase on each of those edges, and from the third fdiv edge after the modulator's pre-roll
-the reference runs on its own 8 ns grid. From cycle 2 on, the reference is delayed by 1 ns.
+| Model parameter | Source |
+|---|---|
+| oscillator curve (p0, q1 to q5, vc, vw of `model/vco.va`) | band table on the chosen band |
+| cload on vtune | varactor load |
+| tdiv | divider delay |
+| tco of the modulator | modulator delay |
+| icp, ioff of `pump_model` | pump fit at the chosen trim |
+| toff, treset of `pump_model` | offset gate and reset pulse |
+| filter | the kit's `loopfilter` from the netlist |
 
-The modulator holds M = 26 for several cycles after reset, which would be a frequency step at the
-start of the ten cycles. Its clock therefore gets 48 pulses before the loop runs, and fdiv is let
-through only from its first falling edge after that pre-roll, so that no clock is cut short. Both
-loops enter the ten cycles after the same number of modulator clocks, so the modulus sequence is
-the same in both, and the bench checks that.
+`bendiv.blockfit.Fit` holds the fitted values. Its method `point()` gives the values that the noise budget and the lock time from reset take (band, v_lock, kvco, icp, icp_code, ioff, offset_gate, resistance, c1, c2 with the varactor load, division, f_out).
+
+## Settling and start in lock
+
+The settling run starts the model at the fitted lock voltage with the reference 0.5 ns behind its expected lock phase and runs 4 us. It must end settled: no cycle without exactly one fdiv edge in the last microsecond, vctrl drifting less than 2 mV between its first and last quarter, and the mean phase moving less than 50 ps between its halves.
+
+The transistor oscillator needs about 10 ns to reach its amplitude, and the counters start from whatever state the operating point leaves. The bench therefore runs the transistor loop once with the reference following fdiv, so that the detector sees almost no error, and records where the fdiv edges fall. The ten-cycle run repeats the same start with the reference placed at the settled phase on each of those edges, and from the third fdiv edge after the modulator's pre-roll the reference runs on its own 8 ns grid.
+
+The modulator holds M = 26 for several cycles after reset. Its clock therefore gets 48 pulses before the loop runs, and fdiv is let through only from its first falling edge after that pre-roll, so that no clock is cut short. Both loops enter the ten cycles after the same number of modulator clocks, and the bench checks that the modulus sequence is the same in both.
+
+## Step and comparison
+
+From cycle 2 on the reference is 1 ns early. In lock fdiv lags the reference by about one offset gate, so the up pulses then last about 2 ns, move with the modulator by about 0.7 ns either way and stay well clear of the detector's reset region (about 0.5 ns). The bench prints the shortest and longest up pulse on transistors after the step.
+
+Two quantities are compared cycle by cycle.
+
+| Quantity | Definition | Carries |
+|---|---|---|
+| vctrl | mean over three oscillator periods, 1 ns before each reference edge | Icp over the filter and the varactor load |
+| phase correction | c[k] = (t_fdiv[k] - t_ref[k]) - (t_fdiv[0] - t_ref[0]) - sum over j < k of (M[j] / f_out - (t_ref[j+1] - t_ref[j])), less the line through its values before the step | Kvco times the vctrl change |
+
+The phase correction is the part of fdiv's lag that the loop itself made, with the modulus sequence and the reference step taken out. A small frequency offset left from the start adds a ramp to it, so the line through cycles 0 to 2 is removed from each loop's own correction before the comparison. step_mismatch_pct is the larger of the two mismatches, each the largest difference between model and transistors as a share of the model's largest change.
+
+## Lock criteria
+
+lock_cycles counts the transistor cycles in which exactly one fdiv edge lies within half a period of the reference edge and the divider period holds exactly the modulus that the counters loaded. It reads 0 unless every one of these holds:
+
+| Criterion | Limit |
+|---|---|
+| settling run | settled |
+| vctrl rise after the step, last sample against the sample before the step | at least half the model's |
+| the same rise against the drift before the step, extrapolated over the eight cycles after it | at least 4 times |
+| phase correction in every cycle | within half the step, and one fdiv edge in every cycle |
+
+A refused criterion is printed as a comment line beginning with `# lock refused`.
 
 ## Figures
 
-| Figure | Meaning |
-|---|---|
-| lock_cycles | transistor cycles in which exactly one fdiv edge lies within half a period of the reference edge and the divider period holds exactly the modulus that the counters loaded, counted in oscillator periods; 0 when the settling run did not settle or when vctrl did not fall after the delayed reference |
-| power_mw | mean supply power of the whole loop on transistors over the ten cycles, the bench's reference driver excluded (it has its own supply) |
-| step_mismatch_pct | largest difference between model and transistors of the vctrl change from the first sample, as a share of the model's largest change, vctrl being read 1 ns before each reference edge as its mean over three oscillator periods |
+| Figure | Bench | Meaning |
+|---|---|---|
+| lock_cycles | loop | as above |
+| power_mw | loop | mean supply power of the whole loop on transistors over the ten cycles, the bench's reference driver excluded |
+| step_mismatch_pct | loop | as above, with vctrl_mismatch_pct and phase_mismatch_pct printed beside it |
+| bandwidth_mhz, phase_margin_deg | model | from G = Icp Kvco Z / (N s) at fraction 0.6, then once per target across the range |
 
-Each figure also prints the band, the lock voltage, Kvco at lock, the trim code, the fitted pump
-current and offset current, and the settling run's state.
+Both benches also print the band table's report, band, v_lock_v, kvco_mhz_per_v, icp_code, icp_ua, ioff_ua, pump_misfit_fc, offset_gate_ns, reset_pulse_ps, varactor_load_pf, divider_delay_ps and modulator_delay_ps.
 
 ## Results
 
-From `signoff run` in a clean clone of commit 258eae4. Model means the behavioural loop fitted
-at the corner, transistors means the whole loop's schematic.
+Bench loop, `signoff sim` at typ_1p20V_25C, schematic. Model means the behavioural loop fitted at the corner, transistors means the whole loop's schematic.
 
-| Figure | typ_1p20V_25C | slow_1p14V_125C | fast_1p26V_m40C |
-|---|---|---|---|
-| band | 10 | 12 | 7 |
-| lock voltage (V) | 0.442 | 0.537 | 0.491 |
-| Kvco at lock (MHz/V) | 198 | 204 | 204 |
-| icp_trim code | 3 | 2 | 2 |
-| fitted Icp (uA) | 39.0 | 28.4 | 42.4 |
-| fitted offset current over 1 ns (uA) | 40.5 | 46.2 | 30.8 |
-| pump fit misfit (fC) | 0.63 | 0.41 | 0.39 |
-| settled vctrl (V) | 0.439 | 0.534 | 0.487 |
-| settled phase t(ref) - t(fdiv) (ns) | -1.05 | -1.63 | -0.73 |
-| vctrl drift in the last microsecond (mV) | -1.08 | -0.73 | -1.28 |
-| lock_cycles | 10 | 10 | 10 |
-| power_mw | 16.5 | 14.1 | 19.9 |
-| step_mismatch_pct | 16.0 | 10.5 | 18.9 |
-| wall time of the bench (s) | 620 | 539 | 713 |
+These figures are from commit 66cd4af.
 
-Every divider period in the ten cycles held the modulus that was loaded (27, 26, 28, 26, 26, 27,
-26, 28, 26, 26 at every corner, the same on the model and on transistors), and vctrl fell after
-the delayed reference on both.
+| Figure | typ_1p20V_25C |
+|---|---|
+| band (table search) | 10 |
+| band table misfit, fitted points / band 9 left out (ppm) | 202 / 17 |
+| lock voltage (V) | 0.4582 |
+| Kvco at lock (MHz/V) | 211.7 |
+| icp_trim code (logic), from the local slope | 1, 2 |
+| fitted Icp (uA) | 29.45 |
+| fitted offset current over its gate (uA) | 26.28 |
+| pump fit misfit (fC) | 0.35 |
+| offset gate (ns) | 1.128 |
+| reset pulse (ps) | 492 |
+| varactor load on vctrl (pF) | 0.818 |
+| divider delay (ps) | 526 |
+| modulator delay (ps) | 286 |
+| settled vctrl (V) | 0.4552 |
+| settled phase t(ref) - t(fdiv) (ns) | -1.009 |
+| vctrl drift in the last microsecond (mV) | -0.22 |
+| up pulses on transistors after the step (ns) | 2.20 to 2.69 |
+| lock_cycles | 10 |
+| power_mw | 16.60 |
+| vctrl_mismatch_pct | 6.16 |
+| phase_mismatch_pct | 3.51 |
+| step_mismatch_pct | 6.16 |
+| wall time of the bench, two runs at a time (min) | 22.0 |
+| CPU time of the bench (min) | 27.1 |
 
-The transistor response is 10 to 19 % smaller than the model's. Part of it is start-up: when the
-oscillator starts, the varactors' channel charge lifts vctrl by about 50 mV, which then relaxes
-through the filter while the ten cycles run. The pump is fitted with vctrl held by a source, so
-charge sharing at the pump output in the real filter is not in the fit either. Neither was
-separated by a run.
+The band table's 17 oscillator runs take about 9.5 of the 27 CPU minutes and the ten transistor cycles about 9. The bench is over its 15-minute aim for that reason, on a machine shared with other jobs.
+
+The step response is plotted in `doc/plots/step_response_typ_1p20V_25C.png` (generator `python3 -m bendiv.plots`). The transistors' vctrl starts about 5 mV above its preset, the residue of the varactors' channel charge when the oscillator starts, and relaxes through the filter during the ten cycles.
+
+Every divider period in the ten cycles held the modulus that was loaded (26, 27, 26, 28, 26, 26, 27, 26, 28, 26 on both loops).
+
+The logic's gain measurement picks icp_trim 1 on band 10 at typ, where the local slope at the lock voltage would give 2. The benches use the logic's choice, since it is what the chip will set. Icp x Kvco is then 0.83 of its nominal value at typ.
+
+## Wrong models and a dead pump
+
+These runs were made once outside CI on the typ deck, from the bench run of commit a43b2be (step_mismatch_pct 14.24, vctrl 14.24 % and phase 2.93 %). The band table was fitted again from that run's own oscillator waveforms, the fitted values were taken from its log, and only the part that each change reaches was run again.
+
+| Change | Settled vctrl, phase (bench: 0.4552 V, -1008.9 ps) | Runs repeated | vctrl_mismatch_pct | phase_mismatch_pct | step_mismatch_pct | lock_cycles |
+|---|---|---|---|---|---|---|
+| model Kvco x2 about the lock voltage | 0.4566 V, -1010.1 ps | model | 9.87 | 46.81 | 46.81 | 10 |
+| model Kvco x0.5 about the lock voltage | 0.4502 V, -970.7 ps | model | 14.61 | 115.33 | 115.33 | 10 |
+| model Icp x0.8 | 0.4552 V, -1259.0 ps | model and transistors | 22.15 | 47.46 | 47.46 | 10 |
+| pump output cut from vctrl in a copy of the top | 0.4551 V, -1009.2 ps | transistors | 104.77 | 93.36 | 104.77 | 0 |
+
+Kvco was scaled about the lock voltage (q scaled and p0 moved so that the frequency at the lock voltage stays), so the wrong model settles where the right one does. For the two Kvco cases the bench's own transistor run was reused, because that run depends on the model only through the settled state. For Kvco x0.5 the settled state lies 5 mV and 38 ps from the bench's, which adds a frequency offset that the phase comparison removes with its ramp. With the pump cut, vctrl fell 1.45 mV after the step against a rise of 52.6 mV on the model, and lock_cycles read 0 on both correction criteria while every cycle still held its modulus.
+
+Before the oscillator deck carried the top's wire estimates (commit 69b55b8), the same typ run read step_mismatch_pct 31.29 with the phase at 31.29 % and vctrl at 7.50 %. The table then lay 0.1 % above the loop's oscillator, the transistors ran about 3 MHz slow at the model's settled vctrl, and the ramp that this leaves was not yet removed.
 
 ## Model bench
 
-The same script runs as the model bench (`python3 -m bendiv.loop model`). It repeats the band
-search, the tuning fit and the pump fit, and fits the loop filter's R, C1 and C2 to the filter's
-own impedance in an AC run at the corner (within 2 %). Bandwidth and phase margin come from the
-open loop G = Icp Kvco Z / (N s), with Icp the fitted charge slope, Kvco the local slope at the lock
-voltage and N = 26.6.
+The model bench makes the band table, the trim, the pump fit, the load and delay runs and the filter fit, then prints bandwidth and phase margin from G = Icp Kvco Z / (N s). Icp is the fitted charge slope at the chosen trim, Kvco the table's slope at the lock voltage, N = f_target / f_ref, and Z the filter with the varactor load added to C2. At each target across the range it then takes the band that the search picks, the lock voltage and Kvco from the table, the trim that the logic's gain measurement picks there (`bendiv/calibration.py`), and Icp scaled as (5 + code) units of the fitted unit current. The varactor load stays the one measured at the fraction-0.6 lock voltage.
 
-| Figure | typ_1p20V_25C | slow_1p14V_125C | fast_1p26V_m40C |
-|---|---|---|---|
-| R (kOhm) | 21.85 | 24.52 | 19.49 |
-| C1 (pF) | 28.29 | 31.12 | 25.46 |
-| C2 (pF) | 2.534 | 2.787 | 2.281 |
-| crossover (MHz) | 0.923 | 0.773 | 0.948 |
-| bandwidth_mhz | 1.476 | 1.239 | 1.493 |
-| phase_margin_deg | 57.99 | 57.96 | 57.65 |
+MODEL_TABLE
 
-These figures are from the same `signoff run` (bench model). The noise budget,
-lock from reset and the fractional-spur sweep are not built yet.
+SWEEP_TABLE
+
+The noise budget and the lock time from reset are not called from this bench yet. They go after the sweep in `model_bench` and take `fit.point()`.
 
 ## Failures met
 
@@ -113,3 +162,8 @@ lock from reset and the fractional-spur sweep are not built yet.
 | Model against transistors at 28 % and 42 % at slow and fast | vctrl was read at one instant, on a ripple of about 15 mV peak to peak at the oscillator frequency | vctrl is read as its mean over three oscillator periods |
 | vctrl fell 0.35 V before the ten cycles | the first fdiv edge had no reference edge before it, so the detector held dn for 7 ns | such an edge gets a reference edge 50 ps behind it |
 | The ten cycles started with a modulus step | the modulator holds M = 26 for several cycles after reset | pre-roll of the modulator's clock |
+| A model with Kvco x0.5 or x2, or Icp x0.8, read under 20 % | the reference was delayed by 1 ns against a settled lag of 1.05 ns, so the detector worked in its reset region, and only vctrl was compared | the reference is advanced by 1 ns instead, and the per-cycle phase correction is compared as well |
+| lock_cycles read 10 with the pump disconnected | the counts and the sign of the vctrl drift were all that was judged | the correction must be large against the model's and against the drift, and the phase bounded |
+| The varactor load read 0 pF | both load runs wrote the same file, because the run's name was bound late in a lambda | name and step bound as default arguments |
+| Phase comparison at 31 % on a loop that agreed in vctrl | the oscillator deck lacked the top's 10 fF wire estimates on the tank, so the table lay 0.1 % above the loop's oscillator | the deck takes the top's wire estimates, and each loop's start-up ramp is removed from its phase correction |
+| The model's vctrl fell 7 mV before the ten cycles | the behavioural divider's first fdiv edge came 0.65 ns after reset, too early for a reference edge at the settled phase, and the offset gate behind its stand-in edge drew about 29 fC | the ten-cycle runs release reset at 1.2 ns |

@@ -96,23 +96,23 @@ The loop numbers for these values, from the transfer function, are below.
 | 0.75 | 0.70 | 1.09 | 57.3 |
 | 1.30 | 1.13 | 1.83 | 57.4 |
 
-The measured oscillator gain at the lock voltage (156, 153 and 139 MHz/V at typ, slow and fast, bench pump) sits within 7 % of 150 MHz/V. The trim brings Icp x Kvco back to its nominal value, so the filter was left at its first cut. Note that the gain on one band is far from constant. On band 7 at fast_1p26V_m40C it is 31 MHz/V between 0.35 and 0.48 V and 134 MHz/V between 0.48 and 0.65 V (bench pump). The trim follows the local gain at the lock voltage, but a loop that locks low in the window will be at the low end of its gain range.
+The oscillator gain at the lock voltage read 156, 153 and 139 MHz/V at typ, slow and fast from 10 ns runs (bench pump), within 7 % of 150 MHz/V. Read after the varactor's gate bias has settled it is higher (197 MHz/V on band 10 at typ, band table). The trim brings Icp x Kvco back to its nominal value, so the filter was left at its first cut. Note that the gain on one band is far from constant. On band 7 at fast_1p26V_m40C it is 31 MHz/V between 0.35 and 0.48 V and 134 MHz/V between 0.48 and 0.65 V (bench pump). The trim follows the local gain at the lock voltage, but a loop that locks low in the window will be at the low end of its gain range.
 
 ## Pump bench
 
 `benches/pump.py` is a command bench. Every deck it writes includes `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, runs in `$SIGNOFF_DIR`, and its figures come from `bendiv.measure` applied to `wrdata` output. Any failed run, short waveform or missing edge stops the bench with a non-zero exit and no figures. It runs these steps:
 
-1. Oscillator gain. `vco` and `coil` with the real bias and two `vcobuf` (taken from `blocks/vcobuf.spice` because it is not in the bench's cell list), 25 fF on each buffer output, band bits from kit inverters, and vtune held through 1 kohm of rppd with the loop filter on it. Each run is 10 ns at a 6 ps step, and the frequency comes from the rising zero crossings of v(tp) - v(tn) after 5 ns. A four-step binary search from band 8 picks the highest band below 3.325 GHz at 0.35 V. A probe at 0.65 V gives a first lock voltage, the gain is taken between that voltage minus and plus 0.1 V (clipped at 0.30 V and vdd - 0.30 V), and the lock voltage is then placed again on this local slope. Each corner takes seven or eight oscillator runs.
-2. Trim. The code is chosen as the logic does, from 150 MHz/V over the measured gain.
+1. Oscillator gain. The band table of the loop and model benches (`bendiv.tuning.band_table`), on the same oscillator deck: `vco` and `coil` with the real bias, both `vcobuf`, the prescaler in divide-by-4, `cml2cmos` and `quadgen` into its spines, with the top's wire estimates. Each run is 36 ns and is read from 28 ns, after the varactor's gate bias has settled. The band is the one that the logic's search picks at vref, and Kvco is the table's slope at the lock voltage, so this bench prints the same band, lock voltage and Kvco as the loop and model benches at the same corner. The prescaler, cml2cmos and quadgen are not in this bench's cell list. Until they are, their schematics are taken from `blocks/` and the bench says so in a comment line.
+2. Trim. The code is the one that the logic's gain measurement picks, from the table's frequencies at the two hold taps (`bendiv/calibration.py`).
 3. Pump current. Two pumps at that code, one held in up and one in down, with their outputs swept from 0.30 V to vdd - 0.30 V by a source. icp_ua is the up current at the lock voltage and updown_mismatch_pct the worst difference over the window.
 4. Lock. Bias, detector, pump and filter with 50 units on `nb_vco` and 80 on `nb_cml`, and a 0.7 pF estimate of the varactor on `vctrl`. The reference and divider are 125 MHz pulses with 50 ps edges through `sg13g2_inv_1` and `sg13g2_inv_2`. The filter starts at the lock voltage. The divider delay for zero net charge comes from a secant over two 5-cycle runs, and the charge is read from the filter nodes at the same phase of two cycles. A run of 10.5 cycles at that delay gives the ripple over 8 cycles after 2 of settling, with its linear drift removed. ref_spur_dbc is 20 log10(Kvco V1 / (2 f_ref)) with V1 the 125 MHz amplitude.
 5. Wander. 16 cycles with the divider edge moved by the modulator's own sequence at fraction 0.6, scaled to a peak of 2.3 oscillator periods and taken around its earliest edge. down_pulse_share counts down pulses longer than the lock reset pulse plus 50 ps.
 
-Transients use trap with a 20 ps maximum step. The bench takes 145 to 150 s of CPU a corner.
+Transients use trap with a 20 ps maximum step. Before the band table the bench took 145 to 150 s of CPU a corner. The table's 17 oscillator runs add about 9 minutes of CPU.
 
 ## Results
 
-Bench pump, `signoff sim`, schematic.
+Bench pump, `signoff sim`, schematic, before the band table replaced the 10 ns oscillator runs (the first three rows and the trim therefore read differently now).
 
 | Figure | Meaning | typ_1p20V_25C | slow_1p14V_125C | fast_1p26V_m40C |
 |---|---|---|---|---|
@@ -159,6 +159,7 @@ At these corners the oscillator gain leaves the trim's range. At slow and cold i
 | Up and down 6 % apart at the window ends at code 15 (slow) | The steering switches were sized for 50 uA. | Switches doubled to 8 um pMOS and 4 um nMOS. |
 | Offset gate 0.72 ns at fast_1p26V_m40C | Three sd3 delay cells are 1.05 ns at typ but shrink to 0.77 ns at fast. | An sd2 cell added. The gate is now 0.84 ns at fast and 1.63 ns at slow. |
 | "Timestep too small" on the node after the reference driver | The transient stopped exactly on a reference edge. | Lock runs stop 50 ps before an edge. |
+| The bench chose trim 4 on band 10 at typ where the loop bench used 3 | The gain was read 5 to 10 ns after the oscillator started, while the varactor's gate bias was still settling (144 MHz/V there against 192 MHz/V at 28 to 36 ns). | The bench takes the loop bench's band table, read after the bias has settled, and the logic's trim from it. |
 
 The first complete bench runs, before the sd2 cell and the last filter resistor change, gave these figures (bench pump, schematic):
 
