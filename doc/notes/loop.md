@@ -145,9 +145,41 @@ Before the oscillator deck carried the top's wire estimates (commit 69b55b8), th
 
 The model bench makes the band table, the trim, the pump fit, the load and delay runs and the filter fit, then prints bandwidth and phase margin from G = Icp Kvco Z / (N s). Icp is the fitted charge slope at the chosen trim, Kvco the table's slope at the lock voltage, N = f_target / f_ref, and Z the filter with the varactor load added to C2. At each target across the range it then takes the band that the search picks, the lock voltage and Kvco from the table, the trim that the logic's gain measurement picks there (`bendiv/calibration.py`), and Icp scaled as (5 + code) units of the fitted unit current. The varactor load stays the one measured at the fraction-0.6 lock voltage.
 
-MODEL_TABLE
+Bench model, `signoff sim` at typ_1p20V_25C, schematic, commit 66cd4af.
 
-SWEEP_TABLE
+| Figure | typ_1p20V_25C |
+|---|---|
+| R (kOhm) | 21.85 |
+| C1 (pF) | 28.29 |
+| C2 of the filter (pF) | 2.534 |
+| varactor load added to C2 (pF) | 0.818 |
+| Icp at icp_trim 1 (uA) | 29.45 |
+| Kvco at lock (MHz/V) | 211.7 |
+| crossover (MHz) | 0.738 |
+| bandwidth_mhz at fraction 0.6 | 1.202 |
+| phase_margin_deg at fraction 0.6 | 53.88 |
+| wall time, two runs at a time (min) | 7.7 |
+| CPU time (min) | 12.6 |
+
+The varactor load takes about 4 deg of phase margin, as the design review found. The band table makes up about 9.5 of the 12.6 CPU minutes, so the bench is over its 8-minute aim.
+
+Across the range (same run):
+
+| Target (GHz) | Band | v_lock (V) | Kvco (MHz/V) | icp_trim | Icp (uA) | bandwidth_mhz | phase_margin_deg |
+|---|---|---|---|---|---|---|---|
+| 3.2000 | 6 | 0.484 | 202.6 | 2 | 34.4 | 1.374 | 53.90 |
+| 3.2160 | 7 | 0.398 | 138.4 | 5 | 49.1 | 1.340 | 53.93 |
+| 3.2320 | 7 | 0.487 | 210.2 | 1 | 29.5 | 1.227 | 53.91 |
+| 3.2480 | 8 | 0.400 | 144.7 | 5 | 49.1 | 1.380 | 53.89 |
+| 3.2640 | 8 | 0.486 | 216.2 | 1 | 29.5 | 1.247 | 53.92 |
+| 3.2800 | 9 | 0.395 | 144.7 | 5 | 49.1 | 1.368 | 53.91 |
+| 3.2960 | 9 | 0.481 | 220.4 | 1 | 29.5 | 1.256 | 53.93 |
+| 3.3120 | 10 | 0.384 | 137.5 | 5 | 49.1 | 1.297 | 53.94 |
+| 3.3280 | 10 | 0.472 | 221.8 | 1 | 29.5 | 1.253 | 53.93 |
+| 3.3440 | 11 | 0.365 | 121.5 | 5 | 49.1 | 1.151 | 53.77 |
+| 3.3600 | 11 | 0.458 | 218.5 | 1 | 29.5 | 1.225 | 53.90 |
+
+Every value lies inside the rows (1.0 to 2.5 MHz, at least 50 deg). Only band 10's curve was measured from rail to rail, and the other bands take its shape through the table's 1/f^2 form, so the lock voltages and slopes on bands 6 to 9 and 11 come from the table, not from runs on those bands. The trim follows Kvco in two steps (codes 5 and 1 to 2) because the lock voltage sits either low in the window, where the varactor is flat, or near 0.48 V, where it is steep. The lowest bandwidth, 1.151 MHz at 3.344 GHz, comes where Kvco is 122 MHz/V at code 5.
 
 The noise budget and the lock time from reset are not called from this bench yet. They go after the sweep in `model_bench` and take `fit.point()`.
 
