@@ -5,8 +5,8 @@ from bendiv.blockfit import fit_filter, fit_from_table, fit_load_and_delays, fit
 from bendiv.comparison import aligned_run, probe, response_faults, response_mismatch_pct
 from bendiv.decks import Corner, in_parallel, model_files
 from bendiv.loopmodel import loop_figures, settle
-from bendiv.targets import print_sweep, sweep
 from bendiv.measure import MeasurementError
+from bendiv.targets import print_sweep, sweep
 
 # the tuning fit and the logic bench take these from here
 from bendiv.blockfit import oscillator_body  # noqa: E402,F401
@@ -102,8 +102,8 @@ def loop_bench(corner, osdi):
     write_cycles(corner.folder / "cycles.csv", model, transistor)
     for kind, run in (("model", model), ("transistor", transistor)):
         print(f"# {kind}: counts {run.counts}, moduli {run.moduli}")
-        print(f"# {kind}: vctrl {[round(v * 1e3, 2) for v in run.samples]} mV, phase correction "
-              f"{[round(c * 1e12, 1) for c in run.correction]} ps")
+        print(f"# {kind}: vctrl {[round(float(v) * 1e3, 2) for v in run.samples]} mV, phase "
+              f"correction {[round(float(c) * 1e12, 1) for c in run.correction]} ps")
     if transistor.up_pulses is None or transistor.up_pulses.size == 0:
         raise MeasurementError("no up pulse on transistors after the step")
     print(f"up_pulse_min_ns = {transistor.up_pulses.min() * 1e9:.3f}")

@@ -492,3 +492,14 @@ def test_top_wires_follow_the_top():
     assert {line.split()[1] for line in lines} == {"tp", "tn", "pclk"}
     with pytest.raises(MeasurementError):
         decks.top_wires(["nowire"])
+
+
+def test_loop_point_carries_the_varactor_in_c2():
+    fit = point_fit()
+    fit.c_varactor = 0.8e-12
+    point = fit.point()
+    assert set(point) == {"band", "v_lock", "kvco", "icp", "icp_code", "ioff", "offset_gate",
+                          "resistance", "c1", "c2", "division", "f_out"}
+    assert point["c2"] == pytest.approx(2.53e-12 + 0.8e-12)
+    assert fit.filter_values()[2] == pytest.approx(point["c2"])
+    assert point["division"] * decks.F_REF == pytest.approx(point["f_out"])
