@@ -141,6 +141,16 @@ Kvco was scaled about the lock voltage (q scaled and p0 moved so that the freque
 
 Before the oscillator deck carried the top's wire estimates (commit 69b55b8), the same typ run read step_mismatch_pct 31.29 with the phase at 31.29 % and vctrl at 7.50 %. The table then lay 0.1 % above the loop's oscillator, the transistors ran about 3 MHz slow at the model's settled vctrl, and the ramp that this leaves was not yet removed.
 
+## Crossed corners
+
+The loop bench was run once at two corners that cross the specification's, through `signoff sim` with `--at` on a signoff corner (so the passives are those of that corner).
+
+| Figure | ss, res and cap wcs, 1.14 V, -40 C (`--corner slow_1p14V_125C --at temp=-40`) | ff, res and cap bcs, 1.14 V, 125 C (`--corner fast_1p26V_m40C --at vdd=1.14 --at temp=125`) |
+|---|---|---|
+CROSSED_ROWS
+
+At slow and cold the bench stopped at the transistor probe. The whole top's operating point did not converge (gmin stepping ended on a NaN at the bias block's beta-multiplier source node), while the band table's oscillator runs and the pump fit, each with the bias block, ran at that corner. Neither a larger gmin with more iterations nor dropping the divider's initial state let the operating point converge (two trial runs of the probe deck). It was not mended. The lock voltage there sits 40 mV above the pump's window edge, and the logic's trim (2) lies two codes above the local slope's (0), so Icp x Kvco would be well above nominal.
+
 ## Model bench
 
 The model bench makes the band table, the trim, the pump fit, the load and delay runs and the filter fit, then prints bandwidth and phase margin from G = Icp Kvco Z / (N s). Icp is the fitted charge slope at the chosen trim, Kvco the table's slope at the lock voltage, N = f_target / f_ref, and Z the filter with the varactor load added to C2. At each target across the range it then takes the band that the search picks, the lock voltage and Kvco from the table, the trim that the logic's gain measurement picks there (`bendiv/calibration.py`), and Icp scaled as (5 + code) units of the fitted unit current. The varactor load stays the one measured at the fraction-0.6 lock voltage.
@@ -199,3 +209,8 @@ The noise budget and the lock time from reset are not called from this bench yet
 | The varactor load read 0 pF | both load runs wrote the same file, because the run's name was bound late in a lambda | name and step bound as default arguments |
 | Phase comparison at 31 % on a loop that agreed in vctrl | the oscillator deck lacked the top's 10 fF wire estimates on the tank, so the table lay 0.1 % above the loop's oscillator | the deck takes the top's wire estimates, and each loop's start-up ramp is removed from its phase correction |
 | The model's vctrl fell 7 mV before the ten cycles | the behavioural divider's first fdiv edge came 0.65 ns after reset, too early for a reference edge at the settled phase, and the offset gate behind its stand-in edge drew about 29 fC | the ten-cycle runs release reset at 1.2 ns |
+| Loop bench at ss, 1.14 V, -40 C stopped at the transistor probe | the whole top's operating point ended on a NaN at the bias block's beta-multiplier source node | not mended |
+
+## Not run
+
+The loop and model benches were run on this branch at typ_1p20V_25C only, and the loop bench at the two crossed corners above. The signoff slow and fast corners were not run on this branch, so the results of earlier commits there no longer apply (they used the late reference step and no varactor load). The pump bench was not run in full since it took over the band table. The noise budget and the lock time from reset are not called from the model bench yet.
