@@ -24,7 +24,7 @@ Every fit runs on the corner's transistors through `$SIGNOFF_HEADER` and `$SIGNO
 | Load and delays | the band-table deck at the lock voltage with the counters closing the divider at M = 26, vctrl stepped by +10 and -10 mV at 34 ns | varactor load, divider delay, kit buffer delay |
 | Loop filter (model bench) | loopfilter alone, AC from 10 kHz to 1 GHz | R, C1 and C2 within 2 % |
 
-The varactor load is the charge that vctrl draws between the two steps, averaged over 2 to 8 ns after them, over 20 mV. The divider delay runs from the last tank zero crossing before the prescaler edge that clocked the counters to fdiv. The modulator delay is 200 ps for the logic's own flops, until the flow reports them, plus the measured delay of the `sg13g2_buf_1` that carries each bit of n and a into the counters.
+The varactor load is the charge that vctrl draws between the two steps, averaged over 2 to 8 ns after them, over 20 mV. The load is not a pure capacitance over that span. In a trial run on band 10 at 0.442 V (typ, before the wire estimates were added) the charge read 0.82 pF 1 ns after the step and 0.90 pF 8 ns after it. The band table's own load run, a 0.1 V ramp at 0.45 V, reads 0.745 pF at typ against 0.818 pF here. The divider delay runs from the last tank zero crossing before the prescaler edge that clocked the counters to fdiv. The modulator delay is 200 ps for the logic's own flops, until the flow reports them, plus the measured delay of the `sg13g2_buf_1` that carries each bit of n and a into the counters.
 
 These fits set every parameter of the behavioural loop.
 
