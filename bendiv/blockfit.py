@@ -293,14 +293,21 @@ def divider_delays(corner, wave):
         raise MeasurementError(f"{fdiv.size} fdiv edges between 10 ns and the load step")
     delays = []
     for edge in fdiv:
-        clock_edge = clock[clock < edge][-1]
-        prescaler_edge = prescaler[prescaler < clock_edge][-1]
-        tank_edge = tank[tank < prescaler_edge][-1]
+        clock_edge = last_before(clock, edge, "counters' clock")
+        prescaler_edge = last_before(prescaler, clock_edge, "prescaler output")
+        tank_edge = last_before(tank, prescaler_edge, "tank")
         delays.append(edge - tank_edge)
     buffer = nearest_after(buffered, fdiv) - fdiv
     if np.any(buffer <= 0) or np.any(buffer > 1e-9):
         raise MeasurementError(f"kit buffer delays {buffer * 1e12} ps")
     return float(np.median(delays)), float(np.median(buffer))
+
+
+def last_before(edges, instant, name):
+    earlier = edges[edges < instant]
+    if earlier.size == 0:
+        raise MeasurementError(f"no {name} edge before {instant:.4e} s")
+    return earlier[-1]
 
 
 def nearest_after(later, earlier):

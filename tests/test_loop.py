@@ -503,3 +503,11 @@ def test_loop_point_carries_the_varactor_in_c2():
     assert point["c2"] == pytest.approx(2.53e-12 + 0.8e-12)
     assert fit.filter_values()[2] == pytest.approx(point["c2"])
     assert point["division"] * decks.F_REF == pytest.approx(point["f_out"])
+
+
+def test_divider_delays_refuse_a_stopped_prescaler():
+    wave = divider_wave(150e-12)
+    wave["v(pp)"] = np.full_like(wave["time"], 0.6)
+    wave["v(pn)"] = np.full_like(wave["time"], 0.5)
+    with pytest.raises(MeasurementError):
+        blockfit.divider_delays(Corner, wave)
