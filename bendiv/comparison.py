@@ -239,8 +239,12 @@ def response_faults(model, transistor):
     if correction < CORRECTION_SHARE * expected:
         faults.append(f"vctrl moved {correction * 1e3:.2f} mV after the step against "
                       f"{expected * 1e3:.2f} mV on the model")
+    # the model makes the same moves before the step in answer to the modulator, so only the
+    # transistors' own part counts as drift
     cycles_after = LOCK_CYCLES - STEP_CYCLE
-    drift = (transistor.samples[STEP_CYCLE] - transistor.samples[0]) / STEP_CYCLE * cycles_after
+    before = ((transistor.samples[STEP_CYCLE] - transistor.samples[0])
+              - (model.samples[STEP_CYCLE] - model.samples[0]))
+    drift = before / STEP_CYCLE * cycles_after
     if abs(correction) < DRIFT_FACTOR * abs(drift):
         faults.append(f"vctrl moved {correction * 1e3:.2f} mV after the step, under "
                       f"{DRIFT_FACTOR} times the {drift * 1e3:.2f} mV that its drift before "

@@ -511,3 +511,10 @@ def test_divider_delays_refuse_a_stopped_prescaler():
     wave["v(pn)"] = np.full_like(wave["time"], 0.5)
     with pytest.raises(MeasurementError):
         blockfit.divider_delays(Corner, wave)
+
+
+def test_drift_that_the_model_shares_is_not_counted():
+    # both loops fall 5 mV a cycle in answer to the modulator
+    model, transistor = response(drift=-5e-3), response(drift=-5e-3)
+    assert comparison.response_faults(model, transistor) == []
+    assert comparison.response_faults(response(), transistor)

@@ -69,7 +69,7 @@ lock_cycles counts the transistor cycles in which exactly one fdiv edge lies wit
 |---|---|
 | settling run | settled |
 | vctrl rise after the step, last sample against the sample before the step | at least half the model's |
-| the same rise against the drift before the step, extrapolated over the eight cycles after it | at least 4 times |
+| the same rise against the drift before the step (the transistors' change over cycles 0 to 2 less the model's), extrapolated over the eight cycles after it | at least 4 times |
 | phase correction in every cycle | within half the step, and one fdiv edge in every cycle |
 
 A refused criterion is printed as a comment line beginning with `# lock refused`.
@@ -147,7 +147,30 @@ The loop bench was run once at two corners that cross the specification's, throu
 
 | Figure | ss, res and cap wcs, 1.14 V, -40 C (`--corner slow_1p14V_125C --at temp=-40`) | ff, res and cap bcs, 1.14 V, 125 C (`--corner fast_1p26V_m40C --at vdd=1.14 --at temp=125`) |
 |---|---|---|
-CROSSED_ROWS
+| band (table search) | 13 | 9 |
+| icp_trim code (logic), from the local slope | 2, 0 | 5, 5 |
+| lock voltage (V) | 0.3397 | 0.5463 |
+| Kvco at lock (MHz/V) | 313.0 | 150.0 |
+| fitted Icp (uA) | not reached | 53.01 |
+| fitted offset current (uA) | not reached | 55.33 |
+| offset gate (ns) | not reached | 1.252 |
+| reset pulse (ps) | not reached | 454 |
+| varactor load (pF) | not reached | 0.786 |
+| divider delay (ps) | not reached | 471 |
+| modulator delay (ps) | not reached | 275 |
+| settled vctrl (V) | not reached | 0.5419 |
+| settled phase (ns) | not reached | -1.309 |
+| shortest up pulse after the step (ns) | not reached | 2.439 |
+| lock_cycles, as run with the earlier drift rule | not reached | 0 |
+| power_mw | not reached | 19.09 |
+| vctrl_mismatch_pct | not reached | 12.05 |
+| phase_mismatch_pct | not reached | 17.96 |
+| step_mismatch_pct | not reached | 17.96 |
+| wall time, CPU time (min) | stopped after about 9 | 21.5, 27.1 |
+
+The slow and cold run used the code of commit 147464e and the fast and hot run that of c2a79b8. Both judged lock with an earlier drift rule, which took the transistors' whole vctrl change before the step. At fast and hot that change was -5.2 mV, of which the model made -4.7 mV in answer to the same modulus sequence, so the rule refused lock on a loop whose ten cycles all held their modulus. The rule now counts only the transistors' change less the model's. Applied to the printed samples of this run it refuses nothing and lock_cycles would read 10, but the bench was not run again.
+
+The fast and hot step response is plotted in `doc/plots/step_response_ff_1p14V_125C.png`.
 
 At slow and cold the bench stopped at the transistor probe. The whole top's operating point did not converge (gmin stepping ended on a NaN at the bias block's beta-multiplier source node), while the band table's oscillator runs and the pump fit, each with the bias block, ran at that corner. Neither a larger gmin with more iterations nor dropping the divider's initial state let the operating point converge (two trial runs of the probe deck). It was not mended. The lock voltage there sits 40 mV above the pump's window edge, and the logic's trim (2) lies two codes above the local slope's (0), so Icp x Kvco would be well above nominal.
 
@@ -209,6 +232,7 @@ The noise budget and the lock time from reset are not called from this bench yet
 | The varactor load read 0 pF | both load runs wrote the same file, because the run's name was bound late in a lambda | name and step bound as default arguments |
 | Phase comparison at 31 % on a loop that agreed in vctrl | the oscillator deck lacked the top's 10 fF wire estimates on the tank, so the table lay 0.1 % above the loop's oscillator | the deck takes the top's wire estimates, and each loop's start-up ramp is removed from its phase correction |
 | The model's vctrl fell 7 mV before the ten cycles | the behavioural divider's first fdiv edge came 0.65 ns after reset, too early for a reference edge at the settled phase, and the offset gate behind its stand-in edge drew about 29 fC | the ten-cycle runs release reset at 1.2 ns |
+| lock_cycles read 0 at ff, 1.14 V, 125 C on a loop that held every modulus | the drift rule took the whole vctrl change before the step, most of which is the loop's answer to the modulator | the model's change before the step is taken off first |
 | Loop bench at ss, 1.14 V, -40 C stopped at the transistor probe | the whole top's operating point ended on a NaN at the bias block's beta-multiplier source node | not mended |
 
 ## Not run
