@@ -137,7 +137,7 @@ These runs were made once outside CI on the typ deck, from the bench run of comm
 | model Icp x0.8 | 0.4552 V, -1259.0 ps | model and transistors | 22.15 | 47.46 | 47.46 | 10 |
 | pump output cut from vctrl in a copy of the top | 0.4551 V, -1009.2 ps | transistors | 104.77 | 93.36 | 104.77 | 0 |
 
-Kvco was scaled about the lock voltage (q scaled and p0 moved so that the frequency at the lock voltage stays), so the wrong model settles where the right one does. For the two Kvco cases the bench's own transistor run was reused, because that run depends on the model only through the settled state. For Kvco x0.5 the settled state lies 5 mV and 38 ps from the bench's, which adds a frequency offset that the phase comparison removes with its ramp. With the pump cut, vctrl fell 1.45 mV after the step against a rise of 52.6 mV on the model, and lock_cycles read 0 on both correction criteria while every cycle still held its modulus.
+Kvco was scaled about the lock voltage (q scaled and p0 moved so that the frequency at the lock voltage stays), so the wrong model settles where the right one does. For the two Kvco cases the bench's own transistor run was reused, because that run depends on the model only through the settled state. For Kvco x0.5 the settled state lies 5 mV and 38 ps from the bench's, which adds a frequency offset that the phase comparison removes with its ramp. With the pump cut, vctrl fell 1.45 mV after the step against a rise of 52.6 mV on the model, and lock_cycles read 0 on both correction criteria while every cycle still held its modulus. Under the present drift rule (see Crossed corners) the same samples are still refused on both criteria, with a drift of -11.6 mV extrapolated against a change of -1.45 mV.
 
 Before the oscillator deck carried the top's wire estimates (commit 69b55b8), the same typ run read step_mismatch_pct 31.29 with the phase at 31.29 % and vctrl at 7.50 %. The table then lay 0.1 % above the loop's oscillator, the transistors ran about 3 MHz slow at the model's settled vctrl, and the ramp that this leaves was not yet removed.
 
