@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from bendiv import loop
+from bendiv import blockfit, comparison, decks, loopmodel, targets, tuning
 from bendiv.measure import MeasurementError
 
 
@@ -22,13 +22,13 @@ def square(t, edges, high_time, vdd=1.2, edge=20e-12):
 def test_nearest_offsets_sign_and_pairing():
     leading = np.array([10.0, 20.0, 30.0])
     trailing = np.array([11.0, 19.5, 30.25, 40.0])
-    assert np.allclose(loop.nearest_offsets(leading, trailing), [-1.0, 0.5, -0.25])
-    assert np.allclose(loop.nearest_offsets(trailing[:3], leading), [1.0, -0.5, 0.25])
+    assert np.allclose(loopmodel.nearest_offsets(leading, trailing), [-1.0, 0.5, -0.25])
+    assert np.allclose(loopmodel.nearest_offsets(trailing[:3], leading), [1.0, -0.5, 0.25])
 
 
 def test_integral_of_a_ramp():
     x = np.linspace(0.0, 2.0, 7)
-    assert loop.integral(3.0 * x, x) == pytest.approx(6.0)
+    assert decks.integral(3.0 * x, x) == pytest.approx(6.0)
 
 
 # counting oscillator periods between divider edges
@@ -39,7 +39,7 @@ def test_count_boundaries_sit_between_oscillator_edges():
     # each fdiv edge lags the oscillator edge it follows by 0.99 of a period, which would make
     # a count from the fdiv edges themselves flip with a few femtoseconds of noise
     fdiv = oscillator[[10, 36, 63, 89]] + 0.99 * period
-    boundaries = loop.count_boundaries(fdiv, oscillator)
+    boundaries = comparison.count_boundaries(fdiv, oscillator)
     counts = [np.count_nonzero((oscillator >= low) & (oscillator < high))
               for low, high in zip(boundaries[:-1], boundaries[1:])]
     assert counts == [26, 27, 26]
@@ -50,14 +50,14 @@ def test_count_boundaries_sit_between_oscillator_edges():
 def test_count_boundaries_refuse_edges_outside_the_record():
     oscillator = 0.3e-9 * np.arange(50)
     with pytest.raises(MeasurementError):
-        loop.count_boundaries(np.array([-1e-9, 5e-9]), oscillator)
+        comparison.count_boundaries(np.array([-1e-9, 5e-9]), oscillator)
 
 
 def test_quarter_rate_crossings_give_one_time_a_period():
     t = np.linspace(0.0, 40e-9, 80001)
     rate = 3.3e9 / 4
     wave = {"v(x)": np.cos(2 * np.pi * rate * t), "v(y)": np.sin(2 * np.pi * rate * t)}
-    times = loop.oscillator_cycles(t, wave, "model", ["v(x)", "v(y)"])
+    times = comparison.oscillator_cycles(t, wave, "model", ["v(x)", "v(y)"])
     assert np.allclose(np.diff(times), 1 / 3.3e9, rtol=1e-3)
 
 
@@ -65,14 +65,14 @@ def test_modulus_decoded_from_levels():
     t = np.array([0.0, 1.0])
     levels = {"n2": 1, "n1": 1, "n0": 0, "a1": 0, "a0": 1}
     wave = {name: np.full(2, 1.2 * bit) for name, bit in levels.items()}
-    assert loop.modulus_at(t, wave, list(levels), 0.5, 0.6) == 4 * 6 + 1
+    assert comparison.modulus_at(t, wave, list(levels), 0.5, 0.6) == 4 * 6 + 1
 
 
 # the settling run's judgement
 
 def settle_wave(drift=0.0, slip=False):
     t = np.linspace(0.0, 1e-6, 200001)
-    reference = 4e-9 + loop.T_REF * np.arange(124)
+    reference = 4e-9 + decks.T_REF * np.arange(124)
     fdiv = reference + 1.0e-9
     if slip:
         fdiv = np.delete(fdiv, 60)
@@ -81,16 +81,16 @@ def settle_wave(drift=0.0, slip=False):
 
 
 def test_settled_state_reads_phase_and_drift():
-    state = loop.settled_state(Corner, settle_wave(drift=3e-3))
+    state = loopmodel.settled_state(Corner, settle_wave(drift=3e-3))
     assert state.phase == pytest.approx(-1.0e-9, abs=2e-12)
     assert state.drift == pytest.approx(2.25e-3, rel=0.05)
     assert state.slips == 0
     assert not state.settled
-    assert loop.settled_state(Corner, settle_wave()).settled
+    assert loopmodel.settled_state(Corner, settle_wave()).settled
 
 
 def test_settled_state_counts_a_missing_edge():
-    state = loop.settled_state(Corner, settle_wave(slip=True))
+    state = loopmodel.settled_state(Corner, settle_wave(slip=True))
     assert state.slips > 0
     assert not state.settled
 
@@ -99,13 +99,13 @@ def test_settled_state_fails_on_a_flat_reference():
     wave = settle_wave()
     wave["v(ref)"] = np.zeros_like(wave["time"])
     with pytest.raises(MeasurementError):
-        loop.settled_state(Corner, wave)
+        loopmodel.settled_state(Corner, wave)
 
 
 # deck text
 
 def test_pwl_clock_edges_are_centred_and_increasing():
-    text = loop.pwl_clock([1e-9, 9e-9], 1.2)
+    text = decks.pwl_clock([1e-9, 9e-9], 1.2)
     values = [float(word) for word in text.split("pwl(")[1].rstrip(")").split()]
     times = values[0::2]
     assert all(b > a for a, b in zip(times[1:], times[2:]))
@@ -113,7 +113,7 @@ def test_pwl_clock_edges_are_centred_and_increasing():
 
 
 def test_control_sources_set_band_and_trim_bits():
-    text = loop.control_sources(1.2, band=10, icp_code=3)
+    text = decks.control_sources(1.2, band=10, icp_code=3)
     assert "vband3 band3 0 1.2000" in text and "vband2 band2 0 0.0000" in text
     assert "vicp1 icp1 0 1.2000" in text and "vicp3 icp3 0 0.0000" in text
 
@@ -122,10 +122,10 @@ def test_window_means_remove_a_whole_number_of_ripple_periods():
     t = np.linspace(0.0, 10e-9, 100001)
     ripple = 0.007 * np.sin(2 * np.pi * 3.3e9 * t)
     v = 0.5 + 1e6 * t + ripple
-    means = loop.window_means(t, v, np.array([2e-9, 6e-9]), 3 / 3.3e9)
+    means = comparison.window_means(t, v, np.array([2e-9, 6e-9]), 3 / 3.3e9)
     assert np.allclose(means, [0.502, 0.506], atol=2e-5)
     with pytest.raises(MeasurementError):
-        loop.window_means(t, v, np.array([9.9e-9]), 1e-9)
+        comparison.window_means(t, v, np.array([9.9e-9]), 1e-9)
 
 
 # loop transfer function
@@ -134,28 +134,387 @@ PLAN_FILTER = (21.8e3, 28.3e-12, 2.53e-12)
 
 
 def test_plan_operating_point_gives_the_plan_bandwidth_and_margin():
-    bandwidth, margin, crossover = loop.loop_figures(50e-6, 150e6, PLAN_FILTER)
+    bandwidth, margin, crossover = loopmodel.loop_figures(50e-6, 150e6, PLAN_FILTER)
     assert bandwidth == pytest.approx(1.43e6, rel=0.02)
     assert margin == pytest.approx(58.0, abs=0.5)
     assert crossover == pytest.approx(0.90e6, rel=0.02)
 
 
 def test_more_loop_gain_widens_the_loop():
-    low = loop.loop_figures(25e-6, 150e6, PLAN_FILTER)[0]
-    high = loop.loop_figures(100e-6, 150e6, PLAN_FILTER)[0]
+    low = loopmodel.loop_figures(25e-6, 150e6, PLAN_FILTER)[0]
+    high = loopmodel.loop_figures(100e-6, 150e6, PLAN_FILTER)[0]
     assert low < 1.0e6 < 2.0e6 < high
 
 
 def test_open_loop_of_a_pure_capacitor_has_its_closed_form_crossover():
     capacitance = 30e-12
-    division = loop.F_TARGET / loop.F_REF
+    division = decks.F_TARGET / decks.F_REF
     frequency = np.sqrt(50e-6 * 150e6 / (division * capacitance)) / (2 * np.pi)
     halves = (0.0, capacitance / 2, capacitance / 2)
-    gain = loop.open_loop(np.array([frequency]), 50e-6, 150e6, halves, division)
+    gain = loopmodel.open_loop(np.array([frequency]), 50e-6, 150e6, halves, division)
     assert abs(gain[0]) == pytest.approx(1.0, rel=1e-9)
     assert abs(np.degrees(np.angle(gain[0]))) == pytest.approx(180.0, abs=1e-6)
 
 
 def test_a_loop_that_never_crosses_unity_fails():
     with pytest.raises(MeasurementError):
-        loop.loop_figures(1e-15, 1.0, PLAN_FILTER)
+        loopmodel.loop_figures(1e-15, 1.0, PLAN_FILTER)
+
+
+# per-cycle phase and the model comparison
+
+F_OUT = 3.325e9
+
+
+def cycles(correction_steps, step=-1e-9, step_cycle=2, lag=1.05e-9):
+    """Reference and fdiv edges for ten cycles whose loop takes correction_steps off fdiv's lag
+    each cycle, with the modulus sequence of the bench."""
+    moduli = np.array([27, 26, 28, 26, 26, 27, 26, 28, 26, 26])
+    reference = 40e-9 + decks.T_REF * np.arange(11)
+    reference[step_cycle:] += step
+    fdiv = np.empty(11)
+    fdiv[0] = reference[0] + lag
+    for k in range(10):
+        fdiv[k + 1] = fdiv[k] + moduli[k] / F_OUT - correction_steps[k]
+    return reference, fdiv, moduli
+
+
+def test_phase_correction_recovers_the_loop_alone():
+    steps = np.array([0, 0, 5, 9, 14, 18, 21, 24, 26, 27]) * 1e-12
+    reference, fdiv, moduli = cycles(steps)
+    correction = comparison.phase_correction(reference, fdiv, moduli, F_OUT)
+    assert np.allclose(correction, -np.concatenate([[0.0], np.cumsum(steps)]), atol=1e-15)
+
+
+def test_phase_correction_sign_follows_the_edges():
+    steps = np.full(10, 10e-12)
+    reference, fdiv, moduli = cycles(steps)
+    forward = comparison.phase_correction(reference, fdiv, moduli, F_OUT)
+    assert forward[-1] == pytest.approx(-100e-12, abs=1e-15)
+    # a slower fdiv reads the other way
+    reference, fdiv, moduli = cycles(-steps)
+    assert comparison.phase_correction(reference, fdiv, moduli, F_OUT)[-1] == pytest.approx(
+        100e-12, abs=1e-15)
+
+
+def test_phase_correction_does_not_see_the_reference_step():
+    reference, fdiv, moduli = cycles(np.zeros(10), step=-1e-9)
+    assert np.allclose(comparison.phase_correction(reference, fdiv, moduli, F_OUT), 0.0,
+                       atol=1e-15)
+
+
+@pytest.mark.parametrize("garble", ["short", "nan", "uncounted"])
+def test_phase_correction_refuses_garbled_cycles(garble):
+    reference, fdiv, moduli = cycles(np.zeros(10))
+    moduli = moduli.astype(float)
+    if garble == "short":
+        fdiv = fdiv[:-1]
+    elif garble == "nan":
+        fdiv[4] = np.nan
+    else:
+        moduli[3] = -1
+    with pytest.raises(MeasurementError):
+        comparison.phase_correction(reference, fdiv, moduli, F_OUT)
+
+
+def response(vctrl_scale=1.0, phase_scale=1.0, drift=0.0, dead=False):
+    """Per-cycle data of a loop after a 1 ns reference advance at cycle 2: vctrl rising and the
+    phase correction growing, scaled as a wrong Icp or Kvco would scale them."""
+    k = np.arange(11)
+    after = np.clip(k - 2, 0, None)
+    rise = 0.012 * after + 0.002 * after ** 1.5
+    correction = -4e-12 * after ** 2
+    if dead:
+        rise, correction = 0.0 * rise, 0.0 * correction
+    samples = 0.44 + vctrl_scale * rise + drift * k
+    return comparison.Aligned(reference=None, fdiv=None, samples=samples,
+                              correction=phase_scale * correction, cycles_right=10,
+                              power=0.0, counts=[], moduli=[])
+
+
+@pytest.mark.parametrize("wrong, expected", [
+    (dict(phase_scale=2.0), 100.0),              # Kvco x2
+    (dict(phase_scale=0.5), 50.0),               # Kvco x0.5
+    (dict(vctrl_scale=0.8, phase_scale=0.8), 20.0),  # Icp x0.8
+    (dict(vctrl_scale=-1.0, phase_scale=-1.0), 200.0),  # swapped sign
+])
+def test_mismatch_sees_gain_errors(wrong, expected):
+    model = response()
+    mismatch, vctrl_part, phase_part = comparison.response_mismatch_pct(model, response(**wrong))
+    assert mismatch == pytest.approx(expected, rel=1e-6)
+    assert mismatch == max(vctrl_part, phase_part)
+    assert comparison.response_mismatch_pct(model, model)[0] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_mismatch_takes_the_worse_quantity_in_both_orders():
+    kvco_wrong = response(phase_scale=1.5)
+    icp_wrong = response(vctrl_scale=0.7, phase_scale=1.0)
+    assert comparison.response_mismatch_pct(response(), kvco_wrong)[0] == pytest.approx(50.0)
+    assert comparison.response_mismatch_pct(response(), icp_wrong)[0] == pytest.approx(30.0)
+
+
+def test_mismatch_refuses_missing_phase():
+    broken = response()
+    broken.correction[5] = np.nan
+    with pytest.raises(MeasurementError):
+        comparison.response_mismatch_pct(response(), broken)
+
+
+def test_working_loop_passes_and_dead_loop_fails():
+    assert comparison.response_faults(response(), response(vctrl_scale=0.9)) == []
+    dead = response(dead=True, drift=-0.15e-3)
+    assert len(comparison.response_faults(response(), dead)) >= 1
+
+
+def test_small_correction_fails():
+    assert comparison.response_faults(response(), response(vctrl_scale=0.4))
+
+
+def test_drift_before_the_step_must_stay_small():
+    # 8 mV a cycle before the step gives 64 mV over the eight cycles after it, more than a
+    # quarter of the 205 mV that vctrl then moves
+    assert comparison.response_faults(response(), response(drift=8e-3))
+    assert not comparison.response_faults(response(), response(drift=0.5e-3))
+
+
+def test_unbounded_phase_fails():
+    assert comparison.response_faults(response(), response(phase_scale=2000.0))
+
+
+def test_model_moving_the_wrong_way_is_an_error():
+    with pytest.raises(MeasurementError):
+        comparison.response_faults(response(vctrl_scale=-1.0), response())
+
+
+def test_modulus_with_four_program_bits():
+    t = np.array([0.0, 1.0])
+    levels = {"n3": 1, "n2": 0, "n1": 0, "n0": 0, "a1": 1, "a0": 0}
+    wave = {name: np.full(2, 1.2 * bit) for name, bit in levels.items()}
+    assert comparison.modulus_at(t, wave, list(levels), 0.5, 0.6) == 4 * 8 + 2
+
+
+# block fits from synthetic waveforms
+
+def test_pulse_widths_take_pulses_rising_inside_the_window():
+    t = np.linspace(0.0, 20e-9, 200001)
+    wave = square(t, [2e-9, 10e-9, 15e-9], 1.5e-9)
+    widths = blockfit.pulse_widths(t, wave, 0.6, 5e-9, 20e-9)
+    assert np.allclose(widths, [1.5e-9, 1.5e-9], atol=2e-12)
+    assert blockfit.pulse_widths(t, wave, 0.6, 0.0, 5e-9) == pytest.approx([1.5e-9], abs=2e-12)
+
+
+def load_wave(capacitance, step, ripple=2e-3):
+    """Current into the tuning source for a step at LOAD_STEP_AT, with a ripple at twice a
+    3.3 GHz oscillator and a charge that follows the step with a 1 ns time constant."""
+    t = np.linspace(0.0, blockfit.LOAD_TIME, 440001)
+    after = np.clip(t - blockfit.LOAD_STEP_AT, 0.0, None)
+    charge = capacitance * step * (1 - np.exp(-after / 1e-9))
+    current = -np.gradient(charge, t) + ripple * np.sin(2 * np.pi * 6.6e9 * t)
+    return {"time": t, "i(vtune)": current}
+
+
+def test_varactor_load_known_answer():
+    up, down = load_wave(0.7e-12, 0.01), load_wave(0.7e-12, -0.01)
+    assert blockfit.varactor_load(up, down, 0.02) == pytest.approx(0.7e-12, rel=0.02)
+    doubled = load_wave(1.4e-12, 0.01), load_wave(1.4e-12, -0.01)
+    assert blockfit.varactor_load(*doubled, 0.02) == pytest.approx(1.4e-12, rel=0.02)
+
+
+def test_varactor_load_swapped_steps_fail():
+    up, down = load_wave(0.7e-12, 0.01), load_wave(0.7e-12, -0.01)
+    with pytest.raises(MeasurementError):
+        blockfit.varactor_load(down, up, 0.02)
+
+
+def test_varactor_load_refuses_a_short_run():
+    up, down = load_wave(0.7e-12, 0.01), load_wave(0.7e-12, -0.01)
+    cut = up["time"] < blockfit.LOAD_STEP_AT + 1e-9
+    short = {name: values[cut] for name, values in up.items()}
+    with pytest.raises(MeasurementError):
+        blockfit.varactor_load(short, down, 0.02)
+
+
+def divider_wave(chain, buffer=60e-12):
+    """Tank at 3.3 GHz, prescaler output 90 ps after a tank crossing, and fdiv following the
+    prescaler by chain, with the kit buffer's output buffer behind fdiv."""
+    period = 1 / 3.3e9
+    t = np.linspace(0.0, 34e-9, 340001)
+    tank = np.sin(2 * np.pi * (t - 0.03e-9) / period)
+    prescaler = np.sin(2 * np.pi * (t - 0.03e-9 - 90e-12) / (4 * period))
+    clock_edges = 0.03e-9 + 90e-12 + 4 * period * np.arange(30) + 40e-12
+    fdiv_edges = clock_edges[2::7] + chain
+    return {"time": t, "v(tp)": tank / 2 + 0.6, "v(tn)": 0.6 - tank / 2,
+            "v(pp)": prescaler / 2 + 0.6, "v(pn)": 0.6 - prescaler / 2,
+            "v(pclk)": square(t, clock_edges, 2 * period),
+            "v(fdiv)": square(t, fdiv_edges, 3e-9),
+            "v(modout)": square(t, fdiv_edges + buffer, 3e-9)}
+
+
+def test_divider_delays_known_answer():
+    divider, buffer = blockfit.divider_delays(Corner, divider_wave(150e-12))
+    assert divider == pytest.approx(90e-12 + 40e-12 + 150e-12, abs=2e-12)
+    assert buffer == pytest.approx(60e-12, abs=2e-12)
+    longer, _ = blockfit.divider_delays(Corner, divider_wave(300e-12))
+    assert longer - divider == pytest.approx(150e-12, abs=2e-12)
+
+
+def test_divider_delays_refuse_a_dead_divider():
+    wave = divider_wave(150e-12)
+    wave["v(fdiv)"] = np.zeros_like(wave["time"])
+    with pytest.raises(MeasurementError):
+        blockfit.divider_delays(Corner, wave)
+
+
+# bandwidth across the range
+
+class Table:
+    """Bands 40 MHz apart at vref with a straight tuning curve of the given slope."""
+
+    def __init__(self, slope=200e6):
+        self.slope = slope
+
+    def frequency(self, band, v):
+        return 3.0e9 + 40e6 * band + self.slope * (v - 0.35)
+
+    def search(self, target):
+        below = [band for band in range(16) if self.frequency(band, 0.35) < target]
+        return below[-1]
+
+    def lock_voltage(self, band, target):
+        return 0.35 + (target - self.frequency(band, 0.35)) / self.slope
+
+    def kvco(self, band, v):
+        return self.slope
+
+
+def point_fit():
+    return blockfit.Fit(band=8, table=Table(150e6), v_lock=0.44, kvco=150e6, icp_code=5,
+                        icp=50e-6, resistance=21.8e3, c1=28.3e-12, c2=2.53e-12)
+
+
+def test_trim_code_from_the_local_slope():
+    assert blockfit.trim_code(150e6) == 5
+    assert blockfit.trim_code(300e6) == 0
+    assert blockfit.trim_code(100e6) == 10
+    with pytest.raises(MeasurementError):
+        blockfit.trim_code(-150e6)
+
+
+def test_pump_current_scales_with_units():
+    assert targets.pump_current(40e-6, 3, 5) == pytest.approx(50e-6)
+    assert targets.pump_current(40e-6, 3, 0) == pytest.approx(25e-6)
+
+
+def test_sweep_at_the_design_point_gives_the_plan_figures():
+    points = targets.sweep(Table(150e6), point_fit(), 1.2, [3.2e9, 3.325e9],
+                           targets.local_slope_trim)
+    assert [point.icp_code for point in points] == [5, 5]
+    assert points[1].bandwidth == pytest.approx(1.43e6, rel=0.02)
+    assert points[1].phase_margin == pytest.approx(58.0, abs=0.5)
+    # a smaller division ratio gives the loop more gain
+    assert points[0].bandwidth > points[1].bandwidth * 1.02
+    assert points[0].band == 4 and points[1].band == 8
+
+
+def test_sweep_trims_a_doubled_slope_back():
+    points = targets.sweep(Table(300e6), point_fit(), 1.2, [3.25e9], targets.local_slope_trim)
+    assert points[0].icp_code == 0
+    assert points[0].icp == pytest.approx(25e-6)
+    assert points[0].bandwidth == pytest.approx(1.45e6, rel=0.03)
+
+
+def band_table():
+    # bands about 45 MHz apart, a varactor curve in tanh((v - 0.55) / 0.25)
+    p = np.array([1 / 3.0e9 ** 2, -2.6e-21, 1e-23])
+    q = np.array([-2.2e-21, 1.6e-22, 0.8e-22])
+    return tuning.BandTable(1.2, p, q, 0.55, 0.25, [], 9)
+
+
+def vco_frequency(curve, v):
+    """The band-table form of model/vco.va."""
+    s = np.tanh((v - curve["vc"]) / curve["vw"])
+    s0 = np.tanh((curve["v0"] - curve["vc"]) / curve["vw"])
+    inverse = curve["p0"] + sum(curve[f"q{k}"] * (s ** k - s0 ** k) for k in range(1, 6))
+    return 1 / np.sqrt(inverse)
+
+
+def test_fit_from_table_carries_the_curve_rail_to_rail():
+    table = band_table()
+    fit = blockfit.fit_from_table(table, 1.2, 3.325e9)
+    assert fit.band == table.search(3.325e9)
+    curve = fit.curve()
+    for v in (0.0, 0.3, 0.6, 0.9, 1.2):
+        assert vco_frequency(curve, v) == pytest.approx(table.frequency(fit.band, v), rel=1e-12)
+    assert vco_frequency(curve, fit.v_lock) == pytest.approx(3.325e9, rel=1e-9)
+    slope = (vco_frequency(curve, fit.v_lock + 1e-5) - vco_frequency(curve, fit.v_lock - 1e-5)) / 2e-5
+    assert fit.kvco == pytest.approx(slope, rel=1e-4)
+    assert 0 <= fit.icp_code <= 15
+
+
+def test_fit_from_table_refuses_an_unreachable_target():
+    with pytest.raises(MeasurementError):
+        blockfit.fit_from_table(band_table(), 1.2, 5.0e9)
+
+
+def test_logic_trim_follows_the_gain():
+    table = band_table()
+    band = table.search(3.325e9)
+    code = blockfit.logic_trim(table, band, 3.325e9, 1.2)
+    # a steeper band reads larger counts between the taps and gets less current
+    steep = band_table()
+    steep.q = 2 * steep.q
+    assert blockfit.logic_trim(steep, steep.search(3.325e9), 3.325e9, 1.2) < code
+
+
+def test_detrended_removes_the_ramp_before_the_step():
+    ramp = 7e-12 * np.arange(11)
+    assert np.allclose(comparison.detrended(ramp), 0.0, atol=1e-18)
+    bent = ramp - 4e-12 * np.clip(np.arange(11) - 2, 0, None) ** 2
+    assert np.allclose(comparison.detrended(bent),
+                       -4e-12 * np.clip(np.arange(11) - 2, 0, None) ** 2, atol=1e-18)
+    with pytest.raises(MeasurementError):
+        comparison.detrended([0.0, np.nan, 1e-12, 2e-12])
+
+
+def test_mismatch_ignores_a_frequency_offset_at_the_start():
+    offset = response()
+    offset.correction = offset.correction + 7e-12 * np.arange(11)
+    assert comparison.response_mismatch_pct(response(), offset)[2] == pytest.approx(0.0, abs=1e-9)
+    doubled = response(phase_scale=2.0)
+    doubled.correction = doubled.correction - 3e-12 * np.arange(11)
+    assert comparison.response_mismatch_pct(response(), doubled)[0] == pytest.approx(100.0)
+
+
+def test_top_wires_follow_the_top():
+    lines = decks.top_wires(["tp", "tn", "pclk"]).splitlines()
+    assert len(lines) == 3
+    assert all(line.split()[2] == "0" for line in lines)
+    assert {line.split()[1] for line in lines} == {"tp", "tn", "pclk"}
+    with pytest.raises(MeasurementError):
+        decks.top_wires(["nowire"])
+
+
+def test_loop_point_carries_the_varactor_in_c2():
+    fit = point_fit()
+    fit.c_varactor = 0.8e-12
+    point = fit.point()
+    assert set(point) == {"band", "v_lock", "kvco", "icp", "icp_code", "ioff", "offset_gate",
+                          "resistance", "c1", "c2", "division", "f_out"}
+    assert point["c2"] == pytest.approx(2.53e-12 + 0.8e-12)
+    assert fit.filter_values()[2] == pytest.approx(point["c2"])
+    assert point["division"] * decks.F_REF == pytest.approx(point["f_out"])
+
+
+def test_divider_delays_refuse_a_stopped_prescaler():
+    wave = divider_wave(150e-12)
+    wave["v(pp)"] = np.full_like(wave["time"], 0.6)
+    wave["v(pn)"] = np.full_like(wave["time"], 0.5)
+    with pytest.raises(MeasurementError):
+        blockfit.divider_delays(Corner, wave)
+
+
+def test_drift_that_the_model_shares_is_not_counted():
+    # both loops fall 5 mV a cycle in answer to the modulator
+    model, transistor = response(drift=-5e-3), response(drift=-5e-3)
+    assert comparison.response_faults(model, transistor) == []
+    assert comparison.response_faults(response(), transistor)

@@ -2,20 +2,20 @@ quarter-rate oscillator and divider at fraction 0.6
 .param vdd=1.2
 .param fvco=3.325e9
 .param tdiv=400p
-.include behav.inc
+.include ../../model/behav.inc
 
 vsup vdd 0 {vdd}
 vtune vtune 0 0.6
 vrst rst 0 pwl(0 {vdd} 2n {vdd} 2.05n 0)
 * the pre-warp step must match the tran line's maximum step
-xpll vdd 0 vtune rst fdiv n2 n1 n0 a1 a0 x y vco_divider_quarter
+xpll vdd 0 vtune rst fdiv n3 n2 n1 n0 a1 a0 x y vco_divider_quarter
 + f0={fvco} v0=0.6 k1=150e6 tmax=46p integer_part=26 fraction=39322 tdiv={tdiv}
 * kit flip-flop clock input and wire, estimate
 cfdiv fdiv 0 5f
 .ic v(x)=1 v(y)=0
 
 .control
-pre_osdi ../build/model/vco.osdi
+pre_osdi ../../build/model/vco.osdi
 set num_threads=1
 option method=trap
 tran 1p 1.66u 0 46p
@@ -41,7 +41,7 @@ let edge_ps = (thigh - tlow) * 1e12
 * Each period is compared with the modulus loaded at its start. At each fdiv
 * edge one of the rotated states must sit at zero, and the distance from it
 * gives the delay error against tdiv.
-let m = (16*v(n2) + 8*v(n1) + 4*v(n0) + 2*v(a1) + v(a0)) / 1.2
+let m = (32*v(n3) + 16*v(n2) + 8*v(n1) + 4*v(n0) + 2*v(a1) + v(a0)) / 1.2
 let modulus_sum = 0
 let theta = pi * 3.325e9 * 400p / 2
 let omega = pi * 3.325e9 / 2

@@ -1,106 +1,220 @@
-# Loop bench
+# Loop and model benches
 
-The loop bench (`python3 -m bendiv.loop`, bench `loop` in `signoff/bendiv.toml`) closes the whole
-loop at one corner. It measures what the behavioural model needs on transistors at that corner,
-settles the model from preset codes and voltages with a phase error, and then runs ten reference
-cycles on the corner's whole transistor deck (`top/bendiv.spice`) and ten on the model, both
-started in lock from the model's settled state, with the same reference phase step. Benches share
-no results, so every figure below comes from runs made inside the bench at its own corner.
+One script serves two command benches. As the loop bench (`python3 -m bendiv.loop loop`) it fits the behavioural loop to the corner's block simulations, settles the model from the fitted lock voltage, and then runs ten reference cycles on the corner's whole transistor deck (`top/bendiv.spice` as it stands) and ten on the model. Both start in lock from the model's settled state, and both see the same reference step. As the model bench (`python3 -m bendiv.loop model`) it makes the same fits and computes bandwidth and phase margin from the fitted transfer function. Benches share no results, so every figure below comes from runs made inside the bench at its own corner.
 
-## Steps
+| Module | Contents |
+|---|---|
+| `bendiv/decks.py` | corner from the environment, deck writing and runs, the top's ports and wire estimates, the modulator's clock |
+| `bendiv/tuning.py` | band table: 1/f^2 = p0 + p1 b + p2 b^2 + q(v), fitted from rail to rail after the varactor's gate bias has settled |
+| `bendiv/blockfit.py` | the fit record, the oscillator deck, trim, pump and detector, the oscillator's load on vctrl, the divider's and modulator's delays, loop filter |
+| `bendiv/loopmodel.py` | behavioural loop decks, settling run, open-loop transfer function |
+| `bendiv/comparison.py` | transistor run, the ten cycles, per-cycle phase, comparison and lock criteria |
+| `bendiv/targets.py` | bandwidth and phase margin across 3.20 to 3.36 GHz |
+| `bendiv/loop.py` | the two benches as sequences of steps |
 
-| Step | Circuit | What it gives |
+## Fits
+
+Every fit runs on the corner's transistors through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, at most two runs at a time.
+
+| Step | Circuit | Result |
 |---|---|---|
-| Band search | bias, vco, coil, both vcobuf, prescaler in divide-by-4, cml2cmos, quadgen into 250 fF spines | the band, by the logic's binary search from band 8 with vctrl at vref = 0.35 V |
-| Tuning fit | the same | frequency at vdd - 0.30 V, then at three voltages 80 mV apart around the estimated lock voltage, fitted by a quadratic |
-| Gain trim | none | icp_trim code from Kvco at the lock voltage, for Icp x Kvco near 50 uA x 150 MHz/V |
-| Pump fit | bias, pfd, chargepump, kit drivers, vctrl held at the lock voltage | charge per reference cycle against t(div) - t(ref) at seven phases, fitted by a line (Icp and the offset charge) |
-| Transistor probe | whole loop, reference following fdiv | the first fdiv edges and the delay of the reference driver |
-| Settling run | model (behavioural oscillator, divider, modulator, detector and pump, kit loop filter) | vctrl and the reference phase in lock |
-| Ten cycles | model, and whole loop on transistors | vctrl before each reference edge, every divider period, supply power |
+| Band table | bias, vco, coil, both vcobuf, prescaler in divide-by-4, cml2cmos, quadgen into 250 fF spines, the top's wire estimates; 36 ns runs read from 28 ns | band chosen by the logic's search at vref, lock voltage on it, Kvco at the lock voltage |
+| Trim | none | icp_trim from the table's frequencies at the two hold taps, through `bendiv/calibration.py` (the logic's gain measurement) |
+| Pump and detector | bias, pfd, chargepump, kit drivers, vctrl held at the lock voltage, seven phases from -1 to 2.5 ns | charge per cycle against t(div) - t(ref) fitted by a line (Icp and the offset charge), the dn pulse width where fdiv lags by 0.5 ns or more (reset pulse), the width of the offset gate |
+| Load and delays | the band-table deck at the lock voltage with the counters closing the divider at M = 26, vctrl stepped by +10 and -10 mV at 34 ns | varactor load, divider delay, kit buffer delay |
+| Loop filter (model bench) | loopfilter alone, AC from 10 kHz to 1 GHz | R, C1 and C2 within 2 % |
 
-The settling run starts at the fitted lock voltage with the reference 0.5 ns behind its expected
-lock phase, runs 4 us and must end settled: no cycle without exactly one fdiv edge in the last
-microsecond, vctrl drifting less than 2 mV between its first and last quarter, and the mean phase
-moving less than 50 ps between its halves.
+The varactor load is the charge that vctrl draws between the two steps, averaged over 2 to 8 ns after them, over 20 mV. The load is not a pure capacitance over that span. In a trial run on band 10 at 0.442 V (typ, before the wire estimates were added) the charge read 0.82 pF 1 ns after the step and 0.90 pF 8 ns after it. The band table's own load run, a 0.1 V ramp at 0.45 V, reads 0.745 pF at typ against 0.818 pF here. The divider delay runs from the last tank zero crossing before the prescaler edge that clocked the counters to fdiv. The modulator delay is 200 ps for the logic's own flops, until the flow reports them, plus the measured delay of the `sg13g2_buf_1` that carries each bit of n and a into the counters.
 
-## Starting in lock
+These fits set every parameter of the behavioural loop.
 
-The transistor oscillator needs about 10 ns to reach its amplitude, and the counters start from
-whatever state the operating point leaves. The bench therefore runs the transistor loop once with
-the reference following fdiv, so that the detector sees almost no error, and records where the
-fdiv edges fall. The ten-cycle run then repeats the same start with the reference placed at the
-settled phase on each of those edges, and from the third fdiv edge after the modulator's pre-roll
-the reference runs on its own 8 ns grid. From cycle 2 on, the reference is delayed by 1 ns.
+| Model parameter | Source |
+|---|---|
+| oscillator curve (p0, q1 to q5, vc, vw of `model/vco.va`) | band table on the chosen band |
+| cload on vtune | varactor load |
+| tdiv | divider delay |
+| tco of the modulator | modulator delay |
+| icp, ioff of `pump_model` | pump fit at the chosen trim |
+| toff, treset of `pump_model` | offset gate and reset pulse |
+| filter | the kit's `loopfilter` from the netlist |
 
-The modulator holds M = 26 for several cycles after reset, which would be a frequency step at the
-start of the ten cycles. Its clock therefore gets 48 pulses before the loop runs, and fdiv is let
-through only from its first falling edge after that pre-roll, so that no clock is cut short. Both
-loops enter the ten cycles after the same number of modulator clocks, so the modulus sequence is
-the same in both, and the bench checks that.
+`bendiv.blockfit.Fit` holds the fitted values. Its method `point()` gives the values that the noise budget and the lock time from reset take (band, v_lock, kvco, icp, icp_code, ioff, offset_gate, resistance, c1, c2 with the varactor load, division, f_out).
+
+## Settling and start in lock
+
+The settling run starts the model at the fitted lock voltage with the reference 0.5 ns behind its expected lock phase and runs 4 us. It must end settled: no cycle without exactly one fdiv edge in the last microsecond, vctrl drifting less than 2 mV between its first and last quarter, and the mean phase moving less than 50 ps between its halves.
+
+The transistor oscillator needs about 10 ns to reach its amplitude, and the counters start from whatever state the operating point leaves. The bench therefore runs the transistor loop once with the reference following fdiv, so that the detector sees almost no error, and records where the fdiv edges fall. The ten-cycle run repeats the same start with the reference placed at the settled phase on each of those edges, and from the third fdiv edge after the modulator's pre-roll the reference runs on its own 8 ns grid.
+
+The modulator holds M = 26 for several cycles after reset. Its clock therefore gets 48 pulses before the loop runs, and fdiv is let through only from its first falling edge after that pre-roll, so that no clock is cut short. Both loops enter the ten cycles after the same number of modulator clocks, and the bench checks that the modulus sequence is the same in both.
+
+## Step and comparison
+
+From cycle 2 on the reference is 1 ns early. In lock fdiv lags the reference by about one offset gate, so the up pulses then last about 2 ns, move with the modulator by about 0.7 ns either way and stay well clear of the detector's reset region (about 0.5 ns). The bench prints the shortest and longest up pulse on transistors after the step.
+
+Two quantities are compared cycle by cycle.
+
+| Quantity | Definition | Carries |
+|---|---|---|
+| vctrl | mean over three oscillator periods, 1 ns before each reference edge | Icp over the filter and the varactor load |
+| phase correction | c[k] = (t_fdiv[k] - t_ref[k]) - (t_fdiv[0] - t_ref[0]) - sum over j < k of (M[j] / f_out - (t_ref[j+1] - t_ref[j])), less the line through its values before the step | Kvco times the vctrl change |
+
+The phase correction is the part of fdiv's lag that the loop itself made, with the modulus sequence and the reference step taken out. A small frequency offset left from the start adds a ramp to it, so the line through cycles 0 to 2 is removed from each loop's own correction before the comparison. step_mismatch_pct is the larger of the two mismatches, each the largest difference between model and transistors as a share of the model's largest change.
+
+## Lock criteria
+
+lock_cycles counts the transistor cycles in which exactly one fdiv edge lies within half a period of the reference edge and the divider period holds exactly the modulus that the counters loaded. It reads 0 unless every one of these holds:
+
+| Criterion | Limit |
+|---|---|
+| settling run | settled |
+| vctrl rise after the step, last sample against the sample before the step | at least half the model's |
+| the same rise against the drift before the step (the transistors' change over cycles 0 to 2 less the model's), extrapolated over the eight cycles after it | at least 4 times |
+| phase correction in every cycle | within half the step, and one fdiv edge in every cycle |
+
+A refused criterion is printed as a comment line beginning with `# lock refused`.
 
 ## Figures
 
-| Figure | Meaning |
-|---|---|
-| lock_cycles | transistor cycles in which exactly one fdiv edge lies within half a period of the reference edge and the divider period holds exactly the modulus that the counters loaded, counted in oscillator periods; 0 when the settling run did not settle or when vctrl did not fall after the delayed reference |
-| power_mw | mean supply power of the whole loop on transistors over the ten cycles, the bench's reference driver excluded (it has its own supply) |
-| step_mismatch_pct | largest difference between model and transistors of the vctrl change from the first sample, as a share of the model's largest change, vctrl being read 1 ns before each reference edge as its mean over three oscillator periods |
+| Figure | Bench | Meaning |
+|---|---|---|
+| lock_cycles | loop | as above |
+| power_mw | loop | mean supply power of the whole loop on transistors over the ten cycles, the bench's reference driver excluded |
+| step_mismatch_pct | loop | as above, with vctrl_mismatch_pct and phase_mismatch_pct printed beside it |
+| bandwidth_mhz, phase_margin_deg | model | from G = Icp Kvco Z / (N s) at fraction 0.6, then once per target across the range |
 
-Each figure also prints the band, the lock voltage, Kvco at lock, the trim code, the fitted pump
-current and offset current, and the settling run's state.
+Both benches also print the band table's report, band, v_lock_v, kvco_mhz_per_v, icp_code, icp_ua, ioff_ua, pump_misfit_fc, offset_gate_ns, reset_pulse_ps, varactor_load_pf, divider_delay_ps and modulator_delay_ps.
 
 ## Results
 
-From `signoff run` in a clean clone of commit 258eae4. Model means the behavioural loop fitted
-at the corner, transistors means the whole loop's schematic.
+Bench loop, `signoff sim` at typ_1p20V_25C, schematic. Model means the behavioural loop fitted at the corner, transistors means the whole loop's schematic.
 
-| Figure | typ_1p20V_25C | slow_1p14V_125C | fast_1p26V_m40C |
-|---|---|---|---|
-| band | 10 | 12 | 7 |
-| lock voltage (V) | 0.442 | 0.537 | 0.491 |
-| Kvco at lock (MHz/V) | 198 | 204 | 204 |
-| icp_trim code | 3 | 2 | 2 |
-| fitted Icp (uA) | 39.0 | 28.4 | 42.4 |
-| fitted offset current over 1 ns (uA) | 40.5 | 46.2 | 30.8 |
-| pump fit misfit (fC) | 0.63 | 0.41 | 0.39 |
-| settled vctrl (V) | 0.439 | 0.534 | 0.487 |
-| settled phase t(ref) - t(fdiv) (ns) | -1.05 | -1.63 | -0.73 |
-| vctrl drift in the last microsecond (mV) | -1.08 | -0.73 | -1.28 |
-| lock_cycles | 10 | 10 | 10 |
-| power_mw | 16.5 | 14.1 | 19.9 |
-| step_mismatch_pct | 16.0 | 10.5 | 18.9 |
-| wall time of the bench (s) | 620 | 539 | 713 |
+These figures are from commit 66cd4af.
 
-Every divider period in the ten cycles held the modulus that was loaded (27, 26, 28, 26, 26, 27,
-26, 28, 26, 26 at every corner, the same on the model and on transistors), and vctrl fell after
-the delayed reference on both.
+| Figure | typ_1p20V_25C |
+|---|---|
+| band (table search) | 10 |
+| band table misfit, fitted points / band 9 left out (ppm) | 202 / 17 |
+| lock voltage (V) | 0.4582 |
+| Kvco at lock (MHz/V) | 211.7 |
+| icp_trim code (logic), from the local slope | 1, 2 |
+| fitted Icp (uA) | 29.45 |
+| fitted offset current over its gate (uA) | 26.28 |
+| pump fit misfit (fC) | 0.35 |
+| offset gate (ns) | 1.128 |
+| reset pulse (ps) | 492 |
+| varactor load on vctrl (pF) | 0.818 |
+| divider delay (ps) | 526 |
+| modulator delay (ps) | 286 |
+| settled vctrl (V) | 0.4552 |
+| settled phase t(ref) - t(fdiv) (ns) | -1.009 |
+| vctrl drift in the last microsecond (mV) | -0.22 |
+| up pulses on transistors after the step (ns) | 2.20 to 2.69 |
+| lock_cycles | 10 |
+| power_mw | 16.60 |
+| vctrl_mismatch_pct | 6.16 |
+| phase_mismatch_pct | 3.51 |
+| step_mismatch_pct | 6.16 |
+| wall time of the bench, two runs at a time (min) | 22.0 |
+| CPU time of the bench (min) | 27.1 |
 
-The transistor response is 10 to 19 % smaller than the model's. Part of it is start-up: when the
-oscillator starts, the varactors' channel charge lifts vctrl by about 50 mV, which then relaxes
-through the filter while the ten cycles run. The pump is fitted with vctrl held by a source, so
-charge sharing at the pump output in the real filter is not in the fit either. Neither was
-separated by a run.
+The band table's 17 oscillator runs take about 9.5 of the 27 CPU minutes and the ten transistor cycles about 9. The bench is over its 15-minute aim for that reason, on a machine shared with other jobs.
+
+The step response is plotted in `doc/plots/step_response_typ_1p20V_25C.png` (generator `python3 -m bendiv.plots`). The transistors' vctrl starts about 5 mV above its preset, the residue of the varactors' channel charge when the oscillator starts, and relaxes through the filter during the ten cycles.
+
+Every divider period in the ten cycles held the modulus that was loaded (26, 27, 26, 28, 26, 26, 27, 26, 28, 26 on both loops).
+
+The logic's gain measurement picks icp_trim 1 on band 10 at typ, where the local slope at the lock voltage would give 2. The benches use the logic's choice, since it is what the chip will set. Icp x Kvco is then 0.83 of its nominal value at typ.
+
+## Wrong models and a dead pump
+
+These runs were made once outside CI on the typ deck, from the bench run of commit a43b2be (step_mismatch_pct 14.24, vctrl 14.24 % and phase 2.93 %). The band table was fitted again from that run's own oscillator waveforms, the fitted values were taken from its log, and only the part that each change reaches was run again.
+
+| Change | Settled vctrl, phase (bench: 0.4552 V, -1008.9 ps) | Runs repeated | vctrl_mismatch_pct | phase_mismatch_pct | step_mismatch_pct | lock_cycles |
+|---|---|---|---|---|---|---|
+| model Kvco x2 about the lock voltage | 0.4566 V, -1010.1 ps | model | 9.87 | 46.81 | 46.81 | 10 |
+| model Kvco x0.5 about the lock voltage | 0.4502 V, -970.7 ps | model | 14.61 | 115.33 | 115.33 | 10 |
+| model Icp x0.8 | 0.4552 V, -1259.0 ps | model and transistors | 22.15 | 47.46 | 47.46 | 10 |
+| pump output cut from vctrl in a copy of the top | 0.4551 V, -1009.2 ps | transistors | 104.77 | 93.36 | 104.77 | 0 |
+
+Kvco was scaled about the lock voltage (q scaled and p0 moved so that the frequency at the lock voltage stays), so the wrong model settles where the right one does. For the two Kvco cases the bench's own transistor run was reused, because that run depends on the model only through the settled state. For Kvco x0.5 the settled state lies 5 mV and 38 ps from the bench's, which adds a frequency offset that the phase comparison removes with its ramp. With the pump cut, vctrl fell 1.45 mV after the step against a rise of 52.6 mV on the model, and lock_cycles read 0 on both correction criteria while every cycle still held its modulus. Under the present drift rule (see Crossed corners) the same samples are still refused on both criteria, with a drift of -11.6 mV extrapolated against a change of -1.45 mV.
+
+Before the oscillator deck carried the top's wire estimates (commit 69b55b8), the same typ run read step_mismatch_pct 31.29 with the phase at 31.29 % and vctrl at 7.50 %. The table then lay 0.1 % above the loop's oscillator, the transistors ran about 3 MHz slow at the model's settled vctrl, and the ramp that this leaves was not yet removed.
+
+## Crossed corners
+
+The loop bench was run once at two corners that cross the specification's, through `signoff sim` with `--at` on a signoff corner (so the passives are those of that corner).
+
+| Figure | ss, res and cap wcs, 1.14 V, -40 C (`--corner slow_1p14V_125C --at temp=-40`) | ff, res and cap bcs, 1.14 V, 125 C (`--corner fast_1p26V_m40C --at vdd=1.14 --at temp=125`) |
+|---|---|---|
+| band (table search) | 13 | 9 |
+| icp_trim code (logic), from the local slope | 2, 0 | 5, 5 |
+| lock voltage (V) | 0.3397 | 0.5463 |
+| Kvco at lock (MHz/V) | 313.0 | 150.0 |
+| fitted Icp (uA) | not reached | 53.01 |
+| fitted offset current (uA) | not reached | 55.33 |
+| offset gate (ns) | not reached | 1.252 |
+| reset pulse (ps) | not reached | 454 |
+| varactor load (pF) | not reached | 0.786 |
+| divider delay (ps) | not reached | 471 |
+| modulator delay (ps) | not reached | 275 |
+| settled vctrl (V) | not reached | 0.5419 |
+| settled phase (ns) | not reached | -1.309 |
+| shortest up pulse after the step (ns) | not reached | 2.439 |
+| lock_cycles, as run with the earlier drift rule | not reached | 0 |
+| power_mw | not reached | 19.09 |
+| vctrl_mismatch_pct | not reached | 12.05 |
+| phase_mismatch_pct | not reached | 17.96 |
+| step_mismatch_pct | not reached | 17.96 |
+| wall time, CPU time (min) | stopped after about 9 | 21.5, 27.1 |
+
+The slow and cold run used the code of commit 147464e and the fast and hot run that of c2a79b8. Both judged lock with an earlier drift rule, which took the transistors' whole vctrl change before the step. At fast and hot that change was -5.2 mV, of which the model made -4.7 mV in answer to the same modulus sequence, so the rule refused lock on a loop whose ten cycles all held their modulus. The rule now counts only the transistors' change less the model's. Applied to the printed samples of this run it refuses nothing and lock_cycles would read 10, but the bench was not run again.
+
+The fast and hot step response is plotted in `doc/plots/step_response_ff_1p14V_125C.png`.
+
+At slow and cold the bench stopped at the transistor probe. The whole top's operating point did not converge (gmin stepping ended on a NaN at the bias block's beta-multiplier source node), while the band table's oscillator runs and the pump fit, each with the bias block, ran at that corner. Neither a larger gmin with more iterations nor dropping the divider's initial state let the operating point converge (two trial runs of the probe deck). It was not mended. The lock voltage there sits 40 mV above the pump's window edge, and the logic's trim (2) lies two codes above the local slope's (0), so Icp x Kvco would be well above nominal.
 
 ## Model bench
 
-The same script runs as the model bench (`python3 -m bendiv.loop model`). It repeats the band
-search, the tuning fit and the pump fit, and fits the loop filter's R, C1 and C2 to the filter's
-own impedance in an AC run at the corner (within 2 %). Bandwidth and phase margin come from the
-open loop G = Icp Kvco Z / (N s), with Icp the fitted charge slope, Kvco the local slope at the lock
-voltage and N = 26.6.
+The model bench makes the band table, the trim, the pump fit, the load and delay runs and the filter fit, then prints bandwidth and phase margin from G = Icp Kvco Z / (N s). Icp is the fitted charge slope at the chosen trim, Kvco the table's slope at the lock voltage, N = f_target / f_ref, and Z the filter with the varactor load added to C2. At each target across the range it then takes the band that the search picks, the lock voltage and Kvco from the table, the trim that the logic's gain measurement picks there (`bendiv/calibration.py`), and Icp scaled as (5 + code) units of the fitted unit current. The varactor load stays the one measured at the fraction-0.6 lock voltage.
 
-| Figure | typ_1p20V_25C | slow_1p14V_125C | fast_1p26V_m40C |
-|---|---|---|---|
-| R (kOhm) | 21.85 | 24.52 | 19.49 |
-| C1 (pF) | 28.29 | 31.12 | 25.46 |
-| C2 (pF) | 2.534 | 2.787 | 2.281 |
-| crossover (MHz) | 0.923 | 0.773 | 0.948 |
-| bandwidth_mhz | 1.476 | 1.239 | 1.493 |
-| phase_margin_deg | 57.99 | 57.96 | 57.65 |
+Bench model, `signoff sim` at typ_1p20V_25C, schematic, commit 66cd4af.
 
-These figures are from the same `signoff run` (bench model). The noise budget,
-lock from reset and the fractional-spur sweep are not built yet.
+| Figure | typ_1p20V_25C |
+|---|---|
+| R (kOhm) | 21.85 |
+| C1 (pF) | 28.29 |
+| C2 of the filter (pF) | 2.534 |
+| varactor load added to C2 (pF) | 0.818 |
+| Icp at icp_trim 1 (uA) | 29.45 |
+| Kvco at lock (MHz/V) | 211.7 |
+| crossover (MHz) | 0.738 |
+| bandwidth_mhz at fraction 0.6 | 1.202 |
+| phase_margin_deg at fraction 0.6 | 53.88 |
+| wall time, two runs at a time (min) | 7.7 |
+| CPU time (min) | 12.6 |
+
+The varactor load takes about 4 deg of phase margin, as the design review found. The band table makes up about 9.5 of the 12.6 CPU minutes, so the bench is over its 8-minute aim.
+
+Across the range (same run):
+
+| Target (GHz) | Band | v_lock (V) | Kvco (MHz/V) | icp_trim | Icp (uA) | bandwidth_mhz | phase_margin_deg |
+|---|---|---|---|---|---|---|---|
+| 3.2000 | 6 | 0.484 | 202.6 | 2 | 34.4 | 1.374 | 53.90 |
+| 3.2160 | 7 | 0.398 | 138.4 | 5 | 49.1 | 1.340 | 53.93 |
+| 3.2320 | 7 | 0.487 | 210.2 | 1 | 29.5 | 1.227 | 53.91 |
+| 3.2480 | 8 | 0.400 | 144.7 | 5 | 49.1 | 1.380 | 53.89 |
+| 3.2640 | 8 | 0.486 | 216.2 | 1 | 29.5 | 1.247 | 53.92 |
+| 3.2800 | 9 | 0.395 | 144.7 | 5 | 49.1 | 1.368 | 53.91 |
+| 3.2960 | 9 | 0.481 | 220.4 | 1 | 29.5 | 1.256 | 53.93 |
+| 3.3120 | 10 | 0.384 | 137.5 | 5 | 49.1 | 1.297 | 53.94 |
+| 3.3280 | 10 | 0.472 | 221.8 | 1 | 29.5 | 1.253 | 53.93 |
+| 3.3440 | 11 | 0.365 | 121.5 | 5 | 49.1 | 1.151 | 53.77 |
+| 3.3600 | 11 | 0.458 | 218.5 | 1 | 29.5 | 1.225 | 53.90 |
+
+Every value lies inside the rows (1.0 to 2.5 MHz, at least 50 deg). Only band 10's curve was measured from rail to rail, and the other bands take its shape through the table's 1/f^2 form, so the lock voltages and slopes on bands 6 to 9 and 11 come from the table, not from runs on those bands. The trim follows Kvco in two steps (codes 5 and 1 to 2) because the lock voltage sits either low in the window, where the varactor is flat, or near 0.48 V, where it is steep. The lowest bandwidth, 1.151 MHz at 3.344 GHz, comes where Kvco is 122 MHz/V at code 5.
+
+The noise budget and the lock time from reset are not called from this bench yet. They go after the sweep in `model_bench` and take `fit.point()`.
 
 ## Failures met
 
@@ -113,3 +227,14 @@ lock from reset and the fractional-spur sweep are not built yet.
 | Model against transistors at 28 % and 42 % at slow and fast | vctrl was read at one instant, on a ripple of about 15 mV peak to peak at the oscillator frequency | vctrl is read as its mean over three oscillator periods |
 | vctrl fell 0.35 V before the ten cycles | the first fdiv edge had no reference edge before it, so the detector held dn for 7 ns | such an edge gets a reference edge 50 ps behind it |
 | The ten cycles started with a modulus step | the modulator holds M = 26 for several cycles after reset | pre-roll of the modulator's clock |
+| A model with Kvco x0.5 or x2, or Icp x0.8, read under 20 % | the reference was delayed by 1 ns against a settled lag of 1.05 ns, so the detector worked in its reset region, and only vctrl was compared | the reference is advanced by 1 ns instead, and the per-cycle phase correction is compared as well |
+| lock_cycles read 10 with the pump disconnected | the counts and the sign of the vctrl drift were all that was judged | the correction must be large against the model's and against the drift, and the phase bounded |
+| The varactor load read 0 pF | both load runs wrote the same file, because the run's name was bound late in a lambda | name and step bound as default arguments |
+| Phase comparison at 31 % on a loop that agreed in vctrl | the oscillator deck lacked the top's 10 fF wire estimates on the tank, so the table lay 0.1 % above the loop's oscillator | the deck takes the top's wire estimates, and each loop's start-up ramp is removed from its phase correction |
+| The model's vctrl fell 7 mV before the ten cycles | the behavioural divider's first fdiv edge came 0.65 ns after reset, too early for a reference edge at the settled phase, and the offset gate behind its stand-in edge drew about 29 fC | the ten-cycle runs release reset at 1.2 ns |
+| lock_cycles read 0 at ff, 1.14 V, 125 C on a loop that held every modulus | the drift rule took the whole vctrl change before the step, most of which is the loop's answer to the modulator | the model's change before the step is taken off first |
+| Loop bench at ss, 1.14 V, -40 C stopped at the transistor probe | the whole top's operating point ended on a NaN at the bias block's beta-multiplier source node | not mended |
+
+## Not run
+
+The loop and model benches were run on this branch at typ_1p20V_25C only, and the loop bench at the two crossed corners above. The signoff slow and fast corners were not run on this branch, so the results of earlier commits there no longer apply (they used the late reference step and no varactor load). The pump bench was not run in full since it took over the band table. The noise budget and the lock time from reset are not called from the model bench yet.
