@@ -83,7 +83,7 @@ def top_text():
 
 
 TOP_PORTS = ("vdd 0 ref en band3 band2 band1 band0 n3 n2 n1 n0 a1 a0 hold hold_hi "
-             "icp3 icp2 icp1 icp0 fdiv refwin vctrl ck0 ck90 ck180 ck270")
+             "icp3 icp2 icp1 icp0 fdiv refwin vc_low vc_high vctrl ck0 ck90 ck180 ck270")
 
 def top_wires(nodes):
     """The top's wire estimates on the given nodes, so that a block deck loads them as the

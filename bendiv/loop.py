@@ -1,6 +1,6 @@
 import sys
 
-from bendiv import tuning
+from bendiv import noise, tuning
 from bendiv.blockfit import fit_filter, fit_from_table, fit_load_and_delays, fit_pump, trim_code
 from bendiv.comparison import aligned_run, probe, response_faults, response_mismatch_pct
 from bendiv.decks import Corner, in_parallel, model_files
@@ -71,7 +71,10 @@ def model_bench(corner, osdi):
     fit = fit_model(corner)
     print_loop_figures(fit)
     print_sweep(sweep(fit.table, fit, corner.vdd))
-    # the noise budget and the lock time from reset take fit.point() here
+
+    budget = noise.budget(corner, noise.LoopPoint(**fit.point()))
+    noise.write_csv(budget, corner.folder / "phase_noise.csv", noise.run_label(corner.name))
+    noise.print_figures(budget)
     return fit
 
 

@@ -10,7 +10,8 @@ from pathlib import Path
 import numpy as np
 
 from bendiv import measure, spice
-from bendiv.loop import Corner, bits, control_sources, kit_cells, oscillator_body, simulate
+from bendiv.blockfit import oscillator_body
+from bendiv.decks import Corner, bits, control_sources, kit_cells, simulate
 from bendiv.measure import MeasurementError
 
 F_REF = 125e6
