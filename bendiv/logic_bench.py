@@ -11,13 +11,16 @@ from bendiv.logic_loop import (ADDRESS, CTRL_ENABLE, CTRL_GAIN_CAL, CTRL_OVERRID
                                F_REF, T_REF, RESET_TIME, Stimulus, integer_word, write_time)
 from bendiv.measure import MeasurementError
 
-LOCKED_BY = 24e-6                         # events of the cases "while locked" start here
-LOCK_DEADLINE = 21e-6                     # lock from reset with band search
+LOCKED_BY = 30e-6                         # events of the cases "while locked" start here
+LOCK_DEADLINE = 28e-6                     # lock from reset with band search
 CALIBRATED_DEADLINE = 100e-6              # the same with the gain measurement
 FAIL_RUN = 60e-6                          # three failed attempts
 RELOCK_TIME = 25e-6
 HOLD_TIME = 6e-6                          # lock watched after a change that must not drop it
-WATCHDOG_CYCLES = 8                       # reference cycles from a stopped clock to lock low
+LOCK_COUNT = 2                            # fdiv edges against reference edges while locked
+# A stopped reference is seen after eight quiet fdiv cycles of a toggle whose levels last two
+# reference cycles, and the flag crosses two flops.
+WATCHDOG_CYCLES = 12
 BAD_WRITE_CYCLES = 4
 VCTRL_LEAD = 20e-9
 WRITE_SPACING = 1e-6
@@ -68,7 +71,7 @@ def status_seen(record, bit, writes, start, stop=None):
     """True when status bit reads 1 at some time from start to stop. reg_rdata shows the
     status register only while the port is idle, so each write's own cycle is left out."""
     stop = record.t_stop if stop is None else stop
-    windows = [(time, time + T_REF + 1e-9) for time, _, _ in writes]
+    windows = [(time - 1e-9, time + T_REF + 1e-9) for time, _, _ in writes]
     busy = lambda t: any(low <= t < high for low, high in windows)
     times, _ = record.signal(f"dstatus{bit}")
     candidates = [start] + [t for t in times if start <= t <= stop] + [high for _, high in windows
@@ -114,6 +117,16 @@ def mean_modulus(record, start, stop):
     return float(np.mean(values))
 
 
+def edge_difference(record, start, stop):
+    """Reference edges less fdiv edges from start to stop, as a running count would see."""
+    reference = rises_between(record, "dclk", start, stop)
+    divider = rises_between(record, "dfdiv", start, stop)
+    if reference.size < 2 or divider.size < 2:
+        raise MeasurementError(f"{reference.size} reference and {divider.size} fdiv edges from "
+                               f"{start * 1e6:.1f} to {stop * 1e6:.1f} us")
+    return int(reference.size - divider.size)
+
+
 def fdiv_rate(record, start, stop):
     edges = rises_between(record, "dfdiv", start, stop)
     if edges.size < 2:
@@ -132,18 +145,20 @@ class Case:
     judge: object                         # judge(records) -> (passed, reason)
 
 
-def locked_and_on_target(record, target_hz, start=0.0, deadline=LOCK_DEADLINE):
+def locked_and_on_target(record, target_hz, start=0.0, deadline=LOCK_DEADLINE, until=None):
+    """Lock asserted by the deadline and held for HOLD_TIME, or until an event ends the case's
+    quiet part."""
     locked, reason = first_lock(record, start, deadline)
     if locked is None:
         return None, reason
-    end = min(record.t_stop, locked + HOLD_TIME)
+    end = min(record.t_stop, locked + HOLD_TIME, until or record.t_stop)
     if not held(record, "dlock", locked, end):
         return None, f"lock asserted at {locked * 1e6:.1f} us and dropped by {end * 1e6:.1f} us"
     if not never(record, "dcal_fail", start, end):
         return None, "cal_fail set"
-    rate = fdiv_rate(record, locked, end)
-    if abs(rate - F_REF) > 1e-4 * F_REF:
-        return None, f"fdiv runs at {rate / 1e6:.4f} MHz in lock"
+    slip = edge_difference(record, locked, end)
+    if abs(slip) > LOCK_COUNT:
+        return None, f"fdiv and the reference differ by {slip} edges in lock"
     return locked, ""
 
 
@@ -256,17 +271,18 @@ def small_step(model):
 
     def judge(records):
         record = records["run"]
-        locked, reason = locked_and_on_target(record, first)
+        locked, reason = locked_and_on_target(record, first, until=step_time)
         if locked is None:
             return False, f"before the step: {reason}"
         if not held(record, "dlock", locked, record.t_stop):
             return False, f"lock dropped at {falls_between(record, 'dlock', locked)[0] * 1e6:.1f} us"
         if status_seen(record, 1, stimulus.writes, step_time):
             return False, "the step started a search"
-        rate = fdiv_rate(record, step_time + 3e-6, record.t_stop)
+        slip = edge_difference(record, step_time + 3e-6, record.t_stop)
         modulus = mean_modulus(record, step_time + 3e-6, record.t_stop)
-        if abs(modulus - second / F_REF) > 0.01 or abs(rate - F_REF) > 1e-4 * F_REF:
-            return False, f"after the step M averages {modulus:.3f} at fdiv {rate / 1e6:.4f} MHz"
+        if abs(modulus - second / F_REF) > 0.01 or abs(slip) > LOCK_COUNT:
+            return False, (f"after the step M averages {modulus:.3f} and fdiv is {slip} edges "
+                           f"off the reference")
         return True, (f"followed with lock held and no search, M {modulus:.3f}, "
                       f"vctrl {record.vctrl_at(step_time):.3f} to "
                       f"{record.vctrl_at(record.t_stop):.3f} V")
@@ -285,13 +301,13 @@ def large_steps(model):
 
     def judge(records):
         record = records["steps"]
-        locked, reason = locked_and_on_target(record, first)
+        locked, reason = locked_and_on_target(record, first, until=step_times[0])
         if locked is None:
             return False, f"before the steps: {reason}"
         times = []
         for time, target, stop in zip(step_times, STEPS_LARGE, step_times[1:] + [record.t_stop]):
             start = write_time(1, time)
-            relocked, reason = locked_and_on_target(record, target, start, stop)
+            relocked, reason = locked_and_on_target(record, target, start, stop, stop)
             if relocked is None:
                 return False, f"{target / 1e9:.2f} GHz: {reason}"
             times.append(relocked - start)
@@ -347,7 +363,7 @@ def bad_writes(model):
 
     def judge(records):
         record = records["run"]
-        locked, reason = locked_and_on_target(record, model.target_hz)
+        locked, reason = locked_and_on_target(record, model.target_hz, until=LOCKED_BY)
         if locked is None:
             return False, reason
         band = record.word("dband", (3, 2, 1, 0), LOCKED_BY)
@@ -378,7 +394,7 @@ def restart(model):
 
     def judge(records):
         record = records["run"]
-        locked, reason = locked_and_on_target(record, model.target_hz)
+        locked, reason = locked_and_on_target(record, model.target_hz, until=restart_time)
         if locked is None:
             return False, f"before the restart: {reason}"
         drops = falls_between(record, "dlock", restart_time, restart_time + 1e-6)

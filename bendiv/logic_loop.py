@@ -556,10 +556,11 @@ def run(model, name, stimulus, folder):
 LOCK_RUN = 100e-6
 
 
-def lock_time_us(corner, table, pump_fit, target_hz=None, chain=None, folder=None,
-                 t_stop=LOCK_RUN):
-    """Time from the release of reset to lock asserted, with band search, on the model. The
-    reference chain is simulated at the corner when it is not given."""
+def lock_run(corner, table, pump_fit, target_hz=None, chain=None, folder=None,
+             t_stop=LOCK_RUN):
+    """Lock from reset with band search and gain measurement on the model: the time from the
+    release of reset to lock asserted, in us, and the record. The reference chain is simulated
+    at the corner when it is not given."""
     target_hz = loop.F_TARGET if target_hz is None else target_hz
     model = Model(corner, table, pump_fit, target_hz, chain or fit_chain(corner))
     nint, fraction = integer_word(target_hz)
@@ -570,6 +571,10 @@ def lock_time_us(corner, table, pump_fit, target_hz=None, chain=None, folder=Non
     if locked.size == 0:
         raise MeasurementError(f"lock was not asserted within {t_stop * 1e6:.0f} us")
     return (locked[0] - RESET_TIME) * 1e6, record
+
+
+def lock_time_us(corner, table, pump_fit, target_hz=None, chain=None, folder=None):
+    return lock_run(corner, table, pump_fit, target_hz, chain, folder)[0]
 
 
 def lock_phases(record):
@@ -603,7 +608,7 @@ def main(arguments=None):
     model_files()
     model = fit_model(corner, loop.F_TARGET, workers=options.workers)
     report_model(model)
-    lock_time, record = lock_time_us(corner, model.table, model.pump, chain=model.chain)
+    lock_time, record = lock_run(corner, model.table, model.pump, chain=model.chain)
     for name, start, stop in lock_phases(record):
         print(f"# {name}: {(stop - start) * 1e6:.2f} us")
     print(f"lock_time_us = {lock_time:.2f}")

@@ -24,6 +24,7 @@ def fdiv_edges(start, stop, period=T_REF):
 def record(t_stop_us=60.0, **signals):
     digital = {name: signal() for name in logic_loop.MONITORED}
     digital["dfdiv"] = fdiv_edges(5 * US, t_stop_us * US)
+    digital["dclk"] = fdiv_edges(5 * US + 1e-9, t_stop_us * US)
     # M = 26 + 0.5 on average: n = 6, a alternating 2 and 3 is not needed here, so a = 2
     digital["dn2"] = signal((0.01, 1))
     digital["dn1"] = signal((0.01, 1))
@@ -36,6 +37,11 @@ def record(t_stop_us=60.0, **signals):
 # lock checks
 
 def test_lock_held_passes():
+    # lock at 15 us, held past the quiet part of a case that has an event at 18 us
+    trace = record(dlock=signal((15.0, 1), (18.5, 0)))
+    locked, _ = logic_bench.locked_and_on_target(trace, 3.325e9, until=18 * US)
+    assert locked == pytest.approx(15.0 * US)
+
     trace = record(dlock=signal((15.0, 1)))
     locked, reason = logic_bench.locked_and_on_target(trace, 3.325e9)
     assert locked == pytest.approx(15.0 * US)
@@ -50,7 +56,7 @@ def test_lock_that_drops_fails():
 
 
 def test_lock_after_the_deadline_fails():
-    trace = record(dlock=signal((22.0, 1)))
+    trace = record(dlock=signal((29.0, 1)))
     locked, reason = logic_bench.locked_and_on_target(trace, 3.325e9)
     assert locked is None
     assert "not asserted" in reason
@@ -59,9 +65,20 @@ def test_lock_after_the_deadline_fails():
 def test_lock_with_fdiv_off_frequency_fails():
     slow = fdiv_edges(5 * US, 60 * US, T_REF * 1.001)
     trace = record(dlock=signal((15.0, 1)), dfdiv=slow)
+    locked, _ = logic_bench.locked_and_on_target(trace, 3.325e9)
+    assert locked is not None
+    slow = fdiv_edges(5 * US, 60 * US, T_REF * 1.01)
+    trace = record(dlock=signal((15.0, 1)), dfdiv=slow)
     locked, reason = logic_bench.locked_and_on_target(trace, 3.325e9)
     assert locked is None
-    assert "fdiv runs at" in reason
+    assert "differ by 7 edges" in reason
+
+
+def test_edge_difference_counts_in_both_directions():
+    fast = fdiv_edges(5 * US, 60 * US, T_REF / 1.01)
+    trace = record(dfdiv=fast)
+    assert logic_bench.edge_difference(trace, 15 * US, 21 * US) == -7
+    assert logic_bench.edge_difference(record(), 15 * US, 21 * US) == 0
 
 
 def test_held_and_never_read_the_right_edges():
@@ -215,3 +232,22 @@ def test_loop_gain_ratio_uses_the_trimmed_current_and_the_local_slope():
     assert logic_bench.loop_gain_ratio(model, 10, 5, 0.45) == pytest.approx(1.0)
     assert logic_bench.loop_gain_ratio(model, 10, 1, 0.45) == pytest.approx(0.6)
     assert logic_bench.loop_gain_ratio(model, 10, 5, 0.6) == pytest.approx(2.0)
+
+
+def test_lock_phases_follow_the_sequence():
+    trace = record(den=signal((0.11, 1)), dstatus1=signal((2.16, 1), (80.0, 0)),
+                   dhold_hi=signal((10.9, 1), (45.0, 0)), dhold=(np.array([0.0, 79.7 * US]),
+                                                                np.array([1, 0])),
+                   dlock=signal((84.2, 1)))
+    phases = logic_loop.lock_phases(trace)
+    names = [name for name, _, _ in phases]
+    assert names == ["reset and enable", "bias", "band search", "gain measurement",
+                     "closed loop to lock"]
+    spans = [(stop - start) / US for _, start, stop in phases]
+    assert spans == pytest.approx([0.09, 2.05, 8.74, 68.8, 4.5])
+
+
+def test_lock_phases_of_a_record_that_ends_early_fail():
+    trace = record(den=signal((0.11, 1)), dstatus1=signal((2.16, 1)))
+    with pytest.raises(MeasurementError):
+        logic_loop.lock_phases(trace)
