@@ -2,11 +2,10 @@ import argparse
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
-from pathlib import Path
 
 import numpy as np
 
-from bendiv import logic_loop, loop, tuning
+from bendiv import logic_loop, loop
 from bendiv.logic_loop import (ADDRESS, CTRL_ENABLE, CTRL_GAIN_CAL, CTRL_OVERRIDE, CTRL_RESTART,
                                F_REF, T_REF, RESET_TIME, Stimulus, integer_word, write_time)
 from bendiv.measure import MeasurementError
@@ -127,14 +126,6 @@ def edge_difference(record, start, stop):
     return int(reference.size - divider.size)
 
 
-def fdiv_rate(record, start, stop):
-    edges = rises_between(record, "dfdiv", start, stop)
-    if edges.size < 2:
-        raise MeasurementError(f"{edges.size} fdiv edges from {start * 1e6:.1f} to "
-                               f"{stop * 1e6:.1f} us")
-    return (edges.size - 1) / (edges[-1] - edges[0])
-
-
 # cases
 
 @dataclass
@@ -145,7 +136,7 @@ class Case:
     judge: object                         # judge(records) -> (passed, reason)
 
 
-def locked_and_on_target(record, target_hz, start=0.0, deadline=LOCK_DEADLINE, until=None):
+def locked_and_on_target(record, start=0.0, deadline=LOCK_DEADLINE, until=None):
     """Lock asserted by the deadline and held for HOLD_TIME, or until an event ends the case's
     quiet part."""
     locked, reason = first_lock(record, start, deadline)
@@ -168,8 +159,7 @@ def lock_from_reset(model):
 
     def judge(records):
         record = records["run"]
-        locked, reason = locked_and_on_target(record, model.target_hz,
-                                              deadline=CALIBRATED_DEADLINE)
+        locked, reason = locked_and_on_target(record, deadline=CALIBRATED_DEADLINE)
         if locked is None:
             return False, reason
         band = record.word("dband", (3, 2, 1, 0), locked)
@@ -229,7 +219,7 @@ def band_override(model):
 
     def judge(records):
         good_record, bad_record = records["good"], records["bad"]
-        locked, reason = locked_and_on_target(good_record, target)
+        locked, reason = locked_and_on_target(good_record)
         if locked is None:
             return False, f"band {good}: {reason}"
         seen = {band for _, band in band_changes(good_record, RESET_TIME)}
@@ -271,7 +261,7 @@ def small_step(model):
 
     def judge(records):
         record = records["run"]
-        locked, reason = locked_and_on_target(record, first, until=step_time)
+        locked, reason = locked_and_on_target(record, until=step_time)
         if locked is None:
             return False, f"before the step: {reason}"
         if not held(record, "dlock", locked, record.t_stop):
@@ -301,13 +291,13 @@ def large_steps(model):
 
     def judge(records):
         record = records["steps"]
-        locked, reason = locked_and_on_target(record, first, until=step_times[0])
+        locked, reason = locked_and_on_target(record, until=step_times[0])
         if locked is None:
             return False, f"before the steps: {reason}"
         times = []
         for time, target, stop in zip(step_times, STEPS_LARGE, step_times[1:] + [record.t_stop]):
             start = write_time(1, time)
-            relocked, reason = locked_and_on_target(record, target, start, stop, stop)
+            relocked, reason = locked_and_on_target(record, start, stop, stop)
             if relocked is None:
                 return False, f"{target / 1e9:.2f} GHz: {reason}"
             times.append(relocked - start)
@@ -363,7 +353,7 @@ def bad_writes(model):
 
     def judge(records):
         record = records["run"]
-        locked, reason = locked_and_on_target(record, model.target_hz, until=LOCKED_BY)
+        locked, reason = locked_and_on_target(record, until=LOCKED_BY)
         if locked is None:
             return False, reason
         band = record.word("dband", (3, 2, 1, 0), LOCKED_BY)
@@ -394,13 +384,13 @@ def restart(model):
 
     def judge(records):
         record = records["run"]
-        locked, reason = locked_and_on_target(record, model.target_hz, until=restart_time)
+        locked, reason = locked_and_on_target(record, until=restart_time)
         if locked is None:
             return False, f"before the restart: {reason}"
         drops = falls_between(record, "dlock", restart_time, restart_time + 1e-6)
         if drops.size == 0:
             return False, "lock held through the restart"
-        relocked, reason = locked_and_on_target(record, model.target_hz, drops[0], record.t_stop)
+        relocked, reason = locked_and_on_target(record, drops[0], record.t_stop)
         if relocked is None:
             return False, f"after the restart: {reason}"
         return True, f"lock dropped and came back {(relocked - restart_time) * 1e6:.1f} us later"

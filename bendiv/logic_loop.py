@@ -1,5 +1,3 @@
-import dataclasses
-import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field

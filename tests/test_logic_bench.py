@@ -39,25 +39,25 @@ def record(t_stop_us=60.0, **signals):
 def test_lock_held_passes():
     # lock at 15 us, held past the quiet part of a case that has an event at 18 us
     trace = record(dlock=signal((15.0, 1), (18.5, 0)))
-    locked, _ = logic_bench.locked_and_on_target(trace, 3.325e9, until=18 * US)
+    locked, _ = logic_bench.locked_and_on_target(trace, until=18 * US)
     assert locked == pytest.approx(15.0 * US)
 
     trace = record(dlock=signal((15.0, 1)))
-    locked, reason = logic_bench.locked_and_on_target(trace, 3.325e9)
+    locked, reason = logic_bench.locked_and_on_target(trace)
     assert locked == pytest.approx(15.0 * US)
     assert reason == ""
 
 
 def test_lock_that_drops_fails():
     trace = record(dlock=signal((15.0, 1), (18.0, 0)))
-    locked, reason = logic_bench.locked_and_on_target(trace, 3.325e9)
+    locked, reason = logic_bench.locked_and_on_target(trace)
     assert locked is None
     assert "dropped" in reason
 
 
 def test_lock_after_the_deadline_fails():
     trace = record(dlock=signal((29.0, 1)))
-    locked, reason = logic_bench.locked_and_on_target(trace, 3.325e9)
+    locked, reason = logic_bench.locked_and_on_target(trace)
     assert locked is None
     assert "not asserted" in reason
 
@@ -65,11 +65,11 @@ def test_lock_after_the_deadline_fails():
 def test_lock_with_fdiv_off_frequency_fails():
     slow = fdiv_edges(5 * US, 60 * US, T_REF * 1.001)
     trace = record(dlock=signal((15.0, 1)), dfdiv=slow)
-    locked, _ = logic_bench.locked_and_on_target(trace, 3.325e9)
+    locked, _ = logic_bench.locked_and_on_target(trace)
     assert locked is not None
     slow = fdiv_edges(5 * US, 60 * US, T_REF * 1.01)
     trace = record(dlock=signal((15.0, 1)), dfdiv=slow)
-    locked, reason = logic_bench.locked_and_on_target(trace, 3.325e9)
+    locked, reason = logic_bench.locked_and_on_target(trace)
     assert locked is None
     assert "differ by 7 edges" in reason
 
@@ -137,15 +137,10 @@ def test_mean_modulus_reads_n_and_a():
     assert logic_bench.mean_modulus(trace, 10 * US, 20 * US) == pytest.approx(4 * 6 + 2)
 
 
-def test_fdiv_rate_is_the_edge_rate():
-    trace = record(dfdiv=fdiv_edges(5 * US, 60 * US, 1 / 124.9e6))
-    assert logic_bench.fdiv_rate(trace, 10 * US, 50 * US) == pytest.approx(124.9e6, rel=1e-6)
-
-
 def test_missing_fdiv_is_an_error():
     trace = record(dfdiv=signal())
     with pytest.raises(MeasurementError):
-        logic_bench.fdiv_rate(trace, 10 * US, 50 * US)
+        logic_bench.edge_difference(trace, 10 * US, 50 * US)
     with pytest.raises(MeasurementError):
         logic_bench.mean_modulus(trace, 10 * US, 50 * US)
 

@@ -51,15 +51,16 @@ The cost of the loop was measured on 1 us runs at typ (ngspice `rusage`, one thr
 | oscillator at f/16, chain replayed | 20000 to 25000 | 2.7 to 3.2 |
 
 One CPU minute buys about 20 us of the final loop, against 2.2 us with the quarter-rate model and
-the chain in the loop. With the chain on transistors the cases would take about 170 CPU minutes.
+the chain in the loop. The cases simulate about 680 us, which with the chain on transistors would
+take about 130 CPU minutes.
 The chain is therefore simulated once on transistors at the corner (eight reference pulses and the
 stop after them, with kit buffer inputs standing for the logic's and the detector's inputs), and
 its three outputs are replayed as piecewise-linear sources within 30 mV. One steady period
 repeats, and the chain's own tail follows where a case stops the reference. Nothing feeds back
 into the chain, so the replay carries its edges and delays as the transistors made them. At f/16
-the oscillator takes about 40 steps a cycle at 120 ps, and the counter still places every fdiv
-edge on the right oscillator period, so the logic sees the same counts and phases as with the
-quarter-rate model.
+the oscillator takes about 40 steps a cycle at 120 ps. In lock at N.f = 26.6 vctrl settles at
+0.434 V, 7 mV from the table's lock voltage for 3.325 GHz, so the counter divides by the modulus
+that the logic sets.
 
 ## Fits
 
@@ -115,8 +116,8 @@ a missing output and garbled VCD.
 
 ## Results
 
-From `python3 -m bendiv.logic_bench --workers 2` on this branch (commit after 538331d, logic of
-wip/rtl at e798223) at typ_1p20V_25C, model fitted to the schematic. The run took 27 minutes of
+From `python3 -m bendiv.logic_bench --workers 2` on this branch (logic at commit e798223) at
+typ_1p20V_25C, model fitted to the schematic. The run took 27 minutes of
 wall time on a shared machine, 7 of them in the fits.
 
 | Case | Result | Reason as printed |
@@ -132,13 +133,13 @@ wall time on a shared machine, 7 of them in the fits.
 | 9 | pass | lock dropped and came back 15.3 us later |
 
 The bench printed `cases_passed = 9`, `cases_failed = 0` and `reset_unknown_outputs = 0`, the last
-from the Icarus reset test of wip/rtl (`bendiv.reset_test`).
+from the Icarus reset test of the logic (`bendiv.reset_test`).
 
 Case 3 asks for 3.6168 GHz, 0.4 % above band 15 at 1.2 V (3.6024 GHz in the table). Case 5's
 second band is band 7, whose frequency at vdd (3.296 GHz) lies 0.9 % below the target. In case 8
 the first attempt in band 10 failed and the loop locked in band 9 (see the design failures).
 
-A run of the same cases with the logic of wip/rtl at 31063db (512-cycle gain windows, no vctrl
+A run of the same cases with the logic at commit 31063db (512-cycle gain windows, no vctrl
 monitor) locked case 1 at 27.5 us with icp_trim 1, which puts Icp x Kvco at 0.73 of nominal, and
 lost case 6 at 3.36 GHz: the word came 6.6 us after lock, before the 1024-cycle confirmation, so
 the loss counted as a failed attempt and the third one set cal_fail. The current logic reruns the
@@ -153,16 +154,36 @@ fits the model at the corner in its environment and prints `lock_time_us` with t
 
 | Phase | typ_1p20V_25C (us) | slow_1p14V_125C (us) | fast_1p26V_m40C (us) |
 |---|---|---|---|
-| reset released to en | 0.09 | SLOW0 | FAST0 |
-| bias wait (256 cycles) | 2.05 | SLOW1 | FAST1 |
-| band search (four 256-cycle windows) | 8.76 | SLOW2 | FAST2 |
-| gain measurement (two 4096-cycle windows, two 256-cycle waits) | 69.88 | SLOW3 | FAST3 |
-| closed loop to lock | 4.37 | SLOW4 | FAST4 |
-| lock_time_us | 85.15 | SLOWT | FASTT |
+| reset released to en | 0.09 | 0.09 | 0.09 |
+| bias wait (256 cycles) | 2.05 | 2.05 | 2.05 |
+| band search (four 256-cycle windows) | 8.76 | 8.76 | 8.76 |
+| gain measurement (two 4096-cycle windows, two 256-cycle waits) | 69.88 | 69.88 | 69.88 |
+| closed loop to lock | 4.37 | 4.88 | 4.91 |
+| lock_time_us | 85.15 | 85.66 | 85.69 |
 
-The typ column is from case 1 of the run above, whose stimulus is the same. SLOWFASTRUN The
-specification's stretch target of 20 us is missed by about 65 us. The gain measurement takes 82 %
-of it. Without it (cases 2 to 9) lock comes about 15 us after reset.
+The typ column is from case 1 of the run above, whose stimulus is the same. The other two are
+from `python3 -m bendiv.logic_loop --workers 1` on this branch with each corner's header, model
+fitted to the schematic there. The specification's stretch target of 20 us is missed by about
+65 us, and the gain measurement takes 82 % of the time. Without it (cases 2 to 9) lock comes about 15 us after reset. Every phase but the last is
+a fixed count of reference cycles, so the corners differ only in the closed loop's pull-in.
+
+| At lock | typ_1p20V_25C | slow_1p14V_125C | fast_1p26V_m40C |
+|---|---|---|---|
+| band chosen by the logic | 10 | 12 | 7 |
+| vctrl (V) | 0.434 | 0.533 | 0.477 |
+| icp_trim | 2 | 2 | 2 |
+| pump unit (uA) | 4.822 | 3.871 | 5.969 |
+| lower and upper tap (V) | 0.336, 0.801 | 0.299, 0.759 | 0.366, 0.842 |
+| ref_b to refwin (ns) | 3.283 | 3.791 | 2.551 |
+| band table error, measured points and band left out (ppm) | 201, 18 | 215, 97 | 378, 229 |
+
+At slow the table's search lands on band 13, which lies about 5 MHz below the target at the
+tap's 0.299 V, less than one count of the logic's 256-cycle window, and the logic chose band 12. The lower tap
+sits at 0.299 V there, just below the model monitor's 0.30 V.
+
+To check that the cases see the pump, case 5's first run was repeated with the pump's unit
+currents set to zero (fitted model of the typ run, one run). It failed with lock not asserted by
+28 us, as it must.
 
 ## Design failures met
 
