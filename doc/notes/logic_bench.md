@@ -74,7 +74,7 @@ Every fit runs on transistors at the corner inside the bench, two simulations at
 | offset current | intercept of the same fits over a 1 ns gate | 5.220 uA a unit |
 | compliance | DC sweep of vctrl with up or dn held | current halved at 0.057 V (dn) and 1.137 V (up) |
 | hold taps | pump on the loop filter and the varactor load with hold, then hold_hi, from 1.05 V, current against vctrl | vref 0.3356 V through 7.49 kOhm, vref_hi 0.8006 V through 9.08 kOhm |
-| reference chain | eight pulses, 5 ps step | driver 45.3 ps, ref_b to refwin 3.283 ns |
+| reference chain | eight pulses, 5 ps step | driver 45.3 ps, ref_b to refwin 3.069 ns |
 
 q is a cubic in s = tanh((v - vc)/w) with q(0.6) = 0, vc and w found on a grid. A polynomial of
 degree 5 in v fitted the same rail-to-rail runs only within 823 ppm and bent back below 0.15 V and
@@ -116,18 +116,19 @@ a missing output and garbled VCD.
 
 ## Results
 
-From `python3 -m bendiv.logic_bench --workers 2` on this branch (logic at commit e798223) at
-typ_1p20V_25C, model fitted to the schematic. The run took 27 minutes of
-wall time on a shared machine, 7 of them in the fits.
+From `python3 -m bendiv.logic_bench --workers 2` on this branch at commit c298c04 (logic at
+e798223, refwindow on rppd sections) at typ_1p20V_25C, model fitted to the schematic. The run
+took 28 minutes of wall time on a shared machine, 8 of them in the fits. The run before it, with
+the refwindow on rhigh sections (3.283 ns), gave the same nine results.
 
 | Case | Result | Reason as printed |
 |---|---|---|
-| 1 | pass | lock at 85.2 us from reset, band 10, vctrl 0.434 V, icp_trim 2, Icp x Kvco 0.86 of nominal |
-| 2 | pass | cal_fail after 3 attempts at 18.9 us, lock never asserted, vctrl 1.102 V at the end of the last attempt |
-| 3 | pass | cal_fail after 3 attempts at 20.9 us, lock never asserted, vctrl 1.180 V at the end of the last attempt |
-| 4 | pass | cal_fail after 3 attempts at 16.5 us, lock never asserted, vctrl 0.030 V at the end of the last attempt |
+| 1 | pass | lock at 85.2 us from reset, band 10, vctrl 0.434 V, icp_trim 2, Icp x Kvco 0.85 of nominal |
+| 2 | pass | cal_fail after 3 attempts at 18.9 us, lock never asserted, vctrl 1.103 V at the end of the last attempt |
+| 3 | pass | cal_fail after 3 attempts at 21.1 us, lock never asserted, vctrl 1.178 V at the end of the last attempt |
+| 4 | pass | cal_fail after 3 attempts at 16.5 us, lock never asserted, vctrl 0.034 V at the end of the last attempt |
 | 5 | pass | band 10 locked at 6.4 us, band 7 ended in cal_fail with the band kept |
-| 6 | pass | followed with lock held and no search, M 26.481, vctrl 0.475 to 0.524 V; relocked in 17.0, 13.1, 13.5 us |
+| 6 | pass | followed with lock held and no search, M 26.481, vctrl 0.476 to 0.524 V; relocked in 17.0, 13.1, 13.5 us |
 | 7 | pass | reference stop drops lock in 9.3 cycles, fdiv stop drops lock in 6.3 cycles |
 | 8 | pass | 4 writes refused with bad_write, lock held, band 9, M 26.602 |
 | 9 | pass | lock dropped and came back 15.3 us later |
@@ -158,12 +159,12 @@ fits the model at the corner in its environment and prints `lock_time_us` with t
 | bias wait (256 cycles) | 2.05 | 2.05 | 2.05 |
 | band search (four 256-cycle windows) | 8.76 | 8.76 | 8.76 |
 | gain measurement (two 4096-cycle windows, two 256-cycle waits) | 69.88 | 69.88 | 69.88 |
-| closed loop to lock | 4.37 | 4.88 | 4.91 |
-| lock_time_us | 85.15 | 85.66 | 85.69 |
+| closed loop to lock | 4.39 | 4.88 | 4.91 |
+| lock_time_us | 85.17 | 85.66 | 85.69 |
 
 The typ column is from case 1 of the run above, whose stimulus is the same. The other two are
-from `python3 -m bendiv.logic_loop --workers 1` on this branch with each corner's header, model
-fitted to the schematic there. The specification's stretch target of 20 us is missed by about
+from `python3 -m bendiv.logic_loop --workers 1` at commit ab46a26 with each corner's header,
+model fitted to the schematic there, with the refwindow still on rhigh sections. The specification's stretch target of 20 us is missed by about
 65 us, and the gain measurement takes 82 % of the time. Without it (cases 2 to 9) lock comes about 15 us after reset. Every phase but the last is
 a fixed count of reference cycles, so the corners differ only in the closed loop's pull-in.
 
@@ -174,7 +175,7 @@ a fixed count of reference cycles, so the corners differ only in the closed loop
 | icp_trim | 2 | 2 | 2 |
 | pump unit (uA) | 4.822 | 3.871 | 5.969 |
 | lower and upper tap (V) | 0.336, 0.801 | 0.299, 0.759 | 0.366, 0.842 |
-| ref_b to refwin (ns) | 3.283 | 3.791 | 2.551 |
+| ref_b to refwin (ns) | 3.069 | 3.791 (rhigh) | 2.551 (rhigh) |
 | band table error, measured points and band left out (ppm) | 201, 18 | 215, 97 | 378, 229 |
 
 At slow the table's search lands on band 13, which lies about 5 MHz below the target at the
@@ -182,7 +183,7 @@ tap's 0.299 V, less than one count of the logic's 256-cycle window, and the logi
 sits at 0.299 V there, just below the model monitor's 0.30 V.
 
 To check that the cases see the pump, case 5's first run was repeated with the pump's unit
-currents set to zero (fitted model of the typ run, one run). It failed with lock not asserted by
+currents set to zero (model fitted in the rhigh run at typ, one run). It failed with lock not asserted by
 28 us, as it must.
 
 ## Design failures met
