@@ -75,7 +75,21 @@ def model_bench(corner, osdi):
     budget = noise.budget(corner, noise.LoopPoint(**fit.point()))
     noise.write_csv(budget, corner.folder / "phase_noise.csv", noise.run_label(corner.name))
     noise.print_figures(budget)
+    print_lock_time(corner, fit)
     return fit
+
+
+def print_lock_time(corner, fit):
+    """Logic and behavioural loop from reset at the corner, on the model bench's band table."""
+    from bendiv import logic_loop
+
+    logic_loop.model_files()
+    pump, (chain,) = logic_loop.fit_pump(corner, fit.table, F_TARGET, 2,
+                                         [lambda: logic_loop.fit_chain(corner)])
+    lock_time, record = logic_loop.lock_run(corner, fit.table, pump, chain=chain)
+    for name, start, stop in logic_loop.lock_phases(record):
+        print(f"# {name}: {(stop - start) * 1e6:.2f} us")
+    print(f"lock_time_us = {lock_time:.2f}")
 
 
 def loop_bench(corner, osdi):

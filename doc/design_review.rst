@@ -2,9 +2,13 @@ Design review
 =============
 
 The plan was reviewed before any design work by reviewers who had only the requirements and the
-plan. Each finding below was shown by calculation on a concrete case. A second set of cases came
-from a later reading of the plan (S1 to S5). The last column names the test or run that covers the
-case, or says plainly that the part is not built yet.
+plan (R1 to R10). Each finding was shown by calculation on a concrete case. A second set of cases
+came from a later reading of the plan (S1 to S5), a third from the review of the first closed loop
+(F1 to F12), a fourth from the review of the revised plan (G1 to G5), and a fifth from a review of
+the control logic by a reader who had only the specification, the plan and the logic itself
+(L1 to L9). The new analog parts that the logic needs (the vctrl window monitor and the reference
+window) were reviewed the same way (V rows). The last column names the test or run that covers the
+case, or says plainly that the part is not built yet or that the case is still open.
 
 .. list-table::
    :header-rows: 1
@@ -29,7 +33,9 @@ case, or says plainly that the part is not built yet.
      - MASH 1-1-1 quantisation noise alone integrates to 1.2 to 2.5 ps with the first-cut filter.
      - high
      - Lower crossover (0.9 MHz, pole at 3.15 MHz), filter kept second order.
-     - Not built yet: the noise budget belongs to the model bench.
+     - The model bench's noise budget prints jitter_ps and each source's share at every corner
+       (model estimate from simulated sensitivities and device noise); tests/test_noise.py checks
+       the quantisation formula against a hand-computed value.
    * - R3
      - A 5 uA bleed neither keeps the detector one-sided nor keeps the spur under -42 dBc.
      - high
@@ -41,18 +47,20 @@ case, or says plainly that the part is not built yet.
      - Search holds vctrl at vref = 0.35 V, 40 % overlap by design, a slipping loop steps one band.
      - The oscillator bench holds the overlap row (51 % least). The loop bench runs the same
        binary search on transistors before it locks, and steps one band where the settled band
-       cannot reach the target. The logic cases are not built yet.
+       cannot reach the target. Logic bench case 1 locks from reset through the logic's own search.
    * - R5
      - Window-by-window lock detection reads lock on a slipping loop and keeps lock when a clock
        stops.
      - high
      - Running edge difference, loss on any excursion beyond +-2, watchdogs, timeout.
-     - Not built yet (logic).
+     - tests/rtl/tb_lock_detect.sv; logic bench cases 3 (railed 0.4 % above band 15) and 7
+       (reference stopped, then fdiv stopped).
    * - R6
      - Band search at the ends of the table sets cal_fail for a legal rate or hangs.
      - medium
      - cal_fail only after three closed-loop attempts fail by slip or timeout.
-     - Not built yet (logic).
+     - Logic bench cases 2 to 5 (above band 15, 0.4 % above its reach, below band 0, an
+       unreachable override).
    * - R7
      - mc rising has about 2.5 input periods, not one output period.
      - medium
@@ -84,28 +92,206 @@ case, or says plainly that the part is not built yet.
      - high
      - To be built with the lock detector: lock also needs fdiv inside a fixed window after the
        reference for 512 cycles, and an early loss of lock counts as a failed attempt.
-     - Not built yet (logic), listed in signoff/pending.
+     - Built in rtl/lock_detect.sv with the reference window block; logic bench case 3 and
+       tests/rtl/tb_sequencer.sv (see also L1).
    * - S2
      - A band chosen hot runs out of tuning range as the chip cools.
      - medium
-     - Open.
-     - Not built yet: needs the temperature-sweep run, listed in signoff/pending.
+     - See G1.
+     - make drift (see G1); still open, listed in signoff/pending.
    * - S3
      - Bandwidth is trimmed from a mean Kvco while the loop gain follows the local slope.
      - high
      - The loop bench sets icp_trim from the local slope at the lock voltage. The logic's gain
        measurement is to use the same local slope.
-     - The bandwidth and phase-margin rows across 3.20 to 3.36 GHz need the model bench, which is
-       not built yet, listed in signoff/pending.
+     - The model bench prints bandwidth_mhz and phase_margin_deg at eleven targets across 3.20 to
+       3.36 GHz with the trim that the logic's gain measurement chooses (see G4).
    * - S4
      - A legal frequency change while locked can end in cal_fail.
      - medium
-     - To be built with the sequencer: a new word after loss of lock reruns search and gain
-       measurement.
-     - Not built yet (logic), listed in signoff/pending.
+     - A new word is followed in the present band, and a loss after it reruns search and gain
+       measurement with the attempts cleared (see G2 and L2).
+     - Logic bench case 6.
    * - S5
      - A clamp on the powered-down flip-flop draws the current that power-down saves.
      - high
      - While FF3 is off a pMOS header driven by mcb cuts both of its slave loads and an nMOS
        pulls q3p low, so its state is known with no standing current.
      - Divider bench: current_ratio_pct 68.2 to 69.6 % over the three corners (schematic).
+
+   * - F1
+     - Model agreement cannot see the loop gain: a model with Kvco x0.5 read 6.6 %, with Kvco x2
+       12.2 %, with Icp x0.8 6.6 %, because the 1.0 ns reference step cancelled the settled lag and
+       the detector worked in its reset region.
+     - high
+     - The reference is advanced by 1 ns, so the up pulses stay near 2 ns, and the per-cycle phase
+       correction is compared as well as vctrl.
+     - Loop bench at typ (recorded in the loop notes, outside CI): Kvco x2 reads 46.8 %, Kvco x0.5
+       115.3 %, Icp x0.8 47.5 %, the fitted model 6.2 %. tests/test_loop.py feeds the comparison
+       synthetic per-cycle data with a known gain error.
+   * - F2
+     - lock_cycles read 10 with the pump's output cut, because the drift from the preset state had
+       the right sign.
+     - high
+     - The correction must exceed half the model's and several times the drift before the step,
+       and the phase error must stay bounded; the run is the corner's whole top deck.
+     - Loop bench at typ with the pump's output cut from vctrl (recorded, outside CI): lock_cycles 0,
+       step_mismatch_pct 104.8.
+   * - F3
+     - The quadrature and duty rows came from ngspice script code that no test fed a known answer;
+       I and Q swapped aborted instead of reading the wrong sign.
+     - high
+     - The quad bench writes the four clocks and a post script measures them with the tested
+       Python (bendiv/quad.py).
+     - tests/test_quad.py on the post script's own path: known spacing and duty, I and Q swapped
+       (reads -180 deg on phase_error_signed_deg), a truncated file and a missing column (both
+       fail). On the bench, I and Q swapped at the instance read 180.17 deg.
+   * - F4
+     - The varactor's gate bias followed the supply (about 120 MHz/V of pushing, 240 uA).
+     - medium
+     - The gate is biased by a pMOS follower on an nMOS diode through an rhigh and cap_cmim filter
+       (112 uA).
+     - Oscillator bench prints supply_pushing_mhz_per_v: -139, -81 and -171 MHz/V at typ, slow and
+       fast, against -191 MHz/V for the old tap on the same bench. Most of what remains is the
+       tail current following vdd through the V/R line, still open.
+   * - F5
+     - The model and the bandwidth rows left out the varactor's load on vctrl (about 0.8 pF).
+     - medium
+     - The load is measured with the oscillator running at the lock voltage and added to C2 in the
+       model and the transfer function.
+     - Model bench prints varactor_load_pf (0.818 pF at typ); the phase margin at fraction 0.6
+       fell from 57.7 to 53.9 deg with it.
+   * - F6
+     - Kvco was read before the varactor's gate bias settled.
+     - medium
+     - Every oscillator fit reads its frequency from 28 to 36 ns (bendiv/tuning.py), and the
+       oscillator bench prints settle_ppm_max.
+     - The band table serves the model, loop, pump and logic benches alike. The oscillator bench's
+       settle_ppm_max stays under its 300 ppm gate (271 ppm at the worst crossing).
+   * - F7
+     - The benches biased the blocks with stand-ins that do not track the corners.
+     - medium
+     - The oscillator, divider and quadrature benches instantiate the bias block.
+     - osc, divider and quad rows rerun on the bias block (oscillator, divider and measurement
+       notes).
+   * - F8
+     - Divider delay, modulator delay, offset-gate width and reset pulse were constants.
+     - low
+     - The model bench fits them from the corner's block simulations.
+     - Model bench prints offset_gate_ns, reset_pulse_ps, divider_delay_ps and modulator_delay_ps
+       (1.128 ns, 492 ps, 526 ps and 286 ps at typ). The logic bench's loop still uses fixed values
+       for these three delays, listed in signoff/pending.
+   * - F9
+     - The modulator's noise shaping was tested only against a copy of its own equation.
+     - medium
+     - The RTL output's error spectrum and the sum of its moduli are tested.
+     - tests/test_mash.py: slopes of 56 to 58 dB/decade; with the planted carry-order fault 0.3 to
+       17 dB/decade, and all seven new cases fail.
+   * - F10
+     - Some rejection branches of the measurements could not fail their tests.
+     - low
+     - Boundary cases: an edge at a window's end, a file ending at 99.9 % of its stop time, a
+       header missing a name, a first column that is not time.
+     - tests/test_measure.py; each slip was tried once on a copy and now fails a case.
+   * - F11
+     - The quadrature miss is the I/Q latch clock pair.
+     - high
+     - Redesign planned: clock pair at four times the area, twice the clock slope, latch tails at
+       four times the area.
+     - Not built yet. The row stays pending with its best figure.
+   * - F12
+     - The accepted request range could not reach above the top band, and a wider one would wrap
+       the modulus.
+     - medium
+     - nint accepted from 23 to 30, a fourth program-counter bit (n3), modulus 20 to 34.
+     - Divider bench prints miscounts_range (M = 34 and M = 20 at 3.20 to 4.0 GHz), held to 0 by
+       the project's row modulus_range; the planted counters fault reads 15. Logic bench cases 2
+       and 4 request rates above band 15 and below band 0.
+   * - G1
+     - A band chosen at one temperature limit leaves the pump's window at the other.
+     - high
+     - Varactor gate from a follower whose level falls about 1.05 mV/C, oscillator tail on the V/R
+       line (flat within 2 % over temperature).
+     - make drift: tt holds at 1.14 and 1.26 V; ss at 1.14 V puts 9 lock points below 0.30 V and
+       ff puts 1 and 8 above vdd - 0.30 V. Still open, listed in signoff/pending.
+   * - G2
+     - Rerunning the search on every new word stops the clock for about 22 us.
+     - high
+     - A new word is followed by the closed loop in the present band; search and gain
+       measurement rerun only when lock is then lost.
+     - Logic bench case 6 (3.30 to 3.31 GHz held without a search, then 3.20, 3.36 and 3.20 GHz
+       relocked); tests/rtl/tb_sequencer.sv step cases.
+   * - G3
+     - FF3 parks near (0, 0) and its wake after a long divide-by-4 run is the path that extraction
+       slows.
+     - medium
+     - To be tested on the extracted prescaler.
+     - Not built yet: the prescaler is not drawn.
+   * - G4
+     - A local slope from fdiv counts is coarser than the trim needs.
+     - medium
+     - Two 4096-cycle windows at the hold taps, the lock point placed in 256ths of the span, and
+       the varactor's measured slope interpolated between segment centres.
+     - python3 -m bendiv.calibration check: Icp x Kvco within 0.881 to 1.119 of nominal over every
+       band, target and count phase (typ table); bandwidth and phase margin printed at eleven
+       targets across the range by the model bench.
+   * - G5
+     - The ends of the range lay too close to the band table, and a word change could put M = 20
+       on a 3.7 GHz oscillator.
+     - medium
+     - nint 23 to 30, modulus 20 to 34, the band table fitted from rail to rail, the modulator's
+       clock to be constrained at 5.0 ns.
+     - Logic bench cases 2 to 4 and the divider bench's M = 20 run at 3.70 GHz. The 5.0 ns
+       constraint belongs to the flow, which is not built yet.
+   * - L1
+     - Lock was asserted while the loop was railed 0.005 % beyond band 15's reach, and a late loss
+       cleared the attempt count, so cal_fail never came.
+     - high
+     - The vctrl window monitor (vcmon) holds lock low and fails a railed attempt early; a late
+       loss counts as an attempt unless a new word arrived.
+     - tests/rtl/tb_sequencer.sv cases railed and late_loss; vcmon bench and its project rows.
+   * - L2
+     - A new word written before lock was confirmed, or during calibration, ended in cal_fail for
+       a reachable rate.
+     - high
+     - The word's arrival at the modulator restarts the search with the attempts cleared, and the
+       next loss after a word in LOCKED reruns search and gain measurement.
+     - tb_sequencer cases word_in_search and word_after_lock (100 and 900 cycles).
+   * - L3
+     - icp_trim depended on the count phase (codes 1 to 6 for one band and target).
+     - high
+     - As G4.
+     - tb_calibration and tests/test_calibration.py; the band 10 case now gives code 3 at every
+       count phase.
+   * - L4
+     - Kvco was resolved only to about +-22 % with 512-cycle windows.
+     - medium
+     - As G4.
+     - As G4.
+   * - L5
+     - A small step inside the band lost lock through the phase window.
+     - medium
+     - After confirmation, loss is judged by the +-2 count, the monitor and the watchdogs; the
+       window only acquires lock.
+     - tb_sequencer case step_in_band (20 MHz down-step, lock kept).
+   * - L6
+     - nint and frac written apart reached the modulator as two words.
+     - low
+     - The word is sent on a write of frac.
+     - tb_regs and tb_sequencer case word_step.
+   * - L7
+     - The lock output pulsed after a stopped reference returned.
+     - low
+     - The stopped-reference flag clears the lock flop asynchronously.
+     - tb_lock_detect and tb_sequencer case stopped_reference at four seeds.
+   * - L8
+     - Lock from reset takes about 28 us, over the 20 us stretch target.
+     - low
+     - Not fixed: the 4096-cycle gain windows that G4 needs make it about 85 us.
+     - Model bench prints lock_time_us at every corner; listed in signoff/pending.
+   * - L9
+     - The sequencer testbench hid L1, L5, L6 and L7.
+     - low
+     - Its loop follows the modulator's word through a type-II loop at 1 fs, and lock is watched
+       continuously.
+     - tests/rtl/tb_sequencer.sv.
