@@ -7,14 +7,14 @@ module gain_table (
 
   always_comb begin
     case (segment)
-      3'd0:    slope = 10'd214;
-      3'd1:    slope = 10'd322;
-      3'd2:    slope = 10'd358;
-      3'd3:    slope = 10'd342;
-      3'd4:    slope = 10'd305;
-      3'd5:    slope = 10'd264;
-      3'd6:    slope = 10'd222;
-      default: slope = 10'd171;
+      3'd0:    slope = 10'd432;
+      3'd1:    slope = 10'd415;
+      3'd2:    slope = 10'd385;
+      3'd3:    slope = 10'd344;
+      3'd4:    slope = 10'd304;
+      3'd5:    slope = 10'd262;
+      3'd6:    slope = 10'd212;
+      default: slope = 10'd128;
     endcase
   end
 
