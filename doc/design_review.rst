@@ -295,3 +295,31 @@ case, or says plainly that the part is not built yet or that the case is still o
      - Its loop follows the modulator's word through a type-II loop at 1 fs, and lock is watched
        continuously.
      - tests/rtl/tb_sequencer.sv.
+
+   * - V1
+     - At ss, 1.14 V, a band chosen at -40 C locks near 0.255 V at 125 C, where the pump still
+       works (40.6 uA down at 0.26 V), but vc_low trips at 0.27 V; in LOCKED that drops lock,
+       counts an attempt, and reruns the gain measurement (about 70 us off target), and three
+       such events end in cal_fail.
+     - high
+     - Open. In LOCKED, act only on outer trip levels near the pump's real compliance (about
+       0.15 V and vdd - 0.15 V) or on a monitor flag together with a count excursion, and clear
+       the attempt count once lock is confirmed. The root cause is the open drift item (G1).
+     - Not fixed yet, listed in signoff/pending.
+   * - V2
+     - At the fast corner the mean fdiv lag is about 0.75 ns and the modulator moves the edge by
+       +-0.62 ns, so the least lag is 0.13 to 0.25 ns; a 0.3 ns clock-tree delay on the logic's
+       reference-edge sampling flop would make 1.5 % of cycles miss the window and lock would
+       rarely be acquired.
+     - medium
+     - Open. Lengthen the offset gate to about 1.1 ns at fast, or sample the reference edge in
+       the analog top beside the detector, or bound clk_ref's insertion delay against fdiv in the
+       flow's constraints and rerun the logic bench at the fast corner.
+     - Not fixed yet; the logic bench runs at typ with ideal clocks. Listed in signoff/pending.
+   * - V3
+     - The divider notes give fdiv's high time as about 3.4 ns, read at one period; the counters
+       give 4(n - 3) + min(a, n - 3) oscillator periods, 10 periods (3.0 ns) at n = 5.
+     - low
+     - The least of phase lag plus high time is 10.8 periods (3.37 ns at 3.2 GHz), so refwin at
+       up to 4.27 ns (ss, -40 C) keeps 0.2 to 0.4 ns; the notes are to state the minimum.
+     - Review calculation only; a late-side check at slow and cold with n = 5 is not built.
