@@ -2,7 +2,7 @@ CORNER ?= typ_1p20V_25C
 CONFIG := signoff/bendiv.toml
 PYTHON ?= python3
 
-.PHONY: all setup build test check signoff pending sim-osc sim-divider sim-pump sim-quad sim-loop clean
+.PHONY: all setup build test check signoff pending sim-osc sim-divider sim-refwindow sim-vcmon sim-pump sim-quad sim-model sim-loop sim-logic clean
 
 all: build
 
@@ -29,7 +29,7 @@ check: test
 	$(PYTHON) -m bendiv.report build/signoff/bendiv/report.json || status=1; \
 	exit $$status
 
-sim-osc sim-divider sim-pump sim-quad sim-loop: sim-%: build
+sim-osc sim-divider sim-refwindow sim-vcmon sim-pump sim-quad sim-model sim-loop sim-logic: sim-%: build
 	signoff sim $(CONFIG) $* --corner $(CORNER)
 
 clean: clean-model

@@ -6,22 +6,25 @@ anywhere in 3.20 to 3.36 GHz, and a CML divide-by-2 turns it into four phases at
 each driving 250 fF of clock spine. The feedback divider is a pulse-swallow divider around an MCML
 4/5 prescaler with automatic power-down: the prescaler's third flip-flop loses its tail current
 while it divides by 4. A MASH 1-1-1 modulator clocked by the divider output sets M = 4N + A
-(22 to 30) every reference cycle.
+(22 to 30 in operation, 20 to 34 accepted) every reference cycle. Control logic in SystemVerilog
+calibrates the loop by itself: it searches the oscillator band by counting, measures the loop gain at
+two hold taps and trims the pump current, and detects lock and its loss.
 
 ```
  ref 125 MHz --> pfd --up/dn--> chargepump --> loopfilter --vctrl--> vco + coil --> vcobuf --> quadgen --> ck0 ck90 ck180 ck270
-                  ^                 ^ hold, icp_trim                   ^ band           |
-                  |                 |                                  |                +--> vcobuf --> prescaler (/4 or /5)
-                  |            logic: mash111 (band and icp_trim preset)                                  |        ^ mc, mcb
-                  |                 ^ n, a                                                                v        |
-                  +-----------------+---------------------------------------- fdiv <-- counters <-- cml2cmos
+   |              ^                 ^ hold, icp_trim         |         ^ band           |
+   |              |                 |                        +--> vcmon (vc_low, vc_high)+--> vcobuf --> prescaler (/4 or /5)
+   +--> refwindow (refwin)          |                                  |                                  |        ^ mc, mcb
+   |              |     logic: regs, sequencer, band search, gain measurement, lock detector, mash111    v        |
+   |              |                 ^ fdiv, refwin, vc_low, vc_high          n, a -----------------> counters <-- cml2cmos
+   +--------------+-------------------------------------------- fdiv <-----------------------------------+
 ```
 
 Every analog block is a hand-written SPICE subcircuit in `blocks/`, and the whole loop is
-`top/bendiv.spice`. The modulator is SystemVerilog in `rtl/`. The behavioural loop model
-(Verilog-A oscillator compiled by OpenVAF, XSPICE detector, pump and dividers, the modulator through
-d_cosim and Verilator) is in `model/`, and the Python measurements and the loop bench are in
-`bendiv/`. Design notes for each block are in `doc/notes/`, the block interfaces in
+`top/bendiv.spice`. The control logic (`bendiv_ctrl` with the modulator) is SystemVerilog in `rtl/`.
+The behavioural loop models (Verilog-A oscillators compiled by OpenVAF, XSPICE detector, pump and
+dividers, the logic through d_cosim and Verilator) are in `model/`, and the Python measurements,
+fits, noise budget and the loop, model and logic benches are in `bendiv/`. Design notes for each block are in `doc/notes/`, the block interfaces in
 `doc/interfaces.rst` and the design review in `doc/design_review.rst`.
 
 ## Results
@@ -81,24 +84,43 @@ make setup
 make check
 ```
 
-`make setup` checks the tools that come with the machine (ngspice 45, OpenVAF, Verilator, Icarus,
-the IHP SG13G2 PDK under `PDK_ROOT`) and installs the Python packages the project imports (numpy,
-pytest). `make check` builds the behavioural models from source, runs the pytest suite and then
-`signoff run signoff/bendiv.toml`, and prints `signoff/pending` and the simulator time of every
-bench. `.ci/run` runs exactly these two commands.
+`make setup` checks the tools that come with the machine (ngspice 45 with its vlnggen script,
+OpenVAF, Verilator, Icarus, the IHP SG13G2 PDK under `PDK_ROOT`) and installs the Python packages
+the project imports (numpy, pytest, matplotlib). `make check` builds the behavioural models and the
+logic's Verilator model from source, runs the pytest suite (the measurements, the fits, the noise
+budget's known answers, the modulator and the logic in Icarus) and then
+`signoff run signoff/bendiv.toml`, and prints `signoff/pending` and the time of every bench.
+`.ci/run` runs exactly these two commands.
 
 `signoff` is a required tool. It runs the project's benches at the three locked corners, holds each
-figure to the locked limits in `signoff/bendiv.limits.toml` and prints a verdict as its last line.
-Only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in
-`signoff/pending`, the one list of what is not met or not built yet.
+figure to the locked limits in `signoff/bendiv.limits.toml` and to the project's own rows, and
+prints a verdict as its last line. Only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that
+everything that failed is listed in `signoff/pending`, the one list of what is not met or not built
+yet.
 
-Two planted faults are listed in `signoff/bendiv.toml`. Each is a patch in `tests/faults/` that
+| Bench | Form | What it holds |
+|---|---|---|
+| osc | deck | band edges and overlap, supply pushing, settling |
+| divider | deck | prescaler miscounts and power-down, the modulus range 20 to 34 |
+| refwindow | deck | the reference window's delay (project rows refwin_early and refwin_late) |
+| vcmon | deck | the vctrl monitor's thresholds and chatter (project rows) |
+| pump | command | reference spur at the band and trim that the search picks |
+| quad | deck with a Python post script | quadrature error and duty cycle, 20 mismatch samples at slow |
+| model | command | bandwidth and phase margin at fraction 0.6 and at eleven targets across the range, the noise budget (jitter), lock time from reset |
+| loop | command | lock on transistors, power, model against transistors |
+| logic | command, typical corner only | nine self-checking cases of the logic around the behavioural loop, and the Icarus reset test |
+
+Three planted faults are listed in `signoff/bendiv.toml`. Each is a patch in `tests/faults/` that
 `signoff run` applies to a copy of the project:
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| filter_resistor_decimal | the filter resistor drawn 8.48 um long instead of 84.8 um (about 2.2 kOhm) | the phase_margin row of the model bench (9 to 10 deg) |
-| mash_carry_order | the modulator's second-stage difference takes its delayed carries in the wrong order | tests/test_mash.py, whose sequences and means no longer match |
+| filter_resistor_decimal | the filter resistor drawn 8.48 um long instead of 84.8 um (about 2.2 kOhm) | the phase_margin row of the model bench |
+| counters_fdiv_decode_p3 | the counters' fdiv decode leaves out the fourth program bit, so fdiv rises twice a division whenever n3 is set | the project's modulus_range row of the divider bench |
+| mash_carry_order | the modulator's second-stage difference takes its delayed carries in the wrong order | tests/test_mash.py (sequences, noise-shaping slope and the sum of the moduli) |
 
 While designing, one bench runs at one corner with `make sim-BENCH CORNER=typ_1p20V_25C`, where
-BENCH is osc, divider, pump, quad or loop.
+BENCH is osc, divider, refwindow, vcmon, pump, quad, model, loop or logic. `make drift` runs the
+band-search temperature-drift sweep (not part of CI; its results are in `doc/notes/vco.md`), and
+`python3 -m bendiv.calibration table` writes the logic's varactor slope table again from
+oscillator runs at typ.
