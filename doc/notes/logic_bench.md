@@ -30,8 +30,9 @@ turn that holds it, and takes the modulus from the logic at that moment, before 
 clocks the modulator. The counters' one-cycle latency is kept. fdiv is fed back to the logic and
 the detector as an analog node, so the logic sees the same edge as the pump.
 
-The analog top has no vctrl monitor yet. The model's comparators stand in for it at the window
-that the logic's own testbench assumes.
+The model's vctrl comparators switch at exactly 0.30 V and vdd - 0.30 V. The analog top's window
+monitor (blocks/vcmon.spice) switches within 40 mV of these levels with about 19 mV of hysteresis,
+and its fitted thresholds are not carried into the model yet.
 
 The wrapper passes only `reg_rdata[3:0]` out, because the Verilator shim of ngspice reads output
 bits with a 32-bit shift. While the port is idle the bench holds `reg_addr` at 3, so these bits

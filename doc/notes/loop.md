@@ -214,7 +214,7 @@ Across the range (same run):
 
 Every value lies inside the rows (1.0 to 2.5 MHz, at least 50 deg). Only band 10's curve was measured from rail to rail, and the other bands take its shape through the table's 1/f^2 form, so the lock voltages and slopes on bands 6 to 9 and 11 come from the table, not from runs on those bands. The trim follows Kvco in two steps (codes 5 and 1 to 2) because the lock voltage sits either low in the window, where the varactor is flat, or near 0.48 V, where it is steep. The lowest bandwidth, 1.151 MHz at 3.344 GHz, comes where Kvco is 122 MHz/V at code 5.
 
-The noise budget and the lock time from reset are not called from this bench yet. They go after the sweep in `model_bench` and take `fit.point()`.
+After the sweep the model bench runs the noise budget (bendiv/noise.py) on `fit.point()` and the lock time from reset (bendiv/logic_loop.py) on its own band table.
 
 ## Failures met
 
@@ -237,4 +237,4 @@ The noise budget and the lock time from reset are not called from this bench yet
 
 ## Not run
 
-The loop and model benches were run on this branch at typ_1p20V_25C only, and the loop bench at the two crossed corners above. The signoff slow and fast corners were not run on this branch, so the results of earlier commits there no longer apply (they used the late reference step and no varactor load). The pump bench was not run in full since it took over the band table. The noise budget and the lock time from reset are not called from the model bench yet.
+The loop and model benches were run on this branch at typ_1p20V_25C only, and the loop bench at the two crossed corners above. The signoff slow and fast corners were not run on this branch, so the results of earlier commits there no longer apply (they used the late reference step and no varactor load). The pump bench was not run in full since it took over the band table.
