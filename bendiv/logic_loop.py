@@ -554,6 +554,10 @@ def run(model, name, stimulus, folder):
 LOCK_RUN = 100e-6
 
 
+class NotLocked(MeasurementError):
+    """The run ended without lock, so there is no lock time."""
+
+
 def lock_run(corner, table, pump_fit, target_hz=None, chain=None, folder=None,
              t_stop=LOCK_RUN):
     """Lock from reset with band search and gain measurement on the model: the time from the
@@ -567,7 +571,7 @@ def lock_run(corner, table, pump_fit, target_hz=None, chain=None, folder=None,
     record = run(model, "lock_time", stimulus, folder)
     locked = record.rises("dlock")
     if locked.size == 0:
-        raise MeasurementError(f"lock was not asserted within {t_stop * 1e6:.0f} us")
+        raise NotLocked(f"lock was not asserted within {t_stop * 1e6:.0f} us")
     return (locked[0] - RESET_TIME) * 1e6, record
 
 

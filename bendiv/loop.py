@@ -86,7 +86,13 @@ def print_lock_time(corner, fit):
     logic_loop.model_files()
     pump, (chain,) = logic_loop.fit_pump(corner, fit.table, F_TARGET, 2,
                                          [lambda: logic_loop.fit_chain(corner)])
-    lock_time, record = logic_loop.lock_run(corner, fit.table, pump, chain=chain)
+    # A loop that has not locked by the end of the run has no lock time, so the stretch row
+    # reads as not measured and the reason is printed, while the rows above keep their figures.
+    try:
+        lock_time, record = logic_loop.lock_run(corner, fit.table, pump, chain=chain)
+    except logic_loop.NotLocked as error:
+        print(f"# lock time not measured: {error}")
+        return
     for name, start, stop in logic_loop.lock_phases(record):
         print(f"# {name}: {(stop - start) * 1e6:.2f} us")
     print(f"lock_time_us = {lock_time:.2f}")
