@@ -32,6 +32,7 @@ module sequencer (
   localparam int LOCK_TIMEOUT = 1024;
   localparam int CONFIRM_CYCLES = 1024;
   localparam int RAIL_CYCLES = 128;
+  localparam int RAIL_GUARD = 512;
   localparam int ATTEMPTS = 3;
   localparam logic [3:0] ICP_NOMINAL = 4'd5;
 
@@ -102,9 +103,11 @@ module sequencer (
   // vctrl beyond the pump's window
   assign outside = vc_low | vc_high;
 
+  // The pull-in from an arbitrary detector phase at the release of hold can hold vctrl beyond
+  // the window for a microsecond or more, so the monitor counts only after RAIL_GUARD cycles.
   always_ff @(posedge clk or posedge rst) begin
     if (rst) rail_count <= '0;
-    else if (state != CLOSE || !outside) rail_count <= '0;
+    else if (state != CLOSE || !outside || timer < 12'(RAIL_GUARD)) rail_count <= '0;
     else if (rail_count != 7'(RAIL_CYCLES - 1)) rail_count <= rail_count + 7'd1;
   end
 
