@@ -33,7 +33,7 @@ cwb mcb vss 5f                                 ; wire estimate
 xpfd pq fdiv vdd vdd vdd vss sg13g2_dfrbpq_1
 cwf fdiv vss 10f                               ; wire estimate
 vrst rst 0 0
-xmod vdd vss fdiv rst m2 m1 m0 ma1 ma0 mash111_cosim integer_part=26 fraction=39322
+xmod vdd vss fdiv rst m3 m2 m1 m0 ma1 ma0 mash111_cosim integer_part=26 fraction=39322
 
 * held words for the range windows, M = 34 (n 8, a 2) from tr0 and M = 20 (n 5, a 0) from tr3
 vheld held 0 pwl(0 0 {tr0} 0 {tr0+50p} 1)
@@ -41,6 +41,7 @@ vh3 h3 0 pwl(0 0 {tr0} 0 {tr0+50p} {vdd} {tr3} {vdd} {tr3+50p} 0)
 vh2 h2 0 pwl(0 0 {tr3} 0 {tr3+50p} {vdd})
 vh0 h0 0 pwl(0 0 {tr3} 0 {tr3+50p} {vdd})
 vha1 ha1 0 pwl(0 0 {tr0} 0 {tr0+50p} {vdd} {tr3} {vdd} {tr3+50p} 0)
+bw3 w3 0 v = v(m3)*(1 - v(held)) + v(h3)
 bw2 w2 0 v = v(m2)*(1 - v(held)) + v(h2)
 bw1 w1 0 v = v(m1)*(1 - v(held))
 bw0 w0 0 v = v(m0)*(1 - v(held)) + v(h0)
@@ -48,7 +49,7 @@ bwa1 wa1 0 v = v(ma1)*(1 - v(held)) + v(ha1)
 bwa0 wa0 0 v = v(ma0)*(1 - v(held))
 
 * word buffers
-xb3 n3 h3 vdd vss sg13g2_buf_1
+xb3 n3 w3 vdd vss sg13g2_buf_1
 xb2 n2 w2 vdd vss sg13g2_buf_1
 xb1 n1 w1 vdd vss sg13g2_buf_1
 xb0 n0 w0 vdd vss sg13g2_buf_1
