@@ -323,3 +323,15 @@ case, or says plainly that the part is not built yet or that the case is still o
      - The least of phase lag plus high time is 10.8 periods (3.37 ns at 3.2 GHz), so refwin at
        up to 4.27 ns (ss, -40 C) keeps 0.2 to 0.4 ns; the notes are to state the minimum.
      - Review calculation only; a late-side check at slow and cold with n = 5 is not built.
+
+   * - L10
+     - Found by the logic bench at typ: the search can land on a band whose frequency at vref lies
+       up to one count above the target (band 10, 1.3 MHz above), so the loop locks below vref,
+       45 mV above the monitor's threshold; the pull-in from the release of hold at an arbitrary
+       detector phase kept vctrl below it for more than 128 cycles, the attempt failed, and the
+       gain measurement ran again, so lock took more than 100 us.
+     - medium
+     - The monitor fails a closed attempt only after 512 cycles of it. The landing one count above
+       the target is still open (see G1).
+     - Logic bench case 1 and the model bench's lock time at typ (listed in signoff/pending until
+       the CI run confirms them).

@@ -29,51 +29,68 @@ fits, noise budget and the loop, model and logic benches are in `bendiv/`. Desig
 
 ## Results
 
-Figures from `signoff run signoff/bendiv.toml` in a clean clone of commit 258eae4 (CI run). Every
-analog figure is from the schematic (hand-written netlists with estimated wire loads); the loop
-bench's settling run is the behavioural model fitted at the same corner, and its ten cycles are on
-transistors. No block is drawn yet.
+Figures from `.ci/run` (`signoff run signoff/bendiv.toml`) in a clean clone of commit 1ddb548 with
+an empty HOME, unless a row says otherwise. Every analog figure is from the schematic (hand-written
+netlists with estimated wire loads). Model figures come from the behavioural loop fitted to block
+simulations at the same corner. The loop bench's settling run is that model, and its ten cycles are
+on transistors. No block is drawn yet. Jitter is an estimate from simulated sensitivities and device
+noise, because ngspice has no periodic noise analysis.
 
 | Row | Limit | typ_1p20V_25C | slow_1p14V_125C | fast_1p26V_m40C | Run | Status |
 |---|---|---|---|---|---|---|
-| band low edge, band 0 at 0.30 V | at most 3.20 GHz | 3.013 | 2.907 | 3.100 | osc, schematic | met |
-| band high edge, band 15 at vdd - 0.30 V | at least 3.36 GHz | 3.583 | 3.512 | 3.623 | osc, schematic | met |
-| least band overlap | at least 25 % | 56.8 | 61.3 | 51.0 | osc, schematic | met |
-| prescaler miscounts at 3.20, 3.36, 4.0 GHz | 0 (slow) | 0 | 0 | 0 | divider, schematic | met on the schematic, not yet extracted |
-| prescaler current, divide-by-4 over divide-by-5 | at most 72 % | 68.8 | 69.6 | 68.2 | divider, schematic | met on the schematic, not yet extracted |
-| reference spur | at most -42 dBc | -74.1 | -85.3 | -77.4 | pump, schematic | met |
-| quadrature error, worst of 20 samples | at most 2.0 deg (slow) | | 3.71 | | quad, schematic | missed after three attempts |
-| duty cycle, worst of 20 samples | 48 to 52 % (slow) | | 51.24 | | quad, schematic | met |
-| power of the whole loop | at most 50 mW (typ) | 16.5 | 14.1 | 19.9 | loop, transistors | met |
+| band low edge, band 0 at 0.30 V | at most 3.20 GHz | 3.023 | 2.920 | 3.115 | osc, schematic | met |
+| band high edge, band 15 at vdd - 0.30 V | at least 3.36 GHz | 3.590 | 3.515 | 3.637 | osc, schematic | met |
+| least band overlap | at least 25 % | 51.5 | 52.4 | 45.2 | osc, schematic | met |
+| prescaler miscounts at 3.20, 3.36, 4.0 GHz | 0 (slow) | | 0 | | divider, schematic | met in the divider notes' runs; the CI run's deck missed the modulator's fourth bit and was mended after it |
+| prescaler current, divide-by-4 over divide-by-5 | at most 72 % | 68.3 | 68.7 | 67.9 | divider, schematic (divider notes) | met on the schematic, not yet extracted |
+| reference spur | at most -42 dBc | -79.5 | -69.1 | -73.5 | pump, schematic | met |
+| quadrature error, worst of 20 samples | at most 2.0 deg (slow) | | 5.02 | | quad, schematic | missed after three attempts |
+| duty cycle, worst of 20 samples | 48 to 52 % (slow) | | 51.88 | | quad, schematic | met |
+| power of the whole loop | at most 50 mW (typ) | 16.5 | | | loop, transistors | met |
 | lock: cycles right on transistors from lock | at least 10 | 10 | 10 | 10 | loop, model then transistors | met |
-| model against transistors, phase-step response | at most 20 % | 16.0 | 10.5 | 18.9 | loop, model and transistors | met |
-| closed-loop -3 dB bandwidth | 1.0 to 2.5 MHz | 1.476 | 1.239 | 1.493 | model | met |
-| phase margin | at least 50 deg | 57.99 | 57.96 | 57.65 | model | met |
-| integrated jitter | at most 2.0 ps | | | | model bench | noise budget not built yet |
-| logic cases, reset test, flow slack and routing | | | | | logic, flow | not built yet |
+| model against transistors, phase-step response | at most 20 % | 11.7 | 7.7 | 28.9 | loop, model and transistors | missed at fast |
+| closed-loop -3 dB bandwidth, eleven targets and fraction 0.6 | 1.0 to 2.5 MHz | 1.26 to 1.52 | 1.12 to 1.67 | 1.28 to 1.70 | model | met |
+| phase margin, same targets | at least 50 deg | 54.8 to 55.0 | 52.8 to 55.0 | 53.5 to 54.1 | model | met |
+| integrated jitter, 10 kHz to 62.5 MHz at fraction 0.6 | at most 2.0 ps | 0.78 | 1.20 | 0.71 | model estimate from device noise | met |
+| logic cases passed, failed | at least 6, 0 | 8, 1 | | | logic, model around the RTL | case 1 failed in the CI run; see below |
+| logic reset test, unknown outputs | 0 | 0 | | | logic, Icarus | met |
+| lock time from reset (stretch) | at most 20 us | | 85.2 | 85.8 | model | missed |
+| logic flow slack and routing | | | | | flow | not built yet |
 
-The loop bench also prints what it fitted at each corner:
+The model bench at typ exited with an error in the CI run, because its lock-time run ended without
+lock after 100 us, so signoff refused its typ figures. The typ figures above are the ones that run
+printed before the lock-time step (its command.log). Logic case 1 failed for the same reason: with the varactor's
+new bias the search landed on band 10, whose frequency at vref lay one count above the target, the
+lock voltage sat 45 mV above the monitor's threshold, and the pull-in from the release of hold kept
+vctrl below it for more than 128 cycles, so the attempt failed and the gain measurement ran again.
+The sequencer now counts the monitor only after 512 cycles of the closed attempt, and a lock run
+that ends without lock leaves lock_time unmeasured with its reason. Both changes were run after the
+CI run, as noted in `doc/notes/logic_bench.md`.
+
+The project's own rows held at every corner in the same run: the reference window (3.12, 3.93 and
+2.44 ns against 2.4 to 4.0 ns), the vctrl monitor's thresholds (at most 28.3 mV from the window's
+edges against 40 mV, no extra edges), and the modulus range (divider notes).
+
+The model bench prints what it fitted at each corner:
 
 | Figure | typ_1p20V_25C | slow_1p14V_125C | fast_1p26V_m40C |
 |---|---|---|---|
-| band found by the binary search (after one step where needed) | 10 | 12 | 7 |
-| lock voltage (V) | 0.442 | 0.537 | 0.491 |
-| Kvco at the lock voltage (MHz/V) | 198 | 204 | 204 |
-| icp_trim code | 3 | 2 | 2 |
-| fitted pump current (uA) | 39.0 | 28.4 | 42.4 |
-| settled reference phase, t(ref) - t(fdiv) (ns) | -1.05 | -1.63 | -0.73 |
+| band found by the search | 9 | 12 | 7 |
+| lock voltage (V) | 0.490 | 0.393 | 0.439 |
+| Kvco at the lock voltage (MHz/V) | 200 | 312 | 211 |
+| icp_trim code from the logic's gain measurement | 2 | 0 | 2 |
+| fitted pump current (uA) | 34.4 | 20.2 | 42.3 |
+| varactor load on vctrl (pF) | 0.60 | 0.64 | 0.70 |
+| offset gate (ns) | 1.13 | 1.62 | 0.83 |
 
-The bandwidth and phase margin come from the model bench (`python3 -m bendiv.loop model`): the
-tuning curve and pump fitted on transistors, the filter's R, C1 and C2 fitted to its own AC
-impedance at the corner (21.85 kOhm, 28.3 pF, 2.53 pF at typ), and the open loop
-G = Icp Kvco Z / (N s).
+Power at slow and fast is printed but held only at typ. The whole CI run took about 75 minutes on 8
+cores, longer than the 30 minutes aimed at, mostly because the band table is fitted again in the
+pump, model, loop and logic benches and the planted filter fault reruns the model bench at every
+corner.
 
-Power at slow and fast is printed but held only at typ. The loop bench took 11.9 minutes at its
-longest corner, and the whole CI run 16 minutes on 8 cores. With the two planted faults added
-(commit 5731bbe) the same .ci/run took 18 minutes, ended SIGNOFF OPEN and caught both faults.
-
-Plots of the ten-cycle step response, model against transistors, are in `doc/plots/` (written by
-`python3 -m bendiv.plots` from that run's folders).
+Plots of the ten-cycle step response, model against transistors, and of phase noise by source are
+in `doc/plots/` (written by `python3 -m bendiv.plots` and `python3 -m bendiv.plot_noise` from run
+folders).
 
 ## Setting up and testing
 

@@ -7,9 +7,15 @@ pulse-swallow divider around an MCML 4/5 prescaler whose third flip-flop is powe
 divides by 4. A MASH 1-1-1 modulator clocked by the divider output sets the modulus every
 reference cycle.
 
+Control logic in SystemVerilog calibrates the loop by itself after enable: it waits for the bias,
+searches the oscillator band by counting with vctrl held at vref, measures the loop gain at two hold
+taps and trims the pump current, releases the loop and detects lock and its loss.
+
 Every figure below comes from a named run of this project. Schematic means the hand-written
 netlists with estimated wire loads; model means the behavioural loop fitted to transistor
 simulations at the same corner. No block is drawn yet, so no figure is from an extracted layout.
+Jitter is an estimate from simulated sensitivities and device noise, with the reference taken as
+noiseless.
 
 ## Operating conditions
 
@@ -20,65 +26,80 @@ simulations at the same corner. No block is drawn yet, so no figure is from an e
 | Corners simulated | typ_1p20V_25C (tt), slow_1p14V_125C (ss, passives wcs), fast_1p26V_m40C (ff, passives bcs) |
 | Reference | 125 MHz CMOS |
 | Output | four phases at 1.60 to 1.68 GHz, 250 fF each |
-| Division | N.f = 25.6 to 26.88, modulus 22 to 30, counters accept 21 to 31 |
+| Division | N.f = 25.6 to 26.88 in operation, nint 23 to 30 accepted, modulus 20 to 34 |
 
 ## Pins
+
+The analog top (`top/bendiv.spice`):
 
 | Pin | Direction | Function |
 |---|---|---|
 | vdd, vss | supply | 1.2 V and ground |
 | ref | input | 125 MHz reference |
-| en | input | enables the bias and the quadrature generator |
+| en | input | enables the bias, the oscillator, the quadrature generator and the vctrl monitor |
 | band3..band0 | input | oscillator band, band 0 lowest |
-| n2..n0, a1..a0 | input | modulus M = 4n + a from the modulator, sampled at each fdiv rising edge |
-| hold, hold_hi | input | tie vctrl to 0.35 V, or with hold_hi to 0.80 V, for band search and gain measurement |
+| n3..n0, a1..a0 | input | modulus M = 4n + a from the modulator, loaded at each reload |
+| hold, hold_hi | input | tie vctrl to vref (0.35 V at 1.2 V), or with hold_hi to vref_hi (0.80 V) |
 | icp3..icp0 | input | pump current 50 uA x (0.5 + 0.1 x code) |
 | fdiv | output | divider output, clocks the modulator |
+| refwin | output | reference delayed 2.4 to 4.0 ns, for the lock detector's phase window |
+| vc_low, vc_high | output | vctrl below 0.30 V or above vdd - 0.30 V |
 | vctrl | analog | control voltage, for test |
 | ck0, ck90, ck180, ck270 | output | quadrature clocks |
 
+The control logic (`rtl/bendiv_ctrl.sv`) drives the top's logic inputs and has a register port
+on clk_ref (reg_addr[2:0], reg_wdata[15:0], reg_we, reg_rdata[15:0]) and the outputs lock and
+cal_fail. Its ports and register map are in `doc/interfaces.rst`.
+
+## Registers
+
+| Address | Register | Fields |
+|---|---|---|
+| 0 | ctrl | enable, restart, band_override_en, band_override[3:0], loop_gain_cal_en |
+| 1 | nint | integer part, 23 to 30 accepted |
+| 2 | frac | 16-bit fraction; a write sends nint and frac to the modulator as one word |
+| 3 | status (read only) | lock, searching, cal_fail, bad_write, band[3:0], icp_trim[3:0] |
+
+A write out of range, to a reserved bit or address, or to status is refused and sets bad_write.
+
 ## Performance
 
-Figures from `signoff run` in a clean clone of commit 258eae4. Schematic unless marked.
+Figures from `.ci/run` in a clean clone of commit 1ddb548, schematic unless marked.
 
 | Parameter | Condition | Min | Max | Limit | Run |
 |---|---|---|---|---|---|
-| Lowest band edge | band 0, vctrl 0.30 V, three corners | 2.907 GHz | 3.100 GHz | at most 3.20 GHz | osc |
-| Highest band edge | band 15, vctrl vdd - 0.30 V | 3.512 GHz | 3.623 GHz | at least 3.36 GHz | osc |
-| Band overlap | adjacent bands | 51.0 % | | at least 25 % | osc |
-| Kvco, band average | over bands and corners | 105 MHz/V | 199 MHz/V | | osc |
-| Kvco at the lock voltage | 3.325 GHz | 198 MHz/V | 204 MHz/V | | loop |
-| Prescaler miscounts | 3.20, 3.36, 4.0 GHz, modulator at 0.6 | 0 | 0 | 0 at slow | divider |
-| Prescaler current, /4 over /5 | 3.36 GHz | 68.2 % | 69.6 % | at most 72 % | divider |
-| Reference spur | in lock, trim from the measured Kvco | -85.3 dBc | -74.1 dBc | at most -42 dBc | pump |
-| Quadrature error | 1.68 GHz, slow, 20 mismatch samples | 0.49 deg | 3.71 deg | at most 2.0 deg, missed | quad |
-| Duty cycle | 1.68 GHz, slow, 20 mismatch samples | 50.64 % | 51.24 % | 48 to 52 % | quad |
+| Lowest band edge | band 0, vctrl 0.30 V, three corners | 2.920 GHz | 3.115 GHz | at most 3.20 GHz | osc |
+| Highest band edge | band 15, vctrl vdd - 0.30 V | 3.515 GHz | 3.637 GHz | at least 3.36 GHz | osc |
+| Band overlap | adjacent bands | 45.2 % | | at least 25 % | osc |
+| Kvco at the lock voltage | fraction 0.6 | 200 MHz/V | 312 MHz/V | | model |
+| Supply pushing | lock band region | -171 MHz/V | -81 MHz/V | | osc (oscillator notes) |
+| Prescaler current, /4 over /5 | 3.36 GHz | 67.9 % | 68.7 % | at most 72 % | divider (divider notes) |
+| Prescaler miscounts | 3.20, 3.36, 4.0 GHz, modulator at 0.6, slow | 0 | 0 | 0 | divider (divider notes) |
+| Reference spur | in lock, trim from the logic's gain measurement | -79.5 dBc | -69.1 dBc | at most -42 dBc | pump |
+| Quadrature error | 1.68 GHz, slow, 20 mismatch samples | 0.78 deg | 5.02 deg | at most 2.0 deg, missed | quad |
+| Duty cycle | 1.68 GHz, slow, 20 mismatch samples | 50.83 % | 51.88 % | 48 to 52 % | quad |
 | Lock on transistors | ten cycles from the model's settled state | 10 cycles | 10 cycles | at least 10 | loop (model, then transistors) |
-| Model against transistors | vctrl response to a 1 ns reference step | 10.5 % | 18.9 % | at most 20 % | loop |
-| Closed-loop -3 dB bandwidth | fraction 0.6, trim set from Kvco at lock | 1.24 MHz | 1.49 MHz | 1.0 to 2.5 MHz | model |
-| Phase margin | fraction 0.6 | 57.7 deg | 58.0 deg | at least 50 deg | model |
-| Integrated jitter | | | | at most 2.0 ps | noise budget not built yet |
+| Model against transistors | vctrl and phase response to a 1 ns reference advance | 7.7 % | 28.9 % | at most 20 %, missed at fast | loop |
+| Closed-loop -3 dB bandwidth | eleven targets across 3.20 to 3.36 GHz and fraction 0.6 | 1.12 MHz | 1.70 MHz | 1.0 to 2.5 MHz | model |
+| Phase margin | same targets | 52.8 deg | 55.0 deg | at least 50 deg | model |
+| Integrated jitter | 10 kHz to 62.5 MHz, fraction 0.6 | 0.71 ps | 1.20 ps | at most 2.0 ps | model estimate |
+| Lock time from reset | band search and gain measurement | 85.2 us | 85.8 us | at most 20 us (stretch), missed | model |
+| Reference window delay | refwin after the buffered reference | 2.44 ns | 3.93 ns | 2.4 to 4.0 ns (project) | refwindow |
+| vctrl monitor threshold error | from 0.30 V and vdd - 0.30 V | 12.6 mV | 28.3 mV | at most 40 mV (project) | vcmon |
+
+The jitter by source at the worst corner (slow_1p14V_125C) is 1.05 ps from the pump, 0.45 ps from
+the filter resistor, 0.30 ps from the modulator's quantisation, 0.15 ps from the oscillator, 0.13
+ps from the bias and 0.12 ps from the reference and divider edges (model estimate). Plots of phase
+noise by source are in `doc/plots/`.
 
 ## Power
 
-Whole loop on transistors, mean over the ten cycles of the loop bench: 16.5 mW at
-typ_1p20V_25C (limit 50 mW), 14.1 mW at slow_1p14V_125C and 19.9 mW at fast_1p26V_m40C. The logic
-is not included, because only the modulator exists and it runs as a Verilator model.
-
-Block currents at typ_1p20V_25C from the block benches (schematic):
-
-| Block | Current or power | Run |
-|---|---|---|
-| vco | 2.89 mA | osc |
-| vcobuf | about 0.5 mA each, two instances | osc |
-| prescaler | 1.32 mA in /5, 0.91 mA in /4 | divider |
-| bias | 0.27 mA | pump notes |
-| chargepump | 0.13 mA | pump notes |
-| quadgen | about 9.9 mW with four 250 fF loads | quad |
+Whole loop on transistors, mean over the ten cycles of the loop bench: 16.5 mW at typ_1p20V_25C
+(limit 50 mW), 13.4 mW at slow_1p14V_125C and 20.7 mW at fast_1p26V_m40C (CI run). The logic is
+not included, because it has not been through the flow, so no power report exists for it yet.
 
 ## Not yet covered
 
-The jitter row needs the noise budget, which is not built yet, and bandwidth and phase margin are
-computed at fraction 0.6 only. The logic (register block, sequencer, band search, lock detector) and its flow, the
-prescaler's layout, and the planted faults are listed in `signoff/pending` with their reasons. The
-reference is taken as noiseless wherever noise is discussed.
+The logic's flow, the prescaler's layout, the fractional-spur sweep, the quadrature generator's
+redesign and the open findings of the design review are listed in `signoff/pending` with their
+reasons.
