@@ -332,6 +332,7 @@ case, or says plainly that the part is not built yet or that the case is still o
        gain measurement ran again, so lock took more than 100 us.
      - medium
      - The monitor fails a closed attempt only after 512 cycles of it. The landing one count above
-       the target is still open (see G1).
-     - Logic bench case 1 and the model bench's lock time at typ (listed in signoff/pending until
-       the CI run confirms them).
+       the target is still open (see G1): a lock point below the lower tap falls in the clamped end
+       of the gain measurement's slope table, and the trim then reads Icp x Kvco 0.70 of nominal.
+     - Model bench at typ locks at 86.8 us; logic bench case 1 locks but fails its loop-gain check
+       (signoff sim at ae00406), listed in signoff/pending.

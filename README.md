@@ -52,9 +52,9 @@ noise, because ngspice has no periodic noise analysis.
 | closed-loop -3 dB bandwidth, eleven targets and fraction 0.6 | 1.0 to 2.5 MHz | 1.26 to 1.52 | 1.12 to 1.67 | 1.28 to 1.70 | model | met |
 | phase margin, same targets | at least 50 deg | 54.8 to 55.0 | 52.8 to 55.0 | 53.5 to 54.1 | model | met |
 | integrated jitter, 10 kHz to 62.5 MHz at fraction 0.6 | at most 2.0 ps | 0.78 | 1.20 | 0.71 | model estimate from device noise | met |
-| logic cases passed, failed | at least 6, 0 | 8, 1 | | | logic, model around the RTL | case 1 failed in the CI run; see below |
+| logic cases passed, failed | at least 6, 0 | 8, 1 | | | logic, model around the RTL | case 1 fails its loop-gain check; see below |
 | logic reset test, unknown outputs | 0 | 0 | | | logic, Icarus | met |
-| lock time from reset (stretch) | at most 20 us | | 85.2 | 85.8 | model | missed |
+| lock time from reset (stretch) | at most 20 us | 86.8 | 85.2 | 85.8 | model | missed |
 | logic flow slack and routing | | | | | flow | not built yet |
 
 The model bench at typ exited with an error in the CI run, because its lock-time run ended without
@@ -64,8 +64,12 @@ new bias the search landed on band 10, whose frequency at vref lay one count abo
 lock voltage sat 45 mV above the monitor's threshold, and the pull-in from the release of hold kept
 vctrl below it for more than 128 cycles, so the attempt failed and the gain measurement ran again.
 The sequencer now counts the monitor only after 512 cycles of the closed attempt, and a lock run
-that ends without lock leaves lock_time unmeasured with its reason. Both changes were run after the
-CI run, as noted in `doc/notes/logic_bench.md`.
+that ends without lock leaves lock_time unmeasured with its reason. With both changes (commit
+ae00406, `signoff sim` of benches model and logic at typ) the model bench prints its typ figures
+and locks at 86.8 us, and logic case 1 locks at 86.8 us on band 10 with vctrl at 0.338 V, below
+vref. It still fails its loop-gain check, because the gain measurement places a lock point below
+its lower tap in the clamped end of its slope table and chooses icp_trim 0, which gives
+Icp x Kvco 0.70 of nominal. That case stays in as a listed miss.
 
 The project's own rows held at every corner in the same run: the reference window (3.12, 3.93 and
 2.44 ns against 2.4 to 4.0 ns), the vctrl monitor's thresholds (at most 28.3 mV from the window's
