@@ -211,3 +211,16 @@ comes from `python3 -m bendiv.logic_loop` with that corner's header, and no case
 divider delay, offset gate and detector reset are fixed values. The kit buffer inputs that load
 the reference chain are estimates of the logic's and the detector's inputs. The analog top has no
 vctrl monitor, so vc_low and vc_high come from ideal comparators at 0.30 V and vdd - 0.30 V.
+
+## Results after integration
+
+With the oscillator's referenced varactor bias, the slope table written again for it and the logic's
+second round, the clean-clone CI run of commit 1ddb548 read cases_passed 8, cases_failed 1 and
+reset_unknown_outputs 0. Case 1 failed there because its first attempt was failed by the vctrl
+monitor during the pull-in, 146 cycles after the release of hold. After the sequencer's 512-cycle
+guard on the monitor (commit ae00406, `signoff sim` of bench logic at typ) the same nine cases read
+8 passed and 1 failed again, now for another reason. Case 1 locks at 86.8 us, on band 10 with vctrl
+at 0.338 V, below vref, and its loop-gain check reads Icp x Kvco 0.70 of nominal with icp_trim 0.
+The search landed on a band whose frequency at vref lies one count above the target, so the lock
+point lies below the gain measurement's lower tap, where its slope table is clamped. The case
+stays in as a listed miss.

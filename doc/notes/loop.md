@@ -238,3 +238,24 @@ After the sweep the model bench runs the noise budget (bendiv/noise.py) on `fit.
 ## Not run
 
 The loop and model benches were run on this branch at typ_1p20V_25C only, and the loop bench at the two crossed corners above. The signoff slow and fast corners were not run on this branch, so the results of earlier commits there no longer apply (they used the late reference step and no varactor load). The pump bench was not run in full since it took over the band table.
+
+## Clean-clone CI run
+
+`.ci/run` on a clean clone of commit 1ddb548 (schematic, model fitted at each corner):
+
+| Figure | typ_1p20V_25C | slow_1p14V_125C | fast_1p26V_m40C |
+|---|---|---|---|
+| band | 9 | 12 | 7 |
+| lock voltage (V) | 0.490 | 0.393 | 0.439 |
+| Kvco at lock (MHz/V) | 200 | 312 | 211 |
+| icp_trim | 2 | 0 | 2 |
+| up pulses after the step (ns) | 2.24 to 2.73 | 2.91 to 3.42 | 1.70 to 2.21 |
+| lock_cycles | 10 | 10 | 10 |
+| power_mw | 16.52 | 13.43 | 20.68 |
+| vctrl_mismatch_pct | 11.66 | 5.42 | 14.71 |
+| phase_mismatch_pct | 9.10 | 7.71 | 28.90 |
+| step_mismatch_pct | 11.66 | 7.71 | 28.90 |
+
+The fast corner misses the 20 % row on the per-cycle phase. Its up pulses are the shortest of the
+three corners, so more of each cycle's charge falls in the detector's reset overlap, which the model
+takes from the pump fit; that explanation has not been separated by a run.

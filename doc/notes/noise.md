@@ -224,3 +224,10 @@ twice the time.
 | With a loop factor of 1 the held outputs sat 25 mV and 13 mV below half supply | the loop carried the stage's trip offset to its output | a loop factor of 100, and the run fails when an output lies more than 20 mV from half supply |
 | At fast the held cml2cmos settled with its output at 0 V, and the run stopped on the 20 mV check | the unclamped loop found an operating point with the stage's input far outside the rails | the loop's drive is clamped to the rails |
 | The edge run took 50 to 76 CPU seconds | its transient also carried the held copies of the detector and pump | the transient and the held stages are separate decks |
+
+## Clean-clone CI run
+
+The model bench of `.ci/run` on a clean clone of commit 1ddb548 printed jitter_ps 0.778 at typ,
+1.204 at slow and 0.711 at fast (model estimate from simulated sensitivities and device noise, at
+the fits of that run). At slow the pump gives 1.05 ps, the filter resistor 0.45 ps, the modulator
+0.30 ps, the oscillator 0.15 ps, the bias 0.13 ps and the edges 0.12 ps.
