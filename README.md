@@ -41,8 +41,8 @@ noise, because ngspice has no periodic noise analysis.
 | band low edge, band 0 at 0.30 V | at most 3.20 GHz | 3.023 | 2.920 | 3.115 | osc, schematic | met |
 | band high edge, band 15 at vdd - 0.30 V | at least 3.36 GHz | 3.590 | 3.515 | 3.637 | osc, schematic | met |
 | least band overlap | at least 25 % | 51.5 | 52.4 | 45.2 | osc, schematic | met |
-| prescaler miscounts at 3.20, 3.36, 4.0 GHz | 0 (slow) | | 0 | | divider, schematic | met in the divider notes' runs; the CI run's deck missed the modulator's fourth bit and was mended after it |
-| prescaler current, divide-by-4 over divide-by-5 | at most 72 % | 68.3 | 68.7 | 67.9 | divider, schematic (divider notes) | met on the schematic, not yet extracted |
+| prescaler miscounts at 3.20, 3.36, 4.0 GHz | 0 (slow) | | 0 | | divider, schematic | met (signoff sim at b138dac); the CI run's deck missed the modulator's fourth bit and was mended after it |
+| prescaler current, divide-by-4 over divide-by-5 | at most 72 % | 68.3 | 68.7 | 67.9 | divider, schematic (divider notes; 68.7 % at slow again at b138dac) | met on the schematic, not yet extracted |
 | reference spur | at most -42 dBc | -79.5 | -69.1 | -73.5 | pump, schematic | met |
 | quadrature error, worst of 20 samples | at most 2.0 deg (slow) | | 5.02 | | quad, schematic | missed after three attempts |
 | duty cycle, worst of 20 samples | 48 to 52 % (slow) | | 51.88 | | quad, schematic | met |
@@ -73,7 +73,7 @@ Icp x Kvco 0.70 of nominal. That case stays in as a listed miss.
 
 The project's own rows held at every corner in the same run: the reference window (3.12, 3.93 and
 2.44 ns against 2.4 to 4.0 ns), the vctrl monitor's thresholds (at most 28.3 mV from the window's
-edges against 40 mV, no extra edges), and the modulus range (divider notes).
+edges against 40 mV, no extra edges), and the modulus range (0 wrong periods at M = 34 and M = 20, divider notes, and at slow again at b138dac).
 
 The model bench prints what it fitted at each corner:
 
