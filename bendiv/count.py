@@ -93,9 +93,8 @@ def period_current_a(time, current, edges):
 
 def judge(wave, windows=WINDOWS):
     time = wave["time"]
+    # A stopped prescaler leaves every window short rather than giving no figure.
     edges = output_edges(time, wave["pp"] - wave["pn"])
-    if edges.size < 2:
-        raise MeasurementError(f"{edges.size} output edges in the whole run")
 
     # periods in input cycles against mc
     cycles = np.diff(np.interp(edges, time, wave["phase"]))
@@ -129,12 +128,14 @@ def judge(wave, windows=WINDOWS):
         for key in totals:
             totals[key] += figures[key]
 
+        durations = np.diff(edges)
         if window.name == CURRENT_WINDOW:
-            durations = np.diff(edges)
             for modulus, mask in ((5, div5), (4, div4)):
                 if np.any(mask):
                     result[f"i_div{modulus}_a"] = float(
                         np.sum(current_a[mask] * durations[mask]) / np.sum(durations[mask]))
+        if window.words == "park" and np.any(div4):
+            result["i_park_a"] = float(np.sum(current_a[div4] * durations[div4]) / np.sum(durations[div4]))
 
     result["periods_checked"] = totals["checked"]
     result["periods_div4"] = totals["div4"]
@@ -162,10 +163,10 @@ def report(figures):
     for name in ("periods_checked", "periods_div4", "periods_div5", "periods_short",
                  "miscounts_div4", "miscounts_div5"):
         lines.append(f"{name} = {figures[name]}")
-    for modulus in (5, 4):
-        key = f"i_div{modulus}_a"
+    for key, name in (("i_div5_a", "i_prescaler_div5_ma"), ("i_div4_a", "i_prescaler_div4_ma"),
+                      ("i_park_a", "i_prescaler_park_ma")):
         if key in figures:
-            lines.append(f"i_prescaler_div{modulus}_ma = {figures[key] * 1e3:.4f}")
+            lines.append(f"{name} = {figures[key] * 1e3:.4f}")
     lines.append(f"miscounts = {figures['miscounts']}")
     return lines
 

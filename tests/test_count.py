@@ -109,6 +109,7 @@ def test_clean_run_counts_every_period():
     assert figures["windows"]["park_4p00"]["div4_run"] == figures["windows"]["park_4p00"]["checked"]
     assert figures["i_div5_a"] == pytest.approx(CURRENT_DIV5_A, rel=0.01)
     assert figures["i_div4_a"] == pytest.approx(CURRENT_DIV4_A, rel=0.01)
+    assert figures["i_park_a"] == pytest.approx(CURRENT_DIV4_A, rel=0.01)
 
 
 @pytest.mark.parametrize("lost_div5, gained_div4", [(1, 2), (2, 1)])
@@ -222,11 +223,14 @@ def test_missing_vector_and_missing_file_fail(tmp_path):
         count.measure(tmp_path / "absent.txt")
 
 
-def test_flat_output_fails():
+def test_flat_output_fails_every_window():
     wave, edges, planned = synthetic()
     wave["pp"] = wave["pn"] = np.full_like(wave["time"], 0.9)
-    with pytest.raises(MeasurementError, match="output edges"):
-        count.judge(wave)
+    figures = count.judge(wave)
+    needed = sum(window.periods_needed() + window.div5_needed() + window.div4_run_needed()
+                 for window in count.WINDOWS)
+    assert figures["periods_checked"] == 0
+    assert figures["miscounts"] == figures["periods_short"] == needed
 
 
 def test_deck_and_schedule_agree():
