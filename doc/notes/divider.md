@@ -163,6 +163,66 @@ Band search counts fdiv at the lowest band, so the same earlier deck was run onc
 
 tests/faults/counters_fdiv_decode_p3.patch leaves p3 out of the fdiv decode, as in the three-bit counters. With n3 set, fdiv falls after the reload cycle and rises again at p = 7, so every division at M = 34 gives two short periods, while programs with n3 clear are unchanged. A patched copy run through `signoff sim` at slow_1p14V_125C read miscounts_range = 15 with 5 periods in each M = 34 window (all 15 wrong), miscounts = 0 and no miscount in the M = 20 windows. The project's row modulus_range holds miscounts_range at 0 at every corner, with a goal on the same figure, and the fault entry expects that row to fail. A goal alone cannot catch a planted fault in signoff, so the gate is a row. signoff's fault check, run once on a copy of the configuration cut down to slow_1p14V_125C and the divider bench, turned modulus_range from pass to fail (688 s).
 
+## Count bench
+
+The drawn prescaler has its own configuration, signoff/prescaler.toml, in which the prescaler is the only listed cell. Its row prescaler_count holds count.miscounts at 0 at every corner, on the extracted prescaler alone. benches/count.sp places the prescaler where it sits in the top. A phase-continuous sine (0.25 V a side, 100 ohm a side) drives vcobuf, which drives the prescaler, and the prescaler's outputs drive cml2cmos, whose output clocks the counters. The bias block sets nb for all three CML blocks. The counters take n and a from the MASH 1-1-1 model (nint 26, frac 39322) through sg13g2_buf_1 cells, so mc and mcb come from the counters' own flip-flop and inverters and change where they do in the loop. fdiv loads a sg13g2_dfrbpq_1, and the wire loads between the blocks are those of the top (8 fF on the prescaler input, 4 fF on its outputs and on mc and mcb, 6 fF on the counter clock, 15 fF on fdiv). vcobuf, cml2cmos, the counters and the bias block are included from blocks/ by paths from the project's root, and the prescaler comes from signoff as schematic or extraction. The prescaler's supply runs through its own 0 V source.
+
+From 112 ns the counters are fed n = 7 and a = 0, so FF3 stays parked for about 40 prescaler cycles at 4.0 GHz. From 152 ns they are fed n = 7 and a = 3, so the first division after the park starts with three cycles in divide-by-5. This is the wake after a long park that extraction slows. The run ends at 170 ns with trap and a 5 ps step limit (50 steps a cycle at 4.0 GHz).
+
+| Window | Input | Words | Periods counted from, to | Periods needed |
+|---|---|---|---|---|
+| 2p90 | 2.9 GHz | modulator | 10 ns, 30 ns | 10 |
+| 3p20 | 3.2 GHz | modulator | 30 ns, 50 ns | 11 |
+| 3p36 | 3.36 GHz | modulator | 50 ns, 70 ns | 12 |
+| 3p70 | 3.7 GHz | modulator | 70 ns, 90 ns | 13 |
+| 4p00 | 4.0 GHz | modulator | 90 ns, 112 ns | 16 |
+| park_4p00 | 4.0 GHz | n = 7, a = 0 | 112 ns, 152 ns | 31, with 32 in a row in divide-by-4 |
+| wake_4p00 | 4.0 GHz | n = 7, a = 3 | 152 ns, 170 ns | 13, of which 3 in divide-by-5 |
+
+The deck writes the waveform only when the transient reaches 170 ns, and bendiv/count.py (the bench's post) judges it. An output period runs from one rising zero crossing of outp - outn to the next, and a crossing counts only after the pair has been below -0.1 V and goes above +0.1 V. The period's length in input cycles is the change of the stimulus phase between its two edges. The modulus asked for is read from mc 20 ps before the closing edge, ahead of the counter clock that moves mc for the next period, and a period is wrong when its length differs from that modulus by more than 0.25 cycles. A period belongs to the window in which it starts, so every period from 10 ns to the end is checked. Each window needs at least one period fewer than its length would give in divide-by-5 alone. Every period missing from that count, from the three divide-by-5 periods of the wake window or from the 32-period divide-by-4 run of the park window is added to miscounts, so a stopped or slow prescaler fails the row with a figure. A waveform that is missing, short of 170 ns or lacking a vector gives no figure and the post exits with an error.
+
+| Figure | Meaning |
+|---|---|
+| miscounts | wrong periods in both moduli over every window, plus the missing periods (periods_short) |
+| miscounts_div4, miscounts_div5 | wrong periods where mc asked for divide-by-4 and for divide-by-5 |
+| periods_checked, periods_div4, periods_div5 | periods judged, in all and by modulus |
+| periods_short | periods missing from the counts needed |
+| periods_NAME, miscounts_NAME | the same for each window |
+| park_div4_run | longest run of divide-by-4 periods in the park window |
+| i_prescaler_div5_ma, i_prescaler_div4_ma | prescaler supply current over the 3.36 GHz periods, by the modulus mc asked for |
+| i_prescaler_park_ma | prescaler supply current over the park window's divide-by-4 periods |
+
+The currents are averaged period by period, so the wake and the fall of FF3's current land in the periods next to each change of mc. They read higher in divide-by-4 than the divider bench's time-weighted figures and give no current ratio.
+
+### Results
+
+Schematic, `signoff sim signoff/prescaler.toml count --corner CORNER --schematic` on this branch (e8eda18), one run a corner, two at a time.
+
+| Figure | typ_1p20V_25C | slow_1p14V_125C | fast_1p26V_m40C |
+|---|---|---|---|
+| miscounts | 0 | 0 | 0 |
+| periods_checked | 137 | 137 | 137 |
+| periods_div4, periods_div5 | 107, 30 | 107, 30 | 107, 30 |
+| periods in 2p90, 3p20, 3p36, 3p70, 4p00 | 13, 15, 16, 17, 20 | 13, 15, 16, 17, 20 | 13, 15, 16, 17, 20 |
+| periods in park_4p00, wake_4p00 | 40, 16 | 40, 16 | 40, 16 |
+| park_div4_run | 40 | 40 | 40 |
+| i_prescaler_div5_ma | 1.228 | 0.995 | 1.493 |
+| i_prescaler_div4_ma | 0.875 | 0.727 | 1.046 |
+| i_prescaler_park_ma | 0.862 | 0.713 | 1.033 |
+| wall time of signoff sim | 247 s | 238 s | 248 s |
+
+### Broken prescalers
+
+Three copies of the project were run once through `signoff sim` at slow_1p14V_125C on the schematic.
+
+| Copy | Result |
+|---|---|
+| FF3's two tail switches tied to vss, so FF3 never wakes | the prescaler stopped at the first mc high, one output edge in the run, miscounts = 141 (all short) |
+| clock pair of FF3's master swapped, so both of FF3's latches track together | miscounts = 5, all in divide-by-5 in the 2p90 window |
+| deck with 6.0 GHz in place of 3.36 GHz | miscounts = 19, 18 of 18 periods wrong in the 6.0 GHz window and 1 in the period that crosses into it |
+
+The first copy was run before a stopped output was counted as short, and its post then exited with an error (one output edge), so the row was not measured. The committed post, run again on the same waveform, read miscounts = 141.
+
 ## Open items
 
 The divider bench takes 440 to 510 s of CPU a corner, against the 4 minutes aimed at, because the held windows almost double the simulated time. Of the crossings, only ss at -40 C and ff at 125 C and 1.14 V have been rerun with the bias block and the fourth bit, and passives opposite to the transistors have not. No mismatch run and no extracted prescaler have been simulated. The current ratio has 3.3 points of margin at slow_1p14V_125C, part of which is the wake-up transient counted in the divide-by-5 average. With the bias block t_mc_to_ff3_ps rose from 251 to 273 ps at typ and from 288 to 289 ps at slow. Each held window checks only 2 or 3 periods.
