@@ -213,13 +213,14 @@ Schematic, `signoff sim signoff/prescaler.toml count --corner CORNER --schematic
 
 ### Broken prescalers
 
-Three copies of the project were run once through `signoff sim` at slow_1p14V_125C on the schematic.
+Four copies of the project were run once through `signoff sim` at slow_1p14V_125C on the schematic.
 
 | Copy | Result |
 |---|---|
 | FF3's two tail switches tied to vss, so FF3 never wakes | the prescaler stopped at the first mc high, one output edge in the run, miscounts = 141 (all short) |
 | clock pair of FF3's master swapped, so both of FF3's latches track together | miscounts = 5, all in divide-by-5 in the 2p90 window |
 | deck with 6.0 GHz in place of 3.36 GHz | miscounts = 19, 18 of 18 periods wrong in the 6.0 GHz window and 1 in the period that crosses into it |
+| deck with 4.6 GHz in place of 4.0 GHz | miscounts = 72, 71 of the 74 periods at 4.6 GHz wrong (4.4 to 6.0 input cycles, the ring no longer following its clock) and 1 in the period that crosses into 4.6 GHz |
 
 The first copy was run before a stopped output was counted as short, and its post then exited with an error (one output edge), so the row was not measured. The committed post, run again on the same waveform, read miscounts = 141.
 
