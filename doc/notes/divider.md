@@ -211,6 +211,8 @@ Schematic, `signoff sim signoff/prescaler.toml count --corner CORNER --schematic
 | i_prescaler_park_ma | 0.862 | 0.713 | 1.033 |
 | wall time of signoff sim | 247 s | 238 s | 248 s |
 
+A clean clone of this branch (1481fde), after `make build`, gave the same typ_1p20V_25C figures in 229 s.
+
 ### Broken prescalers
 
 Four copies of the project were run once through `signoff sim` at slow_1p14V_125C on the schematic.
