@@ -13,9 +13,6 @@ xm4 qp qn sh vss sg13_lv_nmos w=6u l=0.13u ng=3
 xm5 st ckp tail vss sg13_lv_nmos w=4u l=0.13u ng=2
 xm6 sh ckn tail vss sg13_lv_nmos w=4u l=0.13u ng=2
 
-* wire estimates
-c1 qp vss 2f
-c2 qn vss 2f
 .ends
 
 .subckt prescaler vdd vss inp inn mc mcb outp outn nb
@@ -31,8 +28,6 @@ xm1f m1n m1p s1h vss sg13_lv_nmos w=6u l=0.13u ng=3
 xm1g m1p m1n s1h vss sg13_lv_nmos w=6u l=0.13u ng=3
 xm1h s1 inn t1m vss sg13_lv_nmos w=4u l=0.13u ng=2
 xm1i s1h inp t1m vss sg13_lv_nmos w=4u l=0.13u ng=2
-c1p m1p vss 2f                                      ; wire estimate
-c1n m1n vss 2f                                      ; wire estimate
 
 * ff1 slave, the output
 xs1 vdd vss vdd vdd m1p m1n inp inn outp outn t1s prescaler_latch
