@@ -1,8 +1,11 @@
 CORNER ?= typ_1p20V_25C
 CONFIG := signoff/bendiv.toml
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 
-.PHONY: all setup build test check signoff pending sim-osc sim-divider sim-refwindow sim-vcmon sim-pump sim-quad sim-model sim-loop sim-logic clean
+LAYOUT := build/layout/prescaler.gds
+
+.PHONY: all setup build test check signoff pending layout layout-plot sim-osc sim-divider sim-refwindow sim-vcmon sim-pump sim-quad sim-model sim-loop sim-logic clean
 
 all: build
 
@@ -39,3 +42,10 @@ clean: clean-model
 .PHONY: drift
 drift:
 	$(PYTHON) -m bendiv.drift --folder build/drift
+
+# the drawn prescaler; $(PYTHON_EXE) carries the klayout module
+layout:
+	$(PYTHON_EXE) layout/prescaler.py $(LAYOUT)
+
+layout-plot: layout
+	$(PYTHON_EXE) layout/render_prescaler.py $(LAYOUT) doc/plots/prescaler_layout.png
