@@ -21,14 +21,21 @@ cut_above = {"m1": "via1", "m2": "via2", "m3": "via3"}
 metal_order = ["m1", "m2", "m3", "m4"]
 layer_index = {name: layout.layer(*spec) for name, spec in drawing.items()}
 
+# the lower row is the upper row turned by 180 degrees about the shared vss rail
+width = 63.3
+rail_mirror = 1.6
+upper_row = db.DCplxTrans()
+lower_row = db.DCplxTrans(1.0, 180.0, False, width, rail_mirror)
+frame = upper_row
+
 
 def box(layer, x1, y1, x2, y2):
-    top.shapes(layer_index[layer]).insert(
-        db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+    shape = db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+    top.shapes(layer_index[layer]).insert(shape.transformed(frame))
 
 
-def wire(layer, x1, y1, x2, y2, width=0.3):
-    half = width / 2
+def wire(layer, x1, y1, x2, y2, width_um=0.3):
+    half = width_um / 2
     box(layer, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
 
 
@@ -43,15 +50,25 @@ def via(x, y, bottom, upper):
 
 def place(name, x, y, params):
     cell = layout.create_cell(name, "SG13_dev", params)
-    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
+    top.insert(db.DCellInstArray(cell.cell_index(), frame * db.DCplxTrans(x, y)))
     return cell
 
 
-def label(name, layer, x, y, half_width=0.15, half_height=0.15):
+def absolute(x, y):
+    point = frame * db.DPoint(x, y)
+    return point.x, point.y
+
+
+def local(x, y):
+    point = frame.inverted() * db.DPoint(x, y)
+    return point.x, point.y
+
+
+def label(name, layer, x, y):
     number = metal_numbers[layer]
     pin = layout.layer(number, 2)
     text = layout.layer(number, 25)
-    top.shapes(pin).insert(db.DBox(x - half_width, y - half_height, x + half_width, y + half_height))
+    top.shapes(pin).insert(db.DBox(x - 0.15, y - 0.15, x + 0.15, y + 0.15))
     top.shapes(text).insert(db.DText(name, db.DTrans(x, y)))
 
 
@@ -80,6 +97,7 @@ class Mos:
             box("m1", left, y - 1.1, left + 0.16, y)
         box("m1", bottom_strips[0], y - 1.1, bottom_strips[-1] + 0.16, y - 0.8)
         self.bottom_span = (bottom_strips[0], bottom_strips[-1] + 0.16)
+        self.bottom_middle = (self.bottom_span[0] + self.bottom_span[1]) / 2
 
         head = y + self.finger
         self.top = head + 0.55 + rise
@@ -90,7 +108,7 @@ class Mos:
         self.top_middle = (self.top_span[0] + self.top_span[1]) / 2
 
 
-# rows
+# rows, in each row's own frame
 vss_rail = (0.0, 1.6)
 vdd_rail = (26.2, 27.8)
 switch_y = 2.4
@@ -101,29 +119,29 @@ load_y = 22.0
 rise = 0.8
 track_n = pair_y + 2.55
 track_p = track_n + rise
+tail_node_y = tail_y + 4.55
 
-# metal4 tracks
-clock_tracks = {"inp": clock_y + 0.5, "inn": clock_y + 1.4}
+# metal4 tracks; the jogs carry inputs that arrive from the other row
+clock_tracks = {"inp": clock_y - 0.3, "inn": clock_y + 1.45}
+jog_low, jog_high = clock_y + 2.05, clock_y + 2.75
 link_p, link_n = 19.0, 19.7
-feedback = {"q2p": 20.4, "q2n": 21.1, "q3p": 21.8, "q3n": 22.5, "mcb": 23.2}
+feedback = {"q3p": 21.8, "q3n": 22.5, "mcb": 23.2}
 
-pitch = 14.0
-first_column = 1.5
-columns_left = [first_column, first_column + 21.5]
-for k in range(4):
-    columns_left.append(columns_left[-1] + pitch)
-right_edge = columns_left[5] + 19.8
+# upper row: ff3 slave, ff1 master, ff1 slave; lower row: ff2 master, ff2 slave, ff3 master
+slot_ff3 = 3.5
+slot_ff1_master = slot_ff3 + 19.8
+slot_ff1_slave = slot_ff1_master + 21.5
 
-# clock phase of each latch: ckp for the st side
-clock_of = {0: ("inn", "inp"), 1: ("inp", "inn"), 2: ("inn", "inp"),
-            3: ("inp", "inn"), 4: ("inn", "inp"), 5: ("inp", "inn")}
+# left edge verticals, shared by both rows
+edge = {"mc": 0.5, "inp": 1.2, "nb": 1.9, "inn": 2.6}
+supply_x = width - 0.5
 
 
-def drop(gate, track_y, upper="m4", track_layer="m4"):
+def drop(gate, track_y, track_layer="m4"):
     x, y = gate
     via(x, y, "m1", "m3")
     wire("m3", x, y, x, track_y)
-    via(x, track_y, "m3" if track_layer == "m4" else "m2", "m4" if track_layer == "m4" else "m3")
+    via(x, track_y, "m2" if track_layer == "m2" else "m3", "m3" if track_layer == "m2" else "m4")
 
 
 def load(x, terminal_y, to_vdd=True):
@@ -135,21 +153,25 @@ def load(x, terminal_y, to_vdd=True):
     return middle
 
 
-def tail_and_switch(st_x, sh_right):
-    centre = (st_x + sh_right) / 2
-    tail = Mos(centre - 2.79, tail_y, 24, 6, length_um=0.5)
-    switch = Mos(tail.x + 1.875, switch_y, 6, 3)
-    return tail, switch
-
-
-def clock_pair(column, st_span, sh_span):
-    ckp, ckn = clock_of[column]
-    st_clock = Mos((st_span[0] + st_span[1]) / 2 - 0.66, clock_y, 4, 2)
+def clock_pair(ckp, ckn, st_span, sh_span, st_x=None):
+    st_clock = Mos(st_x if st_x is not None else (st_span[0] + st_span[1]) / 2 - 0.66, clock_y, 4, 2)
     sh_clock = Mos((sh_span[0] + sh_span[1]) / 2 - 0.66, clock_y, 4, 2)
     drop(st_clock.gate, clock_tracks[ckp])
     drop(sh_clock.gate, clock_tracks[ckn])
-    box("m1", st_clock.bottom_span[0], tail_y + 4.4, sh_clock.bottom_span[1], tail_y + 4.7)
     return st_clock, sh_clock
+
+
+def tail_stack(tail_x, st_clock, sh_clock, swapped):
+    tail = Mos(tail_x, tail_y, 24, 6, length_um=0.5)
+    switch = Mos(tail.x + 1.875, switch_y, 6, 3)
+    if swapped:
+        # the tail below serves the other row's latch, so the clock sources join on metal4 over it
+        for clock in (st_clock, sh_clock):
+            via(clock.bottom_middle, tail_node_y, "m1", "m4")
+        wire("m4", st_clock.bottom_middle, tail_node_y, sh_clock.bottom_middle, tail_node_y)
+    else:
+        box("m1", st_clock.bottom_span[0], tail_node_y - 0.15, sh_clock.bottom_span[1], tail_node_y + 0.15)
+    return tail, switch
 
 
 def join_sources(devices, clock):
@@ -158,32 +180,27 @@ def join_sources(devices, clock):
     box("m1", left, clock.top - 0.15, right, clock.top + 0.15)
 
 
-def latch(column, d_p_track, d_n_track, to_vdd=True):
-    x0 = columns_left[column]
+def latch(x0, ckp, ckn, riser_p, riser_n, tail_offset=4.035, swapped=False, to_vdd=True):
     track_pair = Mos(x0 + 0.9, pair_y, 8, 4)
     track_pair_n = Mos(x0 + 4.24, pair_y, 8, 4, rise=rise)
     hold_n = Mos(x0 + 7.58, pair_y, 6, 3)
     hold_p = Mos(x0 + 10.41, pair_y, 6, 3, rise=rise)
 
-    st_clock, sh_clock = clock_pair(column, (track_pair.x, track_pair_n.x + 2.34),
+    st_clock, sh_clock = clock_pair(ckp, ckn, (track_pair.x, track_pair_n.x + 2.34),
                                     (hold_n.x, hold_p.x + 1.83))
     join_sources([track_pair, track_pair_n], st_clock)
     join_sources([hold_n, hold_p], sh_clock)
-    tail, switch = tail_and_switch(st_clock.x, sh_clock.x + 1.32)
-
-    # inputs from the previous latch
-    drop(track_pair.gate, d_p_track)
-    drop(track_pair_n.gate, d_n_track)
+    tail, switch = tail_stack(x0 + tail_offset, st_clock, sh_clock, swapped)
 
     # outputs: qn on the lower track, qp on the raised one
-    riser_p = hold_p.x + 2.33
-    riser_n = hold_p.x + 3.03
-    via(track_pair.top_middle, track_n, "m1", "m2")
-    via(hold_n.top_middle, track_n, "m1", "m2")
-    wire("m2", track_pair.top_middle, track_n, riser_n, track_n)
-    via(track_pair_n.top_middle, track_p, "m1", "m2")
-    via(hold_p.top_middle, track_p, "m1", "m2")
-    wire("m2", track_pair_n.top_middle, track_p, riser_p, track_p)
+    for device in (track_pair, hold_n):
+        via(device.top_middle, track_n, "m1", "m2")
+    for device in (track_pair_n, hold_p):
+        via(device.top_middle, track_p, "m1", "m2")
+    wire("m2", track_pair.top_middle, track_n, x0 + riser_n, track_n)
+    wire("m2", track_pair_n.top_middle, track_p, x0 + riser_p, track_p)
+    via(x0 + riser_p, track_p, "m2", "m3")
+    via(x0 + riser_n, track_n, "m2", "m3")
 
     # cross-coupled gates
     drop(hold_n.gate, track_p, track_layer="m2")
@@ -191,106 +208,15 @@ def latch(column, d_p_track, d_n_track, to_vdd=True):
 
     load_n = load(track_pair.top_middle - 0.25, track_n, to_vdd)
     load_p = load(track_pair_n.top_middle - 0.25, track_p, to_vdd)
-    return {"x0": x0, "riser_p": riser_p, "riser_n": riser_n, "tail": tail, "switch": switch,
-            "dp": track_pair.gate, "dn": track_pair_n.gate, "load_n": load_n, "load_p": load_p}
+    return {"dp": track_pair.gate, "dn": track_pair_n.gate, "riser_p": x0 + riser_p,
+            "riser_n": x0 + riser_n, "tail": tail, "switch": switch, "load_n": load_n,
+            "st": st_clock, "sh": sh_clock}
 
 
-def riser(x, track_from, tracks):
-    via(x, track_from, "m2", "m3")
-    wire("m3", x, track_from, x, max(tracks))
+def rise_to(x, from_y, tracks):
+    wire("m3", x, from_y, x, max(tracks))
     for track_y in tracks:
         via(x, track_y, "m3", "m4")
-
-
-# ff1 master with the embedded nor
-x0 = columns_left[0]
-series_q3n = Mos(x0 + 0.9, pair_y, 8, 4)
-series_mcb = Mos(x0 + 4.24, pair_y, 8, 4)
-nor_q2p = Mos(x0 + 7.58, pair_y, 8, 4, rise=rise)
-nor_q3p = Mos(x0 + 10.92, pair_y, 8, 4, rise=rise)
-hold_m1n = Mos(x0 + 14.26, pair_y, 6, 3)
-hold_m1p = Mos(x0 + 17.09, pair_y, 6, 3, rise=rise)
-series_q2n = Mos(series_q3n.x + 1.67, pair_y + 3.5, 8, 4)
-
-box("m1", series_q3n.top_span[0], pair_y + 2.4, series_mcb.top_span[1], pair_y + 2.7)
-st_clock, sh_clock = clock_pair(0, (series_q3n.x, nor_q3p.x + 2.34), (hold_m1n.x, hold_m1p.x + 1.83))
-join_sources([series_q3n, series_mcb, nor_q2p, nor_q3p], st_clock)
-join_sources([hold_m1n, hold_m1p], sh_clock)
-tail_1m, switch_1m = tail_and_switch(st_clock.x, sh_clock.x + 1.32)
-
-drop(nor_q2p.gate, feedback["q2p"])
-drop(nor_q3p.gate, feedback["q3p"])
-drop(series_q3n.gate, feedback["q3n"])
-drop(series_mcb.gate, feedback["mcb"])
-drop(series_q2n.gate, feedback["q2n"])
-
-# m1n: the series stack's drain reaches the link track over its own load
-m1n_tap = series_q2n.top_span[1] + 0.85
-box("m1", series_q2n.top_span[0], series_q2n.top - 0.15, m1n_tap + 0.2, series_q2n.top + 0.15)
-via(m1n_tap, series_q2n.top, "m1", "m3")
-wire("m3", m1n_tap, series_q2n.top, m1n_tap, link_n)
-via(m1n_tap, link_n, "m3", "m4")
-
-riser_1p = hold_m1p.x + 2.33
-riser_1n = hold_m1p.x + 3.03
-for device in (nor_q2p, nor_q3p, hold_m1p):
-    via(device.top_middle, track_p, "m1", "m2")
-wire("m2", nor_q2p.top_middle, track_p, riser_1p, track_p)
-via(hold_m1n.top_middle, track_n, "m1", "m2")
-wire("m2", hold_m1n.top_middle, track_n, riser_1n, track_n)
-drop(hold_m1n.gate, track_p, track_layer="m2")
-drop(hold_m1p.gate, track_n, track_layer="m2")
-load(series_q2n.top_middle - 0.25, series_q2n.top)
-load(nor_q2p.top_middle - 0.25, track_p)
-riser(riser_1p, track_p, [link_p])
-riser(riser_1n, track_n, [link_n])
-wire("m4", m1n_tap, link_n, riser_1n, link_n)
-
-# ff1 slave to ff3 slave
-latches = [None]
-for column in range(1, 6):
-    latches.append(latch(column, link_p, link_n, to_vdd=column != 5))
-
-first_links = (riser_1p, riser_1n)
-for column in range(1, 6):
-    here = latches[column]
-    source_p, source_n = first_links if column == 1 else (latches[column - 1]["riser_p"],
-                                                          latches[column - 1]["riser_n"])
-    wire("m4", source_p, link_p, here["dp"][0], link_p)
-    wire("m4", source_n, link_n, here["dn"][0], link_n)
-
-for column in (1, 2, 4):
-    riser(latches[column]["riser_p"], track_p, [link_p])
-    riser(latches[column]["riser_n"], track_n, [link_n])
-riser(latches[3]["riser_p"], track_p, [link_p, feedback["q2p"]])
-riser(latches[3]["riser_n"], track_n, [link_n, feedback["q2n"]])
-riser(latches[5]["riser_p"], track_p, [feedback["q3p"]])
-riser(latches[5]["riser_n"], track_n, [feedback["q3n"]])
-
-# ff3 park: load header and q3p clamp
-x5 = columns_left[5]
-header = Mos(x5 + 14.6, 23.53, 8, 4, kind="pmos")
-tap_x = header.x + 3.14
-place("ntap1", tap_x, 24.0, {"w": "1u", "l": "1u"})
-box("nwell", header.x - 0.31, 23.22, tap_x + 1.24, 25.84)
-box("m1", tap_x + 0.08, 24.0, tap_x + 0.92, vdd_rail[0] + 0.1)
-box("m1", header.top_span[0], header.top - 0.15, header.top_span[1], vdd_rail[0] + 0.1)
-via(header.gate[0], header.gate[1], "m1", "m4")
-
-l3_left = latches[5]["load_n"] - 0.23
-box("m1", l3_left, load_y + 3.33, x5 + 6.3, load_y + 3.63)
-box("m1", x5 + 6.0, header.bottom - 0.15, x5 + 6.3, load_y + 3.63)
-box("m1", x5 + 6.0, header.bottom - 0.15, header.bottom_span[1], header.bottom + 0.15)
-
-clamp = Mos(x5 + 14.6, pair_y, 1, 1)
-drop(clamp.gate, feedback["mcb"])
-box("m1", clamp.top_span[0], clamp.top - 0.15, clamp.top_span[1], track_p + 0.15)
-via(clamp.top_middle, track_p, "m1", "m2")
-wire("m2", latches[5]["riser_p"], track_p, clamp.top_middle, track_p)
-box("m1", clamp.bottom_span[0], clamp.bottom - 0.15, clamp.x + 1.6, clamp.bottom + 0.15)
-box("m1", clamp.x + 1.3, vss_rail[1] - 0.1, clamp.x + 1.6, clamp.bottom + 0.15)
-
-# tails: dummies at both ends of the ff1 and ff2 group
 
 
 def dummy_tail(x, tie_left):
@@ -305,53 +231,254 @@ def dummy_tail(x, tie_left):
         dummy.top + 0.15)
 
 
-tails = [tail_1m] + [latches[c]["tail"] for c in range(1, 6)]
-switches = [switch_1m] + [latches[c]["switch"] for c in range(1, 6)]
-dummy_tail(tails[0].x - 8.2, tie_left=True)
-dummy_tail(tails[3].x + 6.75, tie_left=False)
+def rails():
+    box("m1", 0.0, vss_rail[0], width, vss_rail[1])
+    box("m1", 0.0, vdd_rail[0], width, vdd_rail[1])
 
-# bias, switch gates and clocks
-for tail in tails:
-    via(tail.gate[0], tail.gate[1], "m1", "m2")
-wire("m2", 1.2, tails[0].gate[1], tails[5].gate[0], tails[0].gate[1])
 
-for switch in switches:
-    via(switch.gate[0], switch.gate[1], "m1", "m2")
-supply_x = 0.5
-wire("m2", supply_x, switches[0].gate[1], switches[3].gate[0], switches[0].gate[1])
-via(supply_x, switches[0].gate[1], "m2", "m3")
-wire("m3", supply_x, switches[0].gate[1], supply_x, vdd_rail[0] + 0.5)
-via(supply_x, vdd_rail[0] + 0.5, "m1", "m3")
-wire("m2", switches[4].gate[0], switches[4].gate[1], switches[5].gate[0], switches[5].gate[1])
+def jog(from_x, to_x, jog_y, gate_y):
+    """metal4 jog from a corridor arriving from the other row up to a gate contact"""
+    via(from_x, jog_y, "m3", "m4")
+    wire("m4", from_x, jog_y, to_x, jog_y)
+    via(to_x, jog_y, "m3", "m4")
+    wire("m3", to_x, jog_y, to_x, gate_y, width_um=0.4)
+    via(to_x, gate_y, "m1", "m3")
 
-for name, track_y in clock_tracks.items():
-    wire("m4", 1.2, track_y, columns_left[5] + 10.0, track_y)
+
+# upper row
+frame = upper_row
+rails()
+
+# ff3 slave: loads switched by the header, inputs from the lower row
+ff3_slave = latch(slot_ff3, "inp", "inn", 12.74, 13.44, to_vdd=False)
+rise_to(ff3_slave["riser_p"], track_p, [feedback["q3p"]])
+rise_to(ff3_slave["riser_n"], track_n, [feedback["q3n"]])
+
+header = Mos(slot_ff3 + 14.6, 23.53, 8, 4, kind="pmos")
+tap_x = header.x + 3.14
+place("ntap1", tap_x, 24.0, {"w": "1u", "l": "1u"})
+box("nwell", header.x - 0.31, 23.22, tap_x + 1.24, 25.84)
+box("m1", tap_x + 0.08, 24.0, tap_x + 0.92, vdd_rail[0] + 0.1)
+box("m1", header.top_span[0], header.top - 0.15, header.top_span[1], vdd_rail[0] + 0.1)
+via(header.gate[0], header.gate[1], "m1", "m4")
+box("m1", ff3_slave["load_n"] - 0.23, load_y + 3.33, slot_ff3 + 6.3, load_y + 3.63)
+box("m1", slot_ff3 + 6.0, header.bottom - 0.15, slot_ff3 + 6.3, load_y + 3.63)
+box("m1", slot_ff3 + 6.0, header.bottom - 0.15, header.bottom_span[1], header.bottom + 0.15)
+
+clamp = Mos(slot_ff3 + 14.6, pair_y, 1, 1)
+drop(clamp.gate, feedback["mcb"])
+box("m1", clamp.top_span[0], clamp.top - 0.15, clamp.top_span[1], track_p + 0.15)
+via(clamp.top_middle, track_p, "m1", "m2")
+wire("m2", ff3_slave["riser_p"], track_p, clamp.top_middle, track_p)
+box("m1", clamp.bottom_span[0], clamp.bottom - 0.15, clamp.x + 1.6, clamp.bottom + 0.15)
+box("m1", clamp.x + 1.3, vss_rail[1] - 0.1, clamp.x + 1.6, clamp.bottom + 0.15)
+
+# ff1 master with the embedded nor
+x0 = slot_ff1_master
+series_q3n = Mos(x0 + 0.9, pair_y, 8, 4)
+series_mcb = Mos(x0 + 4.24, pair_y, 8, 4)
+nor_q3p = Mos(x0 + 7.58, pair_y, 8, 4, rise=rise)
+nor_q2p = Mos(x0 + 10.92, pair_y, 8, 4, rise=rise)
+hold_m1n = Mos(x0 + 14.26, pair_y, 6, 3)
+hold_m1p = Mos(x0 + 17.09, pair_y, 6, 3, rise=rise)
+series_q2n = Mos(series_q3n.x + 1.67, pair_y + 3.5, 8, 4)
+
+box("m1", series_q3n.top_span[0], pair_y + 2.4, series_mcb.top_span[1], pair_y + 2.7)
+ff1_st, ff1_sh = clock_pair("inn", "inp", (series_q3n.x, nor_q2p.x + 2.34),
+                            (hold_m1n.x, hold_m1p.x + 1.83))
+join_sources([series_q3n, series_mcb, nor_q3p, nor_q2p], ff1_st)
+join_sources([hold_m1n, hold_m1p], ff1_sh)
+ff1_tail, ff1_switch = tail_stack(x0 + 11.385, ff1_st, ff1_sh, swapped=False)
+
+drop(series_q3n.gate, feedback["q3n"])
+drop(series_mcb.gate, feedback["mcb"])
+drop(nor_q3p.gate, feedback["q3p"])
+
+# m1n: the series stack's drain reaches the link track over its own load
+m1n_tap = series_q2n.top_span[1] + 0.85
+box("m1", series_q2n.top_span[0], series_q2n.top - 0.15, m1n_tap + 0.2, series_q2n.top + 0.15)
+via(m1n_tap, series_q2n.top, "m1", "m3")
+wire("m3", m1n_tap, series_q2n.top, m1n_tap, link_n)
+via(m1n_tap, link_n, "m3", "m4")
+
+ff1_riser_p = hold_m1p.x + 2.33
+ff1_riser_n = hold_m1p.x + 3.03
+for device in (nor_q3p, nor_q2p, hold_m1p):
+    via(device.top_middle, track_p, "m1", "m2")
+wire("m2", nor_q3p.top_middle, track_p, ff1_riser_p, track_p)
+via(hold_m1n.top_middle, track_n, "m1", "m2")
+wire("m2", hold_m1n.top_middle, track_n, ff1_riser_n, track_n)
+drop(hold_m1n.gate, track_p, track_layer="m2")
+drop(hold_m1p.gate, track_n, track_layer="m2")
+load(series_q2n.top_middle - 0.25, series_q2n.top)
+load(nor_q3p.top_middle - 0.25, track_p)
+via(ff1_riser_p, track_p, "m2", "m3")
+via(ff1_riser_n, track_n, "m2", "m3")
+rise_to(ff1_riser_p, track_p, [link_p])
+rise_to(ff1_riser_n, track_n, [link_n])
+wire("m4", m1n_tap, link_n, ff1_riser_n, link_n)
+
+# ff1 slave, the output; its tail position holds ff2 master's tail
+ff1_slave = latch(slot_ff1_slave, "inp", "inn", 15.4, 14.0, swapped=True)
+drop(ff1_slave["dp"], link_p)
+drop(ff1_slave["dn"], link_n)
+wire("m4", ff1_riser_p, link_p, ff1_slave["dp"][0], link_p)
+wire("m4", ff1_riser_n, link_n, ff1_slave["dn"][0], link_n)
+
 for name, track_y in feedback.items():
-    start = {"q2p": nor_q2p.gate[0], "q3p": nor_q3p.gate[0], "q2n": series_q2n.gate[0],
-             "q3n": series_q3n.gate[0], "mcb": 1.2}[name]
-    end = {"q2p": latches[3]["riser_p"], "q2n": latches[3]["riser_n"],
-           "q3p": latches[5]["riser_p"], "q3n": latches[5]["riser_n"],
-           "mcb": header.gate[0]}[name]
+    start = {"q3p": ff3_slave["riser_p"], "q3n": ff3_slave["riser_n"], "mcb": 1.2}[name]
+    end = {"q3p": nor_q3p.gate[0], "q3n": series_q3n.gate[0], "mcb": series_mcb.gate[0]}[name]
     wire("m4", start, track_y, end, track_y)
 
-# rails and substrate ties
-box("m1", 0.0, vss_rail[0], right_edge, vss_rail[1])
-box("m1", 0.0, vdd_rail[0], right_edge, vdd_rail[1])
+upper = {"ff3_slave": ff3_slave, "ff1_tail": ff1_tail, "ff1_switch": ff1_switch,
+         "ff1_slave": ff1_slave, "q2p_gate": nor_q2p.gate, "q2n_gate": series_q2n.gate}
+upper_dummy = 24.9
+dummy_tail(upper_dummy, tie_left=True)
+dummy_tail(slot_ff1_slave + 10.4, tie_left=False)
+
+# lower row, drawn in its own frame
+frame = lower_row
+rails()
+ff2_master_x = width - slot_ff1_slave - 13.65
+ff2_slave_x = width - slot_ff1_master - 21.0
+ff3_master_x = ff2_slave_x + 15.5
+
+ff2_master = latch(ff2_master_x, "inn", "inp", 12.74, 13.44, swapped=True)
+ff2_slave = latch(ff2_slave_x, "inp", "inn", 12.74, 14.2)
+ff3_master = latch(ff3_master_x, "inn", "inp", 12.74, 14.2)
+
+for source, target in ((ff2_master, ff2_slave), (ff2_slave, ff3_master)):
+    drop(target["dp"], link_p)
+    drop(target["dn"], link_n)
+    rise_to(source["riser_p"], track_p, [link_p])
+    rise_to(source["riser_n"], track_n, [link_n])
+    wire("m4", source["riser_p"], link_p, target["dp"][0], link_p)
+    wire("m4", source["riser_n"], link_n, target["dn"][0], link_n)
+
+dummy_tail(ff2_slave_x + 11.0, tie_left=False)
+dummy_tail(ff2_master_x - 2.33, tie_left=True)
+
+# corridors between the rows, all in metal3 across the vss rail
+frame = upper_row
+
+
+def corridor(x, from_y, to_y):
+    wire("m3", x, from_y, x, to_y)
+
+
+lower = {}
+for name, latch_map in (("ff2_master", ff2_master), ("ff2_slave", ff2_slave), ("ff3_master", ff3_master)):
+    frame = lower_row
+    entry = dict(latch_map)
+    entry["abs_riser_p"] = absolute(latch_map["riser_p"], track_p)
+    entry["abs_riser_n"] = absolute(latch_map["riser_n"], track_n)
+    entry["abs_dp"] = absolute(*latch_map["dp"])
+    entry["abs_dn"] = absolute(*latch_map["dn"])
+    lower[name] = entry
+frame = upper_row
+
+# ff1 slave to ff2 master: down from the upper row, jogs in the lower row
+frame = upper_row
+top_p = absolute(ff1_slave["riser_p"], track_p)
+top_n = absolute(ff1_slave["riser_n"], track_n)
+frame = lower_row
+bottom_p = absolute(0, jog_high)[1]
+bottom_n = absolute(0, jog_low)[1]
+frame = upper_row
+corridor(top_p[0], top_p[1], bottom_p)
+corridor(top_n[0], top_n[1], bottom_n)
+frame = lower_row
+jog(local(top_p[0], 0)[0], ff2_master["dp"][0], jog_high, ff2_master["dp"][1])
+jog(local(top_n[0], 0)[0], ff2_master["dn"][0], jog_low, ff2_master["dn"][1])
+frame = upper_row
+
+# ff2 slave to ff1 master's nor, and ff3 master to ff3 slave: up from the lower row
+for source, gate_p, gate_n, high_for_p in (
+        (lower["ff2_slave"], upper["q2p_gate"], upper["q2n_gate"], True),
+        (lower["ff3_master"], ff3_slave["dp"], ff3_slave["dn"], False)):
+    riser_p, riser_n = source["abs_riser_p"], source["abs_riser_n"]
+    jog_p, jog_n = (jog_high, jog_low) if high_for_p else (jog_low, jog_high)
+    corridor(riser_p[0], riser_p[1], jog_p)
+    corridor(riser_n[0], riser_n[1], jog_n)
+    jog(riser_p[0], gate_p[0], jog_p, gate_p[1])
+    jog(riser_n[0], gate_n[0], jog_n, gate_n[1])
+
+# swapped tails of ff1 slave and ff2 master
+frame = upper_row
+upper_tail = ff1_slave["tail"]
+upper_tail_x = upper_tail.top_middle - 0.5
+via(upper_tail_x, tail_node_y, "m1", "m3")
+frame = lower_row
+lower_tail = ff2_master["tail"]
+lower_tail_x = lower_tail.top_middle - 0.5
+via(lower_tail_x, tail_node_y, "m1", "m3")
+lower_tail_abs = absolute(lower_tail_x, tail_node_y)
+frame = upper_row
+upper_tail_abs = absolute(upper_tail_x, tail_node_y)
+# ff2 master's tail node: from the upper tail down to the lower row's clock sources
+corridor(upper_tail_abs[0], upper_tail_abs[1], lower_tail_abs[1])
+via(upper_tail_abs[0], lower_tail_abs[1], "m3", "m4")
+# ff1 slave's tail node: from the lower tail up to the upper row's clock sources
+corridor(lower_tail_abs[0], lower_tail_abs[1], upper_tail_abs[1])
+via(lower_tail_abs[0], upper_tail_abs[1], "m3", "m4")
+
+# bias, switch gates and clocks of both rows
+for row, tails, switches, vdd_switches, mc_switches, clocks in (
+        (upper_row, [ff3_slave["tail"], ff1_tail, ff1_slave["tail"]],
+         [ff3_slave["switch"], ff1_switch, ff1_slave["switch"]], [1, 2], [0],
+         [ff3_slave["st"], ff1_slave["sh"]]),
+        (lower_row, [ff2_master["tail"], ff2_slave["tail"], ff3_master["tail"]],
+         [ff2_master["switch"], ff2_slave["switch"], ff3_master["switch"]], [0, 1], [2],
+         [ff2_master["st"], ff3_master["sh"]])):
+    frame = row
+    edge_of = (lambda x: x) if row is upper_row else (lambda x: width - x)
+    for tail in tails:
+        via(tail.gate[0], tail.gate[1], "m1", "m2")
+    nb_y = tails[0].gate[1]
+    wire("m2", min(edge_of(edge["nb"]), tails[0].gate[0]), nb_y, max(edge_of(edge["nb"]), tails[-1].gate[0]), nb_y)
+    via(edge_of(edge["nb"]), nb_y, "m2", "m3")
+
+    for switch in switches:
+        via(switch.gate[0], switch.gate[1], "m1", "m2")
+    switch_y_gate = switches[0].gate[1]
+    vdd_xs = [switches[i].gate[0] for i in vdd_switches] + [edge_of(supply_x)]
+    wire("m2", min(vdd_xs), switch_y_gate, max(vdd_xs), switch_y_gate)
+    via(edge_of(supply_x), switch_y_gate, "m2", "m3")
+    mc_xs = [switches[i].gate[0] for i in mc_switches] + [edge_of(edge["mc"])]
+    wire("m2", min(mc_xs), switch_y_gate, max(mc_xs), switch_y_gate)
+    via(edge_of(edge["mc"]), switch_y_gate, "m2", "m3")
+
+    for name, track_y in clock_tracks.items():
+        ends = [edge_of(edge[name])] + [clock.gate[0] for clock in clocks]
+        wire("m4", min(ends), track_y, max(ends), track_y)
+        via(edge_of(edge[name]), track_y, "m3", "m4")
+
+    via(edge_of(supply_x), vdd_rail[0] + 0.8, "m1", "m3")
+
+# shared verticals at the edges, and the substrate ties in the shared vss rail
+frame = upper_row
 tie_x = 1.0
-while tie_x < right_edge - 1.0:
+while tie_x < width - 1.0:
     place("ptap1", tie_x, 0.41, {"w": "0.78u", "l": "0.78u"})
     tie_x += 4.0
+lower_switch_y = rail_mirror - ff2_master["switch"].gate[1]
+lower_nb_y = rail_mirror - ff2_master["tail"].gate[1]
+corridor(edge["mc"], ff3_slave["switch"].gate[1], lower_switch_y)
+corridor(edge["nb"], ff3_slave["tail"].gate[1], lower_nb_y)
+corridor(edge["inp"], clock_tracks["inp"], rail_mirror - clock_tracks["inp"])
+corridor(edge["inn"], clock_tracks["inn"], rail_mirror - clock_tracks["inn"])
+corridor(supply_x, rail_mirror - vdd_rail[0] - 0.8, vdd_rail[0] + 0.8)
 
 # ports
 label("vss", "m1", 0.6, 0.8)
 label("vdd", "m1", 0.6, 27.0)
-label("nb", "m2", 1.4, tails[0].gate[1])
-label("inp", "m4", 1.4, clock_tracks["inp"])
-label("inn", "m4", 1.4, clock_tracks["inn"])
+label("mc", "m3", edge["mc"], 0.8)
+label("nb", "m3", edge["nb"], 0.8)
+label("inp", "m3", edge["inp"], 0.8)
+label("inn", "m3", edge["inn"], 0.8)
 label("mcb", "m4", 1.4, feedback["mcb"])
-label("mc", "m2", (switches[4].gate[0] + switches[5].gate[0]) / 2, switches[4].gate[1])
-label("outp", "m2", latches[1]["riser_p"] - 0.5, track_p)
-label("outn", "m2", latches[1]["riser_n"] - 0.5, track_n)
+label("outp", "m2", ff1_slave["riser_p"] - 0.5, track_p)
+label("outn", "m2", ff1_slave["riser_n"] - 0.5, track_n)
 
 output = sys.argv[1] if len(sys.argv) > 1 else "build/layout/prescaler.gds"
 os.makedirs(os.path.dirname(output) or ".", exist_ok=True)
