@@ -34,7 +34,10 @@ def box(layer, x1, y1, x2, y2):
     top.shapes(layer_index[layer]).insert(shape.transformed(frame))
 
 
-def wire(layer, x1, y1, x2, y2, width_um=0.3):
+def wire(layer, x1, y1, x2, y2, width_um=None):
+    # minimum-width signal metal above metal1 keeps the latch outputs light
+    if width_um is None:
+        width_um = 0.3 if layer == "m1" else 0.2
     half = width_um / 2
     box(layer, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
 
@@ -68,7 +71,7 @@ def label(name, layer, x, y):
     number = metal_numbers[layer]
     pin = layout.layer(number, 2)
     text = layout.layer(number, 25)
-    top.shapes(pin).insert(db.DBox(x - 0.15, y - 0.15, x + 0.15, y + 0.15))
+    top.shapes(pin).insert(db.DBox(x - 0.1, y - 0.1, x + 0.1, y + 0.1))
     top.shapes(text).insert(db.DText(name, db.DTrans(x, y)))
 
 
@@ -453,7 +456,9 @@ for row, tails, switches, vdd_switches, mc_switches, clocks in (
         wire("m4", min(ends), track_y, max(ends), track_y)
         via(edge_of(edge[name]), track_y, "m3", "m4")
 
-    via(edge_of(supply_x), vdd_rail[0] + 0.8, "m1", "m3")
+    for offset in (0.3, 0.8, 1.3):
+        via(edge_of(supply_x), vdd_rail[0] + offset, "m1", "m3")
+    box("m2", edge_of(supply_x) - 0.2, vdd_rail[0] + 0.1, edge_of(supply_x) + 0.2, vdd_rail[0] + 1.5)
 
 # shared verticals at the edges, and the substrate ties in the shared vss rail
 frame = upper_row
@@ -467,7 +472,8 @@ corridor(edge["mc"], ff3_slave["switch"].gate[1], lower_switch_y)
 corridor(edge["nb"], ff3_slave["tail"].gate[1], lower_nb_y)
 corridor(edge["inp"], clock_tracks["inp"], rail_mirror - clock_tracks["inp"])
 corridor(edge["inn"], clock_tracks["inn"], rail_mirror - clock_tracks["inn"])
-corridor(supply_x, rail_mirror - vdd_rail[0] - 0.8, vdd_rail[0] + 0.8)
+# the lower row draws its load current through this strap
+wire("m3", supply_x, rail_mirror - vdd_rail[0] - 0.8, supply_x, vdd_rail[0] + 0.8, width_um=0.9)
 
 # ports
 label("vss", "m1", 0.6, 0.8)
