@@ -57,16 +57,6 @@ def place(name, x, y, params):
     return cell
 
 
-def absolute(x, y):
-    point = frame * db.DPoint(x, y)
-    return point.x, point.y
-
-
-def local(x, y):
-    point = frame.inverted() * db.DPoint(x, y)
-    return point.x, point.y
-
-
 def label(name, layer, x, y):
     number = metal_numbers[layer]
     pin = layout.layer(number, 2)
@@ -333,10 +323,7 @@ for name, track_y in feedback.items():
     end = {"q3p": nor_q3p.gate[0], "q3n": series_q3n.gate[0], "mcb": series_mcb.gate[0]}[name]
     wire("m4", start, track_y, end, track_y)
 
-upper = {"ff3_slave": ff3_slave, "ff1_tail": ff1_tail, "ff1_switch": ff1_switch,
-         "ff1_slave": ff1_slave, "q2p_gate": nor_q2p.gate, "q2n_gate": series_q2n.gate}
-upper_dummy = 24.9
-dummy_tail(upper_dummy, tie_left=True)
+dummy_tail(24.9, tie_left=True)
 dummy_tail(slot_ff1_slave + 10.4, tie_left=False)
 
 # lower row, drawn in its own frame
@@ -369,61 +356,40 @@ def corridor(x, from_y, to_y):
     wire("m3", x, from_y, x, to_y)
 
 
-lower = {}
-for name, latch_map in (("ff2_master", ff2_master), ("ff2_slave", ff2_slave), ("ff3_master", ff3_master)):
-    frame = lower_row
-    entry = dict(latch_map)
-    entry["abs_riser_p"] = absolute(latch_map["riser_p"], track_p)
-    entry["abs_riser_n"] = absolute(latch_map["riser_n"], track_n)
-    entry["abs_dp"] = absolute(*latch_map["dp"])
-    entry["abs_dn"] = absolute(*latch_map["dn"])
-    lower[name] = entry
-frame = upper_row
+def turned(x, y):
+    return width - x, rail_mirror - y
+
 
 # ff1 slave to ff2 master: down from the upper row, jogs in the lower row
-frame = upper_row
-top_p = absolute(ff1_slave["riser_p"], track_p)
-top_n = absolute(ff1_slave["riser_n"], track_n)
-frame = lower_row
-bottom_p = absolute(0, jog_high)[1]
-bottom_n = absolute(0, jog_low)[1]
-frame = upper_row
-corridor(top_p[0], top_p[1], bottom_p)
-corridor(top_n[0], top_n[1], bottom_n)
-frame = lower_row
-jog(local(top_p[0], 0)[0], ff2_master["dp"][0], jog_high, ff2_master["dp"][1])
-jog(local(top_n[0], 0)[0], ff2_master["dn"][0], jog_low, ff2_master["dn"][1])
-frame = upper_row
+for riser_x, riser_y, gate, jog_y in ((ff1_slave["riser_p"], track_p, ff2_master["dp"], jog_high),
+                                      (ff1_slave["riser_n"], track_n, ff2_master["dn"], jog_low)):
+    corridor(riser_x, riser_y, rail_mirror - jog_y)
+    frame = lower_row
+    jog(width - riser_x, gate[0], jog_y, gate[1])
+    frame = upper_row
 
 # ff2 slave to ff1 master's nor, and ff3 master to ff3 slave: up from the lower row
-for source, gate_p, gate_n, high_for_p in (
-        (lower["ff2_slave"], upper["q2p_gate"], upper["q2n_gate"], True),
-        (lower["ff3_master"], ff3_slave["dp"], ff3_slave["dn"], False)):
-    riser_p, riser_n = source["abs_riser_p"], source["abs_riser_n"]
-    jog_p, jog_n = (jog_high, jog_low) if high_for_p else (jog_low, jog_high)
-    corridor(riser_p[0], riser_p[1], jog_p)
-    corridor(riser_n[0], riser_n[1], jog_n)
-    jog(riser_p[0], gate_p[0], jog_p, gate_p[1])
-    jog(riser_n[0], gate_n[0], jog_n, gate_n[1])
+for source, gate_p, gate_n, jog_p, jog_n in (
+        (ff2_slave, nor_q2p.gate, series_q2n.gate, jog_high, jog_low),
+        (ff3_master, ff3_slave["dp"], ff3_slave["dn"], jog_low, jog_high)):
+    for riser, riser_y, gate, jog_y in ((source["riser_p"], track_p, gate_p, jog_p),
+                                        (source["riser_n"], track_n, gate_n, jog_n)):
+        x, y = turned(riser, riser_y)
+        corridor(x, y, jog_y)
+        jog(x, gate[0], jog_y, gate[1])
 
-# swapped tails of ff1 slave and ff2 master
-frame = upper_row
-upper_tail = ff1_slave["tail"]
-upper_tail_x = upper_tail.top_middle - 0.5
+# swapped tails of ff1 slave and ff2 master, each node crossing to its clock pair's metal4 bar
+upper_tail_x = ff1_slave["tail"].top_middle - 0.5
 via(upper_tail_x, tail_node_y, "m1", "m3")
 frame = lower_row
-lower_tail = ff2_master["tail"]
-lower_tail_x = lower_tail.top_middle - 0.5
+lower_tail_x = ff2_master["tail"].top_middle - 0.5
 via(lower_tail_x, tail_node_y, "m1", "m3")
-lower_tail_abs = absolute(lower_tail_x, tail_node_y)
 frame = upper_row
-upper_tail_abs = absolute(upper_tail_x, tail_node_y)
-# ff2 master's tail node: from the upper tail down to the lower row's clock sources
-corridor(upper_tail_abs[0], upper_tail_abs[1], lower_tail_abs[1])
-via(upper_tail_abs[0], lower_tail_abs[1], "m3", "m4")
-# ff1 slave's tail node: from the lower tail up to the upper row's clock sources
-corridor(lower_tail_abs[0], lower_tail_abs[1], upper_tail_abs[1])
-via(lower_tail_abs[0], upper_tail_abs[1], "m3", "m4")
+lower_tail_x, lower_node_y = turned(lower_tail_x, tail_node_y)
+corridor(upper_tail_x, tail_node_y, lower_node_y)
+via(upper_tail_x, lower_node_y, "m3", "m4")
+corridor(lower_tail_x, lower_node_y, tail_node_y)
+via(lower_tail_x, tail_node_y, "m3", "m4")
 
 # bias, switch gates and clocks of both rows
 for row, tails, switches, vdd_switches, mc_switches, clocks in (
@@ -434,11 +400,15 @@ for row, tails, switches, vdd_switches, mc_switches, clocks in (
          [ff2_master["switch"], ff2_slave["switch"], ff3_master["switch"]], [0, 1], [2],
          [ff2_master["st"], ff3_master["sh"]])):
     frame = row
-    edge_of = (lambda x: x) if row is upper_row else (lambda x: width - x)
+
+    def edge_of(x):
+        return x if row is upper_row else width - x
+
     for tail in tails:
         via(tail.gate[0], tail.gate[1], "m1", "m2")
     nb_y = tails[0].gate[1]
-    wire("m2", min(edge_of(edge["nb"]), tails[0].gate[0]), nb_y, max(edge_of(edge["nb"]), tails[-1].gate[0]), nb_y)
+    nb_xs = [edge_of(edge["nb"]), tails[0].gate[0], tails[-1].gate[0]]
+    wire("m2", min(nb_xs), nb_y, max(nb_xs), nb_y)
     via(edge_of(edge["nb"]), nb_y, "m2", "m3")
 
     for switch in switches:
@@ -460,18 +430,21 @@ for row, tails, switches, vdd_switches, mc_switches, clocks in (
         via(edge_of(supply_x), vdd_rail[0] + offset, "m1", "m3")
     box("m2", edge_of(supply_x) - 0.2, vdd_rail[0] + 0.1, edge_of(supply_x) + 0.2, vdd_rail[0] + 1.5)
 
-# shared verticals at the edges, and the substrate ties in the shared vss rail
+# substrate ties, all in the shared vss rail
 frame = upper_row
 tie_x = 1.0
 while tie_x < width - 1.0:
     place("ptap1", tie_x, 0.41, {"w": "0.78u", "l": "0.78u"})
     tie_x += 4.0
+
+# verticals shared by both rows
 lower_switch_y = rail_mirror - ff2_master["switch"].gate[1]
 lower_nb_y = rail_mirror - ff2_master["tail"].gate[1]
 corridor(edge["mc"], ff3_slave["switch"].gate[1], lower_switch_y)
 corridor(edge["nb"], ff3_slave["tail"].gate[1], lower_nb_y)
 corridor(edge["inp"], clock_tracks["inp"], rail_mirror - clock_tracks["inp"])
 corridor(edge["inn"], clock_tracks["inn"], rail_mirror - clock_tracks["inn"])
+
 # the lower row draws its load current through this strap
 wire("m3", supply_x, rail_mirror - vdd_rail[0] - 0.8, supply_x, vdd_rail[0] + 0.8, width_um=0.9)
 
