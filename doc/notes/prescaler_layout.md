@@ -1,0 +1,98 @@
+# Prescaler layout
+
+layout/prescaler.py draws the MCML 4/5 prescaler of blocks/prescaler.spice from the kit's own PCells (nmos, pmos, rppd, ptap1, ntap1) and wires them by coordinates. `make layout` writes build/layout/prescaler.gds, and `make layout-plot` renders it to doc/plots/prescaler_layout.png with layout/render_prescaler.py. Both scripts run under $PYTHON_EXE, which has the klayout module.
+
+![prescaler layout](../plots/prescaler_layout.png)
+
+## Floorplan
+
+The six latches form a ring in two rows of three, in signal order. The upper row holds FF3's slave, FF1's master and FF1's slave from left to right. The lower row is drawn in the same frame and turned by 180 degrees about the shared vss rail, so it holds FF2's master, FF2's slave and FF3's master from right to left. Every latch therefore sits next to the latch it drives. Q3 reaches FF1's embedded NOR across one column boundary, and Q2 reaches it straight across the vss rail.
+
+Each latch is a column. From the vss rail outwards it contains the tail switch, the 6-unit tail, the clock pair, the track and hold pairs, and the two rppd loads under the vdd rail. Stacked devices meet on metal1 bars, so the tail, clock and pair nodes need no vias. The outputs run on metal2 inside the latch, with qn on the lower track and qp on a raised one. Vertical wires are metal3, and the clock lines and the links between latches are metal4. An input that comes from the other row arrives on a metal3 corridor across the rail and a short metal4 jog under the gate contact.
+
+inp and inn enter at the left edge as two metal3 verticals with nb between them. Each row has its own metal4 pair over the clock devices, with the two lines 1.75 um apart, because at 0.9 um pitch their coupling alone was 11.5 fF.
+
+The tails of FF1 and FF2 form a cross-quad across the vss rail. FF1's tails sit in the upper row under FF1's master and in the lower row under FF2's master, and FF2's tails in the upper row under FF1's slave and in the lower row under FF2's slave. The tail positions of FF1's slave and FF2's master are therefore exchanged. Their tail nodes cross the rail on metal3 and reach the clock-pair sources on metal4. Every tail has the same finger pattern and gate direction, and each end of the quad carries a dummy tail whose terminals are all tied to vss. LVS drops these shorted dummies, so the schematic does not list them.
+
+FF3's switches xw3m and xw3s sit under FF3's tails. The header xp3 is placed beside FF3's slave near the upper vdd rail, in its own n-well with an ntap1 tied to vdd. The clamp xn3 sits next to it on the q3p track.
+
+The substrate is tied only to vss, through a ptap1 every 4 um in the shared rail. The rails are metal1, 1.6 um wide. The lower row's vdd rail is fed from the upper one by a 0.9 um metal3 strap at the right edge.
+
+## Ports
+
+| Port | Layer | Place |
+|---|---|---|
+| vdd | Metal1 | upper vdd rail, left end |
+| vss | Metal1 | shared vss rail, left end |
+| inp, inn, nb, mc | Metal3 | left-edge verticals, at the vss rail |
+| mcb | Metal4 | upper row, left end of the mcb track |
+| outp, outn | Metal2 | FF1 slave's output tracks |
+
+Each label is a box on the metal's pin layer (datatype 2) and a text on its label layer (datatype 25) at the box's centre, in the top cell.
+
+## Schematic for LVS
+
+blocks/prescaler.spice is the schematic that LVS compares with. Its wire estimates (c1 and c2 in prescaler_latch, c1p and c1n in prescaler) were removed, because the extraction carries the wire loads. Every device of the schematic is drawn as one PCell with the schematic's w, l and ng.
+
+## Results
+
+Sign-off checks from `signoff run signoff/prescaler.toml --only drc,lvs,pex` on this branch (87bb4b1; the later commits leave the geometry unchanged).
+
+| Check or figure | Result |
+|---|---|
+| drc, kit deck | 0 errors |
+| lvs | match |
+| prescaler.area_um2 | 3418 (63.3 um by 54.0 um) |
+| prescaler.wiring_fF | 228 |
+
+The area is four times the 800 um2 target. The tails (24 um at l = 0.5 um) and the loads each take a full row, every latch has its own column, and the routing uses the space between them rather than being compacted.
+
+Wire capacitance of the signal nets in the extraction (build/extracted/prescaler.spice, same commit), summed over every capacitor on the net:
+
+| Net | fF | Net | fF |
+|---|---|---|---|
+| inp | 15.2 | inn | 16.9 |
+| q2p | 10.2 | q2n | 11.9 |
+| m3p | 10.8 | m3n | 9.6 |
+| q3p | 9.0 | q3n | 8.9 |
+| outp | 8.6 | outn | 8.9 |
+| m1p | 7.7 | m1n | 7.3 |
+| m2p | 6.4 | m2n | 6.9 |
+| mcb | 6.2 | mc | 4.6 |
+
+The schematic carried 2 fF on each latch output.
+
+### Divider bench on the extraction
+
+`signoff sim signoff/bendiv.toml divider --corner slow_1p14V_125C`, with the prescaler's layout key in signoff/bendiv.toml, so the prescaler is the extracted netlist and the other blocks are schematics. The modulator windows need 6, 6 and 9 periods before miscounts is printed, and miscounts_range needs every window filled, so neither figure was printed in any run below.
+
+| Run | Layout | Miscounts 3.20, 3.36, 4.0 GHz | Periods | current_ratio_pct | t_mc_to_ff3_ps | t_clk_to_mc_ps | CPU time |
+|---|---|---|---|---|---|---|---|
+| schematic (divider notes) | none | 0, 0, 0 | 7, 6, 10 | 68.7 | 289 | 163 | 508 s |
+| 1 | one row in signal order (fdec352) | 0, 5, 7 | 7, 6, 7 | 68.8 | 410 | 164 | 921 s |
+| 2 | two rows, cross-quad (4b7810c) | 0, 0, 8 | 7, 6, 8 | 68.8 | 668 | 167 | 803 s |
+| 3 | two rows, minimum-width metal (87bb4b1) | 0, 0, 8 | 7, 6, 8 | 68.8 | 443 | 167 | 984 s |
+
+The row prescaler_speed (miscounts 0 at slow) is not met on the extraction. The current ratio stays within its 72 % limit, and 3.20 and 3.36 GHz count correctly since the fold. At 4.0 GHz every checked period under the modulator is wrong. FF3 has about 0.46 ns from mc to hold the extra state, and its wake moved from 668 ps to 443 ps between runs 2 and 3 for a change of only 5 to 8 % in the wire loads, which fits a latch that regenerates from near symmetry. In run 3 the M = 20 window at 4.0 GHz held only one period against two in run 2, so divide-by-4 at 4.0 GHz may be marginal on the extraction as well. This bench does not separate the two.
+
+## Planted fault
+
+tests/faults/prescaler_layout_ff2_slave_clock.patch draws FF2's slave clock pair onto the wrong lines, so that latch tracks on inn like FF2's master. It was applied to a copy of this branch without build/, and `make layout` with `signoff run signoff/prescaler.toml --only drc,lvs` there gave a clean DRC and an LVS failure naming xs2's four pair devices as wired differently. The [[fault]] entry at the end of signoff/prescaler.toml expects lvs to fail.
+
+## Design failures
+
+| Failure | Cause | Fix |
+|---|---|---|
+| DRC M1.b, 0.065 um between a dummy tail and FF3 master's clock-source bar | the dummy sat 7.0 um right of FF2 slave's tail, closer than the bar's end | dummy moved and its drain tie put on the side away from the bar |
+| LVS: FF2 slave's tail node on vss, DRC clean | the dummy's drain tie ran into the clock-source bar and merged with it | every dummy ties its terminals on the side away from the clock-pair bars |
+| LVS: one extra floating gate | after the tie moved, the dummy's gate contact no longer reached its source block | gate pad joined down to the source block |
+| Run 1 miscounts at 3.36 and 4.0 GHz | the single row put the feedback 60 to 90 um from FF1 (q3n 30 fF, q3p 26 fF, q2n 23 fF, q2p 20 fF, mcb 19 fF), and inp and inn coupled 7.7 fF over 88 um | ring folded into two rows about the vss rail |
+| DRC M3.b in the first fold | a 0.3 um wire between two 0.4 um via pads 0.42 um apart left a 0.02 um notch | jog wires drawn 0.4 um wide |
+| 11.5 fF between inp and inn in the first fold | clock lines 0.6 um apart and the edge verticals 0.4 um apart | lines 1.75 um apart, nb between the edge verticals (4.5 fF left) |
+| Runs 2 and 3 miss every period at 4.0 GHz under the modulator | FF3's wake from its parked state, 443 to 668 ps on the extraction against 289 ps on the schematic | open, see below |
+
+## Open items
+
+The extracted prescaler does not count at 4.0 GHz at slow_1p14V_125C, which is the failure that review finding G3 predicted. A parked FF3 slave sits near (0, 0) and must regenerate from near symmetry after mc rises, and the extraction's added load on q3, m3 and the clock lines makes that slower than the 0.46 ns the divide-by-5 cycle leaves. The fix named in the review (hold q3n high while parked and open the slave's path between q3n and q3p) is a circuit change and was not made. Note that two paths join q3n to the q3p clamp while FF3 is parked: the slave's track pair through its source node, whose gates m3p and m3n sit at vdd while FF3's master has no tail current, and the two slave loads through l3 once the header is off. A pull-up on q3n has to deal with both, or it draws current into the clamp. One arrangement that removes both paths takes FF3's master loads onto the header too, clamps m3p and m3n low with mcb, and ties only the slave's q3n load straight to vdd, so the parked slave holds Q3 = 0 with no standing current. It has not been drawn or simulated.
+
+The divider bench was run at slow only, on one extraction per row of the table above. It was not run at typ or fast, and no mismatch run was made. The cross-quad and dummies are drawn for matching, but their effect was not simulated.
