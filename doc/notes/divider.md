@@ -213,6 +213,25 @@ Schematic, `signoff sim signoff/prescaler.toml count --corner CORNER --schematic
 
 A clean clone of this branch (1481fde), after `make build`, gave the same typ_1p20V_25C figures in 229 s.
 
+### Extraction
+
+Extracted prescaler (`make layout`, then `signoff sim signoff/prescaler.toml count --corner CORNER`) on this branch (6680451, the drawn prescaler merged at cbf1df2, LVS matching), one run a corner, two at a time. The other blocks are schematics, and signoff extracts the kit cells from their layouts. The schematic table above still has the prescaler's wire estimates, which the drawn version's schematic no longer carries.
+
+| Figure | typ_1p20V_25C | slow_1p14V_125C | fast_1p26V_m40C |
+|---|---|---|---|
+| miscounts | 0 | 71 | 0 |
+| miscounts_div4, miscounts_div5 | 0, 0 | 61, 10 | 0, 0 |
+| periods in 2p90, 3p20, 3p36, 3p70, 4p00 | 13, 15, 16, 17, 20 | 13, 15, 16, 15, 17 | 13, 15, 16, 17, 20 |
+| wrong periods in 3p70, 4p00 | 0, 0 | 9, 17 | 0, 0 |
+| periods in park_4p00, wake_4p00 | 40, 16 | 32, 13 | 40, 16 |
+| wrong periods in park_4p00, wake_4p00 | 0, 0 | 32, 13 | 0, 0 |
+| i_prescaler_div5_ma | 1.227 | 0.991 | 1.493 |
+| i_prescaler_div4_ma | 0.875 | 0.727 | 1.045 |
+| i_prescaler_park_ma | 0.861 | 0.705 | 1.032 |
+| wall time of signoff sim | 476 s | 466 s | 485 s |
+
+The row prescaler_count is not met at slow_1p14V_125C. The extracted prescaler counts every period up to 3.36 GHz and none reliably from 3.7 GHz on, in both moduli. In the park window, with FF3 powered down and mc low, every period lasts 5.00 input cycles after the first few (4.88 to 4.99), so the FF1 and FF2 ring no longer toggles at a quarter of 4.0 GHz and locks to the input at a fifth. At 3.7 GHz the periods run from 4.08 to 5.88 cycles. This is a failure of the divide-by-4 ring's speed, which comes before the wake of FF3 after the park (review finding G3) and hides it. The latch outputs carry 6 to 12 fF of extracted wire capacitance against the 2 fF estimates of the earlier schematic. An earlier extraction of the same geometry (fee878d) read the same figures at all three corners.
+
 ### Broken prescalers
 
 Four copies of the project were run once through `signoff sim` at slow_1p14V_125C on the schematic.
