@@ -245,6 +245,15 @@ Four copies of the project were run once through `signoff sim` at slow_1p14V_125
 
 The first copy was run before a stopped output was counted as short, and its post then exited with an error (one output edge), so the row was not measured. The committed post, run again on the same waveform, read miscounts = 141.
 
+### Open items of the count bench
+
+On the extraction the bench takes about 8 minutes a corner with two runs at a time, against the 5 minutes aimed at, and about 4 minutes on the schematic. Windows of 12 ns below 4.0 GHz and a 30 ns park would bring it near 5 minutes, with fewer periods a window. The slow corner fails on the extraction and the prescaler has not been changed for it. No crossing, no mismatch run and no planted fault through signoff's fault check have been run with this bench.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| Extracted prescaler miscounts from 3.7 GHz at slow_1p14V_125C, divide-by-4 included | wire capacitance of 6 to 12 fF on the latch outputs slows the FF1 and FF2 ring below a quarter of 3.7 GHz | open |
+| A stopped prescaler left the bench without a figure | the post refused a run with fewer than two output edges | every window short of its periods adds them to miscounts |
+
 ## Open items
 
 The divider bench takes 440 to 510 s of CPU a corner, against the 4 minutes aimed at, because the held windows almost double the simulated time. Of the crossings, only ss at -40 C and ff at 125 C and 1.14 V have been rerun with the bias block and the fourth bit, and passives opposite to the transistors have not. No mismatch run and no extracted prescaler have been simulated. The current ratio has 3.3 points of margin at slow_1p14V_125C, part of which is the wake-up transient counted in the divide-by-5 average. With the bias block t_mc_to_ff3_ps rose from 251 to 273 ps at typ and from 288 to 289 ps at slow. Each held window checks only 2 or 3 periods.
