@@ -73,7 +73,7 @@ The schematic carried 2 fF on each latch output.
 | 2 | two rows, cross-quad (4b7810c) | 0, 0, 8 | 7, 6, 8 | 68.8 | 668 | 167 | 803 s |
 | 3 | two rows, minimum-width metal (87bb4b1) | 0, 0, 8 | 7, 6, 8 | 68.8 | 443 | 167 | 984 s |
 
-At typ_1p20V_25C the same extraction (run 3's layout) was run once with `--corner typ_1p20V_25C`. It counted every period, with miscounts 0 (7, 6 and 10 periods), miscounts_range 0, current_ratio_pct 68.4, t_mc_to_ff3_ps 341 and t_clk_to_mc_ps 121, in 942 s of CPU time. The fast corner was not run.
+At typ_1p20V_25C the same extraction (run 3's layout) was run once with `--corner typ_1p20V_25C`. It counted every period, with miscounts 0 (7, 6 and 10 periods), miscounts_range 0, current_ratio_pct 68.4, t_mc_to_ff3_ps 341 and t_clk_to_mc_ps 121, in 942 s of CPU time. At fast_1p26V_m40C it also counted every period, with miscounts 0 (7, 6 and 10 periods), miscounts_range 0, current_ratio_pct 67.8, t_mc_to_ff3_ps 223 and t_clk_to_mc_ps 90, in 1034 s.
 
 The row prescaler_speed (miscounts 0 at slow) is not met on the extraction. The current ratio stays within its 72 % limit, and 3.20 and 3.36 GHz count correctly since the fold. At 4.0 GHz every checked period under the modulator is wrong. FF3 has about 0.46 ns from mc to hold the extra state, and its wake moved from 668 ps to 443 ps between runs 2 and 3 for a change of only 5 to 8 % in the wire loads, which fits a latch that regenerates from near symmetry. In run 3 the M = 20 window at 4.0 GHz held only one period against two in run 2, so divide-by-4 at 4.0 GHz may be marginal on the extraction as well. This bench does not separate the two.
 
@@ -97,4 +97,4 @@ tests/faults/prescaler_layout_ff2_slave_clock.patch draws FF2's slave clock pair
 
 The extracted prescaler does not count at 4.0 GHz at slow_1p14V_125C, which is the failure that review finding G3 predicted. A parked FF3 slave sits near (0, 0) and must regenerate from near symmetry after mc rises, and the extraction's added load on q3, m3 and the clock lines makes that slower than the 0.46 ns the divide-by-5 cycle leaves. The fix named in the review (hold q3n high while parked and open the slave's path between q3n and q3p) is a circuit change and was not made. Note that two paths join q3n to the q3p clamp while FF3 is parked: the slave's track pair through its source node, whose gates m3p and m3n sit at vdd while FF3's master has no tail current, and the two slave loads through l3 once the header is off. A pull-up on q3n has to deal with both, or it draws current into the clamp. One arrangement that removes both paths takes FF3's master loads onto the header too, clamps m3p and m3n low with mcb, and ties only the slave's q3n load straight to vdd, so the parked slave holds Q3 = 0 with no standing current. It has not been drawn or simulated.
 
-The divider bench ran on the extraction at slow for each row of the table above and once at typ, never at fast, and no mismatch run was made. The cross-quad and dummies are drawn for matching, but their effect was not simulated.
+The divider bench ran on the extraction at slow for each row of the table above and once each at typ and fast. No crossed corner and no mismatch run was made. The cross-quad and dummies are drawn for matching, but their effect was not simulated.
