@@ -94,7 +94,9 @@ class Bench:
     def oscillator(self):
         corner = Corner(os.environ.get("SIGNOFF_CORNER", "corner"), self.vdd, self.header,
                         self._oscillator_netlist(), self.folder)
-        return fit_from_table(tuning.band_table(corner, F_TARGET), self.vdd, F_TARGET)
+        # the bench reads neither the varactor's load nor the held-out band, so neither is run
+        table = tuning.band_table(corner, F_TARGET, workers=2, load=False, held_out=False)
+        return fit_from_table(table, self.vdd, F_TARGET)
 
     def _oscillator_netlist(self):
         # the oscillator deck loads the tank with the whole divider and quadrature path

@@ -1,6 +1,5 @@
 import os
 import re
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -174,9 +173,7 @@ def model_files(corner):
 
 
 def in_parallel(jobs, workers=2):
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = [pool.submit(job) for job in jobs]
-        return [future.result() for future in futures]
+    return spice.in_parallel(jobs, workers)
 
 
 def integral(y, x):

@@ -489,7 +489,7 @@ def main(arguments=None):
     logic_loop.model_files()
 
     unknown = reset_unknown_outputs(corner.folder / "reset_test")
-    model = logic_loop.fit_model(corner, loop.F_TARGET, workers=min(options.workers, 2))
+    model = logic_loop.fit_model(corner, loop.F_TARGET, workers=options.workers)
     logic_loop.report_model(model)
 
     selected = [case for case in cases(model)

@@ -1,5 +1,4 @@
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 from types import SimpleNamespace
@@ -76,9 +75,7 @@ class Model:
 
 
 def in_parallel(jobs, workers):
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = [pool.submit(job) for job in jobs]
-        return [future.result() for future in futures]
+    return spice.in_parallel(jobs, workers)
 
 
 # pump fits on transistors
@@ -182,14 +179,19 @@ def fit_taps(corner, load_capacitance):
     return taps
 
 
-def fit_pump(corner, table, target_hz, workers, extra=()):
+def fit_pump(corner, table, target_hz, workers, extra=(), known=None):
+    """The pump's unit current from two trim codes, its compliance and the hold taps. known gives,
+    by trim code, a call that returns a charge fit already made at this band and lock voltage,
+    so that a code is not simulated twice."""
+    known = known or {}
     band = table.search(target_hz)
     v_lock = table.lock_voltage(band, target_hz)
     if v_lock is None:
         v_lock = table.v_ref
-    jobs = [lambda code=code: loop.fit_pump(
+    jobs = [(lambda code=code: loop.fit_pump(
         tuning.run_corner(corner, f"pump_code{code}"),
-        SimpleNamespace(band=band, icp_code=code, v_lock=v_lock)) for code in PUMP_CODES]
+        SimpleNamespace(band=band, icp_code=code, v_lock=v_lock)))
+        if code not in known else known[code] for code in PUMP_CODES]
     jobs += [lambda: fit_compliance(corner), lambda: fit_taps(corner, table.load_capacitance)]
     results = in_parallel(jobs + list(extra), workers)
     charges = results[:len(PUMP_CODES)]
@@ -206,7 +208,7 @@ def fit_pump(corner, table, target_hz, workers, extra=()):
     return fit, results[len(jobs):]
 
 
-def fit_model(corner, target_hz, workers=2):
+def fit_model(corner, target_hz, workers=spice.PARALLEL_RUNS):
     table = tuning.band_table(corner, target_hz, workers=workers)
     pump, (chain,) = fit_pump(corner, table, target_hz, workers, [lambda: fit_chain(corner)])
     return Model(corner, table, pump, target_hz, chain)

@@ -1,6 +1,7 @@
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
-from bendiv import noise, tuning
+from bendiv import noise, spice, tuning
 from bendiv.blockfit import fit_filter, fit_from_table, fit_load_and_delays, fit_pump, trim_code
 from bendiv.comparison import aligned_run, probe, response_faults, response_mismatch_pct
 from bendiv.decks import Corner, in_parallel, model_files
@@ -44,19 +45,12 @@ def fit_oscillator(corner):
     return fit
 
 
-def fit_model(corner):
-    """Every block fit that the model bench needs, in at most two runs at a time."""
-    fit = fit_oscillator(corner)
-    pump, (fit.resistance, fit.c1, fit.c2) = in_parallel([
-        lambda: fit_pump(corner, fit), lambda: fit_filter(corner)])
-    vars(fit).update(pump._asdict())
-    vars(fit).update(fit_load_and_delays(corner, fit))
+def print_block_fits(fit):
     print_pump(fit)
     print_load(fit)
     print(f"filter_r_kohm = {fit.resistance / 1e3:.2f}")
     print(f"filter_c1_pf = {fit.c1 * 1e12:.2f}")
     print(f"filter_c2_pf = {fit.c2 * 1e12:.3f}")
-    return fit
 
 
 def print_loop_figures(fit):
@@ -68,31 +62,60 @@ def print_loop_figures(fit):
 
 
 def model_bench(corner, osdi):
-    fit = fit_model(corner)
-    print_loop_figures(fit)
-    print_sweep(sweep(fit.table, fit, corner.vdd))
+    with ThreadPoolExecutor(max_workers=4) as pool:
+        def start(job, rank=spice.NORMAL):
+            return pool.submit(spice.carrying_rank(job, rank))
 
-    budget = noise.budget(corner, noise.LoopPoint(**fit.point()))
-    noise.write_csv(budget, corner.folder / "phase_noise.csv", noise.run_label(corner.name))
-    noise.print_figures(budget)
-    print_lock_time(corner, fit)
+        # the filter needs no band table, so it takes a slot that the band search leaves idle
+        filter_values = start(lambda: fit_filter(corner), spice.IDLE)
+        fit = fit_oscillator(corner)
+
+        # The lock-time run is the longest, so it and the pump fits before it go first. Its
+        # pump fit at the model's own trim code is the model's, not a second run of the deck.
+        pump = start(lambda: fit_pump(corner, fit), spice.URGENT)
+        lock = start(lambda: lock_run(corner, fit, pump), spice.URGENT)
+        load = start(lambda: fit_load_and_delays(corner, fit))
+
+        vars(fit).update(pump.result()._asdict())
+        fit.resistance, fit.c1, fit.c2 = filter_values.result()
+        vars(fit).update(load.result())
+        print_block_fits(fit)
+        print_loop_figures(fit)
+        print_sweep(sweep(fit.table, fit, corner.vdd))
+
+        budget = noise.budget(corner, noise.LoopPoint(**fit.point()))
+        noise.write_csv(budget, corner.folder / "phase_noise.csv", noise.run_label(corner.name))
+        noise.print_figures(budget)
+        print_lock_time(lock.result())
     return fit
 
 
-def print_lock_time(corner, fit):
-    """Logic and behavioural loop from reset at the corner, on the model bench's band table."""
+def lock_run(corner, fit, pump):
+    """Logic and behavioural loop from reset at the corner, on the model bench's band table:
+    (lock time in us, record), or the reason why the run ended without lock."""
     from bendiv import logic_loop
 
     logic_loop.model_files()
-    pump, (chain,) = logic_loop.fit_pump(corner, fit.table, F_TARGET, 2,
-                                         [lambda: logic_loop.fit_chain(corner)])
+    known = {fit.icp_code: pump.result} if fit.icp_code in logic_loop.PUMP_CODES else {}
+
+    # every fit gets a thread, since the one that waits for the model's pump fit holds no slot
+    jobs = len(logic_loop.PUMP_CODES) + 3
+    pump_units, (chain,) = logic_loop.fit_pump(corner, fit.table, F_TARGET, jobs,
+                                               [lambda: logic_loop.fit_chain(corner)], known)
+    try:
+        return logic_loop.lock_run(corner, fit.table, pump_units, chain=chain)
+    except logic_loop.NotLocked as error:
+        return error
+
+
+def print_lock_time(outcome):
     # A loop that has not locked by the end of the run has no lock time, so the stretch row
     # reads as not measured and the reason is printed, while the rows above keep their figures.
-    try:
-        lock_time, record = logic_loop.lock_run(corner, fit.table, pump, chain=chain)
-    except logic_loop.NotLocked as error:
-        print(f"# lock time not measured: {error}")
+    if isinstance(outcome, Exception):
+        print(f"# lock time not measured: {outcome}")
         return
+    lock_time, record = outcome
+    from bendiv import logic_loop
     for name, start, stop in logic_loop.lock_phases(record):
         print(f"# {name}: {(stop - start) * 1e6:.2f} us")
     print(f"lock_time_us = {lock_time:.2f}")
@@ -101,12 +124,14 @@ def print_lock_time(corner, fit):
 def loop_bench(corner, osdi):
     fit = fit_oscillator(corner)
 
-    # the transistor probe needs only the codes and the preset voltage
-    pump, transistor_probe = in_parallel([
+    # the transistor probe needs only the codes and the preset voltage, so it runs beside the fits
+    pump, transistor_probe, load = spice.in_parallel([
+        spice.carrying_rank(lambda: probe("transistor", corner, fit, fit.v_lock, osdi),
+                            spice.URGENT),
         lambda: fit_pump(corner, fit),
-        lambda: probe("transistor", corner, fit, fit.v_lock, osdi)])
+        lambda: fit_load_and_delays(corner, fit)])
     vars(fit).update(pump._asdict())
-    vars(fit).update(fit_load_and_delays(corner, fit))
+    vars(fit).update(load)
     print_pump(fit)
     print_load(fit)
 

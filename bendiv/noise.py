@@ -3,7 +3,6 @@ import math
 import re
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -412,9 +411,7 @@ def noise_control(output, source, file_name, sweep="dec 10 1e3 1e10", summary=Fa
 
 
 def in_parallel(jobs):
-    with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
-        futures = [pool.submit(job) for job in jobs]
-        return [future.result() for future in futures]
+    return spice.in_parallel(jobs, PARALLEL_RUNS)
 
 
 def corner_temperature_k(name):

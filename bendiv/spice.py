@@ -1,7 +1,12 @@
+import heapq
+import itertools
 import math
 import os
 import re
 import subprocess
+import threading
+from concurrent.futures import ThreadPoolExecutor
+from contextlib import contextmanager
 from pathlib import Path
 
 from .measure import MeasurementError
@@ -39,6 +44,82 @@ FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(.*?)\s*$")
 VALUE = re.compile(rf"^({NUMBER})((?:\s+(?:from|to|at|targ|trig)=\s*{NUMBER})*)$")
 
 
+# ngspice runs of one bench process at once, one thread each
+PARALLEL_RUNS = 3
+
+URGENT = 0
+NORMAL = 1
+IDLE = 2
+
+
+class Slots:
+    """A count of ngspice runs that may run at once. A waiting run of lower rank goes first, and
+    runs of equal rank go in the order they asked."""
+
+    def __init__(self, count):
+        if count < 1:
+            raise ValueError(f"{count} slots")
+        self.count = count
+        self.free = count
+        self.busy_peak = 0
+        self.waiting = []
+        self.tickets = itertools.count()
+        self.condition = threading.Condition()
+
+    @contextmanager
+    def held(self, rank):
+        with self.condition:
+            ticket = (rank, next(self.tickets))
+            heapq.heappush(self.waiting, ticket)
+            self.condition.wait_for(lambda: self.free > 0 and self.waiting[0] == ticket)
+            heapq.heappop(self.waiting)
+            self.free -= 1
+            self.busy_peak = max(self.busy_peak, self.count - self.free)
+            self.condition.notify_all()
+        try:
+            yield
+        finally:
+            with self.condition:
+                self.free += 1
+                self.condition.notify_all()
+
+
+slots = Slots(PARALLEL_RUNS)
+_thread = threading.local()
+
+
+def current_rank():
+    return getattr(_thread, "rank", NORMAL)
+
+
+@contextmanager
+def ranked(rank):
+    """Runs started by this thread, and by the pools it starts through in_parallel, wait at
+    this rank."""
+    previous = current_rank()
+    _thread.rank = rank
+    try:
+        yield
+    finally:
+        _thread.rank = previous
+
+
+def carrying_rank(job, rank=None):
+    rank = current_rank() if rank is None else rank
+
+    def call():
+        with ranked(rank):
+            return job()
+    return call
+
+
+def in_parallel(jobs, workers=PARALLEL_RUNS):
+    """Results of the jobs in their order. The slots, not the pool, bound the ngspice runs."""
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(carrying_rank(job)) for job in jobs]
+        return [future.result() for future in futures]
+
+
 def fatal_lines(log):
     found = []
     for line in log.splitlines():
@@ -59,10 +140,11 @@ def run(deck_path, cwd, log_name=None, expect=()):
 
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     try:
-        process = subprocess.run(
-            ["ngspice", "-D", "num_threads=1", "-b", str(deck)],
-            cwd=cwd, env=environment, stdin=subprocess.DEVNULL,
-            stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        with slots.held(current_rank()):
+            process = subprocess.run(
+                ["ngspice", "-D", "num_threads=1", "-b", str(deck)],
+                cwd=cwd, env=environment, stdin=subprocess.DEVNULL,
+                stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
     except FileNotFoundError:
         raise SpiceError("ngspice is not on the PATH") from None
     log = process.stdout.decode(errors="replace")

@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from bendiv import loop, measure
+from bendiv import loop, measure, spice
 from bendiv.measure import MeasurementError
 
 V_REF_SHARE = 0.35 / 1.2                  # vref is a fixed fraction of vdd
@@ -272,7 +272,9 @@ def held_out_band(lock_band, used):
     return None
 
 
-def band_table(corner, target_hz, workers=2):
+def band_table(corner, target_hz, workers=spice.PARALLEL_RUNS, load=True, held_out=True):
+    """Band table from oscillator runs at the corner. Without load the varactor's load on vctrl
+    is not measured, and without held_out no band is kept back to check the fit."""
     v_ref = V_REF_SHARE * corner.vdd
     measured = {}
     with ThreadPoolExecutor(max_workers=workers) as pool:
@@ -281,8 +283,8 @@ def band_table(corner, target_hz, workers=2):
         def start(band, v):
             key = (band, round(v, 6))
             if key not in pending and key not in measured:
-                pending[key] = pool.submit(measure_frequency, corner, band, v,
-                                           f"band{band}_{v * 1000:.0f}mv")
+                pending[key] = pool.submit(spice.carrying_rank(
+                    lambda: measure_frequency(corner, band, v, f"band{band}_{v * 1000:.0f}mv")))
             return key
 
         def result(key):
@@ -295,16 +297,20 @@ def band_table(corner, target_hz, workers=2):
         ends = [start(0, v_ref), start(BANDS - 1, v_ref)]
         lock_band, visited = search_path(
             lambda band: result(start(band, v_ref)).frequency, target_hz)
+
+        # the load run is the longest, so it goes first
         rail = np.linspace(0.0, corner.vdd, RAIL_POINTS)
+        if load:
+            load_voltage = float(rail[np.argmin(np.abs(rail - LOAD_VOLTAGE))])
+            load_run = pool.submit(spice.carrying_rank(
+                lambda: measure_load(corner, lock_band, load_voltage)))
         keys = [start(lock_band, v) for v in rail] + ends
-        spare = held_out_band(lock_band, set(visited) | {0, BANDS - 1})
+        spare = held_out_band(lock_band, set(visited) | {0, BANDS - 1}) if held_out else None
         if spare is not None:
             keys.append(start(spare, v_ref))
-        load = pool.submit(measure_load, corner, lock_band,
-                           float(rail[np.argmin(np.abs(rail - LOAD_VOLTAGE))]))
         for key in keys:
             result(key)
-        load_capacitance = load.result()
+        load_capacitance = load_run.result() if load else float("nan")
 
     spare_key = (spare, round(v_ref, 6))
     table = fit_table([point for key, point in measured.items() if key != spare_key],

@@ -246,3 +246,52 @@ def test_lock_phases_of_a_record_that_ends_early_fail():
     trace = record(den=signal((0.11, 1)), dstatus1=signal((2.16, 1)))
     with pytest.raises(MeasurementError):
         logic_loop.lock_phases(trace)
+
+
+# pump fit of the logic model
+
+class FlatTable:
+    v_ref = 0.35
+    load_capacitance = 0.5e-12
+
+    def search(self, target_hz):
+        return 9
+
+    def lock_voltage(self, band, target_hz):
+        return 0.49
+
+
+def fake_pump_runs(monkeypatch, simulated):
+    def charge_fit(corner, fit):
+        simulated.append(fit.icp_code)
+        unit = 5e-6 if fit.icp_code != 9 else 5.5e-6
+        return ((5 + fit.icp_code) * unit, 3e-6, 0.0, 1e-9, 0.4e-9)
+
+    monkeypatch.setattr(logic_loop.loop, "fit_pump", charge_fit)
+    monkeypatch.setattr(logic_loop.tuning, "run_corner", lambda corner, tag: corner)
+    monkeypatch.setattr(logic_loop, "fit_compliance", lambda corner: (1.0, 0.05, 0.2, 0.05))
+    monkeypatch.setattr(logic_loop, "fit_taps", lambda corner, load: (0.35, 20e3, 1.0, 20e3))
+
+
+def test_a_known_trim_code_is_not_simulated_again(monkeypatch):
+    simulated = []
+    fake_pump_runs(monkeypatch, simulated)
+    again, _ = logic_loop.fit_pump(None, FlatTable(), 3.3e9, 4)
+    assert sorted(simulated) == sorted(logic_loop.PUMP_CODES)
+
+    simulated.clear()
+    code = logic_loop.PUMP_CODES[0]
+    known = {code: lambda: ((5 + code) * 5e-6, 3e-6, 0.0, 1e-9, 0.4e-9)}
+    reused, _ = logic_loop.fit_pump(None, FlatTable(), 3.3e9, 4, known=known)
+    assert simulated == [other for other in logic_loop.PUMP_CODES if other != code]
+    assert reused == again
+
+
+def test_a_known_fit_is_used_as_given(monkeypatch):
+    simulated = []
+    fake_pump_runs(monkeypatch, simulated)
+    code = logic_loop.PUMP_CODES[0]
+    doubled = {code: lambda: (2 * (5 + code) * 5e-6, 3e-6, 0.0, 1e-9, 0.4e-9)}
+    fit, _ = logic_loop.fit_pump(None, FlatTable(), 3.3e9, 4, known=doubled)
+    assert fit.icp[code] == pytest.approx(2 * (5 + code) * 5e-6)
+    assert fit.unit_spread > 0.2
