@@ -22,9 +22,14 @@ signoff: build
 pending:
 	@cat signoff/pending
 
-# the pending list and the bench times are printed whatever the verdict
-check: test
-	@status=0; signoff run $(CONFIG) || status=$$?; \
+# The tests run beside signoff rather than before it, to keep their minutes off the run's length,
+# and their log is printed after it. The pending list and bench times are printed whatever the verdict.
+check: build
+	@status=0; mkdir -p build; \
+	$(PYTHON) -m pytest -q tests > build/pytest.log 2>&1 & tests=$$!; \
+	signoff run $(CONFIG) || status=$$?; \
+	wait $$tests || status=1; \
+	echo "--- pytest"; cat build/pytest.log; \
 	echo "--- signoff/pending"; cat signoff/pending; \
 	$(PYTHON) -m bendiv.report build/signoff/bendiv/report.json || status=1; \
 	exit $$status

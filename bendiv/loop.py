@@ -125,7 +125,7 @@ def loop_bench(corner, osdi):
     fit = fit_oscillator(corner)
 
     # the transistor probe needs only the codes and the preset voltage, so it runs beside the fits
-    pump, transistor_probe, load = spice.in_parallel([
+    transistor_probe, pump, load = spice.in_parallel([
         spice.carrying_rank(lambda: probe("transistor", corner, fit, fit.v_lock, osdi),
                             spice.URGENT),
         lambda: fit_pump(corner, fit),
