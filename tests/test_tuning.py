@@ -1,3 +1,5 @@
+from types import SimpleNamespace
+
 import numpy as np
 import pytest
 
@@ -151,3 +153,51 @@ def test_verilog_parameters_carry_the_fit():
     assert parameters["q3"] == table.q[2]
     assert parameters["vc"] == table.centre
     assert parameters["v0"] == tuning.V_CENTRE
+
+
+# the table's runs
+
+def fake_runs(monkeypatch):
+    requested = []
+
+    def frequency(corner, band, v, tag):
+        requested.append((band, round(float(v), 6)))
+        return tuning.Point(band, float(v), float(true_frequency(band, v)))
+
+    def load(corner, band, v):
+        requested.append(("load", band, round(float(v), 6)))
+        return 0.5e-12
+
+    monkeypatch.setattr(tuning, "measure_frequency", frequency)
+    monkeypatch.setattr(tuning, "measure_load", load)
+    return requested
+
+
+def test_band_table_runs_each_point_once_with_the_load_and_a_held_out_band(monkeypatch):
+    requested = fake_runs(monkeypatch)
+    target = float(true_frequency(10, V_REF)) * 1.0001
+    table = tuning.band_table(SimpleNamespace(vdd=VDD), target, workers=3)
+    assert table.lock_band == 10
+    assert len(requested) == len(set(requested))
+    assert ("load", 10, 0.45) in requested
+    assert table.load_capacitance == pytest.approx(0.5e-12)
+    assert table.held_out is not None and table.held_out.band not in table.search_path
+    assert all(point.band != table.held_out.band for point in table.points)
+    rail = [key for key in requested if key[0] == 10 and key[1] != V_REF]
+    assert len(rail) == tuning.RAIL_POINTS
+
+
+def test_band_table_without_load_or_held_out_band_leaves_both_out(monkeypatch):
+    requested = fake_runs(monkeypatch)
+    target = float(true_frequency(10, V_REF)) * 1.0001
+    full = tuning.band_table(SimpleNamespace(vdd=VDD), target, workers=2)
+    count = len(requested)
+    requested.clear()
+    table = tuning.band_table(SimpleNamespace(vdd=VDD), target, workers=2, load=False,
+                              held_out=False)
+    assert len(requested) == count - 2
+    assert not any(key[0] == "load" for key in requested)
+    assert table.held_out is None
+    assert np.isnan(table.load_capacitance)
+    assert table.p == pytest.approx(full.p, rel=1e-12)
+    assert table.q == pytest.approx(full.q, rel=1e-12)
