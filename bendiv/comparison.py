@@ -97,6 +97,10 @@ def run_setup(kind, corner, fit, vctrl):
 
 TRANSISTOR_STEP = 6e-12
 
+# The alignment edge falls at 33.1 to 33.3 ns at the three corners. Cut from 45 ns, the probe at
+# typ gave the same time points and edges to the last digit.
+TRANSISTOR_PROBE_TIME = 38e-9
+
 
 def alignment_edges(corner, wave):
     """fdiv edges up to the ALIGN_EDGE-th one that clocks the modulator after its pre-roll, so
@@ -125,7 +129,8 @@ def probe(kind, corner, fit, vctrl, osdi):
         reference = "rfollow fdiv ref 1"
     else:
         reference = reference_driver("fdiv")
-    wave = simulate(corner, f"{kind}_probe", make_body(reference), PROBE_TIME, max_step,
+    t_stop = TRANSISTOR_PROBE_TIME if kind == "transistor" else PROBE_TIME
+    wave = simulate(corner, f"{kind}_probe", make_body(reference), t_stop, max_step,
                     ["v(fdiv)", "v(mashclk)", "v(mash_enable)", reference_node], osdi=osdi)
     edges = alignment_edges(corner, wave)
     reference_edges = measure.crossings(wave["time"], wave[reference_node], corner.vdd / 2,
