@@ -200,3 +200,101 @@ and the subcircuits list it first among n and a, as the analog top does.
 Note that tdiv acts as a rotation of the oscillator's phase, so only its part below one
 oscillator period reaches fdiv. The loop bench still passes the whole measured delay, from the
 last tank crossing to fdiv, and the figure is printed as such.
+
+## Run time
+
+### Scheduling
+
+signoff runs each bench at one corner, or each mismatch sample, as one job. `signoff run` keeps at
+most one job a core (8 in CI) and starts the jobs in the order of the rows in the locked limits,
+so the osc, divider, model and pump benches start first and the loop bench only after the quad
+samples. The planted faults run after the last bench has ended, all three at once, each as its own
+`signoff run --only =spec -j 2` on a patched copy. The filter fault therefore runs the model bench
+at two corners together and then at the third.
+
+Inside a command bench the ngspice runs are bounded by a count in `bendiv/spice.py`
+(PARALLEL_RUNS, three runs a bench process, one thread each). A run that waits for a slot is
+served by rank and then in the order it asked, and a thread that waits for another fit's result
+holds no slot. Each fit can therefore start as soon as its inputs exist without the machine
+running more than three simulations for the bench.
+
+| Bench | Runs that go first | What runs beside them |
+|---|---|---|
+| model | pump fit, then the logic model's pump fits and reference chain, then the lock-time run | varactor load and divider delay, then the noise budget's runs |
+| loop | transistor probe | pump fit, varactor load and divider delay |
+| model, loop, logic | band search at vref, with both ends of the table | load run first, then the lock band's nine rail points and the held-out band |
+
+The model bench's pump fit at its own trim code is the same deck as the logic model's fit at that
+code (codes 2 and 9). The fit is passed on rather than simulated twice, which saves one run at typ
+and fast, where the code is 2. The pump bench reads neither the varactor's load nor the held-out
+band, so its band table runs 15 oscillator decks in place of 17. `make check` runs the pytest
+suite beside `signoff run` and prints its log after the verdict.
+
+### Where the time went
+
+The CI run in a clean clone of 1ddb548 took 80 to 84 minutes. Of that, 44 minutes were benches and
+31 the planted faults. The table gives each job's wall time and its three longest parts, read
+from the file times in its run folder (minutes). Parts overlap, because two runs went at once.
+
+| Bench | Corner | Wall | Longest parts |
+|---|---|---|---|
+| model | typ_1p20V_25C | 24.1 | band table 8.2, lock-time run 6.9, varactor load and divider delay 3.6 |
+| model | slow_1p14V_125C | 23.4 | band table 8.0, lock-time run 7.0, impulse sensitivity runs 3.1 |
+| model | fast_1p26V_m40C | 24.6 | band table 8.3, lock-time run 7.3, varactor load and divider delay 3.4 |
+| loop | typ_1p20V_25C | 27.7 | ten cycles 10.8, band table 8.9, transistor probe 6.1 |
+| loop | slow_1p14V_125C | 22.8 | band table 8.8, ten cycles 7.4, transistor probe 4.4 |
+| loop | fast_1p26V_m40C | 32.3 | ten cycles 14.2, band table 9.0, transistor probe 7.5 |
+| logic | typ_1p20V_25C | 23.1 | cases 13.5, band table 8.9, logic model's pump fits 0.7 |
+| pump | typ_1p20V_25C | 10.7 | band table 8.1, lock decks 2.5 |
+| pump | slow_1p14V_125C | 10.8 | band table 8.1, lock decks 2.7 |
+| pump | fast_1p26V_m40C | 11.9 | band table 9.3, lock decks 2.5 |
+| osc | each corner | 7.8 to 8.0 | one deck |
+| vcmon | each corner | 4.4 to 5.1 | one deck |
+| quad | 20 samples at slow | 0.3 to 0.6 each | one deck |
+| refwindow | each corner | 0.2 | one deck |
+
+The divider bench failed at once in that run (its deck missed the fourth program bit) and takes
+440 to 510 s of CPU a corner when it runs. From the start to minute 28 the machine carried 10 to 16
+simulations on 8 cores, so each run took about twice its time on an idle machine (a band run reads
+0.4 min alone and 0.8 to 1.0 min in CI). After minute 34 only the loop bench ran, at typ and fast,
+and from minute 39 only at fast. The filter fault's model runs took 16.2, 16.0 and 15.1 minutes,
+of which the band table took 6.3 and the lock-time run 5.0.
+
+### Left as they were
+
+The band table's runs were not thinned. Refitting the typ points of the CI run without two of the
+lock band's nine rail points, for each of the 21 pairs, left the table unfit twice (a band no longer
+monotonic) and otherwise moved Kvco at the lock voltage by 1.5 to 23 % and the bandwidth by 1.4
+to 20 %, and 5 pairs changed a trim code in the sweep. The band edges moved by at most 0.05 %.
+A shorter settle was not tried for the same reason, because reading from 20 ns in place of 28 ns
+moves a frequency by up to 110 ppm (oscillator notes), the size of the residual that moved Kvco
+by percents above. Several bands in one ngspice run would save only the parse and set-up, 0.7 s
+of a 24 s band run. The step (5 ps) and the lock-time run's 100 us were kept, since the table's
+frequencies carry the step's trapezoidal warping and the filter fault's loop never locks.
+
+### Measured
+
+Each run below is `signoff sim signoff/bendiv.toml BENCH --corner CORNER` of this branch on the
+schematic, on the 8-core machine while other jobs used 3 to 5 cores, so the times are only
+comparable with one another to about 20 %.
+
+| Bench | Corner | Before (e593fb0) | This branch | Printed figures |
+|---|---|---|---|---|
+| model | typ_1p20V_25C | 17.9 min | 11.3 min | identical, lock_time_us 86.77 in both |
+| model | slow_1p14V_125C | 23.4 min in CI | 10.1 min | identical to the CI run of 1ddb548 |
+| model | fast_1p26V_m40C | 24.6 min in CI | 10.7 min | identical to the CI run of 1ddb548 |
+| loop | typ_1p20V_25C | 27.7 min in CI | 22.3 min | identical to the CI run of 1ddb548 |
+
+In the model bench at typ the band table took 4.1 minutes in place of 4.5 to 6.2, and the
+lock-time run (5.9 min) started 1.4 minutes after the table in place of 7.4. The bench now lasts
+about as long as the table, the logic model's pump fits and the lock-time run one after another.
+In the loop bench at typ the varactor load runs (2.3 min) ran inside the transistor probe (5.3 min),
+and the ten cycles took 12.8 minutes on the loaded machine. The loop run above still had the
+45 ns probe. The probe deck of that run, cut to 38 ns and run alone, gave the same time points,
+alignment edges and reference-chain delay to the last digit, so the loop bench now stops it there.
+The pytest suite passed on this branch (346 passed, 1 expected failure, 129 s).
+
+The filter fault should now take about two model runs of 10 to 11 minutes in place of 31 minutes.
+The benches' part is bounded by the loop bench at fast, which starts only after the earlier rows'
+jobs, and now also waits behind the divider bench's three corners, which failed at once in the last
+CI run. The logic and pump benches were not timed after the change, and no whole CI run was made.
