@@ -1,7 +1,8 @@
 CORNER ?= typ_1p20V_25C
 CONFIG := signoff/bendiv.toml
 PYTHON ?= python3
-PYTHON_EXE ?= python3
+# the layout scripts need an interpreter with the klayout module
+PYTHON_EXE ?= $(shell for p in /opt/eda/bin/python3 python3; do $$p -c 'import klayout.db' 2>/dev/null && { echo $$p; break; }; done)
 
 LAYOUT := build/layout/prescaler.gds
 
@@ -14,7 +15,7 @@ include model/model.mk
 setup:
 	bash .ci/setup
 
-build: model
+build: model layout
 
 test: build
 	$(PYTHON) -m pytest -q tests
@@ -25,16 +26,21 @@ signoff: build
 pending:
 	@cat signoff/pending
 
-# The tests run beside signoff rather than before it, to keep their minutes off the run's length,
-# and their log is printed after it. The pending list and bench times are printed whatever the verdict.
+# The tests and the drawn prescaler's configuration run beside the loop's configuration, to keep
+# their minutes off the run's length, and their logs are printed after it. The pending list and
+# the bench times are printed whatever the verdict.
 check: build
 	@status=0; mkdir -p build; \
 	$(PYTHON) -m pytest -q tests > build/pytest.log 2>&1 & tests=$$!; \
-	signoff run $(CONFIG) || status=$$?; \
+	signoff run signoff/prescaler.toml > build/prescaler.log 2>&1 & prescaler=$$!; \
+	signoff run signoff/bendiv.toml || status=$$?; \
+	wait $$prescaler || status=1; \
 	wait $$tests || status=1; \
+	echo "--- signoff run signoff/prescaler.toml"; cat build/prescaler.log; \
 	echo "--- pytest"; cat build/pytest.log; \
 	echo "--- signoff/pending"; cat signoff/pending; \
-	$(PYTHON) -m bendiv.report build/signoff/bendiv/report.json || status=1; \
+	for report in build/signoff/prescaler/report.json build/signoff/bendiv/report.json; do \
+	  $(PYTHON) -m bendiv.report $$report || status=1; done; \
 	exit $$status
 
 sim-osc sim-divider sim-refwindow sim-vcmon sim-pump sim-quad sim-model sim-loop sim-logic: sim-%: build
@@ -50,6 +56,7 @@ drift:
 
 # the drawn prescaler; $(PYTHON_EXE) carries the klayout module
 layout:
+	@test -n "$(PYTHON_EXE)" || { echo "layout: no Python with the klayout module" >&2; exit 1; }
 	$(PYTHON_EXE) layout/prescaler.py $(LAYOUT)
 
 layout-plot: layout

@@ -225,8 +225,11 @@ case, or says plainly that the part is not built yet or that the case is still o
      - FF3 parks near (0, 0) and its wake after a long divide-by-4 run is the path that extraction
        slows.
      - medium
-     - To be tested on the extracted prescaler.
-     - Not built yet: the prescaler is not drawn.
+     - Tested on the extracted prescaler. Its divide-by-4 ring is too slow at slow before the
+       wake matters (count bench, 71 wrong periods from 3.7 GHz up); tails of 8 units with loads
+       at three quarters counted every period, the wake included, on a copy of the extraction.
+     - Count bench of signoff/prescaler.toml (40-period park, then divide-by-5); open, the
+       resizing is not drawn yet (prescaler layout notes).
    * - G4
      - A local slope from fdiv counts is coarser than the trim needs.
      - medium

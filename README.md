@@ -33,7 +33,8 @@ Figures from `.ci/run` (`signoff run signoff/bendiv.toml`) in a clean clone of c
 an empty HOME, unless a row says otherwise. Every analog figure is from the schematic (hand-written
 netlists with estimated wire loads). Model figures come from the behavioural loop fitted to block
 simulations at the same corner. The loop bench's settling run is that model, and its ten cycles are
-on transistors. No block is drawn yet. Jitter is an estimate from simulated sensitivities and device
+on transistors. The prescaler is the one drawn block. Its rows come from its extracted layout
+(capacitance only) in `signoff sim` runs of this branch, not from a whole CI run. Jitter is an estimate from simulated sensitivities and device
 noise, because ngspice has no periodic noise analysis.
 
 | Row | Limit | typ_1p20V_25C | slow_1p14V_125C | fast_1p26V_m40C | Run | Status |
@@ -41,8 +42,10 @@ noise, because ngspice has no periodic noise analysis.
 | band low edge, band 0 at 0.30 V | at most 3.20 GHz | 3.023 | 2.920 | 3.115 | osc, schematic | met |
 | band high edge, band 15 at vdd - 0.30 V | at least 3.36 GHz | 3.590 | 3.515 | 3.637 | osc, schematic | met |
 | least band overlap | at least 25 % | 51.5 | 52.4 | 45.2 | osc, schematic | met |
-| prescaler miscounts at 3.20, 3.36, 4.0 GHz | 0 (slow) | | 0 | | divider, schematic | met (signoff sim at b138dac); the CI run's deck missed the modulator's fourth bit and was mended after it |
-| prescaler current, divide-by-4 over divide-by-5 | at most 72 % | 68.3 | 68.7 | 67.9 | divider, schematic (divider notes; 68.7 % at slow again at b138dac) | met on the schematic, not yet extracted |
+| prescaler miscounts at 3.20, 3.36, 4.0 GHz | 0 (slow) | 0 | 8 of 8 wrong at 4.0 GHz | 0 | divider, extracted prescaler (prescaler layout notes) | missed at slow; 3.20 and 3.36 GHz count, resizing found but not drawn |
+| prescaler current, divide-by-4 over divide-by-5 | at most 72 % | 68.4 | 68.8 | 67.8 | divider, extracted prescaler (prescaler layout notes) | met |
+| prescaler count, 2.9 to 4.0 GHz with a divide-by-4 park | 0 | 0 | 71 | 0 | count (signoff/prescaler.toml), extracted prescaler (divider notes) | missed at slow |
+| prescaler DRC, LVS, area | 0 errors, match | | | | signoff/prescaler.toml, 63.3 by 54.0 um (3418 um2), 228 fF of wiring | met |
 | reference spur | at most -42 dBc | -79.5 | -69.1 | -73.5 | pump, schematic | met |
 | quadrature error, worst of 20 samples | at most 2.0 deg (slow) | | 5.02 | | quad, schematic | missed after three attempts |
 | duty cycle, worst of 20 samples | 48 to 52 % (slow) | | 51.88 | | quad, schematic | met |
@@ -106,11 +109,13 @@ make check
 ```
 
 `make setup` checks the tools that come with the machine (ngspice 45 with its vlnggen script,
-OpenVAF, Verilator, Icarus, the IHP SG13G2 PDK under `PDK_ROOT`) and installs the Python packages
-the project imports (numpy, pytest, matplotlib). `make check` builds the behavioural models and the
-logic's Verilator model from source, runs the pytest suite (the measurements, the fits, the noise
-budget's known answers, the modulator and the logic in Icarus) and then
-`signoff run signoff/bendiv.toml`, and prints `signoff/pending` and the time of every bench.
+OpenVAF, Verilator, Icarus, a Python with KLayout's module, the IHP SG13G2 PDK under `PDK_ROOT`) and
+installs the Python packages the project imports (numpy, pytest, matplotlib). `make check` builds
+the behavioural models, the logic's Verilator model and the prescaler's GDS (`make layout`, from
+layout/prescaler.py and the kit's PCells) from source. It then runs the pytest suite (the
+measurements, the fits, the noise budget's known answers, the modulator and the logic in Icarus) and
+`signoff run signoff/prescaler.toml` beside `signoff run signoff/bendiv.toml`, and prints both logs,
+`signoff/pending` and the time of every bench.
 `.ci/run` runs exactly these two commands.
 
 `signoff` is a required tool. It runs the project's benches at the three locked corners, holds each
@@ -123,6 +128,7 @@ yet.
 |---|---|---|
 | osc | deck | band edges and overlap, supply pushing, settling |
 | divider | deck | prescaler miscounts and power-down, the modulus range 20 to 34 |
+| count | deck with a Python post script, in signoff/prescaler.toml | every output period of the extracted prescaler alone from 2.9 to 4.0 GHz, with a long divide-by-4 park and the wake after it |
 | refwindow | deck | the reference window's delay (project rows refwin_early and refwin_late) |
 | vcmon | deck | the vctrl monitor's thresholds and chatter (project rows) |
 | pump | command | reference spur at the band and trim that the search picks |
@@ -131,13 +137,14 @@ yet.
 | loop | command | lock on transistors, power, model against transistors |
 | logic | command, typical corner only | nine self-checking cases of the logic around the behavioural loop, and the Icarus reset test |
 
-Three planted faults are listed in `signoff/bendiv.toml`. Each is a patch in `tests/faults/` that
-`signoff run` applies to a copy of the project:
+Three planted faults are listed in `signoff/bendiv.toml` and one in `signoff/prescaler.toml`. Each
+is a patch in `tests/faults/` that `signoff run` applies to a copy of the project:
 
 | Fault | Slip | Caught by |
 |---|---|---|
 | filter_resistor_decimal | the filter resistor drawn 8.48 um long instead of 84.8 um (about 2.2 kOhm) | the phase_margin row of the model bench |
 | counters_fdiv_decode_p3 | the counters' fdiv decode leaves out the fourth program bit, so fdiv rises twice a division whenever n3 is set | the project's modulus_range row of the divider bench |
+| prescaler_layout_ff2_slave_clock | the layout script draws FF2 slave's clock pair onto the wrong clock lines | LVS of signoff/prescaler.toml |
 | mash_carry_order | the modulator's second-stage difference takes its delayed carries in the wrong order | tests/test_mash.py (sequences, noise-shaping slope and the sum of the moduli) |
 
 While designing, one bench runs at one corner with `make sim-BENCH CORNER=typ_1p20V_25C`, where

@@ -13,7 +13,8 @@ taps and trims the pump current, releases the loop and detects lock and its loss
 
 Every figure below comes from a named run of this project. Schematic means the hand-written
 netlists with estimated wire loads; model means the behavioural loop fitted to transistor
-simulations at the same corner. No block is drawn yet, so no figure is from an extracted layout.
+simulations at the same corner. The prescaler is drawn, and its rows come from its extracted layout
+(capacitance only) in `signoff sim` runs of the divider and count benches.
 Jitter is an estimate from simulated sensitivities and device noise, with the reference taken as
 noiseless.
 
@@ -73,8 +74,10 @@ Figures from `.ci/run` in a clean clone of commit 1ddb548, schematic unless mark
 | Band overlap | adjacent bands | 45.2 % | | at least 25 % | osc |
 | Kvco at the lock voltage | fraction 0.6 | 200 MHz/V | 312 MHz/V | | model |
 | Supply pushing | lock band region | -171 MHz/V | -81 MHz/V | | osc (oscillator notes) |
-| Prescaler current, /4 over /5 | 3.36 GHz | 67.9 % | 68.7 % | at most 72 % | divider (divider notes) |
-| Prescaler miscounts | 3.20, 3.36, 4.0 GHz, modulator at 0.6, slow | 0 | 0 | 0 | divider (divider notes) |
+| Prescaler current, /4 over /5 | 3.36 GHz, extracted | 67.8 % | 68.8 % | at most 72 % | divider (prescaler layout notes) |
+| Prescaler miscounts | 3.20, 3.36, 4.0 GHz, modulator at 0.6, slow, extracted | 8 of 8 at 4.0 GHz | | 0, missed | divider (prescaler layout notes) |
+| Prescaler count | 2.9 to 4.0 GHz with a divide-by-4 park, extracted | 0 (typ, fast) | 71 (slow) | 0, missed at slow | count (divider notes) |
+| Prescaler area | drawn, 63.3 by 54.0 um | 3418 um2 | | | signoff/prescaler.toml |
 | Reference spur | in lock, trim from the logic's gain measurement | -79.5 dBc | -69.1 dBc | at most -42 dBc | pump |
 | Quadrature error | 1.68 GHz, slow, 20 mismatch samples | 0.78 deg | 5.02 deg | at most 2.0 deg, missed | quad |
 | Duty cycle | 1.68 GHz, slow, 20 mismatch samples | 50.83 % | 51.88 % | 48 to 52 % | quad |
@@ -100,6 +103,6 @@ not included, because it has not been through the flow, so no power report exist
 
 ## Not yet covered
 
-The logic's flow, the prescaler's layout, the fractional-spur sweep, the quadrature generator's
+The logic's flow, the prescaler's speed at the slow corner on its extraction, the fractional-spur sweep, the quadrature generator's
 redesign and the open findings of the design review are listed in `signoff/pending` with their
 reasons.

@@ -256,7 +256,7 @@ On the extraction the bench takes about 8 minutes a corner with two runs at a ti
 
 ## Open items
 
-The divider bench takes 440 to 510 s of CPU a corner, against the 4 minutes aimed at, because the held windows almost double the simulated time. Of the crossings, only ss at -40 C and ff at 125 C and 1.14 V have been rerun with the bias block and the fourth bit, and passives opposite to the transistors have not. No mismatch run and no extracted prescaler have been simulated. The current ratio has 3.3 points of margin at slow_1p14V_125C, part of which is the wake-up transient counted in the divide-by-5 average. With the bias block t_mc_to_ff3_ps rose from 251 to 273 ps at typ and from 288 to 289 ps at slow. Each held window checks only 2 or 3 periods.
+The divider bench takes 440 to 510 s of CPU a corner, against the 4 minutes aimed at, because the held windows almost double the simulated time. Of the crossings, only ss at -40 C and ff at 125 C and 1.14 V have been rerun with the bias block and the fourth bit, and passives opposite to the transistors have not. No mismatch run has been simulated. The extracted prescaler is in the prescaler layout notes and the count bench section below. The current ratio has 3.3 points of margin at slow_1p14V_125C, part of which is the wake-up transient counted in the divide-by-5 average. With the bias block t_mc_to_ff3_ps rose from 251 to 273 ps at typ and from 288 to 289 ps at slow. Each held window checks only 2 or 3 periods.
 
 The reference window meets its limits at the two locked corners with 1.5 % margin at fast and 1.9 % at slow. At ss, -40 C and 1.14 V it reads 4.27 ns, above 4.0 ns, and its falling edge is at 2.29 ns at fast_1p26V_m40C.
 

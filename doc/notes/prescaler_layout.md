@@ -77,6 +77,22 @@ At typ_1p20V_25C the same extraction (run 3's layout) was run once with `--corne
 
 The row prescaler_speed (miscounts 0 at slow) is not met on the extraction. The current ratio stays within its 72 % limit, and 3.20 and 3.36 GHz count correctly since the fold. At 4.0 GHz every checked period under the modulator is wrong. FF3 has about 0.46 ns from mc to hold the extra state, and its wake moved from 668 ps to 443 ps between runs 2 and 3 for a change of only 5 to 8 % in the wire loads, which fits a latch that regenerates from near symmetry. In run 3 the M = 20 window at 4.0 GHz held only one period against two in run 2, so divide-by-4 at 4.0 GHz may be marginal on the extraction as well. This bench does not separate the two.
 
+## Resizing for the slow corner
+
+The count bench (divider notes) shows that the drawn ring of FF1 and FF2 is itself too slow at slow_1p14V_125C, before FF3's wake matters. In its park window with mc low every period lasts 5.00 input cycles at 4.0 GHz, so the divide-by-4 ring locks to a fifth of the input. At slow the bias block gives each tail about 165 uA rather than 225 uA, and the extracted latch outputs carry 6 to 12 fF of wire against the 2 fF that the schematic estimated.
+
+Two resizings were simulated on a copy of the extraction of 87bb4b1, edited by hand (every tail finger widened, every rppd load shortened) and run through the count bench's own deck and post script at the corner. The layout was not redrawn, so the wiring capacitance is that of the present drawing.
+
+| Copy | Tail | Load | typ_1p20V_25C | slow_1p14V_125C | fast_1p26V_m40C | Current /5, typ |
+|---|---|---|---|---|---|---|
+| drawn (count bench, 6680451) | 6 units, 24 um | 3.2 um, 1.76 kOhm | 0 | 71 | 0 | 1.23 mA |
+| a | 8 units, 32 um | 2.4 um, three quarters | 0 | 0 | 0 | 1.57 mA |
+| b | 9 units, 36 um | 2.13 um, two thirds | | 36 (all below 3.7 GHz) | | |
+
+Copy a keeps each corner's swing (the current rises by a third, the load falls by a quarter) and shortens the output time constant by a quarter, and it counted all 137 periods at every corner, the wake after the 40-period park included. Copy b, with the same swing at a lower resistance, failed from 2.9 to 3.36 GHz at slow, where the sine-driven clock pair no longer steers the larger current fully, so the margin on the low side is narrow and has to be checked on the redrawn layout at every corner. The prescaler's current rises by about 0.4 mA at typ (0.4 mW).
+
+The resizing of copy a is the next attempt. It needs 8-unit tails (taller fingers keep the columns' width, and every row above the tails moves up) and shorter loads in blocks/prescaler.spice and layout/prescaler.py, then DRC, LVS, the count bench at the three corners and the divider bench at slow. The park change of design review G3 (FF3's master loads on the header, mcb clamps on m3p and m3n, the slave's q3n load on vdd, a header twice as wide) was written for the schematic but not simulated, because copy a already wakes in time; it stays the fallback if the redrawn layout misses the wake window.
+
 ## Planted fault
 
 tests/faults/prescaler_layout_ff2_slave_clock.patch draws FF2's slave clock pair onto the wrong lines, so that latch tracks on inn like FF2's master. It was applied to a copy of this branch without build/, and `make layout` with `signoff run signoff/prescaler.toml --only drc,lvs` there gave a clean DRC and an LVS failure naming xs2's four pair devices as wired differently. The [[fault]] entry at the end of signoff/prescaler.toml expects lvs to fail.
