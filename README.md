@@ -55,7 +55,7 @@ noise, because ngspice has no periodic noise analysis.
 | closed-loop -3 dB bandwidth, eleven targets and fraction 0.6 | 1.0 to 2.5 MHz | 1.26 to 1.52 | 1.12 to 1.67 | 1.28 to 1.70 | model | met |
 | phase margin, same targets | at least 50 deg | 54.8 to 55.0 | 52.8 to 55.0 | 53.5 to 54.1 | model | met |
 | integrated jitter, 10 kHz to 62.5 MHz at fraction 0.6 | at most 2.0 ps | 0.78 | 1.20 | 0.71 | model estimate from device noise | met |
-| logic cases passed, failed | at least 6, 0 | 8, 1 | | | logic, model around the RTL | case 1 fails its loop-gain check; see below |
+| logic cases passed, failed | at least 6, 0 | 9, 0 | | | logic, model around the RTL (clean-clone CI run of c32774a) | met; case 1 failed its loop-gain check before c32774a, see below |
 | logic reset test, unknown outputs | 0 | 0 | | | logic, Icarus | met |
 | lock time from reset (stretch) | at most 20 us | 86.8 | 85.2 | 85.8 | model | missed |
 | logic flow slack and routing | | | | | flow | not built yet |
