@@ -1,12 +1,10 @@
 import math
-import os
 import sys
 from dataclasses import dataclass
-from pathlib import Path
 
 import numpy as np
 
-from bendiv.measure import MeasurementError, read_wrdata
+from bendiv.measure import MeasurementError, read_wrdata, run_post
 
 WAVEFORM_FILE = "count.txt"
 VECTORS = ("phase", "pp", "pn", "mc", "vdd", "i(vps)")
@@ -172,22 +170,7 @@ def report(figures):
 
 
 def main(arguments):
-    if arguments:
-        path = Path(arguments[0])
-    elif os.environ.get("SIGNOFF_DIR"):
-        path = Path(os.environ["SIGNOFF_DIR"]) / WAVEFORM_FILE
-    else:
-        print("count: no waveform file given and SIGNOFF_DIR is not set", file=sys.stderr)
-        return 2
-
-    try:
-        figures = measure(path)
-    except MeasurementError as error:
-        print(f"count: {error}", file=sys.stderr)
-        return 1
-
-    print("\n".join(report(figures)))
-    return 0
+    return run_post("count", WAVEFORM_FILE, measure, report, arguments)
 
 
 if __name__ == "__main__":

@@ -1,4 +1,6 @@
 import math
+import os
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -6,6 +8,28 @@ import numpy as np
 
 class MeasurementError(Exception):
     pass
+
+
+def run_post(name, waveform_file, measure, report, arguments):
+    """A bench's post step: measure the waveform file given on the command line,
+    or the bench's file in the signoff run folder, print the report's lines and
+    return the exit status (2 when no file is named, 1 when the measure fails)."""
+    if arguments:
+        path = Path(arguments[0])
+    elif os.environ.get("SIGNOFF_DIR"):
+        path = Path(os.environ["SIGNOFF_DIR"]) / waveform_file
+    else:
+        print(f"{name}: no waveform file given and SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+
+    try:
+        figures = measure(path)
+    except MeasurementError as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+
+    print("\n".join(report(figures)))
+    return 0
 
 
 def _array(values, name, minimum=1):

@@ -1,6 +1,4 @@
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
@@ -15,6 +13,7 @@ from bendiv.measure import (
     quadrature_phases_deg,
     quadrature_signed_error_deg,
     read_wrdata,
+    run_post,
     worst,
 )
 
@@ -70,26 +69,18 @@ def measure(path):
     }
 
 
-def main(arguments):
-    if arguments:
-        path = Path(arguments[0])
-    elif os.environ.get("SIGNOFF_DIR"):
-        path = Path(os.environ["SIGNOFF_DIR"]) / WAVEFORM_FILE
-    else:
-        print("quad: no waveform file given and SIGNOFF_DIR is not set", file=sys.stderr)
-        return 2
-
-    try:
-        figures = measure(path)
-    except MeasurementError as error:
-        print(f"quad: {error}", file=sys.stderr)
-        return 1
-
-    print("spacings_deg", " ".join(f"{value:.4f}" for value in figures["spacings_deg"]))
-    print("duties_pct", " ".join(f"{value:.4f}" for value in figures["duties_pct"]))
+def report(figures):
+    lines = [
+        "spacings_deg " + " ".join(f"{value:.4f}" for value in figures["spacings_deg"]),
+        "duties_pct " + " ".join(f"{value:.4f}" for value in figures["duties_pct"]),
+    ]
     for name in ("phase_error_deg", "phase_error_signed_deg", "duty_pct", "i_quad_ma", "p_drivers_mw"):
-        print(f"{name} = {figures[name]:.6g}")
-    return 0
+        lines.append(f"{name} = {figures[name]:.6g}")
+    return lines
+
+
+def main(arguments):
+    return run_post("quad", WAVEFORM_FILE, measure, report, arguments)
 
 
 if __name__ == "__main__":
