@@ -1,7 +1,7 @@
 .subckt prescaler_latch vdd vss topp topn dp dn ckp ckn qp qn tail
 * loads
-xrl1 topp qp vss rppd w=0.5u l=3.2u b=0            ; 1.76 kohm, 0.4 V at 225 uA
-xrl2 topn qn vss rppd w=0.5u l=3.2u b=0
+xrl1 topp qp vss rppd w=0.5u l=2.4u b=0            ; 1.32 kohm, 0.4 V at 300 uA; short for a fast output with drawn wires
+xrl2 topn qn vss rppd w=0.5u l=2.4u b=0
 
 * track and hold pairs
 xm1 qn dp st vss sg13_lv_nmos w=8u l=0.13u ng=4    ; wide for gm/id near 10, gain about 2
@@ -17,8 +17,8 @@ xm6 sh ckn tail vss sg13_lv_nmos w=4u l=0.13u ng=2
 
 .subckt prescaler vdd vss inp inn mc mcb outp outn nb
 * ff1 master with the embedded nor
-xrl1 vdd m1p vss rppd w=0.5u l=3.2u b=0
-xrl2 vdd m1n vss rppd w=0.5u l=3.2u b=0
+xrl1 vdd m1p vss rppd w=0.5u l=2.4u b=0
+xrl2 vdd m1n vss rppd w=0.5u l=2.4u b=0
 xm1a m1p q2p s1 vss sg13_lv_nmos w=8u l=0.13u ng=4
 xm1b m1p q3p s1 vss sg13_lv_nmos w=8u l=0.13u ng=4
 xm1c m1n q2n s1c vss sg13_lv_nmos w=8u l=0.13u ng=4
@@ -41,12 +41,12 @@ xm3 vdd vss vdd vdd q2p q2n inn inp m3p m3n t3m prescaler_latch
 xs3 vdd vss l3 l3 m3p m3n inp inn q3p q3n t3s prescaler_latch
 
 * tails
-xt1m t1m nb w1m vss sg13_lv_nmos w=24u l=0.5u ng=6   ; 6 units, 225 uA with the drain at 0.36 V
-xt1s t1s nb w1s vss sg13_lv_nmos w=24u l=0.5u ng=6
-xt2m t2m nb w2m vss sg13_lv_nmos w=24u l=0.5u ng=6
-xt2s t2s nb w2s vss sg13_lv_nmos w=24u l=0.5u ng=6
-xt3m t3m nb w3m vss sg13_lv_nmos w=24u l=0.5u ng=6
-xt3s t3s nb w3s vss sg13_lv_nmos w=24u l=0.5u ng=6
+xt1m t1m nb w1m vss sg13_lv_nmos w=32.4u l=0.5u ng=6   ; 8.1 units, about 300 uA; 6 units left the drawn ring too slow at slow
+xt1s t1s nb w1s vss sg13_lv_nmos w=32.4u l=0.5u ng=6
+xt2m t2m nb w2m vss sg13_lv_nmos w=32.4u l=0.5u ng=6
+xt2s t2s nb w2s vss sg13_lv_nmos w=32.4u l=0.5u ng=6
+xt3m t3m nb w3m vss sg13_lv_nmos w=32.4u l=0.5u ng=6
+xt3s t3s nb w3s vss sg13_lv_nmos w=32.4u l=0.5u ng=6
 
 * series switches
 * Each latch has its own switch, because a shared source node lets the master's current reach the parked

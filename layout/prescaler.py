@@ -101,24 +101,31 @@ class Mos:
         self.top_middle = (self.top_span[0] + self.top_span[1]) / 2
 
 
+# device sizes that set the rows' heights, as in blocks/prescaler.spice
+tail_w, tail_fingers, tail_l = 32.4, 6, 0.5   # 5.4 um fingers
+load_l = 2.4
+tail_finger = tail_w / tail_fingers
+lift = tail_finger - 4.0                      # every row above the tails moves up with their fingers
+
 # rows, in each row's own frame
 vss_rail = (0.0, 1.6)
-vdd_rail = (26.2, 27.8)
+vdd_rail = (26.2 + lift, 27.8 + lift)
 switch_y = 2.4
 tail_y = switch_y + 2.0 + 1.5
-clock_y = tail_y + 4.0 + 1.5
+clock_y = tail_y + tail_finger + 1.5
 pair_y = clock_y + 2.0 + 1.5
-load_y = 22.0
+load_y = 22.0 + lift
+load_top = load_y + load_l + 0.13             # the rppd's upper contact
 rise = 0.8
 track_n = pair_y + 2.55
 track_p = track_n + rise
-tail_node_y = tail_y + 4.55
+tail_node_y = tail_y + tail_finger + 0.55
 
 # metal4 tracks; the jogs carry inputs that arrive from the other row
 clock_tracks = {"inp": clock_y - 0.3, "inn": clock_y + 1.45}
 jog_low, jog_high = clock_y + 2.05, clock_y + 2.75
-link_p, link_n = 19.0, 19.7
-feedback = {"q3p": 21.8, "q3n": 22.5, "mcb": 23.2}
+link_p, link_n = 19.0 + lift, 19.7 + lift
+feedback = {"q3p": 21.8 + lift, "q3n": 22.5 + lift, "mcb": 23.2 + lift}
 
 # upper row: ff3 slave, ff1 master, ff1 slave; lower row: ff2 master, ff2 slave, ff3 master
 slot_ff3 = 3.5
@@ -138,11 +145,11 @@ def drop(gate, track_y, track_layer="m4"):
 
 
 def load(x, terminal_y, to_vdd=True):
-    place("rppd", x, load_y, {"w": "0.5u", "l": "3.2u", "b": "0"})
+    place("rppd", x, load_y, {"w": "0.5u", "l": f"{load_l}u", "b": "0"})
     middle = x + 0.25
     wire("m1", middle, load_y - 0.28, middle, terminal_y)
     if to_vdd:
-        box("m1", x + 0.02, load_y + 3.33, x + 0.48, vdd_rail[0] + 0.1)
+        box("m1", x + 0.02, load_top, x + 0.48, vdd_rail[0] + 0.1)
     return middle
 
 
@@ -155,7 +162,7 @@ def clock_pair(ckp, ckn, st_span, sh_span, st_x=None):
 
 
 def tail_stack(tail_x, st_clock, sh_clock, swapped):
-    tail = Mos(tail_x, tail_y, 24, 6, length_um=0.5)
+    tail = Mos(tail_x, tail_y, tail_w, tail_fingers, length_um=tail_l)
     switch = Mos(tail.x + 1.875, switch_y, 6, 3)
     if swapped:
         # the tail below serves the other row's latch, so the clock sources join on metal4 over it
@@ -214,7 +221,7 @@ def rise_to(x, from_y, tracks):
 
 def dummy_tail(x, tie_left):
     # every terminal goes to vss on the side away from the clock-pair bars
-    dummy = Mos(x, tail_y, 24, 6, length_um=0.5)
+    dummy = Mos(x, tail_y, tail_w, tail_fingers, length_um=tail_l)
     tie = x - 1.0 if tie_left else x + 5.75
     left, right = min(tie, x - 0.67), max(tie + 0.3, dummy.bottom_span[1])
     box("m1", left, vss_rail[1] - 0.1, right, tail_y - 0.8)
@@ -247,15 +254,15 @@ ff3_slave = latch(slot_ff3, "inp", "inn", 12.74, 13.44, to_vdd=False)
 rise_to(ff3_slave["riser_p"], track_p, [feedback["q3p"]])
 rise_to(ff3_slave["riser_n"], track_n, [feedback["q3n"]])
 
-header = Mos(slot_ff3 + 14.6, 23.53, 8, 4, kind="pmos")
+header = Mos(slot_ff3 + 14.6, 23.53 + lift, 8, 4, kind="pmos")
 tap_x = header.x + 3.14
-place("ntap1", tap_x, 24.0, {"w": "1u", "l": "1u"})
-box("nwell", header.x - 0.31, 23.22, tap_x + 1.24, 25.84)
-box("m1", tap_x + 0.08, 24.0, tap_x + 0.92, vdd_rail[0] + 0.1)
+place("ntap1", tap_x, 24.0 + lift, {"w": "1u", "l": "1u"})
+box("nwell", header.x - 0.31, 23.22 + lift, tap_x + 1.24, 25.84 + lift)
+box("m1", tap_x + 0.08, 24.0 + lift, tap_x + 0.92, vdd_rail[0] + 0.1)
 box("m1", header.top_span[0], header.top - 0.15, header.top_span[1], vdd_rail[0] + 0.1)
 via(header.gate[0], header.gate[1], "m1", "m4")
-box("m1", ff3_slave["load_n"] - 0.23, load_y + 3.33, slot_ff3 + 6.3, load_y + 3.63)
-box("m1", slot_ff3 + 6.0, header.bottom - 0.15, slot_ff3 + 6.3, load_y + 3.63)
+box("m1", ff3_slave["load_n"] - 0.23, load_top, slot_ff3 + 6.3, load_top + 0.3)
+box("m1", slot_ff3 + 6.0, header.bottom - 0.15, slot_ff3 + 6.3, load_top + 0.3)
 box("m1", slot_ff3 + 6.0, header.bottom - 0.15, header.bottom_span[1], header.bottom + 0.15)
 
 clamp = Mos(slot_ff3 + 14.6, pair_y, 1, 1)
@@ -450,7 +457,7 @@ wire("m3", supply_x, rail_mirror - vdd_rail[0] - 0.8, supply_x, vdd_rail[0] + 0.
 
 # ports
 label("vss", "m1", 0.6, 0.8)
-label("vdd", "m1", 0.6, 27.0)
+label("vdd", "m1", 0.6, vdd_rail[0] + 0.8)
 label("mc", "m3", edge["mc"], 0.8)
 label("nb", "m3", edge["nb"], 0.8)
 label("inp", "m3", edge["inp"], 0.8)
