@@ -225,11 +225,12 @@ case, or says plainly that the part is not built yet or that the case is still o
      - FF3 parks near (0, 0) and its wake after a long divide-by-4 run is the path that extraction
        slows.
      - medium
-     - Tested on the extracted prescaler. Its divide-by-4 ring is too slow at slow before the
-       wake matters (count bench, 71 wrong periods from 3.7 GHz up); tails of 8 units with loads
-       at three quarters counted every period, the wake included, on a copy of the extraction.
-     - Count bench of signoff/prescaler.toml (40-period park, then divide-by-5); open, the
-       resizing is not drawn yet (prescaler layout notes).
+     - Tested on the extracted prescaler. The first drawing's divide-by-4 ring was too slow at
+       slow before the wake mattered (count bench, 71 wrong periods from 3.7 GHz up). The tails
+       were raised to 8.1 units and the loads shortened to three quarters, and drawn (d4c1de8).
+     - Count bench of signoff/prescaler.toml (40-period park, then divide-by-5) on the resized
+       extraction: 0 wrong periods at typ, slow and fast; the divider bench at slow counts every
+       period with the wake at 324 ps (prescaler layout notes).
    * - G4
      - A local slope from fdiv counts is coarser than the trim needs.
      - medium

@@ -14,7 +14,7 @@ The prescaler has three master-slave flip-flops. FF2 samples FF1, FF3 samples FF
 | outp, outn | output | CML, Q1 |
 | nb | bias | nb_cml line |
 
-Each latch has rppd loads (w=0.5u, l=3.2u), a track pair (8 um), a cross-coupled hold pair (6 um), a clock pair (4 um) and a 6-unit tail on nb. Every tail has its own nMOS switch to vss. The switches of FF1 and FF2 are tied on and match those of FF3, which are driven by mc, so all three flip-flops sit at the same operating point while they run. Each latch needs its own switch because a shared source node lets the current of FF3's master reach the parked slave outputs described below.
+Each latch has rppd loads (w=0.5u, l=2.4u), a track pair (8 um), a cross-coupled hold pair (6 um), a clock pair (4 um) and an 8.1-unit tail on nb. The first sizing had 3.2 um loads and 6-unit tails; with the drawn wires that ring was too slow at slow, and the tails grew by a third while the loads shrank by a quarter, which keeps the swing (prescaler layout notes). Every tail has its own nMOS switch to vss. The switches of FF1 and FF2 are tied on and match those of FF3, which are driven by mc, so all three flip-flops sit at the same operating point while they run. Each latch needs its own switch because a shared source node lets the current of FF3's master reach the parked slave outputs described below.
 
 The NOR is embedded in FF1's master. The Q2p and Q3p devices are in parallel on one side, and on the other side the Q2n device is in series with the Q3n device. A device driven by mcb is placed beside the Q3n device, as in section 3 of the paper, so the series branch conducts on Q2n alone in divide-by-4.
 
@@ -26,7 +26,7 @@ The stack from vdd is the load (0.4 V swing), the track or hold pair, the clock 
 
 ### Currents
 
-The table gives the operating point of one latch in its track state, from a DC run of the latch with the first bench's bias stand-in (a unit diode fed from an rppd resistor). A 6-unit tail gives less than 6 x 50 uA because its drain sits well below the 0.47 V of the reference diode. Six latches run in divide-by-5 and four in divide-by-4, so the ideal ratio is 67 %.
+The table gives the operating point of one latch of the first sizing (6-unit tail, 3.2 um loads) in its track state, from a DC run of the latch with the first bench's bias stand-in (a unit diode fed from an rppd resistor); it was not rerun for the drawn sizing, whose current is about a third higher at the same swing. A 6-unit tail gives less than 6 x 50 uA because its drain sits well below the 0.47 V of the reference diode. Six latches run in divide-by-5 and four in divide-by-4, so the ideal ratio is 67 %.
 
 | Quantity | typ_1p20V_25C | slow_1p14V_125C |
 |---|---|---|
@@ -232,6 +232,20 @@ Extracted prescaler (`make layout`, then `signoff sim signoff/prescaler.toml cou
 
 The row prescaler_count is not met at slow_1p14V_125C. The extracted prescaler counts every period up to 3.36 GHz and none reliably from 3.7 GHz on, in both moduli. In the park window, with FF3 powered down and mc low, every period lasts 5.00 input cycles after the first few (4.88 to 4.99), so the FF1 and FF2 ring no longer toggles at a quarter of 4.0 GHz and locks to the input at a fifth. At 3.7 GHz the periods run from 4.08 to 5.88 cycles. This is a failure of the divide-by-4 ring's speed, which comes before the wake of FF3 after the park (review finding G3) and hides it. The latch outputs carry 6 to 12 fF of extracted wire capacitance against the 2 fF estimates of the earlier schematic. An earlier extraction of the same geometry (fee878d) read the same figures at all three corners.
 
+The resized prescaler (d4c1de8: 8.1-unit tails, 2.4 um loads, drawn; prescaler layout notes) was run the same way, `signoff sim signoff/prescaler.toml count -j 3`, the three corners at once, in 455 s of wall time.
+
+| Figure | typ_1p20V_25C | slow_1p14V_125C | fast_1p26V_m40C |
+|---|---|---|---|
+| miscounts | 0 | 0 | 0 |
+| periods_checked | 137 | 137 | 137 |
+| periods in park_4p00, wake_4p00 | 40, 16 | 40, 16 | 40, 16 |
+| park_div4_run | 40 | 40 | 40 |
+| i_prescaler_div5_ma | 1.584 | 1.272 | 1.919 |
+| i_prescaler_div4_ma | 1.133 | 0.934 | 1.346 |
+| i_prescaler_park_ma | 1.117 | 0.917 | 1.332 |
+
+Speed margin at slow_1p14V_125C on this extraction: a copy of the count bench's run folder with the last three windows (4p00, park and wake) at 4.4 GHz in place of 4.0 GHz, run once through ngspice and the bench's post, read miscounts = 10 of 143 periods: 6 of 22 in the modulator window and 4 of 16 in the wake, with all 44 periods of the divide-by-4 park right. So the ring now runs at 4.4 GHz and FF3's wake into divide-by-5 is the limit, with less than 10 % margin over the 4.0 GHz row.
+
 ### Broken prescalers
 
 Four copies of the project were run once through `signoff sim` at slow_1p14V_125C on the schematic.
@@ -247,11 +261,11 @@ The first copy was run before a stopped output was counted as short, and its pos
 
 ### Open items of the count bench
 
-On the extraction the bench takes about 8 minutes a corner with two runs at a time, against the 5 minutes aimed at, and about 4 minutes on the schematic. Windows of 12 ns below 4.0 GHz and a 30 ns park would bring it near 5 minutes, with fewer periods a window. The slow corner fails on the extraction and the prescaler has not been changed for it. No crossing, no mismatch run and no planted fault through signoff's fault check have been run with this bench.
+On the extraction the bench takes about 8 minutes a corner with two runs at a time, against the 5 minutes aimed at, and about 4 minutes on the schematic. Windows of 12 ns below 4.0 GHz and a 30 ns park would bring it near 5 minutes, with fewer periods a window. The slow corner failed on the first drawing's extraction and counts on the resized one. No crossing, no mismatch run and no planted fault through signoff's fault check have been run with this bench.
 
 | Failure | Cause | Fix |
 |---|---|---|
-| Extracted prescaler miscounts from 3.7 GHz at slow_1p14V_125C, divide-by-4 included | wire capacitance of 6 to 12 fF on the latch outputs slows the FF1 and FF2 ring below a quarter of 3.7 GHz | open |
+| Extracted prescaler miscounts from 3.7 GHz at slow_1p14V_125C, divide-by-4 included | wire capacitance of 6 to 12 fF on the latch outputs slows the FF1 and FF2 ring below a quarter of 3.7 GHz | tails from 6 to 8.1 units and loads from 3.2 to 2.4 um, drawn (d4c1de8): 0 at every corner |
 | A stopped prescaler left the bench without a figure | the post refused a run with fewer than two output edges | every window short of its periods adds them to miscounts |
 
 ## Open items

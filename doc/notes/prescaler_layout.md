@@ -8,7 +8,7 @@ layout/prescaler.py draws the MCML 4/5 prescaler of blocks/prescaler.spice from 
 
 The six latches form a ring in two rows of three, in signal order. The upper row holds FF3's slave, FF1's master and FF1's slave from left to right. The lower row is drawn in the same frame and turned by 180 degrees about the shared vss rail, so it holds FF2's master, FF2's slave and FF3's master from right to left. Every latch therefore sits next to the latch it drives. Q3 reaches FF1's embedded NOR across one column boundary, and Q2 reaches it straight across the vss rail.
 
-Each latch is a column. From the vss rail outwards it contains the tail switch, the 6-unit tail, the clock pair, the track and hold pairs, and the two rppd loads under the vdd rail. Stacked devices meet on metal1 bars, so the tail, clock and pair nodes need no vias except where two tails are exchanged. The outputs run on metal2 inside the latch, with qn on the lower track and qp on a raised one. Vertical wires are metal3, and the clock lines and the links between latches are metal4. An input that comes from the other row arrives on a metal3 corridor across the rail and a short metal4 jog under the gate contact.
+Each latch is a column. From the vss rail outwards it contains the tail switch, the 8.1-unit tail (six 5.4 um fingers at l = 0.5 um), the clock pair, the track and hold pairs, and the two rppd loads under the vdd rail. Stacked devices meet on metal1 bars, so the tail, clock and pair nodes need no vias except where two tails are exchanged. The outputs run on metal2 inside the latch, with qn on the lower track and qp on a raised one. Vertical wires are metal3, and the clock lines and the links between latches are metal4. An input that comes from the other row arrives on a metal3 corridor across the rail and a short metal4 jog under the gate contact.
 
 inp and inn enter at the left edge as two metal3 verticals with nb between them. Each row has its own metal4 pair over the clock devices, with the two lines 1.75 um apart, because at 0.9 um pitch their coupling alone was 11.5 fF.
 
@@ -36,26 +36,26 @@ blocks/prescaler.spice is the schematic that LVS compares with. Its wire estimat
 
 ## Results
 
-Sign-off checks from `signoff run signoff/prescaler.toml --only drc,lvs,pex` on this branch (87bb4b1; the later commits leave the geometry unchanged).
+Sign-off checks from `signoff run signoff/prescaler.toml --only drc,lvs,pex` on the resized layout (d4c1de8: 8.1-unit tails, 2.4 um loads). The first drawing (87bb4b1, 6-unit tails and 3.2 um loads) gave the same DRC and LVS results with 3418 um2 (63.3 um by 54.0 um) and 228 fF.
 
 | Check or figure | Result |
 |---|---|
 | drc, kit deck | 0 errors |
 | lvs | match |
-| prescaler.area_um2 | 3418 (63.3 um by 54.0 um) |
-| prescaler.wiring_fF | 228 |
+| prescaler.area_um2 | 3595 (63.3 um by 56.8 um) |
+| prescaler.wiring_fF | 236 |
 
-The area is four times the 800 um2 target. The tails (24 um at l = 0.5 um) and the loads each take a full row, every latch has its own column, and the routing uses the space between them rather than being compacted.
+The area is four and a half times the 800 um2 target. The tails (32.4 um at l = 0.5 um) and the loads each take a full row, every latch has its own column, and the routing uses the space between them rather than being compacted.
 
-Wire capacitance of the signal nets in the extraction (build/extracted/prescaler.spice, same commit), summed over every capacitor on the net:
+Wire capacitance of the signal nets in the extraction (build/signoff/prescaler/netlists/prescaler.spice, d4c1de8), summed over every capacitor on the net:
 
 | Net | fF | Net | fF |
 |---|---|---|---|
-| inp | 15.2 | inn | 16.9 |
-| q2p | 10.2 | q2n | 11.9 |
-| m3p | 10.8 | m3n | 9.6 |
+| inp | 15.4 | inn | 17.1 |
+| q2p | 10.4 | q2n | 12.2 |
+| m3p | 11.0 | m3n | 9.8 |
 | q3p | 9.0 | q3n | 8.9 |
-| outp | 8.6 | outn | 8.9 |
+| outp | 8.8 | outn | 9.1 |
 | m1p | 7.7 | m1n | 7.3 |
 | m2p | 6.4 | m2n | 6.9 |
 | mcb | 6.2 | mc | 4.6 |
@@ -72,10 +72,11 @@ The schematic carried 2 fF on each latch output.
 | 1 | one row in signal order (fdec352) | 0, 5, 7 | 7, 6, 7 | 68.8 | 410 | 164 | 921 s |
 | 2 | two rows, cross-quad (4b7810c) | 0, 0, 8 | 7, 6, 8 | 68.8 | 668 | 167 | 803 s |
 | 3 | two rows, minimum-width metal (87bb4b1) | 0, 0, 8 | 7, 6, 8 | 68.8 | 443 | 167 | 984 s |
+| 4 | 8.1-unit tails, 2.4 um loads (d4c1de8) | 0, 0, 0 | 7, 6, 10 | 69.1 | 324 | 167 | 1012 s |
 
 At typ_1p20V_25C the same extraction (run 3's layout) was run once with `--corner typ_1p20V_25C`. It counted every period, with miscounts 0 (7, 6 and 10 periods), miscounts_range 0, current_ratio_pct 68.4, t_mc_to_ff3_ps 341 and t_clk_to_mc_ps 121, in 942 s of CPU time. At fast_1p26V_m40C it also counted every period, with miscounts 0 (7, 6 and 10 periods), miscounts_range 0, current_ratio_pct 67.8, t_mc_to_ff3_ps 223 and t_clk_to_mc_ps 90, in 1034 s.
 
-The row prescaler_speed (miscounts 0 at slow) is not met on the extraction. The current ratio stays within its 72 % limit, and 3.20 and 3.36 GHz count correctly since the fold. At 4.0 GHz every checked period under the modulator is wrong. FF3 has about 0.46 ns from mc to hold the extra state, and its wake moved from 668 ps to 443 ps between runs 2 and 3 for a change of only 5 to 8 % in the wire loads, which fits a latch that regenerates from near symmetry. In run 3 the M = 20 window at 4.0 GHz held only one period against two in run 2, so divide-by-4 at 4.0 GHz may be marginal on the extraction as well. This bench does not separate the two.
+Runs 1 to 3 do not meet the row prescaler_speed (miscounts 0 at slow) on the extraction. The current ratio stays within its 72 % limit, and 3.20 and 3.36 GHz count correctly since the fold. At 4.0 GHz every checked period under the modulator is wrong. FF3 has about 0.46 ns from mc to hold the extra state, and its wake moved from 668 ps to 443 ps between runs 2 and 3 for a change of only 5 to 8 % in the wire loads, which fits a latch that regenerates from near symmetry. In run 3 the M = 20 window at 4.0 GHz held only one period against two in run 2, so divide-by-4 at 4.0 GHz may be marginal on the extraction as well. This bench does not separate the two; the count bench below does, and shows the ring to be the limit. Run 4, the resized layout, counts every period at slow with miscounts_range 0 as well, and its wake takes 324 ps.
 
 ## Resizing for the slow corner
 
@@ -88,10 +89,15 @@ Two resizings were simulated on a copy of the extraction of 87bb4b1, edited by h
 | drawn (count bench, 6680451) | 6 units, 24 um | 3.2 um, 1.76 kOhm | 0 | 71 | 0 | 1.23 mA |
 | a | 8 units, 32 um | 2.4 um, three quarters | 0 | 0 | 0 | 1.57 mA |
 | b | 9 units, 36 um | 2.13 um, two thirds | | 36 (all below 3.7 GHz) | | |
+| drawn (count bench, d4c1de8) | 8.1 units, 32.4 um | 2.4 um, 1.32 kOhm | 0 | 0 | 0 | 1.58 mA |
 
 Copy a keeps each corner's swing (the current rises by a third, the load falls by a quarter) and shortens the output time constant by a quarter, and it counted all 137 periods at every corner, the wake after the 40-period park included. Copy b, with the same swing at a lower resistance, failed from 2.9 to 3.36 GHz at slow, where the sine-driven clock pair no longer steers the larger current fully, so the margin on the low side is narrow and has to be checked on the redrawn layout at every corner. The prescaler's current rises by about 0.4 mA at typ (0.4 mW).
 
-The resizing of copy a is the next attempt. It needs 8-unit tails (taller fingers keep the columns' width, and every row above the tails moves up) and shorter loads in blocks/prescaler.spice and layout/prescaler.py, then DRC, LVS, the count bench at the three corners and the divider bench at slow. The park change of design review G3 (FF3's master loads on the header, mcb clamps on m3p and m3n, the slave's q3n load on vdd, a header twice as wide) was written for the schematic but not simulated, because copy a already wakes in time; it stays the fallback if the redrawn layout misses the wake window.
+Copy a was then drawn (d4c1de8). A 32 um tail in six fingers puts each finger off the 5 nm grid, so the tails are six 5.4 um fingers (8.1 units, 32.4 um), which keeps the columns' width. Every row above the tails, the vdd rail, the header and its n-well included, moves up by the 1.4 um that the fingers grew, and the loads keep their lower ends where they were. The cell grows from 54.0 to 56.8 um in height.
+
+`signoff sim signoff/prescaler.toml count` on its extraction counted all 137 periods at every corner, the 40-period park and the wake included (miscounts 0 at typ, slow and fast). The prescaler's current in divide-by-5 at 3.36 GHz is 1.58 mA at typ, 1.27 mA at slow and 1.92 mA at fast, and 1.13, 0.93 and 1.35 mA in divide-by-4. The divider bench at slow on the same extraction (run 4 above) counts every period, with miscounts_range 0 and a current ratio of 69.1 %.
+
+The park change of design review G3 (FF3's master loads on the header, mcb clamps on m3p and m3n, the slave's q3n load on vdd, a header twice as wide) was written for the schematic in an earlier session but not simulated, and it was not kept, because the drawn resizing wakes in time.
 
 ## Planted fault
 
