@@ -244,7 +244,7 @@ The resized prescaler (d4c1de8: 8.1-unit tails, 2.4 um loads, drawn; prescaler l
 | i_prescaler_div4_ma | 1.133 | 0.934 | 1.346 |
 | i_prescaler_park_ma | 1.117 | 0.917 | 1.332 |
 
-Speed margin at slow_1p14V_125C on this extraction: a copy of the count bench's run folder with the last three windows (4p00, park and wake) at 4.4 GHz in place of 4.0 GHz, run once through ngspice and the bench's post, read miscounts = 10 of 143 periods: 6 of 22 in the modulator window and 4 of 16 in the wake, with all 44 periods of the divide-by-4 park right. So the ring now runs at 4.4 GHz and FF3's wake into divide-by-5 is the limit, with less than 10 % margin over the 4.0 GHz row.
+Speed margin at slow_1p14V_125C on this extraction: a copy of the count bench's run folder with the last three windows (4p00, park and wake) at 4.4 GHz in place of 4.0 GHz, run once through ngspice and the bench's post, read miscounts = 10 of 143 periods: 6 of 22 in the modulator window and 4 of 16 in the wake, with all 44 periods of the divide-by-4 park right. The same copy at 4.2 GHz read miscounts = 0 (21, 42 and 17 periods in the three windows). So the ring now runs at 4.4 GHz, FF3's wake into divide-by-5 is the limit, and the margin over the 4.0 GHz row at slow lies between 5 and 10 %.
 
 ### Broken prescalers
 
