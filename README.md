@@ -34,7 +34,7 @@ an empty HOME, unless a row says otherwise. Every analog figure is from the sche
 netlists with estimated wire loads). Model figures come from the behavioural loop fitted to block
 simulations at the same corner. The loop bench's settling run is that model, and its ten cycles are
 on transistors. The prescaler is the one drawn block. Its rows come from its extracted layout
-(capacitance only) in `signoff sim` runs of this branch, not from a whole CI run. Jitter is an estimate from simulated sensitivities and device
+(capacitance only) in the clean-clone CI run of f896c85 (tails of 8.1 units and 2.4 um loads, prescaler layout notes). Jitter is an estimate from simulated sensitivities and device
 noise, because ngspice has no periodic noise analysis.
 
 | Row | Limit | typ_1p20V_25C | slow_1p14V_125C | fast_1p26V_m40C | Run | Status |
@@ -42,25 +42,25 @@ noise, because ngspice has no periodic noise analysis.
 | band low edge, band 0 at 0.30 V | at most 3.20 GHz | 3.023 | 2.920 | 3.115 | osc, schematic | met |
 | band high edge, band 15 at vdd - 0.30 V | at least 3.36 GHz | 3.590 | 3.515 | 3.637 | osc, schematic | met |
 | least band overlap | at least 25 % | 51.5 | 52.4 | 45.2 | osc, schematic | met |
-| prescaler miscounts at 3.20, 3.36, 4.0 GHz | 0 (slow) | 0 | 8 of 8 wrong at 4.0 GHz | 0 | divider, extracted prescaler (prescaler layout notes) | missed at slow; 3.20 and 3.36 GHz count, resizing found but not drawn |
-| prescaler current, divide-by-4 over divide-by-5 | at most 72 % | 68.4 | 68.8 | 67.8 | divider, extracted prescaler (prescaler layout notes) | met |
-| prescaler count, 2.9 to 4.0 GHz with a divide-by-4 park | 0 | 0 | 71 | 0 | count (signoff/prescaler.toml), extracted prescaler (divider notes) | missed at slow |
-| prescaler DRC, LVS, area | 0 errors, match | | | | signoff/prescaler.toml, 63.3 by 54.0 um (3418 um2), 228 fF of wiring | met |
+| prescaler miscounts at 3.20, 3.36, 4.0 GHz | 0 (slow) | 0 | 0 | 0 | divider, extracted prescaler (CI run of f896c85) | met; at slow it counts at 4.2 GHz and misses 10 of 143 periods at 4.4 GHz (count deck, divider notes) |
+| prescaler current, divide-by-4 over divide-by-5 | at most 72 % | 68.6 | 69.1 | 68.1 | divider, extracted prescaler (CI run of f896c85) | met |
+| prescaler count, 2.9 to 4.0 GHz with a divide-by-4 park | 0 | 0 | 0 | 0 | count (signoff/prescaler.toml), extracted prescaler (CI run of f896c85) | met |
+| prescaler DRC, LVS, area | 0 errors, match | | | | signoff/prescaler.toml (CI run of f896c85), 63.3 by 56.8 um (3595 um2), 236 fF of wiring | met |
 | reference spur | at most -42 dBc | -79.5 | -69.1 | -73.5 | pump, schematic | met |
 | quadrature error, worst of 20 samples | at most 2.0 deg (slow) | | 5.02 | | quad, schematic | missed after three attempts |
 | duty cycle, worst of 20 samples | 48 to 52 % (slow) | | 51.88 | | quad, schematic | met |
-| power of the whole loop | at most 50 mW (typ) | 16.5 | | | loop, transistors | met |
-| lock: cycles right on transistors from lock | at least 10 | 10 | 10 | 10 | loop, model then transistors | met |
+| power of the whole loop | at most 50 mW (typ) | 16.9 | | | loop, transistors, extracted prescaler (CI run of f896c85) | met |
+| lock: cycles right on transistors from lock | at least 10 | 10 | 10 | 10 | loop, model then transistors, extracted prescaler (CI run of f896c85) | met |
 | model against transistors, phase-step response | at most 20 % | 11.7 | 7.7 | 28.9 | loop, model and transistors | missed at fast |
 | closed-loop -3 dB bandwidth, eleven targets and fraction 0.6 | 1.0 to 2.5 MHz | 1.26 to 1.52 | 1.12 to 1.67 | 1.28 to 1.70 | model | met |
 | phase margin, same targets | at least 50 deg | 54.8 to 55.0 | 52.8 to 55.0 | 53.5 to 54.1 | model | met |
 | integrated jitter, 10 kHz to 62.5 MHz at fraction 0.6 | at most 2.0 ps | 0.78 | 1.20 | 0.71 | model estimate from device noise | met |
 | logic cases passed, failed | at least 6, 0 | 9, 0 | | | logic, model around the RTL (clean-clone CI run of c32774a) | met; case 1 failed its loop-gain check before c32774a, see below |
 | logic reset test, unknown outputs | 0 | 0 | | | logic, Icarus | met |
-| lock time from reset (stretch) | at most 20 us | 86.8 | 85.2 | 85.8 | model | missed |
+| lock time from reset (stretch) | at most 20 us | 86.2 | 85.1 | 84.9 | model (CI run of f896c85) | missed |
 | logic flow slack and routing | | | | | flow | not built yet |
 
-The model bench at typ exited with an error in the CI run, because its lock-time run ended without
+The model bench at typ exited with an error in the CI run of 1ddb548, because its lock-time run ended without
 lock after 100 us, so signoff refused its typ figures. The typ figures above are the ones that run
 printed before the lock-time step (its command.log). Logic case 1 failed for the same reason: with the varactor's
 new bias the search landed on band 10, whose frequency at vref lay one count above the target, the
@@ -76,7 +76,7 @@ Icp x Kvco 0.70 of nominal. That case stays in as a listed miss.
 
 The project's own rows held at every corner in the same run: the reference window (3.12, 3.93 and
 2.44 ns against 2.4 to 4.0 ns), the vctrl monitor's thresholds (at most 28.3 mV from the window's
-edges against 40 mV, no extra edges), and the modulus range (0 wrong periods at M = 34 and M = 20, divider notes, and at slow again at b138dac).
+edges against 40 mV, no extra edges), and the modulus range (0 wrong periods at M = 34 and M = 20, divider notes; on the extracted resized prescaler 0 at every corner in the CI run of f896c85).
 
 The model bench prints what it fitted at each corner:
 

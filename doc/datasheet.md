@@ -74,10 +74,11 @@ Figures from `.ci/run` in a clean clone of commit 1ddb548, schematic unless mark
 | Band overlap | adjacent bands | 45.2 % | | at least 25 % | osc |
 | Kvco at the lock voltage | fraction 0.6 | 200 MHz/V | 312 MHz/V | | model |
 | Supply pushing | lock band region | -171 MHz/V | -81 MHz/V | | osc (oscillator notes) |
-| Prescaler current, /4 over /5 | 3.36 GHz, extracted | 67.8 % | 68.8 % | at most 72 % | divider (prescaler layout notes) |
-| Prescaler miscounts | 3.20, 3.36, 4.0 GHz, modulator at 0.6, slow, extracted | 8 of 8 at 4.0 GHz | | 0, missed | divider (prescaler layout notes) |
-| Prescaler count | 2.9 to 4.0 GHz with a divide-by-4 park, extracted | 0 (typ, fast) | 71 (slow) | 0, missed at slow | count (divider notes) |
-| Prescaler area | drawn, 63.3 by 54.0 um | 3418 um2 | | | signoff/prescaler.toml |
+| Prescaler current, /4 over /5 | 3.36 GHz, extracted | 68.1 % | 69.1 % | at most 72 % | divider (CI run of f896c85) |
+| Prescaler miscounts | 3.20, 3.36, 4.0 GHz, modulator at 0.6, extracted, three corners | 0 | 0 | 0 | divider (CI run of f896c85) |
+| Prescaler count | 2.9 to 4.0 GHz with a divide-by-4 park, extracted, three corners | 0 | 0 | 0 | count (CI run of f896c85) |
+| Prescaler speed margin | slow, extracted, last three count windows raised | counts at 4.2 GHz | 10 of 143 wrong at 4.4 GHz | | count deck (divider notes) |
+| Prescaler area | drawn, 63.3 by 56.8 um, 236 fF of wiring | 3595 um2 | | | signoff/prescaler.toml (CI run of f896c85) |
 | Reference spur | in lock, trim from the logic's gain measurement | -79.5 dBc | -69.1 dBc | at most -42 dBc | pump |
 | Quadrature error | 1.68 GHz, slow, 20 mismatch samples | 0.78 deg | 5.02 deg | at most 2.0 deg, missed | quad |
 | Duty cycle | 1.68 GHz, slow, 20 mismatch samples | 50.83 % | 51.88 % | 48 to 52 % | quad |
@@ -86,7 +87,7 @@ Figures from `.ci/run` in a clean clone of commit 1ddb548, schematic unless mark
 | Closed-loop -3 dB bandwidth | eleven targets across 3.20 to 3.36 GHz and fraction 0.6 | 1.12 MHz | 1.70 MHz | 1.0 to 2.5 MHz | model |
 | Phase margin | same targets | 52.8 deg | 55.0 deg | at least 50 deg | model |
 | Integrated jitter | 10 kHz to 62.5 MHz, fraction 0.6 | 0.71 ps | 1.20 ps | at most 2.0 ps | model estimate |
-| Lock time from reset | band search and gain measurement | 85.2 us | 85.8 us | at most 20 us (stretch), missed | model |
+| Lock time from reset | band search and gain measurement | 84.9 us | 86.2 us | at most 20 us (stretch), missed | model (CI run of f896c85) |
 | Reference window delay | refwin after the buffered reference | 2.44 ns | 3.93 ns | 2.4 to 4.0 ns (project) | refwindow |
 | vctrl monitor threshold error | from 0.30 V and vdd - 0.30 V | 12.6 mV | 28.3 mV | at most 40 mV (project) | vcmon |
 
@@ -97,12 +98,13 @@ noise by source are in `doc/plots/`.
 
 ## Power
 
-Whole loop on transistors, mean over the ten cycles of the loop bench: 16.5 mW at typ_1p20V_25C
-(limit 50 mW), 13.4 mW at slow_1p14V_125C and 20.7 mW at fast_1p26V_m40C (CI run). The logic is
+Whole loop on transistors with the extracted prescaler, mean over the ten cycles of the loop bench:
+16.9 mW at typ_1p20V_25C (limit 50 mW), 13.7 mW at slow_1p14V_125C and 21.1 mW at fast_1p26V_m40C
+(clean-clone CI run of f896c85). The logic is
 not included, because it has not been through the flow, so no power report exists for it yet.
 
 ## Not yet covered
 
-The logic's flow, the prescaler's speed at the slow corner on its extraction, the fractional-spur sweep, the quadrature generator's
+The logic's flow, the fractional-spur sweep, the quadrature generator's
 redesign and the open findings of the design review are listed in `signoff/pending` with their
 reasons.

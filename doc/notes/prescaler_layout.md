@@ -113,7 +113,8 @@ tests/faults/prescaler_layout_ff2_slave_clock.patch draws FF2's slave clock pair
 | Run 1 miscounts at 3.36 and 4.0 GHz | the single row put the feedback 60 to 90 um from FF1 (q3n 30 fF, q3p 26 fF, q2n 23 fF, q2p 20 fF, mcb 19 fF), and inp and inn coupled 7.7 fF over 88 um | ring folded into two rows about the vss rail |
 | DRC M3.b in the first fold | a 0.3 um wire between two 0.4 um via pads 0.42 um apart left a 0.02 um notch | jog wires drawn 0.4 um wide |
 | 11.5 fF between inp and inn in the first fold | clock lines 0.6 um apart and the edge verticals 0.4 um apart | lines 1.75 um apart, nb between the edge verticals (4.5 fF left) |
-| Runs 2 and 3 miss every period at 4.0 GHz under the modulator | FF3's wake from its parked state, 443 to 668 ps on the extraction against 289 ps on the schematic | open, see below |
+| Runs 2 and 3 miss every period at 4.0 GHz under the modulator | the FF1 and FF2 ring too slow at slow with 6 to 12 fF of drawn wire on each latch output (count bench), which also hid FF3's wake (443 to 668 ps against 289 ps on the schematic) | tails from 6 to 8.1 units and loads from 3.2 to 2.4 um, drawn (d4c1de8): 0 wrong periods at every corner, wake 324 ps at slow |
+| The divider bench on the resized extraction gave no figures in the CI run of 3e467cd | about 17 CPU minutes a corner on cores shared with the command benches' own runs, against signoff's default 30 minutes of wall time | the bench is given 60 minutes (f896c85); its runs took 41 to 43 minutes of wall time in the CI run of f896c85 |
 
 ## Open items
 
