@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from bendiv.measure import MeasurementError, read_wrdata, run_post
+from bendiv.measure import read_wrdata, run_post
 
 WAVEFORM_FILE = "count.txt"
 VECTORS = ("phase", "pp", "pn", "mc", "vdd", "i(vps)")
