@@ -6,7 +6,7 @@ PYTHON_EXE ?= $(shell for p in /opt/eda/bin/python3 python3; do $$p -c 'import k
 
 LAYOUT := build/layout/prescaler.gds
 
-.PHONY: all setup build test check signoff pending layout layout-plot sim-osc sim-divider sim-refwindow sim-vcmon sim-pump sim-quad sim-model sim-loop sim-logic clean
+.PHONY: all setup build test check signoff pending layout layout-plot sim-osc sim-divider sim-range sim-refwindow sim-vcmon sim-pump sim-quad sim-model sim-loop sim-logic clean
 
 all: build
 
@@ -29,11 +29,13 @@ pending:
 # The tests and the drawn prescaler's configuration run beside the loop's configuration, to keep
 # their minutes off the run's length, and their logs are printed after it. The pending list and
 # the bench times are printed whatever the verdict.
+# The command benches share one run cache, emptied first, so a deck that several of them run at a
+# corner (the band table, the pump and load fits, the oscillator's impulse runs) is simulated once.
 check: build
-	@status=0; mkdir -p build; \
+	@status=0; mkdir -p build; rm -rf build/run_cache; \
 	$(PYTHON) -m pytest -q tests > build/pytest.log 2>&1 & tests=$$!; \
 	signoff run signoff/prescaler.toml > build/prescaler.log 2>&1 & prescaler=$$!; \
-	signoff run signoff/bendiv.toml || status=$$?; \
+	BENDIV_RUN_CACHE=$(CURDIR)/build/run_cache signoff run signoff/bendiv.toml || status=$$?; \
 	wait $$prescaler || status=1; \
 	wait $$tests || status=1; \
 	echo "--- signoff run signoff/prescaler.toml"; cat build/prescaler.log; \
@@ -43,7 +45,7 @@ check: build
 	  $(PYTHON) -m bendiv.report $$report || status=1; done; \
 	exit $$status
 
-sim-osc sim-divider sim-refwindow sim-vcmon sim-pump sim-quad sim-model sim-loop sim-logic: sim-%: build
+sim-osc sim-divider sim-range sim-refwindow sim-vcmon sim-pump sim-quad sim-model sim-loop sim-logic: sim-%: build
 	signoff sim $(CONFIG) $* --corner $(CORNER)
 
 clean: clean-model

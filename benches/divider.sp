@@ -1,8 +1,8 @@
-divider bench: vcobuf, prescaler, cml2cmos and counters under the modulator sequence and at the ends of the modulus range
+divider bench: vcobuf, prescaler, cml2cmos and counters under the modulator sequence
 .include model/behav.inc
 
-.param f1=3.20e9 f2=3.36e9 f3=4.0e9 f4=3.70e9
-.param tb1=68n tb2=127n tr0=197n tr1=225n tr2=258n tr3=292n tr4=317n tr5=338n tr6=358n tstop=377n
+.param f1=3.20e9 f2=3.36e9 f3=4.0e9
+.param tb1=68n tb2=127n tstop=197n
 
 * supply and bias
 vsup vdd 0 {vdd}
@@ -11,9 +11,7 @@ xben en vdd vdd vss sg13g2_buf_1
 xbias vdd vss en nb pb_cp nb_cp nb_vco bias
 
 * tank stand-in, phase continuous through every frequency step
-bphase phase 0 v = {f1}*min(time,{tb1}) + {f2}*max(min(time,{tb2})-{tb1},0) + {f3}*max(min(time,{tr1})-{tb2},0)
-+ + {f2}*max(min(time,{tr2})-{tr1},0) + {f1}*max(min(time,{tr4})-{tr2},0)
-+ + {f2}*max(min(time,{tr5})-{tr4},0) + {f4}*max(min(time,{tr6})-{tr5},0) + {f3}*max(time-{tr6},0)
+bphase phase 0 v = {f1}*min(time,{tb1}) + {f2}*max(min(time,{tb2})-{tb1},0) + {f3}*max(time-{tb2},0)
 bsp sp 0 v = 0.6 + 0.25*sin(2*pi*v(phase))
 bsn sn 0 v = 0.6 - 0.25*sin(2*pi*v(phase))
 rsp sp tp 100
@@ -35,26 +33,13 @@ cwf fdiv vss 10f                               ; wire estimate
 vrst rst 0 0
 xmod vdd vss fdiv rst m3 m2 m1 m0 ma1 ma0 mash111_cosim integer_part=26 fraction=39322
 
-* held words for the range windows, M = 34 (n 8, a 2) from tr0 and M = 20 (n 5, a 0) from tr3
-vheld held 0 pwl(0 0 {tr0} 0 {tr0+50p} 1)
-vh3 h3 0 pwl(0 0 {tr0} 0 {tr0+50p} {vdd} {tr3} {vdd} {tr3+50p} 0)
-vh2 h2 0 pwl(0 0 {tr3} 0 {tr3+50p} {vdd})
-vh0 h0 0 pwl(0 0 {tr3} 0 {tr3+50p} {vdd})
-vha1 ha1 0 pwl(0 0 {tr0} 0 {tr0+50p} {vdd} {tr3} {vdd} {tr3+50p} 0)
-bw3 w3 0 v = v(m3)*(1 - v(held)) + v(h3)
-bw2 w2 0 v = v(m2)*(1 - v(held)) + v(h2)
-bw1 w1 0 v = v(m1)*(1 - v(held))
-bw0 w0 0 v = v(m0)*(1 - v(held)) + v(h0)
-bwa1 wa1 0 v = v(ma1)*(1 - v(held)) + v(ha1)
-bwa0 wa0 0 v = v(ma0)*(1 - v(held))
-
 * word buffers
-xb3 n3 w3 vdd vss sg13g2_buf_1
-xb2 n2 w2 vdd vss sg13g2_buf_1
-xb1 n1 w1 vdd vss sg13g2_buf_1
-xb0 n0 w0 vdd vss sg13g2_buf_1
-xba1 a1 wa1 vdd vss sg13g2_buf_1
-xba0 a0 wa0 vdd vss sg13g2_buf_1
+xb3 n3 m3 vdd vss sg13g2_buf_1
+xb2 n2 m2 vdd vss sg13g2_buf_1
+xb1 n1 m1 vdd vss sg13g2_buf_1
+xb0 n0 m0 vdd vss sg13g2_buf_1
+xba1 a1 ma1 vdd vss sg13g2_buf_1
+xba0 a0 ma0 vdd vss sg13g2_buf_1
 
 * A perfectly balanced ring of latches can sit at its metastable point in simulation, so one
 * latch starts from a definite state.
@@ -62,20 +47,18 @@ xba0 a0 wa0 vdd vss sg13g2_buf_1
 
 .control
 set num_threads=1
-tran 5p 377n 0 5p
+tran 5p 197n 0 5p
 
 * window edges, matching the .param lines
 let tb1 = 68e-9
 let tb2 = 127e-9
-let tr0 = 197e-9
-let tstop = 377e-9
+let tstop = 197e-9
 let guard = 2e-9
 
-* windows: 3.20, 3.36 and 4.0 GHz under the modulator, then M = 34 at 4.0, 3.36 and 3.20 GHz,
-* then M = 20 at 3.20, 3.36, 3.70 and 4.0 GHz
-compose wstart values 8e-9 70e-9 129e-9 199e-9 227e-9 260e-9 294e-9 319e-9 340e-9 360e-9
-compose wend values 68e-9 127e-9 197e-9 225e-9 258e-9 292e-9 317e-9 338e-9 358e-9 377e-9
-compose needed values 6 6 9 2 2 2 2 2 2 2
+* windows: 3.20, 3.36 and 4.0 GHz under the modulator
+compose wstart values 8e-9 70e-9 129e-9
+compose wend values 68e-9 127e-9 197e-9
+compose needed values 6 6 9
 let checked = 0*wstart
 let wrong = 0*wstart
 let nwin = length(wstart)
@@ -128,35 +111,13 @@ echo "periods_4p00 = $&periods_4p00"
 echo "miscounts_3p20 = $&miscounts_3p20"
 echo "miscounts_3p36 = $&miscounts_3p36"
 echo "miscounts_4p00 = $&miscounts_4p00"
-let periods_m34_4p00 = checked[3]
-let periods_m34_3p36 = checked[4]
-let periods_m34_3p20 = checked[5]
-let periods_m20_3p20 = checked[6]
-let periods_m20_3p36 = checked[7]
-let periods_m20_3p70 = checked[8]
-let periods_m20_4p00 = checked[9]
-echo "periods_m34_4p00 = $&periods_m34_4p00"
-echo "periods_m34_3p36 = $&periods_m34_3p36"
-echo "periods_m34_3p20 = $&periods_m34_3p20"
-echo "periods_m20_3p20 = $&periods_m20_3p20"
-echo "periods_m20_3p36 = $&periods_m20_3p36"
-echo "periods_m20_3p70 = $&periods_m20_3p70"
-echo "periods_m20_4p00 = $&periods_m20_4p00"
-
 * A stopped or short fdiv leaves too few periods, and then the miscount is not printed.
-let short = mean(checked lt needed)*nwin
 let running = tlast ge tstop - 10e-9
 if (vecmax(needed[0,2] - checked[0,2]) le 0) & running
   let miscounts = wrong[0] + wrong[1] + wrong[2]
   echo "miscounts = $&miscounts"
 else
   echo "fdiv stopped or too few periods, miscounts not given"
-end
-if (short eq 0) & running
-  let miscounts_range = mean(wrong[3,9])*(nwin - 3)
-  echo "miscounts_range = $&miscounts_range"
-else
-  echo "fdiv stopped or too few periods, miscounts_range not given"
 end
 
 * prescaler current by mode at 3.36 GHz, time weighted
@@ -191,7 +152,7 @@ let x2 = q3d - 0.2
 let ff3ok = (x1 + x2 - abs(x1 - x2))/2
 let mch = v(mc) gt 0.6
 let mcup = (mch[1,np-1] - mch[0,np-2]) gt 0.5
-let late = (tw gt tb2) * (tw lt tr0 - 1e-9)
+let late = (tw gt tb2) * (tw lt tstop - 1e-9)
 let nmc = floor(mean(mcup*late)*(np-1) + 0.5)
 let wake = 0
 let reload = 0

@@ -9,6 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 from contextlib import contextmanager
 from pathlib import Path
 
+from . import runcache
 from .measure import MeasurementError
 
 
@@ -138,6 +139,27 @@ def run(deck_path, cwd, log_name=None, expect=()):
     if not (deck if deck.is_absolute() else cwd / deck).is_file():
         raise SpiceError(f"deck {deck} not found in {cwd}")
 
+    deck_file = deck if deck.is_absolute() else cwd / deck
+    key = None
+    if runcache.folder() is not None:
+        key = runcache.deck_key(deck_file, cwd)
+    if key is None:
+        return checked(deck, cwd, *ngspice(deck, cwd), log_name, expect)
+
+    names = runcache.outputs(deck_file)
+    with runcache.entry(key) as place:
+        if place.is_dir():
+            log, origin = runcache.restore(place, cwd, names)
+            if log_name is not None:
+                (cwd / log_name).write_text(f"* the same deck's run in {origin}\n{log}")
+            return checked(deck, cwd, 0, log, None, expect)
+        returncode, log = ngspice(deck, cwd)
+        log = checked(deck, cwd, returncode, log, log_name, expect)
+        runcache.store(place, cwd, names, log)
+        return log
+
+
+def ngspice(deck, cwd):
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     try:
         with slots.held(current_rank()):
@@ -147,14 +169,17 @@ def run(deck_path, cwd, log_name=None, expect=()):
                 stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
     except FileNotFoundError:
         raise SpiceError("ngspice is not on the PATH") from None
-    log = process.stdout.decode(errors="replace")
+    return process.returncode, process.stdout.decode(errors="replace")
+
+
+def checked(deck, cwd, returncode, log, log_name, expect):
     if log_name is not None:
         (cwd / log_name).write_text(log)
 
     where = f"{deck} in {cwd}"
     fatal = fatal_lines(log)
-    if process.returncode != 0:
-        raise SpiceError(f"ngspice exited with {process.returncode} on {where}\n"
+    if returncode != 0:
+        raise SpiceError(f"ngspice exited with {returncode} on {where}\n"
                          + "\n".join(fatal[:20] or _tail(log)))
     if fatal:
         raise SpiceError(f"ngspice reported errors on {where}:\n" + "\n".join(fatal[:20]))

@@ -115,7 +115,10 @@ the behavioural models, the logic's Verilator model and the prescaler's GDS (`ma
 layout/prescaler.py and the kit's PCells) from source. It then runs the pytest suite (the
 measurements, the fits, the noise budget's known answers, the modulator and the logic in Icarus) and
 `signoff run signoff/prescaler.toml` beside `signoff run signoff/bendiv.toml`, and prints both logs,
-`signoff/pending` and the time of every bench.
+`signoff/pending` and the time of every bench. The command benches of bendiv.toml share a run cache
+(build/run_cache, emptied first): a deck whose text, included netlist subcircuits, corner header and
+ngspice start-up file all match one already run in the same check takes that run's output files,
+and its log starts with a line naming the folder of that run.
 `.ci/run` runs exactly these two commands.
 
 `signoff` is a required tool. It runs the project's benches at the three locked corners, holds each
@@ -127,7 +130,8 @@ yet.
 | Bench | Form | What it holds |
 |---|---|---|
 | osc | deck | band edges and overlap, supply pushing, settling |
-| divider | deck | prescaler miscounts and power-down, the modulus range 20 to 34 |
+| divider | deck | prescaler miscounts and power-down under the modulator |
+| range | deck | the modulus range 20 to 34, words held at M = 34 and M = 20 (project row modulus_range) |
 | count | deck with a Python post script, in signoff/prescaler.toml | every output period of the extracted prescaler alone from 2.9 to 4.0 GHz, with a long divide-by-4 park and the wake after it |
 | refwindow | deck | the reference window's delay (project rows refwin_early and refwin_late) |
 | vcmon | deck | the vctrl monitor's thresholds and chatter (project rows) |
@@ -143,12 +147,12 @@ is a patch in `tests/faults/` that `signoff run` applies to a copy of the projec
 | Fault | Slip | Caught by |
 |---|---|---|
 | filter_resistor_decimal | the filter resistor drawn 8.48 um long instead of 84.8 um (about 2.2 kOhm) | the phase_margin row of the model bench |
-| counters_fdiv_decode_p3 | the counters' fdiv decode leaves out the fourth program bit, so fdiv rises twice a division whenever n3 is set | the project's modulus_range row of the divider bench |
+| counters_fdiv_decode_p3 | the counters' fdiv decode leaves out the fourth program bit, so fdiv rises twice a division whenever n3 is set | the project's modulus_range row of the range bench |
 | prescaler_layout_ff2_slave_clock | the layout script draws FF2 slave's clock pair onto the wrong clock lines | LVS of signoff/prescaler.toml |
 | mash_carry_order | the modulator's second-stage difference takes its delayed carries in the wrong order | tests/test_mash.py (sequences, noise-shaping slope and the sum of the moduli) |
 
 While designing, one bench runs at one corner with `make sim-BENCH CORNER=typ_1p20V_25C`, where
-BENCH is osc, divider, refwindow, vcmon, pump, quad, model, loop or logic. `make drift` runs the
+BENCH is osc, divider, range, refwindow, vcmon, pump, quad, model, loop or logic. `make drift` runs the
 band-search temperature-drift sweep (not part of CI; its results are in `doc/notes/vco.md`), and
 `python3 -m bendiv.calibration table` writes the logic's varactor slope table again from
 oscillator runs at typ.

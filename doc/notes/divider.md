@@ -106,19 +106,21 @@ The crossed rows were run with `signoff sim --at` at the corner's process and pa
 
 benches/divider.sp drives a phase-continuous sine (0.25 V a side, 100 ohm a side) into vcobuf and then the prescaler, the converter and the counters. The tails take nb_cml from the bias block, enabled through a sg13g2_buf_1, so the chain sees each corner's current. fdiv clocks the MASH 1-1-1 model (nint 26, frac 39322) and a sg13g2_dfrbpq_1, and n and a reach the counters through sg13g2_buf_1 cells.
 
-Up to 197 ns the modulator sets n and a (n3 held low), and the input runs at 3.20 GHz to 68 ns, 3.36 GHz to 127 ns and 4.0 GHz to 197 ns. After that the buffers are fed held words instead, M = 34 (n = 8, a = 2) and then M = 20 (n = 5, a = 0), with the input stepped as below. The run ends at 377 ns with a 5 ps step limit.
+The modulator sets n and a (n3 held low), and the input runs at 3.20 GHz to 68 ns, 3.36 GHz to 127 ns and 4.0 GHz to 197 ns, where the run ends with a 5 ps step limit.
+
+benches/range.sp holds the ends of the modulus range. It has the same chain, loads and bias, but the word buffers are fed held words from the start, M = 34 (n = 8, a = 2) and then M = 20 (n = 5, a = 0), with the input stepped as below. The modulator's clock pin is a 5 fF estimate. The run ends at 190 ns. The two decks were one 377 ns run until the CI run of f896c85, and they were split so that they run side by side and a planted counters fault runs the shorter one only.
 
 | Window | M | Input | Periods counted from, to |
 |---|---|---|---|
-| m34_4p00 | 34 | 4.0 GHz | 199 ns, 225 ns |
-| m34_3p36 | 34 | 3.36 GHz | 227 ns, 258 ns |
-| m34_3p20 | 34 | 3.20 GHz | 260 ns, 292 ns |
-| m20_3p20 | 20 | 3.20 GHz | 294 ns, 317 ns |
-| m20_3p36 | 20 | 3.36 GHz | 319 ns, 338 ns |
-| m20_3p70 | 20 | 3.70 GHz | 340 ns, 358 ns |
-| m20_4p00 | 20 | 4.0 GHz | 360 ns, 377 ns |
+| m34_4p00 | 34 | 4.0 GHz | 12 ns, 38 ns |
+| m34_3p36 | 34 | 3.36 GHz | 40 ns, 71 ns |
+| m34_3p20 | 34 | 3.20 GHz | 73 ns, 105 ns |
+| m20_3p20 | 20 | 3.20 GHz | 107 ns, 130 ns |
+| m20_3p36 | 20 | 3.36 GHz | 132 ns, 151 ns |
+| m20_3p70 | 20 | 3.70 GHz | 153 ns, 171 ns |
+| m20_4p00 | 20 | 4.0 GHz | 173 ns, 190 ns |
 
-Every fdiv period is compared with 4n + a read 0.5 ns before its opening edge. Its length in input cycles is the change of the stimulus phase between the two edges. A period is counted in a window when it starts at or after the window's first time and ends by its last, and periods before 8 ns or within 2 ns after a frequency or word change are not counted. miscounts covers the three modulator windows and is printed only when they hold at least 6, 6 and 9 periods. miscounts_range covers the seven held windows and is printed only when each holds at least 2 periods. Both need fdiv to run to within 10 ns of the end, so a stopped divider gives no figure. The prescaler current is averaged over the 3.36 GHz modulator window while mc is high and while it is low. Wake-up transients fall into these averages and raise the ratio slightly. t_mc_to_ff3_ps is the worst time in the 4.0 GHz modulator window from mc crossing vdd/2 to FF3's high output reaching vdd - 0.2 V with the outputs 0.2 V apart, and t_clk_to_mc_ps is the worst delay from the counter clock to mc.
+Every fdiv period is compared with 4n + a read 0.5 ns before its opening edge. Its length in input cycles is the change of the stimulus phase between the two edges. A period is counted in a window when it starts at or after the window's first time and ends by its last, and periods before 8 ns or within 2 ns after a frequency or word change are not counted. miscounts covers the three modulator windows and is printed only when they hold at least 6, 6 and 9 periods. miscounts_range covers the seven held windows of the range bench and is printed only when each holds at least 2 periods. Both need fdiv to run to within 10 ns of the end of their run, so a stopped divider gives no figure. The prescaler current is averaged over the 3.36 GHz modulator window while mc is high and while it is low. Wake-up transients fall into these averages and raise the ratio slightly. t_mc_to_ff3_ps is the worst time in the 4.0 GHz modulator window from mc crossing vdd/2 to FF3's high output reaching vdd - 0.2 V with the outputs 0.2 V apart, and t_clk_to_mc_ps is the worst delay from the counter clock to mc.
 
 ## Results
 
@@ -161,7 +163,7 @@ Band search counts fdiv at the lowest band, so the same earlier deck was run onc
 
 ## Planted fault
 
-tests/faults/counters_fdiv_decode_p3.patch leaves p3 out of the fdiv decode, as in the three-bit counters. With n3 set, fdiv falls after the reload cycle and rises again at p = 7, so every division at M = 34 gives two short periods, while programs with n3 clear are unchanged. A patched copy run through `signoff sim` at slow_1p14V_125C read miscounts_range = 15 with 5 periods in each M = 34 window (all 15 wrong), miscounts = 0 and no miscount in the M = 20 windows. The project's row modulus_range holds miscounts_range at 0 at every corner, with a goal on the same figure, and the fault entry expects that row to fail. A goal alone cannot catch a planted fault in signoff, so the gate is a row. signoff's fault check, run once on a copy of the configuration cut down to slow_1p14V_125C and the divider bench, turned modulus_range from pass to fail (688 s).
+tests/faults/counters_fdiv_decode_p3.patch leaves p3 out of the fdiv decode, as in the three-bit counters. With n3 set, fdiv falls after the reload cycle and rises again at p = 7, so every division at M = 34 gives two short periods, while programs with n3 clear are unchanged. A patched copy run through `signoff sim` at slow_1p14V_125C read miscounts_range = 15 with 5 periods in each M = 34 window (all 15 wrong), miscounts = 0 and no miscount in the M = 20 windows. The project's row modulus_range holds miscounts_range at 0 at every corner, with a goal on the same figure, and the fault entry expects that row to fail. A goal alone cannot catch a planted fault in signoff, so the gate is a row. signoff's fault check, run once on a copy of the configuration cut down to slow_1p14V_125C and the divider bench, turned modulus_range from pass to fail (688 s). Since the held windows moved to the range bench, the patched copy reads miscounts_range = 15 there at slow_1p14V_125C on the extracted prescaler (5 periods in each M = 34 window, all wrong, and 2 right in each M = 20 window), against 0 for the unpatched design in the same session (`signoff sim` of bench range, 11.6 minutes of wall time each with the machine loaded).
 
 ## Count bench
 
