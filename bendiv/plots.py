@@ -1,12 +1,14 @@
 """Writes the PNG plots in doc/plots from the run folders of a signoff run. The plots are
 committed with this generator."""
+import argparse
+import re
 import sys
 from pathlib import Path
 
 import matplotlib
 import numpy as np
 
-from bendiv import measure
+from bendiv import datasheet, logic_loop, measure, plot_noise, tuning
 from bendiv.comparison import detrended
 
 matplotlib.use("Agg")
@@ -15,6 +17,12 @@ import matplotlib.pyplot as plt  # noqa: E402
 PLOTS = Path(__file__).resolve().parent.parent / "doc" / "plots"
 LABELS = {"model": "model", "transistor": "transistors"}
 STYLES = {"model": "--", "transistor": "-"}
+KINDS = ("tuning", "lock", "noise")
+WINDOW_EDGE = 0.30
+TARGET_HZ = (3.20e9, 3.36e9)
+TUNING_SOURCE = re.compile(r"^vtune vctrl 0 (\S+)$", re.MULTILINE)
+OSC_POINT = re.compile(r"^band (\d+) vtune (\S+) f_ghz (\S+) .* good (\d)$")
+PHASE_COLOURS = ("0.93", "#fde7c8", "#d9ecd0", "#d6e4f4", "#f4d6e8")
 
 
 def read_cycles(path):
@@ -24,7 +32,7 @@ def read_cycles(path):
     return {kind: table[table["kind"] == kind] for kind in LABELS}
 
 
-def step_response(run_folder, corner, output):
+def step_response(run_folder, corner, output, run_name):
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(6.4, 5.4), dpi=100, sharex=True)
     cycles = read_cycles(run_folder / "cycles.csv")
     for kind in LABELS:
@@ -37,21 +45,207 @@ def step_response(run_folder, corner, output):
     upper.set_ylabel("vctrl (mV)")
     lower.set_ylabel("phase correction,\nramp before the step removed (ps)", fontsize=9)
     lower.set_xlabel("time (ns)")
-    upper.set_title(f"ten reference cycles from lock, reference 1 ns early from cycle 2, {corner}",
-                    fontsize=9)
+    upper.set_title(f"ten reference cycles from lock, reference 1 ns early from cycle 2, {corner}"
+                    f"\nloop bench, {run_name}", fontsize=9)
     upper.legend()
     figure.tight_layout()
     figure.savefig(output)
     plt.close(figure)
 
 
-def main(spec_folder):
-    spec_folder = Path(spec_folder)
+# tuning curves
+
+def log_figure(text, name, path):
+    match = re.search(rf"^{name} = (\S+)$", text, re.MULTILINE)
+    if not match:
+        raise measure.MeasurementError(f"{path}: no line '{name} = number'")
+    return float(match.group(1))
+
+
+def measured_band_points(corner_folder):
+    """Every oscillator run of the model bench's band table, measured again from its waveform,
+    and the band the bench held out of its fit."""
+    log = corner_folder / "command.log"
+    text = log.read_text()
+    held_out = (int(log_figure(text, "table_held_out_band", log))
+                if "table_held_out_band" in text else None)
+    points = []
+    for deck in sorted(corner_folder.glob("band*_*mv/band*_*mv.sp")):
+        band = int(deck.stem[4:].split("_")[0])
+        source = TUNING_SOURCE.search(deck.read_text())
+        if not source:
+            raise measure.MeasurementError(f"{deck}: no tuning source")
+        wave = measure.read_wrdata(deck.with_suffix(".txt"), ["v(tp)", "v(tn)"])
+        edges = tuning.cycle_edges(wave, tuning.FIT_FROM)
+        points.append(tuning.Point(band, float(source.group(1)),
+                                   (edges.size - 1) / (edges[-1] - edges[0])))
+    if not points:
+        raise measure.MeasurementError(f"{corner_folder}: no band runs")
+    return points, held_out
+
+
+def refit_table(corner_folder, vdd):
+    """The model bench's band table fitted again from its own runs. Its fitted frequencies must
+    agree with the ones the bench printed, or the plot would show another table."""
+    points, held_out = measured_band_points(corner_folder)
+    log = corner_folder / "command.log"
+    text = log.read_text()
+    lock_band = int(log_figure(text, "table_lock_band", log))
+    fitted = [point for point in points if point.band != held_out]
+    table = tuning.fit_table(fitted, vdd, lock_band)
+    printed = re.findall(r"^# band\s+(\d+) at (\S+) V: (\S+) GHz measured, (\S+) GHz fitted$",
+                         text, re.MULTILINE)
+    if len(printed) != len(fitted):
+        raise measure.MeasurementError(f"{log}: {len(printed)} fitted points printed, "
+                                       f"{len(fitted)} runs found")
+    # the bench prints its points by band and voltage, the voltage to 1 mV
+    ordered = sorted(fitted, key=lambda point: (point.band, point.voltage))
+    for point, (band, voltage, _, frequency) in zip(ordered, printed):
+        again = table.frequency(point.band, point.voltage) / 1e9
+        if (int(band) != point.band or abs(float(voltage) - point.voltage) > 6e-4
+                or abs(again - float(frequency)) > 1e-5):
+            raise measure.MeasurementError(
+                f"{log}: band {band} at {voltage} V refits to {again:.5f} GHz, "
+                f"the bench printed {frequency}")
+    return table, fitted, [point for point in points if point.band == held_out]
+
+
+def osc_points(run_folder):
+    """Band, tuning voltage and frequency of each good run of the oscillator bench."""
+    log = run_folder / "run.log"
+    points = []
+    for line in log.read_text().splitlines():
+        match = OSC_POINT.match(line.strip())
+        if match and match.group(4) == "1":
+            points.append(tuning.Point(int(match.group(1)), float(match.group(2)),
+                                       float(match.group(3)) * 1e9))
+    if not points:
+        raise measure.MeasurementError(f"{log}: no oscillator points")
+    return points
+
+
+def tuning_curves(spec_folder, corner, output, run_name):
+    table, fitted, held = refit_table(spec_folder / "model" / corner.name, corner.vdd)
+    figure, axis = plt.subplots(figsize=(6.4, 5.0), dpi=90)
+    axis.axvspan(WINDOW_EDGE, corner.vdd - WINDOW_EDGE, color="0.92", zorder=0,
+                 label="pump's window")
+    for target in TARGET_HZ:
+        axis.axhline(target / 1e9, color="0.5", linewidth=0.6, linestyle=":")
+    voltage = np.linspace(0.0, corner.vdd, 121)
+    colours = plt.cm.viridis(np.linspace(0, 0.95, tuning.BANDS))
+    for band in range(tuning.BANDS):
+        axis.plot(voltage, table.frequency(band, voltage) / 1e9, color=colours[band],
+                  linewidth=0.9)
+        axis.annotate(str(band), (corner.vdd, table.frequency(band, corner.vdd) / 1e9),
+                      xytext=(2, 0), textcoords="offset points", fontsize=6, va="center")
+    groups = [(fitted, "o", "model bench, in the fit"), (held, "s", "model bench, held out of the fit")]
+    osc_folder = spec_folder / "osc" / corner.name
+    if osc_folder.is_dir():
+        groups.append((osc_points(osc_folder), "x", "osc bench"))
+    for points, marker, label in groups:
+        if points:
+            axis.plot([p.voltage for p in points], [p.frequency / 1e9 for p in points], marker,
+                      color="black", markersize=4, fillstyle="none", linestyle="none",
+                      label=label)
+    axis.set_xlim(0, corner.vdd * 1.06)
+    axis.set_xlabel("vctrl (V)")
+    axis.set_ylabel("oscillator frequency (GHz)")
+    axis.grid(True, linewidth=0.3)
+    axis.legend(fontsize=7, loc="lower right")
+    axis.set_title(f"tuning curves of the 16 bands at {corner.name}, fitted table and measured "
+                   f"points\nschematic, model and osc benches, {run_name}", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(output)
+    plt.close(figure)
+
+
+# lock transient
+
+def lock_record(folder):
+    digital = logic_loop.read_vcd(folder / "lock_time.vcd")
+    wave = measure.read_wrdata(folder / "lock_time_vctrl.txt", ["vctrl"])
+    return logic_loop.Record(float(wave["time"][-1]), digital, wave["time"], wave["vctrl"])
+
+
+def lock_transient(spec_folder, corner, output, run_name):
+    record = lock_record(spec_folder / "model" / corner.name / "lock_time")
+    phases = logic_loop.lock_phases(record)
+    locked = phases[-1][2]
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6.4, 5.0), dpi=90, sharex=True,
+                                          gridspec_kw={"height_ratios": (3, 2)})
+    for axis in (upper, lower):
+        for (name, start, stop), colour in zip(phases, PHASE_COLOURS):
+            axis.axvspan(start * 1e6, stop * 1e6, color=colour, zorder=0, linewidth=0,
+                         label=f"{name}, {(stop - start) * 1e6:.1f} us")
+        axis.axvline(locked * 1e6, color="black", linewidth=0.8, linestyle="--")
+    upper.plot(record.vctrl_time * 1e6, record.vctrl, linewidth=0.7, color="tab:blue")
+    for edge in (WINDOW_EDGE, corner.vdd - WINDOW_EDGE):
+        upper.axhline(edge, color="tab:red", linewidth=0.6, linestyle=":")
+    upper.set_ylim(0, corner.vdd)
+    upper.set_ylabel("vctrl (V)")
+    lower.legend(fontsize=6, loc="upper right", ncol=2)
+
+    times = np.unique(np.concatenate([record.signal(f"dband{bit}")[0] for bit in range(4)]))
+    bands = [record.word("dband", (3, 2, 1, 0), time) for time in times]
+    end = record.t_stop
+    lower.step(np.append(times, end) * 1e6, bands + bands[-1:], where="post", color="tab:green")
+    lower.set_ylim(-0.5, 19.5)
+    lower.set_yticks(range(0, 16, 3))
+    lower.set_ylabel("band")
+    lower.set_xlabel("time from the start of reset (us)")
+    lower.annotate(f"lock at {(locked - logic_loop.RESET_TIME) * 1e6:.2f} us from reset",
+                   (locked * 1e6, 0.5), xytext=(-4, 0), textcoords="offset points", ha="right",
+                   fontsize=7)
+    upper.set_title(f"lock from reset with band search and gain measurement at {corner.name}\n"
+                    f"model around the RTL, model bench, {run_name}", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(output)
+    plt.close(figure)
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(prog="python3 -m bendiv.plots")
+    parser.add_argument("folder", nargs="?", default="build/signoff/bendiv",
+                        help="a signoff run folder of signoff/bendiv.toml (default: %(default)s)")
+    parser.add_argument("--run-name", help="how the titles name the run (default: the commit "
+                        "that the model bench's noise budget records)")
+    parser.add_argument("--step", action="store_true",
+                        help="also the loop bench's step responses")
+    options = parser.parse_args(arguments)
+
+    folder = Path(options.folder)
+    spec_folder = folder / "spec"
+    corners, _ = datasheet.read_config("signoff/bendiv.toml")
+    run_name = options.run_name
+    if not run_name:
+        commit = datasheet.run_commit(spec_folder)
+        if commit is None:
+            raise measure.MeasurementError("the run records no commit: name it with --run-name")
+        run_name = f"run of {commit}"
+
     PLOTS.mkdir(parents=True, exist_ok=True)
-    for run in sorted((spec_folder / "loop").iterdir()):
-        if (run / "transistor_cycles.txt").is_file():
-            step_response(run, run.name, PLOTS / f"step_response_{run.name}.png")
+    written = []
+    for corner in corners:
+        model = spec_folder / "model" / corner.name
+        if not model.is_dir():
+            raise measure.MeasurementError(f"{model}: no model bench run at {corner.name}")
+        for name, plot in (("tuning", tuning_curves), ("lock_transient", lock_transient)):
+            output = PLOTS / f"{name}_{corner.name}.png"
+            plot(spec_folder, corner, output, run_name)
+            written.append(output)
+        plot_noise.plot(model / "phase_noise.csv", PLOTS / f"phase_noise_{corner.name}.png")
+        written.append(PLOTS / f"phase_noise_{corner.name}.png")
+        loop = spec_folder / "loop" / corner.name
+        if options.step and (loop / "transistor_cycles.txt").is_file():
+            output = PLOTS / f"step_response_{corner.name}.png"
+            step_response(loop, corner.name, output, run_name)
+            written.append(output)
+    for path in written:
+        print(f"{path}: {path.stat().st_size / 1024:.0f} kB")
 
 
 if __name__ == "__main__":
-    main(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/bendiv/spec")
+    try:
+        main()
+    except (measure.MeasurementError, datasheet.DatasheetError) as error:
+        sys.exit(f"plots failed: {error}")

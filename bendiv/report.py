@@ -9,8 +9,29 @@ def folder_seconds(folder):
     return max(stamps) - min(stamps) if stamps else 0.0
 
 
+class ReportError(Exception):
+    pass
+
+
+def load(report_path):
+    """A signoff run's report.json, refused when it can't be read or lacks its verdict or checks."""
+    path = Path(report_path)
+    try:
+        report = json.loads(path.read_text())
+    except OSError as error:
+        raise ReportError(f"{path}: cannot be read ({error.strerror})") from None
+    except json.JSONDecodeError as error:
+        raise ReportError(f"{path}: not JSON ({error.msg}, line {error.lineno})") from None
+    if not isinstance(report, dict):
+        raise ReportError(f"{path}: not a report object")
+    missing = [key for key in ("verdict", "checks", "figures") if key not in report]
+    if missing:
+        raise ReportError(f"{path}: no {', '.join(missing)} in the report")
+    return report
+
+
 def main(report_path):
-    report = json.loads(Path(report_path).read_text())
+    report = load(report_path)
     spec_folder = Path(report_path).parent / "spec"
     print(f"verdict: {report['verdict']}")
     for name, check in report["checks"].items():
@@ -27,4 +48,7 @@ def main(report_path):
 if __name__ == "__main__":
     if len(sys.argv) != 2:
         sys.exit("usage: python3 -m bendiv.report build/signoff/NAME/report.json")
-    main(sys.argv[1])
+    try:
+        main(sys.argv[1])
+    except ReportError as error:
+        sys.exit(str(error))
