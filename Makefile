@@ -6,7 +6,11 @@ PYTHON_EXE ?= $(shell for p in /opt/eda/bin/python3 python3; do $$p -c 'import k
 
 LAYOUT := build/layout/prescaler.gds
 
-.PHONY: all setup build test check signoff pending layout layout-plot sim-osc sim-divider sim-refwindow sim-vcmon sim-pump sim-quad sim-model sim-loop sim-logic clean
+# run folders that the datasheet and the plots are made from, the loop's first
+RUNS ?= build/signoff/bendiv build/signoff/prescaler
+RUN_NAME ?=
+
+.PHONY: all setup build test check signoff pending datasheet plots layout layout-plot sim-osc sim-divider sim-refwindow sim-vcmon sim-pump sim-quad sim-model sim-loop sim-logic clean
 
 all: build
 
@@ -25,6 +29,13 @@ signoff: build
 
 pending:
 	@cat signoff/pending
+
+# RUN_NAME names the run in the tables and titles; without it the run's commit is used
+datasheet:
+	$(PYTHON) -m bendiv.datasheet $(RUNS) $(if $(RUN_NAME),--run-name "$(RUN_NAME)")
+
+plots:
+	$(PYTHON) -m bendiv.plots $(firstword $(RUNS)) $(if $(RUN_NAME),--run-name "$(RUN_NAME)")
 
 # The tests and the drawn prescaler's configuration run beside the loop's configuration, to keep
 # their minutes off the run's length, and their logs are printed after it. The pending list and
