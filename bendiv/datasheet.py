@@ -371,7 +371,7 @@ def jitter_table(runs, run_name):
         key = "jitter_ps" if source == "total" else f"jitter_{source}_ps"
         lines.append([source, *[number(figures[corner][key], 3) if key in figures[corner]
                                 else NOT_MEASURED for corner in names]])
-    note = (f"rms jitter in ps from 10 kHz to 62.5 MHz at fraction 0.6, by source, from {run_name}. "
+    note = (f"Integrated rms jitter in ps from 10 kHz to 62.5 MHz at fraction 0.6, by source, from {run_name}. "
             f"These are estimates from simulated sensitivities and device noise on the model "
             f"fitted at each corner, with the reference taken as noiseless.")
     return note + "\n\n" + table(["Source", *names], lines)

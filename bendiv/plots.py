@@ -163,8 +163,11 @@ def tuning_curves(spec_folder, corner, output, run_name):
 
 def lock_record(folder):
     digital = logic_loop.read_vcd(folder / "lock_time.vcd")
-    wave = measure.read_wrdata(folder / "lock_time_vctrl.txt", ["vctrl"])
-    return logic_loop.Record(float(wave["time"][-1]), digital, wave["time"], wave["vctrl"])
+    # the run stops at a fixed time, so a shorter waveform is a truncated one
+    t_stop = logic_loop.LOCK_RUN
+    wave = measure.read_wrdata(folder / "lock_time_vctrl.txt", ["vctrl"],
+                               t_stop=t_stop * (1 - 1e-6))
+    return logic_loop.Record(t_stop, digital, wave["time"], wave["vctrl"])
 
 
 def lock_transient(spec_folder, corner, output, run_name):

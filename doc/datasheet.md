@@ -1,110 +1,324 @@
-# bendiv datasheet
+# bendiv fractional-N PLL with quadrature outputs
 
-bendiv is a type-II, third-order charge-pump fractional-N PLL for IHP SG13G2 at 1.2 V. A 125 MHz
-reference locks a complementary LC oscillator anywhere in 3.20 to 3.36 GHz, and a CML divide-by-2
-gives four clock phases at 1.60 to 1.68 GHz, each into 250 fF of clock spine. The divider is a
-pulse-swallow divider around an MCML 4/5 prescaler whose third flip-flop is powered down while it
-divides by 4. A MASH 1-1-1 modulator clocked by the divider output sets the modulus every
-reference cycle.
+bendiv is a fractional-N PLL with a quadrature phase generator, delivered as hard IP for the PHY of
+a wide stacked-memory interface on IHP SG13G2 at 1.2 V. A 125 MHz reference locks a complementary
+LC oscillator anywhere in 3.20 to 3.36 GHz, and a CML divide-by-2 gives four clock phases at 1.60
+to 1.68 GHz, each driving 250 fF of clock spine. A 16-bit fraction sets the rate in steps of 1.9
+kHz of oscillator frequency. The IP calibrates itself after enable and reports lock through a
+register and a lock output.
 
-Control logic in SystemVerilog calibrates the loop by itself after enable: it waits for the bias,
-searches the oscillator band by counting with vctrl held at vref, measures the loop gain at two hold
-taps and trims the pump current, releases the loop and detects lock and its loss.
+## Features
 
-Every figure below comes from a named run of this project. Schematic means the hand-written
-netlists with estimated wire loads; model means the behavioural loop fitted to transistor
-simulations at the same corner. The prescaler is drawn, and its rows come from its extracted layout
-(capacitance only) in `signoff sim` runs of the divider and count benches.
-Jitter is an estimate from simulated sensitivities and device noise, with the reference taken as
-noiseless.
+- Oscillator from 3.20 to 3.36 GHz at every corner, in 16 bands that overlap by at least 25 %
+- Four phases (ck0, ck90, ck180, ck270) at half the oscillator frequency, CMOS into 250 fF each
+- Type-II, third-order charge-pump loop with a closed-loop bandwidth of 1.0 to 2.5 MHz
+- MASH 1-1-1 modulator clocked by the divider output, N.f from 25.6 to 26.88 in operation
+- Pulse-swallow divider around an MCML 4/5 prescaler whose third flip-flop is powered down while
+  it divides by 4
+- Band search by counting, loop-gain measurement with pump-current trim, lock and loss-of-lock
+  detection, all in synthesisable logic
+- A single supply of 1.2 V, from -40 to 125 C
 
-## Operating conditions
+## Overview
 
-| Parameter | Value |
-|---|---|
-| Supply | 1.14 to 1.26 V |
-| Temperature | -40 to 125 C |
-| Corners simulated | typ_1p20V_25C (tt), slow_1p14V_125C (ss, passives wcs), fast_1p26V_m40C (ff, passives bcs) |
-| Reference | 125 MHz CMOS |
-| Output | four phases at 1.60 to 1.68 GHz, 250 fF each |
-| Division | N.f = 25.6 to 26.88 in operation, nint 23 to 30 accepted, modulus 20 to 34 |
+The reference is buffered once and clocks the phase-frequency detector, the charge pump's offset
+gate and the reference window. The tri-state detector drives a cascoded charge pump with a dummy
+branch, whose current is set by the bias block's V/R line and scaled by icp_trim as 0.5 + 0.1 x
+code. The pump works into a passive second-order filter in rppd and cap_cmim, and the filter
+voltage (vctrl) tunes the oscillator's MOS varactor. A 4-bit cap_cmim bank selects the band. The
+coil is a pi model with a Q of 10 outside the drawn area.
+
+Two CML buffers take the tank's swing. One feeds the quadrature generator, two CML latches in a
+divide-by-2 loop with CMOS drivers, and the other feeds the feedback divider. The divider is the
+MCML 4/5 prescaler, a CML-to-CMOS converter and TSPC program and swallow counters that give
+M = 4N + A from 20 to 34. The modulator loads a new modulus every divider cycle.
+
+A window monitor compares vctrl with the pump's working range (0.30 V to vdd - 0.30 V) and flags
+vctrl outside it on vc_low and vc_high. The reference window (refwin) is the buffered reference
+delayed by 2.4 to 4.0 ns, and the lock detector samples fdiv with it.
+
+The control logic holds the register block, the sequencer, the band search, the gain measurement,
+the lock detector and the modulator. After enable it waits for the bias, searches the band with
+vctrl held at vref (0.35 V at 1.2 V), counts the oscillator at two hold voltages to measure the
+loop gain, trims the pump current, releases the loop and asserts lock. Lock is dropped on a phase
+slip, on vctrl leaving the window, or on a stopped reference or divider. After three failed
+attempts the sequencer stops with cal_fail set.
 
 ## Pins
 
-The analog top (`top/bendiv.spice`):
+The IP has the following pins.
 
-| Pin | Direction | Function |
-|---|---|---|
-| vdd, vss | supply | 1.2 V and ground |
-| ref | input | 125 MHz reference |
-| en | input | enables the bias, the oscillator, the quadrature generator and the vctrl monitor |
-| band3..band0 | input | oscillator band, band 0 lowest |
-| n3..n0, a1..a0 | input | modulus M = 4n + a from the modulator, loaded at each reload |
-| hold, hold_hi | input | tie vctrl to vref (0.35 V at 1.2 V), or with hold_hi to vref_hi (0.80 V) |
-| icp3..icp0 | input | pump current 50 uA x (0.5 + 0.1 x code) |
-| fdiv | output | divider output, clocks the modulator |
-| refwin | output | reference delayed 2.4 to 4.0 ns, for the lock detector's phase window |
-| vc_low, vc_high | output | vctrl below 0.30 V or above vdd - 0.30 V |
-| vctrl | analog | control voltage, for test |
-| ck0, ck90, ck180, ck270 | output | quadrature clocks |
+| Pin | Direction | Domain | Meaning |
+|---|---|---|---|
+| vdd | supply | | 1.2 V |
+| vss | supply | | ground |
+| ref | input | | 125 MHz CMOS reference to the analog part |
+| clk_ref | input | | the same reference, clock of the logic |
+| rst | input | asynchronous | reset of the logic, active high |
+| reg_addr[2:0] | input | clk_ref | register address |
+| reg_wdata[15:0] | input | clk_ref | write data |
+| reg_we | input | clk_ref | write enable, one write a cycle |
+| reg_rdata[15:0] | output | clk_ref | read data of reg_addr, combinational |
+| lock | output | clk_ref and fdiv | loop locked |
+| cal_fail | output | clk_ref | three attempts failed |
+| ck0, ck90, ck180, ck270 | output | oscillator / 2 | quadrature clocks, ck90 lagging ck0 by a quarter period |
+| vctrl | analog | | control voltage, for test only |
 
-The control logic (`rtl/bendiv_ctrl.sv`) drives the top's logic inputs and has a register port
-on clk_ref (reg_addr[2:0], reg_wdata[15:0], reg_we, reg_rdata[15:0]) and the outputs lock and
-cal_fail. Its ports and register map are in `doc/interfaces.rst`.
+The analog part (`top/bendiv.spice`) and the logic (`rtl/bendiv_ctrl.sv`) are joined by the
+signals below. The logic's outputs enter the analog part through kit buffers placed in it.
+
+| Signal | From | Domain | Meaning |
+|---|---|---|---|
+| en | logic | clk_ref | enables the bias, the oscillator, the quadrature generator and the window monitor |
+| band3..band0 | logic | clk_ref | oscillator band, band 0 lowest |
+| icp3..icp0 | logic | clk_ref | pump current 50 uA x (0.5 + 0.1 x code) |
+| hold | logic | clk_ref | ties vctrl to vref (0.35 V at 1.2 V) |
+| hold_hi | logic | clk_ref | with hold, ties vctrl to vref_hi (0.80 V at 1.2 V) |
+| n3..n0, a1..a0 | logic | fdiv | modulus M = 4n + a, loaded at each reload of the counters |
+| fdiv | analog part | | divider output, clocks the modulator |
+| refwin | analog part | | reference delayed 2.4 to 4.0 ns, samples fdiv in the lock detector |
+| vc_low, vc_high | analog part | asynchronous | vctrl below 0.30 V or above vdd - 0.30 V |
+
+After reset and release, en is 0, band 8, icp_trim 5, hold 1, hold_hi 0, n and a 6 and 2
+(M = 26), and lock and cal_fail 0.
 
 ## Registers
 
-| Address | Register | Fields |
-|---|---|---|
-| 0 | ctrl | enable, restart, band_override_en, band_override[3:0], loop_gain_cal_en |
-| 1 | nint | integer part, 23 to 30 accepted |
-| 2 | frac | 16-bit fraction; a write sends nint and frac to the modulator as one word |
-| 3 | status (read only) | lock, searching, cal_fail, bad_write, band[3:0], icp_trim[3:0] |
+All registers are on clk_ref. A write is refused when its value is out of range, when it sets a
+reserved bit of ctrl, or when it goes to status or to a reserved address. A refused write sets
+bad_write and changes nothing else, and the next accepted write clears bad_write.
 
-A write out of range, to a reserved bit or address, or to status is refused and sets bad_write.
+| Address | Register | Bits | Field | Reset | Description |
+|---|---|---|---|---|---|
+| 0 | ctrl | 0 | enable | 0 | starts the sequence, clearing it stops the sequencer, drops en and clears cal_fail |
+| | | 1 | restart | 0 | one-cycle strobe, reads 0 |
+| | | 2 | band_override_en | 0 | use band_override instead of searching |
+| | | 6:3 | band_override | 8 | |
+| | | 7 | loop_gain_cal_en | 1 | 0 skips the gain measurement and keeps icp_trim at 5 |
+| | | 15:8 | reserved | 0 | a write with any of them set is refused |
+| 1 | nint | 4:0 | integer part | 26 | 23 to 30 accepted |
+| 2 | frac | 15:0 | fraction | 0 | an accepted write sends nint and frac to the modulator as one word |
+| 3 | status | 0 | lock | | read only, the reference-domain lock flag |
+| | | 1 | searching | | band search or gain measurement running |
+| | | 2 | cal_fail | | |
+| | | 3 | bad_write | | |
+| | | 7:4 | band | | |
+| | | 11:8 | icp_trim | | |
+| 4 to 7 | reserved | | | | read 0, writes refused |
+
+The oscillator runs at 125 MHz x (nint + frac / 65536). A new word is written as nint first and
+then frac, and a change of the fraction alone needs only the write of frac. The word reaches the
+modulator through a handshake into the fdiv domain, so nint and frac change together on one fdiv
+edge.
+
+## Start-up sequence
+
+| Step | Reference cycles | vctrl |
+|---|---|---|
+| bias | 256 | vref |
+| band search, 4 steps | 4 x (16 + 256 + 1) + 2 | vref |
+| gain measurement at vref_hi, then at vref | 2 x (256 + 4096) | vref_hi, vref |
+| trim | about 32 | vref |
+| wait for lock | 512 to 1024 | loop |
+| lock confirmed | 1024 after lock | loop |
+
+Lock is asserted when the difference between reference and fdiv edges has stayed within +-2 for
+256 cycles, fdiv has lain inside the reference window for 512 cycles in a row and neither monitor
+flag is set. The lock transient is plotted below.
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply vdd | 1.14 | 1.20 | 1.26 | V |
+| Junction temperature | -40 | 25 | 125 | C |
+| Reference frequency | | 125 | | MHz |
+| Oscillator frequency | 3.20 | | 3.36 | GHz |
+| Output frequency (ck0 to ck270) | 1.60 | | 1.68 | GHz |
+| Load on each output | | 250 | | fF |
+| N.f in operation | 25.6 | | 26.88 | |
+
+The IP is simulated at three corners, each combining process, supply and temperature.
+
+<!-- generated by python3 -m bendiv.datasheet (make datasheet), corners: edit the generator, not the table -->
+| Corner | Process | vdd (V) | Temperature (C) | Resistors and capacitors |
+|---|---|---|---|---|
+| typ_1p20V_25C | tt | 1.2 | 25 | typical |
+| slow_1p14V_125C | ss | 1.14 | 125 | wcs |
+| fast_1p26V_m40C | ff | 1.26 | -40 | bcs |
+<!-- end of generated corners -->
 
 ## Performance
 
-Figures from `.ci/run` in a clean clone of commit 1ddb548, schematic unless marked.
+Every row of the specification is listed below with its limit and the figure at each corner. The
+table is generated by `make datasheet` (`python3 -m bendiv.datasheet`) from a signoff run's
+report.json and spec/values.csv in `build/signoff/bendiv` and `build/signoff/prescaler` and from
+the limits files, and is rewritten whenever it runs. The bench and netlist column says how each
+figure was made. Schematic means the hand-written netlists with junction areas and estimated wire
+loads. Extracted prescaler means that the drawn prescaler's extracted netlist (capacitance only)
+replaced its schematic in that bench. Model means the behavioural loop fitted to transistor runs
+at the same corner. The status is signoff's judgement of the row in the same run.
 
-| Parameter | Condition | Min | Max | Limit | Run |
-|---|---|---|---|---|---|
-| Lowest band edge | band 0, vctrl 0.30 V, three corners | 2.920 GHz | 3.115 GHz | at most 3.20 GHz | osc |
-| Highest band edge | band 15, vctrl vdd - 0.30 V | 3.515 GHz | 3.637 GHz | at least 3.36 GHz | osc |
-| Band overlap | adjacent bands | 45.2 % | | at least 25 % | osc |
-| Kvco at the lock voltage | fraction 0.6 | 200 MHz/V | 312 MHz/V | | model |
-| Supply pushing | lock band region | -171 MHz/V | -81 MHz/V | | osc (oscillator notes) |
-| Prescaler current, /4 over /5 | 3.36 GHz, extracted | 68.1 % | 69.1 % | at most 72 % | divider (CI run of f896c85) |
-| Prescaler miscounts | 3.20, 3.36, 4.0 GHz, modulator at 0.6, extracted, three corners | 0 | 0 | 0 | divider (CI run of f896c85) |
-| Prescaler count | 2.9 to 4.0 GHz with a divide-by-4 park, extracted, three corners | 0 | 0 | 0 | count (CI run of f896c85) |
-| Prescaler speed margin | slow, extracted, last three count windows raised | counts at 4.2 GHz | 10 of 143 wrong at 4.4 GHz | | count deck (divider notes) |
-| Prescaler area | drawn, 63.3 by 56.8 um, 236 fF of wiring | 3595 um2 | | | signoff/prescaler.toml (CI run of f896c85) |
-| Reference spur | in lock, trim from the logic's gain measurement | -79.5 dBc | -69.1 dBc | at most -42 dBc | pump |
-| Quadrature error | 1.68 GHz, slow, 20 mismatch samples | 0.78 deg | 5.02 deg | at most 2.0 deg, missed | quad |
-| Duty cycle | 1.68 GHz, slow, 20 mismatch samples | 50.83 % | 51.88 % | 48 to 52 % | quad |
-| Lock on transistors | ten cycles from the model's settled state | 10 cycles | 10 cycles | at least 10 | loop (model, then transistors) |
-| Model against transistors | vctrl and phase response to a 1 ns reference advance | 7.7 % | 28.9 % | at most 20 %, missed at fast | loop |
-| Closed-loop -3 dB bandwidth | eleven targets across 3.20 to 3.36 GHz and fraction 0.6 | 1.12 MHz | 1.70 MHz | 1.0 to 2.5 MHz | model |
-| Phase margin | same targets | 52.8 deg | 55.0 deg | at least 50 deg | model |
-| Integrated jitter | 10 kHz to 62.5 MHz, fraction 0.6 | 0.71 ps | 1.20 ps | at most 2.0 ps | model estimate |
-| Lock time from reset | band search and gain measurement | 84.9 us | 86.2 us | at most 20 us (stretch), missed | model (CI run of f896c85) |
-| Reference window delay | refwin after the buffered reference | 2.44 ns | 3.93 ns | 2.4 to 4.0 ns (project) | refwindow |
-| vctrl monitor threshold error | from 0.30 V and vdd - 0.30 V | 12.6 mV | 28.3 mV | at most 40 mV (project) | vcmon |
+<!-- generated by python3 -m bendiv.datasheet (make datasheet), rows: edit the generator, not the table -->
+Figures from the clean-clone CI run of f896c85. A range gives the least and greatest value printed at the corner (targets across the band, or mismatch samples). n/a marks a corner at which the specification does not hold the row. The margin is the worst value's distance from its limit over every corner, negative where the limit is missed.
 
-The jitter by source at the worst corner (slow_1p14V_125C) is 1.05 ps from the pump, 0.45 ps from
-the filter resistor, 0.30 ps from the modulator's quantisation, 0.15 ps from the oscillator, 0.13
-ps from the bias and 0.12 ps from the reference and divider edges (model estimate). Plots of phase
-noise by source are in `doc/plots/`.
+| Row | Condition | Limit | typ_1p20V_25C | slow_1p14V_125C | fast_1p26V_m40C | Margin | Bench and netlist | Status |
+|---|---|---|---|---|---|---|---|---|
+| band_low_edge | schematic: lowest frequency of band 0 with the control voltage at the low end of the pump's range | at most 3.2 GHz | 3.023 | 2.92 | 3.115 | 0.0848 GHz | osc, schematic | met |
+| band_high_edge | schematic: highest frequency of band 15 with the control voltage at the high end of the pump's range | at least 3.36 GHz | 3.59 | 3.515 | 3.637 | 0.155 GHz | osc, schematic | met |
+| band_overlap | schematic: least overlap of two adjacent bands, as a share of the narrower band's span | at least 25 % | 51.46 | 52.41 | 45.21 | 20.2 % | osc, schematic | met |
+| prescaler_speed | wrong output periods at 3.20, 3.36 and 4.0 GHz input, both moduli, under the modulator's sequence at fraction 0.6 | at most 0 periods | n/a | 0 | n/a | 0 periods | divider, schematic, extracted prescaler | met |
+| prescaler_power_down | prescaler supply current in divide-by-4 as a share of divide-by-5, at 3.36 GHz input | at most 72 % | 68.61 | 69.1 | 68.07 | 2.9 % | divider, schematic, extracted prescaler | met |
+| bandwidth | model: closed-loop -3 dB bandwidth at fraction 0.6 | 1 to 2.5 MHz | 1.253 to 1.521 | 1.119 to 1.671 | 1.285 to 1.702 | 0.119 MHz | model, model fitted at the corner | met |
+| phase_margin | model: open-loop phase margin at fraction 0.6 | at least 50 deg | 54.74 to 54.95 | 52.75 to 55.02 | 53.48 to 54.11 | 2.75 deg | model, model fitted at the corner | met |
+| jitter | model estimate from device noise: rms jitter integrated from 10 kHz to 62.5 MHz at fraction 0.6 | at most 2 ps | 0.7789 | 1.203 | 0.7117 | 0.797 ps | model, model fitted at the corner | met |
+| reference_spur | schematic: spur at 125 MHz offset from the control-line ripple in lock and the measured oscillator gain | at most -42 dBc | -79.37 | -69.02 | -73.45 | 27 dBc | pump, schematic, extracted prescaler | met |
+| quadrature_error | schematic: largest deviation of any adjacent phase spacing from 90 deg at 1.68 GHz, untrimmed, into 250 fF | at most 2 deg | n/a | 0.7832 to 5.019 | n/a | -3.02 deg | quad, schematic | missed |
+| duty_cycle | schematic: duty cycle of each of the four outputs at 1.68 GHz, untrimmed, into 250 fF | 48 to 52 % | n/a | 50.83 to 51.88 | n/a | 0.124 % | quad, schematic | met |
+| power | transistors: mean supply power of the whole loop over the ten cycles in lock | at most 50 mW | 16.88 | n/a | n/a | 33.1 mW | loop, schematic, extracted prescaler | met |
+| lock_typical | settling run on the fitted model, then ten reference cycles on transistors from lock with the right count and a correction of the right sign | at least 10 cycles | 10 | n/a | n/a | 0 cycles | loop, schematic, extracted prescaler | met |
+| lock | settling run on the fitted model, then ten reference cycles on transistors from lock with the right count and a correction of the right sign | at least 10 cycles | 10 | 10 | 10 | 0 cycles | loop, schematic, extracted prescaler | met |
+| model_agreement | model against transistors: largest difference of the control-voltage response to a reference phase step, as a share of its peak | at most 20 % | 11.62 | 16.38 | 28.73 | -8.73 % | loop, schematic, extracted prescaler | missed |
+| logic_cases | self-checking cases passed, band search around the model included | at least 6 cases | 9 | n/a | n/a | 3 cases | logic, model around the RTL | met |
+| logic_failures | self-checking cases failed, the case where calibration can't succeed included | at most 0 cases | 0 | n/a | n/a | 0 cases | logic, model around the RTL | met |
+| logic_reset | outputs that are unknown after reset in the Icarus reset test | at most 0 outputs | 0 | n/a | n/a | 0 outputs | logic, model around the RTL | met |
+| logic_setup | worst setup slack after routing, modulator clock at 6.5 ns | at least 0 ns | not measured | n/a | n/a |  | flow | not measured |
+| logic_hold | worst hold slack after routing | at least 0 ns | not measured | n/a | n/a |  | flow | not measured |
+| logic_routing | detailed-routing DRC markers, antenna violations and unrouted nets | at most 0 violations | not measured | n/a | n/a |  | flow | not measured |
+| lock_time | model: from reset to lock, band search included | at most 20 us | 86.21 | 85.13 | 84.88 | -66.2 us | model, model fitted at the corner | missed (stretch) |
+| fractional_spur | model: worst fractional spur over the fractions swept near an integer | at most -45 dBc | not measured | not measured | not measured |  | model | not measured (stretch) |
+| prescaler_area | extracted: bounding box of the drawn prescaler, reported in the datasheet | none | 3595 | n/a | n/a | no limit | prescaler, drawn layout | measured (stretch) |
+| modulus_range | schematic: wrong output periods at M = 34 (3.20, 3.36, 4.0 GHz) and M = 20 (3.20, 3.36, 3.70, 4.0 GHz), word held by kit buffers | at most 0 periods | 0 | 0 | 0 | 0 periods | divider, schematic, extracted prescaler | met |
+| refwin_early | schematic: least delay from the buffered reference's rising edge to refwin's | at least 2.4 ns | 3.121 | 3.925 | 2.436 | 0.0355 ns | refwindow, schematic | met |
+| refwin_late | schematic: greatest delay from the buffered reference's rising edge to refwin's | at most 4 ns | 3.121 | 3.925 | 2.436 | 0.0749 ns | refwindow, schematic | met |
+| vcmon_low_threshold | schematic: farther of vc_low's two switching levels from 0.30 V, 0.1 V/us ramp with ripple on vctrl | at most 40 mV | 12.95 | 28.33 | 26.35 | 11.7 mV | vcmon, schematic | met |
+| vcmon_high_threshold | schematic: farther of vc_high's two switching levels from vdd - 0.30 V, 0.1 V/us ramp with ripple on vctrl | at most 40 mV | 12.56 | 24.37 | 28 | 12 mV | vcmon, schematic | met |
+| vcmon_chatter | schematic: output edges beyond one rise and one fall of each output over the ramp with ripple | at most 0 edges | 0 | 0 | 0 | 0 edges | vcmon, schematic | met |
+| prescaler_count | extracted, prescaler alone: wrong output periods with its input from 2.9 to 4.0 GHz in both moduli, mc driven by the modulator's sequence through kit gates, outputs loaded by the CML-to-CMOS converter's input | at most 0 periods | 0 | 0 | 0 | 0 periods | count, extracted layout | met |
+<!-- end of generated rows -->
+
+Rows that are missed or not measured stand in `signoff/pending` with their reasons. The quadrature
+error is missed at the slow corner after three recorded attempts, and the redesign of the I/Q
+latch clock pair is the fourth. The model's agreement with the transistors is missed at the fast
+corner. The lock time from reset is a stretch row, and most of it is the two 4096-cycle windows
+of the gain measurement. The logic's slack and routing rows wait for the logic's flow, and the
+fractional-spur sweep is not built yet.
+
+## Loop
+
+<!-- generated by python3 -m bendiv.datasheet (make datasheet), loop: edit the generator, not the table -->
+The model bench fits its loop to transistor runs at each corner for the request at fraction 0.6 (N.f = 26.6, 3.325 GHz), from the clean-clone CI run of f896c85.
+
+| Figure | typ_1p20V_25C | slow_1p14V_125C | fast_1p26V_m40C |
+|---|---|---|---|
+| band found by the search | 9 | 12 | 7 |
+| lock voltage (V) | 0.489 | 0.392 | 0.439 |
+| Kvco at the lock voltage (MHz/V) | 201 | 312 | 212 |
+| icp_trim code from the gain measurement | 2 | 0 | 2 |
+| pump current (uA) | 34.4 | 20.2 | 42.3 |
+| varactor load on vctrl (pF) | 0.6 | 0.64 | 0.7 |
+| filter R (kOhm) | 21.9 | 24.5 | 19.5 |
+| filter C1 (pF) | 28.3 | 31.1 | 25.5 |
+| filter C2 (pF) | 2.53 | 2.79 | 2.28 |
+| open-loop crossover (MHz) | 0.811 | 0.802 | 0.942 |
+<!-- end of generated loop -->
+
+The tuning curves below are the model bench's band table at each corner. The curves are the table
+fitted again by `python3 -m bendiv.plots` from the bench's own oscillator runs, and the plot is
+refused unless the refit gives the fitted frequencies that the bench printed. Circles are the
+runs in the fit, the square is the band that the bench holds out to check the fit, and crosses
+are the oscillator bench's points at the edges of the pump's window (shaded). The oscillator bench
+loads the tank differently, and in the clean-clone CI run of f896c85 its points lie within 0.46 %
+of the fitted curves at every corner. The dotted lines mark 3.20 and 3.36 GHz.
+
+![tuning curves at typ](plots/tuning_typ_1p20V_25C.png)
+![tuning curves at slow](plots/tuning_slow_1p14V_125C.png)
+![tuning curves at fast](plots/tuning_fast_1p26V_m40C.png)
+
+The lock transient is the model bench's run from reset with the logic around the behavioural
+loop, at each corner. The band is the logic's output and the phases are taken from its outputs
+(en, searching, hold_hi, hold and lock).
+
+![lock from reset at typ](plots/lock_transient_typ_1p20V_25C.png)
+![lock from reset at slow](plots/lock_transient_slow_1p14V_125C.png)
+![lock from reset at fast](plots/lock_transient_fast_1p26V_m40C.png)
+
+## Jitter and phase noise
+
+ngspice has no periodic noise analysis, and its devices are silent in a transient run. Jitter and
+phase noise are therefore estimates from simulated sensitivities and device noise. The oscillator,
+pump, bias and edge sources are simulated on the corner's schematic netlist, in .noise runs at fixed
+bias points and in transient sensitivity runs, the filter resistor and the modulator follow from
+the loop values, and each source passes through the loop fitted at the corner. Edges means the time
+jitter of the reference buffer's and the divider's edges at the detector. The noise budget is
+described in the noise notes.
+
+<!-- generated by python3 -m bendiv.datasheet (make datasheet), jitter: edit the generator, not the table -->
+Integrated rms jitter in ps from 10 kHz to 62.5 MHz at fraction 0.6, by source, from the clean-clone CI run of f896c85. These are estimates from simulated sensitivities and device noise on the model fitted at each corner, with the reference taken as noiseless.
+
+| Source | typ_1p20V_25C | slow_1p14V_125C | fast_1p26V_m40C |
+|---|---|---|---|
+| pump | 0.632 | 1.05 | 0.469 |
+| resistor | 0.24 | 0.452 | 0.197 |
+| modulator | 0.354 | 0.298 | 0.479 |
+| oscillator | 0.12 | 0.154 | 0.112 |
+| bias | 0.0686 | 0.128 | 0.0498 |
+| edges | 0.0692 | 0.115 | 0.0528 |
+| total | 0.779 | 1.2 | 0.712 |
+<!-- end of generated jitter -->
+
+![phase noise at typ](plots/phase_noise_typ_1p20V_25C.png)
+![phase noise at slow](plots/phase_noise_slow_1p14V_125C.png)
+![phase noise at fast](plots/phase_noise_fast_1p26V_m40C.png)
 
 ## Power
 
-Whole loop on transistors with the extracted prescaler, mean over the ten cycles of the loop bench:
-16.9 mW at typ_1p20V_25C (limit 50 mW), 13.7 mW at slow_1p14V_125C and 21.1 mW at fast_1p26V_m40C
-(clean-clone CI run of f896c85). The logic is
-not included, because it has not been through the flow, so no power report exists for it yet.
+<!-- generated by python3 -m bendiv.datasheet (make datasheet), power: edit the generator, not the table -->
+Power in mW from the clean-clone CI run of f896c85, supply current times vdd where a bench prints a current. Block figures come from each block's own bench with its own load, so they do not add up to the loop's.
 
-## Not yet covered
+| Part | typ_1p20V_25C | slow_1p14V_125C | fast_1p26V_m40C | Bench |
+|---|---|---|---|---|
+| whole loop on transistors, mean over the ten cycles in lock | 16.9 | 13.7 | 21.1 | loop |
+| of which the oscillator core, largest over the bands | 3.26 | 2.51 | 4.27 | osc |
+| of which the prescaler dividing by 5, 3.36 GHz input | 1.97 | 1.53 | 2.49 | divider |
+| of which the prescaler dividing by 4, 3.36 GHz input | 1.35 | 1.06 | 1.69 | divider |
+| of which the quadrature generator and its drivers, 1.68 GHz, mean of the samples | not measured in this run | 8.17 | not measured in this run | quad |
+| of which the vctrl monitor | 0.0221 | 0.0181 | 0.0308 | vcmon |
+| control logic at 125 MHz, from the flow's power report | not measured in this run | not measured in this run | not measured in this run | flow |
+| whole IP, loop and logic | not measured in this run | not measured in this run | not measured in this run | loop, flow |
+<!-- end of generated power -->
 
-The logic's flow, the fractional-spur sweep, the quadrature generator's
-redesign and the open findings of the design review are listed in `signoff/pending` with their
-reasons.
+The specification limits the total power at the typical corner to 50 mW. The logic's figure is
+taken from the flow's power report at 125 MHz once the flow bench prints `logic_power_mw`.
+
+## Area
+
+<!-- generated by python3 -m bendiv.datasheet (make datasheet), area: edit the generator, not the table -->
+Area in um2 from the clean-clone CI run of f896c85.
+
+| Part | Source | Area (um2) |
+|---|---|---|
+| prescaler | drawn layout, bounding box | 3595 |
+| control logic | flow, placed and routed | not measured in this run |
+| every other block | schematic only | not drawn |
+<!-- end of generated area -->
+
+The prescaler is the one drawn block. In the clean-clone CI run of f896c85 it passed the kit's
+DRC (without the density and antenna rules, which that configuration does not run) and LVS, and
+every bench that contains the prescaler simulated its extracted netlist. The logic's area is taken
+from the flow once the flow bench prints `logic_area_um2`.
+
+![prescaler layout](plots/prescaler_layout.png)
+
+## Plots
+
+Every plot names its run in its title. `make plots` writes the tuning curves, the lock transients
+and the phase noise from a run folder (`RUNS`, by default `build/signoff/bendiv`), and `make
+layout-plot` renders the prescaler's layout.
+
+| Plot | Generator | Source |
+|---|---|---|
+| tuning_CORNER.png | bendiv/plots.py | schematic, model and osc benches |
+| lock_transient_CORNER.png | bendiv/plots.py | model around the RTL, model bench |
+| phase_noise_CORNER.png | bendiv/plot_noise.py, called by bendiv/plots.py | model estimate, model bench |
+| prescaler_layout.png | layout/render_prescaler.py | drawn layout |
