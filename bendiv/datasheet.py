@@ -221,6 +221,8 @@ def bench_figures(spec_folder, bench):
                     value = float(match.group(2))
                 except ValueError:
                     raise DatasheetError(f"{path}: {line.strip()!r} is not a number") from None
+                if not math.isfinite(value):
+                    raise DatasheetError(f"{path}: {line.strip()!r} is not a finite number")
                 figures.setdefault(match.group(1), []).append(value)
         found[run.name] = figures
     return found

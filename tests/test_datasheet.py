@@ -193,3 +193,10 @@ def test_loop_and_jitter_take_the_first_print_at_each_corner(run_folder):
     jitter = table_rows(datasheet.jitter_table([run], "a run"))
     assert jitter["total"][1] == "0.779" and jitter["pump"][1] == "0.632"
     assert jitter["bias"][1] == datasheet.NOT_MEASURED
+
+
+def test_a_figure_that_is_not_finite_is_an_error(run_folder):
+    shutil.copy(CASE / "loop_nan.log", run_folder / "spec" / "loop" / "fast_1p26V_m40C" /
+                "command.log")
+    with pytest.raises(DatasheetError, match="'power_mw = nan' is not a finite number"):
+        datasheet.power_table([read(run_folder)], "a run")

@@ -95,9 +95,12 @@ Power at slow and fast is printed but held only at typ. The whole CI run took 80
 pump, model, loop and logic benches and the planted filter fault reruns the model bench at every
 corner.
 
-Plots of the ten-cycle step response, model against transistors, and of phase noise by source are
-in `doc/plots/` (written by `python3 -m bendiv.plots` and `python3 -m bendiv.plot_noise` from run
-folders).
+The datasheet (`doc/datasheet.md`) holds every row by corner, the loop, jitter, power and area
+tables, generated from a signoff run's folders by `make datasheet`. `make plots` writes the tuning
+curves, the lock transients and the phase noise by source into `doc/plots/` from a run folder, and
+`python3 -m bendiv.plots --step` adds the ten-cycle step responses, model against transistors.
+Both take the run folders in `RUNS` (default `build/signoff/bendiv build/signoff/prescaler`) and
+name the run by `RUN_NAME` or by the commit that the run recorded.
 
 ## Setting up and testing
 

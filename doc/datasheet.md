@@ -52,8 +52,7 @@ The IP has the following pins.
 |---|---|---|---|
 | vdd | supply | | 1.2 V |
 | vss | supply | | ground |
-| ref | input | | 125 MHz CMOS reference to the analog part |
-| clk_ref | input | | the same reference, clock of the logic |
+| ref | input | | 125 MHz CMOS reference, into the analog part's reference buffer and to the logic as clk_ref |
 | rst | input | asynchronous | reset of the logic, active high |
 | reg_addr[2:0] | input | clk_ref | register address |
 | reg_wdata[15:0] | input | clk_ref | write data |
