@@ -218,6 +218,8 @@ def main(arguments=None):
 
     folder = Path(options.folder)
     spec_folder = folder / "spec"
+    if not spec_folder.is_dir():
+        raise measure.MeasurementError(f"{folder}: not a signoff run folder (no spec folder)")
     corners, _ = datasheet.read_config("signoff/bendiv.toml")
     run_name = options.run_name
     if not run_name:

@@ -130,7 +130,7 @@ flag is set. The lock transient is plotted below.
 | Parameter | Min | Typ | Max | Unit |
 |---|---|---|---|---|
 | Supply vdd | 1.14 | 1.20 | 1.26 | V |
-| Junction temperature | -40 | 25 | 125 | C |
+| Temperature | -40 | 25 | 125 | C |
 | Reference frequency | | 125 | | MHz |
 | Oscillator frequency | 3.20 | | 3.36 | GHz |
 | Output frequency (ck0 to ck270) | 1.60 | | 1.68 | GHz |
