@@ -138,7 +138,8 @@ def tuning_curves(spec_folder, corner, output, run_name):
                   linewidth=0.9)
         axis.annotate(str(band), (corner.vdd, table.frequency(band, corner.vdd) / 1e9),
                       xytext=(2, 0), textcoords="offset points", fontsize=6, va="center")
-    groups = [(fitted, "o", "model bench, in the fit"), (held, "s", "model bench, held out of the fit")]
+    groups = [(fitted, "o", "model bench, in the fit"),
+              (held, "s", "model bench, held out of the fit")]
     osc_folder = spec_folder / "osc" / corner.name
     if osc_folder.is_dir():
         groups.append((osc_points(osc_folder), "x", "osc bench"))
