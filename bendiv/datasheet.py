@@ -281,9 +281,9 @@ def row_status(run, row, values):
 # tables
 
 def table(header, lines):
-    out = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
-    out += ["| " + " | ".join(line) + " |" for line in lines]
-    return "\n".join(out)
+    def cells(line):
+        return "| " + " | ".join(str(cell).replace("|", "\\|") for cell in line) + " |"
+    return "\n".join([cells(header), "|" + "---|" * len(header), *map(cells, lines)])
 
 
 def corners_table(corners):

@@ -200,3 +200,8 @@ def test_a_figure_that_is_not_finite_is_an_error(run_folder):
                 "command.log")
     with pytest.raises(DatasheetError, match="'power_mw = nan' is not a finite number"):
         datasheet.power_table([read(run_folder)], "a run")
+
+
+def test_a_bar_in_a_cell_keeps_the_table_whole():
+    text = datasheet.table(["Row", "Limit"], [["a | b", "1"]])
+    assert text.splitlines()[2] == "| a \\| b | 1 |"
