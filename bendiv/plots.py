@@ -126,7 +126,7 @@ def osc_points(run_folder):
 
 def tuning_curves(spec_folder, corner, output, run_name):
     table, fitted, held = refit_table(spec_folder / "model" / corner.name, corner.vdd)
-    figure, axis = plt.subplots(figsize=(6.4, 5.0), dpi=90)
+    figure, axis = plt.subplots(figsize=(6.4, 5.4), dpi=90)
     axis.axvspan(WINDOW_EDGE, corner.vdd - WINDOW_EDGE, color="0.92", zorder=0,
                  label="pump's window")
     for target in TARGET_HZ:
@@ -152,7 +152,8 @@ def tuning_curves(spec_folder, corner, output, run_name):
     axis.set_xlabel("vctrl (V)")
     axis.set_ylabel("oscillator frequency (GHz)")
     axis.grid(True, linewidth=0.3)
-    axis.legend(fontsize=7, loc="lower right")
+    axis.legend(fontsize=7, loc="upper center", bbox_to_anchor=(0.5, -0.12), ncol=4,
+                frameon=False)
     axis.set_title(f"tuning curves of the 16 bands at {corner.name}, fitted table and measured "
                    f"points\nschematic, model and osc benches, {run_name}", fontsize=8)
     figure.tight_layout()
