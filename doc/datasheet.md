@@ -311,9 +311,9 @@ from the flow once the flow bench prints `logic_area_um2`.
 
 ## Plots
 
-Every plot names the run or the commit that made it in its title. `make plots` writes the tuning curves, the lock transients
-and the phase noise from a run folder (`RUNS`, by default `build/signoff/bendiv`), and `make
-layout-plot` renders the prescaler's layout.
+Every plot names the run or the commit that made it in its title. `make plots` writes the tuning
+curves, the lock transients and the phase noise from a run folder (`RUNS`, by default
+`build/signoff/bendiv`), and `make layout-plot` renders the prescaler's layout.
 
 | Plot | Generator | Source |
 |---|---|---|
