@@ -74,6 +74,8 @@ def read_included(path, pdk, top, blocks):
                     blocks[current[0]].append(definition)
                 current = None
         else:
+            if UNCOVERED.search(text):
+                raise Unkeyed(text)
             include(text, pdk, top, blocks)
     if current is not None:
         raise Unkeyed(f"subcircuit {current[0]} in {path} has no .ends")
@@ -104,6 +106,8 @@ def reachable(blocks, lines):
             continue
         seen.add(cell)
         for definition in blocks[cell]:
+            if UNCOVERED.search(definition):
+                raise Unkeyed(f"subcircuit {cell} reads outside code")
             wanted.extend(called_cells(definition.splitlines()[1:]))
     return [f"{cell}:\n" + "\n".join(blocks[cell]) for cell in sorted(seen)]
 
@@ -133,9 +137,13 @@ def deck_key(deck, cwd):
                 include(text, pdk, top, blocks)
     except Unkeyed:
         return None
+    try:
+        cells = reachable(blocks, top)
+    except Unkeyed:
+        return None
     digest = hashlib.sha256()
     digest.update("\n".join(top).encode())
-    digest.update("\n".join(reachable(blocks, top)).encode())
+    digest.update("\n".join(cells).encode())
     for init in spiceinit_texts(cwd):
         digest.update(init.encode())
     return digest.hexdigest()

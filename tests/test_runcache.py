@@ -94,6 +94,14 @@ def test_no_key_for_a_deck_with_outside_code(tmp_path):
     assert runcache.deck_key(deck, tmp_path) is None
 
 
+def test_no_key_for_a_reached_cell_with_outside_code(tmp_path):
+    changed = NETLIST.replace("xr vdd y vss rppd", "aload [y] [yd] bridge\nxr vdd y vss rppd")
+    changed += ".model bridge adc_bridge\n.subckt cosim a\nacore [a] null d_cosim simulation=\"x.so\"\n.ends\n"
+    assert key(tmp_path / "a", netlist_text=changed) is not None
+    reached = changed.replace("+ y stage", "+ y cosim")
+    assert key(tmp_path / "b", netlist_text=reached) is None
+
+
 def test_no_key_for_a_relative_include(tmp_path):
     deck, netlist = place(tmp_path)
     deck.write_text(deck.read_text().replace(".end\n", ".include local.inc\n.end\n"))
