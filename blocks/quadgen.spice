@@ -12,11 +12,11 @@ xm3 qn qp hold vss sg13_lv_nmos w=16u l=0.13u ng=8
 xm4 qp qn hold vss sg13_lv_nmos w=16u l=0.13u ng=8
 
 * clock steering
-xm5 sense ckp tail vss sg13_lv_nmos w=16u l=0.13u ng=8     ; wide for low drop, the on side runs near triode
-xm6 hold ckn tail vss sg13_lv_nmos w=16u l=0.13u ng=8
+xm5 sense ckp tail vss sg13_lv_nmos w=32u l=0.26u ng=16    ; four times the area of 16/0.13 um, halves the spread that sets the I/Q spacing
+xm6 hold ckn tail vss sg13_lv_nmos w=32u l=0.26u ng=16
 
 * tail
-xm7 tail nbl vss vss sg13_lv_nmos w=64u l=0.5u ng=16       ; 16 units, 800 uA
+xm7 tail nbl vss vss sg13_lv_nmos w=112u l=1.2u ng=28     ; four times the area of 64/0.5 um, 16 units at slow and 12 % more at typ
 .ends
 
 .subckt quadgen_pair vdd vss inp inn en enb outp outn
@@ -29,9 +29,15 @@ xccn inp gaten cap_cmim w=11.5u l=11.5u
 * removes about half of its threshold offset from the edge time. The chain fed from inn
 * gives the output in phase with inp.
 xm1 stage1p gatep vss vss sg13_lv_nmos w=12u l=0.13u ng=4      ; area and drive set its share of the spacing error
-xm2 stage1p gatep vdd vdd sg13_lv_pmos w=24u l=0.13u ng=8
+xm2a stage1p gatep vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2      ; four instances, so four length draws average
+xm2b stage1p gatep vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
+xm2c stage1p gatep vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
+xm2d stage1p gatep vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
 xm3 stage1n gaten vss vss sg13_lv_nmos w=12u l=0.13u ng=4
-xm4 stage1n gaten vdd vdd sg13_lv_pmos w=24u l=0.13u ng=8
+xm4a stage1n gaten vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
+xm4b stage1n gaten vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
+xm4c stage1n gaten vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
+xm4d stage1n gaten vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
 xrfp stage1p feedp vss rppd w=0.5u l=24u b=0             ; about 13 kohm, settles the coupling in about 1 ns
 xrfn stage1n feedn vss rppd w=0.5u l=24u b=0
 xm5 feedp en gatep vss sg13_lv_nmos w=0.5u l=0.13u
@@ -84,13 +90,31 @@ xm3 nb en nbl vss sg13_lv_nmos w=1u l=0.13u
 xm4 nbl enb vss vss sg13_lv_nmos w=1u l=0.13u
 xcf nbl vss cap_cmim w=10u l=10u                         ; holds the tail gates against drain kickback
 
+* clock buffer
+* two stages, because the vcobuf swing (0.26 V a side at slow) cannot switch a pair that is
+* wide enough to drive the clock gates
+xrj1 vdd prebufn vss rppd w=2u l=5u b=0             ; about 680 ohm, 0.5 V swing at typ
+xrj2 vdd prebufp vss rppd w=2u l=5u b=0
+xmj1 prebufn inp pretail vss sg13_lv_nmos w=12u l=0.13u ng=6      ; as the vcobuf pair, a light load on the vcobuf
+xmj2 prebufp inn pretail vss sg13_lv_nmos w=12u l=0.13u ng=6
+xmj3 pretail nbl vss vss sg13_lv_nmos w=64u l=0.5u ng=16       ; 16 units, 800 uA
+cwj1 prebufp vss 5f
+cwj2 prebufn vss 5f
+xrk1 vdd bufn vss rppd w=2u l=1.5u b=0             ; about 230 ohm against about 300 fF a side
+xrk2 vdd bufp vss rppd w=2u l=1.5u b=0
+xmk1 bufn prebufp buftail vss sg13_lv_nmos w=32u l=0.13u ng=16    ; 48 um loaded the vcobuf until the latches stopped dividing
+xmk2 bufp prebufn buftail vss sg13_lv_nmos w=32u l=0.13u ng=16
+xmk3 buftail nbl vss vss sg13_lv_nmos w=160u l=0.5u ng=40      ; 40 units, 2 mA, the clock slope is about tail current over gate load
+cwk1 bufp vss 10f
+cwk2 bufn vss 10f
+
 * clock level shift
-* the clock is AC coupled and rebiased below the data level because at the input
+* the clock is AC coupled and rebiased below the data level because at the buffer's
 * common mode the off side of the clock pair would still conduct
-xcc1 inp ckp cap_cmim w=17u l=17u                        ; about 430 fF against 60 fF of clock gates
-xcc2 inn ckn cap_cmim w=17u l=17u
-xrc1 ckp clockbias vss rppd w=0.5u l=4.75u b=0           ; about 2.6 kohm, 1.1 ns with the coupling capacitor
-xrc2 ckn clockbias vss rppd w=0.5u l=4.75u b=0
+xcc1 bufp ckp cap_cmim w=34u l=34u                      ; about 1.7 pF against 240 fF of clock gates
+xcc2 bufn ckn cap_cmim w=34u l=34u
+xrc1 ckp clockbias vss rppd w=1u l=4.75u b=0            ; about 1.3 kohm, 2.2 ns with the coupling capacitor
+xrc2 ckn clockbias vss rppd w=1u l=4.75u b=0
 xrb1 vdd clockbias vss rppd w=0.5u l=30u b=0             ; sets the clock gates near 0.87 V at typ
 xrb2 clockbias biasdiode vss rppd w=0.5u l=40u b=0
 xm5 biasdiode biasdiode biasfoot vss sg13_lv_nmos w=2u l=0.5u
