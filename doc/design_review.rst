@@ -196,9 +196,14 @@ case, or says plainly that the part is not built yet or that the case is still o
    * - F11
      - The quadrature miss is the I/Q latch clock pair.
      - high
-     - Redesign planned: clock pair at four times the area, twice the clock slope, latch tails at
-       four times the area.
-     - Not built yet. The row stays pending with its best figure.
+     - Clock pair and latch tails at four times the area, a two-stage clock buffer (2.8 mA) into
+       1.7 pF coupling capacitors, first-stage pMOS as four instances; 3.4 mW more at typ. The
+       clock slope at the latch gates is 5.3 mV/ps at slow (7.3 before), not doubled, because
+       twice the slope into the larger gates needs about 4 mW more.
+     - Quad bench, 20 samples at slow (signoff sim, schematic): worst 4.37 deg (5.02 before), 10 of
+       20 outside, rms 1.59 deg (1.85). With mismatch on one group, the latch and its clock add
+       about 0.66 deg rms and the output chains about 1.5 deg, so the finding holds only in part.
+       Still missed after four attempts, listed in signoff/pending.
    * - F12
      - The accepted request range could not reach above the top band, and a wider one would wrap
        the modulus.

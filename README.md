@@ -47,8 +47,8 @@ noise, because ngspice has no periodic noise analysis.
 | prescaler count, 2.9 to 4.0 GHz with a divide-by-4 park | 0 | 0 | 0 | 0 | count (signoff/prescaler.toml), extracted prescaler (CI run of f896c85) | met |
 | prescaler DRC, LVS, area | 0 errors, match | | | | signoff/prescaler.toml (CI run of f896c85), 63.3 by 56.8 um (3595 um2), 236 fF of wiring | met |
 | reference spur | at most -42 dBc | -79.5 | -69.1 | -73.5 | pump, schematic | met |
-| quadrature error, worst of 20 samples | at most 2.0 deg (slow) | | 5.02 | | quad, schematic | missed after three attempts |
-| duty cycle, worst of 20 samples | 48 to 52 % (slow) | | 51.88 | | quad, schematic | met |
+| quadrature error, worst of 20 samples | at most 2.0 deg (slow) | | 4.37 | | quad, schematic (signoff sim of the attempt 4 design) | missed after four attempts |
+| duty cycle, worst of 20 samples | 48 to 52 % (slow) | | 51.46 | | quad, schematic (signoff sim of the attempt 4 design) | met |
 | power of the whole loop | at most 50 mW (typ) | 16.9 | | | loop, transistors, extracted prescaler (CI run of f896c85) | met |
 | lock: cycles right on transistors from lock | at least 10 | 10 | 10 | 10 | loop, model then transistors, extracted prescaler (CI run of f896c85) | met |
 | model against transistors, phase-step response | at most 20 % | 11.7 | 7.7 | 28.9 | loop, model and transistors | missed at fast |

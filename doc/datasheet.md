@@ -80,8 +80,8 @@ Figures from `.ci/run` in a clean clone of commit 1ddb548, schematic unless mark
 | Prescaler speed margin | slow, extracted, last three count windows raised | counts at 4.2 GHz | 10 of 143 wrong at 4.4 GHz | | count deck (divider notes) |
 | Prescaler area | drawn, 63.3 by 56.8 um, 236 fF of wiring | 3595 um2 | | | signoff/prescaler.toml (CI run of f896c85) |
 | Reference spur | in lock, trim from the logic's gain measurement | -79.5 dBc | -69.1 dBc | at most -42 dBc | pump |
-| Quadrature error | 1.68 GHz, slow, 20 mismatch samples | 0.78 deg | 5.02 deg | at most 2.0 deg, missed | quad |
-| Duty cycle | 1.68 GHz, slow, 20 mismatch samples | 50.83 % | 51.88 % | 48 to 52 % | quad |
+| Quadrature error | 1.68 GHz, slow, 20 mismatch samples | 0.82 deg | 4.37 deg | at most 2.0 deg, missed | quad (signoff sim, schematic) |
+| Duty cycle | 1.68 GHz, slow, 20 mismatch samples | 50.43 % | 51.46 % | 48 to 52 % | quad (signoff sim, schematic) |
 | Lock on transistors | ten cycles from the model's settled state | 10 cycles | 10 cycles | at least 10 | loop (model, then transistors) |
 | Model against transistors | vctrl and phase response to a 1 ns reference advance | 7.7 % | 28.9 % | at most 20 %, missed at fast | loop |
 | Closed-loop -3 dB bandwidth | eleven targets across 3.20 to 3.36 GHz and fraction 0.6 | 1.12 MHz | 1.70 MHz | 1.0 to 2.5 MHz | model |
@@ -102,9 +102,11 @@ Whole loop on transistors with the extracted prescaler, mean over the ten cycles
 16.9 mW at typ_1p20V_25C (limit 50 mW), 13.7 mW at slow_1p14V_125C and 21.1 mW at fast_1p26V_m40C
 (clean-clone CI run of f896c85). The logic is
 not included, because it has not been through the flow, so no power report exists for it yet.
+These figures predate the quadrature generator's fourth design, which takes 3.4 mW more at typ in
+the quad bench (schematic), so the loop should read about 20.3 mW at typ. The loop has not been
+rerun with it.
 
 ## Not yet covered
 
-The logic's flow, the fractional-spur sweep, the quadrature generator's
-redesign and the open findings of the design review are listed in `signoff/pending` with their
-reasons.
+The logic's flow, the fractional-spur sweep, the quadrature error row and the open findings of
+the design review are listed in `signoff/pending` with their reasons.

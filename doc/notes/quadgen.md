@@ -1,6 +1,6 @@
 # Quadrature generator
 
-The quadrature generator divides the 3.20 to 3.36 GHz oscillator clock by 2 and drives four CMOS clock phases at 1.60 to 1.68 GHz, each into 250 fF of clock spine. Two CML latches run in a divide-by-2 loop on the vcobuf output. Each latch output pair is AC coupled into a pair of self-biased inverters, and each of these feeds a second inverter and a driver. The subcircuit is `quadgen` in blocks/quadgen.spice, with the helper cells `quadgen_latch` and `quadgen_pair` in the same file.
+The quadrature generator divides the 3.20 to 3.36 GHz oscillator clock by 2 and drives four CMOS clock phases at 1.60 to 1.68 GHz, each into 250 fF of clock spine. Two CML latches run in a divide-by-2 loop, clocked from the vcobuf output through a two-stage CML clock buffer. Each latch output pair is AC coupled into a pair of self-biased inverters, and each of these feeds a second inverter and a driver. The subcircuit is `quadgen` in blocks/quadgen.spice, with the helper cells `quadgen_latch` and `quadgen_pair` in the same file.
 
 ## Ports
 
@@ -16,19 +16,33 @@ ck90 lags ck0 by a quarter of the output period, and ck180 and ck270 are the com
 
 ## Divider
 
-The I latch is transparent while inp is high and the Q latch while inn is high. The I latch samples the inverted Q output, so I changes on rising edges of inp and Q follows half an input period later. Each latch has rppd loads of about 700 ohm, 16 um sense and hold pairs and 16 um clock devices over a 16-unit tail (800 uA at typ). The latch swing is 0.44 V single ended at typ, 0.32 V at slow and 0.54 V at fast.
+The I latch is transparent while inp is high and the Q latch while inn is high. The I latch samples the inverted Q output, so I changes on rising edges of inp and Q follows half an input period later. Each latch has rppd loads of about 700 ohm and 16 um sense and hold pairs. The clock devices are 32/0.26 um and the tail is 112/1.2 um, both four times the area of the attempt 3 devices (16/0.13 um and 64/0.5 um). The longer tail gives the same current as the 16-unit tail at slow and about 12 % more at typ, because its threshold differs from that of the 0.5 um unit in the bias block. The latch swing is 0.45 V single ended at slow nominal.
 
-The clock devices cannot be driven at the vcobuf common mode. With the clock and data at the same level, the tail node sits near 0.15 V and the off clock device still conducts, so the latch never regenerates. The clock is therefore coupled through cap_cmim (about 430 fF a side) and rebiased through rppd (about 2.6 kohm, 1.1 ns) to a divider and diode reference that sits near 0.87 V at typ. The reference follows the nMOS threshold, so the tail keeps about 0.2 V at every corner. With the attempt 1 chains, the divide-by-2 worked at 4.0 and 4.5 GHz input at the slow corner.
+The clock devices cannot be driven at the vcobuf common mode. With the clock and data at the same level, the tail node sits near 0.15 V and the off clock device still conducts, so the latch never regenerates. The clock is therefore coupled through cap_cmim (about 1.7 pF a side) and rebiased through rppd (about 1.3 kohm, 2.2 ns) to a divider and diode reference that sits near 0.87 V at typ. The reference follows the nMOS threshold, so the tail keeps about 0.2 V at every corner.
+
+## Clock buffer
+
+The clock gates of both latches load each clock line with about 240 fF, four times the attempt 3 load, which the vcobuf (750 ohm loads) cannot drive at 3.36 GHz. The vcobuf therefore drives a two-stage CML buffer inside the quadgen. The first stage copies the vcobuf (12 um pair, 16-unit tail of 800 uA, rppd loads of about 680 ohm) and lifts the swing to about 0.5 V a side at typ, because the vcobuf swing (0.26 V a side at slow) cannot switch a pair wide enough to drive the clock gates. The second stage has a 32 um pair, a 40-unit tail (2 mA at typ) and rppd loads of about 230 ohm, and it drives the coupling capacitors. Its output slope is set by the tail current over the load, about 300 fF a side with the coupling capacitor, the pair's drains and wiring.
+
+| Node, slow_1p14V_125C nominal | Attempt 3 | Attempt 4 |
+|---|---|---|
+| vcobuf output, differential peak to peak | 0.48 V | 0.63 V |
+| vcobuf output, differential slope at the crossing | 7.9 mV/ps | 11.9 mV/ps |
+| clock at the latch gates, differential peak to peak | 0.44 V | 0.51 V |
+| clock at the latch gates, differential slope at the crossing | 7.3 mV/ps | 5.3 mV/ps |
+| latch output, differential slope at the crossing | 3.8 mV/ps | 3.4 mV/ps |
+
+These come from plain ngspice decks in build/quad4 (the bench with the corner header that `signoff sim` writes and the inner nodes added to wrdata), schematic. The clock slope at the latch gates is 27 % lower than in attempt 3, not twice as high. If the slope scales with the second stage's tail current, doubling the attempt 3 slope into four times the gate load needs a tail of about 5.5 mA instead of 2 mA, which puts the quadgen about 4 mW over the 3.5 mW allowed for this attempt. This estimate was not simulated.
 
 ## Converters and drivers
 
-Each latch output is coupled through cap_cmim (about 200 fF) into a first inverter (12/24 um) that is biased at its own switching point by an rppd feedback resistor of about 13 kohm. The chain fed from in gives ck0 and the chain fed from ip gives ck180, so three inversions keep the polarity. The coupling settles with a time constant of about 1 ns. The first inverter drives a second inverter (18/36 um) and the driver (30/54 um). Weak inverters (8/16 um) couple the two second-stage nodes of each pair, so the falling edge of each output is pulled toward the rising edge of its complement. The residual duty cycle is set by the driver p to n ratio of 1.8, which puts the nominal duty cycle within 0.6 % of 50 % at all three corners.
+Each latch output is coupled through cap_cmim (about 200 fF) into a first inverter (12/24 um, the pMOS as four 6 um instances) that is biased at its own switching point by an rppd feedback resistor of about 13 kohm. The chain fed from in gives ck0 and the chain fed from ip gives ck180, so three inversions keep the polarity. The coupling settles with a time constant of about 1 ns. The first inverter drives a second inverter (18/36 um) and the driver (30/54 um). Weak inverters (8/16 um) couple the two second-stage nodes of each pair, so the falling edge of each output is pulled toward the rising edge of its complement. The residual duty cycle is set by the driver p to n ratio of 1.8, which puts the nominal duty cycle within 0.6 % of 50 % at all three corners.
 
 The self-bias holds the mean of each first-stage output equal to the mean of its input. Because the output is clipped, this removes only about half of the first stage's threshold offset from the edge time, but it removes the level offsets of the latch and the whole offset of a converter stage, which the first attempt had in its place.
 
 ## Enable
 
-en low pulls the local tail gate line (nbl) to vss and opens its pass device from nb, which turns off every tail and the clock bias reference. In each pair, en low also opens the feedback resistors through small transmission gates and pulls the input of the first inverter to a rail, so the two chains of each pair park at opposite levels (ck0 and ck90 low, ck180 and ck270 high) and the coupling inverters do not fight the second stage. Dummy devices give both chains the same parking load.
+en low pulls the local tail gate line (nbl) to vss and opens its pass device from nb, which turns off every tail, both clock buffer stages and the clock bias reference. In each pair, en low also opens the feedback resistors through small transmission gates and pulls the input of the first inverter to a rail, so the two chains of each pair park at opposite levels (ck0 and ck90 low, ck180 and ck270 high) and the coupling inverters do not fight the second stage. Dummy devices give both chains the same parking load.
 
 ## Testbench
 
@@ -44,7 +58,7 @@ The deck runs 15.9 ns and writes the four clocks, the vcobuf output pair, v(vddq
 | i_quad_ma | quadgen supply current with the clock stopped (latch tails, clock bias, first inverters at their switching point) |
 | p_drivers_mw | quadgen supply power while running minus the static part (inverter chains, drivers and their loads) |
 
-On the 20 samples of the slow corner, the script-language measurement that the deck used before and the post script were run on the same waveforms. They agreed within 0.003 deg, 0.001 %, 0.004 mA and 0.005 mW. The figures under Results were taken with the earlier nb_cml stand-in (a unit sg13_lv_nmos fed from vdd through rppd w=1u l=48u). With the bias block, the bench gave the figures below on this branch, from `signoff sim` of bench quad (schematic).
+On the 20 samples of the slow corner, the script-language measurement that the deck used before and the post script were run on the same waveforms. They agreed within 0.003 deg, 0.001 %, 0.004 mA and 0.005 mW. The attempt 3 figures (section Figures under Attempt 3) were taken with the earlier nb_cml stand-in (a unit sg13_lv_nmos fed from vdd through rppd w=1u l=48u). With the bias block, the attempt 3 design gave the figures below, from `signoff sim` of bench quad (schematic).
 
 | Corner | phase_error_deg | duty_pct | i_quad_ma | p_drivers_mw |
 |---|---|---|---|---|
@@ -63,24 +77,68 @@ With ck0 and ck90, and ck180 and ck270, exchanged at the quadgen instance, the s
 
 ## Results
 
-All figures below are schematic and come from the present design (attempt 3). Nominal rows come from `signoff sim` of bench quad with `--samples 0`.
+All figures below are schematic and come from the present design (attempt 4) on the bench with the bias block. Nominal rows come from `signoff sim` of bench quad with `--samples 0`, one run a corner. Every run divided by two and gave the four phases at 1.68 GHz.
 
-| Corner | phase_error_deg | duty_pct | i_quad_ma | p_drivers_mw |
-|---|---|---|---|---|
-| typ_1p20V_25C | 0.15 | 50.56 | 3.47 | 5.71 |
-| slow_1p14V_125C | 0.19 | 50.67 | 3.71 | 3.97 |
-| fast_1p26V_m40C | 0.10 | 50.31 | 5.72 | 4.88 |
+| Corner | phase_error_deg | duty_pct | i_quad_ma | p_drivers_mw | quadgen power (mW) |
+|---|---|---|---|---|---|
+| typ_1p20V_25C | 0.12 | 50.52 | 5.29 | 6.81 | 13.2 |
+| slow_1p14V_125C | 0.23 | 50.43 | 6.90 | 2.93 | 10.8 |
+| fast_1p26V_m40C | 0.09 | 50.31 | 7.33 | 7.11 | 16.4 |
 
-The 20-sample mismatch set at the slow corner comes from `signoff sim` of bench quad with `--samples 20 -j 1`, as `signoff run` makes it. The duty row is met. The quadrature row is missed, and after three recorded attempts it stays listed as unmet with its best figure, 3.71 deg at the worst sample.
+The quadgen power is i_quad_ma times the supply plus p_drivers_mw, the whole supply power while running. The split between the two figures moves with the state that the chains settle in after the clock stops, while their sum does not (9.48 to 9.49 mA at slow across the mismatch samples below). Against attempt 3 on the same bench, the quadgen takes 3.4 mW more at typ, 2.6 mW more at slow and 4.4 mW more at fast. The loop read 16.9 mW at typ in the clean-clone CI run of f896c85, so it should read about 20.3 mW with this design, against the 50 mW limit. The loop has not been rerun with it.
+
+The 20-sample mismatch set at the slow corner comes from `signoff sim` of bench quad with `--samples 20 -j 2` (build/sim_quad). The duty row is met. The quadrature row is missed, and after four recorded attempts it stays listed as unmet with its best figure, 4.37 deg at the worst sample.
 
 | Figure | Row | Best sample | Worst sample | Samples outside |
 |---|---|---|---|---|
-| phase_error_deg | at most 2.0 | 0.49 | 3.71 | 8 of 20 |
-| duty_pct | 48 to 52 | 50.64 | 51.24 | 0 of 20 |
+| phase_error_deg | at most 2.0 | 0.82 | 4.37 | 10 of 20 |
+| duty_pct | 48 to 52 | 50.43 | 51.46 | 0 of 20 |
 
-Over the 80 spacings of the set, the rms deviation from 90 deg is 1.51 deg (1.8 deg in attempt 2). The 80 duty cycles have a mean of 50.6 % and a standard deviation of 0.3 %. i_quad_ma ran from 2.61 to 3.82 and p_drivers_mw from 3.87 to 5.23. The quadgen takes about 9.9 mW at typ, so the loop stays far below the 50 mW limit.
+Over the 80 spacings of the set, the rms deviation from 90 deg is 1.59 deg, against 1.85 deg for attempt 3 on the same bench. The part that alternates between the I-to-Q and Q-to-I spacings fell from 1.41 to 1.00 deg rms. The 80 duty cycles have a mean of 50.3 % and a standard deviation of 0.5 %, and the lowest is 49.07 %.
 
-With en held low (plain ngspice deck build/quad3/quad_disabled.sp, the bench with the enable inverter input tied to vdd), ck0 and ck90 sit at vss and ck180 and ck270 at vdd. The quadgen then draws 0.06 uA at typ and 0.6 uA at slow with the clock stopped, and 0.4 uA and 1.1 uA with the clock running.
+With en held low (plain ngspice deck build/quad4/quad_disabled.sp, the bench with the enable inverter input tied to vdd), ck0 and ck90 sit at vss and ck180 and ck270 at vdd, and the quadgen draws 0.21 uA at typ with the clock stopped and 0.22 uA with it running. The disabled state was not run at slow on this design.
+
+## Attempt 4
+
+The design review (F11) split each sample's spacings of attempt 3 into a part that alternates between the I-to-Q and Q-to-I spacings and a remainder, and found the alternating part (1.30 deg rms) larger than the remainder (0.77 deg). One-sigma moves of single parameters put 26 % of the variance in the threshold of the latch clock pair, 11 % in its length and 24 % in the length of the first inverters' pMOS. Attempt 4 therefore changed the following, and nothing else.
+
+| Part | Attempt 3 | Attempt 4 |
+|---|---|---|
+| latch clock pair | 16/0.13 um, ng=8 | 32/0.26 um, ng=16 |
+| latch tail | 64/0.5 um, ng=16 | 112/1.2 um, ng=28 |
+| clock drive | vcobuf straight into the coupling capacitors | two-stage CML buffer (section Clock buffer) |
+| clock coupling | 430 fF, 2.6 kohm (1.1 ns) | 1.7 pF, 1.3 kohm (2.2 ns) |
+| first inverter pMOS | one 24 um instance, ng=8 | four 6 um instances, ng=2 |
+
+The design was chosen from plain ngspice decks in build/quad4 at the slow corner, made as in attempt 3. The deck reproduces the signoff figures sample by sample (attempt 3 sample 4 read 5.0185 deg in both, and attempt 4 samples 1 to 8 agree with the 20-sample set). Seeds are 1 to 8 unless noted, and a different device list gives different draws for the same seed.
+
+| Variant | rms spacing deviation (deg) | alternating part (deg) | worst sample (deg) |
+|---|---|---|---|
+| attempt 3 | 1.84 | 1.57 | 5.02 |
+| attempt 4 (adopted) | 1.54 | 1.27 | 3.30 |
+| attempt 4, every chain device as ng=2 instances | 1.77 | 1.01 | 3.87 |
+| the same, and the latch pairs and clock devices as ng=2 instances | 1.46 | 1.02 | 4.16 |
+
+Splitting into ng=2 instances keeps the drain area of each node, unlike the splits of attempt 3, and still gave no clear gain, so the splits were left out.
+
+Four buffer variants were run once at slow nominal before the adopted one. A single stage with a 32 um pair, 2.4 mA and about 230 ohm loads, and the same stage with a 48 um pair, did not divide, because the vcobuf could switch neither pair fully and the wider pair also slowed the vcobuf (6.3 mV/ps). A single stage with 2.8 mA and about 190 ohm loads divided but gave 5.0 mV/ps at the latch gates. Two stages with 0.6 mA and 2.2 mA did not divide, at 4.5 mV/ps. The latch with the larger clock devices stops dividing near 4.5 mV/ps at slow, so the adopted design has little margin there.
+
+### Where the error sits
+
+With mismatch on one group of the attempt 4 design, and on the vcobuf and bias block, the spread was as follows (seeds 1 to 6, so each figure is uncertain by about 15 %).
+
+| Group with mismatch | rms spacing deviation (deg) | alternating part (deg) |
+|---|---|---|
+| clock buffer | 0.19 | 0.12 |
+| latch clock pair | 0.45 | 0.42 |
+| latch loads, sense and hold pairs and tail | 0.48 | 0.41 |
+| first stage | 0.71 | 0.54 |
+| second stage | 1.00 | 0.33 |
+| complementary coupling | 0.43 | 0.07 |
+| drivers | 0.51 | 0.19 |
+| all of quadgen_pair | 1.58 | 0.88 |
+
+The latch and its clock now add about 0.66 deg rms, down from about 1.1 deg in the review's split, while the output chains add about 1.4 to 1.6 deg and dominate. A delay difference between the I and Q chains also alternates, so the review's split put part of the chains' error on the latch. The row needs about 0.75 deg rms for 2.0 deg at the worst of 20 samples. The chains alone are about twice that, and they are set by threshold and length offsets turned into time by slow edges (3.4 mV/ps at the latch output and about 4 mV/ps at the first-stage output at slow). Attempts 2 to 4 changed the sizes, instance counts and channel lengths of these stages without bringing them below about 1.3 deg. A further attempt would need an output path whose edge time does not set its offset error, for example a phase correction after the drivers, and the doubled clock slope, which needs about 4 mW more than this attempt's budget.
 
 ## Attempt 3
 
@@ -101,6 +159,27 @@ The change was chosen from the runs below, made with plain ngspice decks in buil
 | latch tails raised to 1.2 mA with loads of about 470 ohm | no division at nominal |
 
 The longer channels were tried because the 2 nm length offset is a smaller fraction of 0.2 um, but the slower inverters turn every remaining offset into more time and the spread grew. In the interpolating second stage, the two halves drive in opposite directions between the edges of adjacent phases (149 ps apart). The crossing of the mixed node then follows the strength ratio of the halves, which amplifies their mismatch instead of averaging the phases. The latch variant lost its output edges at the nominal slow run and was not pursued.
+
+### Figures
+
+All figures below are schematic and come from the attempt 3 design with the earlier nb_cml stand-in. Nominal rows come from `signoff sim` of bench quad with `--samples 0`.
+
+| Corner | phase_error_deg | duty_pct | i_quad_ma | p_drivers_mw |
+|---|---|---|---|---|
+| typ_1p20V_25C | 0.15 | 50.56 | 3.47 | 5.71 |
+| slow_1p14V_125C | 0.19 | 50.67 | 3.71 | 3.97 |
+| fast_1p26V_m40C | 0.10 | 50.31 | 5.72 | 4.88 |
+
+The 20-sample mismatch set at the slow corner comes from `signoff sim` of bench quad with `--samples 20 -j 1`, as `signoff run` makes it. The duty row was met and the quadrature row missed, with 3.71 deg at the worst sample.
+
+| Figure | Row | Best sample | Worst sample | Samples outside |
+|---|---|---|---|---|
+| phase_error_deg | at most 2.0 | 0.49 | 3.71 | 8 of 20 |
+| duty_pct | 48 to 52 | 50.64 | 51.24 | 0 of 20 |
+
+Over the 80 spacings of the set, the rms deviation from 90 deg was 1.51 deg (1.8 deg in attempt 2). The 80 duty cycles had a mean of 50.6 % and a standard deviation of 0.3 %. i_quad_ma ran from 2.61 to 3.82 and p_drivers_mw from 3.87 to 5.23. The attempt 3 quadgen took about 9.9 mW at typ, so the loop stays far below the 50 mW limit.
+
+With en held low (plain ngspice deck build/quad3/quad_disabled.sp, the bench with the enable inverter input tied to vdd), ck0 and ck90 sat at vss and ck180 and ck270 at vdd. The quadgen then drew 0.06 uA at typ and 0.6 uA at slow with the clock stopped, and 0.4 uA and 1.1 uA with the clock running.
 
 ### Split instances
 
@@ -235,4 +314,4 @@ Meeting 2 deg at the worst of 20 samples needs the rms spacing deviation near 0.
 
 ## Not done
 
-The 20-sample mismatch sets were run at the slow corner only, since both rows are held there. The crossed corners and the 4.0 and 4.5 GHz inputs were run on attempt 1 only and were not repeated on attempts 2 and 3. The disabled state was checked on attempts 1 and 3. Jitter of the quadgen was not estimated.
+The 20-sample mismatch sets were run at the slow corner only, since both rows are held there. The crossed corners and the 4.0 and 4.5 GHz inputs were run on attempt 1 only and were not repeated on attempts 2 to 4. The disabled state was checked on attempts 1 and 3, and on attempt 4 at typ only. The whole loop has not been run with the attempt 4 design, so its power and lock with it are not measured. Jitter of the quadgen was not estimated.
