@@ -96,7 +96,7 @@ The 20-sample mismatch set at the slow corner comes from `signoff sim` of bench 
 
 Over the 80 spacings of the set, the rms deviation from 90 deg is 1.59 deg, against 1.85 deg for attempt 3 on the same bench. The part that alternates between the I-to-Q and Q-to-I spacings fell from 1.41 to 1.00 deg rms. The 80 duty cycles have a mean of 50.3 % and a standard deviation of 0.5 %, and the lowest is 49.07 %.
 
-With en held low (plain ngspice deck build/quad4/quad_disabled.sp, the bench with the enable inverter input tied to vdd), ck0 and ck90 sit at vss and ck180 and ck270 at vdd, and the quadgen draws 0.21 uA at typ with the clock stopped and 0.22 uA with it running. The disabled state was not run at slow on this design.
+With en held low (plain ngspice deck build/quad4/quad_disabled.sp, the bench with the enable inverter input tied to vdd), ck0 and ck90 sit at vss and ck180 and ck270 at vdd, and the quadgen draws 0.21 uA at typ and 2.3 uA at slow with the clock stopped, and 0.22 uA and 2.3 uA with it running. The larger latch and buffer devices leak more at 125 C than those of attempt 3 (0.6 and 1.1 uA).
 
 ## Attempt 4
 
@@ -122,6 +122,8 @@ The design was chosen from plain ngspice decks in build/quad4 at the slow corner
 Splitting into ng=2 instances keeps the drain area of each node, unlike the splits of attempt 3, and still gave no clear gain, so the splits were left out.
 
 Four buffer variants were run once at slow nominal before the adopted one. A single stage with a 32 um pair, 2.4 mA and about 230 ohm loads, and the same stage with a 48 um pair, did not divide, because the vcobuf could switch neither pair fully and the wider pair also slowed the vcobuf (6.3 mV/ps). A single stage with 2.8 mA and about 190 ohm loads divided but gave 5.0 mV/ps at the latch gates. Two stages with 0.6 mA and 2.2 mA did not divide, at 4.5 mV/ps. The latch with the larger clock devices stops dividing near 4.5 mV/ps at slow, so the adopted design has little margin there.
+
+With the Q latch's clock pair put back at 16/0.13 um and the I latch left at 32/0.26 um (plain deck, outside CI), the slow nominal run read 2.06 deg, with the spacings alternating between 92.1 and 88.0 deg, and seeds 1 to 8 gave 1.87 deg rms (alternating part 1.74 deg) and 4.43 deg at the worst sample. The bench therefore sees a clock pair that differs between the two latches, mostly as a steady offset from the unequal delays.
 
 ### Where the error sits
 
@@ -314,4 +316,4 @@ Meeting 2 deg at the worst of 20 samples needs the rms spacing deviation near 0.
 
 ## Not done
 
-The 20-sample mismatch sets were run at the slow corner only, since both rows are held there. The crossed corners and the 4.0 and 4.5 GHz inputs were run on attempt 1 only and were not repeated on attempts 2 to 4. The disabled state was checked on attempts 1 and 3, and on attempt 4 at typ only. The whole loop has not been run with the attempt 4 design, so its power and lock with it are not measured. Jitter of the quadgen was not estimated.
+The 20-sample mismatch sets were run at the slow corner only, since both rows are held there. The crossed corners and the 4.0 and 4.5 GHz inputs were run on attempt 1 only and were not repeated on attempts 2 to 4. The disabled state was checked on attempts 1, 3 and 4. The whole loop has not been run with the attempt 4 design, so its power and lock with it are not measured. Jitter of the quadgen was not estimated.
