@@ -12,7 +12,7 @@ xm3 qn qp hold vss sg13_lv_nmos w=16u l=0.13u ng=8
 xm4 qp qn hold vss sg13_lv_nmos w=16u l=0.13u ng=8
 
 * clock steering
-xm5 sense ckp tail vss sg13_lv_nmos w=32u l=0.26u ng=16    ; four times the area of 16/0.13 um, halves the spread that sets the I/Q spacing
+xm5 sense ckp tail vss sg13_lv_nmos w=32u l=0.26u ng=16    ; four times the area of 16/0.13 um, halves its threshold and length spread
 xm6 hold ckn tail vss sg13_lv_nmos w=32u l=0.26u ng=16
 
 * tail
@@ -91,7 +91,7 @@ xm4 nbl enb vss vss sg13_lv_nmos w=1u l=0.13u
 xcf nbl vss cap_cmim w=10u l=10u                         ; holds the tail gates against drain kickback
 
 * clock buffer
-* two stages, because the vcobuf swing (0.26 V a side at slow) cannot switch a pair that is
+* two stages, because the vcobuf swing (about 0.3 V a side at slow) cannot switch a pair that is
 * wide enough to drive the clock gates
 xrj1 vdd prebufn vss rppd w=2u l=5u b=0             ; about 680 ohm, 0.5 V swing at typ
 xrj2 vdd prebufp vss rppd w=2u l=5u b=0

@@ -16,13 +16,13 @@ ck90 lags ck0 by a quarter of the output period, and ck180 and ck270 are the com
 
 ## Divider
 
-The I latch is transparent while inp is high and the Q latch while inn is high. The I latch samples the inverted Q output, so I changes on rising edges of inp and Q follows half an input period later. Each latch has rppd loads of about 700 ohm and 16 um sense and hold pairs. The clock devices are 32/0.26 um and the tail is 112/1.2 um, both four times the area of the attempt 3 devices (16/0.13 um and 64/0.5 um). The longer tail gives the same current as the 16-unit tail at slow and about 12 % more at typ, because its threshold differs from that of the 0.5 um unit in the bias block. The latch swing is 0.45 V single ended at slow nominal.
+The I latch is transparent while inp is high and the Q latch while inn is high. The I latch samples the inverted Q output, so I changes on rising edges of inp and Q follows half an input period later. Each latch has rppd loads of about 700 ohm and 16 um sense and hold pairs. The clock devices are 32/0.26 um and the tail is 112/1.2 um, both four times the area of the attempt 3 devices (16/0.13 um and 64/0.5 um). The longer tail gives the same current as the 16-unit tail at slow and about 12 % more at typ, because its threshold differs from that of the 0.5 um unit in the bias block. The latch output is 0.49 V differential peak to peak at slow nominal (0.48 V in attempt 3).
 
 The clock devices cannot be driven at the vcobuf common mode. With the clock and data at the same level, the tail node sits near 0.15 V and the off clock device still conducts, so the latch never regenerates. The clock is therefore coupled through cap_cmim (about 1.7 pF a side) and rebiased through rppd (about 1.3 kohm, 2.2 ns) to a divider and diode reference that sits near 0.87 V at typ. The reference follows the nMOS threshold, so the tail keeps about 0.2 V at every corner.
 
 ## Clock buffer
 
-The clock gates of both latches load each clock line with about 240 fF, four times the attempt 3 load, which the vcobuf (750 ohm loads) cannot drive at 3.36 GHz. The vcobuf therefore drives a two-stage CML buffer inside the quadgen. The first stage copies the vcobuf (12 um pair, 16-unit tail of 800 uA, rppd loads of about 680 ohm) and lifts the swing to about 0.5 V a side at typ, because the vcobuf swing (0.26 V a side at slow) cannot switch a pair wide enough to drive the clock gates. The second stage has a 32 um pair, a 40-unit tail (2 mA at typ) and rppd loads of about 230 ohm, and it drives the coupling capacitors. Its output slope is set by the tail current over the load, about 300 fF a side with the coupling capacitor, the pair's drains and wiring.
+The clock gates of both latches load each clock line with about 240 fF, four times the attempt 3 load, which the vcobuf (750 ohm loads) cannot drive at 3.36 GHz. The vcobuf therefore drives a two-stage CML buffer inside the quadgen. The first stage copies the vcobuf (12 um pair, 16-unit tail of 800 uA, rppd loads of about 680 ohm, so up to 0.54 V a side at typ), because the vcobuf swing (about 0.3 V a side at slow) cannot switch a pair wide enough to drive the clock gates. The second stage has a 32 um pair, a 40-unit tail (2 mA at typ) and rppd loads of about 230 ohm, and it drives the coupling capacitors. Its output slope is set by the tail current over the load, estimated at about 300 fF a side with the coupling capacitor, the pair's drains and wiring.
 
 | Node, slow_1p14V_125C nominal | Attempt 3 | Attempt 4 |
 |---|---|---|
