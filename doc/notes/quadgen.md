@@ -140,7 +140,7 @@ With mismatch on one group of the attempt 4 design, and on the vcobuf and bias b
 | drivers | 0.51 | 0.19 |
 | all of quadgen_pair | 1.58 | 0.88 |
 
-The latch and its clock now add about 0.66 deg rms, down from about 1.1 deg in the review's split, while the output chains add about 1.4 to 1.6 deg and dominate. A delay difference between the I and Q chains also alternates, so the review's split put part of the chains' error on the latch. The row needs about 0.75 deg rms for 2.0 deg at the worst of 20 samples. The chains alone are about twice that, and they are set by threshold and length offsets turned into time by slow edges (3.4 mV/ps at the latch output and about 4 mV/ps at the first-stage output at slow). Attempts 2 to 4 changed the sizes, instance counts and channel lengths of these stages without bringing them below about 1.3 deg. A further attempt would need an output path whose edge time does not set its offset error, for example a phase correction after the drivers, and the doubled clock slope, which needs about 4 mW more than this attempt's budget.
+The latch and its clock now add about 0.66 deg rms, down from about 1.1 deg in the review's split, while the output chains add about 1.4 to 1.6 deg and dominate. A delay difference between the I and Q chains also alternates, so the review's split put part of the chains' error on the latch. The row needs about 0.75 deg rms for 2.0 deg at the worst of 20 samples. The chains alone are about twice that, and they are set by threshold and length offsets turned into time by slow edges (3.4 mV/ps at the latch output and about 4 mV/ps at the first-stage output at slow). In attempts 3 and 4, resizing, splitting and lengthening these stages left the whole spread between 1.46 and 2.73 deg rms in eight-sample sets, never near 0.75 deg. A further attempt would need an output path whose edge time does not set its offset error, for example a phase correction after the drivers, and the doubled clock slope, which needs about 4 mW more than this attempt's budget.
 
 ## Attempt 3
 
