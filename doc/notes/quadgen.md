@@ -118,8 +118,12 @@ The design was chosen from plain ngspice decks in build/quad4 at the slow corner
 | attempt 4 (adopted) | 1.54 | 1.27 | 3.30 |
 | attempt 4, every chain device as ng=2 instances | 1.77 | 1.01 | 3.87 |
 | the same, and the latch pairs and clock devices as ng=2 instances | 1.46 | 1.02 | 4.16 |
+| attempt 4, second inverter 24/48 um | 1.43 | 1.19 | 3.06 |
+| attempt 4, first inverter 16/32 um and second inverter 24/48 um | 1.37 | 1.16 | 2.73 |
 
 Splitting into ng=2 instances keeps the drain area of each node, unlike the splits of attempt 3, and still gave no clear gain, so the splits were left out.
+
+The two resized variants keep the device list of the adopted design, so each seed draws the same offsets, and the second one read lower on seven of the eight samples. The gain is real but small, and it costs 0.7 mW more at typ (4.1 mW over attempt 3, against the 3.5 mW allowed), with the lowest duty cycle at slow down to 48.96 %. The variant with the larger second inverter alone costs 0.3 mW and read lower on only four of the eight samples. Neither was adopted, and both still left four of eight samples outside the row.
 
 Four buffer variants were run once at slow nominal before the adopted one. A single stage with a 32 um pair, 2.4 mA and about 230 ohm loads, and the same stage with a 48 um pair, did not divide, because the vcobuf could switch neither pair fully and the wider pair also slowed the vcobuf (6.3 mV/ps). A single stage with 2.8 mA and about 190 ohm loads divided but gave 5.0 mV/ps at the latch gates. Two stages with 0.6 mA and 2.2 mA did not divide, at 4.5 mV/ps. The latch with the larger clock devices stops dividing near 4.5 mV/ps at slow, so the adopted design has little margin there.
 
