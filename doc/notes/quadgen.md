@@ -125,7 +125,7 @@ Splitting into ng=2 instances keeps the drain area of each node, unlike the spli
 
 The two resized variants keep the device list of the adopted design, so each seed draws the same offsets, and the second one read lower on seven of the eight samples. The gain is real but small, and it costs 0.7 mW more at typ (4.1 mW over attempt 3, against the 3.5 mW allowed), with the lowest duty cycle at slow down to 48.96 %. The variant with the larger second inverter alone costs 0.3 mW and read lower on only four of the eight samples. Neither was adopted, and both still left four of eight samples outside the row.
 
-Four buffer variants were run once at slow nominal before the adopted one. A single stage with a 32 um pair, 2.4 mA and about 230 ohm loads, and the same stage with a 48 um pair, did not divide, because the vcobuf could switch neither pair fully and the wider pair also slowed the vcobuf (6.3 mV/ps). A single stage with 2.8 mA and about 190 ohm loads divided but gave 5.0 mV/ps at the latch gates. Two stages with 0.6 mA and 2.2 mA did not divide, at 4.5 mV/ps. The latch with the larger clock devices stops dividing near 4.5 mV/ps at slow, so the adopted design has little margin there.
+Five buffer variants were run once at slow nominal before the adopted one. A single stage with a 32 um pair, 2.4 mA and about 230 ohm loads (with a 128/1.0 um latch tail, which gives 30 % more latch current at slow) and the same stage with a 48 um pair did not divide. The vcobuf could switch neither pair fully, and the wider pair also slowed the vcobuf to 6.3 mV/ps. A single stage with 2.8 mA and about 190 ohm loads divided with 5.0 mV/ps at the latch gates. Two stages with 0.6 and 2.0 mA and a 24 um second pair divided with 4.7 mV/ps, and two stages with 0.6 and 2.2 mA and about 190 ohm loads did not divide, with 4.5 mV/ps. The latch with the larger clock devices therefore stops dividing near 4.5 mV/ps at slow, and the adopted design (5.3 mV/ps) has little margin there.
 
 With the Q latch's clock pair put back at 16/0.13 um and the I latch left at 32/0.26 um (plain deck, outside CI), the slow nominal run read 2.06 deg, with the spacings alternating between 92.1 and 88.0 deg, and seeds 1 to 8 gave 1.87 deg rms (alternating part 1.74 deg) and 4.43 deg at the worst sample. The bench therefore sees a clock pair that differs between the two latches, mostly as a steady offset from the unequal delays.
 
@@ -144,7 +144,7 @@ With mismatch on one group of the attempt 4 design, and on the vcobuf and bias b
 | drivers | 0.51 | 0.19 |
 | all of quadgen_pair | 1.58 | 0.88 |
 
-The latch and its clock now add about 0.66 deg rms, down from about 1.1 deg in the review's split, while the output chains add about 1.4 to 1.6 deg and dominate. A delay difference between the I and Q chains also alternates, so the review's split put part of the chains' error on the latch. The row needs about 0.75 deg rms for 2.0 deg at the worst of 20 samples. The chains alone are about twice that, and they are set by threshold and length offsets turned into time by slow edges (3.4 mV/ps at the latch output and about 4 mV/ps at the first-stage output at slow). In attempts 3 and 4, resizing, splitting and lengthening these stages left the whole spread between 1.46 and 2.73 deg rms in eight-sample sets, never near 0.75 deg. A further attempt would need an output path whose edge time does not set its offset error, for example a phase correction after the drivers, and the doubled clock slope, which needs about 4 mW more than this attempt's budget.
+The latch and its clock now add about 0.66 deg rms, down from about 1.1 deg for the review's 37 % of the attempt 3 variance, while the output chains add about 1.4 to 1.6 deg and dominate. A delay difference between the I and Q chains also alternates, so the review's split put part of the chains' error on the latch. The row needs about 0.75 deg rms for 2.0 deg at the worst of 20 samples. The chains alone are about twice that, and they are set by threshold and length offsets turned into time by slow edges (3.4 mV/ps at the latch output at slow, and about 4 mV/ps at the first-stage output in attempt 2). In attempts 3 and 4, resizing, splitting and lengthening these stages left the whole spread between 1.37 and 2.73 deg rms in eight-sample sets, never near 0.75 deg. A further attempt would need an output path whose edge time does not set its offset error, for example a phase correction after the drivers, and the doubled clock slope, which needs about 4 mW more than this attempt's budget.
 
 ## Attempt 3
 
