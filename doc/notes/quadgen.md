@@ -85,7 +85,7 @@ All figures below are schematic and come from the present design (attempt 4) on 
 | slow_1p14V_125C | 0.23 | 50.43 | 6.90 | 2.93 | 10.8 |
 | fast_1p26V_m40C | 0.09 | 50.31 | 7.33 | 7.11 | 16.4 |
 
-The quadgen power is i_quad_ma times the supply plus p_drivers_mw, the whole supply power while running. The split between the two figures moves with the state that the chains settle in after the clock stops, while their sum does not (9.48 to 9.49 mA at slow across the mismatch samples below). Against attempt 3 on the same bench, the quadgen takes 3.4 mW more at typ, 2.6 mW more at slow and 4.4 mW more at fast. The loop read 16.9 mW at typ in the clean-clone CI run of f896c85, so it should read about 20.3 mW with this design, against the 50 mW limit. The loop has not been rerun with it.
+The quadgen power is i_quad_ma times the supply plus p_drivers_mw, the whole supply power while running. The split between the two figures moves with the state that the chains settle in after the clock stops, while the running current moves much less (9.40 to 9.59 mA at slow across the mismatch samples below, against 4.83 to 7.09 mA for i_quad_ma alone). Against attempt 3 on the same bench, the quadgen takes 3.4 mW more at typ, 2.6 mW more at slow and 4.4 mW more at fast. The loop read 16.9 mW at typ in the clean-clone CI run of f896c85, so it should read about 20.3 mW with this design, against the 50 mW limit. The loop has not been rerun with it.
 
 The 20-sample mismatch set at the slow corner comes from `signoff sim` of bench quad with `--samples 20 -j 2` (build/sim_quad). The duty row is met. The quadrature row is missed, and after four recorded attempts it stays listed as unmet with its best figure, 4.37 deg at the worst sample.
 
