@@ -17,7 +17,7 @@ TABLE_FILE = ROOT / "rtl" / "gain_table.sv"
 
 F_REF_HZ = 125e6
 SEARCH_WINDOW = 256
-GAIN_WINDOW = 4096
+GAIN_WINDOW = 2048
 BAND_FIRST = 8
 BANDS = 16
 SPAN_MAX = 255
@@ -39,14 +39,18 @@ def icp_gain(code):
     return 0.5 + 0.1 * code
 
 
-def span_nominal():
+def span_nominal(window=GAIN_WINDOW):
     """fdiv counts between the taps in a gain window at the nominal Kvco and slope."""
     kvco_divided = KVCO_NOMINAL_HZ_PER_V / DIVISION_NOMINAL
-    return kvco_divided * (TAP_HIGH_V - TAP_LOW_V) * GAIN_WINDOW / F_REF_HZ
+    return kvco_divided * (TAP_HIGH_V - TAP_LOW_V) * window / F_REF_HZ
 
 
-# (5 + code) x span x slope at gain 1, in the integer units of the logic
-TARGET_PRODUCT = round(10 * SLOPE_ONE * span_nominal())
+def target_product(window=GAIN_WINDOW):
+    """(5 + code) x span x slope at gain 1, in the integer units of the logic."""
+    return round(10 * SLOPE_ONE * span_nominal(window))
+
+
+TARGET_PRODUCT = target_product()
 
 
 def fdiv_count(f_vco_hz, division, window):
@@ -92,11 +96,11 @@ def span(count_low, count_high):
     return min(max(count_high - count_low, 0), SPAN_MAX)
 
 
-def position(count_low, count_high):
+def position(count_low, count_high, window=GAIN_WINDOW):
     """Where the window length falls between the two counts, in 256ths of the span, rounded
     down as the logic's divider does."""
     width = span(count_low, count_high)
-    below = GAIN_WINDOW - count_low
+    below = window - count_low
     if below <= 0:
         return 0
     if below >= width:
@@ -123,30 +127,33 @@ def checked_counts(count_low, count_high):
             raise ValueError(f"{name} = {count!r} is not a 15-bit count")
 
 
-def trim_code(count_low, count_high, table=None):
-    """icp_trim whose (5 + code) x span x slope lies nearest the target, the lower on a tie."""
+def measured_product(count_low, count_high, table=None, window=GAIN_WINDOW):
+    """span x slope, the logic's measure of the local Kvco in its integer units."""
     checked_counts(count_low, count_high)
     slopes = read_table() if table is None else table
-    product = span(count_low, count_high) * interpolated_slope(position(count_low, count_high),
-                                                               slopes)
-    errors = [abs((5 + code) * product - TARGET_PRODUCT) for code in range(ICP_CODES)]
+    steps = position(count_low, count_high, window)
+    return span(count_low, count_high) * interpolated_slope(steps, slopes)
+
+
+def trim_code(count_low, count_high, table=None, window=GAIN_WINDOW):
+    """icp_trim whose (5 + code) x span x slope lies nearest the target, the lower on a tie."""
+    product = measured_product(count_low, count_high, table, window)
+    target = target_product(window)
+    errors = [abs((5 + code) * product - target) for code in range(ICP_CODES)]
     return errors.index(min(errors))
 
 
-def trim_for_target(f_low_hz, f_high_hz, division, table=None):
+def trim_for_target(f_low_hz, f_high_hz, division, table=None, window=GAIN_WINDOW):
     """icp_trim the logic would choose on a band whose oscillator runs at f_low_hz at the lower
     tap and f_high_hz at the upper tap, for a request of the given division ratio."""
-    return trim_code(fdiv_count(f_low_hz, division, GAIN_WINDOW),
-                     fdiv_count(f_high_hz, division, GAIN_WINDOW), table)
+    return trim_code(fdiv_count(f_low_hz, division, window),
+                     fdiv_count(f_high_hz, division, window), table, window)
 
 
-def loop_gain_ratio(code, count_low, count_high, table=None):
+def loop_gain_ratio(code, count_low, count_high, table=None, window=GAIN_WINDOW):
     """Icp x local Kvco over its nominal value, as the counts resolve it."""
-    checked_counts(count_low, count_high)
-    slopes = read_table() if table is None else table
-    product = span(count_low, count_high) * interpolated_slope(position(count_low, count_high),
-                                                               slopes)
-    return (5 + code) * product / TARGET_PRODUCT
+    product = measured_product(count_low, count_high, table, window)
+    return (5 + code) * product / target_product(window)
 
 
 # trim check over the range
@@ -174,7 +181,8 @@ def phased_count(f_vco_hz, division, window, phase):
 
 
 def trim_check(table=None, curve=None, f_low_range_hz=(3.10e9, 3.37e9), spacings_hz=None,
-               targets_hz=(3.20e9, 3.36e9), target_step_hz=1e6, phases=16, low_step_hz=5e6):
+               targets_hz=(3.20e9, 3.36e9), target_step_hz=1e6, phases=16, low_step_hz=5e6,
+               window=GAIN_WINDOW):
     """Worst Icp x Kvco / N against nominal over bands (lower tap frequency and tap spacing),
     targets between the taps and the count phases of both windows. The logic reads table and
     the oscillator follows curve, both the committed table unless given. Returns the lowest
@@ -195,12 +203,12 @@ def trim_check(table=None, curve=None, f_low_range_hz=(3.10e9, 3.37e9), spacings
                 division = f_target / F_REF_HZ
                 codes = {}
                 for phase_low in phase_values:
-                    count_low = phased_count(f_low, division, GAIN_WINDOW, phase_low)
+                    count_low = phased_count(f_low, division, window, phase_low)
                     for phase_high in phase_values:
-                        count_high = phased_count(f_high, division, GAIN_WINDOW, phase_high)
+                        count_high = phased_count(f_high, division, window, phase_high)
                         key = (count_low, count_high)
                         if key not in codes:
-                            codes[key] = trim_code(count_low, count_high, slopes)
+                            codes[key] = trim_code(count_low, count_high, slopes, window)
                 for (count_low, count_high), code in codes.items():
                     ratio = true_gain_ratio(code, f_low, f_high, f_target, shape)
                     case = (f_low, f_high, f_target, count_low, count_high, code)

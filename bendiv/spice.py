@@ -44,8 +44,9 @@ FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(.*?)\s*$")
 VALUE = re.compile(rf"^({NUMBER})((?:\s+(?:from|to|at|targ|trig)=\s*{NUMBER})*)$")
 
 
-# ngspice runs of one bench process at once, one thread each
-PARALLEL_RUNS = 3
+# ngspice runs of one bench process at once, one thread each. BENDIV_SPICE_RUNS lowers the count
+# on a shared machine, and the figures do not depend on it.
+PARALLEL_RUNS = int(os.environ.get("BENDIV_SPICE_RUNS", "3"))
 
 URGENT = 0
 NORMAL = 1

@@ -234,11 +234,13 @@ case, or says plainly that the part is not built yet or that the case is still o
    * - G4
      - A local slope from fdiv counts is coarser than the trim needs.
      - medium
-     - Two 4096-cycle windows at the hold taps, the lock point placed in 256ths of the span, and
-       the varactor's measured slope interpolated between segment centres.
+     - Two windows at the hold taps, the lock point placed in 256ths of the span, and the
+       varactor's measured slope interpolated between segment centres. The windows were 4096
+       cycles and are now 2048, which resolve Kvco within +-5.4 % at every corner.
      - python3 -m bendiv.calibration check: Icp x Kvco within 0.881 to 1.119 of nominal over every
        band, target and count phase (typ table); bandwidth and phase margin printed at eleven
-       targets across the range by the model bench.
+       targets across the range by the model bench; python3 -m bendiv.gain_window on the model
+       bench folders of the CI run of f896c85 for the window length (logic notes).
    * - G5
      - The ends of the range lay too close to the band table, and a word change could put M = 20
        on a 3.7 GHz oscillator.

@@ -8,12 +8,12 @@ module gain_measure (
   output logic        done
 );
 
-  localparam logic [14:0] WINDOW = 15'd4096;
+  localparam logic [14:0] WINDOW = 15'd2048;
   localparam int SPAN_MAX = 255;
 
   // (5 + code) x span x slope at Icp x Kvco = 50 uA x 150 MHz/V and N.f = 26.6, with the
-  // taps 0.45 V apart and the slope in units of 1/256
-  localparam logic [22:0] TARGET = 23'd212869;
+  // taps 0.45 V apart, the slope in units of 1/256 and the span counted over WINDOW cycles
+  localparam logic [22:0] TARGET = 23'd106434;
 
   typedef enum logic [1:0] {
     READY,

@@ -28,7 +28,7 @@ module sequencer (
   localparam int BAND_SETTLE_CYCLES = 16;
   localparam int SEARCH_WINDOW = 256;
   localparam int TAP_SETTLE_CYCLES = 256;
-  localparam int GAIN_WINDOW = 4096;
+  localparam int GAIN_WINDOW = 2048;
   localparam int LOCK_TIMEOUT = 1024;
   localparam int CONFIRM_CYCLES = 1024;
   localparam int RAIL_CYCLES = 128;

@@ -13,37 +13,49 @@ FLAT = [256] * 8
 
 
 def test_target_product():
-    # 150 MHz/V over N.f = 26.6 across 0.45 V, in 4096 cycles of 8 ns, is 83.15 counts
-    assert calibration.span_nominal() == pytest.approx(83.152, abs=1e-3)
-    assert calibration.TARGET_PRODUCT == 212869
+    # 150 MHz/V over N.f = 26.6 across 0.45 V, in 2048 cycles of 8 ns, is 41.58 counts
+    assert calibration.GAIN_WINDOW == 2048
+    assert calibration.span_nominal() == pytest.approx(41.576, abs=1e-3)
+    assert calibration.TARGET_PRODUCT == 106434
+    assert calibration.target_product(4096) == 212869
+
+
+def test_rtl_constants_follow_the_mirror():
+    sequencer = (ROOT / "rtl/sequencer.sv").read_text()
+    gain = (ROOT / "rtl/gain_measure.sv").read_text()
+    assert f"localparam int GAIN_WINDOW = {calibration.GAIN_WINDOW};" in sequencer
+    assert f"localparam logic [14:0] WINDOW = 15'd{calibration.GAIN_WINDOW};" in gain
+    assert f"localparam logic [22:0] TARGET = 23'd{calibration.TARGET_PRODUCT};" in gain
 
 
 def test_trim_at_known_spans():
-    # span 83 at unit slope wants gain 1.0, so code 5; twice the span halves the gain
-    assert calibration.trim_code(4000, 4083, FLAT) == 5
-    assert calibration.trim_code(4000, 4166, FLAT) == 0
-    assert calibration.trim_code(4000, 4042, FLAT) == 15
-    # 60 counts want gain 1.39, so code 9 and not 8
-    assert calibration.trim_code(4050, 4110, FLAT) == 9
+    # span 42 at unit slope wants gain 1.0, so code 5; twice the span halves the gain
+    assert calibration.trim_code(2000, 2042, FLAT) == 5
+    assert calibration.trim_code(2000, 2083, FLAT) == 0
+    assert calibration.trim_code(2000, 2021, FLAT) == 15
+    # 30 counts want gain 1.39, so code 9 and not 8
+    assert calibration.trim_code(2050, 2080, FLAT) == 9
 
 
 def test_trim_with_swapped_counts_reads_no_gain():
     # every code is equally far from the target, so the lowest is kept
-    assert calibration.span(4160, 4100) == 0
-    assert calibration.trim_code(4160, 4100, FLAT) == 0
+    assert calibration.span(2080, 2050) == 0
+    assert calibration.trim_code(2080, 2050, FLAT) == 0
 
 
 def test_position_follows_the_window_length():
-    # the window length of 4096 at the low tap, a quarter, half and the high tap
-    assert calibration.position(4096, 4160) == 0
-    assert calibration.position(4080, 4144) == 64
-    assert calibration.position(4064, 4128) == 128
-    assert calibration.position(4032, 4096) == 256
+    # the window length of 2048 at the low tap, a quarter, half and the high tap
+    assert calibration.position(2048, 2112) == 0
+    assert calibration.position(2032, 2096) == 64
+    assert calibration.position(2016, 2080) == 128
+    assert calibration.position(1984, 2048) == 256
     # beyond either tap, and rounded down
-    assert calibration.position(4100, 4140) == 0
-    assert calibration.position(4000, 4040) == 256
-    assert calibration.position(4090, 4186) == 16
-    assert calibration.position(4089, 4186) == 18
+    assert calibration.position(2052, 2092) == 0
+    assert calibration.position(1952, 1992) == 256
+    assert calibration.position(2042, 2138) == 16
+    assert calibration.position(2041, 2138) == 18
+    # another window length moves the lock point with it
+    assert calibration.position(4080, 4144, window=4096) == 64
 
 
 def test_slope_is_interpolated_between_segment_centres():
@@ -62,11 +74,11 @@ def test_slope_is_interpolated_between_segment_centres():
 
 def test_trim_reads_the_slope():
     half = [128] * 8
-    assert calibration.trim_code(4000, 4166, half) == calibration.trim_code(4000, 4083, FLAT)
+    assert calibration.trim_code(2000, 2084, half) == calibration.trim_code(2000, 2042, FLAT)
     # the slope at the low tap for a lock there, at the high tap for a lock there
     table = [128, 256, 256, 256, 256, 256, 256, 512]
-    assert calibration.trim_code(4096, 4262, table) == calibration.trim_code(4096, 4179, FLAT)
-    assert calibration.trim_code(4013, 4096, table) == calibration.trim_code(3930, 4096, FLAT)
+    assert calibration.trim_code(2048, 2132, table) == calibration.trim_code(2048, 2090, FLAT)
+    assert calibration.trim_code(2006, 2048, table) == calibration.trim_code(1964, 2048, FLAT)
 
 
 def test_trim_refuses_garbled_counts():
@@ -100,9 +112,9 @@ def test_search_for_target():
 
 
 def test_trim_for_target():
-    # 75 MHz between the taps at N.f = 26.6 is 92 counts in 4096 cycles
+    # 75 MHz between the taps at N.f = 26.6 is 46 counts in 2048 cycles
     code = calibration.trim_for_target(3.28e9, 3.355e9, 26.6, FLAT)
-    assert code == calibration.trim_code(4040, 4132, FLAT) == 4
+    assert code == calibration.trim_code(2020, 2066, FLAT) == 4
     with pytest.raises(ValueError):
         calibration.trim_for_target(-1.0, 3.3e9, 26.6, FLAT)
 
@@ -146,11 +158,13 @@ def test_committed_table():
 
 def cases():
     rng = np.random.default_rng(11)
-    pairs = [(4000, 4083), (4050, 4110), (4096, 4160), (4032, 4096), (4160, 4100), (4000, 4040),
-             (4100, 4140), (4090, 4186), (4089, 4186), (0, 0), (0, 255), (0, 32767), (32767, 0),
-             (4095, 4096), (4096, 4096), (3800, 4200), (4083, 4182), (4084, 4183)]
+    window = calibration.GAIN_WINDOW
+    pairs = [(window + low, window + high) for low, high in
+             ((-96, -13), (-46, 14), (0, 64), (-64, 0), (64, 4), (-96, -56), (4, 44), (-6, 90),
+              (-7, 90), (-1, 0), (0, 0), (-296, 104), (-13, 86), (-12, 87))]
+    pairs += [(0, 0), (0, 255), (0, 32767), (32767, 0)]
     pairs += [(int(low), int(low + span)) for low, span in
-              zip(rng.integers(3950, 4140, 60), rng.integers(-2, 280, 60))]
+              zip(rng.integers(window - 146, window + 44, 60), rng.integers(-2, 280, 60))]
     searches = [[240 + 2 * band for band in range(16)], [200] * 16, [300] * 16,
                 [250 + band for band in range(16)], [256 if band >= 8 else 255 for band in range(16)]]
     for _ in range(20):
@@ -252,9 +266,11 @@ def test_trim_holds_at_every_count_phase():
     # band 10 at typ: each count can read one higher depending on where the window starts
     f_low, f_high, f_target = 3.31151e9, 3.39202e9, 26.5726 * calibration.F_REF_HZ
     table = calibration.read_table()
+    window = calibration.GAIN_WINDOW
     ratios = []
-    for count_low in (4083, 4084):
-        for count_high in (4182, 4183):
+    for count_low in {calibration.phased_count(f_low, 26.5726, window, p) for p in (0, 0.999)}:
+        for count_high in {calibration.phased_count(f_high, 26.5726, window, p)
+                           for p in (0, 0.999)}:
             code = calibration.trim_code(count_low, count_high, table)
             ratios.append(calibration.true_gain_ratio(code, f_low, f_high, f_target, table))
     assert 0.85 <= min(ratios) and max(ratios) <= 1.15

@@ -89,8 +89,8 @@ Setting enable asserts en and starts the sequence. hold is asserted from reset a
 |---|---|---|---|---|
 | bias | BIAS | 256 | vref | en asserted |
 | band search, 4 steps | SEARCH_SETTLE, SEARCH_COUNT, SEARCH_END | 4 x (16 + 256 + 1) + 2 | vref | skipped with band_override_en |
-| upper tap | HIGH_SETTLE, HIGH_COUNT | 256 + 4096 | vref_hi | skipped with loop_gain_cal_en = 0 |
-| lower tap | LOW_SETTLE, LOW_COUNT | 256 + 4096 | vref | |
+| upper tap | HIGH_SETTLE, HIGH_COUNT | 256 + 2048 | vref_hi | skipped with loop_gain_cal_en = 0 |
+| lower tap | LOW_SETTLE, LOW_COUNT | 256 + 2048 | vref | |
 | trim | TRIM | about 32 | vref | 8 divider steps, then one code a cycle |
 | settle without gain measurement | HOLD_SETTLE | 16, or 256 after a failed attempt | vref | only with loop_gain_cal_en = 0 |
 | wait for lock | CLOSE | at least 512, at most 1024 | loop | hold released |
@@ -98,13 +98,13 @@ Setting enable asserts en and starts the sequence. hold is asserted from reset a
 
 The band search is a binary search from band 8. Each step sets a trial band, waits 16 cycles, and counts fdiv edges over 256 reference cycles. A count below 256 means the oscillator at vref runs below the target, and the trial bit is kept. The search therefore ends on the highest band whose frequency at vref lies below the target, within one count (12.8 MHz of oscillator frequency).
 
-The gain measurement counts fdiv edges over 4096 cycles at each tap. The upper tap is measured first, so that the lower tap's settling time also returns vctrl to vref before the release. The switch drives the filter's C1 (about 29 pF) through about 26 kOhm, a time constant near 0.75 us, so vctrl is 6.6 % of the tap step short of its final value after the 256-cycle wait, and this reads as about 0.15 % of the span over the window. One count in 4096 cycles is 0.8 MHz of oscillator frequency, and the taps lie 45 to 90 MHz apart, so the span (count_hi - count_lo) is 55 to 115 counts and is resolved to within 2 to 4 %, count phases of both windows included.
+The gain measurement counts fdiv edges over 2048 cycles at each tap. The upper tap is measured first, so that the lower tap's settling time also returns vctrl to vref before the release. The switch drives the filter's C1 (about 29 pF) through about 26 kOhm, a time constant near 0.75 us, so vctrl is 6.6 % of the tap step short of its final value after the 256-cycle wait, and this reads as about 0.3 % of the span over the window. One count in 2048 cycles is 1.6 MHz of oscillator frequency, and the taps lie 45 to 90 MHz apart, so the span (count_hi - count_lo) is 28 to 55 counts. Each count can read one high or low with the window's phase, so the span is resolved to within 4 to 7 %. The window length is set against the lock time in the section on lock time.
 
-The trim is chosen from the span and the varactor's local slope at the lock point. The lock point lies where the window length (4096) falls between count_lo and count_hi. Its position is found by a serial divider in 256ths of the span,
+The trim is chosen from the span and the varactor's local slope at the lock point. The lock point lies where the window length (2048) falls between count_lo and count_hi. Its position is found by a serial divider in 256ths of the span,
 
-position = floor(256 x (4096 - count_lo) / span), held at 0 below the lower tap and at 256 above the upper one,
+position = floor(256 x (2048 - count_lo) / span), held at 0 below the lower tap and at 256 above the upper one,
 
-and the slope s there, relative to the mean slope between the taps, is interpolated straight between the two nearest segment centres of `rtl/gain_table.sv` (positions 16, 48 to 240) and held beyond the outer two. The loop gain is proportional to Icp x span x s, because the division ratio cancels between the count and the loop. icp_trim is the code whose (5 + code) x span x s lies nearest to 212869, the value of 10 x 256 x span at Icp x Kvco = 50 uA x 150 MHz/V with N.f = 26.6 and the taps 0.45 V apart. The lower code is kept on a tie, and the span is clamped to 0 to 255. gain_measure steps through the multiples of span x s by addition, one a cycle, rather than holding sixteen multipliers.
+and the slope s there, relative to the mean slope between the taps, is interpolated straight between the two nearest segment centres of `rtl/gain_table.sv` (positions 16, 48 to 240) and held beyond the outer two. The loop gain is proportional to Icp x span x s, because the division ratio cancels between the count and the loop. icp_trim is the code whose (5 + code) x span x s lies nearest to 106434, the value of 10 x 256 x span at Icp x Kvco = 50 uA x 150 MHz/V with N.f = 26.6 and the taps 0.45 V apart. The lower code is kept on a tie, and the span is clamped to 0 to 255. gain_measure steps through the multiples of span x s by addition, one a cycle, rather than holding sixteen multipliers.
 
 `python3 -m bendiv.calibration table` writes the slope table. It runs the oscillator with the bias block, the coil and both buffers with their 25 fF loads (as the oscillator bench loads them) at typ_1p20V_25C, one ngspice run at a time, at 10 voltages from 0.35 to 0.80 V on bands 7 and 10. Each run lasts 36 ns and the frequency is taken from 28 to 36 ns, after the varactor's gate bias has settled. The segments are equal in frequency, because the counts place the lock point by frequency. The curve is taken as piecewise linear between the points, with the slope from their differences. The table must be written again whenever the varactor or its bias changes. The interpolation did not change the table's format, so the table was not regenerated.
 
@@ -116,7 +116,7 @@ and the slope s there, relative to the mean slope between the taps, is interpola
 
 These are schematic figures from the generator run on the first round of this logic (typ_1p20V_25C only). Band 7 spans 3.215 to 3.296 GHz and band 10 spans 3.312 to 3.392 GHz between the taps.
 
-As a worked case, band 10 at typ (taps 3.31151 and 3.39202 GHz) with N.f = 26.5726 counts 4083 or 4084 at the lower tap and 4182 or 4183 at the upper one, depending on where each window starts. The lock point falls at position 31 or 33, the slope at 264/256 or 271/256, and every one of the four pairs chooses code 3, with Icp x Kvco / N within 0.5 % of nominal. The first round's 512-cycle windows gave codes 2, 1, 6 and 5 for the same request.
+As a worked case, an oscillator with the table's curve and taps at 3.31151 and 3.39202 GHz, with N.f = 26.5726, counts 2041 or 2042 at the lower tap and 2091 or 2092 at the upper one, depending on where each window starts. The lock point falls at position 30 to 35, the slope at 421/256 or 424/256, and every one of the four pairs chooses code 0, with Icp x Kvco / N at 0.988 of nominal. The 4096-cycle windows gave the same code for all four pairs of counts. The first round's 512-cycle windows, with the first table, gave codes 2, 1, 6 and 5 for the same request.
 
 `bendiv/calibration.py` mirrors the search decisions and the trim choice with the same integer arithmetic and reads the same table. `trim_for_target` gives the code the logic would choose for a band's tap frequencies and a division ratio, and `search_for_target` the band for a set of band frequencies at vref.
 
@@ -128,8 +128,12 @@ As a worked case, band 10 at typ (taps 3.31151 and 3.39202 GHz) with N.f = 26.57
 |---|---|---|---|---|
 | 4096-cycle windows, interpolated slope | 0.881 | taps 3.3150 and 3.3600 GHz, target 3.3600 GHz, counts 4041 and 4096, code 15 | 1.119 | taps 3.2900 and 3.3800 GHz, target 3.2980 GHz, counts 4087 and 4197, code 4 |
 | first round (512 cycles, stepped slope), same grid | 0.552 | | 1.781 | |
+| 2048-cycle windows, table of the referenced varactor bias, the test's coarser grid | 0.663 | taps 3.300 and 3.345 GHz, target 3.344 GHz, counts 2021 and 2048, code 15 | 1.169 | taps 3.200 and 3.290 GHz, target 3.200 GHz, counts 2048 and 2105, code 0 |
+| 4096-cycle windows, same table and grid | 0.663 | same case, counts 4042 and 4097, code 15 | 1.169 | same case, counts 4096 and 4211, code 0 |
 
-Both ends lie within the +-15 % that the loop design assumes. The lowest case is the trim's range, because a 45 MHz band at its upper tap needs a gain of 2.27 and code 15 gives 2.0. The highest is the code step and one count of phase near the lower tap, where the slope changes fastest. The check holds only where the oscillator's curve has the table's shape. Bands 7 and 10 differ from the mean table by up to 2 % in a segment, and no other band or corner has been measured.
+The test's coarser grid (tests/test_calibration.py) takes 4 count phases, targets 4 MHz apart, lower taps 20 MHz apart and spacings of 45, 60, 75 and 90 MHz. With the table of the referenced varactor bias both of its ends lie at the trim's range at either window length, because the slope near vref is 1.69 times the mean, and the check stays a listed miss. The full grid has not been run with that table.
+
+With the first table both ends lay within the +-15 % that the loop design assumes. The lowest case is the trim's range, because a 45 MHz band at its upper tap needs a gain of 2.27 and code 15 gives 2.0. The highest is the code step and one count of phase near the lower tap, where the slope changes fastest. The check holds only where the oscillator's curve has the table's shape. Bands 7 and 10 differ from the mean table by up to 2 % in a segment, and no other band or corner has been measured.
 
 ## Lock detection
 
@@ -167,12 +171,60 @@ At 125 MHz one reference cycle is 8 ns. The cycle counts add up as follows. The 
 |---|---|---|
 | bias | 256 | 2.05 |
 | band search | 1094 | 8.75 |
-| gain measurement and trim | about 8736 | 69.9 |
-| pull-in, window and count qualification, with the synchroniser delays | about 690 | 5.5 |
-| total from the write of ctrl to lock (reachable case) | 10774 | 86.2 |
+| gain measurement and trim, two taps of 256 + 2048 cycles | about 4640 | 37.1 |
+| pull-in, window and count qualification, with the synchroniser delays | about 675 | 5.4 |
+| total from the write of ctrl to lock (reachable case) | 6665 | 53.3 |
 | total without the gain measurement (no_gain_cal case) | 2023 | 16.2 |
 
-The specification's stretch target of 20 us from reset is missed by about 66 us with the gain measurement, and the first round's 27.4 us grows by 59 us. Almost all of it is the two 4096-cycle windows, which the +-15 % trim check needs. With the same lock point resolution the check reads 0.847 to 1.191 for 2048-cycle windows and 0.881 to 1.141 for 3072 cycles (mirror on this branch, changed in a copy). Without the gain measurement the sequence fits the target, at the cost of the loop-gain spread that the trim is there to remove.
+The specification's stretch target of 20 us from reset is missed by about 33 us. The gain measurement takes 70 % of the time, and without it the sequence would fit the target, at the cost of the loop-gain spread that the trim is there to remove.
+
+### Gain window against resolution
+
+The window length sets both the lock time and how finely the two tap counts resolve Kvco. Each count can read one high or low depending on where its window starts, so the span between the taps is known to within about two counts, and the lock point, and with it the slope taken from the table, moves by 256 / span positions a count. The gain measurement must resolve Kvco within +-10 %, so that Icp x Kvco can be trimmed to +-15 %.
+
+`python3 -m bendiv.gain_window MODEL_FOLDER` works this out from a model bench's run folder. At each corner it reads the band points that the bench printed and fits the band table as the bench does, and fits the two hold taps from the bench's hold-tap run. For every target from 3.20 to 3.36 GHz in 1 MHz steps it takes the band that the logic's search chooses at the lower tap, the tap frequencies on that band, and 16 start phases of each window, and runs the mirror in `bendiv/calibration.py` on the counts. Three figures come out. Kvco as read is span x slope over the same product with exact counts and an exact lock point, the limit of an endless window, so it holds the window's quantisation alone. Icp x Kvco / N is taken after the trim, with the local Kvco of the fitted table at the lock point, against its nominal value (50 uA, 150 MHz/V, 26.6). Bandwidth and phase margin follow from the corner's fitted pump current and filter, as in the model bench's target sweep. The lock time is the bench's lock_time_us with its gain-measurement phase replaced by 2 x (256 + window) + 31 cycles, so the closed loop's pull-in is taken unchanged.
+
+The figures below come from that command on the model bench folders of the clean-clone CI run of f896c85 (model fitted to the schematic, logic with 4096-cycle windows), run on this branch.
+
+| Window (cycles) | Gain measurement (us) | Lock time typ (us) | slow | fast |
+|---|---|---|---|---|
+| 512 | 12.5 | 28.9 | 27.8 | 27.5 |
+| 1024 | 20.7 | 37.1 | 36.0 | 35.7 |
+| 2048 | 37.1 | 53.4 | 52.4 | 52.1 |
+| 4096 | 69.9 | 86.2 | 85.1 | 84.9 |
+
+| Window (cycles) | Span typ (counts) | slow | fast | Kvco as read, typ (%) | slow | fast |
+|---|---|---|---|---|---|---|
+| 512 | 10.4 to 11.7 | 12.3 to 13.7 | 8.4 to 9.3 | -15.6 to +15.6 | -13.4 to +12.3 | -19.6 to +19.4 |
+| 1024 | 20.9 to 23.4 | 24.6 to 27.3 | 16.9 to 18.6 | -7.5 to +7.2 | -6.6 to +6.5 | -9.6 to +10.2 |
+| 2048 | 41.7 to 46.7 | 49.2 to 54.6 | 33.7 to 37.2 | -4.0 to +3.9 | -3.6 to +3.2 | -5.4 to +5.1 |
+| 4096 | 83.5 to 93.4 | 98.4 to 109.2 | 67.5 to 74.3 | -2.1 to +2.2 | -1.8 to +1.9 | -2.5 to +2.6 |
+
+| Window (cycles) | Icp x Kvco / N typ | slow | fast | Bandwidth typ (MHz) | slow | fast | Least phase margin (deg) |
+|---|---|---|---|---|---|---|---|
+| 512 | 0.683 to 1.219 | 0.744 to 1.421 | 0.694 to 1.291 | 0.99 to 1.67 | 0.98 to 1.73 | 1.12 to 1.95 | 52.4 |
+| 1024 | 0.683 to 1.127 | 0.744 to 1.357 | 0.733 to 1.174 | 0.99 to 1.56 | 0.98 to 1.67 | 1.18 to 1.79 | 52.8 |
+| 2048 | 0.701 to 1.103 | 0.744 to 1.324 | 0.762 to 1.141 | 1.02 to 1.53 | 0.98 to 1.63 | 1.22 to 1.75 | 53.0 |
+| 4096 | 0.704 to 1.094 | 0.744 to 1.248 | 0.811 to 1.118 | 1.02 to 1.52 | 0.98 to 1.55 | 1.29 to 1.72 | 53.5 |
+| best code at each target | 0.923 to 1.075 | 0.910 to 1.086 | 0.934 to 1.066 | | | | |
+
+The Kvco error follows two counts over the smallest span closely, and the fast corner, with the smallest span, sets the window. 1024 cycles miss +-10 % there (-9.6 to +10.2 %), and 2048 cycles hold it at every corner with about half the margin used. The logic therefore counts 2048 cycles, which takes 33 us off the lock time.
+
+Icp x Kvco / N misses +-15 % at every window length, 4096 cycles included, and the best code at each target would hold it. The difference is the slope table, which has the typ curve of two bands and not the curve of the band and corner at hand, and it is the same miss that the trim check reports. The shorter window widens the spread at slow (up to 1.324 from 1.248) and at fast (down to 0.762 from 0.811), where a count of phase flips the code near a tie. Bandwidth and phase margin stay inside their rows at every window, except that the slow corner reaches 0.98 MHz at every window, 4096 cycles included. That case lies between the model bench's eleven targets, which read 1.12 MHz at the lowest.
+
+### A faster count
+
+Lock in 20 us leaves about 3.8 us (475 cycles) for the whole gain measurement, because bias, search and pull-in take 16.2 us without it. Two 256-cycle tap waits already take 4.1 us, so both the count and the tap's settling must shrink. For the count, +-10 % needs a span of at least 20 counts. fdiv gives 2.1 counts a microsecond at fast, so each tap needs about 9.7 us of counting.
+
+The prescaler's output runs at N times the rate of fdiv (N = 6 over the whole range), so counting its edges with the modulus frozen would give 20 counts in about 1.6 us (200 cycles) at fast. That needs either a counter in the prescaler's clock domain, or the program counter's state (three bits, changing every 1.1 to 1.3 ns) taken at the window's reference edges and carried into clk_ref, Gray coded or held. The modulator must also hold one modulus through both windows. Even then each tap has under 40 cycles (0.3 us) to settle, against a time constant near 0.75 us. A 40-cycle wait leaves about 65 % of the tap step, and with both taps short the span would read about half its value, so the hold switches would need several times less resistance as well. Neither change is made here, because both reach into the analog divider and the pump.
+
+### Attempts
+
+| Change | Figure | Cause |
+|---|---|---|
+| 2048-cycle windows, first round's table (copy of the logic) | trim check 0.847 to 1.191 against 0.881 to 1.141 for 3072 cycles, then kept at 4096 | judged on the trim check's +-15 %, which the table then met |
+| 2048-cycle windows, referenced varactor bias and its table | Kvco as read within +-5.4 % at every corner, lock time 53.3 us in tb_sequencer | kept, because the +-10 % of the measurement holds and the trim's +-15 % is missed at 4096 cycles as well |
+| 1024-cycle windows (analysis only) | Kvco as read -9.6 to +10.2 % at fast | not taken |
 
 ## Timing
 
