@@ -14,7 +14,7 @@ from bendiv.targets import pump_current
 from bendiv.measure import MeasurementError
 from bendiv.tuning import RAIL_POINTS, V_REF_SHARE, Point, fit_table
 
-WINDOWS = (512, 1024, 2048, 4096)
+WINDOWS = (512, 1024, 1280, 1536, 2048, 4096)
 CORNERS = ("typ_1p20V_25C", "slow_1p14V_125C", "fast_1p26V_m40C")
 TARGETS_HZ = np.arange(3.20e9, 3.36e9 + 1.0, 1e6)
 PHASES = 16
@@ -141,7 +141,9 @@ def corner_trade(folder, corner, slopes, windows=WINDOWS, targets=TARGETS_HZ, ph
                                    max(loop[0] for loop in loops) / 1e6),
                      "phase_margin": min(loop[1] for loop in loops),
                      "lock_time": lock_time - gain_phase + gain_phase_us(window)})
-    return {"corner": corner, "taps": (tap_low, tap_high), "lock_time": lock_time, "rows": rows}
+    run_window = round((gain_phase / T_REF_US - TRIM_CYCLES) / 2 - TAP_SETTLE_CYCLES)
+    return {"corner": corner, "taps": (tap_low, tap_high), "lock_time": lock_time,
+            "run_window": run_window, "rows": rows}
 
 
 def main(arguments=None):
@@ -157,7 +159,7 @@ def main(arguments=None):
             result = corner_trade(folder, corner, slopes, options.windows)
             tap_low, tap_high = result["taps"]
             print(f"{corner}: taps {tap_low:.3f} and {tap_high:.3f} V, lock_time_us "
-                  f"{result['lock_time']:.2f} with {calibration.GAIN_WINDOW}-cycle windows")
+                  f"{result['lock_time']:.2f} with {result['run_window']}-cycle windows")
             for row in result["rows"]:
                 print(f"  window {row['window']:5d}: span {row['span'][0]:6.1f} to "
                       f"{row['span'][1]:6.1f} counts, Kvco read {100 * row['resolution'][0]:+6.1f}"

@@ -293,7 +293,9 @@ case, or says plainly that the part is not built yet or that the case is still o
    * - L8
      - Lock from reset takes about 28 us, over the 20 us stretch target.
      - low
-     - Not fixed: the 4096-cycle gain windows that G4 needs make it about 85 us.
+     - Not fixed: with the gain windows cut from 4096 to 2048 cycles, which keep G4's +-10 %,
+       it is about 52 us (1536 cycles would also keep it, about 45 us). 20 us needs a count at
+       the prescaler's rate and faster tap settling (logic notes).
      - Model bench prints lock_time_us at every corner; listed in signoff/pending.
    * - L9
      - The sequencer testbench hid L1, L5, L6 and L7.

@@ -57,7 +57,7 @@ noise, because ngspice has no periodic noise analysis.
 | integrated jitter, 10 kHz to 62.5 MHz at fraction 0.6 | at most 2.0 ps | 0.78 | 1.20 | 0.71 | model estimate from device noise | met |
 | logic cases passed, failed | at least 6, 0 | 9, 0 | | | logic, model around the RTL (clean-clone CI run of c32774a) | met; case 1 failed its loop-gain check before c32774a, see below |
 | logic reset test, unknown outputs | 0 | 0 | | | logic, Icarus | met |
-| lock time from reset (stretch) | at most 20 us | 86.2 | 85.1 | 84.9 | model (CI run of f896c85) | missed |
+| lock time from reset (stretch) | at most 20 us | 52.2 | not run | not run | model (`signoff sim` at typ with 2048-cycle gain windows; 86.2, 85.1 and 84.9 with 4096 in the CI run of f896c85) | missed |
 | logic flow slack and routing | | | | | flow | not built yet |
 
 The model bench at typ exited with an error in the CI run of 1ddb548, because its lock-time run ended without

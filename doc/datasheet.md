@@ -87,7 +87,7 @@ Figures from `.ci/run` in a clean clone of commit 1ddb548, schematic unless mark
 | Closed-loop -3 dB bandwidth | eleven targets across 3.20 to 3.36 GHz and fraction 0.6 | 1.12 MHz | 1.70 MHz | 1.0 to 2.5 MHz | model |
 | Phase margin | same targets | 52.8 deg | 55.0 deg | at least 50 deg | model |
 | Integrated jitter | 10 kHz to 62.5 MHz, fraction 0.6 | 0.71 ps | 1.20 ps | at most 2.0 ps | model estimate |
-| Lock time from reset | band search and gain measurement | 84.9 us | 86.2 us | at most 20 us (stretch), missed | model (CI run of f896c85) |
+| Lock time from reset | band search and gain measurement, typ only | 52.2 us | 52.2 us | at most 20 us (stretch), missed | model (`signoff sim` at typ with 2048-cycle gain windows) |
 | Reference window delay | refwin after the buffered reference | 2.44 ns | 3.93 ns | 2.4 to 4.0 ns (project) | refwindow |
 | vctrl monitor threshold error | from 0.30 V and vdd - 0.30 V | 12.6 mV | 28.3 mV | at most 40 mV (project) | vcmon |
 

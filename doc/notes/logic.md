@@ -190,6 +190,8 @@ The figures below come from that command on the model bench folders of the clean
 |---|---|---|---|---|
 | 512 | 12.5 | 28.9 | 27.8 | 27.5 |
 | 1024 | 20.7 | 37.1 | 36.0 | 35.7 |
+| 1280 | 24.8 | 41.2 | 40.1 | 39.8 |
+| 1536 | 28.9 | 45.2 | 44.2 | 43.9 |
 | 2048 | 37.1 | 53.4 | 52.4 | 52.1 |
 | 4096 | 69.9 | 86.2 | 85.1 | 84.9 |
 
@@ -197,6 +199,8 @@ The figures below come from that command on the model bench folders of the clean
 |---|---|---|---|---|---|---|
 | 512 | 10.4 to 11.7 | 12.3 to 13.7 | 8.4 to 9.3 | -15.6 to +15.6 | -13.4 to +12.3 | -19.6 to +19.4 |
 | 1024 | 20.9 to 23.4 | 24.6 to 27.3 | 16.9 to 18.6 | -7.5 to +7.2 | -6.6 to +6.5 | -9.6 to +10.2 |
+| 1280 | 26.1 to 29.2 | 30.7 to 34.1 | 21.1 to 23.2 | -6.4 to +7.1 | -5.1 to +5.1 | -8.4 to +7.4 |
+| 1536 | 31.3 to 35.0 | 36.9 to 41.0 | 25.3 to 27.9 | -4.8 to +5.1 | -4.5 to +3.7 | -6.7 to +6.5 |
 | 2048 | 41.7 to 46.7 | 49.2 to 54.6 | 33.7 to 37.2 | -4.0 to +3.9 | -3.6 to +3.2 | -5.4 to +5.1 |
 | 4096 | 83.5 to 93.4 | 98.4 to 109.2 | 67.5 to 74.3 | -2.1 to +2.2 | -1.8 to +1.9 | -2.5 to +2.6 |
 
@@ -204,13 +208,19 @@ The figures below come from that command on the model bench folders of the clean
 |---|---|---|---|---|---|---|---|
 | 512 | 0.683 to 1.219 | 0.744 to 1.421 | 0.694 to 1.291 | 0.99 to 1.67 | 0.98 to 1.73 | 1.12 to 1.95 | 52.4 |
 | 1024 | 0.683 to 1.127 | 0.744 to 1.357 | 0.733 to 1.174 | 0.99 to 1.56 | 0.98 to 1.67 | 1.18 to 1.79 | 52.8 |
+| 1280 | 0.683 to 1.122 | 0.744 to 1.324 | 0.747 to 1.162 | 0.99 to 1.56 | 0.98 to 1.63 | 1.20 to 1.78 | 53.0 |
+| 1536 | 0.701 to 1.112 | 0.744 to 1.252 | 0.762 to 1.162 | 1.02 to 1.55 | 0.98 to 1.56 | 1.22 to 1.78 | 53.1 |
 | 2048 | 0.701 to 1.103 | 0.744 to 1.324 | 0.762 to 1.141 | 1.02 to 1.53 | 0.98 to 1.63 | 1.22 to 1.75 | 53.0 |
 | 4096 | 0.704 to 1.094 | 0.744 to 1.248 | 0.811 to 1.118 | 1.02 to 1.52 | 0.98 to 1.55 | 1.29 to 1.72 | 53.5 |
 | best code at each target | 0.923 to 1.075 | 0.910 to 1.086 | 0.934 to 1.066 | | | | |
 
-The Kvco error follows two counts over the smallest span closely, and the fast corner, with the smallest span, sets the window. 1024 cycles miss +-10 % there (-9.6 to +10.2 %), and 2048 cycles hold it at every corner with about half the margin used. The logic therefore counts 2048 cycles, which takes 33 us off the lock time.
+The Kvco error follows two counts over the smallest span closely, and the fast corner, with the smallest span, sets the window. 1024 cycles miss +-10 % there (-9.6 to +10.2 %), and 1280 cycles and longer hold it at every corner. The logic counts 2048 cycles, which use about half of the +-10 % and take 33 us off the lock time. 2048 was chosen before 1280 and 1536 had been worked out, and it is the length that the model bench has been run with. 1536 cycles would hold +-6.7 % at fast and lock about 8 us sooner, which makes it the next step once a model bench can be run with it.
 
-Icp x Kvco / N misses +-15 % at every window length, 4096 cycles included, and the best code at each target would hold it. The difference is the slope table, which has the typ curve of two bands and not the curve of the band and corner at hand, and it is the same miss that the trim check reports. The shorter window widens the spread at slow (up to 1.324 from 1.248) and at fast (down to 0.762 from 0.811), where a count of phase flips the code near a tie. Bandwidth and phase margin stay inside their rows at every window, except that the slow corner reaches 0.98 MHz at every window, 4096 cycles included. That case lies between the model bench's eleven targets, which read 1.12 MHz at the lowest.
+Icp x Kvco / N misses +-15 % at every window length, 4096 cycles included, and the best code at each target would hold it. The difference is the slope table, which has the typ curve of two bands and not the curve of the band and corner at hand, and it is the same miss that the trim check reports. The 2048-cycle window widens the spread at slow (up to 1.324 from 1.248) and at fast (down to 0.762 from 0.811), where a count of phase flips the code near a tie, so the spread does not shrink steadily with the window (1536 cycles read 1.252 at slow). Bandwidth and phase margin stay inside their rows at every window, except that the slow corner reaches 0.98 MHz at every window, 4096 cycles included. That case lies between the model bench's eleven targets, which read 1.12 MHz at the lowest.
+
+The model bench at typ_1p20V_25C was run once with 2048-cycle windows (`signoff sim` on this branch, model fitted to the schematic, one ngspice run at a time). It reads lock_time_us 52.16, with 37.11 us of gain measurement as counted above and 4.14 us of closed loop, on band 9 with icp_trim 2. Its fit at fraction 0.6 now takes icp_trim 3 from the mirror (2 with 4096 cycles), and reads a bandwidth of 1.489 MHz, a phase margin of 54.80 deg and 0.797 ps of jitter (1.321 MHz, 54.95 deg and 0.779 ps in the CI run of f896c85). The eleven targets read 1.250 to 1.517 MHz and 54.75 to 54.95 deg. The RTL chose code 2 on the same band in the lock-time run, because the fit's mirror counts from phase 0 at taps of 0.35 and 0.80 V, while the logic counts at the fitted taps (0.337 and 0.800 V). That request lies near a tie between codes 2 and 3 at either window length. The slow and fast corners were not run.
+
+Two slips were tried once on copies, outside the test suite. With the lock point placed at 2048 cycles while 4096 are counted, the analysis reads Kvco up to +31 % at typ (4 phases). A copy of the RTL with gain_measure's TARGET, or its WINDOW, left at the 4096-cycle value fails both tests/test_calibration.py tests that compare the RTL with the mirror.
 
 ### A faster count
 
@@ -225,6 +235,7 @@ The prescaler's output runs at N times the rate of fdiv (N = 6 over the whole ra
 | 2048-cycle windows, first round's table (copy of the logic) | trim check 0.847 to 1.191 against 0.881 to 1.141 for 3072 cycles, then kept at 4096 | judged on the trim check's +-15 %, which the table then met |
 | 2048-cycle windows, referenced varactor bias and its table | Kvco as read within +-5.4 % at every corner, lock time 53.3 us in tb_sequencer | kept, because the +-10 % of the measurement holds and the trim's +-15 % is missed at 4096 cycles as well |
 | 1024-cycle windows (analysis only) | Kvco as read -9.6 to +10.2 % at fast | not taken |
+| 1280- and 1536-cycle windows (analysis only) | Kvco as read within -8.4 to +7.4 % and -6.7 to +6.5 % at fast | not taken yet, no model bench run with them |
 
 ## Timing
 

@@ -169,6 +169,14 @@ model fitted to the schematic there, with the refwindow still on rhigh sections.
 65 us, and the gain measurement takes 82 % of the time. Without it (cases 2 to 9) lock comes about 15 us after reset. Every phase but the last is
 a fixed count of reference cycles, so the corners differ only in the closed loop's pull-in.
 
+The table above is from the logic with 4096-cycle gain windows. With 2048-cycle windows the model
+bench at typ_1p20V_25C (`signoff sim` of this branch, model fitted to the schematic) locks at
+52.16 us from reset: 0.09 us to en, 2.05 us of bias, 8.76 us of band search, 37.11 us of gain
+measurement and 4.14 us of closed loop, on band 9 with icp_trim 2 and vctrl at 0.482 V. The slow
+and fast corners were not run with the shorter windows. Their phases in the CI run of f896c85 put
+them near 52.4 and 52.1 us, and the trade of window length against resolution is in the logic
+notes.
+
 | At lock | typ_1p20V_25C | slow_1p14V_125C | fast_1p26V_m40C |
 |---|---|---|---|
 | band chosen by the logic | 10 | 12 | 7 |

@@ -216,7 +216,10 @@ Inside a command bench the ngspice runs are bounded by a count in `bendiv/spice.
 (PARALLEL_RUNS, three runs a bench process, one thread each). A run that waits for a slot is
 served by rank and then in the order it asked, and a thread that waits for another fit's result
 holds no slot. Each fit can therefore start as soon as its inputs exist without the machine
-running more than three simulations for the bench.
+running more than three simulations for the bench. The environment variable BENDIV_SPICE_RUNS
+sets another count (one on a shared machine, for example), and the figures do not depend on it.
+A model bench at typ with one run at a time took 58 minutes on a shared machine, longer than the
+45 minutes in the configuration, so such a run gives the bench's figures but not a verdict.
 
 | Bench | Runs that go first | What runs beside them |
 |---|---|---|
