@@ -93,8 +93,8 @@ fixed gate.
 
 Every case starts from reset with nint and frac written, then ctrl with enable, as a host would.
 Case 1 sets loop_gain_cal_en as well. The other cases clear it, because each gain measurement
-takes two 4096-cycle windows (about 70 us) and three failed attempts would then need about
-230 us. "While locked" means from 30 us, and such a case fails if lock was not asserted by 28 us
+takes two 2048-cycle windows (about 37 us) and three failed attempts would then need about
+140 us. "While locked" means from 30 us, and such a case fails if lock was not asserted by 28 us
 and held until its event. Lock is judged on the record itself: the lock output high and
 reference and fdiv edges within 2 of each other over the hold time.
 
@@ -145,7 +145,8 @@ A run of the same cases with the logic at commit 31063db (512-cycle gain windows
 monitor) locked case 1 at 27.5 us with icp_trim 1, which puts Icp x Kvco at 0.73 of nominal, and
 lost case 6 at 3.36 GHz: the word came 6.6 us after lock, before the 1024-cycle confirmation, so
 the loss counted as a failed attempt and the third one set cal_fail. The current logic reruns the
-search on a loss after a new word and measures over 4096 cycles, and both cases pass.
+search on a loss after a new word and measured over 4096 cycles in that run, and both cases
+passed. The logic bench has not been run with the 2048-cycle windows.
 
 ## Lock time
 
@@ -208,7 +209,7 @@ currents set to zero (model fitted in the rhigh run at typ, one run). It failed 
 | Case 6's large steps were judged on the small step's record | both runs of the case share one judge, and it read the wrong run's name | each judge reads its own run |
 | Status bits read as a search during register writes | reg_rdata shows the addressed register while a write lasts | status judged only outside each write's cycle |
 | Case 1 failed on fdiv at 124.984 MHz | an edge-to-edge rate over 6 us carries the modulator's +-0.7 ns of edge wander, about 230 ppm | lock judged by counting reference and fdiv edges |
-| Icp x Kvco at 0.73 of nominal after the gain measurement (logic at 31063db) | 512-cycle windows resolve the span between the taps only to about 10 % and the lock point to an eighth of it | the logic's windows are now 4096 cycles, and case 1 reads 0.86 |
+| Icp x Kvco at 0.73 of nominal after the gain measurement (logic at 31063db) | 512-cycle windows resolve the span between the taps only to about 10 % and the lock point to an eighth of it | the logic's windows were made 4096 cycles, and case 1 read 0.86 (2048 cycles since, not run in this bench) |
 | cal_fail on a legal word written 6.6 us after lock (logic at 31063db) | a loss before the 1024-cycle confirmation counted as a failed attempt and the band could only step by one | the logic now reruns the search when a new word has reached the modulator since lock |
 | A closed attempt fails although its band reaches the target (open) | hold is released with fdiv at an arbitrary phase. When fdiv leads by most of a cycle, the detector pumps down for longer than the monitor's 128 cycles before the phase slides back, and vctrl sits at the rail meanwhile. At 3.20 GHz band 6 (lock at 0.467 V) failed this way and the loop locked in band 5 at 0.62 V, and in case 8 band 10 gave way to band 9 | open. Realigning the counters to the reference when hold is released, or a monitor time longer than the pull-in, would avoid it |
 
