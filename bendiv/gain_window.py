@@ -10,8 +10,8 @@ import numpy as np
 from bendiv import calibration
 from bendiv.logic_loop import TAP_PHASE, TAP_SETTLE
 from bendiv.loopmodel import loop_figures
-from bendiv.targets import pump_current
 from bendiv.measure import MeasurementError
+from bendiv.targets import pump_current
 from bendiv.tuning import RAIL_POINTS, V_REF_SHARE, Point, fit_table
 
 WINDOWS = (512, 1024, 1280, 1536, 2048, 4096)
@@ -41,7 +41,8 @@ def snapped(volts, vdd):
 
 
 def read_log(path, vdd):
-    """Measured band points, the lock band and the lock-time phases that a model bench printed."""
+    """Measured band points, and the lock band, pump, filter and lock-time phases that a model
+    bench printed."""
     text = Path(path).read_text()
     points = [Point(int(band), snapped(float(volts), vdd), float(ghz) * 1e9)
               for band, volts, ghz in POINT_LINE.findall(text)]
