@@ -15,15 +15,17 @@ module gain_measure (
   // taps 0.45 V apart and the slope in units of 1/256
   localparam logic [22:0] TARGET = 23'd212869;
 
-  typedef enum logic [1:0] {
+  typedef enum logic [2:0] {
     READY,
     DIVIDE,
+    SLOPE,
     LOAD,
     STEP
   } phase_t;
 
   phase_t      phase;
   logic [7:0]  span;
+  logic [7:0]  span_held;
   logic [14:0] below;
   logic        none;
   logic        full;
@@ -40,6 +42,7 @@ module gain_measure (
   logic [9:0]  slope_upper;
   logic signed [15:0] slope_change;
   logic [9:0]  slope;
+  logic [9:0]  slope_held;
   logic [17:0] product;
   logic [22:0] scaled;
   logic [22:0] error;
@@ -88,7 +91,9 @@ module gain_measure (
 
   // The quotient takes one bit a cycle. The product is then stepped through its multiples
   // 0 to 20 by addition, and multiples 5 to 20 are the codes 0 to 15. The lower code is
-  // kept on a tie.
+  // kept on a tie. The span is held from the start and the slope is registered a cycle ahead
+  // of the product, because the subtraction, the table, the interpolation and the
+  // multiplication together take more than a reference cycle at the slow corner.
   always_ff @(posedge clk or posedge rst) begin
     if (rst) begin
       phase      <= READY;
@@ -97,6 +102,8 @@ module gain_measure (
       remainder  <= '0;
       quotient   <= '0;
       steps      <= '0;
+      span_held  <= '0;
+      slope_held <= '0;
       product    <= '0;
       scaled     <= '0;
       best_error <= '1;
@@ -109,25 +116,31 @@ module gain_measure (
         none      <= (count_low >= WINDOW);
         full      <= (count_low < WINDOW) && (below >= 15'(span));
         remainder <= (below < 15'(span)) ? below[7:0] : 8'd0;
+        span_held <= span;
         quotient  <= '0;
         steps     <= '0;
         phase     <= DIVIDE;
       end else begin
         case (phase)
           DIVIDE: begin
-            if (shifted >= {1'b0, span}) begin
-              remainder <= 8'(shifted - {1'b0, span});
+            if (shifted >= {1'b0, span_held}) begin
+              remainder <= 8'(shifted - {1'b0, span_held});
               quotient  <= {quotient[6:0], 1'b1};
             end else begin
               remainder <= shifted[7:0];
               quotient  <= {quotient[6:0], 1'b0};
             end
             steps <= steps + 3'd1;
-            if (steps == 3'd7) phase <= LOAD;
+            if (steps == 3'd7) phase <= SLOPE;
+          end
+
+          SLOPE: begin
+            slope_held <= slope;
+            phase      <= LOAD;
           end
 
           LOAD: begin
-            product    <= 18'(span) * 18'(slope);
+            product    <= 18'(span_held) * 18'(slope_held);
             scaled     <= '0;
             best_error <= '1;
             multiple   <= '0;
