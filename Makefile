@@ -6,7 +6,7 @@ PYTHON_EXE ?= $(shell for p in /opt/eda/bin/python3 python3; do $$p -c 'import k
 
 LAYOUT := build/layout/prescaler.gds
 
-.PHONY: all setup build test check signoff pending layout layout-plot sim-osc sim-divider sim-refwindow sim-vcmon sim-pump sim-quad sim-model sim-loop sim-logic clean
+.PHONY: all setup build test check signoff pending flow layout layout-plot sim-osc sim-divider sim-refwindow sim-vcmon sim-pump sim-quad sim-model sim-loop sim-logic clean
 
 all: build
 
@@ -42,6 +42,10 @@ check: build
 	for report in build/signoff/prescaler/report.json build/signoff/bendiv/report.json; do \
 	  $(PYTHON) -m bendiv.report $$report || status=1; done; \
 	exit $$status
+
+# the control logic through the kit's OpenROAD flow, in build/flow
+flow:
+	$(PYTHON) flow/flow.py
 
 sim-osc sim-divider sim-refwindow sim-vcmon sim-pump sim-quad sim-model sim-loop sim-logic: sim-%: build
 	signoff sim $(CONFIG) $* --corner $(CORNER)

@@ -174,9 +174,43 @@ At 125 MHz one reference cycle is 8 ns. The cycle counts add up as follows. The 
 
 The specification's stretch target of 20 us from reset is missed by about 66 us with the gain measurement, and the first round's 27.4 us grows by 59 us. Almost all of it is the two 4096-cycle windows, which the +-15 % trim check needs. With the same lock point resolution the check reads 0.847 to 1.191 for 2048-cycle windows and 0.881 to 1.141 for 3072 cycles (mirror on this branch, changed in a copy). Without the gain measurement the sequence fits the target, at the cost of the loop-gain spread that the trim is there to remove.
 
-## Timing
+## Constraints
 
-The flow must know three clocks: clk_ref at 8.0 ns, fdiv at 5.0 ns (the modulator's constraint after a word change, tighter than its specified 6.5 ns) and refwin at 8.0 ns, about 3 ns after clk_ref. Paths into the first flop of every synchroniser are asynchronous and can be cut, including vc_low and vc_high, which come from no clock. There are two exceptions. The 21-bit word enters its synchroniser one reference cycle before the request toggles, so the path from the word's holding register to that synchroniser must be held below 8 ns (a maximum delay rather than a false path). The lock flop's asynchronous clear comes from a flop in the fdiv domain, and its release is not timed against clk_ref. This is safe because the flop's input is held low during the release by the synchronised copy of the same flag, so the recovery and removal checks on that pin can be cut. The lock output is a gate of one flop from each domain. The modulator's path from its outputs to the counters is timed as a whole fdiv cycle in the analog divider, not in the logic.
+`flow/constraint.sdc` holds the constraints. The flow and the report read the same file.
+
+| Clock | Port | Period (ns) | Rising edge (ns) | Reason |
+|---|---|---|---|---|
+| clk_ref | clk_ref | 8.0 | 0 | the 125 MHz reference |
+| fdiv | fdiv | 5.0 | 0 | a word change can put M = 20 on a 3.7 GHz oscillator for one cycle (5.4 ns), so the specified 6.5 ns is tightened (design review G5) |
+| refwin | refwin | 8.0 | 3.0 | the reference after the delay line in the analog top |
+
+Every clock has 0.10 ns of setup uncertainty for the reference's and the divider's jitter, and an input transition of 0.15 ns. Cell and wire delays are derated by 5 % (late 1.05, early 0.95) at both Liberty corners. Inputs are driven by sg13g2_buf_4, and every output carries 10 fF, which is a kit buffer's input and its wire.
+
+| Ports | Clock | Max (ns) | Min (ns) | Reason |
+|---|---|---|---|---|
+| reg_addr, reg_wdata, reg_we (in) | clk_ref | 2.0 | 0.3 | launched by the host's flops next to the block, a quarter of the cycle for its clock-to-output and wire |
+| reg_rdata (out) | clk_ref | 2.0 | 0.0 | read by the host at the next edge, which leaves 4 ns for the read mux between the two budgets |
+| en, band, icp_trim, hold, hold_hi, lock, cal_fail (out) | clk_ref | 2.0 | 0.0 | levels to the analog blocks through kit buffers, bounded so that a multi-bit code changes within one cycle |
+| n, a (out) | fdiv | 1.5 | 0.0 | see below |
+| rst, vc_low, vc_high (in) | clk_ref | 0.0 | | false path, because each enters a synchroniser |
+
+The counters reload n and a on the divider edge after the one that clocked the modulator, so the path from the modulator's output flops to the counters is one whole fdiv cycle (design review R9). fdiv reaches this block after the counters' reload edge, through cml2cmos and a buffer. The output delay of 1.5 ns covers that lag, the wire back to the counters and their setup, so the counters' setup lies inside one 5.0 ns period. The minimum of 0 holds n and a until after the fdiv edge at the port, which itself follows the reload.
+
+Every crossing enters a two-flop synchroniser, and only its first stage is released from timing.
+
+| From | To | Exception | Reason |
+|---|---|---|---|
+| rst, vc_low, vc_high | reset and level synchronisers | false path | asynchronous |
+| fdiv (port, as data) | detector.early_sample, detector.late_sample | false path | the phase window samples fdiv on purpose |
+| fdiv | word.acknowledge_crossing, stopped_crossing | false path | single-bit synchronisers |
+| clk_ref | word.request_crossing, watchdog.toggle_crossing | false path | single-bit synchronisers |
+| refwin | detector.late_crossing | false path | single-bit synchroniser |
+| clk_ref | word.word_crossing | max delay 8.0 ns without clock latency, no hold check | the word is loaded one reference cycle before the request toggles, so it must settle within that cycle |
+| fdiv | counter.gray_crossing | max delay 5.0 ns without clock latency, no hold check | the Gray count moves one bit an fdiv edge, so its bits must arrive within one fdiv period of each other |
+| fdiv | RESET_B of detector.lock | false path | the stopped-reference flag clears the lock flop, and the synchronised copy holds its input low during the release |
+| fdiv | lock (port) | false path | lock gates the reference-side flag with the fdiv-side one as a level |
+
+Between clk_ref and fdiv the closest edges are 1 ns apart, so any other crossing is timed against 1 ns and fails setup. The reset release from clk_ref into the two refwin flops of late_sample is timed as a 3 ns recovery path, because the delay line only makes it longer. A constant in the constraints names a register by its flat name (for example `word.word_crossing.meta*`), so a renamed register in the RTL needs the same change here.
 
 ## Verification
 
