@@ -269,6 +269,8 @@ The trim check reads out of +-15 % when the logic is given a flat table while th
 | The sequencer testbench passed with each of L1, L2, L5, L6 and L7 present (L9) | its loop followed the register, fdiv sat at a fixed 1 ns, its 1 ps step rounded small offsets away and lock was sampled twice | loop driven by the modulator's moduli, 1 fs, lock watched at every change, the cases above |
 | Every flop stayed X in the first Icarus runs | a reset held high by a variable initialiser makes no edge, so no asynchronous reset fires | the testbenches raise reset after 1 ns |
 | Verilator refused the lock detector | `inside` is an operator keyword | signal renamed in_window |
+| The trim's one-cycle path from the counts to the product took about 9.3 ns at the slow Liberty corner before placement, against 8 ns | the span subtraction, slope table, interpolation and span x slope multiplication lay between two reference edges | the span is held at the start and the slope is registered a cycle ahead of the product (SLOPE phase), so the trim takes one cycle more |
+| The modulator's accumulators missed fdiv's 5.0 ns by 0.75 ns after placement at the slow corner, and the flow's repair then chained up to 45 buffers into the paths and ended 2.5 ns short | Yosys mapped the 17-bit adders as ripple chains | the flow swaps each adder for a faster architecture (SWAP_ARITH_OPERATORS, with OPENROAD_HIERARCHICAL), and ABC aims at 5.0 ns |
 
 ## Open
 
