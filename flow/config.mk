@@ -17,8 +17,8 @@ export ABC_CLOCK_PERIOD_IN_PS = 5000
 
 # floorplan
 # The grid's rings need a core of 100 um or more, so the utilisation is kept low.
-export CORE_UTILIZATION = 35
-export PLACE_DENSITY    = 0.60
+export CORE_UTILIZATION = 50
+export PLACE_DENSITY    = 0.70
 export MAKE_TRACKS      = $(FLOW_DIR)/tracks.tcl
 export FASTROUTE_TCL    = $(FLOW_DIR)/fastroute.tcl
 
@@ -27,7 +27,7 @@ export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 export SETUP_SLACK_MARGIN = 0.05
-export HOLD_SLACK_MARGIN  = 0.05
+export HOLD_SLACK_MARGIN  = 0.15
 
 # clock tree
 # Liberty limits every driver to a fanout of 8, clock buffers included.

@@ -59,6 +59,10 @@ set_false_path -from [get_clocks clk_ref] -to [get_cells {
 }]
 set_false_path -from [get_clocks refwin] -to [get_cells {detector.late_crossing.meta*}]
 
+# The reference-side reset also clears the two refwin flops that sample fdiv. Their input is
+# asynchronous anyway, so a release near refwin's edge costs nothing.
+set_false_path -from [get_clocks clk_ref] -to [get_pins {detector.late_sample.*/RESET_B}]
+
 # The word is loaded one reference cycle before the request toggles, so its synchroniser must
 # settle within that cycle. The Gray count moves one bit an fdiv edge, so its bits must cross
 # within one fdiv period.

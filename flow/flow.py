@@ -135,7 +135,7 @@ def main():
             text = run_report(work, corner, arguments.sdc.resolve())
             names = ["setup_slack_ns", "hold_slack_ns"]
             if corner == "slow":
-                names += ["unrouted_nets", "antenna_nets", "cells"]
+                names += ["unrouted_nets", "antenna_nets", "cells", "undeclared_crossings"]
             timing[corner] = read_figures(text, names, f"{corner} report")
             if corner == "slow":
                 area, utilisation = design_area(text)
@@ -152,6 +152,7 @@ def main():
     print(f"drc_markers = {markers}")
     print(f"antenna_nets = {slow['antenna_nets']:.0f}")
     print(f"unrouted_nets = {slow['unrouted_nets']:.0f}")
+    print(f"undeclared_crossings = {slow['undeclared_crossings']:.0f}")
     print(f"cells = {slow['cells']:.0f}")
     print(f"area_um2 = {area:.0f}")
     print(f"utilisation_pct = {utilisation:.0f}")

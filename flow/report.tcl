@@ -39,6 +39,28 @@ figure hold_slack_ns [format %.4f [sta::worst_slack -min]]
 figure setup_endpoints_failing [sta::endpoint_violation_count max]
 figure hold_endpoints_failing [sta::endpoint_violation_count min]
 
+# A crossing with no declared exception is still a register check between two clocks, and
+# one that leaves a flop directly can meet even the 1 ns between clk_ref's and fdiv's edges.
+set undeclared {}
+foreach launch [all_clocks] {
+  foreach capture [all_clocks] {
+    if { $launch eq $capture } {
+      continue
+    }
+    foreach min_max {max min} {
+      foreach path_end [find_timing_paths -from $launch -to $capture -path_delay $min_max \
+                          -group_path_count 10000 -endpoint_path_count 1] {
+        if { [$path_end is_check] } {
+          set endpoint [get_full_name [[$path_end path] pin]]
+          puts "undeclared crossing [get_name $launch] to [get_name $capture] at $endpoint"
+          lappend undeclared $endpoint
+        }
+      }
+    }
+  }
+}
+figure undeclared_crossings [llength [lsort -unique $undeclared]]
+
 if { $corner ne "slow" } {
   exit
 }

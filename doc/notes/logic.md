@@ -209,8 +209,9 @@ Every crossing enters a two-flop synchroniser, and only its first stage is relea
 | fdiv | counter.gray_crossing | max delay 5.0 ns without clock latency, no hold check | the Gray count moves one bit an fdiv edge, so its bits must arrive within one fdiv period of each other |
 | fdiv | RESET_B of detector.lock | false path | the stopped-reference flag clears the lock flop, and the synchronised copy holds its input low during the release |
 | fdiv | lock (port) | false path | lock gates the reference-side flag with the fdiv-side one as a level |
+| clk_ref | RESET_B of detector.late_sample | false path | the two refwin flops sample an asynchronous input, so their reset release may land anywhere |
 
-Between clk_ref and fdiv the closest edges are 1 ns apart, so any other crossing is timed against 1 ns and fails setup. The reset release from clk_ref into the two refwin flops of late_sample is timed as a 3 ns recovery path, because the delay line only makes it longer. A constant in the constraints names a register by its flat name (for example `word.word_crossing.meta*`), so a renamed register in the RTL needs the same change here.
+Any other crossing stays timed between the two clocks. Between clk_ref and fdiv the closest edges are 1 ns apart, which a crossing straight from one flop to the next can still meet (0.23 ns of slack at slow with the request's false path taken out), so the flow's report lists every endpoint that is still checked between two clocks and prints their number as undeclared_crossings, which must be 0. The constraints name registers by their flat names (for example `word.word_crossing.meta*`), so a register renamed in the RTL must be renamed here too. A name that no longer matches drops its exception, and the crossing then shows up in undeclared_crossings.
 
 ## Verification
 
