@@ -91,7 +91,7 @@ Setting enable asserts en and starts the sequence. hold is asserted from reset a
 | band search, 4 steps | SEARCH_SETTLE, SEARCH_COUNT, SEARCH_END | 4 x (16 + 256 + 1) + 2 | vref | skipped with band_override_en |
 | upper tap | HIGH_SETTLE, HIGH_COUNT | 256 + 4096 | vref_hi | skipped with loop_gain_cal_en = 0 |
 | lower tap | LOW_SETTLE, LOW_COUNT | 256 + 4096 | vref | |
-| trim | TRIM | about 32 | vref | 8 divider steps, then one code a cycle |
+| trim | TRIM | about 33 | vref | 8 divider steps, the slope, then one code a cycle |
 | settle without gain measurement | HOLD_SETTLE | 16, or 256 after a failed attempt | vref | only with loop_gain_cal_en = 0 |
 | wait for lock | CLOSE | at least 512, at most 1024 | loop | hold released |
 | locked | LOCKED | | loop | lock confirmed after 1024 cycles |
@@ -211,11 +211,46 @@ Every crossing enters a two-flop synchroniser, and only its first stage is relea
 | fdiv | lock (port) | false path | lock gates the reference-side flag with the fdiv-side one as a level |
 | clk_ref | RESET_B of detector.late_sample | false path | the two refwin flops sample an asynchronous input, so their reset release may land anywhere |
 
-Any other crossing stays timed between the two clocks. Between clk_ref and fdiv the closest edges are 1 ns apart, which a crossing straight from one flop to the next can still meet (0.23 ns of slack at slow with the request's false path taken out), so the flow's report lists every endpoint that is still checked between two clocks and prints their number as undeclared_crossings, which must be 0. The constraints name registers by their flat names (for example `word.word_crossing.meta*`), so a register renamed in the RTL must be renamed here too. A name that no longer matches drops its exception, and the crossing then shows up in undeclared_crossings.
+Any other crossing stays timed between the two clocks. Between clk_ref and fdiv the closest edges are 1 ns apart, which a crossing straight from one flop to the next can still meet (0.25 ns of slack at slow with the request's false path taken out), so the flow's report lists every endpoint that is still checked between two clocks and prints their number as undeclared_crossings, which must be 0. The constraints name registers by their flat names (for example `word.word_crossing.meta*`), so a register renamed in the RTL must be renamed here too. A name that no longer matches drops its exception, and the crossing then shows up in undeclared_crossings.
+
+## Flow results
+
+`flow/flow.py` runs the kit's stock OpenROAD flow scripts ($FLOW_HOME, platform ihp-sg13g2) on bendiv_ctrl with `flow/config.mk`, in build/flow, and then times the routed layout with `flow/report.tcl`, one Liberty corner a session. The report reads the final database, `flow/constraint.sdc` (derate included) and the flow's own extraction (6_final.spef, from the platform's single RCX rule set, so both corners use the same wire RC). The flow repairs at both corners (CORNERS = slow fast) with 0.05 ns of setup and 0.15 ns of hold margin. `make flow` runs it, and the signoff bench `flow` prints its figures.
+
+The figures below come from `signoff sim signoff/bendiv.toml flow` on this branch. They are from the routed layout with its extracted wire capacitance and resistance.
+
+| Figure | slow_1p08V_125C | fast_1p32V_m40C | Limit |
+|---|---|---|---|
+| worst setup slack (ns) | 0.978 | 2.894 | at least 0 |
+| worst hold slack (ns) | 0.319 | 0.158 | at least 0 |
+
+| Figure | Value |
+|---|---|
+| detailed-routing DRC markers | 0 |
+| antenna violations after routing | 0 |
+| unrouted nets | 0 |
+| endpoints timed between two clocks without an exception | 0 |
+| cells, fill excluded | 4915 |
+| cell area | 75546 um2 in a core of 129276 um2 (58 %) |
+| power at typ_1p20V_25C, clk_ref and fdiv at 8.0 ns, default activity | 9.78 mW (flops 4.38, clock tree 3.48, logic 1.92) |
+| run time of the bench on 2 cores | 15.3 minutes, 9.9 of them in detailed routing |
+
+The worst setup path at slow is in the trim's interpolation (quotient to the registered slope). At fast the worst hold path is a register-port input. Power comes from OpenSTA's default activity, not from a simulation of the sequence, and holds for a loop in lock with both clocks at 125 MHz.
+
+At fast the reference-edge sample of the phase window sees fdiv 0.15 ns later than the ports do, because clk_ref reaches that flop 0.31 ns after its port and fdiv reaches its input after 0.16 ns. At slow the offset is 0.34 ns and at typ 0.21 ns. The refwin sample sees fdiv 0.06 to 0.11 ns earlier. These are read from the same layout without derate.
+
+Each slip below was tried once on the routed layout with a changed copy of the constraints (`flow/flow.py --report-only --sdc`), outside CI.
+
+| Slip | Reads |
+|---|---|
+| clk_ref at 2.0 ns | setup slack -5.022 ns at slow, -2.775 ns at fast |
+| n and a with 4.5 ns of output delay | setup slack -0.759 ns at slow, -0.106 ns at fast |
+| the request synchroniser's false path removed | undeclared_crossings = 1, while the setup slack stays positive (0.253 ns at slow) |
+| the modulator's adders without the operator swap (an earlier whole run of this branch, before the trim's change) | setup slack -0.75 ns after placement, -2.48 ns after the repair's buffer chains (CTS database, slow) |
 
 ## Verification
 
-All runs below are RTL simulations on this branch. Nothing here has been through the kit's OpenROAD flow. The testbench loop is a discrete model, not the behavioural ngspice loop, which is run by the logic bench.
+All runs below are RTL simulations on this branch. The flow's results are in the section above. The testbench loop is a discrete model, not the behavioural ngspice loop, which is run by the logic bench.
 
 The sequencer testbench closes a type-II loop around the logic at 1 fs resolution. Its divider counts the moduli n and a that the modulator gives, so the loop follows the word that reaches the modulator, with its quantisation, rather than the register. At every fdiv edge the phase error against the matching reference edge (limited to one period) moves the voltage on the filter's large capacitor and adds a proportional term. The oscillator follows f = 3.0 GHz + 40 MHz x band + 150 MHz/V x (v - 0.35 V) within 0.30 to 0.90 V. The pump runs out of compliance 10 mV beyond the window, where the proportional term in that direction is lost, so an unreachable target drifts. The monitor outputs are driven from the capacitor voltage with 2 mV of alternating ripple, and lock is watched at every change.
 
