@@ -58,7 +58,9 @@ noise, because ngspice has no periodic noise analysis.
 | logic cases passed, failed | at least 6, 0 | 9, 0 | | | logic, model around the RTL (clean-clone CI run of c32774a) | met; case 1 failed its loop-gain check before c32774a, see below |
 | logic reset test, unknown outputs | 0 | 0 | | | logic, Icarus | met |
 | lock time from reset (stretch) | at most 20 us | 86.2 | 85.1 | 84.9 | model (CI run of f896c85) | missed |
-| logic flow slack and routing | | | | | flow | not built yet |
+| logic setup slack, worse of the Liberty corners | at least 0 ns | 0.978 (slow 0.978, fast 2.894) | | | flow, routed logic with extracted wires (`signoff sim` of the flow bench at 63f26b9) | met |
+| logic hold slack, worse of the Liberty corners | at least 0 ns | 0.158 (slow 0.319, fast 0.158) | | | flow, same run | met |
+| logic routing: DRC markers, antenna violations, unrouted nets | 0 | 0 | | | flow, same run | met; 4915 cells, 75546 um2, 9.78 mW at typ (default activity) |
 
 The model bench at typ exited with an error in the CI run of 1ddb548, because its lock-time run ended without
 lock after 100 us, so signoff refused its typ figures. The typ figures above are the ones that run

@@ -100,11 +100,13 @@ noise by source are in `doc/plots/`.
 
 Whole loop on transistors with the extracted prescaler, mean over the ten cycles of the loop bench:
 16.9 mW at typ_1p20V_25C (limit 50 mW), 13.7 mW at slow_1p14V_125C and 21.1 mW at fast_1p26V_m40C
-(clean-clone CI run of f896c85). The logic is
-not included, because it has not been through the flow, so no power report exists for it yet.
+(clean-clone CI run of f896c85). The control logic adds 9.78 mW at typ_1p20V_25C, which gives
+26.7 mW at typ in all. That figure is OpenROAD's power report on the routed logic with both clocks at
+125 MHz and the tool's default switching activity (flow bench, logic notes), not a simulation of the
+sequence, and 3.48 mW of it is the clock tree.
 
 ## Not yet covered
 
-The logic's flow, the fractional-spur sweep, the quadrature generator's
+The fractional-spur sweep, the quadrature generator's
 redesign and the open findings of the design review are listed in `signoff/pending` with their
 reasons.

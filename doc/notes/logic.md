@@ -217,7 +217,7 @@ Any other crossing stays timed between the two clocks. Between clk_ref and fdiv 
 
 `flow/flow.py` runs the kit's stock OpenROAD flow scripts ($FLOW_HOME, platform ihp-sg13g2) on bendiv_ctrl with `flow/config.mk`, in build/flow, and then times the routed layout with `flow/report.tcl`, one Liberty corner a session. The report reads the final database, `flow/constraint.sdc` (derate included) and the flow's own extraction (6_final.spef, from the platform's single RCX rule set, so both corners use the same wire RC). The flow repairs at both corners (CORNERS = slow fast) with 0.05 ns of setup and 0.15 ns of hold margin. `make flow` runs it, and the signoff bench `flow` prints its figures.
 
-The figures below come from `signoff sim signoff/bendiv.toml flow` on this branch. They are from the routed layout with its extracted wire capacitance and resistance.
+The figures below come from `signoff sim signoff/bendiv.toml flow` at commit 63f26b9. They are from the routed layout with its extracted wire capacitance and resistance.
 
 | Figure | slow_1p08V_125C | fast_1p32V_m40C | Limit |
 |---|---|---|---|
