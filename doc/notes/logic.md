@@ -263,7 +263,7 @@ The sequencer testbench closes a type-II loop around the logic at 1 fs resolutio
 | tests/rtl/tb_calibration.sv (tests/test_calibration.py) | 78 trim cases with position and slope, and 25 searches against the mirror | pass |
 | python3 -m bendiv.calibration check | see the trim check above | 0.881 to 1.119 |
 | verilator --lint-only -Wall on bendiv_ctrl | no warning, no waiver | pass |
-| yosys, read_verilog -sv and synth -top bendiv_ctrl | no latch, 3312 generic cells (2632 in the first round by the same count) | pass |
+| yosys, read_verilog -sv and synth -top bendiv_ctrl | no latch, 3336 generic cells with the trim's slope and span registers (3312 before them, 2632 in the first round by the same count) | pass |
 | python3 -m bendiv.reset_test | reset_unknown_outputs = 0 | pass |
 
 The reset test (`bendiv/reset_test.py`) builds bendiv_ctrl with Icarus, drives every input (both clocks, refwin 3 ns after the reference, vc_high toggling and vc_low low, the register address stepping through every register, write enable low), asserts reset for 16 cycles and runs 400 more. Each output bit is sampled every reference cycle from the first cycle of reset on and counted once if it ever reads X or Z. It stops with an error and no figure when Icarus is missing, the build fails or the run ends early. A copy of the RTL with the reset of the sequencer's icp_trim register removed reads reset_unknown_outputs = 8 (icp_trim and its status bits), and tests/test_rtl.py keeps that copy as a case.
