@@ -139,6 +139,9 @@ def main():
             timing[corner] = read_figures(text, names, f"{corner} report")
             if corner == "slow":
                 area, utilisation = design_area(text)
+                checked = re.findall(r"ANT-0002\] Found (\d+) net violations", text)
+                if checked != [f"{timing[corner]['antenna_nets']:.0f}"]:
+                    raise FlowError("the antenna check's message and its count disagree")
         power = total_power_mw(run_report(work, "typ", arguments.sdc.resolve()))
         markers = drc_markers(work)
     except FlowError as error:
