@@ -34,8 +34,10 @@ def run_flow(work, cores):
     if not flow_home or not Path(flow_home, "Makefile").is_file():
         raise FlowError("FLOW_HOME does not hold the stock flow's Makefile")
 
-    # TMPDIR is kept short, because yosys-abc hangs with a long one
-    environment = dict(os.environ, TMPDIR="/tmp", TERM=os.environ.get("TERM") or "xterm")
+    # yosys-abc hangs with a long TMPDIR, or with TERM unset or dumb
+    terminal = os.environ.get("TERM", "")
+    environment = dict(os.environ, TMPDIR="/tmp",
+                       TERM=terminal if terminal not in ("", "dumb") else "xterm")
     command = [
         "make", "-f", str(Path(flow_home) / "Makefile"),
         f"DESIGN_CONFIG={FLOW_DIR / 'config.mk'}", f"WORK_HOME={work}",
