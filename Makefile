@@ -10,7 +10,7 @@ LAYOUT := build/layout/prescaler.gds
 RUNS ?= build/signoff/bendiv build/signoff/prescaler
 RUN_NAME ?=
 
-.PHONY: all setup build test check signoff pending datasheet plots layout layout-plot sim-osc sim-divider sim-range sim-refwindow sim-vcmon sim-pump sim-quad sim-model sim-loop sim-logic clean
+.PHONY: all setup build test check signoff pending datasheet plots flow layout layout-plot sim-osc sim-divider sim-range sim-refwindow sim-vcmon sim-pump sim-quad sim-model sim-loop sim-logic clean
 
 all: build
 
@@ -55,6 +55,10 @@ check: build
 	for report in build/signoff/prescaler/report.json build/signoff/bendiv/report.json; do \
 	  $(PYTHON) -m bendiv.report $$report || status=1; done; \
 	exit $$status
+
+# the control logic through the kit's OpenROAD flow, in build/flow
+flow:
+	$(PYTHON) flow/flow.py
 
 sim-osc sim-divider sim-range sim-refwindow sim-vcmon sim-pump sim-quad sim-model sim-loop sim-logic: sim-%: build
 	signoff sim $(CONFIG) $* --corner $(CORNER)

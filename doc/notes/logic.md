@@ -91,7 +91,7 @@ Setting enable asserts en and starts the sequence. hold is asserted from reset a
 | band search, 4 steps | SEARCH_SETTLE, SEARCH_COUNT, SEARCH_END | 4 x (16 + 256 + 1) + 2 | vref | skipped with band_override_en |
 | upper tap | HIGH_SETTLE, HIGH_COUNT | 256 + 2048 | vref_hi | skipped with loop_gain_cal_en = 0 |
 | lower tap | LOW_SETTLE, LOW_COUNT | 256 + 2048 | vref | |
-| trim | TRIM | about 32 | vref | 8 divider steps, then one code a cycle |
+| trim | TRIM | about 33 | vref | 8 divider steps, the slope, then one code a cycle |
 | settle without gain measurement | HOLD_SETTLE | 16, or 256 after a failed attempt | vref | only with loop_gain_cal_en = 0 |
 | wait for lock | CLOSE | at least 512, at most 1024 | loop | hold released |
 | locked | LOCKED | | loop | lock confirmed after 1024 cycles |
@@ -237,13 +237,83 @@ The prescaler's output runs at N times the rate of fdiv (N = 6 over the whole ra
 | 1024-cycle windows (analysis only) | Kvco as read -9.6 to +10.2 % at fast | not taken |
 | 1280- and 1536-cycle windows (analysis only) | Kvco as read within -8.4 to +7.4 % and -6.7 to +6.5 % at fast | not taken yet, no model bench run with them |
 
-## Timing
+## Constraints
 
-The flow must know three clocks: clk_ref at 8.0 ns, fdiv at 5.0 ns (the modulator's constraint after a word change, tighter than its specified 6.5 ns) and refwin at 8.0 ns, about 3 ns after clk_ref. Paths into the first flop of every synchroniser are asynchronous and can be cut, including vc_low and vc_high, which come from no clock. There are two exceptions. The 21-bit word enters its synchroniser one reference cycle before the request toggles, so the path from the word's holding register to that synchroniser must be held below 8 ns (a maximum delay rather than a false path). The lock flop's asynchronous clear comes from a flop in the fdiv domain, and its release is not timed against clk_ref. This is safe because the flop's input is held low during the release by the synchronised copy of the same flag, so the recovery and removal checks on that pin can be cut. The lock output is a gate of one flop from each domain. The modulator's path from its outputs to the counters is timed as a whole fdiv cycle in the analog divider, not in the logic.
+`flow/constraint.sdc` holds the constraints. The flow and the report read the same file.
+
+| Clock | Port | Period (ns) | Rising edge (ns) | Reason |
+|---|---|---|---|---|
+| clk_ref | clk_ref | 8.0 | 0 | the 125 MHz reference |
+| fdiv | fdiv | 5.0 | 0 | a word change can put M = 20 on a 3.7 GHz oscillator for one cycle (5.4 ns), so the specified 6.5 ns is tightened (design review G5) |
+| refwin | refwin | 8.0 | 3.0 | the reference after the delay line in the analog top |
+
+Every clock has 0.10 ns of setup uncertainty for the reference's and the divider's jitter, and an input transition of 0.15 ns. Cell and wire delays are derated by 5 % (late 1.05, early 0.95) at both Liberty corners. Inputs are driven by sg13g2_buf_4, and every output carries 10 fF, which is a kit buffer's input and its wire.
+
+| Ports | Clock | Max (ns) | Min (ns) | Reason |
+|---|---|---|---|---|
+| reg_addr, reg_wdata, reg_we (in) | clk_ref | 2.0 | 0.3 | launched by the host's flops next to the block, a quarter of the cycle for its clock-to-output and wire |
+| reg_rdata (out) | clk_ref | 2.0 | 0.0 | read by the host at the next edge, which leaves 4 ns for the read mux between the two budgets |
+| en, band, icp_trim, hold, hold_hi, lock, cal_fail (out) | clk_ref | 2.0 | 0.0 | levels to the analog blocks through kit buffers, bounded so that a multi-bit code changes within one cycle |
+| n, a (out) | fdiv | 1.5 | 0.0 | see below |
+| rst, vc_low, vc_high (in) | clk_ref | 0.0 | | false path, because each enters a synchroniser |
+
+The counters reload n and a on the divider edge after the one that clocked the modulator, so the path from the modulator's output flops to the counters is one whole fdiv cycle (design review R9). fdiv reaches this block after the counters' reload edge, through cml2cmos and a buffer. The output delay of 1.5 ns covers that lag, the wire back to the counters and their setup, so the counters' setup lies inside one 5.0 ns period. The minimum of 0 holds n and a until after the fdiv edge at the port, which itself follows the reload.
+
+Every crossing enters a two-flop synchroniser, and only its first stage is released from timing.
+
+| From | To | Exception | Reason |
+|---|---|---|---|
+| rst, vc_low, vc_high | reset and level synchronisers | false path | asynchronous |
+| fdiv (port, as data) | detector.early_sample, detector.late_sample | false path | the phase window samples fdiv on purpose |
+| fdiv | word.acknowledge_crossing, stopped_crossing | false path | single-bit synchronisers |
+| clk_ref | word.request_crossing, watchdog.toggle_crossing | false path | single-bit synchronisers |
+| refwin | detector.late_crossing | false path | single-bit synchroniser |
+| clk_ref | word.word_crossing | max delay 8.0 ns without clock latency, no hold check | the word is loaded one reference cycle before the request toggles, so it must settle within that cycle |
+| fdiv | counter.gray_crossing | max delay 5.0 ns without clock latency, no hold check | the Gray count moves one bit an fdiv edge, so its bits must arrive within one fdiv period of each other |
+| fdiv | RESET_B of detector.lock | false path | the stopped-reference flag clears the lock flop, and the synchronised copy holds its input low during the release |
+| fdiv | lock (port) | false path | lock gates the reference-side flag with the fdiv-side one as a level |
+| clk_ref | RESET_B of detector.late_sample | false path | the two refwin flops sample an asynchronous input, so their reset release may land anywhere |
+
+Any other crossing stays timed between the two clocks. Between clk_ref and fdiv the closest edges are 1 ns apart, which a crossing straight from one flop to the next can still meet (0.25 ns of slack at slow with the request's false path taken out), so the flow's report lists every endpoint that is still checked between two clocks and prints their number as undeclared_crossings, which must be 0. The constraints name registers by their flat names (for example `word.word_crossing.meta*`), so a register renamed in the RTL must be renamed here too. A name that no longer matches drops its exception, and the crossing then shows up in undeclared_crossings.
+
+## Flow results
+
+`flow/flow.py` runs the kit's stock OpenROAD flow scripts ($FLOW_HOME, platform ihp-sg13g2) on bendiv_ctrl with `flow/config.mk`, in build/flow, and then times the routed layout with `flow/report.tcl`, one Liberty corner a session. The report reads the final database, `flow/constraint.sdc` (derate included) and the flow's own extraction (6_final.spef, from the platform's single RCX rule set, so both corners use the same wire RC). The flow repairs at both corners (CORNERS = slow fast) with 0.05 ns of setup and 0.15 ns of hold margin. `make flow` runs it, and the signoff bench `flow` prints its figures.
+
+The figures below come from `signoff sim signoff/bendiv.toml flow` at commit 63f26b9. They are from the routed layout with its extracted wire capacitance and resistance.
+
+| Figure | slow_1p08V_125C | fast_1p32V_m40C | Limit |
+|---|---|---|---|
+| worst setup slack (ns) | 0.978 | 2.894 | at least 0 |
+| worst hold slack (ns) | 0.319 | 0.158 | at least 0 |
+
+| Figure | Value |
+|---|---|
+| detailed-routing DRC markers | 0 |
+| antenna violations after routing | 0 |
+| unrouted nets | 0 |
+| endpoints timed between two clocks without an exception | 0 |
+| cells, fill excluded | 4915 |
+| cell area | 75546 um2 in a core of 129276 um2 (58 %) |
+| power at typ_1p20V_25C, clk_ref and fdiv at 8.0 ns, default activity | 9.78 mW (flops 4.38, clock tree 3.48, logic 1.92) |
+| run time of the bench on 2 cores | 15.3 minutes, 9.9 of them in detailed routing |
+
+The worst setup path at slow is in the trim's interpolation (quotient to the registered slope). At fast the worst hold path is a register-port input. Power comes from OpenSTA's default activity, not from a simulation of the sequence, and holds for a loop in lock with both clocks at 125 MHz.
+
+At fast the reference-edge sample of the phase window sees fdiv 0.15 ns later than the ports do, because clk_ref reaches that flop 0.31 ns after its port and fdiv reaches its input after 0.16 ns. At slow the offset is 0.34 ns and at typ 0.21 ns. The refwin sample sees fdiv 0.06 to 0.11 ns earlier. These are read from the same layout without derate.
+
+Each slip below was tried once on the routed layout with a changed copy of the constraints (`flow/flow.py --report-only --sdc`), outside CI.
+
+| Slip | Reads |
+|---|---|
+| clk_ref at 2.0 ns | setup slack -5.022 ns at slow, -2.775 ns at fast |
+| n and a with 4.5 ns of output delay | setup slack -0.759 ns at slow, -0.106 ns at fast |
+| the request synchroniser's false path removed | undeclared_crossings = 1, while the setup slack stays positive (0.253 ns at slow) |
+| the modulator's adders without the operator swap (an earlier whole run of this branch, before the trim's change) | setup slack -0.75 ns after placement, -2.48 ns after the repair's buffer chains (CTS database, slow) |
 
 ## Verification
 
-All runs below are RTL simulations on this branch. Nothing here has been through the kit's OpenROAD flow. The testbench loop is a discrete model, not the behavioural ngspice loop, which is run by the logic bench.
+All runs below are RTL simulations on this branch. The flow's results are in the section above. The testbench loop is a discrete model, not the behavioural ngspice loop, which is run by the logic bench.
 
 The sequencer testbench closes a type-II loop around the logic at 1 fs resolution. Its divider counts the moduli n and a that the modulator gives, so the loop follows the word that reaches the modulator, with its quantisation, rather than the register. At every fdiv edge the phase error against the matching reference edge (limited to one period) moves the voltage on the filter's large capacitor and adds a proportional term. The oscillator follows f = 3.0 GHz + 40 MHz x band + 150 MHz/V x (v - 0.35 V) within 0.30 to 0.90 V. The pump runs out of compliance 10 mV beyond the window, where the proportional term in that direction is lost, so an unreachable target drifts. The monitor outputs are driven from the capacitor voltage with 2 mV of alternating ripple, and lock is watched at every change.
 
@@ -256,7 +326,7 @@ The sequencer testbench closes a type-II loop around the logic at 1 fs resolutio
 | tests/rtl/tb_calibration.sv (tests/test_calibration.py) | 78 trim cases with position and slope, and 25 searches against the mirror | pass |
 | python3 -m bendiv.calibration check | see the trim check above | 0.881 to 1.119 |
 | verilator --lint-only -Wall on bendiv_ctrl | no warning, no waiver | pass |
-| yosys, read_verilog -sv and synth -top bendiv_ctrl | no latch, 3312 generic cells (2632 in the first round by the same count) | pass |
+| yosys, read_verilog -sv and synth -top bendiv_ctrl | no latch, 3336 generic cells with the trim's slope and span registers (3312 before them, 2632 in the first round by the same count) | pass |
 | python3 -m bendiv.reset_test | reset_unknown_outputs = 0 | pass |
 
 The reset test (`bendiv/reset_test.py`) builds bendiv_ctrl with Icarus, drives every input (both clocks, refwin 3 ns after the reference, vc_high toggling and vc_low low, the register address stepping through every register, write enable low), asserts reset for 16 cycles and runs 400 more. Each output bit is sampled every reference cycle from the first cycle of reset on and counted once if it ever reads X or Z. It stops with an error and no figure when Icarus is missing, the build fails or the run ends early. A copy of the RTL with the reset of the sequencer's icp_trim register removed reads reset_unknown_outputs = 8 (icp_trim and its status bits), and tests/test_rtl.py keeps that copy as a case.
@@ -298,6 +368,8 @@ The trim check reads out of +-15 % when the logic is given a flat table while th
 | The sequencer testbench passed with each of L1, L2, L5, L6 and L7 present (L9) | its loop followed the register, fdiv sat at a fixed 1 ns, its 1 ps step rounded small offsets away and lock was sampled twice | loop driven by the modulator's moduli, 1 fs, lock watched at every change, the cases above |
 | Every flop stayed X in the first Icarus runs | a reset held high by a variable initialiser makes no edge, so no asynchronous reset fires | the testbenches raise reset after 1 ns |
 | Verilator refused the lock detector | `inside` is an operator keyword | signal renamed in_window |
+| The trim's one-cycle path from the counts to the product took about 9.3 ns at the slow Liberty corner before placement, against 8 ns | the span subtraction, slope table, interpolation and span x slope multiplication lay between two reference edges | the span is held at the start and the slope is registered a cycle ahead of the product (SLOPE phase), so the trim takes one cycle more |
+| The modulator's accumulators missed fdiv's 5.0 ns by 0.75 ns after placement at the slow corner, and the flow's repair then chained up to 45 buffers into the paths and ended 2.5 ns short | Yosys mapped the 17-bit adders as ripple chains | the flow swaps each adder for a faster architecture (SWAP_ARITH_OPERATORS, with OPENROAD_HIERARCHICAL), and ABC aims at 5.0 ns |
 
 ## Open
 
