@@ -32,19 +32,25 @@ class Fit:
     c2: float = 0.0                       # the filter's own, without the varactor
     division: float = F_TARGET / F_REF
     f_out: float = F_TARGET
+    own_curve: object = None              # the band's own curve, where it was run rail to rail
+
+    @property
+    def curve_table(self):
+        return self.table if self.own_curve is None else self.own_curve
 
     def frequency(self, v):
-        return float(self.table.frequency(self.band, v))
+        return float(self.curve_table.frequency(self.band, v))
 
     def curve(self):
         """vco.va's band-table parameters for this band."""
         from bendiv.tuning import V_CENTRE     # tuning imports the loop bench, so not at the top
-        if len(self.table.q) > 5:
-            raise MeasurementError(f"the tuning curve has {len(self.table.q)} terms, the model "
+        curve = self.curve_table
+        if len(curve.q) > 5:
+            raise MeasurementError(f"the tuning curve has {len(curve.q)} terms, the model "
                                    f"takes 5")
-        q = list(self.table.q) + [0.0] * (5 - len(self.table.q))
-        values = dict(p0=float(self.table.inverse_square(self.band, V_CENTRE)), v0=V_CENTRE,
-                      vc=self.table.centre, vw=self.table.width)
+        q = list(curve.q) + [0.0] * (5 - len(curve.q))
+        values = dict(p0=float(curve.inverse_square(self.band, V_CENTRE)), v0=V_CENTRE,
+                      vc=curve.centre, vw=curve.width)
         values.update({f"q{k + 1}": float(value) for k, value in enumerate(q)})
         return values
 
@@ -98,14 +104,19 @@ def oscillator_body(corner, band, vtune, counters=None):
 
 
 def fit_from_table(table, vdd, target=F_TARGET):
-    """The model's oscillator from the band table: the band that the search picks, the lock
-    voltage on it, the local Kvco there and the trim that the logic's gain measurement sets."""
+    """The model's oscillator: the band that the table's search picks, and on it the band's own
+    curve where it was run from rail to rail (else the table's), the lock voltage, the local
+    Kvco there and the trim that the logic's gain measurement sets."""
+    from bendiv import tuning
     band = table.search(target)
-    v_lock = table.lock_voltage(band, target)
+    own = tuning.band_curve(table, band)
+    curve = table if own is None else own
+    v_lock = curve.lock_voltage(band, target)
     if v_lock is None:
         raise MeasurementError(f"band {band} cannot reach {target / 1e9:.4f} GHz from 0 V to vdd")
-    kvco = float(table.kvco(band, v_lock))
-    return Fit(band, table, float(v_lock), kvco, logic_trim(table, band, target, vdd))
+    kvco = float(curve.kvco(band, v_lock))
+    return Fit(band, table, float(v_lock), kvco, logic_trim(curve, band, target, vdd),
+               own_curve=own)
 
 
 def logic_trim(table, band, target, vdd):

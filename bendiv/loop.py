@@ -16,6 +16,11 @@ from bendiv.decks import (F_REF, F_TARGET, bits, integral, kit_cells,  # noqa: E
 
 
 def print_oscillator(fit):
+    if fit.own_curve is None:
+        print(f"# oscillator curve from the band table, since band {fit.band} was not run from "
+              f"rail to rail")
+    else:
+        print(f"band_curve_error_ppm = {fit.own_curve.worst_error() * 1e6:.1f}")
     print(f"band = {fit.band}")
     print(f"v_lock_v = {fit.v_lock:.4f}")
     print(f"kvco_mhz_per_v = {fit.kvco / 1e6:.2f}")

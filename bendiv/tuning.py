@@ -120,6 +120,71 @@ def search_path(frequency_at_ref, target_hz):
     return band, visited
 
 
+def best_shape(values, base, voltages, degree):
+    """Least squares of 1/f^2 on the base columns and q(v) for each centre and width on a grid,
+    then on a finer one around the best: (worst relative error, centre, width, solution)."""
+    def solve(centre, width):
+        rows = np.column_stack([*base, *q_terms(voltages, centre, width, degree)])
+        scale = np.max(np.abs(rows), axis=0)
+        if np.any(scale == 0):
+            return None, np.inf
+        solution, _, rank, _ = np.linalg.lstsq(rows / scale, values, rcond=None)
+        if rank < rows.shape[1]:
+            return None, np.inf
+        solution = solution / scale
+        return solution, np.max(np.abs(np.sqrt(values / (rows @ solution)) - 1))
+
+    best = (np.inf, None, None, None)
+    for centres, widths in ((CENTRES, WIDTHS), (None, None)):
+        if centres is None:
+            _, centre, width, _ = best
+            if centre is None:
+                break
+            centres = centre + np.linspace(-0.02, 0.02, 21)
+            widths = width + np.linspace(-0.01, 0.01, 21)
+        for centre in centres:
+            for width in widths:
+                if width <= 0:
+                    continue
+                solution, error = solve(centre, width)
+                if error < best[0]:
+                    best = (error, centre, width, solution)
+    return best
+
+
+def rail_to_rail(points, vdd, band, degree):
+    on_band = sorted((p for p in points if p.band == band), key=lambda p: p.voltage)
+    if len({round(p.voltage, 6) for p in on_band}) < degree + 4:
+        return None
+    if on_band[0].voltage > 0.05 * vdd or on_band[-1].voltage < 0.95 * vdd:
+        return None
+    return on_band
+
+
+def band_curve(table, band, degree=DEGREE):
+    """The band's own curve, 1/f^2 = c + q(v), fitted to its points alone, or None when the band
+    was not measured from rail to rail. The band terms cannot follow every step of the
+    binary-weighted bank, and the band's point at vref is shared with them, so the table's q(v)
+    can bend near vref to make up for a neighbour that sits off the quadratic."""
+    on_band = rail_to_rail(table.points, table.vdd, band, degree)
+    if on_band is None:
+        return None
+    values = np.array([1.0 / point.frequency ** 2 for point in on_band])
+    voltages = np.array([point.voltage for point in on_band])
+    error, centre, width, solution = best_shape(values, [np.ones_like(voltages)], voltages,
+                                                degree)
+    if solution is None:
+        raise MeasurementError(f"band {band}: its runs leave its own curve underdetermined")
+    curve = BandTable(table.vdd, np.array([solution[0], 0.0, 0.0]), solution[1:],
+                      float(centre), float(width), on_band, band,
+                      load_capacitance=table.load_capacitance)
+    grid = np.linspace(0.0, table.vdd, 241)
+    if np.any(np.diff(curve.frequency(band, grid)) <= 0):
+        raise MeasurementError(f"band {band}: its own curve is not monotonic from 0 to "
+                               f"{table.vdd} V")
+    return curve
+
+
 def fit_table(points, vdd, lock_band, degree=DEGREE):
     """Least-squares fit of 1/f^2 over bands at vref and over voltage on the lock band."""
     if not points:
@@ -153,35 +218,8 @@ def fit_table(points, vdd, lock_band, degree=DEGREE):
     values = np.array([1.0 / point.frequency ** 2 for point in points])
     bands = np.array([float(point.band) for point in points])
     voltages = np.array([point.voltage for point in points])
-
-    def solve(centre, width):
-        rows = np.column_stack([np.ones_like(bands), bands, bands ** 2,
-                                *q_terms(voltages, centre, width, degree)])
-        scale = np.max(np.abs(rows), axis=0)
-        if np.any(scale == 0):
-            return None, np.inf
-        solution, _, rank, _ = np.linalg.lstsq(rows / scale, values, rcond=None)
-        if rank < rows.shape[1]:
-            return None, np.inf
-        solution = solution / scale
-        error = np.max(np.abs(np.sqrt(values / (rows @ solution)) - 1))
-        return solution, error
-
-    # centre and width on a grid, then on a finer one around the best
-    best = (np.inf, None, None, None)
-    for centres, widths in ((CENTRES, WIDTHS), (None, None)):
-        if centres is None:
-            _, centre, width, _ = best
-            centres = centre + np.linspace(-0.02, 0.02, 21)
-            widths = width + np.linspace(-0.01, 0.01, 21)
-        for centre in centres:
-            for width in widths:
-                if width <= 0:
-                    continue
-                solution, error = solve(centre, width)
-                if error < best[0]:
-                    best = (error, centre, width, solution)
-    error, centre, width, solution = best
+    base = [np.ones_like(bands), bands, bands ** 2]
+    error, centre, width, solution = best_shape(values, base, voltages, degree)
     if solution is None:
         raise MeasurementError("band table: the runs leave the fit underdetermined")
     table = BandTable(vdd, solution[:3], solution[3:], float(centre), float(width), list(points),

@@ -518,3 +518,18 @@ def test_drift_that_the_model_shares_is_not_counted():
     model, transistor = response(drift=-5e-3), response(drift=-5e-3)
     assert comparison.response_faults(model, transistor) == []
     assert comparison.response_faults(response(), transistor)
+
+
+def test_fit_from_table_takes_the_band_own_curve():
+    table = band_table()
+    band = table.search(3.325e9)
+    voltages = np.linspace(0.0, 1.2, 9)
+    # the band runs 0.1 % slower than the table at the top of its range
+    table.points = [tuning.Point(band, v, float(table.frequency(band, v)) * (1 - 1e-3 * v / 1.2))
+                    for v in voltages]
+    fit = blockfit.fit_from_table(table, 1.2, 3.325e9)
+    assert fit.own_curve is not None
+    assert fit.frequency(fit.v_lock) == pytest.approx(3.325e9, rel=1e-9)
+    for point in table.points:
+        assert fit.frequency(point.voltage) == pytest.approx(point.frequency, rel=2e-4)
+    assert fit.kvco < float(table.kvco(band, fit.v_lock))

@@ -201,3 +201,29 @@ def test_band_table_without_load_or_held_out_band_leaves_both_out(monkeypatch):
     assert np.isnan(table.load_capacitance)
     assert table.p == pytest.approx(full.p, rel=1e-12)
     assert table.q == pytest.approx(full.q, rel=1e-12)
+
+
+# the band's own curve
+
+def test_band_curve_follows_the_band_where_a_neighbour_sits_off_the_quadratic():
+    points = synthetic_points()
+    points = [tuning.Point(p.band, p.voltage, p.frequency * (1 + 800e-6 * (p.band == 11)))
+              for p in points]
+    table = tuning.fit_table(points, VDD, 10)
+    curve = tuning.band_curve(table, 10)
+    step = 1e-5
+    slope = (true_frequency(10, 0.45 + step) - true_frequency(10, 0.45 - step)) / (2 * step)
+    assert abs(table.kvco(10, 0.45) / slope - 1) > 0.03
+    assert curve.kvco(10, 0.45) == pytest.approx(slope, rel=0.01)
+    assert curve.worst_error() < 2e-5
+    assert all(point.band == 10 for point in curve.points)
+
+
+def test_band_curve_needs_the_band_from_rail_to_rail():
+    table = tuning.fit_table(synthetic_points(), VDD, 10)
+    assert tuning.band_curve(table, 11) is None
+    short = [p for p in synthetic_points() if not (p.band == 10 and p.voltage > 1.0)]
+    short += [tuning.Point(8, v, true_frequency(8, v)) for v in np.linspace(0.0, VDD, 9)]
+    table = tuning.fit_table(short, VDD, 8)
+    assert tuning.band_curve(table, 10) is None
+    assert tuning.band_curve(table, 8) is not None
