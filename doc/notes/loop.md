@@ -18,7 +18,7 @@ Every fit runs on the corner's transistors through `$SIGNOFF_HEADER` and `$SIGNO
 
 | Step | Circuit | Result |
 |---|---|---|
-| Band table | bias, vco, coil, both vcobuf, prescaler in divide-by-4, cml2cmos, quadgen into 250 fF spines, the top's wire estimates; 36 ns runs read from 28 ns | band chosen by the logic's search at vref, lock voltage on it, Kvco at the lock voltage |
+| Band table | bias, vco, coil, both vcobuf, prescaler in divide-by-4, cml2cmos, quadgen into 250 fF spines, the top's wire estimates; 36 ns runs read from 28 ns | band chosen by the logic's search at vref, then on that band its own curve (fitted to its rail-to-rail runs alone), the lock voltage and Kvco at the lock voltage |
 | Trim | none | icp_trim from the table's frequencies at the two hold taps, through `bendiv/calibration.py` (the logic's gain measurement) |
 | Pump and detector | bias, pfd, chargepump, kit drivers, vctrl held at the lock voltage, seven phases from -1 to 2.5 ns | charge per cycle against t(div) - t(ref) fitted by a line (Icp and the offset charge), the dn pulse width where fdiv lags by 0.5 ns or more (reset pulse), the width of the offset gate |
 | Load and delays | the band-table deck at the lock voltage with the counters closing the divider at M = 26, vctrl stepped by +10 and -10 mV at 34 ns | varactor load, divider delay, kit buffer delay |
@@ -30,7 +30,7 @@ These fits set every parameter of the behavioural loop.
 
 | Model parameter | Source |
 |---|---|
-| oscillator curve (p0, q1 to q5, vc, vw of `model/vco.va`) | band table on the chosen band |
+| oscillator curve (p0, q1 to q5, vc, vw of `model/vco.va`) | the chosen band's own curve, or the band table where that band was not run from rail to rail |
 | cload on vtune | varactor load |
 | tdiv | divider delay |
 | tco of the modulator | modulator delay |
@@ -83,7 +83,7 @@ A refused criterion is printed as a comment line beginning with `# lock refused`
 | step_mismatch_pct | loop | as above, with vctrl_mismatch_pct and phase_mismatch_pct printed beside it |
 | bandwidth_mhz, phase_margin_deg | model | from G = Icp Kvco Z / (N s) at fraction 0.6, then once per target across the range |
 
-Both benches also print the band table's report, band, v_lock_v, kvco_mhz_per_v, icp_code, icp_ua, ioff_ua, pump_misfit_fc, offset_gate_ns, reset_pulse_ps, varactor_load_pf, divider_delay_ps and modulator_delay_ps.
+Both benches also print the band table's report, band_curve_error_ppm (the chosen band's own curve against its runs), band, v_lock_v, kvco_mhz_per_v, icp_code, icp_ua, ioff_ua, pump_misfit_fc, offset_gate_ns, reset_pulse_ps, varactor_load_pf, divider_delay_ps and modulator_delay_ps.
 
 ## Results
 
@@ -234,6 +234,7 @@ After the sweep the model bench runs the noise budget (bendiv/noise.py) on `fit.
 | The model's vctrl fell 7 mV before the ten cycles | the behavioural divider's first fdiv edge came 0.65 ns after reset, too early for a reference edge at the settled phase, and the offset gate behind its stand-in edge drew about 29 fC | the ten-cycle runs release reset at 1.2 ns |
 | lock_cycles read 0 at ff, 1.14 V, 125 C on a loop that held every modulus | the drift rule took the whole vctrl change before the step, most of which is the loop's answer to the modulator | the model's change before the step is taken off first |
 | Loop bench at ss, 1.14 V, -40 C stopped at the transistor probe | the whole top's operating point ended on a NaN at the bias block's beta-multiplier source node | not mended |
+| Model against transistors at 28.7 % at fast, on the phase part | band 8 sits 623 ppm off the band table's quadratic, and the table's q(v) bent near vref to share the error, so the model's Kvco at the lock voltage was 211.5 MHz/V against about 165 on transistors | the loop's oscillator takes the chosen band's own curve, fitted to that band's runs alone |
 
 ## Not run
 
@@ -256,6 +257,29 @@ The loop and model benches were run on this branch at typ_1p20V_25C only, and th
 | phase_mismatch_pct | 9.10 | 7.71 | 28.90 |
 | step_mismatch_pct | 11.66 | 7.71 | 28.90 |
 
-The fast corner misses the 20 % row on the per-cycle phase. Its up pulses are the shortest of the
-three corners, so more of each cycle's charge falls in the detector's reset overlap, which the model
-takes from the pump fit; that explanation has not been separated by a run.
+The fast corner missed the 20 % row on the per-cycle phase. The cause and the fix are in the next section.
+
+## Model against transistors at the fast corner
+
+The CI run of f896c85 read step_mismatch_pct 28.73 at fast_1p26V_m40C (phase part 28.73 %, vctrl part 14.59 %), against 11.62 at typ and 16.38 at slow. The model side of that run was repeated outside CI from the run's own folder. The band table was fitted again from its saved oscillator waveforms, the pump, load and delay fits were read from its saved waveforms, and its transistor cycles were reused, so that only the model's settling, probe and ten-cycle runs were made again (about 20 s a case). The repeat gave 28.73 % and 14.59 % to the last digit. Each change below was made alone on that repeat.
+
+| Change to the model at fast | vctrl_mismatch_pct | phase_mismatch_pct | step_mismatch_pct |
+|---|---|---|---|
+| none | 14.59 | 28.73 | 28.73 |
+| reset pulse 372 ps, as the transistors' up pulses show it in the ten cycles (fit 357 ps) | 14.59 | 29.01 | 29.01 |
+| reset pulse halved | 14.65 | 29.40 | 29.40 |
+| offset gate x1.1 | 14.22 | 28.85 | 28.85 |
+| Kvco x0.9 about the lock voltage | 15.40 | 21.64 | 21.64 |
+| Kvco 170.5 MHz/V about the lock voltage, the chord of band 7's runs across it | 16.28 | 12.79 | 16.28 |
+| the lock band's own curve (the fix below) | 16.57 | 13.64 | 16.57 |
+| the fix, with the model's vctrl started 14 mV above the filter's middle node | 6.76 | 5.21 | 6.76 |
+
+Only the oscillator's slope moves the phase part. The detector's reset and the offset gate move it by less than 1 point, and the pump fit's charge per cycle lies within 0.17 fC of its line over every lag of the fit, the 1.5 to 2.5 ns of the up pulses after the step included. The transistors' own slope was read from the saved ten cycles: the tank's frequency over 1 ns windows from 47 to 115 ns, regressed on the mean vctrl of each window with a drift term, gives 162.7 MHz/V over 445 to 506 mV. The band table's runs on band 7 give 170.0 MHz/V from 0.315 to 0.368 V and 170.5 MHz/V from 0.368 to 0.473 V, and two runs made here at 0.389 and 0.489 V give 167.9 MHz/V. The model had 211.5 MHz/V.
+
+The table's curve was too steep at the lock voltage because of the band terms. At fast, band 8 sits 623 ppm off the table's quadratic in the band code at vref, where the bank's most significant bit switches. The lock band's point at vref enters both the band terms and q(v), and the table's shape is chosen for the least worst error over every point, so q(v) bends near vref to share that error. The table read 622 ppm low at 0.368 V and 520 ppm high at 0.473 V, on either side of the lock voltage (0.439 V). The two runs near the lock voltage, added to the table, moved its Kvco only to 207.8 MHz/V, so more runs on the band do not mend it. A table of degree 4 or 5 is not monotonic on band 0 at fast and slow.
+
+The loop's oscillator therefore takes the chosen band's own curve, 1/f^2 = c + q(v) in the same tanh form, fitted to that band's rail-to-rail runs alone. It sets the model's curve, the lock voltage, Kvco at the lock voltage and the logic's trim, while the band search, the held-out band and the sweep across the range keep the whole table. At fast it fits band 7's ten runs within 155 ppm, and the two runs made here, which it did not see, within 52 and 124 ppm. The lock voltage moves to 0.4432 V, Kvco to 164.5 MHz/V, and the logic's trim from 2 to 3. At typ and slow the table's Kvco was within 2 % of the band's own (200.7 and 311.7 against 201.1 and 307.9 MHz/V), and the same repeat gives 11.55 % at typ (phase 8.91 %) and 16.43 % at slow (phase 2.84 %), against 11.62 and 16.38 in the CI run. At slow the trim stays 0 and at typ 2.
+
+band_curve_error_ppm does not guard the slope. Moving the 0.473 V run on band 7 by 500 ppm moves that figure only from 155.0 to 156.5, while Kvco at the lock voltage goes to 178.3 MHz/V. The two runs near the lock voltage, which the fit did not see, are what checked the slope here. They are not part of the bench.
+
+The vctrl part that remains comes from the transistors' start. At the first of the ten cycles the transistors' vctrl reads 14.2 mV above the model's, the charge that the varactors give off while the oscillator starts, and this step relaxes through the filter's resistor, so the transistors' vctrl loses 8.4 mV against the model's over the ten cycles (14.6 % of the model's 57.3 mV). The last row of the table shows it: a model started with the same step between vctrl and the filter's middle node agrees within 7 % on both parts. The bench still starts both loops from the model's settled state. At slow the same start step (7.2 mV) is most of the 16.4 % vctrl part.
