@@ -269,12 +269,17 @@ The CI run of f896c85 read step_mismatch_pct 28.73 at fast_1p26V_m40C (phase par
 | reset pulse 372 ps, as the transistors' up pulses show it in the ten cycles (fit 357 ps) | 14.59 | 29.01 | 29.01 |
 | reset pulse halved | 14.65 | 29.40 | 29.40 |
 | offset gate x1.1 | 14.22 | 28.85 | 28.85 |
+| offset gate x0.9 | 15.09 | 29.02 | 29.02 |
+| divider delay +100 ps | 14.56 | 28.71 | 28.71 |
+| varactor load 0.542 pF, the band table's ramp run, for the step run's 0.702 pF | 16.94 | 31.04 | 31.04 |
+| Icp x0.9 | 5.76 | 21.56 | 21.56 |
+| Icp x1.1 | 22.01 | 34.59 | 34.59 |
 | Kvco x0.9 about the lock voltage | 15.40 | 21.64 | 21.64 |
 | Kvco 170.5 MHz/V about the lock voltage, the chord of band 7's runs across it | 16.28 | 12.79 | 16.28 |
 | the lock band's own curve (the fix below) | 16.57 | 13.64 | 16.57 |
 | the fix, with the model's vctrl started 14 mV above the filter's middle node | 6.76 | 5.21 | 6.76 |
 
-Only the oscillator's slope moves the phase part. The detector's reset and the offset gate move it by less than 1 point, and the pump fit's charge per cycle lies within 0.17 fC of its line over every lag of the fit, the 1.5 to 2.5 ns of the up pulses after the step included. The transistors' own slope was read from the saved ten cycles: the tank's frequency over 1 ns windows from 47 to 115 ns, regressed on the mean vctrl of each window with a drift term, gives 162.7 MHz/V over 445 to 506 mV. The band table's runs on band 7 give 170.0 MHz/V from 0.315 to 0.368 V and 170.5 MHz/V from 0.368 to 0.473 V, and two runs made here at 0.389 and 0.489 V give 167.9 MHz/V. The model had 211.5 MHz/V.
+A change that moves the settled phase (the offset gate, Icp) also moves the reference grid of the model's run, while the transistor cycles stay those of the CI run, so those rows are approximate. Only the loop gain, Icp x Kvco, moves the phase part. The detector's reset, the offset gate and the divider delay move it by less than 1 point, and the varactor load by 2.3 points. Icp was not the cause: the pump fit's charge per cycle lies within 0.17 fC of its line over every lag of the fit, the 1.5 to 2.5 ns of the up pulses after the step included. The transistors' own slope was read from the saved ten cycles: the tank's frequency over 1 ns windows from 47 to 115 ns, regressed on the mean vctrl of each window with a drift term, gives 162.7 MHz/V over 445 to 506 mV. The band table's runs on band 7 give 170.0 MHz/V from 0.315 to 0.368 V and 170.5 MHz/V from 0.368 to 0.473 V, and two runs made here at 0.389 and 0.489 V give 167.9 MHz/V. The model had 211.5 MHz/V.
 
 The table's curve was too steep at the lock voltage because of the band terms. At fast, band 8 sits 623 ppm off the table's quadratic in the band code at vref, where the bank's most significant bit switches. The lock band's point at vref enters both the band terms and q(v), and the table's shape is chosen for the least worst error over every point, so q(v) bends near vref to share that error. The table read 622 ppm low at 0.368 V and 520 ppm high at 0.473 V, on either side of the lock voltage (0.439 V). The two runs near the lock voltage, added to the table, moved its Kvco only to 207.8 MHz/V, so more runs on the band do not mend it. A table of degree 4 or 5 is not monotonic on band 0 at fast and slow.
 
@@ -283,3 +288,29 @@ The loop's oscillator therefore takes the chosen band's own curve, 1/f^2 = c + q
 band_curve_error_ppm does not guard the slope. Moving the 0.473 V run on band 7 by 500 ppm moves that figure only from 155.0 to 156.5, while Kvco at the lock voltage goes to 178.3 MHz/V. The two runs near the lock voltage, which the fit did not see, are what checked the slope here. They are not part of the bench.
 
 The vctrl part that remains comes from the transistors' start. At the first of the ten cycles the transistors' vctrl reads 14.2 mV above the model's, the charge that the varactors give off while the oscillator starts, and this step relaxes through the filter's resistor, so the transistors' vctrl loses 8.4 mV against the model's over the ten cycles (14.6 % of the model's 57.3 mV). The last row of the table shows it: a model started with the same step between vctrl and the filter's middle node agrees within 7 % on both parts. The bench still starts both loops from the model's settled state. At slow the same start step (7.2 mV) is most of the 16.4 % vctrl part.
+
+### Loop bench at fast with the band's own curve
+
+The loop bench's own code (`loop_bench` in `bendiv/loop.py`, commit d8446ad) was run at fast_1p26V_m40C outside signoff, schematic with the extracted prescaler, one ngspice run at a time. The band table's 17 oscillator runs were read from the CI run of f896c85, after a check that each deck written here matched that run's deck line for line. Every other run (transistor probe, pump fit at the new trim, load and delay runs, settling, model probe and both ten-cycle runs) was made again. `signoff sim` of the loop bench was not run, because the bench takes about 100 CPU minutes at fast and one core could not finish it within the bench's 60-minute limit.
+
+| Figure | CI run of f896c85 | band's own curve |
+|---|---|---|
+| band | 7 | 7 |
+| band table misfit (ppm) | 624.6 | 624.6 |
+| band_curve_error_ppm | not printed | 155.0 |
+| lock voltage (V) | 0.4386 | 0.4432 |
+| Kvco at lock (MHz/V) | 211.52 | 164.55 |
+| icp_trim code (logic), from the local slope | 2, 2 | 3, 4 |
+| fitted Icp (uA) | 42.30 | 48.23 |
+| fitted offset current (uA) | 35.18 | 41.28 |
+| pump fit misfit (fC) | 0.47 | 0.63 |
+| varactor load (pF) | 0.702 | 0.698 |
+| settled vctrl (V), phase (ps) | 0.4353, -691.5 | 0.4390, -711.6 |
+| up pulses after the step (ns) | 1.701 to 2.206 | 1.698 to 2.216 |
+| lock_cycles | 10 | 10 |
+| power_mw | 21.114 | 21.132 |
+| vctrl_mismatch_pct | 14.59 | 16.32 |
+| phase_mismatch_pct | 28.73 | 15.52 |
+| step_mismatch_pct | 28.73 | 16.32 |
+
+The vctrl part now bounds the figure. The transistors' vctrl again starts 14.8 mV above the model's, which accounts for most of it. With the model's loop gain (Icp x Kvco) now 11 % lower than before, its bandwidth at fraction 0.6 would fall from 1.535 to about 1.38 MHz and its phase margin from 54.1 to about 53.8 deg (from the CI run's filter fit, not a run of the model bench). The model bench, the noise budget and the lock time were not run with this change. The sweep across the range still takes the whole table, whose q(v) at fast is too steep near vref on every band.
