@@ -313,4 +313,4 @@ The loop bench's own code (`loop_bench` in `bendiv/loop.py`, commit d8446ad) was
 | phase_mismatch_pct | 28.73 | 15.52 |
 | step_mismatch_pct | 28.73 | 16.32 |
 
-The vctrl part now bounds the figure. The transistors' vctrl again starts 14.8 mV above the model's, which accounts for most of it. With the model's loop gain (Icp x Kvco) now 11 % lower than before, its bandwidth at fraction 0.6 would fall from 1.535 to about 1.38 MHz and its phase margin from 54.1 to about 53.8 deg (from the CI run's filter fit, not a run of the model bench). The model bench, the noise budget and the lock time were not run with this change. The sweep across the range still takes the whole table, whose q(v) at fast is too steep near vref on every band.
+The same regression on this run's transistor cycles gives 160.2 MHz/V over 448 to 517 mV, where the band's own curve falls from 164.5 MHz/V at the lock voltage towards the 148 MHz/V of its runs above 0.473 V. The vctrl part now bounds the figure. The transistors' vctrl again starts 14.8 mV above the model's, which accounts for most of it. With the model's loop gain (Icp x Kvco) now 11 % lower than before, its bandwidth at fraction 0.6 would fall from 1.535 to about 1.38 MHz and its phase margin from 54.1 to about 53.8 deg (from the CI run's filter fit, not a run of the model bench). The model bench, the noise budget and the lock time were not run with this change. The sweep across the range still takes the whole table, whose q(v) at fast is too steep near vref on every band.
