@@ -279,7 +279,7 @@ The CI run of f896c85 read step_mismatch_pct 28.73 at fast_1p26V_m40C (phase par
 | the lock band's own curve (the fix below) | 16.57 | 13.64 | 16.57 |
 | the fix, with the model's vctrl started 14 mV above the filter's middle node | 6.76 | 5.21 | 6.76 |
 
-A change that moves the settled phase (the offset gate, Icp) also moves the reference grid of the model's run, while the transistor cycles stay those of the CI run, so those rows are approximate. Only the loop gain, Icp x Kvco, moves the phase part. The detector's reset, the offset gate and the divider delay move it by less than 1 point, and the varactor load by 2.3 points. Icp was not the cause: the pump fit's charge per cycle lies within 0.17 fC of its line over every lag of the fit, the 1.5 to 2.5 ns of the up pulses after the step included. The transistors' own slope was read from the saved ten cycles: the tank's frequency over 1 ns windows from 47 to 115 ns, regressed on the mean vctrl of each window with a drift term, gives 162.7 MHz/V over 445 to 506 mV. The band table's runs on band 7 give 170.0 MHz/V from 0.315 to 0.368 V and 170.5 MHz/V from 0.368 to 0.473 V, and two runs made here at 0.389 and 0.489 V give 167.9 MHz/V. The model had 211.5 MHz/V.
+A change that moves the settled phase (the offset gate, Icp) also moves the reference grid of the model's run, while the transistor cycles stay those of the CI run, so those rows are approximate. Only the loop gain, Icp x Kvco, moves the phase part. The detector's reset, the offset gate and the divider delay move it by less than 1 point, and the varactor load by 2.3 points. Icp was not the cause: the pump fit's charge per cycle lies within 0.17 fC of its line over every lag of the fit, the 1.46 and 1.96 ns lags around those of the ten cycles after the step (1.3 to 1.8 ns, up pulses of 1.7 to 2.2 ns) included. The transistors' own slope was read from the saved ten cycles: the tank's frequency over 1 ns windows from 47 to 115 ns, regressed on the mean vctrl of each window with a drift term, gives 162.7 MHz/V over 445 to 506 mV. The band table's runs on band 7 give 170.0 MHz/V from 0.315 to 0.368 V and 170.5 MHz/V from 0.368 to 0.473 V, and two runs made here at 0.389 and 0.489 V give 167.9 MHz/V. The model had 211.5 MHz/V.
 
 The table's curve was too steep at the lock voltage because of the band terms. At fast, band 8 sits 623 ppm off the table's quadratic in the band code at vref, where the bank's most significant bit switches. The lock band's point at vref enters both the band terms and q(v), and the table's shape is chosen for the least worst error over every point, so q(v) bends near vref to share that error. The table read 622 ppm low at 0.368 V and 520 ppm high at 0.473 V, on either side of the lock voltage (0.439 V). The two runs near the lock voltage, added to the table, moved its Kvco only to 207.8 MHz/V, so more runs on the band do not mend it. A table of degree 4 or 5 is not monotonic on band 0 at fast and slow.
 
@@ -287,7 +287,7 @@ The loop's oscillator therefore takes the chosen band's own curve, 1/f^2 = c + q
 
 band_curve_error_ppm does not guard the slope. Moving the 0.473 V run on band 7 by 500 ppm moves that figure only from 155.0 to 156.5, while Kvco at the lock voltage goes to 178.3 MHz/V. The two runs near the lock voltage, which the fit did not see, are what checked the slope here. They are not part of the bench.
 
-The vctrl part that remains comes from the transistors' start. At the first of the ten cycles the transistors' vctrl reads 14.2 mV above the model's, the charge that the varactors give off while the oscillator starts, and this step relaxes through the filter's resistor, so the transistors' vctrl loses 8.4 mV against the model's over the ten cycles (14.6 % of the model's 57.3 mV). The last row of the table shows it: a model started with the same step between vctrl and the filter's middle node agrees within 7 % on both parts. The bench still starts both loops from the model's settled state. At slow the same start step (7.2 mV) is most of the 16.4 % vctrl part.
+The vctrl part that remains comes from the transistors' start. At the first of the ten cycles the transistors' vctrl reads 14.2 mV above the model's. The step is put down to the varactors' channel charge as the oscillator starts, as at typ, but no run here separated it. It relaxes through the filter's resistor, so the transistors' vctrl loses 8.4 mV against the model's over the ten cycles (14.6 % of the model's 57.3 mV). The last row of the table shows it: a model started with the same step between vctrl and the filter's middle node agrees within 7 % on both parts. The bench still starts both loops from the model's settled state. At slow the same start step (7.2 mV) is most of the 16.4 % vctrl part.
 
 ### Loop bench at fast with the band's own curve
 
