@@ -24,6 +24,8 @@ class Fit:
     pump_residual: float = 0.0            # largest misfit of the charge per cycle, C
     offset_gate: float = 0.0              # s
     reset_pulse: float = 0.0              # s
+    phases: tuple = ()                    # the pump fit's cycles, t(div) - t(ref) in s
+    charges: tuple = ()                   # and their charge into vctrl, C
     divider_delay: float = 0.0            # last tank crossing to fdiv, s
     modulator_delay: float = 0.0          # fdiv to n and a at the counters, s
     c_varactor: float = 0.0               # oscillator's load on vctrl at v_lock, F
@@ -132,6 +134,7 @@ def trim_code(kvco):
 
 PUMP_PHASES = np.array([-1.0, 0.0, 0.5, 1.0, 1.5, 2.0, 2.5]) * 1e-9    # t(div) - t(ref)
 PUMP_START = 4e-9
+PUMP_SAVES = ["v(ref_b)", "v(fdiv)", "i(vlock)", "v(dn)", "v(xcp.gate)"]
 
 
 def pump_body(corner, fit, reference_edges, divider_edges):
@@ -157,6 +160,8 @@ class PumpFit(NamedTuple):
     pump_residual: float                  # C
     offset_gate: float                    # s
     reset_pulse: float
+    phases: tuple = ()                    # t(div) - t(ref) of each measured cycle, s
+    charges: tuple = ()                   # charge into vctrl in that cycle, C
 
 
 def fit_pump(corner, fit):
@@ -165,11 +170,13 @@ def fit_pump(corner, fit):
     reference_edges = PUMP_START + T_REF * np.arange(PUMP_PHASES.size + 1)
     divider_edges = reference_edges[:-1] + PUMP_PHASES
     body = pump_body(corner, fit, reference_edges[:-1], divider_edges)
-    t_stop = reference_edges[-1]
-    wave = simulate(corner, "pump_fit", body, t_stop, 10e-12,
-                    ["v(ref_b)", "v(fdiv)", "i(vlock)", "v(dn)", "v(xcp.gate)"])
+    wave = simulate(corner, "pump_fit", body, reference_edges[-1], 10e-12, PUMP_SAVES)
+    return pump_fit_from_wave(wave, corner.vdd)
+
+
+def pump_fit_from_wave(wave, vdd):
     t = wave["time"]
-    half = corner.vdd / 2
+    half = vdd / 2
     reference = measure.crossings(t, wave["v(ref_b)"], half, "rise", required=PUMP_PHASES.size)
     divider = measure.crossings(t, wave["v(fdiv)"], half, "rise", required=PUMP_PHASES.size)
     if reference.size != PUMP_PHASES.size or divider.size != PUMP_PHASES.size:
@@ -197,7 +204,7 @@ def fit_pump(corner, fit):
     if slope <= 0:
         raise MeasurementError(f"pump fit: charge falls as the divider lags ({slope:.3e} A)")
     return PumpFit(float(slope), float(-intercept / offset_gate), residual, offset_gate,
-                   reset_pulse)
+                   reset_pulse, tuple(map(float, phases)), tuple(map(float, charges)))
 
 
 def pulse_widths(t, signal, level, start, stop):

@@ -1,7 +1,7 @@
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
-from bendiv import noise, spice, tuning
+from bendiv import noise, spice, spurs, tuning
 from bendiv.blockfit import fit_filter, fit_from_table, fit_load_and_delays, fit_pump, trim_code
 from bendiv.comparison import aligned_run, probe, response_faults, response_mismatch_pct
 from bendiv.decks import Corner, in_parallel, model_files
@@ -86,6 +86,9 @@ def model_bench(corner, osdi):
         budget = noise.budget(corner, noise.LoopPoint(**fit.point()))
         noise.write_csv(budget, corner.folder / "phase_noise.csv", noise.run_label(corner.name))
         noise.print_figures(budget)
+
+        # pure Python beside the lock-time run, which waits on its own simulations
+        spurs.run_sweep(fit)
         print_lock_time(lock.result())
     return fit
 
