@@ -1,6 +1,7 @@
 import math
-from pathlib import Path
+import time
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 
@@ -358,12 +359,14 @@ def print_sweep(results):
 
 def run_sweep(fit):
     """The sweep on the model bench's fit, or the reason why it stopped, printed."""
+    start = time.thread_time()
     try:
         results = sweep(Pump.from_fit(fit), loop_from_fit(fit))
     except MeasurementError as error:
         print(f"# fractional spur not measured: {error}")
         return None
     print_sweep(results)
+    print(f"# fractional-spur sweep: {time.thread_time() - start:.1f} s of CPU")
     return results
 
 
