@@ -378,8 +378,11 @@ def saved_fit(folder, vdd):
     from bendiv import measure
     from bendiv.blockfit import PUMP_SAVES, pump_fit_from_wave
 
+    log = Path(folder) / "command.log"
+    if not log.is_file():
+        raise MeasurementError(f"{log} is missing")
     printed = {}
-    for line in (Path(folder) / "command.log").read_text().splitlines():
+    for line in log.read_text().splitlines():
         name, equals, value = line.partition(" = ")
         if equals and name.isidentifier() and name not in printed:
             printed[name] = float(value)
