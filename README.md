@@ -58,7 +58,7 @@ noise, because ngspice has no periodic noise analysis.
 | logic cases passed, failed | at least 6, 0 | 9, 0 | | | logic, model around the RTL (clean-clone CI run of c32774a) | met; case 1 failed its loop-gain check before c32774a, see below |
 | logic reset test, unknown outputs | 0 | 0 | | | logic, Icarus | met |
 | lock time from reset (stretch) | at most 20 us | 86.2 | 85.1 | 84.9 | model (CI run of f896c85) | missed |
-| fractional spur, worst of eight fractions near 26 and 26.5 (stretch) | at most -45 dBc | -74.6 | -76.3 | -73.2 | model; typ from the model bench in `signoff sim` of ec357d4, slow and fast from the sweep on the fits of the CI run of f896c85 (spur notes) | met |
+| fractional spur, worst of eight fractions near 26 and 26.5 (stretch) | at most -45 dBc | -74.6 | -76.3 | -73.2 | model; typ from the model bench in `signoff sim` of 5d5a22c, slow and fast from the sweep on the fits of the CI run of f896c85 (spur notes) | met |
 | logic flow slack and routing | | | | | flow | not built yet |
 
 The model bench at typ exited with an error in the CI run of 1ddb548, because its lock-time run ended without

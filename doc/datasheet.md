@@ -88,7 +88,7 @@ Figures from `.ci/run` in a clean clone of commit 1ddb548, schematic unless mark
 | Phase margin | same targets | 52.8 deg | 55.0 deg | at least 50 deg | model |
 | Integrated jitter | 10 kHz to 62.5 MHz, fraction 0.6 | 0.71 ps | 1.20 ps | at most 2.0 ps | model estimate |
 | Lock time from reset | band search and gain measurement | 84.9 us | 86.2 us | at most 20 us (stretch), missed | model (CI run of f896c85) |
-| Fractional spur | eight fractions 250 kHz to 2 MHz from 26 and 26.5, largest reading in a 1.9 kHz bin, three corners | -76.3 dBc | -73.2 dBc | at most -45 dBc (stretch) | model (typ in `signoff sim` of ec357d4, slow and fast on the fits of the CI run of f896c85) |
+| Fractional spur | eight fractions 250 kHz to 2 MHz from 26 and 26.5, largest reading in a 1.9 kHz bin, three corners | -76.3 dBc | -73.2 dBc | at most -45 dBc (stretch) | model (typ in `signoff sim` of 5d5a22c, slow and fast on the fits of the CI run of f896c85) |
 | Reference window delay | refwin after the buffered reference | 2.44 ns | 3.93 ns | 2.4 to 4.0 ns (project) | refwindow |
 | vctrl monitor threshold error | from 0.30 V and vdd - 0.30 V | 12.6 mV | 28.3 mV | at most 40 mV (project) | vcmon |
 

@@ -98,9 +98,9 @@ dB for each doubling and the CPU time would double with it.
 
 Each figure is the largest reading in a 1.9 kHz bin (dBc), from the model. The typ column is the
 model bench's own output in `signoff sim signoff/bendiv.toml model --corner typ_1p20V_25C -j 1` of
-commit ec357d4, on the schematic. The slow and fast columns are the same sweep run by
-`python3 -m bendiv.spurs` on the model bench's folders of the clean-clone CI run of f896c85, whose
-typ folder gives the typ column to the last digit.
+commit 5d5a22c, on the schematic, where signoff read the row as met at -74.61 dBc. The slow and
+fast columns are the same sweep run by `python3 -m bendiv.spurs` on the model bench's folders of
+the clean-clone CI run of f896c85, whose typ folder gives the typ column to the last digit.
 
 | Word on nint | typ_1p20V_25C | slow_1p14V_125C | fast_1p26V_m40C |
 |---|---|---|---|
@@ -117,15 +117,18 @@ typ folder gives the typ column to the last digit.
 The stretch limit of -45 dBc is met by 28 dB at the worst corner (fast). No fraction at any corner
 has a tone that stands 15 dB above its floor.
 
-In the signoff run the sweep printed its figures, and signoff then stopped the bench at its
-45-minute limit while the lock-time run was still going, so it read no row of the model bench. The
-machine carried 13 to 15 runs on its 8 cores at the time, and the band table and the pump fits
-alone had taken 28 minutes. The sweep itself took 30 s of wall time in that run.
+That run took 25 minutes of wall time, and the sweep 24.5 s of CPU in it. An earlier run of the
+same bench (commit ec357d4) printed the same figures, and signoff then stopped it at the bench's
+45-minute limit while the lock-time run was still going, with the machine carrying 13 to 15 runs on
+its 8 cores. The band table and the pump fits alone had taken 28 minutes there, and the sweep 30 s.
 
 At every corner the worst reading is the third harmonic at word 524, 3.0 MHz from the carrier, and
-the same fraction on a straight-line pump reads -75.2 dBc at typ. That tone is the modulator's own
-pattern passed by the loop rather than a product of the pump's curve. The curve lifts the smaller
-offsets instead, by 6 dB at word 131 (-85.7 dBc with the line).
+the same fraction on a straight-line pump reads -75.2 dBc at typ. That bin holds the modulator's
+shaped noise passed by the loop rather than a product of the pump's curve. The curve lifts the
+smaller offsets instead, by 6 dB at word 131 (-85.7 dBc with the line). The plot
+`doc/plots/spur_spectrum_typ_1p20V_25C.png` shows word 131 from the typ fit of the signoff run.
+Below about 300 kHz the curve raises the folded noise by up to 20 dB, and above 1 MHz both pumps
+show the same shaped noise, -75 to -100 dBc a bin.
 
 The phase error stays on the up side of the detector at every fraction, 0.44 to 1.66 ns at typ,
 0.82 to 2.04 ns at slow and 0.08 to 1.30 ns at fast, so no cycle has a down pulse. The fast corner
@@ -137,8 +140,8 @@ its own simulations.
 
 ## Slips tried
 
-Each trial ran the sweep once on the typ fit of the CI run of f896c85 with one value changed
-(scripts kept outside the repository).
+Each trial ran the sweep once on the typ fit of the CI run of f896c85 with one value changed (trial
+scripts, not in the repository).
 
 | Pump in the sweep | frac_spur_dbc | Word 131 | Word 65274 on 25 |
 |---|---|---|---|
@@ -151,6 +154,28 @@ Without the offset current the detector works across its zero (-0.61 to 0.61 ns)
 slope is about 2 % steeper than the fitted slope, and the worst reading rises by 11 dB. That trial
 carried the down line 1 ns below the fit's range, because the modulator's start-up swing at word
 65274 otherwise stopped the sweep at -1.22 ns.
+
+## Shape of the pump curve
+
+The figure depends on how the charge curve is drawn between the fit's cycles. The pump fit's deck
+was run once more at typ outside the bench, with the divider edge on a 0.1 ns grid from -0.25 to
+2.35 ns (27 cycles, 170 s of CPU), and the sweep was repeated on the typ fit with each curve below.
+
+| Curve through the charge per cycle | frac_spur_dbc | Word 131 | Word 262 |
+|---|---|---|---|
+| cubic through the fit's 0.5 ns grid (the bench) | -74.61 | -79.69 | -76.52 |
+| cubic through the 0.1 ns grid | -75.20 | -84.69 | -79.25 |
+| sixth degree through the 0.1 ns grid | -74.88 | -78.58 | -77.61 |
+| straight pieces between the fit's 0.5 ns points | -59.99 | -60.52 | -61.31 |
+| straight pieces between the 0.1 ns points | -53.11 | -54.27 | -53.11 |
+
+On the 0.1 ns grid the local slope runs from 33.7 to 34.3 uA over the lock range and dips to its
+lowest around the offset gate's end at 1.13 ns, with no step. Smooth curves agree within 1 dB in the worst figure.
+Straight pieces put a kink at every point, and a kink folds the modulator's noise far more than a
+smooth bend, so they read 15 to 22 dB higher. The smooth curve is kept because the transistor curve
+shows no kink at 0.1 ns, and the sixth-degree fit leaves 0.05 fC of ripple, about the deck's own
+resolution. A pump with a real kink in the lock range, narrower than the fit resolves, would read
+near the straight-piece figures, still inside -45 dBc.
 
 ## Running the sweep alone
 
@@ -172,8 +197,8 @@ f896c85 (`tests/cases/spur_loop_typ.csv`).
 ## Not covered
 
 Every fraction uses the loop fitted at fraction 0.6 (band, trim, Icp and Kvco at 3.325 GHz),
-although the band search would pick another band and trim at 3.25 and 3.31 GHz. The pump fit's 0.5
-ns grid cannot show a kink narrower than that, for example where the up pulse passes the end of the
-offset gate at 1.13 ns at typ, right at the lock point. The reference, the oscillator and the
-pump's device noise are not in the record, and the vctrl ripple within a cycle is taken through a
-constant Kvco.
+although the band search would pick another band and trim at 3.25 and 3.31 GHz. The pump curve was
+checked on a 0.1 ns grid at typ only, and a kink narrower than that would lift the figure as the
+straight-piece rows above show. The reference, the oscillator and the pump's device noise are not
+in the record, and the vctrl ripple within a cycle is taken through a constant Kvco.
+
