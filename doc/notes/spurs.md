@@ -126,9 +126,9 @@ At every corner the worst reading is the third harmonic at word 524, 3.0 MHz fro
 the same fraction on a straight-line pump reads -75.2 dBc at typ. That bin holds the modulator's
 shaped noise passed by the loop rather than a product of the pump's curve. The curve lifts the
 smaller offsets instead, by 6 dB at word 131 (-85.7 dBc with the line). The plot
-`doc/plots/spur_spectrum_typ_1p20V_25C.png` shows word 131 from the typ fit of the signoff run.
-Below about 300 kHz the curve raises the folded noise by up to 20 dB, and above 1 MHz both pumps
-show the same shaped noise, -75 to -100 dBc a bin.
+`doc/plots/spur_spectrum_typ_1p20V_25C.png` shows word 131 on the typ fit. Below about 300 kHz the
+curve raises the folded noise by up to 20 dB, and above 1 MHz both pumps show the same shaped
+noise, -75 to -100 dBc a bin.
 
 The phase error stays on the up side of the detector at every fraction, 0.44 to 1.66 ns at typ,
 0.82 to 2.04 ns at slow and 0.08 to 1.30 ns at fast, so no cycle has a down pulse. The fast corner
@@ -170,12 +170,12 @@ was run once more at typ outside the bench, with the divider edge on a 0.1 ns gr
 | straight pieces between the 0.1 ns points | -53.11 | -54.27 | -53.11 |
 
 On the 0.1 ns grid the local slope runs from 33.7 to 34.3 uA over the lock range and dips to its
-lowest around the offset gate's end at 1.13 ns, with no step. Smooth curves agree within 1 dB in the worst figure.
-Straight pieces put a kink at every point, and a kink folds the modulator's noise far more than a
-smooth bend, so they read 15 to 22 dB higher. The smooth curve is kept because the transistor curve
-shows no kink at 0.1 ns, and the sixth-degree fit leaves 0.05 fC of ripple, about the deck's own
-resolution. A pump with a real kink in the lock range, narrower than the fit resolves, would read
-near the straight-piece figures, still inside -45 dBc.
+lowest around the offset gate's end at 1.13 ns, with no step. Smooth curves agree within 1 dB in
+the worst figure. Straight pieces put a kink at every point, and a kink folds the modulator's noise
+far more than a smooth bend, so they read 15 to 22 dB higher. The smooth curve is kept because the
+transistor curve shows no kink at 0.1 ns, and the sixth-degree fit leaves 0.05 fC of ripple, about
+the deck's own resolution. A pump with a real kink in the lock range, narrower than the fit
+resolves, would read near the straight-piece figures, still inside -45 dBc.
 
 ## Running the sweep alone
 
@@ -201,4 +201,3 @@ although the band search would pick another band and trim at 3.25 and 3.31 GHz. 
 checked on a 0.1 ns grid at typ only, and a kink narrower than that would lift the figure as the
 straight-piece rows above show. The reference, the oscillator and the pump's device noise are not
 in the record, and the vctrl ripple within a cycle is taken through a constant Kvco.
-
