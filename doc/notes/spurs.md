@@ -18,7 +18,7 @@ on the up side of its characteristic, where the transistor curve is close to a l
 ## Loop equations
 
 Each reference cycle starts 2 ns before its reference edge. The state at the start is the charge
-above lock on C1 + C2 (q, in C), the voltage across the filter resistor's branch (d = v(C2) -
+above lock on C1 + C2 (q, in C), the voltage across the filter resistor (d = v(C2) -
 v(C1), in V) and the oscillator's phase against an ideal clock at N.f x f_ref (phi, in oscillator
 cycles). vctrl sits u = (q + C1 d) / (C1 + C2) above its lock value, and tau = R C1 C2 / (C1 + C2).
 
