@@ -58,6 +58,7 @@ noise, because ngspice has no periodic noise analysis.
 | logic cases passed, failed | at least 6, 0 | 9, 0 | | | logic, model around the RTL (clean-clone CI run of c32774a) | met; case 1 failed its loop-gain check before c32774a, see below |
 | logic reset test, unknown outputs | 0 | 0 | | | logic, Icarus | met |
 | lock time from reset (stretch) | at most 20 us | 52.2 | not run | not run | model (`signoff sim` at typ with 2048-cycle gain windows; 86.2, 85.1 and 84.9 with 4096 in the CI run of f896c85) | missed |
+| fractional spur, worst of eight fractions near 26 and 26.5 (stretch) | at most -45 dBc | -74.6 | -76.3 | -73.2 | model; typ from the model bench in `signoff sim` of 5d5a22c, slow and fast from the sweep on the fits of the CI run of f896c85 (spur notes) | met |
 | logic setup slack, worse of the Liberty corners | at least 0 ns | 0.978 (slow 0.978, fast 2.894) | | | flow, routed logic with extracted wires (`signoff sim` of the flow bench at 63f26b9) | met |
 | logic hold slack, worse of the Liberty corners | at least 0 ns | 0.158 (slow 0.319, fast 0.158) | | | flow, same run | met |
 | logic routing: DRC markers, antenna violations, unrouted nets | 0 | 0 | | | flow, same run | met; 4915 cells, 75546 um2, 9.78 mW at typ (default activity) |
