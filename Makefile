@@ -61,3 +61,10 @@ layout:
 
 layout-plot: layout
 	$(PYTHON_EXE) layout/render_prescaler.py $(LAYOUT) doc/plots/prescaler_layout.png
+
+# every block's shortest bench and the loop at the corner crossings, outside CI;
+# CROSSINGS_FLAGS picks benches and cases, for example --bench refwindow --case ss_wcs_1p14V_m40C
+CROSSINGS_FLAGS ?=
+.PHONY: crossings
+crossings: build
+	$(PYTHON) -m bendiv.crossings --folder build/crossings $(CROSSINGS_FLAGS)

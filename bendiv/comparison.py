@@ -77,6 +77,10 @@ def transistor_body(corner, fit, vctrl, reference):
         reference,
         f"xtop {TOP_PORTS} bendiv",
         SPINES,
+        # At ss and -40 C the whole top's operating point fails in the counters, whose TSPC
+        # stages have nodes that only leakage holds while the clock stands still. A 1 Tohm
+        # shunt on every node (at most 1.3 pA) lets it converge.
+        ".option rshunt=1e12",
         f".ic v(vctrl)={vctrl:.5f} v(xtop.xlf.mid)={vctrl:.5f}",
         f".ic v(xtop.tp)={corner.vdd / 2 + 0.05:.3f} v(xtop.tn)={corner.vdd / 2 - 0.05:.3f}",
         divider_ic(corner.vdd, "xtop."),

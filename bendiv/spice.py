@@ -45,7 +45,7 @@ VALUE = re.compile(rf"^({NUMBER})((?:\s+(?:from|to|at|targ|trig)=\s*{NUMBER})*)$
 
 
 # ngspice runs of one bench process at once, one thread each
-PARALLEL_RUNS = 3
+PARALLEL_RUNS = int(os.environ.get("BENDIV_SPICE_RUNS", "3"))
 
 URGENT = 0
 NORMAL = 1
