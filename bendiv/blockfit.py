@@ -4,7 +4,7 @@ from typing import NamedTuple
 import numpy as np
 
 from bendiv import calibration, measure, spice
-from bendiv.decks import (F_REF, F_TARGET, T_REF, bits, control_sources, divider_ic, in_parallel,
+from bendiv.decks import (COUNTERS_SHUNT, F_REF, F_TARGET, T_REF, bits, control_sources, divider_ic, in_parallel,
                           integral, pwl_clock, reference_driver, simulate, top_wires, SPINES)
 from bendiv.measure import MeasurementError
 
@@ -231,6 +231,7 @@ def divider_body(corner, band, v_lock, step):
     lines += [f"xb{name} {name} {name}set vdd 0 sg13g2_buf_1" for name in levels]
     lines += [
         f"xcnt vdd 0 pclk {' '.join(levels)} mc mcb fdiv counters",
+        COUNTERS_SHUNT,
         "cfdiv fdiv 0 10f                                 ; detector and modulator inputs, estimate",
         "xbmod modout fdiv vdd 0 sg13g2_buf_1             ; as the top buffers n and a",
         "cmod modout 0 5f",

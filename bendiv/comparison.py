@@ -4,9 +4,9 @@ import numpy as np
 
 from bendiv import measure
 from bendiv.blockfit import pulse_widths
-from bendiv.decks import (BEHAVIOURAL, PREROLL_PULSES, SPINES, T_REF, TOP_PORTS, control_sources,
-                          divider_ic, integral, modulator, pwl_clock, reference_driver, simulate,
-                          top_text)
+from bendiv.decks import (BEHAVIOURAL, COUNTERS_SHUNT, PREROLL_PULSES, SPINES, T_REF, TOP_PORTS,
+                          control_sources, divider_ic, integral, modulator, pwl_clock,
+                          reference_driver, simulate, top_text)
 from bendiv.loopmodel import (ALIGN_EDGE, PROBE_TIME, model_cycles_body, model_reference,
                               nearest_offsets)
 from bendiv.measure import MeasurementError
@@ -77,10 +77,7 @@ def transistor_body(corner, fit, vctrl, reference):
         reference,
         f"xtop {TOP_PORTS} bendiv",
         SPINES,
-        # At ss and -40 C the whole top's operating point fails in the counters, whose TSPC
-        # stages have nodes that only leakage holds while the clock stands still. A 1 Tohm
-        # shunt on every node (at most 1.3 pA) lets it converge.
-        ".option rshunt=1e12",
+        COUNTERS_SHUNT,
         f".ic v(vctrl)={vctrl:.5f} v(xtop.xlf.mid)={vctrl:.5f}",
         f".ic v(xtop.tp)={corner.vdd / 2 + 0.05:.3f} v(xtop.tn)={corner.vdd / 2 - 0.05:.3f}",
         divider_ic(corner.vdd, "xtop."),
