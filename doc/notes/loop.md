@@ -172,7 +172,7 @@ The slow and cold run used the code of commit 147464e and the fast and hot run t
 
 The fast and hot step response is plotted in `doc/plots/step_response_ff_1p14V_125C.png`.
 
-At slow and cold the bench stopped at the transistor probe. The whole top's operating point did not converge (gmin stepping ended on a NaN at the bias block's beta-multiplier source node), while the band table's oscillator runs and the pump fit, each with the bias block, ran at that corner. Neither a larger gmin with more iterations nor dropping the divider's initial state let the operating point converge (two trial runs of the probe deck). It was not mended. The lock voltage there sits 40 mV above the pump's window edge, and the logic's trim (2) lies two codes above the local slope's (0), so Icp x Kvco would be well above nominal.
+At slow and cold the bench stopped at the transistor probe. The whole top's operating point did not converge (gmin stepping ended on a NaN at the bias block's beta-multiplier source node), while the band table's oscillator runs and the pump fit, each with the bias block, ran at that corner. Neither a larger gmin with more iterations nor dropping the divider's initial state let the operating point converge (two trial runs of the probe deck). The cause lay in the counters, and the decks that hold them now carry a node shunt. The bench's run at that crossing after the change is in the crossings notes. The lock voltage there sits 40 mV above the pump's window edge, and the logic's trim (2) lies two codes above the local slope's (0), so Icp x Kvco would be well above nominal.
 
 ## Model bench
 
@@ -233,7 +233,7 @@ After the sweep the model bench runs the noise budget (bendiv/noise.py) on `fit.
 | Phase comparison at 31 % on a loop that agreed in vctrl | the oscillator deck lacked the top's 10 fF wire estimates on the tank, so the table lay 0.1 % above the loop's oscillator | the deck takes the top's wire estimates, and each loop's start-up ramp is removed from its phase correction |
 | The model's vctrl fell 7 mV before the ten cycles | the behavioural divider's first fdiv edge came 0.65 ns after reset, too early for a reference edge at the settled phase, and the offset gate behind its stand-in edge drew about 29 fC | the ten-cycle runs release reset at 1.2 ns |
 | lock_cycles read 0 at ff, 1.14 V, 125 C on a loop that held every modulus | the drift rule took the whole vctrl change before the step, most of which is the loop's answer to the modulator | the model's change before the step is taken off first |
-| Loop bench at ss, 1.14 V, -40 C stopped at the transistor probe | the whole top's operating point ended on a NaN at the bias block's beta-multiplier source node | not mended |
+| Loop bench at ss, 1.14 V, -40 C stopped at the transistor probe | the whole top's operating point did not converge. The NaN that ngspice printed at the bias block's beta-multiplier source was where every node ended, not the cause. The probe deck converged with the counters stubbed out and failed with the bias block replaced by ideal sources, so the counters' TSPC nodes, which only leakage holds while the clock stands still, are the suspects | a 1 Tohm shunt on every node (`.option rshunt`, `COUNTERS_SHUNT` in bendiv/decks.py) in each loop-bench deck that holds the counters (crossings notes) |
 
 ## Not run
 

@@ -1,0 +1,71 @@
+# Corner crossings
+
+The specification's three corners pair slow transistors with high temperature and low supply, and fast transistors with low temperature and high supply, with the passives following the transistors. Its ranges (1.14 to 1.26 V, -40 to 125 C, every process) also allow the other ends. Four of them are run here, outside CI:
+
+| Case | MOS | Resistors, capacitors, HBTs | vdd | Temp | How it is run |
+|---|---|---|---|---|---|
+| ss_wcs_1p14V_m40C (slow and cold) | ss | wcs | 1.14 V | -40 C | `--corner slow_1p14V_125C --at temp=-40` |
+| ff_bcs_1p14V_125C (fast and hot, low supply) | ff | bcs | 1.14 V | 125 C | `--corner fast_1p26V_m40C --at vdd=1.14 --at temp=125` |
+| ss_bcs_1p14V_125C (slow devices, fast passives) | ss | bcs | 1.14 V | 125 C | corner slow_fast_rc_1p14V_125C |
+| ff_wcs_1p26V_m40C (fast devices, slow passives) | ff | wcs | 1.26 V | -40 C | corner fast_slow_rc_1p26V_m40C |
+
+The passives against the transistors need corners that the locked limits do not hold. `sweeps/crossings.toml` includes `signoff/bendiv.toml` and adds the two corners and a bias bench, and `sweeps/prescaler_crossings.toml` does the same for `signoff/prescaler.toml`. Both pass `signoff validate`. Nothing under `signoff/` is changed by them, and CI runs neither.
+
+`make crossings` runs `python3 -m bendiv.crossings`, which calls `signoff sim` once for every bench and case, each into its own folder `build/crossings/BENCH_CASE` with the command's output beside it in `BENCH_CASE.log`, and writes `build/crossings/summary.md`. The benches run in the order bias, refwindow, vcmon, quad, osc, count, pump, divider, loop. `--bench` and `--case` choose a subset, `--locked` adds the three locked corners for comparison, and `-j N` is passed to `signoff sim` and also bounds the loop, pump and model benches' own ngspice runs (`BENDIV_SPICE_RUNS`, three when unset). The quad bench runs nominal, with `--samples 0`, because its rows are mismatch rows. A run that ends without figures counts as an error, and a run whose rows were judged but missed is listed as such.
+
+## Results
+
+Every figure is from the schematic except the prescaler, which signoff takes from its extracted layout (capacitance only) wherever it is in a bench. The runs were made on this branch, one at a time, on a machine shared with other jobs.
+
+### Bias
+
+benches/bias.sp ramps the supply from 0 to vdd in 2 us with `en` following it, drops `en` at 6 us and raises it again at 8 us. One unit device on each line, with its drain held at vdd/2, reads the current that a block copies. start_ramp_us is the time at which the nb_cml unit reaches 90 % of its final current, and start_en_us the same time after `en` rises.
+
+| Case | nb_cml, nb_vco (uA) | nb_cp unit (uA) | pb_cp unit (uA) | Beta-multiplier source (mV) | Off (uA) | start_ramp_us | start_en_us |
+|---|---|---|---|---|---|---|---|
+| typ_1p20V_25C | 52.44 | 5.58 | 5.47 | 126.7 | 0.038 | 1.83 | 0.051 |
+| slow_1p14V_125C | 43.09 | 4.60 | 4.47 | 158.2 | 0.060 | 1.84 | 0.070 |
+| fast_1p26V_m40C | 64.11 | 6.84 | 6.84 | 108.1 | 0.028 | 1.82 | 0.037 |
+| ss_wcs_1p14V_m40C | 43.31 | 4.59 | 4.34 | 88.3 | 0.027 | 1.84 | 0.073 |
+| ff_bcs_1p14V_125C | 55.51 | 5.93 | 5.91 | 178.2 | 0.165 | 1.82 | 0.046 |
+| ss_bcs_1p14V_125C | 51.42 | 5.48 | 5.28 | 151.1 | 0.052 | 1.84 | 0.063 |
+| ff_wcs_1p26V_m40C | 53.60 | 5.73 | 5.78 | 99.3 | 0.033 | 1.82 | 0.042 |
+
+The bias block starts from the supply ramp and from `en` at every corner and crossing, and its lines stay within 1 % of the slow corner's at ss and -40 C. Its operating point alone converges there too (a plain `.op` of the block, 0.3 s). With the start-up device `xms3` deleted from a copy of the block, the same bench at ss and -40 C read 2.65 uA on nb_cml 4 us after `en` rose, against 43.3 uA, and at typ 45.4 uA with start_en_us 3.28. The bench therefore catches a missing start-up path at the cold crossing. The block was not changed.
+
+### Reference window
+
+| Case | refwin_rise_ns | refwin_fall_ns | refwin_early (at least 2.4 ns) | refwin_late (at most 4.0 ns) |
+|---|---|---|---|---|
+| typ_1p20V_25C | 3.121 | 2.903 | met | met |
+| slow_1p14V_125C | 3.925 | 3.596 | met | met |
+| fast_1p26V_m40C | 2.436 | 2.288 | met | met |
+| ss_wcs_1p14V_m40C | 4.274 | 3.950 | met | missed |
+| ff_bcs_1p14V_125C | 2.575 | 2.398 | met | met |
+| ss_bcs_1p14V_125C | 3.052 | 2.826 | met | met |
+| ff_wcs_1p26V_m40C | 3.239 | 3.018 | met | met |
+
+refwin_early and refwin_late are the project's own rows in `signoff/bendiv.toml`. signoff judges them at the three locked corners, where they hold. At ss and -40 C the delay is 4.27 ns, 0.27 ns over the late row. The delay spreads from 2.44 ns (fast) to 4.27 ns (slow and cold), a ratio of 1.75, wider than the 1.67 that the window 2.4 to 4.0 ns allows, so scaling the sections cannot hold both ends, and the spread itself has to shrink. The lock detector needs fdiv still high at the refwin edge. The margin at the crossing is given under the loop below.
+
+### Quadrature generator, nominal
+
+| Case | phase_error_deg | duty_pct | i_quad_ma | p_drivers_mw |
+|---|---|---|---|---|
+| typ_1p20V_25C | 0.11 | 50.56 | 3.89 | 5.12 |
+| ss_wcs_1p14V_m40C | 0.45 | 51.12 | 1.26 | 6.12 |
+| ff_bcs_1p14V_125C | 0.07 | 50.10 | 7.13 | 2.62 |
+| ss_bcs_1p14V_125C | 0.22 | 50.86 | 4.81 | 2.97 |
+| ff_wcs_1p26V_m40C | 0.11 | 50.49 | 3.34 | 7.54 |
+
+These are single nominal runs without mismatch, so they do not judge the quadrature and duty rows, which are held on 20 mismatch samples at slow_1p14V_125C. The slow and cold case has the largest nominal error and duty offset, and a mismatch run there was not made. i_quad_ma is the static current with the clock stopped, which includes the first inverters held at their switching point, and it spreads from 1.26 to 7.13 mA.
+
+### Window monitor
+
+| Case | vc_low_error_mv | vc_high_error_mv | output_extra_edges | vcmon_current_ua |
+|---|---|---|---|---|
+| ss_wcs_1p14V_m40C | 28.64 | 26.85 | 0 | 11.46 |
+| ff_bcs_1p14V_125C | 27.19 | 21.04 | 0 | 26.71 |
+| ss_bcs_1p14V_125C | 28.32 | 22.41 | 0 | 22.41 |
+| ff_wcs_1p26V_m40C | 26.65 | 28.02 | 0 | 16.34 |
+
+The three rows (40 mV, 40 mV, no extra edge) hold at every crossing. The worst edge, 28.6 mV at slow and cold, lies 0.3 mV beyond the worst of the locked corners in the clean-clone CI run (28.3 mV).
