@@ -69,3 +69,52 @@ These are single nominal runs without mismatch, so they do not judge the quadrat
 | ff_wcs_1p26V_m40C | 26.65 | 28.02 | 0 | 16.34 |
 
 The three rows (40 mV, 40 mV, no extra edge) hold at every crossing. The worst edge, 28.6 mV at slow and cold, lies 0.3 mV beyond the worst of the locked corners in the clean-clone CI run (28.3 mV).
+
+### Oscillator
+
+| Case | f_low_ghz | f_high_ghz | overlap_min_pct | Kvco (MHz/V) | swing_min_v | i_vco_ma | settle_ppm_max | supply_pushing_mhz_per_v |
+|---|---|---|---|---|---|---|---|---|
+| ss_wcs_1p14V_m40C | 2.905 | 3.534 | 66.7 | 169 to 234 | 0.30 | 2.06 | 126 | -43 |
+| ss_bcs_1p14V_125C | 3.155 | 3.720 | 52.0 | 134 to 154 | 0.50 | 2.60 | 37 | -116 |
+
+The three rows hold in both cases. Slow devices with fast passives leave the least margin at the bottom band edge (45 MHz below 3.20 GHz). Both rows agree with the earlier plain-ngspice runs of the same deck (`python3 -m bendiv.drift --crossings`, oscillator notes) to the digits printed there.
+
+### Whole loop
+
+Bench loop at ss_wcs_1p14V_m40C, `signoff sim` with `-j 1` (one ngspice run at a time), extracted prescaler, 55 minutes of wall time.
+
+| Figure | ss_wcs_1p14V_m40C |
+|---|---|
+| band (table search) | 12 |
+| lock voltage (V) | 0.4427 |
+| Kvco at lock (MHz/V) | 415.3 |
+| icp_trim code (logic), from the local slope | 0, 0 |
+| fitted Icp, offset current (uA) | 19.12, 17.31 |
+| offset gate (ns), reset pulse (ps) | 1.267, 674 |
+| varactor load (pF) | 0.638 |
+| divider delay, modulator delay (ps) | 691, 324 |
+| settled vctrl (V), settled phase (ns) | 0.4412, -1.151 |
+| lock_cycles (row lock, at least 10) | 10, met |
+| step_mismatch_pct (row model_agreement, at most 20) | 17.98, met (vctrl part 14.22) |
+| power_mw | 12.68 |
+
+Every divider period of the ten cycles held its modulus on both loops. With the earlier decks the bench stopped at the transistor probe, because the whole top's operating point did not converge. A copy of that probe deck at ss and -40 C reproduced the failure in 48 s. It still failed with the bias block replaced by ideal sources at its output levels, and converged with the counters replaced by 1 Mohm stubs, while stubbing the prescaler, the quadrature generator or cml2cmos alone left it failing. The bias block was therefore not the cause, and the NaN at its beta-multiplier source was only where every node had ended. The decks of the loop bench that hold the counters (the transistor probe and cycles and the two load runs) now carry `.option rshunt=1e12`, a 1 Tohm shunt on every node. The first rerun with the shunt in the probe only got past the probe and stopped on the same failure in the load run, which is why the load decks have it too. The shunt is in the decks at every corner, and the locked corners have not been run again with it.
+
+The lock detector samples fdiv at the refwin edge and needs it still high there. With the settled phase of 1.15 ns and fdiv high for about 3.4 ns (3.42 ns at slow_1p14V_125C in the divider notes, not run at this crossing), fdiv falls about 4.6 ns after the reference edge, about 0.3 ns after refwin's 4.27 ns. This is an estimate from two benches, not a run of the detector at the crossing.
+
+## Not run
+
+| Bench | Cases not run | Reason |
+|---|---|---|
+| loop | ff_bcs_1p14V_125C, ss_bcs_1p14V_125C, ff_wcs_1p26V_m40C | about 55 minutes a case on one core, no time left in the session |
+| pump | all four | the bench fits the whole band table first, about 35 CPU minutes a case |
+| divider, count | all four on this branch | 10 to 17 CPU minutes a case on the extracted prescaler. The divider notes hold earlier divider runs at the two temperature and supply crossings |
+| osc | ff_bcs_1p14V_125C, ff_wcs_1p26V_m40C | time; the earlier plain-ngspice runs are in the oscillator notes |
+| quad with mismatch | all four | 20 samples a case; only nominal runs were made |
+
+## Failures met
+
+| Failure | Cause | Fix |
+|---|---|---|
+| Loop bench at ss, 1.14 V, -40 C stopped at the transistor probe | the whole top's operating point did not converge in the counters, whose TSPC nodes only leakage holds while the clock stands still | `.option rshunt=1e12` in each loop-bench deck with the counters (`COUNTERS_SHUNT` in bendiv/decks.py) |
+| refwin 4.27 ns after the reference at ss, 1.14 V, -40 C, against the project's 4.0 ns | the delay spreads by 1.75 times from fast to slow and cold, more than the window's 1.67 | open. The row is judged at the locked corners only, where it holds |
