@@ -29,74 +29,55 @@ fits, noise budget and the loop, model and logic benches are in `bendiv/`. Desig
 
 ## Results
 
-Figures from `.ci/run` (`signoff run signoff/bendiv.toml`) in a clean clone of commit 1ddb548 with
-an empty HOME, unless a row says otherwise. Every analog figure is from the schematic (hand-written
-netlists with estimated wire loads). Model figures come from the behavioural loop fitted to block
-simulations at the same corner. The loop bench's settling run is that model, and its ten cycles are
-on transistors. The prescaler is the one drawn block. Its rows come from its extracted layout
-(capacitance only) in the clean-clone CI run of f896c85 (tails of 8.1 units and 2.4 um loads, prescaler layout notes). Jitter is an estimate from simulated sensitivities and device
-noise, because ngspice has no periodic noise analysis.
+Figures from `.ci/run` in a clean clone of commit 00d649c with an empty HOME. Every analog figure
+is from the schematic (hand-written netlists with estimated wire loads), except the prescaler's,
+which come from its extracted layout (capacitance only). Model figures come from the behavioural
+loop fitted to block simulations at the same corner. The loop bench's settling run is that model,
+and its ten cycles are on transistors. Jitter and the fractional spur are model estimates from
+simulated sensitivities and device noise, because ngspice has no periodic noise analysis.
 
 | Row | Limit | typ_1p20V_25C | slow_1p14V_125C | fast_1p26V_m40C | Run | Status |
 |---|---|---|---|---|---|---|
-| band low edge, band 0 at 0.30 V | at most 3.20 GHz | 3.023 | 2.920 | 3.115 | osc, schematic | met |
-| band high edge, band 15 at vdd - 0.30 V | at least 3.36 GHz | 3.590 | 3.515 | 3.637 | osc, schematic | met |
-| least band overlap | at least 25 % | 51.5 | 52.4 | 45.2 | osc, schematic | met |
-| prescaler miscounts at 3.20, 3.36, 4.0 GHz | 0 (slow) | 0 | 0 | 0 | divider, extracted prescaler (CI run of f896c85) | met; at slow it counts at 4.2 GHz and misses 10 of 143 periods at 4.4 GHz (count deck, divider notes) |
-| prescaler current, divide-by-4 over divide-by-5 | at most 72 % | 68.6 | 69.1 | 68.1 | divider, extracted prescaler (CI run of f896c85) | met |
-| prescaler count, 2.9 to 4.0 GHz with a divide-by-4 park | 0 | 0 | 0 | 0 | count (signoff/prescaler.toml), extracted prescaler (CI run of f896c85) | met |
-| prescaler DRC, LVS, area | 0 errors, match | | | | signoff/prescaler.toml (CI run of f896c85), 63.3 by 56.8 um (3595 um2), 236 fF of wiring | met |
-| reference spur | at most -42 dBc | -79.5 | -69.1 | -73.5 | pump, schematic | met |
-| quadrature error, worst of 20 samples | at most 2.0 deg (slow) | | 4.37 | | quad, schematic (signoff sim of the attempt 4 design) | missed after four attempts |
-| duty cycle, worst of 20 samples | 48 to 52 % (slow) | | 51.46 | | quad, schematic (signoff sim of the attempt 4 design) | met |
-| power of the whole loop | at most 50 mW (typ) | 16.9 | | | loop, transistors, extracted prescaler (CI run of f896c85) | met |
-| lock: cycles right on transistors from lock | at least 10 | 10 | 10 | 10 | loop, model then transistors, extracted prescaler (CI run of f896c85) | met |
-| model against transistors, phase-step response | at most 20 % | 11.7 | 7.7 | 28.9 | loop, model and transistors | missed at fast |
-| closed-loop -3 dB bandwidth, eleven targets and fraction 0.6 | 1.0 to 2.5 MHz | 1.26 to 1.52 | 1.12 to 1.67 | 1.28 to 1.70 | model | met |
-| phase margin, same targets | at least 50 deg | 54.8 to 55.0 | 52.8 to 55.0 | 53.5 to 54.1 | model | met |
-| integrated jitter, 10 kHz to 62.5 MHz at fraction 0.6 | at most 2.0 ps | 0.78 | 1.20 | 0.71 | model estimate from device noise | met |
-| logic cases passed, failed | at least 6, 0 | 9, 0 | | | logic, model around the RTL (clean-clone CI run of c32774a) | met; case 1 failed its loop-gain check before c32774a, see below |
+| band low edge, band 0 at 0.30 V | at most 3.20 GHz | 3.023 | 2.920 | 3.115 | osc | met |
+| band high edge, band 15 at vdd - 0.30 V | at least 3.36 GHz | 3.590 | 3.515 | 3.637 | osc | met |
+| least band overlap | at least 25 % | 51.5 | 52.4 | 45.2 | osc | met |
+| prescaler miscounts at 3.20, 3.36, 4.0 GHz | 0 (slow) | | 0 | | divider, extracted prescaler | met |
+| prescaler current, divide-by-4 over divide-by-5 | at most 72 % | 68.6 | 69.1 | 68.1 | divider, extracted prescaler | met |
+| prescaler count, 2.9 to 4.0 GHz with a divide-by-4 park | 0 | 0 | 0 | 0 | count (signoff/prescaler.toml), extracted prescaler | met |
+| prescaler DRC, LVS, area | 0 errors, match | | | | signoff/prescaler.toml, 63.3 by 56.8 um (3595 um2) | met |
+| modulus range, M = 34 and M = 20 | 0 wrong periods | 0 | 0 | 0 | range, extracted prescaler | met |
+| reference spur | at most -42 dBc | -77.7 | -69.2 | -75.0 | pump | met |
+| quadrature error, worst of 20 samples | at most 2.0 deg (slow) | | 4.37 | | quad | missed after four attempts |
+| duty cycle, worst of 20 samples | 48 to 52 % (slow) | | 49.2 to 51.5 | | quad | met |
+| power of the whole loop on transistors | at most 50 mW (typ) | 20.2 | 16.3 | 25.4 | loop | met |
+| lock: cycles right on transistors from lock | at least 10 | 10 | 10 | 10 | loop | met |
+| model against transistors, phase-step response | at most 20 % | 9.4 | 16.3 | 15.5 | loop | met |
+| closed-loop -3 dB bandwidth, eleven targets and fraction 0.6 | 1.0 to 2.5 MHz | 1.26 to 1.51 | 1.13 to 1.67 | 1.37 to 1.71 | model | met |
+| phase margin, same targets | at least 50 deg | 54.8 to 55.0 | 52.8 to 55.0 | 53.8 to 54.1 | model | met |
+| integrated jitter, 10 kHz to 62.5 MHz at fraction 0.6 | at most 2.0 ps | 0.80 | 1.20 | 0.64 | model estimate | met |
+| logic cases passed, failed | at least 6, 0 | 8, 1 | | | logic, model around the RTL | missed, case 1 (below) |
 | logic reset test, unknown outputs | 0 | 0 | | | logic, Icarus | met |
-| lock time from reset (stretch) | at most 20 us | 52.2 | not run | not run | model (`signoff sim` at typ with 2048-cycle gain windows; 86.2, 85.1 and 84.9 with 4096 in the CI run of f896c85) | missed |
-| fractional spur, worst of eight fractions near 26 and 26.5 (stretch) | at most -45 dBc | -74.6 | -76.3 | -73.2 | model; typ from the model bench in `signoff sim` of 5d5a22c, slow and fast from the sweep on the fits of the CI run of f896c85 (spur notes) | met |
-| logic setup slack, worse of the Liberty corners | at least 0 ns | 0.978 (slow 0.978, fast 2.894) | | | flow, routed logic with extracted wires (`signoff sim` of the flow bench at 63f26b9) | met |
-| logic hold slack, worse of the Liberty corners | at least 0 ns | 0.158 (slow 0.319, fast 0.158) | | | flow, same run | met |
-| logic routing: DRC markers, antenna violations, unrouted nets | 0 | 0 | | | flow, same run | met; 4915 cells, 75546 um2, 9.78 mW at typ (default activity) |
+| logic setup and hold slack, worse of the Liberty corners | at least 0 ns | 0.625, 0.153 | | | flow, routed logic | met |
+| logic routing: DRC markers, antenna violations, unrouted nets | 0 | 0 | | | flow | met; 4927 cells, 9.81 mW at typ (default activity) |
+| logic crossings timed between two clocks without an exception | 0 | 0 | | | flow | met |
+| lock time from reset (stretch) | at most 20 us | 53.9 | 52.5 | 52.3 | model | missed |
+| fractional spur, worst of eight fractions near 26 and 26.5 (stretch) | at most -45 dBc | -73.2 | -76.4 | -74.4 | model estimate | met |
 
-The model bench at typ exited with an error in the CI run of 1ddb548, because its lock-time run ended without
-lock after 100 us, so signoff refused its typ figures. The typ figures above are the ones that run
-printed before the lock-time step (its command.log). Logic case 1 failed for the same reason: with the varactor's
-new bias the search landed on band 10, whose frequency at vref lay one count above the target, the
-lock voltage sat 45 mV above the monitor's threshold, and the pull-in from the release of hold kept
-vctrl below it for more than 128 cycles, so the attempt failed and the gain measurement ran again.
-The sequencer now counts the monitor only after 512 cycles of the closed attempt, and a lock run
-that ends without lock leaves lock_time unmeasured with its reason. With both changes (commit
-ae00406, `signoff sim` of benches model and logic at typ) the model bench prints its typ figures
-and locks at 86.8 us, and logic case 1 locks at 86.8 us on band 10 with vctrl at 0.338 V, below
-vref. It still fails its loop-gain check, because the gain measurement places a lock point below
-its lower tap in the clamped end of its slope table and chooses icp_trim 0, which gives
-Icp x Kvco 0.70 of nominal. That case stays in as a listed miss.
+Logic case 1 (lock from reset at N.f = 26.60) fails its loop-gain check in this run. Band 10 lies
+1.2 MHz above the target at vref, inside the band search's one count of 12.8 MHz, so the search can
+end on it. The loop then locks at 0.338 V, below the gain measurement's lower tap, and the clamped
+end of its slope table chooses icp_trim 0, which gives Icp x Kvco 0.70 of nominal. In the CI run of
+f896c85 the same search ended on band 9 and the case passed. It is listed in `signoff/pending`.
 
 The project's own rows held at every corner in the same run: the reference window (3.12, 3.93 and
-2.44 ns against 2.4 to 4.0 ns), the vctrl monitor's thresholds (at most 28.3 mV from the window's
-edges against 40 mV, no extra edges), and the modulus range (0 wrong periods at M = 34 and M = 20, divider notes; on the extracted resized prescaler 0 at every corner in the CI run of f896c85).
+2.44 ns against 2.4 to 4.0 ns) and the vctrl monitor's thresholds (at most 28.3 mV from the
+window's edges against 40 mV, no extra edges).
 
-The model bench prints what it fitted at each corner:
-
-| Figure | typ_1p20V_25C | slow_1p14V_125C | fast_1p26V_m40C |
-|---|---|---|---|
-| band found by the search | 9 | 12 | 7 |
-| lock voltage (V) | 0.490 | 0.393 | 0.439 |
-| Kvco at the lock voltage (MHz/V) | 200 | 312 | 211 |
-| icp_trim code from the logic's gain measurement | 2 | 0 | 2 |
-| fitted pump current (uA) | 34.4 | 20.2 | 42.3 |
-| varactor load on vctrl (pF) | 0.60 | 0.64 | 0.70 |
-| offset gate (ns) | 1.13 | 1.62 | 0.83 |
-
-Power at slow and fast is printed but held only at typ. The whole CI run took 80 minutes on 8 cores
-(44 minutes of benches and 31 of planted faults), longer than the 30 minutes aimed at, mostly because the band table is fitted again in the
-pump, model, loop and logic benches and the planted filter fault reruns the model bench at every
-corner.
+That CI run took 113 minutes on 8 cores (74 of spec benches and 37 of planted faults, every fault
+caught), longer than the 30 minutes aimed at, and `signoff/prescaler.toml` signed off. It ended with
+SIGNOFF FAIL for `signoff/bendiv.toml`, and so with a non-zero exit, because logic_failures failed
+without a pending row. The row was added to `signoff/pending` after the run, and the whole run has
+not been repeated since.
 
 The datasheet (`doc/datasheet.md`) holds every row by corner, the loop, jitter, power and area
 tables, generated from a signoff run's folders by `make datasheet`. `make plots` writes the tuning
