@@ -233,3 +233,14 @@ at 0.338 V, below vref, and its loop-gain check reads Icp x Kvco 0.70 of nominal
 The search landed on a band whose frequency at vref lies one count above the target, so the lock
 point lies below the gain measurement's lower tap, where its slope table is clamped. The case
 stays in as a listed miss.
+
+## Case 1 in the clean-clone CI run of 00d649c
+
+Case 1 failed its loop-gain check. The band search ended on band 10, which lies 1.2 MHz above the
+3.325 GHz target at vref, inside the search's count of 12.8 MHz, so its 256-cycle window read the
+band as slow. The loop locked at 0.338 V, below the lower hold tap, and the gain measurement read
+its slope table at the clamped end and chose icp_trim 0 (Icp x Kvco 0.70 of nominal). In the CI run
+of f896c85 band 10 lay 1.5 MHz above the target, the search ended on band 9 and the case passed, so
+the case sits on the search's count boundary at this target. A fix needs either a slope below the
+lower tap in the gain measurement or a margin of one count in the search. Neither is built, and
+the row logic_failures stays in `signoff/pending`.
