@@ -40,13 +40,11 @@ plots:
 # The tests and the drawn prescaler's configuration run beside the loop's configuration, to keep
 # their minutes off the run's length, and their logs are printed after it. The pending list and
 # the bench times are printed whatever the verdict.
-# The command benches share one run cache, emptied first, so a deck that several of them run at a
-# corner (the band table, the pump and load fits, the oscillator's impulse runs) is simulated once.
 check: build
-	@status=0; mkdir -p build; rm -rf build/run_cache; \
+	@status=0; mkdir -p build; \
 	$(PYTHON) -m pytest -q tests > build/pytest.log 2>&1 & tests=$$!; \
 	signoff run signoff/prescaler.toml > build/prescaler.log 2>&1 & prescaler=$$!; \
-	BENDIV_RUN_CACHE=$(CURDIR)/build/run_cache signoff run signoff/bendiv.toml || status=$$?; \
+	signoff run signoff/bendiv.toml || status=$$?; \
 	wait $$prescaler || status=1; \
 	wait $$tests || status=1; \
 	echo "--- signoff run signoff/prescaler.toml"; cat build/prescaler.log; \

@@ -9,7 +9,6 @@ from concurrent.futures import ThreadPoolExecutor
 from contextlib import contextmanager
 from pathlib import Path
 
-from . import runcache
 from .measure import MeasurementError
 
 
@@ -140,24 +139,7 @@ def run(deck_path, cwd, log_name=None, expect=()):
     if not (deck if deck.is_absolute() else cwd / deck).is_file():
         raise SpiceError(f"deck {deck} not found in {cwd}")
 
-    deck_file = deck if deck.is_absolute() else cwd / deck
-    key = None
-    if runcache.folder() is not None:
-        key = runcache.deck_key(deck_file, cwd)
-    if key is None:
-        return checked(deck, cwd, *ngspice(deck, cwd), log_name, expect)
-
-    names = runcache.outputs(deck_file)
-    with runcache.entry(key) as place:
-        if place.is_dir():
-            log, origin = runcache.restore(place, cwd, names)
-            if log_name is not None:
-                (cwd / log_name).write_text(f"* the same deck's run in {origin}\n{log}")
-            return checked(deck, cwd, 0, log, None, expect)
-        returncode, log = ngspice(deck, cwd)
-        log = checked(deck, cwd, returncode, log, log_name, expect)
-        runcache.store(place, cwd, names, log)
-        return log
+    return checked(deck, cwd, *ngspice(deck, cwd), log_name, expect)
 
 
 def ngspice(deck, cwd):

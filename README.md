@@ -102,10 +102,8 @@ the behavioural models, the logic's Verilator model and the prescaler's GDS (`ma
 layout/prescaler.py and the kit's PCells) from source. It then runs the pytest suite (the
 measurements, the fits, the noise budget's known answers, the modulator and the logic in Icarus) and
 `signoff run signoff/prescaler.toml` beside `signoff run signoff/bendiv.toml`, and prints both logs,
-`signoff/pending` and the time of every bench. The command benches of bendiv.toml share a run cache
-(build/run_cache, emptied first): a deck whose text, included netlist subcircuits, corner header and
-ngspice start-up file all match one already run in the same check takes that run's output files,
-and its log starts with a line naming the folder of that run.
+`signoff/pending` and the time of every bench. Every bench simulates what it measures in its own
+run folder, and no bench reads another's results.
 `.ci/run` runs exactly these two commands.
 
 `signoff` is a required tool. It runs the project's benches at the three locked corners, holds each

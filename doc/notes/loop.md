@@ -1,6 +1,6 @@
 # Loop and model benches
 
-One script serves two command benches. As the loop bench (`python3 -m bendiv.loop loop`) it fits the behavioural loop to the corner's block simulations, settles the model from the fitted lock voltage, and then runs ten reference cycles on the corner's whole transistor deck (`top/bendiv.spice` as it stands) and ten on the model. Both start in lock from the model's settled state, and both see the same reference step. As the model bench (`python3 -m bendiv.loop model`) it makes the same fits and computes bandwidth and phase margin from the fitted transfer function. Every figure below comes from runs at the bench's own corner. Under `make check` the command benches share a run cache (`bendiv/runcache.py`), so a deck that the model, loop, logic and pump benches all write the same way, such as a band-table run, is simulated once and its files are copied into each bench's folder.
+One script serves two command benches. As the loop bench (`python3 -m bendiv.loop loop`) it fits the behavioural loop to the corner's block simulations, settles the model from the fitted lock voltage, and then runs ten reference cycles on the corner's whole transistor deck (`top/bendiv.spice` as it stands) and ten on the model. Both start in lock from the model's settled state, and both see the same reference step. As the model bench (`python3 -m bendiv.loop model`) it makes the same fits and computes bandwidth and phase margin from the fitted transfer function. Every figure below comes from runs at the bench's own corner.
 
 | Module | Contents |
 |---|---|
