@@ -69,6 +69,15 @@ clean: clean-model
 drift:
 	$(PYTHON) -m bendiv.drift --folder build/drift
 
+# figures that feed no row, at the three corners, outside CI; results in doc/notes/vco.md and pump.md
+CORNERS := typ_1p20V_25C,slow_1p14V_125C,fast_1p26V_m40C
+.PHONY: pushing pump-wander
+pushing: build
+	signoff sim sweeps/recorded.toml pushing --corner $(CORNERS) -j 3 --out build/recorded/pushing
+
+pump-wander: build
+	signoff sim sweeps/recorded.toml pump_wander --corner $(CORNERS) -j 3 --out build/recorded/pump_wander
+
 # the drawn prescaler; $(PYTHON_EXE) carries the klayout module
 layout:
 	@test -n "$(PYTHON_EXE)" || { echo "layout: no Python with the klayout module" >&2; exit 1; }

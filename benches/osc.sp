@@ -145,53 +145,6 @@ foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
   echo band $band overlap_pct $&overlap_now kvco $&kvco_now
 end
 
-* supply pushing, in the band whose centre lies nearest 3.28 ghz, at mid-window
-* Each supply level is its own settled run, so slow bias nodes cannot hide in the step.
-let push_band = 0
-let push_distance = 1e3
-foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let centre = (f_ghz[2*$band] + f_ghz[2*$band + 1])/2
-  if abs(centre - 3.28) < push_distance
-    let push_distance = abs(centre - 3.28)
-    let push_band = $band
-  end
-end
-let code = push_band
-alter vb3 dc = floor(code/8)*vdd_now
-alter vb2 dc = (floor(code/4) - 2*floor(code/8))*vdd_now
-alter vb1 dc = (floor(code/2) - 2*floor(code/4))*vdd_now
-alter vb0 dc = (code - 2*floor(code/2))*vdd_now
-alter vtn dc = vdd_now/2
-let push_step = 0.02
-let f_push = vector(2)*0
-foreach level 0 1
-  let supply = vdd_now + $level*push_step
-  alter vvco dc = supply
-  alter vbuf dc = supply
-  alter ven dc = supply
-  alter vb3 dc = floor(code/8)*supply
-  alter vb2 dc = (floor(code/4) - 2*floor(code/8))*supply
-  alter vb1 dc = (floor(code/2) - 2*floor(code/4))*supply
-  alter vb0 dc = (code - 2*floor(code/2))*supply
-  tran 5p 36n 0 5p
-  let vd = v(tp) - v(tn)
-  let t_end = time[length(time) - 1]
-  let t_first = -1
-  let t_last = -1
-  meas tran t_first when vd=0 rise=1 td=28n > /dev/null
-  meas tran t_last when vd=0 rise=17 td=28n > /dev/null
-  if t_end > 35.99n
-    if t_first > 0
-      if t_last > t_first
-        let f_push[$level] = 16/(t_last - t_first)/1e9
-      end
-    end
-  end
-  let f_now = f_push[$level]
-  echo pushing band $&push_band supply $&supply f_ghz $&f_now
-  destroy
-end
-
 * A run that did not oscillate or settle withholds every figure that depends on it.
 let all_good = vecmin(good)
 if good[0] > 0
@@ -217,12 +170,6 @@ if all_good > 0
   echo settle_ppm_max = $&settle_ppm_max
 else
   echo error: at least one band did not oscillate or settle
-end
-if vecmin(f_push) > 0
-  let supply_pushing_mhz_per_v = (f_push[1] - f_push[0])*1e3/push_step
-  echo supply_pushing_mhz_per_v = $&supply_pushing_mhz_per_v
-else
-  echo error: a supply pushing run did not oscillate
 end
 .endc
 .end

@@ -13,7 +13,7 @@ from bendiv.measure import MeasurementError, crossings, read_wrdata, ref_spur_db
 from bendiv import tuning  # noqa: E402
 from bendiv.blockfit import fit_from_table  # noqa: E402
 from bendiv.decks import F_TARGET, Corner  # noqa: E402
-from bendiv.spice import run  # noqa: E402
+from bendiv.spice import print_cpu_time, run  # noqa: E402
 
 F_REF = 125e6
 PERIOD = 1.0 / F_REF
@@ -256,7 +256,18 @@ def wander(count, peak=2.3):
     return phase[first:first + count]
 
 
-def main():
+def down_pulse_share(bench, code, v_lock, delay, reset):
+    # modulator wander of the divider edge, the stretch holding its earliest edges
+    count = 16
+    offsets = wander(count) / F_TARGET
+    wave, _ = bench.lock_deck(code, v_lock, delay, count, offsets)
+    widths = bench.pulse_widths(wave["time"], wave["v(dn)"], FIRST_EDGE + PERIOD)
+    if widths.size < count - 3:
+        raise MeasurementError(f"{widths.size} down pulses in {count} wandering cycles")
+    return float(np.mean(widths > reset + 50e-12))
+
+
+def main(wander_run=False):
     bench = Bench()
     figures = {}
 
@@ -292,23 +303,20 @@ def main():
     reset = float(np.median(resets))
     figures["reset_pulse_ps"] = reset * 1e12
 
-    # modulator wander of the divider edge, the stretch holding its earliest edges
-    count = 16
-    phase = wander(count)
-    offsets = phase / F_TARGET
-    wave, _ = bench.lock_deck(code, v_lock, delay, count, offsets)
-    widths = bench.pulse_widths(wave["time"], wave["v(dn)"], FIRST_EDGE + PERIOD)
-    if widths.size < count - 3:
-        raise MeasurementError(f"{widths.size} down pulses in {count} wandering cycles")
-    figures["down_pulse_share"] = float(np.mean(widths > reset + 50e-12))
+    # The wander run feeds no row, so it runs only when asked for (make pump-wander).
+    if wander_run:
+        figures["down_pulse_share"] = down_pulse_share(bench, code, v_lock, delay, reset)
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    print_cpu_time()
 
 
 if __name__ == "__main__":
+    if sys.argv[1:] not in ([], ["--wander"]):
+        sys.exit("usage: python3 benches/pump.py [--wander]")
     try:
-        main()
+        main(wander_run=sys.argv[1:] == ["--wander"])
     except (MeasurementError, OSError, KeyError, ValueError) as error:
         # ngspice lines in the message could read as figures, so their equals signs are dropped
         print("pump bench failed: " + str(error).replace("=", ":"), file=sys.stderr)

@@ -310,8 +310,7 @@ CROSSINGS = [
     ("fast devices, slow passives", Case("ff", 1.26, "wcs"), -40.0),
 ]
 CROSSING_FIGURES = ("f_low_ghz", "f_high_ghz", "overlap_min_pct", "kvco_min_mhz_per_v",
-                    "kvco_max_mhz_per_v", "swing_min_v", "i_vco_ma", "settle_ppm_max",
-                    "supply_pushing_mhz_per_v")
+                    "kvco_max_mhz_per_v", "swing_min_v", "i_vco_ma", "settle_ppm_max")
 
 
 def osc_deck(case, temp_c):

@@ -1,4 +1,5 @@
 import json
+import re
 import sys
 from pathlib import Path
 
@@ -7,6 +8,19 @@ def folder_seconds(folder):
     """Wall time of one bench run, from the first file written in its folder to the last."""
     stamps = [path.stat().st_mtime for path in folder.rglob("*") if path.is_file()]
     return max(stamps) - min(stamps) if stamps else 0.0
+
+
+CPU_LINE = re.compile(r"^# cpu time of this bench's ngspice runs: (\d+) s in (\d+) runs$", re.M)
+
+
+def command_cpu_seconds(folder):
+    """ngspice CPU seconds that a command bench printed in its log, or None for a deck bench
+    or a run that ended before printing them."""
+    log = folder / "command.log"
+    if not log.is_file():
+        return None
+    found = CPU_LINE.findall(log.read_text(errors="replace"))
+    return float(found[-1][0]) if found else None
 
 
 class ReportError(Exception):
@@ -37,12 +51,21 @@ def main(report_path):
     for name, check in report["checks"].items():
         print(f"check {name}: {check['status']}, {check['seconds']:.0f} s")
 
-    print("bench runs, wall time from first to last file in each run folder:")
+    print("bench runs, wall time from first to last file in each run folder, and the CPU time of "
+          "a command bench's ngspice runs as it printed them (a deck bench is one ngspice run "
+          "on one thread, so its wall time bounds its CPU time):")
     for bench in sorted(path for path in spec_folder.iterdir() if path.is_dir()):
         runs = sorted(path for path in bench.iterdir() if path.is_dir())
         seconds = [folder_seconds(run) for run in runs]
-        print(f"  {bench.name}: {len(runs)} runs, longest {max(seconds, default=0):.0f} s, "
-              f"sum {sum(seconds):.0f} s")
+        cpu = [command_cpu_seconds(run) for run in runs]
+        line = (f"  {bench.name}: {len(runs)} runs, longest {max(seconds, default=0):.0f} s, "
+                f"sum {sum(seconds):.0f} s")
+        if any(value is not None for value in cpu):
+            unread = sum(value is None for value in cpu)
+            line += f", ngspice CPU {sum(value or 0 for value in cpu):.0f} s"
+            if unread:
+                line += f" ({unread} runs printed none)"
+        print(line)
 
 
 if __name__ == "__main__":

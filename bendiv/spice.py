@@ -142,17 +142,44 @@ def run(deck_path, cwd, log_name=None, expect=()):
     return checked(deck, cwd, *ngspice(deck, cwd), log_name, expect)
 
 
+class CpuTime:
+    """CPU seconds of the finished ngspice runs of this process, from each child's own rusage."""
+
+    def __init__(self):
+        self.seconds = 0.0
+        self.runs = 0
+        self.lock = threading.Lock()
+
+    def add(self, usage):
+        with self.lock:
+            self.seconds += usage.ru_utime + usage.ru_stime
+            self.runs += 1
+
+
+cpu_time = CpuTime()
+
+
+def print_cpu_time():
+    print(f"# cpu time of this bench's ngspice runs: {cpu_time.seconds:.0f} s in "
+          f"{cpu_time.runs} runs")
+
+
 def ngspice(deck, cwd):
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     try:
         with slots.held(current_rank()):
-            process = subprocess.run(
+            process = subprocess.Popen(
                 ["ngspice", "-D", "num_threads=1", "-b", str(deck)],
                 cwd=cwd, env=environment, stdin=subprocess.DEVNULL,
                 stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+            output = process.stdout.read()
+            process.stdout.close()
+            _, status, usage = os.wait4(process.pid, 0)
+            process.returncode = os.waitstatus_to_exitcode(status)
     except FileNotFoundError:
         raise SpiceError("ngspice is not on the PATH") from None
-    return process.returncode, process.stdout.decode(errors="replace")
+    cpu_time.add(usage)
+    return process.returncode, output.decode(errors="replace")
 
 
 def checked(deck, cwd, returncode, log, log_name, expect):

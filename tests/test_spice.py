@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from bendiv.measure import MeasurementError, crossings, read_wrdata
+from bendiv import spice
 from bendiv.spice import SpiceError, meas_values, run
 
 TAU_S = 1e-9
@@ -48,6 +49,18 @@ def test_rc_step_half_time(tmp_path):
     assert values["t_half"] == pytest.approx(expected, rel=2e-3)
     assert values["t_cross"] == pytest.approx(expected + STEP_AT_S, rel=2e-3)
     assert values["threads"] == 1.0
+
+
+def test_each_run_adds_its_own_cpu_time(tmp_path, capsys):
+    runs, seconds = spice.cpu_time.runs, spice.cpu_time.seconds
+    long_deck = rc_variant("tran 5p 8n", "tran 1p 2u")
+    run(write_deck(tmp_path, long_deck), tmp_path)
+    run(write_deck(tmp_path, RC_DECK), tmp_path)
+    assert spice.cpu_time.runs == runs + 2
+    assert spice.cpu_time.seconds - seconds > 0.05
+
+    spice.print_cpu_time()
+    assert "cpu time of this bench's ngspice runs" in capsys.readouterr().out
 
 
 def test_rc_waveform_agrees_with_meas(tmp_path):
