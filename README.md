@@ -114,7 +114,7 @@ yet.
 
 | Bench | Form | What it holds |
 |---|---|---|
-| osc | deck | band edges and overlap, supply pushing, settling |
+| osc | deck | band edges and overlap, settling |
 | divider | deck | prescaler miscounts and power-down under the modulator |
 | range | deck | the modulus range 20 to 34, words held at M = 34 and M = 20 (project row modulus_range) |
 | count | deck with a Python post script, in signoff/prescaler.toml | every output period of the extracted prescaler alone from 2.9 to 4.0 GHz, with a long divide-by-4 park and the wake after it |
@@ -131,13 +131,13 @@ is a patch in `tests/faults/` that `signoff run` applies to a copy of the projec
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| filter_resistor_decimal | the filter resistor drawn 8.48 um long instead of 84.8 um (about 2.2 kOhm) | the phase_margin row of the model bench |
-| counters_fdiv_decode_p3 | the counters' fdiv decode leaves out the fourth program bit, so fdiv rises twice a division whenever n3 is set | the project's modulus_range row of the range bench |
+| filter_resistor_decimal | the filter resistor drawn 8.48 um long instead of 84.8 um (about 2.2 kOhm) | the project's phase_margin_typ row (the phase margin at the typical corner alone), so the fault reruns one corner of the model bench |
+| counters_fdiv_decode_p3 | the counters' fdiv decode leaves out the fourth program bit, so fdiv rises twice a division whenever n3 is set | the project's modulus_range_slow row (the range bench at the slow corner alone) |
 | prescaler_layout_ff2_slave_clock | the layout script draws FF2 slave's clock pair onto the wrong clock lines | LVS of signoff/prescaler.toml |
 | mash_carry_order | the modulator's second-stage difference takes its delayed carries in the wrong order | tests/test_mash.py (sequences, noise-shaping slope and the sum of the moduli) |
 
 While designing, one bench runs at one corner with `make sim-BENCH CORNER=typ_1p20V_25C`, where
-BENCH is osc, divider, range, refwindow, vcmon, pump, quad, model, loop or logic. `make drift` runs the
+BENCH is osc, divider, range, refwindow, vcmon, pump, quad, model, loop or logic. `make pushing` measures the oscillator's supply pushing and `make pump-wander` the share of cycles with a down pulse under the modulator's wander, at the three corners through `sweeps/recorded.toml`, since neither feeds a row (results in `doc/notes/vco.md` and `doc/notes/pump.md`). `make drift` runs the
 band-search temperature-drift sweep (not part of CI; its results are in `doc/notes/vco.md`), and
 `python3 -m bendiv.calibration table` writes the logic's varactor slope table again from
 oscillator runs at typ.

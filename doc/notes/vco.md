@@ -57,7 +57,7 @@ The oscillator's own supply current, gate bias included, is 2.72 mA at typ, 2.21
 
 For each band and each end of the window (vtune = 0.30 V and vdd - 0.30 V) one transient of 36 ns at a 5 ps step is run from a 0.1 V imbalance. Frequency is taken from sixteen periods of v(tp) - v(tn) from 28 ns, after the gate bias has settled, and amplitude from 28 to 36 ns. The same sixteen periods from 20 ns give a settling check. A run that ends early, finds too few crossings, settles below 0.15 V of amplitude or still moves by 300 ppm between the two readings withholds every figure that depends on it, and an error is printed instead.
 
-Supply pushing is read in the band whose centre lies nearest 3.28 GHz, with vtune at vdd/2. Two runs of 36 ns are made with every supply at vdd and at vdd + 20 mV, so each frequency is fully settled.
+Supply pushing feeds no row, so it has its own deck (`benches/pushing.sp`, the same circuit) outside CI, run by `make pushing` at the three corners. It picks the band whose frequency at vtune = vdd/2 lies nearest 3.28 GHz and makes two runs of 36 ns with every supply at vdd and at vdd + 20 mV, so each frequency is fully settled.
 
 | Figure | Meaning |
 |---|---|
@@ -68,7 +68,7 @@ Supply pushing is read in the band whose centre lies nearest 3.28 GHz, with vtun
 | swing_min_v | least differential peak amplitude over the 32 runs |
 | i_vco_ma | largest oscillator supply current over the 32 runs, gate bias included |
 | settle_ppm_max | largest change between the readings from 20 ns and from 28 ns |
-| supply_pushing_mhz_per_v | frequency change over the 20 mV supply step |
+| supply_pushing_mhz_per_v | frequency change over the 20 mV supply step (`make pushing`) |
 
 The bench takes about 5 minutes of CPU a corner, above the 3 minutes budgeted for it, because every run is three times longer than before.
 
@@ -87,6 +87,8 @@ Bench osc, `signoff sim`, schematic, this branch.
 | i_vco_ma | 2.72 | 2.21 | 3.39 |
 | settle_ppm_max | 110 | 106 | 105 |
 | supply_pushing_mhz_per_v | -139 | -81 | -171 |
+
+The pushing row above is from the bench before pushing moved to its own deck. `make pushing` at b9513fd (schematic, `signoff sim sweeps/recorded.toml pushing`) read -129.9 MHz/V in band 7 at typ_1p20V_25C, -74.5 MHz/V in band 9 at slow_1p14V_125C and -167.8 MHz/V in band 4 at fast_1p26V_m40C. The bands differ from the older runs because the new deck chooses by the frequency at mid-window rather than by the centre of the band's two ends.
 
 The three rows hold at every corner. The least overlap is between bands 14 and 15, because the bank step grows as the cube of frequency while the varactor's reach grows less.
 
