@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from bendiv import count
+from bendiv import count, count_prelayout
 from bendiv.measure import MeasurementError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -248,3 +248,69 @@ def test_deck_and_schedule_agree():
     assert starts == pytest.approx(expected)
     assert parameters["tstop"] == pytest.approx(count.T_STOP_S)
     assert count.WINDOWS[-1].end_s == pytest.approx(count.T_STOP_S)
+
+
+# netlist for the full device capacitance
+
+EXTRACTED = """* prescaler, extracted by Magic
+.subckt prescaler vdd vss inp inn mc mcb outp outn nb
+X0 q2p vdd vss rppd l=2.4u w=0.5u b=0
+X1 xm2_st outp m2n vss sg13_lv_nmos ad=0.68p pd=4.68u as=0.38p ps=2.38u w=2u l=0.13u pre_layout=0
+X2 q3p l3 vdd vdd sg13_lv_pmos ad=0.3p pd=2.6u as=0.3p ps=2.6u w=1u l=0.13u
+X3 w1s nb t1s vss sg13_lv_nmos ad=1.026p pd=5.78u as=1.026p ps=5.78u
++ w=5.4u l=0.5u pre_layout=0
+X4 a b c vss sg13_hv_nmos w=1u l=0.45u pre_layout = 0
+Cw0 q2p vss 1.2e-15
+.ends prescaler
+"""
+
+
+def test_every_transistor_gets_pre_layout_1():
+    text, transistors = count_prelayout.full_device_capacitance(EXTRACTED)
+    assert transistors == 4
+    assert "pre_layout=0" not in text and "pre_layout = 0" not in text
+    devices = [line for line in text.splitlines() if line.startswith("X")]
+    assert [line.count("pre_layout=1") for line in devices] == [0, 1, 1, 1, 1]
+    assert devices[2].endswith("l=0.13u pre_layout=1")
+    assert devices[3].endswith("w=5.4u l=0.5u pre_layout=1")
+    assert "X0 q2p vdd vss rppd l=2.4u w=0.5u b=0" in text
+    assert "Cw0 q2p vss 1.2e-15" in text
+
+
+def test_netlist_without_transistor_fails():
+    resistors = "\n".join(line for line in EXTRACTED.splitlines() if "mos" not in line and not line.startswith("+"))
+    with pytest.raises(MeasurementError, match="no transistor"):
+        count_prelayout.full_device_capacitance(resistors)
+
+
+@pytest.mark.parametrize("line", [
+    "X5 a b c vss sg13_lv_nmos w=1u l=0.13u pre_layout=0 pre_layout=0",
+    "X5 a b vss rppd l=2u w=0.5u b=0 pre_layout=0",
+    "X5 a b c vss sg13_lv_rfnmos w=1u l=0.13u pre_layout=0",
+])
+def test_pre_layout_off_a_counted_transistor_fails(line):
+    netlist = EXTRACTED.replace(".ends prescaler", line + "\n.ends prescaler")
+    with pytest.raises(MeasurementError, match="set 5 times on 4 transistors|set 6 times on 5 transistors"):
+        count_prelayout.full_device_capacitance(netlist)
+
+
+def test_deck_body_is_the_count_bench():
+    body = count_prelayout.count_body()
+    deck = (ROOT / "benches" / "count.sp").read_text().splitlines()
+    assert body.splitlines()[-1] == ".end" and len(body.splitlines()) == len(deck) - 1
+    included = [line.split()[1] for line in body.splitlines() if line.lower().startswith(".include")]
+    assert len(included) == 5
+    assert all(Path(path).is_absolute() and Path(path).is_file() for path in included)
+
+
+def test_bench_without_transistor_exits_before_simulating(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt prescaler a b\nR1 a b 1k\n.ends\n")
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_NETLIST=str(netlist),
+                       SIGNOFF_HEADER=str(tmp_path / "header.spice"))
+    run = subprocess.run([sys.executable, "-m", "bendiv.count_prelayout"], cwd=ROOT, env=environment,
+                         capture_output=True, text=True)
+    assert run.returncode == 1
+    assert "no transistor" in run.stderr
+    assert "miscounts" not in run.stdout
+    assert not (tmp_path / "count_prelayout.sp").exists()

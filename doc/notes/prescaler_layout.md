@@ -99,6 +99,19 @@ Copy a was then drawn (d4c1de8). A 32 um tail in six fingers puts each finger of
 
 The park change of design review G3 (FF3's master loads on the header, mcb clamps on m3p and m3n, the slave's q3n load on vdd, a header twice as wide) was written for the schematic in an earlier session but not simulated, and it was not kept, because the drawn resizing wakes in time.
 
+## Count with the full device capacitance
+
+The extraction gives every transistor pre_layout=0, so the kit's model leaves the gate fringe and part of the overlap to the extractor, while Magic returns only about 0.1 to 0.2 fF of gate to drain against about 1 fF of the model's overlap. The bench count_prelayout (bendiv/count_prelayout.py) therefore copies the extracted cells of the count bench (the prescaler and the kit cells that the bench uses), sets pre_layout=1 on every transistor, and runs benches/count.sp around the copy with bendiv/count.py's measurement. It fails when the number of pre_layout settings differs from the number of transistors. Its row prescaler_count_prelayout is held at slow_1p14V_125C only.
+
+Both benches were run with `signoff sim signoff/prescaler.toml BENCH --corner slow_1p14V_125C -j 1` at af309b3, on the extracted layout (capacitance only).
+
+| Bench | pre_layout | Checked | Wrong at 2.9, 3.2, 3.36, 3.7, 4.0 GHz | Wrong in park, wake | miscounts | CPU time |
+|---|---|---|---|---|---|---|
+| count | 0, as extracted | 137 | 0, 0, 0, 0, 0 | 0, 0 | 0 | 335 s |
+| count_prelayout | 1 | 125 | 0, 0, 0, 6, 18 | 34, 13 | 71 | 282 s |
+
+With pre_layout=1 a divide-by-5 period at 4.0 GHz lasts 5.94 to 6.06 input cycles, against 5.01 to 5.04 as extracted, and the parked divide-by-4 ring no longer follows its input (4.45 to 4.80 cycles a period, against 3.94 to 4.00). At 3.7 GHz the first misses appear, with divide-by-4 periods of up to 4.55 cycles. Up to 3.36 GHz every period is right. The prescaler's current hardly moves (1.27 mA in divide-by-5 at 3.36 GHz in both runs). A copy of the bench that left the netlist as extracted printed exactly the count bench's figures (miscounts 0, 137 periods, 1.2724 mA), so the two decks differ only in pre_layout.
+
 ## Planted fault
 
 tests/faults/prescaler_layout_ff2_slave_clock.patch draws FF2's slave clock pair onto the wrong lines, so that latch tracks on inn like FF2's master. It was applied to a copy of this branch without build/, and `make layout` with `signoff run signoff/prescaler.toml --only drc,lvs` there gave a clean DRC and an LVS failure naming xs2's four pair devices as wired differently. The [[fault]] entry at the end of signoff/prescaler.toml expects lvs to fail.
@@ -115,6 +128,7 @@ tests/faults/prescaler_layout_ff2_slave_clock.patch draws FF2's slave clock pair
 | 11.5 fF between inp and inn in the first fold | clock lines 0.6 um apart and the edge verticals 0.4 um apart | lines 1.75 um apart, nb between the edge verticals (4.5 fF left) |
 | Runs 2 and 3 miss every period at 4.0 GHz under the modulator | the FF1 and FF2 ring too slow at slow with 6 to 12 fF of drawn wire on each latch output (count bench), which also hid FF3's wake (443 to 668 ps against 289 ps on the schematic) | tails from 6 to 8.1 units and loads from 3.2 to 2.4 um, drawn (d4c1de8): 0 wrong periods at every corner, wake 324 ps at slow |
 | The divider bench on the resized extraction gave no figures in the CI run of 3e467cd | about 17 CPU minutes a corner on cores shared with the command benches' own runs, against signoff's default 30 minutes of wall time | the bench is given 60 minutes (f896c85); its runs took 41 to 43 minutes of wall time in the CI run of f896c85 |
+| count_prelayout: 71 wrong periods at slow, every period wrong at 4.0 GHz | with pre_layout=1 the kit's gate fringe and full overlap load every latch, which the extraction leaves out, and the ring is too slow at ss, 1.14 V, 125 C | not made: the prescaler must be resized for the full device capacitance (design review H11) |
 
 ## Open items
 
