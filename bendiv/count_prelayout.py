@@ -96,6 +96,7 @@ def main():
     figures = count.measure(folder / count.WAVEFORM_FILE)
     print(f"transistors = {transistors}")
     print("\n".join(count.report(figures)))
+    spice.print_cpu_time()
 
 
 if __name__ == "__main__":
