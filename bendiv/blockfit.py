@@ -4,9 +4,10 @@ from typing import NamedTuple
 import numpy as np
 
 from bendiv import calibration, measure, spice
-from bendiv.decks import (COUNTERS_SHUNT, F_REF, F_TARGET, T_REF, bits, control_sources, divider_ic, in_parallel,
-                          integral, pwl_clock, reference_driver, simulate, top_wires, SPINES)
+from bendiv.decks import (COUNTERS_SHUNT, F_REF, F_TARGET, T_REF, control_sources, in_parallel, integral,
+                          pwl_clock, reference_driver, simulate)
 from bendiv.measure import MeasurementError
+from bendiv.oscdeck import whole_body as oscillator_body
 
 KVCO_NOMINAL = 150e6                      # the filter's design point
 ICP_CODE_NOMINAL = 5                      # gain 0.5 + 0.1 x code = 1.0
@@ -69,40 +70,6 @@ class Fit:
     def max_step(self):
         # the quarter-rate oscillator at 20 steps a cycle, pre-warped for it
         return 40e-12
-
-
-# oscillator on transistors, with the buffers' own loads
-
-def oscillator_body(corner, band, vtune, counters=None):
-    # prescaler held in divide-by-4 and the quadrature divider running, as in the loop
-    sources = "\n".join(f"v{name} {name} 0 {corner.vdd * bit:.4f}"
-                        for name, bit in zip(("band3", "band2", "band1", "band0"), bits(band, 4)))
-    tuning = vtune if isinstance(vtune, str) else f"{vtune:.4f}"
-    divider = counters or "\n".join([
-        "vmc mc 0 0",
-        "vmcb mcb 0 {vdd}",
-        "cclk pclk 0 10f                                  ; counters' clock input, estimate"])
-    wires = ["tp", "tn", "divp", "divn", "qp", "qn", "pp", "pn", "pclk"]
-    if counters:
-        wires += ["mc", "mcb", "fdiv"]
-    return "\n".join([
-        sources,
-        f"vtune vctrl 0 {tuning}",
-        "ven en 0 {vdd}",
-        "xbias vdd 0 en nb_cml pb_cp nb_cp nb_vco bias",
-        "xvco vdd 0 tp tn vctrl band3 band2 band1 band0 nb_vco vco",
-        "xcoil tp tn 0 coil",
-        "xbufd vdd 0 tp tn divp divn nb_cml vcobuf",
-        "xbufq vdd 0 tp tn qp qn nb_cml vcobuf",
-        "xpre vdd 0 divp divn mc mcb pp pn nb_cml prescaler",
-        "xc2c vdd 0 pp pn pclk nb_cml cml2cmos",
-        divider,
-        "xquad vdd 0 qp qn en nb_cml ck0 ck90 ck180 ck270 quadgen",
-        SPINES,
-        top_wires(wires),
-        f".ic v(tp)={corner.vdd / 2 + 0.05:.3f} v(tn)={corner.vdd / 2 - 0.05:.3f}",
-        divider_ic(corner.vdd, ""),
-    ])
 
 
 def fit_from_table(table, vdd, target=F_TARGET):
