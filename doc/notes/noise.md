@@ -1,13 +1,19 @@
 # Noise budget
 
-The noise budget (`bendiv/noise.py`) estimates the oscillator's output phase noise and its rms
-jitter from 10 kHz to 62.5 MHz at fraction 0.6, source by source, at one corner. The oscillator,
+The noise budget estimates the oscillator's output phase noise and its rms jitter from 10 kHz to
+62.5 MHz at fraction 0.6, source by source, at one corner. The oscillator,
 pump, bias and edge sources are simulated on the corner's schematic netlist, the resistor and the
 modulator follow from the loop values, and each passes through the fitted closed loop. Every
 figure is an estimate from simulated sensitivities and device noise, because ngspice has no
 periodic noise analysis and its devices are silent in transient. The cyclostationary parts are
 assembled from .noise runs at fixed bias points and from transient sensitivities. The reference
 source itself is taken as noiseless.
+
+| Module | Contains |
+|---|---|
+| `bendiv/noise_runs.py` | the decks, their runs and the reading of their output, which end in one `Measured` record of sensitivities and source spectra |
+| `bendiv/noise_equations.py` | the loop's transfer functions, the source densities, the oscillator's cyclostationary form, the edge jitter and the integral, in SI units; it imports no deck or run code |
+| `bendiv/noise.py` | `budget`, `print_figures`, `write_csv`, `run_label` and the command line |
 
 The specification's limit is 2.0 ps rms, held by the worst corner.
 
@@ -18,13 +24,17 @@ the lock voltage, N = 26.6 and Z the second-order filter (R in series with C1, s
 C2 must include the varactor's load on vctrl. Each source reaches the output through its own
 transfer function.
 
-| Source | Enters as | Transfer to the output phase |
-|---|---|---|
-| oscillator | open-loop phase noise | 1 / (1 + G) |
-| pump, bias | current noise into vctrl | Z 2 pi Kvco / (s (1 + G)) |
-| resistor | 4kTR in series with R | (1 / s C2) / (R + 1 / s C1 + 1 / s C2) x 2 pi Kvco / (s (1 + G)) |
-| modulator | divider phase in oscillator radians | G / (1 + G) |
-| edges | time jitter at the detector, once a reference cycle | 2 pi f_ref N G / (1 + G) |
+| Source | Enters as | Transfer to the output phase | Function |
+|---|---|---|---|
+| oscillator | open-loop phase noise | 1 / (1 + G) | `error_transfer` |
+| pump, bias | current noise into vctrl | Z 2 pi Kvco / (s (1 + G)) | `pump_rad_per_a` |
+| resistor | 4kTR in series with R | (1 / s C2) / (R + 1 / s C1 + 1 / s C2) x 2 pi Kvco / (s (1 + G)) | `resistor_rad_per_v` |
+| modulator | divider phase in oscillator radians | G / (1 + G) | `closed_loop` |
+| edges | time jitter at the detector, once a reference cycle | 2 pi f_ref N G / (1 + G) | `edge_rad_per_s` |
+
+Each transfer and each source density has a known-answer test in `tests/test_noise.py`, against
+the loop's polynomials at frequencies from 10 kHz to 62.5 MHz, to 0.01 dB and 0.01 deg. The pump's
+transfer, for example, is checked as 2 pi N / Icp times the closed loop.
 
 Densities are one-sided, S_phi(f) in rad^2/Hz, and the plots show L(f) = S_phi / 2. The jitter of
 a source is the square root of its S_phi integrated from 10 kHz to 62.5 MHz, divided by
@@ -32,9 +42,9 @@ a source is the square root of its S_phi integrated from 10 kHz to 62.5 MHz, div
 
 ## Oscillator
 
-The impulse sensitivity comes from two transients of the oscillator as the loop bench builds it
-(bias, vco, coil, both vcobuf, the prescaler held in divide-by-4, cml2cmos and quadgen into
-250 fF spines) at the lock band and voltage, with trap and a 3 ps maximum step. The second run
+The impulse sensitivity comes from two transients of the light oscillator deck (tank, bias and
+both vcobuf, each buffer loaded by the input stage of the block it drives, as `oscdeck.light_body`
+builds it) at the lock band and voltage, with trap and a 3 ps maximum step. The second run
 carries 20 charge kicks of 10 fC each, a current into tp and out of tn lasting 5 ps. The first
 kick comes at 30 ns, after the varactor's gate bias has settled, and the kicks are spaced six
 cycles and 1/20 of a cycle apart, so their phases step through one cycle. Phase 0 is the rising
@@ -110,8 +120,10 @@ bandwidth of 1 / (2 t):
 
 sigma_t = sqrt(S_v(1 / (2 pi t)) / (2 t)) / slope
 
-The reference buffer's slope comes from a short transient driven by the bench's reference driver
-and the converter's from the oscillator run without kicks. The two edges add as uncorrelated
+The reference buffer's slope comes from a short transient driven by the bench's reference driver.
+The converter's slope and the prescaler's output common mode, at which cml2cmos is held, come from
+one 16 ns run of the whole oscillator deck (`oscdeck.whole_body`), read over whole converter cycles
+after 8 ns. The two edges add as uncorrelated
 jitter at the detector, once a reference cycle.
 
 The detector's flops, the counters' TSPC output and the prescaler have no DC switching point, so
@@ -136,9 +148,9 @@ simulation fails, a .noise output is missing or a line cannot be read. It writes
 `phase_noise.csv` into the run folder, and `python3 -m bendiv.plot_noise RUN_FOLDER...` turns
 that into `doc/plots/phase_noise_<corner>.png`, titled with the run.
 
-A corner takes two transients in parallel, then the tank and pump .noise runs in parallel, then
-the edge runs, with at most two ngspice processes at a time and about 4 CPU minutes in all on a
-loaded machine.
+A corner takes the two light transients, the whole deck's short run, the pump's .noise run and
+the reference edge's transient, then the tank's and the switching points' .noise runs, with at
+most two ngspice processes at a time and about 2 CPU minutes in all.
 
 ## Results
 
@@ -215,6 +227,31 @@ commit fcc6433) read an rms of h of 5.423e-4 rad/fC against 5.420e-4 at 3 ps, L(
 -119.0 dBc/Hz against -119.3, and an oscillator share of 0.124 ps against 0.118 ps, in about
 twice the time.
 
+## Light deck
+
+The kicks run on the light deck since commit 12ee13b. Both decks were run once at typ, with
+`python3 -m bendiv.noise` at commit 325eef7 (kicks on the whole deck) and at 12ee13b (kicks on
+the light deck), one ngspice process at a time, on the schematic netlist that `signoff sim
+signoff/bendiv.toml model --corner typ_1p20V_25C -j 1` wrote at 325eef7 and with the loop values
+it printed (band 9, 0.4898 V, 200.23 MHz/V, code 3, 39.18 uA, 1.127 ns, 21.85 kOhm, 28.29 pF and
+3.131 pF with the varactor). The jitter figures are model estimates from simulated sensitivities
+and device noise.
+
+| Figure | Whole deck (325eef7) | Light deck (12ee13b) |
+|---|---|---|
+| rms of h (rad/fC) | 5.3729e-4 | 5.3750e-4 (+0.039 %) |
+| residual of the Fourier fit (rad/fC) | 3.0e-6 | 8.5e-6 |
+| converter's common mode (V) | 1.0117 | 1.0115 |
+| converter's slope (V/ns) | 20.80 | 20.78 |
+| oscillator share (ps) | 0.1147 | 0.1147 |
+| jitter_ps | 0.7958 | 0.7959 |
+| CPU time of the budget (s) | 316 | 118 |
+
+The whole deck's common mode is the mean over its run without kicks, and the light deck's column
+takes it from the 16 ns run of the whole deck. The same budget with the kick's charge doubled in
+the deck but not in the reading gave an rms of h of 1.075e-3 rad/fC, an oscillator share of
+0.250 ps and jitter_ps 0.826.
+
 ## Failures met
 
 | Failure | Cause | Fix |
@@ -224,6 +261,8 @@ twice the time.
 | With a loop factor of 1 the held outputs sat 25 mV and 13 mV below half supply | the loop carried the stage's trip offset to its output | a loop factor of 100, and the run fails when an output lies more than 20 mV from half supply |
 | At fast the held cml2cmos settled with its output at 0 V, and the run stopped on the 20 mV check | the unclamped loop found an operating point with the stage's input far outside the rails | the loop's drive is clamped to the rails |
 | The edge run took 50 to 76 CPU seconds | its transient also carried the held copies of the detector and pump | the transient and the held stages are separate decks |
+| Twenty of 32 x2 and x0.5 copies of the transfer and source functions passed the tests | tolerances relative only on values in s and V^2/Hz, and no closed form for most transfers | known-answer tests in dB, ps and fs for each transfer and source |
+| The two kicked transients took most of the budget's 316 CPU seconds | the whole deck carries the prescaler, cml2cmos and quadgen, which the kicks do not need | kicks on the light deck, and one 16 ns run of the whole deck for the converter |
 
 ## Clean-clone CI run
 
