@@ -69,6 +69,20 @@ clean: clean-model
 drift:
 	$(PYTHON) -m bendiv.drift --folder build/drift
 
+# The scaled light-deck band table and the varactor's load against the whole deck at each
+# corner, outside CI. It runs through signoff sim, as a bench added to $(CONFIG) by a
+# configuration written in build/light, so each corner's header and netlist are signoff's own.
+LIGHT_CORNERS ?= typ_1p20V_25C slow_1p14V_125C fast_1p26V_m40C
+LIGHT_CELLS := "bias", "vco", "coil", "vcobuf", "prescaler", "cml2cmos", "counters", "quadgen"
+.PHONY: light-check
+light-check: build
+	@mkdir -p build/light
+	@printf '%s\n' 'include = "$(CONFIG)"' '' '[[bench]]' 'name = "light"' \
+	  'command = "$(PYTHON) -m bendiv.tuning check"' 'cell = [$(LIGHT_CELLS)]' 'minutes = 60' \
+	  > build/light/check.toml
+	@for corner in $(LIGHT_CORNERS); do \
+	  signoff sim build/light/check.toml light --corner $$corner -j 1 || exit 1; done
+
 # the drawn prescaler; $(PYTHON_EXE) carries the klayout module
 layout:
 	@test -n "$(PYTHON_EXE)" || { echo "layout: no Python with the klayout module" >&2; exit 1; }

@@ -7,7 +7,7 @@ from bendiv import calibration, measure, spice
 from bendiv.decks import (COUNTERS_SHUNT, F_REF, F_TARGET, T_REF, control_sources, in_parallel, integral,
                           pwl_clock, reference_driver, simulate)
 from bendiv.measure import MeasurementError
-from bendiv.oscdeck import whole_body as oscillator_body
+from bendiv.oscdeck import light_body, whole_body as oscillator_body
 
 KVCO_NOMINAL = 150e6                      # the filter's design point
 ICP_CODE_NOMINAL = 5                      # gain 0.5 + 0.1 x code = 1.0
@@ -203,14 +203,18 @@ LOAD_STEP = 10e-3                         # each way from v_lock
 LOAD_STEP_AT = 34e-9                      # after the varactor's gate bias has settled
 LOAD_TIME = 44e-9
 LOAD_WINDOW = (2e-9, 8e-9)                # after the step, where the charge is averaged
+DELAY_TIME = 34e-9                        # three fdiv edges after 10 ns, each with its buffer
 LOGIC_CLOCK_TO_OUT = 200e-12              # the modulator's flops, until the flow reports them
 
 
-def divider_body(corner, band, v_lock, step):
-    # the oscillator deck with the counters closing the divider at M = 26 (n = 6, a = 2)
+def step_source(v_lock, step):
     ramp = LOAD_STEP_AT + 100e-12
-    tuning = (f"pwl(0 {v_lock:.5f} {LOAD_STEP_AT:.4e} {v_lock:.5f} {ramp:.4e} "
-              f"{v_lock + step:.5f})")
+    return (f"pwl(0 {v_lock:.5f} {LOAD_STEP_AT:.4e} {v_lock:.5f} {ramp:.4e} "
+            f"{v_lock + step:.5f})")
+
+
+def divider_body(corner, band, v_lock, step=0.0, quadrature=True):
+    # the oscillator deck with the counters closing the divider at M = 26 (n = 6, a = 2)
     levels = {"n3": 0, "n2": 1, "n1": 1, "n0": 0, "a1": 1, "a0": 0}
     lines = [f"v{name}set {name}set 0 {corner.vdd * level:.4f}" for name, level in levels.items()]
     lines += [f"xb{name} {name} {name}set vdd 0 sg13g2_buf_1" for name in levels]
@@ -221,22 +225,39 @@ def divider_body(corner, band, v_lock, step):
         "xbmod modout fdiv vdd 0 sg13g2_buf_1             ; as the top buffers n and a",
         "cmod modout 0 5f",
     ]
-    return oscillator_body(corner, band, tuning, counters="\n".join(lines))
+    tuning = step_source(v_lock, step) if step else f"{v_lock:.5f}"
+    return oscillator_body(corner, band, tuning, counters="\n".join(lines),
+                           quadrature=quadrature)
+
+
+def load_runs(corner, band, v_lock, light=True):
+    """vctrl's current for a small step each way, on the light deck or on the whole one with
+    the counters closing the divider."""
+    def body(step):
+        if light:
+            return light_body(corner, band, step_source(v_lock, step))
+        return divider_body(corner, band, v_lock, step)
+
+    deck = "light" if light else "whole"
+    return in_parallel([
+        lambda name=name, step=step: simulate(
+            corner, f"load_{deck}_{name}", body(step), LOAD_TIME, 5e-12,
+            ["v(tp)", "v(tn)", "i(vtune)"])
+        for name, step in (("up", LOAD_STEP), ("down", -LOAD_STEP))])
 
 
 def fit_load_and_delays(corner, fit):
-    """vctrl's charge for a small step each way with the oscillator running, and the delays of
-    the divider and of the kit buffers that carry the modulator's outputs."""
-    saves = ["v(tp)", "v(tn)", "v(pp)", "v(pn)", "v(pclk)", "v(fdiv)", "v(modout)", "i(vtune)"]
-    waves = in_parallel([
-        lambda name=name, step=step: simulate(
-            corner, f"load_{name}", divider_body(corner, fit.band, fit.v_lock, step), LOAD_TIME,
-            5e-12, saves)
-        for name, step in (("up", LOAD_STEP), ("down", -LOAD_STEP))])
-    c_varactor = varactor_load(waves[0], waves[1], 2 * LOAD_STEP)
-    divider, buffer = zip(*(divider_delays(corner, wave) for wave in waves))
-    return dict(c_varactor=c_varactor, divider_delay=float(np.mean(divider)),
-                modulator_delay=LOGIC_CLOCK_TO_OUT + float(np.mean(buffer)))
+    """vctrl's charge for a small step each way on the light deck, and from one run of the
+    divider without the quadrature generator the delays of the divider and of the kit buffers
+    that carry the modulator's outputs."""
+    saves = ["v(tp)", "v(tn)", "v(pp)", "v(pn)", "v(pclk)", "v(fdiv)", "v(modout)"]
+    delay_body = divider_body(corner, fit.band, fit.v_lock, quadrature=False)
+    loads, delay_wave = spice.in_parallel([
+        lambda: load_runs(corner, fit.band, fit.v_lock),
+        lambda: simulate(corner, "divider_delay", delay_body, DELAY_TIME, 5e-12, saves)])
+    divider, buffer = divider_delays(corner, delay_wave)
+    return dict(c_varactor=varactor_load(*loads, 2 * LOAD_STEP), divider_delay=divider,
+                modulator_delay=LOGIC_CLOCK_TO_OUT + buffer)
 
 
 def varactor_load(up, down, step):
@@ -274,9 +295,11 @@ def divider_delays(corner, wave):
     clock = measure.crossings(t[late], wave["v(pclk)"][late], half, "rise", required=4)
     fdiv = measure.crossings(t[late], wave["v(fdiv)"][late], half, "rise", required=2)
     buffered = measure.crossings(t[late], wave["v(modout)"][late], half, "rise", required=2)
-    fdiv = fdiv[fdiv < LOAD_STEP_AT]
+    # each fdiv edge needs its buffered edge, at most 1 ns later, inside the record
+    fdiv = fdiv[fdiv < min(LOAD_STEP_AT, t[-1] - 1e-9)]
     if fdiv.size < 2:
-        raise MeasurementError(f"{fdiv.size} fdiv edges between 10 ns and the load step")
+        raise MeasurementError(f"{fdiv.size} fdiv edges between 10 ns and "
+                               f"{min(LOAD_STEP_AT, t[-1] - 1e-9) * 1e9:.1f} ns")
     delays = []
     for edge in fdiv:
         clock_edge = last_before(clock, edge, "counters' clock")

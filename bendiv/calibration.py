@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from bendiv import measure, spice
+from bendiv import measure, oscdeck, spice
 from bendiv.measure import MeasurementError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -331,21 +331,12 @@ def oscillator_deck(band, vtune_v, data_name, header, netlist):
         header,
         netlist,
         "vdd vdd 0 {vdd}",
-        "ven en 0 {vdd}",
         band_sources,
         f"vtn vtune_set 0 {vtune_v:.4f}",
         "xrt vtune_set vtune 0 rppd w=0.5u l=40u b=0",
         "xct vtune 0 cap_cmim w=41.6u l=41.6u",
-        "xbias vdd 0 en nb_cml pb_cp nb_cp nb_vco bias",
-        "xvco vdd 0 tp tn vtune band3 band2 band1 band0 nb_vco vco",
-        "xcoil tp tn 0 coil",
-        "xbufp vdd 0 tp tn presp presn nb_cml vcobuf",
-        "xbufq vdd 0 tp tn quadp quadn nb_cml vcobuf",
-        "cpp presp 0 25f",
-        "cpn presn 0 25f",
-        "cqp quadp 0 25f",
-        "cqn quadn 0 25f",
-        ".ic v(tp)=0.65 v(tn)=0.55",
+        oscdeck.light_circuit(control="vtune"),
+        oscdeck.tank_start(1.2),
         ".control",
         "option method=trap",
         f"tran 2p {RUN_TIME:.3e} 0 5p",

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, spice
+from . import measure, oscdeck, spice
 from .measure import MeasurementError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -98,8 +98,6 @@ def band_deck(case, temp_c, band, data_name):
         kit_cell("sg13g2_inv_1"),
         *[f".include {ROOT / 'blocks' / (block + '.spice')}" for block in BLOCKS],
         "vdd vdd 0 {vdd}",
-        "ven en 0 {vdd}",
-        "xbias vdd 0 en nb_cml pb_cp nb_cp nb_vco bias",
 
         # tuning node driven through 1 kohm onto the filter's c2 so each step settles fast
         f"vset vset 0 pwl({pwl})",
@@ -107,15 +105,8 @@ def band_deck(case, temp_c, band, data_name):
         "xct vtune 0 cap_cmim w=41.6u l=41.6u",
 
         *[f"vb{bit} band{bit} 0 {value * case.vdd:g}" for bit, value in zip((3, 2, 1, 0), bits)],
-        "xvco vdd 0 tp tn vtune band3 band2 band1 band0 nb_vco vco",
-        "xcoil tp tn 0 coil",
-        "xbufp vdd 0 tp tn presp presn nb_cml vcobuf",
-        "xbufq vdd 0 tp tn quadp quadn nb_cml vcobuf",
-        "cpp presp 0 25f",
-        "cpn presn 0 25f",
-        "cqp quadp 0 25f",
-        "cqn quadn 0 25f",
-        f".ic v(tp)={case.vdd / 2 + 0.05:.3f} v(tn)={case.vdd / 2 - 0.05:.3f}",
+        oscdeck.light_circuit(control="vtune"),
+        oscdeck.tank_start(case.vdd),
         ".control",
         "set num_threads=1",
         "set wr_singlescale",

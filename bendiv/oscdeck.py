@@ -82,8 +82,10 @@ def light_body(corner, band, vtune):
     ])
 
 
-def whole_body(corner, band, vtune, counters=None):
-    # prescaler held in divide-by-4 and the quadrature divider running, as in the loop
+def whole_body(corner, band, vtune, counters=None, quadrature=True):
+    """Tank, bias and both buffers with the prescaler (held in divide-by-4 unless counters
+    close it), cml2cmos and the quadrature generator with its spines, as in the loop. Without
+    quadrature the generator gives way to its input stage."""
     divider = counters or "\n".join([
         "vmc mc 0 0",
         "vmcb mcb 0 {vdd}",
@@ -91,6 +93,13 @@ def whole_body(corner, band, vtune, counters=None):
     wires = ["tp", "tn", "divp", "divn", "qp", "qn", "pp", "pn", "pclk"]
     if counters:
         wires += ["mc", "mcb", "fdiv"]
+    if quadrature:
+        quadrature_path = "\n".join([
+            "xquad vdd 0 qp qn en nb_cml ck0 ck90 ck180 ck270 quadgen", SPINES])
+        start = divider_ic(corner.vdd, "")
+    else:
+        quadrature_path = quadgen_input()
+        start = prescaler_ic(corner.vdd)
     return "\n".join([
         band_sources(corner.vdd, band),
         tuning_source(vtune),
@@ -98,9 +107,13 @@ def whole_body(corner, band, vtune, counters=None):
         "xpre vdd 0 divp divn mc mcb pp pn nb_cml prescaler",
         "xc2c vdd 0 pp pn pclk nb_cml cml2cmos",
         divider,
-        "xquad vdd 0 qp qn en nb_cml ck0 ck90 ck180 ck270 quadgen",
-        SPINES,
+        quadrature_path,
         top_wires(wires),
         tank_start(corner.vdd),
-        divider_ic(corner.vdd, ""),
+        start,
     ])
+
+
+def prescaler_ic(vdd):
+    # the prescaler's part of divider_ic
+    return f".ic v(xpre.q2p)={vdd - 0.1:.3f} v(xpre.q2n)={vdd - 0.4:.3f}"

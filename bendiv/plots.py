@@ -69,19 +69,29 @@ def measured_band_points(corner_folder):
     text = log.read_text()
     held_out = (int(log_figure(text, "table_held_out_band", log))
                 if "table_held_out_band" in text else None)
+    # light-deck runs carry the bench's scale, and the held-out band is a whole-deck run
+    scale = 1 + (log_figure(text, "table_light_scale_ppm", log) * 1e-6
+                 if "table_light_scale_ppm" in text else 0.0)
     points = []
     for deck in sorted(corner_folder.glob("band*_*mv/band*_*mv.sp")):
-        band = int(deck.stem[4:].split("_")[0])
-        source = TUNING_SOURCE.search(deck.read_text())
-        if not source:
-            raise measure.MeasurementError(f"{deck}: no tuning source")
-        wave = measure.read_wrdata(deck.with_suffix(".txt"), ["v(tp)", "v(tn)"])
-        edges = tuning.cycle_edges(wave, tuning.FIT_FROM)
-        points.append(tuning.Point(band, float(source.group(1)),
-                                   (edges.size - 1) / (edges[-1] - edges[0])))
+        points.append(band_point(deck, scale))
+    if held_out is not None:
+        points += [band_point(deck, 1.0)
+                   for deck in corner_folder.glob(f"band{held_out}_*mv_whole/*.sp")]
     if not points:
         raise measure.MeasurementError(f"{corner_folder}: no band runs")
     return points, held_out
+
+
+def band_point(deck, scale):
+    band = int(deck.stem[4:].split("_")[0])
+    source = TUNING_SOURCE.search(deck.read_text())
+    if not source:
+        raise measure.MeasurementError(f"{deck}: no tuning source")
+    wave = measure.read_wrdata(deck.with_suffix(".txt"), ["v(tp)", "v(tn)"])
+    edges = tuning.cycle_edges(wave, tuning.FIT_FROM)
+    return tuning.Point(band, float(source.group(1)),
+                        scale * (edges.size - 1) / (edges[-1] - edges[0]))
 
 
 def refit_table(corner_folder, vdd):

@@ -5,7 +5,8 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from bendiv import loop, measure, spice
+from bendiv import measure, oscdeck, spice
+from bendiv.decks import F_REF, F_TARGET, Corner, integral, simulate
 from bendiv.measure import MeasurementError
 
 V_REF_SHARE = 0.35 / 1.2                  # vref is a fixed fraction of vdd
@@ -55,6 +56,8 @@ class BandTable:
     held_out: Point = None
     search_path: list = field(default_factory=list)
     load_capacitance: float = float("nan")    # varactor's load on vctrl, F
+    light_scale: float = 1.0              # whole deck over light deck, applied to every point
+    scale_point: Point = None             # the whole-deck run that set it
 
     @property
     def v_ref(self):
@@ -185,8 +188,10 @@ def band_curve(table, band, degree=DEGREE):
     return curve
 
 
-def fit_table(points, vdd, lock_band, degree=DEGREE):
-    """Least-squares fit of 1/f^2 over bands at vref and over voltage on the lock band."""
+def fit_table(points, vdd, lock_band, degree=DEGREE, ends=True):
+    """Least-squares fit of 1/f^2 over bands at vref and over voltage on the lock band. Without
+    ends the bands at vref need not include 0 and 15, and the table holds only between the
+    lowest and highest band measured."""
     if not points:
         raise MeasurementError("band table: no measured points")
     for point in points:
@@ -197,9 +202,12 @@ def fit_table(points, vdd, lock_band, degree=DEGREE):
     at_ref = sorted((p for p in points if abs(p.voltage - v_ref) < 1e-6), key=lambda p: p.band)
     on_band = sorted((p for p in points if p.band == lock_band), key=lambda p: p.voltage)
     bands = {p.band for p in at_ref}
-    if len(bands) < 3 or not {0, BANDS - 1} <= bands:
+    if ends and (len(bands) < 3 or not {0, BANDS - 1} <= bands):
         raise MeasurementError(f"band table: bands {sorted(bands)} at vref, at least three "
                                f"with both ends needed")
+    if len(bands) < 3:
+        raise MeasurementError(f"band table: bands {sorted(bands)} at vref, at least three "
+                               f"needed")
     if len({round(p.voltage, 6) for p in on_band}) < degree + 4:
         raise MeasurementError(f"band table: {len(on_band)} voltages on band {lock_band}, "
                                f"at least {degree + 4} needed")
@@ -226,14 +234,44 @@ def fit_table(points, vdd, lock_band, degree=DEGREE):
                       lock_band)
 
     grid = np.linspace(0.0, vdd, 241)
-    for band in range(BANDS):
+    covered = np.arange(BANDS) if ends else np.arange(min(bands), max(bands) + 1)
+    for band in covered:
         curve = table.frequency(band, grid)
         if not np.all(np.isfinite(curve)) or np.any(np.diff(curve) <= 0):
             raise MeasurementError(f"band table: the fitted curve of band {band} is not "
                                    f"monotonic from 0 to {vdd} V")
-    across = table.frequency(np.arange(BANDS), v_ref)
+    across = table.frequency(covered, v_ref)
     if np.any(np.diff(across) <= 0):
         raise MeasurementError("band table: the fitted bands do not rise with the code at vref")
+    return table
+
+
+# scaling the light deck to the whole one
+
+def light_scale(whole, light_points):
+    """Whole-deck frequency over the light deck's at the whole-deck run's band and voltage."""
+    if whole is None:
+        raise MeasurementError("band table: the whole-deck run that scales the light deck is "
+                               "missing")
+    same = [point for point in light_points
+            if point.band == whole.band and abs(point.voltage - whole.voltage) < 1e-6]
+    if not same:
+        raise MeasurementError(f"band table: no light-deck point at band {whole.band} and "
+                               f"{whole.voltage:.3f} V to scale by")
+    for point in (whole, same[0]):
+        if not (np.isfinite(point.frequency) and point.frequency > 0):
+            raise MeasurementError(f"band table: band {point.band} at {point.voltage:.3f} V "
+                                   f"has no frequency ({point.frequency})")
+    return whole.frequency / same[0].frequency
+
+
+def scaled_table(light_points, whole, vdd, lock_band, ends=True):
+    """Band table on light-deck points, each scaled by one whole-deck run."""
+    scale = light_scale(whole, light_points)
+    points = [Point(point.band, point.voltage, point.frequency * scale) for point in light_points]
+    table = fit_table(points, vdd, lock_band, ends=ends)
+    table.light_scale = scale
+    table.scale_point = whole
     return table
 
 
@@ -245,14 +283,12 @@ def run_corner(corner, tag):
     return dataclasses.replace(corner, folder=folder)
 
 
-def oscillator_run(corner, band, vtune, tag, t_stop=FIT_TIME, saves=("v(tp)", "v(tn)")):
-    body = loop.oscillator_body(corner, band, 0.0)
-    source = f"vtune vctrl 0 {vtune}" if isinstance(vtune, str) else f"vtune vctrl 0 {vtune:.5f}"
-    body = body.replace("vtune vctrl 0 0.0000", source)
-    if source not in body:
-        raise MeasurementError("oscillator deck: the tuning source was not found to replace")
+def oscillator_run(corner, band, vtune, tag, t_stop=FIT_TIME, saves=("v(tp)", "v(tn)"),
+                   light=False):
+    source = vtune if isinstance(vtune, str) else f"{vtune:.5f}"
+    body = (oscdeck.light_body if light else oscdeck.whole_body)(corner, band, source)
     place = run_corner(corner, tag)
-    return loop.simulate(place, tag, body, t_stop, FIT_STEP, list(saves))
+    return simulate(place, tag, body, t_stop, FIT_STEP, list(saves))
 
 
 def cycle_edges(wave, t_from):
@@ -265,12 +301,13 @@ def cycle_edges(wave, t_from):
     return measure.crossings(t[late], differential[late], 0.0, "rise", required=6)
 
 
-def measure_frequency(corner, band, v, tag):
-    wave = oscillator_run(corner, band, v, tag)
+def measure_frequency(corner, band, v, tag, light=False):
+    wave = oscillator_run(corner, band, v, tag, light=light)
     try:
         edges = cycle_edges(wave, FIT_FROM)
     except MeasurementError as error:
-        raise MeasurementError(f"band {band} at {v:.3f} V: {error}") from None
+        deck = "light deck" if light else "whole deck"
+        raise MeasurementError(f"band {band} at {v:.3f} V on the {deck}: {error}") from None
     return Point(band, float(v), (edges.size - 1) / (edges[-1] - edges[0]))
 
 
@@ -278,15 +315,16 @@ def cycle_mean(t, value, edges):
     """Mean of value over the whole oscillator cycles between the first and last edge."""
     inside = (t > edges[0]) & (t < edges[-1])
     grid = np.concatenate([[edges[0]], t[inside], [edges[-1]]])
-    return loop.integral(np.interp(grid, t, value), grid) / (edges[-1] - edges[0])
+    return integral(np.interp(grid, t, value), grid) / (edges[-1] - edges[0])
 
 
-def measure_load(corner, band, v):
+def measure_load(corner, band, v, light=True):
     """Varactor's load on vctrl: current against a slow ramp, after the gate bias settles."""
     v_end = v + LOAD_STEP_V
     ramp = f"pwl(0 {v:.5f} {LOAD_RAMP:.4e} {v:.5f} {LOAD_TIME:.4e} {v_end:.5f})"
-    wave = oscillator_run(corner, band, ramp, f"load_band{band}", LOAD_TIME,
-                          ("v(tp)", "v(tn)", "i(vtune)"))
+    tag = f"load_band{band}" + ("" if light else "_whole")
+    wave = oscillator_run(corner, band, ramp, tag, LOAD_TIME, ("v(tp)", "v(tn)", "i(vtune)"),
+                          light=light)
     t = wave["time"]
     current = -wave["i(vtune)"]
     edges = cycle_edges(wave, FIT_FROM)
@@ -302,6 +340,11 @@ def measure_load(corner, band, v):
     return capacitance
 
 
+def load_voltage(vdd):
+    rail = np.linspace(0.0, vdd, RAIL_POINTS)
+    return float(rail[np.argmin(np.abs(rail - LOAD_VOLTAGE))])
+
+
 def held_out_band(lock_band, used):
     for distance in range(1, BANDS):
         for band in (lock_band + distance, lock_band - distance):
@@ -310,19 +353,23 @@ def held_out_band(lock_band, used):
     return None
 
 
-def band_table(corner, target_hz, workers=spice.PARALLEL_RUNS, load=True, held_out=True):
-    """Band table from oscillator runs at the corner. Without load the varactor's load on vctrl
-    is not measured, and without held_out no band is kept back to check the fit."""
+def band_table(corner, target_hz, workers=spice.PARALLEL_RUNS, load=True, held_out=True,
+               ends=True):
+    """Band table from light-deck runs at the corner, scaled by one whole-deck run of the lock
+    band at vref. Without load the varactor's load on vctrl is not measured, without held_out
+    no band is kept back (on the whole deck) to check the table, and without ends bands 0 and
+    15 are not run, so the table holds only over the bands that the search visits."""
     v_ref = V_REF_SHARE * corner.vdd
     measured = {}
     with ThreadPoolExecutor(max_workers=workers) as pool:
         pending = {}
 
-        def start(band, v):
-            key = (band, round(v, 6))
+        def start(band, v, light=True):
+            key = (band, round(v, 6), light)
+            tag = f"band{band}_{v * 1000:.0f}mv" + ("" if light else "_whole")
             if key not in pending and key not in measured:
                 pending[key] = pool.submit(spice.carrying_rank(
-                    lambda: measure_frequency(corner, band, v, f"band{band}_{v * 1000:.0f}mv")))
+                    lambda: measure_frequency(corner, band, v, tag, light)))
             return key
 
         def result(key):
@@ -330,32 +377,50 @@ def band_table(corner, target_hz, workers=spice.PARALLEL_RUNS, load=True, held_o
                 measured[key] = pending.pop(key).result()
             return measured[key]
 
+        def at_ref(band, scale=1.0):
+            return result(start(band, v_ref)).frequency * scale
+
+        def lock_band_runs(band, visited):
+            # the whole-deck runs are the longest, so they go first
+            keys = [start(band, v_ref, light=False)]
+            used = set(visited) | ({0, BANDS - 1} if ends else set())
+            spare = held_out_band(band, used) if held_out else None
+            if spare is not None:
+                keys.append(start(spare, v_ref, light=False))
+            load_run = pool.submit(spice.carrying_rank(
+                lambda: measure_load(corner, band, load_voltage(corner.vdd)))) if load else None
+            keys += [start(band, v) for v in np.linspace(0.0, corner.vdd, RAIL_POINTS)]
+            return keys, spare, load_run
+
         # the binary search runs one band at a time, so the table's ends run beside it
         start(SEARCH_START, v_ref)
-        ends = [start(0, v_ref), start(BANDS - 1, v_ref)]
-        lock_band, visited = search_path(
-            lambda band: result(start(band, v_ref)).frequency, target_hz)
+        table_ends = [start(0, v_ref), start(BANDS - 1, v_ref)] if ends else []
+        lock_band, visited = search_path(at_ref, target_hz)
+        keys, spare, load_run = lock_band_runs(lock_band, visited)
 
-        # the load run is the longest, so it goes first
-        rail = np.linspace(0.0, corner.vdd, RAIL_POINTS)
-        if load:
-            load_voltage = float(rail[np.argmin(np.abs(rail - LOAD_VOLTAGE))])
-            load_run = pool.submit(spice.carrying_rank(
-                lambda: measure_load(corner, lock_band, load_voltage)))
-        keys = [start(lock_band, v) for v in rail] + ends
-        spare = held_out_band(lock_band, set(visited) | {0, BANDS - 1}) if held_out else None
-        if spare is not None:
-            keys.append(start(spare, v_ref))
-        for key in keys:
+        # The search is decided again on the scaled frequencies, since a target that lies
+        # within the scale of a band's frequency at vref takes the other branch there.
+        for _ in range(2):
+            scale = light_scale(result(keys[0]), [result(start(lock_band, v_ref))])
+            again, path = search_path(lambda band: at_ref(band, scale), target_hz)
+            if again == lock_band:
+                break
+            lock_band, visited = again, path
+            keys, spare, load_run = lock_band_runs(lock_band, visited)
+        else:
+            raise MeasurementError(f"band table: the search on the scaled light deck does not "
+                                   f"settle, last on band {lock_band}")
+        for key in keys + table_ends:
             result(key)
         load_capacitance = load_run.result() if load else float("nan")
 
-    spare_key = (spare, round(v_ref, 6))
-    table = fit_table([point for key, point in measured.items() if key != spare_key],
-                      corner.vdd, lock_band)
+    # rail runs of a band that the scaled search left are not the table's
+    light_points = [point for (band, voltage, light), point in measured.items()
+                    if light and (band == lock_band or voltage == round(v_ref, 6))]
+    table = scaled_table(light_points, measured[keys[0]], corner.vdd, lock_band, ends)
     table.search_path = visited
     table.load_capacitance = load_capacitance
-    table.held_out = measured.get(spare_key)
+    table.held_out = measured.get((spare, round(v_ref, 6), False))
     return table
 
 
@@ -363,6 +428,7 @@ def report(table, target_hz):
     print(f"table_lock_band = {table.lock_band}")
     print(f"table_search_band = {table.search(target_hz)}")
     print(f"table_fit_error_ppm = {table.worst_error() * 1e6:.1f}")
+    print(f"table_light_scale_ppm = {(table.light_scale - 1) * 1e6:.1f}")
     if table.held_out is not None:
         print(f"table_held_out_band = {table.held_out.band}")
         print(f"table_held_out_error_ppm = {table.worst_error([table.held_out]) * 1e6:.1f}")
@@ -376,16 +442,119 @@ def report(table, target_hz):
               f" measured, {table.frequency(point.band, point.voltage) / 1e9:.5f} GHz fitted")
 
 
-def main():
-    corner = loop.Corner.from_environment()
+# the light deck against the whole one
+
+def light_check(corner, target_hz=F_TARGET, workers=spice.PARALLEL_RUNS):
+    """The scaled light table against whole-deck runs at the lock band from rail to rail and
+    at the bands the search visits, and the varactor's load on both decks."""
+    from bendiv import blockfit
+
+    table = band_table(corner, target_hz, workers)
+    lock_band, v_ref = table.lock_band, V_REF_SHARE * corner.vdd
+    runs = [(band, v_ref) for band in sorted(set(table.search_path) | {0, BANDS - 1, lock_band})]
+    runs += [(lock_band, v) for v in np.linspace(0.0, corner.vdd, RAIL_POINTS)]
+    v_load = load_voltage(corner.vdd)
+    step_point = fit_from_own_curve(table, target_hz)
+    delay_saves = ["v(tp)", "v(tn)", "v(pp)", "v(pn)", "v(pclk)", "v(fdiv)", "v(modout)"]
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        def submit(job):
+            return pool.submit(spice.carrying_rank(job))
+
+        ramp_whole = submit(lambda: measure_load(corner, lock_band, v_load, light=False))
+        step_whole = submit(lambda: blockfit.load_runs(corner, lock_band, step_point,
+                                                       light=False))
+        delay = submit(lambda: simulate(
+            corner, "divider_delay", blockfit.divider_body(corner, lock_band, step_point,
+                                                           quadrature=False),
+            blockfit.DELAY_TIME, FIT_STEP, delay_saves))
+        whole = [submit(lambda band=band, v=v: measure_frequency(
+            corner, band, v, f"check_band{band}_{v * 1000:.0f}mv", light=False))
+            for band, v in runs]
+        step_light = submit(lambda: blockfit.load_runs(corner, lock_band, step_point))
+        whole = [future.result() for future in whole]
+        loads = dict(ramp_light=table.load_capacitance, ramp_whole=ramp_whole.result(),
+                     step_light=blockfit.varactor_load(*step_light.result(),
+                                                       2 * blockfit.LOAD_STEP),
+                     step_whole=blockfit.varactor_load(*step_whole.result(),
+                                                       2 * blockfit.LOAD_STEP))
+        delays = dict(old=blockfit.divider_delays(corner, step_whole.result()[0])[0],
+                      new=blockfit.divider_delays(corner, delay.result())[0])
+    whole_table = fit_table(whole, corner.vdd, lock_band)
+    return table, whole_table, whole, loads, delays
+
+
+def fit_from_own_curve(table, target_hz):
+    curve = band_curve(table, table.lock_band) or table
+    v_lock = curve.lock_voltage(table.lock_band, target_hz)
+    if v_lock is None:
+        raise MeasurementError(f"band {table.lock_band} cannot reach {target_hz / 1e9:.4f} GHz")
+    return float(v_lock)
+
+
+def compare(table, whole_table, whole, target_hz):
+    """Differences of the scaled light table from the whole deck's: each point in ppm, the lock
+    voltage in V and Kvco there in Hz/V, on the lock band's own curve and on the table."""
+    light = {(point.band, round(point.voltage, 6)): point for point in table.points}
+    errors = []
+    for point in whole:
+        key = (point.band, round(point.voltage, 6))
+        if key not in light:
+            raise MeasurementError(f"no light-deck point at band {point.band} and "
+                                   f"{point.voltage:.3f} V")
+        errors.append((point, light[key].frequency / point.frequency - 1))
+    figures = {}
+    band = table.lock_band
+    for name, light_curve, whole_curve in (
+            ("curve", band_curve(table, band), band_curve(whole_table, band)),
+            ("table", table, whole_table)):
+        if light_curve is None or whole_curve is None:
+            raise MeasurementError(f"band {band} was not run from rail to rail")
+        v_light = light_curve.lock_voltage(band, target_hz)
+        v_whole = whole_curve.lock_voltage(band, target_hz)
+        if v_light is None or v_whole is None:
+            raise MeasurementError(f"band {band} does not reach the target on both decks")
+        figures[name] = (v_light - v_whole,
+                         light_curve.kvco(band, v_light) - whole_curve.kvco(band, v_whole),
+                         v_whole, whole_curve.kvco(band, v_whole))
+    return errors, figures
+
+
+def report_check(table, whole_table, whole, loads, delays, target_hz):
+    errors, figures = compare(table, whole_table, whole, target_hz)
+    for point, error in sorted(errors, key=lambda item: (item[0].band, item[0].voltage)):
+        print(f"# band {point.band:2d} at {point.voltage:.3f} V: whole deck "
+              f"{point.frequency / 1e9:.6f} GHz, light scaled {error * 1e6:+.1f} ppm")
+    print(f"light_scale_ppm = {(table.light_scale - 1) * 1e6:.1f}")
+    if table.held_out is not None:
+        print(f"light_held_out_band = {table.held_out.band}")
+        print(f"light_held_out_error_ppm = {table.worst_error([table.held_out]) * 1e6:.1f}")
+    print(f"light_point_error_max_ppm = {max(abs(error) for _, error in errors) * 1e6:.1f}")
+    for name, (v_error, kvco_error, v_whole, kvco_whole) in figures.items():
+        print(f"# {name}: whole deck locks at {v_whole:.4f} V with Kvco "
+              f"{kvco_whole / 1e6:.2f} MHz/V")
+        print(f"light_{name}_v_lock_error_mv = {v_error * 1e3:.2f}")
+        print(f"light_{name}_kvco_error_mhz_per_v = {kvco_error / 1e6:.2f}")
+    for name, value in loads.items():
+        print(f"load_{name}_pf = {value * 1e12:.4f}")
+    print(f"load_ramp_error_pf = {(loads['ramp_light'] - loads['ramp_whole']) * 1e12:.4f}")
+    print(f"load_step_error_pf = {(loads['step_light'] - loads['step_whole']) * 1e12:.4f}")
+    print(f"divider_delay_44ns_quadgen_ps = {delays['old'] * 1e12:.1f}")
+    print(f"divider_delay_34ns_ps = {delays['new'] * 1e12:.1f}")
+
+
+def main(arguments):
+    corner = Corner.from_environment()
     corner.folder.mkdir(parents=True, exist_ok=True)
-    target_hz = loop.F_REF * float(sys.argv[1]) if len(sys.argv) > 1 else loop.F_TARGET
+    if arguments[:1] == ["check"]:
+        report_check(*light_check(corner), F_TARGET)
+        return
+    target_hz = F_REF * float(arguments[0]) if arguments else F_TARGET
     report(band_table(corner, target_hz), target_hz)
 
 
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv[1:])
     except MeasurementError as error:
         print(f"band table failed: {error}", file=sys.stderr)
         sys.exit(1)

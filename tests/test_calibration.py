@@ -241,9 +241,14 @@ def test_oscillator_deck():
     lines = deck.splitlines()
     assert lines[0].startswith("oscillator at band 11")
     for instance in ("xbias vdd 0 en", "xvco vdd 0 tp tn vtune band3", "xcoil tp tn 0 coil",
-                     "xbufp vdd 0 tp tn presp presn", "xbufq vdd 0 tp tn quadp quadn"):
+                     "xbufd vdd 0 tp tn divp divn", "xbufq vdd 0 tp tn qp qn",
+                     "xrt vtune_set vtune 0 rppd", "ccw_tp tp 0 10f"):
         assert any(line.startswith(instance) for line in lines), instance
-    assert sum(line.startswith("cp") or line.startswith("cq") for line in lines) == 4
+
+    # the buffers drive their next stages' input pairs, six in the prescaler and one in the
+    # quadrature generator
+    assert sum(" divp " in line and "sg13_lv_nmos" in line for line in lines) == 6
+    assert sum(" qp " in line and "sg13_lv_nmos" in line for line in lines) == 1
     # band 11 is 1011
     assert "vband3 band3 0 {vdd*1}" in lines and "vband2 band2 0 {vdd*0}" in lines
     assert any(line.startswith("tran") and "3.600e-08" in line for line in lines)

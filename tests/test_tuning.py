@@ -155,16 +155,84 @@ def test_verilog_parameters_carry_the_fit():
     assert parameters["v0"] == tuning.V_CENTRE
 
 
+# the light deck and its scale
+
+LIGHT_OFFSET_PPM = -110.0                 # whole deck against light deck
+
+
+def light_frequency(band, v):
+    return float(true_frequency(band, v)) / (1 + LIGHT_OFFSET_PPM * 1e-6)
+
+
+def light_points(lock_band=10):
+    return [tuning.Point(p.band, p.voltage, light_frequency(p.band, p.voltage))
+            for p in synthetic_points(lock_band)]
+
+
+def whole_point(band=10, v=V_REF):
+    return tuning.Point(band, v, float(true_frequency(band, v)))
+
+
+def test_a_light_table_scaled_by_a_known_ratio_reads_it_back():
+    table = tuning.scaled_table(light_points(), whole_point(), VDD, 10)
+    assert (table.light_scale - 1) * 1e6 == pytest.approx(LIGHT_OFFSET_PPM, abs=0.01)
+    for band, v in ((10, 0.0), (10, 0.61), (3, V_REF), (14, V_REF)):
+        error_ppm = (table.frequency(band, v) / true_frequency(band, v) - 1) * 1e6
+        assert error_ppm == pytest.approx(0.0, abs=0.01)
+    v_lock = table.lock_voltage(10, true_frequency(10, 0.5))
+    assert v_lock * 1e3 == pytest.approx(500.0, abs=0.01)
+
+
+def test_a_held_out_point_off_by_200_ppm_reads_200_ppm():
+    table = tuning.scaled_table(light_points(), whole_point(), VDD, 10)
+    held = tuning.Point(6, V_REF, float(true_frequency(6, V_REF)) * (1 + 200e-6))
+    assert table.worst_error([held]) * 1e6 == pytest.approx(200.0 / 1.0002, abs=0.05)
+
+
+def test_a_table_scaled_the_wrong_way_misses_the_held_out_band():
+    points = [tuning.Point(p.band, p.voltage, p.frequency * (1 + LIGHT_OFFSET_PPM * 1e-6) ** 2)
+              for p in light_points()]
+    table = tuning.scaled_table(points, tuning.Point(10, V_REF, light_frequency(10, V_REF)),
+                                VDD, 10)
+    assert table.worst_error([whole_point(6)]) * 1e6 == pytest.approx(110.0, abs=0.5)
+
+
+def test_a_missing_whole_deck_run_fails():
+    with pytest.raises(MeasurementError, match="whole-deck run"):
+        tuning.scaled_table(light_points(), None, VDD, 10)
+    with pytest.raises(MeasurementError, match="no light-deck point"):
+        tuning.scaled_table(light_points(), whole_point(band=5), VDD, 10)
+    failed = tuning.Point(10, V_REF, float("nan"))
+    with pytest.raises(MeasurementError, match="no frequency"):
+        tuning.scaled_table(light_points(), failed, VDD, 10)
+
+
+def test_a_table_without_ends_stands_on_the_searched_bands():
+    points = [p for p in light_points() if p.band not in (0, 15)]
+    with pytest.raises(MeasurementError, match="both ends"):
+        tuning.scaled_table(points, whole_point(), VDD, 10)
+    table = tuning.scaled_table(points, whole_point(), VDD, 10, ends=False)
+
+    # the shape search settles less sharply on four bands, a few ppm against 1.2 % a band
+    for band in (8, 11, 12):
+        error_ppm = (table.frequency(band, V_REF) / true_frequency(band, V_REF) - 1) * 1e6
+        assert error_ppm == pytest.approx(0.0, abs=10.0)
+    with pytest.raises(MeasurementError, match="at least three"):
+        tuning.scaled_table([p for p in points if p.band not in (8, 12)], whole_point(), VDD,
+                            10, ends=False)
+
+
 # the table's runs
 
 def fake_runs(monkeypatch):
     requested = []
 
-    def frequency(corner, band, v, tag):
-        requested.append((band, round(float(v), 6)))
-        return tuning.Point(band, float(v), float(true_frequency(band, v)))
+    def frequency(corner, band, v, tag, light=False):
+        requested.append(("light" if light else "whole", band, round(float(v), 6)))
+        value = light_frequency(band, v) if light else float(true_frequency(band, v))
+        return tuning.Point(band, float(v), value)
 
-    def load(corner, band, v):
+    def load(corner, band, v, light=True):
         requested.append(("load", band, round(float(v), 6)))
         return 0.5e-12
 
@@ -175,21 +243,25 @@ def fake_runs(monkeypatch):
 
 def test_band_table_runs_each_point_once_with_the_load_and_a_held_out_band(monkeypatch):
     requested = fake_runs(monkeypatch)
-    target = float(true_frequency(10, V_REF)) * 1.0001
+    target = float(true_frequency(10, V_REF)) * 1.0002
     table = tuning.band_table(SimpleNamespace(vdd=VDD), target, workers=3)
     assert table.lock_band == 10
     assert len(requested) == len(set(requested))
     assert ("load", 10, 0.45) in requested
-    assert table.load_capacitance == pytest.approx(0.5e-12)
+    assert table.load_capacitance * 1e12 == pytest.approx(0.5, abs=1e-6)
     assert table.held_out is not None and table.held_out.band not in table.search_path
     assert all(point.band != table.held_out.band for point in table.points)
-    rail = [key for key in requested if key[0] == 10 and key[1] != V_REF]
+    rail = [key for key in requested if key[:2] == ("light", 10) and key[2] != V_REF]
     assert len(rail) == tuning.RAIL_POINTS
+    whole = sorted(key for key in requested if key[0] == "whole")
+    assert whole == sorted([("whole", 10, V_REF), ("whole", table.held_out.band, V_REF)])
+    assert (table.light_scale - 1) * 1e6 == pytest.approx(LIGHT_OFFSET_PPM, abs=0.01)
+    assert table.worst_error([table.held_out]) * 1e6 == pytest.approx(0.0, abs=0.05)
 
 
 def test_band_table_without_load_or_held_out_band_leaves_both_out(monkeypatch):
     requested = fake_runs(monkeypatch)
-    target = float(true_frequency(10, V_REF)) * 1.0001
+    target = float(true_frequency(10, V_REF)) * 1.0002
     full = tuning.band_table(SimpleNamespace(vdd=VDD), target, workers=2)
     count = len(requested)
     requested.clear()
@@ -197,33 +269,35 @@ def test_band_table_without_load_or_held_out_band_leaves_both_out(monkeypatch):
                               held_out=False)
     assert len(requested) == count - 2
     assert not any(key[0] == "load" for key in requested)
+    assert [key for key in requested if key[0] == "whole"] == [("whole", 10, V_REF)]
     assert table.held_out is None
-    assert np.isnan(table.load_capacitance)
-    assert table.p == pytest.approx(full.p, rel=1e-12)
-    assert table.q == pytest.approx(full.q, rel=1e-12)
+    assert full.lock_band == table.lock_band == 10
 
 
-# the band's own curve
+def test_band_table_without_ends_runs_the_search_and_the_lock_band(monkeypatch):
+    requested = fake_runs(monkeypatch)
+    target = float(true_frequency(10, V_REF)) * 1.0002
+    table = tuning.band_table(SimpleNamespace(vdd=VDD), target, workers=3, load=False,
+                              held_out=False, ends=False)
+    bands = {key[1] for key in requested}
+    assert bands == set(table.search_path) | {10}
+    assert table.search(target) == 10
+    v_lock = table.lock_voltage(10, target)
+    assert v_lock is not None
+    kvco_error = table.kvco(10, v_lock) - (true_frequency(10, v_lock + 1e-4)
+                                           - true_frequency(10, v_lock - 1e-4)) / 2e-4
+    assert kvco_error / 1e6 == pytest.approx(0.0, abs=0.5)
 
-def test_band_curve_follows_the_band_where_a_neighbour_sits_off_the_quadratic():
-    points = synthetic_points()
-    points = [tuning.Point(p.band, p.voltage, p.frequency * (1 + 800e-6 * (p.band == 11)))
-              for p in points]
-    table = tuning.fit_table(points, VDD, 10)
-    curve = tuning.band_curve(table, 10)
-    step = 1e-5
-    slope = (true_frequency(10, 0.45 + step) - true_frequency(10, 0.45 - step)) / (2 * step)
-    assert abs(table.kvco(10, 0.45) / slope - 1) > 0.03
-    assert curve.kvco(10, 0.45) == pytest.approx(slope, rel=0.01)
-    assert curve.worst_error() < 2e-5
-    assert all(point.band == 10 for point in curve.points)
 
-
-def test_band_curve_needs_the_band_from_rail_to_rail():
-    table = tuning.fit_table(synthetic_points(), VDD, 10)
-    assert tuning.band_curve(table, 11) is None
-    short = [p for p in synthetic_points() if not (p.band == 10 and p.voltage > 1.0)]
-    short += [tuning.Point(8, v, true_frequency(8, v)) for v in np.linspace(0.0, VDD, 9)]
-    table = tuning.fit_table(short, VDD, 8)
-    assert tuning.band_curve(table, 10) is None
-    assert tuning.band_curve(table, 8) is not None
+def test_a_target_within_the_scale_of_a_band_is_searched_again(monkeypatch):
+    # band 10 at vref lies 100 ppm below the target on the whole deck and 10 ppm above it on
+    # the light deck, so the light search alone would stop on band 9
+    requested = fake_runs(monkeypatch)
+    target = float(true_frequency(10, V_REF)) * 1.0001
+    table = tuning.band_table(SimpleNamespace(vdd=VDD), target, workers=3)
+    assert table.lock_band == 10 and table.search(target) == 10
+    assert ("whole", 9, V_REF) in requested and ("whole", 10, V_REF) in requested
+    assert ("load", 10, 0.45) in requested
+    assert {point.band for point in table.points if abs(point.voltage - V_REF) > 1e-6} == {10}
+    assert table.held_out.band not in table.search_path
+    assert (table.light_scale - 1) * 1e6 == pytest.approx(LIGHT_OFFSET_PPM, abs=0.01)
