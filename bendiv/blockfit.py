@@ -230,7 +230,7 @@ def divider_body(corner, band, v_lock, step=0.0, quadrature=True):
                            quadrature=quadrature)
 
 
-def load_runs(corner, band, v_lock, light=True):
+def load_runs(corner, band, v_lock, light=True, saves=("v(tp)", "v(tn)", "i(vtune)")):
     """vctrl's current for a small step each way, on the light deck or on the whole one with
     the counters closing the divider."""
     def body(step):
@@ -241,8 +241,7 @@ def load_runs(corner, band, v_lock, light=True):
     deck = "light" if light else "whole"
     return in_parallel([
         lambda name=name, step=step: simulate(
-            corner, f"load_{deck}_{name}", body(step), LOAD_TIME, 5e-12,
-            ["v(tp)", "v(tn)", "i(vtune)"])
+            corner, f"load_{deck}_{name}", body(step), LOAD_TIME, 5e-12, list(saves))
         for name, step in (("up", LOAD_STEP), ("down", -LOAD_STEP))])
 
 

@@ -450,6 +450,7 @@ def light_check(corner, target_hz=F_TARGET, workers=spice.PARALLEL_RUNS):
     from bendiv import blockfit
 
     table = band_table(corner, target_hz, workers)
+    report(table, target_hz)
     lock_band, v_ref = table.lock_band, V_REF_SHARE * corner.vdd
     runs = [(band, v_ref) for band in sorted(set(table.search_path) | {0, BANDS - 1, lock_band})]
     runs += [(lock_band, v) for v in np.linspace(0.0, corner.vdd, RAIL_POINTS)]
@@ -462,7 +463,8 @@ def light_check(corner, target_hz=F_TARGET, workers=spice.PARALLEL_RUNS):
 
         ramp_whole = submit(lambda: measure_load(corner, lock_band, v_load, light=False))
         step_whole = submit(lambda: blockfit.load_runs(corner, lock_band, step_point,
-                                                       light=False))
+                                                       light=False,
+                                                       saves=delay_saves + ["i(vtune)"]))
         delay = submit(lambda: simulate(
             corner, "divider_delay", blockfit.divider_body(corner, lock_band, step_point,
                                                            quadrature=False),

@@ -135,3 +135,15 @@ def test_read_levels_refuses_a_truncated_waveform():
     keep = wave["time"] < drift.START_TIME_S + 2 * drift.LEVEL_TIME_S
     with pytest.raises(MeasurementError):
         drift.read_levels(CASE, {name: values[keep] for name, values in wave.items()})
+
+
+def test_band_deck_is_the_light_oscillator_on_the_stair():
+    deck, t_stop = drift.band_deck(CASE, 125.0, 11, "band11.txt")
+    lines = deck.splitlines()
+    assert lines[0].startswith("oscillator tuning stair, band 11")
+    for instance in ("xvco vdd 0 tp tn vtune band3", "xrt vset vtune 0 rppd",
+                     "xbufd vdd 0 tp tn divp divn", "xbufq vdd 0 tp tn qp qn", "ccw_tp tp 0 10f"):
+        assert any(line.startswith(instance) for line in lines), instance
+    assert "vb2 band2 0 0" in lines and "vb0 band0 0 1.2" in lines
+    assert ".temp 125" in lines
+    assert any(line.startswith("tran") and f"{t_stop:.4e}" in line for line in lines)

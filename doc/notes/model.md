@@ -225,12 +225,12 @@ A model bench at typ with one run at a time took 58 minutes on a shared machine,
 |---|---|---|
 | model | pump fit, then the logic model's pump fits and reference chain, then the lock-time run | varactor load and divider delay, then the noise budget's runs |
 | loop | transistor probe | pump fit, varactor load and divider delay |
-| model, loop, logic | band search at vref, with both ends of the table | load run first, then the lock band's nine rail points and the held-out band |
+| model, loop, logic | band search at vref on the light deck, with both ends of the table | the lock band and the held-out band on the whole deck, then the load run and the lock band's nine rail points on the light deck |
 
 The model bench's pump fit at its own trim code is the same deck as the logic model's fit at that
 code (codes 2 and 9). The fit is passed on rather than simulated twice, which saves one run at typ
 and fast, where the code is 2. The pump bench reads neither the varactor's load nor the held-out
-band, so its band table runs 15 oscillator decks in place of 17. `make check` runs the pytest
+band, so its band table runs 15 light decks and one whole deck. `make check` runs the pytest
 suite beside `signoff run` and prints its log after the verdict.
 
 ### Where the time went
