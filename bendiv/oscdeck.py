@@ -48,9 +48,11 @@ def prescaler_input(inp="divp", inn="divn"):
 
 
 def quadgen_input(inp="qp", inn="qn"):
-    # The first clock-buffer stage with its own loads, because its drains swing about 0.5 V and
-    # its gate to drain capacitance is seen multiplied. The tail takes nb_cml directly, as the
-    # enable switch in front of it is on.
+    # The whole clock buffer, both stages with their loads. Its first stage's drains swing, so
+    # its gate to drain capacitance is seen multiplied by a gain that the second stage's gates
+    # set. With the first stage alone the light deck's error against the whole deck moved by
+    # 27 ppm over the tuning range at typ in place of 12. The tails take nb_cml directly, as
+    # the enable switch in front of them is on.
     return "\n".join([
         "xqinrp vdd qinn 0 rppd w=2u l=5u b=0",
         "xqinrn vdd qinp 0 rppd w=2u l=5u b=0",
@@ -59,6 +61,13 @@ def quadgen_input(inp="qp", inn="qn"):
         "xqint qint nb_cml 0 0 sg13_lv_nmos w=64u l=0.5u ng=16",
         "cqinp qinp 0 5f",
         "cqinn qinn 0 5f",
+        "xqbufrn vdd qbufn 0 rppd w=2u l=1.5u b=0",
+        "xqbufrp vdd qbufp 0 rppd w=2u l=1.5u b=0",
+        "xqbufn qbufn qinp qbuft 0 sg13_lv_nmos w=32u l=0.13u ng=16",
+        "xqbufp qbufp qinn qbuft 0 sg13_lv_nmos w=32u l=0.13u ng=16",
+        "xqbuft qbuft nb_cml 0 0 sg13_lv_nmos w=160u l=0.5u ng=40",
+        "cqbufp qbufp 0 10f",
+        "cqbufn qbufn 0 10f",
     ])
 
 
