@@ -71,12 +71,19 @@ drift:
 
 # figures that feed no row, at the three corners, outside CI; results in doc/notes/vco.md and pump.md
 CORNERS := typ_1p20V_25C,slow_1p14V_125C,fast_1p26V_m40C
-.PHONY: pushing pump-wander
+.PHONY: pushing pump-wander light-check
 pushing: build
 	signoff sim sweeps/recorded.toml pushing --corner $(CORNERS) -j 3 --out build/recorded/pushing
 
 pump-wander: build
 	signoff sim sweeps/recorded.toml pump_wander --corner $(CORNERS) -j 3 --out build/recorded/pump_wander
+
+# the scaled light-deck band table and the varactor's load against the whole deck, one corner
+# at a time; rerun whenever vco, vcobuf, prescaler, cml2cmos or quadgen change
+LIGHT_CORNERS ?= typ_1p20V_25C slow_1p14V_125C fast_1p26V_m40C
+light-check: build
+	@for corner in $(LIGHT_CORNERS); do \
+	  signoff sim sweeps/recorded.toml light --corner $$corner -j 1 --out build/recorded/light_$$corner || exit 1; done
 
 # the drawn prescaler; $(PYTHON_EXE) carries the klayout module
 layout:

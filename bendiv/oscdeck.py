@@ -48,9 +48,11 @@ def prescaler_input(inp="divp", inn="divn"):
 
 
 def quadgen_input(inp="qp", inn="qn"):
-    # The first clock-buffer stage with its own loads, because its drains swing about 0.5 V and
-    # its gate to drain capacitance is seen multiplied. The tail takes nb_cml directly, as the
-    # enable switch in front of it is on.
+    # The whole clock buffer, both stages with their loads. Its first stage's drains swing, so
+    # its gate to drain capacitance is seen multiplied by a gain that the second stage's gates
+    # set. With the first stage alone the light deck's error against the whole deck moved by
+    # 27 ppm over the tuning range at typ in place of 12. The tails take nb_cml directly, as
+    # the enable switch in front of them is on.
     return "\n".join([
         "xqinrp vdd qinn 0 rppd w=2u l=5u b=0",
         "xqinrn vdd qinp 0 rppd w=2u l=5u b=0",
@@ -59,6 +61,13 @@ def quadgen_input(inp="qp", inn="qn"):
         "xqint qint nb_cml 0 0 sg13_lv_nmos w=64u l=0.5u ng=16",
         "cqinp qinp 0 5f",
         "cqinn qinn 0 5f",
+        "xqbufrn vdd qbufn 0 rppd w=2u l=1.5u b=0",
+        "xqbufrp vdd qbufp 0 rppd w=2u l=1.5u b=0",
+        "xqbufn qbufn qinp qbuft 0 sg13_lv_nmos w=32u l=0.13u ng=16",
+        "xqbufp qbufp qinn qbuft 0 sg13_lv_nmos w=32u l=0.13u ng=16",
+        "xqbuft qbuft nb_cml 0 0 sg13_lv_nmos w=160u l=0.5u ng=40",
+        "cqbufp qbufp 0 10f",
+        "cqbufn qbufn 0 10f",
     ])
 
 
@@ -82,8 +91,10 @@ def light_body(corner, band, vtune):
     ])
 
 
-def whole_body(corner, band, vtune, counters=None):
-    # prescaler held in divide-by-4 and the quadrature divider running, as in the loop
+def whole_body(corner, band, vtune, counters=None, quadrature=True):
+    """Tank, bias and both buffers with the prescaler (held in divide-by-4 unless counters
+    close it), cml2cmos and the quadrature generator with its spines, as in the loop. Without
+    quadrature the generator gives way to its input stage."""
     divider = counters or "\n".join([
         "vmc mc 0 0",
         "vmcb mcb 0 {vdd}",
@@ -91,6 +102,13 @@ def whole_body(corner, band, vtune, counters=None):
     wires = ["tp", "tn", "divp", "divn", "qp", "qn", "pp", "pn", "pclk"]
     if counters:
         wires += ["mc", "mcb", "fdiv"]
+    if quadrature:
+        quadrature_path = "\n".join([
+            "xquad vdd 0 qp qn en nb_cml ck0 ck90 ck180 ck270 quadgen", SPINES])
+        start = divider_ic(corner.vdd, "")
+    else:
+        quadrature_path = quadgen_input()
+        start = prescaler_ic(corner.vdd)
     return "\n".join([
         band_sources(corner.vdd, band),
         tuning_source(vtune),
@@ -98,9 +116,13 @@ def whole_body(corner, band, vtune, counters=None):
         "xpre vdd 0 divp divn mc mcb pp pn nb_cml prescaler",
         "xc2c vdd 0 pp pn pclk nb_cml cml2cmos",
         divider,
-        "xquad vdd 0 qp qn en nb_cml ck0 ck90 ck180 ck270 quadgen",
-        SPINES,
+        quadrature_path,
         top_wires(wires),
         tank_start(corner.vdd),
-        divider_ic(corner.vdd, ""),
+        start,
     ])
+
+
+def prescaler_ic(vdd):
+    # the prescaler's part of divider_ic
+    return f".ic v(xpre.q2p)={vdd - 0.1:.3f} v(xpre.q2n)={vdd - 0.4:.3f}"
