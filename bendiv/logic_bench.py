@@ -5,7 +5,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from bendiv import logic_loop, loop
+from bendiv import logic_loop
+from bendiv.decks import F_TARGET, Corner
 from bendiv.logic_loop import (ADDRESS, CTRL_ENABLE, CTRL_GAIN_CAL, CTRL_OVERRIDE, CTRL_RESTART,
                                F_REF, T_REF, RESET_TIME, Stimulus, integer_word, write_time)
 from bendiv.measure import MeasurementError
@@ -31,6 +32,19 @@ CTRL_RUN = CTRL_ENABLE
 CTRL_CALIBRATED = CTRL_ENABLE | CTRL_GAIN_CAL
 STEP_SMALL = (3.30e9, 3.31e9)
 STEPS_LARGE = (3.20e9, 3.36e9, 3.20e9)
+
+# one failure figure a case, named by what it checks
+FAILURE_FIGURES = {
+    1: "lock_from_reset_failures",
+    2: "cal_fail_above_band15_failures",
+    3: "cal_fail_near_band15_failures",
+    4: "cal_fail_below_band0_failures",
+    5: "band_override_failures",
+    6: "word_step_failures",
+    7: "stopped_clock_failures",
+    8: "bad_write_failures",
+    9: "restart_failures",
+}
 
 
 # checks on a record
@@ -482,14 +496,14 @@ def main(arguments=None):
     parser.add_argument("--cases", type=int, nargs="*", help="case numbers, all by default")
     options = parser.parse_args(arguments)
 
-    corner = loop.Corner.from_environment()
+    corner = Corner.from_environment()
     corner.folder.mkdir(parents=True, exist_ok=True)
     if ".subckt" not in corner.netlist.read_text().lower():
         raise MeasurementError(f"{corner.netlist} holds no subcircuit")
     logic_loop.model_files()
 
     unknown = reset_unknown_outputs(corner.folder / "reset_test")
-    model = logic_loop.fit_model(corner, loop.F_TARGET, workers=options.workers)
+    model = logic_loop.fit_model(corner, F_TARGET, workers=options.workers)
     logic_loop.report_model(model)
 
     selected = [case for case in cases(model)
@@ -499,6 +513,8 @@ def main(arguments=None):
     for case, passed, reason, failed_run in results:
         print(f"# case {case.number} {case.title}: {'pass' if passed else 'fail'} ({reason})")
         crashed |= failed_run
+    for case, passed, _, _ in results:
+        print(f"{FAILURE_FIGURES[case.number]} = {0 if passed else 1}")
     passed = sum(1 for _, ok, _, _ in results if ok)
     print(f"cases_passed = {passed}")
     print(f"cases_failed = {len(results) - passed}")

@@ -5,11 +5,11 @@ from types import SimpleNamespace
 
 import numpy as np
 
-from bendiv import loop, measure, spice, tuning
+from bendiv import blockfit, measure, spice, tuning
+from bendiv.decks import (F_REF, F_TARGET, T_REF, Corner, bits, kit_cells, reference_driver,
+                          simulate)
 from bendiv.measure import MeasurementError
 
-F_REF = 125e6
-T_REF = 1.0 / F_REF
 REF_DELAY = 2e-9                          # first reference edge at the source
 RESET_TIME = 20e-9
 MAX_STEP = 120e-12                        # oscillator model at f/16, about 40 steps a cycle
@@ -83,7 +83,7 @@ def in_parallel(jobs, workers):
 def pump_bias_lines(name, vdd, up, dn, hold=0, hold_hi=0, code=5):
     levels = {"up": up, "upb": 1 - up, "dn": dn, "dnb": 1 - dn, "hold": hold,
               "hold_hi": hold_hi}
-    levels.update(zip(("icp3", "icp2", "icp1", "icp0"), loop.bits(code, 4)))
+    levels.update(zip(("icp3", "icp2", "icp1", "icp0"), bits(code, 4)))
     lines = [f"v{node}_{name} {node}_{name} 0 {vdd * level:.4f}" for node, level in levels.items()]
     lines += [f"xbias_{name} vdd 0 en nbcml_{name} pb_{name} nb_{name} nbvco_{name} bias",
               f"xcp_{name} vdd 0 up_{name} upb_{name} dn_{name} dnb_{name} 0 out_{name} "
@@ -188,7 +188,7 @@ def fit_pump(corner, table, target_hz, workers, extra=(), known=None):
     v_lock = table.lock_voltage(band, target_hz)
     if v_lock is None:
         v_lock = table.v_ref
-    jobs = [(lambda code=code: loop.fit_pump(
+    jobs = [(lambda code=code: blockfit.fit_pump(
         tuning.run_corner(corner, f"pump_code{code}"),
         SimpleNamespace(band=band, icp_code=code, v_lock=v_lock)))
         if code not in known else known[code] for code in PUMP_CODES]
@@ -245,6 +245,7 @@ class Stimulus:
     t_stop: float
     reference_cycles: int = 0             # 0: the reference never stops
     fdiv_stop: float = 0.0                # 0: fdiv never stops
+    stop_at_lock: bool = False            # end the run where lock or cal_fail rises
 
     @classmethod
     def start(cls, nint, fraction, t_stop, ctrl=CTRL_ENABLE):
@@ -264,7 +265,7 @@ def register_source(writes):
     idle = [0, 0, 1, 1] + [0] * 16
     rows = [(0.0, idle)]
     for time, address, data in sorted(writes):
-        state = [1] + loop.bits(address, 3) + loop.bits(data, 16)
+        state = [1] + bits(address, 3) + bits(data, 16)
         rows.append((time, state))
         rows.append((time + T_REF, idle))
     times = [row[0] for row in rows]
@@ -366,7 +367,7 @@ def fit_chain(corner):
     window, window_text = refwindow_lines(corner)
     body = "\n".join([
         reference_source(corner.vdd, CHAIN_PULSES),
-        loop.reference_driver("refsrc"),
+        reference_driver("refsrc"),
         "xbref ref_b ref vdd 0 sg13g2_buf_4",
         *window,
         "xlogic_ref logic_ref ref vdd 0 sg13g2_buf_1       ; logic's clock input, estimate",
@@ -375,8 +376,8 @@ def fit_chain(corner):
         "xgate_ref gate_ref ref_b vdd 0 sg13g2_buf_1       ; offset gate's input, estimate",
     ])
     place = tuning.run_corner(corner, "reference_chain")
-    body_cells = loop.kit_cells(corner, body + "\n" + window_text)
-    wave = loop.simulate(place, "reference_chain", body_cells + "\n" + body, CHAIN_TIME,
+    body_cells = kit_cells(corner, body + "\n" + window_text)
+    wave = simulate(place, "reference_chain", body_cells + "\n" + body, CHAIN_TIME,
                          CHAIN_STEP, [f"v({node})" for node in CHAIN_NODES] + ["v(refsrc)"])
     half = corner.vdd / 2
     t = wave["time"]
@@ -432,6 +433,18 @@ def write_deck(model, name, stimulus, folder):
         + " " + " ".join(MONITORED) + " logic_loop " + model_parameters(model),
         "xlf vctrl 0 loopfilter",
     ])
+    saves, before, after = "vctrl", [], ["linearize vctrl"]
+    if stimulus.stop_at_lock:
+        # linearize would pad vctrl from the stop to t_stop, so the record is written at the
+        # output step as the run goes instead
+        body += "\n" + "\n".join([
+            "aflags [dlock dcal_fail] [lock_a cal_fail_a] flag_out",
+            ".model flag_out dac_bridge(out_low=0 out_high=1 t_rise=50p t_fall=50p)"])
+        # the stop reads the saved vectors, so the flags are saved beside vctrl
+        saves += " lock_a cal_fail_a"
+        before = ["stop when v(lock_a) > 0.5", "stop when v(cal_fail_a) > 0.5",
+                  "option interp"]
+        after = []
     vcd = f"{name}.vcd"
     lines = [f"bendiv logic bench, {name}",
              f".include {corner.header}",
@@ -443,10 +456,11 @@ def write_deck(model, name, stimulus, folder):
              ".control",
              f"pre_osdi {OSCILLATOR}",
              "option method=trap",
-             "save vctrl",
+             f"save {saves}",
+             *before,
              f"tran {VCTRL_STEP:.4e} {stimulus.t_stop:.6e} 0 {MAX_STEP:.4e}",
              f"eprvcd {' '.join(MONITORED)} > {vcd}",
-             "linearize vctrl",
+             *after,
              "set wr_singlescale",
              "set wr_vecnames",
              f"wrdata {name}_vctrl.txt vctrl",
@@ -541,19 +555,46 @@ class Record:
 
 def run(model, name, stimulus, folder):
     deck = write_deck(model, name, stimulus, folder)
-    spice.run(deck.name, folder, log_name=f"{name}.log")
+    spice.run(deck.name, folder, log_name=f"{name}.log", stop_asked=stimulus.stop_at_lock)
+    return read_record(folder, name, stimulus.t_stop)
+
+
+def read_record(folder, name, t_stop):
+    """The run's record from its folder. A run that paused on lock or cal_fail is cut where it
+    stopped, and its vctrl must reach that edge, less one output step."""
+    folder = Path(folder)
     digital = read_vcd(folder / f"{name}.vcd")
     missing = [node for node in MONITORED if node not in digital]
     if missing:
         raise MeasurementError(f"{name}: the record lacks {', '.join(missing)}")
-    wave = measure.read_wrdata(folder / f"{name}_vctrl.txt", ["vctrl"],
-                               t_stop=stimulus.t_stop * (1 - 1e-6))
-    return Record(stimulus.t_stop, digital, wave["time"], wave["vctrl"])
+    wave = measure.read_wrdata(folder / f"{name}_vctrl.txt", ["vctrl"])
+    try:
+        log = (folder / f"{name}.log").read_text()
+    except OSError as error:
+        raise MeasurementError(f"{name}: the log cannot be read ({error.strerror})") from None
+
+    end = float(wave["time"][-1])
+    if not spice.paused(log):
+        if end < t_stop * (1 - 1e-6):
+            raise MeasurementError(f"{name}: vctrl ends at {end * 1e6:.3f} us, before the "
+                                   f"run's {t_stop * 1e6:.3f} us")
+        return Record(t_stop, digital, wave["time"], wave["vctrl"])
+
+    flags = [times[values == 1] for times, values in (digital["dlock"], digital["dcal_fail"])]
+    rises = np.concatenate(flags)
+    if rises.size == 0:
+        raise MeasurementError(f"{name}: the run paused at {end * 1e6:.3f} us with neither lock "
+                               f"nor cal_fail asserted")
+    stop = float(rises.min())
+    if end < stop - VCTRL_STEP:
+        raise MeasurementError(f"{name}: vctrl ends at {end * 1e6:.3f} us, before the stop at "
+                               f"{stop * 1e6:.3f} us")
+    return Record(end, digital, wave["time"], wave["vctrl"])
 
 
 # lock time
 
-LOCK_RUN = 100e-6
+LOCK_RUN = 70e-6
 
 
 class NotLocked(MeasurementError):
@@ -565,15 +606,22 @@ def lock_run(corner, table, pump_fit, target_hz=None, chain=None, folder=None,
     """Lock from reset with band search and gain measurement on the model: the time from the
     release of reset to lock asserted, in us, and the record. The reference chain is simulated
     at the corner when it is not given."""
-    target_hz = loop.F_TARGET if target_hz is None else target_hz
+    target_hz = F_TARGET if target_hz is None else target_hz
     model = Model(corner, table, pump_fit, target_hz, chain or fit_chain(corner))
     nint, fraction = integer_word(target_hz)
     stimulus = Stimulus.start(nint, fraction, t_stop, CTRL_ENABLE | CTRL_GAIN_CAL)
+    stimulus.stop_at_lock = True
     folder = Path(folder) if folder else corner.folder / "lock_time"
-    record = run(model, "lock_time", stimulus, folder)
+    return lock_outcome(run(model, "lock_time", stimulus, folder))
+
+
+def lock_outcome(record):
     locked = record.rises("dlock")
+    failed = record.rises("dcal_fail")
+    if failed.size and (locked.size == 0 or failed[0] < locked[0]):
+        raise NotLocked(f"cal_fail set at {(failed[0] - RESET_TIME) * 1e6:.2f} us from reset")
     if locked.size == 0:
-        raise NotLocked(f"lock was not asserted within {t_stop * 1e6:.0f} us")
+        raise NotLocked(f"lock was not asserted within {record.t_stop * 1e6:.1f} us")
     return (locked[0] - RESET_TIME) * 1e6, record
 
 
@@ -605,12 +653,12 @@ def main(arguments=None):
     parser.add_argument("--workers", type=int, default=2)
     options = parser.parse_args(arguments)
 
-    corner = loop.Corner.from_environment()
+    corner = Corner.from_environment()
     corner.folder.mkdir(parents=True, exist_ok=True)
     if ".subckt" not in corner.netlist.read_text().lower():
         raise MeasurementError(f"{corner.netlist} holds no subcircuit")
     model_files()
-    model = fit_model(corner, loop.F_TARGET, workers=options.workers)
+    model = fit_model(corner, F_TARGET, workers=options.workers)
     report_model(model)
     lock_time, record = lock_run(corner, model.table, model.pump, chain=model.chain)
     for name, start, stop in lock_phases(record):

@@ -94,13 +94,14 @@ def model_bench(corner, osdi):
 
         # pure Python beside the lock-time run, which waits on its own simulations
         spurs.run_sweep(fit)
-        print_lock_time(lock.result())
+        print_lock(fit, *lock.result())
     return fit
 
 
 def lock_run(corner, fit, pump):
     """Logic and behavioural loop from reset at the corner, on the model bench's band table:
-    (lock time in us, record), or the reason why the run ended without lock."""
+    (lock time in us, record) or the reason why the run ended without lock, and the logic
+    model's pump fit."""
     from bendiv import logic_loop
 
     logic_loop.model_files()
@@ -111,22 +112,52 @@ def lock_run(corner, fit, pump):
     pump_units, (chain,) = logic_loop.fit_pump(corner, fit.table, F_TARGET, jobs,
                                                [lambda: logic_loop.fit_chain(corner)], known)
     try:
-        return logic_loop.lock_run(corner, fit.table, pump_units, chain=chain)
+        return logic_loop.lock_run(corner, fit.table, pump_units, chain=chain), pump_units
     except logic_loop.NotLocked as error:
-        return error
+        return error, pump_units
 
 
-def print_lock_time(outcome):
-    # A loop that has not locked by the end of the run has no lock time, so the stretch row
-    # reads as not measured and the reason is printed, while the rows above keep their figures.
-    if isinstance(outcome, Exception):
-        print(f"# lock time not measured: {outcome}")
+def logic_point(fit, record, pump_units):
+    """Band, trim code and vctrl that the logic left at lock, with the loop's bandwidth (Hz)
+    and phase margin (deg) there: Icp from the logic model's pump units, Kvco the table's
+    slope, the filter and varactor load as fitted for the model."""
+    locked = float(record.rises("dlock")[0])
+    band = record.word("dband", (3, 2, 1, 0), locked)
+    code = record.word("dicp", (3, 2, 1, 0), locked)
+    if band < 0 or code < 0:
+        raise MeasurementError(f"band or icp_trim unknown at lock ({locked * 1e6:.2f} us)")
+    vctrl = record.vctrl_at(locked)
+    kvco = float(fit.table.kvco(band, vctrl))
+    icp = pump_units.current(code)
+    if icp <= 0 or kvco <= 0:
+        raise MeasurementError(f"no loop gain at band {band}, code {code}, {vctrl:.3f} V")
+    bandwidth, phase_margin, _ = loop_figures(icp, kvco, fit.filter_values(), fit.division)
+    return band, code, vctrl, icp, kvco, bandwidth, phase_margin
+
+
+def print_lock(fit, outcome, pump_units):
+    # A run without lock prints locked_from_reset = 0 and leaves the figures that need a lock
+    # unprinted, so that their rows fail while the bench's other rows keep their figures.
+    from bendiv import logic_loop
+
+    if isinstance(outcome, logic_loop.NotLocked):
+        print(f"# lock from reset: {outcome}")
+        print("locked_from_reset = 0")
         return
     lock_time, record = outcome
-    from bendiv import logic_loop
     for name, start, stop in logic_loop.lock_phases(record):
         print(f"# {name}: {(stop - start) * 1e6:.2f} us")
+    print("locked_from_reset = 1")
     print(f"lock_time_us = {lock_time:.2f}")
+
+    band, code, vctrl, icp, kvco, bandwidth, phase_margin = logic_point(fit, record, pump_units)
+    print(f"logic_band = {band}")
+    print(f"logic_icp_trim = {code}")
+    print(f"logic_vctrl_v = {vctrl:.4f}")
+    print(f"logic_icp_ua = {icp * 1e6:.2f}")
+    print(f"logic_kvco_mhz_per_v = {kvco / 1e6:.2f}")
+    print(f"bandwidth_logic_mhz = {bandwidth / 1e6:.3f}")
+    print(f"phase_margin_logic_deg = {phase_margin:.2f}")
 
 
 def loop_bench(corner, osdi):

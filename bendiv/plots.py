@@ -198,12 +198,8 @@ def spur_spectrum(run_folder, corner, output, word=(26, 131)):
 # lock transient
 
 def lock_record(folder):
-    digital = logic_loop.read_vcd(folder / "lock_time.vcd")
-    # the run stops at a fixed time, so a shorter waveform is a truncated one
-    t_stop = logic_loop.LOCK_RUN
-    wave = measure.read_wrdata(folder / "lock_time_vctrl.txt", ["vctrl"],
-                               t_stop=t_stop * (1 - 1e-6))
-    return logic_loop.Record(t_stop, digital, wave["time"], wave["vctrl"])
+    # the run stops at lock, and the record is checked against that stop
+    return logic_loop.read_record(folder, "lock_time", logic_loop.LOCK_RUN)
 
 
 def lock_transient(spec_folder, corner, output, run_name):

@@ -358,13 +358,12 @@ def print_sweep(results):
 
 
 def run_sweep(fit):
-    """The sweep on the model bench's fit, or the reason why it stopped, printed."""
+    """The sweep on the model bench's fit, printed. A sweep that stops is the bench's error."""
     start = time.thread_time()
     try:
         results = sweep(Pump.from_fit(fit), loop_from_fit(fit))
     except MeasurementError as error:
-        print(f"# fractional spur not measured: {error}")
-        return None
+        raise MeasurementError(f"fractional-spur sweep: {error}") from None
     print_sweep(results)
     print(f"# fractional-spur sweep: {time.thread_time() - start:.1f} s of CPU")
     return results
@@ -404,7 +403,6 @@ if __name__ == "__main__":
     if len(sys.argv) != 3:
         sys.exit("usage: python3 -m bendiv.spurs RUN_FOLDER VDD")
     try:
-        if run_sweep(saved_fit(sys.argv[1], float(sys.argv[2]))) is None:
-            sys.exit(1)
+        run_sweep(saved_fit(sys.argv[1], float(sys.argv[2])))
     except MeasurementError as error:
         sys.exit(f"spur sweep failed: {error}")

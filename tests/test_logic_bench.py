@@ -267,7 +267,7 @@ def fake_pump_runs(monkeypatch, simulated):
         unit = 5e-6 if fit.icp_code != 9 else 5.5e-6
         return ((5 + fit.icp_code) * unit, 3e-6, 0.0, 1e-9, 0.4e-9)
 
-    monkeypatch.setattr(logic_loop.loop, "fit_pump", charge_fit)
+    monkeypatch.setattr(logic_loop.blockfit, "fit_pump", charge_fit)
     monkeypatch.setattr(logic_loop.tuning, "run_corner", lambda corner, tag: corner)
     monkeypatch.setattr(logic_loop, "fit_compliance", lambda corner: (1.0, 0.05, 0.2, 0.05))
     monkeypatch.setattr(logic_loop, "fit_taps", lambda corner, load: (0.35, 20e3, 1.0, 20e3))
@@ -295,3 +295,53 @@ def test_a_known_fit_is_used_as_given(monkeypatch):
     fit, _ = logic_loop.fit_pump(None, FlatTable(), 3.3e9, 4, known=doubled)
     assert fit.icp[code] == pytest.approx(2 * (5 + code) * 5e-6)
     assert fit.unit_spread > 0.2
+
+
+# failure figures
+
+def test_every_case_has_its_own_failure_figure():
+    names = list(logic_bench.FAILURE_FIGURES.values())
+    assert sorted(logic_bench.FAILURE_FIGURES) == list(range(1, 10))
+    assert len(set(names)) == len(names)
+    assert all(name.endswith("_failures") and name.isidentifier() for name in names)
+
+
+def test_no_bench_module_is_imported_by_the_logic():
+    import ast
+    import inspect
+
+    for module in (logic_loop, logic_bench):
+        tree = ast.parse(inspect.getsource(module))
+        imported = set()
+        for node in ast.walk(tree):
+            if isinstance(node, ast.ImportFrom):
+                imported |= {node.module} | {f"{node.module}.{alias.name}" for alias in node.names}
+            elif isinstance(node, ast.Import):
+                imported |= {alias.name for alias in node.names}
+        assert "bendiv.loop" not in imported
+
+
+def test_a_failing_case_prints_one_on_its_own_figure(monkeypatch, tmp_path, capsys):
+    netlist = tmp_path / "netlist.spice"
+    netlist.write_text(".subckt pfd a b\n.ends\n")
+    for name, value in (("SIGNOFF_CORNER", "typ_1p20V_25C"), ("SIGNOFF_VDD", "1.2"),
+                        ("SIGNOFF_HEADER", str(tmp_path / "header.spice")),
+                        ("SIGNOFF_NETLIST", str(netlist)), ("SIGNOFF_DIR", str(tmp_path))):
+        monkeypatch.setenv(name, value)
+    every = [logic_bench.Case(number, f"case {number}", {}, None) for number in range(1, 10)]
+    monkeypatch.setattr(logic_loop, "model_files", lambda: None)
+    monkeypatch.setattr(logic_loop, "fit_model", lambda corner, target, workers: None)
+    monkeypatch.setattr(logic_loop, "report_model", lambda model: None)
+    monkeypatch.setattr(logic_bench, "reset_unknown_outputs", lambda folder: 0)
+    monkeypatch.setattr(logic_bench, "cases", lambda model: every)
+    monkeypatch.setattr(logic_bench, "run_cases", lambda model, selected, folder, workers: [
+        (case, case.number != 1, "planted", False) for case in selected])
+
+    assert logic_bench.main([]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines()
+                   if not line.startswith("#"))
+    assert printed.pop("lock_from_reset_failures") == "1"
+    assert printed.pop("cases_passed") == "8" and printed.pop("cases_failed") == "1"
+    assert printed.pop("reset_unknown_outputs") == "0"
+    assert sorted(printed) == sorted(list(logic_bench.FAILURE_FIGURES.values())[1:])
+    assert set(printed.values()) == {"0"}

@@ -88,8 +88,9 @@ def test_a_broken_record_is_refused():
 
 def test_expected_offsets_fold():
     offsets = spurs.spur_offsets_hz((26, 32768 + 131), harmonics=2)
-    assert offsets[1] == pytest.approx(2 * F_REF * (131 + 0.5) / 65536)
-    assert spurs.channel_offset_hz((25, 65536 - 262)) == pytest.approx(F_REF * 261.5 / 65536)
+    assert offsets[1] / 1e3 == pytest.approx(2 * F_REF * (131 + 0.5) / 65536 / 1e3, abs=1e-6)
+    assert spurs.channel_offset_hz((25, 65536 - 262)) / 1e3 == pytest.approx(
+        F_REF * 261.5 / 65536 / 1e3, abs=1e-6)
 
 
 # loop equations
@@ -115,8 +116,8 @@ def test_one_cycle_against_a_fine_integration():
         spread += (current / loop.c2_f - spread / loop.tau_s) * dt
     exact_charge, exact_spread = spurs.filter_update(state, pulses, loop)
     exact_phase = spurs.oscillator_phase_cycles(state, pulses, T_REF, loop)
-    assert exact_charge == pytest.approx(charge, rel=1e-4)
-    assert exact_spread == pytest.approx(spread, rel=1e-3)
+    assert exact_charge * 1e15 == pytest.approx(charge * 1e15, abs=1e-3)
+    assert exact_spread * 1e3 == pytest.approx(spread * 1e3, abs=1e-3)
     assert exact_phase == pytest.approx(phase, abs=1e-6)
 
 
@@ -172,7 +173,7 @@ def test_a_pump_outside_its_fit_stops_the_sweep():
         spurs.run_loop((26, 524), narrow, loop, settle=256, record=256)
 
 
-def test_a_stopped_sweep_prints_no_figure(capsys, monkeypatch):
+def test_a_stopped_sweep_is_an_error_and_prints_no_figure(capsys, monkeypatch):
     def stopped(*arguments, **options):
         raise spurs.MeasurementError("left the fit")
 
@@ -180,6 +181,6 @@ def test_a_stopped_sweep_prints_no_figure(capsys, monkeypatch):
     fit = type("Fit", (), {"icp": 1e-5, "ioff": 1e-5, "offset_gate": 1e-9, "phases": (),
                            "charges": (), "kvco": 2e8,
                            "filter_values": lambda self: (2e4, 3e-11, 3e-12)})()
-    assert spurs.run_sweep(fit) is None
-    printed = capsys.readouterr().out
-    assert "frac_spur_dbc" not in printed and "not measured" in printed
+    with pytest.raises(spurs.MeasurementError, match="left the fit"):
+        spurs.run_sweep(fit)
+    assert "spur" not in capsys.readouterr().out
