@@ -98,17 +98,22 @@ takes two 2048-cycle windows (about 37 us) and three failed attempts would then 
 and held until its event. Lock is judged on the record itself: the lock output high and
 reference and fdiv edges within 2 of each other over the hold time.
 
-| Case | Stimulus | Pass |
-|---|---|---|
-| 1 | N.f = 26.6 with the gain measurement | lock by 100 us, held 6 us, no cal_fail, Icp x Kvco at the lock voltage within +-15 % of 50 uA x 150 MHz/V (Kvco from the band table, Icp from the pump fit) |
-| 2 | N.f = 29.2, above band 15 at vdd | cal_fail after exactly three closed attempts (releases of hold), lock never asserted |
-| 3 | 0.4 % above band 15's frequency at vdd | as case 2 |
-| 4 | N.f = 23, below band 0 at 0 V | as case 2 |
-| 5 | band override to the band that the search picks, and to the highest band that stays below the target at vdd | the first locks as case 1 without the gain check and keeps its band; the second ends as case 2 and keeps its band |
-| 6 | 3.30 GHz, then 3.31 GHz while locked; in a second run 3.30 GHz, then 3.20, 3.36 and 3.20 GHz every 25 us | small step: lock held to the end, no search, mean M of the new word. Large steps: lock again within each step's 25 us, no cal_fail |
-| 7 | reference stopped after its pulse at 30 us; in a second run fdiv stopped at 30 us | lock drops within 12 reference cycles (eight quiet fdiv cycles of a toggle whose levels last two reference cycles, and two flops) |
-| 8 | nint 22, nint 31, a write to address 5 and a write to status while locked, 1 us apart, each followed by a good write of the same frac | bad_write set within 4 cycles of each, lock held, no band change or search, mean M unchanged |
-| 9 | ctrl written with restart while locked | lock drops within 1 us and returns |
+| Case | Figure | Stimulus | Pass |
+|---|---|---|---|
+| 1 | lock_from_reset_failures | N.f = 26.6 with the gain measurement | lock by 100 us, held 6 us, no cal_fail, Icp x Kvco at the lock voltage within +-15 % of 50 uA x 150 MHz/V (Kvco from the band table, Icp from the pump fit) |
+| 2 | cal_fail_above_band15_failures | N.f = 29.2, above band 15 at vdd | cal_fail after exactly three closed attempts (releases of hold), lock never asserted |
+| 3 | cal_fail_near_band15_failures | 0.4 % above band 15's frequency at vdd | as case 2 |
+| 4 | cal_fail_below_band0_failures | N.f = 23, below band 0 at 0 V | as case 2 |
+| 5 | band_override_failures | band override to the band that the search picks, and to the highest band that stays below the target at vdd | the first locks as case 1 without the gain check and keeps its band; the second ends as case 2 and keeps its band |
+| 6 | word_step_failures | 3.30 GHz, then 3.31 GHz while locked; in a second run 3.30 GHz, then 3.20, 3.36 and 3.20 GHz every 25 us | small step: lock held to the end, no search, mean M of the new word. Large steps: lock again within each step's 25 us, no cal_fail |
+| 7 | stopped_clock_failures | reference stopped after its pulse at 30 us; in a second run fdiv stopped at 30 us | lock drops within 12 reference cycles (eight quiet fdiv cycles of a toggle whose levels last two reference cycles, and two flops) |
+| 8 | bad_write_failures | nint 22, nint 31, a write to address 5 and a write to status while locked, 1 us apart, each followed by a good write of the same frac | bad_write set within 4 cycles of each, lock held, no band change or search, mean M unchanged |
+| 9 | restart_failures | ctrl written with restart while locked | lock drops within 1 us and returns |
+
+Each case prints its figure as 0 when it passes and 1 when it fails, and each figure has a project
+row in `signoff/bendiv.toml` (max 0, typ_1p20V_25C only). The bench also prints cases_passed,
+cases_failed and reset_unknown_outputs for the locked rows. A case whose simulation fails prints 1,
+and the bench then exits non-zero.
 
 The checking code is tested in `tests/test_logic_bench.py` on synthetic records: a lock that
 drops, a late lock, fdiv off frequency, cal_fail after two or four attempts, cal_fail with a lock,
@@ -150,47 +155,65 @@ passed. The logic bench has not been run with the 2048-cycle windows.
 
 ## Lock time
 
-`lock_time_us(corner, table, pump_fit)` in `bendiv/logic_loop.py` runs the case-1 sequence on
+`lock_run(corner, table, pump_fit)` in `bendiv/logic_loop.py` runs the case-1 sequence on
 the model fitted at the corner (reset, nint, frac, then ctrl with enable and loop_gain_cal_en)
-and returns the time from the release of reset to lock asserted. `python3 -m bendiv.logic_loop`
-fits the model at the corner in its environment and prints `lock_time_us` with the phases below.
+and returns the time from the release of reset to lock asserted, with the record. The model
+bench (`python3 -m bendiv.loop model`) runs it at every corner on its own band table, and
+`python3 -m bendiv.logic_loop` fits the model at the corner in its environment and runs it alone.
 
-| Phase | typ_1p20V_25C (us) | slow_1p14V_125C (us) | fast_1p26V_m40C (us) |
-|---|---|---|---|
-| reset released to en | 0.09 | 0.09 | 0.09 |
-| bias wait (256 cycles) | 2.05 | 2.05 | 2.05 |
-| band search (four 256-cycle windows) | 8.76 | 8.76 | 8.76 |
-| gain measurement (two 4096-cycle windows, two 256-cycle waits) | 69.88 | 69.88 | 69.88 |
-| closed loop to lock | 4.39 | 4.88 | 4.91 |
-| lock_time_us | 85.17 | 85.66 | 85.69 |
+The run lasts at most 70 us and ends at the first rise of lock or cal_fail. Both outputs are
+bridged to analog nodes, saved, and watched by `stop when ... > 0.5`. `linearize` would pad vctrl
+from the stop to 70 us, so a run that can stop writes vctrl at the 10 ns output step as it goes
+(`option interp`), and its record ends at the stop. The log then holds "doAnalyses: pause
+requested", which `bendiv/spice.py` accepts as that exact line and only for runs that asked for
+the stop. The record is refused when vctrl ends more than one output step before the first rise
+of lock or cal_fail, when the run paused with neither set, and when a run that did not pause
+falls short of 70 us. `bendiv/plots.py` reads the lock transient with the same checks.
 
-The typ column is from case 1 of the run above, whose stimulus is the same. The other two are
-from `python3 -m bendiv.logic_loop --workers 1` at commit ab46a26 with each corner's header,
-model fitted to the schematic there, with the refwindow still on rhigh sections. The specification's stretch target of 20 us is missed by about
-65 us, and the gain measurement takes 82 % of the time. Without it (cases 2 to 9) lock comes about 15 us after reset. Every phase but the last is
-a fixed count of reference cycles, so the corners differ only in the closed loop's pull-in.
+| Outcome of the run | Model bench prints |
+|---|---|
+| lock asserted | locked_from_reset = 1, lock_time_us, the lock phases, and the loop at the logic's point |
+| cal_fail first | locked_from_reset = 0 and the reason as a comment |
+| neither by 70 us | locked_from_reset = 0 and the reason as a comment |
 
-The table above is from the logic with 4096-cycle gain windows. With 2048-cycle windows the model
-bench at typ_1p20V_25C (`signoff sim` of this branch, model fitted to the schematic) locks at
-52.16 us from reset: 0.09 us to en, 2.05 us of bias, 8.76 us of band search, 37.11 us of gain
-measurement and 4.14 us of closed loop, on band 9 with icp_trim 2 and vctrl at 0.482 V. The slow
-and fast corners were not run with the shorter windows. Their phases in the CI run of f896c85 put
-them near 52.4 and 52.1 us, and the trade of window length against resolution is in the logic
-notes.
+At the logic's point the band and icp_trim are read from the record at the lock edge and vctrl
+at the same time. Icp is (5 + icp_trim) units of the logic model's pump fit, Kvco is the band
+table's slope at that band and voltage, and the filter and varactor load are the model's fit. The
+bench prints logic_band, logic_icp_trim, logic_vctrl_v, logic_icp_ua, logic_kvco_mhz_per_v,
+bandwidth_logic_mhz and phase_margin_logic_deg. The rows bandwidth_logic (1.0 to 2.5 MHz) and
+phase_margin_logic (at least 50 deg) hold them at every corner, beside bandwidth and phase_margin,
+which are taken at the model's own band and trim. Without a lock these figures are not printed,
+so their rows fail as unprinted while the bench exits 0 and keeps its other figures. The row
+locked_from_reset (min 1) fails on the printed 0.
 
-| At lock | typ_1p20V_25C | slow_1p14V_125C | fast_1p26V_m40C |
-|---|---|---|---|
-| band chosen by the logic | 10 | 12 | 7 |
-| vctrl (V) | 0.434 | 0.533 | 0.477 |
-| icp_trim | 2 | 2 | 2 |
-| pump unit (uA) | 4.822 | 3.871 | 5.969 |
-| lower and upper tap (V) | 0.336, 0.801 | 0.299, 0.759 | 0.366, 0.842 |
-| ref_b to refwin (ns) | 3.069 | 3.791 (rhigh) | 2.551 (rhigh) |
-| band table error, measured points and band left out (ppm) | 201, 18 | 215, 97 | 378, 229 |
+The model bench at typ_1p20V_25C (`signoff sim signoff/bendiv.toml model --corner
+typ_1p20V_25C -j 1` at commit b07d0e1, BENDIV_SPICE_RUNS=2, model fitted to the schematic)
+read the following. The slow and fast corners were not run on this branch. The clean-clone CI
+run of 00d649c locked at 53.9, 52.5 and 52.3 us at typ, slow and fast.
 
-At slow the table's search lands on band 13, which lies about 5 MHz below the target at the
-tap's 0.299 V, less than one count of the logic's 256-cycle window, and the logic chose band 12. The lower tap
-sits at 0.299 V there, just below the model monitor's 0.30 V.
+| Phase or figure | typ_1p20V_25C |
+|---|---|
+| reset released to en | 0.09 us |
+| bias wait (256 cycles) | 2.05 us |
+| band search (four 256-cycle windows) | 8.76 us |
+| gain measurement (two 2048-cycle windows, two 256-cycle waits) | 37.12 us |
+| closed loop to lock | 5.90 us |
+| lock_time_us | 53.92 |
+| locked_from_reset | 1 |
+| band, icp_trim and vctrl at lock | 10, 0, 0.338 V |
+| Icp and Kvco there | 24.24 uA, 216.1 MHz/V |
+| bandwidth_logic_mhz, phase_margin_logic_deg | 1.030, 54.21 |
+| bandwidth_mhz, phase_margin_deg (band 9, code 3, 0.490 V) | 1.256 to 1.514, 54.76 to 54.96 |
+
+The run stopped at 53.94 us, and vctrl was written to that point. The logic locks on band 10 below
+the lower hold tap, where the gain measurement chooses code 0 (case 1 in the design failures), so
+the loop at the logic's point sits 3 % above the bandwidth row's lower limit, while the model's own
+point (band 9, code 3) gives 1.256 MHz and more. The specification's stretch target of 20 us is
+missed by 34 us, and the gain measurement takes 69 % of the time.
+
+Computed from the printed Icp, Kvco and filter, the same point with Icp doubled reads 1.919 MHz
+and 53.36 deg, with Icp halved 0.581 MHz and 47.05 deg, and with code 3 in place of code 0
+1.578 MHz and 54.62 deg, so the figures follow the trim that the logic set.
 
 To check that the cases see the pump, case 5's first run was repeated with the pump's unit
 currents set to zero (model fitted in the rhigh run at typ, one run). It failed with lock not asserted by

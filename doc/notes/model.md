@@ -272,8 +272,8 @@ to 20 %, and 5 pairs changed a trim code in the sweep. The band edges moved by a
 A shorter settle was not tried for the same reason, because reading from 20 ns in place of 28 ns
 moves a frequency by up to 110 ppm (oscillator notes), the size of the residual that moved Kvco
 by percents above. Several bands in one ngspice run would save only the parse and set-up, 0.7 s
-of a 24 s band run. The step (5 ps) and the lock-time run's 100 us were kept, since the table's
-frequencies carry the step's trapezoidal warping and the filter fault's loop never locks.
+of a 24 s band run. The step (5 ps) was kept, since the table's frequencies carry the step's
+trapezoidal warping.
 
 ### Measured
 
@@ -298,6 +298,21 @@ alignment edges and reference-chain delay to the last digit, so the loop bench n
 The pytest suite passed on this branch (346 passed, 1 expected failure, 129 s).
 
 The filter fault should now take about two model runs of 10 to 11 minutes in place of 31 minutes.
+
+### Lock-time run
+
+The lock-time run now ends at the first rise of lock or cal_fail, within at most 70 us (logic
+bench notes). The deck of the model bench's lock run at typ_1p20V_25C (commit b07d0e1, lock at
+53.92 us from reset) was run again alone with ngspice on one thread, as written and with the old
+ending (100 us, vctrl linearized), on the machine shared with other jobs.
+
+| Run | Simulated | CPU (user and system) | Lock time read |
+|---|---|---|---|
+| stop at lock | 53.94 us | 145 s | 53.92 us |
+| fixed 100 us | 100 us | 329 s | 53.92 us |
+
+Inside the bench the same run took about 130 s of CPU. The whole model bench at typ took
+15.5 minutes of wall time and 28 minutes of CPU with BENDIV_SPICE_RUNS=2.
 The benches' part is bounded by the loop bench at fast, which starts only after the earlier rows'
 jobs, and now also waits behind the divider bench's three corners, which failed at once in the last
 CI run. The logic and pump benches were not timed after the change, and no whole CI run was made.
