@@ -92,9 +92,12 @@ def model_bench(corner, osdi):
         noise.write_csv(budget, corner.folder / "phase_noise.csv", noise.run_label(corner.name))
         noise.print_figures(budget)
 
-        # pure Python beside the lock-time run, which waits on its own simulations
-        spurs.run_sweep(fit)
-        print_lock(fit, *lock.result())
+        # Pure Python beside the lock-time run, which waits on its own simulations. A sweep
+        # that stops still lets the lock figures print before the bench fails on it.
+        try:
+            spurs.run_sweep(fit)
+        finally:
+            print_lock(fit, *lock.result())
     return fit
 
 
