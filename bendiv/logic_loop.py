@@ -556,12 +556,13 @@ class Record:
 def run(model, name, stimulus, folder):
     deck = write_deck(model, name, stimulus, folder)
     spice.run(deck.name, folder, log_name=f"{name}.log", stop_asked=stimulus.stop_at_lock)
-    return read_record(folder, name, stimulus.t_stop)
+    return read_record(folder, name, stimulus.t_stop, stimulus.stop_at_lock)
 
 
-def read_record(folder, name, t_stop):
+def read_record(folder, name, t_stop, stop_asked=False):
     """The run's record from its folder. A run that paused on lock or cal_fail is cut where it
-    stopped, and its vctrl must reach that edge, less one output step."""
+    stopped, and its vctrl must reach that edge, less one output step. A run that could stop
+    writes vctrl only on the output grid, whose last point may fall one step short of t_stop."""
     folder = Path(folder)
     digital = read_vcd(folder / f"{name}.vcd")
     missing = [node for node in MONITORED if node not in digital]
@@ -575,10 +576,11 @@ def read_record(folder, name, t_stop):
 
     end = float(wave["time"][-1])
     if not spice.paused(log):
-        if end < t_stop * (1 - 1e-6):
+        short = VCTRL_STEP * (1 + 1e-6) if stop_asked else t_stop * 1e-6
+        if end < t_stop - short:
             raise MeasurementError(f"{name}: vctrl ends at {end * 1e6:.3f} us, before the "
                                    f"run's {t_stop * 1e6:.3f} us")
-        return Record(t_stop, digital, wave["time"], wave["vctrl"])
+        return Record(min(end, t_stop), digital, wave["time"], wave["vctrl"])
 
     flags = [times[values == 1] for times, values in (digital["dlock"], digital["dcal_fail"])]
     rises = np.concatenate(flags)

@@ -199,7 +199,7 @@ def spur_spectrum(run_folder, corner, output, word=(26, 131)):
 
 def lock_record(folder):
     # the run stops at lock, and the record is checked against that stop
-    return logic_loop.read_record(folder, "lock_time", logic_loop.LOCK_RUN)
+    return logic_loop.read_record(folder, "lock_time", logic_loop.LOCK_RUN, True)
 
 
 def lock_transient(spec_folder, corner, output, run_name):

@@ -78,7 +78,7 @@ def test_ngspice_stops_where_the_flag_rises(tmp_path):
 
 def test_a_record_cut_at_lock_is_read(tmp_path):
     write_run(tmp_path, "lock_time", 40.01, [(40.0, "dlock", 1)], PAUSE_LOG)
-    record = logic_loop.read_record(tmp_path, "lock_time", logic_loop.LOCK_RUN)
+    record = logic_loop.read_record(tmp_path, "lock_time", logic_loop.LOCK_RUN, stop_asked=True)
     assert record.t_stop / US == pytest.approx(40.01, abs=1e-6)
     lock_time, _ = logic_loop.lock_outcome(record)
     assert lock_time == pytest.approx(40.0 - logic_loop.RESET_TIME / US, abs=1e-6)
@@ -96,15 +96,25 @@ def test_a_pause_without_a_flag_is_an_error(tmp_path):
         logic_loop.read_record(tmp_path, "lock_time", logic_loop.LOCK_RUN)
 
 
-def test_a_run_without_a_stop_must_reach_its_end(tmp_path):
+def test_a_run_that_did_not_pause_must_reach_its_end(tmp_path):
     write_run(tmp_path, "lock_time", 50.0)
     with pytest.raises(MeasurementError, match="before the run's 70.000 us"):
+        logic_loop.read_record(tmp_path, "lock_time", logic_loop.LOCK_RUN, stop_asked=True)
+
+    # a linearized record must reach t_stop itself, one written on the output grid one step less
+    write_run(tmp_path, "lock_time", 69.99)
+    with pytest.raises(MeasurementError, match="vctrl ends at 69.990 us"):
         logic_loop.read_record(tmp_path, "lock_time", logic_loop.LOCK_RUN)
+    record = logic_loop.read_record(tmp_path, "lock_time", logic_loop.LOCK_RUN, stop_asked=True)
+    assert record.t_stop / US == pytest.approx(69.99, abs=1e-6)
+    write_run(tmp_path, "lock_time", 69.98)
+    with pytest.raises(MeasurementError, match="vctrl ends at 69.980 us"):
+        logic_loop.read_record(tmp_path, "lock_time", logic_loop.LOCK_RUN, stop_asked=True)
 
 
 def test_a_full_run_without_lock_is_not_locked(tmp_path):
-    write_run(tmp_path, "lock_time", 70.0)
-    record = logic_loop.read_record(tmp_path, "lock_time", logic_loop.LOCK_RUN)
+    write_run(tmp_path, "lock_time", 69.99)
+    record = logic_loop.read_record(tmp_path, "lock_time", logic_loop.LOCK_RUN, stop_asked=True)
     with pytest.raises(logic_loop.NotLocked, match="within 70.0 us"):
         logic_loop.lock_outcome(record)
 
