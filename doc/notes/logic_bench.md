@@ -168,7 +168,7 @@ from the stop to 70 us, so a run that can stop writes vctrl at the 10 ns output 
 requested", which `bendiv/spice.py` accepts as that exact line and only for runs that asked for
 the stop. The record is refused when vctrl ends more than one output step before the first rise
 of lock or cal_fail, when the run paused with neither set, and when a run that did not pause
-falls short of 70 us. `bendiv/plots.py` reads the lock transient with the same checks.
+ends more than one output step before 70 us. `bendiv/plots.py` reads the lock transient with the same checks.
 
 | Outcome of the run | Model bench prints |
 |---|---|
@@ -235,6 +235,7 @@ currents set to zero (model fitted in the rhigh run at typ, one run). It failed 
 | Icp x Kvco at 0.73 of nominal after the gain measurement (logic at 31063db) | 512-cycle windows resolve the span between the taps only to about 10 % and the lock point to an eighth of it | the logic's windows were made 4096 cycles, and case 1 read 0.86 (2048 cycles since, not run in this bench) |
 | cal_fail on a legal word written 6.6 us after lock (logic at 31063db) | a loss before the 1024-cycle confirmation counted as a failed attempt and the band could only step by one | the logic now reruns the search when a new word has reached the modulator since lock |
 | A closed attempt fails although its band reaches the target (open) | hold is released with fdiv at an arbitrary phase. When fdiv leads by most of a cycle, the detector pumps down for longer than the monitor's 128 cycles before the phase slides back, and vctrl sits at the rail meanwhile. At 3.20 GHz band 6 (lock at 0.467 V) failed this way and the loop locked in band 5 at 0.62 V, and in case 8 band 10 gave way to band 9 | open. Realigning the counters to the reference when hold is released, or a monitor time longer than the pull-in, would avoid it |
+| The filter fault's lock run, which ran to 70 us without lock, was refused as truncated (vctrl ended at 69.99 us) | with `option interp` vctrl is written on the 10 ns output grid, whose last point falls one step before the run's end | a run that could stop is complete when vctrl ends at most one output step before 70 us |
 
 ## Not run
 
