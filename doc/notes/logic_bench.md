@@ -122,36 +122,29 @@ a missing output and garbled VCD.
 
 ## Results
 
-From `python3 -m bendiv.logic_bench --workers 2` on this branch at commit c298c04 (logic at
-e798223, refwindow on rppd sections) at typ_1p20V_25C, model fitted to the schematic. The run
-took 28 minutes of wall time on a shared machine, 8 of them in the fits. The run before it, with
-the refwindow on rhigh sections (3.283 ns), gave the same nine results.
+From `signoff sim signoff/bendiv.toml logic --corner typ_1p20V_25C -j 1` at commit 91cb8a1 with
+BENDIV_SPICE_RUNS=1, model fitted to the schematic. The run took 44 minutes of wall time and 44
+CPU minutes on a shared machine.
 
 | Case | Result | Reason as printed |
 |---|---|---|
-| 1 | pass | lock at 85.2 us from reset, band 10, vctrl 0.434 V, icp_trim 2, Icp x Kvco 0.85 of nominal |
-| 2 | pass | cal_fail after 3 attempts at 18.9 us, lock never asserted, vctrl 1.103 V at the end of the last attempt |
-| 3 | pass | cal_fail after 3 attempts at 21.1 us, lock never asserted, vctrl 1.178 V at the end of the last attempt |
-| 4 | pass | cal_fail after 3 attempts at 16.5 us, lock never asserted, vctrl 0.034 V at the end of the last attempt |
-| 5 | pass | band 10 locked at 6.4 us, band 7 ended in cal_fail with the band kept |
-| 6 | pass | followed with lock held and no search, M 26.481, vctrl 0.476 to 0.524 V; relocked in 17.0, 13.1, 13.5 us |
-| 7 | pass | reference stop drops lock in 9.3 cycles, fdiv stop drops lock in 6.3 cycles |
-| 8 | pass | 4 writes refused with bad_write, lock held, band 9, M 26.602 |
-| 9 | pass | lock dropped and came back 15.3 us later |
+| 1 | fail | lock at 53.9 us from reset, band 10, vctrl 0.338 V, icp_trim 0, Icp x Kvco 0.70 of nominal |
+| 2 | pass | cal_fail after 3 attempts at 19.2 us, lock never asserted, vctrl 1.001 V at the end of the last attempt |
+| 3 | pass | cal_fail after 3 attempts at 30.1 us, lock never asserted, vctrl 1.139 V at the end of the last attempt |
+| 4 | pass | cal_fail after 3 attempts at 16.5 us, lock never asserted, vctrl 0.047 V at the end of the last attempt |
+| 5 | pass | band 9 locked at 6.6 us, band 7 ended in cal_fail with the band kept |
+| 6 | pass | followed with lock held and no search, M 26.479, vctrl 0.528 to 0.590 V; relocked in 13.5, 13.5, 14.6 us |
+| 7 | pass | reference stop drops lock in 9.2 cycles, fdiv stop drops lock in 5.3 cycles |
+| 8 | pass | 4 writes refused with bad_write, lock held, band 10, M 26.598 |
+| 9 | pass | lock dropped and came back 16.0 us later |
 
-The bench printed `cases_passed = 9`, `cases_failed = 0` and `reset_unknown_outputs = 0`, the last
-from the Icarus reset test of the logic (`bendiv.reset_test`).
+The bench printed lock_from_reset_failures = 1, 0 for the other eight failure figures,
+`cases_passed = 8`, `cases_failed = 1` and `reset_unknown_outputs = 0`, the last from the Icarus
+reset test of the logic (`bendiv.reset_test`). Case 1 fails as in the clean-clone CI run of
+00d649c (last section), and its row logic_lock_from_reset fails with it.
 
-Case 3 asks for 3.6168 GHz, 0.4 % above band 15 at 1.2 V (3.6024 GHz in the table). Case 5's
-second band is band 7, whose frequency at vdd (3.296 GHz) lies 0.9 % below the target. In case 8
-the first attempt in band 10 failed and the loop locked in band 9 (see the design failures).
-
-A run of the same cases with the logic at commit 31063db (512-cycle gain windows, no vctrl
-monitor) locked case 1 at 27.5 us with icp_trim 1, which puts Icp x Kvco at 0.73 of nominal, and
-lost case 6 at 3.36 GHz: the word came 6.6 us after lock, before the 1024-cycle confirmation, so
-the loss counted as a failed attempt and the third one set cal_fail. The current logic reruns the
-search on a loss after a new word and measured over 4096 cycles in that run, and both cases
-passed. The logic bench has not been run with the 2048-cycle windows.
+Case 3 asks for 3.6168 GHz, 0.4 % above band 15 at 1.2 V. Case 5's second band is band 7, whose
+whole span lies below the target at vdd.
 
 ## Lock time
 
