@@ -208,6 +208,14 @@ Computed from the printed Icp, Kvco and filter, the same point with Icp doubled 
 and 53.36 deg, with Icp halved 0.581 MHz and 47.05 deg, and with code 3 in place of code 0
 1.578 MHz and 54.62 deg, so the figures follow the trim that the logic set.
 
+The filter fault (`tests/faults/filter_resistor_decimal.patch`, the filter resistor 8.48 um
+long, applied to a copy) was run through the same model bench at typ_1p20V_25C at commit 6be8079
+with BENDIV_SPICE_RUNS=1 (31 minutes of wall time). It printed `locked_from_reset = 0` with the
+reason "lock was not asserted within 70.0 us", no lock_time_us and no figures at the logic's
+point, and phase_margin_deg from 9.12 to 10.09 deg. In its record the first attempt was released
+at 48.0 us and failed, and the second gain measurement had started at 56.2 us. The rows
+locked_from_reset, bandwidth_logic and phase_margin_logic failed, the last two as not measured.
+
 To check that the cases see the pump, case 5's first run was repeated with the pump's unit
 currents set to zero (model fitted in the rhigh run at typ, one run). It failed with lock not asserted by
 28 us, as it must.
