@@ -178,6 +178,8 @@ The residual oscillator error after pre-warp (about -1.1e-4 at 40 steps) comes f
 | M = 0 until the first fdiv edge when rst was never asserted | Verilator starts every flop at zero | the wrappers force M = 26 until the first edge or reset |
 | Period errors of up to 0.037 oscillator periods in the demo | `$&` substitution prints six digits, so edge times lost 10 ps | time arithmetic kept in vectors |
 | fdiv period jitter of 3.6 ps rms (4.8 ps peak) at a 7.5 ps step | the adc_bridge fires at the first time point after the crossing | fdiv edge formed in continuous time from the rotated oscillator |
+| The light table's Kvco at the lock voltage was 1.49 MHz/V above the whole deck's at typ and 1.01 at slow | the quadrature buffer was loaded by the clock buffer's first stage alone, whose gain without the second stage differs, so the light deck's error moved by 27 ppm over the tuning range | the generator's whole clock buffer as the load (12 ppm, 0.09 MHz/V at typ) |
+| In a pytest case the light search stopped one band low for a target 100 ppm above that band's frequency at vref | the light deck's frequencies differ from the whole deck's by the scale, 72 to 92 ppm at the three corners | the search is decided again on the scaled frequencies, and a new lock band gets its own whole-deck run |
 
 The last figure was measured on the counter's own output (the hold node), which keeps the sampled timing. It is left in the model only to hold fdiv high.
 
@@ -301,3 +303,107 @@ The filter fault should now take about two model runs of 10 to 11 minutes in pla
 The benches' part is bounded by the loop bench at fast, which starts only after the earlier rows'
 jobs, and now also waits behind the divider bench's three corners, which failed at once in the last
 CI run. The logic and pump benches were not timed after the change, and no whole CI run was made.
+
+## Light oscillator deck
+
+`bendiv/oscdeck.py` writes every transistor deck of the oscillator. The whole body is the loop's
+oscillator path: tank, bias, both vcobufs, the prescaler held in divide-by-4 (or closed by the
+counters), cml2cmos, the quadrature generator with its four spines and the top's wire estimates.
+The light body keeps the tank, the bias block and both vcobufs, and loads each buffer with the
+input stage of the block it drives. The wire estimates stay on tp, tn, divp, divn, qp and qn.
+
+| Function | Returns |
+|---|---|
+| `whole_body(corner, band, vtune, counters=None, quadrature=True)` | the whole body; counters replaces the held divider, and without quadrature the generator gives way to its clock buffer |
+| `light_body(corner, band, vtune)` | the light body, with the same tank nodes (tp, tn), vctrl, band bits and bias lines |
+| `light_circuit(control="vctrl")` | the light circuit without supplies or sources, for decks with their own tuning node |
+| `band_sources(vdd, band)`, `tuning_source(vtune)`, `tank_start(vdd)` | the band bits, `vtune vctrl 0 ...` and the tank's start state |
+
+vtune is a number in V or a source string (a pwl, for example). The prescaler's input is its six
+clock pairs with their tails and series switches, ff3's two switched off as in divide-by-4. Their
+drains go to vdd, because in the block they drive the sources of the track and hold pairs, which
+are low-impedance nodes. The quadrature generator's input is its whole two-stage clock buffer
+with its loads. Its first stage's gate to drain capacitance is seen multiplied by a gain that the
+second stage's gates set, and with the first stage alone the light deck's error against the whole
+deck moved by 27 ppm over the tuning range at typ in place of 12 (band 9, nine rail points).
+
+### Band table
+
+Every point of the band table runs on the light body (36 ns at 5 ps, read from 28 ns, as before).
+One whole-deck run of the lock band at vref then scales every light frequency by the ratio of the
+two runs at that band and voltage. The search is decided again on the scaled frequencies, and a
+new lock band gets its own whole-deck run, since a target that lies within the scale of a band's
+frequency at vref takes the other branch. The held-out band runs on the whole deck, so
+table_held_out_error_ppm checks the scaled table at every corner, and table_light_scale_ppm is
+printed beside it. The search path, the table's ends and the nine rail points are as before.
+`band_table(..., ends=False)` leaves bands 0 and 15 out. The table then holds only between the
+lowest and highest band that the search visited, which is enough for the loop and pump benches,
+since `fit_from_table` takes the lock band's own curve. The model and logic benches keep the full
+table.
+
+The varactor's load comes from light runs: the ramp in `tuning.measure_load` (table_load_pf) and
+the two 10 mV steps in `blockfit.fit_load_and_delays` (varactor_load_pf). The divider delay is one
+run of the whole body with the counters and without the quadrature generator, stopped at 34 ns.
+It needs every fdiv edge after 10 ns whose buffered edge falls inside the record, at least two,
+and at 34 ns it holds three (typ, fdiv at 16.7, 24.5 and 32.3 ns).
+
+The gain-table and drift decks (`bendiv/calibration.py`, `bendiv/drift.py`) put their own tuning
+node on `light_circuit`. The committed gain table and the drift figures were made with 25 fF on
+each buffer output and no wire estimates, and have not been rerun.
+
+### Check against the whole deck
+
+`make light-check` runs, at each corner through `signoff sim`, the scaled light table, the same
+points on the whole deck (the lock band from rail to rail and bands 0, 15 and those the search
+visits at vref) and both load measurements on both decks. It must be rerun whenever vco, vcobuf,
+prescaler, cml2cmos, quadgen, bias or the top's wire estimates change. The figures below come
+from `BENDIV_SPICE_RUNS=3 make light-check` at 391a801 (schematic blocks with the extracted
+prescaler), which took 30 minutes of wall time for the three corners. Kvco and the lock voltage
+are read on the lock band's own curve, as the model takes them.
+
+| Figure | typ_1p20V_25C | slow_1p14V_125C | fast_1p26V_m40C |
+|---|---|---|---|
+| scale, whole over light (ppm) | +74.9 | +91.8 | +72.0 |
+| largest point error after scaling (ppm) | 9.0 | 13.1 | 7.8 |
+| lock voltage, light less whole (mV) | -0.06 | -0.10 | -0.04 |
+| Kvco at the lock voltage, light less whole (MHz/V) | +0.09 | +0.90 | +0.08 |
+| held-out band, error of the scaled table (ppm) | 110.5 (band 11) | 276 (band 11) | 294.5 (band 9) |
+| varactor load by the steps, light less whole (pF) | +0.0001 (0.5974) | -0.0001 (0.6391) | -0.0023 (0.6953) |
+| varactor load by the ramp, light less whole (pF) | -0.0012 (0.4804) | -0.0005 (0.4104) | -0.0008 (0.5411) |
+| divider delay, 34 ns without quadgen against 44 ns with it (ps) | 516.9, 517.1 | 703.2, 703.6 | 396.5, 396.4 |
+
+The lock bands were 9, 12 and 7, with Kvco of 200, 313 and 210 MHz/V. The light deck reads 72 to
+92 ppm below the whole deck at the lock band and vref, and every other point differs from that by
+at most 13 ppm. At fast the offset spreads by 9 ppm over the bands at vref and by 12 ppm from 0 V
+to vdd on the lock band. The held-out error is the table's own misfit of the binary-weighted
+bank, not the scaling: the whole deck's points fitted alone miss the same band by 108 ppm at typ
+(the first check run's whole-deck runs, which are the same decks) and 294.6 ppm at fast. At
+slow Kvco differs by 0.9 MHz/V (0.3 %), above the 0.5 MHz/V that typ and fast meet.
+
+Two slips were tried once, by refitting the check run's own points outside the tests. Scaled by
+the inverse ratio, the table misses the held-out band by 268 ppm in place of 117 at typ (first
+check run), but by 150.6 ppm in place of 294.5 at fast, where the misfit of the bank has the
+other sign, so the held-out figure alone does not catch it at every corner. Scaled by a whole-deck
+run at another band at vref, the held-out error moves by at most 3 ppm at typ and 7 ppm at fast,
+because the ratio is nearly the same on every band. The check's point errors show the inverse
+ratio (about 145 ppm against 8 to 13), while the other band's scale moves them by no more than it
+moves the held-out error, which is also all that it moves the table.
+
+### Run time of the table
+
+CPU seconds of single runs at typ, each deck run alone with `/usr/bin/time` on the shared machine
+(decks as the benches write them, 391a801):
+
+| Run | Light body | Whole body |
+|---|---|---|
+| band point, 36 ns | 14.7 | 62.0 |
+| varactor load by the ramp, 64 ns | 30.5 | 108.6 |
+| varactor load by a step, 44 ns (two runs) | 18.9 | 133.7 (with the counters) |
+| divider delay, 34 ns, counters, no quadrature generator | | 90.2 |
+
+A full table (four search bands, both ends, nine rail points, the held-out band and the ramp)
+took about 1100 s of CPU on the whole deck and now takes about 375 s (15 light points, two
+whole-deck points and the light ramp). The pump bench's table, without the load and held-out
+runs, goes from about 930 to 283 s, and to 253 s with `ends=False`. The varactor load and the
+divider delay go from about 267 to 128 s. Over the ten tables of a CI run this is about
+120 CPU minutes less.
