@@ -46,7 +46,7 @@ class Fit:
 
     def curve(self):
         """vco.va's band-table parameters for this band."""
-        from bendiv.tuning import V_CENTRE     # tuning imports the loop bench, so not at the top
+        from bendiv.tuning import V_CENTRE     # tuning imports this module, so not at the top
         curve = self.curve_table
         if len(curve.q) > 5:
             raise MeasurementError(f"the tuning curve has {len(curve.q)} terms, the model "

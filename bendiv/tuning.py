@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from bendiv import measure, oscdeck, spice
+from bendiv import blockfit, measure, oscdeck, spice
 from bendiv.decks import F_REF, F_TARGET, Corner, integral, simulate
 from bendiv.measure import MeasurementError
 
@@ -447,8 +447,6 @@ def report(table, target_hz):
 def light_check(corner, target_hz=F_TARGET, workers=spice.PARALLEL_RUNS):
     """The scaled light table against whole-deck runs at the lock band from rail to rail and
     at the bands the search visits, and the varactor's load on both decks."""
-    from bendiv import blockfit
-
     table = band_table(corner, target_hz, workers)
     report(table, target_hz)
     lock_band, v_ref = table.lock_band, V_REF_SHARE * corner.vdd
