@@ -3,7 +3,7 @@ from typing import NamedTuple
 
 import numpy as np
 
-from bendiv import calibration, measure, spice
+from bendiv import calibration, measure, spice, tuning
 from bendiv.decks import (COUNTERS_SHUNT, F_REF, F_TARGET, T_REF, control_sources, in_parallel, integral,
                           pwl_clock, reference_driver, simulate)
 from bendiv.measure import MeasurementError
@@ -46,13 +46,13 @@ class Fit:
 
     def curve(self):
         """vco.va's band-table parameters for this band."""
-        from bendiv.tuning import V_CENTRE     # tuning imports this module, so not at the top
         curve = self.curve_table
         if len(curve.q) > 5:
             raise MeasurementError(f"the tuning curve has {len(curve.q)} terms, the model "
                                    f"takes 5")
         q = list(curve.q) + [0.0] * (5 - len(curve.q))
-        values = dict(p0=float(curve.inverse_square(self.band, V_CENTRE)), v0=V_CENTRE,
+        centre = tuning.V_CENTRE
+        values = dict(p0=float(curve.inverse_square(self.band, centre)), v0=centre,
                       vc=curve.centre, vw=curve.width)
         values.update({f"q{k + 1}": float(value) for k, value in enumerate(q)})
         return values
@@ -76,7 +76,6 @@ def fit_from_table(table, vdd, target=F_TARGET):
     """The model's oscillator: the band that the table's search picks, and on it the band's own
     curve where it was run from rail to rail (else the table's), the lock voltage, the local
     Kvco there and the trim that the logic's gain measurement sets."""
-    from bendiv import tuning
     band = table.search(target)
     own = tuning.band_curve(table, band)
     curve = table if own is None else own
@@ -225,8 +224,8 @@ def divider_body(corner, band, v_lock, step=0.0, quadrature=True):
         "xbmod modout fdiv vdd 0 sg13g2_buf_1             ; as the top buffers n and a",
         "cmod modout 0 5f",
     ]
-    tuning = step_source(v_lock, step) if step else f"{v_lock:.5f}"
-    return oscillator_body(corner, band, tuning, counters="\n".join(lines),
+    vtune = step_source(v_lock, step) if step else f"{v_lock:.5f}"
+    return oscillator_body(corner, band, vtune, counters="\n".join(lines),
                            quadrature=quadrature)
 
 
