@@ -5,7 +5,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from bendiv import logic_loop
+from bendiv import logic_loop, spice
 from bendiv.decks import F_TARGET, Corner
 from bendiv.logic_loop import (ADDRESS, CTRL_ENABLE, CTRL_GAIN_CAL, CTRL_OVERRIDE, CTRL_RESTART,
                                F_REF, T_REF, RESET_TIME, Stimulus, integer_word, write_time)
@@ -519,6 +519,7 @@ def main(arguments=None):
     print(f"cases_passed = {passed}")
     print(f"cases_failed = {len(results) - passed}")
     print(f"reset_unknown_outputs = {unknown}")
+    spice.print_cpu_time()
     return 1 if crashed else 0
 
 

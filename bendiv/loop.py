@@ -226,10 +226,13 @@ def main(bench):
     if ".subckt" not in corner.netlist.read_text().lower():
         raise MeasurementError(f"{corner.netlist} holds no subcircuit")
     osdi = model_files(corner)
-    if bench == "model":
-        model_bench(corner, osdi)
-    else:
-        loop_bench(corner, osdi)
+    try:
+        if bench == "model":
+            model_bench(corner, osdi)
+        else:
+            loop_bench(corner, osdi)
+    finally:
+        spice.print_cpu_time()
 
 
 if __name__ == "__main__":
