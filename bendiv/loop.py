@@ -4,15 +4,10 @@ from concurrent.futures import ThreadPoolExecutor
 from bendiv import noise, spice, spurs, tuning
 from bendiv.blockfit import fit_filter, fit_from_table, fit_load_and_delays, fit_pump, trim_code
 from bendiv.comparison import aligned_run, probe, response_faults, response_mismatch_pct
-from bendiv.decks import Corner, in_parallel, model_files
+from bendiv.decks import F_TARGET, Corner, in_parallel, model_files
 from bendiv.loopmodel import loop_figures, settle
 from bendiv.measure import MeasurementError
 from bendiv.targets import print_sweep, sweep
-
-# the tuning fit and the logic bench take these from here
-from bendiv.blockfit import oscillator_body  # noqa: E402,F401
-from bendiv.decks import (F_REF, F_TARGET, bits, integral, kit_cells,  # noqa: E402,F401
-                          reference_driver, simulate)
 
 
 def print_oscillator(fit):
