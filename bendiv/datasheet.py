@@ -34,6 +34,14 @@ LOOP_FIGURES = (
     ("filter C1", "filter_c1_pf", "pF", 3),
     ("filter C2", "filter_c2_pf", "pF", 3),
     ("open-loop crossover", "crossover_mhz", "MHz", 3),
+    ("-3 dB bandwidth at the table's band and trim", "bandwidth_mhz", "MHz", 3),
+    ("phase margin at the table's band and trim", "phase_margin_deg", "deg", 2),
+    ("band that the logic chose in its lock from reset", "logic_band", "", 0),
+    ("icp_trim code that the logic set", "logic_icp_trim", "", 0),
+    ("vctrl in the logic's lock", "logic_vctrl_v", "V", 3),
+    ("Kvco at the logic's band and vctrl", "logic_kvco_mhz_per_v", "MHz/V", 3),
+    ("-3 dB bandwidth at the logic's own point", "bandwidth_logic_mhz", "MHz", 3),
+    ("phase margin at the logic's own point", "phase_margin_logic_deg", "deg", 2),
 )
 NOT_MEASURED = "not measured in this run"
 
@@ -362,7 +370,11 @@ def loop_table(runs, run_name):
                          else f"{value:.0f}" if digits == 0 else number(value, digits))
         lines.append([f"{text} ({unit})" if unit else text, *cells])
     note = (f"The model bench fits its loop to transistor runs at each corner for the request at "
-            f"fraction 0.6 (N.f = 26.6, 3.325 GHz), from {run_name}.")
+            f"fraction 0.6 (N.f = 26.6, 3.325 GHz), from {run_name}. The first rows are at the "
+            f"band that the band table's search picks and the trim that the logic's gain "
+            f"measurement would set there (the locked bandwidth and phase_margin rows); the "
+            f"last rows are at the band, trim and vctrl of the logic's own lock from reset on "
+            f"the same model (the project's rows bandwidth_logic and phase_margin_logic).")
     return note + "\n\n" + table(["Figure", *names], lines)
 
 
