@@ -7,7 +7,8 @@ came from a later reading of the plan (S1 to S5), a third from the review of the
 (F1 to F12), a fourth from the review of the revised plan (G1 to G5), and a fifth from a review of
 the control logic by a reader who had only the specification, the plan and the logic itself
 (L1 to L9). The new analog parts that the logic needs (the vctrl window monitor and the reference
-window) were reviewed the same way (V rows). The last column names the test or run that covers the
+window) were reviewed the same way (V rows). The review of the self-calibrating loop added the H
+rows, of which those on the sign-off's evidence are below. The last column names the test or run that covers the
 case, or says plainly that the part is not built yet or that the case is still open.
 
 .. list-table::
@@ -349,3 +350,72 @@ case, or says plainly that the part is not built yet or that the case is still o
        of the gain measurement's slope table, and the trim then reads Icp x Kvco 0.70 of nominal.
      - Model bench at typ locks at 86.8 us; logic bench case 1 locks but fails its loop-gain check
        (signoff sim at ae00406), listed in signoff/pending.
+   * - H1
+     - Benches shared results through a run cache: 127 deck runs of the loop, pump, logic and
+       model benches took another bench's output files (about 125 CPU minutes), and without it
+       the same CI run took about 97 minutes against CI's hard 120.
+     - high
+     - The cache is removed. Every bench simulates what it measures in its own run folder, and
+       the benches are made lean (H5).
+     - CI on a clean clone, which prints each bench's wall time and each command bench's ngspice
+       CPU time (``bendiv/report.py``); ``git grep -i cache`` finds no shared results.
+   * - H2
+     - A broken calibration passed the sign-off: the pending row on logic_failures waived any
+       failing case, the model bench turned a lock that never came into a comment, and nothing
+       held lock from reset at slow or fast.
+     - high
+     - The logic bench prints one failure figure a case, each with a project row (at most 0),
+       so the pending row names case 1 alone. The model bench prints locked_from_reset (1 or 0)
+       at every corner with a project row (at least 1). A fractional-spur sweep error fails the
+       model bench.
+     - The filter fault's copy at typ read locked_from_reset = 0 (lock not asserted within
+       70 us) and a phase margin of 9 to 10 deg (signoff sim, wip/lockrows at 6be8079); the
+       logic bench read 1 on case 1 alone and 0 on the other eight (91cb8a1).
+   * - H3
+     - Bandwidth and phase margin were judged at a trim the logic does not set: at typ the rows
+       used band 9 and code 3 at 0.490 V, while the RTL's own lock chose band 10 and code 0 at
+       0.338 V.
+     - high
+     - The model bench also prints bandwidth and phase margin at the band, trim and vctrl of the
+       RTL's own lock record, with project rows of the same limits at every corner. The
+       datasheet's loop table names which is which.
+     - Model bench at typ (signoff sim, 6be8079): 1.030 MHz and 54.21 deg at band 10, code 0,
+       0.338 V against 1.256 to 1.514 MHz at the table's trim. A logic point that misses stays
+       in signoff/pending until the gain is measured at the lock point.
+   * - H4
+     - Measurement tests could not fail: pytest.approx with rel alone and np.allclose with its
+       default atol passed anything on values in seconds, farads or V^2/Hz, and 20 of 32 x2 and
+       x0.5 mutants of the noise transfers and sources survived.
+     - medium
+     - Tests compare in ps, fF, mV and dB or give abs. Each noise transfer (filter, open and
+       closed loop, oscillator, tuning, pump, the filter's R, resistor, edges) and each source
+       has a known-answer test.
+     - tests/test_noise.py kills all 32 mutants, each tried once on a copy; tests/test_loop.py,
+       test_tuning.py and test_spurs.py compare in engineering units. The deck measurements in
+       ngspice's script language (osc, divider, range, vcmon) are not moved yet.
+   * - H5
+     - The benches simulated far more than they measured: a band-table point ran 36 ns of the
+       whole deck (50 to 62 s of CPU), lock from reset ran 100 us where lock came at 53 us, and
+       the filter fault reran the whole model bench at three corners.
+     - high
+     - The band table runs on a light deck (tank, bias and both buffers loaded by their next
+       stages' input stages) scaled by one whole-deck run, with the held-out band on the whole
+       deck; lock from reset stops at lock or cal_fail within 70 us; the varactor load comes from
+       light step runs and the divider delay from one 34 ns run; the impulse sensitivity runs on
+       the light deck; the transistor start and the ten cycles are one transient; the two
+       circuit faults aim at one-corner project rows; supply pushing and the pump's wander run
+       are make targets.
+     - make light-check at three corners (doc/notes/model.md): point errors at most 13 ppm and
+       lock voltage within 0.1 mV, Kvco within 0.09 MHz/V at typ and fast and 0.90 MHz/V at
+       slow. CI's bench times (README).
+   * - H11
+     - The prescaler met 4.0 GHz at slow only without the kit's device fringe: the extraction
+       writes pre_layout=0 while Magic returns only 0.1 to 0.2 fF of gate to drain, and with
+       pre_layout=1 the extracted prescaler divides by 6 for 5 at 4.0 GHz at ss, 1.14 V, 125 C.
+     - high
+     - A pending row starting 'tool:' says what was seen, and a project bench in
+       signoff/prescaler.toml (count_prelayout) runs the count sequence at slow on the
+       extraction with pre_layout=1 on every transistor, with a row of at most 0 miscounts.
+       The resize for it is not made yet.
+     - count_prelayout at slow read 71 wrong periods of 125 against 0 of 137 as extracted
+       (signoff sim at af309b3), so the row stays in signoff/pending.
