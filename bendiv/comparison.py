@@ -1,8 +1,11 @@
+import os
+import subprocess
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 
-from bendiv import measure
+from bendiv import measure, spice
 from bendiv.blockfit import pulse_widths
 from bendiv.decks import (BEHAVIOURAL, COUNTERS_SHUNT, PREROLL_PULSES, SPINES, T_REF, TOP_PORTS,
                           control_sources, divider_ic, integral, modulator, pwl_clock,
@@ -34,6 +37,78 @@ def window_means(t, v, centres, width):
         values = np.interp(grid, t, v)
         means.append(integral(values, grid) / width)
     return np.array(means)
+
+
+# ngspice between stops
+
+READY = "bendiv-ready"
+
+
+class Session:
+    """ngspice in pipe mode on a deck whose control block ends at its first stop. Every call of
+    command() returns what ngspice printed for those commands, checked for errors."""
+
+    def __init__(self, deck, cwd):
+        self.deck = Path(deck)
+        self.cwd = Path(cwd)
+        self.log = []
+        self.marks = 0
+        environment = dict(os.environ, OMP_NUM_THREADS="1")
+        try:
+            self.process = subprocess.Popen(
+                ["ngspice", "-D", "num_threads=1", "-p", self.deck.name], cwd=self.cwd,
+                env=environment, stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                stderr=subprocess.STDOUT, text=True, errors="replace")
+        except FileNotFoundError:
+            raise spice.SpiceError("ngspice is not on the PATH") from None
+
+    def command(self, *lines):
+        self.marks += 1
+        mark = f"{READY}-{self.marks}"
+        try:
+            self.process.stdin.write("\n".join([*lines, f"echo {mark}"]) + "\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            raise spice.SpiceError(f"ngspice ended early on {self.deck}") from None
+        printed = []
+        for line in self.process.stdout:
+            printed.append(line)
+            if line.strip() == mark:
+                break
+        else:
+            self.log += printed
+            raise spice.SpiceError(f"ngspice ended early on {self.deck}:\n"
+                                   + "".join(printed[-20:]))
+        self.log += printed
+        text = "".join(printed)
+        fatal = spice.fatal_lines(text, stops=True)
+        if fatal:
+            raise spice.SpiceError(f"ngspice reported errors on {self.deck}:\n"
+                                   + "\n".join(fatal[:20]))
+        return text
+
+    def close(self, log_name):
+        try:
+            if self.process.poll() is None:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.close()
+            self.log.append(self.process.stdout.read())
+        except BrokenPipeError:
+            pass
+        returncode = self.process.wait()
+        return spice.checked(self.deck, self.cwd, returncode, "".join(self.log), log_name, (),
+                             stops=True)
+
+    def kill(self):
+        if self.process.poll() is None:
+            self.process.kill()
+        self.process.wait()
+
+
+def stop_reached(printed, at):
+    """A stage that was asked to stop must have stopped, or its record ends short of the stop."""
+    if spice.PAUSE_LINE not in printed:
+        raise MeasurementError(f"the transient did not reach its stop at {at:.4e} s")
 
 
 # ten reference cycles from lock, on the model and on transistors

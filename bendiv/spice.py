@@ -37,6 +37,9 @@ FATAL_MESSAGES = (
     "not a valid",
 )
 
+# a transient halted by its own stop command prints this, and nothing else of the kind is allowed
+PAUSE_LINE = "doAnalyses: pause requested"
+
 NUMBER = r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?"
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(.*?)\s*$")
 
@@ -121,17 +124,19 @@ def in_parallel(jobs, workers=PARALLEL_RUNS):
         return [future.result() for future in futures]
 
 
-def fatal_lines(log):
+def fatal_lines(log, stops=False):
     found = []
     for line in log.splitlines():
         # the progress counter rewrites one line with carriage returns
         for piece in line.split("\r"):
+            if stops and piece.strip() == PAUSE_LINE:
+                continue
             if any(message in piece for message in FATAL_MESSAGES):
                 found.append(piece.strip())
     return found
 
 
-def run(deck_path, cwd, log_name=None, expect=()):
+def run(deck_path, cwd, log_name=None, expect=(), stops=False):
     cwd = Path(cwd)
     if not cwd.is_dir():
         raise SpiceError(f"run folder {cwd} does not exist")
@@ -139,7 +144,7 @@ def run(deck_path, cwd, log_name=None, expect=()):
     if not (deck if deck.is_absolute() else cwd / deck).is_file():
         raise SpiceError(f"deck {deck} not found in {cwd}")
 
-    return checked(deck, cwd, *ngspice(deck, cwd), log_name, expect)
+    return checked(deck, cwd, *ngspice(deck, cwd), log_name, expect, stops)
 
 
 def ngspice(deck, cwd):
@@ -155,12 +160,12 @@ def ngspice(deck, cwd):
     return process.returncode, process.stdout.decode(errors="replace")
 
 
-def checked(deck, cwd, returncode, log, log_name, expect):
+def checked(deck, cwd, returncode, log, log_name, expect, stops=False):
     if log_name is not None:
         (cwd / log_name).write_text(log)
 
     where = f"{deck} in {cwd}"
-    fatal = fatal_lines(log)
+    fatal = fatal_lines(log, stops)
     if returncode != 0:
         raise SpiceError(f"ngspice exited with {returncode} on {where}\n"
                          + "\n".join(fatal[:20] or _tail(log)))
