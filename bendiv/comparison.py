@@ -9,9 +9,8 @@ from bendiv import measure, spice
 from bendiv.blockfit import pulse_widths
 from bendiv.decks import (BEHAVIOURAL, COUNTERS_SHUNT, PREROLL_PULSES, SPINES, T_REF, TOP_PORTS,
                           control_sources, divider_ic, integral, modulator, pwl_clock,
-                          reference_driver, simulate, top_text)
-from bendiv.loopmodel import (ALIGN_EDGE, PROBE_TIME, model_cycles_body, model_reference,
-                              nearest_offsets)
+                          reference_driver, simulate, top_text, write_deck)
+from bendiv.loopmodel import ALIGN_EDGE, PROBE_TIME, model_cycles_body, model_reference
 from bendiv.measure import MeasurementError
 
 LOCK_CYCLES = 10
@@ -99,16 +98,19 @@ class Session:
         return spice.checked(self.deck, self.cwd, returncode, "".join(self.log), log_name, (),
                              stops=True)
 
-    def kill(self):
+    def kill(self, log_name=None):
         if self.process.poll() is None:
             self.process.kill()
         self.process.wait()
+        if log_name is not None:
+            (self.cwd / log_name).write_text("".join(self.log))
 
 
 def stop_reached(printed, at):
     """A stage that was asked to stop must have stopped, or its record ends short of the stop."""
-    if spice.PAUSE_LINE not in printed:
-        raise MeasurementError(f"the transient did not reach its stop at {at:.4e} s")
+    if spice.pauses(printed) != 1:
+        where = at if isinstance(at, str) else f"{at:.4e} s"
+        raise MeasurementError(f"the transient did not reach its stop at {where}")
 
 
 # ten reference cycles from lock, on the model and on transistors
@@ -173,10 +175,6 @@ def run_setup(kind, corner, fit, vctrl):
 
 TRANSISTOR_STEP = 6e-12
 
-# The alignment edge falls at 33.1 to 33.3 ns at the three corners. Cut from 45 ns, the probe at
-# typ gave the same time points and edges to the last digit.
-TRANSISTOR_PROBE_TIME = 38e-9
-
 
 def alignment_edges(corner, wave):
     """fdiv edges up to the ALIGN_EDGE-th one that clocks the modulator after its pre-roll, so
@@ -197,26 +195,17 @@ def alignment_edges(corner, wave):
     return fdiv[:edge + 1]
 
 
-def probe(kind, corner, fit, vctrl, osdi):
-    """First fdiv edges with the reference following fdiv, so the detector sees almost no error,
-    and the delay of the reference driver."""
-    reference_node, make_body, _, _, max_step = run_setup(kind, corner, fit, vctrl)
-    if kind == "model":
-        reference = "rfollow fdiv ref 1"
-    else:
-        reference = reference_driver("fdiv")
-    t_stop = TRANSISTOR_PROBE_TIME if kind == "transistor" else PROBE_TIME
-    wave = simulate(corner, f"{kind}_probe", make_body(reference), t_stop, max_step,
+def model_probe(corner, fit, vctrl, osdi):
+    """The model's first fdiv edges with the reference following fdiv, so the detector sees
+    almost no error."""
+    reference_node, make_body, _, _, max_step = run_setup("model", corner, fit, vctrl)
+    wave = simulate(corner, "model_probe", make_body("rfollow fdiv ref 1"), PROBE_TIME, max_step,
                     ["v(fdiv)", "v(mashclk)", "v(mash_enable)", reference_node], osdi=osdi)
-    edges = alignment_edges(corner, wave)
-    reference_edges = measure.crossings(wave["time"], wave[reference_node], corner.vdd / 2,
-                                        "rise", required=ALIGN_EDGE)
-    chain = float(np.median(-nearest_offsets(edges, reference_edges)))
-    return edges, (chain if kind == "transistor" else 0.0)
+    return alignment_edges(corner, wave)
 
 
-def aligned_run(kind, corner, fit, state, first, chain, osdi):
-    reference_node, make_body, oscillator, moduli, max_step = run_setup(kind, corner, fit,
+def model_run(corner, fit, state, first, osdi):
+    reference_node, make_body, oscillator, moduli, max_step = run_setup("model", corner, fit,
                                                                         state.vctrl)
     # reference at the settled phase from the first fdiv edges on, then on its own grid
     grid = first[-1] + state.phase + T_REF * np.arange(LOCK_CYCLES + 1)
@@ -224,24 +213,208 @@ def aligned_run(kind, corner, fit, state, first, chain, osdi):
     # an fdiv edge too early for its reference gets one just behind it, to clear the detector
     early = first[:-1] + state.phase
     early = np.where(early > 0.2e-9, early, first[:-1] + 50e-12)
-    edges = np.concatenate([early, grid]) - chain
-    if kind == "model":
-        reference = model_reference(edges, corner.vdd)
-    else:
-        reference = "\n".join([pwl_clock(edges, corner.vdd), reference_driver("refsrc"),
-                               LOAD_ON_FDIV])
+    reference = model_reference(np.concatenate([early, grid]), corner.vdd)
     t_stop = grid[-1] + T_REF / 2 + 0.5e-9
     saves = ["v(vctrl)", reference_node, "v(fdiv)", "v(mashclk)", "v(mash_enable)",
              *oscillator, *moduli]
-    if kind == "transistor":
-        saves += ["i(vdd)", "v(xtop.up)"]
-    wave = simulate(corner, f"{kind}_cycles", make_body(reference), t_stop, max_step, saves,
+    wave = simulate(corner, "model_cycles", make_body(reference), t_stop, max_step, saves,
                     osdi=osdi)
     aligned = alignment_edges(corner, wave)
     if abs(aligned[-1] - first[-1]) > 0.1 * T_REF:
-        raise MeasurementError(f"{kind}: the alignment edge moved from {first[-1]:.4e} s in the "
+        raise MeasurementError(f"model: the alignment edge moved from {first[-1]:.4e} s in the "
                                f"probe to {aligned[-1]:.4e} s")
-    return judge_cycles(corner, kind, wave, reference_node, oscillator, moduli, fit.f_out)
+    return judge_cycles(corner, "model", wave, reference_node, oscillator, moduli, fit.f_out)
+
+
+# the ten cycles on transistors as one run, placing each reference edge from the fdiv edges
+# that ngspice has made by then
+
+FDIV_LOW_CYCLES = 12                      # the program counter's last three counts, at divide-by-4
+STOP_LAG = 0.3e-9                         # a stop this long after the fdiv edge it waits for
+RUN_BOUND = 150e-9                        # the transient's own end, past its last stop
+DRIVER_DELAY = 0.14e-9                    # source to ref_b, until the first edge has measured it
+PREDICTION_LIMIT = 30e-12                 # on the alignment edge, which the grid is built on
+HOOK_SPACING = 1e-9
+HOOKS_UNTIL = 45e-9
+
+
+class Reference:
+    """The reference source's table. After an alter, ngspice takes a table's corners as
+    breakpoints only from a corner that matches the breakpoint it was already waiting for. The
+    table therefore keeps every corner up to the first one after each stop, and flat corners
+    every nanosecond (breakpoints of the modulator's pre-roll up to 9.7 ns) fill every gap
+    between pulses, so that a stop always has one to continue from."""
+
+    def __init__(self, vdd):
+        self.vdd = vdd
+        self.points = {}                  # time: text of a corner
+        self.edges = []                   # centres of the source's rising edges, s
+        self.hooks = set()
+        self.hooks_after(0.0)
+
+    def hooks_after(self, start):
+        count = int(np.floor(start / HOOK_SPACING + 1e-6)) + 1
+        for index in range(count, int(round(HOOKS_UNTIL / HOOK_SPACING)) + 1):
+            text = f"{index * HOOK_SPACING:.6e}"
+            self.points[float(text)] = f"{text} 0.0000"
+            self.hooks.add(float(text))
+
+    def corners(self):
+        return sorted(self.points)
+
+    def pending(self, stop):
+        """The table's first corner after the stop, or None."""
+        later = [time for time in self.corners() if time > stop]
+        return later[0] if later else None
+
+    def add(self, target, delay, stop):
+        edge = target - delay
+        pending = self.pending(stop)
+        if edge - 30e-12 < stop:
+            raise MeasurementError(f"a reference edge at {edge:.4e} s would start before the "
+                                   f"stop at {stop:.4e} s")
+        if pending is not None and edge - 15e-12 <= pending:
+            raise MeasurementError(f"a reference edge at {edge:.4e} s would come before the "
+                                   f"corner at {pending:.4e} s that the transient waits for")
+        if self.edges and edge - T_REF / 2 - 30e-12 < self.edges[-1]:
+            raise MeasurementError(f"a reference edge at {edge:.4e} s would overlap the pulse "
+                                   f"at {self.edges[-1]:.4e} s")
+        for time in [time for time in self.hooks if time > (pending or stop)]:
+            del self.points[time]
+            self.hooks.discard(time)
+        words = pwl_clock([edge], self.vdd).split("pwl(0 0 ", 1)[1].rstrip(")").split()
+        for time, level in zip(words[0::2], words[1::2]):
+            self.points[float(time)] = f"{time} {level}"
+        self.edges.append(edge)
+        self.hooks_after(max(self.points) + 0.1e-9)
+
+    def table(self):
+        return " ".join(["0 0", *(self.points[time] for time in self.corners())])
+
+    def source(self):
+        return f"vrefsrc refsrc 0 pwl({self.table()})"
+
+
+def tank_period(corner, wave, oscillator):
+    """Mean tank period over the last 2 ns of the record."""
+    t = wave["time"]
+    swing = wave[oscillator[0]] - wave[oscillator[1]]
+    tank = measure.crossings(t, swing, 0.0, "rise", required=4)
+    recent = tank[tank > t[-1] - 2e-9]
+    if recent.size < 4:
+        raise MeasurementError(f"{recent.size} tank cycles in the last 2 ns before "
+                               f"{t[-1]:.4e} s")
+    return (recent[-1] - recent[0]) / (recent.size - 1)
+
+
+def enabled_edges(corner, wave, fdiv):
+    """fdiv edges that clock the modulator after its pre-roll, or None before it ends."""
+    enable = measure.crossings(wave["time"], wave["v(mash_enable)"], corner.vdd / 2, "rise",
+                               required=0)
+    return None if enable.size == 0 else fdiv[fdiv > enable[0]]
+
+
+def transistor_run(corner, fit, state, osdi):
+    """The ten cycles on transistors from the preset state, as one transient. fdiv rises a fixed
+    number of tank cycles after it falls, so ngspice stops at every fall up to the alignment
+    edge, and the reference edge for the coming rise is placed at the settled phase before the
+    run resumes. A stop just after each rise reads whether the modulator has left its pre-roll.
+    The grid then starts on the predicted alignment edge."""
+    _, make_body, oscillator, moduli, max_step = run_setup("transistor", corner, fit,
+                                                           state.vctrl)
+    name = "transistor_run"
+    half = corner.vdd / 2
+    reference = Reference(corner.vdd)
+    saves = ["v(vctrl)", "v(xtop.ref_b)", "v(fdiv)", "v(mashclk)", "v(mash_enable)",
+             *oscillator, *moduli, "i(vdd)", "v(xtop.up)"]
+    body = make_body("\n".join([reference.source(), reference_driver("refsrc"), LOAD_ON_FDIV]))
+    analysis = "\n".join([f"stop when v(fdiv) < {half:.3f}",
+                          f"tran {max_step / 4:.4e} {RUN_BOUND:.6e} 0 {max_step:.4e}"])
+    deck, data = write_deck(corner, name, body, analysis, saves, osdi)
+    write = f"wrdata {data.name} {' '.join(saves)}"
+
+    def resume(stop, altered):
+        condition = f"time > {stop:.6e}" if isinstance(stop, float) else stop
+        return session.command("delete all",
+                               *([f"alter @vrefsrc[pwl] = [ {reference.table()} ]"] * altered),
+                               f"stop when {condition}", "resume", write)
+
+    delay, skew = DRIVER_DELAY, 0.0
+    predictions, found = [], []
+    align_next = False
+    with spice.slots.held(spice.current_rank()):
+        session = Session(deck, corner.folder)
+        try:
+            stop, printed = "fdiv falling", session.command()
+            while True:
+                # at a fall of fdiv: the coming rise gets its reference edge
+                stop_reached(printed, stop)
+                wave = measure.read_wrdata(data, saves)
+                t = wave["time"]
+                rises = measure.crossings(t, wave["v(fdiv)"], half, "rise", required=0)
+                falls = measure.crossings(t, wave["v(fdiv)"], half, "fall", required=0)
+                if falls.size != len(predictions) + 1 or rises.size != len(predictions):
+                    raise MeasurementError(f"{rises.size} rising and {falls.size} falling fdiv "
+                                           f"edges by the stop at {t[-1]:.4e} s, for "
+                                           f"{len(predictions)} placed")
+                period = tank_period(corner, wave, oscillator)
+                upcoming = falls[-1] + FDIV_LOW_CYCLES * period + skew
+                if align_next:
+                    break
+                reference.add(upcoming + state.phase, delay, t[-1])
+                predictions.append(upcoming)
+                stop = upcoming + STOP_LAG
+                printed = resume(stop, True)
+
+                # just after the rise
+                stop_reached(printed, stop)
+                wave = measure.read_wrdata(data, saves, t_stop=stop)
+                t = wave["time"]
+                rises = measure.crossings(t, wave["v(fdiv)"], half, "rise", required=0)
+                if rises.size != len(predictions):
+                    raise MeasurementError(f"fdiv rose {rises.size} times by {t[-1]:.4e} s, "
+                                           f"for {len(predictions)} edges predicted")
+                found.append(rises[-1])
+                low = (rises[-1] - falls[-1]) / period
+                if abs(low - FDIV_LOW_CYCLES) > 0.25:
+                    raise MeasurementError(f"fdiv stayed low for {low:.2f} tank cycles, not "
+                                           f"{FDIV_LOW_CYCLES}")
+                skew = rises[-1] - falls[-1] - FDIV_LOW_CYCLES * period
+                passed = measure.crossings(t, wave["v(xtop.ref_b)"], half, "rise", required=0)
+                if passed.size:
+                    delay = float(passed[-1] - max(edge for edge in reference.edges
+                                                   if edge < passed[-1]))
+                enabled = enabled_edges(corner, wave, rises)
+                count = 0 if enabled is None else enabled.size
+                if count >= ALIGN_EDGE:
+                    raise MeasurementError(f"{count} fdiv edges after the pre-roll before the "
+                                           f"grid was placed")
+                align_next = count == ALIGN_EDGE - 1
+                stop = "fdiv falling"
+                printed = resume(f"v(fdiv) < {half:.3f}", False)
+
+            grid = upcoming + state.phase + T_REF * np.arange(LOCK_CYCLES + 1)
+            grid[STEP_CYCLE:] += PHASE_STEP
+            for target in grid:
+                reference.add(target, delay, t[-1])
+            stop = float(grid[-1] + T_REF / 2 + 0.5e-9)
+            stop_reached(resume(stop, True), stop)
+            session.close(f"{name}.log")
+        except BaseException:
+            session.kill(f"{name}.log")
+            raise
+
+    wave = measure.read_wrdata(data, saves, t_stop=stop)
+    aligned = alignment_edges(corner, wave)
+    misses = np.array([*found, aligned[-1]]) - np.array([*predictions, upcoming])
+    print(f"# transistor: fdiv edges {misses.min() * 1e12:.1f} to {misses.max() * 1e12:.1f} ps "
+          f"from their predictions, reference driver {delay * 1e12:.1f} ps")
+    if aligned.size != len(predictions) + 1 or abs(misses[-1]) > PREDICTION_LIMIT:
+        raise MeasurementError(f"the alignment edge is fdiv edge {aligned.size} and came "
+                               f"{misses[-1] * 1e12:.1f} ps from its prediction, against edge "
+                               f"{len(predictions) + 1} within {PREDICTION_LIMIT * 1e12:.0f} ps")
+    return judge_cycles(corner, "transistor", wave, "v(xtop.ref_b)", oscillator, moduli,
+                        fit.f_out)
 
 
 def judge_cycles(corner, kind, wave, ref_b, oscillator, moduli, f_out):

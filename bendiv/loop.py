@@ -3,7 +3,8 @@ from concurrent.futures import ThreadPoolExecutor
 
 from bendiv import noise, spice, spurs, tuning
 from bendiv.blockfit import fit_filter, fit_from_table, fit_load_and_delays, fit_pump, trim_code
-from bendiv.comparison import aligned_run, probe, response_faults, response_mismatch_pct
+from bendiv.comparison import (model_probe, model_run, response_faults, response_mismatch_pct,
+                               transistor_run)
 from bendiv.decks import Corner, in_parallel, model_files
 from bendiv.loopmodel import loop_figures, settle
 from bendiv.measure import MeasurementError
@@ -132,12 +133,8 @@ def print_lock_time(outcome):
 def loop_bench(corner, osdi):
     fit = fit_oscillator(corner)
 
-    # the transistor probe needs only the codes and the preset voltage, so it runs beside the fits
-    transistor_probe, pump, load = spice.in_parallel([
-        spice.carrying_rank(lambda: probe("transistor", corner, fit, fit.v_lock, osdi),
-                            spice.URGENT),
-        lambda: fit_pump(corner, fit),
-        lambda: fit_load_and_delays(corner, fit)])
+    pump, load = spice.in_parallel([lambda: fit_pump(corner, fit),
+                                    lambda: fit_load_and_delays(corner, fit)])
     vars(fit).update(pump._asdict())
     vars(fit).update(load)
     print_pump(fit)
@@ -150,11 +147,10 @@ def loop_bench(corner, osdi):
     print(f"settle_phase_drift_ps = {state.phase_drift * 1e12:.2f}")
     print(f"settle_slips = {state.slips}")
 
-    model_first, _ = probe("model", corner, fit, state.vctrl, osdi)
-    transistor_first, chain = transistor_probe
+    # the model's own probe and cycles run beside the one transistor run
     model, transistor = in_parallel([
-        lambda: aligned_run("model", corner, fit, state, model_first, 0.0, osdi),
-        lambda: aligned_run("transistor", corner, fit, state, transistor_first, chain, osdi)])
+        lambda: model_run(corner, fit, state, model_probe(corner, fit, state.vctrl, osdi), osdi),
+        spice.carrying_rank(lambda: transistor_run(corner, fit, state, osdi), spice.URGENT)])
     write_cycles(corner.folder / "cycles.csv", model, transistor)
     for kind, run in (("model", model), ("transistor", transistor)):
         print(f"# {kind}: counts {run.counts}, moduli {run.moduli}")

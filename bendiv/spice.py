@@ -37,8 +37,12 @@ FATAL_MESSAGES = (
     "not a valid",
 )
 
-# a transient halted by its own stop command prints this, and nothing else of the kind is allowed
+# A transient halted by its own stop command prints the condition and then this line. When an
+# earlier step of the run has left an error message behind (a failed gmin stepping before the
+# operating point converged), ngspice prints that stale message in place of "pause requested",
+# so a doAnalyses line right after the condition counts as the pause and no other does.
 PAUSE_LINE = "doAnalyses: pause requested"
+STOP_MET = "condition met: stop"
 
 NUMBER = r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?"
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(.*?)\s*$")
@@ -126,14 +130,27 @@ def in_parallel(jobs, workers=PARALLEL_RUNS):
 
 def fatal_lines(log, stops=False):
     found = []
+    previous = ""
     for line in log.splitlines():
         # the progress counter rewrites one line with carriage returns
         for piece in line.split("\r"):
-            if stops and piece.strip() == PAUSE_LINE:
+            if not piece.strip():
+                continue
+            paused = STOP_MET in previous and piece.strip().startswith("doAnalyses:")
+            previous = piece
+            if stops and (piece.strip() == PAUSE_LINE or paused):
                 continue
             if any(message in piece for message in FATAL_MESSAGES):
                 found.append(piece.strip())
     return found
+
+
+def pauses(log):
+    """How many times the transient stopped on its own stop command."""
+    pieces = [piece.strip() for line in log.splitlines() for piece in line.split("\r")
+              if piece.strip()]
+    return sum(1 for before, after in zip(pieces, pieces[1:])
+               if STOP_MET in before and after.startswith("doAnalyses:"))
 
 
 def run(deck_path, cwd, log_name=None, expect=(), stops=False):

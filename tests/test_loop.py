@@ -576,8 +576,22 @@ def test_pause_line_passes_only_where_a_stop_was_asked():
     log = "1 : condition met: stop  when time > 4e-09\ndoAnalyses: pause requested\n"
     assert spice.fatal_lines(log) == ["doAnalyses: pause requested"]
     assert spice.fatal_lines(log, stops=True) == []
+    assert spice.pauses(log) == 1
     other = log + "doAnalyses: TRAN:  Timestep too small; time = 1e-09\n"
     assert len(spice.fatal_lines(other, stops=True)) == 1
+
+
+def test_stale_message_after_a_stop_is_the_pause():
+    # the transistor run's log: gmin stepping failed before the operating point converged
+    stale = "doAnalyses: Too many iterations without convergence"
+    log = f"Warning: True gmin stepping failed\n1 : condition met: stop  when v(fdiv) < 0.6\n{stale}\n\ntran simulation interrupted\n"
+    assert spice.fatal_lines(log, stops=True) == []
+    assert spice.fatal_lines(log) == [stale]
+    assert spice.pauses(log) == 1
+    # the same message without a stop before it is a failed run
+    alone = f"Warning: True gmin stepping failed\n{stale}\n"
+    assert spice.fatal_lines(alone, stops=True) == [stale]
+    assert spice.pauses(alone) == 0
 
 
 def test_stopped_batch_run_needs_its_keyword(tmp_path):
@@ -639,3 +653,64 @@ def test_session_reports_errors_after_the_stop(tmp_path):
             session.command("print v(nowhere)")
     finally:
         session.kill()
+
+
+# placing the reference from the transistors' own fdiv edges
+
+def test_reference_keeps_its_table_up_to_the_pending_corner():
+    reference = comparison.Reference(1.2)
+    assert reference.pending(3.02e-9) * 1e12 == pytest.approx(4000.0, abs=1e-6)
+    before = reference.table()
+    reference.add(7.2e-9, 0.14e-9, 3.02e-9)
+    kept = before[:before.index("4.000000e-09 0.0000") + len("4.000000e-09 0.0000")]
+    assert reference.table().startswith(kept)
+    corners = np.array(reference.corners()) * 1e12
+    assert np.all(np.diff(corners) > 0)
+    # the pulse follows the pending corner, and hooks fill the gap after its fall
+    assert corners[(corners > 4000.001) & (corners < 11100.0)] == pytest.approx(
+        [7045.0, 7075.0, 11045.0, 11075.0], abs=1e-3)
+    assert reference.pending(12.5e-9) * 1e12 == pytest.approx(13000.0, abs=1e-6)
+    assert reference.edges[0] * 1e12 == pytest.approx(7060.0, abs=1e-6)
+
+
+def test_reference_refuses_edges_in_the_past_or_before_the_pending_corner():
+    reference = comparison.Reference(1.2)
+    with pytest.raises(MeasurementError, match="before the stop"):
+        reference.add(3.1e-9, 0.1e-9, 3.02e-9)
+    with pytest.raises(MeasurementError, match="waits for"):
+        reference.add(4.0e-9, 0.0, 3.02e-9)
+    reference.add(4.1e-9, 0.0, 3.02e-9)
+    assert reference.edges[0] * 1e12 == pytest.approx(4100.0, abs=1e-6)
+
+
+def tank_record(period=1 / 3.3e9, stop=10.3e-9):
+    t = np.arange(0.0, stop, 1e-12)
+    return {"time": t, "v(xtop.tp)": 0.6 + 0.3 * np.sin(2 * np.pi * t / period),
+            "v(xtop.tn)": 0.6 - 0.3 * np.sin(2 * np.pi * t / period)}
+
+
+def test_tank_period_over_the_last_two_nanoseconds():
+    wave = tank_record()
+    period = comparison.tank_period(Corner, wave, ["v(xtop.tp)", "v(xtop.tn)"])
+    assert period * 1e12 == pytest.approx(1e12 / 3.3e9, abs=0.05)
+
+
+def test_tank_period_needs_a_running_tank():
+    wave = tank_record()
+    wave["v(xtop.tp)"] = np.full_like(wave["time"], 0.6)
+    wave["v(xtop.tn)"] = np.full_like(wave["time"], 0.6)
+    with pytest.raises(MeasurementError):
+        comparison.tank_period(Corner, wave, ["v(xtop.tp)", "v(xtop.tn)"])
+
+
+def test_reference_takes_a_whole_grid_at_one_stop():
+    reference = comparison.Reference(1.2)
+    grid = 32.2e-9 + decks.T_REF * np.arange(11)
+    grid[2:] -= 1e-9
+    for target in grid:
+        reference.add(target, 0.14e-9, 29.6e-9)
+    assert np.array(reference.edges) * 1e12 == pytest.approx((grid - 0.14e-9) * 1e12, abs=1e-3)
+    corners = np.array(reference.corners()) * 1e12
+    assert np.all(np.diff(corners) > 0)
+    # hooks up to the pending one at 30 ns, then only the grid's pulses
+    assert corners[corners > 29600.0].size == 1 + 4 * 11
