@@ -44,9 +44,42 @@ These fits set every parameter of the behavioural loop.
 
 The settling run starts the model at the fitted lock voltage with the reference 0.5 ns behind its expected lock phase and runs 4 us. It must end settled: no cycle without exactly one fdiv edge in the last microsecond, vctrl drifting less than 2 mV between its first and last quarter, and the mean phase moving less than 50 ps between its halves.
 
-The transistor oscillator needs about 10 ns to reach its amplitude, and the counters start from whatever state the operating point leaves. The bench therefore runs the transistor loop once with the reference following fdiv, so that the detector sees almost no error, and records where the fdiv edges fall. The ten-cycle run repeats the same start with the reference placed at the settled phase on each of those edges, and from the third fdiv edge after the modulator's pre-roll the reference runs on its own 8 ns grid.
+The transistor oscillator needs about 10 ns to reach its amplitude, and the counters start from whatever state the operating point leaves, so the first fdiv edges on transistors are not known before the run. The transistor cycles are therefore one transient that ngspice pauses while the bench places each reference edge (next section). The behavioural loop is run twice instead: once with the reference following fdiv, so that the detector sees almost no error, to record where the fdiv edges fall, and once more from the same start with the reference at the settled phase on each of those edges. In both loops the reference runs on its own 8 ns grid from the third fdiv edge after the modulator's pre-roll.
 
 The modulator holds M = 26 for several cycles after reset. Its clock therefore gets 48 pulses before the loop runs, and fdiv is let through only from its first falling edge after that pre-roll, so that no clock is cut short. Both loops enter the ten cycles after the same number of modulator clocks, and the bench checks that the modulus sequence is the same in both.
+
+## Transistor run
+
+The start and the ten cycles on transistors are one transient, driven through ngspice's pipe mode (`Session` in `bendiv/comparison.py`). fdiv is low for the program counter's last three counts at divide-by-4, so it rises 12 tank periods after it falls. ngspice stops at every fall of fdiv up to the alignment edge. The bench predicts the coming rise from the tank's period over the last 2 ns and the previous low time, alters the reference source so that its next edge reaches ref_b at the settled phase before that rise, and resumes. A second stop 0.3 ns after each rise records the edge, the driver's delay from the source to ref_b and whether the modulator has left its pre-roll. At the fall before the alignment edge the whole grid, step included, is placed, and the run ends with a stop 4.5 ns after the last grid edge, where its record is read.
+
+| Check | Limit |
+|---|---|
+| every stop | ngspice's pause line in the log, and a record that reaches the stop time |
+| fdiv low time | 12 tank periods within 0.25 |
+| fdiv edges | exactly one new fall or rise at each stop |
+| alignment edge against its prediction | within 30 ps |
+
+After an alter, ngspice takes the corners of a PWL table as breakpoints only from the corner that it was already waiting for. The reference table therefore keeps its text up to the first corner after every stop, and flat corners every nanosecond fill the gaps between pulses. Up to 9.7 ns these fall on breakpoints of the modulator's pre-roll. `spice.run(stops=True)` and the session let ngspice's line "doAnalyses: pause requested" through, and a doAnalyses line right after "condition met: stop", which is how ngspice reports a pause once an earlier message (a failed gmin stepping at the operating point) is stored. Any other doAnalyses line is an error.
+
+The first stop waits for fdiv to fall, so the run needs fdiv high at the operating point, as it is at typ. A deck whose fdiv starts low ends with an error at that stop. The one run was made at typ only.
+
+### One run against the probe and the ten cycles
+
+The bench of commit 325eef7 ran the transistor probe (38 ns, reference following fdiv) and the ten cycles as two runs of the same deck. Its run at typ (`signoff sim signoff/bendiv.toml loop --corner typ_1p20V_25C -j 1`, BENDIV_SPICE_RUNS=1, schematic) is compared here with the one run of commit 20bf206, made outside signoff on a copy of that run's folder, where every other run was taken from the folder after a check that its deck was unchanged line for line.
+
+| Figure | two runs (325eef7) | one run (20bf206) |
+|---|---|---|
+| transistor vctrl at cycle 0 and 10 (mV) | 497.05, 545.70 | 497.12, 545.67 |
+| ref_b against the alignment edge (ps), settled phase -1074.2 | -1074.7 | -1074.2 |
+| up pulses after the step (ns) | 2.241 to 2.742 | 2.240 to 2.742 |
+| lock_cycles | 10 | 10 |
+| power_mw | 20.233 | 20.233 |
+| vctrl_mismatch_pct | 9.44 | 9.60 |
+| phase_mismatch_pct | 7.31 | 7.38 |
+| step_mismatch_pct | 9.44 | 9.60 |
+| wall time of the transistor runs, one ngspice run at a time (min) | 4.2 and 14.4 | 10.4 |
+
+With one ngspice run at a time, on a machine shared with other jobs, the two transistor runs took 18.6 minutes of wall time and the one run 10.4 (10.5 CPU minutes). The whole two-run bench took 37.5 minutes of wall time and 37.4 CPU minutes. The fdiv edges came within 38 ps of their predictions (the first, during the oscillator's start-up) and the alignment edge within 1 ps. The first reference edge reached ref_b 69 ps early, because the driver's delay (109 ps from the source to ref_b) is measured only from that edge on. The two-run bench took the driver's delay from the probe, where fdiv drives it (137 ps), so its grid reached ref_b 28 ps early, which nearly cancelled the 27 ps by which the alignment edge came earlier than in the probe.
 
 ## Step and comparison
 
@@ -138,6 +171,8 @@ These runs were made once outside CI on the typ deck, from the bench run of comm
 | pump output cut from vctrl in a copy of the top | 0.4551 V, -1009.2 ps | transistors | 104.77 | 93.36 | 104.77 | 0 |
 
 Kvco was scaled about the lock voltage (q scaled and p0 moved so that the frequency at the lock voltage stays), so the wrong model settles where the right one does. For the two Kvco cases the bench's own transistor run was reused, because that run depends on the model only through the settled state. For Kvco x0.5 the settled state lies 5 mV and 38 ps from the bench's, which adds a frequency offset that the phase comparison removes with its ramp. With the pump cut, vctrl fell 1.45 mV after the step against a rise of 52.6 mV on the model, and lock_cycles read 0 on both correction criteria while every cycle still held its modulus. Under the present drift rule (see Crossed corners) the same samples are still refused on both criteria, with a drift of -11.6 mV extrapolated against a change of -1.45 mV.
+
+The one transistor run was tried once with the pump's output cut from vctrl in a copy of the top, on the same copy of the typ folder of commit 325eef7 as above (every other run taken from that folder). The reference was placed as in the working loop (fdiv edges within 38 ps of their predictions). vctrl fell 3.61 mV after the step against a rise of 57.04 mV on the model, both correction criteria refused lock, and lock_cycles read 0 with step_mismatch_pct at 110.97 (vctrl 110.97 %, phase 102.99 %), while every cycle still held its modulus.
 
 Before the oscillator deck carried the top's wire estimates (commit 69b55b8), the same typ run read step_mismatch_pct 31.29 with the phase at 31.29 % and vctrl at 7.50 %. The table then lay 0.1 % above the loop's oscillator, the transistors ran about 3 MHz slow at the model's settled vctrl, and the ramp that this leaves was not yet removed.
 
@@ -235,6 +270,10 @@ After the sweep the model bench runs the noise budget (bendiv/noise.py) on `fit.
 | lock_cycles read 0 at ff, 1.14 V, 125 C on a loop that held every modulus | the drift rule took the whole vctrl change before the step, most of which is the loop's answer to the modulator | the model's change before the step is taken off first |
 | Loop bench at ss, 1.14 V, -40 C stopped at the transistor probe | the whole top's operating point did not converge. The NaN that ngspice printed at the bias block's beta-multiplier source was where every node ended, not the cause. The probe deck converged with the counters stubbed out and failed with the bias block replaced by ideal sources, so the counters' TSPC nodes, which only leakage holds while the clock stands still, are the suspects | a 1 Tohm shunt on every node (`.option rshunt`, `COUNTERS_SHUNT` in bendiv/decks.py) in each loop-bench deck that holds the counters (crossings notes) |
 | Model against transistors at 28.7 % at fast, on the phase part | band 8 sits 623 ppm off the band table's quadratic, and the table's q(v) bent near vref to share the error, so the model's Kvco at the lock voltage was 211.5 MHz/V against about 165 on transistors | the loop's oscillator takes the chosen band's own curve, fitted to that band's runs alone |
+| A resumed transient stopped again at once | the stop condition stays set after it is met | `delete all` before every `resume` |
+| The corners of an altered reference table were not breakpoints | ngspice sets a PWL source's next breakpoint only when the time equals one of its corners | the table keeps its text up to the first corner after each stop, with flat corners every nanosecond between pulses |
+| The first fdiv edge on transistors (8.8 ns at typ) needs its reference edge 1 ns before it, with no earlier fdiv edge to count from | the counters start from the operating point's state | the run stops at each fall of fdiv, 12 tank periods before the rise |
+| The transistor run's first stop was reported as "doAnalyses: Too many iterations without convergence" | ngspice prints its last stored message when it pauses, here one left by the failed gmin stepping before the operating point converged | a doAnalyses line right after "condition met: stop" counts as the pause, and every stop must show one |
 
 ## Not run
 
