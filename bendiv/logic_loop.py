@@ -555,7 +555,7 @@ class Record:
 
 def run(model, name, stimulus, folder):
     deck = write_deck(model, name, stimulus, folder)
-    spice.run(deck.name, folder, log_name=f"{name}.log", stop_asked=stimulus.stop_at_lock)
+    spice.run(deck.name, folder, log_name=f"{name}.log", stops=stimulus.stop_at_lock)
     return read_record(folder, name, stimulus.t_stop, stimulus.stop_at_lock)
 
 

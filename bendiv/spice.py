@@ -37,8 +37,12 @@ FATAL_MESSAGES = (
     "not a valid",
 )
 
-# what a transient that ends on a "stop when" condition leaves in the log
+# A transient halted by its own stop command prints the condition and then this line. When an
+# earlier step of the run has left an error message behind (a failed gmin stepping before the
+# operating point converged), ngspice prints that stale message in place of "pause requested",
+# so a doAnalyses line right after the condition counts as the pause and no other does.
 PAUSE_LINE = "doAnalyses: pause requested"
+STOP_MET = "condition met: stop"
 
 NUMBER = r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?"
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(.*?)\s*$")
@@ -124,24 +128,36 @@ def in_parallel(jobs, workers=PARALLEL_RUNS):
         return [future.result() for future in futures]
 
 
-def fatal_lines(log, stop_asked=False):
+def fatal_lines(log, stops=False):
     found = []
+    previous = ""
     for line in log.splitlines():
         # the progress counter rewrites one line with carriage returns
         for piece in line.split("\r"):
-            if stop_asked and piece.strip() == PAUSE_LINE:
+            if not piece.strip():
+                continue
+            paused = STOP_MET in previous and piece.strip().startswith("doAnalyses:")
+            previous = piece
+            if stops and (piece.strip() == PAUSE_LINE or paused):
                 continue
             if any(message in piece for message in FATAL_MESSAGES):
                 found.append(piece.strip())
     return found
 
 
+def pauses(log):
+    """How many times the transient stopped on its own stop command."""
+    pieces = [piece.strip() for line in log.splitlines() for piece in line.split("\r")
+              if piece.strip()]
+    return sum(1 for before, after in zip(pieces, pieces[1:])
+               if STOP_MET in before and after.startswith("doAnalyses:"))
+
+
 def paused(log):
-    return any(piece.strip() == PAUSE_LINE for line in log.splitlines()
-               for piece in line.split("\r"))
+    return pauses(log) > 0
 
 
-def run(deck_path, cwd, log_name=None, expect=(), stop_asked=False):
+def run(deck_path, cwd, log_name=None, expect=(), stops=False):
     cwd = Path(cwd)
     if not cwd.is_dir():
         raise SpiceError(f"run folder {cwd} does not exist")
@@ -149,7 +165,7 @@ def run(deck_path, cwd, log_name=None, expect=(), stop_asked=False):
     if not (deck if deck.is_absolute() else cwd / deck).is_file():
         raise SpiceError(f"deck {deck} not found in {cwd}")
 
-    return checked(deck, cwd, *ngspice(deck, cwd), log_name, expect, stop_asked)
+    return checked(deck, cwd, *ngspice(deck, cwd), log_name, expect, stops)
 
 
 class CpuTime:
@@ -192,12 +208,12 @@ def ngspice(deck, cwd):
     return process.returncode, output.decode(errors="replace")
 
 
-def checked(deck, cwd, returncode, log, log_name, expect, stop_asked=False):
+def checked(deck, cwd, returncode, log, log_name, expect, stops=False):
     if log_name is not None:
         (cwd / log_name).write_text(log)
 
     where = f"{deck} in {cwd}"
-    fatal = fatal_lines(log, stop_asked)
+    fatal = fatal_lines(log, stops)
     if returncode != 0:
         raise SpiceError(f"ngspice exited with {returncode} on {where}\n"
                          + "\n".join(fatal[:20] or _tail(log)))

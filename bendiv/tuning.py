@@ -432,7 +432,8 @@ def report(table, target_hz):
     if table.held_out is not None:
         print(f"table_held_out_band = {table.held_out.band}")
         print(f"table_held_out_error_ppm = {table.worst_error([table.held_out]) * 1e6:.1f}")
-    print(f"table_load_pf = {table.load_capacitance * 1e12:.3f}")
+    if np.isfinite(table.load_capacitance):
+        print(f"table_load_pf = {table.load_capacitance * 1e12:.3f}")
     v_lock = table.lock_voltage(table.lock_band, target_hz)
     if v_lock is not None:
         print(f"table_lock_voltage_v = {v_lock:.4f}")

@@ -34,16 +34,16 @@ def write_run(folder, name, end_us, changes=(), log="", step_us=0.01):
 
 def test_the_pause_line_passes_only_where_a_stop_was_asked():
     assert spice.fatal_lines(PAUSE_LOG) == ["doAnalyses: pause requested"]
-    assert spice.fatal_lines(PAUSE_LOG, stop_asked=True) == []
+    assert spice.fatal_lines(PAUSE_LOG, stops=True) == []
     with pytest.raises(spice.SpiceError, match="pause requested"):
         spice.checked("lock.sp", ".", 0, PAUSE_LOG, None, ())
-    assert spice.checked("lock.sp", ".", 0, PAUSE_LOG, None, (), stop_asked=True) == PAUSE_LOG
+    assert spice.checked("lock.sp", ".", 0, PAUSE_LOG, None, (), stops=True) == PAUSE_LOG
 
 
 def test_a_stop_excuses_nothing_beside_the_pause_line():
     for log in ("doAnalyses: iteration limit reached\n", "doAnalyses: pause requested again\n",
                 PAUSE_LOG + "Error: v(lock_a): no such node\n"):
-        assert spice.fatal_lines(log, stop_asked=True)
+        assert spice.fatal_lines(log, stops=True)
     assert spice.paused(PAUSE_LOG) and not spice.paused("doAnalyses: pause\n")
 
 
@@ -68,7 +68,7 @@ def test_ngspice_stops_where_the_flag_rises(tmp_path):
         ".end"]) + "\n")
     with pytest.raises(spice.SpiceError, match="pause requested"):
         spice.run(deck.name, tmp_path)
-    log = spice.run(deck.name, tmp_path, stop_asked=True)
+    log = spice.run(deck.name, tmp_path, stops=True)
     assert spice.paused(log)
     end = float((tmp_path / "stop.txt").read_text().split()[-2])
     assert 3.0 <= end / US <= 3.02
