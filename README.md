@@ -102,8 +102,12 @@ the behavioural models, the logic's Verilator model and the prescaler's GDS (`ma
 layout/prescaler.py and the kit's PCells) from source. It then runs the pytest suite (the
 measurements, the fits, the noise budget's known answers, the modulator and the logic in Icarus) and
 `signoff run signoff/prescaler.toml` beside `signoff run signoff/bendiv.toml`, and prints both logs,
-`signoff/pending` and the time of every bench. Every bench simulates what it measures in its own
-run folder, and no bench reads another's results.
+`signoff/pending` and the time of every bench (wall time of each run folder, and the ngspice CPU
+time that each command bench prints). Every bench simulates what it measures in its own run folder,
+and no bench reads another's results. The oscillator's band tables run on a light deck (tank, bias
+and both buffers, each loaded by its next stage's input stage) scaled by one run of the whole deck,
+and `make light-check` compares the two decks at the three corners; it must be rerun whenever vco,
+vcobuf, prescaler, cml2cmos or quadgen change (results in `doc/notes/model.md`).
 `.ci/run` runs exactly these two commands.
 
 `signoff` is a required tool. It runs the project's benches at the three locked corners, holds each
@@ -118,13 +122,14 @@ yet.
 | divider | deck | prescaler miscounts and power-down under the modulator |
 | range | deck | the modulus range 20 to 34, words held at M = 34 and M = 20 (project row modulus_range) |
 | count | deck with a Python post script, in signoff/prescaler.toml | every output period of the extracted prescaler alone from 2.9 to 4.0 GHz, with a long divide-by-4 park and the wake after it |
+| count_prelayout | command, in signoff/prescaler.toml, slow corner | the count bench's sequence on the extraction with pre_layout=1 on every transistor, so the kit's model keeps the gate fringe and overlap that the extraction leaves out (project row prescaler_count_prelayout) |
 | refwindow | deck | the reference window's delay (project rows refwin_early and refwin_late) |
 | vcmon | deck | the vctrl monitor's thresholds and chatter (project rows) |
 | pump | command | reference spur at the band and trim that the search picks |
 | quad | deck with a Python post script | quadrature error and duty cycle, 20 mismatch samples at slow |
-| model | command | bandwidth and phase margin at fraction 0.6 and at eleven targets across the range, the noise budget (jitter), lock time from reset |
-| loop | command | lock on transistors, power, model against transistors |
-| logic | command, typical corner only | nine self-checking cases of the logic around the behavioural loop, and the Icarus reset test |
+| model | command | bandwidth and phase margin at fraction 0.6 and at eleven targets across the range, the noise budget (jitter), lock from reset on the RTL (locked_from_reset, lock time) and bandwidth and phase margin at the band, trim and vctrl that the RTL's own lock set (project rows) |
+| loop | command | lock on transistors, power, model against transistors; the transistor start and the ten cycles are one transient |
+| logic | command, typical corner only | nine self-checking cases of the logic around the behavioural loop, each with its own failure figure and project row, and the Icarus reset test |
 
 Three planted faults are listed in `signoff/bendiv.toml` and one in `signoff/prescaler.toml`. Each
 is a patch in `tests/faults/` that `signoff run` applies to a copy of the project:
