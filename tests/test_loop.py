@@ -584,7 +584,8 @@ def test_pause_line_passes_only_where_a_stop_was_asked():
 def test_stale_message_after_a_stop_is_the_pause():
     # the transistor run's log: gmin stepping failed before the operating point converged
     stale = "doAnalyses: Too many iterations without convergence"
-    log = f"Warning: True gmin stepping failed\n1 : condition met: stop  when v(fdiv) < 0.6\n{stale}\n\ntran simulation interrupted\n"
+    log = (f"Warning: True gmin stepping failed\n1 : condition met: stop  when v(fdiv) < 0.6\n"
+           f"{stale}\n\ntran simulation interrupted\n")
     assert spice.fatal_lines(log, stops=True) == []
     assert spice.fatal_lines(log) == [stale]
     assert spice.pauses(log) == 1

@@ -65,9 +65,9 @@ The first stop waits for fdiv to fall, so the run needs fdiv high at the operati
 
 ### One run against the probe and the ten cycles
 
-The bench of commit 325eef7 ran the transistor probe (38 ns, reference following fdiv) and the ten cycles as two runs of the same deck. Its run at typ (`signoff sim signoff/bendiv.toml loop --corner typ_1p20V_25C -j 1`, BENDIV_SPICE_RUNS=1, schematic) is compared here with the one run of commit 20bf206, made outside signoff on a copy of that run's folder, where every other run was taken from the folder after a check that its deck was unchanged line for line.
+The bench of commit 325eef7 ran the transistor probe (38 ns, reference following fdiv) and the ten cycles as two runs of the same deck. Its run at typ (`signoff sim signoff/bendiv.toml loop --corner typ_1p20V_25C -j 1`, BENDIV_SPICE_RUNS=1, schematic) is compared here with the same command on commit 66a0e36, whose code is that of 20bf206. The one run was first made outside signoff on a copy of the older run's folder, with every other run taken from the folder after a check that its deck was unchanged line for line, and gave the same figures to the last digit.
 
-| Figure | two runs (325eef7) | one run (20bf206) |
+| Figure | two runs (325eef7) | one run (66a0e36) |
 |---|---|---|
 | transistor vctrl at cycle 0 and 10 (mV) | 497.05, 545.70 | 497.12, 545.67 |
 | ref_b against the alignment edge (ps), settled phase -1074.2 | -1074.7 | -1074.2 |
@@ -77,9 +77,10 @@ The bench of commit 325eef7 ran the transistor probe (38 ns, reference following
 | vctrl_mismatch_pct | 9.44 | 9.60 |
 | phase_mismatch_pct | 7.31 | 7.38 |
 | step_mismatch_pct | 9.44 | 9.60 |
-| wall time of the transistor runs, one ngspice run at a time (min) | 4.2 and 14.4 | 10.4 |
+| wall time of the transistor runs (min) | 4.2 and 14.4 | 11.7 |
+| wall time and CPU time of the whole bench (min) | 37.5, 37.4 | 30.1, 30.1 |
 
-With one ngspice run at a time, on a machine shared with other jobs, the two transistor runs took 18.6 minutes of wall time and the one run 10.4 (10.5 CPU minutes). The whole two-run bench took 37.5 minutes of wall time and 37.4 CPU minutes. The fdiv edges came within 38 ps of their predictions (the first, during the oscillator's start-up) and the alignment edge within 1 ps. The first reference edge reached ref_b 69 ps early, because the driver's delay (109 ps from the source to ref_b) is measured only from that edge on. The two-run bench took the driver's delay from the probe, where fdiv drives it (137 ps), so its grid reached ref_b 28 ps early, which nearly cancelled the 27 ps by which the alignment edge came earlier than in the probe.
+Both benches ran with one ngspice run at a time on a machine shared with other jobs, so the times are rough. The one run saves about 7 CPU minutes a corner at typ. The fdiv edges came within 38 ps of their predictions (the first, during the oscillator's start-up) and the alignment edge within 1 ps. The first reference edge reached ref_b 69 ps early, because the driver's delay (109 ps from the source to ref_b) is measured only from that edge on. The two-run bench took the driver's delay from the probe, where fdiv drives it (137 ps), so its grid reached ref_b 28 ps early, which nearly cancelled the 27 ps by which the alignment edge came earlier than in the probe.
 
 ## Step and comparison
 
