@@ -94,9 +94,8 @@ class Bench:
     def oscillator(self):
         corner = Corner(os.environ.get("SIGNOFF_CORNER", "corner"), self.vdd, self.header,
                         self._oscillator_netlist(), self.folder)
-        # the bench reads neither the varactor's load, the held-out band nor the table's ends
-        table = tuning.band_table(corner, F_TARGET, workers=2, load=False, held_out=False,
-                                  ends=False)
+        # the bench reads neither the varactor's load nor the held-out band, so neither is run
+        table = tuning.band_table(corner, F_TARGET, workers=2, load=False, held_out=False)
         return fit_from_table(table, self.vdd, F_TARGET)
 
     def _oscillator_netlist(self):

@@ -94,14 +94,14 @@ class Session:
             self.log.append(self.process.stdout.read())
         except BrokenPipeError:
             pass
-        returncode = self.process.wait()
+        returncode = spice.reap(self.process)
         return spice.checked(self.deck, self.cwd, returncode, "".join(self.log), log_name, (),
                              stops=True)
 
     def kill(self, log_name=None):
         if self.process.poll() is None:
             self.process.kill()
-        self.process.wait()
+        spice.reap(self.process)
         if log_name is not None:
             (self.cwd / log_name).write_text("".join(self.log))
 

@@ -40,10 +40,10 @@ def print_load(fit):
 
 def fit_oscillator(corner, whole_table=True):
     """The model's oscillator from the corner's band table. The loop bench needs neither the
-    table's ends, its held-out band nor the varactor's ramp load, so without whole_table they
-    are not run."""
-    table = tuning.band_table(corner, F_TARGET, load=whole_table, held_out=whole_table,
-                              ends=whole_table)
+    table's held-out band nor the varactor's ramp load, so without whole_table they are not
+    run. Bands 0 and 15 always are, because a table over the search path alone was not
+    monotonic in band 4 at fast."""
+    table = tuning.band_table(corner, F_TARGET, load=whole_table, held_out=whole_table)
     tuning.report(table, F_TARGET)
     fit = fit_from_table(table, corner.vdd)
     print_oscillator(fit)

@@ -185,6 +185,15 @@ class CpuTime:
 cpu_time = CpuTime()
 
 
+def reap(process):
+    """Waits for an ngspice process, adds its CPU time, and returns its exit code."""
+    if process.returncode is None:
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        cpu_time.add(usage)
+    return process.returncode
+
+
 def print_cpu_time():
     print(f"# cpu time of this bench's ngspice runs: {cpu_time.seconds:.0f} s in "
           f"{cpu_time.runs} runs")
@@ -200,12 +209,10 @@ def ngspice(deck, cwd):
                 stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
             output = process.stdout.read()
             process.stdout.close()
-            _, status, usage = os.wait4(process.pid, 0)
-            process.returncode = os.waitstatus_to_exitcode(status)
+            returncode = reap(process)
     except FileNotFoundError:
         raise SpiceError("ngspice is not on the PATH") from None
-    cpu_time.add(usage)
-    return process.returncode, output.decode(errors="replace")
+    return returncode, output.decode(errors="replace")
 
 
 def checked(deck, cwd, returncode, log, log_name, expect, stops=False):
