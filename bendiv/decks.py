@@ -136,26 +136,33 @@ def kit_cells(corner, body):
     return "\n".join(found)
 
 
+WRDATA_SETTINGS = ("set wr_singlescale", "set wr_vecnames")
+
+
+def deck_text(corner, title, body, control):
+    """A deck on the corner's header and netlist, with the kit cells that its body calls."""
+    return "\n".join([title,
+                      f".include {corner.header}",
+                      f".include {corner.netlist}",
+                      kit_cells(corner, body),
+                      "vdd vdd 0 {vdd}",
+                      "vbench vbench 0 {vdd}",
+                      body,
+                      ".control",
+                      *control,
+                      ".endc",
+                      ".end"]) + "\n"
+
+
 def write_deck(corner, name, body, analysis, saves, osdi=()):
     data = corner.folder / f"{name}.txt"
-    lines = [f"bendiv loop bench, {name}",
-             f".include {corner.header}",
-             f".include {corner.netlist}",
-             kit_cells(corner, body),
-             "vdd vdd 0 {vdd}",
-             "vbench vbench 0 {vdd}",
-             body,
-             ".control",
-             *[f"pre_osdi {path}" for path in osdi],
-             "set wr_singlescale",
-             "set wr_vecnames",
-             "option method=trap",
-             analysis,
-             f"wrdata {data.name} {' '.join(saves)}",
-             ".endc",
-             ".end"]
+    control = [*[f"pre_osdi {path}" for path in osdi],
+               *WRDATA_SETTINGS,
+               "option method=trap",
+               analysis,
+               f"wrdata {data.name} {' '.join(saves)}"]
     deck = corner.folder / f"{name}.sp"
-    deck.write_text("\n".join(lines) + "\n")
+    deck.write_text(deck_text(corner, f"bendiv loop bench, {name}", body, control))
     return deck, data
 
 

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 
 from bendiv import measure, spice
-from bendiv.decks import bits, control_sources, integral, kit_cells, simulate
+from bendiv.decks import bits, control_sources, deck_text, integral, simulate
 from bendiv.measure import MeasurementError
 from bendiv.noise_equations import Edge, Measured, Spectrum
 from bendiv.oscdeck import light_body, whole_body
@@ -176,21 +176,9 @@ def grouped_psd(columns, prefixes):
 # decks
 
 def run_deck(corner, name, body, control, expect=()):
-    lines = [f"bendiv noise budget, {name}",
-             f".include {corner.header}",
-             f".include {corner.netlist}",
-             kit_cells(corner, body),
-             "vdd vdd 0 {vdd}",
-             "vbench vbench 0 {vdd}",
-             body,
-             ".control",
-             "set wr_singlescale",
-             "set wr_vecnames",
-             *control,
-             ".endc",
-             ".end"]
     deck = corner.folder / f"{name}.sp"
-    deck.write_text("\n".join(lines) + "\n")
+    deck.write_text(deck_text(corner, f"bendiv noise budget, {name}", body,
+                             [*WRDATA_SETTINGS, *control]))
     return spice.run(deck.name, corner.folder, log_name=f"{name}.log", expect=expect)
 
 
