@@ -106,7 +106,7 @@ The oscillator gain at the lock voltage read 156, 153 and 139 MHz/V at typ, slow
 2. Trim. The code is the one that the logic's gain measurement picks, from the table's frequencies at the two hold taps (`bendiv/calibration.py`).
 3. Pump current. Two pumps at that code, one held in up and one in down, with their outputs swept from 0.30 V to vdd - 0.30 V by a source. icp_ua is the up current at the lock voltage and updown_mismatch_pct the worst difference over the window.
 4. Lock. Bias, detector, pump and filter with 50 units on `nb_vco` and 80 on `nb_cml`, and a 0.7 pF estimate of the varactor on `vctrl`. The reference and divider are 125 MHz pulses with 50 ps edges through `sg13g2_inv_1` and `sg13g2_inv_2`. The filter starts at the lock voltage. The divider delay for zero net charge comes from a secant over two 5-cycle runs, and the charge is read from the filter nodes at the same phase of two cycles. A run of 10.5 cycles at that delay gives the ripple over 8 cycles after 2 of settling, with its linear drift removed. ref_spur_dbc is 20 log10(Kvco V1 / (2 f_ref)) with V1 the 125 MHz amplitude.
-5. Wander. 16 cycles with the divider edge moved by the modulator's own sequence at fraction 0.6, scaled to a peak of 2.3 oscillator periods and taken around its earliest edge. down_pulse_share counts down pulses longer than the lock reset pulse plus 50 ps.
+5. Wander, outside CI (`make pump-wander`, since no row reads it). 16 cycles with the divider edge moved by the modulator's own sequence at fraction 0.6, scaled to a peak of 2.3 oscillator periods and taken around its earliest edge. down_pulse_share counts down pulses longer than the lock reset pulse plus 50 ps. `make pump-wander` at 0b29e71 (schematic) read 0 at all three corners, with the bench's other figures equal to those of the pump bench in the same session.
 
 Transients use trap with a 20 ps maximum step. Before the band table the bench took 145 to 150 s of CPU a corner. The table's 17 oscillator runs add about 9 minutes of CPU. The bench has not been run in full since its oscillator step became the band table. The band table itself ran inside the loop and model benches at typ, and this bench's netlist assembly and its call of the table were checked once with a stand-in table.
 
