@@ -404,6 +404,21 @@ because the ratio is nearly the same on every band. The check's point errors sho
 ratio (about 145 ppm against 8 to 13), while the other band's scale moves them by no more than it
 moves the held-out error, which is also all that it moves the table.
 
+### Figures against the whole-deck table
+
+The model bench on the light table (signoff sim at 0b29e71's merge base, slow and fast) gave the
+same lock band, lock voltage, Kvco and trim at every corner as the clean-clone run of 00d649c on
+the whole-deck table: band 12, 0.393 V, 309 MHz/V, code 0 at slow and band 7, 0.445 V,
+164 MHz/V, code 3 at fast, and at typ band 9, 0.490 V, 200 MHz/V, code 3. One figure moved by
+more than the run's noise: the least bandwidth over the eleven targets at fast fell from 1.37 MHz
+to 1.094 MHz, at the 3.28 GHz target. Band 6 lies 0.9 MHz above that target at vref on the scaled
+table (3.2809 GHz fitted), so the table's search ends on band 5, which reaches the target at
+0.522 V where its Kvco is 111 MHz/V, while the trim from the hold taps (code 4) is set for the
+band's mean slope. A target within a megahertz of a band's frequency at vref moves to the next
+band when the table moves by the light deck's scale (72 ppm, 0.24 MHz) or by the fit's own misfit
+of the bank (up to 300 ppm), so this is the trim's known spread (the pending gain_trim item), not
+an error of the light deck. The row still holds there with 9 % of margin.
+
 ### Run time of the table
 
 CPU seconds of single runs at typ, each deck run alone with `/usr/bin/time` on the shared machine
