@@ -406,7 +406,7 @@ moves the held-out error, which is also all that it moves the table.
 
 ### Figures against the whole-deck table
 
-The model bench on the light table (signoff sim at 0b29e71's merge base, slow and fast) gave the
+The model bench on the light table (signoff sim at cc564f4, slow and fast, schematic) gave the
 same lock band, lock voltage, Kvco and trim at every corner as the clean-clone run of 00d649c on
 the whole-deck table: band 12, 0.393 V, 309 MHz/V, code 0 at slow and band 7, 0.445 V,
 164 MHz/V, code 3 at fast, and at typ band 9, 0.490 V, 200 MHz/V, code 3. One figure moved by
