@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 
 from bendiv import measure, spice
-from bendiv.decks import bits, control_sources, deck_text, integral, simulate
+from bendiv.decks import WRDATA_SETTINGS, bits, control_sources, deck_text, integral, simulate
 from bendiv.measure import MeasurementError
 from bendiv.noise_equations import Edge, Measured, Spectrum
 from bendiv.oscdeck import light_body, whole_body
