@@ -188,10 +188,8 @@ def band_curve(table, band, degree=DEGREE):
     return curve
 
 
-def fit_table(points, vdd, lock_band, degree=DEGREE, ends=True):
-    """Least-squares fit of 1/f^2 over bands at vref and over voltage on the lock band. Without
-    ends the bands at vref need not include 0 and 15, and the table holds only between the
-    lowest and highest band measured."""
+def fit_table(points, vdd, lock_band, degree=DEGREE):
+    """Least-squares fit of 1/f^2 over bands at vref and over voltage on the lock band."""
     if not points:
         raise MeasurementError("band table: no measured points")
     for point in points:
@@ -202,12 +200,9 @@ def fit_table(points, vdd, lock_band, degree=DEGREE, ends=True):
     at_ref = sorted((p for p in points if abs(p.voltage - v_ref) < 1e-6), key=lambda p: p.band)
     on_band = sorted((p for p in points if p.band == lock_band), key=lambda p: p.voltage)
     bands = {p.band for p in at_ref}
-    if ends and (len(bands) < 3 or not {0, BANDS - 1} <= bands):
+    if len(bands) < 3 or not {0, BANDS - 1} <= bands:
         raise MeasurementError(f"band table: bands {sorted(bands)} at vref, at least three "
                                f"with both ends needed")
-    if len(bands) < 3:
-        raise MeasurementError(f"band table: bands {sorted(bands)} at vref, at least three "
-                               f"needed")
     if len({round(p.voltage, 6) for p in on_band}) < degree + 4:
         raise MeasurementError(f"band table: {len(on_band)} voltages on band {lock_band}, "
                                f"at least {degree + 4} needed")
@@ -234,13 +229,12 @@ def fit_table(points, vdd, lock_band, degree=DEGREE, ends=True):
                       lock_band)
 
     grid = np.linspace(0.0, vdd, 241)
-    covered = np.arange(BANDS) if ends else np.arange(min(bands), max(bands) + 1)
-    for band in covered:
+    for band in range(BANDS):
         curve = table.frequency(band, grid)
         if not np.all(np.isfinite(curve)) or np.any(np.diff(curve) <= 0):
             raise MeasurementError(f"band table: the fitted curve of band {band} is not "
                                    f"monotonic from 0 to {vdd} V")
-    across = table.frequency(covered, v_ref)
+    across = table.frequency(np.arange(BANDS), v_ref)
     if np.any(np.diff(across) <= 0):
         raise MeasurementError("band table: the fitted bands do not rise with the code at vref")
     return table
@@ -265,11 +259,11 @@ def light_scale(whole, light_points):
     return whole.frequency / same[0].frequency
 
 
-def scaled_table(light_points, whole, vdd, lock_band, ends=True):
+def scaled_table(light_points, whole, vdd, lock_band):
     """Band table on light-deck points, each scaled by one whole-deck run."""
     scale = light_scale(whole, light_points)
     points = [Point(point.band, point.voltage, point.frequency * scale) for point in light_points]
-    table = fit_table(points, vdd, lock_band, ends=ends)
+    table = fit_table(points, vdd, lock_band)
     table.light_scale = scale
     table.scale_point = whole
     return table
@@ -353,12 +347,10 @@ def held_out_band(lock_band, used):
     return None
 
 
-def band_table(corner, target_hz, workers=spice.PARALLEL_RUNS, load=True, held_out=True,
-               ends=True):
+def band_table(corner, target_hz, workers=spice.PARALLEL_RUNS, load=True, held_out=True):
     """Band table from light-deck runs at the corner, scaled by one whole-deck run of the lock
-    band at vref. Without load the varactor's load on vctrl is not measured, without held_out
-    no band is kept back (on the whole deck) to check the table, and without ends bands 0 and
-    15 are not run, so the table holds only over the bands that the search visits."""
+    band at vref. Without load the varactor's load on vctrl is not measured, and without
+    held_out no band is kept back (on the whole deck) to check the table."""
     v_ref = V_REF_SHARE * corner.vdd
     measured = {}
     with ThreadPoolExecutor(max_workers=workers) as pool:
@@ -383,7 +375,7 @@ def band_table(corner, target_hz, workers=spice.PARALLEL_RUNS, load=True, held_o
         def lock_band_runs(band, visited):
             # the whole-deck runs are the longest, so they go first
             keys = [start(band, v_ref, light=False)]
-            used = set(visited) | ({0, BANDS - 1} if ends else set())
+            used = set(visited) | {0, BANDS - 1}
             spare = held_out_band(band, used) if held_out else None
             if spare is not None:
                 keys.append(start(spare, v_ref, light=False))
@@ -394,7 +386,7 @@ def band_table(corner, target_hz, workers=spice.PARALLEL_RUNS, load=True, held_o
 
         # the binary search runs one band at a time, so the table's ends run beside it
         start(SEARCH_START, v_ref)
-        table_ends = [start(0, v_ref), start(BANDS - 1, v_ref)] if ends else []
+        table_ends = [start(0, v_ref), start(BANDS - 1, v_ref)]
         lock_band, visited = search_path(at_ref, target_hz)
         keys, spare, load_run = lock_band_runs(lock_band, visited)
 
@@ -417,7 +409,7 @@ def band_table(corner, target_hz, workers=spice.PARALLEL_RUNS, load=True, held_o
     # rail runs of a band that the scaled search left are not the table's
     light_points = [point for (band, voltage, light), point in measured.items()
                     if light and (band == lock_band or voltage == round(v_ref, 6))]
-    table = scaled_table(light_points, measured[keys[0]], corner.vdd, lock_band, ends)
+    table = scaled_table(light_points, measured[keys[0]], corner.vdd, lock_band)
     table.search_path = visited
     table.load_capacitance = load_capacitance
     table.held_out = measured.get((spare, round(v_ref, 6), False))

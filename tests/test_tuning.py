@@ -207,21 +207,6 @@ def test_a_missing_whole_deck_run_fails():
         tuning.scaled_table(light_points(), failed, VDD, 10)
 
 
-def test_a_table_without_ends_stands_on_the_searched_bands():
-    points = [p for p in light_points() if p.band not in (0, 15)]
-    with pytest.raises(MeasurementError, match="both ends"):
-        tuning.scaled_table(points, whole_point(), VDD, 10)
-    table = tuning.scaled_table(points, whole_point(), VDD, 10, ends=False)
-
-    # the shape search settles less sharply on four bands, a few ppm against 1.2 % a band
-    for band in (8, 11, 12):
-        error_ppm = (table.frequency(band, V_REF) / true_frequency(band, V_REF) - 1) * 1e6
-        assert error_ppm == pytest.approx(0.0, abs=10.0)
-    with pytest.raises(MeasurementError, match="at least three"):
-        tuning.scaled_table([p for p in points if p.band not in (8, 12)], whole_point(), VDD,
-                            10, ends=False)
-
-
 # the table's runs
 
 def fake_runs(monkeypatch):
@@ -272,21 +257,6 @@ def test_band_table_without_load_or_held_out_band_leaves_both_out(monkeypatch):
     assert [key for key in requested if key[0] == "whole"] == [("whole", 10, V_REF)]
     assert table.held_out is None
     assert full.lock_band == table.lock_band == 10
-
-
-def test_band_table_without_ends_runs_the_search_and_the_lock_band(monkeypatch):
-    requested = fake_runs(monkeypatch)
-    target = float(true_frequency(10, V_REF)) * 1.0002
-    table = tuning.band_table(SimpleNamespace(vdd=VDD), target, workers=3, load=False,
-                              held_out=False, ends=False)
-    bands = {key[1] for key in requested}
-    assert bands == set(table.search_path) | {10}
-    assert table.search(target) == 10
-    v_lock = table.lock_voltage(10, target)
-    assert v_lock is not None
-    kvco_error = table.kvco(10, v_lock) - (true_frequency(10, v_lock + 1e-4)
-                                           - true_frequency(10, v_lock - 1e-4)) / 2e-4
-    assert kvco_error / 1e6 == pytest.approx(0.0, abs=0.5)
 
 
 def test_a_target_within_the_scale_of_a_band_is_searched_again(monkeypatch):

@@ -180,6 +180,7 @@ The residual oscillator error after pre-warp (about -1.1e-4 at 40 steps) comes f
 | fdiv period jitter of 3.6 ps rms (4.8 ps peak) at a 7.5 ps step | the adc_bridge fires at the first time point after the crossing | fdiv edge formed in continuous time from the rotated oscillator |
 | The light table's Kvco at the lock voltage was 1.49 MHz/V above the whole deck's at typ and 1.01 at slow | the quadrature buffer was loaded by the clock buffer's first stage alone, whose gain without the second stage differs, so the light deck's error moved by 27 ppm over the tuning range | the generator's whole clock buffer as the load (12 ppm, 0.09 MHz/V at typ) |
 | In a pytest case the light search stopped one band low for a target 100 ppm above that band's frequency at vref | the light deck's frequencies differ from the whole deck's by the scale, 72 to 92 ppm at the three corners | the search is decided again on the scaled frequencies, and a new lock band gets its own whole-deck run |
+| The loop bench at fast stopped with "the fitted curve of band 4 is not monotonic" (signoff sim on the merged branch, table over the search path alone) | four bands at vref leave the bank's quadratic free to bend between them | the loop and pump benches keep bands 0 and 15, as the model and logic benches do |
 
 The last figure was measured on the counter's own output (the hold node), which keeps the sampled timing. It is left in the model only to hold fdiv high.
 
@@ -351,10 +352,8 @@ new lock band gets its own whole-deck run, since a target that lies within the s
 frequency at vref takes the other branch. The held-out band runs on the whole deck, so
 table_held_out_error_ppm checks the scaled table at every corner, and table_light_scale_ppm is
 printed beside it. The search path, the table's ends and the nine rail points are as before.
-`band_table(..., ends=False)` leaves bands 0 and 15 out. The table then holds only between the
-lowest and highest band that the search visited, which is enough for the loop and pump benches,
-since `fit_from_table` takes the lock band's own curve. The model and logic benches keep the full
-table.
+Every bench keeps bands 0 and 15. A table over the search path alone saved about 30 s a corner,
+but at fast its fitted curve of band 4 was not monotonic, so that option was removed.
 
 The varactor's load comes from light runs: the ramp in `tuning.measure_load` (table_load_pf) and
 the two 10 mV steps in `blockfit.fit_load_and_delays` (varactor_load_pf). The divider delay is one
@@ -434,6 +433,6 @@ CPU seconds of single runs at typ, each deck run alone with `/usr/bin/time` on t
 A full table (four search bands, both ends, nine rail points, the held-out band and the ramp)
 took about 1100 s of CPU on the whole deck and now takes about 375 s (15 light points, two
 whole-deck points and the light ramp). The pump bench's table, without the load and held-out
-runs, goes from about 930 to 283 s, and to 253 s with `ends=False`. The varactor load and the
+runs, goes from about 930 to 283 s. The varactor load and the
 divider delay go from about 267 to 128 s. Over the ten tables of a CI run this is about
 120 CPU minutes less.
