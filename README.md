@@ -73,11 +73,12 @@ The project's own rows held at every corner in the same run: the reference windo
 2.44 ns against 2.4 to 4.0 ns) and the vctrl monitor's thresholds (at most 28.3 mV from the
 window's edges against 40 mV, no extra edges).
 
-That CI run took 113 minutes on 8 cores (74 of spec benches and 37 of planted faults, every fault
-caught), longer than the 30 minutes aimed at, and `signoff/prescaler.toml` signed off. It ended with
-SIGNOFF FAIL for `signoff/bendiv.toml`, and so with a non-zero exit, because logic_failures failed
-without a pending row. The row was added to `signoff/pending` after the run, and the whole run has
-not been repeated since.
+The rows above are from the clean-clone CI run of 00d649c. The clean-clone CI run of c1c93f4,
+in which every bench simulates its own results, took 56 minutes on 8 cores (48 of spec benches, 7
+of planted faults, every fault caught) and ended SIGNOFF OPEN for both configurations; its figures
+by corner are in `doc/datasheet.md`, and they equal those above within the runs' noise except the
+least bandwidth and phase margin at fast (1.094 MHz and 52.31 deg at the 3.28 GHz target, model),
+which `doc/notes/model.md` explains.
 
 The datasheet (`doc/datasheet.md`) holds every row by corner, the loop, jitter, power and area
 tables, generated from a signoff run's folders by `make datasheet`. `make plots` writes the tuning

@@ -416,7 +416,7 @@ table (3.2809 GHz fitted), so the table's search ends on band 5, which reaches t
 band's mean slope. A target within a megahertz of a band's frequency at vref moves to the next
 band when the table moves by the light deck's scale (72 ppm, 0.24 MHz) or by the fit's own misfit
 of the bank (up to 300 ppm), so this is the trim's known spread (the pending gain_trim item), not
-an error of the light deck. The row still holds there with 9 % of margin.
+an error of the light deck. The row still holds there with 9 % of margin, and the least phase margin at fast fell from 53.79 to 52.31 deg at the same target. The clean-clone CI run of c1c93f4 gave the same figures.
 
 ### Run time of the table
 
