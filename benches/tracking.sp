@@ -7,7 +7,10 @@ ven en 0 {vdd}
 vhold hold 0 0
 vctl vctrl 0 {vdd/2}
 vtrkm vtrk vsense 0
-rforce vsense vforce 1
+sforce vsense vforce force 0 swforce
+.model swforce sw vt=0.5 vh=0.1 ron=1 roff=1e13
+* closed in every dc analysis and in transients until 100 ns
+vgforce force 0 dc 1 pwl(0 1 100n 1 110n 0)
 vforce vforce 0 {vdd/2}
 xtrk tvdd 0 en vctrl hold vtrk trk_end tracking
 ctrk trk_end 0 5f                                  ; kit buffer input, estimate
@@ -27,7 +30,8 @@ xbufd vdd 0 tp tn divp divn nb_cml vcobuf
 cdp divp 0 25f
 cdn divn 0 25f
 
-.ic v(tp)=0.65 v(tn)=0.55
+* a 0.1 ns kick starts the tank, as an initial condition on tp and tn would also bind the hold run
+ikick tn tp pulse(0 1m 0 10p 10p 100p 1)
 
 .control
 set num_threads=1
@@ -39,6 +43,7 @@ let i_supply_ua = vector(2)*0
 let i_vtrk = vector(2)*0
 let hold_mv = vector(2)*0
 let trips = vector(2) - 1
+let hold_settle_us = vector(1) - 1
 
 * transconductance, current from the block into vtrk, vtrk held at vdd/2 by the force source, vctrl 20 mv either side of the block's middle tap
 op
@@ -56,9 +61,8 @@ destroy
 let gm_na_per_v = (i_vtrk[0] - i_vtrk[1])/0.04*1e9
 
 * hold, vtrk left to the block with vctrl at either end of the pump's window
-* 1 tohm in the force path leaves vtrk to the block.
 alter vhold dc = vdd_now
-alter rforce = 1e12
+alter vgforce dc = 0
 alter vctl dc = 0.3
 op
 let hold_mv[0] = abs(v(vtrk) - vdd_now/2)*1e3
@@ -68,9 +72,23 @@ op
 let hold_mv[1] = abs(v(vtrk) - vdd_now/2)*1e3
 destroy
 let hold_error_mv = vecmax(hold_mv)
-alter vhold dc = 0
+
+* hold settling, vtrk forced to 0 v for 100 ns and then left to the hold with the oscillator's
+* supply off, to within 2 mv of where it holds at 10 us
+alter vosc dc = 0
 alter vctl dc = v_mid[0]
-alter rforce = 1
+alter vgforce dc = 1
+alter vforce dc = 0
+tran 5n 10u
+let held = v(vtrk)
+let settled = held[length(held) - 1] - 0.002
+let t_hold = -1
+meas tran t_hold when v(vtrk)=$&settled cross=1 td=110n > /dev/null
+let hold_settle_us[0] = (t_hold - 110e-9)*1e6
+destroy
+alter vosc dc = vdd_now
+alter vhold dc = 0
+alter vforce dc = vdd_now/2
 
 * trips, vtrk swept through the forced node
 dc vforce 0 $&vdd_now 2m
@@ -84,6 +102,9 @@ destroy
 let i_tracking_ua = i_supply_ua[0]
 echo gm_na_per_v = $&gm_na_per_v
 echo hold_error_mv = $&hold_error_mv
+if hold_settle_us > 0
+  echo hold_settle_us = $&hold_settle_us
+end
 echo i_tracking_ua = $&i_tracking_ua
 let trip_low_v = trips[0]
 let trip_high_v = trips[1]

@@ -271,13 +271,15 @@ def drift_rows(case, tables):
                 row = {"case": case.name, "kind": kind, "search_c": search_c,
                        "target_ghz": target / 1e9, "count_fraction": fraction, "band": band,
                        "v_lock_search": lock_voltage(tables[search_c], case, band, target),
-                       "v_lock_other": tracking_loop.settled_vctrl(there, target, case.vdd)[0],
-                       "step_mhz": step / 1e6}
+                       "step_mhz": step / 1e6, "beyond_reach": 0}
+                settled = [("v_lock_other", there, target)]
                 for name, word in (("up", target + step), ("down", target - step)):
-                    row[f"v_word_{name}_search"] = tracking_loop.settled_vctrl(
-                        here, word, case.vdd)[0]
-                    row[f"v_word_{name}_other"] = tracking_loop.settled_vctrl(
-                        there, word, case.vdd)[0]
+                    settled += [(f"v_word_{name}_search", here, word),
+                                (f"v_word_{name}_other", there, word)]
+                for key, curves, word in settled:
+                    row[key], needed = tracking_loop.settled_vctrl(curves, word, case.vdd)
+                    low, high = curves.reach_hz
+                    row["beyond_reach"] += int(not low <= needed <= high)
                 rows.append(row)
     return rows
 
@@ -297,6 +299,7 @@ def summary(case, rows):
         "margin_low_v": float(np.min(locks)) - low,
         "margin_high_v": high - float(np.max(locks)),
         "out_of_window": int(np.sum(np.any((locks < low) | (locks > high), axis=1))),
+        "beyond_reach": int(sum(row["beyond_reach"] for row in rows)),
     }
 
 
@@ -422,7 +425,7 @@ def print_case(case, tables, rows, result):
               f"{row['v_word_down_search']:.3f} V there, {row['v_word_up_other']:.3f} and "
               f"{row['v_word_down_other']:.3f} V at the other end")
     for name in ("landing_min_v", "landing_max_v", "v_lock_min_v", "v_lock_max_v",
-                 "margin_low_v", "margin_high_v", "out_of_window"):
+                 "margin_low_v", "margin_high_v", "out_of_window", "beyond_reach"):
         print(f"{case.name}_{name} = {result[name]:.4g}")
 
 

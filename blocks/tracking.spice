@@ -69,8 +69,15 @@ xci4 vtrk vss cap_cmim w=57.7u l=57.7u
 
 * hold, vtrk to the ladder's middle tap
 * Long switches to cut their leakage onto vtrk at 125 c while the path tracks.
-xmhsn vtrk hold vmid vss sg13_lv_nmos w=1u l=0.5u
-xmhsp vtrk holdb vmid vdd sg13_lv_pmos w=2u l=0.5u
+xmhsn vtrk hold vmid vss sg13_lv_nmos w=2u l=0.5u
+xmhsp vtrk holdb vmid vdd sg13_lv_pmos w=4u l=0.5u
+
+* hold divider, two 15 kohm rppd switched on with hold
+* The ladder alone leaves 150 kohm behind the middle tap, 18 to 26 us for vtrk to settle from 0 v.
+xmhdp hdtop holdb vdd vdd sg13_lv_pmos w=12u l=0.13u          ; its drop matches the nmos switch's, so the tap stays at vdd/2
+xrhd1 hdtop vmid vss rppd w=0.5u l=28.5u b=0
+xrhd2 vmid hdbot vss rppd w=0.5u l=28.5u b=0
+xmhdn hdbot hold vss vss sg13_lv_nmos w=4u l=0.13u
 
 * end-of-reach comparators, 20 na tails
 xmct chtail nbias vss vss sg13_lv_nmos w=0.4u l=5u           ; 1:25 of the reference

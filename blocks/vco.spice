@@ -19,12 +19,20 @@ xmv2 vtune vg2 vtune vss sg13_lv_nmos w=96u l=0.5u ng=48 rfmode=1
 xrg1 vg1 vgate vss rppd w=0.5u l=3.8u b=0          ; 2 kohm, about 5 ns with the gate's capacitance
 xrg2 vg2 vgate vss rppd w=0.5u l=3.8u b=0
 
-* tracking varactor, the main one's size, on a gate bias lifted so its steep region spans vdd/2
+* tracking varactor, the main one's size, its steep region on vdd/2
 * A quarter of the main varactor on vgate reached -22 and +6 MHz, because its curve is flat above vdd/2.
-xct1 tp vt1 cap_cmim w=31.6u l=31.6u
+xct1 tp vt1 cap_cmim w=31.6u l=31.6u              ; 1.5 pf coupling, as the main varactor's
 xct2 tn vt2 cap_cmim w=31.6u l=31.6u
-xmt1 vtrk vt1 vtrk vss sg13_lv_nmos w=96u l=0.5u ng=48 rfmode=1
-xmt2 vtrk vt2 vtrk vss sg13_lv_nmos w=96u l=0.5u ng=48 rfmode=1
+xmt1 vtv vt1 vtv vss sg13_lv_nmos w=96u l=0.5u ng=48 rfmode=1
+xmt2 vtv vt2 vtv vss sg13_lv_nmos w=96u l=0.5u ng=48 rfmode=1
+
+* follower of vtrk onto the tracking varactor's source and drain
+* The thin-oxide varactor passes up to 5 na of gate current at the low end of its reach, ten times
+* what the tracking integrator can sink, so the integrator drives only this follower's gate. Its
+* gate-source drop takes the place of the nmos diode that the gate bias no longer stacks.
+xmtf vdd vtrk vtv vss sg13_lv_nmos w=32u l=0.5u ng=8          ; weak inversion at 50 ua
+xmts vtv nb_vco vss vss sg13_lv_nmos w=4u l=0.5u              ; one unit, about 50 ua
+xctv vtv vss cap_cmim w=26u l=26u                             ; about 1 pf, returns the varactors' common-mode current
 xrt1 vt1 vgtrk vss rppd w=0.5u l=3.8u b=0
 xrt2 vt2 vgtrk vss rppd w=0.5u l=3.8u b=0
 
@@ -41,14 +49,10 @@ xcgf vfilter vss cap_cmim w=36u l=36u
 xmgf vss vfilter vgate vgate sg13_lv_pmos w=40u l=0.5u ng=8  ; weak inversion, the pair lands near 0.78 v and -1.05 mv/c
 xcd vgate vss cap_cmim w=20u l=20u
 
-* tracking varactor gate bias, the same follower on a diode lifted by 12 ua in rhigh
+* tracking varactor gate bias, a pmos follower from vss
 * Its own follower keeps vgate's load and the main varactor's curve as they were.
-xmgl vlift gref vdd vdd sg13_lv_pmos w=4u l=1u              ; 12 ua
-xrgl vlift vdiodet vss rhigh w=0.5u l=2u b=0                ; about 5.6 kohm, centres the steep region on vdd/2
-xmgm vdiodet vdiodet vss vss sg13_lv_nmos w=8u l=0.5u ng=2
-xcgl vlift vss cap_cmim w=36u l=36u                         ; 2 pf against the rhigh and the diode
 xmgu vgtrk gref vdd vdd sg13_lv_pmos w=48u l=1u ng=12       ; 150 ua, so the gate settles from the tank's rectified charge as fast as vgate
-xmgk vss vlift vgtrk vgtrk sg13_lv_pmos w=40u l=0.5u ng=8
+xmgk vss vss vgtrk vgtrk sg13_lv_pmos w=40u l=0.5u ng=8
 xcgk vgtrk vss cap_cmim w=20u l=20u
 
 * band inverters

@@ -1,6 +1,6 @@
 # Tracking path
 
-The tracking path holds vctrl near the middle of the pump's window while the die moves through its temperature range after calibration. A second varactor on the tank (in `vco`) has its source and drain on `vtrk`. The `tracking` block integrates vctrl against a middle reference into 20 pF on `vtrk`, so that vctrl above the reference raises `vtrk`, which lowers the varactor's capacitance and raises the frequency, and the main loop then brings vctrl back down. With trk_hold high, `vtrk` is switched to the reference (vdd/2). Every bench without the block drives `vtrk` with a source at vdd/2.
+The tracking path holds vctrl near the middle of the pump's window while the die moves through its temperature range after calibration. A second varactor on the tank (in `vco`) has its source and drain on `vtv`, which an nMOS source follower in `vco` takes from `vtrk`. The `tracking` block integrates vctrl against a middle reference into 20 pF on `vtrk`, so that vctrl above the reference raises `vtrk` and `vtv`, which lowers the varactor's capacitance and raises the frequency, and the main loop then brings vctrl back down. The integrator sees only the follower's gate, because the thin-oxide varactor's own gate current (up to 7.7 nA) is ten times what the transconductor can sink. With trk_hold high, `vtrk` is switched to the reference (vdd/2). Every bench without the block drives `vtrk` with a source at vdd/2.
 
 ## Ports
 
@@ -10,15 +10,16 @@ The tracking path holds vctrl near the middle of the pump's window while the die
 | en | input | enables the reference, the bias and the comparators |
 | vctrl | input | loop filter node |
 | hold | input | high holds `vtrk` at the ladder's middle tap |
-| vtrk | output | tracking varactor's source and drain, 20 pF to vss |
+| vtrk | output | integrator node, 20 pF to vss, drives the oscillator's `vtrk` input (a follower's gate) |
 | trk_end | output | CMOS level, high while `vtrk` is below 0.2 vdd or above 0.8 vdd |
 
 ## Tracking varactor (in vco)
 
 | Device | Size | Reason |
 |---|---|---|
-| Varactor | sg13_lv_nmos w=96u l=0.5u ng=48 rfmode=1 on each side, 1.5 pF coupling, 2 kohm gate feed | the main varactor's size; a quarter of it reached only -22 and +6 MHz from vdd/2 at typ |
-| Gate bias | pMOS follower (40 um / 0.5 um) at 150 uA on an nMOS diode lifted by 12 uA in 5.6 kohm of rhigh | puts the varactor's steep region on vdd/2; at 50 uA the gate settled too slowly for the osc bench's 300 ppm check |
+| Varactor | sg13_lv_nmos w=96u l=0.5u ng=48 rfmode=1 on each side, 1.5 pF coupling, 2 kohm gate feed | the main varactor's size; a quarter of it reached only -22 and +6 MHz from vdd/2 at typ, and one and a half times it slowed the tank's settling at slow (design failures) |
+| Follower | nMOS 32 um / 0.5 um (8 fingers) from `vtrk` onto `vtv`, 50 uA from one `nb_vco` unit, 1 pF cap_cmim on `vtv` | carries the varactor's gate current; its current density is that of the main gate bias's nMOS diode, so its drop takes the place of the diode that the tracking gate bias no longer has |
+| Gate bias | pMOS follower (40 um / 0.5 um) at 150 uA with its gate on vss | with the follower's drop below `vtrk`, this puts the varactor's steep region on vdd/2; at 50 uA the gate settled too slowly for the osc bench's 300 ppm check |
 | Fixed capacitor | cap_cmim 26.6 um, was 28.3 um | keeps the band table in place with the added varactor |
 
 ## Block sizes
@@ -30,7 +31,8 @@ The tracking path holds vctrl near the middle of the pump's window while the die
 | Tail | the reference divided by 8 twice: eight 2 um / 1 um nMOS units in series under the reference diode's own size into one 1 um / 2 um pMOS diode, then eight of those pMOS units in series into a 1 um / 2 um nMOS diode and tail, about 10 nA | every copy is between equal units, so the ratio holds over corners |
 | Transconductor | nMOS pair 4 um / 2 um in weak inversion, 1:16 output mirrors (diodes of sixteen 0.5 um / 4 um fingers, one finger at the output) | the pair gives about 16 times the target, the mirrors divide it to about 10 nA/V at typ |
 | Integrator | four cap_cmim 57.7 um plates, 20 pF, about 13300 um2 | tracking bandwidth of tens of Hz with 10 nA/V |
-| Hold switch | transmission gate, 1 um / 0.5 um nMOS and 2 um / 0.5 um pMOS | the long devices cut leakage onto `vtrk` at 125 C |
+| Hold switch | transmission gate, 2 um / 0.5 um nMOS and 4 um / 0.5 um pMOS | the long devices cut leakage onto `vtrk` at 125 C |
+| Hold divider | two 15 kohm rppd (0.5 um x 28.5 um) between a 12 um pMOS and a 4 um nMOS switch, on the middle tap while hold is high | the ladder alone leaves about 150 kohm behind the tap; with the divider `vtrk` settles from 0 V in about 1 us. It draws about 40 uA, in hold only |
 | Comparators | 5-transistor stages with 20 nA tails, nMOS pair at 0.8 vdd, pMOS pair at 0.2 vdd, each followed by a common-source stage on a 20 nA load | each stage's output swings only to its tail on one side |
 
 The tail current is nearly flat over corners (9.6 nA at typ, 12.4 nA at slow, 11.1 nA at fast, from operating points of the block alone in plain ngspice), so the transconductance falls as 1/T, from 15.8 nA/V at -40 C to 9.9 nA/V at 125 C. That spread fits the 5 to 20 nA/V row without a tail proportional to absolute temperature.
