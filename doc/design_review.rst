@@ -476,8 +476,13 @@ case, or says plainly that the part is not built yet or that the case is still o
      - high
      - Drive the varactor's source and drain from a follower of vtrk, so the integrator sees
        only a gate, and compare trk_end on the follower's output; or a thick-oxide varactor.
-     - Open. Not simulated: the tracking bench measures gm without the tank, and the model
-       bench's drift margin leaves gate current out.
+     - Done, schematic (commit fa56dd0). Operating points of the light deck in plain ngspice
+       confirmed it and worse: up to 6.1 nA into vtrk at ff, 1.26 V, 125 C and 7.7 nA at 27 C
+       with vtrk at 0.25 V, so vtrk could not pass about 0.40 to 0.49 V at ff. An nMOS follower
+       at 50 uA now drives the varactor's source and drain from vtrk, and the gate bias lost its
+       diode so the curve stays on vdd/2; at most 0.15 nA (the follower's gate) remains. Tracking
+       bench at three corners: reach 52.4 / 55.8 / 45.5 MHz down and 38.8 / 42.4 / 32.3 MHz up;
+       osc bench band rows met (tracking note).
    * - T2
      - The hold charges vtrk through about 160 to 230 kohm from the ladder's middle tap: 18 to
        26 us to within 2 mV from 0 V, and after a rerun on trk_end vtrk is still 85 to 130 mV
@@ -485,8 +490,11 @@ case, or says plainly that the part is not built yet or that the case is still o
      - high
      - Hold vtrk from a low impedance (a switched rppd divider or a follower of the middle tap)
        and precharge it while disabled.
-     - Open. The logic bench's behavioural loop holds the tracking path at its centre and does
-       not model its settling.
+     - Done, schematic (commit fa56dd0): two 15 kohm rppd are switched onto the middle tap
+       while hold is high (about 40 uA then). The tracking bench releases vtrk from 0 V and reads
+       1.04 / 1.42 / 0.78 us to within 2 mV at typ / slow / fast, held by the project row
+       tracking_hold_settle (at most 4 us). The logic bench's behavioural loop still holds the
+       tracking path at its centre.
    * - T3
      - The hold point (vdd/2) follows vdd while the tracking varactor's centre is set by a diode,
        a pMOS follower and a lift in rhigh, so at fast it sits an estimated 55 mV above the
@@ -494,8 +502,9 @@ case, or says plainly that the part is not built yet or that the case is still o
      - medium
      - Hold vtrk at a replica of the curve's centre and keep vdd/2 as the transconductor's
        reference; measure the reach from the real hold point.
-     - Partly: the tracking bench reads 42.3 and 41.0 MHz down and up at fast from vdd/2 in band
-       8 (signoff sim at 2dc8c71); other bands and the crossings are not run.
+     - Partly: the tracking bench reads 45.5 and 32.3 MHz down and up at fast from vdd/2 in band
+       8 with the follower (signoff sim at fa56dd0; 42.3 and 41.0 MHz at 2dc8c71). The drift run
+       reads every band at both temperature limits; the crossings are not run.
    * - T4
      - The trk_end trips (about 0.2 and 0.8 of vdd) lie beyond the steep part of the varactor,
        so after the reach is used up vtrk still travels about 0.2 V, some 25 s at 30 mV of
@@ -518,4 +527,7 @@ case, or says plainly that the part is not built yet or that the case is still o
      - low
      - Filter the lift like the main gate (about 50 kohm of rhigh ahead of 2 pF) and add the
        source to the budget.
-     - Open. The budget's tracking source holds the transconductor's noise only.
+     - Partly (commit fa56dd0): the lift's 5.6 kohm rhigh and diode are gone, so the gate bias
+       is a pMOS follower at 150 uA with its gate on vss. The budget's tracking source still holds
+       the transconductor's noise only; the gate follower and the new vtv follower (about 4 nV/rtHz
+       each by hand) are left out.

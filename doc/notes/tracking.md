@@ -39,25 +39,41 @@ The tail current is nearly flat over corners (9.6 nA at typ, 12.4 nA at slow, 11
 
 ## Bench
 
-`benches/tracking.sp` (bench tracking) measures the transconductance from operating points with vctrl 20 mV either side of the middle tap and `vtrk` forced to vdd/2, the hold error with `vtrk` left to the block and vctrl at 0.30 V and vdd - 0.30 V, the trips from a DC sweep of `vtrk`, and the block's supply current. The reach is read on a light deck (bias, `vco`, coil and one buffer with 25 fF loads) in band 8 with vtune at vdd/2, from three transients of 44 ns at a 5 ps step with `vtrk` at vdd/2 and at each trip. Frequency is read over sixteen periods from 36 ns and checked against sixteen from 28 ns (within 1 MHz).
+`benches/tracking.sp` (bench tracking) measures the transconductance from operating points with vctrl 20 mV either side of the middle tap and `vtrk` forced to vdd/2, the hold error with `vtrk` left to the block and vctrl at 0.30 V and vdd - 0.30 V, the hold's settling, the trips from a DC sweep of `vtrk`, and the block's supply current. The force path is a switch that a source holds closed in every DC analysis and opens at 100 ns in a transient. For the settling, `vtrk` is forced to 0 V for the first 100 ns of a 10 us transient with trk_hold high and the oscillator's supply off, and the time from release to within 2 mV of the held value is read. The reach is read on a light deck (bias, `vco`, coil and one buffer with 25 fF loads) in band 8 with vtune at vdd/2, from three transients of 44 ns at a 5 ps step with `vtrk` at vdd/2 and at each trip. A 0.1 ns current kick starts the tank. Frequency is read over sixteen periods from 36 ns and checked against sixteen from 28 ns (within 1 MHz).
 
-Bench tracking, `signoff sim signoff/bendiv.toml tracking --corner C -j 1`, schematic, commit 2dc8c71:
+Bench tracking, `signoff sim signoff/bendiv.toml tracking --corner C -j 1`, schematic, commit fa56dd0:
 
 | Figure | typ_1p20V_25C | slow_1p14V_125C | fast_1p26V_m40C |
 |---|---|---|---|
-| gm_na_per_v | 10.8 | 9.91 | 15.8 |
-| hold_error_mv | 0.99 | 1.37 | 0.85 |
+| gm_na_per_v | 10.8 | 9.92 | 15.8 |
+| hold_error_mv | 0.29 | 0.29 | 0.29 |
+| hold_settle_us | 1.04 | 1.42 | 0.78 |
 | trip_low_v | 0.243 | 0.233 | 0.253 |
 | trip_high_v | 0.955 | 0.903 | 1.005 |
 | i_tracking_ua | 2.61 | 2.48 | 3.26 |
-| reach_low_mhz | 49.6 | 56.4 | 42.3 |
-| reach_high_mhz | 48.4 | 49.6 | 41.0 |
+| reach_low_mhz | 52.4 | 55.8 | 45.5 |
+| reach_high_mhz | 38.8 | 42.4 | 32.3 |
 
-Each corner takes 95 to 115 s of wall time on one core. In a copy of the block with the output devices doubled (1:8 in place of 1:16), operating points in plain ngspice read 21.6, 19.8 and 31.5 nA/V, so the gm row would fail at typ and fast.
+Each corner takes about 100 to 120 s of wall time on one core. The hold divider adds about 40 uA while trk_hold is high, which the current row (hold low) does not include. In a copy of the block with the output devices doubled (1:8 in place of 1:16), operating points in plain ngspice read 21.6, 19.8 and 31.5 nA/V, so the gm row would fail at typ and fast.
+
+The upward reach at fast (32.3 MHz against the 30 MHz row) is the least margin. It fell from 41.0 MHz when the follower took the place of the gate bias's diode and the 67 mV lift went, because the follower's body effect moves the curve up in `vtrk`.
 
 The drift margin in the model bench takes `vtrk`'s reach at 0.30 V and 0.88 V, the bounds of the trip rows, rather than the measured trips, so it holds for any block that meets those rows.
 
-Bench osc, same command and commit, all three band rows met: f_low_ghz 3.023 / 2.929 / 3.121, f_high_ghz 3.625 / 3.552 / 3.675, overlap_min_pct 60.9 / 57.9 / 54.3, settle_ppm_max 111 / 201 / 101 at typ / slow / fast. The bench now reads from 36 ns (see the oscillator note).
+Bench osc, same command and commit, all three band rows met: f_low_ghz 3.035 / 2.936 / 3.133, f_high_ghz 3.636 / 3.560 / 3.686, overlap_min_pct 58.6 / 57.4 / 51.8, settle_ppm_max 104 / 204 / 75 at typ / slow / fast.
+
+### Current into vtrk
+
+Current that the oscillator draws from or returns into a source on `vtrk` (nA, positive into the source, so the integrator would have to sink it), from operating points of the light deck in plain ngspice with band 8 and vtune at 0.4 V (`vtrk` at 0.25, 0.30, 0.57 and 0.88 V):
+
+| Case | Varactor on `vtrk` (commit 61c2c58) | Follower, commit fa56dd0 |
+|---|---|---|
+| ss, 1.14 V, 125 C | 0.76 / 0.48 / -0.07 / -0.14 | 0.006 / 0.004 / 0.000 / -0.002 |
+| ff, 1.26 V, 125 C | 6.14 / 3.96 / 0.02 / -0.17 | 0.147 / 0.119 / 0.029 / -0.011 |
+| ff, 1.26 V, 27 C | 7.72 / 5.24 / 0.23 / 0.00 | 0.066 / 0.053 / 0.010 / -0.011 |
+| tt, 1.20 V, 125 C | 2.27 / 1.47 / -0.05 / -0.15 | 0.029 / 0.023 / 0.004 / -0.005 |
+
+The transconductor sinks at most about gm x 2 n UT, 0.6 to 0.7 nA. With the varactor on `vtrk`, its gate current exceeded that below about 0.49 V at ff and 27 C and 0.40 V at ff and 125 C, so `vtrk` could not reach the lower trip and the downward reach ended there. With the follower the worst is 0.15 nA, the follower's own gate current.
 
 ## Design failures
 
@@ -68,3 +84,8 @@ Bench osc, same command and commit, all three band rows met: f_low_ghz 3.023 / 2
 | trk_end rose at vtrk = 0.68 V in place of 0.96 V | the 5-transistor stage's low level only reaches its tail, near the inverter's threshold | common-source stage on a 20 nA load after each comparator |
 | Transconductance 4.4 to 54 nA/V over the corners, outside 5 to 20 at slow and fast | the tail (0.15 um / 80 um) and the output mirrors (l = 6 um against diodes of l = 2 um) copied between unlike lengths in weak inversion, where a threshold difference moves the ratio exponentially: the tail alone spread 2.7 times | tail divided in stacks of equal units, output mirrors of equal fingers at 1:16 (9.9 to 15.8 nA/V) |
 | osc at slow_1p14V_125C: bands 0 to 5 at 0.30 V settle by 370 to 400 ppm, amplitude 0.26 V; at fast_1p26V_m40C band 15 at 0.30 V settles by 321 ppm | both gate biases still recover by 1 to 3 mV between 20 and 28 ns while the amplitude settles, on two steep varactor slopes | osc bench reads 8 ns later (201 ppm at slow, 101 ppm at fast), see the oscillator note |
+| Gate current of the thin-oxide tracking varactor up to 7.7 nA into `vtrk` (ff, 27 C, `vtrk` at 0.25 V), against 0.6 to 0.7 nA that the transconductor can sink | the varactor's source and drain were the integrator node, and at the low end of its reach the gate sits 0.6 V above them | nMOS follower from `vtrk` onto the varactor's source and drain, with the gate bias's diode removed so the curve stays on vdd/2; at most 0.15 nA remains |
+| `vtrk` would take 18 to 26 us to settle from 0 V in hold (hand estimate of the design review, T2) | about 150 kohm behind the ladder's middle tap into 20 pF | two 15 kohm rppd switched onto the tap while hold is high, wider hold switches: 0.78 to 1.42 us |
+| Hold error 3.4 to 3.7 mV with the first hold divider | 4 um pMOS and 2 um nMOS switches dropped unequal voltages at 40 uA | 12 um pMOS and 4 um nMOS switches, 0.29 mV |
+| The hold-settling transient stopped at 56 ps at fast (timestep too small at the tracking varactor's gate) | the bench's initial condition on tp and tn with the oscillator's supply off | tank started by a 0.1 ns current kick, `vtrk` released by a switched force path |
+| A tracking varactor one and a half times the main one (more reach down: 58 to 80 MHz at ss and 125 C in bands 0, 8, 15) failed the osc bench's settling check at slow (370 to 450 ppm at 0.30 V against 300) | the larger varactor slows the tank's settling after start: in a 64 ns light-deck run of band 0 at 0.30 V at ss and 125 C (plain ngspice, frequency over 6 ns windows ending at 28 and 36 ns) it moved 853 ppm, against 520 ppm at the main one's size; a 300 uA gate follower gave 693 ppm and 62 tail units 834 ppm | kept at the main one's size |

@@ -10,7 +10,7 @@ The oscillator is a complementary cross-coupled LC stage with an nMOS tail mirro
 | Fixed capacitor | cap_cmim 26.6 x 26.6 um across tp and tn, about 1.1 pF | sets the centre of the band table, 28.3 um before the tracking varactor |
 | Bank unit | 108 fF cap_cmim on each side, nMOS switch 36 um / 0.13 um between them | bits 0 to 3 use 1, 2, 4 and 8 units |
 | Varactor | sg13_lv_nmos w=96u l=0.5u ng=48 rfmode=1 on each side, 1.5 pF coupling | gate fed through 2 kohm from `vgate`, source and drain on vtune |
-| Tracking varactor | the same size and coupling | gate fed through 2 kohm from `vgtrk`, a second follower at 150 uA on a diode lifted by 12 uA in 5.6 kohm of rhigh; source and drain on `vtrk` (see the tracking note) |
+| Tracking varactor | the same size and coupling | gate fed through 2 kohm from `vgtrk`, a second pMOS follower at 150 uA with its gate on vss; source and drain on `vtv`, an nMOS follower of `vtrk` at 50 uA with 1 pF (see the tracking note) |
 | Wire estimate | 20 fF from each tank node to vss | until the block is drawn |
 
 The coil stays outside every drawn cell because the PDK has no inductor model. Decks place `coil` beside `vco` on tp and tn.
@@ -75,21 +75,22 @@ The bench takes about 8 minutes of CPU a corner (7.7 to 8.6 minutes at commit 2d
 
 ## Results
 
-Bench osc, `signoff sim signoff/bendiv.toml osc --corner C -j 1`, schematic with the tracking varactor and `vtrk` at vdd/2, commit 2dc8c71. The pushing row is from the earlier design (see below).
+Bench osc, `signoff sim signoff/bendiv.toml osc --corner C -j 1`, schematic with the tracking varactor on its follower and `vtrk` at vdd/2, commit fa56dd0.
 
 | Figure | typ_1p20V_25C | slow_1p14V_125C | fast_1p26V_m40C |
 |---|---|---|---|
-| f_low_ghz | 3.023 | 2.929 | 3.121 |
-| f_high_ghz | 3.625 | 3.552 | 3.675 |
-| overlap_min_pct | 60.9 | 57.9 | 54.3 |
-| kvco_min_mhz_per_v | 135 | 134 | 107 |
-| kvco_max_mhz_per_v | 178 | 196 | 131 |
-| swing_min_v | 0.43 | 0.26 | 0.59 |
-| i_vco_ma | 2.87 | 2.29 | 3.60 |
-| settle_ppm_max | 111 | 201 | 101 |
-| supply_pushing_mhz_per_v | -139 | -81 | -171 |
+| f_low_ghz | 3.035 | 2.936 | 3.133 |
+| f_high_ghz | 3.636 | 3.560 | 3.686 |
+| overlap_min_pct | 58.6 | 57.4 | 51.8 |
+| kvco_min_mhz_per_v | 132 | 134 | 104 |
+| kvco_max_mhz_per_v | 170 | 193 | 126 |
+| swing_min_v | 0.44 | 0.27 | 0.60 |
+| i_vco_ma | 2.92 | 2.34 | 3.64 |
+| settle_ppm_max | 104 | 204 | 75 |
 
-The pushing row above is from the bench before pushing moved to its own deck. `make pushing` at b9513fd (schematic, `signoff sim sweeps/recorded.toml pushing`) read -129.9 MHz/V in band 7 at typ_1p20V_25C, -74.5 MHz/V in band 9 at slow_1p14V_125C and -167.8 MHz/V in band 4 at fast_1p26V_m40C. The bands differ from the older runs because the new deck chooses by the frequency at mid-window rather than by the centre of the band's two ends.
+At commit 2dc8c71, with the tracking varactor's source and drain on `vtrk`, the same bench read f_low_ghz 3.023 / 2.929 / 3.121, f_high_ghz 3.625 / 3.552 / 3.675 and overlap_min_pct 60.9 / 57.9 / 54.3. Supply pushing has its own deck (below).
+
+`make pushing` at b9513fd (schematic, `signoff sim sweeps/recorded.toml pushing`) read -129.9 MHz/V in band 7 at typ_1p20V_25C, -74.5 MHz/V in band 9 at slow_1p14V_125C and -167.8 MHz/V in band 4 at fast_1p26V_m40C. The bands differ from the older runs because the new deck chooses by the frequency at mid-window rather than by the centre of the band's two ends.
 
 The three rows hold at every corner. The largest settle reading is band 0 at vtune = 0.30 V at slow, where the amplitude is least. The least overlap is between bands 14 and 15, because the bank step grows as the cube of frequency while the varactor's reach grows less.
 
