@@ -115,17 +115,21 @@ class Bench:
 
     # pump current
 
-    def pump_current(self, code, v_lock):
+    @staticmethod
+    def held_pumps(code, v_window):
         bits = " ".join("vdd" if (code >> index) & 1 else "0" for index in (3, 2, 1, 0))
-        body = "\n".join([
+        return "\n".join([
             "xbias vdd 0 vdd nb_cml pb_cp nb_cp nb_vco bias",
             "* one pump held in up, one in down",
             f"xup vdd 0 vdd 0 0 vdd 0 outup 0 0 {bits} pb_cp nb_cp chargepump",
             f"xdn vdd 0 0 vdd vdd 0 0 outdn 0 0 {bits} pb_cp nb_cp chargepump",
             "vup window outup 0",
             "vdn window outdn 0",
-            f"vwindow window 0 {v_lock:.4f}",
+            f"vwindow window 0 {v_window:.4f}",
         ])
+
+    def pump_current(self, code, v_lock):
+        body = self.held_pumps(code, v_lock)
         low, high = 0.3, self.vdd - 0.3
         control = "\n".join([
             f"dc vwindow {low:.3f} {high:.3f} 0.01",
@@ -145,16 +149,7 @@ class Bench:
 
     def outer_share(self, code):
         # up and down at the monitor's outer levels, as a share of their value at mid-window
-        bits = " ".join("vdd" if (code >> index) & 1 else "0" for index in (3, 2, 1, 0))
-        body = "\n".join([
-            "xbias vdd 0 vdd nb_cml pb_cp nb_cp nb_vco bias",
-            "* one pump held in up, one in down",
-            f"xup vdd 0 vdd 0 0 vdd 0 outup 0 0 {bits} pb_cp nb_cp chargepump",
-            f"xdn vdd 0 0 vdd vdd 0 0 outdn 0 0 {bits} pb_cp nb_cp chargepump",
-            "vup window outup 0",
-            "vdn window outdn 0",
-            f"vwindow window 0 {self.vdd / 2:.4f}",
-        ])
+        body = self.held_pumps(code, self.vdd / 2)
         levels = [fraction * self.vdd for fraction in OUTER_LEVELS]
         step = levels[1] - levels[0]
         # the stop lies half a step past the last level, so rounding cannot drop that point

@@ -4,7 +4,7 @@ from typing import NamedTuple
 import numpy as np
 
 from bendiv import calibration, measure, spice, tuning
-from bendiv.decks import (COUNTERS_SHUNT, F_REF, F_TARGET, T_REF, control_sources, in_parallel, integral,
+from bendiv.decks import (F_REF, F_TARGET, T_REF, control_sources, in_parallel, integral,
                           pwl_clock, reference_driver, simulate)
 from bendiv.measure import MeasurementError
 from bendiv.oscdeck import light_body, whole_body as oscillator_body
@@ -219,7 +219,6 @@ def divider_body(corner, band, v_lock, step=0.0, quadrature=True):
     lines += [f"xb{name} {name} {name}set vdd 0 sg13g2_buf_1" for name in levels]
     lines += [
         f"xcnt vdd 0 pclk {' '.join(levels)} mc mcb fdiv counters",
-        COUNTERS_SHUNT,
         "cfdiv fdiv 0 10f                                 ; detector and modulator inputs, estimate",
         "xbmod modout fdiv vdd 0 sg13g2_buf_1             ; as the top buffers n and a",
         "cmod modout 0 5f",

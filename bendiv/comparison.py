@@ -7,7 +7,7 @@ import numpy as np
 
 from bendiv import measure, spice
 from bendiv.blockfit import pulse_widths
-from bendiv.decks import (BEHAVIOURAL, COUNTERS_SHUNT, PREROLL_PULSES, SPINES, T_REF, TOP_PORTS,
+from bendiv.decks import (BEHAVIOURAL, PREROLL_PULSES, SPINES, T_REF, TOP_PORTS,
                           control_sources, divider_ic, integral, modulator, pwl_clock,
                           reference_driver, simulate, top_text, write_deck)
 from bendiv.loopmodel import ALIGN_EDGE, PROBE_TIME, model_cycles_body, model_reference
@@ -154,7 +154,6 @@ def transistor_body(corner, fit, vctrl, reference):
         reference,
         f"xtop {TOP_PORTS} bendiv",
         SPINES,
-        COUNTERS_SHUNT,
         f".ic v(vctrl)={vctrl:.5f} v(xtop.xlf.mid)={vctrl:.5f}",
         f".ic v(xtop.tp)={corner.vdd / 2 + 0.05:.3f} v(xtop.tn)={corner.vdd / 2 - 0.05:.3f}",
         divider_ic(corner.vdd, "xtop."),

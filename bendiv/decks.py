@@ -108,10 +108,11 @@ def divider_ic(vdd, prefix):
             f"v({prefix}xquad.ip)={vdd:.3f} v({prefix}xquad.in)={vdd - 0.4:.3f}")
 
 
-# At ss and -40 C an operating point with the counters in it fails, because their TSPC stages
-# have nodes that only leakage holds while the clock stands still. A 1 Tohm shunt on every node
-# (at most 1.3 pA) lets it converge.
-COUNTERS_SHUNT = ".option rshunt=1e12"
+# At ss and -40 C an operating point fails with the counters in it, because their TSPC stages
+# have nodes that only leakage holds while the clock stands still, and with the bias block alone
+# on nb_vco in the pump's fit. A 1 Tohm shunt on every node (at most 1.3 pA) lets both converge,
+# so every deck carries it.
+NODE_SHUNT = ".option rshunt=1e12"
 
 # clock spines, one for each phase
 SPINES = "\n".join(f"cspine{phase} ck{phase} 0 250f" for phase in (0, 90, 180, 270))
@@ -149,6 +150,7 @@ def deck_text(corner, title, body, control):
                       f".include {corner.header}",
                       f".include {corner.netlist}",
                       kit_cells(corner, body),
+                      NODE_SHUNT,
                       "vdd vdd 0 {vdd}",
                       "vbench vbench 0 {vdd}",
                       body,

@@ -54,7 +54,7 @@ Bench tracking, `signoff sim signoff/bendiv.toml tracking --corner C -j 1`, sche
 | reach_low_mhz | 52.4 | 55.8 | 45.5 |
 | reach_high_mhz | 38.8 | 42.4 | 32.3 |
 
-Each corner takes about 100 to 120 s of wall time on one core. The hold divider adds about 40 uA while trk_hold is high, which the current row (hold low) does not include. In a copy of the block with the output devices doubled (1:8 in place of 1:16), operating points in plain ngspice read 21.6, 19.8 and 31.5 nA/V, so the gm row would fail at typ and fast.
+Each corner takes about 100 to 120 s of wall time on one core. With the hold divider's switches tied off in a copy of the block, the same bench read hold_settle_us 9.70 at typ (the row is at most 4), and hold_error_mv 0.96. The hold divider adds about 40 uA while trk_hold is high, which the current row (hold low) does not include. In a copy of the block with the output devices doubled (1:8 in place of 1:16), operating points in plain ngspice read 21.6, 19.8 and 31.5 nA/V, so the gm row would fail at typ and fast.
 
 The upward reach at fast (32.3 MHz against the 30 MHz row) is the least margin. It fell from 41.0 MHz when the follower took the place of the gate bias's diode and the 67 mV lift went, because the follower's body effect moves the curve up in `vtrk`.
 
