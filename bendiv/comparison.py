@@ -230,6 +230,7 @@ def model_run(corner, fit, state, first, osdi):
 
 FDIV_LOW_CYCLES = 12                      # the program counter's last three counts, at divide-by-4
 STOP_LAG = 0.3e-9                         # a stop this long after the fdiv edge it waits for
+FIRST_LOOK = 20e-12                       # the first stop, where fdiv's starting level is read
 RUN_BOUND = 150e-9                        # the transient's own end, past its last stop
 DRIVER_DELAY = 0.14e-9                    # source to ref_b, until the first edge has measured it
 PREDICTION_LIMIT = 30e-12                 # on the alignment edge, which the grid is built on
@@ -318,7 +319,9 @@ def transistor_run(corner, fit, state, osdi):
     number of tank cycles after it falls, so ngspice stops at every fall up to the alignment
     edge, and the reference edge for the coming rise is placed at the settled phase before the
     run resumes. A stop just after each rise reads whether the modulator has left its pre-roll.
-    The grid then starts on the predicted alignment edge."""
+    The grid then starts on the predicted alignment edge. Where the operating point leaves fdiv
+    low (ss at -40 C), its first rise comes before the first fall and is passed over; a stop on
+    the fall at the initial point itself left ngspice without convergence."""
     _, make_body, oscillator, moduli, max_step = run_setup("transistor", corner, fit,
                                                            state.vctrl)
     name = "transistor_run"
@@ -327,7 +330,7 @@ def transistor_run(corner, fit, state, osdi):
     saves = ["v(vctrl)", "v(xtop.ref_b)", "v(fdiv)", "v(mashclk)", "v(mash_enable)",
              *oscillator, *moduli, "i(vdd)", "v(xtop.up)"]
     body = make_body("\n".join([reference.source(), reference_driver("refsrc"), LOAD_ON_FDIV]))
-    analysis = "\n".join([f"stop when v(fdiv) < {half:.3f}",
+    analysis = "\n".join([f"stop when time > {FIRST_LOOK:.4e}",
                           f"tran {max_step / 4:.4e} {RUN_BOUND:.6e} 0 {max_step:.4e}"])
     deck, data = write_deck(corner, name, body, analysis, saves, osdi)
     write = f"wrdata {data.name} {' '.join(saves)}"
@@ -344,7 +347,15 @@ def transistor_run(corner, fit, state, osdi):
     with spice.slots.held(spice.current_rank()):
         session = Session(deck, corner.folder)
         try:
-            stop, printed = "fdiv falling", session.command()
+            stop_reached(session.command(), FIRST_LOOK)
+            lead = 0
+            if measure.read_wrdata(data, saves)["v(fdiv)"][-1] < half:
+                lead = 1
+                stop_reached(session.command("delete all", f"stop when v(fdiv) > {half:.3f}",
+                                             "resume", write), "fdiv rising")
+            stop = "fdiv falling"
+            printed = session.command("delete all", f"stop when v(fdiv) < {half:.3f}", "resume",
+                                      write)
             while True:
                 # at a fall of fdiv: the coming rise gets its reference edge
                 stop_reached(printed, stop)
@@ -352,7 +363,7 @@ def transistor_run(corner, fit, state, osdi):
                 t = wave["time"]
                 rises = measure.crossings(t, wave["v(fdiv)"], half, "rise", required=0)
                 falls = measure.crossings(t, wave["v(fdiv)"], half, "fall", required=0)
-                if falls.size != len(predictions) + 1 or rises.size != len(predictions):
+                if falls.size != len(predictions) + 1 or rises.size != len(predictions) + lead:
                     raise MeasurementError(f"{rises.size} rising and {falls.size} falling fdiv "
                                            f"edges by the stop at {t[-1]:.4e} s, for "
                                            f"{len(predictions)} placed")
@@ -370,7 +381,7 @@ def transistor_run(corner, fit, state, osdi):
                 wave = measure.read_wrdata(data, saves, t_stop=stop)
                 t = wave["time"]
                 rises = measure.crossings(t, wave["v(fdiv)"], half, "rise", required=0)
-                if rises.size != len(predictions):
+                if rises.size != len(predictions) + lead:
                     raise MeasurementError(f"fdiv rose {rises.size} times by {t[-1]:.4e} s, "
                                            f"for {len(predictions)} edges predicted")
                 found.append(rises[-1])
@@ -408,10 +419,11 @@ def transistor_run(corner, fit, state, osdi):
     misses = np.array([*found, aligned[-1]]) - np.array([*predictions, upcoming])
     print(f"# transistor: fdiv edges {misses.min() * 1e12:.1f} to {misses.max() * 1e12:.1f} ps "
           f"from their predictions, reference driver {delay * 1e12:.1f} ps")
-    if aligned.size != len(predictions) + 1 or abs(misses[-1]) > PREDICTION_LIMIT:
+    if aligned.size != len(predictions) + 1 + lead or abs(misses[-1]) > PREDICTION_LIMIT:
         raise MeasurementError(f"the alignment edge is fdiv edge {aligned.size} and came "
                                f"{misses[-1] * 1e12:.1f} ps from its prediction, against edge "
-                               f"{len(predictions) + 1} within {PREDICTION_LIMIT * 1e12:.0f} ps")
+                               f"{len(predictions) + 1 + lead} within "
+                               f"{PREDICTION_LIMIT * 1e12:.0f} ps")
     return judge_cycles(corner, "transistor", wave, "v(xtop.ref_b)", oscillator, moduli,
                         fit.f_out)
 

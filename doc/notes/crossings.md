@@ -85,15 +85,15 @@ Bench divider, `make crossings CROSSINGS_FLAGS="--bench divider --case CASE"` (`
 
 | Figure | ss_wcs_1p14V_m40C | ff_bcs_1p14V_125C | ss_bcs_1p14V_125C | ff_wcs_1p26V_m40C |
 |---|---|---|---|---|
-| miscounts at 3.20, 3.36 and 4.0 GHz | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | not finished |
-| periods checked | 7, 6, 10 | 7, 6, 10 | 7, 6, 10 |  |
-| i_prescaler_div5_ma, i_prescaler_div4_ma | 1.265, 0.874 | 1.705, 1.172 | 1.491, 1.032 |  |
-| current_ratio_pct | 69.1 | 68.7 | 69.2 |  |
-| t_clk_to_mc_ps, t_mc_to_ff3_ps | 166, 259 | 108, 260 | 168, 310 |  |
-| fdiv_high_ns | 3.92 | 3.46 | 3.42 |  |
-| wall time | 1293 s | 498 s | 507 s | |
+| miscounts at 3.20, 3.36 and 4.0 GHz | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
+| periods checked | 7, 6, 10 | 7, 6, 10 | 7, 6, 10 | 7, 6, 10 |
+| i_prescaler_div5_ma, i_prescaler_div4_ma | 1.265, 0.874 | 1.705, 1.172 | 1.491, 1.032 | 1.683, 1.149 |
+| current_ratio_pct | 69.1 | 68.7 | 69.2 | 68.2 |
+| t_clk_to_mc_ps, t_mc_to_ff3_ps | 166, 259 | 108, 260 | 168, 310 | 90, 221 |
+| fdiv_high_ns | 3.92 | 3.46 | 3.42 | 3.47 |
+| wall time | 1293 s | 498 s | 507 s | 694 s, with the 1.14 V and 125 C row beside it |
 
-On main with the 10-unit tail the two cases with fast passives read every period wrong at 3.20 and 3.36 GHz (miscounts 7 and 7 at ff, 8 and 7 at ss) and t_mc_to_ff3_ps 537 at ss. The rows divider_fast_hot_low_supply and divider_slow_fast_passives hold them now. The run at ff_wcs_1p26V_m40C had not finished when these notes were written.
+On main with the 10-unit tail the two cases with fast passives read every period wrong at 3.20 and 3.36 GHz (miscounts 7 and 7 at ff, 8 and 7 at ss) and t_mc_to_ff3_ps 537 at ss. The rows divider_fast_hot_low_supply and divider_slow_fast_passives hold them now. The case with fast transistors and slow passives was run at commit fa56dd0 and counts at all three frequencies.
 
 ### Whole loop
 
@@ -126,7 +126,6 @@ The lock detector samples fdiv at the refwin edge and needs it still high there.
 | Bench | Cases not run | Reason |
 |---|---|---|
 | loop | ss_wcs_1p14V_m40C at dc10229 | the run failed (Whole loop) |
-| divider | ff_wcs_1p26V_m40C at dc10229 | started, not finished when these notes were written |
 | osc, range, quad with the 14-unit vcobuf | every crossing | not rerun after the vcobuf change |
 | pump | all four | the bench fits the whole band table first, about 35 CPU minutes a case |
 | count | all four | 10 to 17 CPU minutes a case on the extracted prescaler |

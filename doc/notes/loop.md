@@ -61,7 +61,7 @@ The start and the ten cycles on transistors are one transient, driven through ng
 
 After an alter, ngspice takes the corners of a PWL table as breakpoints only from the corner that it was already waiting for. The reference table therefore keeps its text up to the first corner after every stop, and flat corners every nanosecond fill the gaps between pulses. Up to 9.7 ns these fall on breakpoints of the modulator's pre-roll. `spice.run(stops=True)` and the session let ngspice's line "doAnalyses: pause requested" through, and a doAnalyses line right after "condition met: stop", which is how ngspice reports a pause once an earlier message (a failed gmin stepping at the operating point) is stored. Any other doAnalyses line is an error.
 
-The first stop waits for fdiv to fall, so the run needs fdiv high at the operating point, as it is at typ. A deck whose fdiv starts low ends with an error at that stop. The one run was made at typ only.
+The first stop comes 20 ps into the run, where fdiv's level is read. If the operating point left fdiv low, as at ss and -40 C, the run first waits for its rise, which is then passed over in every count of edges, and the stops on the falls follow.
 
 ### One run against the probe and the ten cycles
 
@@ -269,12 +269,13 @@ After the sweep the model bench runs the noise budget (bendiv/noise.py) on `fit.
 | Phase comparison at 31 % on a loop that agreed in vctrl | the oscillator deck lacked the top's 10 fF wire estimates on the tank, so the table lay 0.1 % above the loop's oscillator | the deck takes the top's wire estimates, and each loop's start-up ramp is removed from its phase correction |
 | The model's vctrl fell 7 mV before the ten cycles | the behavioural divider's first fdiv edge came 0.65 ns after reset, too early for a reference edge at the settled phase, and the offset gate behind its stand-in edge drew about 29 fC | the ten-cycle runs release reset at 1.2 ns |
 | lock_cycles read 0 at ff, 1.14 V, 125 C on a loop that held every modulus | the drift rule took the whole vctrl change before the step, most of which is the loop's answer to the modulator | the model's change before the step is taken off first |
-| Loop bench at ss, 1.14 V, -40 C stopped at the transistor probe | the whole top's operating point did not converge. The NaN that ngspice printed at the bias block's beta-multiplier source was where every node ended, not the cause. The probe deck converged with the counters stubbed out and failed with the bias block replaced by ideal sources, so the counters' TSPC nodes, which only leakage holds while the clock stands still, are the suspects | a 1 Tohm shunt on every node (`.option rshunt`, `COUNTERS_SHUNT` in bendiv/decks.py) in each loop-bench deck that holds the counters (crossings notes) |
+| Loop bench at ss, 1.14 V, -40 C stopped at the transistor probe | the whole top's operating point did not converge. The NaN that ngspice printed at the bias block's beta-multiplier source was where every node ended, not the cause. The probe deck converged with the counters stubbed out and failed with the bias block replaced by ideal sources, so the counters' TSPC nodes, which only leakage holds while the clock stands still, are the suspects | a 1 Tohm shunt on every node (`.option rshunt`, `NODE_SHUNT` in bendiv/decks.py), now in every loop-bench deck (crossings notes) |
 | Model against transistors at 28.7 % at fast, on the phase part | band 8 sits 623 ppm off the band table's quadratic, and the table's q(v) bent near vref to share the error, so the model's Kvco at the lock voltage was 211.5 MHz/V against about 165 on transistors | the loop's oscillator takes the chosen band's own curve, fitted to that band's runs alone |
 | A resumed transient stopped again at once | the stop condition stays set after it is met | `delete all` before every `resume` |
 | The corners of an altered reference table were not breakpoints | ngspice sets a PWL source's next breakpoint only when the time equals one of its corners | the table keeps its text up to the first corner after each stop, with flat corners every nanosecond between pulses |
 | The first fdiv edge on transistors (8.8 ns at typ) needs its reference edge 1 ns before it, with no earlier fdiv edge to count from | the counters start from the operating point's state | the run stops at each fall of fdiv, 12 tank periods before the rise |
 | The transistor run's first stop was reported as "doAnalyses: Too many iterations without convergence" | ngspice prints its last stored message when it pauses, here one left by the failed gmin stepping before the operating point converged | a doAnalyses line right after "condition met: stop" counts as the pause, and every stop must show one |
+| At ss, 1.14 V, -40 C the pump's fit stopped at its operating point (timestep too small at nb_vco), and the transistor run stopped at its first point with 1 data row | the fit's deck with the bias block alone on nb_vco needed the node shunt too; the operating point left fdiv low, so the first stop on a fall of fdiv came at the initial point | the shunt in every deck; a first stop at 20 ps that reads fdiv's level and waits for its rise when it starts low |
 
 ## Not run
 

@@ -138,7 +138,31 @@ The window is 0.30 to 0.84 V at 1.14 V and 0.30 to 0.96 V at 1.26 V. A landing i
 
 The bottom of the window is the binding side. The lowest landing of any band lies exactly at vref, so the other temperature may move it down by only vref - 0.30 V (33 mV at 1.14 V, 50 mV at 1.2 V). At a local slope of about 250 MHz/V that allows roughly 8 MHz between the two temperature limits at vref, at every process corner. The gate's temperature coefficient balances tt, but the tank's own drift differs by corner (ss rises by about 19 MHz from cold to hot at vref, ff falls by about 6 MHz), so no single coefficient holds all three. Frequencies at the levels above vref + 0.1 V carry up to 3 MHz of settling error, which does not touch the bottom-side check.
 
-With the tracking path, `python3 -m bendiv.drift ss --vdd 1.14 --workers 1` at commit a064b45 (schematic, light deck, about 55 minutes on one core) did not hold: 17 of its voltages lie outside the window, and the lowest vctrl reached is 0.218 V (82 mV below the window), while the highest is 0.598 V. Every failure is a band searched at -40 C and then a word step of one band step down followed in band, read at 125 C (for example band 13 landing at 0.344 V, 0.234 V after the step and the move to 125 C). The tracking varactor's downward reach stops at vtrk = 0.30 V, the trip row's bound, and gives only 33 to 53 MHz at -40 C across the bands against 43 to 62 MHz at 125 C, while a step down of 35 to 41 MHz and the ss drift of about 20 MHz must both be followed. Landings from a fresh search stayed inside the window (0.333 to 0.541 V). The other five cases (tt and ff at 1.14 V, and the three at 1.26 V) have not been run with the tracking path. The model bench's drift_margin_mv (214 mV at slow in the same CI run) covers only the band of the RTL's lock from reset at the 3.325 GHz target, so it does not see these bands.
+With the tracking path on its follower, `python3 -m bendiv.drift tt|ss|ff --vdd 1.14|1.26 --workers 1` ran once for each of the six cases at commit fa56dd0 (schematic, light deck, six runs side by side, about 45 minutes each). A point lies beyond the reach where the settled tracking path would need more than vtrk can give between 0.30 and 0.88 V, so trk_end would rise and the search would rerun.
+
+| Case | Landings | Landing voltages | Lowest and highest settled vctrl | Outside the window | Landings beyond the band's top | Points beyond the reach (of five a landing) | vtrk reach at -40 C / 125 C |
+|---|---|---|---|---|---|---|---|
+| tt, typ, 1.14 V | 88 | 0.333 to 0.630 V | 0.284 to 0.630 V | 7 | 0 | 176 of 440 | -57..-43 / +44..+56, -54..-45 / +31..+39 MHz |
+| tt, typ, 1.26 V | 87 | 0.368 to 0.814 V | from 0.367 V | 8 | 4 | 132 of 435 | -56..-48 / +31..+37, -55..-47 / +23..+29 MHz |
+| ss, wcs, 1.14 V | 86 | 0.333 to 0.546 V | 0.224 to 0.597 V | 15 | 0 | 218 of 430 | -55..-36 / +52..+74, -60..-43 / +36..+49 MHz |
+| ss, wcs, 1.26 V | 86 | 0.368 to 0.631 V | 0.321 to 0.710 V | 0 | 0 | 176 of 430 | -63..-46 / +37..+49, -63..-49 / +28..+35 MHz |
+| ff, bcs, 1.14 V | 90 | 0.333 to 0.803 V | from 0.333 V | 9 | 8 | 149 of 450 | -48..-42 / +35..+43, -47..-41 / +27..+33 MHz |
+| ff, bcs, 1.26 V | 88 | 0.368 to 0.775 V | from 0.368 V | 22 | 10 | 143 of 440 | -47..-43 / +26..+31, -48..-43 / +20..+26 MHz |
+
+Two limits show. At the bottom, as before, a band searched at -40 C and then a word step of one band step down, read at 125 C, leaves vctrl below 0.30 V at ss and 1.14 V (15 points, lowest 0.224 V) and at tt and 1.14 V (7 points, lowest 0.284 V), because the downward reach of 36 to 60 MHz does not cover the step (35 to 41 MHz), the drift and the climb from the landing to vdd/2 together. At the top, at 125 C and in the low bands, the landing range (one band step plus two counts, 54 to 57 MHz) is wider than the band's whole span from vref to vdd - 0.30 V (42 to 53 MHz at ff and 1.26 V in the three-band runs below), so a search at 125 C can choose a band that cannot reach the target inside the window at all (8, 10 and 4 landings at ff 1.14 V, ff 1.26 V and tt 1.26 V), and a word step up from the upper landings leaves the window on the flat top. The same shortfall appears on the earlier design with the varactor on `vtrk` (three-band run below), so it comes from the band plan and not from the follower. Over every case, 30 to 50 % of the settled points need more than the reach, so trk_end would rerun the search after a word step or a temperature swing in about a third of the cases.
+
+The drift at commit a064b45, with the tracking varactor's source and drain on `vtrk`, ran only at ss and 1.14 V and left 17 points outside the window, the lowest 0.218 V, for the same reason as the 15 above.
+
+Three-band runs beside it (bands 0, 8 and 15, plain ngspice with the drift module's own deck on copies of the oscillator, outside signoff, vtrk reach from vdd/2 to 0.30 and 0.88 V with vctrl at vdd/2), for the choices of the tracking varactor's bias and size:
+
+| Variant | ss 1.14 V, 125 C reach | ff 1.26 V, 125 C reach | tt 1.20 V, 27 C reach |
+|---|---|---|---|
+| varactor on `vtrk`, gate lifted 67 mV (commit 61c2c58) | -43..-62 / +43..+58 | -46..-53 / +25..+31 | -42..-53 / +43..+51 |
+| the same without the lift | -56..-75 / +27..+40 | -51..-57 / +18..+24 | -57..-68 / +27..+36 |
+| follower, no lift (as built, with a 12 uA follower) | -46..-63 / +34..+47 | -44..-49 / +21..+26 | -48..-57 / +33..+40 |
+| follower, one and a half times the varactor | -58..-81 / +53..+69 | -54..-55 / +28..+31 | -61..-75 / +48..+54 |
+
+A lower gate bias only trades the upward reach, which ff at 125 C needs, for the downward reach, which ss needs. The larger varactor gives both but slowed the tank's settling at slow beyond the osc bench's check (tracking note), and even it would leave the landings beyond the band's top at 1.26 V and 125 C, which no reach of vtrk mends because the search itself chose the band. What is left for the band plan is a search point and varactor curve that leave headroom at the top at 125 C, or a finer bank whose landing range fits the window with the drift and the word step; neither is built.
 
 ## Search point
 
@@ -186,6 +210,7 @@ Every band oscillated and settled in every case, and the three rows hold. The ba
 | 9 landings at ss and 1 at ff outside the window at 1.14 V, 8 at ff at 1.26 V | the search tap sits 33 mV above the window's bottom at 1.14 V, and the tank's drift at vref differs by corner by more than the slope can absorb there. At ff and 1.26 V a band's flat top lies about 19 MHz lower at 125 C than at -40 C | tracking varactor on a slow integrator of vctrl |
 | osc bench errored at slow_1p14V_125C (bands 0 to 5 at 0.30 V settled by 370 to 400 ppm) and at fast_1p26V_m40C (band 15 at 0.30 V, 321 ppm) once the tracking varactor was on the tank | the amplitude still falls by 0.6 % between 20 and 28 ns at slow, both gate biases recover by 1 to 3 mV with it (time constant near 14 ns), and both varactors sit on slopes of about 400 MHz/V at 0.30 V. In single runs of band 0 at 0.30 V at slow (plain ngspice, the bench's circuit and reading times) against 375 ppm as drawn, `vgtrk` held by a source read 184 ppm, `vgate` held 270 ppm, vtune driven without the 21 kohm 416 ppm, a main follower at 150 uA 298 ppm, a 1 kohm gate feed 209 ppm at 0.22 V of amplitude, and both followers raised 176 ppm at 0.22 V with `vgtrk` 70 mV higher | circuit kept, osc bench reads from 36 ns against 28 ns (201 ppm at slow, 101 ppm at fast) |
 | With the tracking path, ss at 1.14 V after a word step of one band step down ends at 0.296 V at 125 C (band 13 searched at -40 C) | vtrk's centre gives 79 to 94 MHz more than the band at vref, and vtrk reaches only 48 to 56 MHz down | open: the tracking varactor's centre or its downward reach, see Search point |
+| With the tracking path on its follower (fa56dd0), 15, 7, 8, 9, 22 and 0 points outside the window in the six drift cases; 4 to 10 landings at 125 C and 1.26 V (1.14 V at ff) lie beyond the band's top | the downward reach against the step and the drift at ss, and at 125 C a band span (42 to 53 MHz at ff) narrower than the landing range (54 to 57 MHz) | open after three attempts (lift removed, follower, a larger varactor), see Temperature drift |
 
 ## Open points
 
