@@ -446,9 +446,10 @@ case, or says plainly that the part is not built yet or that the case is still o
      - Tracking bench at three corners (signoff sim at 2dc8c71, schematic): gm 10.8, 9.91 and
        15.8 nA/V, reach at least 41 MHz each way in band 8; model bench in the clean-clone CI
        run of a064b45: tracking bandwidth 39 to 53 Hz, phase margin moved by at most 0.004 deg,
-       drift_margin_mv 148, 214 and 281. make drift at ss, 1.14 V still leaves 17 voltages
-       outside the window after a word step down (vco notes), so band_temperature_drift stays
-       in signoff/pending.
+       drift_margin_mv 148, 214 and 281. make drift at all six cases with the varactor on its
+       follower (fa56dd0, vco notes) still leaves 15, 7, 8, 9, 22 and 0 points outside the
+       window, from the downward reach at ss and 1.14 V and, at 125 C and 1.26 V, a band span
+       narrower than the landing range, so band_temperature_drift stays in signoff/pending.
    * - H15
      - The monitor dropped a lock that the pump could hold: vc_low switched at 0.272 V at slow
        while the pump still delivered 96.7 % of its current at 0.25 V.
@@ -467,7 +468,8 @@ case, or says plainly that the part is not built yet or that the case is still o
      - The tracking path above, with reach for the drift and a word step followed in band.
      - The model bench's drift_margin_mv takes the band of the RTL's lock from reset and a word
        step of one band step, and reads vctrl at -40 and 125 C with the tracking path settled
-       (row drift_margin, at least 30 mV). The drift run after a word step has not run.
+       (row drift_margin, at least 30 mV). make drift at fa56dd0 runs a word step of one band
+       step either way after every landing of all six cases: it fails as in H13.
    * - T1
      - The tracking varactor, the main one's size on thin oxide, leaks gate current into vtrk:
        by hand from the kit's model card about 0.1 nA at 25 C and 0.5 nA at 125 C (within a
