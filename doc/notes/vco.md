@@ -162,7 +162,7 @@ Three-band runs beside it (bands 0, 8 and 15, plain ngspice with the drift modul
 | follower, no lift (as built, with a 12 uA follower) | -46..-63 / +34..+47 | -44..-49 / +21..+26 | -48..-57 / +33..+40 |
 | follower, one and a half times the varactor | -58..-81 / +53..+69 | -54..-55 / +28..+31 | -61..-75 / +48..+54 |
 
-A lower gate bias only trades the upward reach, which ff at 125 C needs, for the downward reach, which ss needs. The larger varactor gives both but slowed the tank's settling at slow beyond the osc bench's check (tracking note), and even it would leave the landings beyond the band's top at 1.26 V and 125 C, which no reach of vtrk mends because the search itself chose the band. What is left for the band plan is a search point and varactor curve that leave headroom at the top at 125 C, or a finer bank whose landing range fits the window with the drift and the word step; neither is built.
+A lower gate bias only trades the upward reach, which ff at 125 C needs, for the downward reach, which ss needs. The larger varactor gives both but slowed the tank's settling at slow beyond the osc bench's check (tracking note), and even it would leave the landings beyond the band's top at 1.26 V and 125 C, which no reach of vtrk mends because the search itself chose the band. What is left for the band plan is a search point and varactor curve that leave headroom at the top at 125 C, or a finer bank whose landing range fits the window with the drift and the word step; neither is built. Two of the 54 to 57 MHz of landing range are the search's two counts of 13 MHz; a count of the prescaler's output over 128 reference cycles (about 3.9 MHz a count, as the plan's fast counter gives) would shrink the range to about 36 MHz, inside the band's span at ff and 125 C.
 
 ## Search point
 
