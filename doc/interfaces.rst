@@ -68,7 +68,7 @@ pump current as 0.5 + 0.1 x code (code 5 gives the nominal 50 uA, code 15 gives 
 kit buffers, for the lock detector's phase window. ``vc_low`` and ``vc_high`` are high while vctrl
 lies below 0.30 V or above vdd - 0.30 V (within 40 mV, with about 19 mV of hysteresis), and
 ``vc_low_outer`` and ``vc_high_outer`` while it lies below 0.17 vdd or above 0.83 vdd. ``vtrk`` drives
-the tracking varactor and sits at vdd/2 while ``trk_hold`` is high; ``trk_end`` is high once vtrk
+the gate of the follower under the tracking varactor and sits at vdd/2 while ``trk_hold`` is high; ``trk_end`` is high once vtrk
 has reached either end of its range.
 
 Logic ports
