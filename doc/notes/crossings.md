@@ -115,7 +115,7 @@ Bench loop, `make crossings CROSSINGS_FLAGS="--bench loop --case CASE -j 1"`, ex
 | power_mw | 12.68 | 22.11 | 14.04 | 23.52 |
 | wall time, ngspice CPU | 55 minutes | 1164 s, 1137 s | 1063 s, 1035 s | 1566 s, 1533 s |
 
-The rerun at ss_wcs_1p14V_m40C (dc10229, 445 s) chose band 12 at 0.4452 V with icp_trim 0 and settled at 0.4437 V, and then the transistors' ten-cycle run stopped at its start with "Too many iterations without convergence", so the bench gave no figure. A copy of that deck with the vcobuf tail set back to 10 units stopped the same way, so the vcobuf is not its cause. It is open. At ff_wcs_1p26V_m40C the loop locks but model_agreement reads 19.30 % against 20 %, its vctrl part.
+The rerun at ss_wcs_1p14V_m40C at dc10229 stopped at the start of the transistors' ten cycles, and at fa56dd0 the pump's fit already stopped at its operating point (timestep too small at nb_vco). With the node shunt in every deck and a first stop that reads fdiv's level (loop notes), the run at commit 8a7b0c6 (944 s) went to its end: band 13 at 0.3506 V (Kvco 257 MHz/V), icp_trim 0 (18.8 uA, offset 15.5 uA), offset gate 1.268 ns, reset pulse 675 ps, varactor load 1.085 pF, settled at 0.3480 V and -1.044 ns, power 15.6 mW. Every count of the ten cycles is right on both loops, but lock_cycles reads 0 and model_agreement 148.5 %: the transistors' vctrl is 286.8 mV at the first reference edge against the model's 347.9 mV, just under the varactor's knee at vref (118 MHz/V below it against 360 above at this temperature), and it climbs 40.7 mV before the step, so the step's 51.5 mV move is refused as lock. The model stays within 21 mV of its start. Why the transistors' vctrl falls 61 mV in the first cycle is not found. At ff_wcs_1p26V_m40C the loop locks but model_agreement reads 19.30 % against 20 %, its vctrl part.
 
 Every divider period of the ten cycles held its modulus on both loops. With the earlier decks the bench stopped at the transistor probe, because the whole top's operating point did not converge. A copy of that probe deck at ss and -40 C reproduced the failure in 48 s. It still failed with the bias block replaced by ideal sources at its output levels, and converged with the counters replaced by 1 Mohm stubs, while stubbing the prescaler, the quadrature generator or cml2cmos alone left it failing. The bias block was therefore not the cause, and the NaN at its beta-multiplier source was only where every node had ended. The decks of the loop bench that hold the counters (the transistor probe and cycles and the two load runs) now carry `.option rshunt=1e12`, a 1 Tohm shunt on every node. The first rerun with the shunt in the probe only got past the probe and stopped on the same failure in the load run, which is why the load decks have it too. The shunt is in the decks at every corner, and the locked corners have not been run again with it.
 
@@ -125,7 +125,6 @@ The lock detector samples fdiv at the refwin edge and needs it still high there.
 
 | Bench | Cases not run | Reason |
 |---|---|---|
-| loop | ss_wcs_1p14V_m40C at dc10229 | the run failed (Whole loop) |
 | osc, range, quad with the 14-unit vcobuf | every crossing | not rerun after the vcobuf change |
 | pump | all four | the bench fits the whole band table first, about 35 CPU minutes a case |
 | count | all four | 10 to 17 CPU minutes a case on the extracted prescaler |
@@ -139,4 +138,6 @@ The lock detector samples fdiv at the refwin edge and needs it still high there.
 | Loop bench at ss, 1.14 V, -40 C stopped at the transistor probe | the whole top's operating point did not converge in the counters, whose TSPC nodes only leakage holds while the clock stands still | `.option rshunt=1e12` in each loop-bench deck with the counters (`COUNTERS_SHUNT` in bendiv/decks.py) |
 | refwin 4.27 ns after the reference at ss, 1.14 V, -40 C, against the project's 4.0 ns | the delay spreads by 1.75 times from fast to slow and cold, more than the window's 1.67 | open. The row is judged at the locked corners only, where it holds |
 | Every divider period wrong at 3.20 and 3.36 GHz with fast passives at 125 C and 1.14 V, ff and ss transistors, and the loop with lock_cycles 0 at ff | the prescaler's ring runs alone at about 1.2 GHz there and the 10-unit vcobuf's 0.55 to 0.60 V clock could not hold it at 3.2 GHz (divider notes) | vcobuf tail from 10 to 14 units; rows divider_fast_hot_low_supply and divider_slow_fast_passives |
-| Loop bench at ss, 1.14 V, -40 C at dc10229: the ten-cycle transistor run stopped at its start without convergence | not found; the vcobuf tail is not it | open |
+| Loop bench at ss, 1.14 V, -40 C at dc10229: the ten-cycle transistor run stopped at its start without convergence | the operating point left fdiv low, and the first stop, on a fall of fdiv, came at the initial point | a first stop at 20 ps that reads fdiv's level and waits for its rise (loop notes) |
+| Loop bench at ss, 1.14 V, -40 C at fa56dd0: the pump's fit stopped at its operating point | the bias block alone on nb_vco in that deck | the node shunt in every loop-bench deck |
+| Loop bench at ss, 1.14 V, -40 C at 8a7b0c6: lock_cycles 0, model_agreement 148.5 % with every count right | the transistors' vctrl starts 61 mV below the model's, under the varactor's knee, and climbs 40.7 mV before the step | open |
