@@ -422,9 +422,6 @@ def power_table(runs, run_name):
         return lambda figures, vdd: (None if first(figures, name) is None
                                      else first(figures, name) * vdd * factor)
 
-    def quadgen(figures, vdd):
-        current, drivers = first(figures, "i_quad_ma"), first(figures, "p_drivers_mw")
-        return None if current is None or drivers is None else current * vdd + drivers
 
     loop = by_corner("loop", lambda figures, vdd: first(figures, "power_mw"))
     logic = by_corner("flow", lambda figures, vdd: first(figures, "logic_power_mw"))
@@ -438,8 +435,8 @@ def power_table(runs, run_name):
          by_corner("divider", scaled("i_prescaler_div5_ma", 1.0))),
         ("of which the prescaler dividing by 4, 3.36 GHz input", "divider",
          by_corner("divider", scaled("i_prescaler_div4_ma", 1.0))),
-        ("of which the quadrature generator and its drivers, 1.68 GHz, mean of the samples",
-         "quad", by_corner("quad", quadgen)),
+        ("of which the quadrature generator and its drivers, on its oscillator in band 12, mean of the samples",
+         "quad", by_corner("quad", lambda figures, vdd: first(figures, "p_quad_mw"))),
         ("of which the vctrl monitor", "vcmon",
          by_corner("vcmon", scaled("vcmon_current_ua", 1e-3))),
         ("control logic at 125 MHz, from the flow's power report", "flow", logic),

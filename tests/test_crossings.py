@@ -46,12 +46,12 @@ def test_temperature_and_supply_come_from_at():
     assert crossings.command("count", case, 1, "build/x")[2] == crossings.PRESCALER_CONFIG
 
 
-def test_divider_crossing_configuration_matches_the_sweep():
+def test_fast_passives_configuration_matches_the_sweep():
     import tomllib
     from pathlib import Path
 
     root = Path(crossings.ROOT)
-    own = tomllib.loads((root / "signoff/divider_crossings.toml").read_text())
+    own = tomllib.loads((root / "signoff/fast_passives.toml").read_text())
     sweep = tomllib.loads((root / crossings.CONFIG).read_text())
     locked = tomllib.loads((root / "signoff/bendiv.toml").read_text())
     assert "include" not in own
@@ -61,6 +61,7 @@ def test_divider_crossing_configuration_matches_the_sweep():
     assert round(own_corner["vdd"] * 1000) == round(corner["vdd"] * 1000) == 1140
     for key in ("process", "temp", "res", "cap", "hbt"):
         assert own_corner[key] == corner[key]
-    deck = {bench["name"]: bench.get("deck") for bench in locked["bench"]}["divider"]
-    assert [bench["deck"] for bench in own["bench"]] == [deck]
+    decks = {bench["name"]: (bench.get("deck"), bench.get("post")) for bench in locked["bench"]}
+    assert [(bench["deck"], bench.get("post")) for bench in own["bench"]] == \
+        [decks["divider"], decks["quad"]]
     assert own["cell"] == locked["cell"]

@@ -47,20 +47,27 @@ def write(path, names, columns):
 # quadrature bench output, with the clocks of QUAD_CASES as straight-line edges, so that
 # linear interpolation between the written points finds every crossing exactly
 
-QUAD_T_STOP = 15.9e-9
+QUAD_T_STOP = 17.0e-9
 QUAD_VDD = 1.14
 QUAD_INPUT_PERIOD = 1 / 3.36e9
 QUAD_PERIOD = 2 * QUAD_INPUT_PERIOD
 QUAD_EDGE = 30e-12
-QUAD_CLOCK_STOP = 14.3e-9
-QUAD_RUNNING_A = 7.2e-3
-QUAD_STATIC_A = 3.7e-3
+QUAD_FIRST_RISE = 0.5e-9
+# supply current before and after 12 ns, so that only the later one reaches p_quad_mw
+QUAD_EARLY_A = 12.0e-3
+QUAD_RUNNING_A = 9.0e-3
 QUAD_CASES = {
     "quad.txt": {"skew_deg": (0.0, 1.0, 3.0, 0.0), "duty_pct": (50.4, 48.7, 50.9, 50.2)},
     "quad_late.txt": {"skew_deg": (0.0, 3.0, 2.0, 1.0), "duty_pct": (51.6, 49.5, 50.3, 50.8)},
+    "quad_late_start.txt": {"skew_deg": (0.0, 0.0, 0.0, 0.0), "duty_pct": (50.0, 50.0, 50.0, 50.0),
+                            "first_rise": 13.0e-9},
+    "quad_stops.txt": {"skew_deg": (0.0, 0.0, 0.0, 0.0), "duty_pct": (50.0, 50.0, 50.0, 50.0),
+                       "last_rise": 14.0e-9},
+    "quad_glitch.txt": {"skew_deg": (0.0, 1.0, 3.0, 0.0), "duty_pct": (50.4, 48.7, 50.9, 50.2),
+                        "extra_pulse": (1, 9.0e-9)},
 }
 QUAD_NAMES = ["time", "v(ck0)", "v(ck90)", "v(ck180)", "v(ck270)",
-              "v(outp)", "v(outn)", "v(vddq)", "i(vsupq)"]
+              "v(qp)", "v(qn)", "v(vddq)", "i(vsupq)"]
 
 
 def quad_header(names):
@@ -87,20 +94,30 @@ def clock(rises, falls, low, high):
     return np.array(points), np.array(levels)
 
 
-def quad_waveforms(skew_deg, duty_pct, input_period=QUAD_INPUT_PERIOD):
+def quad_waveforms(skew_deg, duty_pct, input_period=QUAD_INPUT_PERIOD, first_rise=QUAD_FIRST_RISE,
+                   last_rise=QUAD_T_STOP - QUAD_PERIOD / 2, extra_pulse=None):
+    """The four clocks from first_rise to last_rise, the input pair over the whole run, and the
+    supply. extra_pulse = (phase, time) adds a 40 ps pulse to one phase."""
     waves = []
     for quarter in range(4):
-        first = 0.5e-9 + (90 * quarter + skew_deg[quarter]) / 360 * QUAD_PERIOD
-        rises = np.arange(first, QUAD_CLOCK_STOP, QUAD_PERIOD)
-        waves.append(clock(rises, rises + duty_pct[quarter] / 100 * QUAD_PERIOD, 0.0, QUAD_VDD))
+        first = first_rise + (90 * quarter + skew_deg[quarter]) / 360 * QUAD_PERIOD
+        rises = np.arange(first, last_rise, QUAD_PERIOD)
+        falls = rises + duty_pct[quarter] / 100 * QUAD_PERIOD
+        if extra_pulse is not None and extra_pulse[0] == quarter:
+            # inside the low half of a cycle
+            after = int(np.searchsorted(rises, extra_pulse[1]))
+            pulse = falls[after - 1] + (rises[after] - falls[after - 1]) / 2
+            rises = np.insert(rises, after, pulse - 20e-12)
+            falls = np.insert(falls, after, pulse + 20e-12)
+        waves.append(clock(rises, falls, 0.0, QUAD_VDD))
 
-    input_rises = np.arange(0.35e-9, QUAD_CLOCK_STOP, input_period)
+    input_rises = np.arange(0.35e-9, QUAD_T_STOP - input_period, input_period)
     input_falls = input_rises + input_period / 2
     outp = clock(input_rises, input_falls, 0.84, 1.14)
     waves += [outp, (outp[0], 0.84 + 1.14 - outp[1])]
     waves.append((np.array([0.0, QUAD_T_STOP]), np.array([QUAD_VDD, QUAD_VDD])))
-    waves.append((np.array([0.0, 14.45e-9, 14.6e-9, QUAD_T_STOP]),
-                  -np.array([QUAD_RUNNING_A, QUAD_RUNNING_A, QUAD_STATIC_A, QUAD_STATIC_A])))
+    waves.append((np.array([0.0, 11.9e-9, 11.95e-9, QUAD_T_STOP]),
+                  -np.array([QUAD_EARLY_A, QUAD_EARLY_A, QUAD_RUNNING_A, QUAD_RUNNING_A])))
 
     time = np.unique(np.round(np.concatenate([points for points, _ in waves]), 17))
     return [time] + [np.interp(time, points, levels) for points, levels in waves]
@@ -113,9 +130,16 @@ def write_quad_cases(folder):
     columns = quad_waveforms(**QUAD_CASES["quad.txt"])
     swapped = [columns[index] for index in (0, 2, 1, 4, 3, 5, 6, 7, 8)]
     write_quad(folder / "quad_swapped.txt", QUAD_NAMES, swapped)
-    kept = columns[0] <= 12e-9
+    kept = columns[0] <= 14e-9
     write_quad(folder / "quad_truncated.txt", QUAD_NAMES, [column[kept] for column in columns])
     write_quad(folder / "quad_missing.txt", QUAD_NAMES[:4] + QUAD_NAMES[5:], columns[:4] + columns[5:])
+
+    # ck0 and ck90 parked low, ck180 and ck270 high, while the input runs
+    static = list(columns)
+    for index, level in ((1, 0.0), (2, 0.0), (3, QUAD_VDD), (4, QUAD_VDD)):
+        static[index] = np.full_like(columns[0], level)
+    write_quad(folder / "quad_static.txt", QUAD_NAMES, static)
+
 
 
 def main(folder):
