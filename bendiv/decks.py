@@ -104,6 +104,7 @@ def top_wires(nodes):
 
 def divider_ic(vdd, prefix):
     # the prescaler and quadrature rings have a balanced DC solution, so each gets a start state
+    # and divides from the first cycle of a short run; the quad bench holds the quadgen's own start
     return (f".ic v({prefix}xpre.q2p)={vdd - 0.1:.3f} v({prefix}xpre.q2n)={vdd - 0.4:.3f} "
             f"v({prefix}xquad.ip)={vdd:.3f} v({prefix}xquad.in)={vdd - 0.4:.3f}")
 

@@ -1,6 +1,6 @@
-.subckt quadgen_latch vdd vss dp dn ckp ckn qp qn nbl
+.subckt quadgen_latch vdd vss dp dn ckp ckn qp qn
 * loads
-xrl1 vdd qn vss rppd w=2u l=5u b=0          ; about 700 ohm, 0.44 V swing at typ and 0.32 V at slow
+xrl1 vdd qn vss rppd w=2u l=5u b=0          ; about 700 ohm
 xrl2 vdd qp vss rppd w=2u l=5u b=0
 
 * sense pair
@@ -11,12 +11,11 @@ xm2 qp dn sense vss sg13_lv_nmos w=16u l=0.13u ng=8
 xm3 qn qp hold vss sg13_lv_nmos w=16u l=0.13u ng=8
 xm4 qp qn hold vss sg13_lv_nmos w=16u l=0.13u ng=8
 
-* clock steering
-xm5 sense ckp tail vss sg13_lv_nmos w=32u l=0.26u ng=16    ; four times the area of 16/0.13 um, halves its threshold and length spread
-xm6 hold ckn tail vss sg13_lv_nmos w=32u l=0.26u ng=16
-
-* tail
-xm7 tail nbl vss vss sg13_lv_nmos w=112u l=1.2u ng=28     ; four times the area of 64/0.5 um, 16 units at slow and 12 % more at typ
+* clock pair, also the latch's current source
+* No tail below it: at 1.14 V and 125 C a tail took 0.26 V and left the clock pair in triode, so
+* the clock could not steer the current and the balanced state of the loop held.
+xm5 sense ckp vss vss sg13_lv_nmos w=32u l=0.26u ng=16    ; four times the area of 16/0.13 um, halves its threshold and length spread
+xm6 hold ckn vss vss sg13_lv_nmos w=32u l=0.26u ng=16
 .ends
 
 .subckt quadgen_pair vdd vss inp inn en enb outp outn
@@ -108,21 +107,25 @@ xmk3 buftail nbl vss vss sg13_lv_nmos w=160u l=0.5u ng=40      ; 40 units, 2 mA,
 cwk1 bufp vss 10f
 cwk2 bufn vss 10f
 
-* clock level shift
-* the clock is AC coupled and rebiased below the data level because at the buffer's
-* common mode the off side of the clock pair would still conduct
+* clock coupling
+* the clock is AC coupled and rebiased to the clock pair's own gate level
 xcc1 bufp ckp cap_cmim w=34u l=34u                      ; about 1.7 pF against 240 fF of clock gates
 xcc2 bufn ckn cap_cmim w=34u l=34u
 xrc1 ckp clockbias vss rppd w=1u l=4.75u b=0            ; about 1.3 kohm, 2.2 ns with the coupling capacitor
 xrc2 ckn clockbias vss rppd w=1u l=4.75u b=0
-xrb1 vdd clockbias vss rppd w=0.5u l=30u b=0             ; sets the clock gates near 0.87 V at typ
-xrb2 clockbias biasdiode vss rppd w=0.5u l=40u b=0
-xm5 biasdiode biasdiode biasfoot vss sg13_lv_nmos w=2u l=0.5u
-xm6 biasfoot en vss vss sg13_lv_nmos w=2u l=0.13u
+
+* clock bias
+* half a clock device carries four units, so each latch draws 16 units with the clock balanced
+* Four units charge the coupling capacitors' 2.3 pC after enable in about 15 ns, one took 60 ns.
+xmr1 unitref nbl vss vss sg13_lv_nmos w=16u l=0.5u ng=4        ; four units of the bias block's own
+xmr2 unitref unitref vdd vdd sg13_lv_pmos w=32u l=0.5u ng=8
+xmr3 clockbias unitref vdd vdd sg13_lv_pmos w=32u l=0.5u ng=8
+xmr4 clockbias clockbias vss vss sg13_lv_nmos w=16u l=0.26u ng=8
+xmr5 clockbias enb vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * divide by 2
-xlatchi vdd vss qn qp ckp ckn ip in nbl quadgen_latch
-xlatchq vdd vss ip in ckn ckp qp qn nbl quadgen_latch
+xlatchi vdd vss qn qp ckp ckn ip in quadgen_latch
+xlatchq vdd vss ip in ckn ckp qp qn quadgen_latch
 
 * wire estimates
 cwi1 ip vss 5f

@@ -533,3 +533,9 @@ case, or says plainly that the part is not built yet or that the case is still o
        is a pMOS follower at 150 uA with its gate on vss. The budget's tracking source still holds
        the transconductor's noise only; the gate follower and the new vtv follower (about 4 nV/rtHz
        each by hand) are left out.
+   * - Q1
+     - From its operating point the quadgen never divides at 1.14 V and 125 C: the clock pair
+       sits in triode above its tail.
+     - high
+     - No tail; the clock pair is the current source.
+     - Rows quad_start at three corners, 20 samples and fast passives.

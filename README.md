@@ -131,7 +131,7 @@ yet.
 | Bench | Form | What it holds |
 |---|---|---|
 | osc | deck | band edges and overlap, settling |
-| divider | deck | prescaler miscounts and power-down under the modulator, also at the fast corner at 1.14 V and 125 C, and in signoff/divider_crossings.toml at slow transistors with fast passives (project rows) |
+| divider | deck | prescaler miscounts and power-down under the modulator, also at the fast corner at 1.14 V and 125 C, and in signoff/fast_passives.toml at slow transistors with fast passives (project rows) |
 | range | deck | the modulus range 20 to 34, words held at M = 34 and M = 20 (project row modulus_range) |
 | count | deck with a Python post script, in signoff/prescaler.toml | every output period of the extracted prescaler alone from 2.9 to 4.0 GHz, with a long divide-by-4 park and the wake after it |
 | count_prelayout | command, in signoff/prescaler.toml, slow corner | the count bench's sequence on the extraction with pre_layout=1 on every transistor, so the kit's model keeps the gate fringe and overlap that the extraction leaves out (project row prescaler_count_prelayout) |
@@ -139,7 +139,7 @@ yet.
 | vcmon | deck | the vctrl monitor's inner and outer thresholds and chatter (project rows) |
 | tracking | deck | the tracking block's transconductance, hold error, trk_end levels, current and the tracking varactor's reach (project rows) |
 | pump | command | reference spur at the band and trim that the search picks, and the share of the pump's current at the monitor's outer levels (project row) |
-| quad | deck with a Python post script | quadrature error and duty cycle, 20 mismatch samples at slow |
+| quad | deck with a Python post script | the quadgen on its own oscillator from rest: its start (project rows quad_start, also on 20 mismatch samples at slow and in signoff/fast_passives.toml), quadrature error and duty cycle on 20 mismatch samples at slow |
 | model | command | bandwidth and phase margin at fraction 0.6 and at eleven targets across the range, the noise budget (jitter), lock from reset on the RTL (locked_from_reset, lock time), bandwidth and phase margin at the band, trim and vctrl that the RTL's own lock set, the tracking path's bandwidth and its shift of the phase margin, and the drift margin at -40 and 125 C with the tracking path settled (project rows) |
 | loop | command | lock on transistors, power, model against transistors; the transistor start and the ten cycles are one transient |
 | logic | command, typical corner only | ten self-checking cases of the logic around the behavioural loop, each with its own failure figure and project row, and the Icarus reset test |

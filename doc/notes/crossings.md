@@ -9,7 +9,7 @@ The specification's three corners pair slow transistors with high temperature an
 | ss_bcs_1p14V_125C (slow devices, fast passives) | ss | bcs | 1.14 V | 125 C | corner slow_fast_rc_1p14V_125C |
 | ff_wcs_1p26V_m40C (fast devices, slow passives) | ff | wcs | 1.26 V | -40 C | corner fast_slow_rc_1p26V_m40C |
 
-The passives against the transistors need corners that the locked limits do not hold. `sweeps/crossings.toml` includes `signoff/bendiv.toml` and adds the two corners and a bias bench, and `sweeps/prescaler_crossings.toml` does the same for `signoff/prescaler.toml`. Both pass `signoff validate`, and CI runs neither. The divider's case with slow transistors and fast passives is held in CI by a configuration of its own, `signoff/divider_crossings.toml` (kind models, the one corner slow_fast_rc_1p14V_125C, the divider bench on the extracted prescaler and the row divider_slow_fast_passives), which `make check` runs beside the prescaler's. The fast corner's case at 1.14 V and 125 C is the row divider_fast_hot_low_supply in `signoff/bendiv.toml`, at the fast corner with `at`.
+The passives against the transistors need corners that the locked limits do not hold. `sweeps/crossings.toml` includes `signoff/bendiv.toml` and adds the two corners and a bias bench, and `sweeps/prescaler_crossings.toml` does the same for `signoff/prescaler.toml`. Both pass `signoff validate`, and CI runs neither. The case with slow transistors and fast passives is held in CI by a configuration of its own, `signoff/fast_passives.toml` (kind models, the one corner slow_fast_rc_1p14V_125C, the divider bench on the extracted prescaler and the quad bench, with the rows divider_slow_fast_passives and quad_start_slow_fast_passives), which `make check` runs beside the prescaler's. The fast corner's case at 1.14 V and 125 C is the row divider_fast_hot_low_supply in `signoff/bendiv.toml`, at the fast corner with `at`.
 
 `make crossings` runs `python3 -m bendiv.crossings`, which calls `signoff sim` once for every bench and case, each into its own folder `build/crossings/BENCH_CASE` with the command's output beside it in `BENCH_CASE.log`, and writes `build/crossings/summary.md`. The benches run in the order bias, refwindow, vcmon, quad, osc, count, pump, divider, loop. `--bench` and `--case` choose a subset, `--locked` adds the three locked corners for comparison, and `-j N` is passed to `signoff sim` and also bounds the loop, pump and model benches' own ngspice runs (`BENDIV_SPICE_RUNS`, three when unset). The quad bench runs nominal, with `--samples 0`, because its rows are mismatch rows. A run that ends without figures counts as an error, and a run whose rows were judged but missed is listed as such.
 
@@ -47,17 +47,34 @@ The bias block starts from the supply ramp and from `en` at every corner and cro
 
 refwin_early and refwin_late are the project's own rows in `signoff/bendiv.toml`. signoff judges them at the three locked corners, where they hold. At ss and -40 C the delay is 4.27 ns, 0.27 ns over the late row. The delay spreads from 2.44 ns (fast) to 4.27 ns (slow and cold), a ratio of 1.75, wider than the 1.67 that the window 2.4 to 4.0 ns allows, so scaling the sections cannot hold both ends, and the spread itself has to shrink. The lock detector needs fdiv still high at the refwin edge. The margin at the crossing is given under the loop below.
 
-### Quadrature generator, nominal
+### Quadrature generator
 
-| Case | phase_error_deg | duty_pct | i_quad_ma | p_drivers_mw |
-|---|---|---|---|---|
-| typ_1p20V_25C | 0.11 | 50.56 | 3.89 | 5.12 |
-| ss_wcs_1p14V_m40C | 0.45 | 51.12 | 1.26 | 6.12 |
-| ff_bcs_1p14V_125C | 0.07 | 50.10 | 7.13 | 2.62 |
-| ss_bcs_1p14V_125C | 0.22 | 50.86 | 4.81 | 2.97 |
-| ff_wcs_1p26V_m40C | 0.11 | 50.49 | 3.34 | 7.54 |
+The quad bench (the quadgen on its own oscillator in band 12, from the operating point with no initial state) was run on the tail-less latch at every crossing of supply and temperature with tt, ss and ff transistors and their own passives, and with the passives against the transistors, by `signoff sim sweeps/crossings.toml quad --corner C --at vdd=1.14,1.26 --at temp=-40,125 --samples 0` for each of the three locked corners and the two crossed ones (schematic). Every case divides.
 
-These are single nominal runs without mismatch, so they do not judge the quadrature and duty rows, which are held on 20 mismatch samples at slow_1p14V_125C. The slow and cold case has the largest nominal error and duty offset, and a mismatch run there was not made. i_quad_ma is the static current with the clock stopped, which includes the first inverters held at their switching point, and it spreads from 1.26 to 7.13 mA.
+| Transistors, passives | vdd | Temp | divided_cycles | start_ns | phase_error_deg | duty_pct | f_out_ghz | p_quad_mw |
+|---|---|---|---|---|---|---|---|---|
+| tt, typ | 1.14 V | -40 C | 24 | 3.03 | 0.25 | 50.43 | 1.722 | 12.5 |
+| tt, typ | 1.14 V | 125 C | 23 | 3.53 | 0.15 | 50.33 | 1.733 | 12.9 |
+| tt, typ | 1.26 V | -40 C | 25 | 2.07 | 0.19 | 50.31 | 1.730 | 16.1 |
+| tt, typ | 1.26 V | 125 C | 24 | 2.91 | 0.12 | 50.16 | 1.734 | 16.6 |
+| ss, wcs | 1.14 V | -40 C | 21 | 4.10 | 0.21 | 51.00 | 1.663 | 11.1 |
+| ss, wcs | 1.14 V | 125 C | 18 | 5.78 | 0.21 | 50.55 | 1.688 | 11.3 |
+| ss, wcs | 1.26 V | -40 C | 24 | 2.47 | 0.29 | 50.15 | 1.683 | 14.5 |
+| ss, wcs | 1.26 V | 125 C | 22 | 3.63 | 0.22 | 50.23 | 1.695 | 14.7 |
+| ff, bcs | 1.14 V | -40 C | 26 | 2.03 | 0.17 | 50.45 | 1.766 | 13.9 |
+| ff, bcs | 1.14 V | 125 C | 25 | 2.84 | 0.11 | 50.22 | 1.769 | 14.8 |
+| ff, bcs | 1.26 V | -40 C | 26 | 1.99 | 0.11 | 50.14 | 1.765 | 18.0 |
+| ff, bcs | 1.26 V | 125 C | 25 | 2.54 | 0.08 | 50.05 | 1.765 | 19.1 |
+| ss, bcs | 1.14 V | -40 C | 23 | 3.89 | 0.25 | 51.01 | 1.768 | 12.3 |
+| ss, bcs | 1.14 V | 125 C | 21 | 4.92 | 0.20 | 50.57 | 1.786 | 12.5 |
+| ss, bcs | 1.26 V | -40 C | 26 | 2.35 | 0.25 | 50.27 | 1.784 | 16.2 |
+| ss, bcs | 1.26 V | 125 C | 24 | 3.44 | 0.17 | 50.30 | 1.790 | 16.2 |
+| ff, wcs | 1.14 V | -40 C | 24 | 2.12 | 0.15 | 50.41 | 1.675 | 12.6 |
+| ff, wcs | 1.14 V | 125 C | 23 | 3.00 | 0.10 | 50.24 | 1.682 | 13.5 |
+| ff, wcs | 1.26 V | -40 C | 24 | 2.10 | 0.10 | 50.27 | 1.679 | 16.3 |
+| ff, wcs | 1.26 V | 125 C | 24 | 2.68 | 0.10 | 50.17 | 1.681 | 17.4 |
+
+Five mismatch samples each at tt and at ss with bcs passives, both at 1.14 V and 125 C (`--samples 5`), divided in every sample, 22 to 24 and 21 to 22 cycles from at most 4.14 and 4.93 ns. The latch with a tail did not divide on the quad bench at slow_1p14V_125C and at ss with bcs passives, 1.14 V, 125 C, and, clocked by a 3.36 GHz sine at the tank's slow swing (0.19 V a side, plain ngspice decks), also at 1.14 V and 125 C with tt and with ff and bcs passives, and at ss with bcs passives at 1.26 V and 125 C. The runs before it, made on the attempt 3 design with a square drive and an initial state on the I latch, are replaced by these.
 
 ### Window monitor
 
@@ -81,7 +98,7 @@ The three rows hold in both cases. Slow devices with fast passives leave the lea
 
 ### Divider
 
-Bench divider, `make crossings CROSSINGS_FLAGS="--bench divider --case CASE"` (`signoff sim` with `-j 1`), extracted prescaler. The case with slow transistors and fast passives was run as `signoff sim signoff/divider_crossings.toml divider -j 1`, the same deck at the same corner.
+Bench divider, `make crossings CROSSINGS_FLAGS="--bench divider --case CASE"` (`signoff sim` with `-j 1`), extracted prescaler. The case with slow transistors and fast passives was run as `signoff sim` of the divider bench in the configuration now named `signoff/fast_passives.toml`, the same deck at the same corner.
 
 | Figure | ss_wcs_1p14V_m40C | ff_bcs_1p14V_125C | ss_bcs_1p14V_125C | ff_wcs_1p26V_m40C |
 |---|---|---|---|---|
@@ -125,16 +142,17 @@ The lock detector samples fdiv at the refwin edge and needs it still high there.
 
 | Bench | Cases not run | Reason |
 |---|---|---|
-| osc, range, quad with the 14-unit vcobuf | every crossing | not rerun after the vcobuf change |
+| osc, range with the 14-unit vcobuf | every crossing | not rerun after the vcobuf change |
 | pump | all four | the bench fits the whole band table first, about 35 CPU minutes a case |
 | count | all four | 10 to 17 CPU minutes a case on the extracted prescaler |
 | osc | ff_bcs_1p14V_125C, ff_wcs_1p26V_m40C | time; the earlier plain-ngspice runs are in the oscillator notes |
-| quad with mismatch | all four | 20 samples a case; only nominal runs were made |
+| quad with mismatch | all but tt and ss with fast passives at 1.14 V and 125 C | 20 samples a case; five were run at those two |
 
 ## Failures met
 
 | Failure | Cause | Fix |
 |---|---|---|
+| The quadgen never divided from its operating point at 1.14 V and 125 C with ss and tt transistors, nor at ss with fast passives | its latches' clock pair sat in triode above the tail, so the balanced state of the loop was stable (quadgen notes) | tail-less latch; rows quad_start, quad_start_mismatch and quad_start_slow_fast_passives |
 | Loop bench at ss, 1.14 V, -40 C stopped at the transistor probe | the whole top's operating point did not converge in the counters, whose TSPC nodes only leakage holds while the clock stands still | `.option rshunt=1e12` in each loop-bench deck with the counters (`COUNTERS_SHUNT` in bendiv/decks.py) |
 | refwin 4.27 ns after the reference at ss, 1.14 V, -40 C, against the project's 4.0 ns | the delay spreads by 1.75 times from fast to slow and cold, more than the window's 1.67 | open. The row is judged at the locked corners only, where it holds |
 | Every divider period wrong at 3.20 and 3.36 GHz with fast passives at 125 C and 1.14 V, ff and ss transistors, and the loop with lock_cycles 0 at ff | the prescaler's ring runs alone at about 1.2 GHz there and the 10-unit vcobuf's 0.55 to 0.60 V clock could not hold it at 3.2 GHz (divider notes) | vcobuf tail from 10 to 14 units; rows divider_fast_hot_low_supply and divider_slow_fast_passives |

@@ -85,34 +85,45 @@ edges given in swapped order return 100 minus the duty.
 ## Quadrature bench
 
 benches/quad.sp runs the transient and writes `quad.txt` into its run folder with `wrdata`
-(single scale, with names). It contains ck0, ck90, ck180 and ck270, the vcobuf output pair (outp,
-outn), the quadgen supply v(vddq) and its current i(vsupq). `python3 -m bendiv.quad` is the
-bench's post script. It reads `$SIGNOFF_DIR/quad.txt`, or the file named as its argument, and calls
-`bendiv.quad.measure`, which applies the functions above as follows.
+(single scale, with names). It contains ck0, ck90, ck180 and ck270, the vcobuf output pair that
+clocks the quadgen (qp, qn), the quadgen supply v(vddq) and its current i(vsupq).
+`python3 -m bendiv.quad` is the bench's post script. It reads `$SIGNOFF_DIR/quad.txt`, or the file
+named as its argument, and calls `bendiv.quad.measure`, which applies the functions above as
+follows.
 
-1. The file must reach 15.9 ns.
-2. The clock level is half the mean of v(vddq) over the running window.
-3. The window opens on the first ck0 rising edge at or after 9.5 ns and holds six ck0 cycles. Each
-   clock contributes its first seven rising edges from the window start.
-4. Every ck0 cycle of the window must hold exactly two rising crossings of outp - outn, which
-   checks the division and that the input clock runs through the window.
-5. The period is the window length over six. The spacings use the seven ck0 edges and the first
+1. The file must reach 17 ns.
+2. The clock level is half the mean of v(vddq). Every rising and falling crossing of the four
+   clocks and every rising zero crossing of qp - qn is found over the whole run.
+3. divided_cycles counts ck0 cycles back from the last ck0 rise. A cycle counts while the input
+   rises exactly twice in it and each of the four clocks rises exactly once, and the count stops
+   at the first cycle that fails. It is 0 when ck0 rises fewer than twice, or when the input rises
+   more than twice after the last ck0 rise, so outputs that stop while the input runs on do not
+   count the cycles before they stopped. start_ns is the ck0 rise that opens the counted cycles.
+4. p_quad_mw is the mean of v(vddq) times -i(vsupq) from 12 to 17 ns.
+5. Only when the counted cycles begin at or before 12 ns are the phases measured. The window opens
+   on the first ck0 rising edge at or after 12 ns and holds six ck0 cycles, each clock
+   contributing its first seven rising edges from the window start. Every ck0 cycle of the window
+   must hold exactly two input rises.
+6. The period is the window length over six. The spacings use the seven ck0 edges and the first
    six of each other clock, so every adjacent pair gives six spacings.
-6. The duty cycle of each clock is taken over its six complete cycles.
-7. The currents are averaged from 9.5 to 13.8 ns (running) and from 15.0 to 15.9 ns (clock
-   stopped).
+7. The duty cycle of each clock is taken over its six complete cycles.
 
 | Figure | Value |
 | --- | --- |
+| divided_cycles | the count of step 3 |
+| p_quad_mw | the mean power of step 4 |
+| start_ns | the ck0 rise of step 3, only with the phases |
 | phase_error_deg | `quadrature_error_deg` of the four clocks |
 | phase_error_signed_deg | `quadrature_signed_error_deg` of the four clocks |
 | duty_pct | `worst` of the four duty cycles against 50 % |
-| i_quad_ma | static supply current of the quadgen |
-| p_drivers_mw | running minus static supply current, times the supply |
+| f_out_ghz | one over the window's period |
 
 The spacings and duty cycles are also printed on two lines without an equals sign (spacings_deg,
-duties_pct). Any `MeasurementError` is printed on standard error and the script exits with 1 and
-prints no figure. Without an argument or `SIGNOFF_DIR` it exits with 2.
+duties_pct). Outputs that do not divide from 12 ns on give divided_cycles and p_quad_mw alone, a
+note on standard error and exit status 0, so the rows that need a phase or duty figure find none
+and fail. Any `MeasurementError` (a truncated or garbled file, a missing vector) is printed on
+standard error and the script exits with 1 and prints no figure. Without an argument or
+`SIGNOFF_DIR` it exits with 2.
 
 ## Running ngspice
 
@@ -151,19 +162,25 @@ checks that the script still reproduces them. `tests/test_spice.py` runs small R
 decks through the installed ngspice.
 
 The quad files carry straight-line clock edges whose breakpoints are written, so every crossing
-is found exactly. The supply current steps from 7.2 mA to 3.7 mA after the clock stops at 14.3 ns.
+is found exactly. The clocks run at 1.68 GHz from 0.5 ns unless noted, the input from 0.35 ns to
+the end, and the supply current steps from 12 mA to 9 mA at 11.9 ns, so only the later one reaches
+p_quad_mw (10.26 mW at 1.14 V).
 
 | File | Content | Expected |
 | --- | --- | --- |
-| quad.txt | skews 0, +1, +3, 0 deg, duty cycles 50.4, 48.7, 50.9, 50.2 % | spacings 91, 92, 87, 90 deg, phase_error_deg 3, signed -3, duty_pct 48.7, i_quad_ma 3.7, p_drivers_mw 3.99 |
+| quad.txt | skews 0, +1, +3, 0 deg, duty cycles 50.4, 48.7, 50.9, 50.2 % | spacings 91, 92, 87, 90 deg, phase_error_deg 3, signed -3, duty_pct 48.7, f_out_ghz 1.68, p_quad_mw 10.26, divided_cycles 27 from 0.5 ns |
 | quad_late.txt | skews 0, +3, +2, +1 deg, duty cycles 51.6, 49.5, 50.3, 50.8 % | spacings 93, 89, 89, 89 deg, phase_error_deg 3, signed +3, duty_pct 51.6 |
 | quad_swapped.txt | quad.txt with ck0 and ck90, ck180 and ck270 exchanged | spacings -91, -90, -87, -92 deg, phase_error_deg 182, signed -182 |
-| quad_truncated.txt | quad.txt cut at 12 ns | fails, before t_stop |
+| quad_static.txt | ck0 and ck90 low, ck180 and ck270 high, the input running | divided_cycles 0, no phase or duty |
+| quad_stops.txt | clocks stop at 14 ns | divided_cycles 0 |
+| quad_late_start.txt | clocks from 13.0 ns | divided_cycles 6, no phase |
+| quad_glitch.txt | quad.txt with a second ck90 pulse in the cycle from 8.83 ns | divided_cycles 12 from 9.43 ns, phase_error_deg 3 |
+| quad_truncated.txt | quad.txt cut at 14 ns | fails, before t_stop |
 | quad_missing.txt | quad.txt without ck270 | fails, no vector |
 
 The tests call `measure` on these files, and also run `python3 -m bendiv.quad` as signoff does,
 with the file as argument and through `SIGNOFF_DIR`, reading its output with `meas_values`. An
-input clock at three cycles per output cycle must fail. The boundary cases below guard rejection
+input clock at three cycles per output cycle must count no divided cycle. The boundary cases below guard rejection
 branches that a slip would otherwise leave passing.
 
 | Case | Slip it catches |
@@ -178,14 +195,16 @@ branches that a slip would otherwise leave passing.
 | not_time.txt, a steadily rising ramp in the first column under its own name | no check of the scale's name |
 
 Each of these slips, and a few in `bendiv/quad.py` (period doubled, rising edges for falling, duty
-as 100 minus itself, static window on the running one, division check dropped, signed and unsigned
-figures exchanged), was applied once to a copy of the tree, and each made at least one test fail.
+as 100 minus itself, division check dropped, signed and unsigned figures exchanged, and in the
+count: the check after the last ck0 rise, the input count or the phase count dropped, the count
+taken forward from the start, its first edge off by one, the power window from 0 ns), was applied
+once to the tree and reverted, and each made at least one test fail.
 Before these cases were added, the interval side, the stop-time tolerance, the header length, the
 scale name, the tone window slack and a coverage tolerance could each be slipped without a failing
 test.
 
 `python3 -m pytest -q tests/test_measure.py tests/test_quad.py tests/test_spice.py` was run in the
-project root on this branch and gave 100 passed.
+project root on this branch and gave 107 passed.
 
 ## Design notes
 
