@@ -144,7 +144,7 @@ yet.
 | loop | command | lock on transistors, power, model against transistors; the transistor start and the ten cycles are one transient |
 | logic | command, typical corner only | ten self-checking cases of the logic around the behavioural loop, each with its own failure figure and project row, and the Icarus reset test |
 
-Three planted faults are listed in `signoff/bendiv.toml` and one in `signoff/prescaler.toml`. Each
+Four planted faults are listed in `signoff/bendiv.toml` and one in `signoff/prescaler.toml`. Each
 is a patch in `tests/faults/` that `signoff run` applies to a copy of the project:
 
 | Fault | Slip | Caught by |
@@ -153,6 +153,7 @@ is a patch in `tests/faults/` that `signoff run` applies to a copy of the projec
 | counters_fdiv_decode_p3 | the counters' fdiv decode leaves out the fourth program bit, so fdiv rises twice a division whenever n3 is set | the project's modulus_range_slow row (the range bench at the slow corner alone) |
 | prescaler_layout_ff2_slave_clock | the layout script draws FF2 slave's clock pair onto the wrong clock lines | LVS of signoff/prescaler.toml |
 | mash_carry_order | the modulator's second-stage difference takes its delayed carries in the wrong order | tests/test_mash.py (sequences, noise-shaping slope and the sum of the moduli) |
+| quadgen_latch_tail | the quadrature latches' clock pair stacked on a 112/1.2 um tail, with the clock biased from a divider, so at 1.14 V and 125 C the clock pair sits in triode | the project's quad_start row (0 divided cycles at slow) |
 
 While designing, one bench runs at one corner with `make sim-BENCH CORNER=typ_1p20V_25C`, where
 BENCH is osc, divider, range, refwindow, vcmon, tracking, pump, quad, model, loop or logic. `make pushing` measures the oscillator's supply pushing and `make pump-wander` the share of cycles with a down pulse under the modulator's wander, at the three corners through `sweeps/recorded.toml`, since neither feeds a row (results in `doc/notes/vco.md` and `doc/notes/pump.md`). `make drift` runs the
