@@ -28,7 +28,7 @@ The tail-less latch is needed for start-up at the low supply. The balanced state
 | least clock amplitude a side at the vcobuf input that starts the loop | above 0.19 V (the tank's own) | 0.06 to 0.10 V |
 | latch output, differential peak, dividing | 0.25 V | 0.41 V |
 
-The clock amplitudes come from plain ngspice decks (a sine source through 50 ohm into the vcobuf, schematic) at ss, 1.14 V, 125 C with wcs and bcs passives. With bcs passives the tail-less latch starts at 0.10 V a side and not at 0.06 V. The tank gives about 0.19 V a side at slow.
+The clock amplitudes come from plain ngspice decks (a sine source through 50 ohm into the vcobuf, schematic) at ss, 1.14 V, 125 C, where the tail-less latch starts at 0.06 V a side with wcs passives and at 0.10 V with bcs. The tank gives about 0.19 V a side at slow.
 
 ## Clock buffer and coupling
 
@@ -50,7 +50,7 @@ en low pulls the local tail gate line (nbl) to vss and opens its pass device fro
 
 benches/quad.sp clocks the quadgen as the top does. The bias block, the oscillator in band 12 with vctrl at 0.4 vdd (the loop's tuning point) through the filter's series resistor and c2, the coil, the tracking block in hold and both vcobufs are on one supply, the quadgen on its own. en, the band bits and trk_hold come through kit buffers. The prescaler's input pairs are estimated at 30 fF a side, the top's wire estimates are on the tank, buffer and control nodes, and each output carries 250 fF. The run starts from the operating point with en high and no initial state anywhere, which is the balanced state of both the tank and the latch loop. Only the tank gets a start, a 1 mA kick for 0.1 ns at 0.2 ns, which leaves it at about a sixth of its swing. The tank runs at 3.376 GHz at slow, 3.46 GHz at typ and 3.53 GHz at fast.
 
-The deck runs 17 ns and writes the four clocks, the vcobuf output pair, v(vddq) and i(vsupq) to quad.txt. The post script `python3 -m bendiv.quad` counts, from the end of the run back, the ck0 cycles in which the input makes exactly two cycles and every phase rises once. Outputs that stand while the input runs on count 0. Once the outputs divide from 12 ns on, when the coupling networks have settled, it measures six output cycles from the first ck0 rise after 12 ns at vdd/2 crossings. Otherwise it prints the count and the power alone, and the phase and duty rows have no figure and fail. A truncated or garbled waveform fails the run. The measurement and its tests are in Measurement code, section Quadrature bench.
+The deck runs 17 ns and writes the four clocks, the quadgen's input pair and its supply to quad.txt, and the post script `python3 -m bendiv.quad` measures them (Measurement code, section Quadrature bench). Phase and duty are measured over six output cycles from 12 ns, after the coupling networks have settled, and only when the outputs divide from then on; otherwise the phase and duty rows find no figure and fail.
 
 | Figure | Meaning |
 |---|---|
