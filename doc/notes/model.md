@@ -406,30 +406,31 @@ each buffer output and no wire estimates, and have not been rerun.
 points on the whole deck (the lock band from rail to rail and bands 0, 15 and those the search
 visits at vref) and both load measurements on both decks. It must be rerun whenever vco, vcobuf,
 prescaler, cml2cmos, quadgen, bias or the top's wire estimates change. The figures below come
-from `BENDIV_SPICE_RUNS=3 make light-check` at 391a801 (schematic blocks with the extracted
-prescaler), which took 30 minutes of wall time for the three corners. Kvco and the lock voltage
+from `BENDIV_SPICE_RUNS=3 make light-check` at f68fda2 (schematic blocks with the extracted
+prescaler, the tail-less quadgen latch), one corner a process, which took 35 to 45 minutes of wall
+time a corner on a machine shared with the other two. Kvco and the lock voltage
 are read on the lock band's own curve, as the model takes them.
 
 | Figure | typ_1p20V_25C | slow_1p14V_125C | fast_1p26V_m40C |
 |---|---|---|---|
-| scale, whole over light (ppm) | +74.9 | +91.8 | +72.0 |
-| largest point error after scaling (ppm) | 9.0 | 13.1 | 7.8 |
-| lock voltage, light less whole (mV) | -0.06 | -0.10 | -0.04 |
-| Kvco at the lock voltage, light less whole (MHz/V) | +0.09 | +0.90 | +0.08 |
-| held-out band, error of the scaled table (ppm) | 110.5 (band 11) | 276 (band 11) | 294.5 (band 9) |
-| varactor load by the steps, light less whole (pF) | +0.0001 (0.5974) | -0.0001 (0.6391) | -0.0023 (0.6953) |
-| varactor load by the ramp, light less whole (pF) | -0.0012 (0.4804) | -0.0005 (0.4104) | -0.0008 (0.5411) |
-| divider delay, 34 ns without quadgen against 44 ns with it (ps) | 516.9, 517.1 | 703.2, 703.6 | 396.5, 396.4 |
+| scale, whole over light (ppm) | +118.7 | +132.5 | +114.7 |
+| largest point error after scaling (ppm) | 16.6 | 18.2 | 16.1 |
+| lock voltage on the lock band's curve, light less whole (mV) | -0.02 | -0.03 | -0.05 |
+| Kvco there, light less whole (MHz/V) | +0.10 | +0.15 | +0.11 |
+| lock voltage and Kvco on the whole table, light less whole (mV, MHz/V) | -0.02, +0.10 | -0.03, +0.14 | -1.18, +0.83 |
+| held-out band, error of the scaled table (ppm) | 29.6 (band 11) | 77.7 (band 13) | 317.6 (band 5) |
+| varactor load by the steps, light less whole (pF) | +0.0003 (0.7208) | +0.0003 (0.5896) | -0.0008 (0.6874) |
+| varactor load by the ramp, light less whole (pF) | -0.0006 (0.4661) | -0.0002 (0.4111) | -0.0041 (0.5284) |
+| divider delay, 34 ns without quadgen against 44 ns with it (ps) | 519.5, 519.6 | 712.1, 712.3 | 396.2, 396.1 |
 
-The lock bands were 9, 12 and 7, with Kvco of 200, 313 and 210 MHz/V. The light deck reads 72 to
-92 ppm below the whole deck at the lock band and vref, and every other point differs from that by
-at most 13 ppm. At fast the offset spreads by 9 ppm over the bands at vref and by 12 ppm from 0 V
-to vdd on the lock band. The held-out error is the table's own misfit of the binary-weighted
-bank, not the scaling: the whole deck's points fitted alone miss the same band by 108 ppm at typ
-(the first check run's whole-deck runs, which are the same decks) and 294.6 ppm at fast. At
-slow Kvco differs by 0.9 MHz/V (0.3 %), above the 0.5 MHz/V that typ and fast meet.
+The lock bands were 9, 11 and 6, with Kvco of 314, 377 and 224 MHz/V at lock voltages of 0.392,
+0.425 and 0.454 V. The light deck reads 115 to 133 ppm below the whole deck at the lock band and
+vref, and every other point differs from that by at most 18 ppm. The held-out error is the
+table's own misfit of the binary-weighted bank (fit errors of 241, 212 and 498 ppm), not the
+scaling. At fast the whole table's lock voltage and Kvco move by 1.2 mV and 0.8 MHz/V, where the
+lock band's own curve moves by 0.05 mV and 0.1 MHz/V.
 
-Two slips were tried once, by refitting the check run's own points outside the tests. Scaled by
+Two slips were tried once on the check run at 391a801, by refitting its own points outside the tests. Scaled by
 the inverse ratio, the table misses the held-out band by 268 ppm in place of 117 at typ (first
 check run), but by 150.6 ppm in place of 294.5 at fast, where the misfit of the bank has the
 other sign, so the held-out figure alone does not catch it at every corner. Scaled by a whole-deck
