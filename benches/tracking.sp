@@ -1,4 +1,4 @@
-tracking bench, transconductance, hold, end-of-reach trips and current, then the oscillator's reach at the trips
+tracking bench, transconductance, tracking current, hold, end-of-reach trips and current, then the oscillator's reach at the trips
 .csparam vdd_level={vdd}
 
 * tracking block on its own supply
@@ -41,6 +41,7 @@ let vdd_now = vdd_level
 let v_mid = vector(2)*0
 let i_supply_ua = vector(2)*0
 let i_vtrk = vector(2)*0
+let i_window = vector(2)*0
 let hold_mv = vector(2)*0
 let trips = vector(2) - 1
 let hold_settle_us = vector(1) - 1
@@ -59,6 +60,21 @@ op
 let i_vtrk[1] = i(vtrkm)
 destroy
 let gm_na_per_v = (i_vtrk[0] - i_vtrk[1])/0.04*1e9
+
+* tracking current, vtrk still forced to vdd/2, vctrl at either end of the pump's window
+* A tight abstol keeps nodes that carry femtoamperes in these runs from settling on a false solution.
+option abstol=1e-15
+alter vctl dc = vdd_now - 0.3
+op
+let i_window[0] = i(vtrkm)*1e9
+destroy
+alter vctl dc = 0.3
+op
+let i_window[1] = -i(vtrkm)*1e9
+destroy
+option abstol=1e-12
+let i_raise_na = i_window[0]
+let i_lower_na = i_window[1]
 
 * hold, vtrk left to the block with vctrl at either end of the pump's window
 alter vhold dc = vdd_now
@@ -101,6 +117,8 @@ destroy
 
 let i_tracking_ua = i_supply_ua[0]
 echo gm_na_per_v = $&gm_na_per_v
+echo i_raise_na = $&i_raise_na
+echo i_lower_na = $&i_lower_na
 echo hold_error_mv = $&hold_error_mv
 if hold_settle_us > 0
   echo hold_settle_us = $&hold_settle_us
