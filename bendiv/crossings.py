@@ -39,7 +39,7 @@ LOCKED = (
 )
 
 # shortest bench of each block first, the loop last
-BENCHES = ("bias", "refwindow", "vcmon", "quad", "osc", "count", "pump", "divider", "loop")
+BENCHES = ("bias", "refwindow", "vcmon", "tracking", "quad", "osc", "count", "pump", "divider", "loop")
 
 FIGURES = re.compile(r"^(\w+) ([^:]+): (\w+=.*)$")
 ROW = re.compile(r"^row (\w+), (.*)$")

@@ -46,20 +46,46 @@ xmpb5 tb5 pdiv tb4 vdd sg13_lv_pmos w=1u l=2u
 xmpb6 tb6 pdiv tb5 vdd sg13_lv_pmos w=1u l=2u
 xmpb7 tb7 pdiv tb6 vdd sg13_lv_pmos w=1u l=2u
 xmpb8 ndiv pdiv tb7 vdd sg13_lv_pmos w=1u l=2u
-xmnd ndiv ndiv vss vss sg13_lv_nmos w=1u l=2u                 ; about 10 na
-xmtt ntail ndiv vss vss sg13_lv_nmos w=1u l=2u
+xmnd ndiv ndiv vss vss sg13_hv_nmos w=2u l=4u                 ; about 7 na, thick oxide so the diode keeps 0.35 v at 125 c
+xmtt ntail ndiv vss vss sg13_hv_nmos w=2u l=4u
 
-* transconductor, nmos pair in weak inversion at about 10 na with 1:16 output mirrors
-* The pair alone gives about 160 na/v (tail over 2 n ut), so the outputs divide it down to about 10 na/v.
-* A constant tail lets the gain fall as 1/t, 1.6 times from -40 to 125 c, inside the 5 to 20 na/v window.
+* transconductor, nmos pair in weak inversion at about 7 na with 1:11 output mirrors
+* The pair alone gives about 100 na/v (tail over 2 n ut), so the outputs divide it down to about 10 na/v.
+* Each mirror's diode is one unit and its output eleven units in series, so the diodes run at the
+* highest current density and keep at least 0.15 v at 125 c. Thin-oxide nmos diodes at a sixteenth
+* of that density sat at 8 to 60 mv there, and their copies carried up to seven times their share.
 xmip da vctrl ntail vss sg13_lv_nmos w=4u l=2u               ; wide and long for weak inversion and low offset
 xmin db vmid ntail vss sg13_lv_nmos w=4u l=2u
-xmda da da vdd vdd sg13_lv_pmos w=8u l=4u ng=16               ; sixteen of the output's 0.5 um fingers
-xmdb db db vdd vdd sg13_lv_pmos w=8u l=4u ng=16
-xmop vtrk da vdd vdd sg13_lv_pmos w=0.5u l=4u                ; sources when vctrl is above vmid
-xmcb dc db vdd vdd sg13_lv_pmos w=8u l=4u ng=16
-xmcd dc dc vss vss sg13_lv_nmos w=8u l=4u ng=16
-xmon vtrk dc vss vss sg13_lv_nmos w=0.5u l=4u                ; one finger of its diode
+xmda da da vdd vdd sg13_lv_pmos w=1u l=8u                   ; long units, 3 mv null offset rms at typ
+xmdb db db vdd vdd sg13_lv_pmos w=1u l=8u
+xmcb dc db vdd vdd sg13_lv_pmos w=1u l=8u
+xmcd dc dc vss vss sg13_hv_nmos w=1u l=8u                    ; thick oxide, as the tail's diode
+
+* source output, raises vtrk when vctrl is above vmid
+xmop1 vtrk da mop1 vdd sg13_lv_pmos w=1u l=8u
+xmop2 mop1 da mop2 vdd sg13_lv_pmos w=1u l=8u
+xmop3 mop2 da mop3 vdd sg13_lv_pmos w=1u l=8u
+xmop4 mop3 da mop4 vdd sg13_lv_pmos w=1u l=8u
+xmop5 mop4 da mop5 vdd sg13_lv_pmos w=1u l=8u
+xmop6 mop5 da mop6 vdd sg13_lv_pmos w=1u l=8u
+xmop7 mop6 da mop7 vdd sg13_lv_pmos w=1u l=8u
+xmop8 mop7 da mop8 vdd sg13_lv_pmos w=1u l=8u
+xmop9 mop8 da mop9 vdd sg13_lv_pmos w=1u l=8u
+xmop10 mop9 da mop10 vdd sg13_lv_pmos w=1u l=8u
+xmop11 mop10 da vdd vdd sg13_lv_pmos w=1u l=8u
+
+* sink output
+xmon1 vtrk dc mon1 vss sg13_hv_nmos w=1u l=8u
+xmon2 mon1 dc mon2 vss sg13_hv_nmos w=1u l=8u
+xmon3 mon2 dc mon3 vss sg13_hv_nmos w=1u l=8u
+xmon4 mon3 dc mon4 vss sg13_hv_nmos w=1u l=8u
+xmon5 mon4 dc mon5 vss sg13_hv_nmos w=1u l=8u
+xmon6 mon5 dc mon6 vss sg13_hv_nmos w=1u l=8u
+xmon7 mon6 dc mon7 vss sg13_hv_nmos w=1u l=8u
+xmon8 mon7 dc mon8 vss sg13_hv_nmos w=1u l=8u
+xmon9 mon8 dc mon9 vss sg13_hv_nmos w=1u l=8u
+xmon10 mon9 dc mon10 vss sg13_hv_nmos w=1u l=8u
+xmon11 mon10 dc vss vss sg13_hv_nmos w=1u l=8u
 
 * integrating capacitor, 20 pf of cap_cmim in four plates, about 13300 um2
 xci1 vtrk vss cap_cmim w=57.7u l=57.7u
@@ -68,9 +94,9 @@ xci3 vtrk vss cap_cmim w=57.7u l=57.7u
 xci4 vtrk vss cap_cmim w=57.7u l=57.7u
 
 * hold, vtrk to the ladder's middle tap
-* Long switches to cut their leakage onto vtrk at 125 c while the path tracks.
-xmhsn vtrk hold vmid vss sg13_lv_nmos w=2u l=0.5u
-xmhsp vtrk holdb vmid vdd sg13_lv_pmos w=4u l=0.5u
+* An nmos switch alone, because a pmos switch beside it leaked 0.22 to 0.30 na into vtrk at 125 c.
+* It still has 0.57 v of gate drive at vdd/2 and 1.14 v.
+xmhsn vtrk hold vmid vss sg13_lv_nmos w=4u l=0.5u
 
 * hold divider, two 15 kohm rppd switched on with hold
 * The ladder alone leaves 150 kohm behind the middle tap, 18 to 26 us for vtrk to settle from 0 v.
