@@ -11,7 +11,8 @@ window) were reviewed the same way (V rows). The review of the self-calibrating 
 rows, of which those on the sign-off's evidence and on lock over temperature are below, with K5
 from a later reading of the revised plan. The tracking block was then read by a reviewer who had
 only the specification, the plan and the block with the varactor it drives (T rows), without
-simulation, so its figures are hand estimates. The last column names the test or run that covers the
+simulation, so its figures are hand estimates, except T7, which came later from operating points of
+the block at 125 C. The last column names the test or run that covers the
 case, or says plainly that the part is not built yet or that the case is still open.
 
 .. list-table::
@@ -533,6 +534,11 @@ case, or says plainly that the part is not built yet or that the case is still o
        is a pMOS follower at 150 uA with its gate on vss. The budget's tracking source still holds
        the transconductor's noise only; the gate follower and the new vtv follower (about 4 nV/rtHz
        each by hand) are left out.
+   * - T7
+     - At 125 C with tt or ff transistors the path lowered vtrk across the pump's window.
+     - high
+     - One-unit mirror diodes, thick-oxide sink mirror and tail diode, nMOS hold switch.
+     - Rows tracking_raise and tracking_lower and their hot copies, tracking bench.
    * - Q1
      - From its operating point the quadgen never divides at 1.14 V and 125 C: the clock pair
        sits in triode above its tail.

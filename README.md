@@ -137,7 +137,7 @@ yet.
 | count_prelayout | command, in signoff/prescaler.toml, slow corner | the count bench's sequence on the extraction with pre_layout=1 on every transistor, so the kit's model keeps the gate fringe and overlap that the extraction leaves out (project row prescaler_count_prelayout) |
 | refwindow | deck | the reference window's delay (project rows refwin_early and refwin_late) |
 | vcmon | deck | the vctrl monitor's inner and outer thresholds and chatter (project rows) |
-| tracking | deck | the tracking block's transconductance, hold error, trk_end levels, current and the tracking varactor's reach (project rows) |
+| tracking | deck | the tracking block's transconductance, its current into vtrk at either end of the pump's window (also at 125 C with tt and ff transistors), hold error, trk_end levels, current and the tracking varactor's reach (project rows) |
 | pump | command | reference spur at the band and trim that the search picks, and the share of the pump's current at the monitor's outer levels (project row) |
 | quad | deck with a Python post script | the quadgen on its own oscillator from rest: its start (project rows quad_start, also on 20 mismatch samples at slow and in signoff/fast_passives.toml), quadrature error and duty cycle on 20 mismatch samples at slow |
 | model | command | bandwidth and phase margin at fraction 0.6 and at eleven targets across the range, the noise budget (jitter), lock from reset on the RTL (locked_from_reset, lock time), bandwidth and phase margin at the band, trim and vctrl that the RTL's own lock set, the tracking path's bandwidth and its shift of the phase margin, and the drift margin at -40 and 125 C with the tracking path settled (project rows) |

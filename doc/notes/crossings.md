@@ -11,7 +11,7 @@ The specification's three corners pair slow transistors with high temperature an
 
 The passives against the transistors need corners that the locked limits do not hold. `sweeps/crossings.toml` includes `signoff/bendiv.toml` and adds the two corners and a bias bench, and `sweeps/prescaler_crossings.toml` does the same for `signoff/prescaler.toml`. Both pass `signoff validate`, and CI runs neither. The case with slow transistors and fast passives is held in CI by a configuration of its own, `signoff/fast_passives.toml` (kind models, the one corner slow_fast_rc_1p14V_125C, the divider bench on the extracted prescaler and the quad bench, with the rows divider_slow_fast_passives and quad_start_slow_fast_passives), which `make check` runs beside the prescaler's. The fast corner's case at 1.14 V and 125 C is the row divider_fast_hot_low_supply in `signoff/bendiv.toml`, at the fast corner with `at`.
 
-`make crossings` runs `python3 -m bendiv.crossings`, which calls `signoff sim` once for every bench and case, each into its own folder `build/crossings/BENCH_CASE` with the command's output beside it in `BENCH_CASE.log`, and writes `build/crossings/summary.md`. The benches run in the order bias, refwindow, vcmon, quad, osc, count, pump, divider, loop. `--bench` and `--case` choose a subset, `--locked` adds the three locked corners for comparison, and `-j N` is passed to `signoff sim` and also bounds the loop, pump and model benches' own ngspice runs (`BENDIV_SPICE_RUNS`, three when unset). The quad bench runs nominal, with `--samples 0`, because its rows are mismatch rows. A run that ends without figures counts as an error, and a run whose rows were judged but missed is listed as such.
+`make crossings` runs `python3 -m bendiv.crossings`, which calls `signoff sim` once for every bench and case, each into its own folder `build/crossings/BENCH_CASE` with the command's output beside it in `BENCH_CASE.log`, and writes `build/crossings/summary.md`. The benches run in the order bias, refwindow, vcmon, tracking, quad, osc, count, pump, divider, loop. `--bench` and `--case` choose a subset, `--locked` adds the three locked corners for comparison, and `-j N` is passed to `signoff sim` and also bounds the loop, pump and model benches' own ngspice runs (`BENDIV_SPICE_RUNS`, three when unset). The quad bench runs nominal, with `--samples 0`, because its rows are mismatch rows. A run that ends without figures counts as an error, and a run whose rows were judged but missed is listed as such.
 
 ## Results
 
