@@ -507,7 +507,8 @@ case, or says plainly that the part is not built yet or that the case is still o
        reference; measure the reach from the real hold point.
      - Partly: the tracking bench reads 45.5 and 32.3 MHz down and up at fast from vdd/2 in band
        8 with the follower (signoff sim at fa56dd0; 42.3 and 41.0 MHz at 2dc8c71). The drift run
-       reads every band at both temperature limits; the crossings are not run.
+       reads every band at both temperature limits. At the crossings the upward reach is 19.1 to
+       29.9 MHz with fast transistors (crossings note).
    * - T4
      - The trk_end trips (about 0.2 and 0.8 of vdd) lie beyond the steep part of the varactor,
        so after the reach is used up vtrk still travels about 0.2 V, some 25 s at 30 mV of

@@ -87,6 +87,23 @@ Five mismatch samples each at tt and at ss with bcs passives, both at 1.14 V and
 
 The three rows (40 mV, 40 mV, no extra edge) hold at every crossing. The worst edge, 28.6 mV at slow and cold, lies 0.3 mV beyond the worst of the locked corners in the clean-clone CI run (28.3 mV).
 
+### Tracking block
+
+`make crossings CROSSINGS_FLAGS="--bench tracking"` at 6bba057. Each case also ran the hot rows' `at` values, listed where they add a supply:
+
+| Case | gm_na_per_v | i_raise_na | i_lower_na | hold_settle_us | trip_low_v, trip_high_v | reach_low_mhz, reach_high_mhz |
+|---|---|---|---|---|---|---|
+| ss_wcs_1p14V_m40C | 6.18 | 0.326 | 0.320 | 1.15 | 0.231, 0.909 | 46.0, 63.1 |
+| ss_wcs_1p26V_m40C | 7.13 | 0.375 | 0.369 | 1.12 | 0.255, 1.005 | 54.7, 46.6 |
+| ff_bcs_1p14V_125C | 15.7 | 1.45 | 1.26 | 0.79 | 0.241, 0.907 | 47.6, 29.9 |
+| ss_bcs_1p14V_125C | 12.9 | 1.21 | 1.04 | 0.85 | 0.233, 0.901 | 47.4, 47.0 |
+| ss_bcs_1p26V_125C | 14.6 | 1.36 | 1.19 | 0.83 | 0.257, 0.999 | 48.1, 38.7 |
+| ff_wcs_1p26V_m40C | 8.91 | 0.465 | 0.463 | 1.07 | 0.253, 1.005 | 57.6, 26.9 |
+| ff_wcs_1p26V_125C | 11.2 | 1.06 | 0.862 | 1.15 | 0.267, 1.007 | 56.0, 19.1 |
+| ff_wcs_1p14V_125C | 10.0 | 0.952 | 0.768 | 1.16 | 0.245, 0.909 | 57.0, 23.5 |
+
+Every block row holds at every case, and both tracking currents stay positive. The reach row (at least 30 MHz each way, held at the three corners) is missed upward with fast transistors: 29.9 MHz at ff_bcs_1p14V_125C and 19.1 to 26.9 MHz with slow passives. That figure belongs to the tracking varactor's curve against vdd/2 (design review T3), not to the block.
+
 ### Oscillator
 
 | Case | f_low_ghz | f_high_ghz | overlap_min_pct | Kvco (MHz/V) | swing_min_v | i_vco_ma | settle_ppm_max | supply_pushing_mhz_per_v |
