@@ -333,8 +333,8 @@ def pump_noise(corner, point):
 
 def tracking_noise(corner):
     """vtrk's noise with the tracking block integrating vctrl against its reference. A loop
-    closed below 1 Hz moves vctrl to hold vtrk at its centre, as the main loop does in lock, so
-    the operating point is defined and the block runs open above a few hertz."""
+    closed near 10 Hz moves vctrl to hold vtrk at its centre, as the main loop does in lock, so
+    the operating point is defined and the block runs open above a few hundred hertz."""
     if not re.search(r"^\.subckt\s+tracking\b", corner.netlist.read_text(),
                      re.IGNORECASE | re.MULTILINE):
         raise MeasurementError(f"{corner.netlist} holds no tracking block")
@@ -344,7 +344,9 @@ def tracking_noise(corner):
         "vmid mid 0 dc {vdd/2} ac 1",
         "vcentre centre 0 {vdd/2}",
         "xtrk vdd 0 en vctrl hold vtrk trk_end tracking",
-        *switching_loop("vctrl", "vtrk", "mid", "centre", -1, corner.vdd),
+        # The block's own gain is about 1e4 from vctrl to vtrk, so a factor of 10 holds vtrk within
+        # 2 mV. With 100 the operating point at fast failed every gmin and source step.
+        *switching_loop("vctrl", "vtrk", "mid", "centre", -1, corner.vdd, factor=10),
     ])
     control = ["op", "let tracking_output = v(vtrk)", "print tracking_output", "destroy all",
                *noise_control("v(vtrk)", "vmid", "tracking_noise.raw", summary=True)]
@@ -436,15 +438,15 @@ def switching_noise(corner, point, common_mode):
             read_spectrum(corner.folder / "edges_converter.txt"))
 
 
-def switching_loop(stage_input, stage_output, origin, half, sign, vdd):
-    """A feedback loop closed below 1 Hz that holds the stage's output at half supply in the
-    operating point and leaves the stage open at every frequency of the noise sweep. The input
-    moves from origin by 100 times the output's distance from half supply, so the output ends
-    within a few millivolts of it."""
+def switching_loop(stage_input, stage_output, origin, half, sign, vdd, factor=100):
+    """A feedback loop closed far below the noise sweep that holds the stage's output at half
+    supply in the operating point and leaves the stage open at every frequency of the sweep. The
+    input moves from origin by factor times the output's distance from half supply, so the output
+    ends within a few millivolts of it."""
     # the input is clamped to the rails, or the operating point can settle with the output at a
     # rail and the input tens of volts outside them (seen at fast)
     name = stage_input
-    drive = f"v({origin}) + {100 * sign} * (v({stage_output}) - v({half}))"
+    drive = f"v({origin}) + {factor * sign} * (v({stage_output}) - v({half}))"
     return [f"b{name} {name}fb 0 v = min(max({drive}, 0), {vdd:.4f})",
             f"r{name} {name}fb {stage_input} 1meg",
             f"c{name} {stage_input} 0 1u"]

@@ -120,8 +120,8 @@ of Kvco. Ktrk is the slope the model bench measures from a vtrk stair at the loc
 
 One .noise run of the tracking block alone gives the density (`noise_runs.tracking_noise`). Its
 vtrk is held at vdd/2 in the operating point by a loop that moves vctrl from the mid-window
-reference by 100 times vtrk's distance from vdd/2 through a 1 Mohm and 1 uF low-pass, as the
-main loop does in lock. At 10 kHz that loop's gain is about 1e-5, so the block runs open over
+reference by 10 times vtrk's distance from vdd/2 through a 1 Mohm and 1 uF low-pass, as the
+main loop does in lock. At 10 kHz that loop's gain is about 2e-6, so the block runs open over
 the whole sweep. The run fails when the netlist holds no tracking block or vtrk sits more than
 20 mV from vdd/2.
 
@@ -285,6 +285,7 @@ the deck but not in the reading gave an rms of h of 1.075e-3 rad/fC, an oscillat
 | The edge run took 50 to 76 CPU seconds | its transient also carried the held copies of the detector and pump | the transient and the held stages are separate decks |
 | Twenty of 32 x2 and x0.5 copies of the transfer and source functions passed the tests | tolerances relative only on values in s and V^2/Hz, and no closed form for most transfers | known-answer tests in dB, ps and fs for each transfer and source |
 | The two kicked transients took most of the budget's 316 CPU seconds | the whole deck carries the prescaler, cml2cmos and quadgen, which the kicks do not need | kicks on the light deck, and one 16 ns run of the whole deck for the converter |
+| With the tracking block's stacked outputs (9c0d08f) the tracking run's operating point at fast failed every gmin and source step, and vtrk read 0.249 V | the block alone now has a gain of about 1e4 from vctrl to vtrk, and a loop factor of 100 on top of it left Newton's steps swinging between the clamps | a loop factor of 10 for the tracking run, vtrk within 1.2 mV of vdd/2 at the three corners |
 
 ## Clean-clone CI run
 
