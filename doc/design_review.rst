@@ -444,10 +444,10 @@ case, or says plainly that the part is not built yet or that the case is still o
      - A tracking path: a second varactor on the tank, the main one's size, on vtrk, and the
        tracking block (about 10 nA/V into 20 pF, tens of Hz) that integrates vctrl against
        vdd/2, held at its centre until lock is confirmed. The search reruns only on trk_end.
-     - Tracking bench at three corners in the clean-clone CI run of 4da9048 (schematic, the
-       varactor on its follower): gm 10.8, 9.92 and 15.8 nA/V, reach at least 32.3 MHz each way
+     - Tracking bench at three corners in the clean-clone CI run of c33af99 (schematic, the
+       varactor on its follower): gm 9.90, 8.10 and 14.5 nA/V, reach at least 32.3 MHz each way
        in band 8; model bench in the same run: tracking bandwidth 35 to 49 Hz, phase margin moved
-       by at most 0.004 deg, drift_margin_mv 116, 184 and 242. make drift at all six cases with the varactor on its
+       by at most 0.003 deg, drift_margin_mv 116, 184 and 242. make drift at all six cases with the varactor on its
        follower (fa56dd0, vco notes) still leaves 15, 7, 8, 9, 22 and 0 points outside the
        window, from the downward reach at ss and 1.14 V and, at 125 C and 1.26 V, a band span
        narrower than the landing range, so band_temperature_drift stays in signoff/pending.

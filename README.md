@@ -32,7 +32,7 @@ fits, noise budget and the loop, model and logic benches are in `bendiv/`. Desig
 
 ## Results
 
-Figures from `.ci/run` in a clean clone of commit 4da9048 with an empty HOME (8 cores). Every
+Figures from `.ci/run` in a clean clone of commit c33af99 with an empty HOME (8 cores). Every
 analog figure is from the schematic (hand-written netlists with estimated wire loads), except the
 prescaler's, which come from its extracted layout (capacitance only). Model figures come from the
 behavioural loop fitted to block simulations at the same corner. The loop bench's settling run is
@@ -51,11 +51,11 @@ analysis.
 | prescaler DRC, LVS, area | 0 errors, match | | | | signoff/prescaler.toml, 63.3 by 56.8 um (3595 um2) | met |
 | modulus range, M = 34 and M = 20 | 0 wrong periods | 0 | 0 | 0 | range, extracted prescaler | met |
 | reference spur | at most -42 dBc | -70.0 | -69.8 | -75.3 | pump | met |
-| quadrature error, worst of 20 samples | at most 2.0 deg (slow) | | 3.93 | | quad | missed after four attempts |
-| duty cycle, worst of 20 samples | 48 to 52 % (slow) | | 49.3 to 51.4 | | quad | met |
-| power of the whole loop on transistors | at most 50 mW (typ) | 20.8 | 16.7 | 26.3 | loop | met |
+| quadrature error, worst of 20 samples | at most 2.0 deg (slow) | | 4.28 | | quad | missed after four attempts |
+| duty cycle, worst of 20 samples | 48 to 52 % (slow) | | 50.55 to 51.00 | | quad | met |
+| power of the whole loop on transistors | at most 50 mW (typ) | 21.7 | 17.3 | 27.6 | loop | met |
 | lock: cycles right on transistors from lock | at least 10 | 10 | 10 | 10 | loop | met |
-| model against transistors, phase-step response | at most 20 % | 15.8 | 9.7 | 18.3 | loop | met |
+| model against transistors, phase-step response | at most 20 % | 15.8 | 9.95 | 19.2 | loop | met |
 | closed-loop -3 dB bandwidth, eleven targets and fraction 0.6 | 1.0 to 2.5 MHz | 1.23 to 1.68 | 1.39 to 1.81 | 1.27 to 1.83 | model | met |
 | phase margin, same targets | at least 50 deg | 53.6 to 54.4 | 52.1 to 54.5 | 53.5 to 54.2 | model | met |
 | integrated jitter, 10 kHz to 62.5 MHz at fraction 0.6 | at most 2.0 ps | 0.94 | 1.34 | 0.70 | model estimate | met |
@@ -64,27 +64,30 @@ analysis.
 | logic setup and hold slack, worse of the Liberty corners | at least 0 ns | 0.897, 0.156 | | | flow, routed logic | met |
 | logic routing: DRC markers, antenna violations, unrouted nets | 0 | 0 | | | flow | met; 5101 cells, 10.1 mW at typ (default activity) |
 | logic crossings timed between two clocks without an exception | 0 | 0 | | | flow | met |
-| lock time from reset (stretch) | at most 20 us | 53.0 | 52.5 | 53.0 | model | missed |
+| lock time from reset (stretch) | at most 20 us | 53.1 | 52.5 | 53.0 | model | missed |
 | fractional spur, worst of eight fractions near 26 and 26.5 (stretch) | at most -45 dBc | -73.8 | -74.0 | -73.5 | model estimate | met |
 
-The tracking varactor's source and drain are driven by a follower of vtrk in this run, so the
-tracking integrator carries none of the thin-oxide varactor's gate current, and the hold divider
-settles vtrk in about a microsecond. The model's agreement with the transistors' ten cycles is met
-at every corner again (9.73 % at slow, against 24.46 % in the run of a064b45). The jitter at slow
-rose to 1.34 ps, 1.14 ps of it the pump's share.
+The tracking varactor's source and drain are driven by a follower of vtrk, so the tracking
+integrator carries none of the thin-oxide varactor's gate current, and the hold divider settles
+vtrk in about a microsecond. The tracking block's mirrors run their diodes at one unit each, with
+the sink side and the tail's last diode in thick oxide, so the block raises vtrk with vctrl at
+vdd - 0.30 V and lowers it with vctrl at 0.30 V also at 125 C with tt and ff transistors (at least
+0.63 nA either way, rows tracking_raise and tracking_lower and their hot copies). The jitter at
+slow is 1.34 ps, 1.14 ps of it the pump's share.
 
 The project's own rows held at every corner in the same run, among them the reference window
 (3.12, 3.93 and 2.44 ns against 2.4 to 4.0 ns), the vctrl monitor's inner and outer levels (at most
 28.7 mV from their targets against 40 mV, no extra edges), the pump's share of its current at the
-outer levels (at least 91.8 % against 90 %), the tracking block (10.8, 9.9 and 15.8 nA/V, hold
-settled in 1.04, 1.42 and 0.78 us, reach at least 32.3 MHz each way), the drift margin (116, 184
-and 242 mV against 30 mV, model with light-deck tables), the divider at the fast corner at 1.14 V
-and 125 C and, in signoff/divider_crossings.toml, at slow transistors with fast passives (0 wrong
-periods), and lock from reset on the RTL at every corner. The whole run took 3428 s (57 minutes):
-49 minutes of spec benches (2942 s) and 7 of planted faults (425 s), every fault caught.
-signoff/bendiv.toml ended SIGNOFF OPEN, its one miss the listed quadrature error;
-signoff/prescaler.toml SIGNOFF OPEN (the pre_layout=1 count) and signoff/divider_crossings.toml
-SIGNOFF PASS; pytest gave 519 passed, 2 xfailed.
+outer levels (at least 91.8 % against 90 %), the tracking block (9.90, 8.10 and 14.5 nA/V, hold
+settled in 0.94, 1.23 and 0.72 us, reach at least 32.3 MHz each way), the drift margin (116, 184
+and 242 mV against 30 mV, model with light-deck tables), the quadgen's start from rest (24, 18 and
+26 divided cycles, 19 to 21 over the 20 samples, against 10), the divider at the fast corner at
+1.14 V and 125 C and, in signoff/fast_passives.toml, the divider and the quadgen at slow
+transistors with fast passives, and lock from reset on the RTL at every corner. The whole run took
+3607 s (60 minutes): 52 minutes of spec benches (3115 s) and 7 of planted faults (440 s), every
+fault caught. signoff/bendiv.toml ended SIGNOFF OPEN, its one miss the listed quadrature error;
+signoff/prescaler.toml SIGNOFF OPEN (the pre_layout=1 count) and signoff/fast_passives.toml
+SIGNOFF PASS; pytest gave 525 passed, 2 xfailed.
 
 The drift run outside CI (`make drift`, all six cases) still leaves lock points outside the pump's
 window after a word step down at ss and at 125 C and 1.26 V, where a band's span is narrower than

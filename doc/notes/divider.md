@@ -180,7 +180,7 @@ A probe deck held the prescaler in divide-by-4 (mc low) behind the vcobuf and ah
 | clock, 14 units (V) | 0.71 | 0.80 | 0.73 |
 | input cycles an output period at 3.2 GHz, 14 units | 4.00 | 4.00 | 4.00 |
 
-Every case counted 4.00 cycles at 4.0 GHz. A 12-unit tail at ff, bcs gave 0.70 V and counted at 3.2 GHz. With mc held low the counters take no part, so the failure lies in the prescaler and its clock. The project's rows divider_fast_hot_low_supply (signoff/bendiv.toml, fast corner at 1.14 V and 125 C) and divider_slow_fast_passives (signoff/divider_crossings.toml, its own corner slow_fast_rc_1p14V_125C) hold divider.miscounts at 0 there. The divider and loop runs at the crossings are in the crossing notes.
+Every case counted 4.00 cycles at 4.0 GHz. A 12-unit tail at ff, bcs gave 0.70 V and counted at 3.2 GHz. With mc held low the counters take no part, so the failure lies in the prescaler and its clock. The project's rows divider_fast_hot_low_supply (signoff/bendiv.toml, fast corner at 1.14 V and 125 C) and divider_slow_fast_passives (signoff/fast_passives.toml, its own corner slow_fast_rc_1p14V_125C) hold divider.miscounts at 0 there. The divider and loop runs at the crossings are in the crossing notes.
 
 With the 14-unit tail at dc10229, `signoff sim signoff/bendiv.toml osc --corner slow_1p14V_125C -j 1` (schematic, 233 s) read f_low_ghz 2.919, f_high_ghz 3.514 and overlap_min_pct 52.58, against 2.92, 3.515 and 52.41 in the clean-clone CI run of c1c93f4, so the larger tail leaves the tank's band rows in place there. The osc bench at typ and fast, the divider bench at the three corners, range and quad have not been rerun with it, nor the count bench, which includes blocks/vcobuf.spice too.
 

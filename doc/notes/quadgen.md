@@ -83,6 +83,9 @@ The 20-sample mismatch set at the slow corner (`signoff sim --samples 20`) divid
 |---|---|---|---|---|---|
 | seed 1, as CI | 3.81 | 9 of 20 | 1.50 deg | 50.38 to 51.19 | 18 to 22 |
 | seed 2 | 3.37 | 4 of 20 | 1.28 deg | 50.41 to 51.04 | 18 to 21 |
+| seed 1, clean-clone CI run of c33af99 | 4.28 | 8 of 20 | 1.59 deg | 50.55 to 51.00 | 19 to 21 |
+
+The first two draws are signoff sim of the tail-less latch at d4825f7. The third has the same quadgen and seed, with the tracking block's stacked outputs added to the library, which redraws every sample.
 
 From an enable edge, in a plain ngspice copy of the bench at slow with en rising at 0.5 ns and the tank kicked at 60 ns, the bias block's nb_cml line reaches 90 % of its final level at 64 ns, the clock bias follows it, and the outputs divide from 91.5 ns. At 1.14 V and 125 C the same run divides from 79.4 ns with ss transistors and bcs passives, from 69.4 ns with tt and from 56.9 ns with ff and bcs passives.
 
