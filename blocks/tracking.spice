@@ -52,8 +52,8 @@ xmtt ntail ndiv vss vss sg13_hv_nmos w=2u l=4u
 * transconductor, nmos pair in weak inversion at about 7 na with 1:11 output mirrors
 * The pair alone gives about 100 na/v (tail over 2 n ut), so the outputs divide it down to about 10 na/v.
 * Each mirror's diode is one unit and its output eleven units in series, so the diodes run at the
-* highest current density and keep at least 0.15 v at 125 c. Thin-oxide nmos diodes at a sixteenth
-* of that density sat at 8 to 60 mv there, and their copies carried up to seven times their share.
+* highest current density and keep at least 0.15 v at 125 c. A thin-oxide nmos diode at these
+* currents sits within a few ut of 0 v there, so its copy would carry several times its share.
 xmip da vctrl ntail vss sg13_lv_nmos w=4u l=2u               ; wide and long for weak inversion and low offset
 xmin db vmid ntail vss sg13_lv_nmos w=4u l=2u
 xmda da da vdd vdd sg13_lv_pmos w=1u l=8u                   ; long units, 3 mv null offset rms at typ
@@ -94,7 +94,7 @@ xci3 vtrk vss cap_cmim w=57.7u l=57.7u
 xci4 vtrk vss cap_cmim w=57.7u l=57.7u
 
 * hold, vtrk to the ladder's middle tap
-* An nmos switch alone, because a pmos switch beside it leaked 0.22 to 0.30 na into vtrk at 125 c.
+* An nmos switch alone, because a pmos switch would leak about 0.25 na into vtrk at 125 c.
 * It still has 0.57 v of gate drive at vdd/2 and 1.14 v.
 xmhsn vtrk hold vmid vss sg13_lv_nmos w=4u l=0.5u
 

@@ -31,7 +31,7 @@ The tracking path holds vctrl near the middle of the pump's window while the die
 | Tail | the reference divided by 8 twice: eight 2 um / 1 um nMOS units in series under the reference diode's own size into one 1 um / 2 um pMOS diode, then eight of those pMOS units in series into a 2 um / 4 um thick-oxide nMOS diode (sg13_hv_nmos) and its copy, about 7 nA | every copy is between equal units, so the ratio holds over corners. The thick-oxide diode keeps about 0.35 V at 125 C |
 | Transconductor | nMOS pair 4 um / 2 um in weak inversion, 1:11 output mirrors: each diode one 1 um / 8 um unit, each output eleven units in series. The source side is thin-oxide pMOS, the sink side's diode and output are thick-oxide nMOS | the pair gives about 10 times the target, the mirrors divide it to about 10 nA/V at typ. A one-unit diode runs at the highest density the ratio allows, so it keeps at least 0.16 V (pMOS) and 0.39 V (nMOS) at 125 C, and the long units hold the null's offset to about 3 mV rms |
 | Integrator | four cap_cmim 57.7 um plates, 20 pF, about 13300 um2 | tracking bandwidth of tens of Hz with 10 nA/V |
-| Hold switch | nMOS 4 um / 0.5 um | a pMOS switch beside it leaked 0.22 to 0.30 nA into `vtrk` at 125 C. The nMOS has 0.57 V of gate drive at vdd/2 and 1.14 V |
+| Hold switch | nMOS 4 um / 0.5 um | a pMOS switch beside it would leak 0.22 to 0.30 nA into `vtrk` at 125 C. The nMOS has 0.57 V of gate drive at vdd/2 and 1.14 V |
 | Hold divider | two 15 kohm rppd (0.5 um x 28.5 um) between a 12 um pMOS and a 4 um nMOS switch, on the middle tap while hold is high | the ladder alone leaves about 150 kohm behind the tap; with the divider `vtrk` settles from 0 V in about 1 us. It draws about 40 uA, in hold only |
 | Comparators | 5-transistor stages with 20 nA tails, nMOS pair at 0.8 vdd, pMOS pair at 0.2 vdd, each followed by a common-source stage on a 20 nA load | each stage's output swings only to its tail on one side |
 
