@@ -58,13 +58,11 @@ Bench tracking, `signoff sim signoff/bendiv.toml tracking -j 4`, schematic, comm
 | reach_low_mhz | 52.4 | 55.8 | 45.5 | 53.4 | 47.6 | 47.6 |
 | reach_high_mhz | 38.8 | 42.4 | 32.3 | 31.4 | 25.5 | 29.9 |
 
-Each run takes about 75 s of one core. The reach rows hold at the three corners only; at ff and 125 C the upward reach is 25.5 MHz. With the hold divider's switches tied off in a copy of the block (at fa56dd0, with a transmission-gate hold switch), the same bench read hold_settle_us 9.70 at typ (the row is at most 4), and hold_error_mv 0.96. The hold divider adds about 40 uA while trk_hold is high, which the current row (hold low) does not include.
+Each run takes about 75 s of one core. The reach rows hold at the three corners only; at ff and 125 C the upward reach is 25.5 MHz. The hold divider adds about 40 uA while trk_hold is high, which the current row (hold low) does not include, and without it `vtrk` took 9.7 us to settle at typ (fa56dd0).
 
 The upward reach at fast (32.3 MHz against the 30 MHz row) is the least margin. It fell from 41.0 MHz when the follower took the place of the gate bias's diode and the 67 mV lift went, because the follower's body effect moves the curve up in `vtrk`.
 
 The drift margin in the model bench takes `vtrk`'s reach at 0.30 V and 0.88 V, the bounds of the trip rows, rather than the measured trips, so it holds for any block that meets those rows.
-
-Bench osc, same command and commit, all three band rows met: f_low_ghz 3.035 / 2.936 / 3.133, f_high_ghz 3.636 / 3.560 / 3.686, overlap_min_pct 58.6 / 57.4 / 51.8, settle_ppm_max 104 / 204 / 75 at typ / slow / fast.
 
 ### Tracking current over supply and temperature
 
@@ -88,16 +86,7 @@ In a 1.2 ms transient of the block with `vtrk` on its own 20 pF, vctrl at the mi
 
 ### Current into vtrk
 
-Current that the oscillator draws from or returns into a source on `vtrk` (nA, positive into the source, so the integrator would have to sink it), from operating points of the light deck in plain ngspice with band 8 and vtune at 0.4 V (`vtrk` at 0.25, 0.30, 0.57 and 0.88 V):
-
-| Case | Varactor on `vtrk` (commit 61c2c58) | Follower, commit fa56dd0 |
-|---|---|---|
-| ss, 1.14 V, 125 C | 0.76 / 0.48 / -0.07 / -0.14 | 0.006 / 0.004 / 0.000 / -0.002 |
-| ff, 1.26 V, 125 C | 6.14 / 3.96 / 0.02 / -0.17 | 0.147 / 0.119 / 0.029 / -0.011 |
-| ff, 1.26 V, 27 C | 7.72 / 5.24 / 0.23 / 0.00 | 0.066 / 0.053 / 0.010 / -0.011 |
-| tt, 1.20 V, 125 C | 2.27 / 1.47 / -0.05 / -0.15 | 0.029 / 0.023 / 0.004 / -0.005 |
-
-The transconductor sinks at most i_lower_na, 0.63 nA at slow. With the varactor on `vtrk`, its gate current exceeded that below about 0.49 V at ff and 27 C and 0.40 V at ff and 125 C, so `vtrk` could not reach the lower trip and the downward reach ended there. With the follower the worst is 0.15 nA, the follower's own gate current.
+The oscillator's follower draws at most 0.15 nA from `vtrk`, its own gate current, at ff, 1.26 V, 125 C with `vtrk` at 0.25 V (light deck in plain ngspice at fa56dd0), against at least 0.63 nA that the block sinks at the three corners. With the varactor itself on `vtrk` it was up to 7.7 nA (design failures).
 
 ## Design failures
 
