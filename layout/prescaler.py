@@ -229,6 +229,10 @@ def dummy_tail(x, tie_left):
     box("m1", tie, vss_rail[1] - 0.1, tie + 0.3, dummy.top + 0.15)
     box("m1", min(tie, dummy.top_span[0]), dummy.top - 0.15, max(tie + 0.3, dummy.top_span[1]),
         dummy.top + 0.15)
+    # a substrate tie on the strap's upper end: FF1 master's series device reaches 21.8 um, out of
+    # LU.b's 20 um from the rail's ties, and lies within 10 um of this one
+    place("ptap1", tie - 0.24, dummy.top + 0.45, {"w": "0.78u", "l": "0.78u"})
+    box("m1", tie, dummy.top, tie + 0.3, dummy.top + 0.65)
 
 
 def rails():
