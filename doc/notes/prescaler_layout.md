@@ -16,7 +16,7 @@ The tails of FF1 and FF2 form a cross-quad across the vss rail. FF1's tails sit 
 
 FF3's switches xw3m and xw3s sit under FF3's tails. The header xp3 is placed beside FF3's slave near the upper vdd rail, in its own n-well with an ntap1 tied to vdd. The clamp xn3 sits next to it on the q3p track.
 
-The substrate is tied only to vss, through a ptap1 every 4 um in the shared rail. The rails are metal1, 1.6 um wide. The lower row's vdd rail is fed from the upper one by a 0.9 um metal3 strap at the right edge.
+The substrate is tied only to vss: through a ptap1 every 4 um in the shared rail, and through one ptap1 at the upper end of each dummy tail's vss strap. FF1 master's series device on q2n stands 3.5 um above the other pair devices and reaches 21.8 um above the rail, so the rail's ties alone would leave its upper part 20.6 um from a tie, beyond the 20 um of the kit's rule LU.b. With the dummies' ties every part of N+ active outside the n-well is within 17.1 um of a tie. The rails are metal1, 1.6 um wide. The lower row's vdd rail is fed from the upper one by a 0.9 um metal3 strap at the right edge.
 
 ## Ports
 
@@ -44,6 +44,9 @@ Sign-off checks from `signoff run signoff/prescaler.toml --only drc,lvs,pex` on 
 | lvs | match |
 | prescaler.area_um2 | 3595 (63.3 um by 56.8 um) |
 | prescaler.wiring_fF | 236 |
+| LU.b, largest distance from a part of N+ active outside the n-well to a substrate tie | 17.1 um, against at most 20 um (677d507) |
+
+At 677d507 the same three checks give 0 errors, match, 3595 um2 and 236 fF. The deck as signoff runs it flags under LU.b only an N+ active shape that touches no part of the grown tie region, so it does not measure each part's distance. The LU.b row above was measured outside the project by a KLayout script that grows the ties in octagon steps until every part of N+ active outside the n-well is covered; at 65dc84b it gave 20.6 um, at FF1 master's series device. At 677d507 the kit's run_drc.py, run on the GDS with every table except density, reported no violation; with density it reports only the metal and filler density rules (M1.j to M5.j, TM1.c, TM2.c, AFil.g, GFil.g), which hold for a filled chip and not for a block.
 
 The area is four and a half times the 800 um2 target. The tails (32.4 um at l = 0.5 um) and the loads each take a full row, every latch has its own column, and the routing uses the space between them rather than being compacted.
 
@@ -128,6 +131,7 @@ tests/faults/prescaler_layout_ff2_slave_clock.patch draws FF2's slave clock pair
 | 11.5 fF between inp and inn in the first fold | clock lines 0.6 um apart and the edge verticals 0.4 um apart | lines 1.75 um apart, nb between the edge verticals (4.5 fF left) |
 | Runs 2 and 3 miss every period at 4.0 GHz under the modulator | the FF1 and FF2 ring too slow at slow with 6 to 12 fF of drawn wire on each latch output (count bench), which also hid FF3's wake (443 to 668 ps against 289 ps on the schematic) | tails from 6 to 8.1 units and loads from 3.2 to 2.4 um, drawn (d4c1de8): 0 wrong periods at every corner, wake 324 ps at slow |
 | The divider bench on the resized extraction gave no figures in the CI run of 3e467cd | about 17 CPU minutes a corner on cores shared with the command benches' own runs, against signoff's default 30 minutes of wall time | the bench is given 60 minutes (f896c85); its runs took 41 to 43 minutes of wall time in the CI run of f896c85 |
+| LU.b: the upper part of FF1 master's series device 20.6 um from a substrate tie (the deck as signoff runs it passed) | ties only in the vss rail, and the series device stands 3.5 um above the other pairs | a ptap1 on the upper end of each dummy tail's vss strap (677d507): 17.1 um at most |
 | count_prelayout: 71 wrong periods at slow, every period wrong at 4.0 GHz | with pre_layout=1 the kit's gate fringe and full overlap load every latch, which the extraction leaves out, and the ring is too slow at ss, 1.14 V, 125 C | not made: the prescaler must be resized for the full device capacitance (design review H11) |
 
 ## Open items
