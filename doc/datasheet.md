@@ -348,9 +348,12 @@ Area in um2 from clean-clone CI run of c33af99.
 | every other block | schematic only | not drawn |
 <!-- end of generated area -->
 
-The prescaler is the one drawn block. In the clean-clone CI run of f896c85 it passed the kit's
+The prescaler is the one drawn block. In the clean-clone CI run of 1021f1d it passed the kit's
 DRC (without the density and antenna rules, which that configuration does not run) and LVS, and
-every bench that contains the prescaler simulated its extracted netlist. The logic's area is taken
+every bench that contains the prescaler simulated its extracted netlist. That deck tests LU.b only
+for an N+ active shape that touches no part of the grown tie region; measured part by part, every
+N+ active outside the n-well lies within 17.1 um of a substrate tie, against 20 um (677d507,
+drawn layout; prescaler layout notes, Results). The logic's area is taken
 from the flow once the flow bench prints `logic_area_um2`.
 
 ![prescaler layout](plots/prescaler_layout.png)
