@@ -226,13 +226,12 @@ def dummy_tail(x, tie_left):
     left, right = min(tie, x - 0.67), max(tie + 0.3, dummy.bottom_span[1])
     box("m1", left, vss_rail[1] - 0.1, right, tail_y - 0.8)
     box("m1", left, tail_y - 1.1, x - 0.27, tail_y - 0.13)
-    box("m1", tie, vss_rail[1] - 0.1, tie + 0.3, dummy.top + 0.15)
+    box("m1", tie, vss_rail[1] - 0.1, tie + 0.3, dummy.top + 0.65)
     box("m1", min(tie, dummy.top_span[0]), dummy.top - 0.15, max(tie + 0.3, dummy.top_span[1]),
         dummy.top + 0.15)
-    # a substrate tie on the strap's upper end: FF1 master's series device reaches 21.8 um, out of
-    # LU.b's 20 um from the rail's ties, and lies within 10 um of this one
+    # a substrate tie on the strap's upper end: the rail's ties alone leave FF1 master's series
+    # device 20.6 um away, beyond LU.b's 20 um; with these, no N+ active is over 17.1 um from a tie
     place("ptap1", tie - 0.24, dummy.top + 0.45, {"w": "0.78u", "l": "0.78u"})
-    box("m1", tie, dummy.top, tie + 0.3, dummy.top + 0.65)
 
 
 def rails():
