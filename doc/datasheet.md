@@ -348,7 +348,7 @@ Area in um2 from clean-clone CI run of c33af99.
 | every other block | schematic only | not drawn |
 <!-- end of generated area -->
 
-The prescaler is the one drawn block. In the clean-clone CI run of 1021f1d it passed the kit's
+The prescaler is the one drawn block. In the clean-clone CI run of db980a9 it passed the kit's
 DRC (without the density and antenna rules, which that configuration does not run) and LVS, and
 every bench that contains the prescaler simulated its extracted netlist. That deck tests LU.b only
 for an N+ active shape that touches no part of the grown tie region; measured part by part, every
